@@ -1,0 +1,94 @@
+* Receive lane top
+.subckt lane padp padn iref rst rstb code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ wck qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 rep_div vdd vss
++ params: wire_cap=0.15f clock_wire_cap=0.15f
+
+* input and bias
+xpad padp padn vss rx_pad
+xterm padp padn vss rx_term
+xbias iref nctle idac_in vdd vss ibias
+xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 idac_in vbn vbp vdd vss idac
+xctle padp padn dp dn nctle vdd vss ctle wire_cap={wire_cap}
+
+* samplers and word path
+xsa dp dn ck0 sa sab vdd vss sampler wire_cap={clock_wire_cap}
+xsb dp dn ck180 sb sbb vdd vss sampler wire_cap={clock_wire_cap}
+xdma sa ck0 wck qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 vdd vss demux wire_cap={wire_cap}
+xdmb sb ck0 wck qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd vss demux wire_cap={wire_cap}
+xdiv ck180 ck0 wck wckb rstb vdd vss div8 wire_cap={wire_cap}
+
+* clock recovery
+xc2c dp dn d db vbn vdd vss cml2cmos wire_cap={wire_cap}
+xgen d db vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={clock_wire_cap}
+xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wire_cap={clock_wire_cap}
+xck ph2 ph6 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
+
+* replica ring with the main ring's loads
+xrep vbn vbp rst rstb rep_div vdd vss replica wire_cap={wire_cap} clock_wire_cap={clock_wire_cap}
+
+* top-level wire load
+Cw_dp dp vss {wire_cap*cap_scale}
+Cw_dn dn vss {wire_cap*cap_scale}
+Cw_nctle nctle vss {wire_cap*cap_scale}
+Cw_idac_in idac_in vss {wire_cap*cap_scale}
+Cw_vbn vbn vss {wire_cap*cap_scale}
+Cw_vbp vbp vss {wire_cap*cap_scale}
+Cw_sa sa vss {wire_cap*cap_scale}
+Cw_sab sab vss {wire_cap*cap_scale}
+Cw_sb sb vss {wire_cap*cap_scale}
+Cw_sbb sbb vss {wire_cap*cap_scale}
+Cw_ck0 ck0 vss {wire_cap*cap_scale}
+Cw_ck180 ck180 vss {wire_cap*cap_scale}
+Cw_wckb wckb vss {wire_cap*cap_scale}
+Cw_d d vss {wire_cap*cap_scale}
+Cw_db db vss {wire_cap*cap_scale}
+Cw_hps hps vss {clock_wire_cap*cap_scale}
+Cw_hpsb hpsb vss {clock_wire_cap*cap_scale}
+Cw_hpl hpl vss {clock_wire_cap*cap_scale}
+Cw_hplb hplb vss {clock_wire_cap*cap_scale}
+Cw_ph0 ph0 vss {clock_wire_cap*cap_scale}
+Cw_ph1 ph1 vss {clock_wire_cap*cap_scale}
+Cw_ph2 ph2 vss {clock_wire_cap*cap_scale}
+Cw_ph3 ph3 vss {clock_wire_cap*cap_scale}
+Cw_ph4 ph4 vss {clock_wire_cap*cap_scale}
+Cw_ph5 ph5 vss {clock_wire_cap*cap_scale}
+Cw_ph6 ph6 vss {clock_wire_cap*cap_scale}
+Cw_ph7 ph7 vss {clock_wire_cap*cap_scale}
+.ends lane
+
+* Replica ring with the main ring's loads
+.subckt replica vbn vbp rst rstb div vdd vss params: wire_cap=0.15f clock_wire_cap=0.15f
+
+* generator held idle through the same driver cells
+xgen vss vdd vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={clock_wire_cap}
+xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wire_cap={clock_wire_cap}
+xck ph2 ph6 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
+
+* dummy sampler, demux and divider loads
+xsa vdd vss ck0 sa sab vdd vss sampler wire_cap={clock_wire_cap}
+xsb vdd vss ck180 sb sbb vdd vss sampler wire_cap={clock_wire_cap}
+xdma sa ck0 div qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 vdd vss demux wire_cap={wire_cap}
+xdmb sb ck0 div qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd vss demux wire_cap={wire_cap}
+xdiv ck180 ck0 div divb rstb vdd vss div8 wire_cap={wire_cap}
+
+* wire load
+Cw_hps hps vss {clock_wire_cap*cap_scale}
+Cw_hpsb hpsb vss {clock_wire_cap*cap_scale}
+Cw_hpl hpl vss {clock_wire_cap*cap_scale}
+Cw_hplb hplb vss {clock_wire_cap*cap_scale}
+Cw_ph0 ph0 vss {clock_wire_cap*cap_scale}
+Cw_ph1 ph1 vss {clock_wire_cap*cap_scale}
+Cw_ph2 ph2 vss {clock_wire_cap*cap_scale}
+Cw_ph3 ph3 vss {clock_wire_cap*cap_scale}
+Cw_ph4 ph4 vss {clock_wire_cap*cap_scale}
+Cw_ph5 ph5 vss {clock_wire_cap*cap_scale}
+Cw_ph6 ph6 vss {clock_wire_cap*cap_scale}
+Cw_ph7 ph7 vss {clock_wire_cap*cap_scale}
+Cw_ck0 ck0 vss {wire_cap*cap_scale}
+Cw_ck180 ck180 vss {wire_cap*cap_scale}
+Cw_sa sa vss {wire_cap*cap_scale}
+Cw_sab sab vss {wire_cap*cap_scale}
+Cw_sb sb vss {wire_cap*cap_scale}
+Cw_sbb sbb vss {wire_cap*cap_scale}
+Cw_divb divb vss {wire_cap*cap_scale}
+.ends replica

@@ -1,0 +1,131 @@
+"""ngspice runs for the project's benches and sweeps."""
+
+import os
+import pathlib
+import re
+import subprocess
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "asap7" / "models"
+
+# Every cell except the top, which decks include by path
+CELLS = ["rx_pad", "rx_term", "ctle", "cml2cmos", "starved_inv", "hpsg", "mo",
+         "clkbuf", "sampler", "demux", "div8", "idac", "ibias"]
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {osdi}
+"""
+
+ERROR_PATTERNS = [
+    re.compile(r"^\s*error", re.I | re.M),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"doAnalyses: .*abort", re.I),
+    re.compile(r"no such (vector|node)", re.I),
+    re.compile(r"could not find", re.I),
+    re.compile(r"unknown (subckt|model|device)", re.I),
+    re.compile(r"fatal", re.I),
+]
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corners():
+    """The locked corners, by name."""
+    with open(LIMITS, "rb") as handle:
+        data = tomllib.load(handle)
+    return {entry["name"]: entry for entry in data["corner"]}
+
+
+def header(corner_name):
+    """The same header that signoff writes for a corner, for runs outside it."""
+    corner = corners()[corner_name]
+    process = corner["process"].upper()
+    lines = [f"* {corner_name}",
+             f".include {MODELS}/ngspice/7nm_{process}.pm",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    for key, value in corner.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def netlist(cells=CELLS, behavioural=()):
+    """Concatenated cell files, with behavioural stand-ins for the blocks named."""
+    parts = []
+    for cell in cells:
+        folder = ROOT / "benches" / "behavioural" if cell in behavioural else ROOT / "cells"
+        path = folder / f"{cell}.spice"
+        if cell in behavioural and not path.exists():
+            continue
+        if not path.exists():
+            raise SpiceError(f"cell file missing: {path}")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def signoff_inputs(corner_name=None, behavioural=()):
+    """Header and netlist text: signoff's when run by it, else built here."""
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    if header_path and netlist_path:
+        if behavioural:
+            raise SpiceError("behavioural blocks never run under sign-off")
+        return pathlib.Path(header_path).read_text(), pathlib.Path(netlist_path).read_text()
+    return header(corner_name or "tt"), netlist(CELLS, behavioural)
+
+
+def run(deck, folder, name="run", timeout=None):
+    """Run one deck in its own folder and return the log; fail on any error."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=MODELS / "osdi" / "bsimcmg.osdi"))
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                            capture_output=True, text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode}; see {folder / (name + '.log')}")
+    for pattern in ERROR_PATTERNS:
+        match = pattern.search(log)
+        if match:
+            line = log[max(0, match.start() - 200):match.end() + 200]
+            raise SpiceError(f"ngspice reported a failure in {folder / (name + '.log')}:\n{line}")
+    return log
+
+
+def measures(log):
+    """Values of .meas and print lines ("name = number") in a log."""
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            continue
+    return values
+
+
+def read_wrdata(path, names):
+    """Columns written by ngspice's wrdata: a time (or frequency) axis and one column per name."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(names):
+        raise SpiceError(f"{path}: expected {2 * len(names)} columns, found {data.shape}")
+    # drop repeated time points that ngspice writes at breakpoints
+    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
+    data = data[keep]
+    result = {"x": data[:, 0]}
+    for index, name in enumerate(names):
+        result[name] = data[:, 2 * index + 1]
+    return result
