@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export MPLBACKEND = Agg
 
-.PHONY: all build test lane lane-behavioural signoff channel-plot ring-sweep realign clean
+.PHONY: all build test lane lane-behavioural signoff channel-plot ring-sweep realign replica-match clean
 
 all: build
 
@@ -22,6 +22,17 @@ lane-behavioural:
 
 signoff:
 	signoff run signoff/lane.toml
+
+ring-sweep:
+	$(PYTHON) benches/ring_sweep.py --corner tt
+	$(PYTHON) benches/ring_sweep.py --corner ss
+	$(PYTHON) benches/ring_sweep.py --corner ff
+
+realign:
+	$(PYTHON) benches/realign.py --corner $(CORNER)
+
+replica-match:
+	$(PYTHON) benches/replica_match.py --corner $(CORNER)
 
 channel-plot:
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png

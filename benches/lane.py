@@ -2,6 +2,7 @@
 """Lane bench"""
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -18,28 +19,28 @@ WORD_PERIOD = 16 * UI
 CODE_BITS = 10
 REFERENCE_PERIOD = 2e-9
 IREF = 20e-6
-RESET_RELEASE = 0.6e-9
-LEAD_IN = 2.5e-9
+RESET_RELEASE = 0.1e-9
+LEAD_IN = 1.0e-9
 STEP = 0.5 * UI
 FIRST_JUDGED = 4
 PREAMBLE = 8
 DECISION_DELAY = 100e-12
 WORD_READ_DELAY = 300e-12
-REPLICA_STOP = 6e-9
-REPLICA_SETTLE = 1.8e-9
+REPLICA_STOP = 2.6e-9
+REPLICA_SETTLE = 0.4e-9
+SEARCH_ROUNDS = 4
+MAX_STEP = "2p"
 
-# Sampler decision stream into the demux word: the word register loaded at a
-# wck edge holds, in q0..q7, the decisions of the eight sampling edges that
-# end DEMUX_SKIP edges before the last ck0 edge ahead of that wck edge.
-DEMUX_SKIP = 1
 
 
 def bias_lines(code):
     """Bench sources shared by the replica and lane decks."""
     lines = [
+        "* A gigaohm from every node to ground lets the operating point settle the unreset latches.",
+        ".options rshunt=1e9 gminsteps=20",
         "* supplies and reference",
         "Vip vdd 0 {vdd}",
-        "Iref 0 iref_src pwl(0 0 100p {iref})".format(iref=IREF),
+        f"Iref 0 iref_src dc {IREF:.4g}",
         "Rref iref_src 0 1Meg",
         "Cref iref_src 0 10f",
         "Rref_series iref_src iref 1k",
@@ -56,65 +57,163 @@ def bias_lines(code):
     return lines
 
 
+FRONT_INSTANCES = [
+    "xpad padp padn 0 rx_pad",
+    "xterm padp padn 0 rx_term",
+    "xctle padp padn dp dn nctle vdd 0 ctle",
+    "xc2c dp dn d db vbn vdd 0 cml2cmos",
+]
+BIAS_INSTANCES = [
+    "xbias iref nctle idac_in vdd 0 ibias",
+    "xdac " + " ".join(f"code{bit}" for bit in range(CODE_BITS)) + " idac_in vbn vbp vdd 0 idac",
+]
+LANE_NETS = {"dp", "dn", "d", "db", "nctle", "idac_in", "vbn", "vbp"}
+LANE_INSTANCES = ("xpad.", "xterm.", "xctle.", "xc2c.", "xbias.", "xdac.")
+
+
+def front_point(header, cells, code, folder, driver):
+    """Operating point of the driver, channel, front end and bias alone, named as in the lane."""
+    lines = ["Front end operating point", header, cells,
+             f".include {ROOT / 'benches' / 'channel.spice'}"]
+    lines += bias_lines(code) + BIAS_INSTANCES
+    lines += ["Vterm vterm 0 {vdd}"] + driver + ["xchannel txp txn padp padn channel"] + FRONT_INSTANCES
+    values = spice.operating_point("\n".join(lines) + "\n", folder, "front")
+    named = {}
+    for node, value in values.items():
+        if node in LANE_NETS or node.startswith(LANE_INSTANCES):
+            node = "xlane." + node
+        named[node] = value
+    return named
+
+
+def replica_point(header, cells, code, folder):
+    """Operating point of the bias and the replica under reset."""
+    body, _ = replica_deck(header, cells, code)
+    return spice.operating_point(body, folder, "replica_op")
+
+
+def lane_guess(replica, front):
+    """Initial state of the lane: the replica's reset state copied onto both rings.
+
+    The lane's own operating point does not converge with the samplers and the
+    generator on live data lines, so the run starts from an initial condition
+    built from two operating points that do: the front end with the bias and
+    cml2cmos, and the replica under reset. The main clock path idles like the
+    replica (line idle at logic 0 gives d low and sampler decisions 0, as the
+    replica's tied inputs do), so it takes the same state.
+    """
+    main_ports = {"div": "wck", "divb": "xlane.wckb"}
+    guess = dict(front)
+    for node, value in replica.items():
+        if node.startswith("xrep."):
+            inner = node[len("xrep."):]
+            guess["xlane.xrep." + inner] = value
+            if inner in main_ports:
+                guess[main_ports[inner]] = value
+            elif inner.startswith(("qa", "qb")) and "." not in inner:
+                guess[inner] = value
+            else:
+                guess["xlane." + inner] = value
+        elif node == "div":
+            guess["rep_div"] = value
+    return guess
+
+
+def initial_lines(values):
+    """Values as .ic cards, which hold the nodes during the transient's operating point."""
+    items = [f"v({node})={value:.6g}" for node, value in values.items()]
+    return "\n".join(".ic " + " ".join(items[index:index + 8])
+                     for index in range(0, len(items), 8)) + "\n"
+
+
 def replica_deck(header, cells, code):
     """Replica ring, its loads and its divider at one code."""
     lines = [f"Replica ring at code {code}", header, cells,
              f".include {ROOT / 'cells' / 'lane.spice'}"]
     lines += bias_lines(code)
-    lines += [
-        "xbias iref nctle idac_in vdd 0 ibias",
-        "xdac " + " ".join(f"code{bit}" for bit in range(CODE_BITS))
-        + " idac_in vbn vbp vdd 0 idac",
+    lines += BIAS_INSTANCES + [
         "xrep vbn vbp rst rstb div vdd 0 replica",
         "Cload_div div 0 1f",
-        ".tran 1p {stop:.4g} 0 1p".format(stop=REPLICA_STOP),
+    ]
+    analysis = "\n".join([
+        ".tran 1p {stop:.4g} 0 {step}".format(stop=REPLICA_STOP, step=MAX_STEP),
         ".control",
-        "save v(div)",
+        "save v(xrep.ck0) v(div)",
         "run",
-        "wrdata replica.dat v(div)",
+        "wrdata replica.dat v(xrep.ck0) v(div)",
         ".endc",
         ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    ])
+    return "\n".join(lines) + "\n", analysis + "\n"
 
 
 def replica_period(header, cells, code, folder, vdd):
-    """Average period of the replica's divided clock at one code."""
+    """Eight ring periods of the replica at one code, with its divider checked."""
     run_folder = pathlib.Path(folder) / f"replica_{code}"
-    spice.run(replica_deck(header, cells, code), run_folder, "replica")
-    data = spice.read_wrdata(run_folder / "replica.dat", ["div"])
-    rising = measure.edges(data["x"], data["div"], vdd / 2, +1)
-    rising = rising[rising > REPLICA_SETTLE]
-    if len(rising) < 2:
+    body, analysis = replica_deck(header, cells, code)
+    spice.run_from_op(body, analysis, run_folder, "replica")
+    data = spice.read_wrdata(run_folder / "replica.dat", ["ck0", "div"])
+    t = data["x"]
+    try:
+        clock = measure.edges(t, data["ck0"], vdd / 2, +1)
+        divided = measure.crossings(t, data["div"], vdd / 2, 0)
+    except ValueError:
         return None
-    return (rising[-1] - rising[0]) / (len(rising) - 1)
+    clock = clock[clock > REPLICA_SETTLE]
+    if len(clock) < 3 or len(divided) < 2:
+        return None
+    between = np.sum((clock > divided[-2]) & (clock <= divided[-1]))
+    if between != 4:
+        raise RuntimeError(f"replica divider gave {between} clock edges in a half period at code {code}")
+    return 8 * (clock[-1] - clock[0]) / (len(clock) - 1)
 
 
 def find_code(header, cells, folder, vdd):
-    """Bisection over short replica runs for the code closest to the reference period."""
-    low, high = 0, (1 << CODE_BITS) - 1
+    """Bracketing search over short replica runs for the code nearest the reference period.
+
+    The ring frequency is close to linear in the DAC current, so each round
+    runs three codes in parallel around the code interpolated from the last.
+    """
+    top = (1 << CODE_BITS) - 1
     tried = {}
 
-    def period(code):
-        if code not in tried:
-            tried[code] = replica_period(header, cells, code, folder, vdd)
-            shown = "no oscillation" if tried[code] is None else f"{tried[code] * 1e12:.1f} ps"
+    def run_round(codes):
+        codes = sorted({min(max(code, 1), top) for code in codes} - set(tried))
+        with concurrent.futures.ThreadPoolExecutor(len(codes) or 1) as pool:
+            periods = list(pool.map(lambda code: replica_period(header, cells, code, folder, vdd), codes))
+        for code, period in zip(codes, periods):
+            tried[code] = period
+            shown = "no divided clock within the run" if period is None else f"{period * 1e12:.1f} ps"
             print(f"code search: code {code} gives a divided period of {shown}", flush=True)
-        return tried[code]
 
-    # keep the slowest code that is still at or above 4 GHz as high
-    while high - low > 1:
-        middle = (low + high) // 2
-        value = period(middle)
-        if value is not None and value <= REFERENCE_PERIOD:
-            high = middle
-        else:
-            low = middle
-    candidates = [code for code in (low, high) if period(code) is not None]
-    if not candidates:
-        raise RuntimeError("the replica does not oscillate at any code tried")
-    best = min(candidates, key=lambda code: abs(period(code) - REFERENCE_PERIOD))
+    run_round([top // 3, 2 * top // 3, top])
+    for _ in range(SEARCH_ROUNDS):
+        running = sorted((code, period) for code, period in tried.items() if period is not None)
+        if len(running) < 2:
+            raise RuntimeError("the replica oscillates at fewer than two of the codes tried")
+        codes = np.array([code for code, _ in running], dtype=float)
+        frequencies = np.array([1 / period for _, period in running])
+        target = 1 / REFERENCE_PERIOD
+        nearest = np.argsort(np.abs(frequencies - target))[:2]
+        slope = (frequencies[nearest[1]] - frequencies[nearest[0]]) / (codes[nearest[1]] - codes[nearest[0]])
+        estimate = int(round(codes[nearest[0]] + (target - frequencies[nearest[0]]) / slope))
+        below = [code for code, period in running if period >= REFERENCE_PERIOD]
+        above = [code for code, period in running if period <= REFERENCE_PERIOD]
+        if below and above and min(above) - max(below) == 1:
+            break
+        run_round([estimate - 1, estimate, estimate + 1])
+    running = {code: period for code, period in tried.items() if period is not None}
+    best = min(running, key=lambda code: abs(running[code] - REFERENCE_PERIOD))
+    below = [code for code, period in running.items() if period >= REFERENCE_PERIOD]
+    above = [code for code, period in running.items() if period <= REFERENCE_PERIOD]
+    if not (below and above and min(above) - max(below) == 1):
+        raise RuntimeError(f"the code search did not bracket 4 GHz between neighbouring codes: {sorted(running.items())}")
     return best, tried
+
+
+def driver_lines(schedule):
+    """Limiting amplifier driving the channel."""
+    return stimulus.driver_lines("drv", "txp", "txn", "vterm", schedule)
 
 
 def lane_deck(header, cells, code, schedule, stop, vdd):
@@ -125,7 +224,7 @@ def lane_deck(header, cells, code, schedule, stop, vdd):
     lines += bias_lines(code)
     lines += ["* limiting amplifier, back-terminated to the receiver's supply",
               "Vterm vterm 0 {vdd}"]
-    lines += stimulus.driver_lines("drv", "txp", "txn", "vterm", schedule)
+    lines += driver_lines(schedule)
     lines += [
         "xchannel txp txn padp padn channel",
         "xlane padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(CODE_BITS))
@@ -136,16 +235,16 @@ def lane_deck(header, cells, code, schedule, stop, vdd):
     for name in ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)]:
         lines.append(f"Cload_{name} {name} 0 1f")
     vectors = lane_vectors()
-    lines += [
-        f".tran 1p {stop:.4g} 0 1p",
+    analysis = "\n".join([
+        f".tran 1p {stop:.4g} 0 {MAX_STEP}",
         ".control",
         "save " + " ".join(vectors.values()) + " i(vip)",
         "run",
         "wrdata lane.dat " + " ".join(vectors.values()) + " i(vip)",
         ".endc",
         ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    ])
+    return "\n".join(lines) + "\n", analysis + "\n"
 
 
 def lane_vectors():
@@ -170,22 +269,29 @@ def level_at(t, v, times, vdd):
 
 
 def demux_bits(t, wave, vdd, edges_a, edges_b):
-    """Map every demux output bit to the sampling edge whose decision it should carry."""
+    """Map every demux output bit to the sampling edge whose decision it should carry.
+
+    The word register loads on the wck edge that follows ck0 edge n. Demux A
+    then holds the decisions of ck0 edges n-8 to n-1 in q0 to q7, and demux B
+    those of the eight ck180 edges before ck0 edge n.
+    """
     word_edges = measure.edges(t, wave["wck"], vdd / 2, +1)
     presented = []
     for word_time in word_edges:
         read = word_time + WORD_READ_DELAY
         if read > t[-1]:
             break
-        for stream, edges in (("a", edges_a), ("b", edges_b)):
-            before = np.nonzero(edges < word_time)[0]
-            if len(before) < 8 + DEMUX_SKIP:
-                continue
-            last = before[-1] - DEMUX_SKIP
+        last_a = np.nonzero(edges_a < word_time)[0]
+        if len(last_a) < 9:
+            continue
+        clock_edge = edges_a[last_a[-1]]
+        last_b = np.nonzero(edges_b < clock_edge)[0]
+        if len(last_b) < 8:
+            continue
+        for stream, newest in (("a", last_a[-1] - 1), ("b", last_b[-1])):
             for bit in range(8):
-                edge_index = last - 7 + bit
                 value = int(np.interp(read, t, wave[f"q{stream}{bit}"]) > vdd / 2)
-                presented.append((stream, edge_index, value, word_time))
+                presented.append((stream, newest - 7 + bit, value, word_time))
     return presented
 
 
@@ -244,6 +350,9 @@ def measure_lane(t, wave, current, schedule, vdd):
     figures["errors_after_fourth"] = after_fourth
     figures["errors_after_second"] = after_second
     figures["bits_compared"] = int(np.sum((judged["sampled"] == 1) & shown_at_demux))
+    missing = np.nonzero(~shown_at_demux)[0]
+    if len(missing):
+        print(f"bits never shown at the demux outputs: {missing.tolist()}")
 
     # inner eye and centring for each burst
     heights, widths, centring = [], [], []
@@ -276,9 +385,22 @@ def measure_lane(t, wave, current, schedule, vdd):
     shown = ~np.isnan(first_word)
     if not np.any(shown):
         raise RuntimeError("no burst bit reached the demux outputs")
-    latency = measure.latency(sent_times[shown] + pad_delay, first_word[shown],
-                              np.arange(len(sent_bits))[shown])
+    word_times = np.unique(first_word[shown])
+    word_first_bit = [int(np.min(np.nonzero(first_word == word)[0])) for word in word_times]
+    latency = measure.latency(sent_times + pad_delay, word_times, word_first_bit)
     figures["pad_to_word_latency_ui"] = max(latency) / UI
+
+    # clock-path delay from a crossing at the cml2cmos input to the next sampling edge
+    crossing_times = measure.crossings(t, diff, 0.0)
+    in_bursts = np.zeros(len(crossing_times), dtype=bool)
+    for burst_begin, burst_end in slices:
+        in_bursts |= (crossing_times > starts[burst_begin + FIRST_JUDGED] - UI / 2) & (
+            crossing_times < starts[burst_end - 1] + UI / 2)
+    following = np.searchsorted(sample_times, crossing_times[in_bursts])
+    valid = following < len(sample_times)
+    delays = (sample_times[following[valid]] - crossing_times[in_bursts][valid]) / UI
+    figures["clock_path_delay_ui"] = float(np.mean(delays))
+    figures["clock_path_spread_ui"] = float(np.ptp(delays))
     figures["channel_delay_ui"] = pad_delay / UI
     return figures, {"starts": starts, "bits": sent_bits, "slices": slices, "eyes": eyes,
                      "samples": sample_times, "diff": diff}
@@ -299,6 +421,12 @@ def plot_eye(t, details, path):
                       color=colours[index % 2], linewidth=0.4, alpha=0.5)
         axis.axvline(eye["centre"] / UI, color=colours[index % 2], linestyle="--", linewidth=1,
                      label=f"burst {index + 1} eye centre")
+        first, last = details["starts"][begin + 4], details["starts"][end - 1] + UI
+        samples = details["samples"][(details["samples"] >= first) & (details["samples"] < last)]
+        bit_index = np.searchsorted(details["starts"], samples, side="right") - 1
+        phases = (samples - details["starts"][bit_index]) / UI
+        axis.plot(phases, np.full(len(phases), (-1) ** index * 20.0), "|", color=colours[index % 2],
+                  markersize=8)
     axis.set_xlabel("time in UI from the bit start")
     axis.set_ylabel("differential voltage (mV)")
     axis.set_title("Eye at the sampler inputs")
@@ -330,7 +458,7 @@ def main():
     # code for the 4 GHz ring
     if args.code is None:
         code, _ = find_code(header, cells, folder, vdd)
-        print("code_source = bisection over replica runs (stands in for the frequency loop)")
+        print("code found by a bracketing search over replica runs, standing in for the frequency loop")
     else:
         code = args.code
     print(f"code = {code}", flush=True)
@@ -339,7 +467,10 @@ def main():
     schedule = stimulus.schedule(lead_in=LEAD_IN, step=args.step)
     stop = schedule["end"] + schedule_tail()
     print(f"lane: transient to {stop * 1e9:.2f} ns", flush=True)
-    spice.run(lane_deck(header, cells, code, schedule, stop, vdd), folder, "lane")
+    body, analysis = lane_deck(header, cells, code, schedule, stop, vdd)
+    guess = lane_guess(replica_point(header, cells, code, folder),
+                       front_point(header, cells, code, folder, driver_lines(schedule)))
+    spice.run(body + initial_lines(guess) + analysis, folder, "lane")
     vectors = lane_vectors()
     names = list(vectors) + ["ivdd"]
     data = spice.read_wrdata(folder / "lane.dat", names)
@@ -356,7 +487,7 @@ def main():
 
 def schedule_tail():
     """Time after the last bit for it to cross the channel and reach the words."""
-    return 3 * WORD_PERIOD + 1.5e-9
+    return 1.5 * WORD_PERIOD + 1.5e-9
 
 
 if __name__ == "__main__":

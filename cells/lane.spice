@@ -21,7 +21,7 @@ xdiv ck180 ck0 wck wckb rstb vdd vss div8 wire_cap={wire_cap}
 xc2c dp dn d db vbn vdd vss cml2cmos wire_cap={wire_cap}
 xgen d db vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={clock_wire_cap}
 xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wire_cap={clock_wire_cap}
-xck ph2 ph6 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
+xck ph0 ph4 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
 
 * replica ring with the main ring's loads
 xrep vbn vbp rst rstb rep_div vdd vss replica wire_cap={wire_cap} clock_wire_cap={clock_wire_cap}
@@ -46,14 +46,6 @@ Cw_hps hps vss {clock_wire_cap*cap_scale}
 Cw_hpsb hpsb vss {clock_wire_cap*cap_scale}
 Cw_hpl hpl vss {clock_wire_cap*cap_scale}
 Cw_hplb hplb vss {clock_wire_cap*cap_scale}
-Cw_ph0 ph0 vss {clock_wire_cap*cap_scale}
-Cw_ph1 ph1 vss {clock_wire_cap*cap_scale}
-Cw_ph2 ph2 vss {clock_wire_cap*cap_scale}
-Cw_ph3 ph3 vss {clock_wire_cap*cap_scale}
-Cw_ph4 ph4 vss {clock_wire_cap*cap_scale}
-Cw_ph5 ph5 vss {clock_wire_cap*cap_scale}
-Cw_ph6 ph6 vss {clock_wire_cap*cap_scale}
-Cw_ph7 ph7 vss {clock_wire_cap*cap_scale}
 .ends lane
 
 * Replica ring with the main ring's loads
@@ -62,11 +54,11 @@ Cw_ph7 ph7 vss {clock_wire_cap*cap_scale}
 * generator held idle through the same driver cells
 xgen vss vdd vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={clock_wire_cap}
 xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wire_cap={clock_wire_cap}
-xck ph2 ph6 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
+xck ph0 ph4 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
 
 * dummy sampler, demux and divider loads
-xsa vdd vss ck0 sa sab vdd vss sampler wire_cap={clock_wire_cap}
-xsb vdd vss ck180 sb sbb vdd vss sampler wire_cap={clock_wire_cap}
+xsa vss vdd ck0 sa sab vdd vss sampler wire_cap={clock_wire_cap}
+xsb vss vdd ck180 sb sbb vdd vss sampler wire_cap={clock_wire_cap}
 xdma sa ck0 div qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 vdd vss demux wire_cap={wire_cap}
 xdmb sb ck0 div qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd vss demux wire_cap={wire_cap}
 xdiv ck180 ck0 div divb rstb vdd vss div8 wire_cap={wire_cap}
@@ -76,14 +68,6 @@ Cw_hps hps vss {clock_wire_cap*cap_scale}
 Cw_hpsb hpsb vss {clock_wire_cap*cap_scale}
 Cw_hpl hpl vss {clock_wire_cap*cap_scale}
 Cw_hplb hplb vss {clock_wire_cap*cap_scale}
-Cw_ph0 ph0 vss {clock_wire_cap*cap_scale}
-Cw_ph1 ph1 vss {clock_wire_cap*cap_scale}
-Cw_ph2 ph2 vss {clock_wire_cap*cap_scale}
-Cw_ph3 ph3 vss {clock_wire_cap*cap_scale}
-Cw_ph4 ph4 vss {clock_wire_cap*cap_scale}
-Cw_ph5 ph5 vss {clock_wire_cap*cap_scale}
-Cw_ph6 ph6 vss {clock_wire_cap*cap_scale}
-Cw_ph7 ph7 vss {clock_wire_cap*cap_scale}
 Cw_ck0 ck0 vss {wire_cap*cap_scale}
 Cw_ck180 ck180 vss {wire_cap*cap_scale}
 Cw_sa sa vss {wire_cap*cap_scale}

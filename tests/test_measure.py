@@ -4,18 +4,10 @@ import numpy as np
 import pytest
 
 from model import measure
+from model.stimulus import prbs7
 
 UI = 125e-12
 PS = 1e-12
-
-
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
 
 
 def lane_pattern():

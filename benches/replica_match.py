@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Main ring against replica"""
+
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+from model import measure, spice  # noqa: E402
+
+STOP = 10e-9
+SETTLE = 2e-9
+
+
+IDLE_DRIVER = ["* limiting amplifier holding logic 0",
+               "Rdrvp vterm txp 50",
+               "Rdrvn vterm txn 50",
+               "Idrv txp 0 10m"]
+
+
+def idle_deck(header, cells, code):
+    """Lane with the line idle, so the main ring free-runs beside the replica."""
+    lines = [f"Main ring against replica at code {code}", header, cells,
+             f".include {ROOT / 'cells' / 'lane.spice'}",
+             f".include {ROOT / 'benches' / 'channel.spice'}"]
+    lines += lane.bias_lines(code)
+    lines += ["Vterm vterm 0 {vdd}"] + IDLE_DRIVER + [
+        "xchannel txp txn padp padn channel",
+        "xlane padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(lane.CODE_BITS))
+        + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
+        + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div vdd 0 lane",
+    ]
+    for name in ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)]:
+        lines.append(f"Cload_{name} {name} 0 1f")
+    analysis = [
+        f".tran 1p {STOP:.4g} 0 {lane.MAX_STEP}",
+        ".control",
+        "save v(xlane.ck0) v(xlane.xrep.ck0)",
+        "run",
+        "wrdata idle.dat v(xlane.ck0) v(xlane.xrep.ck0)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", "\n".join(analysis) + "\n"
+
+
+def mean_period(t, v, vdd):
+    """Average period over the whole edges after settling."""
+    rising = measure.edges(t, v, vdd / 2, +1)
+    rising = rising[rising > SETTLE]
+    if len(rising) < 3:
+        raise RuntimeError("fewer than three clock edges after settling")
+    return (rising[-1] - rising[0]) / (len(rising) - 1)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--code", type=int, help="skip the code search")
+    parser.add_argument("--folder")
+    args = parser.parse_args()
+
+    folder = pathlib.Path(args.folder or ROOT / "build" / "replica_match" / args.corner)
+    header, cells = spice.signoff_inputs(args.corner)
+    vdd = spice.corners()[args.corner]["vdd"]
+    code = args.code
+    if code is None:
+        code, _ = lane.find_code(header, cells, folder, vdd)
+    print(f"code = {code}", flush=True)
+
+    # one run with both rings free-running
+    body, analysis = idle_deck(header, cells, code)
+    guess = lane.lane_guess(lane.replica_point(header, cells, code, folder),
+                            lane.front_point(header, cells, code, folder, IDLE_DRIVER))
+    spice.run(body + lane.initial_lines(guess) + analysis, folder, "idle")
+    data = spice.read_wrdata(folder / "idle.dat", ["main", "replica"])
+    main_period = mean_period(data["x"], data["main"], vdd)
+    replica_period = mean_period(data["x"], data["replica"], vdd)
+    print(f"main_frequency_ghz = {1e-9 / main_period:.6g}")
+    print(f"replica_frequency_ghz = {1e-9 / replica_period:.6g}")
+    print(f"main_minus_replica_pct = {100 * (replica_period / main_period - 1):.4g}")
+
+
+if __name__ == "__main__":
+    main()

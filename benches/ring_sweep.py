@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Replica ring frequency against DAC code"""
+
+import argparse
+import concurrent.futures
+import pathlib
+import sys
+import tempfile
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import spice  # noqa: E402
+
+CELLS = ["starved_inv", "hpsg", "mo", "clkbuf", "idac"]
+TARGET_HZ = 4e9
+COARSE_CODES = [384, 512, 640, 768, 896, 1023]
+SETTLE = 1.5e-9
+STOP = 4.5e-9
+
+# Phase pair that drives clkbuf, as on the main ring
+CLOCK_PHASE = 0
+
+
+def code_sources(code):
+    lines = []
+    for bit in range(10):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines.append(f"Vcode{bit} code{bit} 0 {level}")
+    return "\n".join(lines)
+
+
+def deck(corner, code, phase=CLOCK_PHASE):
+    codes = " ".join(f"code{bit}" for bit in range(10))
+    phases = " ".join(f"ph{k}" for k in range(8))
+    return f"""* Replica ring at code {code}
+{spice.header(corner)}
+{spice.netlist(CELLS)}
+
+* Supply and codes
+Vdd vdd 0 {{vdd}}
+{code_sources(code)}
+
+* Bias block stand-in, 20 uA with its output resistance and wiring
+Iref 0 iref_src 20u
+Rref_out iref_src 0 {{2meg*res_scale}}
+Rref_wire iref_src iref {{200*res_scale}}
+Cref iref_src 0 {{20f*cap_scale}}
+
+* Replica: generator with d low, ring, clock buffer and its loads
+Vdata_low dlow 0 0
+Vdata_high dhigh 0 {{vdd}}
+Xgen dlow dhigh vbn vbp hps hpsb hps_late hps_lateb vdd 0 hpsg
+Xdac {codes} iref vbn vbp vdd 0 idac
+Vrst rst_src 0 pwl(0 {{vdd}} 100p {{vdd}} 115p 0)
+Rrst rst_src rst {{1k*res_scale}}
+Xring hps hpsb hps_late hps_lateb vbn vbp rst {phases} vdd 0 mo
+Xbuf ph{phase} ph{phase + 4} ck0 ck180 vbn vbp vdd 0 clkbuf
+Cck0 ck0 0 {{10f*cap_scale}}
+Cck180 ck180 0 {{4f*cap_scale}}
+
+.control
+tran 0.5p {STOP} 0 0.5p
+wrdata wave.txt v(ph0) v(ck0) i(vdd) v(vbn) v(vbp)
+.endc
+.end
+"""
+
+
+def rising_crossings(time, value, level):
+    above = value >= level
+    index = np.where(~above[:-1] & above[1:])[0]
+    frac = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + frac * (time[index + 1] - time[index])
+
+
+def measure(corner, code, workdir):
+    folder = pathlib.Path(workdir) / f"{corner}_code{code}"
+    spice.run(deck(corner, code), folder)
+    wave = spice.read_wrdata(folder / "wave.txt", ["ph0", "ck0", "idd", "vbn", "vbp"])
+    vdd = spice.corners()[corner]["vdd"]
+    edges = rising_crossings(wave["x"], wave["ph0"], vdd / 2)
+    edges = edges[edges > SETTLE]
+    if len(edges) < 6:
+        return code, float("nan"), float("nan")
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    window = (wave["x"] >= edges[0]) & (wave["x"] <= edges[-1])
+    current = -np.trapezoid(wave["idd"][window], wave["x"][window]) / (edges[-1] - edges[0])
+    return code, 1.0 / period, current * vdd
+
+
+def sweep(corner, codes, workdir, results):
+    todo = [code for code in codes if code not in results]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for code, freq, power in pool.map(lambda c: measure(corner, c, workdir), todo):
+            results[code] = (freq, power)
+            print(f"  code {code:4d}: {freq / 1e9:.4f} GHz, {power * 1e3:.3f} mW", flush=True)
+
+
+def crossing_code(results):
+    codes = sorted(c for c in results if np.isfinite(results[c][0]))
+    freqs = [results[c][0] for c in codes]
+    for low, high, f_low, f_high in zip(codes, codes[1:], freqs, freqs[1:]):
+        if f_low <= TARGET_HZ <= f_high:
+            return low + (TARGET_HZ - f_low) / (f_high - f_low) * (high - low)
+    return None
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
+    parser.add_argument("--workdir", help="folder for the ngspice runs (default: a new temporary folder)")
+    parser.add_argument("--no-doc", action="store_true", help="do not write doc/ring_sweep_<corner>.md")
+    args = parser.parse_args()
+    workdir = args.workdir or tempfile.mkdtemp(prefix=f"ring_sweep_{args.corner}_")
+
+    # Coarse sweep
+    print(f"ring_sweep {args.corner}: coarse codes in {workdir}", flush=True)
+    results = {}
+    sweep(args.corner, COARSE_CODES, workdir, results)
+    estimate = crossing_code(results)
+    if estimate is None:
+        print("ring_sweep: 4 GHz is outside the coarse sweep", flush=True)
+        sys.exit(1)
+
+    # Fine sweep around the crossing
+    centre = int(round(estimate))
+    fine = [code for code in range(centre - 2, centre + 2) if 0 < code < 1024]
+    print(f"ring_sweep {args.corner}: fine codes {fine[0]} to {fine[-1]}", flush=True)
+    sweep(args.corner, fine, workdir, results)
+
+    # 4 GHz code and step
+    fine_freqs = np.array([results[c][0] for c in fine])
+    steps = np.diff(fine_freqs) / fine_freqs[:-1] * 100
+    code_4g = min(fine, key=lambda c: abs(results[c][0] - TARGET_HZ))
+    step_pct = float(np.max(np.abs(steps)))
+    monotonic = bool(np.all(np.diff([results[c][0] for c in sorted(results)]) > 0))
+    print(f"code_4ghz = {code_4g}")
+    print(f"freq_at_code_ghz = {results[code_4g][0] / 1e9:.5f}")
+    print(f"step_pct = {step_pct:.4f}")
+    print(f"power_mw = {results[code_4g][1] * 1e3:.4f}")
+    print(f"monotonic = {int(monotonic)}")
+
+    if not args.no_doc:
+        write_doc(args.corner, results, code_4g, step_pct, monotonic)
+
+
+def write_doc(corner, results, code_4g, step_pct, monotonic):
+    lines = [f"# Ring code sweep, {corner} corner", "",
+             f"This file is generated by `benches/ring_sweep.py --corner {corner}` and is overwritten on each run. "
+             "Every figure comes from schematic (transistor) simulation in ngspice of the replica "
+             "configuration: hpsg with d held low, mo, idac with a 20 uA reference through its source "
+             "impedance, and clkbuf into 10 fF and 4 fF. The frequency is the average period of ph0 over "
+             f"the last {(STOP - SETTLE) * 1e9:.1f} ns of a {STOP * 1e9:.1f} ns run after the reset is released.", "",
+             "| Code | Frequency (GHz) | Supply power (mW) |", "|---|---|---|"]
+    for code in sorted(results):
+        freq, power = results[code]
+        lines.append(f"| {code} | {freq / 1e9:.4f} | {power * 1e3:.3f} |")
+    lines += ["", "| Figure | Value |", "|---|---|",
+              f"| Code nearest 4 GHz | {code_4g} |",
+              f"| Largest one-code step near 4 GHz | {step_pct:.3f} % |",
+              f"| Frequency rises with every code swept | {'yes' if monotonic else 'no'} |", ""]
+    path = ROOT / "doc" / f"ring_sweep_{corner}.md"
+    path.write_text("\n".join(lines))
+    print(f"ring_sweep: wrote {path.relative_to(ROOT)}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
