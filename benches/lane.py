@@ -86,10 +86,28 @@ def front_point(header, cells, code, folder, driver):
     return named
 
 
-def replica_point(header, cells, code, folder):
-    """Operating point of the bias and the replica under reset."""
-    body, _ = replica_deck(header, cells, code)
-    return spice.operating_point(body, folder, "replica_op")
+def bias_point(header, cells, code, folder):
+    """Operating point of the bias block and the DAC alone."""
+    lines = ["Bias operating point", header, cells] + bias_lines(code) + BIAS_INSTANCES
+    return spice.operating_point("\n".join(lines) + "\n", folder, "bias")
+
+
+def reset_state(header, cells, folder):
+    """Operating point of the bias and the replica under reset, at the first code that converges.
+
+    The replica's latches have no reset, and its operating point converges
+    only from some starting points. The reset state of the ring and its loads
+    hardly depends on the code, so one converged state serves every code, with
+    the bias lines taken from each code's own bias operating point.
+    """
+    top = (1 << CODE_BITS) - 1
+    for code in (top, 2 * top // 3, top // 2, top // 3):
+        body, _ = replica_deck(header, cells, code)
+        try:
+            return spice.operating_point(body, pathlib.Path(folder) / "reset_state", f"code_{code}")
+        except spice.SpiceError:
+            print(f"reset state: the replica's operating point failed at code {code}", flush=True)
+    raise RuntimeError("the replica's operating point failed at every code tried")
 
 
 def lane_guess(replica, front):
@@ -147,11 +165,13 @@ def replica_deck(header, cells, code):
     return "\n".join(lines) + "\n", analysis + "\n"
 
 
-def replica_period(header, cells, code, folder, vdd):
+def replica_period(header, cells, code, folder, vdd, state):
     """Eight ring periods of the replica at one code, with its divider checked."""
     run_folder = pathlib.Path(folder) / f"replica_{code}"
     body, analysis = replica_deck(header, cells, code)
-    spice.run_from_op(body, analysis, run_folder, "replica")
+    start = dict(state)
+    start.update(bias_point(header, cells, code, run_folder))
+    spice.run(body + initial_lines(start) + analysis, run_folder, "replica")
     data = spice.read_wrdata(run_folder / "replica.dat", ["ck0", "div"])
     t = data["x"]
     try:
@@ -176,11 +196,12 @@ def find_code(header, cells, folder, vdd):
     """
     top = (1 << CODE_BITS) - 1
     tried = {}
+    state = reset_state(header, cells, folder)
 
     def run_round(codes):
         codes = sorted({min(max(code, 1), top) for code in codes} - set(tried))
         with concurrent.futures.ThreadPoolExecutor(len(codes) or 1) as pool:
-            periods = list(pool.map(lambda code: replica_period(header, cells, code, folder, vdd), codes))
+            periods = list(pool.map(lambda code: replica_period(header, cells, code, folder, vdd, state), codes))
         for code, period in zip(codes, periods):
             tried[code] = period
             shown = "no divided clock within the run" if period is None else f"{period * 1e12:.1f} ps"
@@ -208,7 +229,7 @@ def find_code(header, cells, folder, vdd):
     above = [code for code, period in running.items() if period <= REFERENCE_PERIOD]
     if not (below and above and min(above) - max(below) == 1):
         raise RuntimeError(f"the code search did not bracket 4 GHz between neighbouring codes: {sorted(running.items())}")
-    return best, tried
+    return best, state
 
 
 def driver_lines(schedule):
@@ -435,6 +456,10 @@ def plot_eye(t, details, path):
     figure.savefig(path)
     plt.close(figure)
 
+    # keep the committed plot small
+    from PIL import Image
+    Image.open(path).convert("RGB").quantize(colors=64).save(path, optimize=True)
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -457,10 +482,11 @@ def main():
 
     # code for the 4 GHz ring
     if args.code is None:
-        code, _ = find_code(header, cells, folder, vdd)
+        code, state = find_code(header, cells, folder, vdd)
         print("code found by a bracketing search over replica runs, standing in for the frequency loop")
     else:
         code = args.code
+        state = reset_state(header, cells, folder)
     print(f"code = {code}", flush=True)
 
     # whole lane run
@@ -468,8 +494,7 @@ def main():
     stop = schedule["end"] + schedule_tail()
     print(f"lane: transient to {stop * 1e9:.2f} ns", flush=True)
     body, analysis = lane_deck(header, cells, code, schedule, stop, vdd)
-    guess = lane_guess(replica_point(header, cells, code, folder),
-                       front_point(header, cells, code, folder, driver_lines(schedule)))
+    guess = lane_guess(state, front_point(header, cells, code, folder, driver_lines(schedule)))
     spice.run(body + initial_lines(guess) + analysis, folder, "lane")
     vectors = lane_vectors()
     names = list(vectors) + ["ivdd"]

@@ -71,13 +71,14 @@ def main():
     vdd = spice.corners()[args.corner]["vdd"]
     code = args.code
     if code is None:
-        code, _ = lane.find_code(header, cells, folder, vdd)
+        code, state = lane.find_code(header, cells, folder, vdd)
+    else:
+        state = lane.reset_state(header, cells, folder)
     print(f"code = {code}", flush=True)
 
     # one run with both rings free-running
     body, analysis = idle_deck(header, cells, code)
-    guess = lane.lane_guess(lane.replica_point(header, cells, code, folder),
-                            lane.front_point(header, cells, code, folder, IDLE_DRIVER))
+    guess = lane.lane_guess(state, lane.front_point(header, cells, code, folder, IDLE_DRIVER))
     spice.run(body + lane.initial_lines(guess) + analysis, folder, "idle")
     data = spice.read_wrdata(folder / "idle.dat", ["main", "replica"])
     main_period = mean_period(data["x"], data["main"], vdd)

@@ -43,7 +43,7 @@ Findings
    * - DR6
      - A 160 UI run ends before burst 2's last word reaches the demux outputs, and a noiseless ring may never start.
      - Likely to cost prbs_bits
-     - The lane run ends with a tail of three word periods plus 1.5 ns after the last bit. The ring starts from its reset (see C1) instead of an initial condition.
+     - The lane run ends with a tail of 1.5 word periods plus 1.5 ns after the last bit. Both rings start in their reset state (see C1) and begin to run when ``rst`` is released at 0.1 ns.
      - ``bits_compared`` and ``pad_to_word_latency_ui`` printed by the lane bench.
    * - DR7
      - The crossing spread at the generator input moves each sampling edge, and a cml2cmos offset shifts rising against falling crossings.
@@ -68,8 +68,8 @@ Findings
    * - C1
      - At power-up both lines of each ring pair can sit at equal levels, a stable state that the realignment stage cannot leave. A lane started from an initial condition hides it.
      - Blocks every lane row on silicon
-     - ``mo`` has a ``rst`` port that pulls two lines of one pair low, which no equal-level state satisfies. The lane and every ring bench release ``rst`` after the bias settles, with no initial condition.
-     - ``make realign`` start-up case at tt, ss and ff. Every lane run starts through the reset.
+     - ``mo`` has a ``rst`` port that pulls two lines of one pair low, which no equal-level state satisfies. The lane and every ring bench release ``rst`` after the bias settles.
+     - ``make realign`` start-up case at tt, ss and ff, with no initial condition. The lane starts from the reset state found by an operating point (see ``doc/failures/lane-operating-point.md``) and releases ``rst``.
    * - C2
      - The model's 24-bit margin sees only the nominal ring, whose frequency error is at most 0.2%, while a mismatch seed may be 0.4% off.
      - Overstates timing_margin

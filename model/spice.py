@@ -118,20 +118,6 @@ def operating_point(body, folder, name="op", timeout=None):
     return values
 
 
-def run_from_op(body, analysis, folder, name="run", timeout=None):
-    """Run an analysis from the operating point found first on its own.
-
-    The transient's own operating point fails on the whole lane (its latches
-    have no reset), while a plain .op with source stepping converges, so the
-    second run gets that solution as .nodeset guesses.
-    """
-    values = operating_point(body, folder, name + "_op", timeout)
-    items = [f"v({node})={value:.6g}" for node, value in values.items()]
-    nodesets = "\n".join(".nodeset " + " ".join(items[index:index + 8])
-                          for index in range(0, len(items), 8))
-    return run(body + nodesets + "\n" + analysis, folder, name, timeout)
-
-
 def measures(log):
     """Values of .meas and print lines ("name = number") in a log."""
     values = {}

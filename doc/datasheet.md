@@ -29,6 +29,18 @@ majolica-lock receives 8 Gb/s NRZ bursts and delivers 16-bit words at 500 MHz wi
 
 ## Performance at typical
 
-DATASHEET_TABLE
+| Parameter | Value | Run |
+|---|---|---|
+| Differential return loss, 100 MHz to 4 GHz | 18.2 dB (ss 15.6, ff 18.0) | `input` bench |
+| CTLE boost at 4 GHz | 7.2 dB (ss 6.6, ff 6.2) | `ctle` bench |
+| CTLE input capacitance | 7.4 fF a side | an ac run of the CTLE input at tt, not kept as a bench |
+| Ring DAC step near 4 GHz | 0.11% | `make ring-sweep` |
+| Wrong bits after the fourth of each burst, two bursts with a 0.5 UI step | 0 | `lane` bench, code 669 |
+| Eye at the sampler inputs | 307 mV, 0.956 UI | `lane` bench |
+| Worst sampling edge from the eye centre | 0.069 UI | `lane` bench |
+| Pad-to-word latency | 17.6 UI | `lane` bench |
+| Energy | 0.212 pJ/bit (1.7 mW) | `lane` bench |
+
+A lane run compares 128 bits, which proves no error rate.
 
 The other corners, the mismatch run, the model, the logic and the IBIS-AMI views are not built yet. `signoff/pending` lists each of them.

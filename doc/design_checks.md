@@ -12,15 +12,15 @@ These are the recorded results of the design-review runs and the block benches. 
 | ss | 631 | 0.108% | yes |
 | ff | 756 | 0.104% | yes |
 
-Every corner puts 4 GHz between codes 500 and 1000 with a step below 0.2%. With its real lane loads (two samplers, two demuxes and the divider) the replica needs code CODE_TT at tt (lane bench, `make lane`).
+Every corner puts 4 GHz between codes 500 and 1000 with a step below 0.2%. With its real lane loads (two samplers, two demuxes and the divider) the replica needs code 669 at tt (lane bench, `make lane`).
 
 ## Main ring against replica (DR2)
 
-REPLICA_MATCH
+`make replica-match` at tt runs the whole lane with the line idle at logic 0, so the main ring free-runs in its lane loads beside the replica, and compares the average periods of the two `ck0` clocks over 8 ns after the first 2 ns, with no mismatch. At code 672 both ran at 4.01606 GHz, a difference of 1.5e-6 percent, well inside the 0.05% line of the plan. The ss and ff runs are not made yet.
 
 ## Clock path (DR1)
 
-The lane bench at tt prints the delay from a crossing at the cml2cmos input (which is also the sampler input) to the next sampling edge. CLOCK_PATH
+The lane bench at tt prints the delay from a crossing at the cml2cmos input (which is also the sampler input) to the next sampling edge. At code 669 the mean over the judged transitions of both bursts is 0.504 UI, with a spread of 0.134 UI peak to peak, and the worst sampling edge lies 0.069 UI from its burst's eye centre. The sampling clock is taken from ph0 and ph4, the phase pair that puts the edge nearest half a UI after the crossing.
 
 The only untracked parts are the cml2cmos and the sampler aperture. The cml2cmos delay is 13.4 ps at tt, 15.9 ps at ss and 11.8 ps at ff (its own bench, driven through 300 Ω a side with 30 ps edges, loaded by an hpsg), a spread of 0.032 UI, which is above the plan's 0.03 UI line before the sampler aperture is added. The clock-path delay at ss and ff waits on the lane at those corners.
 
