@@ -19,7 +19,7 @@ Findings
      - About 30 to 60 ps of plain CMOS delay between the data crossing and the sampling edge does not follow the DAC code, which spreads the sampling phase by 0.2 to 0.34 UI over corners.
      - Blocks centring at ss and ff
      - Every CMOS cell of the clock path is a ``starved_inv`` or a starved gate on ``vbn`` and ``vbp``. The cml2cmos tail is a slave of ``vbn``, so it follows the DAC current.
-     - ``clock_path_delay_ui`` printed by the lane bench at tt. The ``centring`` row at every corner. The ss and ff clock-path delays wait on pending row ``lane:spec:prbs_corners``.
+     - ``clock_path_delay_ui`` printed by the lane bench at every corner (0.504, 0.484 and 0.526 UI at tt, ss and ff). The ``centring`` row at every corner, missed at ff and held by pending row ``lane:spec:centring``.
    * - DR2
      - A replica that drives only its divider runs 1.7 to 4.5% away from the loaded main ring.
      - Blocks ring_frequency and timing_margin

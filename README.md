@@ -46,17 +46,17 @@ Every figure below is from the schematic in ngspice (transistors, with 0.15 fF o
 | Differential return loss, 100 MHz to 4 GHz | 18.2 dB (ss 15.6, ff 18.0) | at least 10 dB (12 dB stretch) | `input` bench |
 | CTLE boost at 4 GHz over DC | 7.2 dB (ss 6.6, ff 6.2) | at least 5 dB at ss | `ctle` bench |
 | DAC code for 4 GHz | 669 (ss 615, ff 698) | 500 to 1000 | `lane` bench, code search |
-| Wrong bits after the fourth of each burst | 0 | 0 | `lane` bench at code 669 |
-| Bits compared, at the sampler and again at the demux outputs | 127 of 128 | at least 120 | `lane` bench |
-| Wrong bits after the second of each burst | 1 (burst 2, third bit, not sampled) | 0 (stretch) | `lane` bench |
-| Eye at the sampler inputs, inner, PRBS bits | 307 mV, 0.956 UI | 60 mV, 0.6 UI at ss | `lane` bench |
-| Worst sampling edge from its burst's eye centre | 0.069 UI | at most 0.1 UI | `lane` bench |
-| Energy, both rings and every clock buffer | 0.212 pJ/bit | at most 1.6 pJ/bit | `lane` bench |
-| Crossing spread at the cml2cmos output | 0.070 UI pp | 0.1 UI pp at ss (budget) | `lane` bench |
-| Pad-to-word latency, worst | 17.6 UI | | `lane` bench |
+| Wrong bits after the fourth of each burst | 0 (ss 0, ff 0) | 0 | `lane` bench at codes 669, 615, 698 |
+| Bits compared, at the sampler and again at the demux outputs | 127 of 128 (ss 127, ff 126) | at least 120 | `lane` bench |
+| Wrong bits after the second of each burst | 1, burst 2's third bit is not sampled (ss 0, ff 2) | 0 (stretch) | `lane` bench |
+| Eye at the sampler inputs, inner, PRBS bits | 307 mV, 0.956 UI (ss 354 mV, 0.952 UI; ff 257 mV, 0.956 UI) | 60 mV, 0.6 UI at ss | `lane` bench |
+| Worst sampling edge from its burst's eye centre | 0.069 UI (ss 0.056, ff 0.138, not met) | at most 0.1 UI | `lane` bench |
+| Energy, both rings and every clock buffer | 0.212 pJ/bit (ss 0.186, ff 0.249) | at most 1.6 pJ/bit at tt | `lane` bench |
+| Crossing spread at the cml2cmos output | 0.070 UI pp (ss 0.077, ff 0.063) | 0.1 UI pp at ss (budget) | `lane` bench |
+| Pad-to-word latency, worst | 17.6 UI (ss 17.7, ff 17.7) | | `lane` bench |
 | Main ring minus replica, no mismatch | 1.5e-6% at code 672 | 0.05% (budget) | `make replica-match` |
 
-The `lane` figures come from one transient run of 23.6 ns at tt, which took about 22 minutes on one core, after a code search of three rounds of three 2.6 ns replica runs (about 4 minutes with three cores). The ss and ff lanes are listed in `signoff/pending` with their state.
+Each corner's `lane` figures come from one transient run of 23.6 ns, which took about 22 minutes on one core at tt, after a code search of three rounds of three 2.6 ns replica runs (about 4 minutes with three cores). The centring row is missed at ff and stands in `signoff/pending` with its figure.
 
 A lane run compares 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
 

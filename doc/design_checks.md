@@ -20,9 +20,9 @@ Every corner puts 4 GHz between codes 500 and 1000 with a step below 0.2%. With 
 
 ## Clock path (DR1)
 
-The lane bench at tt prints the delay from a crossing at the cml2cmos input (which is also the sampler input) to the next sampling edge. At code 669 the mean over the judged transitions of both bursts is 0.504 UI, with a spread of 0.134 UI peak to peak, and the worst sampling edge lies 0.069 UI from its burst's eye centre. The sampling clock is taken from ph0 and ph4, the phase pair that puts the edge nearest half a UI after the crossing.
+The lane bench at tt prints the delay from a crossing at the cml2cmos input (which is also the sampler input) to the next sampling edge. At code 669 the mean over the judged transitions of both bursts is 0.504 UI, with a spread of 0.134 UI peak to peak, and the worst sampling edge lies 0.069 UI from its burst's eye centre. The sampling clock is taken from ph0 and ph4, the phase pair that puts the edge nearest half a UI after the crossing. At ss (code 615) the mean is 0.484 UI with a 0.132 UI spread, and at ff (code 698) 0.526 UI with a 0.216 UI spread, where the worst edge lies 0.138 UI from the eye centre.
 
-The only untracked parts are the cml2cmos and the sampler aperture. The cml2cmos delay is 13.4 ps at tt, 15.9 ps at ss and 11.8 ps at ff (its own bench, driven through 300 Ω a side with 30 ps edges, loaded by an hpsg), a spread of 0.032 UI, which is above the plan's 0.03 UI line before the sampler aperture is added. The clock-path delay at ss and ff waits on the lane at those corners.
+The only untracked parts are the cml2cmos and the sampler aperture. The cml2cmos delay is 13.4 ps at tt, 15.9 ps at ss and 11.8 ps at ff (its own bench, driven through 300 Ω a side with 30 ps edges, loaded by an hpsg), a spread of 0.032 UI, which is above the plan's 0.03 UI line before the sampler aperture is added. 
 
 ## Realignment (`make realign`, tt at code 695 unless noted)
 
