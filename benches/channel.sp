@@ -1,14 +1,19 @@
 Host channel insertion loss at 4 GHz
 .include benches/channel.spice
 
-* Differential ports of 100 ohm
-Vsp sp 0 dc 0 ac 1
-Vsn sn 0 dc 0 ac 1 180
+* Driver ports of 50 ohm a side, back-terminated to the receiver's supply as in the lane
+Vsp sp 0 dc {vdd} ac 1
+Vsn sn 0 dc {vdd} ac 1 180
 Rsp sp inp 50
 Rsn sn inn 50
+Itailp inp 0 5m
+Itailn inn 0 5m
 Xchannel inp inn outp outn channel
-Rlp outp 0 50
-Rln outn 0 50
+
+* Receiver ports of 50 ohm a side to a decoupled centre tap, as the termination
+Rlp outp ct 50
+Rln outn ct 50
+Cct ct 0 1u
 
 .control
 ac lin 1 4e9 4e9

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second reading of the plan later added three cases (C1 to C3). Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
+This table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
 
 Findings
 --------
