@@ -8,7 +8,7 @@ export MPLBACKEND = Agg
 all: build
 
 build:
-	$(PYTHON) -m compileall -q model benches tests
+	$(PYTHON) -m compileall -q sim model benches tests
 	$(PYTHON) -m model.channel --check
 
 test: build

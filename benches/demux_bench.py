@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from model import spice  # noqa: E402
+from sim import spice  # noqa: E402
 
 PERIOD = 250e-12
 FIRST_EDGE = 200e-12

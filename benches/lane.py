@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure, spice, stimulus  # noqa: E402
+from sim import measure, spice, stimulus  # noqa: E402
 
 UI = 125e-12
 WORD_PERIOD = 16 * UI

@@ -11,8 +11,8 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import spice  # noqa: E402
-from model.stimulus import prbs7  # noqa: E402
+from sim import spice  # noqa: E402
+from sim.stimulus import prbs7  # noqa: E402
 
 CELLS = ["starved_inv", "hpsg", "mo", "clkbuf", "idac"]
 UI = 125e-12

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
-from model import measure, spice  # noqa: E402
+from sim import measure, spice  # noqa: E402
 
 STOP = 10e-9
 SETTLE = 2e-9

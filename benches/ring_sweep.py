@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import spice  # noqa: E402
+from sim import spice  # noqa: E402
 
 CELLS = ["starved_inv", "hpsg", "mo", "clkbuf", "idac"]
 TARGET_HZ = 4e9

@@ -10,7 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import channel, spice, stimulus  # noqa: E402
+from model import channel
+from sim import spice, stimulus  # noqa: E402
 
 # Frequency grid of the ac run, which also serves the inverse FFT
 STEP_HZ = 62.5e6

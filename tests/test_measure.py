@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from model import measure
-from model.stimulus import prbs7
+from sim import measure
+from sim.stimulus import prbs7
 
 UI = 125e-12
 PS = 1e-12

@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import spice, stimulus  # noqa: E402
+from sim import spice, stimulus  # noqa: E402
 
 UI = stimulus.UI
 PS = 1e-12
