@@ -239,6 +239,24 @@ def centring(sample_times, starts, ui, centre):
     return float(np.max(np.abs(distances))), distances
 
 
+def sampling_margin(sample_times, starts, ui, eye):
+    """Worst distance in UI from a sample to the nearer edge of the open eye, and every distance.
+
+    The eye is the one inner_eye gives for the same bits: open for width_ui about its centre.
+    A sample outside the open eye has a negative margin.
+    """
+    if not isinstance(eye, dict) or "width_ui" not in eye or "centre" not in eye:
+        raise ValueError("eye must be an inner_eye result with width_ui and centre")
+    width = _number("width_ui", eye["width_ui"])
+    if not 0 <= width <= 1:
+        raise ValueError(f"eye width must lie in [0, 1] UI, got {width}")
+
+    # Subtract each sample's distance from the centre from half the width
+    _, distances = centring(sample_times, starts, ui, eye["centre"])
+    margins = width / 2 - np.abs(distances)
+    return float(margins.min()), margins
+
+
 def crossing_spread(t, v, starts, ui):
     """Peak-to-peak spread of the zero crossings of v about the bit boundaries."""
     t, v = _waveform(t, v)

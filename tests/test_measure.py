@@ -221,6 +221,39 @@ def test_centring_uses_own_bit_and_skips_outside():
     assert abs(worst - 0.55) < 1e-9, worst
 
 
+# Sampling margin
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_sampling_margin_nearer_edge(order):
+    print(f"sampling_margin: eye 0.8 UI wide about 0.45 UI, {order}")
+    starts = 20 * PS + UI * np.arange(6)
+    eye = {"width_ui": 0.8, "centre": 0.45 * UI}
+    offsets = np.array([-0.3, 0.1, 0.0, 0.05, -0.02, 0.2])
+    if order == "worst last":
+        offsets = offsets[::-1]
+    samples = starts + eye["centre"] + offsets * UI
+    worst, margins = measure.sampling_margin(samples, starts, UI, eye)
+    assert abs(worst - 0.1) < 1e-9, worst
+    assert np.allclose(margins, 0.4 - np.abs(offsets), atol=1e-9), margins
+
+
+def test_sampling_margin_negative_outside_eye():
+    print("sampling_margin: a sample beyond the eye edge gives a negative margin")
+    starts = UI * np.arange(3)
+    eye = {"width_ui": 0.4, "centre": 0.5 * UI}
+    samples = starts + np.array([0.5, 0.6, 0.8]) * UI
+    worst, _ = measure.sampling_margin(samples, starts, UI, eye)
+    assert abs(worst - (-0.1)) < 1e-9, worst
+
+
+@pytest.mark.parametrize("eye", [None, {"centre": 0.5 * UI}, {"width_ui": 1.5, "centre": 0.5 * UI},
+                                 {"width_ui": float("nan"), "centre": 0.5 * UI}])
+def test_sampling_margin_rejects_bad_eye(eye):
+    print(f"sampling_margin: rejects eye {eye}")
+    with pytest.raises(ValueError):
+        measure.sampling_margin(UI * np.arange(3) + 0.5 * UI, UI * np.arange(3), UI, eye)
+
+
 # Crossing spread
 
 @pytest.mark.parametrize("early, late", [(4 * PS, -1 * PS), (-1 * PS, 4 * PS)])
