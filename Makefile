@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export MPLBACKEND = Agg
 
-.PHONY: all build test lane lane-behavioural signoff channel-plot ring-sweep realign replica-match clean
+.PHONY: all build test lane lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match clean
 
 all: build
 
@@ -16,6 +16,18 @@ test: build
 
 lane:
 	$(PYTHON) benches/lane.py --corner $(CORNER) --folder build/lane/$(CORNER) --plot doc/plots/eye_$(CORNER).png
+
+model:
+	$(PYTHON) benches/model.py --corner $(CORNER) --folder build/model_bench/$(CORNER)
+
+logic:
+	$(PYTHON) benches/logic.py --folder build/logic --plot doc/plots/training_trace.png
+
+reset:
+	$(PYTHON) benches/reset.py
+
+bringup:
+	$(PYTHON) benches/bringup.py --curve tests/cases/ring_curve_tt.toml
 
 lane-behavioural:
 	$(PYTHON) benches/lane.py --corner tt --folder build/lane/behavioural --behavioural all

@@ -1,0 +1,494 @@
+#!/usr/bin/env python3
+"""Logic bench, loops closed around the ring model"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import resource
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import bringup  # noqa: E402
+from benches.bringup import (  # noqa: E402
+    AFTER_CAL, IDEAL_COUNT, IDEAL_SUM, REGISTERS, START_NS, TARGET_HZ, WINDOW_NS,
+    LogicSimError, bursts, dump, finish, scale, status, write)
+from model.ring import RingCurve  # noqa: E402
+
+CURVE = ROOT / "tests" / "cases" / "ring_curve_tt.toml"
+WORKERS = 2
+MISMATCH = 0.045
+TRACK_WINDOWS = 16
+TOGGLE_WINDOWS = 8
+FREQUENCY_BUDGET = 0.001
+SUM_TOLERANCE = 2.0 / IDEAL_SUM
+BURST_PERIOD_NS = 10
+
+
+def base_curve():
+    return RingCurve.from_file(CURVE)
+
+
+def run_limit(windows):
+    """Time limit of a run that ends a number of windows after cal_done."""
+    return START_NS + (bringup.BRINGUP_WINDOWS + windows + 8) * WINDOW_NS
+
+
+def result(name, passed, detail, calibration_failure=False):
+    return {"name": name, "passed": bool(passed), "detail": detail,
+            "calibration_failure": calibration_failure}
+
+
+def summary(run):
+    """Code, target, step and status bits at the end of a run."""
+    registers = run["registers"]
+    found = {name: registers[REGISTERS[name]] for name in ("code", "target", "step")}
+    found.update(status(registers))
+    return found
+
+
+def cal_time(run):
+    times = run["flags"].get("cal_done")
+    return times[0] if times else None
+
+
+def tracking_windows(run):
+    return [window for window in run["windows"] if window.state == "track"]
+
+
+def toggles(codes, within=TOGGLE_WINDOWS):
+    """Returns to a code left no more than `within` windows before (A to B to A)."""
+    runs = []
+    for code in codes:
+        if runs and runs[-1][0] == code:
+            runs[-1][1] += 1
+        else:
+            runs.append([code, 1])
+    return [(runs[index - 1][0], runs[index][0]) for index in range(1, len(runs) - 1)
+            if runs[index + 1][0] == runs[index - 1][0] and runs[index][1] <= within]
+
+
+def main_error(curve, code, factor=1.0):
+    """Relative error of a ring from 4 GHz at a code."""
+    return float(curve.frequency(code)) * factor / TARGET_HZ - 1.0
+
+
+def nearest_error(curve, factor=1.0):
+    """Smallest error from 4 GHz that any code reaches."""
+    return float(np.min(np.abs(curve.table() * factor / TARGET_HZ - 1.0)))
+
+
+def expected_target(main, replica, code):
+    """Replica target that the loop should store at a code, in counts of a four-window sum."""
+    return IDEAL_SUM * (float(replica.frequency(code)) - float(main.frequency(code))) / TARGET_HZ \
+        + IDEAL_SUM
+
+
+def check_bringup(found, main, replica, label):
+    """Problems of a finished bring-up against the ring model."""
+    problems = []
+    if not found["cal_done"] or found["cal_fail"]:
+        problems.append(f"{label}: cal_done {found['cal_done']}, cal_fail {found['cal_fail']}")
+        return problems
+    error = abs(main_error(main, found["code"]))
+    best = nearest_error(main)
+    if error > best + SUM_TOLERANCE:
+        problems.append(f"{label}: main ring {100 * error:.3f}% from 4 GHz at code {found['code']}, "
+                        f"code {main.nearest_code(TARGET_HZ)} reaches {100 * best:.3f}%")
+    target = expected_target(main, replica, found["code"])
+    if abs(found["target"] - target) > 4:
+        problems.append(f"{label}: target {found['target']}, the model gives {target:.1f}")
+    return problems
+
+
+def plot_trace(windows, path):
+    """Code and window count against window number."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    numbers = [window.number for window in windows]
+    figure, code_axis = plt.subplots(figsize=(6, 4), dpi=100)
+    code_axis.step(numbers, [window.code for window in windows], where="post", color="tab:blue")
+    code_axis.set_xlabel("window")
+    code_axis.set_ylabel("DAC code", color="tab:blue")
+    count_axis = code_axis.twinx()
+    for ring, colour in (("main", "tab:orange"), ("replica", "tab:green")):
+        chosen = [window for window in windows if window.main == (ring == "main")]
+        count_axis.plot([window.number for window in chosen], [window.count for window in chosen],
+                        "o", markersize=3, color=colour, label=f"{ring} ring count")
+    count_axis.axhline(IDEAL_COUNT, color="grey", linestyle="--", linewidth=0.8)
+    count_axis.set_ylabel("count per window")
+    count_axis.legend(loc="lower right", fontsize=8)
+    code_axis.set_title("Bring-up and tracking, nominal rings")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+    # keep the committed plot small
+    from PIL import Image
+    Image.open(path).convert("RGB").quantize(colors=64).save(path, optimize=True)
+
+
+# Cases
+
+def case_nominal(vvp, folder, plot=None):
+    curve = base_curve()
+    events = [finish(TRACK_WINDOWS * WINDOW_NS, AFTER_CAL)]
+    run = bringup.simulate(vvp, folder, "nominal", curve, curve, events, run_limit(TRACK_WINDOWS))
+    found = summary(run)
+    problems = check_bringup(found, curve, curve, "bring-up")
+    nearest = curve.nearest_code(TARGET_HZ)
+    if abs(found["code"] - nearest) > 1:
+        problems.append(f"code {found['code']} is more than one from the nearest code {nearest}")
+    codes = {window.code for window in tracking_windows(run)}
+    if codes != {found["code"]}:
+        problems.append(f"tracking moved the code: {sorted(codes)}")
+    plot_trace(run["windows"], pathlib.Path(folder) / "training_trace.png")
+    if plot:
+        plot_trace(run["windows"], plot)
+    detail = (f"code {found['code']} (nearest {nearest}), target {found['target']}, "
+              f"step {found['step']}, {len(run['windows'])} windows")
+    return result("nominal", not problems, "; ".join(problems) or detail)
+
+
+def case_mismatch(vvp, folder, factor, name):
+    replica = base_curve()
+    main = replica.scaled(factor)
+    events = [finish(TRACK_WINDOWS * WINDOW_NS, AFTER_CAL)]
+    run = bringup.simulate(vvp, folder, name, main, replica, events, run_limit(TRACK_WINDOWS))
+    found = summary(run)
+    problems = check_bringup(found, main, replica, "bring-up")
+    codes = [window.code for window in tracking_windows(run)]
+    if set(codes) != {found["code"]}:
+        problems.append(f"tracking moved the code: {sorted(set(codes))}")
+    detail = (f"code {found['code']}, main {100 * main_error(main, found['code']):+.3f}% "
+              f"(nearest code {main.nearest_code(TARGET_HZ)}), target {found['target']}")
+    return result(name, not problems, "; ".join(problems) or detail)
+
+
+def case_backwards_step(vvp, folder):
+    curve = base_curve()
+    table = curve.table()
+    edited = int(np.argmin(np.abs(table - TARGET_HZ))) + 1
+    table[edited] = table[edited - 1] * (1 - 0.0005)
+    events = [finish(TRACK_WINDOWS * WINDOW_NS, AFTER_CAL)]
+    run = bringup.simulate(vvp, folder, "backwards_step", table, table, events,
+                           run_limit(TRACK_WINDOWS))
+    found = summary(run)
+    problems = []
+    if not found["cal_done"] or found["cal_fail"]:
+        problems.append(f"cal_done {found['cal_done']}, cal_fail {found['cal_fail']}")
+    else:
+        errors = np.abs(table / TARGET_HZ - 1)
+        if errors[found["code"]] > errors.min() + SUM_TOLERANCE:
+            problems.append(f"code {found['code']} is {100 * errors[found['code']]:.3f}% off, "
+                            f"code {int(np.argmin(errors))} reaches {100 * errors.min():.3f}%")
+    codes = [window.code for window in tracking_windows(run)]
+    if toggles(codes) or len(set(codes)) > 1:
+        problems.append(f"tracking moved the code: {codes}")
+    if found["step"] < 4:
+        problems.append(f"step {found['step']} counts taken across the backwards step")
+    detail = f"code {edited} edited below code {edited - 1}; code {found['code']}, step {found['step']}"
+    return result("backwards_step", not problems, "; ".join(problems) or detail)
+
+
+def case_burst_in_window(vvp, folder):
+    curve = base_curve()
+    quiet = bringup.simulate(vvp, folder, "quiet", curve, curve, [], run_limit(0), stop_on_flag=True)
+
+    # place one train in a search window and one in a centre window
+    search_window = next(window for window in quiet["windows"] if window.state == "search")
+    target_window = next(window for window in quiet["windows"] if window.state == "centre")
+    events = [bursts(search_window.time_ns + 500, 60, BURST_PERIOD_NS),
+              bursts(target_window.time_ns - 2000, 60, BURST_PERIOD_NS)]
+    busy = bringup.simulate(vvp, folder, "burst_in_window", curve, curve, events, run_limit(0),
+                            stop_on_flag=True)
+    before, after = summary(quiet), summary(busy)
+    dirty = [window for window in busy["windows"] if window.dirty]
+    dirty_main = [window for window in dirty if window.main]
+    problems = []
+    if not dirty_main:
+        problems.append("no main-ring window was flagged as carrying data")
+    if len(busy["windows"]) < len(quiet["windows"]) + len(dirty_main):
+        problems.append(f"{len(dirty_main)} windows with data but only "
+                        f"{len(busy['windows']) - len(quiet['windows'])} more windows than without")
+    if after["code"] != before["code"] or not after["cal_done"]:
+        problems.append(f"code {after['code']} with bursts, {before['code']} without")
+    if abs(after["target"] - before["target"]) > 2:
+        problems.append(f"target {after['target']} with bursts, {before['target']} without")
+    detail = (f"{len(dirty_main)} windows discarded, code {after['code']} as without bursts, "
+              f"target {after['target']} against {before['target']}")
+    return result("burst_in_window", not problems, "; ".join(problems) or detail)
+
+
+def case_unreachable(vvp, folder):
+    curve = base_curve()
+    slow = curve.scaled(0.97 * TARGET_HZ / float(curve.frequency(1023)))
+    run = bringup.simulate(vvp, folder, "unreachable", slow, slow, [], run_limit(0),
+                           stop_on_flag=True)
+    found = summary(run)
+    flagged = found["cal_fail"] and not found["cal_done"]
+    detail = (f"top code at {float(slow.frequency(1023)) / 1e9:.3f} GHz: cal_fail {found['cal_fail']}, "
+              f"cal_done {found['cal_done']}, code {found['code']}, "
+              f"{len(run['windows'])} windows")
+    return result("unreachable", flagged, detail, calibration_failure=flagged)
+
+
+def case_bringup_timeout(vvp, folder):
+    curve = base_curve()
+    timeout = 12
+    events = [write(100, "bringup_timeout", timeout),
+              bursts(200, int((timeout + 4) * WINDOW_NS / BURST_PERIOD_NS), BURST_PERIOD_NS)]
+    run = bringup.simulate(vvp, folder, "bringup_timeout", curve, curve, events,
+                           START_NS + (timeout + 6) * WINDOW_NS, stop_on_flag=True)
+    found = summary(run)
+    flagged = found["cal_fail"] and not found["cal_done"]
+    windows = len(run["windows"])
+    problems = [] if flagged else [f"cal_fail {found['cal_fail']}, cal_done {found['cal_done']}"]
+    if flagged and windows != timeout:
+        problems.append(f"cal_fail after {windows} windows, the time-out is {timeout}")
+    detail = f"line busy through bring-up: cal_fail after {windows} windows"
+    return result("bringup_timeout", not problems, "; ".join(problems) or detail,
+                  calibration_failure=flagged)
+
+
+def drift_profile(depth, windows):
+    """Common factor of both rings: down by depth over `windows` windows, then back."""
+    profile = []
+    for index in range(2 * windows + 1):
+        leg = index if index <= windows else 2 * windows - index
+        profile.append((8 + index, 1.0 - depth * leg / windows))
+    return profile
+
+
+def case_drift(vvp, folder):
+    curve = base_curve()
+    depth, windows = 0.003, 96
+    profile = drift_profile(depth, windows)
+    events = [scale(number * WINDOW_NS, factor, factor, AFTER_CAL) for number, factor in profile]
+    length = profile[-1][0] + 8
+    events.append(finish(length * WINDOW_NS, AFTER_CAL))
+    run = bringup.simulate(vvp, folder, "drift", curve, curve, events, run_limit(length))
+    found = summary(run)
+    problems = check_bringup(found, curve, curve, "bring-up")
+    start = cal_time(run)
+    track = tracking_windows(run)
+    codes = [window.code for window in track]
+    if toggles(codes):
+        problems.append(f"code toggles {toggles(codes)}")
+
+    # take the main ring error at the held code with the factor at each window middle
+    worst = 0.0
+    times = np.array([start + number * WINDOW_NS for number, _ in profile])
+    factors = np.array([factor for _, factor in profile])
+    for window in track[4:]:
+        middle = window.time_ns - WINDOW_NS / 2
+        index = np.searchsorted(times, middle, side="right") - 1
+        factor = factors[index] if index >= 0 else 1.0
+        worst = max(worst, abs(main_error(curve, window.code, factor)))
+    if worst > FREQUENCY_BUDGET:
+        problems.append(f"main ring {100 * worst:.3f}% from 4 GHz, budget {100 * FREQUENCY_BUDGET}%")
+    moves = sum(1 for index in range(1, len(codes)) if codes[index] != codes[index - 1])
+    if moves < 3:
+        problems.append(f"only {moves} code moves for a {100 * depth}% drift")
+    detail = (f"{100 * depth}% down and back over {2 * windows} windows: {moves} code moves, "
+              f"codes {min(codes)} to {max(codes)}, worst main error {100 * worst:.3f}%")
+    return result("drift", not problems, "; ".join(problems) or detail)
+
+
+def case_retrim_traffic(vvp, folder):
+    curve = base_curve()
+    timeout = 10
+    events = [write(100, "retrim_timeout", timeout),
+              bursts(4 * WINDOW_NS, int((timeout + 6) * WINDOW_NS / BURST_PERIOD_NS),
+                     BURST_PERIOD_NS, AFTER_CAL),
+              dump(5 * WINDOW_NS, AFTER_CAL),
+              write(6 * WINDOW_NS, "control", bringup.CONTROL_RETRIM, AFTER_CAL),
+              finish((timeout + 12) * WINDOW_NS, AFTER_CAL)]
+    run = bringup.simulate(vvp, folder, "retrim_traffic", curve, curve, events,
+                           run_limit(timeout + 12))
+    found = summary(run)
+    if len(run["dumps"]) != 2:
+        return result("retrim_traffic", False, "bring-up did not finish before the time limit")
+    before = summary({"registers": run["dumps"][0]["registers"]})
+    problems = []
+    if not found["retrim_failed"]:
+        problems.append("retrim_failed not set")
+    if found["cal_fail"] or not found["cal_done"]:
+        problems.append(f"cal_fail {found['cal_fail']}, cal_done {found['cal_done']}")
+    for name in ("code", "target", "step"):
+        if found[name] != before[name]:
+            problems.append(f"{name} {found[name]} after the retrim, {before[name]} before")
+    retrim = [window for window in run["windows"] if window.retrim]
+    if any(not window.dirty for window in retrim):
+        problems.append("a retrim window saw no data under traffic")
+    detail = (f"retrim timed out after {len(retrim)} windows with data, code {found['code']} and "
+              f"target {found['target']} restored, retrim_failed set, cal_fail low")
+    return result("retrim_traffic", not problems, "; ".join(problems) or detail)
+
+
+def case_retrim_quiet(vvp, folder):
+    replica = base_curve()
+    shift = 1.004
+    main = replica.scaled(shift)
+    events = [scale(2 * WINDOW_NS, shift, 1.0, AFTER_CAL),
+              dump(7 * WINDOW_NS, AFTER_CAL),
+              write(8 * WINDOW_NS, "control", bringup.CONTROL_RETRIM, AFTER_CAL),
+              finish(40 * WINDOW_NS, AFTER_CAL)]
+    run = bringup.simulate(vvp, folder, "retrim_quiet", replica, replica, events, run_limit(40))
+    found = summary(run)
+    if len(run["dumps"]) != 2:
+        return result("retrim_quiet", False, "bring-up did not finish before the time limit")
+    before = summary({"registers": run["dumps"][0]["registers"]})
+    problems = []
+    if found["retrim_failed"] or found["retrim_busy"]:
+        problems.append(f"retrim_failed {found['retrim_failed']}, busy {found['retrim_busy']}")
+    walk = [window.code for window in run["windows"]
+            if window.retrim and window.state == "walk" and window.used]
+    jumps = [abs(second - first) for first, second in zip(walk, walk[1:])]
+    if not walk or any(jump != 1 for jump in jumps):
+        problems.append(f"retrim walk codes {walk}")
+    problems += check_bringup(found, main, replica, "retrim")
+    if found["target"] == before["target"]:
+        problems.append("the target did not change")
+    after = [window.code for window in run["windows"]
+             if window.state == "track" and window.time_ns > run["dumps"][0]["time_ns"]]
+    if toggles(after):
+        problems.append(f"code toggles {toggles(after)}")
+    detail = (f"main ring {100 * (shift - 1):+.1f}%: walk {walk}, code {before['code']} to "
+              f"{found['code']} (nearest {main.nearest_code(TARGET_HZ)}), "
+              f"target {before['target']} to {found['target']}")
+    return result("retrim_quiet", not problems, "; ".join(problems) or detail)
+
+
+def case_registers(vvp, folder):
+    curve = base_curve()
+    writes = {"override_code": 700, "end_run": 3, "bringup_timeout": 50, "retrim_timeout": 20}
+    expected = {"override_code": 700, "end_run": 8, "bringup_timeout": 50, "retrim_timeout": 20,
+                "code": 700, "control": 1}
+    events = [write(100 + 10 * index, name, value) for index, (name, value) in enumerate(writes.items())]
+    events += [write(200, "control", bringup.CONTROL_OVERRIDE), finish(3000)]
+    run = bringup.simulate(vvp, folder, "registers", curve, curve, events, 4000)
+    registers = run["registers"]
+    problems = [f"{name} reads {registers[REGISTERS[name]]}, expected {value}"
+                for name, value in expected.items() if registers[REGISTERS[name]] != value]
+    flags = status(registers)
+    if flags["cal_done"] or flags["cal_fail"]:
+        problems.append(f"override shows cal_done {flags['cal_done']}, cal_fail {flags['cal_fail']}")
+    unused = [address for address in range(32)
+              if address not in REGISTERS.values() and registers[address] != 0]
+    if unused:
+        problems.append(f"unmapped addresses read non-zero: {unused}")
+    detail = "read-back, end_run clamped to 8, override code on the DAC"
+    return result("registers", not problems, "; ".join(problems) or detail)
+
+
+CASES = {
+    "nominal": case_nominal,
+    "main_slow": lambda vvp, folder: case_mismatch(vvp, folder, 1 - MISMATCH, "main_slow"),
+    "main_fast": lambda vvp, folder: case_mismatch(vvp, folder, 1 + MISMATCH, "main_fast"),
+    "backwards_step": case_backwards_step,
+    "burst_in_window": case_burst_in_window,
+    "unreachable": case_unreachable,
+    "bringup_timeout": case_bringup_timeout,
+    "drift": case_drift,
+    "retrim_traffic": case_retrim_traffic,
+    "retrim_quiet": case_retrim_quiet,
+    "registers": case_registers,
+}
+
+
+def run_case(name, vvp, folder, plot=None):
+    """One case in its own folder; a simulation that cannot run is reported, not raised."""
+    case_folder = pathlib.Path(folder) / name
+    case_folder.mkdir(parents=True, exist_ok=True)
+    try:
+        if name == "nominal":
+            return case_nominal(vvp, case_folder, plot)
+        return CASES[name](vvp, case_folder)
+    except (LogicSimError, ValueError, OSError, StopIteration) as error:
+        outcome = result(name, False, f"could not run: {error}")
+        outcome["error"] = True
+        return outcome
+
+
+def data_cases(folder):
+    """Data-path cases, one failing case when their bench is missing, breaks or returns garble."""
+    try:
+        from benches.logic_data import run_cases
+    except ImportError as error:
+        return [dict(result("logic_data", False, f"benches/logic_data.py cannot be imported: {error}"),
+                     error=True)]
+    try:
+        outcomes = run_cases(folder)
+    except Exception as error:  # noqa: BLE001 - any crash of that bench is one failing case
+        return [dict(result("logic_data", False, f"run_cases raised {type(error).__name__}: {error}"),
+                     error=True)]
+    well_formed = isinstance(outcomes, list) and outcomes and all(
+        isinstance(outcome, dict) and isinstance(outcome.get("name"), str)
+        and isinstance(outcome.get("passed"), bool) and isinstance(outcome.get("detail"), str)
+        for outcome in outcomes)
+    if not well_formed:
+        return [dict(result("logic_data", False, f"run_cases returned {outcomes!r:.200}"), error=True)]
+
+    # a case that reports it could not run stops the bench as a failed simulation
+    return [dict(outcome, error=outcome.get("error") or outcome["detail"].startswith("could not run"))
+            for outcome in outcomes]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--plot", help="write the training trace here as well")
+    parser.add_argument("--only", help="comma-separated cases of this bench (debug only)")
+    args = parser.parse_args()
+
+    folder = pathlib.Path(args.folder or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    names = args.only.split(",") if args.only else list(CASES)
+    print(f"logic: Icarus build in {folder}", flush=True)
+    try:
+        vvp = bringup.compile_logic(folder / "control")
+    except LogicSimError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    # run the control cases on two workers
+    outcomes = []
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {pool.submit(run_case, name, vvp, folder / "control", args.plot): name
+                   for name in names}
+        for future in concurrent.futures.as_completed(futures):
+            outcome = future.result()
+            outcomes.append(outcome)
+            print(f"logic: {'pass' if outcome['passed'] else 'FAIL'} {outcome['name']}: "
+                  f"{outcome['detail']}", flush=True)
+
+    # add the data-path cases
+    if not args.only:
+        for outcome in data_cases(folder / "data"):
+            outcomes.append(outcome)
+            print(f"logic: {'pass' if outcome['passed'] else 'FAIL'} {outcome['name']}: "
+                  f"{outcome['detail']}", flush=True)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"logic: {time.time() - started:.0f} s wall, "
+          f"{cpu.ru_utime + cpu.ru_stime:.0f} s CPU in simulators and workers", flush=True)
+    print(f"cases = {len(outcomes)}")
+    print(f"failures = {sum(not outcome['passed'] for outcome in outcomes)}")
+    print(f"calibration_failures_flagged = "
+          f"{sum(bool(outcome.get('calibration_failure')) for outcome in outcomes)}")
+    if any(outcome.get("error") for outcome in outcomes):
+        print("logic: a simulation could not run", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

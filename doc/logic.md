@@ -1,0 +1,165 @@
+# Receiver logic
+
+The logic in `rtl/` trains the DAC code of both rings, tracks supply and temperature drift on the replica, and turns the demux words into aligned 16-bit words on the 500 MHz reference clock. It is synthesisable SystemVerilog, one module a file, and runs in three clock domains: the reference clock `refclk`, the main ring's word clock `wck` (ring / 8) and the replica's divided clock `rep_div`. Each domain releases the asynchronous reset `rst_n` through its own two-flop synchroniser.
+
+| Module | Function |
+|---|---|
+| `rx_logic` | Top. Interleaves the demux words, holds the ring and data counters, and connects the blocks below |
+| `fll` | Count windows, binary search, walk, target and step, tracking and retrim |
+| `sequencer` | Bias, ring release, bring-up, time-outs, override and retrim commands |
+| `regs` | Register block |
+| `burst_detect` | Finds the preamble, aligns each burst to a word boundary and tags every word valid or idle |
+| `elastic` | Asynchronous FIFO from `wck` to `refclk` that recentres on idle words only |
+| `prbs` | PRBS7 generator and self-synchronising checker |
+| `gray_count`, `synchroniser`, `reset_sync` | Gray event counter, two-flop synchroniser, reset synchroniser |
+
+## Ports of rx_logic
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| `refclk` | in | 1 | 500 MHz reference clock |
+| `rst_n` | in | 1 | Asynchronous reset, low active |
+| `wck` | in | 1 | Recovered word clock, main ring / 8 |
+| `qa` | in | 8 | Demux A word (sampler on `ck0`), `qa[0]` oldest, changes just after `wck` rises |
+| `qb` | in | 8 | Demux B word (sampler on `ck180`), `qb[0]` oldest |
+| `rep_div` | in | 1 | Replica ring / 8 |
+| `code` | out | 10 | DAC code to the idac |
+| `ring_rst` | out | 1 | High holds both rings and their dividers in reset |
+| `bias_en` | out | 1 | Bias enable |
+| `reg_addr` | in | 5 | Register address, `refclk` domain |
+| `reg_wdata` | in | 16 | Write data |
+| `reg_write` | in | 1 | Write strobe, one `refclk` cycle a write |
+| `reg_rdata` | out | 16 | Combinational read of `reg_addr` |
+| `rx_word` | out | 16 | Received word on `refclk`, `rx_word[0]` first in time |
+| `rx_valid` | out | 1 | `rx_word` carries burst data |
+| `burst_valid` | out | 1 | Burst in progress, synchronised to `refclk` |
+| `cal_fail` | out | 1 | Bring-up failed |
+| `cal_done` | out | 1 | Bring-up finished and the loop is tracking |
+
+The raw word in the `wck` domain interleaves the two demuxes in time order (`raw[2k] = qa[k]`, `raw[2k+1] = qb[k]`) and is registered on `wck` before it reaches `burst_detect`.
+
+## Counting
+
+A count window is 2048 `refclk` cycles (4.096 us). A ring at 4 GHz gives 2048 divided clocks a window, so one count is 0.049% and one count of a four-window sum is 0.012%. The main ring, the replica and the words that carry data are each counted by a free-running Gray counter (14 bits) in their own clock domain. The `fll` passes each Gray value through a two-flop synchroniser, decodes it only at the window boundary, and takes the difference from the value at the previous boundary. No counter is ever reset or sampled as a clock from the other domain. Windows follow each other without a gap, so a sum of consecutive windows carries a single count of quantisation error.
+
+A window is flagged when the data counter moved during it, that is when any raw word carried a one. Every window that counts the main ring is then discarded and repeated, because a transition realigns the main ring and the count no longer shows its free-running frequency. Replica windows are never discarded.
+
+The Gray buses into `frequency_loop` (`main_gray`, `replica_gray` and `data_gray`) are asynchronous to `refclk`. The flow must keep the skew between the bits of each bus below one `refclk` period with a maximum-delay constraint, or a synchroniser can catch two bits in transition.
+
+## Bring-up
+
+After reset the sequencer holds the rings in reset for 256 reference cycles with the bias on, then releases `ring_rst` and waits 64 cycles for the word clock to start. With the line idle, the `fll` then runs these steps on the main ring's count:
+
+1. A binary search from code 512 down to bit 0. A bit is kept unless the window counts more than 2048.
+2. A walk of one code a window towards a count of 2048, which stops at the first code on the other side, and keeps the code whose count is nearest.
+3. Four windows each at the best code and at the codes one below and one above it, counting the main ring and the replica together. The code whose four-window main sum is nearest 8192 is kept, and the replica's target is stored as N_target = sum(N_replica) + 8192 − sum(N_main) at that code.
+4. The DAC step in four-window counts is the larger of the two replica steps either side of the best code. Taking the larger keeps a backwards step (a code slower than its lower neighbour) out of the dead band. The result is limited to 2 to 255 counts.
+
+`cal_done` is then asserted, burst detection is turned on and the loop tracks. The step is measured rather than taken from a register, because the DAC's step near the 4 GHz code moves with corner and mismatch and a fixed value would either widen the dead band or let the loop hunt. With the typical ring curve and the line idle, bring-up uses 24 windows after the first and asserts `cal_done` 103 us after reset (`python3 benches/bringup.py`, model).
+
+## Tracking
+
+The loop sums the replica count over four windows and compares the sum with N_target. When the sum leaves the target by more than half the step plus one count, the code moves by one, down when the replica is fast and up when it is slow. The dead band always holds a code, so the loop does not hunt between two. A move is blocked at either end of the code range, and the `code_limit` status bit shows it.
+
+## Retrim
+
+Writing 1 to `control.retrim` while the loop tracks starts a retrim from the present code and target. The main ring is counted at the present code and the code walks one step per valid window, as in step 2 of bring-up, so the ring stays within a step of its tracked frequency and bursts can still be received. Steps 3 and 4 then store a new target and step. Windows with data are discarded as at bring-up. If the retrim time-out passes first, the previous code, target and step are restored and `retrim_failed` is set. `cal_fail` is not raised. The binary search is used only at bring-up.
+
+## Code override
+
+Setting `control.code_override` holds `code` at the `override_code` register, skips the search and turns burst detection on. If the rings are still held, they are released after the usual bias and ring waits. `cal_done` stays low while the override is held. Clearing the bit starts a fresh bring-up from the binary search and clears `cal_fail`.
+
+## Failures
+
+Bring-up raises `cal_fail` in two cases:
+
+- The walk ends at code 0 or 1023 and the count there is still more than 4 (0.2%) from 2048.
+- The bring-up time-out passes, counted in windows including discarded ones. A line that never goes idle ends this way.
+
+`cal_fail` is held until reset, or until the override is cleared, which starts a new bring-up. A retrim whose walk ends at either end of the range with the count still off restores the previous state and sets `retrim_failed`, as on a time-out.
+
+## Register map
+
+Every register is 16 bits wide. Unmapped addresses read 0, and writes to read-only registers are ignored.
+
+| Address | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0x00 | `control` | RW | 0 | Bit 0 `code_override`, bit 1 `retrim` (write 1 to start, reads 1 while a retrim runs), bit 2 `prbs_enable` (PRBS generator on) |
+| 0x01 | `status` | RO | 0 | Bits listed below |
+| 0x02 | `override_code` | RW | 512 | Bits 9:0, the code held while `code_override` is set |
+| 0x03 | `code` | RO | 512 | Bits 9:0, the present DAC code |
+| 0x04 | `target` | RO | 0 | Replica target N_target, four-window sum |
+| 0x05 | `step` | RO | 2 | Bits 7:0, the measured DAC step in four-window counts |
+| 0x06 | `end_run` | RW | 10 | Bits 3:0, identical bits that end a burst, 8 to 15. A write below 8 stores 8 |
+| 0x07 | `bringup_timeout` | RW | 64 | Bring-up time-out in windows |
+| 0x08 | `retrim_timeout` | RW | 32 | Retrim time-out in windows |
+| 0x09 | `main_count` | RO | 0 | Main ring count of the last window |
+| 0x0a | `replica_count` | RO | 0 | Replica count of the last window |
+| 0x0b | `windows` | RO | 0 | Windows since reset, saturating |
+| 0x10 | `burst_errors` | RO | 0 | PRBS errors in the last completed burst, saturating |
+| 0x11 | `error_count` | RO | 0 | PRBS errors since reset, saturating |
+| 0x12 | `burst_count` | RO | 0 | Bursts checked since reset, saturating |
+| 0x13 | `drops` | RO | 0 | Idle words dropped by the elastic buffer, saturating |
+| 0x14 | `repeats` | RO | 0 | Idle words repeated by the elastic buffer, saturating |
+| 0x15 | `prbs_word` | RO | 0 | Present word of the PRBS generator |
+
+| Status bit | Name | Meaning |
+|---|---|---|
+| 0 | `cal_done` | Bring-up finished, the loop tracks |
+| 1 | `cal_fail` | Bring-up failed |
+| 2 | `retrim_failed` | The last retrim timed out or reached the end of the range, cleared by the next retrim |
+| 3 | `retrim_busy` | A retrim runs |
+| 4 | `tracking` | The loop tracks the replica |
+| 5 | `burst_valid` | A burst is in progress |
+| 6 | `code_limit` | The last tracking move was blocked at the end of the range |
+| 7 | `window_dirty` | The last window carried data |
+
+`end_run` crosses into the `wck` domain bit by bit, so you should write it only while no burst arrives.
+
+## Verification
+
+### Logic bench
+
+`python3 benches/logic.py` builds `rx_logic` with its testbench (`benches/logic_tb/rx_logic_tb.sv`) in Icarus and closes the loop around the ring model. Python writes the divided-clock period of each ring at every code from `model/ring.py`'s `RingCurve` (starting from `tests/cases/ring_curve_tt.toml`), and the testbench toggles `wck` and `rep_div` with the period of the present code, so a new code takes effect at the next edge. Both clocks stop while `ring_rst` is high. While burst data arrives, the main ring runs at the line's word rate, as it does when every transition realigns it. The bench also runs the data-path cases of `benches/logic_data.py`. Use `--plot doc/plots/training_trace.png` to update the trace below, which is always written to the run folder as well.
+
+![Training trace](plots/training_trace.png)
+
+The run below used the typical ring curve and took about 160 CPU seconds on two cores, data-path cases included (model, RTL in Icarus).
+
+| Case | Stimulus | Result |
+|---|---|---|
+| `nominal` | Main ring equal to the replica | Code 695, the curve's nearest code to 4 GHz, target 8192, step 9 counts, code held while tracking |
+| `main_slow` | Main ring 4.5% slower than the replica | Code 739, main ring −0.032% from 4 GHz (nearest code 739), target 8579, held |
+| `main_fast` | Main ring 4.5% faster | Code 656, main ring +0.015% (nearest code 656), target 7840, held |
+| `backwards_step` | Code 696 set 0.05% below code 695 | Code 695, the nearest. Step 22 counts, taken on the other side of the backwards step, and the code held |
+| `burst_in_window` | A train of 60 bursts in a search window and another in a window of the four-window sums | 2 windows discarded and repeated, code 695 as without bursts, target 8193 against 8192 |
+| `unreachable` | Both rings scaled so that code 1023 runs at 3.88 GHz | `cal_fail` after 12 windows at code 1023 |
+| `bringup_timeout` | Bursts every 10 ns through bring-up, time-out 12 windows | `cal_fail` after 12 windows |
+| `drift` | Both rings slowed by 0.3% over 96 windows and back | 6 code moves between 695 and 698, no return to a code within 8 windows, worst main-ring error 0.087% |
+| `retrim_traffic` | Retrim with bursts every 10 ns, time-out 10 windows | Every retrim window discarded, code 695 and target 8192 restored, `retrim_failed` set, `cal_fail` low |
+| `retrim_quiet` | Main ring alone 0.4% faster, then a retrim | Walk 695, 694, 693, 692 one code a window, code 692 (nearest), target 8192 to 8159 |
+| `registers` | Writes, read-back and the override | Every writable register reads back, `end_run` of 3 reads 8, the override code drives `code` |
+
+The same run passed the 11 data-path cases of `benches/logic_data.py`, 22 cases in all. The bench prints `cases`, `failures` and `calibration_failures_flagged` (here 2, the `unreachable` and `bringup_timeout` cases). A failing case stays listed as a failure. The bench exits non-zero only when a simulation could not run.
+
+The drift case checks the main ring against 0.1%, the dead band and count errors of the plan's frequency budget. The drift in that case is thousands of times faster than any supply or temperature change, and the worst error it gives includes the lag of the four-window sum.
+
+### Reset test
+
+`python3 benches/reset.py` asserts `rst_n` with all three clocks running and every input at a defined level. It checks every output bit of `rx_logic`, including `reg_rdata` at all 32 addresses, for X or Z once while reset is asserted and once 200 ns after its release, and prints `unknown_outputs` and `outputs_checked`. The last run gave 0 unknown bits of 1088 checked (Icarus).
+
+### Bring-up runner
+
+`benches/bringup.py` runs the same testbench with the line idle until `cal_done` or `cal_fail`, and returns the code, target, step, both flags and the window trace. The lane bench calls its `bring_up(main_curve, replica_curve, folder)` with the ring curve measured on transistors at each corner. It raises when Icarus fails or when the run ends with neither flag. A run takes about 8 CPU seconds. From the command line:
+
+```
+python3 benches/bringup.py --curve tests/cases/ring_curve_tt.toml
+```
+
+### Planted fault
+
+`tests/faults/logic_short_window.patch` is a deliberate test bug that makes every count window one reference cycle short, so each count reads about one low and the rings settle about 0.05% fast. Applied to a copy of the tree with `patch -p1`, it made the logic bench report 3 failures of 22 cases: `nominal` and `main_slow` settle one code fast (0.072% and 0.070% from 4 GHz where the nearest code reaches 0.035% and 0.032%), and `drift` also reaches 0.127% against 0.1%.
+
+### Synthesis
+
+`yosys -p "read_slang rtl/*.sv --top rx_logic; synth -top rx_logic"` accepts the whole logic without errors or warnings.
