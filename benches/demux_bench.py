@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from sim import spice  # noqa: E402
+from sim import measure, spice, stimulus  # noqa: E402
 
 PERIOD = 250e-12
 FIRST_EDGE = 200e-12
@@ -27,36 +27,20 @@ LOGIC_LOAD = "1f"
 
 
 def clock_pwl(edges, shift, start_high):
-    """Square wave at 4 GHz with 20 ps edges, one point pair per half period."""
-    level = 1 if start_high else 0
-    points = [(0.0, level)]
-    time = FIRST_EDGE + shift - EDGE / 2
-    for _ in range(2 * edges + 2):
-        points.append((time, level))
-        level = 1 - level
-        points.append((time + EDGE, level))
-        time += PERIOD / 2
-    return " ".join(f"{t * 1e12:.2f}p {{vdd*{v}}}" for t, v in points)
+    """Square wave at 4 GHz with 20 ps edges, its first change at FIRST_EDGE plus shift."""
+    return stimulus.clock_pwl(FIRST_EDGE + shift, 2 * edges + 2, PERIOD, EDGE, start_high)
 
 
 def data_pwl(bits, offset):
     """Data whose bit k starts DATA_AFTER_CLOCK after clock edge k plus offset."""
-    points = [(0.0, bits[0])]
-    for index, bit in enumerate(bits[1:], start=1):
-        middle = FIRST_EDGE + index * PERIOD + offset + DATA_AFTER_CLOCK + DRIVER_SKEW
-        points.append((middle - EDGE / 2, bits[index - 1]))
-        points.append((middle + EDGE / 2, bit))
-    return " ".join(f"{t * 1e12:.2f}p {{vdd*{v}}}" for t, v in points)
+    middles = [FIRST_EDGE + index * PERIOD + offset + DATA_AFTER_CLOCK + DRIVER_SKEW
+               for index in range(1, len(bits))]
+    return stimulus.pwl_text(stimulus.ramp_points(bits[0], middles, bits[1:], EDGE), "vdd")
 
 
 def driver(name, source, out, small=(2, 3), large=(6, 8)):
     """Inverter pair from an ideal PWL, as a real clock or data source."""
-    return "\n".join([
-        f"N{name}n1 {name}_m {source} 0 0 nmos_rvt l=20n nfin={small[0]}",
-        f"N{name}p1 {name}_m {source} vdd vdd pmos_rvt l=20n nfin={small[1]}",
-        f"N{name}n2 {out} {name}_m 0 0 nmos_rvt l=20n nfin={large[0]}",
-        f"N{name}p2 {out} {name}_m vdd vdd pmos_rvt l=20n nfin={large[1]}",
-    ])
+    return stimulus.inverter_pair(name, source, out, small, large)
 
 
 def deck(corner, edges, shift):
@@ -123,23 +107,11 @@ NAMES = (["ck0", "cka", "divck", "divckb", "wck", "wckb", "da", "db", "rstb"]
          + ["i_cka", "i_divck", "i_divckb", "i_wcka", "i_vdda", "i_vddb", "i_vddd"])
 
 
-def crossings(time, signal, level, rising):
-    """Times where signal crosses level in one direction, by linear interpolation."""
-    above = signal > level
-    if rising:
-        index = np.where(~above[:-1] & above[1:])[0]
-    else:
-        index = np.where(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def check_words(wave, vdd, shift):
     """Compare each loaded word with the decisions of the eight ck0 edges before its wck edge."""
     time = wave["x"]
-    clock_edges = crossings(time, wave["cka"], vdd / 2, True)
-    word_edges = crossings(time, wave["wck"], vdd / 2, True)
+    clock_edges = measure.edges(time, wave["cka"], vdd / 2)
+    word_edges = measure.edges(time, wave["wck"], vdd / 2)
     word_edges = word_edges[word_edges > RESET_RELEASE + shift]
     checked = errors = 0
     for edge in word_edges:
@@ -163,16 +135,7 @@ def run_deck(corner, folder, edges, shift, name):
 
 def charge_capacitance(wave, current, edges_at, vdd, before=30e-12, after=100e-12):
     """Mean charge into a pin over its rising edges, divided by the swing."""
-    time = wave["x"]
-    charges = []
-    for edge in edges_at:
-        window = (time >= edge - before) & (time <= edge + after)
-        if window.sum() < 3:
-            continue
-        charges.append(np.trapezoid(current[window], time[window]))
-    if not charges:
-        raise spice.SpiceError("no clock edge found for the capacitance")
-    return float(np.mean(charges)) / vdd
+    return float(np.mean(measure.edge_charge(wave["x"], current, edges_at, before, after))) / vdd
 
 
 def shifted_run(corner, folder, shift, name):
@@ -199,19 +162,14 @@ def search_margin(corner, folder, direction, steps, span=200e-12):
 
 def register_slack(wave, vdd, word_rise):
     """Time from the last shift-register change to wck, and from wck to the next change."""
-    time = wave["x"]
-    changes = np.sort(np.concatenate([crossings(time, wave[f"s{k}"], vdd / 2, rising)
-                                      for k in range(8) for rising in (True, False)]))
-    setup, hold = [], []
-    for edge in word_rise:
-        before = changes[changes < edge]
-        after = changes[changes > edge]
-        if len(before) and len(after):
-            setup.append(edge - before[-1])
-            hold.append(after[0] - edge)
-    if not setup:
+    changes = np.sort(np.concatenate([measure.level_crossings(wave["x"], wave[f"s{k}"], vdd / 2)[0]
+                                      for k in range(8)]))
+    setup = measure.delay_from_last(word_rise, changes)
+    hold = measure.delay_to_next(word_rise, changes)
+    both = np.isfinite(setup) & np.isfinite(hold)
+    if not both.any():
         raise spice.SpiceError("no shift-register change around a wck edge")
-    return min(setup), min(hold)
+    return float(setup[both].min()), float(hold[both].min())
 
 
 def main():
@@ -236,22 +194,21 @@ def main():
     ok = checked >= 8 and errors == 0
 
     # Place wck against ck0
-    clock_edges = crossings(time, wave["cka"], vdd / 2, True)
-    word_rise = crossings(time, wave["wck"], vdd / 2, True)
+    clock_edges = measure.edges(time, wave["cka"], vdd / 2)
+    word_rise = measure.edges(time, wave["wck"], vdd / 2)
     word_rise = word_rise[word_rise > RESET_RELEASE]
-    word_fall = crossings(time, wave["wck"], vdd / 2, False)
-    word_fall = word_fall[word_fall > word_rise[0]][:len(word_rise) - 1]
-    periods = np.diff(word_rise)
-    high = word_fall - word_rise[:len(word_fall)]
-    after_clock = [edge - clock_edges[np.searchsorted(clock_edges, edge) - 1] for edge in word_rise]
-    data_change = np.sort(np.concatenate([crossings(time, wave["da"], vdd / 2, rising) for rising in (True, False)]))
-    data_after = [edge - clock_edges[np.searchsorted(clock_edges, edge) - 1] for edge in data_change
-                  if edge > clock_edges[0]]
+    period = measure.mean_period(word_rise)
+    starts, widths = measure.pulse_widths(time, wave["wck"], vdd / 2)
+    high = widths[starts > RESET_RELEASE][:len(word_rise) - 1]
+    after_clock = measure.delay_from_last(word_rise, clock_edges)
+    data_change, _ = measure.level_crossings(time, wave["da"], vdd / 2)
+    data_after = measure.delay_from_last(data_change, clock_edges)
+    data_after = data_after[np.isfinite(data_after)]
     setup_slack, hold_slack = register_slack(wave, vdd, word_rise)
     figures["demux.data_after_clk_ps"] = 1e12 * float(np.mean(data_after))
     figures["demux.wck_after_ck0_ps"] = 1e12 * float(np.mean(after_clock))
-    figures["demux.wck_period_ps"] = 1e12 * float(np.mean(periods))
-    figures["demux.wck_duty_pct"] = 100 * float(np.mean(high)) / float(np.mean(periods))
+    figures["demux.wck_period_ps"] = 1e12 * period
+    figures["demux.wck_duty_pct"] = 100 * float(np.mean(high)) / period
     figures["demux.setup_slack_ps"] = 1e12 * setup_slack
     figures["demux.hold_slack_ps"] = 1e12 * hold_slack
 
@@ -259,9 +216,9 @@ def main():
     figures["demux.clk_cap_ff"] = 1e15 * charge_capacitance(wave, wave["i_cka"], clock_edges, vdd)
     figures["demux.wck_cap_ff"] = 1e15 * charge_capacitance(wave, wave["i_wcka"], word_rise, vdd)
     figures["div8.ck_cap_ff"] = 1e15 * charge_capacitance(
-        wave, wave["i_divck"], crossings(time, wave["divck"], vdd / 2, True), vdd)
+        wave, wave["i_divck"], measure.edges(time, wave["divck"], vdd / 2), vdd)
     figures["div8.ckb_cap_ff"] = 1e15 * charge_capacitance(
-        wave, wave["i_divckb"], crossings(time, wave["divckb"], vdd / 2, True), vdd)
+        wave, wave["i_divckb"], measure.edges(time, wave["divckb"], vdd / 2), vdd)
     span = (time >= word_rise[0]) & (time <= word_rise[0] + 4 * 8 * PERIOD)
     duration = time[span][-1] - time[span][0]
     power = {}
@@ -285,11 +242,7 @@ def main():
         figures["demux.setup_margin_ps"] = 1e12 * search_margin(args.corner, folder / "setup", -1, args.steps)
         figures["demux.hold_margin_ps"] = 1e12 * search_margin(args.corner, folder / "hold", +1, args.steps)
 
-    print(f"demux bench at {args.corner} (schematic):")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    print("demux bench: " + ("pass" if ok else "FAIL"))
-    return 0 if ok else 1
+    return spice.print_figures("demux", args.corner, figures, ok)
 
 
 if __name__ == "__main__":

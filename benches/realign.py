@@ -11,8 +11,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from sim import spice  # noqa: E402
-from sim.stimulus import prbs7  # noqa: E402
+from sim import measure, spice, stimulus  # noqa: E402
 
 CELLS = ["starved_inv", "hpsg", "mo", "clkbuf", "idac"]
 UI = 125e-12
@@ -34,16 +33,9 @@ SIGNALS = ["d"] + [f"ph{k}" for k in range(8)] + ["ck0", "ck180", "hps", "hps_la
 
 
 def pwl(times, bits, high, invert=False):
-    """PWL text for an NRZ bit list with transitions at the given times."""
-    level = (lambda b: high if (b ^ invert) else 0.0)
-    points = [(0.0, level(0))]
-    previous = 0
-    for time, bit in zip(times, bits):
-        if bit != previous:
-            points.append((time - EDGE / 2, level(previous)))
-            points.append((time + EDGE / 2, level(bit)))
-            previous = bit
-    return " ".join(f"{t * 1e12:.4f}p {v:.4f}" for t, v in points)
+    """PWL text for an NRZ bit list, idle at 0 before it, with transitions at the given times."""
+    levels = [high if bit ^ invert else 0.0 for bit in [0] + list(bits)]
+    return stimulus.pwl_text(stimulus.ramp_points(levels[0], times, levels[1:], EDGE))
 
 
 def deck(corner, code, bit_times, bits, stop):
@@ -101,67 +93,18 @@ wrdata wave.txt {' '.join(f'v({s})' for s in SIGNALS)}
 """
 
 
-def crossings(time, value, level):
-    """Times of every crossing of level, with +1 for rising and -1 for falling."""
-    above = value >= level
-    index = np.where(above[:-1] != above[1:])[0]
-    frac = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + frac * (time[index + 1] - time[index]), np.where(above[index + 1], 1, -1)
-
-
-def narrowest_pulse(time, value, level, start):
-    times, _ = crossings(time, value, level)
-    times = times[times > start]
-    return float(np.min(np.diff(times))) if len(times) > 1 else float("nan")
-
-
 def simulate(corner, code, bit_times, bits, stop, folder):
     spice.run(deck(corner, code, bit_times, bits, stop), folder)
     wave = spice.read_wrdata(pathlib.Path(folder) / "wave.txt", SIGNALS)
     vdd = spice.corners()[corner]["vdd"]
-    edges = {name: crossings(wave["x"], wave[name], vdd / 2) for name in SIGNALS}
+    edges = {name: measure.level_crossings(wave["x"], wave[name], vdd / 2) for name in SIGNALS}
     return wave, edges, vdd
 
 
-def offsets(transitions, edge_times):
-    """Delay from each data transition to the first later edge."""
-    result = []
-    for t in transitions:
-        later = edge_times[edge_times > t]
-        result.append(later[0] - t if len(later) else np.nan)
-    return np.array(result)
-
-
 def burst(start, count_random, seed=0x7F):
-    bits = PREAMBLE + prbs7(count_random, seed)
+    bits = PREAMBLE + stimulus.prbs7(count_random, seed)
     times = [start + k * UI for k in range(len(bits))]
     return bits, times
-
-
-def transitions(bits, times):
-    previous, result = 0, []
-    for bit, time in zip(bits, times):
-        if bit != previous:
-            result.append(time)
-        previous = bit
-    return np.array(result)
-
-
-def circular(values, reference):
-    """Offsets wrapped to within half a UI of the reference."""
-    return reference + (values - reference + UI / 2) % UI - UI / 2
-
-
-def settled_index(values, target, tolerance):
-    """First index from which every value stays within tolerance of target."""
-    bad = np.where(np.abs(values - target) > tolerance)[0]
-    return 0 if len(bad) == 0 else int(bad[-1]) + 1
-
-
-def edge_count_error(edge_times, start, stop):
-    """Edges in a window against one edge a UI."""
-    count = int(np.sum((edge_times > start) & (edge_times <= stop)))
-    return count - int(round((stop - start) / UI))
 
 
 def locked_burst(corner, code, workdir):
@@ -175,8 +118,8 @@ def locked_burst(corner, code, workdir):
 
     # Offset of every phase and clock from each transition, past the first two
     for name in ["ph0", "ck0", "ck180"] + [f"ph{k}" for k in range(1, 8)]:
-        delay = offsets(data_edges, edges[name][0])
-        delay = circular(delay, np.nanmedian(delay))[2:]
+        delay = measure.delay_to_next(data_edges, edges[name][0])
+        delay = measure.wrap_phase(delay, np.nanmedian(delay), UI)[2:]
         figures[f"{name}_delay_ps"] = float(np.nanmedian(delay) * 1e12)
         figures[f"{name}_spread_ps"] = float((np.nanmax(delay) - np.nanmin(delay)) * 1e12)
 
@@ -184,12 +127,13 @@ def locked_burst(corner, code, workdir):
     ph0_times, ph0_sense = edges["ph0"]
     ck0_times, ck0_sense = edges["ck0"]
     buffer_delays = []
-    for time, sense in zip(ph0_times, ph0_sense):
-        later = ck0_times[(ck0_times > time) & (ck0_sense == sense)]
-        if time > BURST_START and len(later):
-            buffer_delays.append(later[0] - time)
-    figures["clkbuf_delay_ps"] = float(np.median(buffer_delays) * 1e12)
-    figures["ck0_edge_count_error"] = edge_count_error(edges["ck0"][0], data_edges[2], data_edges[-1])
+    for sense in (1, -1):
+        starts = ph0_times[(ph0_sense == sense) & (ph0_times > BURST_START)]
+        delays = measure.delay_to_next(starts, ck0_times[ck0_sense == sense])
+        buffer_delays.append(delays[np.isfinite(delays)])
+    figures["clkbuf_delay_ps"] = float(np.median(np.concatenate(buffer_delays)) * 1e12)
+    figures["ck0_edge_count_error"] = measure.edge_count_error(
+        edges["ck0"][0], data_edges[2], data_edges[-1], UI)
     figures["driver_delay_ps"] = float((data_edges[0] - times[0]) * 1e12)
     figures["transitions"] = len(data_edges)
     return figures
@@ -209,7 +153,7 @@ def free_run_edges(corner, code, workdir, name):
     figures["first_edge_ps"] = float((ph0[0] - RST_RELEASE) * 1e12)
     rising = ph0[edges["ph0"][1] > 0]
     rising = rising[rising > stop - 1.5e-9]
-    figures["freq_ghz"] = float((len(rising) - 1) / (rising[-1] - rising[0]) / 1e9)
+    figures["freq_ghz"] = float(1 / measure.mean_period(rising) / 1e9)
     figures["swing_fraction"] = float((wave["ph0"][late].max() - wave["ph0"][late].min()) / vdd)
     return figures, ph0
 
@@ -226,10 +170,11 @@ def shifted_burst(corner, code, workdir, shift, ring_edges, locked_delay, driver
     wave, edges, vdd = simulate(corner, code, times, bits, stop, folder)
     data_edges = edges["d"][0]
     data_edges = data_edges[data_edges > SHIFT_START]
-    delay = circular(offsets(data_edges, edges["ph0"][0]), locked_delay)
-    count_error = edge_count_error(edges["ck0"][0], data_edges[min(2, len(data_edges) - 1)], data_edges[-1])
-    return {"delay": delay, "count_error": count_error,
-            "narrowest_ck0_ps": narrowest_pulse(wave["x"], wave["ck0"], vdd / 2, SHIFT_START) * 1e12}
+    delay = measure.wrap_phase(measure.delay_to_next(data_edges, edges["ph0"][0]), locked_delay, UI)
+    count_error = measure.edge_count_error(
+        edges["ck0"][0], data_edges[min(2, len(data_edges) - 1)], data_edges[-1], UI)
+    narrowest = measure.narrowest_pulse(wave["x"], wave["ck0"], vdd / 2, after=SHIFT_START)
+    return {"delay": delay, "count_error": count_error, "narrowest_ck0_ps": narrowest * 1e12}
 
 
 def step_bursts(corner, code, workdir, step):
@@ -242,12 +187,14 @@ def step_bursts(corner, code, workdir, step):
     wave, edges, vdd = simulate(corner, code, times1 + times2, bits1 + bits2, stop, folder)
     data_edges = edges["d"][0]
     second = data_edges[data_edges > start2 - UI / 2]
-    delay = circular(offsets(second, edges["ph0"][0]), np.nanmedian(offsets(second[4:], edges["ph0"][0])))
+    delay = measure.delay_to_next(second, edges["ph0"][0])
+    delay = measure.wrap_phase(delay, np.nanmedian(delay[4:]), UI)
     figures = {}
     for name in ["ck0", "ck180"]:
-        figures[f"narrowest_{name}_ps"] = narrowest_pulse(wave["x"], wave[name], vdd / 2, BURST_START) * 1e12
+        narrowest = measure.narrowest_pulse(wave["x"], wave[name], vdd / 2, after=BURST_START)
+        figures[f"narrowest_{name}_ps"] = narrowest * 1e12
         figures[f"{name}_count_burst2"] = int(np.sum((edges[name][0] > start2) & (edges[name][0] <= second[-1])))
-    figures["capture_transition"] = settled_index(delay, np.nanmedian(delay[4:]), STEP_TOLERANCE) + 1
+    figures["capture_transition"] = measure.settled_index(delay, np.nanmedian(delay[4:]), STEP_TOLERANCE) + 1
     return figures
 
 
@@ -306,7 +253,7 @@ def main():
         for shift, result in zip(shifts[1:], results[1:]):
             tag = f"{'late' if shift > 0 else 'early'}_{abs(shift):.2f}"
             count = min(len(reference), len(result["delay"]))
-            capture = settled_index(result["delay"][:count], reference[:count], CAPTURE_TOLERANCE) + 1
+            capture = measure.settled_index(result["delay"][:count], reference[:count], CAPTURE_TOLERANCE) + 1
             print(f"shift_{tag}_first_delay_ps = {result['delay'][0] * 1e12:.3f}")
             print(f"shift_{tag}_capture_transition = {capture}")
             print(f"shift_{tag}_count_error = {result['count_error']}")

@@ -5,13 +5,11 @@ import argparse
 import pathlib
 import sys
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import lane  # noqa: E402
+from benches import lane  # noqa: E402
+from benches.blocks import bias_lines, initial_lines, reset_state  # noqa: E402
 from sim import measure, spice  # noqa: E402
 
 STOP = 10e-9
@@ -29,7 +27,7 @@ def idle_deck(header, cells, code):
     lines = [f"Main ring against replica at code {code}", header, cells,
              f".include {ROOT / 'cells' / 'lane.spice'}",
              f".include {ROOT / 'benches' / 'channel.spice'}"]
-    lines += lane.bias_lines(code)
+    lines += bias_lines(code)
     lines += ["Vterm vterm 0 {vdd}"] + IDLE_DRIVER + [
         "xchannel txp txn padp padn channel",
         "xlane padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(lane.CODE_BITS))
@@ -53,10 +51,7 @@ def idle_deck(header, cells, code):
 def mean_period(t, v, vdd):
     """Average period over the whole edges after settling."""
     rising = measure.edges(t, v, vdd / 2, +1)
-    rising = rising[rising > SETTLE]
-    if len(rising) < 3:
-        raise RuntimeError("fewer than three clock edges after settling")
-    return (rising[-1] - rising[0]) / (len(rising) - 1)
+    return measure.mean_period(rising[rising > SETTLE], minimum=3)
 
 
 def main():
@@ -73,13 +68,13 @@ def main():
     if code is None:
         code, state = lane.find_code(header, cells, folder, vdd)
     else:
-        state = lane.reset_state(header, cells, folder)
+        state = reset_state(header, cells, folder)
     print(f"code = {code}", flush=True)
 
     # one run with both rings free-running
     body, analysis = idle_deck(header, cells, code)
     guess = lane.lane_guess(state, lane.front_point(header, cells, code, folder, IDLE_DRIVER))
-    spice.run(body + lane.initial_lines(guess) + analysis, folder, "idle")
+    spice.run(body + initial_lines(guess) + analysis, folder, "idle")
     data = spice.read_wrdata(folder / "idle.dat", ["main", "replica"])
     main_period = mean_period(data["x"], data["main"], vdd)
     replica_period = mean_period(data["x"], data["replica"], vdd)

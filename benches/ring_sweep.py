@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from sim import spice  # noqa: E402
+from sim import measure, spice  # noqa: E402
 
 CELLS = ["starved_inv", "hpsg", "mo", "clkbuf", "idac"]
 TARGET_HZ = 4e9
@@ -68,23 +68,16 @@ wrdata wave.txt v(ph0) v(ck0) i(vdd) v(vbn) v(vbp)
 """
 
 
-def rising_crossings(time, value, level):
-    above = value >= level
-    index = np.where(~above[:-1] & above[1:])[0]
-    frac = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + frac * (time[index + 1] - time[index])
-
-
-def measure(corner, code, workdir):
+def run_code(corner, code, workdir):
     folder = pathlib.Path(workdir) / f"{corner}_code{code}"
     spice.run(deck(corner, code), folder)
     wave = spice.read_wrdata(folder / "wave.txt", ["ph0", "ck0", "idd", "vbn", "vbp"])
     vdd = spice.corners()[corner]["vdd"]
-    edges = rising_crossings(wave["x"], wave["ph0"], vdd / 2)
-    edges = edges[edges > SETTLE]
+    times, directions = measure.level_crossings(wave["x"], wave["ph0"], vdd / 2)
+    edges = times[(directions > 0) & (times > SETTLE)]
     if len(edges) < 6:
         return code, float("nan"), float("nan")
-    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    period = measure.mean_period(edges)
     window = (wave["x"] >= edges[0]) & (wave["x"] <= edges[-1])
     current = -np.trapezoid(wave["idd"][window], wave["x"][window]) / (edges[-1] - edges[0])
     return code, 1.0 / period, current * vdd
@@ -93,7 +86,7 @@ def measure(corner, code, workdir):
 def sweep(corner, codes, workdir, results):
     todo = [code for code in codes if code not in results]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        for code, freq, power in pool.map(lambda c: measure(corner, c, workdir), todo):
+        for code, freq, power in pool.map(lambda c: run_code(corner, c, workdir), todo):
             results[code] = (freq, power)
             print(f"  code {code:4d}: {freq / 1e9:.4f} GHz, {power * 1e3:.3f} mW", flush=True)
 

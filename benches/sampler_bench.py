@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from sim import spice  # noqa: E402
+from sim import measure, spice, stimulus  # noqa: E402
 
 PERIOD = 250e-12
 FIRST_EDGE = 200e-12
@@ -27,52 +27,34 @@ MAX_DELAY = 60e-12
 
 def clock_pwl(start_high, periods):
     """Square wave at 4 GHz with 20 ps edges, first rising edge of ck0 at FIRST_EDGE."""
-    level = 1 if start_high else 0
-    points = [(0.0, level)]
-    time = FIRST_EDGE - EDGE / 2
-    for _ in range(2 * periods + 2):
-        points.append((time, level))
-        level = 1 - level
-        points.append((time + EDGE, level))
-        time += PERIOD / 2
-    return " ".join(f"{t * 1e12:.2f}p {{vdd*{v}}}" for t, v in points)
+    return stimulus.clock_pwl(FIRST_EDGE, 2 * periods + 2, PERIOD, EDGE, start_high)
 
 
 def data_pwl(common_mode, sign):
     """One input side, changing between sampling instants with 20 ps edges."""
-    points = [(0.0, common_mode + sign * UNITS[0] / 2)]
-    for index, value in enumerate(UNITS[1:], start=1):
-        middle = FIRST_EDGE - PERIOD / 4 + index * PERIOD / 2
-        points.append((middle - EDGE / 2, points[-1][1]))
-        points.append((middle + EDGE / 2, common_mode + sign * value / 2))
-    return " ".join(f"{t * 1e12:.2f}p {v:.5f}" for t, v in points)
+    levels = [common_mode + sign * value / 2 for value in UNITS]
+    middles = [FIRST_EDGE - PERIOD / 4 + index * PERIOD / 2 for index in range(1, len(UNITS))]
+    return stimulus.pwl_text(stimulus.ramp_points(levels[0], middles, levels[1:], EDGE))
 
 
 def driver(name, source, out):
     """Inverter pair from an ideal PWL, as the last stages of the clock buffer."""
-    return "\n".join([
-        f"N{name}n1 {name}_m {source} 0 0 nmos_rvt l=20n nfin=3",
-        f"N{name}p1 {name}_m {source} vdd vdd pmos_rvt l=20n nfin=4",
-        f"N{name}n2 {out} {name}_m 0 0 nmos_rvt l=20n nfin=2",
-        f"N{name}p2 {out} {name}_m vdd vdd pmos_rvt l=20n nfin=2",
-    ])
+    return stimulus.inverter_pair(name, source, out, (3, 4), (2, 2))
 
 
 def demux_front(name, d, clk):
     """The demux's first master latch, the load on a sampler's q."""
+    cn, cp = f"{name}c_m", f"{name}_cp"
     return "\n".join([
-        f"N{name}c1n {name}_cn {clk} 0 0 nmos_rvt l=20n nfin=4",
-        f"N{name}c1p {name}_cn {clk} vdd vdd pmos_rvt l=20n nfin=5",
-        f"N{name}c2n {name}_cp {name}_cn 0 0 nmos_rvt l=20n nfin=4",
-        f"N{name}c2p {name}_cp {name}_cn vdd vdd pmos_rvt l=20n nfin=5",
-        f"N{name}in {d} {name}_cn {name}_a 0 nmos_rvt l=20n nfin=2",
-        f"N{name}ip {d} {name}_cp {name}_a vdd pmos_rvt l=20n nfin=2",
+        stimulus.inverter_pair(f"{name}c", clk, cp, (4, 5), (4, 5)),
+        f"N{name}in {d} {cn} {name}_a 0 nmos_rvt l=20n nfin=2",
+        f"N{name}ip {d} {cp} {name}_a vdd pmos_rvt l=20n nfin=2",
         f"N{name}mn {name}_b {name}_a 0 0 nmos_rvt l=20n nfin=1",
         f"N{name}mp {name}_b {name}_a vdd vdd pmos_rvt l=20n nfin=1",
         f"N{name}kn {name}_f {name}_b 0 0 nmos_rvt l=20n nfin=1",
         f"N{name}kp {name}_f {name}_b vdd vdd pmos_rvt l=20n nfin=1",
-        f"N{name}fn {name}_f {name}_cp {name}_a 0 nmos_rvt l=20n nfin=1",
-        f"N{name}fp {name}_f {name}_cn {name}_a vdd pmos_rvt l=20n nfin=1",
+        f"N{name}fn {name}_f {cp} {name}_a 0 nmos_rvt l=20n nfin=1",
+        f"N{name}fp {name}_f {cn} {name}_a vdd pmos_rvt l=20n nfin=1",
         f"C{name}_a {name}_a 0 {{0.15f*cap_scale}}",
     ])
 
@@ -137,27 +119,17 @@ def column_names(vectors):
     return [v.replace("(", "_").replace(")", "") for v in vectors]
 
 
-def crossings(time, signal, level, rising):
-    """Times where signal crosses level in one direction, by linear interpolation."""
-    above = signal > level
-    index = np.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def decisions(wave, vdd, clock, q, qb, values):
     """Decision and clock-to-output delay at each rising clock edge, with the input it saw."""
     time = wave["x"]
     results = []
-    edges = crossings(time, wave[clock], vdd / 2, True)
+    edges = measure.edges(time, wave[clock], vdd / 2)
+    changes = np.concatenate([measure.level_crossings(time, wave[side], vdd / 2)[0] for side in (q, qb)])
     for edge, value in zip(edges, values):
         late = edge + PERIOD / 2 - 10e-12
         bit = int(np.interp(late, time, wave[q]) > vdd / 2)
-        settled = [(t, s) for s in (q, qb)
-                    for t in crossings(time, wave[s], vdd / 2, True).tolist() + crossings(time, wave[s], vdd / 2, False).tolist()
-                    if edge < t < late]
-        delay = max(t for t, _ in settled) - edge if settled else None
+        settled = changes[(changes > edge) & (changes < late)]
+        delay = settled.max() - edge if settled.size else None
         results.append((value, bit, delay))
     return results
 
@@ -205,16 +177,12 @@ def main():
         ok &= wrong == 0
 
     # Clock edges at the sampler pin
-    edges = crossings(time, wave["v_clkag0"], vdd / 2, True)
-    low = crossings(time, wave["v_clkag0"], 0.2 * vdd, True)
-    high = crossings(time, wave["v_clkag0"], 0.8 * vdd, True)
-    figures["sampler.clk_rise_20_80_ps"] = 1e12 * float(np.mean(high[:len(low)] - low[:len(high)]))
+    edges = measure.edges(time, wave["v_clkag0"], vdd / 2)
+    rise = measure.rise_times(time, wave["v_clkag0"], 0.2 * vdd, 0.8 * vdd)
+    figures["sampler.clk_rise_20_80_ps"] = 1e12 * float(np.mean(rise))
 
     # Clock pin capacitance from the charge of each rising edge
-    charges = []
-    for edge in edges:
-        window = (time >= edge - 30e-12) & (time <= edge + 100e-12)
-        charges.append(np.trapezoid(wave["i_vpckg0"][window], time[window]))
+    charges = measure.edge_charge(time, wave["i_vpckg0"], edges, 30e-12, 100e-12)
     figures["sampler.clk_cap_ff"] = 1e15 * float(np.mean(charges)) / vdd
 
     # Input capacitance from the extra charge of the ramped input
@@ -223,18 +191,13 @@ def main():
     figures["sampler.input_cap_ff"] = 1e15 * extra / RAMP
 
     # Energy per decision over whole periods
-    window = (time >= edges[1] - 30e-12) & (time <= edges[-1] - 30e-12)
     count = len(edges) - 2
-    energy = -vdd * np.trapezoid(wave["i_vsupg0"][window], time[window]) / count
+    energy = measure.energy(time, -wave["i_vsupg0"], vdd, edges[1] - 30e-12, edges[-1] - 30e-12) / count
     figures["sampler.energy_per_decision_fj"] = 1e15 * energy
     figures["sampler.power_two_at_4ghz_uw"] = 1e6 * 2 * energy / PERIOD
 
     ok &= worst_delay <= MAX_DELAY
-    print(f"sampler bench at {args.corner} (schematic):")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    print("sampler bench: " + ("pass" if ok else "FAIL"))
-    return 0 if ok else 1
+    return spice.print_figures("sampler", args.corner, figures, ok)
 
 
 if __name__ == "__main__":

@@ -329,3 +329,140 @@ def latency(bit_pad_times, word_times, word_first_bit):
     if np.any(delays < 0):
         raise ValueError("a word edge comes before its first bit reaches the pad")
     return delays.tolist()
+
+
+def level_crossings(t, v, level=0.0):
+    """Every crossing of level and its direction (+1 rising, -1 falling), empty if there is none."""
+    t, v = _waveform(t, v)
+    level = _number("level", level)
+    return _level_crossings(t, v, level)
+
+
+def mean_period(edges, minimum=2):
+    """Average spacing of a train of edges, from its first and last."""
+    if not isinstance(minimum, int) or minimum < 2:
+        raise ValueError(f"minimum must be a whole number of at least 2, got {minimum!r}")
+    edges = _series("edges", edges)
+    if edges.size < minimum:
+        raise ValueError(f"{edges.size} edges, need at least {minimum}")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be strictly increasing")
+    return float((edges[-1] - edges[0]) / (edges.size - 1))
+
+
+def pulse_widths(t, v, level, polarity=+1):
+    """Start and width of every whole pulse of v above level, or below it for polarity -1."""
+    if polarity not in (-1, 1):
+        raise ValueError(f"polarity must be -1 or +1, got {polarity}")
+    times, directions = level_crossings(t, v, level)
+
+    # Pair each leading crossing with the next one
+    leading = np.flatnonzero(directions[:-1] == polarity)
+    return times[leading], times[leading + 1] - times[leading]
+
+
+def narrowest_pulse(t, v, level, after=None):
+    """Narrowest pulse of v above or below level among those starting after the given time."""
+    after = -np.inf if after is None else _number("after", after)
+    widths = []
+    for polarity in (1, -1):
+        starts, width = pulse_widths(t, v, level, polarity)
+        widths.append(width[starts > after])
+    widths = np.concatenate(widths)
+    if widths.size == 0:
+        raise ValueError(f"no whole pulse through {level} V after {after} s")
+    return float(widths.min())
+
+
+def rise_times(t, v, low, high):
+    """Time of each rising edge from low to high, such as the 20-80 % time."""
+    low = _number("low", low)
+    high = _number("high", high)
+    if not low < high:
+        raise ValueError(f"low level {low} must lie below high level {high}")
+    starts = edges(t, v, low, +1)
+    ends = edges(t, v, high, +1)
+
+    # Pair each start with the first end after it and before the next start
+    following = np.searchsorted(ends, starts, side="right")
+    valid = following < ends.size
+    valid[:-1] &= ends[np.minimum(following[:-1], ends.size - 1)] < starts[1:]
+    if not valid.any():
+        raise ValueError(f"no rising edge passes from {low} to {high}")
+    return ends[following[valid]] - starts[valid]
+
+
+def delay_to_next(times, edges):
+    """Delay from each time to the first edge after it; NaN where no edge follows."""
+    times = _series("times", times)
+    edges = _times("edges", edges)
+    following = np.searchsorted(edges, times, side="right")
+    delays = np.full(times.size, np.nan)
+    found = following < edges.size
+    delays[found] = edges[following[found]] - times[found]
+    return delays
+
+
+def delay_from_last(times, edges):
+    """Delay to each time from the last edge before it; NaN where no edge comes before."""
+    times = _series("times", times)
+    edges = _times("edges", edges)
+    previous = np.searchsorted(edges, times, side="left") - 1
+    delays = np.full(times.size, np.nan)
+    found = previous >= 0
+    delays[found] = times[found] - edges[previous[found]]
+    return delays
+
+
+def edge_count_error(edges, start, stop, spacing):
+    """Edges after start up to stop, less the count expected at one edge a spacing."""
+    edges = _series("edges", edges, minimum=0)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    spacing = _positive("spacing", spacing)
+    if not start < stop:
+        raise ValueError(f"window {start} to {stop} s must be increasing")
+    count = int(np.count_nonzero((edges > start) & (edges <= stop)))
+    return count - int(round((stop - start) / spacing))
+
+
+def wrap_phase(values, reference, period):
+    """Values moved by whole periods to lie within half a period of the reference; NaN stays NaN."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim > 1 or np.any(np.isinf(values)):
+        raise ValueError("values must be a 1-D array of finite numbers or NaN")
+    reference = _number("reference", reference)
+    period = _positive("period", period)
+    return reference + (values - reference + period / 2) % period - period / 2
+
+
+def settled_index(values, target, tolerance):
+    """First index from which every value stays within tolerance of the target.
+
+    The target is one number, or one number for each value.
+    """
+    values = _series("values", values)
+    target = np.asarray(target, dtype=float)
+    if target.ndim > 1 or (target.ndim == 1 and target.size != values.size) \
+            or not np.all(np.isfinite(target)):
+        raise ValueError(f"target must be one finite number or {values.size} of them")
+    tolerance = _positive("tolerance", tolerance)
+    outside = np.flatnonzero(np.abs(values - target) > tolerance)
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
+
+
+def edge_charge(t, current, edges, before, after):
+    """Charge carried by a current around each edge, over windows that lie inside the waveform."""
+    t, current = _waveform(t, current, "current")
+    edges = _series("edges", edges)
+    before = _number("before", before)
+    after = _number("after", after)
+    if before < 0 or after < 0 or before + after <= 0:
+        raise ValueError(f"window of {before} s before and {after} s after an edge is empty")
+
+    # Integrate each window that fits, as the energy at 1 V
+    charges = [energy(t, current, 1.0, edge - before, edge + after) for edge in edges
+               if t[0] <= edge - before and edge + after <= t[-1]]
+    if not charges:
+        raise ValueError("no edge window lies inside the waveform")
+    return np.array(charges)

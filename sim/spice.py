@@ -141,3 +141,12 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         result[name] = data[:, 2 * index + 1]
     return result
+
+
+def print_figures(bench, corner, figures, ok):
+    """Print a bench's figures as name = value lines and its verdict; return the exit status."""
+    print(f"{bench} bench at {corner} (schematic):")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"{bench} bench: " + ("pass" if ok else "FAIL"))
+    return 0 if ok else 1

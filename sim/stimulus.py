@@ -1,5 +1,7 @@
 """Burst stimulus for the benches"""
 
+import numbers
+
 UI = 125e-12
 TAIL = 10e-3
 BACK_TERMINATION = 50.0
@@ -119,3 +121,62 @@ def pulse_lines(name, outp, outn, vterm, start, width=UI, tail=TAIL, edge=EDGE, 
         raise ValueError(f"pulse start {start!r} s leaves no room for its leading edge")
     plan = {"bursts": [{"start": start, "bits": [1]}], "end": start + width, "ui": width}
     return _driver(name, outp, outn, vterm, corner_points(plan, edge), tail, supply)
+
+
+def ramp_points(initial, times, levels, edge):
+    """Corner points of a wave held at initial from time 0, then ramped to each level over edge.
+
+    Each ramp is centred on its time. A level equal to the one before adds no point.
+    """
+    if len(times) != len(levels):
+        raise ValueError(f"{len(levels)} levels against {len(times)} times")
+    if not edge > 0:
+        raise ValueError(f"edge must be positive, not {edge!r}")
+    points = [(0.0, initial)]
+    for time, level in zip(times, levels):
+        if level == points[-1][1]:
+            continue
+        if time - edge / 2 <= points[-1][0]:
+            raise ValueError(f"ramp at {time!r} s overlaps the point at {points[-1][0]!r} s")
+        points.append((time - edge / 2, points[-1][1]))
+        points.append((time + edge / 2, level))
+    return points
+
+
+def pwl_text(points, parameter=None):
+    """PWL pairs on one line, levels in volts or as multiples of a deck parameter such as vdd."""
+    for point in points:
+        if len(point) != 2 or not all(isinstance(number, numbers.Real) for number in point):
+            raise ValueError(f"PWL point {point!r} is not a time and a level")
+    if parameter is None:
+        return " ".join(f"{time * 1e12:.4f}p {level:.6g}" for time, level in points)
+    return " ".join(f"{time * 1e12:.4f}p {{{parameter}*{level:.6g}}}" for time, level in points)
+
+
+def clock_pwl(first, changes, period, edge, start_high=False):
+    """PWL text of a square wave between 0 and {vdd}, its first change centred on first."""
+    if not isinstance(changes, int) or changes < 1:
+        raise ValueError(f"change count must be a whole number of at least 1, not {changes!r}")
+    if not 0 < edge < period / 2:
+        raise ValueError(f"edges of {edge!r} s do not fit in half of a {period!r} s period")
+    level = 1 if start_high else 0
+    times = [first + index * period / 2 for index in range(changes)]
+    levels = [(level + index + 1) % 2 for index in range(changes)]
+    return pwl_text(ramp_points(level, times, levels, edge), "vdd")
+
+
+def inverter_pair(name, source, out, first, second):
+    """Two ASAP7 inverters in series, buffering an ideal source the way a real driver would.
+
+    first and second give the nmos and pmos fin counts of each stage.
+    """
+    for stage in (first, second):
+        if len(stage) != 2 or not all(isinstance(fins, numbers.Integral) and fins > 0 for fins in stage):
+            raise ValueError(f"stage fins {stage!r} must be two whole numbers of at least 1")
+    middle = f"{name}_m"
+    return "\n".join([
+        f"N{name}n1 {middle} {source} 0 0 nmos_rvt l=20n nfin={first[0]}",
+        f"N{name}p1 {middle} {source} vdd vdd pmos_rvt l=20n nfin={first[1]}",
+        f"N{name}n2 {out} {middle} 0 0 nmos_rvt l=20n nfin={second[0]}",
+        f"N{name}p2 {out} {middle} vdd vdd pmos_rvt l=20n nfin={second[1]}",
+    ])

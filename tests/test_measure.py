@@ -376,3 +376,188 @@ def test_garbled_input_raises(case):
     print(f"garbled input: {case}")
     with pytest.raises(ValueError):
         GARBLED[case]()
+
+
+# Crossings with their direction
+
+def test_level_crossings_with_directions():
+    print("level_crossings: triangle gives alternating senses, flat line gives none")
+    t = time_grid(0, 10e-9)
+    v = np.interp(t, [0, 2e-9, 4e-9, 6e-9, 8e-9, 10e-9], [-1, 1, -1, 1, -1, 1])
+    times, directions = measure.level_crossings(t, v, 0.5)
+    assert np.allclose(times, [1.5e-9, 2.5e-9, 5.5e-9, 6.5e-9, 9.5e-9], atol=1e-16), times
+    assert directions.tolist() == [1, -1, 1, -1, 1]
+
+    # Return empty arrays for a line that never crosses
+    times, directions = measure.level_crossings(t, v, 2.0)
+    assert times.size == 0 and directions.size == 0
+
+
+# Periods and pulses
+
+def square_wave(changes, high=0.7, rise=10 * PS, start_high=False):
+    """Clock through 0 and high with linear edges centred on the given change times."""
+    knots, levels = [0.0], [high if start_high else 0.0]
+    for time in changes:
+        knots += [time - rise / 2, time + rise / 2]
+        levels += [levels[-1], high - levels[-1]]
+    knots.append(changes[-1] + 200 * PS)
+    levels.append(levels[-1])
+    t = time_grid(0, knots[-1])
+    return t, np.interp(t, knots, levels)
+
+
+def test_mean_period_uses_first_and_last_edges():
+    print("mean_period: 250 ps train with a jittered middle edge")
+    edges = 100 * PS + 250 * PS * np.arange(9)
+    edges[4] += 30 * PS
+    assert abs(measure.mean_period(edges) - 250 * PS) < 1e-18
+    assert abs(measure.mean_period(edges[:2]) - 250 * PS) < 1e-18
+
+
+@pytest.mark.parametrize("order", ["narrow first", "narrow last"])
+def test_pulse_widths_high_and_low(order):
+    print(f"pulse_widths: high pulses of 90 and 140 ps, {order}")
+    highs = [90 * PS, 140 * PS] if order == "narrow first" else [140 * PS, 90 * PS]
+    changes = [200 * PS, 200 * PS + highs[0], 500 * PS, 500 * PS + highs[1]]
+    t, v = square_wave(changes)
+    starts, widths = measure.pulse_widths(t, v, 0.35)
+    assert np.allclose(starts, [200 * PS, 500 * PS], atol=1e-16), starts
+    assert np.allclose(widths, highs, atol=1e-16), widths
+
+    # Count only the low pulse held between two high ones
+    starts, widths = measure.pulse_widths(t, v, 0.35, -1)
+    assert np.allclose(starts, [200 * PS + highs[0]], atol=1e-16), starts
+    assert np.allclose(widths, [300 * PS - highs[0]], atol=1e-16), widths
+
+
+def test_pulse_widths_skip_the_pulse_in_progress():
+    print("pulse_widths: a wave that starts high has no whole high pulse before its first rise")
+    t, v = square_wave([150 * PS, 300 * PS, 420 * PS], start_high=True)
+    starts, widths = measure.pulse_widths(t, v, 0.35)
+    assert np.allclose(starts, [300 * PS], atol=1e-16) and np.allclose(widths, [120 * PS], atol=1e-16)
+
+
+@pytest.mark.parametrize("order", ["high pulse first", "low pulse last"])
+def test_narrowest_pulse_of_either_polarity(order):
+    print(f"narrowest_pulse: a 40 ps pulse among 125 ps ones, {order}")
+    if order == "high pulse first":
+        changes = [200, 240, 365, 490, 615, 740]
+    else:
+        changes = [200, 325, 450, 575, 615, 740]
+    t, v = square_wave(np.array(changes) * PS)
+    assert abs(measure.narrowest_pulse(t, v, 0.35) - 40 * PS) < 1e-16
+
+    # Ignore pulses that start before the given time
+    after = 260 * PS if order == "high pulse first" else 580 * PS
+    assert abs(measure.narrowest_pulse(t, v, 0.35, after=after) - 125 * PS) < 1e-16
+
+
+def test_rise_times_20_80():
+    print("rise_times: 20-80 % of 30 ps and 50 ps ramps, falling edges ignored")
+    t = time_grid(0, 1.2e-9)
+    v = np.interp(t, [0, 100 * PS, 130 * PS, 400 * PS, 440 * PS, 700 * PS, 750 * PS, 1000 * PS],
+                  [0, 0, 0.7, 0.7, 0, 0, 0.7, 0.7])
+    rise = measure.rise_times(t, v, 0.14, 0.56)
+    assert np.allclose(rise, [18 * PS, 30 * PS], atol=1e-16), rise / PS
+
+
+def test_rise_times_start_inside_an_edge():
+    print("rise_times: a wave that starts between the levels pairs no edge across a period")
+    t = time_grid(0, 1e-9)
+    v = np.interp(t, [0, 10 * PS, 300 * PS, 340 * PS, 600 * PS, 640 * PS],
+                  [0.3, 0.7, 0.7, 0.0, 0.0, 0.7])
+    rise = measure.rise_times(t, v, 0.14, 0.56)
+    assert np.allclose(rise, [24 * PS], atol=1e-16), rise / PS
+
+
+# Delays between event lists
+
+def test_delay_to_next_and_from_last():
+    print("delay_to_next, delay_from_last: edges every 100 ps, an event on an edge")
+    edges = 100 * PS * np.arange(1, 5)
+    times = np.array([30, 200, 270, 420]) * PS
+    after = measure.delay_to_next(times, edges)
+    before = measure.delay_from_last(times, edges)
+    assert np.allclose(after[:3], np.array([70, 100, 30]) * PS, atol=1e-18), after
+    assert np.isnan(after[3])
+    assert np.isnan(before[0])
+    assert np.allclose(before[1:], np.array([100, 70, 20]) * PS, atol=1e-18), before
+
+
+def test_edge_count_error_signs():
+    print("edge_count_error: a full window, one edge dropped and one added")
+    edges = 60 * PS + UI * np.arange(20)
+    start, stop = edges[2], edges[-1]
+    assert measure.edge_count_error(edges, start, stop, UI) == 0
+    assert measure.edge_count_error(np.delete(edges, 7), start, stop, UI) == -1
+    assert measure.edge_count_error(np.sort(np.append(edges, edges[7] + 30 * PS)), start, stop, UI) == 1
+    assert measure.edge_count_error(edges, start, stop, UI / 2) == -(edges.size - 3)
+
+
+def test_wrap_phase_about_reference():
+    print("wrap_phase: values a UI away return, NaN stays")
+    values = np.array([0.9, -0.7, 0.3, np.nan, 2.35]) * UI
+    wrapped = measure.wrap_phase(values, 0.1 * UI, UI)
+    assert np.allclose(wrapped[[0, 1, 2, 4]], np.array([-0.1, 0.3, 0.3, 0.35]) * UI, atol=1e-18), wrapped / UI
+    assert np.isnan(wrapped[3])
+
+
+def test_settled_index_last_excursion():
+    print("settled_index: last value outside the tolerance sets the index")
+    values = np.array([5.0, 0.2, -3.0, 0.4, -0.9, 0.1, 0.0])
+    assert measure.settled_index(values, 0.0, 1.0) == 3
+    assert measure.settled_index(values, 0.0, 5.5) == 0
+    assert measure.settled_index(values[::-1], 0.0, 1.0) == values.size
+    assert measure.settled_index([0.0, 3.0], 0.0, 1.0) == 2
+
+    # Follow a target that moves with the values
+    target = values + np.array([0, 0, 0, 0, 2.0, 0, 0])
+    assert measure.settled_index(values, target, 1.0) == 5
+
+
+def test_edge_charge_of_known_current():
+    print("edge_charge: 1 mA plus a 20 fC spike at each edge, last window beyond the end")
+    t = time_grid(0, 1e-9)
+    edges = np.array([200, 450, 700, 950]) * PS
+    spikes = sum(np.interp(t, [e - 5 * PS, e, e + 5 * PS], [0, 4e-3, 0]) for e in edges)
+    charges = measure.edge_charge(t, 1e-3 + spikes, edges, 30 * PS, 100 * PS)
+    assert charges.size == 3
+    assert np.allclose(charges, 1e-3 * 130 * PS + 20e-18, rtol=1e-9), charges
+
+
+GARBLED_EDGES = {
+    "level_crossings NaN": lambda: measure.level_crossings(GRID, HOLED),
+    "level_crossings length mismatch": lambda: measure.level_crossings(GRID, WAVE[:-1]),
+    "level_crossings missing level": lambda: measure.level_crossings(GRID, WAVE, None),
+    "mean_period one edge": lambda: measure.mean_period([1e-9]),
+    "mean_period below minimum": lambda: measure.mean_period(STARTS[:2], minimum=3),
+    "mean_period unsorted": lambda: measure.mean_period(STARTS[::-1]),
+    "mean_period minimum of one": lambda: measure.mean_period(STARTS, minimum=1),
+    "pulse_widths bad polarity": lambda: measure.pulse_widths(GRID, WAVE, 0.0, 0),
+    "pulse_widths unsorted time": lambda: measure.pulse_widths(UNSORTED, WAVE, 0.0),
+    "narrowest_pulse none after": lambda: measure.narrowest_pulse(GRID, WAVE, 0.0, after=2e-9),
+    "narrowest_pulse flat": lambda: measure.narrowest_pulse(GRID, WAVE + 2.0, 0.0),
+    "rise_times levels swapped": lambda: measure.rise_times(GRID, WAVE, 0.8, 0.2),
+    "rise_times never high": lambda: measure.rise_times(GRID, 0.5 * WAVE, 0.2, 0.8),
+    "delay_to_next no edges": lambda: measure.delay_to_next(STARTS, []),
+    "delay_to_next unsorted edges": lambda: measure.delay_to_next(STARTS, STARTS[::-1]),
+    "delay_from_last NaN time": lambda: measure.delay_from_last([np.nan], STARTS),
+    "edge_count_error window reversed": lambda: measure.edge_count_error(STARTS, 1e-9, 0.0, UI),
+    "edge_count_error zero spacing": lambda: measure.edge_count_error(STARTS, 0.0, 1e-9, 0.0),
+    "wrap_phase zero period": lambda: measure.wrap_phase(STARTS, 0.0, 0.0),
+    "wrap_phase infinite value": lambda: measure.wrap_phase([np.inf], 0.0, UI),
+    "settled_index NaN value": lambda: measure.settled_index([0.0, np.nan], 0.0, 1.0),
+    "settled_index target length": lambda: measure.settled_index([0.0, 1.0], [0.0], 1.0),
+    "settled_index empty": lambda: measure.settled_index([], 0.0, 1.0),
+    "edge_charge no window inside": lambda: measure.edge_charge(GRID, WAVE, [0.99e-9], 30 * PS, 100 * PS),
+    "edge_charge empty window": lambda: measure.edge_charge(GRID, WAVE, [0.5e-9], 0.0, 0.0),
+    "edge_charge no edges": lambda: measure.edge_charge(GRID, WAVE, [], 30 * PS, 100 * PS),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED_EDGES)
+def test_garbled_edge_input_raises(case):
+    print(f"garbled input: {case}")
+    with pytest.raises(ValueError):
+        GARBLED_EDGES[case]()

@@ -89,20 +89,22 @@ def test_edges_are_20_80():
     assert np.allclose(widths, 25 * PS, atol=1e-4 * PS)
 
 
+def transient(folder, name, lines, stop, step, nodes):
+    """Run deck lines to stop in ngspice and return the voltages of the nodes named."""
+    deck = "\n".join([*lines, ".control", f"tran {step} {stop} 0 {step}",
+                      f"wrdata {name}.txt " + " ".join(f"v({node})" for node in nodes),
+                      ".endc", ".end"]) + "\n"
+    print(f"stimulus: {name} run in {folder}")
+    spice.run(deck, folder, name)
+    return spice.read_wrdata(folder / f"{name}.txt", nodes)
+
+
 def test_driver_into_100_ohm(tmp_path):
     plan = stimulus.schedule(bursts=1, lead_in=0.5e-9)
-    deck = "\n".join([
+    data = transient(tmp_path, "driver", [
         "Driver into 100 ohm",
         *stimulus.driver_lines("drv", "outp", "outn", "vterm", plan, supply=0.7),
-        "Rload outp outn 100",
-        ".control",
-        f"tran 1p {plan['end'] + 0.3e-9} 0 1p",
-        "wrdata driver.txt v(outp) v(outn)",
-        ".endc",
-        ".end"]) + "\n"
-    print(f"stimulus: driver run in {tmp_path}")
-    spice.run(deck, tmp_path, "driver")
-    data = spice.read_wrdata(tmp_path / "driver.txt", ["outp", "outn"])
+        "Rload outp outn 100"], plan["end"] + 0.3e-9, "1p", ["outp", "outn"])
     time, differential = data["x"], data["outp"] - data["outn"]
     common = (data["outp"] + data["outn"]) / 2
     swing = differential.max() - differential.min()
@@ -146,3 +148,96 @@ def test_garbled_prbs_and_bits_fail():
         stimulus.corner_points({"bursts": [{"start": 1e-9, "bits": [1, 2]}], "ui": UI})
     with pytest.raises(ValueError):
         stimulus.pulse_lines("pulse", "a", "b", "t", start=0.0)
+
+
+# Ramped and clock PWL text
+
+def parse_pwl(text):
+    """Points of PWL text in seconds and volts, or in multiples of vdd when written as {vdd*x}."""
+    fields = text.split()
+    points = []
+    for time, level in zip(fields[0::2], fields[1::2]):
+        assert time.endswith("p"), time
+        if level.startswith("{"):
+            assert level.startswith("{vdd*") and level.endswith("}"), level
+            level = level[len("{vdd*"):-1]
+        points.append((float(time[:-1]) * PS, float(level)))
+    assert len(fields) == 2 * len(points)
+    return points
+
+
+def test_ramp_points_hold_and_ramp():
+    points = stimulus.ramp_points(0.2, [100 * PS, 200 * PS, 300 * PS], [0.5, 0.5, -0.1], 20 * PS)
+    print(f"stimulus: ramp points {points}")
+    expected = [(0.0, 0.2), (90 * PS, 0.2), (110 * PS, 0.5), (290 * PS, 0.5), (310 * PS, -0.1)]
+    assert len(points) == len(expected)
+    for (time, level), (want_time, want_level) in zip(points, expected):
+        assert time == pytest.approx(want_time, abs=1e-18) and level == want_level
+
+
+def test_pwl_text_in_volts_and_in_vdd():
+    points = [(0.0, 0.0), (12.5 * PS, 0.45), (30 * PS, 1)]
+    plain = stimulus.pwl_text(points)
+    scaled = stimulus.pwl_text(points, "vdd")
+    print(f"stimulus: {plain} / {scaled}")
+    assert plain == "0.0000p 0 12.5000p 0.45 30.0000p 1"
+    assert scaled == "0.0000p {vdd*0} 12.5000p {vdd*0.45} 30.0000p {vdd*1}"
+
+
+@pytest.mark.parametrize("start_high", [False, True])
+def test_clock_pwl_edges(start_high):
+    period, edge, first = 250 * PS, 20 * PS, 200 * PS
+    points = parse_pwl(stimulus.clock_pwl(first, 6, period, edge, start_high))
+    edges = crossings(points, 0.5)
+    print(f"stimulus: clock starting {'high' if start_high else 'low'}, "
+          f"changes at {[round(time / PS, 2) for time, _ in edges]} ps")
+    assert points[0] == (0.0, 1.0 if start_high else 0.0)
+    assert np.allclose([time for time, _ in edges], first + period / 2 * np.arange(6), atol=1e-16)
+    senses = [sense for _, sense in edges]
+    assert senses == ([-1, 1] * 3 if start_high else [1, -1] * 3)
+
+    # Check each ramp lasts exactly one edge time
+    ramps = [end[0] - begin[0] for begin, end in zip(points[1::2], points[2::2])]
+    assert len(ramps) == 6 and np.allclose(ramps, edge, atol=1e-16), ramps
+
+
+def test_inverter_pair_drives_in_phase(tmp_path):
+    source = stimulus.clock_pwl(100 * PS, 4, 250 * PS, 20 * PS)
+    data = transient(tmp_path, "pair", [
+        "Inverter pair",
+        spice.header("tt"),
+        "vdd vdd 0 {vdd}",
+        f"vsrc src 0 pwl({source})",
+        stimulus.inverter_pair("drv", "src", "out", (2, 3), (6, 8)),
+        "Cload out 0 2f"], "700p", "0.5p", ["src", "out"])
+    vdd = spice.corners()["tt"]["vdd"]
+    time = data["x"]
+    rising_in = time[1:][(data["src"][:-1] < vdd / 2) & (data["src"][1:] >= vdd / 2)]
+    rising_out = time[1:][(data["out"][:-1] < vdd / 2) & (data["out"][1:] >= vdd / 2)]
+    delay = rising_out[0] - rising_in[0]
+    print(f"stimulus: pair delay {delay / PS:.1f} ps, output swing {data['out'].min():.3f} to "
+          f"{data['out'].max():.3f} V")
+    assert rising_out.size == rising_in.size == 2
+    assert 0 < delay < 50 * PS
+    assert data["out"].max() > 0.95 * vdd and data["out"].min() < 0.05 * vdd
+
+
+@pytest.mark.parametrize("call", [
+    lambda: stimulus.ramp_points(0, [100 * PS], [1, 0], 20 * PS),
+    lambda: stimulus.ramp_points(0, [5 * PS], [1], 20 * PS),
+    lambda: stimulus.ramp_points(0, [100 * PS, 110 * PS], [1, 0], 20 * PS),
+    lambda: stimulus.ramp_points(0, [100 * PS], [1], 0.0),
+    lambda: stimulus.clock_pwl(200 * PS, 0, 250 * PS, 20 * PS),
+    lambda: stimulus.clock_pwl(200 * PS, 4, 250 * PS, 130 * PS),
+    lambda: stimulus.clock_pwl(5 * PS, 4, 250 * PS, 20 * PS),
+    lambda: stimulus.pwl_text([(0.0, "high")]),
+    lambda: stimulus.pwl_text([(0.0,)]),
+    lambda: stimulus.inverter_pair("drv", "a", "b", (2, 0), (6, 8)),
+    lambda: stimulus.inverter_pair("drv", "a", "b", (2, 3), (6.5, 8)),
+], ids=["length mismatch", "ramp before time 0", "ramps overlap", "zero edge", "no change",
+        "edge beyond half period", "first ramp before time 0", "level not a number",
+        "point without level", "no fins", "fractional fins"])
+def test_garbled_stimulus_fails(call):
+    print("stimulus: garbled ramp, clock, PWL or inverter pair must fail")
+    with pytest.raises(ValueError):
+        call()
