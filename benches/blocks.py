@@ -1,15 +1,24 @@
 #!/usr/bin/env python3
 """Block measurements for the model and the lane"""
 
+import concurrent.futures
+import dataclasses
+import multiprocessing
 import pathlib
+import re
+import resource
 import sys
+import threading
+import time
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sim import measure, spice  # noqa: E402
+from sim import measure as waves, spice, stimulus  # noqa: E402
+from model.link import DelayTable, PulseResponse, transitions, match_crossings  # noqa: E402
+from model.ring import RingCurve  # noqa: E402
 
 CODE_BITS = 10
 IREF = 20e-6
@@ -80,7 +89,7 @@ def initial_lines(values):
                      for index in range(0, len(items), 8)) + "\n"
 
 
-def replica_deck(header, cells, code):
+def replica_deck(header, cells, code, stop=REPLICA_STOP):
     """Replica ring, its loads and its divider at one code."""
     lines = [f"Replica ring at code {code}", header, cells,
              f".include {ROOT / 'cells' / 'lane.spice'}"]
@@ -90,7 +99,7 @@ def replica_deck(header, cells, code):
         "Cload_div div 0 1f",
     ]
     analysis = "\n".join([
-        ".tran 1p {stop:.4g} 0 {step}".format(stop=REPLICA_STOP, step=MAX_STEP),
+        ".tran 1p {stop:.4g} 0 {step}".format(stop=stop, step=MAX_STEP),
         ".control",
         "save v(xrep.ck0) v(div)",
         "run",
@@ -111,8 +120,8 @@ def replica_period(header, cells, code, folder, vdd, state):
     data = spice.read_wrdata(run_folder / "replica.dat", ["ck0", "div"])
     t = data["x"]
     try:
-        clock = measure.edges(t, data["ck0"], vdd / 2, +1)
-        divided = measure.crossings(t, data["div"], vdd / 2, 0)
+        clock = waves.edges(t, data["ck0"], vdd / 2, +1)
+        divided = waves.crossings(t, data["div"], vdd / 2, 0)
     except ValueError:
         return None
     clock = clock[clock > REPLICA_SETTLE]
@@ -122,3 +131,646 @@ def replica_period(header, cells, code, folder, vdd, state):
     if between != 4:
         raise RuntimeError(f"replica divider gave {between} clock edges in a half period at code {code}")
     return 8 * (clock[-1] - clock[0]) / (len(clock) - 1)
+
+
+# Measurement settings
+UI = stimulus.UI
+TARGET_FREQUENCY = 4e9
+MID_CODE = 512
+COARSE_CODES = (256, 512, 768, 1023)
+COARSE_STOP = 2.2e-9
+FINE_ROUNDS = 3
+CLOCK_PERIOD = 250e-12
+CLOCK_EDGE = 20e-12
+DECISION_DELAY = 100e-12
+PULSE_START = 0.3e-9
+PULSE_WINDOW = 4.0e-9
+TAIL_LIMIT = 0.01
+PATH_LEAD_IN = 0.15e-9
+PATH_SETTLE = 0.3e-9
+LOCK_TRANSITIONS = 4
+SEEDS = tuple(range(1, 17))
+SIGMA_ONE_FIN = 0.015
+STEER_RANGE = 1.0e-3
+STEER_START = 0.3e-9
+STEER_RAMP = 3e-9
+STEER_HOLD = 1e-9
+RAMP_SPAN = 0.064
+RAMP_PERIODS = 64
+RAMP_START = 0.5e-9
+SOURCE_RESISTANCE = 300
+FRONT_INSTANCES = [
+    "xpad padp padn 0 rx_pad",
+    "xterm padp padn 0 rx_term",
+    "xctle padp padn dp dn nctle vdd 0 ctle",
+]
+
+
+@dataclasses.dataclass
+class Blocks:
+    """Block figures at one corner for the link model, each with where it came from."""
+    corner: str
+    vdd: float
+    pulse: PulseResponse
+    ring: RingCurve
+    delay: DelayTable
+    sampler_offset: float
+    sampler_offsets: list
+    c2c_offset: float
+    c2c_offsets: list
+    code_4ghz: int
+    delay_code: int
+    linearity: dict
+    sigma_one_fin: float
+    sources: dict
+    cpu_seconds: dict
+
+    def worst_sampler_offset(self):
+        return max(self.sampler_offsets, key=abs)
+
+    def worst_c2c_offset(self):
+        return max(self.c2c_offsets, key=abs)
+
+
+# Parallel runs with their CPU time
+
+def _timed(function, args):
+    """Run one simulation job in a worker and return its value and its ngspice CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    value = function(*args)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return value, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+class Runner:
+    """At most cores ngspice runs at once, each in a worker process of its own.
+
+    A worker runs one job at a time, so its children's CPU time is that job's alone.
+    """
+
+    def __init__(self, cores):
+        if not isinstance(cores, int) or cores < 1:
+            raise ValueError(f"cores must be a whole number of at least 1, not {cores!r}")
+        self.pool = concurrent.futures.ProcessPoolExecutor(
+            cores, mp_context=multiprocessing.get_context("spawn"))
+        self.cpu = {}
+        self.lock = threading.Lock()
+
+    def submit(self, part, function, *args):
+        future = self.pool.submit(_timed, function, args)
+        result = concurrent.futures.Future()
+
+        def done(finished):
+            try:
+                value, seconds = finished.result()
+            except BaseException as error:
+                result.set_exception(error)
+                return
+            with self.lock:
+                self.cpu[part] = self.cpu.get(part, 0.0) + seconds
+            result.set_result(value)
+
+        future.add_done_callback(done)
+        return result
+
+    def call(self, part, function, *args):
+        return self.submit(part, function, *args).result()
+
+    def close(self):
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+
+# Mismatched copies of a cell
+
+def subckt_text(cells, name):
+    """One subcircuit's text from the netlist."""
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", cells, re.M | re.S | re.I)
+    if not match:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
+def mismatched(cells, name, seed, sigma=SIGMA_ONE_FIN):
+    """A copy of a cell named NAME_mSEED, every transistor given delvtrand of sigma / sqrt(nfin).
+
+    In the kit's BSIM-CMG model a positive delvtrand lowers the threshold magnitude of
+    N and P devices alike, so the draw is zero-mean and its sign carries no meaning.
+    """
+    text = subckt_text(cells, name)
+    rng = np.random.default_rng(1000 * seed + sum(name.encode()))
+    lines, devices = [], 0
+    for line in text.splitlines():
+        if line[:1] and line[0] in "Nn":
+            body = line.split("$")[0].rstrip()
+            fins = re.search(r"\bnfin\s*=\s*(\S+)", body, re.I)
+            if not fins or not fins.group(1).isdigit():
+                raise ValueError(f"{name}: device without a whole-number nfin: {line.strip()}")
+            shift = rng.normal(0.0, sigma / np.sqrt(int(fins.group(1))))
+            line = f"{body} delvtrand={shift:.6e}"
+            devices += 1
+        lines.append(line)
+    if devices == 0:
+        raise ValueError(f"{name}: no transistor to mismatch")
+    lines[0] = re.sub(rf"(\.subckt\s+){name}\b", rf"\g<1>{name}_m{seed}", lines[0], flags=re.I)
+    lines[-1] = re.sub(rf"(\.ends\s+){name}\b", rf"\g<1>{name}_m{seed}", lines[-1], flags=re.I)
+    return "\n".join(lines) + "\n"
+
+
+# Pulse response at the sampler inputs
+
+def clock_lines(name, out, delay, period=CLOCK_PERIOD, running=True):
+    """Bench clock from a pulse source through two inverters, for real edges, or held low."""
+    high = period / 2 - CLOCK_EDGE
+    source = (f"pulse(0 {{vdd}} {delay:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} {high:.4g} {period:.4g})"
+              if running else "0")
+    return [
+        f"V{name} {name}_src 0 {source}",
+        f"N{name}n1 {name}_mid {name}_src 0 0 nmos_rvt l=20n nfin=4",
+        f"N{name}p1 {name}_mid {name}_src vdd vdd pmos_rvt l=20n nfin=6",
+        f"N{name}n2 {out} {name}_mid 0 0 nmos_rvt l=20n nfin=16",
+        f"N{name}p2 {out} {name}_mid vdd vdd pmos_rvt l=20n nfin=24",
+        f"Cw_{name}_mid {name}_mid 0 {{0.15f*cap_scale}}",
+    ]
+
+
+def wire_lines(nets):
+    return [f"Cw_{net} {net} 0 {{0.15f*cap_scale}}" for net in nets]
+
+
+def front_deck(header, cells, code, driver, stop, title):
+    """Driver, channel, pad, termination and CTLE, loaded by both samplers and the cml2cmos.
+
+    The samplers' clocks are held low. Clocked samplers kick back about 28 mV pp onto dp and
+    dn at tt, and the part of it that follows the decision would land in the pulse response
+    at whatever phase the bench clock had, not at the bit centre as in the lane. The
+    cml2cmos drives two generator input cells, each into a second cell, in place of the
+    whole generator.
+    """
+    lines = [title, header, cells, f".include {ROOT / 'benches' / 'channel.spice'}"]
+    lines += bias_lines(code) + BIAS_INSTANCES
+    lines += ["* limiting amplifier, back-terminated to the receiver's supply", "Vterm vterm 0 {vdd}"]
+    lines += driver
+    lines += ["xchannel txp txn padp padn channel"] + FRONT_INSTANCES + [
+        "xsa dp dn ck0 sa sab vdd 0 sampler",
+        "xsb dp dn ck180 sb sbb vdd 0 sampler",
+        "xc2c dp dn d db vbn vdd 0 cml2cmos",
+        "xgd d d1 vbn vbp vdd 0 starved_inv",
+        "xgb db b1 vbn vbp vdd 0 starved_inv",
+        "xgd2 d1 d2 vbn vbp vdd 0 starved_inv",
+        "xgb2 b1 b2 vbn vbp vdd 0 starved_inv",
+    ]
+    lines += clock_lines("ck0", "ck0", 0, running=False) + clock_lines("ck180", "ck180", 0, running=False)
+    lines += wire_lines(["dp", "dn", "d", "db", "d1", "b1", "d2", "b2", "sa", "sab", "sb", "sbb",
+                         "ck0", "ck180"])
+    lines += [
+        f".tran 1p {stop:.4g} 0 {MAX_STEP}",
+        ".control",
+        "save v(dp) v(dn)",
+        "run",
+        "wrdata front.dat v(dp) v(dn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def front_run(header, cells, bits, folder):
+    """dp - dn for a pattern of bits from PULSE_START, or for idle 0 when bits is empty."""
+    stop = PULSE_START + PULSE_WINDOW
+    if bits:
+        plan = {"bursts": [{"start": PULSE_START, "bits": list(bits)}], "ui": UI,
+                "end": PULSE_START + len(bits) * UI}
+    else:
+        plan = {"bursts": [{"start": PULSE_START, "bits": [0]}], "ui": UI, "end": PULSE_START + UI}
+    if list(bits) == [1]:
+        driver = stimulus.pulse_lines("drv", "txp", "txn", "vterm", PULSE_START)
+    else:
+        driver = stimulus.driver_lines("drv", "txp", "txn", "vterm", plan)
+    name = "".join(str(bit) for bit in bits) or "idle"
+    spice.run(front_deck(header, cells, MID_CODE, driver, stop, f"Front end, pattern {name}"),
+              folder, "front")
+    data = spice.read_wrdata(pathlib.Path(folder) / "front.dat", ["dp", "dn"])
+    return data["x"], data["dp"] - data["dn"]
+
+
+def front_schedule_run(header, cells, schedule, folder):
+    """dp - dn of the same front end for a whole burst schedule."""
+    stop = schedule["end"] + PULSE_WINDOW
+    driver = stimulus.driver_lines("drv", "txp", "txn", "vterm", schedule)
+    spice.run(front_deck(header, cells, MID_CODE, driver, stop, "Front end, burst schedule"),
+              folder, "front")
+    data = spice.read_wrdata(pathlib.Path(folder) / "front.dat", ["dp", "dn"])
+    return data["x"], data["dp"] - data["dn"]
+
+
+def pulse_response(runner, header, cells, folder):
+    """Pulse response minus the idle run, and a two-bit run to check superposition."""
+    folder = pathlib.Path(folder)
+    jobs = {name: runner.submit("pulse", front_run, header, cells, bits, folder / name)
+            for name, bits in (("idle", ()), ("pulse", (1,)), ("double", (1, 1)))}
+    runs = {name: job.result() for name, job in jobs.items()}
+
+    # Subtract the idle run on a common grid
+    tau = np.arange(-PULSE_START, PULSE_WINDOW, 0.5e-12)
+    base = np.interp(tau + PULSE_START, *runs["idle"])
+    values = np.interp(tau + PULSE_START, *runs["pulse"]) - base
+    idle = float(np.mean(base))
+    pulse = PulseResponse(tau, values, idle, UI)
+
+    # Check the tail and the superposition of two bits
+    peak = float(values.max())
+    tail = float(np.max(np.abs(values[tau > tau[-1] - 0.5e-9])))
+    if tail > TAIL_LIMIT * peak:
+        raise RuntimeError(f"pulse response still at {100 * tail / peak:.2f}% of its peak "
+                           f"{PULSE_WINDOW * 1e9:.1f} ns after the bit")
+    double = np.interp(tau + PULSE_START, *runs["double"]) - base
+    predicted = pulse.at(tau) + pulse.at(tau - UI)
+    error = float(np.max(np.abs(double - predicted)))
+    linearity = {"peak_v": peak, "tail_v": tail, "two_bit_error_v": error,
+                 "two_bit_error_pct": 100 * error / peak}
+    return pulse, linearity
+
+
+# Ring frequency against code
+
+def replica_frequency(header, cells, code, folder, vdd, state, stop):
+    """Ring frequency of the replica from its ck0 period, without the divider check."""
+    run_folder = pathlib.Path(folder) / f"coarse_{code}"
+    body, analysis = replica_deck(header, cells, code, stop)
+    start = dict(state)
+    start.update(bias_point(header, cells, code, run_folder))
+    spice.run(body + initial_lines(start) + analysis, run_folder, "replica")
+    data = spice.read_wrdata(run_folder / "replica.dat", ["ck0", "div"])
+    try:
+        clock = waves.edges(data["x"], data["ck0"], vdd / 2, +1)
+    except ValueError:
+        return None
+    clock = clock[clock > REPLICA_SETTLE]
+    if len(clock) < 3:
+        return None
+    return (len(clock) - 1) / (clock[-1] - clock[0])
+
+
+def replica_point(header, cells, code, folder, vdd, state):
+    period = replica_period(header, cells, code, folder, vdd, state)
+    return None if period is None else 8 / period
+
+
+def ring_curve(runner, header, cells, folder, vdd, estimate):
+    """Coarse codes over the range, then codes around 4 GHz until two neighbours bracket it."""
+    folder = pathlib.Path(folder)
+    state = runner.call("ring", reset_state, header, cells, folder)
+    measured = {}
+
+    def run(codes, function, *extra):
+        codes = sorted(set(codes) - set(measured))
+        jobs = [runner.submit("ring", function, header, cells, code, folder, vdd, state, *extra)
+                for code in codes]
+        for code, job in zip(codes, jobs):
+            measured[code] = job.result()
+            shown = "no clock" if measured[code] is None else f"{measured[code] / 1e9:.4f} GHz"
+            print(f"ring: code {code} gives {shown}", flush=True)
+
+    def curve():
+        running = sorted((code, value) for code, value in measured.items() if value is not None)
+        if len(running) < 2:
+            raise RuntimeError("the replica oscillates at fewer than two codes")
+        return RingCurve([code for code, _ in running], [value for _, value in running])
+
+    # Sweep coarsely, then publish an estimate
+    run(COARSE_CODES, replica_frequency, COARSE_STOP)
+    guess = curve().nearest_code(TARGET_FREQUENCY)
+    estimate.set_result((guess, state))
+    print(f"ring: 4 GHz estimated near code {guess}", flush=True)
+
+    # Close in on 4 GHz
+    for _ in range(FINE_ROUNDS):
+        run([guess - 1, guess, guess + 1], replica_point)
+        fine = {code: value for code, value in measured.items()
+                if value is not None and code not in COARSE_CODES}
+        below = [code for code, value in fine.items() if value <= TARGET_FREQUENCY]
+        above = [code for code, value in fine.items() if value >= TARGET_FREQUENCY]
+        if below and above and min(above) - max(below) == 1:
+            break
+        guess = curve().nearest_code(TARGET_FREQUENCY)
+    else:
+        raise RuntimeError(f"no two neighbouring codes bracket 4 GHz: {sorted(measured.items())}")
+    ring = curve()
+    fine = {code: value for code, value in measured.items() if value is not None and code not in COARSE_CODES}
+    code = min(fine, key=lambda item: abs(fine[item] - TARGET_FREQUENCY))
+    return ring, code
+
+
+# Clock-path delay
+
+CLOCK_CORE = """* Clock path behind the cml2cmos, with the lane's loads
+.subckt clock_core d db dp dn vbn vbp rst rstb div vdd vss params: wire_cap=0.15f clock_wire_cap=0.15f
+xgen d db vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={clock_wire_cap}
+xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wire_cap={clock_wire_cap}
+xck ph0 ph4 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
+xsa dp dn ck0 sa sab vdd vss sampler wire_cap={clock_wire_cap}
+xsb dp dn ck180 sb sbb vdd vss sampler wire_cap={clock_wire_cap}
+xdma sa ck0 div qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 vdd vss demux wire_cap={wire_cap}
+xdmb sb ck0 div qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd vss demux wire_cap={wire_cap}
+xdiv ck180 ck0 div divb rstb vdd vss div8 wire_cap={wire_cap}
+Cw_hps hps vss {clock_wire_cap*cap_scale}
+Cw_hpsb hpsb vss {clock_wire_cap*cap_scale}
+Cw_hpl hpl vss {clock_wire_cap*cap_scale}
+Cw_hplb hplb vss {clock_wire_cap*cap_scale}
+Cw_ck0 ck0 vss {wire_cap*cap_scale}
+Cw_ck180 ck180 vss {wire_cap*cap_scale}
+Cw_sa sa vss {wire_cap*cap_scale}
+Cw_sab sab vss {wire_cap*cap_scale}
+Cw_sb sb vss {wire_cap*cap_scale}
+Cw_sbb sbb vss {wire_cap*cap_scale}
+Cw_divb divb vss {wire_cap*cap_scale}
+.ends clock_core
+"""
+
+
+def path_pattern():
+    """Preamble, then runs of 2 to 7 ones and zeros, then single bits."""
+    bits = list(stimulus.PREAMBLE)
+    for run in range(2, 8):
+        bits += [1] * run + [0] * run
+    return bits + [1, 0, 1]
+
+
+def clock_path_run(header, cells, code, folder, vdd, state):
+    """Clock edges after the pattern's crossings, with the lane's front end and loads."""
+    folder = pathlib.Path(folder)
+    bits = path_pattern()
+    plan = {"bursts": [{"start": PATH_LEAD_IN, "bits": bits}], "ui": UI,
+            "end": PATH_LEAD_IN + len(bits) * UI}
+    stop = plan["end"] + 1.0e-9 + PATH_SETTLE
+    lines = [f"Clock path at code {code}", header, cells, CLOCK_CORE,
+             f".include {ROOT / 'benches' / 'channel.spice'}"]
+    lines += bias_lines(code) + BIAS_INSTANCES
+    lines += ["* limiting amplifier, back-terminated to the receiver's supply", "Vterm vterm 0 {vdd}"]
+    lines += stimulus.driver_lines("drv", "txp", "txn", "vterm", plan)
+    lines += ["xchannel txp txn padp padn channel"] + FRONT_INSTANCES + [
+        "xc2c dp dn d db vbn vdd 0 cml2cmos",
+        "xcp d db dp dn vbn vbp rst rstb div vdd 0 clock_core",
+        "Cload_div div 0 1f",
+    ]
+    lines += wire_lines(["dp", "dn", "d", "db"])
+
+    # Start the clock core from the replica's reset state, which it shares node for node
+    start = {("xcp." + node[5:] if node.startswith("xrep.") else node): value
+             for node, value in state.items()
+             if node.startswith("xrep.") or node == "div"}
+    start.update(bias_point(header, cells, code, folder))
+    analysis = "\n".join([
+        f".tran 1p {stop:.4g} 0 {MAX_STEP}",
+        ".control",
+        "save v(dp) v(dn) v(xcp.ck0) v(xcp.ck180)",
+        "run",
+        "wrdata path.dat v(dp) v(dn) v(xcp.ck0) v(xcp.ck180)",
+        ".endc",
+        ".end",
+    ])
+    spice.run("\n".join(lines) + "\n" + initial_lines(start) + analysis + "\n", folder, "path")
+    data = spice.read_wrdata(folder / "path.dat", ["dp", "dn", "ck0", "ck180"])
+    return plan, data
+
+
+def delay_table(plan, data, vdd):
+    """Delay from each crossing of dp - dn to the next sampling edge, by run and direction."""
+    t = data["x"]
+    diff = data["dp"] - data["dn"]
+    bit_times = plan["bursts"][0]["start"] + UI * np.arange(len(plan["bursts"][0]["bits"]))
+    bits = np.asarray(plan["bursts"][0]["bits"])
+    delay = waves.align_delay(t, diff, bit_times, bits, UI)
+    crossings, directions, runs = match_crossings(t, diff, 0.0, transitions(plan), delay, UI)
+    edges = np.sort(np.concatenate([waves.edges(t, data["ck0"], vdd / 2, +1),
+                                    waves.edges(t, data["ck180"], vdd / 2, +1)]))
+
+    # Group the delays after lock
+    groups = {}
+    for crossing, direction, run in list(zip(crossings, directions, runs))[LOCK_TRANSITIONS:]:
+        later = edges[edges > crossing]
+        if later.size == 0:
+            raise RuntimeError(f"no sampling edge after the crossing at {crossing:.4g} s")
+        groups.setdefault((direction, min(run, 7)), []).append(later[0] - crossing)
+    table = {}
+    for direction in (1, -1):
+        values = []
+        for run in range(1, 8):
+            if (direction, run) not in groups:
+                raise RuntimeError(f"no {'rising' if direction > 0 else 'falling'} crossing after "
+                                   f"a run of {run} in the clock-path run")
+            values.append(float(np.mean(groups[(direction, run)])))
+        table[direction] = values
+    counts = {f"{'rising' if key[0] > 0 else 'falling'}_{key[1]}": len(value)
+              for key, value in groups.items()}
+    return DelayTable(table[1], table[-1], counts)
+
+
+# Offsets
+
+def c2c_offset_run(header, cells, code, folder):
+    """Slow up and down ramp of the driver's steering into the CTLE and 17 cml2cmos copies.
+
+    Copy 0 is the cell as drawn and copies 1 to 16 are mismatched. The trip point of each is
+    the dp - dn at which its outputs cross, averaged over the rising and the falling ramp so
+    that the cell's own delay cancels. A DC sweep was tried first and needed source stepping
+    at most points, because the termination's centre tap has no DC path.
+    """
+    lines = ["cml2cmos offset", header, cells]
+    lines += [mismatched(cells, "cml2cmos", seed) for seed in SEEDS]
+    lines.append(f".include {ROOT / 'benches' / 'channel.spice'}")
+    lines += bias_lines(code) + BIAS_INSTANCES
+    top = STEER_START + STEER_RAMP
+    fall = top + STEER_HOLD
+    stop = fall + STEER_RAMP + STEER_HOLD
+    lines += [
+        "* driver at its mid-point, steered differentially by Isteer",
+        "Vterm vterm 0 {vdd}",
+        f"Rdrvp vterm txp {stimulus.BACK_TERMINATION:g}",
+        f"Rdrvn vterm txn {stimulus.BACK_TERMINATION:g}",
+        f"Idrvp txp 0 {stimulus.TAIL / 2:g}",
+        f"Idrvn txn 0 {stimulus.TAIL / 2:g}",
+        f"Isteer txn txp pwl(0 {-STEER_RANGE:g} {STEER_START:.4g} {-STEER_RANGE:g} "
+        f"{top:.4g} {STEER_RANGE:g} {fall:.4g} {STEER_RANGE:g} {fall + STEER_RAMP:.4g} {-STEER_RANGE:g})",
+        "xchannel txp txn padp padn channel",
+    ] + FRONT_INSTANCES
+    vectors = ["v(dp)", "v(dn)"]
+    for copy in (0,) + SEEDS:
+        cell = "cml2cmos" if copy == 0 else f"cml2cmos_m{copy}"
+        lines += [f"xc{copy} dp dn out{copy} outb{copy} vbn vdd 0 {cell}",
+                  f"xl{copy} out{copy} l{copy} vbn vbp vdd 0 starved_inv",
+                  f"xlb{copy} outb{copy} lb{copy} vbn vbp vdd 0 starved_inv"]
+        lines += wire_lines([f"{net}{copy}" for net in ("out", "outb", "l", "lb")])
+        vectors += [f"v(out{copy})", f"v(outb{copy})"]
+    lines += [
+        f".tran 1p {stop:.4g} 0 {MAX_STEP}",
+        ".control",
+        "save " + " ".join(vectors),
+        "run",
+        "wrdata c2c.dat " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(lines) + "\n", folder, "c2c")
+    names = ["dp", "dn"] + [f"{side}{copy}" for copy in (0,) + SEEDS for side in ("out", "outb")]
+    data = spice.read_wrdata(pathlib.Path(folder) / "c2c.dat", names)
+    t = data["x"]
+    diff = data["dp"] - data["dn"]
+    turn = t[int(np.argmax(diff))]
+    trips = []
+    for copy in (0,) + SEEDS:
+        output = data[f"out{copy}"] - data[f"outb{copy}"]
+        up = waves.crossings(t, output, 0.0, +1)
+        down = waves.crossings(t, output, 0.0, -1)
+        up, down = up[(up > STEER_START) & (up < turn)], down[down > turn]
+        if up.size != 1 or down.size != 1:
+            raise RuntimeError(f"cml2cmos copy {copy} trips {up.size} times going up and "
+                               f"{down.size} times going down")
+        trips.append(float(np.interp(up[0], t, diff) + np.interp(down[0], t, diff)) / 2)
+    middle = int(np.argmin(np.abs(diff[t < turn])))
+    common_mode = float((data["dp"][middle] + data["dn"][middle]) / 2)
+    return trips[0], trips[1:], common_mode
+
+
+def sampler_offset_run(header, cells, common_mode, folder, vdd):
+    """Slow ramp of dp - dn under a 4 GHz clock into 17 samplers, each through its own source.
+
+    Copy 0 is the cell as drawn and copies 1 to 16 are mismatched. Each copy has its own
+    clock driver, because one driver into all 17 clock inputs stalled the time step at ff.
+    A 2-fin inverter on each output stands in for the demux input.
+    """
+    ramp_stop = RAMP_START + RAMP_PERIODS * CLOCK_PERIOD
+    stop = ramp_stop + CLOCK_PERIOD
+    low, high = common_mode - RAMP_SPAN / 4, common_mode + RAMP_SPAN / 4
+    lines = ["Sampler offset", header, cells]
+    lines += [mismatched(cells, "sampler", seed) for seed in SEEDS]
+    lines += [
+        "Vsup vdd 0 {vdd}",
+        f"Vrp rp 0 pwl(0 {low:.6f} {RAMP_START:.4g} {low:.6f} {ramp_stop:.4g} {high:.6f})",
+        f"Vrn rn 0 pwl(0 {high:.6f} {RAMP_START:.4g} {high:.6f} {ramp_stop:.4g} {low:.6f})",
+    ]
+    vectors = []
+    for copy in (0,) + SEEDS:
+        cell = "sampler" if copy == 0 else f"sampler_m{copy}"
+        lines += clock_lines(f"clk{copy}", f"clk{copy}", CLOCK_PERIOD / 2)
+        lines += [
+            f"Rp{copy} rp inp{copy} {{{SOURCE_RESISTANCE}*res_scale}}",
+            f"Rn{copy} rn inn{copy} {{{SOURCE_RESISTANCE}*res_scale}}",
+            f"xs{copy} inp{copy} inn{copy} clk{copy} q{copy} qb{copy} vdd 0 {cell}",
+            f"Nlq{copy}n lq{copy} q{copy} 0 0 nmos_rvt l=20n nfin=2",
+            f"Nlq{copy}p lq{copy} q{copy} vdd vdd pmos_rvt l=20n nfin=2",
+            f"Nlb{copy}n lb{copy} qb{copy} 0 0 nmos_rvt l=20n nfin=2",
+            f"Nlb{copy}p lb{copy} qb{copy} vdd vdd pmos_rvt l=20n nfin=2",
+        ]
+        lines += wire_lines([f"{net}{copy}" for net in ("inp", "inn", "q", "qb", "lq", "lb")])
+        vectors += [f"v(clk{copy})", f"v(inp{copy})", f"v(inn{copy})", f"v(q{copy})"]
+    lines += [
+        f".tran 1p {stop:.4g} 0 {MAX_STEP}",
+        ".control",
+        "save " + " ".join(vectors),
+        "run",
+        "wrdata sampler.dat " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(lines) + "\n", folder, "sampler")
+    names = [f"{kind}{copy}" for copy in (0,) + SEEDS for kind in ("clk", "inp", "inn", "q")]
+    data = spice.read_wrdata(pathlib.Path(folder) / "sampler.dat", names)
+    t = data["x"]
+    trips = []
+    for copy in (0,) + SEEDS:
+        edges = waves.edges(t, data[f"clk{copy}"], vdd / 2, +1)
+        edges = edges[(edges > RAMP_START) & (edges + DECISION_DELAY < t[-1])]
+        inputs = np.interp(edges, t, data[f"inp{copy}"] - data[f"inn{copy}"])
+        decisions = np.interp(edges + DECISION_DELAY, t, data[f"q{copy}"]) > vdd / 2
+        trips.append(decision_threshold(inputs, decisions))
+    return trips[0], trips[1:]
+
+
+def decision_threshold(inputs, decisions):
+    """Input midway between the last 0 and the first of the final run of 1s on a rising ramp."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if inputs.size != decisions.size or inputs.size < 2:
+        raise ValueError("need matching inputs and decisions, at least two")
+    if np.any(np.diff(inputs) <= 0):
+        raise ValueError("inputs must rise")
+    if decisions[0] or not decisions[-1]:
+        raise ValueError("the ramp does not take the sampler from 0 to 1; its offset lies outside it")
+    last_zero = int(np.flatnonzero(~decisions)[-1])
+    return float((inputs[last_zero] + inputs[last_zero + 1]) / 2)
+
+
+def offsets(runner, header, cells, folder, vdd, estimate):
+    code, _ = estimate.result()
+    c2c, c2c_seeds, common_mode = runner.call("offsets", c2c_offset_run, header, cells, code,
+                                              pathlib.Path(folder) / "c2c")
+    print(f"offsets: cml2cmos trips at {1e3 * c2c:.2f} mV as drawn, "
+          f"input common mode {1e3 * common_mode:.0f} mV", flush=True)
+    sampler, sampler_seeds = runner.call("offsets", sampler_offset_run, header, cells, common_mode,
+                                         pathlib.Path(folder) / "sampler", vdd)
+    print(f"offsets: sampler trips at {1e3 * sampler:.2f} mV as drawn", flush=True)
+    return c2c, c2c_seeds, sampler, sampler_seeds
+
+
+def clock_path(runner, header, cells, folder, vdd, estimate):
+    code, state = estimate.result()
+    plan, data = runner.call("clock_path", clock_path_run, header, cells, code,
+                             pathlib.Path(folder), vdd, state)
+    table = delay_table(plan, data, vdd)
+    print(f"clock path: delay {table.mean() / UI:.3f} UI mean, {table.spread() / UI:.3f} UI spread "
+          f"at code {code}", flush=True)
+    return table, code
+
+
+# Every block at one corner
+
+def measure(header, cells, vdd, folder, cores=3, corner=None):
+    """Every block measurement at the corner of header and cells."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = corner or header.splitlines()[0].lstrip("* ").strip()
+    runner = Runner(cores)
+    started = time.time()
+    try:
+        estimate = concurrent.futures.Future()
+        with concurrent.futures.ThreadPoolExecutor(4) as parts:
+            ring_job = parts.submit(ring_curve, runner, header, cells, folder / "ring", vdd, estimate)
+            pulse_job = parts.submit(pulse_response, runner, header, cells, folder / "pulse")
+            path_job = parts.submit(clock_path, runner, header, cells, folder / "clock_path", vdd, estimate)
+            offset_job = parts.submit(offsets, runner, header, cells, folder / "offsets", vdd, estimate)
+
+            # Let a failed ring sweep stop the parts that wait for its estimate
+            try:
+                ring, code = ring_job.result()
+            except BaseException as error:
+                if not estimate.done():
+                    estimate.set_exception(error)
+                raise
+            pulse, linearity = pulse_job.result()
+            table, delay_code = path_job.result()
+            c2c, c2c_seeds, sampler, sampler_seeds = offset_job.result()
+    finally:
+        runner.close()
+    print(f"blocks: done in {time.time() - started:.0f} s", flush=True)
+    return Blocks(
+        corner=corner, vdd=vdd, pulse=pulse, ring=ring, delay=table,
+        sampler_offset=sampler, sampler_offsets=sampler_seeds,
+        c2c_offset=c2c, c2c_offsets=c2c_seeds,
+        code_4ghz=code, delay_code=delay_code, linearity=linearity,
+        sigma_one_fin=SIGMA_ONE_FIN,
+        sources={
+            "pulse": "driver, channel, pad, termination and CTLE (idac code 512) into two samplers "
+                     "with clocks held low and the cml2cmos with two generator input cells; "
+                     "pulse run minus idle run",
+            "ring": f"replica in its lane loads: codes {', '.join(map(str, COARSE_CODES))} over "
+                    f"{COARSE_STOP * 1e9:.1f} ns runs, codes near 4 GHz over {REPLICA_STOP * 1e9:.1f} ns "
+                    "runs with the divider checked",
+            "delay": f"driver, channel and front end into cml2cmos, hpsg, mo and clkbuf with samplers, "
+                     f"demuxes and div8 at code {delay_code}, runs of 1 to 7 of both polarities",
+            "offsets": "cml2cmos: up and down ramp behind the CTLE; sampler: ramp of "
+                       f"{1e3 * RAMP_SPAN:.0f} mV over {RAMP_PERIODS} clocks at 4 GHz through "
+                       f"{SOURCE_RESISTANCE} ohm; 16 seeds with delvtrand of 15 mV / sqrt(nfin)",
+        },
+        cpu_seconds=dict(runner.cpu),
+    )

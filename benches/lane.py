@@ -2,9 +2,9 @@
 """Lane bench"""
 
 import argparse
-import concurrent.futures
 import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -12,22 +12,24 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import benches.blocks  # noqa: E402
+from benches import bringup  # noqa: E402
+from benches.blocks import BIAS_INSTANCES, bias_lines, initial_lines, reset_state  # noqa: E402
+from model import link  # noqa: E402
 from sim import measure, spice, stimulus  # noqa: E402
-from benches.blocks import (  # noqa: E402
-    BIAS_INSTANCES, bias_lines, initial_lines, replica_period, reset_state)
 
 UI = 125e-12
 WORD_PERIOD = 16 * UI
 CODE_BITS = 10
-REFERENCE_PERIOD = 2e-9
 LEAD_IN = 1.0e-9
 STEP = 0.5 * UI
 FIRST_JUDGED = 4
 PREAMBLE = 8
 DECISION_DELAY = 100e-12
 WORD_READ_DELAY = 300e-12
-SEARCH_ROUNDS = 4
+# Maximum steps of 3 ps and 4 ps stop with a time step too small at iref_src within 2.3 ns.
 MAX_STEP = "2p"
+CORES = 3
 
 
 FRONT_INSTANCES = [
@@ -82,50 +84,6 @@ def lane_guess(replica, front):
     return guess
 
 
-def find_code(header, cells, folder, vdd):
-    """Bracketing search over short replica runs for the code nearest the reference period.
-
-    The ring frequency is close to linear in the DAC current, so each round
-    runs three codes in parallel around the code interpolated from the last.
-    """
-    top = (1 << CODE_BITS) - 1
-    tried = {}
-    state = reset_state(header, cells, folder)
-
-    def run_round(codes):
-        codes = sorted({min(max(code, 1), top) for code in codes} - set(tried))
-        with concurrent.futures.ThreadPoolExecutor(len(codes) or 1) as pool:
-            periods = list(pool.map(lambda code: replica_period(header, cells, code, folder, vdd, state), codes))
-        for code, period in zip(codes, periods):
-            tried[code] = period
-            shown = "no divided clock within the run" if period is None else f"{period * 1e12:.1f} ps"
-            print(f"code search: code {code} gives a divided period of {shown}", flush=True)
-
-    run_round([top // 3, 2 * top // 3, top])
-    for _ in range(SEARCH_ROUNDS):
-        running = sorted((code, period) for code, period in tried.items() if period is not None)
-        if len(running) < 2:
-            raise RuntimeError("the replica oscillates at fewer than two of the codes tried")
-        codes = np.array([code for code, _ in running], dtype=float)
-        frequencies = np.array([1 / period for _, period in running])
-        target = 1 / REFERENCE_PERIOD
-        nearest = np.argsort(np.abs(frequencies - target))[:2]
-        slope = (frequencies[nearest[1]] - frequencies[nearest[0]]) / (codes[nearest[1]] - codes[nearest[0]])
-        estimate = int(round(codes[nearest[0]] + (target - frequencies[nearest[0]]) / slope))
-        below = [code for code, period in running if period >= REFERENCE_PERIOD]
-        above = [code for code, period in running if period <= REFERENCE_PERIOD]
-        if below and above and min(above) - max(below) == 1:
-            break
-        run_round([estimate - 1, estimate, estimate + 1])
-    running = {code: period for code, period in tried.items() if period is not None}
-    best = min(running, key=lambda code: abs(running[code] - REFERENCE_PERIOD))
-    below = [code for code, period in running.items() if period >= REFERENCE_PERIOD]
-    above = [code for code, period in running.items() if period <= REFERENCE_PERIOD]
-    if not (below and above and min(above) - max(below) == 1):
-        raise RuntimeError(f"the code search did not bracket 4 GHz between neighbouring codes: {sorted(running.items())}")
-    return best, state
-
-
 def driver_lines(schedule):
     """Limiting amplifier driving the channel."""
     return stimulus.driver_lines("drv", "txp", "txn", "vterm", schedule)
@@ -151,10 +109,13 @@ def lane_deck(header, cells, code, schedule, stop, vdd):
         lines.append(f"Cload_{name} {name} 0 1f")
     vectors = lane_vectors()
     analysis = "\n".join([
+        "* KLU takes a fifth off the run against Sparse, with the same time points and waveforms.",
+        ".options klu",
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",
         ".control",
         "save " + " ".join(vectors.values()) + " i(vip)",
         "run",
+        "rusage all",
         "wrdata lane.dat " + " ".join(vectors.values()) + " i(vip)",
         ".endc",
         ".end",
@@ -208,6 +169,27 @@ def demux_bits(t, wave, vdd, edges_a, edges_b):
                 value = int(np.interp(read, t, wave[f"q{stream}{bit}"]) > vdd / 2)
                 presented.append((stream, newest - 7 + bit, value, word_time))
     return presented
+
+
+def burst_eyes(t, diff, starts, bits, slices, sample_times):
+    """Eye of each burst's PRBS bits, and the centring and margin of its samples after the fourth bit."""
+    eyes, heights, widths, centring, margins = [], [], [], [], []
+    for burst_begin, burst_end in slices:
+        prbs = slice(burst_begin + PREAMBLE, burst_end)
+        eye = measure.inner_eye(t, diff, starts[prbs], bits[prbs], UI)
+        eyes.append(eye)
+        heights.append(eye["height"])
+        widths.append(eye["width_ui"])
+
+        # Judge only the samples of the bits after the fourth
+        judged = starts[burst_begin + FIRST_JUDGED:burst_end]
+        inside = (sample_times >= judged[0]) & (sample_times < judged[-1] + UI)
+        distance, _ = measure.centring(sample_times[inside], judged, UI, eye["centre"])
+        centring.append(distance)
+        margin, _ = measure.sampling_margin(sample_times[inside], judged, UI, eye)
+        margins.append(margin)
+    return eyes, {"eye_height_mv": 1e3 * min(heights), "eye_width_ui": min(widths),
+                  "centring_ui": max(centring), "sampling_margin_ui": min(margins)}
 
 
 def measure_lane(t, wave, current, schedule, vdd):
@@ -269,22 +251,9 @@ def measure_lane(t, wave, current, schedule, vdd):
     if len(missing):
         print(f"bits never shown at the demux outputs: {missing.tolist()}")
 
-    # inner eye and centring for each burst
-    heights, widths, centring = [], [], []
-    eyes = []
-    for burst, (burst_begin, burst_end) in zip(bursts, slices):
-        prbs = slice(burst_begin + PREAMBLE, burst_end)
-        eye = measure.inner_eye(t, diff, starts[prbs], sent_bits[prbs], UI)
-        eyes.append(eye)
-        heights.append(eye["height"])
-        widths.append(eye["width_ui"])
-        judged_bits = slice(burst_begin + FIRST_JUDGED, burst_end)
-        inside = (sample_times >= starts[judged_bits][0]) & (sample_times < starts[judged_bits][-1] + UI)
-        worst, _ = measure.centring(sample_times[inside], starts[judged_bits], UI, eye["centre"])
-        centring.append(worst)
-    figures["eye_height_mv"] = 1e3 * min(heights)
-    figures["eye_width_ui"] = min(widths)
-    figures["centring_ui"] = max(centring)
+    # inner eye, centring and sampling margin, worst of the bursts
+    eyes, worst = burst_eyes(t, diff, starts, sent_bits, slices, sample_times)
+    figures.update(worst)
 
     # energy over both bursts and the gap
     window_start = bursts[0]["start"] + pad_delay
@@ -355,11 +324,63 @@ def plot_eye(t, details, path):
     Image.open(path).convert("RGB").quantize(colors=64).save(path, optimize=True)
 
 
+def agreement_pct(model, transistor):
+    """Distance of a model figure from the transistors' figure, in percent of the latter."""
+    model, transistor = float(model), float(transistor)
+    if not (np.isfinite(model) and np.isfinite(transistor)):
+        raise ValueError(f"agreement needs finite figures, got model {model} and transistors {transistor}")
+    if transistor <= 0:
+        raise ValueError(f"the transistor figure is {transistor:.4g}, so no agreement can be taken from it")
+    return 100 * abs(model - transistor) / transistor
+
+
+def cpu_minutes():
+    """CPU time of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
+def code_from_bringup(header, cells, vdd, folder):
+    """Block measurements and the logic's bring-up on the model's ring curve."""
+    # Measure the blocks as the model bench does
+    print("lane: measuring the blocks for the model", flush=True)
+    blocks = benches.blocks.measure(header, cells, vdd, folder / "blocks", cores=CORES)
+    print(f"lane: block measurements done after {cpu_minutes():.1f} CPU minutes", flush=True)
+
+    # Bring up the logic on the model's ring curve
+    print("lane: bringing up the logic on the model's ring curve", flush=True)
+    result = bringup.bring_up(blocks.ring, blocks.ring, folder / "bringup")
+    if result["cal_fail"]:
+        raise RuntimeError(f"the logic's bring-up raised cal_fail (code register {result['code']}), "
+                           "so the lane has no code to run at")
+    code = result["code"]
+    if code is None or not result["cal_done"]:
+        raise RuntimeError(f"the logic's bring-up gave no code (cal_done {result['cal_done']})")
+    if not 0 <= code < 1 << CODE_BITS:
+        raise RuntimeError(f"the logic's bring-up gave code {code}, outside the DAC's range")
+    print(f"lane: bring-up took {len(result['windows'])} count windows, replica target {result['target']}",
+          flush=True)
+    return blocks, code
+
+
+def model_figures(prediction):
+    """The model's eye height and sampling margin, checked before they are compared."""
+    for key in ("eye_height_v", "margin_ui"):
+        if key not in prediction or not np.isfinite(prediction[key]):
+            raise RuntimeError(f"the model's prediction has no finite {key}")
+    return {"model_eye_height_mv": 1e3 * prediction["eye_height_v"],
+            "model_margin_ui": prediction["margin_ui"]}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--code", type=int, help="skip the code search")
+    parser.add_argument("--code", type=int,
+                        help="run the lane at this code, skipping the blocks, the bring-up and the model")
     parser.add_argument("--step", type=float, default=0.5, help="burst 2 phase step in UI")
     parser.add_argument("--plot", help="write the eye plot here as well")
     parser.add_argument("--behavioural", default="",
@@ -373,35 +394,62 @@ def main():
     header, cells = spice.signoff_inputs(args.corner, behavioural)
     vdd = float(os.environ.get("SIGNOFF_VDD", spice.corners()[args.corner]["vdd"]))
     print(f"lane: corner {args.corner}, vdd {vdd} V, runs in {folder}", flush=True)
+    schedule = stimulus.schedule(lead_in=LEAD_IN, step=args.step)
 
-    # code for the 4 GHz ring
+    # Find the code and predict the lane on the model
+    model = {}
     if args.code is None:
-        code, state = find_code(header, cells, folder, vdd)
-        print("code found by a bracketing search over replica runs, standing in for the frequency loop")
+        blocks, code = code_from_bringup(header, cells, vdd, folder)
+        print(f"code = {code}", flush=True)
+        print("lane: the code came from the logic's bring-up on the model's ring curve", flush=True)
+        model = model_figures(link.predict_lane(blocks, schedule, code))
+        print(f"lane: model predicts an eye of {model['model_eye_height_mv']:.1f} mV "
+              f"and a sampling margin of {model['model_margin_ui']:.3f} UI", flush=True)
     else:
         code = args.code
-        state = reset_state(header, cells, folder)
-    print(f"code = {code}", flush=True)
+        if not 0 <= code < 1 << CODE_BITS:
+            parser.error(f"code {code} is outside 0 to {(1 << CODE_BITS) - 1}")
+        print(f"code = {code}", flush=True)
+        print("lane: code given on the command line, so the block measurements, the bring-up "
+              "and the model comparison are skipped", flush=True)
 
-    # whole lane run
-    schedule = stimulus.schedule(lead_in=LEAD_IN, step=args.step)
+    # Run the whole lane at that code
+    state = reset_state(header, cells, folder)
     stop = schedule["end"] + schedule_tail()
     print(f"lane: transient to {stop * 1e9:.2f} ns", flush=True)
     body, analysis = lane_deck(header, cells, code, schedule, stop, vdd)
     guess = lane_guess(state, front_point(header, cells, code, folder, driver_lines(schedule)))
     spice.run(body + initial_lines(guess) + analysis, folder, "lane")
+    print(f"lane: transient done after {cpu_minutes():.1f} CPU minutes", flush=True)
+
+    # Measure the transistor lane
     vectors = lane_vectors()
     names = list(vectors) + ["ivdd"]
     data = spice.read_wrdata(folder / "lane.dat", names)
     t = data["x"]
     wave = {name: data[name] for name in vectors}
     figures, details = measure_lane(t, wave, data["ivdd"], schedule, vdd)
-
     plot_eye(t, details, folder / "eye.png")
     if args.plot:
         plot_eye(t, details, args.plot)
+
+    # Compare the model with the transistors
+    failure = None
+    if model:
+        figures.update(model)
+        try:
+            figures["eye_height_agreement_pct"] = agreement_pct(model["model_eye_height_mv"],
+                                                                figures["eye_height_mv"])
+            figures["margin_agreement_pct"] = agreement_pct(model["model_margin_ui"],
+                                                            figures["sampling_margin_ui"])
+        except ValueError as error:
+            failure = error
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"lane_cpu_minutes = {cpu_minutes():.3g}")
+    if failure is not None:
+        sys.exit(f"lane: the model could not be compared with the transistors: {failure}")
 
 
 def schedule_tail():

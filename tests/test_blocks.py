@@ -1,0 +1,148 @@
+"""Block measurement checks."""
+
+import numpy as np
+import pytest
+
+from benches import blocks
+from model import link
+
+UI = 125e-12
+PS = 1e-12
+
+CELL = """* a cell
+.subckt pair a b vdd vss params: wire_cap=0.15f
+Nm1 a b vss vss nmos_rvt l=20n nfin=1   $ one fin
+Nm2 b a vss vss nmos_rvt l=20n nfin=100   $ wide
+Cw_a a vss {wire_cap*cap_scale}
+.ends pair
+"""
+
+
+def test_mismatched_copy_draws_sigma_over_root_fins():
+    print("delvtrand draws")
+    shifts = {1: [], 100: []}
+    for seed in range(1, 401):
+        text = blocks.mismatched(CELL, "pair", seed)
+        assert f".subckt pair_m{seed} " in text and f".ends pair_m{seed}" in text
+        for line in text.splitlines():
+            if line.startswith("N"):
+                fins = 1 if "nfin=1 " in line else 100
+                shifts[fins].append(float(line.split("delvtrand=")[1]))
+            else:
+                assert "delvtrand" not in line
+    assert np.std(shifts[1]) == pytest.approx(0.015, rel=0.1)
+    assert np.std(shifts[100]) == pytest.approx(0.0015, rel=0.1)
+    assert abs(np.mean(shifts[1])) < 0.003
+
+
+def test_mismatched_copy_is_fixed_by_its_seed():
+    print("seeded copies")
+    assert blocks.mismatched(CELL, "pair", 3) == blocks.mismatched(CELL, "pair", 3)
+    assert blocks.mismatched(CELL, "pair", 3) != blocks.mismatched(CELL, "pair", 4).replace("m4", "m3")
+
+
+def test_mismatched_copy_refuses_garbled_cells():
+    print("garbled cells")
+    with pytest.raises(ValueError):
+        blocks.mismatched(CELL, "missing", 1)
+    with pytest.raises(ValueError):
+        blocks.mismatched(CELL.replace("nfin=100", "nfin={4*fins}"), "pair", 1)
+    with pytest.raises(ValueError):
+        blocks.mismatched(CELL.replace("nfin=1 ", "w=1 "), "pair", 1)
+    with pytest.raises(ValueError):
+        blocks.mismatched(".subckt empty a\nR1 a 0 1k\n.ends empty\n", "empty", 1)
+
+
+@pytest.mark.parametrize("threshold", [-0.0071, 0.0032])
+def test_decision_threshold_on_a_ramp(threshold):
+    print(f"sampler threshold at {threshold * 1e3} mV")
+    inputs = np.linspace(-0.032, 0.032, 65)
+    decisions = inputs > threshold
+    found = blocks.decision_threshold(inputs, decisions)
+    assert found == pytest.approx(threshold, abs=0.0005)
+
+
+def test_decision_threshold_refuses_a_ramp_that_misses_the_offset():
+    print("ramp outside the offset")
+    inputs = np.linspace(-0.032, 0.032, 65)
+    with pytest.raises(ValueError):
+        blocks.decision_threshold(inputs, np.zeros(65, dtype=bool))
+    with pytest.raises(ValueError):
+        blocks.decision_threshold(inputs, np.ones(65, dtype=bool))
+    with pytest.raises(ValueError):
+        blocks.decision_threshold(inputs[::-1], inputs[::-1] > 0)
+    with pytest.raises(ValueError):
+        blocks.decision_threshold(inputs, (inputs > 0)[:-1])
+
+
+def test_path_pattern_holds_every_run_of_both_polarities():
+    print("clock-path pattern")
+    plan = {"ui": UI, "bursts": [{"start": 0.0, "bits": blocks.path_pattern()}]}
+    found = link.transitions(plan)[blocks.LOCK_TRANSITIONS:]
+    for sense in (1, -1):
+        runs = {min(run, 7) for _, direction, run in found if direction == sense}
+        assert runs == set(range(1, 8))
+
+
+def synthetic_path(bits, offset, channel_delay=700 * PS, ramp=30 * PS):
+    """dp - dn with linear edges at each boundary, and a clock edge offset(direction, run) after each."""
+    plan = {"ui": UI, "bursts": [{"start": 0.2e-9, "bits": list(bits)}],
+            "end": 0.2e-9 + len(bits) * UI}
+    t = np.arange(0.0, plan["end"] + channel_delay + 1e-9, 0.5 * PS)
+    level = np.full(t.size, -0.2)
+    ck0 = np.zeros(t.size)
+    for time, direction, run in link.transitions(plan):
+        crossing = time + channel_delay
+        step = np.clip((t - crossing + ramp / 2) / ramp, 0, 1) * 0.4 * direction
+        level = level + step
+        edge = crossing + offset(direction, min(run, 7))
+        ck0[(t >= edge) & (t < edge + 20 * PS)] = 0.7
+    ck180 = np.zeros(t.size)
+    ck180[-40:-20] = 0.7
+    data = {"x": t, "dp": level / 2, "dn": -level / 2, "ck0": ck0, "ck180": ck180}
+    return plan, data
+
+
+def test_delay_table_by_run_and_direction():
+    print("delay table from a synthetic run")
+
+    def offset(direction, run):
+        return (50 + 2 * run + (5 if direction > 0 else 0)) * PS
+
+    plan, data = synthetic_path(blocks.path_pattern(), offset)
+    table = blocks.delay_table(plan, data, 0.7)
+    for run in range(1, 8):
+        assert table.rising[run - 1] == pytest.approx(offset(1, run), abs=0.6 * PS)
+        assert table.falling[run - 1] == pytest.approx(offset(-1, run), abs=0.6 * PS)
+
+
+def test_delay_table_needs_every_run():
+    print("delay table without runs of seven")
+    bits = list(blocks.path_pattern())
+    short = bits[:8] + [1, 1, 0, 0, 1, 1, 1, 0, 0, 0]
+
+    def offset(direction, run):
+        return 60 * PS
+
+    plan, data = synthetic_path(short, offset)
+    with pytest.raises(RuntimeError):
+        blocks.delay_table(plan, data, 0.7)
+
+
+def test_runner_needs_a_core():
+    print("runner cores")
+    with pytest.raises(ValueError):
+        blocks.Runner(0)
+    with pytest.raises(ValueError):
+        blocks.Runner(1.5)
+
+
+def test_worst_offsets_pick_the_largest_magnitude():
+    print("worst seed offsets")
+    for seeds, worst in (([0.003, -0.005], -0.005), ([-0.003, 0.005], 0.005)):
+        sample = blocks.Blocks(corner="tt", vdd=0.7, pulse=None, ring=None, delay=None,
+                               sampler_offset=0.0, sampler_offsets=seeds, c2c_offset=0.0,
+                               c2c_offsets=seeds[::-1], code_4ghz=0, delay_code=0, linearity={},
+                               sigma_one_fin=0.015, sources={}, cpu_seconds={})
+        assert sample.worst_sampler_offset() == worst
+        assert sample.worst_c2c_offset() == worst

@@ -1,0 +1,120 @@
+"""Lane bench checks."""
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import lane
+
+
+def test_agreement_is_percent_of_the_transistors():
+    assert lane.agreement_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert lane.agreement_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert lane.agreement_pct(0.2, 0.1) == pytest.approx(100.0)
+    assert lane.agreement_pct(0.1, 0.2) == pytest.approx(50.0)
+
+
+def test_agreement_refuses_a_closed_or_missing_figure():
+    with pytest.raises(ValueError):
+        lane.agreement_pct(0.1, 0.0)
+    with pytest.raises(ValueError):
+        lane.agreement_pct(0.1, -0.05)
+    with pytest.raises(ValueError):
+        lane.agreement_pct(math.nan, 0.1)
+    with pytest.raises(ValueError):
+        lane.agreement_pct(0.1, math.inf)
+    with pytest.raises((TypeError, ValueError)):
+        lane.agreement_pct(None, 0.1)
+
+
+def test_model_figures_in_lane_units():
+    figures = lane.model_figures({"eye_height_v": 0.25, "margin_ui": 0.31, "eye_width_ui": 0.9})
+    assert figures == {"model_eye_height_mv": pytest.approx(250.0), "model_margin_ui": pytest.approx(0.31)}
+
+
+def test_model_figures_refuse_a_missing_figure():
+    with pytest.raises(RuntimeError):
+        lane.model_figures({"eye_height_v": 0.25})
+    with pytest.raises(RuntimeError):
+        lane.model_figures({"eye_height_v": math.nan, "margin_ui": 0.3})
+
+
+def test_cpu_minutes_grow_with_work():
+    before = lane.cpu_minutes()
+    total = 0
+    for index in range(2_000_000):
+        total += index
+    assert lane.cpu_minutes() > before
+
+
+UI = lane.UI
+
+
+def two_bursts(amplitudes, offsets, late=(0.0, 0.0), length=40, gap=16, rise=30e-12):
+    """NRZ of two bursts sampled off the bit centre by the given offsets in UI.
+
+    Every transition into an odd bit of a burst comes late by that burst's entry of late, in UI.
+    """
+    from sim.stimulus import prbs7
+
+    pattern = [1, 0] * (lane.PREAMBLE // 2) + prbs7(length - lane.PREAMBLE)
+    bits, starts, levels, slices, samples = [], [], [], [], []
+    delays = []
+    for index, (amplitude, offset) in enumerate(zip(amplitudes, offsets)):
+        first = index * (length + gap)
+        slices.append((len(bits), len(bits) + length))
+        for position, bit in enumerate(pattern):
+            start = (first + position) * UI
+            bits.append(bit)
+            starts.append(start)
+            levels.append(amplitude * (2 * bit - 1))
+            samples.append(start + (0.5 + offset) * UI)
+            delays.append(late[index] * UI if position % 2 else 0.0)
+    knots_t, knots_v = [], []
+    for start, level, delay in zip(starts, levels, delays):
+        if delay and knots_v:
+            knots_t.append(start - rise / 2 + delay)
+            knots_v.append(knots_v[-1])
+        knots_t += [start + rise / 2 + delay, start + UI - rise / 2]
+        knots_v += [level, level]
+    t = np.arange(knots_t[0] - UI, knots_t[-1] + UI, 0.25e-12)
+    v = np.interp(t, knots_t, knots_v)
+    return t, v, np.array(starts), np.array(bits), slices, np.array(samples)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_burst_eyes_take_the_worst_burst(order):
+    amplitudes = np.array([0.20, 0.15])[list(order)]
+    offsets = np.array([0.10, -0.20])[list(order)]
+    t, v, starts, bits, slices, samples = two_bursts(amplitudes, offsets)
+    eyes, worst = lane.burst_eyes(t, v, starts, bits, slices, samples)
+    assert len(eyes) == 2
+    assert worst["eye_height_mv"] == pytest.approx(300.0, abs=1.0)
+    assert worst["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
+    assert worst["centring_ui"] == pytest.approx(0.20, abs=0.01)
+    assert worst["sampling_margin_ui"] == pytest.approx(0.30, abs=0.01)
+
+
+def test_burst_eyes_margin_goes_negative_outside_the_eye():
+    # Late edges close burst 2's eye from its start to 0.075 UI, so the centre moves to 0.5375 UI.
+    t, v, starts, bits, slices, samples = two_bursts([0.2, 0.2], [0.0, -0.45], late=(0.0, 0.15))
+    eyes, worst = lane.burst_eyes(t, v, starts, bits, slices, samples)
+    assert eyes[1]["width_ui"] == pytest.approx(0.925, abs=0.005)
+    assert eyes[1]["centre"] / UI == pytest.approx(0.5375, abs=0.005)
+    assert worst["eye_width_ui"] == pytest.approx(0.925, abs=0.005)
+    assert worst["sampling_margin_ui"] == pytest.approx(-0.025, abs=0.005)
+
+
+def test_burst_eyes_ignore_samples_before_the_fifth_bit():
+    t, v, starts, bits, slices, samples = two_bursts([0.2, 0.2], [0.0, 0.0])
+    samples[slices[0][0] + lane.FIRST_JUDGED - 1] += 0.4 * UI
+    _, worst = lane.burst_eyes(t, v, starts, bits, slices, samples)
+    assert worst["centring_ui"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_burst_eyes_refuse_a_burst_without_samples():
+    t, v, starts, bits, slices, samples = two_bursts([0.2, 0.2], [0.0, 0.0])
+    keep = samples < starts[slices[1][0]]
+    with pytest.raises(ValueError):
+        lane.burst_eyes(t, v, starts, bits, slices, samples[keep])
