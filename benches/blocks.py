@@ -3,6 +3,9 @@
 
 import concurrent.futures
 import dataclasses
+import functools
+import heapq
+import itertools
 import multiprocessing
 import pathlib
 import re
@@ -23,9 +26,13 @@ from model.ring import RingCurve  # noqa: E402
 CODE_BITS = 10
 IREF = 20e-6
 RESET_RELEASE = 0.1e-9
-REPLICA_STOP = 2.6e-9
+REPLICA_STOP = 2.4e-9
 REPLICA_SETTLE = 0.4e-9
 MAX_STEP = "2p"
+
+# The transients take KLU, which gives the same time points and waveforms as Sparse in less
+# time. The operating-point decks keep Sparse, because the lane starts from their reset state.
+SOLVER = ".options klu"
 
 
 def bias_lines(code):
@@ -99,6 +106,7 @@ def replica_deck(header, cells, code, stop=REPLICA_STOP):
         "Cload_div div 0 1f",
     ]
     analysis = "\n".join([
+        SOLVER,
         ".tran 1p {stop:.4g} 0 {step}".format(stop=stop, step=MAX_STEP),
         ".control",
         "save v(xrep.ck0) v(div)",
@@ -140,6 +148,10 @@ MID_CODE = 512
 COARSE_CODES = (256, 512, 768, 1023)
 COARSE_STOP = 2.2e-9
 FINE_ROUNDS = 3
+
+# The clock path is the longest run and waits for the coarse ring runs, so they go first
+PRIORITY = {"coarse": 0, "clock_path": 1, "fine": 2, "offsets": 3, "pulse": 4}
+
 CLOCK_PERIOD = 250e-12
 CLOCK_EDGE = 20e-12
 DECISION_DELAY = 100e-12
@@ -147,16 +159,20 @@ PULSE_START = 0.3e-9
 PULSE_WINDOW = 4.0e-9
 TAIL_LIMIT = 0.01
 PATH_LEAD_IN = 0.15e-9
-PATH_SETTLE = 0.3e-9
+# The last crossing reaches dp - dn about 0.7 ns after the pattern ends, and its sampling edge
+# follows up to 0.1 ns later with a slow cml2cmos
+PATH_TAIL = 1.0e-9
 LOCK_TRANSITIONS = 4
-SEEDS = tuple(range(1, 17))
+SEED_COUNT = 16
 SIGMA_ONE_FIN = 0.015
-STEER_RANGE = 1.0e-3
+STEER_RANGE = 0.7e-3
 STEER_START = 0.3e-9
-STEER_RAMP = 3e-9
-STEER_HOLD = 1e-9
-RAMP_SPAN = 0.064
-RAMP_PERIODS = 64
+STEER_RAMP = 2.1e-9
+STEER_HOLD = 0.7e-9
+# The sampler ramp keeps 1 mV a clock from a whole millivolt, so a narrower span leaves the
+# input at every decision where it was
+RAMP_SPAN = 0.048
+RAMP_PERIODS = 48
 RAMP_START = 0.5e-9
 SOURCE_RESISTANCE = 300
 FRONT_INSTANCES = [
@@ -186,10 +202,16 @@ class Blocks:
     cpu_seconds: dict
 
     def worst_sampler_offset(self):
-        return max(self.sampler_offsets, key=abs)
+        return _worst(self.sampler_offsets, "sampler")
 
     def worst_c2c_offset(self):
-        return max(self.c2c_offsets, key=abs)
+        return _worst(self.c2c_offsets, "cml2cmos")
+
+
+def _worst(offsets, cell):
+    if len(offsets) == 0:
+        raise ValueError(f"no seed offsets of the {cell}: the blocks were measured without seeds")
+    return max(offsets, key=abs)
 
 
 # Parallel runs with their CPU time
@@ -205,38 +227,66 @@ def _timed(function, args):
 class Runner:
     """At most cores ngspice runs at once, each in a worker process of its own.
 
-    A worker runs one job at a time, so its children's CPU time is that job's alone.
+    A worker runs one job at a time, so its children's CPU time is that job's alone. Waiting
+    jobs start by priority, lowest first, and in the order submitted within a priority.
     """
 
     def __init__(self, cores):
-        if not isinstance(cores, int) or cores < 1:
+        if not isinstance(cores, int) or isinstance(cores, bool) or cores < 1:
             raise ValueError(f"cores must be a whole number of at least 1, not {cores!r}")
         self.pool = concurrent.futures.ProcessPoolExecutor(
             cores, mp_context=multiprocessing.get_context("spawn"))
+        self.cores = cores
         self.cpu = {}
         self.lock = threading.Lock()
+        self.waiting = []
+        self.running = 0
+        self.order = itertools.count()
 
-    def submit(self, part, function, *args):
-        future = self.pool.submit(_timed, function, args)
+    def submit(self, part, function, *args, priority=0):
         result = concurrent.futures.Future()
+        with self.lock:
+            heapq.heappush(self.waiting, (priority, next(self.order), part, function, args, result))
+        self._start()
+        return result
 
-        def done(finished):
+    def call(self, part, function, *args, priority=0):
+        return self.submit(part, function, *args, priority=priority).result()
+
+    def _start(self):
+        while True:
+            with self.lock:
+                if self.running >= self.cores or not self.waiting:
+                    return
+                _, _, part, function, args, result = heapq.heappop(self.waiting)
+                self.running += 1
             try:
-                value, seconds = finished.result()
+                future = self.pool.submit(_timed, function, args)
             except BaseException as error:
+                with self.lock:
+                    self.running -= 1
                 result.set_exception(error)
-                return
+                continue
+            future.add_done_callback(functools.partial(self._finished, part, result))
+
+    def _finished(self, part, result, finished):
+        with self.lock:
+            self.running -= 1
+        try:
+            value, seconds = finished.result()
+        except BaseException as error:
+            result.set_exception(error)
+        else:
             with self.lock:
                 self.cpu[part] = self.cpu.get(part, 0.0) + seconds
             result.set_result(value)
-
-        future.add_done_callback(done)
-        return result
-
-    def call(self, part, function, *args):
-        return self.submit(part, function, *args).result()
+        self._start()
 
     def close(self):
+        with self.lock:
+            waiting, self.waiting = self.waiting, []
+        for *_, result in waiting:
+            result.cancel()
         self.pool.shutdown(wait=True, cancel_futures=True)
 
 
@@ -323,6 +373,7 @@ def front_deck(header, cells, code, driver, stop, title):
     lines += wire_lines(["dp", "dn", "d", "db", "d1", "b1", "d2", "b2", "sa", "sab", "sb", "sbb",
                          "ck0", "ck180"])
     lines += [
+        SOLVER,
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",
         ".control",
         "save v(dp) v(dn)",
@@ -366,7 +417,8 @@ def front_schedule_run(header, cells, schedule, folder):
 def pulse_response(runner, header, cells, folder):
     """Pulse response minus the idle run, and a two-bit run to check superposition."""
     folder = pathlib.Path(folder)
-    jobs = {name: runner.submit("pulse", front_run, header, cells, bits, folder / name)
+    jobs = {name: runner.submit("pulse", front_run, header, cells, bits, folder / name,
+                                priority=PRIORITY["pulse"])
             for name, bits in (("idle", ()), ("pulse", (1,)), ("double", (1, 1)))}
     runs = {name: job.result() for name, job in jobs.items()}
 
@@ -416,49 +468,61 @@ def replica_point(header, cells, code, folder, vdd, state):
     return None if period is None else 8 / period
 
 
-def ring_curve(runner, header, cells, folder, vdd, estimate):
-    """Coarse codes over the range, then codes around 4 GHz until two neighbours bracket it."""
-    folder = pathlib.Path(folder)
-    state = runner.call("ring", reset_state, header, cells, folder)
-    measured = {}
+def straddling_codes(curve, target=TARGET_FREQUENCY):
+    """The neighbouring codes on either side of the target on a ring curve, lower first."""
+    table = curve.table()
+    reached = np.flatnonzero(table >= target)
+    upper = int(reached[0]) if reached.size else table.size - 1
+    upper = max(upper, 1)
+    return upper - 1, upper
 
-    def run(codes, function, *extra):
-        codes = sorted(set(codes) - set(measured))
-        jobs = [runner.submit("ring", function, header, cells, code, folder, vdd, state, *extra)
+
+def straddled(fine, target=TARGET_FREQUENCY):
+    """Whether two neighbouring measured codes lie on either side of the target."""
+    return any(code + 1 in fine and fine[code] <= target <= fine[code + 1] for code in fine)
+
+
+def ring_curve(runner, header, cells, folder, vdd, estimate, state_job, queued):
+    """Coarse codes over the range, then pairs of codes until two neighbours straddle 4 GHz."""
+    folder = pathlib.Path(folder)
+    state = state_job.result()
+    coarse, fine = {}, {}
+
+    def run(codes, found, priority, function, *extra):
+        codes = sorted(set(codes) - set(found))
+        jobs = [runner.submit("ring", function, header, cells, code, folder, vdd, state, *extra,
+                              priority=priority)
                 for code in codes]
+        queued.set()
         for code, job in zip(codes, jobs):
-            measured[code] = job.result()
-            shown = "no clock" if measured[code] is None else f"{measured[code] / 1e9:.4f} GHz"
+            found[code] = job.result()
+            shown = "no clock" if found[code] is None else f"{found[code] / 1e9:.4f} GHz"
             print(f"ring: code {code} gives {shown}", flush=True)
 
     def curve():
-        running = sorted((code, value) for code, value in measured.items() if value is not None)
-        if len(running) < 2:
+        merged = {code: value for code, value in coarse.items() if value is not None}
+        merged.update({code: value for code, value in fine.items() if value is not None})
+        if len(merged) < 2:
             raise RuntimeError("the replica oscillates at fewer than two codes")
-        return RingCurve([code for code, _ in running], [value for _, value in running])
+        codes = sorted(merged)
+        return RingCurve(codes, [merged[code] for code in codes])
 
     # Sweep coarsely, then publish an estimate
-    run(COARSE_CODES, replica_frequency, COARSE_STOP)
+    run(COARSE_CODES, coarse, PRIORITY["coarse"], replica_frequency, COARSE_STOP)
     guess = curve().nearest_code(TARGET_FREQUENCY)
     estimate.set_result((guess, state))
     print(f"ring: 4 GHz estimated near code {guess}", flush=True)
 
     # Close in on 4 GHz
     for _ in range(FINE_ROUNDS):
-        run([guess - 1, guess, guess + 1], replica_point)
-        fine = {code: value for code, value in measured.items()
-                if value is not None and code not in COARSE_CODES}
-        below = [code for code, value in fine.items() if value <= TARGET_FREQUENCY]
-        above = [code for code, value in fine.items() if value >= TARGET_FREQUENCY]
-        if below and above and min(above) - max(below) == 1:
+        run(straddling_codes(curve()), fine, PRIORITY["fine"], replica_point)
+        running = {code: value for code, value in fine.items() if value is not None}
+        if straddled(running):
             break
-        guess = curve().nearest_code(TARGET_FREQUENCY)
     else:
-        raise RuntimeError(f"no two neighbouring codes bracket 4 GHz: {sorted(measured.items())}")
-    ring = curve()
-    fine = {code: value for code, value in measured.items() if value is not None and code not in COARSE_CODES}
-    code = min(fine, key=lambda item: abs(fine[item] - TARGET_FREQUENCY))
-    return ring, code
+        raise RuntimeError(f"no two neighbouring codes straddle 4 GHz: {sorted(fine.items())}")
+    code = min(running, key=lambda item: abs(running[item] - TARGET_FREQUENCY))
+    return curve(), code
 
 
 # Clock-path delay
@@ -502,7 +566,7 @@ def clock_path_run(header, cells, code, folder, vdd, state):
     bits = path_pattern()
     plan = {"bursts": [{"start": PATH_LEAD_IN, "bits": bits}], "ui": UI,
             "end": PATH_LEAD_IN + len(bits) * UI}
-    stop = plan["end"] + 1.0e-9 + PATH_SETTLE
+    stop = plan["end"] + PATH_TAIL
     lines = [f"Clock path at code {code}", header, cells, CLOCK_CORE,
              f".include {ROOT / 'benches' / 'channel.spice'}"]
     lines += bias_lines(code) + BIAS_INSTANCES
@@ -521,6 +585,7 @@ def clock_path_run(header, cells, code, folder, vdd, state):
              if node.startswith("xrep.") or node == "div"}
     start.update(bias_point(header, cells, code, folder))
     analysis = "\n".join([
+        SOLVER,
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",
         ".control",
         "save v(dp) v(dn) v(xcp.ck0) v(xcp.ck180)",
@@ -568,16 +633,16 @@ def delay_table(plan, data, vdd):
 
 # Offsets
 
-def c2c_offset_run(header, cells, code, folder):
-    """Slow up and down ramp of the driver's steering into the CTLE and 17 cml2cmos copies.
+def c2c_offset_run(header, cells, code, folder, seeds):
+    """Slow up and down ramp of the driver's steering into the CTLE and the cml2cmos copies.
 
-    Copy 0 is the cell as drawn and copies 1 to 16 are mismatched. The trip point of each is
+    Copy 0 is the cell as drawn and one mismatched copy follows per seed. The trip point of each is
     the dp - dn at which its outputs cross, averaged over the rising and the falling ramp so
     that the cell's own delay cancels. A DC sweep was tried first and needed source stepping
     at most points, because the termination's centre tap has no DC path.
     """
     lines = ["cml2cmos offset", header, cells]
-    lines += [mismatched(cells, "cml2cmos", seed) for seed in SEEDS]
+    lines += [mismatched(cells, "cml2cmos", seed) for seed in seeds]
     lines.append(f".include {ROOT / 'benches' / 'channel.spice'}")
     lines += bias_lines(code) + BIAS_INSTANCES
     top = STEER_START + STEER_RAMP
@@ -595,13 +660,15 @@ def c2c_offset_run(header, cells, code, folder):
         "xchannel txp txn padp padn channel",
     ] + FRONT_INSTANCES
     vectors = ["v(dp)", "v(dn)"]
-    for copy in (0,) + SEEDS:
+    for copy in (0,) + seeds:
         cell = "cml2cmos" if copy == 0 else f"cml2cmos_m{copy}"
         lines += [f"xc{copy} dp dn out{copy} outb{copy} vbn vdd 0 {cell}",
                   f"xl{copy} out{copy} l{copy} vbn vbp vdd 0 starved_inv",
                   f"xlb{copy} outb{copy} lb{copy} vbn vbp vdd 0 starved_inv"]
         lines += wire_lines([f"{net}{copy}" for net in ("out", "outb", "l", "lb")])
         vectors += [f"v(out{copy})", f"v(outb{copy})"]
+
+    # Keep Sparse here, because with KLU the operating point failed at ff with a 32-fin cml2cmos tail
     lines += [
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",
         ".control",
@@ -612,13 +679,13 @@ def c2c_offset_run(header, cells, code, folder):
         ".end",
     ]
     spice.run("\n".join(lines) + "\n", folder, "c2c")
-    names = ["dp", "dn"] + [f"{side}{copy}" for copy in (0,) + SEEDS for side in ("out", "outb")]
+    names = ["dp", "dn"] + [f"{side}{copy}" for copy in (0,) + seeds for side in ("out", "outb")]
     data = spice.read_wrdata(pathlib.Path(folder) / "c2c.dat", names)
     t = data["x"]
     diff = data["dp"] - data["dn"]
     turn = t[int(np.argmax(diff))]
     trips = []
-    for copy in (0,) + SEEDS:
+    for copy in (0,) + seeds:
         output = data[f"out{copy}"] - data[f"outb{copy}"]
         up = waves.crossings(t, output, 0.0, +1)
         down = waves.crossings(t, output, 0.0, -1)
@@ -632,10 +699,10 @@ def c2c_offset_run(header, cells, code, folder):
     return trips[0], trips[1:], common_mode
 
 
-def sampler_offset_run(header, cells, common_mode, folder, vdd):
-    """Slow ramp of dp - dn under a 4 GHz clock into 17 samplers, each through its own source.
+def sampler_offset_run(header, cells, common_mode, folder, vdd, seeds):
+    """Slow ramp of dp - dn under a 4 GHz clock into the samplers, each through its own source.
 
-    Copy 0 is the cell as drawn and copies 1 to 16 are mismatched. Each copy has its own
+    Copy 0 is the cell as drawn and one mismatched copy follows per seed. Each copy has its own
     clock driver, because one driver into all 17 clock inputs stalled the time step at ff.
     A 2-fin inverter on each output stands in for the demux input.
     """
@@ -643,14 +710,14 @@ def sampler_offset_run(header, cells, common_mode, folder, vdd):
     stop = ramp_stop + CLOCK_PERIOD
     low, high = common_mode - RAMP_SPAN / 4, common_mode + RAMP_SPAN / 4
     lines = ["Sampler offset", header, cells]
-    lines += [mismatched(cells, "sampler", seed) for seed in SEEDS]
+    lines += [mismatched(cells, "sampler", seed) for seed in seeds]
     lines += [
         "Vsup vdd 0 {vdd}",
         f"Vrp rp 0 pwl(0 {low:.6f} {RAMP_START:.4g} {low:.6f} {ramp_stop:.4g} {high:.6f})",
         f"Vrn rn 0 pwl(0 {high:.6f} {RAMP_START:.4g} {high:.6f} {ramp_stop:.4g} {low:.6f})",
     ]
     vectors = []
-    for copy in (0,) + SEEDS:
+    for copy in (0,) + seeds:
         cell = "sampler" if copy == 0 else f"sampler_m{copy}"
         lines += clock_lines(f"clk{copy}", f"clk{copy}", CLOCK_PERIOD / 2)
         lines += [
@@ -665,6 +732,7 @@ def sampler_offset_run(header, cells, common_mode, folder, vdd):
         lines += wire_lines([f"{net}{copy}" for net in ("inp", "inn", "q", "qb", "lq", "lb")])
         vectors += [f"v(clk{copy})", f"v(inp{copy})", f"v(inn{copy})", f"v(q{copy})"]
     lines += [
+        SOLVER,
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",
         ".control",
         "save " + " ".join(vectors),
@@ -674,11 +742,11 @@ def sampler_offset_run(header, cells, common_mode, folder, vdd):
         ".end",
     ]
     spice.run("\n".join(lines) + "\n", folder, "sampler")
-    names = [f"{kind}{copy}" for copy in (0,) + SEEDS for kind in ("clk", "inp", "inn", "q")]
+    names = [f"{kind}{copy}" for copy in (0,) + seeds for kind in ("clk", "inp", "inn", "q")]
     data = spice.read_wrdata(pathlib.Path(folder) / "sampler.dat", names)
     t = data["x"]
     trips = []
-    for copy in (0,) + SEEDS:
+    for copy in (0,) + seeds:
         edges = waves.edges(t, data[f"clk{copy}"], vdd / 2, +1)
         edges = edges[(edges > RAMP_START) & (edges + DECISION_DELAY < t[-1])]
         inputs = np.interp(edges, t, data[f"inp{copy}"] - data[f"inn{copy}"])
@@ -701,14 +769,16 @@ def decision_threshold(inputs, decisions):
     return float((inputs[last_zero] + inputs[last_zero + 1]) / 2)
 
 
-def offsets(runner, header, cells, folder, vdd, estimate):
+def offsets(runner, header, cells, folder, vdd, estimate, seeds):
     code, _ = estimate.result()
     c2c, c2c_seeds, common_mode = runner.call("offsets", c2c_offset_run, header, cells, code,
-                                              pathlib.Path(folder) / "c2c")
+                                              pathlib.Path(folder) / "c2c", seeds,
+                                              priority=PRIORITY["offsets"])
     print(f"offsets: cml2cmos trips at {1e3 * c2c:.2f} mV as drawn, "
           f"input common mode {1e3 * common_mode:.0f} mV", flush=True)
     sampler, sampler_seeds = runner.call("offsets", sampler_offset_run, header, cells, common_mode,
-                                         pathlib.Path(folder) / "sampler", vdd)
+                                         pathlib.Path(folder) / "sampler", vdd, seeds,
+                                         priority=PRIORITY["offsets"])
     print(f"offsets: sampler trips at {1e3 * sampler:.2f} mV as drawn", flush=True)
     return c2c, c2c_seeds, sampler, sampler_seeds
 
@@ -716,7 +786,7 @@ def offsets(runner, header, cells, folder, vdd, estimate):
 def clock_path(runner, header, cells, folder, vdd, estimate):
     code, state = estimate.result()
     plan, data = runner.call("clock_path", clock_path_run, header, cells, code,
-                             pathlib.Path(folder), vdd, state)
+                             pathlib.Path(folder), vdd, state, priority=PRIORITY["clock_path"])
     table = delay_table(plan, data, vdd)
     print(f"clock path: delay {table.mean() / UI:.3f} UI mean, {table.spread() / UI:.3f} UI spread "
           f"at code {code}", flush=True)
@@ -725,20 +795,44 @@ def clock_path(runner, header, cells, folder, vdd, estimate):
 
 # Every block at one corner
 
-def measure(header, cells, vdd, folder, cores=3, corner=None):
+def seed_list(seeds):
+    """Fixed seeds 1 to seeds for the mismatched copies; 0 measures the cells as drawn only."""
+    if not isinstance(seeds, int) or isinstance(seeds, bool) or seeds < 0:
+        raise ValueError(f"seeds must be a whole number of at least 0, not {seeds!r}")
+    return tuple(range(1, seeds + 1))
+
+
+def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT):
     """Every block measurement at the corner of header and cells."""
+    seeds = seed_list(seeds)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = corner or header.splitlines()[0].lstrip("* ").strip()
     runner = Runner(cores)
     started = time.time()
     try:
+        # Queue the reset state and the coarse ring runs first, since the clock path waits for them
         estimate = concurrent.futures.Future()
+        state_job = runner.submit("ring", reset_state, header, cells, folder / "ring",
+                                  priority=PRIORITY["coarse"])
+        queued = threading.Event()
+
+        def ring_part():
+            try:
+                return ring_curve(runner, header, cells, folder / "ring", vdd, estimate, state_job, queued)
+            finally:
+                queued.set()
+
+        def pulse_part():
+            queued.wait()
+            return pulse_response(runner, header, cells, folder / "pulse")
+
         with concurrent.futures.ThreadPoolExecutor(4) as parts:
-            ring_job = parts.submit(ring_curve, runner, header, cells, folder / "ring", vdd, estimate)
-            pulse_job = parts.submit(pulse_response, runner, header, cells, folder / "pulse")
+            ring_job = parts.submit(ring_part)
+            pulse_job = parts.submit(pulse_part)
             path_job = parts.submit(clock_path, runner, header, cells, folder / "clock_path", vdd, estimate)
-            offset_job = parts.submit(offsets, runner, header, cells, folder / "offsets", vdd, estimate)
+            offset_job = parts.submit(offsets, runner, header, cells, folder / "offsets", vdd, estimate,
+                                      seeds)
 
             # Let a failed ring sweep stop the parts that wait for its estimate
             try:
@@ -770,7 +864,9 @@ def measure(header, cells, vdd, folder, cores=3, corner=None):
                      f"demuxes and div8 at code {delay_code}, runs of 1 to 7 of both polarities",
             "offsets": "cml2cmos: up and down ramp behind the CTLE; sampler: ramp of "
                        f"{1e3 * RAMP_SPAN:.0f} mV over {RAMP_PERIODS} clocks at 4 GHz through "
-                       f"{SOURCE_RESISTANCE} ohm; 16 seeds with delvtrand of 15 mV / sqrt(nfin)",
+                       f"{SOURCE_RESISTANCE} ohm; "
+                       + (f"{len(seeds)} seeds with delvtrand of {1e3 * SIGMA_ONE_FIN:g} mV / sqrt(nfin)"
+                          if seeds else "cells as drawn, no seeds"),
         },
         cpu_seconds=dict(runner.cpu),
     )

@@ -346,8 +346,10 @@ def cpu_minutes():
 def code_from_bringup(header, cells, vdd, folder):
     """Block measurements and the logic's bring-up on the model's ring curve."""
     # Measure the blocks as the model bench does
+    # The 16-seed offset runs are left out, because the lane has no mismatch and the
+    # model's lane prediction uses the offsets as drawn.
     print("lane: measuring the blocks for the model", flush=True)
-    blocks = benches.blocks.measure(header, cells, vdd, folder / "blocks", cores=CORES)
+    blocks = benches.blocks.measure(header, cells, vdd, folder / "blocks", cores=CORES, seeds=0)
     print(f"lane: block measurements done after {cpu_minutes():.1f} CPU minutes", flush=True)
 
     # Bring up the logic on the model's ring curve

@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sim import measure as waves, spice, stimulus  # noqa: E402
-from benches.blocks import Runner, front_schedule_run, measure  # noqa: E402
+from benches.blocks import SEED_COUNT, Runner, front_schedule_run, measure  # noqa: E402
 from model import link  # noqa: E402
 
 UI = link.UI
@@ -20,6 +20,10 @@ UI = link.UI
 
 def figures_of(blocks):
     """Peak-distortion figures and the block figures they rest on."""
+    for cell, seeds in (("sampler", blocks.sampler_offsets), ("cml2cmos", blocks.c2c_offsets)):
+        if len(seeds) < 2:
+            raise ValueError(f"the model takes its thresholds and offset sigmas from the seeds, and the "
+                             f"{cell} has {len(seeds)}; measure the blocks with seeds")
     sampler_threshold = blocks.worst_sampler_offset()
     c2c_threshold = blocks.worst_c2c_offset()
     eye = link.worst_eye(blocks.pulse, sampler_threshold)
@@ -98,7 +102,7 @@ def main():
     print(f"model: corner {args.corner}, vdd {vdd} V, runs in {folder}", flush=True)
 
     # Measure the blocks on transistors
-    blocks = measure(header, cells, vdd, folder, args.cores, args.corner)
+    blocks = measure(header, cells, vdd, folder, args.cores, args.corner, seeds=SEED_COUNT)
     for part, source in blocks.sources.items():
         print(f"source of {part}: {source}")
     print(f"pulse response: two-bit pattern within {blocks.linearity['two_bit_error_v'] * 1e3:.1f} mV "

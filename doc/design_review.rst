@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
+The first table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). The second keeps the faults found in the first transistor lane (L1 to L6) and in the changed frequency acquisition (R1 to R4). Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
 
 Findings
 --------
@@ -38,8 +38,8 @@ Findings
    * - DR5
      - A 10-bit burst-end rule seen through words of arbitrary alignment leaves burst_valid high across the gap.
      - Likely to cost logic_bench
-     - Not built yet. burst_detect aligns each burst to a word boundary and tags each word. The elastic buffer recentres only on idle words.
-     - Pending row ``logic``.
+     - ``burst_detect`` aligns each burst to a word boundary from its preamble and tags every word valid or idle. The elastic buffer carries the tag, never resets a pointer across the clock boundary, and recentres only by dropping or repeating an idle word.
+     - Logic bench cases ``back_to_back`` (all 16 bit offsets, trailing runs of 0 and 6 zeros), ``walk`` (80 bursts stepped by 0.45 UI) and ``end_run_8``, ``end_run_10`` and ``end_run_15`` (``logic_bench`` row).
    * - DR6
      - A 160 UI run ends before burst 2's last word reaches the demux outputs, and a noiseless ring may never start.
      - Likely to cost prbs_bits
@@ -49,7 +49,7 @@ Findings
      - The crossing spread at the generator input moves each sampling edge, and a cml2cmos offset shifts rising against falling crossings.
      - Likely to cost centring and timing_margin
      - Crossing spread at the cml2cmos output is budgeted at 0.1 UI pp at ss. The CTLE boost is matched to the channel.
-     - ``c2c_crossing_spread_ui`` printed by the lane bench at every corner. The offset part waits on pending rows ``lane:spec:ring_seeds`` and ``lane:spec:timing_margin``.
+     - ``c2c_crossing_spread_ui`` printed by the lane bench at every corner. The ``model`` bench measures the cml2cmos and sampler offsets over 16 seeds at each corner and its ``timing_margin`` row uses the worst seed. The per-seed report of the mismatch run waits on pending row ``ring_mismatch``.
    * - DR8
      - A centre-tap divider cannot set the CTLE input common mode against a DC-coupled driver.
      - Likely to cost eye and boost at ss, or energy
@@ -58,13 +58,13 @@ Findings
    * - DR9
      - The CPU estimate left out the mismatch run.
      - Costs the 30-minute CI aim
-     - The code search uses short replica runs. The mismatch run is not built yet.
-     - CI prints its wall time. The CPU time of a lane corner is recorded in the README.
+     - The lane's code comes from the logic's bring-up on the ring curve that the block measurements give, so no transistor search runs. The mismatch run is not built yet.
+     - CI prints its wall time. The CPU time of every bench at each corner is recorded in the README.
    * - DR10
      - A 16-fin sampler input pair gives 5.3 mV sigma, not 4 mV.
      - Degrades margin
      - Sampler input pairs have at least 28 fins a side.
-     - The sampler offset over seeds waits on pending row ``lane:spec:ring_seeds``.
+     - The ``model`` bench's 16-seed sampler offset at every corner, used by the ``timing_margin`` row. Its sigma (4.6 to 8.2 mV) is above the plan's 4 mV and stays on pending row ``ring_mismatch``.
    * - C1
      - At power-up both lines of each ring pair can sit at equal levels, a stable state that the realignment stage cannot leave. A lane started from an initial condition hides it.
      - Blocks every lane row on silicon
@@ -73,10 +73,73 @@ Findings
    * - C2
      - The model's 24-bit margin sees only the nominal ring, whose frequency error is at most 0.2%, while a mismatch seed may be 0.4% off.
      - Overstates timing_margin
-     - Not built yet. The model must apply 0.4%, the ``ring_frequency`` limit, in the worse direction.
-     - Pending row ``model``.
+     - The model applies 0.4%, the ``ring_frequency`` limit, in the worse direction of each edge.
+     - ``timing_margin`` row of the ``model`` bench at every corner, and ``tests/test_link.py``.
    * - C3
      - The elastic buffer can drop the only idle word between two bursts and merge them.
      - Merges bursts
-     - Not built yet. An idle word may be dropped only when the word next to it is also idle, and the buffer is sized for the longer wait.
-     - Pending row ``logic``.
+     - An idle word is dropped or repeated only when the word next to it is also idle. The buffer holds 16 words, so it can wait for such a pair.
+     - Logic bench case ``fast_lone_idle`` (100 bursts, one idle word between bursts, word clock 0.4% fast).
+
+First lane and frequency acquisition
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The starving devices run in weak inversion, so about 800 fins a ring give 1.45% sigma a ring and 2% sigma between the main ring and the replica, about 4.5% for the worst of 16 seeds.
+     - Blocks ring_frequency
+     - The FLL searches the code on the main ring's word clock at bring-up with the line idle, stores a replica target corrected by the main ring's error, and tracks the replica afterwards. A retrim repeats the trim.
+     - Logic bench cases ``main_slow`` and ``main_fast`` (main ring 4.5% from the replica). The mismatch run waits on pending rows ``lane:spec:ring_frequency``, ``lane:spec:ring_seeds`` and ``ring_mismatch``.
+   * - L2
+     - One-fin DAC units in weak inversion leave steps of several LSB sigma at the carries, some backwards.
+     - Blocks ring_frequency
+     - The FLL keeps the code whose count is nearest and takes the larger neighbouring step for its dead band. The DAC's base current is not built yet.
+     - Logic bench case ``backwards_step``. The DAC sweep over seeds waits on pending row ``dac_range``.
+   * - L3
+     - At ff the worst sampling edge lies 0.138 UI from its eye centre.
+     - Misses centring at ff
+     - Not fixed yet.
+     - Pending row ``lane:spec:centring``.
+   * - L4
+     - The lane costs 22 CPU minutes at tt, which with the model and mismatch benches pushes CI past 30 minutes.
+     - Costs the CI aim
+     - The lane deck uses the KLU solver, which cut the transient from 24.4 to 21.2 CPU minutes at tt with every figure unchanged. A larger maximum step aborted the run (``doc/failures/lane-larger-step.md``).
+     - CI's wall time printed by ``.ci/run``. The CPU table in the README.
+   * - L5
+     - The ngspice runner, stimulus and measurements lived in ``model/``, and four unit benches kept their own edge helpers.
+     - Hides the model, repeats code
+     - The helpers are one package, ``sim/``, with unit tests, used by every bench. ``model/`` holds the channel, the ring curve and the link model.
+     - ``tests/test_measure.py``, ``tests/test_stimulus.py`` and ``tests/test_bench_helpers.py``.
+   * - L6
+     - Capture takes three to four transitions, so burst 2's third bit is wrong at tt.
+     - Misses the stretch row
+     - Left open. The stretch row gates nothing.
+     - ``prbs_second_stretch`` printed at every corner.
+   * - R1
+     - A tracking rule of one count finds no code for about a third of drift values, and a target taken at the main ring's own frequency adds half a step twice.
+     - Blocks ring_frequency over temperature
+     - The replica's target is corrected by the main ring's count over four windows, and tracking uses four-window sums with a dead band of half a step plus one count.
+     - Logic bench case ``drift`` (no return to a code within 8 windows, worst main-ring error 0.087% against 0.1%).
+   * - R2
+     - A full-scale DAC has a step of 1/code, 0.2% at code 500.
+     - Blocks the DAC row and tracking
+     - Not built yet (base current plus DAC).
+     - Pending row ``dac_range``.
+   * - R3
+     - A retrim that repeats the binary search moves the live code far from the target, and with traffic it times out into a false ``cal_fail``.
+     - Drops bursts, false cal_fail
+     - A retrim walks one code per valid window from the present code and target. On a time-out it restores both and sets ``retrim_failed`` without raising ``cal_fail``.
+     - Logic bench cases ``retrim_traffic`` and ``retrim_quiet``.
+   * - R4
+     - Five 2 ns runs a seed make the mismatch run cost about 43 minutes of CI, and DAC steps checked near the code found miss most of the DAC.
+     - Costs the CI aim, leaves the DAC unchecked
+     - Not built yet.
+     - Pending rows ``ring_mismatch`` and ``dac_range``.

@@ -1,10 +1,13 @@
 """Block measurement checks."""
 
+import time
+
 import numpy as np
 import pytest
 
 from benches import blocks
 from model import link
+from model.ring import RingCurve
 
 UI = 125e-12
 PS = 1e-12
@@ -146,3 +149,98 @@ def test_worst_offsets_pick_the_largest_magnitude():
                                sigma_one_fin=0.015, sources={}, cpu_seconds={})
         assert sample.worst_sampler_offset() == worst
         assert sample.worst_c2c_offset() == worst
+
+
+def test_offsets_without_seeds_have_no_worst():
+    print("worst offset of no seeds")
+    sample = blocks.Blocks(corner="tt", vdd=0.7, pulse=None, ring=None, delay=None,
+                           sampler_offset=0.001, sampler_offsets=[], c2c_offset=0.001,
+                           c2c_offsets=[], code_4ghz=0, delay_code=0, linearity={},
+                           sigma_one_fin=0.015, sources={}, cpu_seconds={})
+    with pytest.raises(ValueError):
+        sample.worst_sampler_offset()
+    with pytest.raises(ValueError):
+        sample.worst_c2c_offset()
+
+
+def test_model_bench_refuses_blocks_without_seeds():
+    print("model figures without seeds")
+    from benches import model
+    for sampler_seeds, c2c_seeds in (([], [0.004, -0.002]), ([0.004, -0.002], [])):
+        sample = blocks.Blocks(corner="tt", vdd=0.7, pulse=None, ring=None, delay=None,
+                               sampler_offset=0.0, sampler_offsets=sampler_seeds, c2c_offset=0.0,
+                               c2c_offsets=c2c_seeds, code_4ghz=0, delay_code=0, linearity={},
+                               sigma_one_fin=0.015, sources={}, cpu_seconds={})
+        with pytest.raises(ValueError, match="seeds"):
+            model.figures_of(sample)
+
+
+def test_seed_count_gives_fixed_seeds():
+    print("seed lists")
+    assert blocks.seed_list(0) == ()
+    assert blocks.seed_list(3) == (1, 2, 3)
+    assert blocks.seed_list(blocks.SEED_COUNT) == tuple(range(1, 17))
+
+
+@pytest.mark.parametrize("seeds", [-1, 1.5, "16", True, None, [1, 2]])
+def test_measure_refuses_bad_seeds_before_any_run(seeds, tmp_path):
+    print(f"measure with seeds={seeds!r}")
+    folder = tmp_path / "blocks"
+    with pytest.raises(ValueError, match="seeds"):
+        blocks.measure("* tt\n", "", 0.7, folder, cores=1, seeds=seeds)
+    assert not folder.exists()
+
+
+def curve_through(codes, frequencies):
+    return RingCurve(list(codes), list(frequencies))
+
+
+def test_straddling_codes_follow_the_curve():
+    print("codes either side of 4 GHz")
+    codes = [256, 512, 666, 667, 768, 1023]
+    curve = curve_through(codes, [3e9 + code * 1.5e6 for code in codes])
+    assert blocks.straddling_codes(curve) == (666, 667)
+    assert blocks.straddling_codes(curve, 3e9 + 512 * 1.5e6 - 1e3) == (511, 512)
+    assert blocks.straddling_codes(curve, 3e9 + 512 * 1.5e6 + 1e3) == (512, 513)
+    assert blocks.straddling_codes(curve, 9e9) == (1022, 1023)
+    assert blocks.straddling_codes(curve, 1e9) == (0, 1)
+
+
+def test_straddled_needs_neighbours_on_either_side():
+    print("straddled codes")
+    assert blocks.straddled({668: 3.9968e9, 669: 4.0015e9})
+    assert blocks.straddled({669: 4.0015e9, 668: 3.9968e9, 700: 4.1e9})
+    assert not blocks.straddled({667: 3.9925e9, 668: 3.9968e9})
+    assert not blocks.straddled({668: 3.9968e9, 670: 4.006e9})
+    assert not blocks.straddled({667: 4.001e9, 668: 3.999e9})
+    assert not blocks.straddled({})
+
+
+def test_runner_starts_waiting_jobs_by_priority():
+    print("runner priorities")
+    runner = blocks.Runner(1)
+    finished = []
+    try:
+        first = runner.submit("a", time.sleep, 0.5, priority=3)
+        jobs = [(name, runner.submit(name, time.sleep, 0.0, priority=priority))
+                for name, priority in (("late", 5), ("early", 1), ("middle", 2), ("also_middle", 2))]
+        first.add_done_callback(lambda _: finished.append("a"))
+        for name, job in jobs:
+            job.add_done_callback(lambda _, name=name: finished.append(name))
+        for _, job in jobs:
+            job.result(timeout=60)
+    finally:
+        runner.close()
+    assert finished == ["a", "early", "middle", "also_middle", "late"]
+    assert set(runner.cpu) == {"a", "late", "early", "middle", "also_middle"}
+
+
+def test_runner_passes_on_a_failed_job():
+    print("runner failure")
+    runner = blocks.Runner(1)
+    try:
+        with pytest.raises(ValueError):
+            runner.call("bad", int, "not a number")
+        assert runner.call("good", int, "7") == 7
+    finally:
+        runner.close()

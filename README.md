@@ -10,11 +10,13 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
             bench                 |  receiver
                                   |
  limiting amp ── connector ── trace ──┼── rx_pad ── rx_term ── ctle ──┬─────────────── sampler A (ck0) ── demux A ──┐
- 50 ohm/side     (C step)    RLGC     |                               │                sampler B (ck180) ─ demux B ─┼── 16-bit word
-                                      |                               └─ cml2cmos ── hpsg ── mo ── clkbuf ── ck0/ck180 │
- iref 20 uA ──────────────────────────┼── ibias ── ctle tail                ▲ hps, hps_late      └── div8 ── wck ───┘
-                                      |      └── idac ── vbn, vbp ── every starved cell, cml2cmos tail
- code[9:0] ───────────────────────────┼──────────┘
+ 50 ohm/side     (C step)    RLGC     |                               │                sampler B (ck180) ─ demux B ─┼── qa, qb ──┐
+                                      |                               └─ cml2cmos ── hpsg ── mo ── clkbuf ── ck0/ck180 │            │
+ iref 20 uA ──────────────────────────┼── ibias ── ctle tail                ▲ hps, hps_late      └── div8 ── wck ───┴────────────┤
+                                      |      └── idac ── vbn, vbp ── every starved cell, cml2cmos tail                          │
+                                      |             ▲ code[9:0]                                                                 ▼
+                                      |             └──────────────────────────────────────────── rx_logic (rtl/, 500 MHz) ── rx_word, burst_valid
+ refclk 500 MHz ──────────────────────┼─────────────────────────────────────────────────────────────────────▲       ▲
                                       |   replica: idle hpsg ── mo ── clkbuf ── dummy samplers, demuxes ── div8 ── rep_div
 ```
 
@@ -38,42 +40,80 @@ The top (`cells/lane.spice`) holds the lane and its replica. It is included by t
 
 ## Results
 
-Every figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net), at the typical corner unless noted. The run that made each figure is named beside it.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. The run that made each figure is named beside it: the `lane` runs are `python3 benches/lane.py --corner tt` and `signoff sim signoff/lane.toml lane --corner ss` (and `ff`), and the `model` runs are `python3 benches/model.py --corner C`.
 
-| Figure | Result | Limit | Run |
-|---|---|---|---|
-| Channel loss at 4 GHz, connector included | 8.00 dB at every corner | 7.9 to 8.1 dB | `channel` bench |
-| Differential return loss, 100 MHz to 4 GHz | 18.2 dB (ss 15.6, ff 18.0) | at least 10 dB (12 dB stretch) | `input` bench |
-| CTLE boost at 4 GHz over DC | 7.2 dB (ss 6.6, ff 6.2) | at least 5 dB at ss | `ctle` bench |
-| DAC code for 4 GHz | 669 (ss 615, ff 698) | 500 to 1000 | `lane` bench, code search |
-| Wrong bits after the fourth of each burst | 0 (ss 0, ff 0) | 0 | `lane` bench at codes 669, 615, 698 |
-| Bits compared, at the sampler and again at the demux outputs | 127 of 128 (ss 127, ff 126) | at least 120 | `lane` bench |
-| Wrong bits after the second of each burst | 1, burst 2's third bit is not sampled (ss 0, ff 2) | 0 (stretch) | `lane` bench |
-| Eye at the sampler inputs, inner, PRBS bits | 307 mV, 0.956 UI (ss 354 mV, 0.952 UI; ff 257 mV, 0.956 UI) | 60 mV, 0.6 UI at ss | `lane` bench |
-| Worst sampling edge from its burst's eye centre | 0.069 UI (ss 0.056, ff 0.138, not met) | at most 0.1 UI | `lane` bench |
-| Energy, both rings and every clock buffer | 0.212 pJ/bit (ss 0.186, ff 0.249) | at most 1.6 pJ/bit at tt | `lane` bench |
-| Crossing spread at the cml2cmos output | 0.070 UI pp (ss 0.077, ff 0.063) | 0.1 UI pp at ss (budget) | `lane` bench |
-| Pad-to-word latency, worst | 17.6 UI (ss 17.7, ff 17.7) | | `lane` bench |
-| Main ring minus replica, no mismatch | 1.5e-6% at code 672 | 0.05% (budget) | `make replica-match` |
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Channel loss at 4 GHz, connector included | 8.00 dB | 8.00 dB | 8.00 dB | 7.9 to 8.1 dB | `channel` bench |
+| Differential return loss, 100 MHz to 4 GHz | 18.2 dB | 15.6 dB | 18.0 dB | at least 10 dB (12 dB stretch) | `input` bench |
+| CTLE boost at 4 GHz over DC | 7.2 dB | 6.6 dB | 6.2 dB | at least 5 dB at ss | `ctle` bench |
+| DAC code found by the logic on the model | 669 | 615 | 698 | | `lane` bench, bring-up in Icarus |
+| Wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | `lane` bench |
+| Bits compared, at the sampler and again at the demux outputs | 127 | 127 | 126 | at least 120 | `lane` bench |
+| Wrong bits after the second of each burst | 1 | 0 | 2 | 0 (stretch) | `lane` bench |
+| Eye at the sampler inputs, inner, PRBS bits | 307 mV, 0.956 UI | 354 mV, 0.952 UI | 257 mV, 0.956 UI | 60 mV, 0.6 UI at ss | `lane` bench |
+| Worst sampling edge from its burst's eye centre | 0.069 UI | 0.056 UI | 0.138 UI (not met) | at most 0.1 UI | `lane` bench |
+| Sampling margin, transistors | 0.411 UI | 0.420 UI | 0.340 UI | | `lane` bench |
+| Sampling margin, model | 0.379 UI | 0.405 UI | 0.379 UI | | `lane` bench |
+| Model against transistors, eye height | 1.6% | 0.6% | 0.5% | at most 20% | `lane` bench |
+| Model against transistors, sampling margin | 7.9% | 3.5% | 11.3% | at most 20% | `lane` bench |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.185 UI | 0.206 UI | 0.193 UI | at least 0.04 UI | `model` bench |
+| Energy, both rings and every clock buffer | 0.212 pJ/bit | 0.186 pJ/bit | 0.249 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench |
+| Crossing spread at the cml2cmos output | 0.070 UI pp | 0.077 UI pp | 0.063 UI pp | 0.1 UI pp at ss (budget) | `lane` bench |
+| Clock-path delay, crossing to sampling edge, mean and spread | 0.504, 0.134 UI | 0.484, 0.132 UI | 0.526, 0.216 UI | | `lane` bench |
+| Pad-to-word latency, worst | 17.6 UI | 17.7 UI | 17.7 UI | | `lane` bench |
+| Main ring minus replica, no mismatch | 1.5e-6% at code 672 | | | 0.05% (budget) | `make replica-match` |
+| Logic bench | 22 cases, 0 failures, 2 calibration failures flagged | | | no failure | `logic` bench (model, RTL in Icarus) |
+| Reset test | 0 unknown of 1088 output bits | | | none | `reset` bench (RTL in Icarus) |
 
-Each corner's `lane` figures come from one transient run of 23.6 ns, which took about 22 minutes on one core at tt, after a code search of three rounds of three 2.6 ns replica runs (about 4 minutes with three cores). The centring row is missed at ff and stands in `signoff/pending` with its figure.
+The centring row is missed at ff and stands in `signoff/pending` with its figure. A lane run compares 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
 
-A lane run compares 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
+The timing margin is a model estimate. It takes the worst of 16 mismatch seeds for the sampler and cml2cmos offsets, 0.4% of ring frequency error in the worse direction and 1 ps rms of random jitter at Q = 7.03 (an estimated error rate of 1e-12), added to the deterministic worst case. No noise source other than that jitter is assumed.
+
+The sampling margin is defined once (`sim/measure.py`, `sampling_margin`): half the eye width at the sampler inputs minus the distance of the sample from the eye centre, worst over the bits after the fourth of each burst. The model and the transistors are measured with the same call, the model on its superposed waveform and oscillator-phase sample times, the transistors on the lane's waveform and clock edges.
+
+### CPU time
+
+| Bench | tt | ss | ff | What runs |
+|---|---|---|---|---|
+| `lane` | 38.9 min | 34.5 min | 35.4 min | block measurements (about 16 min in these runs), the logic's bring-up (seconds), the 23.6 ns transient (about 21 min with KLU) |
+| `model` | 12.1 min | 8.8 min | 11.2 min | block measurements with 16 offset seeds (4 to 6 minutes on three cores), the model |
+| `logic` | 3 min | | | 22 cases in Icarus, two at a time |
+| `reset`, `input`, `ctle` | under 3 s each | | | |
+| `channel` | 8 s | | | |
+
+The `lane` runs above were made before the block decks moved to KLU with shorter ramps and runs, and before the lane left out the 16-seed offset runs that only the `model` bench's timing margin uses. Its block measurements now cost about what the `model` bench's do, less the offset seeds. CPU times here swing by up to 40% with the load of other runs on the machine. The transient at tt took 24.4 CPU minutes before the lane deck moved to the KLU solver, with every figure unchanged (`doc/failures/lane-larger-step.md`). CI prints its wall time.
 
 ## Using it
 
-You need ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Two commands set everything up:
+You need ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Icarus Verilog (version 13 was used), Python 3.11 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Finds the DAC code and runs the whole transistor lane at typical (`CORNER=ss` or `ff` for the others), writing `doc/plots/eye_tt.png` |
 | `make test` | Builds the generated files, checks them, and runs the unit tests |
+| `make lane` | Measures the blocks, brings the logic up on the model's ring curve, and runs the whole transistor lane at that code at typical (`CORNER=ss` or `ff` for the others), writing `doc/plots/eye_tt.png` |
+| `make model` | Measures the blocks and runs the link model at one corner |
+| `make logic` | Runs the logic bench and writes `doc/plots/training_trace.png` |
+| `make reset` | Runs the reset test of the logic |
+| `make bringup` | Brings the logic up on the typical ring curve of `tests/cases/ring_curve_tt.toml` |
 
 CI (`.ci/run`) runs `make test` and then `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, which CI prints.
 
-Until the logic's frequency loop exists, the lane bench finds the DAC code by a bracketing search over short transistor runs of the replica and its divider against the 2 ns reference period, three codes at a time. `signoff/pending` lists this under `fll_code`.
+The lane takes its DAC code from the logic. The `lane` bench measures the replica's frequency at a few codes on transistors, and the RTL of `rtl/`, run in Icarus with both rings modelled from that curve, finds the code by its own bring-up. The transistor lane then runs at that code.
 
 Other make targets record design checks: `make ring-sweep` (ring frequency against code at each corner, written to `doc/ring_sweep_*.md`), `make realign` (realignment, phase steps and start-up), `make replica-match` (main ring against replica at one code), `make lane-behavioural` (the lane on behavioural stand-ins, for debugging the benches only) and `make channel-plot`. Their results are kept in `doc/design_checks.md`, and the review findings in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
+
+## Logic
+
+The logic in `rtl/` is synthesisable SystemVerilog at 500 MHz (`doc/logic.md`). The frequency loop counts the main ring's word clock at bring-up with the line idle, finds the code by a binary search and one-code steps, stores the replica's target corrected by the main ring's error, and then tracks the replica with a dead band that always holds a code. Around it are the bring-up sequencer, the burst detector, the PRBS7 generator and checker, the register block and the elastic buffer. The ports and the register map are tables in `doc/datasheet.md`.
+
+![Training trace](doc/plots/training_trace.png)
+
+## Model
+
+The link model in `model/link.py` is a peak-distortion analysis. It reads the pulse response at the sampler inputs (driver, channel, pads and CTLE on transistors), the replica's frequency against code, the clock-path delay against the run length before each transition, and the sampler and cml2cmos offsets, all from block benches at the same corner (`benches/blocks.py`). Each transition's ISI shift moves the oscillator phase directly, and a run of identical bits adds the frequency error times the run length. Any error rate it gives is an estimate.
+
+![Bathtub at typical](doc/plots/bathtub_tt.png)
 
 ## Channel and stimulus
 

@@ -13,28 +13,7 @@ The logic in `rtl/` trains the DAC code of both rings, tracks supply and tempera
 | `prbs` | PRBS7 generator and self-synchronising checker |
 | `gray_count`, `synchroniser`, `reset_sync` | Gray event counter, two-flop synchroniser, reset synchroniser |
 
-## Ports of rx_logic
-
-| Port | Direction | Width | Description |
-|---|---|---|---|
-| `refclk` | in | 1 | 500 MHz reference clock |
-| `rst_n` | in | 1 | Asynchronous reset, low active |
-| `wck` | in | 1 | Recovered word clock, main ring / 8 |
-| `qa` | in | 8 | Demux A word (sampler on `ck0`), `qa[0]` oldest, changes just after `wck` rises |
-| `qb` | in | 8 | Demux B word (sampler on `ck180`), `qb[0]` oldest |
-| `rep_div` | in | 1 | Replica ring / 8 |
-| `code` | out | 10 | DAC code to the idac |
-| `ring_rst` | out | 1 | High holds both rings and their dividers in reset |
-| `bias_en` | out | 1 | Bias enable |
-| `reg_addr` | in | 5 | Register address, `refclk` domain |
-| `reg_wdata` | in | 16 | Write data |
-| `reg_write` | in | 1 | Write strobe, one `refclk` cycle a write |
-| `reg_rdata` | out | 16 | Combinational read of `reg_addr` |
-| `rx_word` | out | 16 | Received word on `refclk`, `rx_word[0]` first in time |
-| `rx_valid` | out | 1 | `rx_word` carries burst data |
-| `burst_valid` | out | 1 | Burst in progress, synchronised to `refclk` |
-| `cal_fail` | out | 1 | Bring-up failed |
-| `cal_done` | out | 1 | Bring-up finished and the loop is tracking |
+The ports of `rx_logic` and its register map are tables in the datasheet (`doc/datasheet.md`).
 
 The raw word in the `wck` domain interleaves the two demuxes in time order (`raw[2k] = qa[k]`, `raw[2k+1] = qb[k]`) and is registered on `wck` before it reaches `burst_detect`.
 
@@ -77,44 +56,6 @@ Bring-up raises `cal_fail` in two cases:
 - The bring-up time-out passes, counted in windows including discarded ones. A line that never goes idle ends this way.
 
 `cal_fail` is held until reset, or until the override is cleared, which starts a new bring-up. A retrim whose walk ends at either end of the range with the count still off restores the previous state and sets `retrim_failed`, as on a time-out.
-
-## Register map
-
-Every register is 16 bits wide. Unmapped addresses read 0, and writes to read-only registers are ignored.
-
-| Address | Name | Access | Reset | Contents |
-|---|---|---|---|---|
-| 0x00 | `control` | RW | 0 | Bit 0 `code_override`, bit 1 `retrim` (write 1 to start, reads 1 while a retrim runs), bit 2 `prbs_enable` (PRBS generator on) |
-| 0x01 | `status` | RO | 0 | Bits listed below |
-| 0x02 | `override_code` | RW | 512 | Bits 9:0, the code held while `code_override` is set |
-| 0x03 | `code` | RO | 512 | Bits 9:0, the present DAC code |
-| 0x04 | `target` | RO | 0 | Replica target N_target, four-window sum |
-| 0x05 | `step` | RO | 2 | Bits 7:0, the measured DAC step in four-window counts |
-| 0x06 | `end_run` | RW | 10 | Bits 3:0, identical bits that end a burst, 8 to 15. A write below 8 stores 8 |
-| 0x07 | `bringup_timeout` | RW | 64 | Bring-up time-out in windows |
-| 0x08 | `retrim_timeout` | RW | 32 | Retrim time-out in windows |
-| 0x09 | `main_count` | RO | 0 | Main ring count of the last window |
-| 0x0a | `replica_count` | RO | 0 | Replica count of the last window |
-| 0x0b | `windows` | RO | 0 | Windows since reset, saturating |
-| 0x10 | `burst_errors` | RO | 0 | PRBS errors in the last completed burst, saturating |
-| 0x11 | `error_count` | RO | 0 | PRBS errors since reset, saturating |
-| 0x12 | `burst_count` | RO | 0 | Bursts checked since reset, saturating |
-| 0x13 | `drops` | RO | 0 | Idle words dropped by the elastic buffer, saturating |
-| 0x14 | `repeats` | RO | 0 | Idle words repeated by the elastic buffer, saturating |
-| 0x15 | `prbs_word` | RO | 0 | Present word of the PRBS generator |
-
-| Status bit | Name | Meaning |
-|---|---|---|
-| 0 | `cal_done` | Bring-up finished, the loop tracks |
-| 1 | `cal_fail` | Bring-up failed |
-| 2 | `retrim_failed` | The last retrim timed out or reached the end of the range, cleared by the next retrim |
-| 3 | `retrim_busy` | A retrim runs |
-| 4 | `tracking` | The loop tracks the replica |
-| 5 | `burst_valid` | A burst is in progress |
-| 6 | `code_limit` | The last tracking move was blocked at the end of the range |
-| 7 | `window_dirty` | The last window carried data |
-
-`end_run` crosses into the `wck` domain bit by bit, so you should write it only while no burst arrives.
 
 ## Verification
 
