@@ -57,7 +57,7 @@ def mean_period(t, v, vdd):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--code", type=int, help="skip the code search")
+    parser.add_argument("--code", type=int, help="skip the block measurements and the bring-up")
     parser.add_argument("--folder")
     args = parser.parse_args()
 
@@ -66,9 +66,8 @@ def main():
     vdd = spice.corners()[args.corner]["vdd"]
     code = args.code
     if code is None:
-        code, state = lane.find_code(header, cells, folder, vdd)
-    else:
-        state = reset_state(header, cells, folder)
+        _, code = lane.code_from_bringup(header, cells, vdd, folder)
+    state = reset_state(header, cells, folder)
     print(f"code = {code}", flush=True)
 
     # one run with both rings free-running

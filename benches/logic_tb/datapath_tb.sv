@@ -32,12 +32,7 @@ module datapath_tb;
   logic [15:0] reg_rdata, rx_word;
   logic        rx_valid, burst_valid, cal_fail, cal_done;
 
-  rx_logic dut (
-    .refclk(refclk), .rst_n(rst_n), .wck(wck), .qa(qa), .qb(qb), .rep_div(rep_div),
-    .code(code), .ring_rst(ring_rst), .bias_en(bias_en),
-    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write), .reg_rdata(reg_rdata),
-    .rx_word(rx_word), .rx_valid(rx_valid), .burst_valid(burst_valid),
-    .cal_fail(cal_fail), .cal_done(cal_done));
+  rx_logic dut (.*);
 
   // Schedule from the Python bench
   real         rise [MAX_WORDS];

@@ -19,12 +19,7 @@ module reset_tb;
   logic [15:0] rx_word;
   logic rx_valid, burst_valid, cal_fail, cal_done;
 
-  rx_logic dut (
-    .refclk(refclk), .rst_n(rst_n), .wck(wck), .qa(qa), .qb(qb), .rep_div(rep_div),
-    .code(code), .ring_rst(ring_rst), .bias_en(bias_en),
-    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write), .reg_rdata(reg_rdata),
-    .rx_word(rx_word), .rx_valid(rx_valid), .burst_valid(burst_valid),
-    .cal_fail(cal_fail), .cal_done(cal_done));
+  rx_logic dut (.*);
 
   // Free-running clocks, the rings slightly off the reference
   always #1.0 refclk = ~refclk;

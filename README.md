@@ -40,7 +40,7 @@ The top (`cells/lane.spice`) holds the lane and its replica. It is included by t
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. The run that made each figure is named beside it: the `lane` runs are `python3 benches/lane.py --corner tt` and `signoff sim signoff/lane.toml lane --corner ss` (and `ff`), and the `model` runs are `python3 benches/model.py --corner C`.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. The figures of the `lane`, `model`, `logic` and `reset` benches are from one run of `signoff run signoff/lane.toml` by `.ci/run` on a clean clone (2076 s of wall time on 8 cores), and each row names its bench.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -74,15 +74,17 @@ The sampling margin is defined once (`sim/measure.py`, `sampling_margin`): half 
 
 ### CPU time
 
+From the same `.ci/run`, where every bench shared the 8 cores:
+
 | Bench | tt | ss | ff | What runs |
 |---|---|---|---|---|
-| `lane` | 38.9 min | 34.5 min | 35.4 min | block measurements (about 16 min in these runs), the logic's bring-up (seconds), the 23.6 ns transient (about 21 min with KLU) |
-| `model` | 12.1 min | 8.8 min | 11.2 min | block measurements with 16 offset seeds (4 to 6 minutes on three cores), the model |
+| `lane` | 27.8 min | 27.2 min | 28.6 min | block measurements without the offset seeds (about 9 min, 8 minutes of wall time on three cores), the logic's bring-up (seconds), the 23.6 ns transient (about 19 min with KLU) |
+| `model` | 11.4 min | 11.2 min | 11.7 min | block measurements with 16 offset seeds (8 to 9 minutes of wall time on three cores), the model |
 | `logic` | 3 min | | | 22 cases in Icarus, two at a time |
 | `reset`, `input`, `ctle` | under 3 s each | | | |
 | `channel` | 8 s | | | |
 
-The `lane` runs above were made before the block decks moved to KLU with shorter ramps and runs, and before the lane left out the 16-seed offset runs that only the `model` bench's timing margin uses. Its block measurements now cost about what the `model` bench's do, less the offset seeds. CPU times here swing by up to 40% with the load of other runs on the machine. The transient at tt took 24.4 CPU minutes before the lane deck moved to the KLU solver, with every figure unchanged (`doc/failures/lane-larger-step.md`). CI prints its wall time.
+The planted faults took 361 s of wall time after the benches. The lane transient at tt took 24.4 CPU minutes before the lane deck moved to the KLU solver, with every figure unchanged (`doc/failures/lane-larger-step.md`). CPU times swing by up to 40% with the load of other runs on the machine.
 
 ## Using it
 

@@ -29,7 +29,7 @@ majolica-lock receives 8 Gb/s NRZ bursts and delivers 16-bit words at 500 MHz wi
 
 ## Performance
 
-Transistor figures come from the schematic in ngspice, model figures from the link model on block measurements made on transistors at the same corner. The `lane` runs are `python3 benches/lane.py --corner tt` and `signoff sim signoff/lane.toml lane --corner ss` (and `ff`), each at the code that the logic found on the model. The `model` runs are `python3 benches/model.py --corner C`.
+Transistor figures come from the schematic in ngspice, model figures from the link model on block measurements made on transistors at the same corner. The `lane` and `model` figures are from one run of `signoff run signoff/lane.toml` on a clean clone, the `lane` at the code that the logic found on the model at each corner.
 
 | Parameter | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
