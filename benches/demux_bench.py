@@ -141,7 +141,7 @@ def charge_capacitance(wave, current, edges_at, vdd, before=30e-12, after=100e-1
 def shifted_run(corner, folder, shift, name):
     """Words loaded with the word divider's clocks moved by shift (negative is earlier)."""
     wave = run_deck(corner, folder, CHECK_EDGES, shift, name)
-    checked, errors = check_words(wave, spice.corners()[corner]["vdd"], shift)
+    checked, errors = check_words(wave, spice.all_corners()[corner]["vdd"], shift)
     passed = checked > 0 and errors == 0
     print(f"  wck moved {shift * 1e12:+.1f} ps: {checked} words, {errors} wrong, "
           f"{'pass' if passed else 'fail'}", flush=True)
@@ -174,14 +174,14 @@ def register_slack(wave, vdd, word_rise):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
+    parser.add_argument("--corner", default="tt", choices=spice.corner_names())
     parser.add_argument("--folder", default=None, help="run folder (default build/bench/demux/CORNER)")
     parser.add_argument("--steps", type=int, default=0,
                         help="bisection steps for each margin; 0 only checks the required margin")
     args = parser.parse_args()
     root = pathlib.Path(__file__).resolve().parent.parent
     folder = pathlib.Path(args.folder or root / "build" / "bench" / "demux" / args.corner)
-    vdd = spice.corners()[args.corner]["vdd"]
+    vdd = spice.all_corners()[args.corner]["vdd"]
     figures = {}
 
     # Load words at the nominal wck

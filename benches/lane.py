@@ -394,7 +394,7 @@ def main():
     behavioural = spice.CELLS if args.behavioural == "all" else [
         name for name in args.behavioural.split(",") if name]
     header, cells = spice.signoff_inputs(args.corner, behavioural)
-    vdd = float(os.environ.get("SIGNOFF_VDD", spice.corners()[args.corner]["vdd"]))
+    vdd = float(os.environ.get("SIGNOFF_VDD", spice.all_corners()[args.corner]["vdd"]))
     print(f"lane: corner {args.corner}, vdd {vdd} V, runs in {folder}", flush=True)
     schedule = stimulus.schedule(lead_in=LEAD_IN, step=args.step)
 

@@ -98,7 +98,7 @@ def main():
 
     folder = pathlib.Path(args.folder or ROOT / "build" / "model" / args.corner)
     header, cells = spice.signoff_inputs(args.corner)
-    vdd = float(os.environ.get("SIGNOFF_VDD", spice.corners()[args.corner]["vdd"]))
+    vdd = float(os.environ.get("SIGNOFF_VDD", spice.all_corners()[args.corner]["vdd"]))
     print(f"model: corner {args.corner}, vdd {vdd} V, runs in {folder}", flush=True)
 
     # Measure the blocks on transistors

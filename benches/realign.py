@@ -39,7 +39,7 @@ def pwl(times, bits, high, invert=False):
 
 
 def deck(corner, code, bit_times, bits, stop):
-    vdd = spice.corners()[corner]["vdd"]
+    vdd = spice.all_corners()[corner]["vdd"]
     codes = " ".join(f"code{bit}" for bit in range(10))
     phases = " ".join(f"ph{k}" for k in range(8))
     code_lines = "\n".join(f"Vcode{bit} code{bit} 0 {'{vdd}' if (code >> bit) & 1 else '0'}"
@@ -96,7 +96,7 @@ wrdata wave.txt {' '.join(f'v({s})' for s in SIGNALS)}
 def simulate(corner, code, bit_times, bits, stop, folder):
     spice.run(deck(corner, code, bit_times, bits, stop), folder)
     wave = spice.read_wrdata(pathlib.Path(folder) / "wave.txt", SIGNALS)
-    vdd = spice.corners()[corner]["vdd"]
+    vdd = spice.all_corners()[corner]["vdd"]
     edges = {name: measure.level_crossings(wave["x"], wave[name], vdd / 2) for name in SIGNALS}
     return wave, edges, vdd
 
@@ -200,7 +200,7 @@ def step_bursts(corner, code, workdir, step):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
+    parser.add_argument("--corner", default="tt", choices=spice.corner_names())
     parser.add_argument("--code", type=int, help="DAC code (default: the sweep's 4 GHz code)")
     parser.add_argument("--workdir", help="folder for the ngspice runs (default: a new temporary folder)")
     parser.add_argument("--parts", default="1234", help="parts to run, for example 13")

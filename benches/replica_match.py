@@ -63,7 +63,7 @@ def main():
 
     folder = pathlib.Path(args.folder or ROOT / "build" / "replica_match" / args.corner)
     header, cells = spice.signoff_inputs(args.corner)
-    vdd = spice.corners()[args.corner]["vdd"]
+    vdd = spice.all_corners()[args.corner]["vdd"]
     code = args.code
     if code is None:
         _, code = lane.code_from_bringup(header, cells, vdd, folder)

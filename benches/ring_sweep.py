@@ -72,7 +72,7 @@ def run_code(corner, code, workdir):
     folder = pathlib.Path(workdir) / f"{corner}_code{code}"
     spice.run(deck(corner, code), folder)
     wave = spice.read_wrdata(folder / "wave.txt", ["ph0", "ck0", "idd", "vbn", "vbp"])
-    vdd = spice.corners()[corner]["vdd"]
+    vdd = spice.all_corners()[corner]["vdd"]
     times, directions = measure.level_crossings(wave["x"], wave["ph0"], vdd / 2)
     edges = times[(directions > 0) & (times > SETTLE)]
     if len(edges) < 6:
@@ -102,7 +102,7 @@ def crossing_code(results):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
+    parser.add_argument("--corner", default="tt", choices=spice.corner_names())
     parser.add_argument("--workdir", help="folder for the ngspice runs (default: a new temporary folder)")
     parser.add_argument("--no-doc", action="store_true", help="do not write doc/ring_sweep_<corner>.md")
     args = parser.parse_args()

@@ -136,12 +136,12 @@ def decisions(wave, vdd, clock, q, qb, values):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
+    parser.add_argument("--corner", default="tt", choices=spice.corner_names())
     parser.add_argument("--folder", default=None, help="run folder (default build/bench/sampler/CORNER)")
     args = parser.parse_args()
     root = pathlib.Path(__file__).resolve().parent.parent
     folder = pathlib.Path(args.folder or root / "build" / "bench" / "sampler" / args.corner)
-    vdd = spice.corners()[args.corner]["vdd"]
+    vdd = spice.all_corners()[args.corner]["vdd"]
 
     # Run the pairs and the capacitance samplers
     print(f"sampler bench at {args.corner}: {len(UNITS) // 2} periods, common modes "

@@ -40,6 +40,19 @@ class SpiceError(RuntimeError):
     pass
 
 
+# Crossings within the specification's ranges, run outside sign-off
+CROSSED_CORNERS = {
+    "ss_cold": {"process": "ss", "vdd": 0.665, "temp": 0,
+                "params": {"res_scale": 1.15, "cap_scale": 1.15}},
+    "ff_hot": {"process": "ff", "vdd": 0.665, "temp": 105,
+               "params": {"res_scale": 0.85, "cap_scale": 0.85}},
+    "ff_rc_high": {"process": "ff", "vdd": 0.735, "temp": 0,
+                   "params": {"res_scale": 1.15, "cap_scale": 1.15}},
+    "ss_rc_low": {"process": "ss", "vdd": 0.665, "temp": 105,
+                  "params": {"res_scale": 0.85, "cap_scale": 0.85}},
+}
+
+
 def corners():
     """The locked corners, by name."""
     with open(LIMITS, "rb") as handle:
@@ -47,9 +60,24 @@ def corners():
     return {entry["name"]: entry for entry in data["corner"]}
 
 
+def all_corners():
+    """The locked corners and the crossed ones, by name."""
+    found = corners()
+    for name, corner in CROSSED_CORNERS.items():
+        found[name] = dict(corner, name=name)
+    return found
+
+
+def corner_names():
+    return list(all_corners())
+
+
 def header(corner_name):
     """The same header that signoff writes for a corner, for runs outside it."""
-    corner = corners()[corner_name]
+    known = all_corners()
+    if corner_name not in known:
+        raise SpiceError(f"unknown corner {corner_name!r}; known: {', '.join(known)}")
+    corner = known[corner_name]
     process = corner["process"].upper()
     lines = [f"* {corner_name}",
              f".include {MODELS}/ngspice/7nm_{process}.pm",
