@@ -30,6 +30,9 @@ REPLICA_STOP = 2.4e-9
 REPLICA_SETTLE = 0.4e-9
 MAX_STEP = "2p"
 
+# Wire load of every local net of the ring, the generator and the samplers
+CLOCK_WIRE_CAP = 0.15e-15
+
 # The transients take KLU, which gives the same time points and waveforms as Sparse in less
 # time. The operating-point decks keep Sparse, because the lane starts from their reset state.
 SOLVER = ".options klu"
@@ -71,7 +74,14 @@ def bias_point(header, cells, code, folder):
     return spice.operating_point("\n".join(lines) + "\n", folder, "bias")
 
 
-def reset_state(header, cells, folder):
+def clock_wires(clock_wire_cap):
+    """Instance parameter that sets the ring, generator and sampler wire loads."""
+    if not 0 < clock_wire_cap < 10e-15:
+        raise ValueError(f"clock wire load of {clock_wire_cap!r} F is not a wire load")
+    return f"clock_wire_cap={clock_wire_cap:.4g}"
+
+
+def reset_state(header, cells, folder, clock_wire_cap=CLOCK_WIRE_CAP):
     """Operating point of the bias and the replica under reset, at the first code that converges.
 
     The replica's latches have no reset, and its operating point converges
@@ -81,7 +91,7 @@ def reset_state(header, cells, folder):
     """
     top = (1 << CODE_BITS) - 1
     for code in (top, 2 * top // 3, top // 2, top // 3):
-        body, _ = replica_deck(header, cells, code)
+        body, _ = replica_deck(header, cells, code, clock_wire_cap=clock_wire_cap)
         try:
             return spice.operating_point(body, pathlib.Path(folder) / "reset_state", f"code_{code}")
         except spice.SpiceError:
@@ -96,13 +106,13 @@ def initial_lines(values):
                      for index in range(0, len(items), 8)) + "\n"
 
 
-def replica_deck(header, cells, code, stop=REPLICA_STOP):
+def replica_deck(header, cells, code, stop=REPLICA_STOP, clock_wire_cap=CLOCK_WIRE_CAP):
     """Replica ring, its loads and its divider at one code."""
     lines = [f"Replica ring at code {code}", header, cells,
              f".include {ROOT / 'cells' / 'lane.spice'}"]
     lines += bias_lines(code)
     lines += BIAS_INSTANCES + [
-        "xrep vbn vbp rst rstb div vdd 0 replica",
+        "xrep vbn vbp rst rstb div vdd 0 replica " + clock_wires(clock_wire_cap),
         "Cload_div div 0 1f",
     ]
     analysis = "\n".join([
@@ -118,10 +128,10 @@ def replica_deck(header, cells, code, stop=REPLICA_STOP):
     return "\n".join(lines) + "\n", analysis + "\n"
 
 
-def replica_period(header, cells, code, folder, vdd, state):
+def replica_period(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK_WIRE_CAP):
     """Eight ring periods of the replica at one code, with its divider checked."""
     run_folder = pathlib.Path(folder) / f"replica_{code}"
-    body, analysis = replica_deck(header, cells, code)
+    body, analysis = replica_deck(header, cells, code, clock_wire_cap=clock_wire_cap)
     start = dict(state)
     start.update(bias_point(header, cells, code, run_folder))
     spice.run(body + initial_lines(start) + analysis, run_folder, "replica")
@@ -200,6 +210,7 @@ class Blocks:
     sigma_one_fin: float
     sources: dict
     cpu_seconds: dict
+    clock_wire_cap: float = CLOCK_WIRE_CAP
 
     def worst_sampler_offset(self):
         return _worst(self.sampler_offsets, "sampler")
@@ -347,7 +358,7 @@ def wire_lines(nets):
     return [f"Cw_{net} {net} 0 {{0.15f*cap_scale}}" for net in nets]
 
 
-def front_deck(header, cells, code, driver, stop, title):
+def front_deck(header, cells, code, driver, stop, title, clock_wire_cap=CLOCK_WIRE_CAP):
     """Driver, channel, pad, termination and CTLE, loaded by both samplers and the cml2cmos.
 
     The samplers' clocks are held low. Clocked samplers kick back about 28 mV pp onto dp and
@@ -361,8 +372,8 @@ def front_deck(header, cells, code, driver, stop, title):
     lines += ["* limiting amplifier, back-terminated to the receiver's supply", "Vterm vterm 0 {vdd}"]
     lines += driver
     lines += ["xchannel txp txn padp padn channel"] + FRONT_INSTANCES + [
-        "xsa dp dn ck0 sa sab vdd 0 sampler",
-        "xsb dp dn ck180 sb sbb vdd 0 sampler",
+        f"xsa dp dn ck0 sa sab vdd 0 sampler wire_cap={clock_wire_cap:.4g}",
+        f"xsb dp dn ck180 sb sbb vdd 0 sampler wire_cap={clock_wire_cap:.4g}",
         "xc2c dp dn d db vbn vdd 0 cml2cmos",
         "xgd d d1 vbn vbp vdd 0 starved_inv",
         "xgb db b1 vbn vbp vdd 0 starved_inv",
@@ -385,7 +396,7 @@ def front_deck(header, cells, code, driver, stop, title):
     return "\n".join(lines) + "\n"
 
 
-def front_run(header, cells, bits, folder):
+def front_run(header, cells, bits, folder, clock_wire_cap=CLOCK_WIRE_CAP):
     """dp - dn for a pattern of bits from PULSE_START, or for idle 0 when bits is empty."""
     stop = PULSE_START + PULSE_WINDOW
     if bits:
@@ -398,26 +409,26 @@ def front_run(header, cells, bits, folder):
     else:
         driver = stimulus.driver_lines("drv", "txp", "txn", "vterm", plan)
     name = "".join(str(bit) for bit in bits) or "idle"
-    spice.run(front_deck(header, cells, MID_CODE, driver, stop, f"Front end, pattern {name}"),
-              folder, "front")
+    spice.run(front_deck(header, cells, MID_CODE, driver, stop, f"Front end, pattern {name}",
+                         clock_wire_cap), folder, "front")
     data = spice.read_wrdata(pathlib.Path(folder) / "front.dat", ["dp", "dn"])
     return data["x"], data["dp"] - data["dn"]
 
 
-def front_schedule_run(header, cells, schedule, folder):
+def front_schedule_run(header, cells, schedule, folder, clock_wire_cap=CLOCK_WIRE_CAP):
     """dp - dn of the same front end for a whole burst schedule."""
     stop = schedule["end"] + PULSE_WINDOW
     driver = stimulus.driver_lines("drv", "txp", "txn", "vterm", schedule)
-    spice.run(front_deck(header, cells, MID_CODE, driver, stop, "Front end, burst schedule"),
-              folder, "front")
+    spice.run(front_deck(header, cells, MID_CODE, driver, stop, "Front end, burst schedule",
+                         clock_wire_cap), folder, "front")
     data = spice.read_wrdata(pathlib.Path(folder) / "front.dat", ["dp", "dn"])
     return data["x"], data["dp"] - data["dn"]
 
 
-def pulse_response(runner, header, cells, folder):
+def pulse_response(runner, header, cells, folder, clock_wire_cap=CLOCK_WIRE_CAP):
     """Pulse response minus the idle run, and a two-bit run to check superposition."""
     folder = pathlib.Path(folder)
-    jobs = {name: runner.submit("pulse", front_run, header, cells, bits, folder / name,
+    jobs = {name: runner.submit("pulse", front_run, header, cells, bits, folder / name, clock_wire_cap,
                                 priority=PRIORITY["pulse"])
             for name, bits in (("idle", ()), ("pulse", (1,)), ("double", (1, 1)))}
     runs = {name: job.result() for name, job in jobs.items()}
@@ -445,10 +456,10 @@ def pulse_response(runner, header, cells, folder):
 
 # Ring frequency against code
 
-def replica_frequency(header, cells, code, folder, vdd, state, stop):
+def replica_frequency(header, cells, code, folder, vdd, state, stop, clock_wire_cap=CLOCK_WIRE_CAP):
     """Ring frequency of the replica from its ck0 period, without the divider check."""
     run_folder = pathlib.Path(folder) / f"coarse_{code}"
-    body, analysis = replica_deck(header, cells, code, stop)
+    body, analysis = replica_deck(header, cells, code, stop, clock_wire_cap)
     start = dict(state)
     start.update(bias_point(header, cells, code, run_folder))
     spice.run(body + initial_lines(start) + analysis, run_folder, "replica")
@@ -463,8 +474,8 @@ def replica_frequency(header, cells, code, folder, vdd, state, stop):
     return (len(clock) - 1) / (clock[-1] - clock[0])
 
 
-def replica_point(header, cells, code, folder, vdd, state):
-    period = replica_period(header, cells, code, folder, vdd, state)
+def replica_point(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK_WIRE_CAP):
+    period = replica_period(header, cells, code, folder, vdd, state, clock_wire_cap)
     return None if period is None else 8 / period
 
 
@@ -482,7 +493,8 @@ def straddled(fine, target=TARGET_FREQUENCY):
     return any(code + 1 in fine and fine[code] <= target <= fine[code + 1] for code in fine)
 
 
-def ring_curve(runner, header, cells, folder, vdd, estimate, state_job, queued):
+def ring_curve(runner, header, cells, folder, vdd, estimate, state_job, queued,
+               clock_wire_cap=CLOCK_WIRE_CAP):
     """Coarse codes over the range, then pairs of codes until two neighbours straddle 4 GHz."""
     folder = pathlib.Path(folder)
     state = state_job.result()
@@ -508,14 +520,14 @@ def ring_curve(runner, header, cells, folder, vdd, estimate, state_job, queued):
         return RingCurve(codes, [merged[code] for code in codes])
 
     # Sweep coarsely, then publish an estimate
-    run(COARSE_CODES, coarse, PRIORITY["coarse"], replica_frequency, COARSE_STOP)
+    run(COARSE_CODES, coarse, PRIORITY["coarse"], replica_frequency, COARSE_STOP, clock_wire_cap)
     guess = curve().nearest_code(TARGET_FREQUENCY)
     estimate.set_result((guess, state))
     print(f"ring: 4 GHz estimated near code {guess}", flush=True)
 
     # Close in on 4 GHz
     for _ in range(FINE_ROUNDS):
-        run(straddling_codes(curve()), fine, PRIORITY["fine"], replica_point)
+        run(straddling_codes(curve()), fine, PRIORITY["fine"], replica_point, clock_wire_cap)
         running = {code: value for code, value in fine.items() if value is not None}
         if straddled(running):
             break
@@ -560,7 +572,7 @@ def path_pattern():
     return bits + [1, 0, 1]
 
 
-def clock_path_run(header, cells, code, folder, vdd, state):
+def clock_path_run(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK_WIRE_CAP):
     """Clock edges after the pattern's crossings, with the lane's front end and loads."""
     folder = pathlib.Path(folder)
     bits = path_pattern()
@@ -574,7 +586,7 @@ def clock_path_run(header, cells, code, folder, vdd, state):
     lines += stimulus.driver_lines("drv", "txp", "txn", "vterm", plan)
     lines += ["xchannel txp txn padp padn channel"] + FRONT_INSTANCES + [
         "xc2c dp dn d db vbn vdd 0 cml2cmos",
-        "xcp d db dp dn vbn vbp rst rstb div vdd 0 clock_core",
+        "xcp d db dp dn vbn vbp rst rstb div vdd 0 clock_core " + clock_wires(clock_wire_cap),
         "Cload_div div 0 1f",
     ]
     lines += wire_lines(["dp", "dn", "d", "db"])
@@ -783,10 +795,11 @@ def offsets(runner, header, cells, folder, vdd, estimate, seeds):
     return c2c, c2c_seeds, sampler, sampler_seeds
 
 
-def clock_path(runner, header, cells, folder, vdd, estimate):
+def clock_path(runner, header, cells, folder, vdd, estimate, clock_wire_cap=CLOCK_WIRE_CAP):
     code, state = estimate.result()
     plan, data = runner.call("clock_path", clock_path_run, header, cells, code,
-                             pathlib.Path(folder), vdd, state, priority=PRIORITY["clock_path"])
+                             pathlib.Path(folder), vdd, state, clock_wire_cap,
+                             priority=PRIORITY["clock_path"])
     table = delay_table(plan, data, vdd)
     print(f"clock path: delay {table.mean() / UI:.3f} UI mean, {table.spread() / UI:.3f} UI spread "
           f"at code {code}", flush=True)
@@ -802,7 +815,8 @@ def seed_list(seeds):
     return tuple(range(1, seeds + 1))
 
 
-def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT):
+def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT,
+            clock_wire_cap=CLOCK_WIRE_CAP):
     """Every block measurement at the corner of header and cells."""
     seeds = seed_list(seeds)
     folder = pathlib.Path(folder)
@@ -813,24 +827,26 @@ def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT):
     try:
         # Queue the reset state and the coarse ring runs first, since the clock path waits for them
         estimate = concurrent.futures.Future()
-        state_job = runner.submit("ring", reset_state, header, cells, folder / "ring",
+        state_job = runner.submit("ring", reset_state, header, cells, folder / "ring", clock_wire_cap,
                                   priority=PRIORITY["coarse"])
         queued = threading.Event()
 
         def ring_part():
             try:
-                return ring_curve(runner, header, cells, folder / "ring", vdd, estimate, state_job, queued)
+                return ring_curve(runner, header, cells, folder / "ring", vdd, estimate, state_job, queued,
+                                  clock_wire_cap)
             finally:
                 queued.set()
 
         def pulse_part():
             queued.wait()
-            return pulse_response(runner, header, cells, folder / "pulse")
+            return pulse_response(runner, header, cells, folder / "pulse", clock_wire_cap)
 
         with concurrent.futures.ThreadPoolExecutor(4) as parts:
             ring_job = parts.submit(ring_part)
             pulse_job = parts.submit(pulse_part)
-            path_job = parts.submit(clock_path, runner, header, cells, folder / "clock_path", vdd, estimate)
+            path_job = parts.submit(clock_path, runner, header, cells, folder / "clock_path", vdd, estimate,
+                                    clock_wire_cap)
             offset_job = parts.submit(offsets, runner, header, cells, folder / "offsets", vdd, estimate,
                                       seeds)
 
@@ -869,4 +885,5 @@ def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT):
                           if seeds else "cells as drawn, no seeds"),
         },
         cpu_seconds=dict(runner.cpu),
+        clock_wire_cap=clock_wire_cap,
     )

@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 import benches.blocks  # noqa: E402
 from benches import bringup  # noqa: E402
-from benches.blocks import BIAS_INSTANCES, bias_lines, initial_lines, reset_state  # noqa: E402
+from benches.blocks import (BIAS_INSTANCES, CLOCK_WIRE_CAP, bias_lines, clock_wires,  # noqa: E402
+                            initial_lines, reset_state)
 from model import link  # noqa: E402
 from sim import measure, spice, stimulus  # noqa: E402
 
@@ -89,7 +90,7 @@ def driver_lines(schedule):
     return stimulus.driver_lines("drv", "txp", "txn", "vterm", schedule)
 
 
-def lane_deck(header, cells, code, schedule, stop, vdd):
+def lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap=CLOCK_WIRE_CAP):
     """The whole lane behind the driver and channel."""
     lines = [f"Lane at code {code}", header, cells,
              f".include {ROOT / 'cells' / 'lane.spice'}",
@@ -102,7 +103,7 @@ def lane_deck(header, cells, code, schedule, stop, vdd):
         "xchannel txp txn padp padn channel",
         "xlane padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(CODE_BITS))
         + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
-        + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div vdd 0 lane",
+        + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div vdd 0 lane " + clock_wires(clock_wire_cap),
         "* logic inputs",
     ]
     for name in ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)]:
@@ -285,9 +286,31 @@ def measure_lane(t, wave, current, schedule, vdd):
     delays = (sample_times[following[valid]] - crossing_times[in_bursts][valid]) / UI
     figures["clock_path_delay_ui"] = float(np.mean(delays))
     figures["clock_path_spread_ui"] = float(np.ptp(delays))
+
+    # main ring free-running through each gap, from the first whole period after the last crossing
+    figures["main_ring_gap_ghz"] = 1e-9 / gap_period(edges_a, crossing_times, starts, slices)
     figures["channel_delay_ui"] = pad_delay / UI
     return figures, {"starts": starts, "bits": sent_bits, "slices": slices, "eyes": eyes,
                      "samples": sample_times, "diff": diff}
+
+
+def gap_period(edges, crossing_times, starts, slices):
+    """Mean period of a free-running clock between bursts, worst of the gaps.
+
+    Edges count from 2.5 UI after the last crossing of a burst, when the realignment
+    stage has been back in its free-running mode for a while, to half a UI before the
+    next burst's first bit.
+    """
+    periods = []
+    for (_, last), (following, _) in zip(slices[:-1], slices[1:]):
+        before = crossing_times[crossing_times < starts[last - 1] + 1.5 * UI]
+        if before.size == 0:
+            raise RuntimeError("no crossing in the burst before a gap")
+        inside = edges[(edges > before[-1] + 2.5 * UI) & (edges < starts[following] - UI / 2)]
+        periods.append(measure.mean_period(inside, minimum=4))
+    if not periods:
+        raise RuntimeError("the lane run has no gap between bursts")
+    return max(periods, key=lambda period: abs(period - 2 * UI))
 
 
 def plot_eye(t, details, path):
@@ -343,13 +366,14 @@ def cpu_minutes():
     return total / 60
 
 
-def code_from_bringup(header, cells, vdd, folder):
+def code_from_bringup(header, cells, vdd, folder, clock_wire_cap=CLOCK_WIRE_CAP):
     """Block measurements and the logic's bring-up on the model's ring curve."""
     # Measure the blocks as the model bench does
     # The 16-seed offset runs are left out, because the lane has no mismatch and the
     # model's lane prediction uses the offsets as drawn.
     print("lane: measuring the blocks for the model", flush=True)
-    blocks = benches.blocks.measure(header, cells, vdd, folder / "blocks", cores=CORES, seeds=0)
+    blocks = benches.blocks.measure(header, cells, vdd, folder / "blocks", cores=CORES, seeds=0,
+                                    clock_wire_cap=clock_wire_cap)
     print(f"lane: block measurements done after {cpu_minutes():.1f} CPU minutes", flush=True)
 
     # Bring up the logic on the model's ring curve
@@ -385,6 +409,8 @@ def main():
                         help="run the lane at this code, skipping the blocks, the bring-up and the model")
     parser.add_argument("--step", type=float, default=0.5, help="burst 2 phase step in UI")
     parser.add_argument("--plot", help="write the eye plot here as well")
+    parser.add_argument("--clock-wire-cap", type=float, default=CLOCK_WIRE_CAP * 1e15,
+                        help="wire load on every local net of the ring, generator and samplers, in fF")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks replaced by behavioural stand-ins (debug only)")
     args = parser.parse_args()
@@ -395,13 +421,17 @@ def main():
         name for name in args.behavioural.split(",") if name]
     header, cells = spice.signoff_inputs(args.corner, behavioural)
     vdd = float(os.environ.get("SIGNOFF_VDD", spice.all_corners()[args.corner]["vdd"]))
+    clock_wire_cap = args.clock_wire_cap * 1e-15
     print(f"lane: corner {args.corner}, vdd {vdd} V, runs in {folder}", flush=True)
+    if clock_wire_cap != CLOCK_WIRE_CAP:
+        print(f"lane: wire load of {args.clock_wire_cap:g} fF on the ring, generator and samplers",
+              flush=True)
     schedule = stimulus.schedule(lead_in=LEAD_IN, step=args.step)
 
     # Find the code and predict the lane on the model
     model = {}
     if args.code is None:
-        blocks, code = code_from_bringup(header, cells, vdd, folder)
+        blocks, code = code_from_bringup(header, cells, vdd, folder, clock_wire_cap)
         print(f"code = {code}", flush=True)
         print("lane: the code came from the logic's bring-up on the model's ring curve", flush=True)
         model = model_figures(link.predict_lane(blocks, schedule, code))
@@ -416,10 +446,10 @@ def main():
               "and the model comparison are skipped", flush=True)
 
     # Run the whole lane at that code
-    state = reset_state(header, cells, folder)
+    state = reset_state(header, cells, folder, clock_wire_cap)
     stop = schedule["end"] + schedule_tail()
     print(f"lane: transient to {stop * 1e9:.2f} ns", flush=True)
-    body, analysis = lane_deck(header, cells, code, schedule, stop, vdd)
+    body, analysis = lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap)
     guess = lane_guess(state, front_point(header, cells, code, folder, driver_lines(schedule)))
     spice.run(body + initial_lines(guess) + analysis, folder, "lane")
     print(f"lane: transient done after {cpu_minutes():.1f} CPU minutes", flush=True)

@@ -118,3 +118,40 @@ def test_burst_eyes_refuse_a_burst_without_samples():
     keep = samples < starts[slices[1][0]]
     with pytest.raises(ValueError):
         lane.burst_eyes(t, v, starts, bits, slices, samples[keep])
+
+
+def gap_case(periods):
+    """Two bursts of four bits with a free-running clock of the given period in each gap."""
+    ui = lane.UI
+    starts = np.concatenate([np.arange(4) * ui, 24 * ui + np.arange(4) * ui,
+                             48 * ui + np.arange(4) * ui])
+    slices = [(0, 4), (4, 8), (8, 12)]
+    crossings = np.array([0.0, 3 * ui, 4 * ui, 24 * ui, 27 * ui, 28 * ui, 48 * ui])
+    edges = []
+    for (_, last), period in zip(slices[:-1], periods):
+        begin = starts[last - 1] + ui
+        edges += list(begin + 0.3 * ui + period * np.arange(12))
+    return np.array(sorted(edges)), crossings, starts, slices
+
+
+@pytest.mark.parametrize("periods", [(250e-12, 251e-12), (251e-12, 250e-12)])
+def test_gap_period_takes_the_worst_gap(periods):
+    edges, crossings, starts, slices = gap_case(periods)
+    assert lane.gap_period(edges, crossings, starts, slices) == pytest.approx(251e-12, rel=1e-9)
+
+
+def test_gap_period_is_the_clock_period_not_half():
+    edges, crossings, starts, slices = gap_case((260e-12, 260e-12))
+    assert lane.gap_period(edges, crossings, starts, slices) == pytest.approx(260e-12, rel=1e-9)
+
+
+def test_gap_period_refuses_a_gap_without_edges():
+    edges, crossings, starts, slices = gap_case((250e-12, 250e-12))
+    with pytest.raises(ValueError):
+        lane.gap_period(edges[edges < 20 * lane.UI], crossings, starts, slices)
+
+
+def test_gap_period_refuses_a_single_burst():
+    edges, crossings, starts, slices = gap_case((250e-12, 250e-12))
+    with pytest.raises(RuntimeError):
+        lane.gap_period(edges, crossings, starts, slices[:1])
