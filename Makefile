@@ -1,9 +1,13 @@
 # majolica-lock
 PYTHON ?= python3
 CORNER ?= tt
+STANDARD ?= build/lane/{corner}/lane.out
+STANDARD_RUN ?= make lane at tt, ss and ff
 export MPLBACKEND = Agg
+SHELL = /bin/bash
+.SHELLFLAGS = -o pipefail -c
 
-.PHONY: all build test lane lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match clean
+.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match clean
 
 all: build
 
@@ -15,7 +19,18 @@ test: build
 	$(PYTHON) -m pytest -v tests
 
 lane:
-	$(PYTHON) benches/lane.py --corner $(CORNER) --folder build/lane/$(CORNER) --plot doc/plots/eye_$(CORNER).png
+	mkdir -p build/lane/$(CORNER)
+	$(PYTHON) benches/lane.py --corner $(CORNER) --folder build/lane/$(CORNER) --plot doc/plots/eye_$(CORNER).png \
+		| tee build/lane/$(CORNER)/lane.out
+
+lane-doubled-wires:
+	mkdir -p build/lane_doubled/$(CORNER)
+	$(PYTHON) benches/lane.py --corner $(CORNER) --clock-wire-cap 0.3 --folder build/lane_doubled/$(CORNER) \
+		| tee build/lane_doubled/$(CORNER)/lane.out
+
+wire-table:
+	$(PYTHON) benches/wire_loads.py --standard "$(STANDARD)" --doubled build/lane_doubled/{corner}/lane.out \
+		--standard-run "$(STANDARD_RUN)" --doubled-run "make lane-doubled-wires at tt, ss and ff"
 
 model:
 	$(PYTHON) benches/model.py --corner $(CORNER) --folder build/model_bench/$(CORNER)
