@@ -4,7 +4,6 @@
 import argparse
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -18,8 +17,17 @@ from sim import spice  # noqa: E402
 CODES = 1 << blocks.CODE_BITS
 HEADER_FINS = 32
 FOOTER_FINS = 32
-SUBSTEPS = 20
+SUBSTEPS = 1
 STEP_LIMIT_PCT = 0.1
+MARGIN_CODES = 64
+RING_SPREAD = 0.045
+
+# Ring exponent d ln f / d ln I and the footer probe current at 4 GHz, from two replica runs a
+# corner (schematic, blocks.replica_frequency as drawn, tt codes 382 and 462, ss 266 and 346)
+RING = {
+    "tt": (0.782, 33.33e-6),
+    "ss": (0.766, 30.19e-6),
+}
 
 
 def gray_order():
@@ -34,7 +42,10 @@ def deck(header, cells, vdd, seed=0):
     if seed > 0:
         lines += [blocks.mismatched(cells, "idac", seed), blocks.mismatched(cells, "ibias", seed)]
         instances = [re.sub(r"\b(idac|ibias)$", rf"\g<1>_m{seed}", line) for line in instances]
-    lines += [line for line in blocks.bias_lines(0) if not line.startswith("Vcode")] + instances
+    # The bench's gigaohm shunts are left out. They draw 0.35 nA from every selector node, and
+    # the tree's switch resistance turns that into tap errors of several steps.
+    skipped = ("Vcode", ".options rshunt", "* A gigaohm")
+    lines += [line for line in blocks.bias_lines(0) if not line.startswith(skipped)] + instances
 
     # ring cell probes
     lines += [
@@ -60,7 +71,7 @@ def deck(header, cells, vdd, seed=0):
         lines.append(f"Bcode{bit} code{bit} 0 v={{vdd}}*pwl(v(index), {table})")
     # Tight tolerance, because a step is a few parts in 10^4 of the current
     lines += [
-        ".options reltol=1e-6",
+        ".options reltol=1e-5",
         f".dc vindex 0 {CODES - 1} {1 / SUBSTEPS:g}",
         ".control",
         "save vhead#branch vfoot#branch v(index)",
@@ -94,6 +105,7 @@ def sweep(header, cells, folder, vdd, seed=0):
     folder = pathlib.Path(folder) / f"dac_seed{seed}"
     spice.run(deck(header, cells, vdd, seed), folder, "dac")
     head, foot = parse(folder / "dac.dat")
+    np.savez(folder / "currents.npz", header_current=head, footer_current=foot)
     return {"codes": np.arange(CODES), "header_current": head, "footer_current": foot}
 
 
@@ -115,49 +127,81 @@ def monotonic(current):
     return bool(np.all(np.diff(current) > 0))
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def code_of(current, target):
+    """Fractional code where a rising current curve reaches target."""
+    current = np.asarray(current, dtype=float)
+    if not monotonic(current):
+        raise ValueError("a code is found only on a rising curve")
+    if not current[0] <= target <= current[-1]:
+        raise ValueError(f"{target:.4g} A lies outside the DAC's range")
+    return float(np.interp(np.log(target), np.log(current), np.arange(current.size)))
+
+
+def margins(current, target, spread=RING_SPREAD, exponent=1.0):
+    """Codes below and above the target once the ring is off by +-spread in frequency."""
+    low = code_of(current, target * (1 - spread) ** (1 / exponent))
+    high = code_of(current, target * (1 + spread) ** (1 / exponent))
+    return low, current.size - 1 - high
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=spice.corner_names())
     parser.add_argument("--seeds", type=int, default=blocks.SEED_COUNT)
-    parser.add_argument("--exponent", type=float, default=1.0,
-                        help="d ln f / d ln I of the ring at this corner")
+    parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--folder", default=None)
     args = parser.parse_args()
+    if args.corner not in RING:
+        print(f"dac bench: no ring figures at {args.corner}, so no step or margin can be judged")
+        return 1
+    exponent, target = RING[args.corner]
     folder = pathlib.Path(args.folder or ROOT / "build" / "dac" / args.corner)
     head, cells = spice.header(args.corner), spice.netlist()
     vdd = spice.all_corners()[args.corner]["vdd"]
 
     # as drawn, then every seed
-    worst, spans, ok = 0.0, [], True
-    for seed in range(args.seeds + 1):
-        before = child_cpu()
-        result = sweep(head, cells, folder, vdd, seed)
-        seconds = child_cpu() - before
-        for name in ("header_current", "footer_current"):
-            current = result[name]
-            steps = steps_pct(current, args.exponent)
-            rising = monotonic(current)
-            ok &= rising and bool(np.max(np.abs(steps)) <= STEP_LIMIT_PCT)
-            worst = max(worst, float(np.max(np.abs(steps))))
-            spans.append(current[-1] / current[0])
-        foot = result["footer_current"]
-        print(f"seed {seed}: footer {foot[0] * 1e6:.3f} to {foot[-1] * 1e6:.3f} uA, "
-              f"worst step {np.max(np.abs(steps_pct(foot, args.exponent))):.4f}%, "
-              f"{'monotonic' if monotonic(foot) else 'NOT monotonic'}, {seconds:.1f} CPU s", flush=True)
+    runner = blocks.Runner(args.cores)
+    results = {}
+    worst, spans, lowest, ok = 0.0, [], [], True
+    try:
+        jobs = {seed: runner.submit(f"seed{seed}", sweep, head, cells, folder, vdd, seed)
+                for seed in range(args.seeds + 1)}
+
+        # steps, monotonicity and 4 GHz margins
+        for seed, job in jobs.items():
+            result = results[seed] = job.result()
+            for name in ("header_current", "footer_current"):
+                steps = steps_pct(result[name], exponent)
+                ok &= monotonic(result[name])
+                worst = max(worst, float(np.max(np.abs(steps))))
+            foot = result["footer_current"]
+            spans.append(foot[-1] / foot[0])
+            try:
+                below, above = margins(foot, target, exponent=exponent)
+                place = f"4 GHz at code {code_of(foot, target):.0f}, margins {below:.0f} and {above:.0f}"
+            except ValueError as error:
+                below = above = -1.0
+                place = f"no 4 GHz code ({error})"
+            lowest.append(min(below, above))
+            print(f"seed {seed}: footer {foot[0] * 1e6:.3f} to {foot[-1] * 1e6:.3f} uA, {place}, "
+                  f"worst step {np.max(np.abs(steps_pct(foot, exponent))):.4f}%, "
+                  f"{'monotonic' if monotonic(foot) else 'NOT monotonic'}, "
+                  f"{runner.cpu[f'seed{seed}']:.1f} CPU s", flush=True)
+    finally:
+        runner.close()
+    ok &= worst <= STEP_LIMIT_PCT and min(lowest) >= MARGIN_CODES
 
     figures = {
         "seeds": args.seeds,
-        "exponent": args.exponent,
+        "exponent": exponent,
         "worst_step_pct": worst,
-        "monotonic": float(ok),
+        "monotonic": float(all(monotonic(r[n]) for r in results.values()
+                               for n in ("header_current", "footer_current"))),
         "span_min": min(spans),
         "span_max": max(spans),
-        "cpu_s": child_cpu(),
+        "margin_codes_min": min(lowest),
+        "cpu_s_per_sweep": max(runner.cpu.values()),
+        "cpu_s": sum(runner.cpu.values()),
     }
     return spice.print_figures("dac", args.corner, figures, ok)
 

@@ -101,3 +101,34 @@ def test_garbled_sweep_file_fails(tmp_path):
         dac.parse(tmp_path / "dac.dat")
     with pytest.raises(OSError):
         dac.parse(tmp_path / "missing.dat")
+
+
+def test_code_of_a_target():
+    print("code of a target")
+    current = 10e-6 * 1.0005 ** np.arange(1024)
+    assert dac.code_of(current, 10e-6 * 1.0005 ** 300.5) == pytest.approx(300.5, abs=1e-6)
+    assert dac.code_of(current, 10e-6 * 1.0005 ** 700) == pytest.approx(700, abs=1e-6)
+
+
+def test_code_of_refuses_out_of_range_and_falling_curves():
+    print("code out of range")
+    current = 10e-6 * 1.0005 ** np.arange(1024)
+    with pytest.raises(ValueError):
+        dac.code_of(current, 9e-6)
+    with pytest.raises(ValueError):
+        dac.code_of(current, 20e-6)
+    with pytest.raises(ValueError):
+        dac.code_of(current[::-1], 12e-6)
+
+
+def test_margins_each_side():
+    print("margins")
+    current = 10e-6 * 1.0005 ** np.arange(1024)
+    target = 10e-6 * 1.0005 ** 200
+    below, above = dac.margins(current, target, spread=0.045, exponent=1.0)
+    assert below == pytest.approx(200 + np.log(0.955) / np.log(1.0005), abs=1e-6)
+    assert above == pytest.approx(823 - np.log(1.045) / np.log(1.0005), abs=1e-6)
+    high = 10e-6 * 1.0005 ** 800
+    below, above = dac.margins(current, high, spread=0.045, exponent=0.5)
+    assert above == pytest.approx(223 - 2 * np.log(1.045) / np.log(1.0005), abs=1e-6)
+    assert below > above
