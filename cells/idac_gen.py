@@ -7,9 +7,9 @@ BITS = 10
 TAPS = 1 << BITS
 OUTPUT = pathlib.Path(__file__).resolve().parent / "idac.spice"
 
-RUNG_OHMS = 1.0
+RUNG_OHMS = 1.4
 REFERENCE_FINS = 2048
-OUTPUT_FINS = 1170
+OUTPUT_FINS = 950
 SOURCE_OHMS = 5000
 
 
@@ -55,7 +55,7 @@ def lines():
         f"Rsrc src vss {{{SOURCE_OHMS:g}*res_scale}}",
         "",
         "* Tap string",
-        f"* {RUNG_OHMS:g} ohm a rung at 20 uA gives about 20 uV a step, 0.06% of current at tt.",
+        f"* {RUNG_OHMS:g} ohm a rung at 20 uA gives about 28 uV a step, near 0.08% of current at tt.",
     ]
     for index in range(TAPS - 1):
         text.append(f"Rs{index} {tap(index + 1)} {tap(index)} {{{RUNG_OHMS:g}*res_scale}}")
