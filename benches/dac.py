@@ -17,7 +17,6 @@ from sim import spice  # noqa: E402
 CODES = 1 << blocks.CODE_BITS
 HEADER_FINS = 32
 FOOTER_FINS = 32
-SUBSTEPS = 1
 STEP_LIMIT_PCT = 0.1
 MARGIN_CODES = 64
 RING_SPREAD = 0.045
@@ -55,9 +54,8 @@ def deck(header, cells, vdd, seed=0):
         "Vfoot foot_d 0 {vdd/2}",
     ]
 
-    # code bits from a swept index, in Gray order
-    # A bit ramps over half an index step, because a bit switched in one step leaves Newton
-    # without a converged start and every point falls back to gmin and source stepping.
+    # code bits from a swept index
+    # Gray order, so each point starts from its neighbour's solution with one bit changed
     lines.append("Vindex index 0 0")
     order = gray_order()
     for bit in range(blocks.CODE_BITS):
@@ -65,14 +63,15 @@ def deck(header, cells, vdd, seed=0):
         for index in range(CODES - 1):
             before, after = order[index] >> bit & 1, order[index + 1] >> bit & 1
             if before != after:
-                points += [(index + 0.25, before), (index + 0.75, after)]
+                points += [(index + 0.4, before), (index + 0.6, after)]
         points.append((float(CODES), order[-1] >> bit & 1))
         table = ", ".join(f"{x:g}, {level}" for x, level in points)
         lines.append(f"Bcode{bit} code{bit} 0 v={{vdd}}*pwl(v(index), {table})")
+
     # Tight tolerance, because a step is a few parts in 10^4 of the current
     lines += [
         ".options reltol=1e-5",
-        f".dc vindex 0 {CODES - 1} {1 / SUBSTEPS:g}",
+        f".dc vindex 0 {CODES - 1} 1",
         ".control",
         "save vhead#branch vfoot#branch v(index)",
         "run",
@@ -86,15 +85,13 @@ def deck(header, cells, vdd, seed=0):
 def parse(path):
     """Header and footer currents by code from the sweep's data; a short or garbled file fails."""
     data = spice.read_wrdata(path, ["head", "foot"])
-    whole = np.abs(data["x"] - np.round(data["x"])) < 1e-6
-    index = np.round(data["x"][whole])
-    if index.size != CODES or np.any(index != np.arange(CODES)):
+    index = data["x"]
+    if index.size != CODES or np.any(np.abs(index - np.arange(CODES)) > 1e-6):
         raise spice.SpiceError(f"{path}: expected indices 0 to {CODES - 1}, found {index.size}")
-    data = {name: data[name][whole] for name in ("head", "foot")}
     codes = np.array(gray_order())
     header = np.empty(CODES)
     footer = np.empty(CODES)
-    # current into a probe's drain source is minus the drain current for the nmos
+    # signs of the two sources' branch currents
     header[codes] = data["head"]
     footer[codes] = -data["foot"]
     return header, footer

@@ -76,10 +76,8 @@ def write_sweep(path, points, head, foot):
 
 def test_sweep_file_back_in_code_order(tmp_path):
     print("sweep file")
-    points = np.arange(0, 1023 + 1e-9, 1 / dac.SUBSTEPS)
-    order = np.array(dac.gray_order())
-    index = np.interp(points, np.arange(1024), np.arange(1024))
-    codes = order[np.round(index).astype(int)]
+    points = np.arange(1024.0)
+    codes = np.array(dac.gray_order())
     write_sweep(tmp_path / "dac.dat", points, 1e-6 * (1 + codes), -2e-6 * (1 + codes))
     head, foot = dac.parse(tmp_path / "dac.dat")
     assert head == pytest.approx(1e-6 * (1 + np.arange(1024)))
@@ -88,7 +86,7 @@ def test_sweep_file_back_in_code_order(tmp_path):
 
 def test_short_sweep_file_fails(tmp_path):
     print("short sweep file")
-    points = np.arange(0, 700, 1 / dac.SUBSTEPS)
+    points = np.arange(700.0)
     write_sweep(tmp_path / "dac.dat", points, np.ones_like(points), np.ones_like(points))
     with pytest.raises(spice.SpiceError):
         dac.parse(tmp_path / "dac.dat")
@@ -132,3 +130,16 @@ def test_margins_each_side():
     below, above = dac.margins(current, high, spread=0.045, exponent=0.5)
     assert above == pytest.approx(223 - 2 * np.log(1.045) / np.log(1.0005), abs=1e-6)
     assert below > above
+
+
+def test_deck_code_sources_follow_gray_order():
+    print("deck code sources")
+    text = dac.deck("* header", "* cells", 0.7)
+    order = np.array(dac.gray_order())
+    for bit in range(10):
+        line = next(line for line in text.splitlines() if line.startswith(f"Bcode{bit} "))
+        values = [float(item) for item in line.split("pwl(v(index),")[1].rstrip(")").split(",")]
+        levels = np.interp(np.arange(1024), values[0::2], values[1::2])
+        assert np.array_equal(levels, order >> bit & 1)
+    assert "rshunt" not in text
+    assert ".dc vindex 0 1023 1" in text
