@@ -22,7 +22,10 @@ MARGIN_CODES = 64
 RING_SPREAD = 0.045
 
 # Ring exponent d ln f / d ln I and the footer probe current at 4 GHz, from two replica runs a
-# corner (schematic, blocks.replica_frequency as drawn, tt codes 382 and 462, ss 266 and 346)
+# corner (schematic, blocks.replica_frequency as drawn, tt codes 382 and 462, ss 266 and 346,
+# with 1 ohm rungs and 1100 output fins) against this sweep's seed-0 currents. The 4 GHz current
+# is extrapolated about 10% beyond the runs. ff has no entry, because its replica's reset state
+# did not converge within ten minutes.
 RING = {
     "tt": (0.782, 33.33e-6),
     "ss": (0.766, 30.19e-6),
