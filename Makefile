@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match clean
+.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep clean
 
 all: build
 
@@ -60,6 +60,9 @@ realign:
 
 replica-match:
 	$(PYTHON) benches/replica_match.py --corner $(CORNER)
+
+dac-sweep:
+	$(PYTHON) benches/dac.py --corner $(CORNER)
 
 channel-plot:
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png
