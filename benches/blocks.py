@@ -24,7 +24,7 @@ from model.link import DelayTable, PulseResponse, transitions, match_crossings  
 from model.ring import RingCurve  # noqa: E402
 
 CODE_BITS = 10
-IREF = 20e-6
+IREF = 80e-6
 RESET_RELEASE = 0.1e-9
 REPLICA_STOP = 2.4e-9
 REPLICA_SETTLE = 0.4e-9
