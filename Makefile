@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export MPLBACKEND = Agg
 
-.PHONY: all build test lane lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match common-mode-sweep clean
+.PHONY: all build test lane lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match common-mode-sweep phase-step-sweep clean
 
 all: build
 
@@ -48,6 +48,9 @@ replica-match:
 
 common-mode-sweep:
 	$(PYTHON) benches/common_mode.py --corners ss,tt,ff --doc doc/common_mode.md
+
+phase-step-sweep:
+	$(PYTHON) benches/phase_step.py --corner $(CORNER) $(if $(CODE),--code $(CODE)) $(if $(FINE),--fine)
 
 channel-plot:
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png

@@ -1,0 +1,602 @@
+#!/usr/bin/env python3
+"""Burst phase-step sweep"""
+
+import argparse
+import hashlib
+import json
+import pathlib
+import re
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import lane  # noqa: E402
+from benches.blocks import BIAS_INSTANCES, Runner, bias_lines, initial_lines, reset_state  # noqa: E402
+from sim import measure, spice, stimulus  # noqa: E402
+
+UI = lane.UI
+PS = 1e-12
+CORNERS = ("tt", "ss", "ff")
+# Burst 1's fifth bit must be sampled after the word divider's first edge, since the lane's word
+# reading skips the first word
+LEAD_IN = 0.8e-9
+FIRST_PAYLOAD = 8
+SECOND_PAYLOAD = 8
+FIRST_JUDGED = lane.FIRST_JUDGED
+CLOCK_SPACING = 2 * UI
+# The last bit reaches the word outputs at most one word period after it is sampled
+TAIL = lane.WORD_PERIOD + lane.WORD_READ_DELAY + 0.15e-9
+CPU_BUDGET = 90.0
+MAX_STEP = lane.MAX_STEP
+COARSE_STEPS = tuple(round(0.05 * index, 2) for index in range(21))
+FINE_STEPS_PS = tuple(0.35 * UI / PS + 2.0 * index for index in range(19))
+SOURCE_RESISTANCE = 300
+KEEP = ("xc2c", "xgen", "xmo", "xck", "xsa", "xsb", "xdma", "xdmb", "xdiv")
+PORTS = (["dp", "dn", "vbn", "vbp", "rst", "rstb", "wck"]
+         + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)])
+VECTORS = {"dp": "v(dp)", "dn": "v(dn)", "ck0": "v(xlane.ck0)", "ck180": "v(xlane.ck180)",
+           "sa": "v(xlane.sa)", "sb": "v(xlane.sb)", "wck": "v(wck)"}
+VECTORS.update({f"q{side}{bit}": f"v(q{side}{bit})" for side in "ab" for bit in range(8)})
+
+
+# Reduced lane from the lane top
+
+def reduced_lane(text):
+    """The lane's clock path, samplers and word path as a subcircuit, without front end or replica."""
+    match = re.search(r"^\.subckt\s+lane\b.*?^\.ends\s+lane\b", text, re.M | re.S | re.I)
+    if not match:
+        raise ValueError("no lane subcircuit in the lane top")
+    lines = match.group(0).splitlines()
+    head = [lines[0]]
+    index = 1
+    while index < len(lines) and lines[index].startswith("+"):
+        head.append(lines[index])
+        index += 1
+    params = re.search(r"params:(.*)", " ".join(head), re.I)
+    if not params:
+        raise ValueError("the lane subcircuit has no parameters")
+
+    # Keep the clock path, samplers and word path
+    kept, nets = {}, set()
+    for line in lines[index:-1]:
+        fields = line.split()
+        if fields and fields[0].lower() in KEEP:
+            kept[fields[0].lower()] = line
+            nets.update(field for field in fields[1:] if "=" not in field)
+    missing = [name for name in KEEP if name not in kept]
+    if missing:
+        raise ValueError(f"the lane top has no instance {', '.join(missing)}")
+    absent = [port for port in PORTS if port not in nets]
+    if absent:
+        raise ValueError(f"no kept instance reaches {', '.join(absent)}")
+
+    # Keep their wire loads
+    wires = [line for line in lines[index:-1]
+             if line.split()[:1] and line.split()[0].lower().startswith("cw_") and line.split()[1] in nets]
+    return "\n".join([f".subckt reduced_lane {' '.join(PORTS)} vdd vss params:{params.group(1)}",
+                      *kept.values(), *wires, ".ends reduced_lane"]) + "\n"
+
+
+def instance_line():
+    return "xlane " + " ".join(PORTS) + " vdd 0 reduced_lane"
+
+
+# Stimulus
+
+def plan(step):
+    """Two bursts from the end of the lead-in, the second shifted by step UI."""
+    payload = stimulus.prbs7(FIRST_PAYLOAD + SECOND_PAYLOAD)
+    first = list(stimulus.PREAMBLE) + payload[:FIRST_PAYLOAD]
+    second = list(stimulus.PREAMBLE) + payload[FIRST_PAYLOAD:]
+    start = LEAD_IN + (len(first) + stimulus.GAP_UI + step) * UI
+    if start < LEAD_IN + len(first) * UI + stimulus.ramp():
+        raise ValueError(f"a step of {step} UI leaves no gap between the bursts")
+    return {"bursts": [{"start": LEAD_IN, "bits": first}, {"start": start, "bits": second}],
+            "end": start + len(second) * UI, "ui": UI}
+
+
+def source_lines(schedule, low, high):
+    """CTLE output stand-in: its levels at this corner behind its load resistance."""
+    lines = ["* CTLE output stand-in, its own levels behind its load resistors"]
+    for side, levels in (("p", (low["dp"], high["dp"])), ("n", (low["dn"], high["dn"]))):
+        points = [(moment, levels[0] + (levels[1] - levels[0]) * level)
+                  for moment, level in stimulus.corner_points(schedule)]
+        lines += [f"Vsrc{side} d{side}_src 0 pwl({stimulus.pwl_text(points)})",
+                  f"Rsrc{side} d{side}_src d{side} {{{SOURCE_RESISTANCE}*res_scale}}"]
+    return lines
+
+
+STATIC_DRIVER = {bit: [f"Rdrvp vterm txp {stimulus.BACK_TERMINATION:g}",
+                       f"Rdrvn vterm txn {stimulus.BACK_TERMINATION:g}",
+                       f"Idrv {side} 0 {stimulus.TAIL:g}"]
+                 for bit, side in ((0, "txp"), (1, "txn"))}
+
+
+def ctle_levels(header, cells, code, folder):
+    """dp and dn of the lane's front end with the driver held at 0 and at 1."""
+    levels = {}
+    for bit, driver in STATIC_DRIVER.items():
+        point = lane.front_point(header, cells, code, pathlib.Path(folder) / f"level_{bit}",
+                                 ["* limiting amplifier held at a logic level"] + driver)
+        levels[bit] = {"dp": point["xlane.dp"], "dn": point["xlane.dn"]}
+    if not levels[1]["dp"] - levels[1]["dn"] > 0 > levels[0]["dp"] - levels[0]["dn"]:
+        raise RuntimeError(f"the CTLE's output does not follow the driver: {levels}")
+    return levels
+
+
+# Initial state
+
+def idle_point(header, cells, code, levels, folder):
+    """Bias and cml2cmos with the line idle, named as in the reduced lane."""
+    lines = ["Reduced lane idle point", header, cells] + bias_lines(code) + BIAS_INSTANCES
+    for side in "pn":
+        lines += [f"Vsrc{side} d{side}_src 0 {levels[0]['d' + side]:.6f}",
+                  f"Rsrc{side} d{side}_src d{side} {{{SOURCE_RESISTANCE}*res_scale}}"]
+    lines.append("xc2c dp dn d db vbn vdd 0 cml2cmos")
+    return idle_names(spice.operating_point("\n".join(lines) + "\n", folder, "idle"))
+
+
+def idle_names(values):
+    """Idle-point nodes renamed into the reduced lane."""
+    return {("xlane." + node if node in ("d", "db") or node.startswith("xc2c.") else node): value
+            for node, value in values.items()}
+
+
+def start_guess(replica, idle):
+    """The replica's reset state on the reduced lane's clock path, then the idle bias and cml2cmos."""
+    guess = {}
+    for node, value in replica.items():
+        if node == "div":
+            guess["wck"] = value
+        elif node.startswith("xrep."):
+            inner = node[len("xrep."):]
+            if inner == "divb":
+                guess["xlane.wckb"] = value
+            elif re.fullmatch(r"q[ab]\d", inner):
+                guess[inner] = value
+            else:
+                guess["xlane." + inner] = value
+    guess.update(idle)
+    return guess
+
+
+# One run
+
+def deck(header, cells, code, schedule, levels, stop):
+    lines = [f"Reduced lane at code {code}", header, cells, reduced_lane((ROOT / "cells" / "lane.spice").read_text())]
+    lines += bias_lines(code) + BIAS_INSTANCES
+    lines += source_lines(schedule, levels[0], levels[1])
+    lines += [instance_line(), "* logic inputs"]
+    lines += [f"Cload_{name} {name} 0 1f" for name in PORTS[6:]]
+    analysis = [
+        ".options klu",
+        f".tran 1p {stop:.4g} 0 {MAX_STEP}",
+        ".control",
+        "save " + " ".join(VECTORS.values()),
+        "run",
+        "rusage all",
+        "wrdata reduced.dat " + " ".join(VECTORS.values()),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", "\n".join(analysis) + "\n"
+
+
+def run_step(header, cells, code, step, levels, guess, folder, vdd):
+    """One two-burst run at one step, measured."""
+    schedule = plan(step)
+    stop = schedule["end"] + TAIL
+    body, analysis = deck(header, cells, code, schedule, levels, stop)
+    spice.run(body + initial_lines(guess) + analysis, folder, "reduced", timeout=3600)
+    data = spice.read_wrdata(pathlib.Path(folder) / "reduced.dat", list(VECTORS))
+    wave = {name: data[name] for name in VECTORS}
+    return measure_run(data["x"], wave, schedule, vdd)
+
+
+# Measurements
+
+def bursts_at_input(t, wave, schedule):
+    """Bit starts at dp - dn, the bits sent and each burst's slice."""
+    sent_times = np.concatenate([burst["start"] + UI * np.arange(len(burst["bits"]))
+                                 for burst in schedule["bursts"]])
+    sent_bits = np.concatenate([np.asarray(burst["bits"]) for burst in schedule["bursts"]])
+    delay = measure.align_delay(t, wave["dp"] - wave["dn"], sent_times, sent_bits, UI)
+    slices, begin = [], 0
+    for burst in schedule["bursts"]:
+        slices.append((begin, begin + len(burst["bits"])))
+        begin += len(burst["bits"])
+    return sent_times + delay, sent_bits, slices
+
+
+def demux_errors(t, wave, vdd, starts, bits, edges_a, edges_b):
+    """Bits wrong at the samplers or the demux outputs, and bits never shown at the demux outputs."""
+    ends = t[-1] - lane.DECISION_DELAY
+    edges_a, edges_b = edges_a[edges_a < ends], edges_b[edges_b < ends]
+    decisions = np.concatenate([lane.level_at(t, wave["sa"], edges_a + lane.DECISION_DELAY, vdd),
+                                lane.level_at(t, wave["sb"], edges_b + lane.DECISION_DELAY, vdd)])
+    sample_times = np.concatenate([edges_a, edges_b])
+    order = np.argsort(sample_times)
+    judged = measure.judge(sample_times[order], decisions[order], starts, bits, UI)
+
+    # Check each demux bit
+    wrong = judged["error"].copy()
+    shown = np.zeros(len(bits), dtype=bool)
+    for stream, edge_index, value, _ in lane.demux_bits(t, wave, vdd, edges_a, edges_b):
+        edges = edges_a if stream == "a" else edges_b
+        if not 0 <= edge_index < len(edges):
+            continue
+        bit = np.searchsorted(starts, edges[edge_index], side="right") - 1
+        if bit < 0 or edges[edge_index] >= starts[bit] + UI:
+            continue
+        shown[bit] = True
+        wrong[bit] |= value != bits[bit]
+    return wrong, shown, judged, sample_times[order]
+
+
+def count_errors(edges, starts, slices):
+    """Clock edges from each burst's fifth bit to its end, less one a clock period."""
+    return [measure.edge_count_error(edges, starts[begin + FIRST_JUDGED], starts[end - 1] + UI,
+                                     CLOCK_SPACING)
+            for begin, end in slices]
+
+
+def alternation_breaks(first, second, start, stop):
+    """Places between start and stop where one clock rises twice without the other rising between."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if not start < stop:
+        raise ValueError(f"window {start} to {stop} s must be increasing")
+    times = np.concatenate([first, second])
+    owner = np.concatenate([np.zeros(first.size, dtype=int), np.ones(second.size, dtype=int)])
+    inside = (times > start) & (times <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two clock edges between {start} and {stop} s")
+    owner = owner[inside][np.argsort(times[inside], kind="stable")]
+    return int(np.count_nonzero(owner[1:] == owner[:-1]))
+
+
+def narrowest(t, waves, level, after):
+    """Narrowest pulse above or below level on each clock after a time, and the worst of them."""
+    widths = {name: measure.narrowest_pulse(t, wave, level, after) for name, wave in waves.items()}
+    return widths, min(widths.values())
+
+
+def measure_run(t, wave, schedule, vdd):
+    """Edge counts, narrowest clock pulse, demux errors and centring of one run."""
+    missing = [name for name in VECTORS if name not in wave]
+    if missing:
+        raise ValueError(f"waveforms missing: {', '.join(missing)}")
+    starts, bits, slices = bursts_at_input(t, wave, schedule)
+    if starts[-1] + UI > t[-1]:
+        raise ValueError("the run ends before the last bit")
+    figures = {}
+
+    # Count ring edges and their turns in each burst
+    clock = {name: measure.edges(t, wave[name], vdd / 2, +1) for name in ("ck0", "ck180")}
+    for name, edges in clock.items():
+        for index, error in enumerate(count_errors(edges, starts, slices)):
+            figures[f"{name}_count_error_{index + 1}"] = error
+    previous_end = starts[0] - UI
+    for index, (begin, end) in enumerate(slices):
+        figures[f"alternation_breaks_{index + 1}"] = alternation_breaks(
+            clock["ck0"], clock["ck180"], previous_end, starts[end - 1] + UI)
+        previous_end = starts[end - 1] + UI
+
+    # Find the narrowest clock pulses
+    widths, _ = narrowest(t, {name: wave[name] for name in clock}, vdd / 2, starts[0])
+    for name, width in widths.items():
+        figures[f"narrowest_{name}_ps"] = width / PS
+
+    # Read the bits after the fourth at the demux outputs
+    wrong, shown, judged, samples = demux_errors(t, wave, vdd, starts, bits, clock["ck0"], clock["ck180"])
+    for begin, end in slices:
+        wrong[begin + FIRST_JUDGED:end] |= ~shown[begin + FIRST_JUDGED:end]
+    total, per_burst = measure.prbs_errors_after(wrong, slices, FIRST_JUDGED)
+    for index, count in enumerate(per_burst):
+        figures[f"errors_after_fourth_{index + 1}"] = count
+    figures["errors_after_fourth"] = total
+    figures["bits_compared"] = int(sum(np.count_nonzero((judged["sampled"][begin + FIRST_JUDGED:end] == 1)
+                                                        & shown[begin + FIRST_JUDGED:end])
+                                       for begin, end in slices))
+
+    # Place the sampling edges in each burst's eye
+    _, worst_eye = lane.burst_eyes(t, wave["dp"] - wave["dn"], starts, bits, slices, samples)
+    figures["centring_ui"] = worst_eye["centring_ui"]
+    return figures
+
+
+def failed(figures):
+    """Why a run's figures fail, or an empty list."""
+    reasons = []
+    if figures["errors_after_fourth"]:
+        reasons.append(f"{figures['errors_after_fourth']} bits wrong")
+    for index in (1, 2):
+        if figures[f"alternation_breaks_{index}"]:
+            reasons.append(f"ck0 and ck180 out of turn in burst {index}")
+        for name in ("ck0", "ck180"):
+            if figures[f"{name}_count_error_{index}"]:
+                reasons.append(f"{name} edge count off in burst {index}")
+    return reasons
+
+
+# Results page
+
+def netlist_digest(cells):
+    text = cells + (ROOT / "cells" / "lane.spice").read_text()
+    return hashlib.sha256(text.encode()).hexdigest()[:12]
+
+
+def step_label(step, fine):
+    return f"{step:+.2f} ps" if fine else f"{step:.2f} UI"
+
+
+def corner_table(result):
+    lines = ["| Step | Edge count error, ck0 / ck180, burst 1 | Same, burst 2 | Clocks out of turn, burst 1 / 2 "
+             "| Narrowest ck0 / ck180 (ps) | Errors after the fourth bit, burst 1 / 2 | Bits compared "
+             "| Worst edge from eye centre (UI) | CPU (s) | Result |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in result["runs"]:
+        label = step_label(row["step"], result.get("fine", False))
+        if "error" in row:
+            lines.append(f"| {label} | | | | | | | | {row.get('cpu_seconds', 0):.0f} | run failed: {row['error']} |")
+            continue
+        figures = row["figures"]
+        verdict = "; ".join(row["reasons"]) if row["reasons"] else "pass"
+        lines.append(
+            f"| {label} | {figures['ck0_count_error_1']:+d} / {figures['ck180_count_error_1']:+d} "
+            f"| {figures['ck0_count_error_2']:+d} / {figures['ck180_count_error_2']:+d} "
+            f"| {figures['alternation_breaks_1']} / {figures['alternation_breaks_2']} "
+            f"| {figures['narrowest_ck0_ps']:.1f} / {figures['narrowest_ck180_ps']:.1f} "
+            f"| {figures['errors_after_fourth_1']} / {figures['errors_after_fourth_2']} "
+            f"| {figures['bits_compared']} | {figures['centring_ui']:.3f} "
+            f"| {row['cpu_seconds']:.0f} | {verdict} |")
+    return "\n".join(lines)
+
+
+def corner_section(name, result, digest):
+    title = f"{name[:-5]}, fine steps" if name.endswith("_fine") else name
+    levels = result["levels"]
+    runs = result["runs"]
+    if levels is None:
+        error = runs[0]["error"] if runs else "no step was given"
+        return f"### {title}\n\nCode {result['code']} ({result['code_source']}). The corner failed before " \
+               f"its runs ({error}), so no step ran.\n"
+    passed = sum(1 for row in runs if "figures" in row and not row["reasons"])
+    over = sum(1 for row in runs if row.get("cpu_seconds", 0) > CPU_BUDGET)
+    text = [f"### {title}", "",
+            f"Code {result['code']} ({result['code_source']}). The CTLE stand-in swings dp from "
+            f"{1e3 * levels['0']['dp']:.0f} to {1e3 * levels['1']['dp']:.0f} mV and dn from "
+            f"{1e3 * levels['0']['dn']:.0f} to {1e3 * levels['1']['dn']:.0f} mV. "
+            f"{len(runs)} of the {result.get('planned', len(runs))} steps ran and {passed} runs pass. "
+            f"The runs took {result['cpu_seconds'] / 60:.1f} CPU minutes, and {over} of them took more than "
+            f"{CPU_BUDGET:.0f} CPU seconds."]
+    if result["digest"] != digest:
+        text += ["", "These runs were made on other cells than the present ones, so this corner must be run again."]
+    return "\n".join(text + ["", corner_table(result), ""])
+
+
+def write_doc(path, results, digest):
+    sections = []
+    for name in list(CORNERS) + [f"{corner}_fine" for corner in CORNERS]:
+        if name in results:
+            sections.append(corner_section(name, results[name], digest))
+        elif name in CORNERS:
+            sections.append(f"### {name}\n\nNot run.\n")
+    if not any(f"{corner}_fine" in results for corner in CORNERS):
+        sections.append("### Fine steps\n\nNot run at any corner.\n")
+    judged = (len(stimulus.PREAMBLE) + FIRST_PAYLOAD - FIRST_JUDGED
+              + len(stimulus.PREAMBLE) + SECOND_PAYLOAD - FIRST_JUDGED)
+    words = (len(stimulus.PREAMBLE) + SECOND_PAYLOAD) // 16
+    text = f"""# Burst phase-step sweep
+
+This page is generated by `benches/phase_step.py` (`make phase-step-sweep CORNER=tt|ss|ff|all`) from
+its latest run at each corner. Do not edit it by hand. Every figure is from the schematic in ngspice.
+
+The muxed oscillator holds its realignment stage in a regenerative latch while `hps` is high. When a
+burst arrives half a UI out of phase with the free-running ring, the ring's own edge can reach that
+stage just as the hold engages. The latch must then resolve one whole edge. A runt that the two
+clock buffers resolve differently would make one demux take an extra clock, and the two streams
+would slip against each other for the rest of the burst. This sweep moves the second burst's phase
+over a whole UI to find any step at which that happens.
+
+## Testbench
+
+The testbench is a reduced lane: the lane top's cml2cmos, hpsg, mo, clkbuf, both samplers, both
+demuxes and the word div8, with their wire loads, taken from the lane top on every run. The bias
+block and the DAC are the lane's, at the corner's code, and the ring starts from reset as in the
+lane. The driver, channel, pads, termination, CTLE and replica are left out. In place of the CTLE,
+dp and dn are each driven through {SOURCE_RESISTANCE} ohm (the CTLE's load resistors, scaled with the
+corner) between the levels that the lane's front end settles to with the driver held at 0 and at 1.
+The source edges are {stimulus.EDGE / PS:.0f} ps (20 to 80%). The stand-in has no inter-symbol
+interference, so this testbench judges the clock path's response to a phase step and not the eye.
+
+| Segment | Length |
+|---|---|
+| Lead-in, reset released at 0.1 ns | {LEAD_IN / 1e-9:.1f} ns |
+| Burst 1 | 8 preamble bits and {FIRST_PAYLOAD} PRBS7 bits |
+| Idle gap | {stimulus.GAP_UI} UI plus the step |
+| Burst 2 | 8 preamble bits and {SECOND_PAYLOAD} PRBS7 bits ({words} whole word) |
+| Tail, for the last bit to reach the word outputs | {TAIL / 1e-9:.2f} ns |
+
+Burst 2 continues burst 1's PRBS7 sequence. The coarse sweep steps burst 2 from 0 to 1 UI in
+0.05 UI. The fine sweep (`--fine`) steps it from 0.35 to 0.65 UI in 2 ps, late and early.
+
+The runs use the lane's 2 ps maximum time step and cost about 16 CPU seconds a simulated
+nanosecond, so a run costs more than the {CPU_BUDGET:.0f} CPU seconds planned for it. The run was
+shortened to the figures above, about 9.3 ns (from 11.2 ns with 24 PRBS7 bits in burst 2).
+A 4 ps maximum step stops with a time step too small at the reset release, and a 3 ps step saves a
+fifth of the time but moves the sampling edges by 0.7 ps, so the 2 ps step was kept.
+
+## Figures
+
+| Figure | Definition | Pass |
+|---|---|---|
+| Edge count error | ck0 or ck180 rising edges from a burst's fifth bit to the end of its last bit, less one for every 2 UI | 0 |
+| Clocks out of turn | places where ck0 or ck180 rises twice without the other rising in between, from the end of the previous burst (one UI before the first bit for burst 1) to the end of the burst | 0 |
+| Narrowest ck0 / ck180 | narrowest pulse above or below vdd/2 from burst 1 on | logged |
+| Errors after the fourth bit | bits after the fourth of each burst that are wrong at the samplers or at the demux outputs, or never reach the demux outputs | 0 |
+| Worst edge from eye centre | worst distance of a sampling edge from its burst's inner-eye centre at dp - dn, bits after the fourth | logged |
+| CPU | ngspice CPU seconds of the run | logged |
+
+Each run compares {judged} bits at most, so the sweep proves no error rate.
+
+## Results
+
+{chr(10).join(sections)}"""
+    path.write_text(text)
+
+
+# Sweep
+
+def find_code(header, cells, vdd, folder, cores):
+    """The code the logic finds on the model at this corner, as the lane finds it."""
+    # The lane measures its blocks on three cores, so hold it to this sweep's count.
+    lane.CORES = cores
+    _, code = lane.code_from_bringup(header, cells, vdd, folder)
+    return code
+
+
+def sweep_corner(corner, code, steps, fine, folder, cores, record):
+    """Every step at one corner, each run recorded as it finishes."""
+    header, cells = spice.header(corner), spice.netlist()
+    vdd = spice.all_corners()[corner]["vdd"]
+    folder = pathlib.Path(folder)
+    source = "given on the command line"
+    if code is None:
+        print(f"phase step: {corner}: finding the code with the logic's bring-up", flush=True)
+        code = find_code(header, cells, vdd, folder / "code", cores)
+        source = "found by the logic's bring-up on the model's ring curve"
+    print(f"phase step: {corner}: code {code}", flush=True)
+
+    # Prepare levels and start state
+    levels = ctle_levels(header, cells, code, folder / "levels")
+    replica = reset_state(header, cells, folder)
+    guess = start_guess(replica, idle_point(header, cells, code, levels, folder / "idle"))
+
+    # Run every step
+    runner = Runner(cores)
+    rows = []
+    result = {"corner": corner, "code": code, "code_source": source, "fine": fine, "planned": len(steps),
+              "levels": {str(bit): value for bit, value in levels.items()},
+              "digest": netlist_digest(cells), "runs": rows, "cpu_seconds": 0.0}
+    try:
+        jobs = []
+        for step in steps:
+            step_ui = step * PS / UI if fine else step
+            tag = f"step_{step_label(step, fine).replace(' ', '')}"
+            jobs.append((step, tag, runner.submit(tag, run_step, header, cells, code, step_ui, levels, guess,
+                                                  folder / tag, vdd)))
+        for step, tag, job in jobs:
+            row = {"step": step}
+            try:
+                row["figures"] = job.result()
+                row["reasons"] = failed(row["figures"])
+            except Exception as error:
+                text = str(error).splitlines()[0] if str(error) else ""
+                row["error"] = f"{type(error).__name__}: {text}"
+            row["cpu_seconds"] = runner.cpu.get(tag, 0.0)
+            rows.append(row)
+            shown = row.get("error") or ", ".join(row["reasons"]) or "pass"
+            print(f"phase step: {corner} {step_label(step, fine)}: {shown}, "
+                  f"{row['cpu_seconds']:.0f} CPU s", flush=True)
+            for name, value in row.get("figures", {}).items():
+                print(f"{corner}_{tag}_{name} = {value:.4g}")
+            result["cpu_seconds"] = sum(row["cpu_seconds"] for row in rows)
+            record(result)
+    finally:
+        runner.close()
+    return result
+
+
+def parse_codes(text, corners):
+    """Codes by corner from "669" (one corner) or "tt=669,ss=615"."""
+    if not text:
+        return {}
+    if text.isdigit():
+        if len(corners) != 1:
+            raise ValueError("a bare code needs a single corner; give corner=code pairs")
+        codes = {corners[0]: int(text)}
+    else:
+        codes = {}
+        for item in text.split(","):
+            corner, _, value = item.partition("=")
+            if corner not in CORNERS or not value.isdigit():
+                raise ValueError(f"code {item!r} is not corner=code")
+            codes[corner] = int(value)
+    for corner, code in codes.items():
+        if not 0 <= code < 1 << lane.CODE_BITS:
+            raise ValueError(f"code {code} at {corner} is outside the DAC's range")
+    return codes
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=CORNERS + ("all",))
+    parser.add_argument("--code", default="", help='DAC code, "669" for one corner or "tt=669,ss=615,ff=698"; '
+                                                   "found by the logic's bring-up where none is given")
+    parser.add_argument("--fine", action="store_true", help="0.35 to 0.65 UI in 2 ps, late and early")
+    parser.add_argument("--steps", help="comma-separated steps to run instead (UI, or ps with --fine)")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "phase_step"))
+    parser.add_argument("--doc", default=str(ROOT / "doc" / "phase_step.md"))
+    parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--page-only", action="store_true", help="rewrite the page from the recorded results")
+    args = parser.parse_args()
+
+    corners = list(CORNERS) if args.corner == "all" else [args.corner]
+    try:
+        codes = parse_codes(args.code, corners)
+    except ValueError as error:
+        parser.error(str(error))
+    if args.cores < 1:
+        parser.error("at least one core")
+    if args.steps:
+        steps = tuple(float(value) for value in args.steps.split(","))
+    elif args.fine:
+        steps = FINE_STEPS_PS + tuple(-value for value in FINE_STEPS_PS)
+    else:
+        steps = COARSE_STEPS
+    folder = pathlib.Path(args.folder)
+    started = time.time()
+
+    def write_page():
+        results = {path.parent.name: json.loads(path.read_text()) for path in sorted(folder.glob("*/results.json"))}
+        write_doc(pathlib.Path(args.doc), results, netlist_digest(spice.netlist()))
+
+    def record(result):
+        name = f"{result['corner']}_fine" if result["fine"] else result["corner"]
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        (folder / name / "results.json").write_text(json.dumps(result, indent=1))
+        write_page()
+
+    # Sweep each corner, recording every run
+    failures = 0
+    for corner in [] if args.page_only else corners:
+        name = f"{corner}_fine" if args.fine else corner
+        (folder / name / "results.json").unlink(missing_ok=True)
+        try:
+            result = sweep_corner(corner, codes.get(corner), steps, args.fine, folder / name, args.cores, record)
+        except Exception as error:
+            print(f"phase step: {corner} failed before its runs: {error}", flush=True)
+            given = corner in codes
+            result = {"corner": corner, "code": codes.get(corner, "none"),
+                      "code_source": "given on the command line" if given else "not found",
+                      "fine": args.fine, "planned": len(steps), "levels": None, "digest": "", "cpu_seconds": 0.0,
+                      "runs": [{"step": step, "error": f"{type(error).__name__}: {error}"} for step in steps]}
+            record(result)
+        bad = sum(1 for row in result["runs"] if "error" in row or row["reasons"])
+        failures += bad
+        print(f"{name}_runs = {len(result['runs'])}")
+        print(f"{name}_runs_failed = {bad}")
+        print(f"{name}_cpu_minutes = {result['cpu_seconds'] / 60:.2f}")
+
+    write_page()
+    print(f"phase step: results written to {args.doc}, {time.time() - started:.0f} s", flush=True)
+    sys.exit(1 if failures else 0)
+
+
+if __name__ == "__main__":
+    main()
