@@ -259,9 +259,18 @@ def alternation_breaks(first, second, start, stop):
     return int(np.count_nonzero(owner[1:] == owner[:-1]))
 
 
-def narrowest(t, waves, level, after):
-    """Narrowest pulse above or below level on each clock after a time, and the worst of them."""
-    widths = {name: measure.narrowest_pulse(t, wave, level, after) for name, wave in waves.items()}
+def narrowest(t, waves, level, start, stop):
+    """Narrowest pulse above or below level starting between start and stop on each clock, and the worst."""
+    widths = {}
+    for name, wave in waves.items():
+        found = []
+        for polarity in (1, -1):
+            starts, width = measure.pulse_widths(t, wave, level, polarity)
+            found.append(width[(starts > start) & (starts <= stop)])
+        found = np.concatenate(found)
+        if found.size == 0:
+            raise ValueError(f"no whole {name} pulse between {start} and {stop} s")
+        widths[name] = float(found.min())
     return widths, min(widths.values())
 
 
@@ -286,10 +295,13 @@ def measure_run(t, wave, schedule, vdd):
             clock["ck0"], clock["ck180"], previous_end, starts[end - 1] + UI)
         previous_end = starts[end - 1] + UI
 
-    # Find the narrowest clock pulses
-    widths, _ = narrowest(t, {name: wave[name] for name in clock}, vdd / 2, starts[0])
-    for name, width in widths.items():
-        figures[f"narrowest_{name}_ps"] = width / PS
+    # Find the narrowest clock pulses in each burst
+    previous_end = starts[0]
+    for index, (begin, end) in enumerate(slices):
+        widths, _ = narrowest(t, {name: wave[name] for name in clock}, vdd / 2, previous_end, starts[end - 1] + UI)
+        for name, width in widths.items():
+            figures[f"narrowest_{name}_ps_{index + 1}"] = width / PS
+        previous_end = starts[end - 1] + UI
 
     # Read the bits after the fourth at the demux outputs
     wrong, shown, judged, samples = demux_errors(t, wave, vdd, starts, bits, clock["ck0"], clock["ck180"])
@@ -336,13 +348,13 @@ def step_label(step, fine):
 
 def corner_table(result):
     lines = ["| Step | Edge count error, ck0 / ck180, burst 1 | Same, burst 2 | Clocks out of turn, burst 1 / 2 "
-             "| Narrowest ck0 / ck180 (ps) | Errors after the fourth bit, burst 1 / 2 | Bits compared "
-             "| Worst edge from eye centre (UI) | CPU (s) | Result |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "| Narrowest ck0 / ck180, burst 1 (ps) | Same, burst 2 | Errors after the fourth bit, burst 1 / 2 "
+             "| Bits compared | Worst edge from eye centre (UI) | CPU (s) | Result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in result["runs"]:
         label = step_label(row["step"], result.get("fine", False))
         if "error" in row:
-            lines.append(f"| {label} | | | | | | | | {row.get('cpu_seconds', 0):.0f} | run failed: {row['error']} |")
+            lines.append(f"| {label} | | | | | | | | | {row.get('cpu_seconds', 0):.0f} | run failed: {row['error']} |")
             continue
         figures = row["figures"]
         verdict = "; ".join(row["reasons"]) if row["reasons"] else "pass"
@@ -350,7 +362,8 @@ def corner_table(result):
             f"| {label} | {figures['ck0_count_error_1']:+d} / {figures['ck180_count_error_1']:+d} "
             f"| {figures['ck0_count_error_2']:+d} / {figures['ck180_count_error_2']:+d} "
             f"| {figures['alternation_breaks_1']} / {figures['alternation_breaks_2']} "
-            f"| {figures['narrowest_ck0_ps']:.1f} / {figures['narrowest_ck180_ps']:.1f} "
+            f"| {figures['narrowest_ck0_ps_1']:.1f} / {figures['narrowest_ck180_ps_1']:.1f} "
+            f"| {figures['narrowest_ck0_ps_2']:.1f} / {figures['narrowest_ck180_ps_2']:.1f} "
             f"| {figures['errors_after_fourth_1']} / {figures['errors_after_fourth_2']} "
             f"| {figures['bits_compared']} | {figures['centring_ui']:.3f} "
             f"| {row['cpu_seconds']:.0f} | {verdict} |")
@@ -425,11 +438,11 @@ interference, so this testbench judges the clock path's response to a phase step
 Burst 2 continues burst 1's PRBS7 sequence. The coarse sweep steps burst 2 from 0 to 1 UI in
 0.05 UI. The fine sweep (`--fine`) steps it from 0.35 to 0.65 UI in 2 ps, late and early.
 
-The runs use the lane's 2 ps maximum time step and cost about 16 CPU seconds a simulated
+The runs use the lane's 2 ps maximum time step and cost 16 to 20 CPU seconds a simulated
 nanosecond, so a run costs more than the {CPU_BUDGET:.0f} CPU seconds planned for it. The run was
 shortened to the figures above, about 9.3 ns (from 11.2 ns with 24 PRBS7 bits in burst 2).
 A 4 ps maximum step stops with a time step too small at the reset release, and a 3 ps step saves a
-fifth of the time but moves the sampling edges by 0.7 ps, so the 2 ps step was kept.
+fifth of the time but moved the sampling edges by 0.7 ps in a trial at tt, so the 2 ps step was kept.
 
 ## Figures
 
@@ -437,12 +450,25 @@ fifth of the time but moves the sampling edges by 0.7 ps, so the 2 ps step was k
 |---|---|---|
 | Edge count error | ck0 or ck180 rising edges from a burst's fifth bit to the end of its last bit, less one for every 2 UI | 0 |
 | Clocks out of turn | places where ck0 or ck180 rises twice without the other rising in between, from the end of the previous burst (one UI before the first bit for burst 1) to the end of the burst | 0 |
-| Narrowest ck0 / ck180 | narrowest pulse above or below vdd/2 from burst 1 on | logged |
+| Narrowest ck0 / ck180 | narrowest pulse above or below vdd/2 that starts between the end of the previous burst (the first bit for burst 1) and the end of the burst | logged |
 | Errors after the fourth bit | bits after the fourth of each burst that are wrong at the samplers or at the demux outputs, or never reach the demux outputs | 0 |
 | Worst edge from eye centre | worst distance of a sampling edge from its burst's inner-eye centre at dp - dn, bits after the fourth | logged |
 | CPU | ngspice CPU seconds of the run | logged |
 
 Each run compares {judged} bits at most, so the sweep proves no error rate.
+
+## Running the sweep
+
+| Command | Runs |
+|---|---|
+| `make phase-step-sweep CORNER=all` | every corner, each at the code that the logic's bring-up finds on the model's ring curve, as the lane does |
+| `make phase-step-sweep CORNER=tt CODE=669` | one corner at a given code |
+| `make phase-step-sweep CORNER=tt FINE=1` | the fine steps |
+| `python3 benches/phase_step.py --corner tt --remeasure` | the measurements again on the recorded waveforms, without simulating |
+
+Each run is recorded in `build/phase_step/CORNER` as it finishes, and this page is rewritten after
+every run, so a sweep that is stopped keeps the steps that ran. A corner run on other cells than the
+present ones is marked as such.
 
 ## Results
 
@@ -486,10 +512,9 @@ def sweep_corner(corner, code, steps, fine, folder, cores, record):
     try:
         jobs = []
         for step in steps:
-            step_ui = step * PS / UI if fine else step
-            tag = f"step_{step_label(step, fine).replace(' ', '')}"
-            jobs.append((step, tag, runner.submit(tag, run_step, header, cells, code, step_ui, levels, guess,
-                                                  folder / tag, vdd)))
+            tag = step_tag(step, fine)
+            jobs.append((step, tag, runner.submit(tag, run_step, header, cells, code, step_in_ui(step, fine),
+                                                  levels, guess, folder / tag, vdd)))
         for step, tag, job in jobs:
             row = {"step": step}
             try:
@@ -509,6 +534,36 @@ def sweep_corner(corner, code, steps, fine, folder, cores, record):
             record(result)
     finally:
         runner.close()
+    return result
+
+
+def step_tag(step, fine):
+    return f"step_{step_label(step, fine).replace(' ', '')}"
+
+
+def step_in_ui(step, fine):
+    return step * PS / UI if fine else step
+
+
+def remeasure(folder):
+    """Measure a corner's recorded waveforms again, keeping each run's CPU time."""
+    result = json.loads((folder / "results.json").read_text())
+    vdd = spice.all_corners()[result["corner"]]["vdd"]
+    for row in result["runs"]:
+        data_path = folder / step_tag(row["step"], result["fine"]) / "reduced.dat"
+        if not data_path.exists():
+            continue
+        row.pop("error", None)
+        try:
+            data = spice.read_wrdata(data_path, list(VECTORS))
+            row["figures"] = measure_run(data["x"], {name: data[name] for name in VECTORS},
+                                         plan(step_in_ui(row["step"], result["fine"])), vdd)
+            row["reasons"] = failed(row["figures"])
+        except Exception as error:
+            row.pop("figures", None)
+            row["error"] = f"{type(error).__name__}: {str(error).splitlines()[0] if str(error) else ''}"
+        print(f"phase step: {folder.name} {step_label(row['step'], result['fine'])} measured again: "
+              f"{row.get('error') or ', '.join(row['reasons']) or 'pass'}", flush=True)
     return result
 
 
@@ -544,6 +599,8 @@ def main():
     parser.add_argument("--doc", default=str(ROOT / "doc" / "phase_step.md"))
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--page-only", action="store_true", help="rewrite the page from the recorded results")
+    parser.add_argument("--remeasure", action="store_true",
+                        help="measure the recorded waveforms of the corners again, then rewrite the page")
     args = parser.parse_args()
 
     corners = list(CORNERS) if args.corner == "all" else [args.corner]
@@ -572,9 +629,15 @@ def main():
         (folder / name / "results.json").write_text(json.dumps(result, indent=1))
         write_page()
 
+    # Measure recorded runs again
+    if args.remeasure:
+        for corner in corners:
+            name = f"{corner}_fine" if args.fine else corner
+            record(remeasure(folder / name))
+
     # Sweep each corner, recording every run
     failures = 0
-    for corner in [] if args.page_only else corners:
+    for corner in [] if args.page_only or args.remeasure else corners:
         name = f"{corner}_fine" if args.fine else corner
         (folder / name / "results.json").unlink(missing_ok=True)
         try:

@@ -160,11 +160,20 @@ def test_narrowest_pulse_is_the_worst_of_both_clocks():
     t = np.linspace(0, 1e-9, 10001)
     wide = np.where((t > 0.1e-9) & (t < 0.3e-9), VDD, 0.0)
     narrow = np.where((t > 0.1e-9) & (t < 0.15e-9), VDD, 0.0)
-    widths, worst = phase_step.narrowest(t, {"ck0": wide, "ck180": narrow}, VDD / 2, 0.0)
+    widths, worst = phase_step.narrowest(t, {"ck0": wide, "ck180": narrow}, VDD / 2, 0.0, 1e-9)
     assert worst == pytest.approx(50e-12, abs=0.3e-12)
     assert widths["ck0"] == pytest.approx(200e-12, abs=0.3e-12)
-    _, worst = phase_step.narrowest(t, {"ck0": narrow, "ck180": wide}, VDD / 2, 0.0)
+    _, worst = phase_step.narrowest(t, {"ck0": narrow, "ck180": wide}, VDD / 2, 0.0, 1e-9)
     assert worst == pytest.approx(50e-12, abs=0.3e-12)
+
+
+def test_narrowest_pulse_keeps_to_its_window():
+    t = np.linspace(0, 1e-9, 10001)
+    wave = np.where(((t > 0.1e-9) & (t < 0.15e-9)) | ((t > 0.5e-9) & (t < 0.7e-9)), VDD, 0.0)
+    widths, _ = phase_step.narrowest(t, {"ck0": wave}, VDD / 2, 0.3e-9, 1e-9)
+    assert widths["ck0"] == pytest.approx(200e-12, abs=0.3e-12)
+    with pytest.raises(ValueError):
+        phase_step.narrowest(t, {"ck0": wave}, VDD / 2, 0.75e-9, 1e-9)
 
 
 # Phase-step sweep: a whole run on ideal waveforms
@@ -248,7 +257,9 @@ def test_ideal_run_is_clean(ideal):
                  "alternation_breaks_1", "alternation_breaks_2", "errors_after_fourth"):
         assert figures[name] == 0, name
     assert figures["bits_compared"] == 2 * (16 - 4)
-    assert figures["narrowest_ck0_ps"] == pytest.approx(125, abs=1)
+    for name in ("ck0", "ck180"):
+        for index in (1, 2):
+            assert figures[f"narrowest_{name}_ps_{index}"] == pytest.approx(125, abs=1)
     assert figures["centring_ui"] == pytest.approx(0, abs=0.02)
     assert phase_step.failed(figures) == []
 
@@ -292,7 +303,8 @@ def test_runt_on_one_clock_is_caught(ideal):
         edge = edges[edges > second + 6 * UI][0]
         runt[name] = wave[name] - square(t, [(edge + 40e-12, edge + 70e-12)])
         figures = phase_step.measure_run(t, runt, schedule, VDD)
-        assert figures[f"narrowest_{name}_ps"] == pytest.approx(30, abs=1)
+        assert figures[f"narrowest_{name}_ps_2"] == pytest.approx(30, abs=1)
+        assert figures[f"narrowest_{name}_ps_1"] == pytest.approx(125, abs=1)
         assert figures["alternation_breaks_2"] == 1
         assert figures[f"{name}_count_error_2"] == 1
         assert figures["alternation_breaks_1"] == 0
@@ -316,7 +328,8 @@ def test_missing_or_short_waveforms_fail(ideal):
 def test_page_lists_failed_runs_and_corners_not_run(tmp_path):
     figures = {"ck0_count_error_1": 0, "ck0_count_error_2": 0, "ck180_count_error_1": 0,
                "ck180_count_error_2": 0, "alternation_breaks_1": 0, "alternation_breaks_2": 1,
-               "narrowest_ck0_ps": 40.0, "narrowest_ck180_ps": 120.0, "errors_after_fourth_1": 0,
+               "narrowest_ck0_ps_1": 110.0, "narrowest_ck180_ps_1": 100.0, "narrowest_ck0_ps_2": 40.0,
+               "narrowest_ck180_ps_2": 120.0, "errors_after_fourth_1": 0,
                "errors_after_fourth_2": 3, "errors_after_fourth": 3, "bits_compared": 24, "centring_ui": 0.05}
     result = {"corner": "tt", "code": 669, "code_source": "given on the command line", "fine": False,
               "levels": {"0": {"dp": 0.4, "dn": 0.6}, "1": {"dp": 0.6, "dn": 0.4}}, "digest": "old",
@@ -327,7 +340,7 @@ def test_page_lists_failed_runs_and_corners_not_run(tmp_path):
     page = tmp_path / "page.md"
     phase_step.write_doc(page, {"tt": result}, "new")
     text = page.read_text()
-    assert "| 0.50 UI | +0 / +0 | +0 / +0 | 0 / 1 | 40.0 / 120.0 | 0 / 3 | 24 | 0.050 | 150 |" in text
+    assert "| 0.50 UI | +0 / +0 | +0 / +0 | 0 / 1 | 110.0 / 100.0 | 40.0 / 120.0 | 0 / 3 | 24 | 0.050 | 150 |" in text
     assert "3 bits wrong; ck0 and ck180 out of turn in burst 2" in text
     assert "run failed: SpiceError: timestep too small" in text
     assert "2 of the 2 steps ran and 0 runs pass" in text
