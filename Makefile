@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep clean
+.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep clean
 
 all: build
 
@@ -63,6 +63,12 @@ replica-match:
 
 dac-sweep:
 	$(PYTHON) benches/dac.py --corner $(CORNER)
+
+common-mode-sweep:
+	$(PYTHON) benches/common_mode.py --corners ss,tt,ff --doc doc/common_mode.md
+
+phase-step-sweep:
+	$(PYTHON) benches/phase_step.py --corner $(CORNER) $(if $(CODE),--code $(CODE)) $(if $(FINE),--fine)
 
 channel-plot:
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png
