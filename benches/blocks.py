@@ -24,7 +24,7 @@ from model.link import DelayTable, PulseResponse, transitions, match_crossings  
 from model.ring import RingCurve  # noqa: E402
 
 CODE_BITS = 10
-IREF = 80e-6
+IREF = 320e-6
 RESET_RELEASE = 0.1e-9
 REPLICA_STOP = 2.4e-9
 REPLICA_SETTLE = 0.4e-9
@@ -88,14 +88,24 @@ def reset_state(header, cells, folder, clock_wire_cap=CLOCK_WIRE_CAP):
     only from some starting points. The reset state of the ring and its loads
     hardly depends on the code, so one converged state serves every code, with
     the bias lines taken from each code's own bias operating point.
+
+    The ring is solved with vbn and vbp held at the bias block's own operating point and the
+    DAC left out, and the two solutions are joined. With the DAC's selector tree in the same
+    deck the operating point spent over ten minutes in gmin stepping at ff.
     """
     top = (1 << CODE_BITS) - 1
     for code in (top, 2 * top // 3, top // 2, top // 3):
-        body, _ = replica_deck(header, cells, code, clock_wire_cap=clock_wire_cap)
+        bias = bias_point(header, cells, code, pathlib.Path(folder) / "reset_state" / f"bias_{code}")
+        body, _ = replica_deck(header, cells, code, clock_wire_cap=clock_wire_cap,
+                               held_bias={net: bias[net] for net in ("vbn", "vbp")})
         try:
-            return spice.operating_point(body, pathlib.Path(folder) / "reset_state", f"code_{code}")
+            ring = spice.operating_point(body, pathlib.Path(folder) / "reset_state", f"code_{code}")
         except spice.SpiceError:
             print(f"reset state: the replica's operating point failed at code {code}", flush=True)
+            continue
+        state = dict(bias)
+        state.update({node: value for node, value in ring.items() if node not in ("vbn", "vbp")})
+        return state
     raise RuntimeError("the replica's operating point failed at every code tried")
 
 
@@ -106,12 +116,16 @@ def initial_lines(values):
                      for index in range(0, len(items), 8)) + "\n"
 
 
-def replica_deck(header, cells, code, stop=REPLICA_STOP, clock_wire_cap=CLOCK_WIRE_CAP):
-    """Replica ring, its loads and its divider at one code."""
+def replica_deck(header, cells, code, stop=REPLICA_STOP, clock_wire_cap=CLOCK_WIRE_CAP, held_bias=None):
+    """Replica ring, its loads and its divider at one code, or on bias lines held at given voltages."""
     lines = [f"Replica ring at code {code}", header, cells,
              f".include {ROOT / 'cells' / 'lane.spice'}"]
     lines += bias_lines(code)
-    lines += BIAS_INSTANCES + [
+    if held_bias is None:
+        lines += BIAS_INSTANCES
+    else:
+        lines += [f"Vheld_{net} {net} 0 {value:.9g}" for net, value in held_bias.items()]
+    lines += [
         "xrep vbn vbp rst rstb div vdd 0 replica " + clock_wires(clock_wire_cap),
         "Cload_div div 0 1f",
     ]

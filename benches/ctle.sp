@@ -15,11 +15,11 @@ xterm padp padn 0 rx_term
 xctle padp padn dp dn nctle vdd 0 ctle
 
 * reference current through a real source impedance
-Iref vdd iref 80u
+Iref vdd iref 320u
 Rref vdd iref 1meg
 Cref vdd iref 10f
 xbias iref nctle idac vdd 0 ibias
-Ndac idac idac 0 0 nmos_rvt l=20n nfin=32
+Ndac idac idac 0 0 nmos_rvt l=20n nfin=128
 
 * samplers, one in evaluation and one in reset as with ck0 and ck180
 Vck0 cksrc0 0 {vdd}

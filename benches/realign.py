@@ -60,7 +60,7 @@ Cw_mid mid vss {{0.15f*cap_scale}}
 * Supply, codes and bias stand-in
 Vdd vdd 0 {{vdd}}
 {code_lines}
-Iref 0 iref_src 80u
+Iref 0 iref_src 320u
 Rref_out iref_src 0 {{2meg*res_scale}}
 Rref_wire iref_src iref {{200*res_scale}}
 Cref iref_src 0 {{20f*cap_scale}}

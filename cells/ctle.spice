@@ -10,7 +10,7 @@ Nin1 outn inp srcp vss nmos_slvt l=20n nfin=160   $ SLVT at 4 uA a fin keeps Vgs
 Nin2 outp inn srcn vss nmos_slvt l=20n nfin=160   $ matches Nin1
 
 * split tails
-Ntail1 srcp nbias vss vss nmos_rvt l=20n nfin=120   $ 7.5 times the 16-fin master in ibias
+Ntail1 srcp nbias vss vss nmos_rvt l=20n nfin=120   $ 1.875 times the 64-fin master in ibias
 Ntail2 srcn nbias vss vss nmos_rvt l=20n nfin=120   $ matches Ntail1
 
 * degeneration, zero near 1.2 GHz

@@ -7,11 +7,11 @@ BITS = 10
 TAPS = 1 << BITS
 OUTPUT = pathlib.Path(__file__).resolve().parent / "idac.spice"
 
-RUNG_OHMS = 0.35
-REFERENCE_FINS = 8192
-OUTPUT_FINS = 3800
-SOURCE_OHMS = 1250
-MASTER_FINS = 64
+RUNG_OHMS = 0.0875
+REFERENCE_FINS = 32768
+OUTPUT_FINS = 15800
+SOURCE_OHMS = 312.5
+MASTER_FINS = 256
 
 
 def switch_fins(level):
@@ -45,7 +45,7 @@ def lines():
         "",
         "* Reference diode and output",
         f"Nmn_ref tap0 tap0 src vss nmos_rvt l=20n nfin={REFERENCE_FINS}"
-        "   $ weak inversion at 80 uA, wide so that its mismatch with the output stays near 0.8% sigma",
+        "   $ weak inversion at 320 uA, wide so that its mismatch with the output stays near 0.4% sigma",
         f"Nmn_out vbp gate src vss nmos_rvt l=20n nfin={OUTPUT_FINS}"
         "   $ sets mid-code near the 4 GHz current at the three corners",
         "",
@@ -56,7 +56,7 @@ def lines():
         f"Rsrc src vss {{{SOURCE_OHMS:g}*res_scale}}",
         "",
         "* Tap string",
-        f"* {RUNG_OHMS:g} ohm a rung at 80 uA gives about 28 uV a step, near 0.08% of current at tt.",
+        f"* {RUNG_OHMS:g} ohm a rung at 320 uA gives about 28 uV a step, near 0.08% of current at tt.",
     ]
     for index in range(TAPS - 1):
         text.append(f"Rs{index} {tap(index + 1)} {tap(index)} {{{RUNG_OHMS:g}*res_scale}}")
@@ -78,7 +78,7 @@ def lines():
 
     text += ["", "* Bias masters",
              "* Masters of 16 fins put 10% sigma of current between the rings and the DAC, more than",
-             "* the DAC's span can absorb, so they have 64 fins at the same current density.",
+             "* the DAC's span can absorb, so they have 256 fins at the same current density.",
              f"Nmp_vbp vbp vbp vdd vdd pmos_rvt l=20n nfin={MASTER_FINS}   $ vbp master, the ring headers mirror it",
              f"Nmp_copy vbn vbp vdd vdd pmos_rvt l=20n nfin={MASTER_FINS}"
              "   $ copies the DAC current into the vbn master",
