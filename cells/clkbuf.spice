@@ -1,9 +1,10 @@
 * Starved clock buffer
 .subckt clkbuf in inb out outb vbn vbp vdd vss params: wire_cap=0.15f
 
-* Last-stage switch fins, set for 10 fF on out and 4 fF on outb
-* Each header and footer is four times its switch, as in the ring cell.
-.param out_fins=56 outb_fins=26
+* Last-stage switch fins
+* outb is sized so that ck0 and ck180 follow their ring phases by the same delay with the lane's
+* loads (26 fins left ck180 5 ps late at every corner). Each header and footer is four times its switch.
+.param out_fins=56 outb_fins=44
 
 * First stage, a ring cell for a light load on the phase
 X1o inb o1 vbn vbp vdd vss starved_inv wire_cap={wire_cap}

@@ -60,15 +60,19 @@ Nmn_x2_d4 x2_d3 t3d x2_n vss nmos_rvt l=20n nfin=4   $ as above
 Nmn_x2_foot x2_n vbn vss vss nmos_rvt l=20n nfin=96   $ three ring cells, so the four-fin stacks limit less
 
 * XOR of taps 3 and 5, for hps_late
+* Each stack has the gate that fires its edge next to the output (t3 fires the pull-up, t5 the pull-down) and
+* the gate that is already on next to the rail. The stack node then starts every edge at the rail, not at a
+* level left by the last pulse, and the late branch is on by the same amount at every release. The hps XOR
+* keeps the other order, because with both reordered the replica's reset operating point at ff did not converge.
 Nmp_x3_head x3_p vbp vdd vdd pmos_rvt l=20n nfin=96   $ three ring cells, so the four-fin stacks limit less
-Nmp_x3_u1 x3_u1 t3d x3_p vdd pmos_rvt l=20n nfin=6   $ half a ring input, as two gates share each buffer
-Nmp_x3_u2 x3_out t5b x3_u1 vdd pmos_rvt l=20n nfin=6   $ as above
-Nmp_x3_u3 x3_u3 t3b x3_p vdd pmos_rvt l=20n nfin=6   $ as above
-Nmp_x3_u4 x3_out t5d x3_u3 vdd pmos_rvt l=20n nfin=6   $ as above
-Nmn_x3_d1 x3_out t3d x3_d1 vss nmos_rvt l=20n nfin=4   $ as above
-Nmn_x3_d2 x3_d1 t5d x3_n vss nmos_rvt l=20n nfin=4   $ as above
-Nmn_x3_d3 x3_out t3b x3_d3 vss nmos_rvt l=20n nfin=4   $ as above
-Nmn_x3_d4 x3_d3 t5b x3_n vss nmos_rvt l=20n nfin=4   $ as above
+Nmp_x3_u1 x3_u1 t5b x3_p vdd pmos_rvt l=20n nfin=6   $ half a ring input, as two gates share each buffer
+Nmp_x3_u2 x3_out t3d x3_u1 vdd pmos_rvt l=20n nfin=6   $ as above
+Nmp_x3_u3 x3_u3 t5d x3_p vdd pmos_rvt l=20n nfin=6   $ as above
+Nmp_x3_u4 x3_out t3b x3_u3 vdd pmos_rvt l=20n nfin=6   $ as above
+Nmn_x3_d1 x3_out t5d x3_d1 vss nmos_rvt l=20n nfin=4   $ as above
+Nmn_x3_d2 x3_d1 t3d x3_n vss nmos_rvt l=20n nfin=4   $ as above
+Nmn_x3_d3 x3_out t5b x3_d3 vss nmos_rvt l=20n nfin=4   $ as above
+Nmn_x3_d4 x3_d3 t3b x3_n vss nmos_rvt l=20n nfin=4   $ as above
 Nmn_x3_foot x3_n vbn vss vss nmos_rvt l=20n nfin=96   $ three ring cells, so the four-fin stacks limit less
 
 * XNOR of taps 3 and 5, for hps_lateb
