@@ -10,4 +10,4 @@ After the XOR stacks were reordered, the realigned edge inside the 1010 preamble
 | ss, 615 | 0.467 UI | 0.065 UI | |
 | ff, 698 | 0.502 UI | 0.104 UI | about 10 ps before those after a run |
 
-After a run the falling and rising ring lines now crossed 5 ps apart, and inside 1010 they moved by only 2 to 4 ps. The clock buffer added the rest. Inside 1010 the next hold begins 6 to 19 ps after the realigned edge crosses mid-rail, while that edge is still settling, and the regenerative hold changes its tail and so the delay of the first clkbuf stage. The spread of the edges over the pattern was no smaller than with tap 3, at ff or at tt, so the change was reverted. The ff operating point of the replica under reset also failed with this change at codes 1023 and 682.
+After a run the falling and rising ring lines now crossed 5 ps apart, and inside 1010 they moved by only 2 to 4 ps. The clock buffer added the rest, as its delay from the ring lines was 5 to 7 ps shorter there. A likely cause, not checked inside the buffer, is that the next hold begins 6 to 19 ps after the realigned edge crosses mid-rail and changes the tail of that edge. The spread of the edges over the pattern was no smaller than with tap 3, at ff or at tt, so the change was reverted. The ff operating point of the replica under reset also failed with this change at codes 1023 and 682.
