@@ -4,4 +4,14 @@ The realigned ring edge does not land at a fixed offset from the transition. Wit
 
 The rest is in the starved select path. `hps` rises about 7 ps later after two or more identical bits than within the 1010 pattern, and falls 4 to 7 ps later. The tap buffers add 1 to 5 ps of this and the XOR and its drivers the rest. Halving every starving device (with twice the DAC current, so the same cell currents) made it worse, at 16 to 22 ps on `hps`, and was reverted.
 
-This note stays open. The next things to try are a select path with fewer stages, for example a mux-style XOR from the complementary taps, and a smaller swing on the virtual rails so that a cell keeps less memory of its last edge.
+Three changes were tried next, each in its own note: reordered XOR stacks with a matched ck180 buffer, a late select from tap 2, and a smaller select middle stage. The `hps_late` XOR stacks and the ck180 buffer were kept. The lane runs below are schematic (`benches/lane.py`, each at the code from the logic's bring-up).
+
+| Corner | Code | Centring | Clock-path delay | Clock-path spread | Errors after the fourth bit |
+|---|---|---|---|---|---|
+| tt | 669 | 0.054 UI (0.069 before) | 0.487 UI (0.504) | 0.092 UI (0.134) | 0 of 128 bits |
+| ss | 615 | 0.066 UI (0.056) | 0.464 UI (0.484) | 0.086 UI (0.132) | 0 of 127 bits |
+| ff | 698 | 0.142 UI (0.138) | 0.509 UI (0.526) | 0.192 UI (0.216) | 0 of 126 bits |
+
+The spread fell at every corner, but centring at ff is still missed. The clock moved earlier, and the worst edges at ff are now the early ones inside 1010. There the `hps` XOR output is low for only about 40 ps between pulses and does not return to the rail, so `hps` rises 9 to 13 ps early after a falling crossing, and the realigned edge and the clock buffer follow. Reordering the `hps` XOR stacks as well halves the effect at tt and ss, but the replica's reset operating point at ff then fails at every code the benches try.
+
+This note stays open. What is left to try is a select XOR whose output settles within 40 ps (stronger stacks with tap buffers and chain loads resized together), or a shorter hold so that the next hold begins well after the realigned edge has settled.
