@@ -12,6 +12,6 @@ Three changes were tried next, each in its own note: reordered XOR stacks with a
 | ss | 615 | 0.066 UI (0.056) | 0.464 UI (0.484) | 0.086 UI (0.132) | 0 of 127 bits |
 | ff | 698 | 0.142 UI (0.138) | 0.509 UI (0.526) | 0.192 UI (0.216) | 0 of 126 bits |
 
-The spread fell at every corner, but centring at ff is still missed. The clock moved earlier, and the worst edges at ff are now the early ones inside 1010. There the `hps` XOR output is low for only about 40 ps between pulses and does not return to the rail, so `hps` rises 9 to 13 ps early after a falling crossing, and the realigned edge and the clock buffer follow. Reordering the `hps` XOR stacks as well halves the effect at tt and ss, but the replica's reset operating point at ff then fails at every code the benches try.
+The spread fell at every corner, but centring at ff is still missed. The clock moved earlier, and the worst edges at ff are now the early ones inside 1010. There the `hps` XOR output is low for only about 40 to 50 ps between pulses and does not return to the rail, so in the ff clock-path run `hps` rises 8 to 14 ps early after a falling crossing (102 to 108 ps after it, against 116.5 ps after a run), and the realigned edge and the clock buffer follow. Reordering the `hps` XOR stacks as well did not help in the clock-path runs (delay spread 0.064, 0.047 and 0.105 UI at tt, ss and ff, against 0.059, 0.045 and 0.085 UI in the lane's block measurements with only the `hps_late` stacks reordered), and the replica's reset operating point at ff then failed at every code the benches try.
 
 This note stays open. What is left to try is a select XOR whose output settles within 40 ps (stronger stacks with tap buffers and chain loads resized together), or a shorter hold so that the next hold begins well after the realigned edge has settled.
