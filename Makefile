@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export MPLBACKEND = Agg
 
-.PHONY: all build test lane lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match clean
+.PHONY: all build test lane lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match ring-mismatch clean
 
 all: build
 
@@ -45,6 +45,9 @@ realign:
 
 replica-match:
 	$(PYTHON) benches/replica_match.py --corner $(CORNER)
+
+ring-mismatch:
+	$(PYTHON) benches/ring_mismatch.py --corner $(CORNER) --folder build/ring_mismatch/$(CORNER)
 
 channel-plot:
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png

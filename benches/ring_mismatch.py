@@ -1,0 +1,415 @@
+#!/usr/bin/env python3
+"""Ring mismatch bench"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import blocks, bringup, lane  # noqa: E402
+from benches.blocks import bias_lines, initial_lines  # noqa: E402
+from model.ring import RingCurve  # noqa: E402
+from sim import measure, mismatch, spice, stimulus  # noqa: E402
+
+CODES = 1 << blocks.CODE_BITS
+TARGET = blocks.TARGET_FREQUENCY
+SIGMA = blocks.SIGMA_ONE_FIN
+ALPHA_CODES = (384, 640)
+IN_USE = 64
+REFINEMENTS = 1
+STOP = blocks.REPLICA_STOP
+SETTLE = blocks.REPLICA_SETTLE
+KELVIN = 273.15
+RETRIM_DRIFT_PCT = 0.1
+CORES = 2
+# Guard against a hung run only; every limit of the bench is a count
+RUN_GUARD = 3600
+
+LANE_PORTS = ("padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(blocks.CODE_BITS))
+              + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
+              + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div vdd 0")
+LOADS = ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)]
+
+# The channel is left out, because the line is idle and the driver's back-termination holds the pads
+IDLE_PADS = [
+    "* limiting amplifier holding logic 0",
+    "Vterm vterm 0 {vdd}",
+    f"Rdrvp vterm padp {stimulus.BACK_TERMINATION:g}",
+    f"Rdrvn vterm padn {stimulus.BACK_TERMINATION:g}",
+    f"Idrv padp 0 {stimulus.TAIL:g}",
+]
+
+
+# Netlist of one seed
+
+def seed_netlist(cells, seed):
+    """Subcircuit copies, the lane instance line and the cell of each front instance for one seed.
+
+    Seed 0 is the lane as drawn. Every other seed gives each instance of the lane its own
+    draws, except the DAC and the bias block, which take exactly the copies of the DC sweep.
+    """
+    cell_of = {"xlane.xpad": "rx_pad", "xlane.xterm": "rx_term", "xlane.xctle": "ctle",
+               "xlane.xc2c": "cml2cmos", "xlane.xdac": "idac", "xlane.xbias": "ibias"}
+    top = f"xlane {LANE_PORTS} lane"
+    if seed == 0:
+        return "", top, cell_of
+    shared = {"idac": f"idac_m{seed}", "ibias": f"ibias_m{seed}"}
+    text = cells + "\n" + (ROOT / "cells" / "lane.spice").read_text()
+    copies = mismatch.instance_copies(text, [top], seed, SIGMA, shared)
+    definitions = (blocks.mismatched(cells, "idac", seed) + blocks.mismatched(cells, "ibias", seed)
+                   + copies.definitions)
+    for path in cell_of:
+        cell_of[path] = shared.get(cell_of[path]) or copies.names[path]
+    return definitions, copies.instances[0], cell_of
+
+
+def front_state(header, cells, definitions, cell_of, code, folder):
+    """Operating point of the pads, front end and bias, named as in the lane."""
+    lines = ["Front end and bias operating point", header, cells, definitions]
+    lines += bias_lines(code) + IDLE_PADS + [
+        f"xbias iref nctle idac_in vdd 0 {cell_of['xlane.xbias']}",
+        "xdac " + " ".join(f"code{bit}" for bit in range(blocks.CODE_BITS))
+        + f" idac_in vbn vbp vdd 0 {cell_of['xlane.xdac']}",
+        f"xpad padp padn 0 {cell_of['xlane.xpad']}",
+        f"xterm padp padn 0 {cell_of['xlane.xterm']}",
+        f"xctle padp padn dp dn nctle vdd 0 {cell_of['xlane.xctle']}",
+        f"xc2c dp dn d db vbn vdd 0 {cell_of['xlane.xc2c']}",
+    ]
+    values = spice.operating_point("\n".join(lines) + "\n", folder, "front", RUN_GUARD)
+    named = {}
+    for node, value in values.items():
+        if node in lane.LANE_NETS or node.startswith(lane.LANE_INSTANCES):
+            node = "xlane." + node
+        named[node] = value
+    return named
+
+
+def rings_deck(header, cells, definitions, top, code):
+    """Both rings in their lane loads with the line idle."""
+    lines = [f"Main ring and replica at code {code}", header, cells, definitions,
+             f".include {ROOT / 'cells' / 'lane.spice'}"]
+    lines += bias_lines(code) + IDLE_PADS + [top]
+    lines += [f"Cload_{name} {name} 0 1f" for name in LOADS]
+    analysis = [
+        blocks.SOLVER,
+        f".tran 1p {STOP:.4g} 0 {blocks.MAX_STEP}",
+        ".control",
+        "save v(xlane.ck0) v(xlane.xrep.ck0)",
+        "run",
+        "wrdata rings.dat v(xlane.ck0) v(xlane.xrep.ck0)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", "\n".join(analysis) + "\n"
+
+
+def ring_frequency(t, v, vdd, settle=SETTLE):
+    """Mean frequency of the rising edges after settling."""
+    rising = measure.edges(t, v, vdd / 2, +1)
+    return 1 / measure.mean_period(rising[rising > settle], minimum=3)
+
+
+def rings_run(header, cells, code, folder, vdd, seed, state):
+    """Main ring and replica frequencies of one seed at one code."""
+    folder = pathlib.Path(folder)
+    definitions, top, cell_of = seed_netlist(cells, seed)
+    front = front_state(header, cells, definitions, cell_of, code, folder)
+    guess = lane.lane_guess(state, front)
+    body, analysis = rings_deck(header, cells, definitions, top, code)
+    spice.run(body + initial_lines(guess) + analysis, folder, "rings", RUN_GUARD)
+    data = spice.read_wrdata(folder / "rings.dat", ["main", "replica"])
+    return ring_frequency(data["x"], data["main"], vdd), ring_frequency(data["x"], data["replica"], vdd)
+
+
+def bringup_run(main, replica, folder, vvp):
+    """The logic's bring-up on two ring tables, one frequency a code."""
+    codes = np.arange(CODES)
+    return bringup.bring_up(RingCurve(codes, main), RingCurve(codes, replica), folder, vvp=vvp)
+
+
+def dac_sweep(header, cells, folder, vdd, seed):
+    from benches import dac
+    return dac.sweep(header, cells, folder, vdd, seed)
+
+
+# Curves and DAC figures
+
+def dac_current(sweep):
+    """Bias current at every code, the geometric mean of the header and footer currents."""
+    try:
+        codes = np.asarray(sweep["codes"])
+        header = np.asarray(sweep["header_current"], dtype=float)
+        footer = np.asarray(sweep["footer_current"], dtype=float)
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"DAC sweep without codes and currents: {error}") from None
+    if codes.shape != (CODES,) or np.any(codes != np.arange(CODES)):
+        raise ValueError(f"the DAC sweep must give codes 0 to {CODES - 1} in order")
+    if header.shape != (CODES,) or footer.shape != (CODES,):
+        raise ValueError("the DAC sweep must give one header and one footer current a code")
+    for name, values in (("header", header), ("footer", footer)):
+        if not np.all(np.isfinite(values)) or not (np.all(values > 0) or np.all(values < 0)):
+            raise ValueError(f"the {name} current is not finite and of one sign at every code")
+    return np.sqrt(np.abs(header) * np.abs(footer))
+
+
+def slope(frequencies, currents):
+    """d ln f / d ln I from two points."""
+    (f_a, f_b), (i_a, i_b) = frequencies, currents
+    if min(f_a, f_b, i_a, i_b) <= 0 or not np.all(np.isfinite([f_a, f_b, i_a, i_b])):
+        raise ValueError("frequencies and currents must be positive and finite")
+    if i_a == i_b:
+        raise ValueError("two equal currents give no slope")
+    return float(np.log(f_b / f_a) / np.log(i_b / i_a))
+
+
+def predicted(frequency, current, code, alpha):
+    """Frequency at every code from one measured code and the power law in the DAC current."""
+    current = np.asarray(current, dtype=float)
+    return frequency * (current / current[code]) ** alpha
+
+
+def nearest_code(table, target=TARGET):
+    return int(np.argmin(np.abs(np.asarray(table) - target)))
+
+
+def refined(points, current, alpha, anchor):
+    """Curve through the anchor's measurement, with the slope of two measured points when they differ."""
+    other = [code for code in points if code != anchor]
+    local = alpha
+    if other and current[other[0]] != current[anchor]:
+        guess = slope((points[other[0]], points[anchor]), (current[other[0]], current[anchor]))
+        if np.isfinite(guess) and guess > 0:
+            local = guess
+    return predicted(points[anchor], current, anchor, local), local
+
+
+def step_pct(current, alpha):
+    """Ring frequency step from each code to the next, in percent."""
+    current = np.asarray(current, dtype=float)
+    return 100 * ((current[1:] / current[:-1]) ** alpha - 1)
+
+
+def in_use_step(steps, code, span=IN_USE):
+    """Largest step between codes within span of the code."""
+    steps = np.asarray(steps)
+    low, high = max(code - span, 0), min(code + span, steps.size)
+    return float(np.max(np.abs(steps[low:high])))
+
+
+def backward_steps(current):
+    return int(np.sum(np.diff(np.asarray(current, dtype=float)) < 0))
+
+
+def edge_distance(code):
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} is outside 0 to {CODES - 1}")
+    return min(code, CODES - 1 - code)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    if len(values) == 0:
+        raise ValueError("no values")
+    return max(values, key=abs)
+
+
+def sigma(values):
+    if len(values) < 2:
+        raise ValueError("a sigma needs at least two values")
+    return float(np.std(values, ddof=1))
+
+
+def temperature(header):
+    """Absolute temperature of the corner header, in kelvin."""
+    found = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)\s*$", header, re.M | re.I)
+    if not found:
+        raise ValueError("the header sets no .temp")
+    return float(found.group(1)) + KELVIN
+
+
+def summary(seeds, temperature_k):
+    """Bench figures over the seed results."""
+    errors = [100 * (seed["main"] / TARGET - 1) for seed in seeds]
+    ratios = [100 * (seed["c0_main"] / seed["c0_replica"] - 1) for seed in seeds]
+    drift = max(abs(100 * (seed["main"] / seed["replica"] - 1)) for seed in seeds) / temperature_k
+    if drift <= 0:
+        raise ValueError("the rings match exactly at every seed, so no drift per kelvin can be taken")
+    steps = [step_pct(seed["current"], seed["alpha"]) for seed in seeds]
+    return {
+        "frequency_error_pct": abs(worst(errors)),
+        "main_replica_sigma_pct": sigma(ratios),
+        "main_replica_worst_pct": worst(ratios),
+        "dac_step_max_pct": max(float(np.max(np.abs(step))) for step in steps),
+        "dac_step_in_use_pct": max(in_use_step(step, seed["code"]) for step, seed in zip(steps, seeds)),
+        "dac_backward_steps": sum(backward_steps(seed["current"]) for seed in seeds),
+        "dac_edge_codes": min(edge_distance(seed["code"]) for seed in seeds),
+        "calibration_failures": sum(seed["cal_fail"] or not seed["cal_done"] for seed in seeds),
+        "prediction_error_pct": abs(worst([seed["prediction_pct"] for seed in seeds])),
+        "ratio_per_kelvin_pct": drift,
+        "retrim_temperature_k": RETRIM_DRIFT_PCT / drift,
+    }
+
+
+# One seed
+
+def seed_run(runner, header, cells, folder, vdd, seed, drawn, state, vvp):
+    """DC sweep, the run at c0, the predicted curves, the bring-up and the confirming run of one seed."""
+    folder = pathlib.Path(folder) / f"seed_{seed}"
+    code0 = drawn["code"]
+    sweep = runner.submit("seed", dac_sweep, header, cells, folder / "dac", vdd, seed)
+    first = runner.submit("seed", rings_run, header, cells, code0, folder / f"code_{code0}", vdd, seed, state)
+    current = dac_current(sweep.result())
+    measured = {code0: first.result()}
+    print(f"seed {seed}: at code {code0} main {measured[code0][0] / 1e9:.5f} GHz, "
+          f"replica {measured[code0][1] / 1e9:.5f} GHz", flush=True)
+
+    # Predict both rings from the run at c0
+    main = predicted(measured[code0][0], current, code0, drawn["alpha_main"])
+    replica = predicted(measured[code0][1], current, code0, drawn["alpha_replica"])
+    refinements = 0
+    while True:
+        result = runner.call("seed", bringup_run, main, replica, folder / f"bringup_{refinements}", vvp)
+        code = result["code"]
+        if not 0 <= code < CODES:
+            raise RuntimeError(f"seed {seed}: the bring-up left code {code}, outside the DAC")
+        print(f"seed {seed}: bring-up gives code {code}, target {result['target']}, "
+              f"cal_done {int(result['cal_done'])}, cal_fail {int(result['cal_fail'])}", flush=True)
+
+        # Confirm at the code found
+        if code not in measured:
+            measured[code] = runner.call("seed", rings_run, header, cells, code, folder / f"code_{code}",
+                                         vdd, seed, state)
+        error = 100 * (measured[code][0] / TARGET - 1)
+        prediction = 100 * (main[code] / measured[code][0] - 1)
+        print(f"seed {seed}: at code {code} main {measured[code][0] / 1e9:.5f} GHz ({error:+.3f}%), "
+              f"predicted {main[code] / 1e9:.5f} GHz ({prediction:+.3f}%)", flush=True)
+
+        # Refine once when another code lies nearer 4 GHz
+        refined_main, local = refined({key: value[0] for key, value in measured.items()}, current,
+                                      drawn["alpha_main"], code)
+        better = nearest_code(refined_main)
+        if better == code or refinements == REFINEMENTS:
+            break
+        print(f"seed {seed}: code {better} lies nearer 4 GHz on the two measured points "
+              f"(slope {local:.3f}); bringing up again", flush=True)
+        refinements += 1
+        main = refined_main
+        replica, _ = refined({key: value[1] for key, value in measured.items()}, current,
+                             drawn["alpha_replica"], code)
+
+    return {"seed": seed, "code": code, "main": measured[code][0], "replica": measured[code][1],
+            "c0_main": measured[code0][0], "c0_replica": measured[code0][1], "current": current,
+            "alpha": drawn["alpha_main"], "cal_fail": result["cal_fail"], "cal_done": result["cal_done"],
+            "prediction_pct": prediction, "refinements": refinements, "runs": len(measured)}
+
+
+def as_drawn(runner, header, cells, folder, vdd, state):
+    """Slope of each ring against the DAC current, and the code nearest 4 GHz, as drawn."""
+    folder = pathlib.Path(folder) / "drawn"
+    sweep = runner.submit("drawn", dac_sweep, header, cells, folder / "dac", vdd, 0)
+    jobs = [runner.submit("drawn", rings_run, header, cells, code, folder / f"code_{code}", vdd, 0, state)
+            for code in ALPHA_CODES]
+    current = dac_current(sweep.result())
+    runs = [job.result() for job in jobs]
+    for code, (main, replica) in zip(ALPHA_CODES, runs):
+        print(f"as drawn: code {code} main {main / 1e9:.5f} GHz, replica {replica / 1e9:.5f} GHz", flush=True)
+    currents = [current[code] for code in ALPHA_CODES]
+    alpha_main = slope([run[0] for run in runs], currents)
+    alpha_replica = slope([run[1] for run in runs], currents)
+    code = nearest_code(predicted(runs[0][0], current, ALPHA_CODES[0], alpha_main))
+    print(f"as drawn: slope d ln f / d ln I {alpha_main:.4f} main, {alpha_replica:.4f} replica; "
+          f"code {code} predicted nearest 4 GHz", flush=True)
+    return {"code": code, "alpha_main": alpha_main, "alpha_replica": alpha_replica}
+
+
+def offsets(runner, header, cells, folder, vdd, code, seeds):
+    folder = pathlib.Path(folder) / "offsets"
+    _, c2c, common_mode = runner.call("offsets", blocks.c2c_offset_run, header, cells, code,
+                                      folder / "c2c", seeds)
+    _, sampler = runner.call("offsets", blocks.sampler_offset_run, header, cells, common_mode,
+                             folder / "sampler", vdd, seeds)
+    for seed, (one, other) in zip(seeds, zip(sampler, c2c)):
+        print(f"seed {seed}: sampler offset {1e3 * one:+.2f} mV, cml2cmos offset {1e3 * other:+.2f} mV")
+    return {"sampler_offset_sigma_mv": 1e3 * sigma(sampler),
+            "sampler_offset_worst_mv": 1e3 * worst(sampler),
+            "c2c_offset_sigma_mv": 1e3 * sigma(c2c),
+            "c2c_offset_worst_mv": 1e3 * worst(c2c)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--cores", type=int, default=CORES)
+    parser.add_argument("--seeds", type=int, default=blocks.SEED_COUNT, help="seeds 1 to this count")
+    args = parser.parse_args()
+
+    folder = pathlib.Path(args.folder or ROOT / "build" / "ring_mismatch" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, cells = spice.signoff_inputs(args.corner)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.all_corners()[args.corner]["vdd"])
+    seeds = blocks.seed_list(args.seeds)
+    kelvin = temperature(header)
+    print(f"ring_mismatch: corner {args.corner}, vdd {vdd} V, {kelvin:.2f} K, {len(seeds)} seeds, "
+          f"runs in {folder}", flush=True)
+    print(f"ring_mismatch: delvtrand of {1e3 * SIGMA:g} mV / sqrt(nfin) on every transistor, "
+          "drawn for each instance", flush=True)
+    started = time.time()
+
+    runner = blocks.Runner(args.cores)
+    results, failures = [], []
+    try:
+        # Reset state, the logic and the rings as drawn
+        state = runner.call("drawn", blocks.reset_state, header, cells, folder / "drawn")
+        vvp = bringup.compile_logic(folder / "logic")
+        drawn = as_drawn(runner, header, cells, folder, vdd, state)
+
+        # Every seed and the offsets
+        with concurrent.futures.ThreadPoolExecutor(len(seeds) + 1) as pool:
+            offset_job = pool.submit(offsets, runner, header, cells, folder, vdd, drawn["code"], seeds)
+            jobs = {seed: pool.submit(seed_run, runner, header, cells, folder, vdd, seed, drawn, state, vvp)
+                    for seed in seeds}
+            for seed, job in jobs.items():
+                try:
+                    results.append(job.result())
+                except Exception as error:
+                    failures.append(f"seed {seed}: {error}")
+                    print(f"seed {seed}: FAILED: {error}", flush=True)
+            try:
+                offset_figures = offset_job.result()
+            except Exception as error:
+                failures.append(f"offsets: {error}")
+    finally:
+        runner.close()
+    if failures:
+        print("ring_mismatch: failed:\n  " + "\n  ".join(failures), file=sys.stderr)
+        sys.exit(1)
+
+    # Figures over the seeds
+    figures = {"seeds": len(results), "sigma_one_fin_mv": 1e3 * SIGMA}
+    figures.update(summary(results, kelvin))
+    figures.update(offset_figures)
+    seed_cpu = runner.cpu.get("seed", 0.0) / 60
+    figures["cpu_minutes_per_seed"] = seed_cpu / len(results)
+    figures["cpu_minutes"] = lane.cpu_minutes()
+    refined_seeds = [result["seed"] for result in results if result["refinements"]]
+    print(f"ring_mismatch: the bring-up was repeated on refined curves for {len(refined_seeds)} of "
+          f"{len(results)} seeds ({', '.join(map(str, refined_seeds)) or 'none'})")
+    print(f"ring_mismatch: {sum(result['runs'] for result in results)} ring transients over the seeds; "
+          f"CPU minutes as drawn {runner.cpu.get('drawn', 0.0) / 60:.2f}, "
+          f"offsets {runner.cpu.get('offsets', 0.0) / 60:.2f}; wall {time.time() - started:.0f} s")
+    print(f"ring_mismatch bench at {args.corner} (schematic):")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,154 @@
+"""Ring mismatch bench checks."""
+
+import numpy as np
+import pytest
+
+from benches import ring_mismatch as bench
+
+CODES = np.arange(1024)
+
+
+def sweep(header=None, footer=None):
+    current = 20e-6 + 5e-9 * CODES
+    return {"codes": CODES.copy(),
+            "header_current": current if header is None else header,
+            "footer_current": -current if footer is None else footer}
+
+
+def test_dac_current_is_the_geometric_mean():
+    print("DAC current")
+    header = 30e-6 + 1e-9 * CODES
+    footer = 1.2 * header
+    current = bench.dac_current(sweep(header, -footer))
+    assert current == pytest.approx(np.sqrt(1.2) * header)
+
+
+@pytest.mark.parametrize("broken", [
+    {"codes": CODES[:-1]},
+    {"codes": CODES[::-1].copy()},
+    {"header_current": np.full(1024, np.nan)},
+    {"footer_current": np.concatenate([[1e-6], -np.ones(1023) * 1e-6])},
+    {"header_current": np.zeros(1024)},
+])
+def test_dac_current_refuses_a_garbled_sweep(broken):
+    print("garbled DAC sweep")
+    data = sweep()
+    data.update(broken)
+    with pytest.raises(ValueError):
+        bench.dac_current(data)
+    data = sweep()
+    del data["footer_current"]
+    with pytest.raises(ValueError):
+        bench.dac_current(data)
+
+
+def test_slope_and_prediction_follow_the_power_law():
+    print("power law")
+    current = 10e-6 * (1 + CODES / 1000)
+    frequency = 4e9 * (current / current[500]) ** 0.8
+    alpha = bench.slope((frequency[300], frequency[700]), (current[300], current[700]))
+    assert alpha == pytest.approx(0.8, rel=1e-9)
+    assert bench.slope((frequency[700], frequency[300]), (current[700], current[300])) == pytest.approx(0.8)
+    table = bench.predicted(frequency[300], current, 300, alpha)
+    assert table == pytest.approx(frequency, rel=1e-9)
+    assert bench.nearest_code(table) == 500
+    with pytest.raises(ValueError):
+        bench.slope((1e9, 2e9), (1e-6, 1e-6))
+    with pytest.raises(ValueError):
+        bench.slope((1e9, -2e9), (1e-6, 2e-6))
+
+
+def test_refined_curve_takes_the_slope_of_two_runs():
+    print("refined curve")
+    current = 10e-6 * (1 + CODES / 1000)
+    truth = 3.9e9 * (current / current[500]) ** 1.2
+    curve, alpha = bench.refined({500: truth[500], 540: truth[540]}, current, 0.6, 540)
+    assert alpha == pytest.approx(1.2)
+    assert curve == pytest.approx(truth)
+    alone, alpha = bench.refined({540: truth[540]}, current, 0.6, 540)
+    assert alpha == 0.6 and alone[540] == truth[540]
+
+
+def test_steps_backward_and_edge_codes():
+    print("DAC steps")
+    current = 20e-6 * (1 + 0.001 * CODES)
+    current[600] = current[599] * 0.999
+    steps = bench.step_pct(current, 1.0)
+    assert steps[0] == pytest.approx(0.1, rel=1e-6)
+    assert steps[599] == pytest.approx(-0.1, rel=1e-6)
+    assert steps[600] > 0.19
+    assert bench.step_pct(current, 0.5)[0] == pytest.approx(0.05, rel=1e-3)
+    assert bench.backward_steps(current) == 1
+    assert bench.in_use_step(steps, 650) == pytest.approx(steps[600])
+    assert bench.in_use_step(steps, 700) == pytest.approx(np.max(np.abs(steps[636:764])))
+    assert bench.in_use_step(steps, 800) < 0.1
+    assert bench.edge_distance(10) == 10 and bench.edge_distance(1000) == 23
+    with pytest.raises(ValueError):
+        bench.edge_distance(1024)
+
+
+def test_worst_and_sigma():
+    print("worst and sigma")
+    assert bench.worst([0.1, -0.3]) == -0.3
+    assert bench.worst([-0.3, 0.1]) == -0.3
+    assert bench.worst([0.4, -0.3]) == 0.4
+    assert bench.sigma([1.0, 3.0]) == pytest.approx(np.sqrt(2))
+    with pytest.raises(ValueError):
+        bench.worst([])
+    with pytest.raises(ValueError):
+        bench.sigma([1.0])
+
+
+def test_ring_frequency_of_a_clock():
+    print("ring frequency")
+    t = np.arange(0, 2.4e-9, 1e-13)
+    for frequency in (4e9, 3.8e9):
+        v = 0.35 + 0.35 * np.sin(2 * np.pi * frequency * t)
+        assert bench.ring_frequency(t, v, 0.7) == pytest.approx(frequency, rel=1e-5)
+    with pytest.raises(ValueError):
+        bench.ring_frequency(t, np.zeros_like(t), 0.7)
+
+
+def test_temperature_from_the_header():
+    print("temperature")
+    assert bench.temperature("* ss\n.temp 105\n.param vdd=0.665\n") == pytest.approx(378.15)
+    assert bench.temperature("* ff\n.TEMP 0\n") == pytest.approx(273.15)
+    with pytest.raises(ValueError):
+        bench.temperature("* no temperature\n.param vdd=0.7\n")
+
+
+def seed_result(seed, main, replica, code=512, prediction=0.0, cal_fail=False, cal_done=True):
+    current = 20e-6 * (1 + 0.0002 * CODES)
+    return {"seed": seed, "code": code, "main": main, "replica": replica, "c0_main": main,
+            "c0_replica": replica, "current": current, "alpha": 1.0, "cal_fail": cal_fail,
+            "cal_done": cal_done, "prediction_pct": prediction, "refinements": 0, "runs": 2}
+
+
+def test_summary_takes_the_worst_seed_in_either_order():
+    print("summary")
+    seeds = [seed_result(1, 4.004e9, 4.0e9 * 1.01, code=100, prediction=-0.05),
+             seed_result(2, 3.99e9, 3.99e9 / 1.02, code=900, prediction=0.02, cal_fail=True)]
+    for order in (seeds, seeds[::-1]):
+        figures = bench.summary(order, 300.0)
+        assert figures["frequency_error_pct"] == pytest.approx(0.25)
+        assert figures["main_replica_worst_pct"] == pytest.approx(2.0)
+        assert figures["ratio_per_kelvin_pct"] == pytest.approx(2.0 / 300)
+        assert figures["retrim_temperature_k"] == pytest.approx(15.0)
+        assert figures["dac_edge_codes"] == 100
+        assert figures["calibration_failures"] == 1
+        assert figures["prediction_error_pct"] == pytest.approx(0.05)
+        assert figures["dac_backward_steps"] == 0
+        assert figures["dac_step_max_pct"] == pytest.approx(100 * 0.0002 / (1 + 0.0002 * 0), rel=1e-3)
+
+
+def test_seed_netlist_keeps_the_sweep_copies(tmp_path):
+    print("seed netlist")
+    from sim import spice
+    _, cells = spice.signoff_inputs("tt")
+    definitions, top, cell_of = bench.seed_netlist(cells, 2)
+    assert cell_of["xlane.xdac"] == "idac_m2" and cell_of["xlane.xbias"] == "ibias_m2"
+    assert ".subckt idac_m2 " in definitions and ".subckt ibias_m2 " in definitions
+    assert top.startswith("xlane padp padn iref ") and top.endswith(" vdd 0 lane_m2_xlane")
+    assert cell_of["xlane.xctle"] == "ctle_m2_xlane_xctle"
+    drawn, top, cell_of = bench.seed_netlist(cells, 0)
+    assert drawn == "" and top.endswith(" lane") and cell_of["xlane.xdac"] == "idac"
