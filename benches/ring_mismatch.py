@@ -14,7 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import blocks, bringup, lane  # noqa: E402
+from benches import blocks, bringup, dac, lane  # noqa: E402
 from benches.blocks import bias_lines, initial_lines  # noqa: E402
 from model.ring import RingCurve  # noqa: E402
 from sim import measure, mismatch, spice, stimulus  # noqa: E402
@@ -133,11 +133,6 @@ def bringup_run(main, replica, folder, vvp):
     """The logic's bring-up on two ring tables, one frequency a code."""
     codes = np.arange(CODES)
     return bringup.bring_up(RingCurve(codes, main), RingCurve(codes, replica), folder, vvp=vvp)
-
-
-def dac_sweep(header, cells, folder, vdd, seed):
-    from benches import dac
-    return dac.sweep(header, cells, folder, vdd, seed)
 
 
 # Curves and DAC figures
@@ -264,7 +259,7 @@ def seed_run(runner, header, cells, folder, vdd, seed, drawn, state, vvp):
     """DC sweep, the run at c0, the predicted curves, the bring-up and the confirming run of one seed."""
     folder = pathlib.Path(folder) / f"seed_{seed}"
     code0 = drawn["code"]
-    sweep = runner.submit("seed", dac_sweep, header, cells, folder / "dac", vdd, seed)
+    sweep = runner.submit("seed", dac.sweep, header, cells, folder, vdd, seed)
     first = runner.submit("seed", rings_run, header, cells, code0, folder / f"code_{code0}", vdd, seed, state)
     current = dac_current(sweep.result())
     measured = {code0: first.result()}
@@ -314,7 +309,7 @@ def seed_run(runner, header, cells, folder, vdd, seed, drawn, state, vvp):
 def as_drawn(runner, header, cells, folder, vdd, state):
     """Slope of each ring against the DAC current, and the code nearest 4 GHz, as drawn."""
     folder = pathlib.Path(folder) / "drawn"
-    sweep = runner.submit("drawn", dac_sweep, header, cells, folder / "dac", vdd, 0)
+    sweep = runner.submit("drawn", dac.sweep, header, cells, folder, vdd, 0)
     jobs = [runner.submit("drawn", rings_run, header, cells, code, folder / f"code_{code}", vdd, 0, state)
             for code in ALPHA_CODES]
     current = dac_current(sweep.result())
