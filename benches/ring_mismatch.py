@@ -27,6 +27,9 @@ IN_USE = 64
 REFINEMENTS = 1
 STOP = blocks.REPLICA_STOP
 SETTLE = blocks.REPLICA_SETTLE
+SETTLED_STOP = 24e-9
+SETTLED_WINDOW = 2e-9
+SETTLED_TOLERANCE = 2e-4
 KELVIN = 273.15
 RETRIM_DRIFT_PCT = 0.1
 CORES = 2
@@ -92,19 +95,20 @@ def front_state(header, cells, definitions, cell_of, code, folder):
     return named
 
 
-def rings_deck(header, cells, definitions, top, code):
+def rings_deck(header, cells, definitions, top, code, stop=STOP, extra=()):
     """Both rings in their lane loads with the line idle."""
     lines = [f"Main ring and replica at code {code}", header, cells, definitions,
              f".include {ROOT / 'cells' / 'lane.spice'}"]
     lines += bias_lines(code) + IDLE_PADS + [top]
     lines += [f"Cload_{name} {name} 0 1f" for name in LOADS]
+    vectors = " ".join(["v(xlane.ck0)", "v(xlane.xrep.ck0)"] + [f"v({node})" for node in extra])
     analysis = [
         blocks.SOLVER,
-        f".tran 1p {STOP:.4g} 0 {blocks.MAX_STEP}",
+        f".tran 1p {stop:.4g} 0 {blocks.MAX_STEP}",
         ".control",
-        "save v(xlane.ck0) v(xlane.xrep.ck0)",
+        f"save {vectors}",
         "run",
-        "wrdata rings.dat v(xlane.ck0) v(xlane.xrep.ck0)",
+        f"wrdata rings.dat {vectors}",
         ".endc",
         ".end",
     ]
@@ -117,8 +121,18 @@ def ring_frequency(t, v, vdd, settle=SETTLE):
     return 1 / measure.mean_period(rising[rising > settle], minimum=3)
 
 
+def period_drift(t, v, vdd, settle=SETTLE):
+    """Mean period of the second half of the edges against the first, less one."""
+    rising = measure.edges(t, v, vdd / 2, +1)
+    rising = rising[rising > settle]
+    half = rising.size // 2
+    if half < 2:
+        raise ValueError(f"{rising.size} edges after settling, too few for a drift")
+    return measure.mean_period(rising[half:]) / measure.mean_period(rising[:half + 1]) - 1
+
+
 def rings_run(header, cells, code, folder, vdd, seed, state):
-    """Main ring and replica frequencies of one seed at one code."""
+    """Main ring and replica frequencies of one seed at one code, and the main ring's period drift."""
     folder = pathlib.Path(folder)
     definitions, top, cell_of = seed_netlist(cells, seed)
     front = front_state(header, cells, definitions, cell_of, code, folder)
@@ -126,13 +140,41 @@ def rings_run(header, cells, code, folder, vdd, seed, state):
     body, analysis = rings_deck(header, cells, definitions, top, code)
     spice.run(body + initial_lines(guess) + analysis, folder, "rings", RUN_GUARD)
     data = spice.read_wrdata(folder / "rings.dat", ["main", "replica"])
-    return ring_frequency(data["x"], data["main"], vdd), ring_frequency(data["x"], data["replica"], vdd)
+    t = data["x"]
+    return (ring_frequency(t, data["main"], vdd), ring_frequency(t, data["replica"], vdd),
+            period_drift(t, data["main"], vdd))
 
 
-def bringup_run(main, replica, folder, vvp):
-    """The logic's bring-up on two ring tables, one frequency a code."""
-    codes = np.arange(CODES)
-    return bringup.bring_up(RingCurve(codes, main), RingCurve(codes, replica), folder, vvp=vvp)
+def settling(header, cells, code, folder, vdd, state):
+    """Settled frequency of the main ring as drawn against its frequency in a short run.
+
+    When the rings start, the charge on the starving gates changes and kicks both bias lines by a
+    fraction of a millivolt, which the weak-inversion masters restore through 2 pF over about
+    10 ns. A short run therefore reads both rings fast (0.4 % at tt), and every short run is
+    scaled by this one factor, taken at the corner's nominal code as drawn.
+    """
+    folder = pathlib.Path(folder)
+    definitions, top, cell_of = seed_netlist(cells, 0)
+    front = front_state(header, cells, definitions, cell_of, code, folder)
+    guess = lane.lane_guess(state, front)
+    body, analysis = rings_deck(header, cells, definitions, top, code, SETTLED_STOP)
+    spice.run(body + initial_lines(guess) + analysis, folder, "rings", RUN_GUARD)
+    data = spice.read_wrdata(folder / "rings.dat", ["main", "replica"])
+    t = data["x"]
+
+    # Check the last two windows agree
+    rising = measure.edges(t, data["main"], vdd / 2, +1)
+    late = SETTLED_STOP - SETTLED_WINDOW
+    early = late - SETTLED_WINDOW
+    last = measure.mean_period(rising[rising >= late], minimum=3)
+    before = measure.mean_period(rising[(rising >= early) & (rising < late)], minimum=3)
+    drift = last / before - 1
+    if abs(drift) > SETTLED_TOLERANCE:
+        raise RuntimeError(f"the rings as drawn are still drifting {100 * drift:+.4f}% a window "
+                           f"after {SETTLED_STOP * 1e9:.0f} ns at code {code}")
+    short = t <= STOP
+    fast = ring_frequency(t[short], data["main"][short], vdd)
+    return (1 / last) / fast, 1 / last, drift
 
 
 # Curves and DAC figures
@@ -259,12 +301,23 @@ def seed_run(runner, header, cells, folder, vdd, seed, drawn, state, vvp):
     """DC sweep, the run at c0, the predicted curves, the bring-up and the confirming run of one seed."""
     folder = pathlib.Path(folder) / f"seed_{seed}"
     code0 = drawn["code"]
-    sweep = runner.submit("seed", dac.sweep, header, cells, folder, vdd, seed)
-    first = runner.submit("seed", rings_run, header, cells, code0, folder / f"code_{code0}", vdd, seed, state)
+
+    def rings(code):
+        return runner.submit("seed", rings_run, header, cells, code, folder / f"code_{code}", vdd, seed, state)
+
+    sweep = runner.submit("seed", dac.sweep, header, cells, folder, vdd, seed, priority=1)
+    first = rings(code0)
+    factor = drawn["settling"].result()
+
+    def scaled(job):
+        main, replica, drift = job.result()
+        return factor * main, factor * replica, drift
+
     current = dac_current(sweep.result())
-    measured = {code0: first.result()}
+    measured = {code0: scaled(first)}
     print(f"seed {seed}: at code {code0} main {measured[code0][0] / 1e9:.5f} GHz, "
-          f"replica {measured[code0][1] / 1e9:.5f} GHz", flush=True)
+          f"replica {measured[code0][1] / 1e9:.5f} GHz, period drift {100 * measured[code0][2]:+.3f}%",
+          flush=True)
 
     # Predict both rings from the run at c0
     main = predicted(measured[code0][0], current, code0, drawn["alpha_main"])
@@ -280,12 +333,12 @@ def seed_run(runner, header, cells, folder, vdd, seed, drawn, state, vvp):
 
         # Confirm at the code found
         if code not in measured:
-            measured[code] = runner.call("seed", rings_run, header, cells, code, folder / f"code_{code}",
-                                         vdd, seed, state)
+            measured[code] = scaled(rings(code))
         error = 100 * (measured[code][0] / TARGET - 1)
         prediction = 100 * (main[code] / measured[code][0] - 1)
         print(f"seed {seed}: at code {code} main {measured[code][0] / 1e9:.5f} GHz ({error:+.3f}%), "
-              f"predicted {main[code] / 1e9:.5f} GHz ({prediction:+.3f}%)", flush=True)
+              f"predicted {main[code] / 1e9:.5f} GHz ({prediction:+.3f}%), "
+              f"period drift {100 * measured[code][2]:+.3f}%", flush=True)
 
         # Refine once when another code lies nearer 4 GHz
         refined_main, local = refined({key: value[0] for key, value in measured.items()}, current,
@@ -307,22 +360,33 @@ def seed_run(runner, header, cells, folder, vdd, seed, drawn, state, vvp):
 
 
 def as_drawn(runner, header, cells, folder, vdd, state):
-    """Slope of each ring against the DAC current, and the code nearest 4 GHz, as drawn."""
+    """Slope of each ring against the DAC current, the code nearest 4 GHz and the settled bias, as drawn."""
     folder = pathlib.Path(folder) / "drawn"
     sweep = runner.submit("drawn", dac.sweep, header, cells, folder, vdd, 0)
     jobs = [runner.submit("drawn", rings_run, header, cells, code, folder / f"code_{code}", vdd, 0, state)
             for code in ALPHA_CODES]
     current = dac_current(sweep.result())
     runs = [job.result() for job in jobs]
-    for code, (main, replica) in zip(ALPHA_CODES, runs):
-        print(f"as drawn: code {code} main {main / 1e9:.5f} GHz, replica {replica / 1e9:.5f} GHz", flush=True)
+    for code, (main, replica, _) in zip(ALPHA_CODES, runs):
+        print(f"as drawn: code {code} main {main / 1e9:.5f} GHz, replica {replica / 1e9:.5f} GHz "
+              "in a short run", flush=True)
     currents = [current[code] for code in ALPHA_CODES]
     alpha_main = slope([run[0] for run in runs], currents)
     alpha_replica = slope([run[1] for run in runs], currents)
     code = nearest_code(predicted(runs[0][0], current, ALPHA_CODES[0], alpha_main))
     print(f"as drawn: slope d ln f / d ln I {alpha_main:.4f} main, {alpha_replica:.4f} replica; "
           f"code {code} predicted nearest 4 GHz", flush=True)
+
     return {"code": code, "alpha_main": alpha_main, "alpha_replica": alpha_replica}
+
+
+def settled(runner, header, cells, folder, vdd, code, state):
+    factor, frequency, drift = runner.call("drawn", settling, header, cells, code,
+                                           pathlib.Path(folder) / "drawn" / "settled", vdd, state, priority=-1)
+    print(f"as drawn: after {SETTLED_STOP * 1e9:.0f} ns at code {code} the main ring runs at "
+          f"{frequency / 1e9:.5f} GHz ({100 * drift:+.4f}% period drift over the last window), "
+          f"{100 * (factor - 1):+.3f}% from its short run; every short run is scaled by that", flush=True)
+    return factor
 
 
 def offsets(runner, header, cells, folder, vdd, code, seeds):
@@ -368,7 +432,8 @@ def main():
         drawn = as_drawn(runner, header, cells, folder, vdd, state)
 
         # Every seed and the offsets
-        with concurrent.futures.ThreadPoolExecutor(len(seeds) + 1) as pool:
+        with concurrent.futures.ThreadPoolExecutor(len(seeds) + 2) as pool:
+            drawn["settling"] = pool.submit(settled, runner, header, cells, folder, vdd, drawn["code"], state)
             offset_job = pool.submit(offsets, runner, header, cells, folder, vdd, drawn["code"], seeds)
             jobs = {seed: pool.submit(seed_run, runner, header, cells, folder, vdd, seed, drawn, state, vvp)
                     for seed in seeds}

@@ -152,3 +152,17 @@ def test_seed_netlist_keeps_the_sweep_copies(tmp_path):
     assert cell_of["xlane.xctle"] == "ctle_m2_xlane_xctle"
     drawn, top, cell_of = bench.seed_netlist(cells, 0)
     assert drawn == "" and top.endswith(" lane") and cell_of["xlane.xdac"] == "idac"
+
+
+def test_period_drift_of_a_slowing_clock():
+    print("period drift")
+    t = np.arange(0, 2.4e-9, 1e-13)
+    steady = 0.35 + 0.35 * np.sin(2 * np.pi * 4e9 * t)
+    assert abs(bench.period_drift(t, steady, 0.7)) < 1e-5
+    for rate in (0.02, -0.02):
+        phase = 2 * np.pi * 4e9 * (t - rate / 2 * t ** 2 / 2.4e-9)
+        drift = bench.period_drift(t, 0.35 + 0.35 * np.sin(phase), 0.7)
+        assert np.sign(drift) == np.sign(rate) and 0.005 < abs(drift) < 0.02
+    with pytest.raises(ValueError):
+        bench.period_drift(t[:3000], steady[:3000], 0.7)
+
