@@ -177,6 +177,12 @@ def settling(header, cells, code, folder, vdd, state):
     return (1 / last) / fast, 1 / last, drift
 
 
+def bringup_run(main, replica, folder, vvp):
+    """The logic's bring-up on two ring tables, one frequency a code."""
+    codes = np.arange(CODES)
+    return bringup.bring_up(RingCurve(codes, main), RingCurve(codes, replica), folder, vvp=vvp)
+
+
 # Curves and DAC figures
 
 def dac_current(sweep):

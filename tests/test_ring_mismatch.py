@@ -166,3 +166,14 @@ def test_period_drift_of_a_slowing_clock():
     with pytest.raises(ValueError):
         bench.period_drift(t[:3000], steady[:3000], 0.7)
 
+
+
+def test_bringup_on_predicted_tables(tmp_path):
+    print("bring-up in Icarus on two predicted tables")
+    from benches import bringup
+    current = 20e-6 * (1 + 0.001 * CODES)
+    main = bench.predicted(4e9, current, 500, 1.0)
+    replica = 1.02 * main
+    result = bench.bringup_run(main, replica, tmp_path, bringup.compile_logic(tmp_path))
+    assert result["cal_done"] and not result["cal_fail"]
+    assert abs(result["code"] - 500) <= 1
