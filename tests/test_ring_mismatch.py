@@ -177,3 +177,45 @@ def test_bringup_on_predicted_tables(tmp_path):
     result = bench.bringup_run(main, replica, tmp_path, bringup.compile_logic(tmp_path))
     assert result["cal_done"] and not result["cal_fail"]
     assert abs(result["code"] - 500) <= 1
+
+
+class Immediate:
+    """Runner stand-in that runs every job at once in this process."""
+
+    def __init__(self):
+        self.cpu = {}
+
+    def submit(self, part, function, *args, priority=0):
+        from concurrent.futures import Future
+        result = Future()
+        result.set_result(function(*args))
+        return result
+
+    def call(self, part, function, *args, priority=0):
+        return function(*args)
+
+
+def test_seed_pipeline_on_synthetic_rings(tmp_path, monkeypatch):
+    print("one seed through the pipeline, rings from a formula")
+    from concurrent.futures import Future
+    from benches import bringup
+    current = 20e-6 * (1 + 0.0005 * CODES)
+
+    def rings(header, cells, code, folder, vdd, seed, state):
+        main = 4.1e9 * (current[code] / current[500]) ** 0.9
+        return main, main / 1.01, 0.001
+
+    monkeypatch.setattr(bench, "rings_run", rings)
+    monkeypatch.setattr(bench.dac, "sweep", lambda *args: {"codes": CODES, "header_current": current,
+                                                           "footer_current": current})
+    factor = Future()
+    factor.set_result(0.99)
+    drawn = {"code": 520, "alpha_main": 0.8, "alpha_replica": 0.8, "settling": factor}
+    result = bench.seed_run(Immediate(), "", "", tmp_path, 0.7, 1, drawn, {},
+                            bringup.compile_logic(tmp_path / "logic"))
+    assert abs(result["main"] / 4e9 - 1) < 0.0005
+    assert result["refinements"] <= 1 and result["cal_done"] and not result["cal_fail"]
+    assert result["c0_main"] == pytest.approx(0.99 * 4.1e9 * (current[520] / current[500]) ** 0.9)
+    figures = bench.summary([result, dict(result, seed=2)], 300.0)
+    assert figures["main_replica_worst_pct"] == pytest.approx(1.0)
+    assert figures["frequency_error_pct"] < 0.05
