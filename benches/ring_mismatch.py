@@ -150,7 +150,7 @@ def settling(header, cells, code, folder, vdd, state):
 
     When the rings start, the charge on the starving gates changes and kicks both bias lines by a
     fraction of a millivolt, which the weak-inversion masters restore through 2 pF over about
-    10 ns. A short run therefore reads both rings fast (0.4 % at tt), and every short run is
+    10 ns. A short run therefore reads both rings fast (0.38 % at tt), and every short run is
     scaled by this one factor, taken at the corner's nominal code as drawn.
     """
     folder = pathlib.Path(folder)

@@ -11,4 +11,4 @@ The ring mismatch bench first read each ring's frequency from a 2.4 ns run that 
 
 The operating point puts `vbn` at 321.412 mV and `vbp` at 380.939 mV. When the rings start, the charge on the starving gates changes, and both bias lines are kicked by a fraction of a millivolt. The weak-inversion masters pull them back through the 2 pF decoupling with a time constant near 9 ns, so the settled lines sit within 0.03 mV of the operating point. Starting the short runs from the settled lines therefore changes nothing, because the kick comes after the start.
 
-The bench now runs both rings as drawn for 24 ns at the corner's nominal code and scales every short run by the ratio of the last 2 ns to the short run's own window. At tt that factor is −0.4%. The bench fails if the period still moves by more than 0.02% between the last two 2 ns windows. The factor is taken as drawn and applied to every seed, so a seed-to-seed difference in the kick is not measured. The lane and the block measurements' replica runs are shorter than the settling too, so their ring frequencies read fast by a similar amount.
+The bench now runs both rings as drawn for 24 ns at the corner's nominal code and scales every short run by the ratio of the last 2 ns to the short run's own window. At tt and code 666 that factor is −0.379%. The bench fails if the period still moves by more than 0.02% between the last two 2 ns windows. The factor is taken as drawn and applied to every seed, so a seed-to-seed difference in the kick is not measured. The lane and the block measurements' replica runs are shorter than the settling too, so their ring frequencies read fast by a similar amount.
