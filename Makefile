@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep clean
+.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch clean
 
 all: build
 
@@ -69,6 +69,9 @@ common-mode-sweep:
 
 phase-step-sweep:
 	$(PYTHON) benches/phase_step.py --corner $(CORNER) $(if $(CODE),--code $(CODE)) $(if $(FINE),--fine)
+
+ring-mismatch:
+	$(PYTHON) benches/ring_mismatch.py --corner $(CORNER) --folder build/ring_mismatch/$(CORNER)
 
 channel-plot:
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png
