@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export MPLBACKEND = Agg
 
-.PHONY: all build test lane lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match clean
+.PHONY: all build test lane lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match crossed-corners clean
 
 all: build
 
@@ -45,6 +45,9 @@ realign:
 
 replica-match:
 	$(PYTHON) benches/replica_match.py --corner $(CORNER)
+
+crossed-corners:
+	$(PYTHON) benches/crossed_corners.py --corner all --cores 2
 
 channel-plot:
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png

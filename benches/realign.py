@@ -225,7 +225,9 @@ def main():
     ring_edges = None
     if "2" in args.parts or "4" in args.parts:
         print("realign: part 4, start-up without initial conditions", flush=True)
-        corners = ["tt", "ss", "ff"] if "4" in args.parts else [args.corner]
+        # A crossed corner starts only its own ring, since the locked corners have no code here
+        locked = "4" in args.parts and args.corner in SWEEP_CODES
+        corners = list(SWEEP_CODES) if locked else [args.corner]
         jobs = {c: (args.corner == c and code) or SWEEP_CODES[c] for c in corners}
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
             runs = {c: pool.submit(free_run_edges, c, jobs[c], workdir, f"start_{c}") for c in corners}

@@ -83,9 +83,9 @@ def run_code(corner, code, workdir):
     return code, 1.0 / period, current * vdd
 
 
-def sweep(corner, codes, workdir, results):
+def sweep(corner, codes, workdir, results, jobs=2):
     todo = [code for code in codes if code not in results]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         for code, freq, power in pool.map(lambda c: run_code(corner, c, workdir), todo):
             results[code] = (freq, power)
             print(f"  code {code:4d}: {freq / 1e9:.4f} GHz, {power * 1e3:.3f} mW", flush=True)
@@ -105,13 +105,14 @@ def main():
     parser.add_argument("--corner", default="tt", choices=spice.corner_names())
     parser.add_argument("--workdir", help="folder for the ngspice runs (default: a new temporary folder)")
     parser.add_argument("--no-doc", action="store_true", help="do not write doc/ring_sweep_<corner>.md")
+    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice runs at once")
     args = parser.parse_args()
     workdir = args.workdir or tempfile.mkdtemp(prefix=f"ring_sweep_{args.corner}_")
 
     # Coarse sweep
     print(f"ring_sweep {args.corner}: coarse codes in {workdir}", flush=True)
     results = {}
-    sweep(args.corner, COARSE_CODES, workdir, results)
+    sweep(args.corner, COARSE_CODES, workdir, results, args.jobs)
     estimate = crossing_code(results)
     if estimate is None:
         print("ring_sweep: 4 GHz is outside the coarse sweep", flush=True)
@@ -121,7 +122,7 @@ def main():
     centre = int(round(estimate))
     fine = [code for code in range(centre - 2, centre + 2) if 0 < code < 1024]
     print(f"ring_sweep {args.corner}: fine codes {fine[0]} to {fine[-1]}", flush=True)
-    sweep(args.corner, fine, workdir, results)
+    sweep(args.corner, fine, workdir, results, args.jobs)
 
     # 4 GHz code and step
     fine_freqs = np.array([results[c][0] for c in fine])
