@@ -53,7 +53,8 @@ RING_TARGET_GHZ = 4.0
 # Bench order, longest chain first; realign takes its code from the ring sweep
 BENCHES = ("ring", "realign", "demux", "sampler", "ctle", "input", "channel")
 AFTER = {"realign": "ring"}
-PARALLEL = {"ring": 2, "realign": 2}
+# The realignment's two parts run one after the other, so it takes one core
+PARALLEL = {"ring": 2}
 
 
 @dataclasses.dataclass
@@ -65,7 +66,8 @@ class Check:
     low: float = None
     high: float = None
     basis: str = "report"
-    digits: int = 3
+    form: str = ".3g"
+    flag: bool = False
 
     def judge(self, value):
         """Verdict on one figure: pass, FAIL, missing (a failure) or, for a report row, blank."""
@@ -79,6 +81,10 @@ class Check:
         return "pass" if ok else "FAIL"
 
     def limit(self):
+        if self.flag:
+            return "yes"
+        if self.low is not None and self.low == self.high:
+            return f"exactly {self.low:g}"
         if self.low is not None and self.high is not None:
             return f"{self.low:g} to {self.high:g}"
         if self.low is not None:
@@ -105,49 +111,56 @@ def checks(limits=None):
         return spec_row(name, limits)
 
     ui_ps = realign.UI * 1e12
+    clock_to_q = sampler_bench.MAX_DELAY * 1e12
+    margin = demux_bench.REQUIRED_MARGIN * 1e12
     rows = [
-        Check("channel", "channel.sp", "loss_4ghz_db", "Loss at 4 GHz (dB)", *spec("channel_loss"), "spec"),
+        Check("channel", "channel.sp", "loss_4ghz_db", "Loss at 4 GHz (dB)", *spec("channel_loss"), "spec",
+              ".2f"),
         Check("input", "input.sp", "return_loss_db", "Return loss, 100 MHz to 4 GHz (dB)",
-              *spec("return_loss"), "spec"),
+              *spec("return_loss"), "spec", ".2f"),
         Check("input", "input.sp", "return_loss_db", "Return loss, stretch (dB)",
-              *spec("return_loss_stretch"), "stretch"),
-        Check("input", "input.sp", "pad_cm_mv", "Pad common mode (mV)", digits=4),
-        Check("ctle", "ctle.sp", "boost_db", "Boost at 4 GHz over DC (dB)", *spec("ctle_boost"), "spec"),
-        Check("ctle", "ctle.sp", "dc_gain_db", "DC gain (dB)"),
-        Check("ctle", "ctle.sp", "tail_vds_mv", "Tail drain-source voltage (mV)"),
-        Check("ctle", "ctle.sp", "output_cm_mv", "Output common mode (mV)"),
+              *spec("return_loss_stretch"), "stretch", ".2f"),
+        Check("input", "input.sp", "pad_cm_mv", "Pad common mode (mV)", form=".0f"),
+        Check("ctle", "ctle.sp", "boost_db", "Boost at 4 GHz over DC (dB)", *spec("ctle_boost"), "spec", ".2f"),
+        Check("ctle", "ctle.sp", "dc_gain_db", "DC gain (dB)", form=".2f"),
+        Check("ctle", "ctle.sp", "tail_vds_mv", "Tail drain-source voltage (mV)", form=".0f"),
+        Check("ctle", "ctle.sp", "output_cm_mv", "Output common mode (mV)", form=".0f"),
         Check("sampler", "sampler_bench.py", "sampler.wrong_decisions_cm450mv",
-              "Wrong decisions at 0.45 V common mode", None, 0, "function"),
+              "Wrong decisions at 0.45 V common mode", 0, 0, "function"),
         Check("sampler", "sampler_bench.py", "sampler.wrong_decisions_cm550mv",
-              "Wrong decisions at 0.55 V common mode", None, 0, "function"),
+              "Wrong decisions at 0.55 V common mode", 0, 0, "function"),
         Check("sampler", "sampler_bench.py", "sampler.clk_to_q_10mv_cm450mv_ps",
-              "Clock to q at 10 mV, 0.45 V (ps)", None, sampler_bench.MAX_DELAY * 1e12, "function"),
+              "Clock to q at 10 mV, 0.45 V (ps)", None, clock_to_q, "function", ".1f"),
         Check("sampler", "sampler_bench.py", "sampler.clk_to_q_10mv_cm550mv_ps",
-              "Clock to q at 10 mV, 0.55 V (ps)", None, sampler_bench.MAX_DELAY * 1e12, "function"),
+              "Clock to q at 10 mV, 0.55 V (ps)", None, clock_to_q, "function", ".1f"),
         Check("demux", "demux_bench.py", "demux.words_checked", "Words checked", 8, None, "function"),
-        Check("demux", "demux_bench.py", "demux.word_errors", "Wrong words", None, 0, "function"),
+        Check("demux", "demux_bench.py", "demux.word_errors", "Wrong words", 0, 0, "function"),
         Check("demux", "demux_bench.py", "demux.setup_margin_met",
-              f"Words right with wck {demux_bench.REQUIRED_MARGIN * 1e12:.0f} ps early", 1, None, "function"),
+              f"Words right with wck {margin:.0f} ps early", 1, 1, "function", flag=True),
         Check("demux", "demux_bench.py", "demux.hold_margin_met",
-              f"Words right with wck {demux_bench.REQUIRED_MARGIN * 1e12:.0f} ps late", 1, None, "function"),
-        Check("div8", "demux_bench.py", "demux.wck_period_ps", "Word clock period (ps)", digits=4),
-        Check("demux", "demux_bench.py", "demux.setup_slack_ps", "Word register setup slack (ps)"),
-        Check("demux", "demux_bench.py", "demux.hold_slack_ps", "Word register hold slack (ps)"),
-        Check("ring", "ring_sweep.py", "reaches_4ghz", "4 GHz within the codes swept", 1, None, "function"),
-        Check("ring", "ring_sweep.py", "code_4ghz", "Code nearest 4 GHz", digits=4),
+              f"Words right with wck {margin:.0f} ps late", 1, 1, "function", flag=True),
+        Check("div8", "demux_bench.py", "demux.wck_period_ps", "Word clock period (ps)", form=".1f"),
+        Check("demux", "demux_bench.py", "demux.setup_slack_ps", "Word register setup slack (ps)", form=".1f"),
+        Check("demux", "demux_bench.py", "demux.hold_slack_ps", "Word register hold slack (ps)", form=".1f"),
+        Check("ring", "ring_sweep.py", "reaches_4ghz", "4 GHz within the codes swept", 1, 1, "function",
+              flag=True),
+        Check("ring", "ring_sweep.py", "code_4ghz", "Code nearest 4 GHz", form=".0f"),
         Check("DAC", "ring_sweep.py", "codes_from_end", "Codes from 4 GHz to the nearer end",
-              CODE_MARGIN, None, "target"),
-        Check("DAC", "ring_sweep.py", "step_pct", "Largest step near 4 GHz (%)", None, DAC_STEP_PCT, "target"),
-        Check("DAC", "ring_sweep.py", "monotonic", "Frequency rises with every code swept", 1, None, "target"),
-        Check("ring", "ring_sweep.py", "low_code_ghz", f"Frequency at code {min_code()} (GHz)", digits=4),
-        Check("ring", "ring_sweep.py", "top_code_ghz", f"Frequency at code {CODE_TOP} (GHz)", digits=4),
-        Check("ring", "realign.py", "started", "Ring starts from rst", 1, None, "function"),
-        Check("ring", "realign.py", "swing_fraction", "Free-running swing over the supply", 0.9, None, "function"),
-        Check("ring", "realign.py", "freq_ghz", "Free-running frequency at that code (GHz)", digits=4),
+              CODE_MARGIN, None, "target", ".0f"),
+        Check("DAC", "ring_sweep.py", "step_pct", "Largest step near 4 GHz (%)", None, DAC_STEP_PCT, "target",
+              ".4f"),
+        Check("DAC", "ring_sweep.py", "monotonic", "Frequency rises with every code swept", 1, 1, "target",
+              flag=True),
+        Check("ring", "ring_sweep.py", "low_code_ghz", f"Frequency at code {min_code()} (GHz)", form=".3f"),
+        Check("ring", "ring_sweep.py", "top_code_ghz", f"Frequency at code {CODE_TOP} (GHz)", form=".3f"),
+        Check("ring", "realign.py", "started", "Ring starts from rst", 1, 1, "function", flag=True),
+        Check("ring", "realign.py", "swing_fraction", "Free-running swing over the supply", 0.9, None, "function",
+              ".3f"),
+        Check("ring", "realign.py", "freq_ghz", "Free-running frequency at that code (GHz)", form=".3f"),
         Check("realign", "realign.py", "count_difference", "ck0 less ck180 edges in burst 2",
               0, 0, "function"),
         Check("realign", "realign.py", "narrowest_ps", "Narrowest ck0 or ck180 pulse (ps)",
-              0.3 * ui_ps, None, "function"),
+              0.3 * ui_ps, None, "function", ".1f"),
         Check("realign", "realign.py", "capture_transition", "Transition where burst 2 is captured"),
     ]
     return rows
@@ -411,12 +424,14 @@ def verdicts(finished, corners, rows):
     return table, ok
 
 
-def format_value(value, digits=3):
+def format_value(value, form=".3g", flag=False):
     if value is None:
         return "none"
-    if float(value).is_integer() and abs(value) < 1e6:
+    if flag:
+        return {1: "yes", 0: "no"}.get(value, f"{value:g}")
+    if form == ".3g" and float(value).is_integer() and abs(value) < 1e6:
         return f"{int(value)}"
-    return f"{value:.{digits}g}"
+    return f"{value:{form}}"
 
 
 def print_results(finished, corners, rows):
@@ -495,7 +510,7 @@ def cell(record, check, failed_bench):
     verdict = check.judge(value)
     if value is None:
         return "**missing**" if check.basis != "report" or failed_bench else "none"
-    text = format_value(value, check.digits)
+    text = format_value(value, check.form, check.flag)
     if verdict == "FAIL":
         return f"**{text} FAIL**"
     if verdict == "not met":
@@ -548,9 +563,17 @@ def write_doc(records, rows, path=DOC):
         lines.append(f"| {check.block} | {check.bench} | {check.label} | {limit} | " + " | ".join(values) + " |")
     lines += [
         "",
-        "The realignment runs parts 3 and 4 of `benches/realign.py` at the code that the ring sweep found "
-        "at the same corner: the ring starts from `rst` with no initial condition, and two bursts follow "
-        "with 16 UI of idle and a 0.5 UI step between them.",
+        "The specification sets the CTLE boost at the slow corner only. It is held at every crossing here, "
+        "because two of them put the slow transistors at the slow supply with other passives or temperature.",
+        "",
+        "The ring sweep runs the replica configuration of `benches/ring_sweep.py` with the idac as it stands "
+        "in `cells/`. The realignment runs parts 3 and 4 of `benches/realign.py` at the code nearest 4 GHz "
+        "from the sweep at the same corner. The ring starts from `rst` with no initial condition, and two "
+        "bursts follow with 16 UI of idle and a 0.5 UI step between them.",
+        "",
+        "Note that the sampler bench drives the samplers from ideal sources through 300 Ω and contains no "
+        "cml2cmos. At these corners the cml2cmos appears only as a load in the input and ctle decks, where "
+        "its output is not checked.",
         "",
         "## Runs",
         "",
@@ -594,6 +617,8 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build" / "crossed_corners"), help="run folder")
     parser.add_argument("--no-doc", action="store_true", help="leave doc/crossed_corners.md as it is")
     parser.add_argument("--deck", choices=list(DECKS), help="run one sign-off deck and print its figures")
+    parser.add_argument("--render", action="store_true",
+                        help="rewrite doc/crossed_corners.md from the figures it keeps, without a run")
     args = parser.parse_args()
     if args.cores < 1:
         parser.error("--cores must be at least 1")
@@ -608,6 +633,13 @@ def main():
     records = {}
     if not args.no_doc and DOC.exists():
         records = read_records(DOC.read_text())
+
+    # Rewrite the document alone
+    if args.render:
+        if not records:
+            parser.error(f"{DOC.relative_to(ROOT)} keeps no figures to render")
+        write_doc(records, checks())
+        return 0
 
     # Run every bench at every corner asked for
     corners = corner_list(args.corner)
