@@ -28,7 +28,7 @@ LOCKED = ("tt", "ss", "ff")
 CROSSED = tuple(spice.CROSSED_CORNERS)
 DATA_MARK = "crossed-corners data:"
 
-# A hung ngspice run is stopped after this; no bench comes near it
+# Guard against a hung run only, far beyond any bench's time
 GUARD_SECONDS = 4 * 3600
 
 DECKS = {
@@ -43,16 +43,19 @@ UNSET = -900
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", re.M)
 CODE_LINE = re.compile(r"^\s*code\s+(\d+):\s*(\S+)\s*GHz", re.M)
 
-# DAC targets of the idac: 4 GHz at least 64 codes from either end, monotonic, steps at most 0.1%
+# Targets of the idac near 4 GHz
 CODE_TOP = 1023
 CODE_MARGIN = 64
 DAC_STEP_PCT = 0.1
 
 RING_TARGET_GHZ = 4.0
 
-# Bench order, longest chain first; realign takes its code from the ring sweep
+# Bench order, longest chain first
 BENCHES = ("ring", "realign", "demux", "sampler", "ctle", "input", "channel")
+
+# The realignment runs at the code that the ring sweep found
 AFTER = {"realign": "ring"}
+
 # The realignment's two parts run one after the other, so it takes one core
 PARALLEL = {"ring": 2}
 
