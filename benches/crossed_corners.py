@@ -586,7 +586,7 @@ def write_doc(records, rows, path=DOC):
     for corner in corners:
         record = records.get(corner)
         if record is None:
-            lines.append(f"| {corner} | not run | | | | |")
+            lines.append(f"| {corner} | not run | | | | `benches/crossed_corners.py --corner {corner}` fills this column |")
             continue
         failed = ", ".join(bench for bench, status in record["exits"].items() if status != 0) or "none"
         notes = "; ".join(f"{bench}: {note}" for bench, note in record.get("notes", {}).items())
