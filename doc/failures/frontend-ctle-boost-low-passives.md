@@ -1,6 +1,6 @@
 # CTLE boost below 5 dB with low passives
 
-The `ctle` deck gave 4.42 dB of boost at 4 GHz over DC at the ss_rc_low crossing (ss, 0.665 V, 105 °C, R and C × 0.85), against the specification's 5 dB. The figure comes from `make crossed-corners` (schematic, ngspice). The same deck gives 6.57 dB at the locked ss corner, where R and C are × 1.15, and 5.51 dB at ff_hot (ff, 0.665 V, 105 °C, × 0.85).
+The `ctle` deck gave 4.42 dB of boost at 4 GHz over DC at the ss_rc_low crossing (ss, 0.665 V, 105 °C, R and C × 0.85), against the specification's 5 dB. The figure comes from `make crossed-corners` (schematic, ngspice). In the same runs the deck gives 6.59 dB at the locked ss corner, where R and C are × 1.15, and 5.51 dB at ff_hot (ff, 0.665 V, 105 °C, × 0.85).
 
 ## Cause
 
@@ -15,7 +15,7 @@ Focused runs of the same deck moved one factor at a time away from ss_rc_low (sc
 | 0 °C instead of 105 °C | 4.67 | −1.68 |
 | 0.735 V instead of 0.665 V | 5.27 | −2.96 |
 
-The boost is set by the degeneration, `Rdeg` (600 Ω) with `Cdeg` (220 fF). With both at −15% the zero moves from about 1.2 GHz to 1.67 GHz, and the lower `Rdeg` also lowers the ratio of high-frequency to DC gain. The slow, hot transistors at the low supply leave only 5.62 dB with nominal passives, so the passive spread alone takes it under 5 dB. Over the four crossings and tt the boost spans 4.42 to 9.39 dB. At ss the passives alone move it by 2.15 dB (4.42 dB at × 0.85 against 6.57 dB at × 1.15).
+The boost is set by the degeneration, `Rdeg` (600 Ω) with `Cdeg` (220 fF). With both at −15% the zero moves from about 1.2 GHz to 1.67 GHz, and the lower `Rdeg` also lowers the ratio of high-frequency to DC gain. The slow, hot transistors at the low supply leave only 5.62 dB with nominal passives, so the passive spread alone takes it under 5 dB. Over the four crossings and tt the boost spans 4.42 to 9.39 dB. At ss the passives alone move it by 2.17 dB (4.42 dB at × 0.85 against 6.59 dB at × 1.15).
 
 ## Fix
 
