@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch clean
+.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners clean
 
 all: build
 
@@ -72,6 +72,9 @@ phase-step-sweep:
 
 ring-mismatch:
 	$(PYTHON) benches/ring_mismatch.py --corner $(CORNER) --folder build/ring_mismatch/$(CORNER)
+
+crossed-corners:
+	$(PYTHON) benches/crossed_corners.py --corner all --cores 2
 
 channel-plot:
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png
