@@ -89,24 +89,53 @@ def reset_state(header, cells, folder, clock_wire_cap=CLOCK_WIRE_CAP):
     hardly depends on the code, so one converged state serves every code, with
     the bias lines taken from each code's own bias operating point.
 
-    The ring is solved with vbn and vbp held at the bias block's own operating point and the
-    DAC left out, and the two solutions are joined. With the DAC's selector tree in the same
-    deck the operating point spent over ten minutes in gmin stepping at ff.
+    The ring is solved on vbn and vbp held at the bias block's operating point, with Newton
+    started from the replica's reset state at the typical corner, and the two solutions are
+    joined. With the DAC's selector tree in the same deck, Newton from scratch spent over ten
+    minutes in gmin and source stepping at ff and failed at codes 1023, 682 and 511.
     """
+    folder = pathlib.Path(folder) / "reset_state"
     top = (1 << CODE_BITS) - 1
-    for code in (top, 2 * top // 3, top // 2, top // 3):
-        bias = bias_point(header, cells, code, pathlib.Path(folder) / "reset_state" / f"bias_{code}")
-        body, _ = replica_deck(header, cells, code, clock_wire_cap=clock_wire_cap,
-                               held_bias={net: bias[net] for net in ("vbn", "vbp")})
+    typical = typical_reset_guess(cells, folder, clock_wire_cap)
+    for code in (2 * top // 3, top // 2, top, top // 3):
+        bias = bias_point(header, cells, code, folder / f"bias_{code}")
+        held = {net: bias[net] for net in ("vbn", "vbp")}
+        body, _ = replica_deck(header, cells, code, clock_wire_cap=clock_wire_cap, held_bias=held)
+        guess = {node: value for node, value in typical.items() if node not in bias}
         try:
-            ring = spice.operating_point(body, pathlib.Path(folder) / "reset_state", f"code_{code}")
+            ring = spice.operating_point(body + nodeset_lines(guess), folder, f"code_{code}")
         except spice.SpiceError:
             print(f"reset state: the replica's operating point failed at code {code}", flush=True)
             continue
         state = dict(bias)
-        state.update({node: value for node, value in ring.items() if node not in ("vbn", "vbp")})
+        state.update({node: value for node, value in ring.items() if node not in held})
         return state
     raise RuntimeError("the replica's operating point failed at every code tried")
+
+
+def typical_reset_guess(cells, folder, clock_wire_cap=CLOCK_WIRE_CAP):
+    """The replica under reset at the typical corner, on bias lines held at that corner's values.
+
+    It is only a starting point for Newton at the corner being run; no figure is taken from it.
+    """
+    header = spice.header("tt")
+    top = (1 << CODE_BITS) - 1
+    for code in (top, 2 * top // 3, top // 2):
+        bias = bias_point(header, cells, code, pathlib.Path(folder) / f"typical_bias_{code}")
+        body, _ = replica_deck(header, cells, code, clock_wire_cap=clock_wire_cap,
+                               held_bias={net: bias[net] for net in ("vbn", "vbp")})
+        try:
+            return spice.operating_point(body, pathlib.Path(folder), f"typical_{code}")
+        except spice.SpiceError:
+            print(f"reset state: the typical replica's operating point failed at code {code}", flush=True)
+    raise RuntimeError("the typical replica's operating point failed at every code tried")
+
+
+def nodeset_lines(values):
+    """Values as .nodeset cards, a starting guess for the operating point only."""
+    items = [f"v({node})={value:.6g}" for node, value in values.items()]
+    return "\n".join(".nodeset " + " ".join(items[index:index + 8])
+                     for index in range(0, len(items), 8)) + "\n"
 
 
 def initial_lines(values):

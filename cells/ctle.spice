@@ -13,9 +13,9 @@ Nin2 outp inn srcn vss nmos_slvt l=20n nfin=160   $ matches Nin1
 Ntail1 srcp nbias vss vss nmos_rvt l=20n nfin=120   $ 1.875 times the 64-fin master in ibias
 Ntail2 srcn nbias vss vss nmos_rvt l=20n nfin=120   $ matches Ntail1
 
-* degeneration, zero near 1.2 GHz
+* degeneration, zero near 0.95 GHz
 Rdeg srcp srcn {600*res_scale}
-Cdeg srcp srcn {220f*cap_scale}
+Cdeg srcp srcn {280f*cap_scale}
 
 Cw_srcp srcp vss {wire_cap*cap_scale}
 Cw_srcn srcn vss {wire_cap*cap_scale}
