@@ -12,7 +12,7 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
  limiting amp ── connector ── trace ──┼── rx_pad ── rx_term ── ctle ──┬─────────────── sampler A (ck0) ── demux A ──┐
  50 ohm/side     (C step)    RLGC     |                               │                sampler B (ck180) ─ demux B ─┼── qa, qb ──┐
                                       |                               └─ cml2cmos ── hpsg ── mo ── clkbuf ── ck0/ck180 │            │
- iref 20 uA ──────────────────────────┼── ibias ── ctle tail                ▲ hps, hps_late      └── div8 ── wck ───┴────────────┤
+ iref 320 uA ─────────────────────────┼── ibias ── ctle tail                ▲ hps, hps_late      └── div8 ── wck ───┴────────────┤
                                       |      └── idac ── vbn, vbp ── every starved cell, cml2cmos tail                          │
                                       |             ▲ code[9:0]                                                                 ▼
                                       |             └──────────────────────────────────────────── rx_logic (rtl/, 500 MHz) ── rx_word, burst_valid
@@ -25,8 +25,8 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
 | Pad | `rx_pad` | 200 fF of pad and ESD capacitance a side |
 | Termination | `rx_term` | 2 × 50 Ω to a centre tap decoupled by 2 pF, no DC path |
 | CTLE | `ctle` | Source-degenerated CML stage, SLVT input pair, 300 Ω loads |
-| Bias | `ibias` | Mirrors the 20 µA reference into the CTLE tails and the DAC input |
-| Current DAC | `idac` | 10-bit binary DAC, 17.9 nA a code, drives the `vbn` and `vbp` masters |
+| Bias | `ibias` | Mirrors the 320 µA reference into the CTLE tails and the DAC's reference |
+| Current DAC | `idac` | 10-bit exponential DAC: a resistor string and a selector tree set the gate of a weak-inversion output device, about 0.07% of current a code above a base current mirrored from the reference; drives the `vbn` and `vbp` masters |
 | CML to CMOS | `cml2cmos` | Symmetric OTA and inverters, tail slaved to `vbn` so it follows the DAC |
 | Starved cell | `starved_inv` | The inverter of every clock-path cell, starved on `vbn` and `vbp` |
 | Generator | `hpsg` | Chain of ring cells, `hps` = taps 1 ⊕ 3, `hps_late` = taps 3 ⊕ 5 |

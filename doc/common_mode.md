@@ -35,14 +35,14 @@ Run: `python3 benches/common_mode.py --corners ss,tt,ff`, schematic (ngspice), 5
 
 | Corner | Driver offset (mV) | Pad common mode (mV) | CTLE tail V_DS (mV) | CTLE output common mode (mV) | DC gain (dB) | Boost at 4 GHz (dB) | Return loss (dB) | Result |
 |---|---|---|---|---|---|---|---|---|
-| ss | -50 | 365.0 | 113.5 | 477.3 | 0.06 | 5.27 | 15.58 | met |
-| ss | +0 | 415.0 | 152.9 | 454.0 | -1.01 | 6.59 | 15.57 | met |
-| ss | +50 | 465.0 | 195.5 | 439.9 | -1.95 | 7.43 | 15.56 | met |
-| tt | -50 | 400.0 | 144.4 | 516.6 | -1.10 | 6.48 | 18.16 | met |
-| tt | +0 | 450.0 | 189.6 | 506.2 | -1.78 | 7.25 | 18.16 | met |
-| tt | +50 | 500.0 | 236.0 | 499.7 | -2.13 | 7.56 | 18.15 | met |
-| ff | -50 | 435.0 | 188.8 | 570.5 | -1.95 | 6.01 | 18.04 | met |
-| ff | +0 | 485.0 | 235.9 | 565.2 | -2.15 | 6.22 | 18.04 | met |
-| ff | +50 | 535.0 | 283.2 | 561.1 | -2.28 | 6.31 | 18.04 | met |
+| ss | -50 | 365.0 | 114.1 | 478.6 | 0.00 | 5.96 | 15.57 | met |
+| ss | +0 | 415.0 | 153.6 | 455.9 | -1.06 | 7.30 | 15.56 | met |
+| ss | +50 | 465.0 | 196.3 | 442.1 | -1.98 | 8.11 | 15.55 | met |
+| tt | -50 | 400.0 | 145.2 | 518.8 | -1.15 | 7.45 | 18.13 | met |
+| tt | +0 | 450.0 | 190.5 | 508.6 | -1.81 | 8.22 | 18.13 | met |
+| tt | +50 | 500.0 | 236.9 | 502.2 | -2.15 | 8.51 | 18.12 | met |
+| ff | -50 | 435.0 | 189.7 | 572.9 | -1.99 | 7.15 | 18.02 | met |
+| ff | +0 | 485.0 | 236.8 | 567.8 | -2.18 | 7.36 | 18.02 | met |
+| ff | +50 | 535.0 | 284.1 | 563.7 | -2.30 | 7.46 | 18.02 | met |
 
-The lowest judged boost is 5.27 dB (ss, -50 mV), 0.27 dB above the limit. The CTLE tail's drain-source voltage spans 114 to 283 mV. The worst return loss is 15.56 dB (ss, +50 mV).
+The lowest judged boost is 5.96 dB (ss, -50 mV), 0.96 dB above the limit. The CTLE tail's drain-source voltage spans 114 to 284 mV. The worst return loss is 15.55 dB (ss, +50 mV).

@@ -10,7 +10,7 @@ majolica-lock receives 8 Gb/s NRZ bursts and delivers 16-bit words at 500 MHz wi
 | Junction temperature | 0 to 105 °C |
 | Data rate | 8 Gb/s NRZ, bursts of 8 preamble and 56 data bits |
 | Input | DC-coupled, driver back-terminated to the receiver's supply, pad common mode vdd − 0.25 V |
-| Reference current | 20 µA into `iref` |
+| Reference current | 320 µA into `iref` |
 | Word clock | 500 MHz, recovered (`wck`) |
 
 ## Pins of the lane
@@ -18,7 +18,7 @@ majolica-lock receives 8 Gb/s NRZ bursts and delivers 16-bit words at 500 MHz wi
 | Pin | Direction | Function |
 |---|---|---|
 | `padp`, `padn` | in | Differential data input |
-| `iref` | in | 20 µA reference current |
+| `iref` | in | 320 µA reference current |
 | `rst` | in | Ring reset, active high, released after the bias settles |
 | `rstb` | in | Divider reset, active low |
 | `code0` to `code9` | in | DAC code from the frequency loop, `code0` is the LSB |
