@@ -65,8 +65,9 @@ def subcircuits(text):
             if current is None:
                 raise NetlistError(f".ends outside a subcircuit: {line!r}")
             current.footer = line
-            if current.name in found:
-                raise NetlistError(f"subcircuit {current.name} is defined twice")
+            # Sign-off's netlist repeats a shared child before each cell that uses it
+            if current.name in found and found[current.name] != current:
+                raise NetlistError(f"subcircuit {current.name} is defined twice, differently")
             found[current.name] = current
             current = None
         elif current is not None:

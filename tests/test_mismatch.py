@@ -111,6 +111,23 @@ def test_garbled_netlist_fails(broken):
         mismatch.instance_copies(broken, TOP, 1, SIGMA)
 
 
+def test_identical_repeated_cell_is_read_once():
+    print("repeated identical subcircuit")
+    bias = CELLS[CELLS.index(".subckt bias"):CELLS.index(".ends bias") + len(".ends bias")]
+    once = mismatch.instance_copies(CELLS, TOP, 1, SIGMA)
+    twice = mismatch.instance_copies(CELLS + "\n" + bias + "\n", TOP, 1, SIGMA)
+    assert twice.definitions == once.definitions
+
+
+def test_differently_repeated_cell_fails():
+    print("repeated different subcircuit")
+    bias = CELLS[CELLS.index(".subckt bias"):CELLS.index(".ends bias") + len(".ends bias")]
+    changed = bias.replace("nfin=1", "nfin=2", 1)
+    assert changed != bias
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.instance_copies(CELLS + "\n" + changed + "\n", TOP, 1, SIGMA)
+
+
 def test_shared_cells_take_the_given_copy():
     print("shared copies")
     copies = mismatch.instance_copies(CELLS, TOP, 4, SIGMA, shared={"bias": "bias_m4"})
