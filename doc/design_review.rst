@@ -34,7 +34,7 @@ Findings
      - A ring edge that meets the start of the hold at a 0.5 UI burst step can be cut into a runt that two clock buffers resolve differently.
      - Likely to cost prbs_typical and prbs_corners
      - The hold is a regenerative cross-coupled latch. Both demuxes and the word divider are clocked from ``ck0`` and its complement from the same ``clkbuf``. Sampler B's output is retimed by ``ck0`` in the first flop of its demux.
-     - The lane at exactly 0.5 UI (``prbs_typical``). ``make realign`` case 3 (narrowest clock pulse). The burst-step sweep waits on pending row ``phase_step_sweep``.
+     - The lane at exactly 0.5 UI (``prbs_typical``). ``make realign`` case 3 (narrowest clock pulse). ``make phase-step-sweep``: a reduced lane from the cml2cmos to the demuxes with the step from 0 to 1 UI in 0.05 UI steps (``doc/phase_step.md``). It ran whole at tt and ss and for 18 of 21 steps at ff on the cells before the DAC, bias, select-path and CTLE changes, with no wrong bit, no missing or extra edge and no clock pulse under 88 ps. The rerun on the present cells and the 2 ps steps wait on pending row ``phase_step_sweep``.
    * - DR5
      - A 10-bit burst-end rule seen through words of arbitrary alignment leaves burst_valid high across the gap.
      - Likely to cost logic_bench
@@ -49,22 +49,22 @@ Findings
      - The crossing spread at the generator input moves each sampling edge, and a cml2cmos offset shifts rising against falling crossings.
      - Likely to cost centring and timing_margin
      - Crossing spread at the cml2cmos output is budgeted at 0.1 UI pp at ss. The CTLE boost is matched to the channel.
-     - ``c2c_crossing_spread_ui`` printed by the lane bench at every corner. The ``model`` bench measures the cml2cmos and sampler offsets over 16 seeds at each corner and its ``timing_margin`` row uses the worst seed. The per-seed report of the mismatch run waits on pending row ``ring_mismatch``.
+     - ``c2c_crossing_spread_ui`` printed by the lane bench at every corner. The ``model`` bench measures the cml2cmos and sampler offsets over 16 seeds at each corner and its ``timing_margin`` row uses the worst seed. The ``ring_mismatch`` bench prints both offsets for each seed and their sigma.
    * - DR8
      - A centre-tap divider cannot set the CTLE input common mode against a DC-coupled driver.
      - Likely to cost eye and boost at ss, or energy
      - The driver's back-termination goes to the receiver's supply, the centre tap is decoupled with no DC path, and the CTLE is built for 0.415 to 0.49 V.
-     - ``input`` and ``ctle`` benches at every corner (the ``ctle`` bench prints ``tail_vds_mv``). The ±50 mV driver common-mode sweep waits on pending row ``common_mode_sweep``.
+     - ``input`` and ``ctle`` benches at every corner (the ``ctle`` bench prints ``tail_vds_mv``). ``make common-mode-sweep`` moves the driver's common mode by ±50 mV at tt, ss and ff (``doc/common_mode.md``). Every point holds its rows. The least boost is 5.96 dB at ss and −50 mV, where the tail's drain-source voltage falls to 114 mV.
    * - DR9
      - The CPU estimate left out the mismatch run.
      - Costs the 30-minute CI aim
-     - The lane's code comes from the logic's bring-up on the ring curve that the block measurements give, so no transistor search runs. The mismatch run is not built yet.
+     - The lane's code comes from the logic's bring-up on the ring curve that the block measurements give, so no transistor search runs. The mismatch run simulates both rings at one predicted code a seed, brings the logic up on curves scaled from that run and the DAC's DC sweep, and confirms the code found with a second run.
      - CI prints its wall time. The CPU time of every bench at each corner is recorded in the README.
    * - DR10
      - A 16-fin sampler input pair gives 5.3 mV sigma, not 4 mV.
      - Degrades margin
      - Sampler input pairs have at least 28 fins a side.
-     - The ``model`` bench's 16-seed sampler offset at every corner, used by the ``timing_margin`` row. Its sigma (4.6 to 8.2 mV) is above the plan's 4 mV and stays on pending row ``ring_mismatch``.
+     - The ``model`` bench's 16-seed sampler offset at every corner, used by the ``timing_margin`` row, and the ``ring_mismatch`` bench's. Its sigma (6.2 mV at tt in the mismatch bench's 16 seeds, 4.6 to 8.2 mV over the corners in the model bench's mV) is above the plan's 4 mV and stays on pending row ``offsets_above_plan``.
    * - C1
      - At power-up both lines of each ring pair can sit at equal levels, a stable state that the realignment stage cannot leave. A lane started from an initial condition hides it.
      - Blocks every lane row on silicon
@@ -97,17 +97,17 @@ First lane and frequency acquisition
      - The starving devices run in weak inversion, so about 800 fins a ring give 1.45% sigma a ring and 2% sigma between the main ring and the replica, about 4.5% for the worst of 16 seeds.
      - Blocks ring_frequency
      - The FLL searches the code on the main ring's word clock at bring-up with the line idle, stores a replica target corrected by the main ring's error, and tracks the replica afterwards. A retrim repeats the trim.
-     - Logic bench cases ``main_slow`` and ``main_fast`` (main ring 4.5% from the replica). The mismatch run waits on pending rows ``lane:spec:ring_frequency``, ``lane:spec:ring_seeds`` and ``ring_mismatch``.
+     - Logic bench cases ``main_slow`` and ``main_fast`` (main ring 4.5% from the replica). The ``ring_mismatch`` bench at every corner over 16 seeds: the main ring's worst error from 4 GHz at the code found is not yet measured under sign-off (a two-seed run at tt outside it gave +0.005% and +0.082%) (``ring_frequency`` row), with the main ring 2.4% sigma and up to 6.1% (16 seeds at tt with the earlier DAC) from the replica.
    * - L2
      - One-fin DAC units in weak inversion leave steps of several LSB sigma at the carries, some backwards.
      - Blocks ring_frequency
-     - The FLL keeps the code whose count is nearest and takes the larger neighbouring step for its dead band. The DAC's base current is not built yet.
-     - Logic bench case ``backwards_step``. The DAC sweep over seeds waits on pending row ``dac_range``.
+     - The DAC is a resistor string of 1023 equal rungs above a weak-inversion diode, whose taps a tree of pass gates selects onto the gate of a weak-inversion output device. It is monotonic by construction, and each code multiplies the current by the same factor, about 1.0007 at tt. The tree carries no current, so switch mismatch does not move a tap. The bias masters have 256 fins and the reference stack 64 fins, because smaller ones spread the DAC's range by more than it could absorb (``doc/failures/bias-reference-copy-spread.md``).
+     - Logic bench case ``backwards_step``. The ``ring_mismatch`` bench's DC sweep of every code over 16 seeds at every corner, with the project's rows ``dac_step`` (largest step 0.075% in the DAC's own sweep of 16 seeds at tt of ring frequency, limit 0.1%) and ``dac_monotonic`` (none in that sweep backward steps).
    * - L3
      - At ff the worst sampling edge lies 0.138 UI from its eye centre.
      - Misses centring at ff
-     - Not fixed yet.
-     - Pending row ``lane:spec:centring``.
+     - Three attempts on the select path (``doc/failures/clock-xor-stack-memory.md``, ``clock-late-select-tap2.md``, ``clock-select-mid-size.md``). The ``hps_late`` XOR now has the gate that fires an edge next to its output, and the ``ck180`` buffer is matched to ``ck0``. The clock-path spread fell at every corner, but inside the 1010 preamble the ``hps`` XOR output does not return to the rail at ff, and ff stayed at 0.142 UI. The row was met at ff once the CTLE's degeneration capacitor went from 220 to 280 fF for the crossed corners, which matches the boost to the channel's loss and narrows the crossings.
+     - The ``centring`` row at every corner (0.034, 0.054 and 0.047 UI at tt, ss and ff) and ``clock_path_delay_ui`` and ``clock_path_spread_ui`` printed by the lane (0.495, 0.470 and 0.511 UI mean, 0.087, 0.082 and 0.106 UI spread).
    * - L4
      - The lane costs 22 CPU minutes at tt, which with the model and mismatch benches pushes CI past 30 minutes.
      - Costs the CI aim
@@ -121,8 +121,8 @@ First lane and frequency acquisition
    * - L6
      - Capture takes three to four transitions, so burst 2's third bit is wrong at tt.
      - Misses the stretch row
-     - Left open. The stretch row gates nothing.
-     - ``prbs_second_stretch`` printed at every corner.
+     - Left open. The stretch row gates nothing. The select-path changes above did not change it.
+     - ``prbs_second_stretch`` printed at every corner (0, 0 and 1 wrong bits after the second at tt, ss and ff). ``make realign`` part 2 was not rerun.
    * - R1
      - A tracking rule of one count finds no code for about a third of drift values, and a target taken at the main ring's own frequency adds half a step twice.
      - Blocks ring_frequency over temperature
@@ -131,8 +131,8 @@ First lane and frequency acquisition
    * - R2
      - A full-scale DAC has a step of 1/code, 0.2% at code 500.
      - Blocks the DAC row and tracking
-     - Not built yet (base current plus DAC).
-     - Pending row ``dac_range``.
+     - The exponential DAC of L2. Its code 0 is a base current mirrored from the reference, and its 1023 steps span about 2.1 to 2.3 times that current, so 4 GHz falls mid-range at every corner and the step is near 0.07% of ring frequency.
+     - The project's row ``dac_edge_codes``: the code found lies at least 216 at tt in the DAC's own sweep with the ring's 4.5% added, and not yet from the mismatch bench codes from either end over 16 seeds at every corner (limit 64). ``make dac-sweep``.
    * - R3
      - A retrim that repeats the binary search moves the live code far from the target, and with traffic it times out into a false ``cal_fail``.
      - Drops bursts, false cal_fail
@@ -141,5 +141,5 @@ First lane and frequency acquisition
    * - R4
      - Five 2 ns runs a seed make the mismatch run cost about 43 minutes of CI, and DAC steps checked near the code found miss most of the DAC.
      - Costs the CI aim, leaves the DAC unchecked
-     - Not built yet.
-     - Pending rows ``ring_mismatch`` and ``dac_range``.
+     - The DAC's steps come from one DC sweep of every code a seed. The mismatch bench predicts each ring's frequency against code from one transient run and the swept currents, brings the logic up on those curves, and confirms the code with a second run, once more if the confirming run shows a nearer code.
+     - ``cpu_minutes_per_seed`` printed by the ``ring_mismatch`` bench (about 4.7, measured with the earlier DAC CPU minutes a seed against the 2 aimed at, pending row ``ring_mismatch_cpu``). CI's wall time.

@@ -40,51 +40,87 @@ The top (`cells/lane.spice`) holds the lane and its replica. It is included by t
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. The figures of the `lane`, `model`, `logic` and `reset` benches are from one run of `signoff run signoff/lane.toml` by `.ci/run` on a clean clone (2076 s of wall time on 8 cores), and each row names its bench.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. The `channel`, `input`, `ctle` and `lane` figures are from one run of `signoff run signoff/lane.toml` by `.ci/run` on a clean clone of the design as it stands. That run did not pass. Its `ring_mismatch` bench stopped at every seed on a netlist error since mended (sign-off's netlist repeats a shared cell before each cell that uses it), and its `model` benches were stopped to give the lanes the cores. The `ring_mismatch` figures come from `signoff sim signoff/lane.toml ring_mismatch` at each corner after the mend. A dash marks a figure whose run did not finish in this work, and `signoff/pending` lists it.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Channel loss at 4 GHz, connector included | 8.00 dB | 8.00 dB | 8.00 dB | 7.9 to 8.1 dB | `channel` bench |
-| Differential return loss, 100 MHz to 4 GHz | 18.2 dB | 15.6 dB | 18.0 dB | at least 10 dB (12 dB stretch) | `input` bench |
-| CTLE boost at 4 GHz over DC | 7.2 dB | 6.6 dB | 6.2 dB | at least 5 dB at ss | `ctle` bench |
-| DAC code found by the logic on the model | 669 | 615 | 698 | | `lane` bench, bring-up in Icarus |
+| Differential return loss, 100 MHz to 4 GHz | 18.1 dB | 15.6 dB | 18.0 dB | at least 10 dB (12 dB stretch) | `input` bench |
+| CTLE boost at 4 GHz over DC | 8.2 dB | 7.3 dB | 7.4 dB | at least 5 dB at ss | `ctle` bench at ss; the same deck at tt and ff outside sign-off |
+| DAC code found by the logic on the model | 417 | 362 | 481 | | `lane` bench, bring-up in Icarus |
 | Wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | `lane` bench |
-| Bits compared, at the sampler and again at the demux outputs | 127 | 127 | 126 | at least 120 | `lane` bench |
-| Wrong bits after the second of each burst | 1 | 0 | 2 | 0 (stretch) | `lane` bench |
-| Eye at the sampler inputs, inner, PRBS bits | 307 mV, 0.956 UI | 354 mV, 0.952 UI | 257 mV, 0.956 UI | 60 mV, 0.6 UI at ss | `lane` bench |
-| Worst sampling edge from its burst's eye centre | 0.069 UI | 0.056 UI | 0.138 UI (not met) | at most 0.1 UI | `lane` bench |
-| Sampling margin, transistors | 0.411 UI | 0.420 UI | 0.340 UI | | `lane` bench |
-| Sampling margin, model | 0.379 UI | 0.405 UI | 0.379 UI | | `lane` bench |
-| Model against transistors, eye height | 1.6% | 0.6% | 0.5% | at most 20% | `lane` bench |
-| Model against transistors, sampling margin | 7.9% | 3.5% | 11.3% | at most 20% | `lane` bench |
-| Timing margin after 24 identical bits, estimated 1e-12 | 0.185 UI | 0.206 UI | 0.193 UI | at least 0.04 UI | `model` bench |
-| Energy, both rings and every clock buffer | 0.212 pJ/bit | 0.186 pJ/bit | 0.249 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench |
-| Crossing spread at the cml2cmos output | 0.070 UI pp | 0.077 UI pp | 0.063 UI pp | 0.1 UI pp at ss (budget) | `lane` bench |
-| Clock-path delay, crossing to sampling edge, mean and spread | 0.504, 0.134 UI | 0.484, 0.132 UI | 0.526, 0.216 UI | | `lane` bench |
-| Pad-to-word latency, worst | 17.6 UI | 17.7 UI | 17.7 UI | | `lane` bench |
-| Main ring minus replica, no mismatch | 1.5e-6% at code 672 | | | 0.05% (budget) | `make replica-match` |
+| Bits compared, at the sampler and again at the demux outputs | 128 | 127 | 127 | at least 120 | `lane` bench |
+| Wrong bits after the second of each burst | 0 | 0 | 1 | 0 (stretch) | `lane` bench |
+| Eye at the sampler inputs, inner, PRBS bits | 322 mV, 0.940 UI | 374 mV, 0.936 UI | 276 mV, 0.956 UI | 60 mV, 0.6 UI at ss | `lane` bench |
+| Worst sampling edge from its burst's eye centre | 0.034 UI | 0.054 UI | 0.047 UI | at most 0.1 UI | `lane` bench |
+| Sampling margin, transistors | 0.436 UI | 0.415 UI | 0.433 UI | | `lane` bench |
+| Sampling margin, model | 0.436 UI | 0.408 UI | 0.437 UI | | `lane` bench |
+| Model against transistors, eye height | 0.6% | 0.1% | 0.7% | at most 20% | `lane` bench |
+| Model against transistors, sampling margin | 0.0% | 1.7% | 0.8% | at most 20% | `lane` bench |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.228 UI | 0.198 UI | — | at least 0.04 UI | `model` bench |
+| Energy, both rings and every clock buffer | 0.303 pJ/bit | 0.268 pJ/bit | 0.350 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench |
+| Crossing spread at the cml2cmos output | 0.077 UI pp | 0.078 UI pp | 0.065 UI pp | 0.1 UI pp at ss (budget) | `lane` bench |
+| Clock-path delay, crossing to sampling edge, mean and spread | 0.495, 0.087 UI | 0.470, 0.082 UI | 0.511, 0.106 UI | | `lane` bench |
+| Main ring free-running in the gap between bursts | 3.9946 GHz | 3.9960 GHz | 3.9992 GHz | | `lane` bench |
+| Pad-to-word latency, worst | 17.6 UI | 17.7 UI | 17.5 UI | | `lane` bench |
+| Main ring's worst error from 4 GHz at the code found, 16 seeds | — | — | — | at most 0.4% | `ring_mismatch` bench |
+| Main ring against replica at one code, sigma and worst of 16 seeds | —, — | —, — | —, — | | `ring_mismatch` bench |
+| Largest DAC step over every code and seed, in ring frequency | — | — | — | at most 0.1% (project) | `ring_mismatch` bench, DC sweep |
+| Backward DAC steps over every code and seed | — | — | — | 0 (project) | `ring_mismatch` bench, DC sweep |
+| Codes between the code found and the nearer end, worst seed | — | — | — | at least 64 (project) | `ring_mismatch` bench |
+| Seeds on which the bring-up failed | — | — | — | 0 (project) | `ring_mismatch` bench, RTL in Icarus |
+| Sampler offset, sigma and worst of 16 seeds | —, — | —, — | —, — | 4 mV sigma (plan) | `ring_mismatch` bench |
+| cml2cmos offset, sigma and worst of 16 seeds | —, — | —, — | —, — | 2 mV sigma (plan) | `ring_mismatch` bench |
 | Logic bench | 22 cases, 0 failures, 2 calibration failures flagged | | | no failure | `logic` bench (model, RTL in Icarus) |
 | Reset test | 0 unknown of 1088 output bits | | | none | `reset` bench (RTL in Icarus) |
 
-The centring row is missed at ff and stands in `signoff/pending` with its figure. A lane run compares 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
+The centring row is met at every corner. Three attempts on the select path cut the clock-path spread but left ff at 0.142 UI with the 220 fF CTLE; with the 280 fF degeneration capacitor the boost matches the channel's 8 dB, and ff is at 0.047 UI. A lane run compares 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
 
 The timing margin is a model estimate. It takes the worst of 16 mismatch seeds for the sampler and cml2cmos offsets, 0.4% of ring frequency error in the worse direction and 1 ps rms of random jitter at Q = 7.03 (an estimated error rate of 1e-12), added to the deterministic worst case. No noise source other than that jitter is assumed.
 
 The sampling margin is defined once (`sim/measure.py`, `sampling_margin`): half the eye width at the sampler inputs minus the distance of the sample from the eye centre, worst over the bits after the fourth of each burst. The model and the transistors are measured with the same call, the model on its superposed waveform and oscillator-phase sample times, the transistors on the lane's waveform and clock edges.
 
+### Frequency over mismatch
+
+The starving devices of the rings run in weak inversion, so the main ring and the replica differ by a few percent for a mismatch seed (2.4% sigma at tt in a 16-seed run with the earlier DAC). The logic therefore counts the main ring's word clock at bring-up and keeps a replica target corrected by the main ring's error. The `ring_mismatch` bench checks this on transistors. It gives every transistor of the lane its own threshold draw of 15 mV / sqrt(nfin) for each of 16 fixed seeds, sweeps the DAC's current over every code, runs both rings in their lane loads with the line idle at one code, predicts each ring's frequency against code from that run and the swept currents, brings the RTL up on those curves in Icarus, and runs both rings again at the code found. Short ring runs are scaled by the settling of the rings as drawn over 8 ns, because the bias lines take a few nanoseconds to recover from the rings' start.
+
+The DAC is exponential (`cells/idac.spice`, written by `cells/idac_gen.py`). A string of 1023 equal rungs carries the reference current above a weak-inversion diode, a tree of pass gates selects one tap onto the gate of the output device, and each code multiplies the current by the same factor. It is monotonic by construction, because the tree carries no current and the taps are in order whatever the mismatch.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Temperature change allowed between retrims for 0.1% of drift, worst seed | — | — | — | `ring_mismatch` bench |
+| CPU a seed | — | — | — | `ring_mismatch` bench |
+
+### Doubled wire loads
+
+On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison of whole lane runs to `doc/wire_loads.md` once they have run.
+
+The lanes with doubled loads did not finish in this work. At tt the block measurements stopped before the lane ran, because the replica's frequency stepped backward by about one code between codes 495 and 496 in the transient deck, so the ring search found no two neighbouring codes on either side of 4 GHz (`doc/failures/dac-bent-by-bench-shunts.md`). At ss and ff the block measurements and the bring-up finished, and the lane transients were stopped to free the cores for the sign-off run. What was measured (schematic, `make lane-doubled-wires`, block measurements only; the 0.15 fF column from the `lane` bench of the sign-off run):
+
+| Figure | tt 0.15 fF | tt 0.30 fF | ss 0.15 fF | ss 0.30 fF | ff 0.15 fF | ff 0.30 fF |
+|---|---|---|---|---|---|---|
+| Code found by the logic, or the ring search's estimate | 417 | 496 (estimate) | 362 | 486 | 481 | 538 |
+| Clock-path delay from the block measurements, mean and spread | 0.497, 0.069 UI | 0.453, 0.065 UI | 0.469, 0.065 UI | 0.418, 0.063 UI | 0.523, 0.073 UI | 0.470, 0.065 UI |
+
+Doubling the loads slows the ring by about 5% at a fixed code (4.0018 to 3.7970 GHz at code 669 with the earlier DAC at tt, replica runs), so the logic takes 57 to 124 codes more, well inside the DAC's range. The main ring's frequency at the code found and the centring with doubled loads were not measured, and stay on `signoff/pending`.
+
+### Other corners and sweeps
+
+The crossed corners (slow transistors cold, fast transistors hot at the low supply, and the passives at +15% with fast and −15% with slow transistors) are run by `make crossed-corners` (`doc/crossed_corners.md`). At the first run the CTLE's boost was 4.42 dB with slow transistors and low passives, so the degeneration capacitor went from 220 to 280 fF. The input and CTLE decks were run again at every corner after that change (`doc/failures/frontend-ctle-boost-low-passives.md`), with the boost at least 5.28 dB. The ring, DAC and realignment rows of that page ran before the DAC and bias changes and stay on `signoff/pending`.
+
+`make common-mode-sweep` moves the driver's common mode by ±50 mV at tt, ss and ff (`doc/common_mode.md`), and every point holds its rows. `make phase-step-sweep` steps burst 2 from 0 to 1 UI on a reduced lane (`doc/phase_step.md`). It ran before the DAC, bias, select-path and CTLE changes, with no failure, and its rerun is pending.
+
 ### CPU time
 
-From the same `.ci/run`, where every bench shared the 8 cores:
+From the same runs, where every bench shared the 8 cores:
 
 | Bench | tt | ss | ff | What runs |
 |---|---|---|---|---|
-| `lane` | 27.8 min | 27.2 min | 28.6 min | block measurements without the offset seeds (about 9 min, 8 minutes of wall time on three cores), the logic's bring-up (seconds), the 23.6 ns transient (about 19 min with KLU) |
-| `model` | 11.4 min | 11.2 min | 11.7 min | block measurements with 16 offset seeds (8 to 9 minutes of wall time on three cores), the model |
-| `logic` | 3 min | | | 22 cases in Icarus, two at a time |
-| `reset`, `input`, `ctle` | under 3 s each | | | |
-| `channel` | 8 s | | | |
+| `lane` | 64.2 min | 68.6 min | 72.0 min | block measurements without the offset seeds, the logic's bring-up (seconds), the 23.6 ns transient with KLU |
+| `model` | stopped in this run | | | block measurements with 16 offset seeds, the model |
+| `ring_mismatch` | — | — | — | rings as drawn at two codes and for 8 ns, then for each of 16 seeds a DC sweep of every code, two or three ring runs and the bring-up, and the offsets over the seeds |
 
-The planted faults took 361 s of wall time after the benches. The lane transient at tt took 24.4 CPU minutes before the lane deck moved to the KLU solver, with every figure unchanged (`doc/failures/lane-larger-step.md`). CPU times swing by up to 40% with the load of other runs on the machine.
+The lane transient grew from about 19 to about 29 to 30 CPU minutes when the DAC's 2046-switch selector tree joined the deck. CPU times swing by up to 40% with the load of other runs on the machine.
 
 ## Using it
 
@@ -103,7 +139,7 @@ CI (`.ci/run`) runs `make test` and then `signoff run signoff/lane.toml`. Only a
 
 The lane takes its DAC code from the logic. The `lane` bench measures the replica's frequency at a few codes on transistors, and the RTL of `rtl/`, run in Icarus with both rings modelled from that curve, finds the code by its own bring-up. The transistor lane then runs at that code.
 
-Other make targets record design checks: `make ring-sweep` (ring frequency against code at each corner, written to `doc/ring_sweep_*.md`), `make realign` (realignment, phase steps and start-up), `make replica-match` (main ring against replica at one code), `make lane-behavioural` (the lane on behavioural stand-ins, for debugging the benches only) and `make channel-plot`. Their results are kept in `doc/design_checks.md`, and the review findings in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
+Other make targets record design checks: `make ring-mismatch` (the mismatch bench at one corner), `make dac-sweep` (the DAC's DC sweep over the seeds), `make lane-doubled-wires` and `make wire-table`, `make crossed-corners`, `make common-mode-sweep`, `make phase-step-sweep`, `make ring-sweep` (ring frequency against code at each corner, written to `doc/ring_sweep_*.md` with the full-scale binary DAC that came before the present one), `make realign` (realignment, phase steps and start-up), `make replica-match` (main ring against replica at one code), `make lane-behavioural` (the lane on behavioural stand-ins, for debugging the benches only) and `make channel-plot`. Their results are kept in `doc/design_checks.md`, and the review findings in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
 
 ## Logic
 

@@ -33,19 +33,20 @@ Transistor figures come from the schematic in ngspice, model figures from the li
 
 | Parameter | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Differential return loss, 100 MHz to 4 GHz | 18.2 dB | 15.6 dB | 18.0 dB | schematic | `input` bench |
-| CTLE boost at 4 GHz | 7.2 dB | 6.6 dB | 6.2 dB | schematic | `ctle` bench |
-| DAC code found by the logic | 669 | 615 | 698 | model curve from schematic runs, RTL | `lane` bench |
-| Ring DAC step near 4 GHz | 0.11% | 0.12% | 0.12% | schematic | `model` bench |
-| Wrong bits after the fourth of each burst, two bursts with a 0.5 UI step | 0 of 127 | 0 of 127 | 0 of 126 | schematic | `lane` bench |
-| Eye at the sampler inputs | 307 mV, 0.956 UI | 354 mV, 0.952 UI | 257 mV, 0.956 UI | schematic | `lane` bench |
-| Worst sampling edge from the eye centre | 0.069 UI | 0.056 UI | 0.138 UI (not met) | schematic | `lane` bench |
-| Sampling margin | 0.411 UI | 0.420 UI | 0.340 UI | schematic | `lane` bench |
-| Model against transistors, eye height and sampling margin | 1.6%, 7.9% | 0.6%, 3.5% | 0.5%, 11.3% | model and schematic | `lane` bench |
-| Timing margin after 24 identical bits, estimated 1e-12 | 0.185 UI | 0.206 UI | 0.193 UI | model | `model` bench |
-| Pad-to-word latency | 17.6 UI | 17.7 UI | 17.7 UI | schematic | `lane` bench |
-| Energy | 0.212 pJ/bit (1.7 mW) | 0.186 pJ/bit | 0.249 pJ/bit | schematic | `lane` bench |
-| CTLE input capacitance | 7.4 fF a side | | | schematic | an ac run of the CTLE input at tt, not kept as a bench |
+| Differential return loss, 100 MHz to 4 GHz | 18.1 dB | 15.6 dB | 18.0 dB | schematic | `input` bench |
+| CTLE boost at 4 GHz | 8.2 dB | 7.3 dB | 7.4 dB | schematic | `ctle` bench at ss, the same deck at tt and ff outside sign-off |
+| DAC code found by the logic | 417 | 362 | 481 | model curve from schematic runs, RTL | `lane` bench |
+| Largest DAC step over every code and 16 seeds, in ring frequency | — | — | — | schematic, DC sweep | `ring_mismatch` bench |
+| Main ring's worst error from 4 GHz at the code found, 16 seeds | — | — | — | schematic, RTL bring-up | `ring_mismatch` bench |
+| Wrong bits after the fourth of each burst, two bursts with a 0.5 UI step | 0 of 128 | 0 of 127 | 0 of 127 | schematic | `lane` bench |
+| Eye at the sampler inputs | 322 mV, 0.940 UI | 374 mV, 0.936 UI | 276 mV, 0.956 UI | schematic | `lane` bench |
+| Worst sampling edge from the eye centre | 0.034 UI | 0.054 UI | 0.047 UI | schematic | `lane` bench |
+| Sampling margin | 0.436 UI | 0.415 UI | 0.433 UI | schematic | `lane` bench |
+| Model against transistors, eye height and sampling margin | 0.6%, 0.0% | 0.1%, 1.7% | 0.7%, 0.8% | model and schematic | `lane` bench |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.228 UI | 0.198 UI | — | model | `model` bench |
+| Pad-to-word latency | 17.6 UI | 17.7 UI | 17.5 UI | schematic | `lane` bench |
+| Energy | 0.303 pJ/bit | 0.268 pJ/bit | 0.350 pJ/bit | schematic | `lane` bench |
+| CTLE input capacitance | 7.4 fF a side | | | schematic | an ac run of the CTLE input at tt with the 220 fF degeneration capacitor, not kept as a bench |
 
 A lane run compares 128 bits, which proves no error rate. The timing margin's error rate is an estimate with 1 ps rms of random jitter, the worst of 16 mismatch seeds for the sampler and cml2cmos offsets, and 0.4% of ring frequency error in the worse direction.
 
@@ -56,6 +57,30 @@ A lane run compares 128 bits, which proves no error rate. The timing margin's er
 At bring-up the logic counts the main ring's word clock against the reference over windows of 2048 reference cycles, with the line idle, and searches the code. It then stores the replica's target corrected by the main ring's error and tracks the replica. A retrim in a quiet period repeats the trim one code a window. The trace below is the logic bench's nominal case (model, RTL in Icarus).
 
 ![Training trace](plots/training_trace.png)
+
+The DAC sets both rings, the generator and the cml2cmos tail through `vbn` and `vbp`. Its code 0 carries a base current mirrored from the 320 µA reference, and every code multiplies the current by the same factor, about 0.07% of ring frequency, so the 1024 codes span about 2.1 to 2.3 times the base current. The DAC is monotonic by construction.
+
+The tracking loop follows supply and temperature on the replica. The main ring's difference from the replica is a threshold offset over n·kT/q, so it scales with 1/T and drifts between retrims. You should retrim within the temperature change below, which holds that drift under 0.1% for the worst of 16 mismatch seeds. The figure is the worst seed's main-to-replica difference at the corner, divided by the corner's absolute temperature, taken against 0.1%.
+
+| Figure | tt (25 °C) | ss (105 °C) | ff (0 °C) | Run |
+|---|---|---|---|---|
+| Main ring against replica, worst of 16 seeds | — | — | — | `ring_mismatch` bench (schematic) |
+| Drift of that difference | — | — | — | `ring_mismatch` bench (schematic) |
+| Temperature change allowed between retrims | — | — | — | `ring_mismatch` bench (schematic) |
+| Codes between the code found and the nearer end, worst seed | — | — | — | `ring_mismatch` bench (schematic, RTL) |
+
+A dash marks a run that did not finish in this work. The one whole 16-seed run so far, at tt with the earlier full-scale DAC and the same rings (`benches/ring_mismatch.py --corner tt`, schematic), gave a worst main-to-replica difference of 6.06%, a drift of 0.0217% a kelvin and 4.6 K between retrims. More starving fins widen that in proportion to the square root of their count.
+
+## Doubled wire loads
+
+The lanes with doubled loads did not finish in this work. At tt the block measurements stopped before the lane ran, because the replica's frequency stepped backward by about one code between codes 495 and 496 in the transient deck, so the ring search found no two neighbouring codes on either side of 4 GHz (`doc/failures/dac-bent-by-bench-shunts.md`). At ss and ff the block measurements and the bring-up finished, and the lane transients were stopped to free the cores for the sign-off run. What was measured (schematic, `make lane-doubled-wires`, block measurements only; the 0.15 fF column from the `lane` bench of the sign-off run):
+
+| Figure | tt 0.15 fF | tt 0.30 fF | ss 0.15 fF | ss 0.30 fF | ff 0.15 fF | ff 0.30 fF |
+|---|---|---|---|---|---|---|
+| Code found by the logic, or the ring search's estimate | 417 | 496 (estimate) | 362 | 486 | 481 | 538 |
+| Clock-path delay from the block measurements, mean and spread | 0.497, 0.069 UI | 0.453, 0.065 UI | 0.469, 0.065 UI | 0.418, 0.063 UI | 0.523, 0.073 UI | 0.470, 0.065 UI |
+
+Doubling the loads slows the ring by about 5% at a fixed code (4.0018 to 3.7970 GHz at code 669 with the earlier DAC at tt, replica runs), so the logic takes 57 to 124 codes more, well inside the DAC's range. The main ring's frequency at the code found and the centring with doubled loads were not measured, and stay on `signoff/pending`.
 
 ## Ports of the logic
 
@@ -122,4 +147,4 @@ Every register is 16 bits wide. Unmapped addresses read 0, and writes to read-on
 
 ## Open items
 
-The mismatch run, the DAC's base current, the centring at ff, the doubled wire loads, the logic's flow and the IBIS and AMI views are not finished. `signoff/pending` lists each with its reason.
+The mismatch run under sign-off, the doubled wire loads, the rerun of the burst phase-step sweep and of the crossed corners' ring rows, the logic's flow and the IBIS and AMI views are not finished. `signoff/pending` lists each with its reason.

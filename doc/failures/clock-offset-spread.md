@@ -15,3 +15,5 @@ Three changes were tried next, each in its own note: reordered XOR stacks with a
 The spread fell at every corner, but centring at ff is still missed. The clock moved earlier, and the worst edges at ff are now the early ones inside 1010. There the `hps` XOR output is low for only about 40 to 50 ps between pulses and does not return to the rail, so in the ff clock-path run `hps` rises 8 to 14 ps early after a falling crossing (102 to 108 ps after it, against 116.5 ps after a run), and the realigned edge and the clock buffer follow. Reordering the `hps` XOR stacks as well did not help in the clock-path runs (delay spread 0.064, 0.047 and 0.105 UI at tt, ss and ff, against 0.059, 0.045 and 0.085 UI in the lane's block measurements with only the `hps_late` stacks reordered), and the replica's reset operating point at ff then failed at every code the benches try.
 
 This note stays open. What is left to try is a select XOR whose output settles within 40 ps (stronger stacks with tap buffers and chain loads resized together), or a shorter hold so that the next hold begins well after the realigned edge has settled.
+
+With the CTLE's degeneration capacitor at 280 fF (raised for the crossed corners, `frontend-ctle-boost-low-passives.md`) the lane at ff gave 0.047 UI of centring, against 0.142 UI with 220 fF, and 0.034 and 0.054 UI at tt and ss (`signoff run` lane bench, schematic). The boost now matches the channel's loss, and the crossings that drive the generator carry less of the data pattern. The select path's own memory inside 1010 remains, with a clock-path spread of 0.106 UI at ff.

@@ -19,7 +19,7 @@ The boost is set by the degeneration, `Rdeg` (600 Ω) with `Cdeg` (220 fF). With
 
 ## Fix
 
-The cell is not changed here. Runs with a changed copy of the cell in the deck (schematic):
+Runs with a changed copy of the cell in the deck (schematic):
 
 | Change | ss_rc_low | ff_hot | ff_rc_high | tt |
 |---|---|---|---|---|
@@ -29,3 +29,17 @@ The cell is not changed here. Runs with a changed copy of the cell in the deck (
 | `Rdeg` 700 Ω | 5.06 dB | 6.34 dB | 10.38 dB | 8.14 dB |
 
 A larger `Cdeg` (about 300 fF, to leave margin) meets the row at every crossing, but it raises the boost at ff_rc_high to 10.6 dB against a channel that loses 8 dB. That over-equalization must be checked in the lane at ff before the change lands. A degeneration capacitor trimmed in a few switched steps, set by a register, would hold the boost near the channel's loss over the whole passive spread, and is the better fix if the lane at ff_rc_high shows the over-equalized eye.
+
+`Cdeg` is now 280 fF, which puts the zero near 0.95 GHz. The `ctle` and `input` decks at every corner after the change (schematic, built as sign-off builds them, `make test` cells):
+
+| Corner | Boost (dB) | DC gain (dB) | Tail V_DS (mV) | Return loss (dB) |
+|---|---|---|---|---|
+| ss_cold | 7.88 | −0.43 | 134 | 15.54 |
+| ff_hot | 6.51 | −2.44 | 193 | 18.01 |
+| ff_rc_high | 10.34 | −1.44 | 235 | 15.46 |
+| ss_rc_low | 5.28 | −2.36 | 155 | 18.02 |
+| tt | 8.22 | −1.81 | 190 | 18.13 |
+| ss | 7.30 | −1.06 | 154 | 15.56 |
+| ff | 7.36 | −2.18 | 237 | 18.02 |
+
+At tt the boost is now 8.2 dB against the channel's 8 dB loss at 4 GHz, where it was 7.2 dB. The lane at tt, ss and ff carries its bits with it (README, results). The lane was not run at ff_rc_high, where the stage boosts 2.3 dB more than the channel loses, so a trimmed degeneration capacitor remains the better fix if that corner's eye proves over-equalized.
