@@ -131,18 +131,21 @@ def typical_reset_guess(cells, folder, clock_wire_cap=CLOCK_WIRE_CAP):
     raise RuntimeError("the typical replica's operating point failed at every code tried")
 
 
+def node_cards(card, values):
+    """Node voltages as cards of one kind, eight to a line."""
+    items = [f"v({node})={value:.6g}" for node, value in values.items()]
+    return "\n".join(f"{card} " + " ".join(items[index:index + 8])
+                     for index in range(0, len(items), 8)) + "\n"
+
+
 def nodeset_lines(values):
     """Values as .nodeset cards, a starting guess for the operating point only."""
-    items = [f"v({node})={value:.6g}" for node, value in values.items()]
-    return "\n".join(".nodeset " + " ".join(items[index:index + 8])
-                     for index in range(0, len(items), 8)) + "\n"
+    return node_cards(".nodeset", values)
 
 
 def initial_lines(values):
     """Values as .ic cards, which hold the nodes during the transient's operating point."""
-    items = [f"v({node})={value:.6g}" for node, value in values.items()]
-    return "\n".join(".ic " + " ".join(items[index:index + 8])
-                     for index in range(0, len(items), 8)) + "\n"
+    return node_cards(".ic", values)
 
 
 def replica_deck(header, cells, code, stop=REPLICA_STOP, clock_wire_cap=CLOCK_WIRE_CAP, held_bias=None):
