@@ -4,28 +4,52 @@
 import pathlib
 
 BITS = 10
-TAPS = 1 << BITS
+HALF = BITS // 2
+SEGMENT = 1 << HALF
 OUTPUT = pathlib.Path(__file__).resolve().parent / "idac.spice"
 
-RUNG_OHMS = 0.0875
+RUNG_OHMS = 0.08
 REFERENCE_FINS = 32768
 OUTPUT_FINS = 15800
 SOURCE_OHMS = 312.5
 MASTER_FINS = 256
+SWITCH_FINS = 16
+COARSE_UNITS = 31.8
+CASCODE_FINS_REF = 13107
+CASCODE_FINS_OUT = 6320
 
 
-def switch_fins(level):
-    """Fins of a selector switch at a tree level, wider where there are few of them."""
-    return 2 if level < 6 else 4
+def fine(index):
+    """Node INDEX of the fine string; fine0 is the reference drain and the top joins the coarse string."""
+    return "coarse0" if index == SEGMENT else f"fine{index}"
 
 
-def tap(index):
-    return "iref" if index == TAPS - 1 else f"tap{index}"
+def coarse(index):
+    """Node INDEX of the coarse string; the top node is the reference input."""
+    return "iref" if index == SEGMENT - 1 else f"coarse{index}"
 
 
-def node(level, index):
-    """Output of selector INDEX at LEVEL; the last level drives the output gate."""
-    return "gate" if level == BITS - 1 else f"sel{level}_{index}"
+def tree(prefix, taps, first_bit, out):
+    """Selector tree over 32 taps, LSB at the taps; returns device lines and inner nodes.
+
+    A low code bit selects the lower-indexed input through the pmos, a high one the upper
+    through the nmos.
+    """
+    text, inner = [], []
+    for level in range(HALF):
+        for index in range(SEGMENT >> (level + 1)):
+            if level == 0:
+                low, high = taps[2 * index], taps[2 * index + 1]
+            else:
+                low, high = f"{prefix}{level - 1}_{2 * index}", f"{prefix}{level - 1}_{2 * index + 1}"
+            node = out if level == HALF - 1 else f"{prefix}{level}_{index}"
+            if node != out:
+                inner.append(node)
+            bit = first_bit + level
+            name = f"{prefix}{level}_{index}"
+            text.append(f"Nmp_{name} {node} code{bit} {low} vdd pmos_slvt l=20n nfin={SWITCH_FINS}")
+            text.append(f"Nmn_{name} {node} code{bit} {high} vss nmos_slvt l=20n nfin={SWITCH_FINS}")
+    return text, inner
 
 
 def lines():
@@ -36,45 +60,65 @@ def lines():
         f".subckt idac {ports} iref vbn vbp vdd vss params: wire_cap=0.15f",
         "",
         "* Exponential DAC",
-        "* The reference current runs down a string of equal rungs into a weak-inversion diode.",
-        "* The code picks one tap through a tree of pass gates, and the tap drives the gate of the",
-        "* output device. Each code step then multiplies the output by the same factor, and the",
-        "* tap order makes it monotonic whatever the mismatch. The tree carries no current, so",
-        "* switch mismatch does not move the taps. Current-summing units were not used, because",
-        "* units of a few nA in weak inversion match to tens of percent.",
+        "* The reference current runs down one string into a weak-inversion reference device:",
+        f"* 31 coarse rungs of {COARSE_UNITS:g} units above 32 fine rungs of one unit. The upper five",
+        "* code bits pick a coarse tap for the output device's gate, the lower five a fine tap for",
+        "* the reference device's gate, counted down from the top of the fine string. The",
+        "* gate-to-gate voltage then rises by one unit rung's drop a code, so each code step",
+        "* multiplies the output by about the same factor. It is monotonic whatever the transistor",
+        "* mismatch, because every rung carries the same current, the trees carry none, and a",
+        "* carry of the fine bits moves the gates apart by the coarse rung less 31 units.",
+        "* Two trees of 62 switches replace a 2046-switch tree over 1023 equal rungs, which tripled",
+        "* the CPU time of every transient deck that holds the DAC.",
+        "* Current-summing units were not used, because units of a few nA in weak inversion match",
+        "* to tens of percent.",
         "",
-        "* Reference diode and output",
-        f"Nmn_ref tap0 tap0 src vss nmos_rvt l=20n nfin={REFERENCE_FINS}"
+        "* Reference and output devices",
+        "* Each is a threshold-voltage device under a low-threshold cascode with the same gate. The",
+        "* cascode holds the lower device's drain one threshold difference above its source, so the",
+        "* reference's current no longer depends on how far its gate sits above the string's foot:",
+        "* a single reference device moved by drain-induced barrier lowering as its gate stepped",
+        "* through the fine taps, and every coarse carry came out 2.2 steps wide.",
+        f"Nmn_ref refd rgate src vss nmos_rvt l=20n nfin={REFERENCE_FINS}"
         "   $ weak inversion at 320 uA, wide so that its mismatch with the output stays near 0.4% sigma",
-        f"Nmn_out vbp gate src vss nmos_rvt l=20n nfin={OUTPUT_FINS}"
+        f"Nmn_refc fine0 rgate refd vss nmos_slvt l=20n nfin={CASCODE_FINS_REF}"
+        "   $ cascode at 2.5 times the density, which splits the headroom evenly between the two;"
+        " its gate sits at most 0.9 mV above its drain",
+        f"Nmn_out outd gate src vss nmos_rvt l=20n nfin={OUTPUT_FINS}"
         "   $ sets mid-code near the 4 GHz current at the three corners",
+        f"Nmn_outc vbp gate outd vss nmos_slvt l=20n nfin={CASCODE_FINS_OUT}"
+        "   $ the reference's stack, so that the two currents keep their ratio over the corners",
         "",
         "* Shared source",
         "* Both devices sit on one source resistor, which lifts the taps to mid-rail so that the",
-        "* code lines turn the nmos and pmos switches on without inverters. The ratio of the two",
-        "* currents still depends only on the tap voltage above the diode.",
+        "* code lines turn the nmos and pmos switches on without inverters, and the off switches",
+        "* see a reverse gate drive. The ratio of the two currents still depends only on the",
+        "* gate-to-gate voltage.",
         f"Rsrc src vss {{{SOURCE_OHMS:g}*res_scale}}",
         "",
-        "* Tap string",
-        f"* {RUNG_OHMS:g} ohm a rung at 320 uA gives about 28 uV a step, near 0.08% of current at tt.",
+        "* Tap strings",
+        f"* {RUNG_OHMS:g} ohm a unit rung at 320 uA gives about 26 uV a step, near 0.08% of current at tt.",
+        f"* A carry drops the reference's drain by 31 units below its gate, and even cascoded its",
+        f"* current then needs about 0.2 unit more gate voltage; the coarse rung of {COARSE_UNITS:g} units",
+        "* takes that back, so a carry step is one fine step at tt and stays above 0.5 of one",
+        "* whatever the drift.",
     ]
-    for index in range(TAPS - 1):
-        text.append(f"Rs{index} {tap(index + 1)} {tap(index)} {{{RUNG_OHMS:g}*res_scale}}")
+    for index in range(SEGMENT):
+        text.append(f"Rf{index} {fine(index + 1)} {fine(index)} {{{RUNG_OHMS:g}*res_scale}}")
+    for index in range(SEGMENT - 1):
+        text.append(f"Rc{index} {coarse(index + 1)} {coarse(index)} {{{COARSE_UNITS * RUNG_OHMS:g}*res_scale}}")
 
-    text += ["", "* Selector tree, LSB at the taps",
-             "* A low code bit selects the lower input through the pmos, a high one the upper",
-             "* through the nmos. Low-threshold switches, so that both types conduct at the tap level",
-             "* with vdd at its low limit."]
-    for level in range(BITS):
-        fins = switch_fins(level)
-        for index in range(TAPS >> (level + 1)):
-            if level == 0:
-                low, high = tap(2 * index), tap(2 * index + 1)
-            else:
-                low, high = node(level - 1, 2 * index), node(level - 1, 2 * index + 1)
-            out = node(level, index)
-            text.append(f"Nmp_l{level}_{index} {out} code{level} {low} vdd pmos_slvt l=20n nfin={fins}")
-            text.append(f"Nmn_l{level}_{index} {out} code{level} {high} vss nmos_slvt l=20n nfin={fins}")
+    fine_taps = [fine(SEGMENT - step) for step in range(SEGMENT)]
+    coarse_taps = [coarse(step) for step in range(SEGMENT)]
+    fine_tree, fine_inner = tree("fs", fine_taps, 0, "rgate")
+    coarse_tree, coarse_inner = tree("cs", coarse_taps, HALF, "gate")
+    text += ["", "* Fine selector, code bits 0 to 4, onto the reference gate",
+             "* Low-threshold switches, so that both types conduct at the tap level with vdd at its",
+             f"* low limit; {SWITCH_FINS} fins, because with 124 switches in all their width costs little",
+             "* and their on-resistance turns gate and leakage currents into tap errors."]
+    text += fine_tree
+    text += ["", "* Coarse selector, code bits 5 to 9, onto the output gate"]
+    text += coarse_tree
 
     text += ["", "* Bias masters",
              "* Masters of 16 fins put 10% sigma of current between the rings and the DAC, more than",
@@ -92,9 +136,8 @@ def lines():
              "Cd_vbn vbn vss {2p*cap_scale}",
              "",
              "* Local wires"]
-    local = [tap(index) for index in range(TAPS - 1)]
-    local += ["src"]
-    local += [node(level, index) for level in range(BITS) for index in range(TAPS >> (level + 1))]
+    local = [fine(index) for index in range(SEGMENT)] + [coarse(index) for index in range(SEGMENT - 1)]
+    local += ["src", "refd", "outd", "rgate", "gate"] + fine_inner + coarse_inner
     for net in local:
         text.append(f"Cw_{net} {net} vss {{wire_cap*cap_scale}}")
     text.append(".ends idac")
