@@ -14,19 +14,10 @@ Cfilter nctle vss {200f*cap_scale}
 * copy of the master for the DAC
 Ncopy copymid iref vss vss nmos_rvt l=20n nfin=64   $ replica of Nmaster
 Ncopystack pgate iref copymid vss nmos_slvt l=20n nfin=64   $ replica of Nstack
-Npdiode pdmid pgate vdd vdd pmos_rvt l=20n nfin=512   $ 0.6 uA per fin, near weak inversion, so that it saturates within the cascode's threshold difference
-Npdcas pgate pgate pdmid vdd pmos_slvt l=20n nfin=512   $ the output's cascode, so that Npdiode and Npout see the same drain voltage
-Npout pmid pgate vdd vdd pmos_rvt l=20n nfin=512   $ 1:1 with Npdiode
-
-* output cascode
-* The DAC's string top moves by 0.9 mV at every carry of its fine bits; without a cascode the
-* 9 kohm output of Npout turned that into 0.03% of current, half a DAC step at each carry;
-* with the cascode the carry moves the current by under 0.01%.
-Npcas idac pgate pmid vdd pmos_slvt l=20n nfin=512   $ low threshold on Npout's gate: holds Npout's source-drain at the threshold difference
+Npdiode pgate pgate vdd vdd pmos_rvt l=20n nfin=128   $ 2.5 uA per fin
+Npout idac pgate vdd vdd pmos_rvt l=20n nfin=128   $ 1:1 with Npdiode
 
 Cw_mid mid vss {wire_cap*cap_scale}
 Cw_copymid copymid vss {wire_cap*cap_scale}
 Cw_pgate pgate vss {wire_cap*cap_scale}
-Cw_pmid pmid vss {wire_cap*cap_scale}
-Cw_pdmid pdmid vss {wire_cap*cap_scale}
 .ends ibias

@@ -14,7 +14,7 @@ OUTPUT_FINS = 15800
 SOURCE_OHMS = 312.5
 MASTER_FINS = 256
 SWITCH_FINS = 16
-COARSE_UNITS = 31.8
+COARSE_UNITS = 31.15
 CASCODE_FINS_REF = 13107
 CASCODE_FINS_OUT = 6320
 
@@ -98,10 +98,11 @@ def lines():
         "",
         "* Tap strings",
         f"* {RUNG_OHMS:g} ohm a unit rung at 320 uA gives about 26 uV a step, near 0.08% of current at tt.",
-        f"* A carry drops the reference's drain by 31 units below its gate, and even cascoded its",
-        f"* current then needs about 0.2 unit more gate voltage; the coarse rung of {COARSE_UNITS:g} units",
-        "* takes that back, so a carry step is one fine step at tt and stays above 0.5 of one",
-        "* whatever the drift.",
+        "* A carry of the fine bits drops the reference's drain 31 units below its gate and the",
+        "* string's top by as much, which moves the bias mirror's current by about 0.03% through its",
+        "* output resistance; together they need 0.6 to 1 unit more gate voltage at a carry, most at",
+        f"* ss. The coarse rung of {COARSE_UNITS:g} units takes back {32 - 1 - COARSE_UNITS + 1:.2f} unit, and a carry step stays",
+        f"* above {COARSE_UNITS - 31:.2f} of a fine step whatever the size of that rise.",
     ]
     for index in range(SEGMENT):
         text.append(f"Rf{index} {fine(index + 1)} {fine(index)} {{{RUNG_OHMS:g}*res_scale}}")
