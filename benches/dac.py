@@ -44,8 +44,9 @@ def deck(header, cells, vdd, seed=0):
     if seed > 0:
         lines += [blocks.mismatched(cells, "idac", seed), blocks.mismatched(cells, "ibias", seed)]
         instances = [re.sub(r"\b(idac|ibias)$", rf"\g<1>_m{seed}", line) for line in instances]
-    # The bench's gigaohm shunts are left out. They draw 0.35 nA from every selector node, and
-    # the tree's switch resistance turns that into tap errors of several steps.
+    # The bench's gigaohm shunts are left out, because they are a simulation aid and not the
+    # design. They draw 0.35 nA from every node, which moved the current by up to 0.06% in a
+    # sweep with them at tt (doc/failures/dac-bent-by-bench-shunts.md).
     skipped = ("Vcode", ".options rshunt", "* A gigaohm")
     lines += [line for line in blocks.bias_lines(0) if not line.startswith(skipped)] + instances
 

@@ -32,7 +32,8 @@ SETTLED_WINDOW = 2e-9
 SETTLED_TOLERANCE = 2e-4
 KELVIN = 273.15
 RETRIM_DRIFT_PCT = 0.1
-CORES = 2
+# ngspice runs at once; three corners at three each keep the 8 cores busy once the lanes end
+CORES = 3
 # Guard against a hung run only; every limit of the bench is a count
 RUN_GUARD = 3600
 

@@ -24,7 +24,7 @@ Findings
      - A replica that drives only its divider runs 1.7 to 4.5% away from the loaded main ring.
      - Blocks ring_frequency and timing_margin
      - The ``replica`` subcircuit in ``cells/lane.spice`` is a copy of the loaded main ring: an idle ``hpsg`` as its driver, ``mo``, ``clkbuf``, two dummy samplers, two dummy demuxes and its ``div8`` where the word divider sits.
-     - ``make replica-match`` (main minus replica at one code, no mismatch). The mismatch run waits on pending rows ``lane:spec:ring_frequency`` and ``lane:spec:ring_seeds``.
+     - ``make replica-match`` (main minus replica at one code, no mismatch). The ``ring_frequency`` and ``ring_seeds`` rows from the ``ring_mismatch`` bench: over 16 seeds the main ring lies within 0.028%, 0.043% and 0.031% of 4 GHz at the code found at tt, ss and ff (sign-off run on a clone, schematic and RTL).
    * - DR3
      - Stage delay of 62.5 ps gives a 2 GHz ring.
      - Blocks every lane row
@@ -97,21 +97,21 @@ First lane and frequency acquisition
      - The starving devices run in weak inversion, so about 800 fins a ring give 1.45% sigma a ring and 2% sigma between the main ring and the replica, about 4.5% for the worst of 16 seeds.
      - Blocks ring_frequency
      - The FLL searches the code on the main ring's word clock at bring-up with the line idle, stores a replica target corrected by the main ring's error, and tracks the replica afterwards. A retrim repeats the trim.
-     - Logic bench cases ``main_slow`` and ``main_fast`` (main ring 4.5% from the replica). The ``ring_mismatch`` bench at every corner over 16 seeds: the main ring's worst error from 4 GHz at the code found is not yet measured under sign-off (a two-seed run at tt outside it gave +0.005% and +0.082%) (``ring_frequency`` row), with the main ring 2.4% sigma and up to 6.1% (16 seeds at tt with the earlier DAC) from the replica.
+     - Logic bench cases ``main_slow`` and ``main_fast`` (main ring 4.5% from the replica). The ``ring_mismatch`` bench at every corner over 16 seeds (``ring_frequency`` row): the main ring's worst error from 4 GHz at the code found is 0.028%, 0.043% and 0.031% at tt, ss and ff, with the main ring 2.5%, 1.7% and 3.2% sigma and up to 6.5%, 4.3% and 8.1% from the replica (sign-off run on a clone, schematic, RTL in Icarus).
    * - L2
      - One-fin DAC units in weak inversion leave steps of several LSB sigma at the carries, some backwards.
      - Blocks ring_frequency
-     - The DAC is a resistor string of 1023 equal rungs above a weak-inversion diode, whose taps a tree of pass gates selects onto the gate of a weak-inversion output device. It is monotonic by construction, and each code multiplies the current by the same factor, about 1.0007 at tt. The tree carries no current, so switch mismatch does not move a tap. The bias masters have 256 fins and the reference stack 64 fins, because smaller ones spread the DAC's range by more than it could absorb (``doc/failures/bias-reference-copy-spread.md``).
-     - Logic bench case ``backwards_step``. The ``ring_mismatch`` bench's DC sweep of every code over 16 seeds at every corner, with the project's rows ``dac_step`` (largest step 0.075% in the DAC's own sweep of 16 seeds at tt of ring frequency, limit 0.1%) and ``dac_monotonic`` (none in that sweep backward steps).
+     - The DAC has two tap strings in series above a weak-inversion reference device: a coarse tap of 31 rungs drives the output device's gate and a fine tap of 32 rungs, counted down, drives the reference device's gate, so each code adds one fine rung between the two gates and multiplies the current by about 1.0008 at tt. It is monotonic by construction: every rung carries the same current, the two trees of 62 switches carry none, and a carry moves the gates apart by a coarse rung of 31.15 fine rungs less 31. Both devices sit under low-threshold cascodes, and the short coarse rung takes back the rest of what a carry adds (``doc/failures/dac-carry-steps.md``). A first version with one string of 1023 rungs and a 2046-switch tree had the same transfer and tripled the CPU of every deck (``doc/failures/dac-tree-cpu.md``). The bias masters have 256 fins and the reference stack 64 fins, because smaller ones spread the DAC's range by more than it could absorb (``doc/failures/bias-reference-copy-spread.md``).
+     - Logic bench case ``backwards_step``. The ``ring_mismatch`` bench's DC sweep of every code over 16 seeds at every corner, with the project's rows ``dac_step`` (largest step 0.074%, 0.084% and 0.075% of ring frequency at tt, ss and ff, limit 0.1%) and ``dac_monotonic`` (no backward step), from the sign-off run on a clone.
    * - L3
      - At ff the worst sampling edge lies 0.138 UI from its eye centre.
      - Misses centring at ff
      - Three attempts on the select path (``doc/failures/clock-xor-stack-memory.md``, ``clock-late-select-tap2.md``, ``clock-select-mid-size.md``). The ``hps_late`` XOR now has the gate that fires an edge next to its output, and the ``ck180`` buffer is matched to ``ck0``. The clock-path spread fell at every corner, but inside the 1010 preamble the ``hps`` XOR output does not return to the rail at ff, and ff stayed at 0.142 UI. The row was met at ff once the CTLE's degeneration capacitor went from 220 to 280 fF for the crossed corners, which matches the boost to the channel's loss and narrows the crossings.
-     - The ``centring`` row at every corner (0.034, 0.054 and 0.047 UI at tt, ss and ff) and ``clock_path_delay_ui`` and ``clock_path_spread_ui`` printed by the lane (0.495, 0.470 and 0.511 UI mean, 0.087, 0.082 and 0.106 UI spread).
+     - The ``centring`` row at every corner (0.034, 0.054 and 0.047 UI at tt, ss and ff) and ``clock_path_delay_ui`` and ``clock_path_spread_ui`` printed by the lane (0.495, 0.470 and 0.514 UI mean, 0.087, 0.082 and 0.110 UI spread, sign-off run on a clone with the two-string DAC).
    * - L4
      - The lane costs 22 CPU minutes at tt, which with the model and mismatch benches pushes CI past 30 minutes.
      - Costs the CI aim
-     - The lane deck uses the KLU solver, which cut the transient from 24.4 to 21.2 CPU minutes at tt with every figure unchanged. A larger maximum step aborted the run (``doc/failures/lane-larger-step.md``).
+     - The lane deck uses the KLU solver, which cut the transient from 24.4 to 21.2 CPU minutes at tt with every figure unchanged. A larger maximum step aborted the run (``doc/failures/lane-larger-step.md``). The DAC's 2046-switch tree later tripled every deck's CPU; the two-string DAC brought the whole lane bench back to 25 to 27 CPU minutes a corner (``doc/failures/dac-tree-cpu.md``).
      - CI's wall time printed by ``.ci/run``. The CPU table in the README.
    * - L5
      - The ngspice runner, stimulus and measurements lived in ``model/``, and four unit benches kept their own edge helpers.
@@ -131,8 +131,8 @@ First lane and frequency acquisition
    * - R2
      - A full-scale DAC has a step of 1/code, 0.2% at code 500.
      - Blocks the DAC row and tracking
-     - The exponential DAC of L2. Its code 0 is a base current mirrored from the reference, and its 1023 steps span about 2.1 to 2.3 times that current, so 4 GHz falls mid-range at every corner and the step is near 0.07% of ring frequency.
-     - The project's row ``dac_edge_codes``: the code found lies at least 216 at tt in the DAC's own sweep with the ring's 4.5% added, and not yet from the mismatch bench codes from either end over 16 seeds at every corner (limit 64). ``make dac-sweep``.
+     - The exponential DAC of L2. Its code 0 is a base current mirrored from the reference, and its 1023 steps span about 2.0 to 2.2 times that current, so 4 GHz falls mid-range at every corner and the step is 0.05% to 0.08% of ring frequency.
+     - The project's row ``dac_edge_codes``: over 16 seeds the code found lies at least 366, 341 and 249 codes from either end at tt, ss and ff (limit 64, ``ring_mismatch`` bench in the sign-off run on a clone). ``make dac-sweep``.
    * - R3
      - A retrim that repeats the binary search moves the live code far from the target, and with traffic it times out into a false ``cal_fail``.
      - Drops bursts, false cal_fail
@@ -142,4 +142,4 @@ First lane and frequency acquisition
      - Five 2 ns runs a seed make the mismatch run cost about 43 minutes of CI, and DAC steps checked near the code found miss most of the DAC.
      - Costs the CI aim, leaves the DAC unchecked
      - The DAC's steps come from one DC sweep of every code a seed. The mismatch bench predicts each ring's frequency against code from one transient run and the swept currents, brings the logic up on those curves, and confirms the code with a second run, once more if the confirming run shows a nearer code.
-     - ``cpu_minutes_per_seed`` printed by the ``ring_mismatch`` bench (about 4.7, measured with the earlier DAC CPU minutes a seed against the 2 aimed at, pending row ``ring_mismatch_cpu``). CI's wall time.
+     - ``cpu_minutes_per_seed`` printed by the ``ring_mismatch`` bench: 3.9, 3.9 and 4.0 CPU minutes a seed at tt, ss and ff against the 2 aimed at (pending row ``ring_mismatch_cpu``); 8 to 11 of 16 seeds take a third ring run for the refined curve. CI's wall time.

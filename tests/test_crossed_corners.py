@@ -10,6 +10,8 @@ from benches import crossed_corners as crossed
 from sim import spice
 
 RING_OUTPUT = """ring_sweep ss_cold: coarse codes in /tmp/x
+  code  128: 1.9017 GHz, 0.071 mW
+  code  256: 2.3322 GHz, 0.086 mW
   code  384: 2.7959 GHz, 0.101 mW
   code  512: 3.4579 GHz, 0.122 mW
   code  640: 4.0407 GHz, 0.142 mW
@@ -49,7 +51,7 @@ def test_ring_figures_place_4ghz_in_the_range():
     found = crossed.derive("ring", crossed.parse_figures(RING_OUTPUT), RING_OUTPUT, "ss_cold")
     assert found["reaches_4ghz"] == 1
     assert found["codes_from_end"] == 392
-    assert found["low_code_ghz"] == pytest.approx(2.7959)
+    assert found["low_code_ghz"] == pytest.approx(1.9017)
     assert found["top_code_ghz"] == pytest.approx(5.4170)
 
     # Near the top end the margin counts from 1023

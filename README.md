@@ -26,7 +26,7 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
 | Termination | `rx_term` | 2 × 50 Ω to a centre tap decoupled by 2 pF, no DC path |
 | CTLE | `ctle` | Source-degenerated CML stage, SLVT input pair, 300 Ω loads |
 | Bias | `ibias` | Mirrors the 320 µA reference into the CTLE tails and the DAC's reference |
-| Current DAC | `idac` | 10-bit exponential DAC: a resistor string and a selector tree set the gate of a weak-inversion output device, about 0.07% of current a code above a base current mirrored from the reference; drives the `vbn` and `vbp` masters |
+| Current DAC | `idac` | 10-bit exponential DAC: two tap strings in series and two selector trees set the gates of a weak-inversion reference device and output device, about 0.08% of current a code above a base current mirrored from the reference; drives the `vbn` and `vbp` masters |
 | CML to CMOS | `cml2cmos` | Symmetric OTA and inverters, tail slaved to `vbn` so it follows the DAC |
 | Starved cell | `starved_inv` | The inverter of every clock-path cell, starved on `vbn` and `vbp` |
 | Generator | `hpsg` | Chain of ring cells, `hps` = taps 1 ⊕ 3, `hps_late` = taps 3 ⊕ 5 |
@@ -40,37 +40,37 @@ The top (`cells/lane.spice`) holds the lane and its replica. It is included by t
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. The `channel`, `input`, `ctle` and `lane` figures are from one run of `signoff run signoff/lane.toml` by `.ci/run` on a clean clone of the design as it stands. That run did not pass. Its `ring_mismatch` bench stopped at every seed on a netlist error since mended (sign-off's netlist repeats a shared cell before each cell that uses it), and its `model` benches were stopped to give the lanes the cores. The `ring_mismatch` figures come from `signoff sim signoff/lane.toml ring_mismatch` at each corner after the mend. A dash marks a figure whose run did not finish in this work, and `signoff/pending` lists it.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. The figures of the table are from one run of `signoff run signoff/lane.toml` on a clone of the design with the cells as they stand (the two-string DAC), where every bench shared the 8 cores. `.ci/run` on a clean clone reruns every bench, prints its own figures and ends with its wall time.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Channel loss at 4 GHz, connector included | 8.00 dB | 8.00 dB | 8.00 dB | 7.9 to 8.1 dB | `channel` bench |
 | Differential return loss, 100 MHz to 4 GHz | 18.1 dB | 15.6 dB | 18.0 dB | at least 10 dB (12 dB stretch) | `input` bench |
 | CTLE boost at 4 GHz over DC | 8.2 dB | 7.3 dB | 7.4 dB | at least 5 dB at ss | `ctle` bench at ss; the same deck at tt and ff outside sign-off |
-| DAC code found by the logic on the model | 417 | 362 | 481 | | `lane` bench, bring-up in Icarus |
+| DAC code found by the logic on the model | 460 | 416 | 568 | | `lane` bench, bring-up in Icarus |
 | Wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | `lane` bench |
 | Bits compared, at the sampler and again at the demux outputs | 128 | 127 | 127 | at least 120 | `lane` bench |
 | Wrong bits after the second of each burst | 0 | 0 | 1 | 0 (stretch) | `lane` bench |
-| Eye at the sampler inputs, inner, PRBS bits | 322 mV, 0.940 UI | 374 mV, 0.936 UI | 276 mV, 0.956 UI | 60 mV, 0.6 UI at ss | `lane` bench |
+| Eye at the sampler inputs, inner, PRBS bits | 322 mV, 0.940 UI | 374 mV, 0.936 UI | 275 mV, 0.956 UI | 60 mV, 0.6 UI at ss | `lane` bench |
 | Worst sampling edge from its burst's eye centre | 0.034 UI | 0.054 UI | 0.047 UI | at most 0.1 UI | `lane` bench |
-| Sampling margin, transistors | 0.436 UI | 0.415 UI | 0.433 UI | | `lane` bench |
-| Sampling margin, model | 0.436 UI | 0.408 UI | 0.437 UI | | `lane` bench |
-| Model against transistors, eye height | 0.6% | 0.1% | 0.7% | at most 20% | `lane` bench |
-| Model against transistors, sampling margin | 0.0% | 1.7% | 0.8% | at most 20% | `lane` bench |
-| Timing margin after 24 identical bits, estimated 1e-12 | 0.228 UI | 0.198 UI | — | at least 0.04 UI | `model` bench |
+| Sampling margin, transistors | 0.436 UI | 0.414 UI | 0.431 UI | | `lane` bench |
+| Sampling margin, model | 0.446 UI | 0.419 UI | 0.423 UI | | `lane` bench |
+| Model against transistors, eye height | 0.6% | 0.1% | 0.4% | at most 20% | `lane` bench |
+| Model against transistors, sampling margin | 2.2% | 1.2% | 1.8% | at most 20% | `lane` bench |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.237 UI | 0.210 UI | 0.223 UI | at least 0.04 UI | `model` bench |
 | Energy, both rings and every clock buffer | 0.303 pJ/bit | 0.268 pJ/bit | 0.350 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench |
 | Crossing spread at the cml2cmos output | 0.077 UI pp | 0.078 UI pp | 0.065 UI pp | 0.1 UI pp at ss (budget) | `lane` bench |
-| Clock-path delay, crossing to sampling edge, mean and spread | 0.495, 0.087 UI | 0.470, 0.082 UI | 0.511, 0.106 UI | | `lane` bench |
-| Main ring free-running in the gap between bursts | 3.9946 GHz | 3.9960 GHz | 3.9992 GHz | | `lane` bench |
-| Pad-to-word latency, worst | 17.6 UI | 17.7 UI | 17.5 UI | | `lane` bench |
-| Main ring's worst error from 4 GHz at the code found, 16 seeds | — | — | — | at most 0.4% | `ring_mismatch` bench |
-| Main ring against replica at one code, sigma and worst of 16 seeds | —, — | —, — | —, — | | `ring_mismatch` bench |
-| Largest DAC step over every code and seed, in ring frequency | — | — | — | at most 0.1% (project) | `ring_mismatch` bench, DC sweep |
-| Backward DAC steps over every code and seed | — | — | — | 0 (project) | `ring_mismatch` bench, DC sweep |
-| Codes between the code found and the nearer end, worst seed | — | — | — | at least 64 (project) | `ring_mismatch` bench |
-| Seeds on which the bring-up failed | — | — | — | 0 (project) | `ring_mismatch` bench, RTL in Icarus |
-| Sampler offset, sigma and worst of 16 seeds | —, — | —, — | —, — | 4 mV sigma (plan) | `ring_mismatch` bench |
-| cml2cmos offset, sigma and worst of 16 seeds | —, — | —, — | —, — | 2 mV sigma (plan) | `ring_mismatch` bench |
+| Clock-path delay, crossing to sampling edge, mean and spread | 0.495, 0.087 UI | 0.470, 0.082 UI | 0.514, 0.110 UI | | `lane` bench |
+| Main ring free-running in the gap between bursts | 3.9937 GHz | 3.9959 GHz | 3.9939 GHz | | `lane` bench |
+| Pad-to-word latency, worst | 17.6 UI | 17.7 UI | 17.6 UI | | `lane` bench |
+| Main ring's worst error from 4 GHz at the code found, 16 seeds | 0.028% | 0.043% | 0.031% | at most 0.4% | `ring_mismatch` bench |
+| Main ring against replica at one code, sigma and worst of 16 seeds | 2.47%, 6.50% | 1.72%, 4.33% | 3.16%, 8.13% | | `ring_mismatch` bench |
+| Largest DAC step over every code and seed, in ring frequency | 0.074% | 0.084% | 0.075% | at most 0.1% (project) | `ring_mismatch` bench, DC sweep |
+| Backward DAC steps over every code and seed | 0 | 0 | 0 | 0 (project) | `ring_mismatch` bench, DC sweep |
+| Codes between the code found and the nearer end, worst seed | 366 | 341 | 249 | at least 64 (project) | `ring_mismatch` bench |
+| Seeds on which the bring-up failed | 0 | 0 | 0 | 0 (project) | `ring_mismatch` bench, RTL in Icarus |
+| Sampler offset, sigma and worst of 16 seeds | 6.2, 9.9 mV | 4.9, 7.9 mV | 7.7, 11.9 mV | 4 mV sigma (plan) | `ring_mismatch` bench |
+| cml2cmos offset, sigma and worst of 16 seeds | 5.1, 10.6 mV | 5.1, 10.7 mV | 5.1, 10.8 mV | 2 mV sigma (plan) | `ring_mismatch` bench |
 | Logic bench | 22 cases, 0 failures, 2 calibration failures flagged | | | no failure | `logic` bench (model, RTL in Icarus) |
 | Reset test | 0 unknown of 1088 output bits | | | none | `reset` bench (RTL in Icarus) |
 
@@ -82,27 +82,34 @@ The sampling margin is defined once (`sim/measure.py`, `sampling_margin`): half 
 
 ### Frequency over mismatch
 
-The starving devices of the rings run in weak inversion, so the main ring and the replica differ by a few percent for a mismatch seed (2.4% sigma at tt in a 16-seed run with the earlier DAC). The logic therefore counts the main ring's word clock at bring-up and keeps a replica target corrected by the main ring's error. The `ring_mismatch` bench checks this on transistors. It gives every transistor of the lane its own threshold draw of 15 mV / sqrt(nfin) for each of 16 fixed seeds, sweeps the DAC's current over every code, runs both rings in their lane loads with the line idle at one code, predicts each ring's frequency against code from that run and the swept currents, brings the RTL up on those curves in Icarus, and runs both rings again at the code found. Short ring runs are scaled by the settling of the rings as drawn over 8 ns, because the bias lines take a few nanoseconds to recover from the rings' start.
+The starving devices of the rings run in weak inversion, so the main ring and the replica differ by a few percent for a mismatch seed (1.7% to 3.2% sigma over the corners, and up to 8.1% for the worst of 16 seeds at ff, in the run above). The logic therefore counts the main ring's word clock at bring-up and keeps a replica target corrected by the main ring's error. The `ring_mismatch` bench checks this on transistors. It gives every transistor of the lane its own threshold draw of 15 mV / sqrt(nfin) for each of 16 fixed seeds, sweeps the DAC's current over every code, runs both rings in their lane loads with the line idle at one code, predicts each ring's frequency against code from that run and the swept currents, brings the RTL up on those curves in Icarus, and runs both rings again at the code found. Short ring runs are scaled by the settling of the rings as drawn over 8 ns, because the bias lines take a few nanoseconds to recover from the rings' start.
 
-The DAC is exponential (`cells/idac.spice`, written by `cells/idac_gen.py`). A string of 1023 equal rungs carries the reference current above a weak-inversion diode, a tree of pass gates selects one tap onto the gate of the output device, and each code multiplies the current by the same factor. It is monotonic by construction, because the tree carries no current and the taps are in order whatever the mismatch.
+The DAC is exponential (`cells/idac.spice`, written by `cells/idac_gen.py`). The reference current runs down 31 coarse rungs and 32 fine rungs into a weak-inversion reference device. The upper five code bits pick a coarse tap for the output device's gate, the lower five pick a fine tap, counted down, for the reference device's gate, so the gate-to-gate voltage rises by one fine rung a code and each code multiplies the current by about the same factor. It is monotonic by construction: every rung carries the same current, the two trees of 62 switches carry none, and at a carry of the fine bits the gates move apart by a coarse rung less 31 fine rungs, which is kept above zero (31.15 against 31 fine rungs). The coarse rung is that short because a carry drops the reference's drain by 31 rungs below its gate and the string's top by as much, and the reference current and threshold move with them by 0.6 to 1 step (`doc/failures/dac-carry-steps.md`). The DAC first had one string of 1023 rungs and a 2046-switch tree, with the same transfer; that tree tripled the CPU time of every deck that holds the bias (`doc/failures/dac-tree-cpu.md`).
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Temperature change allowed between retrims for 0.1% of drift, worst seed | — | — | — | `ring_mismatch` bench |
-| CPU a seed | — | — | — | `ring_mismatch` bench |
+| Temperature change allowed between retrims for 0.1% of drift, worst seed | 4.5 K | 8.6 K | 3.3 K | `ring_mismatch` bench |
+| Main-to-replica ratio per kelvin, worst seed | 0.022% | 0.012% | 0.031% | `ring_mismatch` bench |
+| Main ring's error against the curve it was predicted on, worst seed | 0.042% | 0.037% | 0.046% | `ring_mismatch` bench |
+| Seeds whose bring-up was repeated on a refined curve | 8 | 11 | 8 | `ring_mismatch` bench |
+| CPU a seed | 3.9 min | 3.9 min | 4.0 min | `ring_mismatch` bench |
+
+The temperature figures are estimates: the main ring differs from the replica by a threshold offset over n·kT/q, so the worst seed's difference at the corner divided by its absolute temperature gives the drift a kelvin. At tt and ff a retrim is needed after a few kelvin (datasheet, Frequency acquisition).
 
 ### Doubled wire loads
 
-On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison of whole lane runs to `doc/wire_loads.md` once they have run.
+On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic; the 0.15 fF lanes from the sign-off run on a clone above, the 0.30 fF lanes from `make lane-doubled-wires` on the same design).
 
-The lanes with doubled loads did not finish in this work. At tt the block measurements stopped before the lane ran, because the replica's frequency stepped backward by about one code between codes 495 and 496 in the transient deck, so the ring search found no two neighbouring codes on either side of 4 GHz (`doc/failures/dac-bent-by-bench-shunts.md`). At ss and ff the block measurements and the bring-up finished, and the lane transients were stopped to free the cores for the sign-off run. What was measured (schematic, `make lane-doubled-wires`, block measurements only; the 0.15 fF column from the `lane` bench of the sign-off run):
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Code found, 0.15 fF and 0.30 fF | 460, 541 | 416, 546 | 568, 629 |
+| Main ring in the gap at the code found, 0.30 fF | 3.9955 GHz | 3.9972 GHz | 3.9949 GHz |
+| Move of the main ring's frequency at the code found | +0.046% | +0.034% | +0.025% |
+| Wrong bits after the fourth, 0.30 fF | 0 of 127 | 0 of 127 | 0 of 128 |
+| Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.034, 0.082 UI | 0.054, 0.108 UI | 0.047, 0.081 UI |
+| Clock-path delay, 0.15 fF and 0.30 fF | 0.495, 0.441 UI | 0.470, 0.414 UI | 0.514, 0.469 UI |
 
-| Figure | tt 0.15 fF | tt 0.30 fF | ss 0.15 fF | ss 0.30 fF | ff 0.15 fF | ff 0.30 fF |
-|---|---|---|---|---|---|---|
-| Code found by the logic, or the ring search's estimate | 417 | 496 (estimate) | 362 | 486 | 481 | 538 |
-| Clock-path delay from the block measurements, mean and spread | 0.497, 0.069 UI | 0.453, 0.065 UI | 0.469, 0.065 UI | 0.418, 0.063 UI | 0.523, 0.073 UI | 0.470, 0.065 UI |
-
-Doubling the loads slows the ring by about 5% at a fixed code (4.0018 to 3.7970 GHz at code 669 with the earlier DAC at tt, replica runs), so the logic takes 57 to 124 codes more, well inside the DAC's range. The main ring's frequency at the code found and the centring with doubled loads were not measured, and stay on `signoff/pending`.
+The lane carries its bits at every corner with the doubled loads, and the logic takes 61 to 130 codes more, well inside the DAC's range. The heavier loads shorten the clock path from the cml2cmos crossing to the sampling edge by about 0.05 UI, so the sampling edge moves early, and at ss it lies 0.108 UI from the eye centre, beyond the 0.1 UI that the centring row allows at 0.15 fF. No attempt on it is made yet; `signoff/pending` lists it.
 
 ### Other corners and sweeps
 
@@ -112,15 +119,15 @@ The crossed corners (slow transistors cold, fast transistors hot at the low supp
 
 ### CPU time
 
-From the same runs, where every bench shared the 8 cores:
+From the sign-off run on a clone above, where every bench shared the 8 cores (the spec part took 2813 s of wall time):
 
 | Bench | tt | ss | ff | What runs |
 |---|---|---|---|---|
-| `lane` | 64.2 min | 68.6 min | 72.0 min | block measurements without the offset seeds, the logic's bring-up (seconds), the 23.6 ns transient with KLU |
-| `model` | stopped in this run | | | block measurements with 16 offset seeds, the model |
-| `ring_mismatch` | — | — | — | rings as drawn at two codes and for 8 ns, then for each of 16 seeds a DC sweep of every code, two or three ring runs and the bring-up, and the offsets over the seeds |
+| `lane` | 25.7 min | 24.8 min | 26.8 min | block measurements without the offset seeds (about 10 min), the logic's bring-up (seconds), the 23.6 ns transient with KLU |
+| `model` | 11.9 min | 11.3 min | 11.8 min | block measurements with 16 offset seeds, the model |
+| `ring_mismatch` | 72.5 min | 73.0 min | 74.3 min | rings as drawn at two codes and for 8 ns, then for each of 16 seeds a DC sweep of every code, two or three ring runs and the bring-up, and the offsets over the seeds |
 
-The lane transient grew from about 19 to about 29 to 30 CPU minutes when the DAC's 2046-switch selector tree joined the deck. CPU times swing by up to 40% with the load of other runs on the machine.
+With the DAC's first 2046-switch tree the lane took 64 to 72 CPU minutes a corner and the sign-off run did not finish within CI's two hours (`doc/failures/dac-tree-cpu.md`). CPU times swing by up to 40% with the load of other runs on the machine.
 
 ## Using it
 

@@ -29,22 +29,22 @@ majolica-lock receives 8 Gb/s NRZ bursts and delivers 16-bit words at 500 MHz wi
 
 ## Performance
 
-Transistor figures come from the schematic in ngspice, model figures from the link model on block measurements made on transistors at the same corner. The `lane` and `model` figures are from one run of `signoff run signoff/lane.toml` on a clean clone, the `lane` at the code that the logic found on the model at each corner.
+Transistor figures come from the schematic in ngspice, model figures from the link model on block measurements made on transistors at the same corner. The `lane`, `model` and `ring_mismatch` figures are from one run of `signoff run signoff/lane.toml` on a clone of the design with the cells as they stand, the `lane` at the code that the logic found on the model at each corner.
 
 | Parameter | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
 | Differential return loss, 100 MHz to 4 GHz | 18.1 dB | 15.6 dB | 18.0 dB | schematic | `input` bench |
 | CTLE boost at 4 GHz | 8.2 dB | 7.3 dB | 7.4 dB | schematic | `ctle` bench at ss, the same deck at tt and ff outside sign-off |
-| DAC code found by the logic | 417 | 362 | 481 | model curve from schematic runs, RTL | `lane` bench |
-| Largest DAC step over every code and 16 seeds, in ring frequency | — | — | — | schematic, DC sweep | `ring_mismatch` bench |
-| Main ring's worst error from 4 GHz at the code found, 16 seeds | — | — | — | schematic, RTL bring-up | `ring_mismatch` bench |
+| DAC code found by the logic | 460 | 416 | 568 | model curve from schematic runs, RTL | `lane` bench |
+| Largest DAC step over every code and 16 seeds, in ring frequency | 0.074% | 0.084% | 0.075% | schematic, DC sweep | `ring_mismatch` bench |
+| Main ring's worst error from 4 GHz at the code found, 16 seeds | 0.028% | 0.043% | 0.031% | schematic, RTL bring-up | `ring_mismatch` bench |
 | Wrong bits after the fourth of each burst, two bursts with a 0.5 UI step | 0 of 128 | 0 of 127 | 0 of 127 | schematic | `lane` bench |
-| Eye at the sampler inputs | 322 mV, 0.940 UI | 374 mV, 0.936 UI | 276 mV, 0.956 UI | schematic | `lane` bench |
+| Eye at the sampler inputs | 322 mV, 0.940 UI | 374 mV, 0.936 UI | 275 mV, 0.956 UI | schematic | `lane` bench |
 | Worst sampling edge from the eye centre | 0.034 UI | 0.054 UI | 0.047 UI | schematic | `lane` bench |
-| Sampling margin | 0.436 UI | 0.415 UI | 0.433 UI | schematic | `lane` bench |
-| Model against transistors, eye height and sampling margin | 0.6%, 0.0% | 0.1%, 1.7% | 0.7%, 0.8% | model and schematic | `lane` bench |
-| Timing margin after 24 identical bits, estimated 1e-12 | 0.228 UI | 0.198 UI | — | model | `model` bench |
-| Pad-to-word latency | 17.6 UI | 17.7 UI | 17.5 UI | schematic | `lane` bench |
+| Sampling margin | 0.436 UI | 0.414 UI | 0.431 UI | schematic | `lane` bench |
+| Model against transistors, eye height and sampling margin | 0.6%, 2.2% | 0.1%, 1.2% | 0.4%, 1.8% | model and schematic | `lane` bench |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.237 UI | 0.210 UI | 0.223 UI | model | `model` bench |
+| Pad-to-word latency | 17.6 UI | 17.7 UI | 17.6 UI | schematic | `lane` bench |
 | Energy | 0.303 pJ/bit | 0.268 pJ/bit | 0.350 pJ/bit | schematic | `lane` bench |
 | CTLE input capacitance | 7.4 fF a side | | | schematic | an ac run of the CTLE input at tt with the 220 fF degeneration capacitor, not kept as a bench |
 
@@ -58,29 +58,34 @@ At bring-up the logic counts the main ring's word clock against the reference ov
 
 ![Training trace](plots/training_trace.png)
 
-The DAC sets both rings, the generator and the cml2cmos tail through `vbn` and `vbp`. Its code 0 carries a base current mirrored from the 320 µA reference, and every code multiplies the current by the same factor, about 0.07% of ring frequency, so the 1024 codes span about 2.1 to 2.3 times the base current. The DAC is monotonic by construction.
+The DAC sets both rings, the generator and the cml2cmos tail through `vbn` and `vbp`. Its code 0 carries a base current mirrored from the 320 µA reference, and every code multiplies the current by about the same factor, 0.05% to 0.08% of ring frequency, so the 1024 codes span about 2.0 to 2.2 times the base current (DC sweeps of seeds 0 to 6 at each corner, schematic). The DAC is monotonic by construction: two tap strings carry the reference current, and two trees that carry none pick a coarse tap for the output device's gate and a fine tap for the reference device's gate.
 
 The tracking loop follows supply and temperature on the replica. The main ring's difference from the replica is a threshold offset over n·kT/q, so it scales with 1/T and drifts between retrims. You should retrim within the temperature change below, which holds that drift under 0.1% for the worst of 16 mismatch seeds. The figure is the worst seed's main-to-replica difference at the corner, divided by the corner's absolute temperature, taken against 0.1%.
 
 | Figure | tt (25 °C) | ss (105 °C) | ff (0 °C) | Run |
 |---|---|---|---|---|
-| Main ring against replica, worst of 16 seeds | — | — | — | `ring_mismatch` bench (schematic) |
-| Drift of that difference | — | — | — | `ring_mismatch` bench (schematic) |
-| Temperature change allowed between retrims | — | — | — | `ring_mismatch` bench (schematic) |
-| Codes between the code found and the nearer end, worst seed | — | — | — | `ring_mismatch` bench (schematic, RTL) |
+| Main ring against replica, worst of 16 seeds | 6.50% | 4.33% | 8.13% | `ring_mismatch` bench (schematic) |
+| Drift of that difference | 0.022% /K | 0.012% /K | 0.031% /K | `ring_mismatch` bench (schematic), estimate |
+| Temperature change allowed between retrims | 4.5 K | 8.6 K | 3.3 K | `ring_mismatch` bench (schematic), estimate |
+| Main ring's worst error from 4 GHz after bring-up, 16 seeds | 0.028% | 0.043% | 0.031% | `ring_mismatch` bench (schematic, RTL) |
+| Codes between the code found and the nearer end, worst seed | 366 | 341 | 249 | `ring_mismatch` bench (schematic, RTL) |
 
-A dash marks a run that did not finish in this work. The one whole 16-seed run so far, at tt with the earlier full-scale DAC and the same rings (`benches/ring_mismatch.py --corner tt`, schematic), gave a worst main-to-replica difference of 6.06%, a drift of 0.0217% a kelvin and 4.6 K between retrims. More starving fins widen that in proportion to the square root of their count.
+The figures are from one sign-off run of the `ring_mismatch` bench at each corner (16 fixed seeds, 15 mV / sqrt(nfin) of threshold mismatch on every transistor, schematic). More starving fins narrow the main-to-replica difference in proportion to the square root of their count.
 
 ## Doubled wire loads
 
-The lanes with doubled loads did not finish in this work. At tt the block measurements stopped before the lane ran, because the replica's frequency stepped backward by about one code between codes 495 and 496 in the transient deck, so the ring search found no two neighbouring codes on either side of 4 GHz (`doc/failures/dac-bent-by-bench-shunts.md`). At ss and ff the block measurements and the bring-up finished, and the lane transients were stopped to free the cores for the sign-off run. What was measured (schematic, `make lane-doubled-wires`, block measurements only; the 0.15 fF column from the `lane` bench of the sign-off run):
+On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic; the 0.15 fF lanes from the sign-off run on a clone above, the 0.30 fF lanes from `make lane-doubled-wires` on the same design).
 
-| Figure | tt 0.15 fF | tt 0.30 fF | ss 0.15 fF | ss 0.30 fF | ff 0.15 fF | ff 0.30 fF |
-|---|---|---|---|---|---|---|
-| Code found by the logic, or the ring search's estimate | 417 | 496 (estimate) | 362 | 486 | 481 | 538 |
-| Clock-path delay from the block measurements, mean and spread | 0.497, 0.069 UI | 0.453, 0.065 UI | 0.469, 0.065 UI | 0.418, 0.063 UI | 0.523, 0.073 UI | 0.470, 0.065 UI |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Code found, 0.15 fF and 0.30 fF | 460, 541 | 416, 546 | 568, 629 |
+| Main ring in the gap at the code found, 0.30 fF | 3.9955 GHz | 3.9972 GHz | 3.9949 GHz |
+| Move of the main ring's frequency at the code found | +0.046% | +0.034% | +0.025% |
+| Wrong bits after the fourth, 0.30 fF | 0 of 127 | 0 of 127 | 0 of 128 |
+| Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.034, 0.082 UI | 0.054, 0.108 UI | 0.047, 0.081 UI |
+| Clock-path delay, 0.15 fF and 0.30 fF | 0.495, 0.441 UI | 0.470, 0.414 UI | 0.514, 0.469 UI |
 
-Doubling the loads slows the ring by about 5% at a fixed code (4.0018 to 3.7970 GHz at code 669 with the earlier DAC at tt, replica runs), so the logic takes 57 to 124 codes more, well inside the DAC's range. The main ring's frequency at the code found and the centring with doubled loads were not measured, and stay on `signoff/pending`.
+The lane carries its bits at every corner with the doubled loads, and the logic takes 61 to 130 codes more, well inside the DAC's range. The heavier loads shorten the clock path from the cml2cmos crossing to the sampling edge by about 0.05 UI, so the sampling edge moves early, and at ss it lies 0.108 UI from the eye centre, beyond the 0.1 UI that the centring row allows at 0.15 fF. No attempt on it is made yet; `signoff/pending` lists it.
 
 ## Ports of the logic
 
