@@ -131,11 +131,7 @@ def typical_reset_guess(cells, folder, clock_wire_cap=CLOCK_WIRE_CAP):
     raise RuntimeError("the typical replica's operating point failed at every code tried")
 
 
-def node_cards(card, values):
-    """Node voltages as cards of one kind, eight to a line."""
-    items = [f"v({node})={value:.6g}" for node, value in values.items()]
-    return "\n".join(f"{card} " + " ".join(items[index:index + 8])
-                     for index in range(0, len(items), 8)) + "\n"
+node_cards = spice.node_cards
 
 
 def nodeset_lines(values):

@@ -38,7 +38,7 @@ def pwl(times, bits, high, invert=False):
     return stimulus.pwl_text(stimulus.ramp_points(levels[0], times, levels[1:], EDGE))
 
 
-def deck(corner, code, bit_times, bits, stop):
+def deck(corner, code, bit_times, bits, stop, start=None):
     vdd = spice.all_corners()[corner]["vdd"]
     codes = " ".join(f"code{bit}" for bit in range(10))
     phases = " ".join(f"ph{k}" for k in range(8))
@@ -84,6 +84,7 @@ Xring hps hpsb hps_late hps_lateb vbn vbp rst {phases} vdd 0 mo
 Xbuf ph0 ph4 ck0 ck180 vbn vbp vdd 0 clkbuf
 Cck0 ck0 0 {{10f*cap_scale}}
 Cck180 ck180 0 {{4f*cap_scale}}
+{start or ''}
 
 .control
 tran 0.5p {stop} 0 0.5p
@@ -94,7 +95,11 @@ wrdata wave.txt {' '.join(f'v({s})' for s in SIGNALS)}
 
 
 def simulate(corner, code, bit_times, bits, stop, folder):
-    spice.run(deck(corner, code, bit_times, bits, stop), folder)
+    _, other = spice.run_from_neighbour(lambda c, start: deck(corner, c, bit_times, bits, stop, start),
+                                        code, folder)
+    if other is not None:
+        print(f"realign: operating point at code {code} failed from scratch; started from code {other}'s",
+              flush=True)
     wave = spice.read_wrdata(pathlib.Path(folder) / "wave.txt", SIGNALS)
     vdd = spice.all_corners()[corner]["vdd"]
     edges = {name: measure.level_crossings(wave["x"], wave[name], vdd / 2) for name in SIGNALS}

@@ -32,12 +32,8 @@ def code_sources(code):
     return "\n".join(lines)
 
 
-def deck(corner, code, phase=CLOCK_PHASE, nodeset=None):
+def deck(corner, code, phase=CLOCK_PHASE, start=None):
     codes = " ".join(f"code{bit}" for bit in range(10))
-    start = ""
-    if nodeset:
-        items = [f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())]
-        start = "\n".join(".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8))
     phases = " ".join(f"ph{k}" for k in range(8))
     return f"""* Replica ring at code {code}
 {spice.header(corner)}
@@ -64,7 +60,7 @@ Xring hps hpsb hps_late hps_lateb vbn vbp rst {phases} vdd 0 mo
 Xbuf ph{phase} ph{phase + 4} ck0 ck180 vbn vbp vdd 0 clkbuf
 Cck0 ck0 0 {{10f*cap_scale}}
 Cck180 ck180 0 {{4f*cap_scale}}
-{start}
+{start or ''}
 
 .control
 tran 0.5p {STOP} 0 0.5p
@@ -74,29 +70,11 @@ wrdata wave.txt v(ph0) v(ck0) i(vdd) v(vbn) v(vbp)
 """
 
 
-def neighbour_start(corner, code, workdir):
-    """Operating point of the nearest code whose operating point converges, as a Newton start."""
-    for other in (code - 1, code + 1, code - 2, code + 2):
-        if not 0 <= other < 1024:
-            continue
-        body = deck(corner, other).split("\n.control")[0] + "\n"
-        try:
-            return other, spice.operating_point(body, pathlib.Path(workdir) / f"{corner}_code{code}", f"start_{other}")
-        except spice.SpiceError:
-            continue
-    raise spice.SpiceError(f"no operating point converged within two codes of {code} at {corner}")
-
-
 def run_code(corner, code, workdir):
     folder = pathlib.Path(workdir) / f"{corner}_code{code}"
-    try:
-        spice.run(deck(corner, code), folder)
-    except spice.SpiceError:
-        # The unreset latches leave Newton without a start at some codes; begin from a neighbour's
-        # operating point, and say so
-        other, start = neighbour_start(corner, code, workdir)
+    _, other = spice.run_from_neighbour(lambda c, start: deck(corner, c, start=start), code, folder)
+    if other is not None:
         print(f"  code {code:4d}: operating point failed from scratch; started from code {other}'s", flush=True)
-        spice.run(deck(corner, code, nodeset=start), folder)
     wave = spice.read_wrdata(folder / "wave.txt", ["ph0", "ck0", "idd", "vbn", "vbp"])
     vdd = spice.all_corners()[corner]["vdd"]
     times, directions = measure.level_crossings(wave["x"], wave["ph0"], vdd / 2)

@@ -146,6 +146,38 @@ def operating_point(body, folder, name="op", timeout=None):
     return values
 
 
+def node_cards(card, values):
+    """Node voltages as cards of one kind (.nodeset or .ic), eight to a line."""
+    items = [f"v({node})={value:.6g}" for node, value in values.items()]
+    return "\n".join(f"{card} " + " ".join(items[index:index + 8])
+                     for index in range(0, len(items), 8)) + "\n"
+
+
+def run_from_neighbour(make_deck, code, folder, codes=1024):
+    """Run make_deck(code, None); if ngspice fails, start Newton from a neighbouring code.
+
+    make_deck(code, start) returns a whole deck whose analysis follows its first ".control"
+    line, with the cards of start (a text of .nodeset lines, or None) in its body. The benches
+    with an ideal reference current into the DAC leave Newton without a start at some codes.
+    Returns the log and the neighbouring code used, or None.
+    """
+    folder = pathlib.Path(folder)
+    try:
+        return run(make_deck(code, None), folder), None
+    except SpiceError:
+        pass
+    for other in (code - 1, code + 1, code - 2, code + 2):
+        if not 0 <= other < codes:
+            continue
+        body = make_deck(other, None).split("\n.control")[0] + "\n"
+        try:
+            start = operating_point(body, folder, f"start_{other}")
+        except SpiceError:
+            continue
+        return run(make_deck(code, node_cards(".nodeset", start)), folder), other
+    raise SpiceError(f"no operating point converged at code {code} or within two codes of it; see {folder}")
+
+
 def measures(log):
     """Values of .meas and print lines ("name = number") in a log."""
     values = {}
