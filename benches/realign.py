@@ -182,6 +182,19 @@ def shifted_burst(corner, code, workdir, shift, ring_edges, locked_delay, driver
     return {"delay": delay, "count_error": count_error, "narrowest_ck0_ps": narrowest * 1e12}
 
 
+def quiet_window(crossings, start, end):
+    """Start and end moved to the midpoints of the crossings around them."""
+    crossings = np.sort(np.asarray(crossings, dtype=float))
+
+    def midpoint(t):
+        before, after = crossings[crossings <= t], crossings[crossings > t]
+        if not before.size or not after.size:
+            raise ValueError(f"no clock crossing on both sides of {t * 1e9:.3f} ns")
+        return 0.5 * (before[-1] + after[0])
+
+    return midpoint(start), midpoint(end)
+
+
 def step_bursts(corner, code, workdir, step):
     """Part 3: two bursts, 16 UI of idle between them, the second shifted by step UI."""
     bits1, times1 = burst(BURST_START, 24)
@@ -195,10 +208,13 @@ def step_bursts(corner, code, workdir, step):
     delay = measure.delay_to_next(second, edges["ph0"][0])
     delay = measure.wrap_phase(delay, np.nanmedian(delay[4:]), UI)
     figures = {}
+    # ck0 and ck180 cross within a few ps of each other, so the window's ends are moved to
+    # midway between two ck0 crossings, where neither clock crosses
+    low, high = quiet_window(edges["ck0"][0], start2, second[-1])
     for name in ["ck0", "ck180"]:
         narrowest = measure.narrowest_pulse(wave["x"], wave[name], vdd / 2, after=BURST_START)
         figures[f"narrowest_{name}_ps"] = narrowest * 1e12
-        figures[f"{name}_count_burst2"] = int(np.sum((edges[name][0] > start2) & (edges[name][0] <= second[-1])))
+        figures[f"{name}_count_burst2"] = int(np.sum((edges[name][0] > low) & (edges[name][0] <= high)))
     figures["capture_transition"] = measure.settled_index(delay, np.nanmedian(delay[4:]), STEP_TOLERANCE) + 1
     return figures
 

@@ -56,3 +56,4 @@ def test_node_cards_eight_to_a_line():
     lines = text.splitlines()
     assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
     assert lines[1] == ".nodeset v(n8)=0.8"
+
