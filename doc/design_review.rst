@@ -34,7 +34,7 @@ Findings
      - A ring edge that meets the start of the hold at a 0.5 UI burst step can be cut into a runt that two clock buffers resolve differently.
      - Likely to cost prbs_typical and prbs_corners
      - The hold is a regenerative cross-coupled latch. Both demuxes and the word divider are clocked from ``ck0`` and its complement from the same ``clkbuf``. Sampler B's output is retimed by ``ck0`` in the first flop of its demux.
-     - The lane at exactly 0.5 UI (``prbs_typical``). ``make realign`` case 3 (narrowest clock pulse). ``make phase-step-sweep``: a reduced lane from the cml2cmos to the demuxes with the step from 0 to 1 UI in 0.05 UI steps (``doc/phase_step.md``). On the present cells it ran whole at tt, ss and ff (63 runs at the codes the lanes found), with no wrong bit, no missing or extra edge and no clock pulse under 101 ps. The 2 ps steps wait on pending row ``phase_step_sweep``.
+     - The lane at exactly 0.5 UI (``prbs_typical``). ``make realign`` case 3 (narrowest clock pulse). ``make phase-step-sweep``: a reduced lane from the cml2cmos to the demuxes with the step from 0 to 1 UI in 0.05 UI steps (``doc/phase_step.md``). On the present cells it ran whole at tt, ss and ff (63 runs at the codes the lanes found), with no wrong bit, no missing or extra edge and no clock pulse under 101 ps. The 2 ps steps from 0.35 to 0.65 UI ran at tt (38 runs, all pass); at ss and ff they wait on pending row ``phase_step_sweep``.
    * - DR5
      - A 10-bit burst-end rule seen through words of arbitrary alignment leaves burst_valid high across the gap.
      - Likely to cost logic_bench

@@ -2,7 +2,6 @@
 
 import pytest
 
-
 from benches import realign
 
 
