@@ -98,7 +98,7 @@ def simulate(corner, code, bit_times, bits, stop, folder):
     _, other = spice.run_from_neighbour(lambda c, start: deck(corner, c, bit_times, bits, stop, start),
                                         code, folder)
     if other is not None:
-        print(f"realign: operating point at code {code} failed from scratch; started from code {other}'s",
+        print(f"realign: code {code} ran from code {other}'s operating point",
               flush=True)
     wave = spice.read_wrdata(pathlib.Path(folder) / "wave.txt", SIGNALS)
     vdd = spice.all_corners()[corner]["vdd"]

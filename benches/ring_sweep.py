@@ -74,7 +74,7 @@ def run_code(corner, code, workdir):
     folder = pathlib.Path(workdir) / f"{corner}_code{code}"
     _, other = spice.run_from_neighbour(lambda c, start: deck(corner, c, start=start), code, folder)
     if other is not None:
-        print(f"  code {code:4d}: operating point failed from scratch; started from code {other}'s", flush=True)
+        print(f"  code {code:4d}: ran from code {other}'s operating point", flush=True)
     wave = spice.read_wrdata(folder / "wave.txt", ["ph0", "ck0", "idd", "vbn", "vbp"])
     vdd = spice.all_corners()[corner]["vdd"]
     times, directions = measure.level_crossings(wave["x"], wave["ph0"], vdd / 2)

@@ -159,13 +159,16 @@ def run_from_neighbour(make_deck, code, folder, codes=1024):
     make_deck(code, start) returns a whole deck whose analysis follows its first ".control"
     line, with the cards of start (a text of .nodeset lines, or None) in its body. The benches
     with an ideal reference current into the DAC leave Newton without a start at some codes.
-    Returns the log and the neighbouring code used, or None.
+    Any failure of the first run leads to the retry, so the first failure's own message is
+    printed before it. Returns the log and the neighbouring code used, or None.
     """
     folder = pathlib.Path(folder)
     try:
         return run(make_deck(code, None), folder), None
-    except SpiceError:
-        pass
+    except SpiceError as error:
+        reason = " ".join(str(error).split())[:240]
+        print(f"code {code}: the run from scratch failed ({reason}); "
+              "starting Newton from a neighbouring code's operating point", flush=True)
     for other in (code - 1, code + 1, code - 2, code + 2):
         if not 0 <= other < codes:
             continue
