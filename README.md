@@ -40,13 +40,13 @@ The top (`cells/lane.spice`) holds the lane and its replica. It is included by t
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. The figures of the table are from one run of `signoff run signoff/lane.toml` on a clone of the design with the cells as they stand (the two-string DAC), where every bench shared the 8 cores. `.ci/run` on a clean clone reruns every bench, prints its own figures and ends with its wall time.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit d1f2186 (`.ci/run` on a clean clone, `make test` and then `signoff run signoff/lane.toml`, with every bench sharing the 8 cores), which ended SIGNOFF OPEN. `.ci/run` reruns every bench, prints its own figures and ends with its wall time. The datasheet (`doc/datasheet.md`) gives the same figures with the plots of that run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Channel loss at 4 GHz, connector included | 8.00 dB | 8.00 dB | 8.00 dB | 7.9 to 8.1 dB | `channel` bench |
 | Differential return loss, 100 MHz to 4 GHz | 18.1 dB | 15.6 dB | 18.0 dB | at least 10 dB (12 dB stretch) | `input` bench |
-| CTLE boost at 4 GHz over DC | 8.2 dB | 7.3 dB | 7.4 dB | at least 5 dB at ss | `ctle` bench at ss; the same deck at tt and ff outside sign-off |
+| CTLE boost at 4 GHz over DC | 8.22 dB | 7.30 dB | 7.36 dB | at least 5 dB at ss | `ctle` bench at ss; the same deck at tt and ff outside sign-off after the change to 280 fF (`doc/failures/frontend-ctle-boost-low-passives.md`) |
 | DAC code found by the logic on the model | 460 | 416 | 568 | | `lane` bench, bring-up in Icarus |
 | Wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | `lane` bench |
 | Bits compared, at the sampler and again at the demux outputs | 128 | 127 | 127 | at least 120 | `lane` bench |
@@ -57,6 +57,7 @@ Every transistor figure below is from the schematic in ngspice (transistors, wit
 | Sampling margin, model | 0.446 UI | 0.419 UI | 0.423 UI | | `lane` bench |
 | Model against transistors, eye height | 0.6% | 0.1% | 0.4% | at most 20% | `lane` bench |
 | Model against transistors, sampling margin | 2.2% | 1.2% | 1.8% | at most 20% | `lane` bench |
+| AMI model against transistors, eye height | not built | | | at most 20% | |
 | Timing margin after 24 identical bits, estimated 1e-12 | 0.237 UI | 0.210 UI | 0.223 UI | at least 0.04 UI | `model` bench |
 | Energy, both rings and every clock buffer | 0.303 pJ/bit | 0.268 pJ/bit | 0.350 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench |
 | Crossing spread at the cml2cmos output | 0.077 UI pp | 0.078 UI pp | 0.065 UI pp | 0.1 UI pp at ss (budget) | `lane` bench |
@@ -69,12 +70,13 @@ Every transistor figure below is from the schematic in ngspice (transistors, wit
 | Backward DAC steps over every code and seed | 0 | 0 | 0 | 0 (project) | `ring_mismatch` bench, DC sweep |
 | Codes between the code found and the nearer end, worst seed | 366 | 341 | 249 | at least 64 (project) | `ring_mismatch` bench |
 | Seeds on which the bring-up failed | 0 | 0 | 0 | 0 (project) | `ring_mismatch` bench, RTL in Icarus |
-| Sampler offset, sigma and worst of 16 seeds | 6.2, 9.9 mV | 4.9, 7.9 mV | 7.7, 11.9 mV | 4 mV sigma (plan) | `ring_mismatch` bench |
-| cml2cmos offset, sigma and worst of 16 seeds | 5.1, 10.6 mV | 5.1, 10.7 mV | 5.1, 10.8 mV | 2 mV sigma (plan) | `ring_mismatch` bench |
+| Sampler offset, sigma and worst of 16 seeds | 6.2, 9.9 mV | 4.9, 7.9 mV | 7.7, 11.9 mV | 4 mV sigma (design target) | `ring_mismatch` bench |
+| cml2cmos offset, sigma and worst of 16 seeds | 5.1, 10.6 mV | 5.1, 10.7 mV | 5.1, 10.8 mV | 2 mV sigma (design target) | `ring_mismatch` bench |
 | Logic bench | 22 cases, 0 failures, 2 calibration failures flagged | | | no failure | `logic` bench (model, RTL in Icarus) |
 | Reset test | 0 unknown of 1088 output bits | | | none | `reset` bench (RTL in Icarus) |
+| Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | not built | | | none, 0 ns, 0 ns, at least 5% | |
 
-The centring row is met at every corner. Three attempts on the select path cut the clock-path spread but left ff at 0.142 UI with the 220 fF CTLE; with the 280 fF degeneration capacitor the boost matches the channel's 8 dB, and ff is at 0.047 UI. A lane run compares 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
+The centring row is met at every corner. Three attempts on the select path cut the clock-path spread but left ff at 0.142 UI with the 220 fF CTLE; with the 280 fF degeneration capacitor the boost matches the channel's 8 dB, and ff is at 0.047 UI. A lane run compares 127 or 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
 
 The timing margin is a model estimate. It takes the worst of 16 mismatch seeds for the sampler and cml2cmos offsets, 0.4% of ring frequency error in the worse direction and 1 ps rms of random jitter at Q = 7.03 (an estimated error rate of 1e-12), added to the deterministic worst case. No noise source other than that jitter is assumed.
 
@@ -92,13 +94,13 @@ The DAC is exponential (`cells/idac.spice`, written by `cells/idac_gen.py`). The
 | Main-to-replica ratio per kelvin, worst seed | 0.022% | 0.012% | 0.031% | `ring_mismatch` bench |
 | Main ring's error against the curve it was predicted on, worst seed | 0.042% | 0.037% | 0.046% | `ring_mismatch` bench |
 | Seeds whose bring-up was repeated on a refined curve | 8 | 11 | 8 | `ring_mismatch` bench |
-| CPU a seed | 3.9 min | 3.9 min | 4.0 min | `ring_mismatch` bench |
+| CPU a seed | 4.2 min | 4.2 min | 4.3 min | `ring_mismatch` bench |
 
-The temperature figures are estimates: the main ring differs from the replica by a threshold offset over n·kT/q, so the worst seed's difference at the corner divided by its absolute temperature gives the drift a kelvin. At tt and ff a retrim is needed after a few kelvin (datasheet, Frequency acquisition).
+The temperature figures are estimates: the main ring differs from the replica by a threshold offset over n·kT/q, so the worst seed's difference at the corner divided by its absolute temperature gives the drift a kelvin. At tt and ff a retrim is needed after a few kelvin (datasheet, Temperature between retrims).
 
 ### Doubled wire loads
 
-On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic; the 0.15 fF lanes from the sign-off run on a clone above, the 0.30 fF lanes from `make lane-doubled-wires` on the same design).
+On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic; the 0.15 fF lanes from the CI run above, the 0.30 fF lanes from `make lane-doubled-wires` on the same cells).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -119,13 +121,13 @@ The crossed corners (slow transistors cold, fast transistors hot at the low supp
 
 ### CPU time
 
-From the sign-off run on a clone above, where every bench shared the 8 cores (the spec part took 2813 s of wall time):
+From the CI run above, where every bench shared the 8 cores. Its spec part took 2800 s of wall time, the planted faults 612 s, and the whole of `.ci/run` 3467 s.
 
 | Bench | tt | ss | ff | What runs |
 |---|---|---|---|---|
-| `lane` | 25.7 min | 24.8 min | 26.8 min | block measurements without the offset seeds (about 10 min), the logic's bring-up (seconds), the 23.6 ns transient with KLU |
-| `model` | 11.9 min | 11.3 min | 11.8 min | block measurements with 16 offset seeds, the model |
-| `ring_mismatch` | 72.5 min | 73.0 min | 74.3 min | rings as drawn at two codes and for 8 ns, then for each of 16 seeds a DC sweep of every code, two or three ring runs and the bring-up, and the offsets over the seeds |
+| `lane` | 28.5 min | 27.0 min | 29.4 min | block measurements without the offset seeds (about 10 min), the logic's bring-up (seconds), the 23.6 ns transient with KLU |
+| `model` | 12.7 min | 11.9 min | 11.9 min | block measurements with 16 offset seeds, the model |
+| `ring_mismatch` | 78.7 min | 78.5 min | 79.9 min | rings as drawn at two codes and for 8 ns, then for each of 16 seeds a DC sweep of every code, two or three ring runs and the bring-up, and the offsets over the seeds |
 
 With the DAC's first 2046-switch tree the lane took 64 to 72 CPU minutes a corner and the sign-off run did not finish within CI's two hours (`doc/failures/dac-tree-cpu.md`). CPU times swing by up to 40% with the load of other runs on the machine.
 
