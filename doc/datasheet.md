@@ -271,5 +271,5 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 | Crossed corners | The four crossings pass on the present cells (`doc/crossed_corners.md`), but that page's tt and ss columns are from the cells before the two-string DAC and its ff column was not run |
 | Mismatch bench CPU time | 4.2 to 4.3 CPU minutes a seed and corner in the CI run of d1f2186, against the 2 aimed at |
 | Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV. The timing margin takes the worst seed of each and still meets its row |
-| Centring with doubled wire loads | 0.108 UI at ss with 0.30 fF on the ring, generator and sampler nets, beyond the 0.1 UI of the centring row |
+| Centring with doubled wire loads | 0.108 UI at ss with 0.30 fF on the ring, generator and sampler nets, beyond the limit of the centring row. No change has been tried yet |
 | CI time | The CI run of d1f2186 took 3467 s in all (2800 s for the benches and 612 s for the planted faults), against the 30 minutes aimed at. The mismatch bench (about 79 CPU minutes a corner) and the three lanes (27 to 29 CPU minutes each) take most of it |
