@@ -19,7 +19,7 @@ Findings
      - About 30 to 60 ps of plain CMOS delay between the data crossing and the sampling edge does not follow the DAC code, which spreads the sampling phase by 0.2 to 0.34 UI over corners.
      - Blocks centring at ss and ff
      - Every CMOS cell of the clock path is a ``starved_inv`` or a starved gate on ``vbn`` and ``vbp``. The cml2cmos tail is a slave of ``vbn``, so it follows the DAC current.
-     - ``clock_path_delay_ui`` printed by the lane bench at every corner (0.504, 0.484 and 0.526 UI at tt, ss and ff). The ``centring`` row at every corner, missed at ff and held by pending row ``lane:spec:centring``.
+     - ``clock_path_delay_ui`` printed by the lane bench at every corner (0.495, 0.470 and 0.514 UI at tt, ss and ff in the CI run of d1f2186). The ``centring`` row at every corner, met in that run (0.034, 0.054 and 0.047 UI).
    * - DR2
      - A replica that drives only its divider runs 1.7 to 4.5% away from the loaded main ring.
      - Blocks ring_frequency and timing_margin
@@ -64,7 +64,7 @@ Findings
      - A 16-fin sampler input pair gives 5.3 mV sigma, not 4 mV.
      - Degrades margin
      - Sampler input pairs have at least 28 fins a side.
-     - The ``model`` bench's 16-seed sampler offset at every corner, used by the ``timing_margin`` row, and the ``ring_mismatch`` bench's. Its sigma (6.2 mV at tt in the mismatch bench's 16 seeds, 4.6 to 8.2 mV over the corners in the model bench's mV) is above the plan's 4 mV and stays on pending row ``offsets_above_plan``.
+     - The ``model`` bench's 16-seed sampler offset at every corner, used by the ``timing_margin`` row, and the ``ring_mismatch`` bench's. Its sigma over the 16 seeds (6.2, 4.9 and 7.7 mV at tt, ss and ff in the mismatch bench of the CI run of d1f2186) is above the plan's 4 mV and stays on pending row ``offsets_above_plan``.
    * - C1
      - At power-up both lines of each ring pair can sit at equal levels, a stable state that the realignment stage cannot leave. A lane started from an initial condition hides it.
      - Blocks every lane row on silicon
@@ -131,7 +131,7 @@ First lane and frequency acquisition
    * - R2
      - A full-scale DAC has a step of 1/code, 0.2% at code 500.
      - Blocks the DAC row and tracking
-     - The exponential DAC of L2. Its code 0 is a base current mirrored from the reference, and its 1023 steps span about 2.0 to 2.2 times that current, so 4 GHz falls mid-range at every corner and the step is 0.05% to 0.08% of ring frequency.
+     - The exponential DAC of L2. Its code 0 is a base current mirrored from the reference, and its 1023 steps span about 2.0 to 2.2 times that current, so 4 GHz falls mid-range at every corner and the largest step over every code and 16 seeds is 0.074%, 0.084% and 0.075% of ring frequency at tt, ss and ff.
      - The project's row ``dac_edge_codes``: over 16 seeds the code found lies at least 366, 341 and 249 codes from either end at tt, ss and ff (limit 64, ``ring_mismatch`` bench in the sign-off run on a clone). ``make dac-sweep``.
    * - R3
      - A retrim that repeats the binary search moves the live code far from the target, and with traffic it times out into a false ``cal_fail``.

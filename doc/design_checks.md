@@ -2,6 +2,8 @@
 
 These are the recorded results of the design-review runs and the block benches. Every figure comes from the schematic in ngspice (transistors with 0.15 fF wire loads). Each line names the run that made it. Runs that are not written here were not made.
 
+Most of these runs were made on the cells of the first lane, before the exponential and then the two-string DAC, the 280 fF CTLE degeneration capacitor and the clock-path changes, so their codes, boosts and clock-path figures differ from the present design's. The present figures are in `doc/datasheet.md`, from the sign-off run that it names.
+
 ## Ring against code (DR3)
 
 `make ring-sweep` writes one file a corner: `doc/ring_sweep_tt.md`, `doc/ring_sweep_ss.md` and `doc/ring_sweep_ff.md`. The sweep runs the replica configuration with fixed 10 fF and 4 fF clock loads.
@@ -60,4 +62,4 @@ From `benches/sampler_bench.py` and `benches/demux_bench.py` at each corner:
 
 ## Matching
 
-The ring's starving devices total about 800 fins against the plan's 4,000, and they run near subthreshold, so the plan's random main-to-replica line (0.1% sigma) is not reached by this sizing. The cml2cmos offset, with every device mismatched by 15 mV/√fins over 64 fixed seeds, is 3.5 mV sigma at every corner, against the 2 mV aim. Neither is a locked row yet. Both wait on the mismatch bench (pending row `ring_mismatch`).
+The first lane's starving devices totalled about 800 fins against the plan's 4,000 and ran near subthreshold, so the main ring could not be held to the replica by sizing. The plan now trims on the main ring at bring-up and tracks on the replica. The `ring_mismatch` bench is a sign-off bench with 16 fixed seeds at each corner, and its rows (`ring_frequency`, `ring_seeds` and the DAC rows) are met in the CI run of d1f2186. Its sampler offset (4.9 to 7.7 mV sigma) and cml2cmos offset (5.1 mV sigma) stay above the plan's 4 mV and 2 mV, on pending row `offsets_above_plan`.
