@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners clean
+.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners block-diagram bathtub clean
 
 all: build
 
@@ -75,6 +75,13 @@ ring-mismatch:
 
 crossed-corners:
 	$(PYTHON) benches/crossed_corners.py --corner all --cores 2
+
+block-diagram:
+	$(PYTHON) doc/plots/block_diagram.py
+
+# RUN is one model bench folder, for example build/signoff/lane/spec/model/tt
+bathtub:
+	$(PYTHON) doc/plots/bathtub.py $(RUN) --corner $(CORNER)
 
 channel-plot:
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png
