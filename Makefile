@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners clean
+.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners ibis clean
 
 all: build
 
@@ -75,6 +75,11 @@ ring-mismatch:
 
 crossed-corners:
 	$(PYTHON) benches/crossed_corners.py --corner all --cores 2
+
+ibis:
+	mkdir -p build/ibis
+	$(PYTHON) benches/ibis.py --corners tt,ss,ff --folder build/ibis | tee build/ibis/ibis.out
+	$(PYTHON) views/ibis_gen.py --runs build/ibis/ibis_runs.json
 
 channel-plot:
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png
