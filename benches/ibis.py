@@ -90,9 +90,12 @@ def ac_deck(header, cells, mode):
         "let yp_im = imag(yp)",
         "let yn_re = real(yn)",
         "let yn_im = imag(yn)",
-        "let gain = mag((v(dp)-v(dn))/(v(padp)-v(padn)+1e-30))",
-        f"wrdata {mode}.dat yp_re yp_im yn_re yn_im gain",
     ]
+    if mode == "differential":
+        control += ["let gain = mag((v(dp)-v(dn))/(v(padp)-v(padn)))",
+                    f"wrdata {mode}.dat yp_re yp_im yn_re yn_im gain"]
+    else:
+        control += [f"wrdata {mode}.dat yp_re yp_im yn_re yn_im"]
     return deck(f"Pad admittance, {mode} drive", header, cells, sources, control)
 
 
@@ -260,8 +263,9 @@ def run_corner(name, folder):
     for mode in ("differential", "common"):
         print(f"ibis: {name} ac run, {mode} drive", flush=True)
         spice.run(ac_deck(header, cells, mode), folder, mode)
-        data = spice.read_wrdata(folder / f"{mode}.dat", ["yp_re", "yp_im", "yn_re", "yn_im", "gain"])
-        result[mode] = {key: data[key].tolist() for key in ("x", "yp_re", "yp_im", "yn_re", "yn_im", "gain")}
+        names = ["yp_re", "yp_im", "yn_re", "yn_im"] + (["gain"] if mode == "differential" else [])
+        data = spice.read_wrdata(folder / f"{mode}.dat", names)
+        result[mode] = {key: data[key].tolist() for key in ["x"] + names}
 
     # Take C_comp at the Nyquist frequency of the differential drive
     ac = result["differential"]

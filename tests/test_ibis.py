@@ -332,3 +332,21 @@ def test_read_table_stops_at_the_next_keyword():
     assert ibis_gen.read_table(text, "[Diff Pin]") == [["padp", "padn", "16mV", "0ns", "NA", "NA"]]
     with pytest.raises(ValueError):
         ibis_gen.read_table(text, "[Series Pin Mapping]")
+
+
+# Bench exit status
+
+def test_bench_exits_non_zero_when_a_run_fails(monkeypatch, tmp_path, capsys):
+    def failing_run(deck, folder, name="run", timeout=None):
+        raise ibis.spice.SpiceError("doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(ibis.spice, "run", failing_run)
+    monkeypatch.setattr("sys.argv", ["ibis.py", "--corners", "tt", "--folder", str(tmp_path)])
+    assert ibis.main() == 1
+    assert "ibis bench: FAIL" in capsys.readouterr().out
+    assert not (tmp_path / "ibis_runs.json").exists()
+
+
+def test_bench_refuses_an_unknown_corner(monkeypatch, tmp_path):
+    monkeypatch.setattr("sys.argv", ["ibis.py", "--corners", "nokit", "--folder", str(tmp_path)])
+    assert ibis.main() == 2
