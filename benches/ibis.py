@@ -192,7 +192,7 @@ def larger(first, second):
 
 
 def slope_resistance(voltage, current):
-    """Resistance from a straight-line fit of current against voltage, and the worst residual in ohms' terms.
+    """Resistance from a straight-line fit of current against voltage, and the worst residual.
 
     The residual is the largest distance of a point from the line, as a fraction of the current span.
     """

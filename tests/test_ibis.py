@@ -348,5 +348,5 @@ def test_bench_exits_non_zero_when_a_run_fails(monkeypatch, tmp_path, capsys):
 
 
 def test_bench_refuses_an_unknown_corner(monkeypatch, tmp_path):
-    monkeypatch.setattr("sys.argv", ["ibis.py", "--corners", "nokit", "--folder", str(tmp_path)])
+    monkeypatch.setattr("sys.argv", ["ibis.py", "--corners", "nocorner", "--folder", str(tmp_path)])
     assert ibis.main() == 2
