@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners block-diagram bathtub clean
+.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners block-diagram bathtub ibis clean
 
 all: build
 
@@ -82,6 +82,11 @@ block-diagram:
 # RUN is one model bench folder, for example build/signoff/lane/spec/model/tt
 bathtub:
 	$(PYTHON) doc/plots/bathtub.py $(RUN) --corner $(CORNER)
+
+ibis:
+	mkdir -p build/ibis
+	$(PYTHON) benches/ibis.py --corners tt,ss,ff --folder build/ibis | tee build/ibis/ibis.out
+	$(PYTHON) views/ibis_gen.py --runs build/ibis/ibis_runs.json
 
 channel-plot:
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png
