@@ -7,13 +7,26 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners clean
+.PHONY: all build ami ami-views test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners clean
 
 all: build
 
-build:
+AMI_SOURCES = $(wildcard ami/*.cpp)
+AMI_HEADERS = $(wildcard ami/*.h) views/majolica_lock_rx_ctle.hpp
+AMI_LIBRARY = views/majolica_lock_rx_x86_64.so
+AMI_FLAGS = -O2 -fPIC -shared -std=c++17 -Wall -Wextra
+
+build: ami
 	$(PYTHON) -m compileall -q sim model benches tests
 	$(PYTHON) -m model.channel --check
+
+ami: $(AMI_LIBRARY)
+
+$(AMI_LIBRARY): $(AMI_SOURCES) $(AMI_HEADERS)
+	g++ $(AMI_FLAGS) -Iami -Iviews -o $@ $(AMI_SOURCES)
+
+ami-views:
+	$(PYTHON) benches/ami_views.py --folder build/ami_views
 
 test: build
 	$(PYTHON) -m pytest -v tests

@@ -13,9 +13,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import benches.blocks  # noqa: E402
-from benches import bringup  # noqa: E402
-from benches.blocks import (BIAS_INSTANCES, CLOCK_WIRE_CAP, bias_lines, clock_wires,  # noqa: E402
-                            initial_lines, reset_state)
+from benches import ami_model, bringup, ctle_impulse  # noqa: E402
+from benches.blocks import (BIAS_INSTANCES, CLOCK_WIRE_CAP, TARGET_FREQUENCY, bias_lines,  # noqa: E402
+                            clock_wires, initial_lines, reset_state)
 from model import link  # noqa: E402
 from sim import measure, spice, stimulus  # noqa: E402
 
@@ -357,6 +357,69 @@ def agreement_pct(model, transistor):
     return 100 * abs(model - transistor) / transistor
 
 
+def sent_grid(schedule):
+    """Driver time and value of every bit of every burst."""
+    bursts = schedule["bursts"]
+    times = np.concatenate([burst["start"] + UI * np.arange(len(burst["bits"])) for burst in bursts])
+    bits = np.concatenate([np.asarray(burst["bits"]) for burst in bursts])
+    return times, bits
+
+
+def nearest_distance_ui(times, references):
+    """Worst distance in UI from each time to the nearest reference time."""
+    times = np.asarray(times, dtype=float)
+    references = np.sort(np.asarray(references, dtype=float))
+    if times.size == 0 or references.size == 0:
+        raise ValueError("need at least one time and one reference time")
+    right = np.clip(np.searchsorted(references, times), 1, max(references.size - 1, 1))
+    left = right - 1
+    distance = np.minimum(np.abs(times - references[left]), np.abs(times - references[right]))
+    return float(distance.max()) / UI
+
+
+def ami_figures(t, pad, schedule, details, parameters, library=ami_model.LIBRARY):
+    """The AMI model run through pyibis-ami on the lane's pad wave, measured as the transistors are.
+
+    The eye is the inner eye of each burst's PRBS bits, worst of the bursts, as for
+    eye_height_mv. The clock offset is the worst distance from an AMI sampling instant to
+    the transistors' nearest sampling edge over the judged bits.
+    """
+    step = UI / ami_model.SAMPLES_PER_BIT
+    grid = step * np.arange(int(np.floor(t[-1] / step)) + 1)
+    model = ami_model.load(library)
+    ami_model.initialise(model, parameters, UI)
+    output, instants = ami_model.get_wave(model, np.interp(grid, t, pad), UI)
+
+    # Eye and centring on the AMI output's own bit grid
+    sent_times, sent_bits = sent_grid(schedule)
+    starts = sent_times + measure.align_delay(grid, output, sent_times, sent_bits, UI)
+    _, worst = burst_eyes(grid, output, starts, sent_bits, details["slices"], instants)
+
+    # AMI sampling instants against the transistor lane's, judged bits only
+    judged = np.zeros(instants.size, dtype=bool)
+    for begin, end in details["slices"]:
+        judged |= (instants >= starts[begin + FIRST_JUDGED]) & (instants < starts[end - 1] + UI)
+    return {"ami_eye_height_mv": worst["eye_height_mv"], "ami_centring_ui": worst["centring_ui"],
+            "ami_clock_offset_ui": nearest_distance_ui(instants[judged], details["samples"])}
+
+
+def ami_comparison(header, cells, code, blocks, corner, t, pad, schedule, details, folder,
+                   clock_wire_cap=CLOCK_WIRE_CAP):
+    """CTLE impulse at the lane's own corner and code, then the AMI model on the lane's pad wave."""
+    folder = pathlib.Path(folder)
+    tau, impulse, _ = ctle_impulse.measure(header, cells, code, folder, clock_wire_cap)
+    path = folder / "ctle_impulse.txt"
+    ctle_impulse.write_impulse(path, tau, impulse, [f"CTLE impulse from pad to output at {corner}, code {code} "
+                                                    "(schematic, ngspice)", "time (s), impulse (1/s)"])
+    frequency_error = float(blocks.ring.frequency(code)) / TARGET_FREQUENCY - 1
+    delay = blocks.delay.mean()
+    print(f"lane: AMI model with a clock-path delay of {delay / UI:.3f} UI and a ring "
+          f"{100 * frequency_error:+.3f}% off 4 GHz", flush=True)
+    parameters = {"corner": corner, "ctle_impulse_file": str(path.resolve()), "clock_delay": delay,
+                  "ring_frequency_error": frequency_error}
+    return ami_figures(t, pad, schedule, details, parameters)
+
+
 def cpu_minutes():
     """CPU time of this process and of every child it has waited for."""
     total = 0.0
@@ -465,8 +528,23 @@ def main():
     if args.plot:
         plot_eye(t, details, args.plot)
 
+    # Compare the AMI model with the transistors
+    failures = []
+    if model:
+        print("lane: running the AMI model on the lane's pad wave", flush=True)
+        before = cpu_minutes()
+        try:
+            ami = ami_comparison(header, cells, code, blocks, args.corner, t, wave["padp"] - wave["padn"],
+                                 schedule, details, folder / "ami", clock_wire_cap)
+            ami["ami_eye_agreement_pct"] = agreement_pct(ami["ami_eye_height_mv"], figures["eye_height_mv"])
+            ami["ami_cpu_minutes"] = cpu_minutes() - before
+            figures.update(ami)
+        except Exception as error:  # noqa: BLE001
+            failures.append(f"the AMI model could not be compared with the transistors: {error}")
+    else:
+        print("lane: code given on the command line, so the AMI comparison is skipped", flush=True)
+
     # Compare the model with the transistors
-    failure = None
     if model:
         figures.update(model)
         try:
@@ -475,13 +553,13 @@ def main():
             figures["margin_agreement_pct"] = agreement_pct(model["model_margin_ui"],
                                                             figures["sampling_margin_ui"])
         except ValueError as error:
-            failure = error
+            failures.append(f"the model could not be compared with the transistors: {error}")
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"lane_cpu_minutes = {cpu_minutes():.3g}")
-    if failure is not None:
-        sys.exit(f"lane: the model could not be compared with the transistors: {failure}")
+    if failures:
+        sys.exit("lane: " + "; ".join(failures))
 
 
 def schedule_tail():
