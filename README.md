@@ -1,6 +1,6 @@
 # majolica-lock
 
-majolica-lock is the 8 Gb/s burst-mode receive slice of a PON line terminal. It takes NRZ bursts from the optical module's burst-mode limiting amplifier over a DC-coupled host channel and returns 16-bit words at 500 MHz. Clock recovery is a half-rate muxed-oscillator CDR: every data transition realigns a 4 GHz ring within the same bit, so a burst needs no preamble for phase lock and no phase-detector loop. A replica of the loaded ring, free-running on the same current-DAC code, is what the frequency loop counts against the 500 MHz reference. The design is a pre-layout schematic on the ASAP7 predictive PDK at 0.7 V ±5% and 0 to 105 °C.
+majolica-lock is the 8 Gb/s burst-mode receive slice of a PON line terminal. It takes NRZ bursts from the optical module's burst-mode limiting amplifier over a DC-coupled host channel and returns 16-bit words at 500 MHz. Clock recovery is a half-rate muxed-oscillator CDR: every data transition realigns a 4 GHz ring, so the sampling phase follows each burst within a few transitions of its preamble, with no phase-detector loop. A replica of the loaded ring, free-running on the same current-DAC code, is what the frequency loop counts against the 500 MHz reference. The design is a pre-layout schematic on the ASAP7 predictive PDK at 0.7 V ±5% and 0 to 105 °C.
 
 The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Data Recovery Circuit Using a Muxed Oscillator" (doctoral thesis, Yonsei University, 2003; chapter 3), here made half-rate with a three-mode realignment stage.
 
@@ -133,22 +133,25 @@ With the DAC's first 2046-switch tree the lane took 64 to 72 CPU minutes a corne
 
 ## Using it
 
-You need ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Icarus Verilog (version 13 was used), Python 3.11 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool.
+You need ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Icarus Verilog (version 13 was used), g++ for the AMI model, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME` for the logic's flow, Python 3.11 with the packages in `requirements.txt` (pyibis-ami among them), and `signoff`, the project's sign-off tool.
 
 | Command | What it does |
 |---|---|
-| `make test` | Builds the generated files, checks them, and runs the unit tests |
+| `make test` | Builds the AMI model and the generated files, checks them, and runs the unit tests |
 | `make lane` | Measures the blocks, brings the logic up on the model's ring curve, and runs the whole transistor lane at that code at typical (`CORNER=ss` or `ff` for the others), writing `doc/plots/eye_tt.png` |
 | `make model` | Measures the blocks and runs the link model at one corner |
 | `make logic` | Runs the logic bench and writes `doc/plots/training_trace.png` |
 | `make reset` | Runs the reset test of the logic |
 | `make bringup` | Brings the logic up on the typical ring curve of `tests/cases/ring_curve_tt.toml` |
+| `make ami` | Builds the AMI model `views/majolica_lock_rx_x86_64.so` with g++ |
+| `make ami-views` | Reruns the CTLE impulse and clock-path runs at tt, ss and ff and writes `views/majolica_lock_rx_ctle.hpp` and `views/majolica_lock_rx.ami` |
+| `make ibis` | Reruns the pad, termination and CTLE input sweeps at tt, ss and ff and writes `views/majolica_lock_rx.ibs` |
 
 CI (`.ci/run`) runs `make test` and then `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, which CI prints.
 
 The lane takes its DAC code from the logic. The `lane` bench measures the replica's frequency at a few codes on transistors, and the RTL of `rtl/`, run in Icarus with both rings modelled from that curve, finds the code by its own bring-up. The transistor lane then runs at that code.
 
-Other make targets record design checks: `make ring-mismatch` (the mismatch bench at one corner), `make dac-sweep` (the DAC's DC sweep over the seeds), `make lane-doubled-wires` and `make wire-table`, `make crossed-corners`, `make common-mode-sweep`, `make phase-step-sweep`, `make ring-sweep` (ring frequency against code at each corner, written to `doc/ring_sweep_*.md` with the full-scale binary DAC that came before the present one), `make realign` (realignment, phase steps and start-up), `make replica-match` (main ring against replica at one code), `make lane-behavioural` (the lane on behavioural stand-ins, for debugging the benches only) and `make channel-plot`. Their results are kept in `doc/design_checks.md`, and the review findings in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
+Other make targets record design checks: `make ring-mismatch` (the mismatch bench at one corner), `make dac-sweep` (the DAC's DC sweep over the seeds), `make lane-doubled-wires` and `make wire-table`, `make crossed-corners`, `make common-mode-sweep`, `make phase-step-sweep`, `make ring-sweep` (ring frequency against code at each corner, written to `doc/ring_sweep_*.md` with the full-scale binary DAC that came before the present one), `make realign` (realignment, phase steps and start-up), `make replica-match` (main ring against replica at one code), `make lane-behavioural` (the lane on behavioural stand-ins, for debugging the benches only), `make channel-plot`, `make block-diagram` and `make bathtub RUN=folder` (the bathtub from one model bench run). Their results are kept in `doc/design_checks.md`, and the review findings in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
 
 ## Logic
 
