@@ -154,7 +154,7 @@ Every row of the specification's locked limits is listed, followed by the projec
 | Energy, both rings and every clock buffer counted | 0.303 pJ/bit | 0.268 pJ/bit | 0.350 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `lane` | met |
 | Model against transistors, eye height | 0.6% | 0.1% | 0.4% | at most 20% | model and schematic | `lane` | met |
 | Model against transistors, sampling margin | 2.2% | 1.2% | 1.8% | at most 20% | model and schematic | `lane` | met |
-| AMI model against transistors, eye height | | | | at most 20% | | | not built |
+| AMI model against transistors, eye height | 0.89% | 3.66% | 0.30% | at most 20% | AMI model on schematic pad waves | `lane` (tt); ss and ff from recorded lane waves, see AMI model | met |
 | Main ring's worst error from 4 GHz at the code found, over the seeds | 0.028% | 0.043% | 0.031% | at most 0.4% | schematic, RTL in Icarus | `ring_mismatch` | met |
 | Mismatch seeds simulated | 16 | 16 | 16 | at least 16 | schematic | `ring_mismatch` | met |
 | Timing margin after 24 identical bits, estimated 1e-12 | 0.237 UI | 0.210 UI | 0.223 UI | at least 0.04 UI | model | `model` | met |
@@ -193,7 +193,7 @@ These figures come from the same benches of the same run and are not judged, unl
 | Sampler offset, sigma and worst of 16 seeds, design target 4 mV sigma | 6.2, 9.9 mV | 4.9, 7.9 mV | 7.7, 11.9 mV | `ring_mismatch` bench (schematic) |
 | cml2cmos offset, sigma and worst of 16 seeds, design target 2 mV sigma | 5.1, 10.6 mV | 5.1, 10.7 mV | 5.1, 10.8 mV | `ring_mismatch` bench (schematic) |
 | CTLE boost at 4 GHz over DC | 8.22 dB | | 7.36 dB | the `ctle` deck at tt and ff after the change to a 280 fF degeneration capacitor, outside sign-off (schematic, `doc/failures/frontend-ctle-boost-low-passives.md`) |
-| CTLE input capacitance | 7.4 fF a side | | | an ac run of the CTLE input at tt with the earlier 220 fF degeneration capacitor, not kept as a bench and not rerun on the present cell (schematic) |
+| CTLE input capacitance, C_comp less the 200 fF pad at tt | 8.2 fF a side | | | `make ibis` (schematic, at 4 GHz, with the samplers and cml2cmos as loads) |
 
 Energy is taken from the lane's whole supply current over both bursts and the gap and divided by the bits in that time. It excludes the driver and the reference current.
 
@@ -245,11 +245,39 @@ With the doubled loads the lane carries its bits at every corner, and the logic 
 
 ## IBIS receiver model
 
-The IBIS view `views/majolica_lock_rx.ibs` describes the receiver at the pad for board and module teams. Its die capacitance (C_comp) and its termination are taken from transistor sweeps. You can load it in any IBIS-capable board simulator, or parse it in Python with pyibis-ami's `IBISModel`. Its figures, the sweeps behind them and the corners they cover are given in `doc/ibis.md`.
+The IBIS view `views/majolica_lock_rx.ibs` (IBIS 7.0) describes the receiver at the pads for board and module teams. Both pads use the Input model `majolica_rx`, which holds C_comp, the clamp tables and the `[Algorithmic Model]` that names the AMI view. The 100 Ω on-die termination is the Series model `majolica_term` between the pads. `make ibis` regenerates the file from transistor sweeps of the pad, ESD load, termination and biased CTLE input at tt, ss and ff (`benches/ibis.py`, written by `views/ibis_gen.py`). The typ column is tt, min is ss and max is ff, except that C_comp's min and max hold its smallest and largest value.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| C_comp at 4 GHz, each pad | 208.2 fF | 238.1 fF | 177.7 fF |
+| Differential termination, DC | 100.0 Ω | 115.0 Ω | 85.0 Ω |
+| Largest pad current, pad from 0 V to vdd | 36 pA | 52 pA | 36 pA |
+
+These are schematic figures from one `make ibis` run. No ESD diodes are drawn, so the clamp tables hold only the CTLE input's gate leakage. The centre tap's common-mode path (25 Ω and the 2 pF tap capacitor) is not in the view, so a simulation with this file sees a higher common-mode impedance than the die has. You can parse the file with pyibis-ami's `IBISModel`. That parser skips `[Diff Pin]`, `[Series Pin Mapping]` and `[R Series]`, so a flow built on it must set the 100 Ω differential termination itself. `doc/ibis.md` gives the sweeps and the columns in full.
 
 ## AMI model
 
-The AMI view is a C++ model of the CTLE and the gated oscillator for channel simulation. `views/majolica_lock_rx.ami` holds its parameters, and `make ami` builds the shared object `views/majolica_lock_rx_x86_64.so` with g++. The CTLE impulse response comes from transistor runs, and the clock times that GetWave returns follow the gated oscillator, which realigns at each transition. You can load the shared object in Python with pyibis-ami's `AMIModel` and initialise it with `AMIModelInitializer`, or in any IBIS-AMI channel simulator that runs Linux x86_64 models. The lane row on its agreement with the transistors and the way it is run are given in `doc/ami.md`.
+The AMI view is a C++ model of the CTLE and the gated oscillator for channel simulation. `make ami` builds the shared object `views/majolica_lock_rx_x86_64.so` with g++, and `views/majolica_lock_rx.ami` holds its parameters. Its input is the differential pad voltage after the channel and the IBIS front end. `AMI_GetWave` filters it with the CTLE impulse measured on transistors from the pad to the CTLE output, and returns clock times that follow the muxed oscillator. Each zero crossing of the equalised wave places the next sampling edge at the crossing plus `clock_delay`, and between crossings the ring runs at one UI a sampling edge scaled by `ring_frequency_error`.
+
+| Parameter | typ (tt) | min (ss) | max (ff) |
+|---|---|---|---|
+| `corner`, the CTLE impulse used | tt | ss | ff |
+| CTLE DC gain, pad to output | 0.811 | 0.883 | 0.777 |
+| `clock_delay`, CTLE crossing to sampling edge | 63.7 ps | 60.5 ps | 66.5 ps |
+| `ring_frequency_error` | 0 | 0 | 0 |
+
+`make ami-views` measured these at each corner's code nearest 4 GHz (schematic). You load the model with pyibis-ami's `AMIParamConfigurator`, `AMIModelInitializer` and `AMIModel`, or through the IBIS file's `[Algorithmic Model]`, with the `.so` and `.ami` beside the `.ibs`. `doc/ami.md` shows the code.
+
+The lane bench runs the model on its own pad wave with the CTLE impulse measured at its own corner and code and the clock-path delay and ring frequency from its own blocks. It measures the AMI eye as it measures the transistor eye at the sampler inputs.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Transistor eye height | 322.0 mV | 374.0 mV | 275.2 mV | |
+| AMI eye height | 324.8 mV | 387.7 mV | 274.3 mV | |
+| AMI against transistors, eye height | 0.89% | 3.66% | 0.30% | at most 20% |
+| Worst AMI sampling instant from the transistors' nearest sampling edge | 0.054 UI | 0.049 UI | 0.072 UI | |
+
+The tt column is from `signoff sim signoff/lane.toml lane --corner tt` on the present design (128 bits). The ss and ff columns are the transistor lane waves of the CI run of d1f2186, run through the same functions of `benches/lane.py` with the impulses of `make ami-views` at the same codes. The AMI eye is about 4% high at ss, where the CML stage compresses a little at the lane's signal level.
 
 ## Logic flow
 
@@ -263,10 +291,8 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 
 | Item | Reason |
 |---|---|
-| AMI agreement row | The C++ AMI model is not built, so the lane prints no AMI agreement figure |
 | Flow rows (violations, setup, hold, derate) | The logic's flow script is not built |
 | Planted faults | Three of the four are built and caught (the logic's short count window by the logic bench, the cml2cmos tail by the model's timing margin, the CTLE degeneration capacitor by the CTLE boost). The layout fault waits for the logic's routed layout |
-| IBIS and AMI views | Not built |
 | Burst phase-step sweep | The 0 to 1 UI sweep in 0.05 UI steps passed at tt, ss and ff (63 of 63 runs), and the 2 ps steps from 0.35 to 0.65 UI passed at tt (38 of 38 runs, `doc/phase_step.md`). The 2 ps steps at ss and ff were not run. A run costs about 2.7 to 3.1 CPU minutes against the 1.5 aimed at |
 | Crossed corners | The four crossings pass on the present cells (`doc/crossed_corners.md`), but that page's tt and ss columns are from the cells before the two-string DAC and its ff column was not run |
 | Mismatch bench CPU time | 4.2 to 4.3 CPU minutes a seed and corner in the CI run of d1f2186, against the 2 aimed at |
