@@ -20,38 +20,38 @@ A row is judged against the specification's limit (spec), the block's own functi
 
 | Block | Bench | Figure | Limit | ss_cold | ff_hot | ff_rc_high | ss_rc_low | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|---|---|
-| channel | channel.sp | Loss at 4 GHz (dB) | 7.9 to 8.1 (spec) | 8.00 | 8.00 | 8.00 | 8.00 | 8.00 | 8.00 | not run |
-| input | input.sp | Return loss, 100 MHz to 4 GHz (dB) | at least 10 (spec) | 15.54 | 18.01 | 15.46 | 18.02 | 18.16 | 15.57 | not run |
-| input | input.sp | Return loss, stretch (dB) | at least 12 (stretch) | 15.54 | 18.01 | 15.46 | 18.02 | 18.16 | 15.57 | not run |
-| input | input.sp | Pad common mode (mV) |  | 415 | 415 | 485 | 415 | 450 | 415 | not run |
-| ctle | ctle.sp | Boost at 4 GHz over DC (dB) | at least 5 (spec) | 7.88 | 6.51 | 10.34 | 5.28 | 7.25 | 6.59 | not run |
-| ctle | ctle.sp | DC gain (dB) |  | -0.43 | -2.44 | -1.44 | -2.36 | -1.78 | -1.01 | not run |
-| ctle | ctle.sp | Tail drain-source voltage (mV) |  | 134 | 193 | 235 | 155 | 190 | 153 | not run |
-| ctle | ctle.sp | Output common mode (mV) |  | 462 | 501 | 509 | 510 | 506 | 454 | not run |
-| sampler | sampler_bench.py | Wrong decisions at 0.45 V common mode | exactly 0 (function) | 0 | 0 | 0 | 0 | 0 | 0 | not run |
-| sampler | sampler_bench.py | Wrong decisions at 0.55 V common mode | exactly 0 (function) | 0 | 0 | 0 | 0 | 0 | 0 | not run |
-| sampler | sampler_bench.py | Clock to q at 10 mV, 0.45 V (ps) | at most 60 (function) | 37.4 | 27.4 | 22.4 | 38.2 | 28.5 | 39.4 | not run |
-| sampler | sampler_bench.py | Clock to q at 10 mV, 0.55 V (ps) | at most 60 (function) | 38.5 | 28.4 | 22.4 | 39.4 | 29.0 | 40.5 | not run |
-| demux | demux_bench.py | Words checked | at least 8 (function) | 10 | 10 | 10 | 10 | 10 | 10 | not run |
-| demux | demux_bench.py | Wrong words | exactly 0 (function) | 0 | 0 | 0 | 0 | 0 | 0 | not run |
-| demux | demux_bench.py | Words right with wck 60 ps early | yes (function) | yes | yes | yes | yes | yes | yes | not run |
-| demux | demux_bench.py | Words right with wck 60 ps late | yes (function) | yes | yes | yes | yes | yes | yes | not run |
-| div8 | demux_bench.py | Word clock period (ps) |  | 2000.0 | 2000.0 | 2000.0 | 2000.0 | 2000.0 | 2000.0 | not run |
-| demux | demux_bench.py | Word register setup slack (ps) |  | 105.0 | 110.5 | 112.4 | 104.7 | 109.5 | 102.9 | not run |
-| demux | demux_bench.py | Word register hold slack (ps) |  | 136.4 | 132.5 | 131.5 | 136.5 | 133.3 | 138.2 | not run |
-| ring | ring_sweep.py | 4 GHz within the codes swept | yes (function) | yes | yes | yes | yes | yes | yes | not run |
-| ring | ring_sweep.py | Code nearest 4 GHz |  | 303 | 541 | 425 | 408 | 695 | 631 | not run |
-| DAC | ring_sweep.py | Codes from 4 GHz to the nearer end | at least 64 (target) | 303 | 482 | 425 | 408 | 328 | 392 | not run |
-| DAC | ring_sweep.py | Largest step near 4 GHz (%) | at most 0.1 (target) | 0.0862 | 0.0488 | 0.0964 | 0.0471 | **0.1085 FAIL** | **0.1083 FAIL** | not run |
-| DAC | ring_sweep.py | Frequency rises with every code swept | yes (target) | yes | yes | yes | yes | yes | yes | not run |
-| ring | ring_sweep.py | Frequency at code 128 (GHz) |  | 3.441 | 3.259 | 3.005 | 3.519 | 2.511 | 2.796 | not run |
-| ring | ring_sweep.py | Frequency at code 1023 (GHz) |  | 5.983 | 5.013 | 6.595 | 5.170 | 5.300 | 5.417 | not run |
-| ring | realign.py | Ring starts from rst | yes (function) | yes | yes | yes | yes | yes | yes | not run |
-| ring | realign.py | Free-running swing over the supply | at least 0.9 (function) | 1.008 | 0.994 | 1.007 | 0.993 | 1.008 | 0.990 | not run |
-| ring | realign.py | Free-running frequency at that code (GHz) |  | 4.001 | 3.999 | 3.998 | 4.000 | 3.999 | 4.002 | not run |
-| realign | realign.py | ck0 less ck180 edges in burst 2 | exactly 0 (function) | 0 | 0 | 0 | 0 | 0 | 0 | not run |
-| realign | realign.py | Narrowest ck0 or ck180 pulse (ps) | at least 37.5 (function) | 113.3 | 106.1 | 105.8 | 110.5 | 105.1 | 106.7 | not run |
-| realign | realign.py | Transition where burst 2 is captured |  | 2 | 2 | 2 | 2 | 2 | 3 | not run |
+| channel | channel.sp | Loss at 4 GHz (dB) | 7.9 to 8.1 (spec) | 8.00 | 8.00 | 8.00 | 8.00 | 8.00 | 8.00 | 8.00 |
+| input | input.sp | Return loss, 100 MHz to 4 GHz (dB) | at least 10 (spec) | 15.54 | 18.01 | 15.46 | 18.02 | 18.13 | 15.56 | 18.02 |
+| input | input.sp | Return loss, stretch (dB) | at least 12 (stretch) | 15.54 | 18.01 | 15.46 | 18.02 | 18.13 | 15.56 | 18.02 |
+| input | input.sp | Pad common mode (mV) |  | 415 | 415 | 485 | 415 | 450 | 415 | 485 |
+| ctle | ctle.sp | Boost at 4 GHz over DC (dB) | at least 5 (spec) | 7.88 | 6.51 | 10.34 | 5.28 | 8.22 | 7.30 | 7.36 |
+| ctle | ctle.sp | DC gain (dB) |  | -0.43 | -2.44 | -1.44 | -2.36 | -1.81 | -1.06 | -2.18 |
+| ctle | ctle.sp | Tail drain-source voltage (mV) |  | 134 | 193 | 235 | 155 | 190 | 154 | 237 |
+| ctle | ctle.sp | Output common mode (mV) |  | 462 | 501 | 509 | 510 | 509 | 456 | 568 |
+| sampler | sampler_bench.py | Wrong decisions at 0.45 V common mode | exactly 0 (function) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| sampler | sampler_bench.py | Wrong decisions at 0.55 V common mode | exactly 0 (function) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| sampler | sampler_bench.py | Clock to q at 10 mV, 0.45 V (ps) | at most 60 (function) | 37.4 | 27.4 | 22.4 | 38.2 | 28.5 | 39.4 | 21.8 |
+| sampler | sampler_bench.py | Clock to q at 10 mV, 0.55 V (ps) | at most 60 (function) | 38.5 | 28.4 | 22.4 | 39.4 | 29.0 | 40.5 | 21.9 |
+| demux | demux_bench.py | Words checked | at least 8 (function) | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| demux | demux_bench.py | Wrong words | exactly 0 (function) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| demux | demux_bench.py | Words right with wck 60 ps early | yes (function) | yes | yes | yes | yes | yes | yes | yes |
+| demux | demux_bench.py | Words right with wck 60 ps late | yes (function) | yes | yes | yes | yes | yes | yes | yes |
+| div8 | demux_bench.py | Word clock period (ps) |  | 2000.0 | 2000.0 | 2000.0 | 2000.0 | 2000.0 | 2000.0 | 2000.0 |
+| demux | demux_bench.py | Word register setup slack (ps) |  | 105.0 | 110.5 | 112.4 | 104.7 | 109.5 | 102.9 | 113.2 |
+| demux | demux_bench.py | Word register hold slack (ps) |  | 136.4 | 132.5 | 131.5 | 136.5 | 133.3 | 138.2 | 130.8 |
+| ring | ring_sweep.py | 4 GHz within the codes swept | yes (function) | yes | yes | yes | yes | yes | yes | yes |
+| ring | ring_sweep.py | Code nearest 4 GHz |  | 303 | 541 | 425 | 408 | 398 | 337 | 554 |
+| DAC | ring_sweep.py | Codes from 4 GHz to the nearer end | at least 64 (target) | 303 | 482 | 425 | 408 | 398 | 337 | 469 |
+| DAC | ring_sweep.py | Largest step near 4 GHz (%) | at most 0.1 (target) | 0.0862 | 0.0488 | 0.0964 | 0.0471 | 0.0741 | 0.0613 | 0.0721 |
+| DAC | ring_sweep.py | Frequency rises with every code swept | yes (target) | yes | yes | yes | yes | yes | yes | yes |
+| ring | ring_sweep.py | Frequency at code 128 (GHz) |  | 3.441 | 3.259 | 3.005 | 3.519 | 3.278 | 3.521 | 2.953 |
+| ring | ring_sweep.py | Frequency at code 1023 (GHz) |  | 5.983 | 5.013 | 6.595 | 5.170 | 6.087 | 5.627 | 5.502 |
+| ring | realign.py | Ring starts from rst | yes (function) | yes | yes | yes | yes | yes | yes | yes |
+| ring | realign.py | Free-running swing over the supply | at least 0.9 (function) | 1.008 | 0.994 | 1.007 | 0.993 | 1.005 | 0.988 | 1.011 |
+| ring | realign.py | Free-running frequency at that code (GHz) |  | 4.001 | 3.999 | 3.998 | 4.000 | 4.001 | 3.999 | 4.001 |
+| realign | realign.py | ck0 less ck180 edges in burst 2 | exactly 0 (function) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| realign | realign.py | Narrowest ck0 or ck180 pulse (ps) | at least 37.5 (function) | 113.3 | 106.1 | 105.8 | 110.5 | 110.4 | 109.9 | 106.2 |
+| realign | realign.py | Transition where burst 2 is captured |  | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
 
 The specification sets the CTLE boost at the slow corner only. It is held at every crossing here, because two of them put the slow transistors at the slow supply with other passives or temperature.
 
@@ -67,10 +67,10 @@ Note that the sampler bench drives the samplers from ideal sources through 300 Î
 | ff_hot | 2026-12-20 22:17 | 5409b68a90 | 43.5 | none | realign: code 541 |
 | ff_rc_high | 2026-12-20 22:17 | 5409b68a90 | 42.9 | none | realign: code 425 |
 | ss_rc_low | 2026-12-20 22:17 | 5409b68a90 | 40.6 | none | realign: code 408 |
-| tt | 2026-12-20 13:50 | 2731c76a6b | 33.6 | none | realign: code 695 |
-| ss | 2026-12-20 14:10 | 2731c76a6b | 31.9 | none | realign: code 631 |
-| ff | not run | | | | `benches/crossed_corners.py --corner ff` fills this column |
+| tt | 2026-12-21 00:49 | 5409b68a90 | 39.6 | none | realign: code 398 |
+| ss | 2026-12-21 01:12 | 5409b68a90 | 49.6 | none | realign: code 337 |
+| ff | 2026-12-21 01:37 | 5409b68a90 | 39.7 | none | realign: code 554 |
 
 The cells digest is the start of the SHA-256 of the concatenated cell files, so that columns made on different cells can be told apart.
 
-<!-- crossed-corners data: {"ff_hot": {"cells": "5409b68a90", "cpu_min": 43.51, "exits": {"channel": 0, "ctle": 0, "demux": 0, "input": 0, "realign": 0, "ring": 0, "sampler": 0}, "figures": {"DAC.codes_from_end": 482.0, "DAC.monotonic": 1.0, "DAC.step_pct": 0.0488, "channel.loss_4ghz_db": 7.99958, "ctle.boost_db": 6.51295, "ctle.dc_gain_db": -2.44186, "ctle.output_cm_mv": 500.667, "ctle.tail_vds_mv": 193.106, "demux.demux.hold_margin_met": 1.0, "demux.demux.hold_slack_ps": 132.5, "demux.demux.setup_margin_met": 1.0, "demux.demux.setup_slack_ps": 110.5, "demux.demux.word_errors": 0.0, "demux.demux.words_checked": 10.0, "div8.demux.wck_period_ps": 2000.0, "input.pad_cm_mv": 415.0, "input.return_loss_db": 18.013, "realign.capture_transition": 2.0, "realign.count_difference": 0.0, "realign.narrowest_ps": 106.13, "ring.code_4ghz": 541.0, "ring.freq_ghz": 3.999, "ring.low_code_ghz": 3.2586, "ring.reaches_4ghz": 1.0, "ring.started": 1.0, "ring.swing_fraction": 0.994, "ring.top_code_ghz": 5.0131, "sampler.sampler.clk_to_q_10mv_cm450mv_ps": 27.38, "sampler.sampler.clk_to_q_10mv_cm550mv_ps": 28.44, "sampler.sampler.wrong_decisions_cm450mv": 0.0, "sampler.sampler.wrong_decisions_cm550mv": 0.0}, "notes": {"realign": "code 541"}, "when": "2026-12-20 22:17"}, "ff_rc_high": {"cells": "5409b68a90", "cpu_min": 42.85, "exits": {"channel": 0, "ctle": 0, "demux": 0, "input": 0, "realign": 0, "ring": 0, "sampler": 0}, "figures": {"DAC.codes_from_end": 425.0, "DAC.monotonic": 1.0, "DAC.step_pct": 0.0964, "channel.loss_4ghz_db": 7.99958, "ctle.boost_db": 10.3358, "ctle.dc_gain_db": -1.44147, "ctle.output_cm_mv": 508.95, "ctle.tail_vds_mv": 235.337, "demux.demux.hold_margin_met": 1.0, "demux.demux.hold_slack_ps": 131.5, "demux.demux.setup_margin_met": 1.0, "demux.demux.setup_slack_ps": 112.4, "demux.demux.word_errors": 0.0, "demux.demux.words_checked": 10.0, "div8.demux.wck_period_ps": 2000.0, "input.pad_cm_mv": 485.0, "input.return_loss_db": 15.4644, "realign.capture_transition": 2.0, "realign.count_difference": 0.0, "realign.narrowest_ps": 105.814, "ring.code_4ghz": 425.0, "ring.freq_ghz": 3.998, "ring.low_code_ghz": 3.0053, "ring.reaches_4ghz": 1.0, "ring.started": 1.0, "ring.swing_fraction": 1.007, "ring.top_code_ghz": 6.5947, "sampler.sampler.clk_to_q_10mv_cm450mv_ps": 22.35, "sampler.sampler.clk_to_q_10mv_cm550mv_ps": 22.42, "sampler.sampler.wrong_decisions_cm450mv": 0.0, "sampler.sampler.wrong_decisions_cm550mv": 0.0}, "notes": {"realign": "code 425"}, "when": "2026-12-20 22:17"}, "ss": {"cells": "2731c76a6b", "cpu_min": 31.85, "exits": {"channel": 0, "ctle": 0, "demux": 0, "input": 0, "realign": 0, "ring": 0, "sampler": 0}, "figures": {"DAC.codes_from_end": 392.0, "DAC.monotonic": 1.0, "DAC.step_pct": 0.1083, "channel.loss_4ghz_db": 7.99958, "ctle.boost_db": 6.59441, "ctle.dc_gain_db": -1.01002, "ctle.output_cm_mv": 454.028, "ctle.tail_vds_mv": 152.867, "demux.demux.hold_margin_met": 1.0, "demux.demux.hold_slack_ps": 138.2, "demux.demux.setup_margin_met": 1.0, "demux.demux.setup_slack_ps": 102.9, "demux.demux.word_errors": 0.0, "demux.demux.words_checked": 10.0, "div8.demux.wck_period_ps": 2000.0, "input.pad_cm_mv": 415.0, "input.return_loss_db": 15.5694, "realign.capture_transition": 3.0, "realign.count_difference": 0.0, "realign.narrowest_ps": 106.715, "ring.code_4ghz": 631.0, "ring.freq_ghz": 4.002, "ring.low_code_ghz": 2.7959, "ring.reaches_4ghz": 1.0, "ring.started": 1.0, "ring.swing_fraction": 0.99, "ring.top_code_ghz": 5.417, "sampler.sampler.clk_to_q_10mv_cm450mv_ps": 39.38, "sampler.sampler.clk_to_q_10mv_cm550mv_ps": 40.47, "sampler.sampler.wrong_decisions_cm450mv": 0.0, "sampler.sampler.wrong_decisions_cm550mv": 0.0}, "notes": {"realign": "code 631"}, "when": "2026-12-20 14:10"}, "ss_cold": {"cells": "5409b68a90", "cpu_min": 43.44, "exits": {"channel": 0, "ctle": 0, "demux": 0, "input": 0, "realign": 0, "ring": 0, "sampler": 0}, "figures": {"DAC.codes_from_end": 303.0, "DAC.monotonic": 1.0, "DAC.step_pct": 0.0862, "channel.loss_4ghz_db": 7.99958, "ctle.boost_db": 7.879, "ctle.dc_gain_db": -0.433998, "ctle.output_cm_mv": 461.705, "ctle.tail_vds_mv": 134.35, "demux.demux.hold_margin_met": 1.0, "demux.demux.hold_slack_ps": 136.4, "demux.demux.setup_margin_met": 1.0, "demux.demux.setup_slack_ps": 105.0, "demux.demux.word_errors": 0.0, "demux.demux.words_checked": 10.0, "div8.demux.wck_period_ps": 2000.0, "input.pad_cm_mv": 415.0, "input.return_loss_db": 15.5359, "realign.capture_transition": 2.0, "realign.count_difference": 0.0, "realign.narrowest_ps": 113.286, "ring.code_4ghz": 303.0, "ring.freq_ghz": 4.001, "ring.low_code_ghz": 3.4413, "ring.reaches_4ghz": 1.0, "ring.started": 1.0, "ring.swing_fraction": 1.008, "ring.top_code_ghz": 5.983, "sampler.sampler.clk_to_q_10mv_cm450mv_ps": 37.43, "sampler.sampler.clk_to_q_10mv_cm550mv_ps": 38.54, "sampler.sampler.wrong_decisions_cm450mv": 0.0, "sampler.sampler.wrong_decisions_cm550mv": 0.0}, "notes": {"realign": "code 303"}, "when": "2026-12-20 22:17"}, "ss_rc_low": {"cells": "5409b68a90", "cpu_min": 40.58, "exits": {"channel": 0, "ctle": 0, "demux": 0, "input": 0, "realign": 0, "ring": 0, "sampler": 0}, "figures": {"DAC.codes_from_end": 408.0, "DAC.monotonic": 1.0, "DAC.step_pct": 0.0471, "channel.loss_4ghz_db": 7.99958, "ctle.boost_db": 5.28287, "ctle.dc_gain_db": -2.36355, "ctle.output_cm_mv": 510.011, "ctle.tail_vds_mv": 154.951, "demux.demux.hold_margin_met": 1.0, "demux.demux.hold_slack_ps": 136.5, "demux.demux.setup_margin_met": 1.0, "demux.demux.setup_slack_ps": 104.7, "demux.demux.word_errors": 0.0, "demux.demux.words_checked": 10.0, "div8.demux.wck_period_ps": 2000.0, "input.pad_cm_mv": 415.0, "input.return_loss_db": 18.025, "realign.capture_transition": 2.0, "realign.count_difference": 0.0, "realign.narrowest_ps": 110.497, "ring.code_4ghz": 408.0, "ring.freq_ghz": 4.0, "ring.low_code_ghz": 3.5186, "ring.reaches_4ghz": 1.0, "ring.started": 1.0, "ring.swing_fraction": 0.993, "ring.top_code_ghz": 5.1698, "sampler.sampler.clk_to_q_10mv_cm450mv_ps": 38.21, "sampler.sampler.clk_to_q_10mv_cm550mv_ps": 39.39, "sampler.sampler.wrong_decisions_cm450mv": 0.0, "sampler.sampler.wrong_decisions_cm550mv": 0.0}, "notes": {"realign": "code 408"}, "when": "2026-12-20 22:17"}, "tt": {"cells": "2731c76a6b", "cpu_min": 33.63, "exits": {"channel": 0, "ctle": 0, "demux": 0, "input": 0, "realign": 0, "ring": 0, "sampler": 0}, "figures": {"DAC.codes_from_end": 328.0, "DAC.monotonic": 1.0, "DAC.step_pct": 0.1085, "channel.loss_4ghz_db": 7.99958, "ctle.boost_db": 7.25206, "ctle.dc_gain_db": -1.77752, "ctle.output_cm_mv": 506.193, "ctle.tail_vds_mv": 189.623, "demux.demux.hold_margin_met": 1.0, "demux.demux.hold_slack_ps": 133.3, "demux.demux.setup_margin_met": 1.0, "demux.demux.setup_slack_ps": 109.5, "demux.demux.word_errors": 0.0, "demux.demux.words_checked": 10.0, "div8.demux.wck_period_ps": 2000.0, "input.pad_cm_mv": 450.0, "input.return_loss_db": 18.1573, "realign.capture_transition": 2.0, "realign.count_difference": 0.0, "realign.narrowest_ps": 105.137, "ring.code_4ghz": 695.0, "ring.freq_ghz": 3.999, "ring.low_code_ghz": 2.5115, "ring.reaches_4ghz": 1.0, "ring.started": 1.0, "ring.swing_fraction": 1.008, "ring.top_code_ghz": 5.3, "sampler.sampler.clk_to_q_10mv_cm450mv_ps": 28.54, "sampler.sampler.clk_to_q_10mv_cm550mv_ps": 29.01, "sampler.sampler.wrong_decisions_cm450mv": 0.0, "sampler.sampler.wrong_decisions_cm550mv": 0.0}, "notes": {"realign": "code 695"}, "when": "2026-12-20 13:50"}} -->
+<!-- crossed-corners data: {"ff": {"cells": "5409b68a90", "cpu_min": 39.72, "exits": {"channel": 0, "ctle": 0, "demux": 0, "input": 0, "realign": 0, "ring": 0, "sampler": 0}, "figures": {"DAC.codes_from_end": 469.0, "DAC.monotonic": 1.0, "DAC.step_pct": 0.0721, "channel.loss_4ghz_db": 7.99958, "ctle.boost_db": 7.36488, "ctle.dc_gain_db": -2.1807, "ctle.output_cm_mv": 567.783, "ctle.tail_vds_mv": 236.775, "demux.demux.hold_margin_met": 1.0, "demux.demux.hold_slack_ps": 130.8, "demux.demux.setup_margin_met": 1.0, "demux.demux.setup_slack_ps": 113.2, "demux.demux.word_errors": 0.0, "demux.demux.words_checked": 10.0, "div8.demux.wck_period_ps": 2000.0, "input.pad_cm_mv": 485.0, "input.return_loss_db": 18.0218, "realign.capture_transition": 2.0, "realign.count_difference": 0.0, "realign.narrowest_ps": 106.207, "ring.code_4ghz": 554.0, "ring.freq_ghz": 4.001, "ring.low_code_ghz": 2.9532, "ring.reaches_4ghz": 1.0, "ring.started": 1.0, "ring.swing_fraction": 1.011, "ring.top_code_ghz": 5.5016, "sampler.sampler.clk_to_q_10mv_cm450mv_ps": 21.78, "sampler.sampler.clk_to_q_10mv_cm550mv_ps": 21.89, "sampler.sampler.wrong_decisions_cm450mv": 0.0, "sampler.sampler.wrong_decisions_cm550mv": 0.0}, "notes": {"realign": "code 554"}, "when": "2026-12-21 01:37"}, "ff_hot": {"cells": "5409b68a90", "cpu_min": 43.51, "exits": {"channel": 0, "ctle": 0, "demux": 0, "input": 0, "realign": 0, "ring": 0, "sampler": 0}, "figures": {"DAC.codes_from_end": 482.0, "DAC.monotonic": 1.0, "DAC.step_pct": 0.0488, "channel.loss_4ghz_db": 7.99958, "ctle.boost_db": 6.51295, "ctle.dc_gain_db": -2.44186, "ctle.output_cm_mv": 500.667, "ctle.tail_vds_mv": 193.106, "demux.demux.hold_margin_met": 1.0, "demux.demux.hold_slack_ps": 132.5, "demux.demux.setup_margin_met": 1.0, "demux.demux.setup_slack_ps": 110.5, "demux.demux.word_errors": 0.0, "demux.demux.words_checked": 10.0, "div8.demux.wck_period_ps": 2000.0, "input.pad_cm_mv": 415.0, "input.return_loss_db": 18.013, "realign.capture_transition": 2.0, "realign.count_difference": 0.0, "realign.narrowest_ps": 106.13, "ring.code_4ghz": 541.0, "ring.freq_ghz": 3.999, "ring.low_code_ghz": 3.2586, "ring.reaches_4ghz": 1.0, "ring.started": 1.0, "ring.swing_fraction": 0.994, "ring.top_code_ghz": 5.0131, "sampler.sampler.clk_to_q_10mv_cm450mv_ps": 27.38, "sampler.sampler.clk_to_q_10mv_cm550mv_ps": 28.44, "sampler.sampler.wrong_decisions_cm450mv": 0.0, "sampler.sampler.wrong_decisions_cm550mv": 0.0}, "notes": {"realign": "code 541"}, "when": "2026-12-20 22:17"}, "ff_rc_high": {"cells": "5409b68a90", "cpu_min": 42.85, "exits": {"channel": 0, "ctle": 0, "demux": 0, "input": 0, "realign": 0, "ring": 0, "sampler": 0}, "figures": {"DAC.codes_from_end": 425.0, "DAC.monotonic": 1.0, "DAC.step_pct": 0.0964, "channel.loss_4ghz_db": 7.99958, "ctle.boost_db": 10.3358, "ctle.dc_gain_db": -1.44147, "ctle.output_cm_mv": 508.95, "ctle.tail_vds_mv": 235.337, "demux.demux.hold_margin_met": 1.0, "demux.demux.hold_slack_ps": 131.5, "demux.demux.setup_margin_met": 1.0, "demux.demux.setup_slack_ps": 112.4, "demux.demux.word_errors": 0.0, "demux.demux.words_checked": 10.0, "div8.demux.wck_period_ps": 2000.0, "input.pad_cm_mv": 485.0, "input.return_loss_db": 15.4644, "realign.capture_transition": 2.0, "realign.count_difference": 0.0, "realign.narrowest_ps": 105.814, "ring.code_4ghz": 425.0, "ring.freq_ghz": 3.998, "ring.low_code_ghz": 3.0053, "ring.reaches_4ghz": 1.0, "ring.started": 1.0, "ring.swing_fraction": 1.007, "ring.top_code_ghz": 6.5947, "sampler.sampler.clk_to_q_10mv_cm450mv_ps": 22.35, "sampler.sampler.clk_to_q_10mv_cm550mv_ps": 22.42, "sampler.sampler.wrong_decisions_cm450mv": 0.0, "sampler.sampler.wrong_decisions_cm550mv": 0.0}, "notes": {"realign": "code 425"}, "when": "2026-12-20 22:17"}, "ss": {"cells": "5409b68a90", "cpu_min": 49.64, "exits": {"channel": 0, "ctle": 0, "demux": 0, "input": 0, "realign": 0, "ring": 0, "sampler": 0}, "figures": {"DAC.codes_from_end": 337.0, "DAC.monotonic": 1.0, "DAC.step_pct": 0.0613, "channel.loss_4ghz_db": 7.99958, "ctle.boost_db": 7.29991, "ctle.dc_gain_db": -1.06366, "ctle.output_cm_mv": 455.881, "ctle.tail_vds_mv": 153.594, "demux.demux.hold_margin_met": 1.0, "demux.demux.hold_slack_ps": 138.2, "demux.demux.setup_margin_met": 1.0, "demux.demux.setup_slack_ps": 102.9, "demux.demux.word_errors": 0.0, "demux.demux.words_checked": 10.0, "div8.demux.wck_period_ps": 2000.0, "input.pad_cm_mv": 415.0, "input.return_loss_db": 15.5551, "realign.capture_transition": 2.0, "realign.count_difference": 0.0, "realign.narrowest_ps": 109.862, "ring.code_4ghz": 337.0, "ring.freq_ghz": 3.999, "ring.low_code_ghz": 3.5211, "ring.reaches_4ghz": 1.0, "ring.started": 1.0, "ring.swing_fraction": 0.988, "ring.top_code_ghz": 5.6272, "sampler.sampler.clk_to_q_10mv_cm450mv_ps": 39.38, "sampler.sampler.clk_to_q_10mv_cm550mv_ps": 40.47, "sampler.sampler.wrong_decisions_cm450mv": 0.0, "sampler.sampler.wrong_decisions_cm550mv": 0.0}, "notes": {"realign": "code 337"}, "when": "2026-12-21 01:12"}, "ss_cold": {"cells": "5409b68a90", "cpu_min": 43.44, "exits": {"channel": 0, "ctle": 0, "demux": 0, "input": 0, "realign": 0, "ring": 0, "sampler": 0}, "figures": {"DAC.codes_from_end": 303.0, "DAC.monotonic": 1.0, "DAC.step_pct": 0.0862, "channel.loss_4ghz_db": 7.99958, "ctle.boost_db": 7.879, "ctle.dc_gain_db": -0.433998, "ctle.output_cm_mv": 461.705, "ctle.tail_vds_mv": 134.35, "demux.demux.hold_margin_met": 1.0, "demux.demux.hold_slack_ps": 136.4, "demux.demux.setup_margin_met": 1.0, "demux.demux.setup_slack_ps": 105.0, "demux.demux.word_errors": 0.0, "demux.demux.words_checked": 10.0, "div8.demux.wck_period_ps": 2000.0, "input.pad_cm_mv": 415.0, "input.return_loss_db": 15.5359, "realign.capture_transition": 2.0, "realign.count_difference": 0.0, "realign.narrowest_ps": 113.286, "ring.code_4ghz": 303.0, "ring.freq_ghz": 4.001, "ring.low_code_ghz": 3.4413, "ring.reaches_4ghz": 1.0, "ring.started": 1.0, "ring.swing_fraction": 1.008, "ring.top_code_ghz": 5.983, "sampler.sampler.clk_to_q_10mv_cm450mv_ps": 37.43, "sampler.sampler.clk_to_q_10mv_cm550mv_ps": 38.54, "sampler.sampler.wrong_decisions_cm450mv": 0.0, "sampler.sampler.wrong_decisions_cm550mv": 0.0}, "notes": {"realign": "code 303"}, "when": "2026-12-20 22:17"}, "ss_rc_low": {"cells": "5409b68a90", "cpu_min": 40.58, "exits": {"channel": 0, "ctle": 0, "demux": 0, "input": 0, "realign": 0, "ring": 0, "sampler": 0}, "figures": {"DAC.codes_from_end": 408.0, "DAC.monotonic": 1.0, "DAC.step_pct": 0.0471, "channel.loss_4ghz_db": 7.99958, "ctle.boost_db": 5.28287, "ctle.dc_gain_db": -2.36355, "ctle.output_cm_mv": 510.011, "ctle.tail_vds_mv": 154.951, "demux.demux.hold_margin_met": 1.0, "demux.demux.hold_slack_ps": 136.5, "demux.demux.setup_margin_met": 1.0, "demux.demux.setup_slack_ps": 104.7, "demux.demux.word_errors": 0.0, "demux.demux.words_checked": 10.0, "div8.demux.wck_period_ps": 2000.0, "input.pad_cm_mv": 415.0, "input.return_loss_db": 18.025, "realign.capture_transition": 2.0, "realign.count_difference": 0.0, "realign.narrowest_ps": 110.497, "ring.code_4ghz": 408.0, "ring.freq_ghz": 4.0, "ring.low_code_ghz": 3.5186, "ring.reaches_4ghz": 1.0, "ring.started": 1.0, "ring.swing_fraction": 0.993, "ring.top_code_ghz": 5.1698, "sampler.sampler.clk_to_q_10mv_cm450mv_ps": 38.21, "sampler.sampler.clk_to_q_10mv_cm550mv_ps": 39.39, "sampler.sampler.wrong_decisions_cm450mv": 0.0, "sampler.sampler.wrong_decisions_cm550mv": 0.0}, "notes": {"realign": "code 408"}, "when": "2026-12-20 22:17"}, "tt": {"cells": "5409b68a90", "cpu_min": 39.63, "exits": {"channel": 0, "ctle": 0, "demux": 0, "input": 0, "realign": 0, "ring": 0, "sampler": 0}, "figures": {"DAC.codes_from_end": 398.0, "DAC.monotonic": 1.0, "DAC.step_pct": 0.0741, "channel.loss_4ghz_db": 7.99958, "ctle.boost_db": 8.21521, "ctle.dc_gain_db": -1.81282, "ctle.output_cm_mv": 508.608, "ctle.tail_vds_mv": 190.452, "demux.demux.hold_margin_met": 1.0, "demux.demux.hold_slack_ps": 133.3, "demux.demux.setup_margin_met": 1.0, "demux.demux.setup_slack_ps": 109.5, "demux.demux.word_errors": 0.0, "demux.demux.words_checked": 10.0, "div8.demux.wck_period_ps": 2000.0, "input.pad_cm_mv": 450.0, "input.return_loss_db": 18.1251, "realign.capture_transition": 2.0, "realign.count_difference": 0.0, "realign.narrowest_ps": 110.358, "ring.code_4ghz": 398.0, "ring.freq_ghz": 4.001, "ring.low_code_ghz": 3.2779, "ring.reaches_4ghz": 1.0, "ring.started": 1.0, "ring.swing_fraction": 1.005, "ring.top_code_ghz": 6.0869, "sampler.sampler.clk_to_q_10mv_cm450mv_ps": 28.54, "sampler.sampler.clk_to_q_10mv_cm550mv_ps": 29.01, "sampler.sampler.wrong_decisions_cm450mv": 0.0, "sampler.sampler.wrong_decisions_cm550mv": 0.0}, "notes": {"realign": "code 398"}, "when": "2026-12-21 00:49"}} -->
