@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners clean
+.PHONY: all build test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners flow clean
 
 all: build
 
@@ -75,6 +75,11 @@ ring-mismatch:
 
 crossed-corners:
 	$(PYTHON) benches/crossed_corners.py --corner all --cores 2
+
+flow:
+	mkdir -p build/flow/run
+	$(PYTHON) benches/flow.py --folder build/flow/run --plot doc/plots/routed_logic.png \
+		| tee build/flow/run/flow.out
 
 channel-plot:
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png
