@@ -221,7 +221,7 @@ def plot(work, png):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", 2)))
     parser.add_argument("--plot", type=pathlib.Path, help="PNG of the routed logic")
     args = parser.parse_args()
 
