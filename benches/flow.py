@@ -19,7 +19,7 @@ PLOT_SCRIPT = ROOT / "flow" / "plot.py"
 DESIGN = "rx_logic"
 CORNERS = ("slow", "fast")
 CORNER_LIBRARIES = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
-TOOLS = ("make", "openroad", "yosys")
+TOOLS = ("make", "openroad", "yosys", "klayout")
 PHYSICAL_CELLS = ("Fill cell", "Tap cell", "Endcap cell")
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
 
@@ -115,10 +115,9 @@ def worst(values):
 
 # Flow steps
 
-def check_tools(plot):
+def check_tools():
     """Return FLOW_HOME, or raise when a tool that the flow needs is missing."""
-    needed = TOOLS + (("klayout",) if plot else ())
-    missing = [tool for tool in needed if shutil.which(tool) is None]
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (pathlib.Path(flow_home) / "Makefile").is_file():
         missing.append("FLOW_HOME with the OpenROAD flow's Makefile")
@@ -229,7 +228,7 @@ def main():
     work = folder / "orfs"
     started = time.monotonic()
     try:
-        flow_home = check_tools(args.plot)
+        flow_home = check_tools()
 
         # Start every run from an empty work folder, because make would reuse old stages
         if work.exists():
