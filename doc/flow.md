@@ -104,6 +104,6 @@ The image shows the routing metals M2 to M7 of the final GDS from the run above,
 
 ## Layout fault
 
-`tests/faults/layout_route_iterations.patch` is a deliberate test bug. It adds `DETAILED_ROUTE_END_ITERATION = 1` to `flow/config.mk`, a setting that shortens trial runs, so the detailed router stops after its first iteration and leaves its violations in the layout. Sign-off plants it in a copy of the project and expects the `flow_violations` row to fail.
+`tests/faults/layout_route_iterations.patch` is a deliberate test bug. It adds `DETAILED_ROUTE_END_ITERATION = 1` to `flow/config.mk`, a setting that shortens trial runs. The detailed router then stops after its iterations 0 and 1 and leaves their violations in the layout. Sign-off plants it in a copy of the project and expects the `flow_violations` row to fail.
 
-FAULT
+The patch was applied with `patch -p1` to a clone of the project and `signoff sim signoff/lane.toml flow` was run there on two cores. The bench completed and printed `route_violations = 191` against the row's 0, so `flow_violations` was missed. The other three rows were met (setup 0.0268 ns, hold 0.0211 ns, derate 5%). That run took 2190 s wall and 3889 s CPU.
