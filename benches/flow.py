@@ -24,7 +24,7 @@ PHYSICAL_CELLS = ("Fill cell", "Tap cell", "Endcap cell")
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
 
 # Guards against a hung tool, never a limit on the work done
-FLOW_GUARD_S = 3600
+FLOW_GUARD_S = 3 * 3600
 STEP_GUARD_S = 600
 
 
