@@ -24,7 +24,7 @@ set_load 2 [all_outputs]
 
 # Demux word
 # qa and qb are loaded by the demux on the same wck edge that the logic sees, so they change
-# one demux clock-to-q after it. 300 ps covers that at the slow corner.
+# one demux clock-to-q after it. The 300 ps and 20 ps bounds are budgets, not measured delays.
 set_input_delay -clock wck -max 300 [get_ports {qa[*] qb[*]}]
 set_input_delay -clock wck -min 20 [get_ports {qa[*] qb[*]}]
 

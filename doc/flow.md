@@ -51,7 +51,7 @@ The SDC is in ps and fF, as the ASAP7 Liberty files are.
 
 | Ports | Clock | Input or output delay (max, min) |
 |---|---|---|
-| `qa`, `qb` | `wck` | 300 ps, 20 ps. The demux loads its word on the same `wck` edge, so the word changes one clock-to-q after it |
+| `qa`, `qb` | `wck` | 300 ps, 20 ps. The demux loads its word on the same `wck` edge, so the word changes one clock-to-q after it. Both are budgets, since the demux's clock-to-q into the logic is not measured |
 | `reg_addr`, `reg_wdata`, `reg_write` | `refclk` | 400 ps, 0 |
 | `reg_rdata`, `rx_word`, `rx_valid`, `burst_valid`, `cal_fail`, `cal_done` | `refclk` | 400 ps, 0 |
 | `code`, `ring_rst`, `bias_en` | `refclk` | 400 ps, 0. They go to the DAC and the ring resets, which follow them over many cycles |
