@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all build ami ami-views test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners block-diagram bathtub ibis clean
+.PHONY: all build ami ami-views test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners block-diagram bathtub ibis flow clean
 
 all: build
 
@@ -100,6 +100,11 @@ ibis:
 	mkdir -p build/ibis
 	$(PYTHON) benches/ibis.py --corners tt,ss,ff --folder build/ibis | tee build/ibis/ibis.out
 	$(PYTHON) views/ibis_gen.py --runs build/ibis/ibis_runs.json
+
+flow:
+	mkdir -p build/flow/run
+	$(PYTHON) benches/flow.py --folder build/flow/run --plot doc/plots/routed_logic.png \
+		| tee build/flow/run/flow.out
 
 channel-plot:
 	$(PYTHON) -m model.channel --plot doc/plots/channel_loss.png
