@@ -57,13 +57,14 @@ Every transistor figure below is from the schematic in ngspice (transistors, wit
 | Sampling margin, model | 0.446 UI | 0.419 UI | 0.423 UI | | `lane` bench |
 | Model against transistors, eye height | 0.6% | 0.1% | 0.4% | at most 20% | `lane` bench |
 | Model against transistors, sampling margin | 2.2% | 1.2% | 1.8% | at most 20% | `lane` bench |
-| AMI model against transistors, eye height | not built | | | at most 20% | |
+| AMI model against transistors, eye height | 0.89% | 3.66% | 0.30% | at most 20% | `lane` bench at tt (`signoff sim`); ss and ff from the recorded lane waves of the CI run above through the same functions (`doc/ami.md`) |
 | Timing margin after 24 identical bits, estimated 1e-12 | 0.237 UI | 0.210 UI | 0.223 UI | at least 0.04 UI | `model` bench |
 | Energy, both rings and every clock buffer | 0.303 pJ/bit | 0.268 pJ/bit | 0.350 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench |
 | Crossing spread at the cml2cmos output | 0.077 UI pp | 0.078 UI pp | 0.065 UI pp | 0.1 UI pp at ss (budget) | `lane` bench |
 | Clock-path delay, crossing to sampling edge, mean and spread | 0.495, 0.087 UI | 0.470, 0.082 UI | 0.514, 0.110 UI | | `lane` bench |
 | Main ring free-running in the gap between bursts | 3.9937 GHz | 3.9959 GHz | 3.9939 GHz | | `lane` bench |
 | Pad-to-word latency, worst | 17.6 UI | 17.7 UI | 17.6 UI | | `lane` bench |
+| IBIS C_comp at 4 GHz, each pad, and differential termination | 208.2 fF, 100 Ω | 238.1 fF, 115 Ω | 177.7 fF, 85 Ω | | `make ibis` (`doc/ibis.md`) |
 | Main ring's worst error from 4 GHz at the code found, 16 seeds | 0.028% | 0.043% | 0.031% | at most 0.4% | `ring_mismatch` bench |
 | Main ring against replica at one code, sigma and worst of 16 seeds | 2.47%, 6.50% | 1.72%, 4.33% | 3.16%, 8.13% | | `ring_mismatch` bench |
 | Largest DAC step over every code and seed, in ring frequency | 0.074% | 0.084% | 0.075% | at most 0.1% (project) | `ring_mismatch` bench, DC sweep |
@@ -74,7 +75,7 @@ Every transistor figure below is from the schematic in ngspice (transistors, wit
 | cml2cmos offset, sigma and worst of 16 seeds | 5.1, 10.6 mV | 5.1, 10.7 mV | 5.1, 10.8 mV | 2 mV sigma (design target) | `ring_mismatch` bench |
 | Logic bench | 22 cases, 0 failures, 2 calibration failures flagged | | | no failure | `logic` bench (model, RTL in Icarus) |
 | Reset test | 0 unknown of 1088 output bits | | | none | `reset` bench (RTL in Icarus) |
-| Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | not built | | | none, 0 ns, 0 ns, at least 5% | |
+| Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | 0, 0.026 ns, 0.021 ns, 5% | | | none, 0 ns, 0 ns, at least 5% | `flow` bench run alone on two cores (routed layout, OpenRCX parasitics, `doc/flow.md`) |
 
 The centring row is met at every corner. Three attempts on the select path cut the clock-path spread but left ff at 0.142 UI with the 220 fF CTLE; with the 280 fF degeneration capacitor the boost matches the channel's 8 dB, and ff is at 0.047 UI. A lane run compares 127 or 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
 
@@ -128,6 +129,7 @@ From the CI run above, where every bench shared the 8 cores. Its spec part took 
 | `lane` | 28.5 min | 27.0 min | 29.4 min | block measurements without the offset seeds (about 10 min), the logic's bring-up (seconds), the 23.6 ns transient with KLU |
 | `model` | 12.7 min | 11.9 min | 11.9 min | block measurements with 16 offset seeds, the model |
 | `ring_mismatch` | 78.7 min | 78.5 min | 79.9 min | rings as drawn at two codes and for 8 ns, then for each of 16 seeds a DC sweep of every code, two or three ring runs and the bring-up, and the offsets over the seeds |
+| `flow` | 74 min, once | | | the logic from SystemVerilog to a routed layout and its timing at the slow and fast corners (run alone on two cores, 2488 s wall); its planted fault reruns it for about 65 CPU minutes |
 
 With the DAC's first 2046-switch tree the lane took 64 to 72 CPU minutes a corner and the sign-off run did not finish within CI's two hours (`doc/failures/dac-tree-cpu.md`). CPU times swing by up to 40% with the load of other runs on the machine.
 
