@@ -400,6 +400,23 @@ def wire_lines(nets):
     return [f"Cw_{net} {net} 0 {{0.15f*cap_scale}}" for net in nets]
 
 
+def front_load_lines(clock_wire_cap=CLOCK_WIRE_CAP):
+    """Pad, termination and CTLE loaded as in the lane, the samplers' clocks held low."""
+    lines = FRONT_INSTANCES + [
+        f"xsa dp dn ck0 sa sab vdd 0 sampler wire_cap={clock_wire_cap:.4g}",
+        f"xsb dp dn ck180 sb sbb vdd 0 sampler wire_cap={clock_wire_cap:.4g}",
+        "xc2c dp dn d db vbn vdd 0 cml2cmos",
+        "xgd d d1 vbn vbp vdd 0 starved_inv",
+        "xgb db b1 vbn vbp vdd 0 starved_inv",
+        "xgd2 d1 d2 vbn vbp vdd 0 starved_inv",
+        "xgb2 b1 b2 vbn vbp vdd 0 starved_inv",
+    ]
+    lines += clock_lines("ck0", "ck0", 0, running=False) + clock_lines("ck180", "ck180", 0, running=False)
+    lines += wire_lines(["dp", "dn", "d", "db", "d1", "b1", "d2", "b2", "sa", "sab", "sb", "sbb",
+                         "ck0", "ck180"])
+    return lines
+
+
 def front_deck(header, cells, code, driver, stop, title, clock_wire_cap=CLOCK_WIRE_CAP):
     """Driver, channel, pad, termination and CTLE, loaded by both samplers and the cml2cmos.
 
@@ -413,18 +430,7 @@ def front_deck(header, cells, code, driver, stop, title, clock_wire_cap=CLOCK_WI
     lines += bias_lines(code) + BIAS_INSTANCES
     lines += ["* limiting amplifier, back-terminated to the receiver's supply", "Vterm vterm 0 {vdd}"]
     lines += driver
-    lines += ["xchannel txp txn padp padn channel"] + FRONT_INSTANCES + [
-        f"xsa dp dn ck0 sa sab vdd 0 sampler wire_cap={clock_wire_cap:.4g}",
-        f"xsb dp dn ck180 sb sbb vdd 0 sampler wire_cap={clock_wire_cap:.4g}",
-        "xc2c dp dn d db vbn vdd 0 cml2cmos",
-        "xgd d d1 vbn vbp vdd 0 starved_inv",
-        "xgb db b1 vbn vbp vdd 0 starved_inv",
-        "xgd2 d1 d2 vbn vbp vdd 0 starved_inv",
-        "xgb2 b1 b2 vbn vbp vdd 0 starved_inv",
-    ]
-    lines += clock_lines("ck0", "ck0", 0, running=False) + clock_lines("ck180", "ck180", 0, running=False)
-    lines += wire_lines(["dp", "dn", "d", "db", "d1", "b1", "d2", "b2", "sa", "sab", "sb", "sbb",
-                         "ck0", "ck180"])
+    lines += ["xchannel txp txn padp padn channel"] + front_load_lines(clock_wire_cap)
     lines += [
         SOLVER,
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",

@@ -11,8 +11,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.blocks import (BIAS_INSTANCES, CLOCK_WIRE_CAP, FRONT_INSTANCES, MID_CODE, SOLVER,  # noqa: E402
-                            bias_lines, clock_lines, wire_lines)
+from benches.blocks import (BIAS_INSTANCES, CLOCK_WIRE_CAP, MID_CODE, SOLVER,  # noqa: E402
+                            bias_lines, front_load_lines)
 from sim import spice, stimulus  # noqa: E402
 
 GRID_STEP = 1e-12
@@ -56,18 +56,7 @@ def impulse_deck(header, cells, code, clock_wire_cap=CLOCK_WIRE_CAP, amplitude=A
         f"Isteer padn padp pwl(0 {-steer:g} {STEP_UP:.4g} {-steer:g} {STEP_UP + EDGE:.4g} {steer:g} "
         f"{STEP_DOWN:.4g} {steer:g} {STEP_DOWN + EDGE:.4g} {-steer:g})",
     ]
-    lines += FRONT_INSTANCES + [
-        f"xsa dp dn ck0 sa sab vdd 0 sampler wire_cap={clock_wire_cap:.4g}",
-        f"xsb dp dn ck180 sb sbb vdd 0 sampler wire_cap={clock_wire_cap:.4g}",
-        "xc2c dp dn d db vbn vdd 0 cml2cmos",
-        "xgd d d1 vbn vbp vdd 0 starved_inv",
-        "xgb db b1 vbn vbp vdd 0 starved_inv",
-        "xgd2 d1 d2 vbn vbp vdd 0 starved_inv",
-        "xgb2 b1 b2 vbn vbp vdd 0 starved_inv",
-    ]
-    lines += clock_lines("ck0", "ck0", 0, running=False) + clock_lines("ck180", "ck180", 0, running=False)
-    lines += wire_lines(["dp", "dn", "d", "db", "d1", "b1", "d2", "b2", "sa", "sab", "sb", "sbb",
-                         "ck0", "ck180"])
+    lines += front_load_lines(clock_wire_cap)
     lines += [
         SOLVER,
         f".tran 1p {STOP:.4g} 0 1p",
