@@ -298,7 +298,7 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 
 | Item | Reason |
 |---|---|
-| Burst phase-step sweep | The 0 to 1 UI sweep in 0.05 UI steps passed at tt, ss and ff (63 of 63 runs), and the 2 ps steps from 0.35 to 0.65 UI passed at tt and ss (38 of 38 runs each, `doc/phase_step.md`). At ff 27 of the 38 fine steps had run, all passing, when the page was written. A run costs about 2.7 to 3.8 CPU minutes against the 1.5 aimed at |
+| Burst phase-step sweep | The 0 to 1 UI sweep in 0.05 UI steps passed at tt, ss and ff (63 of 63 runs), and the 2 ps steps from 0.35 to 0.65 UI, late and early, passed at tt, ss and ff (38 of 38 runs each, `doc/phase_step.md`). A run costs about 2.7 to 3.8 CPU minutes against the 1.5 aimed at |
 | Mismatch bench CPU time | 4.2 to 4.3 CPU minutes a seed and corner in the CI run of d1f2186, against the 2 aimed at |
 | Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV. The timing margin takes the worst seed of each and still meets its row |
 | Centring with doubled wire loads | 0.108 UI at ss with 0.30 fF on the ring, generator and sampler nets, beyond the limit of the centring row. No change has been tried yet |

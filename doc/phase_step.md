@@ -242,7 +242,7 @@ Code 416 (found by the logic's bring-up on the model's ring curve). The CTLE sta
 
 ### ff, fine steps
 
-Code 568 (found by the logic's bring-up on the model's ring curve). The CTLE stand-in swings dp from 486 to 653 mV and dn from 653 to 486 mV. 27 of the 38 steps ran and 27 runs pass. The runs took 100.0 CPU minutes, and 27 of them took more than 90 CPU seconds.
+Code 568 (found by the logic's bring-up on the model's ring curve). The CTLE stand-in swings dp from 486 to 653 mV and dn from 653 to 486 mV. 38 of the 38 steps ran and 38 runs pass. The runs took 142.5 CPU minutes, and 38 of them took more than 90 CPU seconds.
 
 | Step | Edge count error, ck0 / ck180, burst 1 | Same, burst 2 | Clocks out of turn, burst 1 / 2 | Narrowest ck0 / ck180, burst 1 (ps) | Same, burst 2 | Errors after the fourth bit, burst 1 / 2 | Bits compared | Worst edge from eye centre (UI) | CPU (s) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -273,3 +273,14 @@ Code 568 (found by the logic's bring-up on the model's ring curve). The CTLE sta
 | -53.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 104.2 / 111.9 | 0 / 0 | 24 | 0.038 | 248 | pass |
 | -55.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 104.4 / 112.1 | 0 / 0 | 24 | 0.038 | 261 | pass |
 | -57.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 104.8 / 112.3 | 0 / 0 | 24 | 0.038 | 266 | pass |
+| -59.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 105.1 / 112.6 | 0 / 0 | 24 | 0.038 | 248 | pass |
+| -61.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 105.7 / 112.9 | 0 / 0 | 24 | 0.038 | 256 | pass |
+| -63.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 106.2 / 113.3 | 0 / 0 | 24 | 0.038 | 270 | pass |
+| -65.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 106.7 / 113.6 | 0 / 0 | 24 | 0.038 | 255 | pass |
+| -67.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 107.3 / 114.0 | 0 / 0 | 24 | 0.038 | 243 | pass |
+| -69.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 108.0 / 114.4 | 0 / 0 | 24 | 0.038 | 236 | pass |
+| -71.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 108.7 / 114.9 | 0 / 0 | 24 | 0.038 | 220 | pass |
+| -73.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 109.5 / 115.3 | 0 / 0 | 24 | 0.038 | 218 | pass |
+| -75.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 110.3 / 115.9 | 0 / 0 | 24 | 0.038 | 204 | pass |
+| -77.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 111.2 / 116.4 | 0 / 0 | 24 | 0.038 | 197 | pass |
+| -79.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 112.2 / 117.0 | 0 / 0 | 24 | 0.038 | 200 | pass |
