@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sim import spice  # noqa: E402
+from sim import measure, spice  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 PAD_COMMON_MODE_DROP = 0.25
@@ -131,25 +131,9 @@ def termination_deck(header, cells):
     return deck("Differential termination sweep", header, cells, sources, control)
 
 
-def _array(name, values, minimum=2):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size < minimum:
-        raise ValueError(f"{name}: expected at least {minimum} values in one dimension, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name}: contains NaN or infinite values")
-    return array
-
-
-def _axis(name, values, minimum=2):
-    array = _array(name, values, minimum)
-    if np.any(np.diff(array) <= 0):
-        raise ValueError(f"{name}: must be strictly increasing")
-    return array
-
-
 def _pair(x_name, x, y_name, y, minimum=2):
-    x = _axis(x_name, x, minimum)
-    y = _array(y_name, y, minimum)
+    x = measure.checked_times(x_name, x, minimum)
+    y = measure.checked_series(y_name, y, minimum)
     if x.size != y.size:
         raise ValueError(f"{y_name}: {y.size} values against {x.size} points of {x_name}")
     return x, y

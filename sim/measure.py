@@ -3,7 +3,7 @@
 import numpy as np
 
 
-def _series(name, values, minimum=1):
+def checked_series(name, values, minimum=1):
     array = np.asarray(values, dtype=float)
     if array.ndim != 1:
         raise ValueError(f"{name}: expected a 1-D array, got shape {array.shape}")
@@ -14,23 +14,23 @@ def _series(name, values, minimum=1):
     return array
 
 
-def _times(name, values, minimum=1):
-    array = _series(name, values, minimum)
+def checked_times(name, values, minimum=1):
+    array = checked_series(name, values, minimum)
     if np.any(np.diff(array) <= 0):
-        raise ValueError(f"{name}: times must be strictly increasing")
+        raise ValueError(f"{name}: values must be strictly increasing")
     return array
 
 
 def _waveform(t, v, name="v"):
-    t = _times("t", t, minimum=2)
-    v = _series(name, v, minimum=2)
+    t = checked_times("t", t, minimum=2)
+    v = checked_series(name, v, minimum=2)
     if v.size != t.size:
         raise ValueError(f"{name}: {v.size} values against {t.size} time points")
     return t, v
 
 
 def _bits(name, values, count):
-    array = _series(name, values)
+    array = checked_series(name, values)
     if array.size != count:
         raise ValueError(f"{name}: {array.size} values against {count} bits")
     if not np.all((array == 0) | (array == 1)):
@@ -109,7 +109,7 @@ def _match_transitions(times, directions, transition_times, transition_direction
 def align_delay(t, v, bit_times, bits, ui):
     """Delay from the sent bit grid to the differential waveform v."""
     t, v = _waveform(t, v)
-    bit_times = _times("bit_times", bit_times)
+    bit_times = checked_times("bit_times", bit_times)
     bits = _bits("bits", bits, bit_times.size)
     ui = _positive("ui", ui)
 
@@ -162,7 +162,7 @@ def _bit_windows(t, starts, ui):
 def inner_eye(t, v, starts, values, ui, step=0.5e-12):
     """Inner eye of v over the given bits: height, width and centre phase."""
     t, v = _waveform(t, v)
-    starts = _times("starts", starts)
+    starts = checked_times("starts", starts)
     values = _bits("values", values, starts.size)
     ui = _positive("ui", ui)
     step = _positive("step", step)
@@ -202,9 +202,9 @@ def inner_eye(t, v, starts, values, ui, step=0.5e-12):
 
 def judge(sample_times, decisions, starts, values, ui):
     """Per-bit check of sampler decisions against the bits sent."""
-    sample_times = _times("sample_times", sample_times)
+    sample_times = checked_times("sample_times", sample_times)
     decisions = _bits("decisions", decisions, sample_times.size)
-    starts = _times("starts", starts)
+    starts = checked_times("starts", starts)
     values = _bits("values", values, starts.size)
     ui = _positive("ui", ui)
 
@@ -222,8 +222,8 @@ def judge(sample_times, decisions, starts, values, ui):
 
 def centring(sample_times, starts, ui, centre):
     """Worst distance in UI of a sample from its own bit's eye centre, and every distance."""
-    sample_times = _series("sample_times", sample_times)
-    starts = _times("starts", starts)
+    sample_times = checked_series("sample_times", sample_times)
+    starts = checked_times("starts", starts)
     ui = _positive("ui", ui)
     centre = _number("centre", centre)
     if not 0 <= centre < ui:
@@ -260,7 +260,7 @@ def sampling_margin(sample_times, starts, ui, eye):
 def crossing_spread(t, v, starts, ui):
     """Peak-to-peak spread of the zero crossings of v about the bit boundaries."""
     t, v = _waveform(t, v)
-    starts = _times("starts", starts)
+    starts = checked_times("starts", starts)
     ui = _positive("ui", ui)
 
     # Compare each crossing with its nearest boundary
@@ -275,7 +275,7 @@ def crossing_spread(t, v, starts, ui):
 def energy(t, current, voltage, t0, t1):
     """Energy in joules delivered by a supply between t0 and t1."""
     t, current = _waveform(t, current, "current")
-    voltage = _series("voltage", np.atleast_1d(voltage))
+    voltage = checked_series("voltage", np.atleast_1d(voltage))
     if voltage.size == 1:
         voltage = np.full(t.size, voltage[0])
     elif voltage.size != t.size:
@@ -295,7 +295,7 @@ def energy(t, current, voltage, t0, t1):
 
 def prbs_errors_after(errors_per_bit, burst_slices, first):
     """Errors in each burst after its first bits, and their total."""
-    errors = _series("errors_per_bit", errors_per_bit)
+    errors = checked_series("errors_per_bit", errors_per_bit)
     first = _number("first", first)
     if first < 0 or int(first) != first:
         raise ValueError(f"first must be a whole number of bits, got {first}")
@@ -315,9 +315,9 @@ def prbs_errors_after(errors_per_bit, burst_slices, first):
 
 def latency(bit_pad_times, word_times, word_first_bit):
     """Delay from each word's first bit at the pad to the word edge that presents it."""
-    pad_times = _series("bit_pad_times", bit_pad_times)
-    word_times = _series("word_times", word_times)
-    first_bit = _series("word_first_bit", word_first_bit)
+    pad_times = checked_series("bit_pad_times", bit_pad_times)
+    word_times = checked_series("word_times", word_times)
+    first_bit = checked_series("word_first_bit", word_first_bit)
     if first_bit.size != word_times.size:
         raise ValueError(f"word_first_bit: {first_bit.size} values against {word_times.size} words")
     if np.any(first_bit != np.round(first_bit)) or first_bit.min() < 0 \
@@ -342,7 +342,7 @@ def mean_period(edges, minimum=2):
     """Average spacing of a train of edges, from its first and last."""
     if not isinstance(minimum, int) or minimum < 2:
         raise ValueError(f"minimum must be a whole number of at least 2, got {minimum!r}")
-    edges = _series("edges", edges)
+    edges = checked_series("edges", edges)
     if edges.size < minimum:
         raise ValueError(f"{edges.size} edges, need at least {minimum}")
     if np.any(np.diff(edges) <= 0):
@@ -394,8 +394,8 @@ def rise_times(t, v, low, high):
 
 def delay_to_next(times, edges):
     """Delay from each time to the first edge after it; NaN where no edge follows."""
-    times = _series("times", times)
-    edges = _times("edges", edges)
+    times = checked_series("times", times)
+    edges = checked_times("edges", edges)
     following = np.searchsorted(edges, times, side="right")
     delays = np.full(times.size, np.nan)
     found = following < edges.size
@@ -405,8 +405,8 @@ def delay_to_next(times, edges):
 
 def delay_from_last(times, edges):
     """Delay to each time from the last edge before it; NaN where no edge comes before."""
-    times = _series("times", times)
-    edges = _times("edges", edges)
+    times = checked_series("times", times)
+    edges = checked_times("edges", edges)
     previous = np.searchsorted(edges, times, side="left") - 1
     delays = np.full(times.size, np.nan)
     found = previous >= 0
@@ -416,7 +416,7 @@ def delay_from_last(times, edges):
 
 def edge_count_error(edges, start, stop, spacing):
     """Edges after start up to stop, less the count expected at one edge a spacing."""
-    edges = _series("edges", edges, minimum=0)
+    edges = checked_series("edges", edges, minimum=0)
     start = _number("start", start)
     stop = _number("stop", stop)
     spacing = _positive("spacing", spacing)
@@ -441,7 +441,7 @@ def settled_index(values, target, tolerance):
 
     The target is one number, or one number for each value.
     """
-    values = _series("values", values)
+    values = checked_series("values", values)
     target = np.asarray(target, dtype=float)
     if target.ndim > 1 or (target.ndim == 1 and target.size != values.size) \
             or not np.all(np.isfinite(target)):
@@ -454,7 +454,7 @@ def settled_index(values, target, tolerance):
 def edge_charge(t, current, edges, before, after):
     """Charge carried by a current around each edge, over windows that lie inside the waveform."""
     t, current = _waveform(t, current, "current")
-    edges = _series("edges", edges)
+    edges = checked_series("edges", edges)
     before = _number("before", before)
     after = _number("after", after)
     if before < 0 or after < 0 or before + after <= 0:
