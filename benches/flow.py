@@ -220,7 +220,9 @@ def plot(work, png):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", 2)))
+    # Route on eight threads, because two left six cores idle in sign-off once the transistor
+    # benches end. The routed result and slacks are the same on two and on eight.
+    parser.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", 8)))
     parser.add_argument("--plot", type=pathlib.Path, help="PNG of the routed logic")
     args = parser.parse_args()
 

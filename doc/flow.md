@@ -11,7 +11,7 @@ python3 benches/flow.py --folder build/flow/run
 make flow
 ```
 
-`make flow` also writes the image below to `doc/plots/routed_logic.png`. The bench works in `orfs/` under its folder (or under `$SIGNOFF_DIR` in sign-off), empties it before each run and never writes into `$FLOW_HOME`. It needs `make`, `openroad`, `yosys`, `klayout` (the flow writes its GDS with it) and `$FLOW_HOME`. It uses two cores unless you give `--cores`.
+`make flow` also writes the image below to `doc/plots/routed_logic.png`. The bench works in `orfs/` under its folder (or under `$SIGNOFF_DIR` in sign-off), empties it before each run and never writes into `$FLOW_HOME`. It needs `make`, `openroad`, `yosys`, `klayout` (the flow writes its GDS with it) and `$FLOW_HOME`. It runs the flow's tools on eight threads unless you give `--cores` (or set `NUM_CORES`).
 
 The bench reads each figure from a tool report or log. It exits non-zero when a tool is missing, the flow fails, a report is missing or a figure can't be parsed.
 
@@ -75,7 +75,7 @@ Every crossing between the three clocks has an exception. A crossing without one
 
 ## Results
 
-The figures below come from one run of `python3 benches/flow.py --folder build/flow/run` on two cores, with the settings and constraints as committed. They are from the routed layout, with OpenRCX parasitics extracted by the flow.
+The figures below come from one run of `python3 benches/flow.py --folder build/flow/run --cores 2` on two threads, with the settings and constraints as committed. A second run on eight threads (`--cores 8`, while six ngspice runs shared the machine) routed to the same result: the same violation count after each detailed-route iteration (1952, 191, 97, 1, 1, 0), the same cell count and area, and the same four slacks to the last printed digit. It took 2273 s wall and 5514 s CPU, with detailed routing at 22 min wall. They are from the routed layout, with OpenRCX parasitics extracted by the flow.
 
 | Figure | Slow | Fast | Worst | Row |
 |---|---|---|---|---|
