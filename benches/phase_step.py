@@ -99,12 +99,11 @@ def plan(step):
             "end": start + len(second) * UI, "ui": UI}
 
 
-def source_lines(schedule, low, high):
+def source_lines(corners, low, high):
     """CTLE output stand-in: its levels at this corner behind its load resistance."""
     lines = ["* CTLE output stand-in, its own levels behind its load resistors"]
     for side, levels in (("p", (low["dp"], high["dp"])), ("n", (low["dn"], high["dn"]))):
-        points = [(moment, levels[0] + (levels[1] - levels[0]) * level)
-                  for moment, level in stimulus.corner_points(schedule)]
+        points = [(moment, levels[0] + (levels[1] - levels[0]) * level) for moment, level in corners]
         lines += [f"Vsrc{side} d{side}_src 0 pwl({stimulus.pwl_text(points)})",
                   f"Rsrc{side} d{side}_src d{side} {{{SOURCE_RESISTANCE}*res_scale}}"]
     return lines
@@ -164,20 +163,110 @@ def start_guess(replica, idle):
     return guess
 
 
+# Shared run up to the second burst
+
+def shared_until():
+    """End of the part that every step shares, a whole edge before the earliest second burst plan allows."""
+    first = len(stimulus.PREAMBLE) + FIRST_PAYLOAD
+    return LEAD_IN + (first + stimulus.GAP_UI - 1) * UI - stimulus.ramp()
+
+
+def split_points(points, at):
+    """PWL corners up to at, and those after it with the time shifted to start from at."""
+    times = np.array([moment for moment, _ in points], dtype=float)
+    if times.size == 0 or times[0] != 0 or np.any(np.diff(times) < 0):
+        raise ValueError("PWL corners must start at 0 and never go back in time")
+    if not 0 < at < times[-1]:
+        raise ValueError(f"split at {at} s is outside the corners, 0 to {times[-1]} s")
+    level = float(np.interp(at, times, [value for _, value in points]))
+    before = [point for point in points if point[0] < at] + [(at, level)]
+    after = [(0.0, level)] + [(moment - at, value) for moment, value in points if moment > at]
+    return before, after
+
+
+def settled_lines(lines, at):
+    """Bench lines with every PWL source that stops changing before at held at its last level."""
+    settled = []
+    for line in lines:
+        match = re.fullmatch(r"(\S+\s+\S+\s+\S+)\s+pwl\((.*)\)", line.strip(), re.I)
+        if not match:
+            settled.append(line)
+            continue
+        fields = match.group(2).split()
+        if len(fields) < 2 or len(fields) % 2:
+            raise ValueError(f"PWL source without time and level pairs: {line}")
+        last = float(fields[-2])
+        if not last < at:
+            raise ValueError(f"PWL source still changes at {last} s, after {at} s: {line}")
+        settled.append(f"{match.group(1)} {fields[-1]}")
+    return settled
+
+
+def state_lines(state):
+    """Node voltages as .ic cards, to the precision that the raw file holds."""
+    items = [f"v({node})={value:.12g}" for node, value in state.items()]
+    return "\n".join(".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)) + "\n"
+
+
+def read_state(path):
+    """Node voltages at the last point of an ngspice binary raw file."""
+    raw = pathlib.Path(path).read_bytes()
+    marker = raw.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: no binary data")
+    header = raw[:marker].decode(errors="replace")
+    fields = dict(re.findall(r"^([\w. ]+):[ \t]*(.*)$", header, re.M))
+    if "complex" in fields.get("Flags", "").lower():
+        raise ValueError(f"{path}: complex data, not a transient")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count") from None
+    names = re.findall(r"^\t(\d+)\t(\S+)\t\S+$", header.split("Variables:", 1)[-1], re.M)
+    if [int(index) for index, _ in names] != list(range(count)) or points < 1:
+        raise ValueError(f"{path}: {len(names)} variables listed against {count}, {points} points")
+    data = raw[marker + len(b"Binary:\n"):]
+    if len(data) != 8 * count * points:
+        raise ValueError(f"{path}: {len(data)} bytes of data against {8 * count * points}")
+    last = np.frombuffer(data, dtype="<f8")[-count:]
+    # Skip the devices' own nodes (name#di), which take no .ic and are solved in the step's operating point
+    state = {}
+    for (_, name), value in zip(names, last):
+        node = re.fullmatch(r"v\(([^#]+)\)", name, re.I)
+        if node:
+            state[node.group(1)] = float(value)
+    if not state:
+        raise ValueError(f"{path}: no node voltages")
+    return state
+
+
+def join_waves(shared, own, at):
+    """The shared run's waveforms followed by one step's, whose time starts from at."""
+    if abs(shared["x"][-1] - at) > 1e-15 or own["x"][0] != 0:
+        raise ValueError(f"the shared run ends at {shared['x'][-1]} s and the step starts at "
+                         f"{own['x'][0]} s, not at {at} and 0 s")
+    later = own["x"] > 0
+    return {name: np.concatenate([shared[name], own[name][later] + (at if name == "x" else 0)])
+            for name in shared}
+
+
 # One run
 
-def deck(header, cells, code, schedule, levels, stop):
+def deck(header, cells, code, sources, bench, stop, save_all=False):
     lines = [f"Reduced lane at code {code}", header, cells, reduced_lane((ROOT / "cells" / "lane.spice").read_text())]
-    lines += bias_lines(code) + BIAS_INSTANCES
-    lines += source_lines(schedule, levels[0], levels[1])
+    lines += bench + BIAS_INSTANCES + sources
     lines += [instance_line(), "* logic inputs"]
     lines += [f"Cload_{name} {name} 0 1f" for name in PORTS[6:]]
+    # Keep every node of the shared run for the steps to start from
+    if save_all:
+        control = ["run", "set filetype=binary", "write state.raw"]
+    else:
+        control = ["save " + " ".join(VECTORS.values()), "run"]
     analysis = [
         ".options klu",
-        f".tran 1p {stop:.4g} 0 {MAX_STEP}",
+        f".tran 1p {stop:.12g} 0 {MAX_STEP}",
         ".control",
-        "save " + " ".join(VECTORS.values()),
-        "run",
+        *control,
         "rusage all",
         "wrdata reduced.dat " + " ".join(VECTORS.values()),
         ".endc",
@@ -186,15 +275,38 @@ def deck(header, cells, code, schedule, levels, stop):
     return "\n".join(lines) + "\n", "\n".join(analysis) + "\n"
 
 
-def run_step(header, cells, code, step, levels, guess, folder, vdd):
-    """One two-burst run at one step, measured."""
-    schedule = plan(step)
-    stop = schedule["end"] + TAIL
-    body, analysis = deck(header, cells, code, schedule, levels, stop)
+def run_shared(header, cells, code, levels, guess, folder):
+    """The lead-in, burst 1 and the gap up to the second burst, once for every step."""
+    at = shared_until()
+    before, _ = split_points(stimulus.corner_points(plan(0.0)), at)
+    body, analysis = deck(header, cells, code, source_lines(before, levels[0], levels[1]),
+                          bias_lines(code), at, save_all=True)
     spice.run(body + initial_lines(guess) + analysis, folder, "reduced", timeout=3600)
-    data = spice.read_wrdata(pathlib.Path(folder) / "reduced.dat", list(VECTORS))
-    wave = {name: data[name] for name in VECTORS}
-    return measure_run(data["x"], wave, schedule, vdd)
+    state = read_state(pathlib.Path(folder) / "state.raw")
+    (pathlib.Path(folder) / "state.raw").unlink()
+    return state
+
+
+def run_step(header, cells, code, step, levels, state, shared_folder, folder, vdd):
+    """One two-burst run at one step from the shared run's end, measured."""
+    schedule = plan(step)
+    at = shared_until()
+    before, after = split_points(stimulus.corner_points(schedule), at)
+    if before != split_points(stimulus.corner_points(plan(0.0)), at)[0]:
+        raise ValueError(f"a step of {step} UI moves the second burst into the shared run")
+    stop = schedule["end"] + TAIL
+    body, analysis = deck(header, cells, code, source_lines(after, levels[0], levels[1]),
+                          settled_lines(bias_lines(code), at), stop - at)
+    spice.run(body + state_lines(state) + analysis, folder, "reduced", timeout=3600)
+    return measure_run(*step_waves(shared_folder, folder), schedule, vdd)
+
+
+def step_waves(shared_folder, folder):
+    """Time and waveforms of one step, the shared run's joined in front."""
+    shared = spice.read_wrdata(pathlib.Path(shared_folder) / "reduced.dat", list(VECTORS))
+    own = spice.read_wrdata(pathlib.Path(folder) / "reduced.dat", list(VECTORS))
+    data = join_waves(shared, own, shared_until())
+    return data["x"], {name: data[name] for name in VECTORS}
 
 
 # Measurements
@@ -503,18 +615,23 @@ def sweep_corner(corner, code, steps, fine, folder, cores, record):
     replica = reset_state(header, cells, folder)
     guess = start_guess(replica, idle_point(header, cells, code, levels, folder / "idle"))
 
-    # Run every step
+    # Run the shared part, then every step from its end
     runner = Runner(cores)
     rows = []
     result = {"corner": corner, "code": code, "code_source": source, "fine": fine, "planned": len(steps),
               "levels": {str(bit): value for bit, value in levels.items()},
-              "digest": netlist_digest(cells), "runs": rows, "cpu_seconds": 0.0}
+              "digest": netlist_digest(cells), "shared_until": shared_until(), "runs": rows, "cpu_seconds": 0.0}
     try:
+        print(f"phase step: {corner}: shared run to {shared_until() / 1e-9:.3f} ns", flush=True)
+        state = runner.call("shared", run_shared, header, cells, code, levels, guess, folder / "shared")
+        result["shared_cpu_seconds"] = runner.cpu.get("shared", 0.0)
+        print(f"phase step: {corner}: shared run done, {result['shared_cpu_seconds']:.0f} CPU s", flush=True)
+        print(f"{corner}_shared_cpu_seconds = {result['shared_cpu_seconds']:.4g}")
         jobs = []
         for step in steps:
             tag = step_tag(step, fine)
             jobs.append((step, tag, runner.submit(tag, run_step, header, cells, code, step_in_ui(step, fine),
-                                                  levels, guess, folder / tag, vdd)))
+                                                  levels, state, folder / "shared", folder / tag, vdd)))
         for step, tag, job in jobs:
             row = {"step": step}
             try:
@@ -530,7 +647,7 @@ def sweep_corner(corner, code, steps, fine, folder, cores, record):
                   f"{row['cpu_seconds']:.0f} CPU s", flush=True)
             for name, value in row.get("figures", {}).items():
                 print(f"{corner}_{tag}_{name} = {value:.4g}")
-            result["cpu_seconds"] = sum(row["cpu_seconds"] for row in rows)
+            result["cpu_seconds"] = result["shared_cpu_seconds"] + sum(row["cpu_seconds"] for row in rows)
             record(result)
     finally:
         runner.close()
@@ -550,14 +667,19 @@ def remeasure(folder):
     result = json.loads((folder / "results.json").read_text())
     vdd = spice.all_corners()[result["corner"]]["vdd"]
     for row in result["runs"]:
-        data_path = folder / step_tag(row["step"], result["fine"]) / "reduced.dat"
-        if not data_path.exists():
+        step_folder = folder / step_tag(row["step"], result["fine"])
+        if not (step_folder / "reduced.dat").exists():
             continue
         row.pop("error", None)
         try:
-            data = spice.read_wrdata(data_path, list(VECTORS))
-            row["figures"] = measure_run(data["x"], {name: data[name] for name in VECTORS},
-                                         plan(step_in_ui(row["step"], result["fine"])), vdd)
+            if "shared_until" in result:
+                if result["shared_until"] != shared_until():
+                    raise ValueError(f"the shared run ended at {result['shared_until']} s, not at {shared_until()} s")
+                t, wave = step_waves(folder / "shared", step_folder)
+            else:
+                data = spice.read_wrdata(step_folder / "reduced.dat", list(VECTORS))
+                t, wave = data["x"], {name: data[name] for name in VECTORS}
+            row["figures"] = measure_run(t, wave, plan(step_in_ui(row["step"], result["fine"])), vdd)
             row["reasons"] = failed(row["figures"])
         except Exception as error:
             row.pop("figures", None)
