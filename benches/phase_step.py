@@ -29,7 +29,12 @@ SECOND_PAYLOAD = 8
 FIRST_JUDGED = lane.FIRST_JUDGED
 CLOCK_SPACING = 2 * UI
 # The last bit reaches the word outputs at most one word period after it is sampled
-TAIL = lane.WORD_PERIOD + lane.WORD_READ_DELAY + 0.15e-9
+READ_MARGIN = 0.15e-9
+TAIL = lane.WORD_PERIOD + lane.WORD_READ_DELAY + READ_MARGIN
+# A step's first part ends after the ck0 edge that follows the last bit's sampling edge, which lies
+# within 2 UI and the delay to dp after the last bit at the source
+WORD_SEARCH = 2.5 * UI
+SAVE_STATE = ["run", "set filetype=binary", "write state.raw"]
 CPU_BUDGET = 90.0
 MAX_STEP = lane.MAX_STEP
 COARSE_STEPS = tuple(round(0.05 * index, 2) for index in range(21))
@@ -176,8 +181,8 @@ def split_points(points, at):
     times = np.array([moment for moment, _ in points], dtype=float)
     if times.size == 0 or times[0] != 0 or np.any(np.diff(times) < 0):
         raise ValueError("PWL corners must start at 0 and never go back in time")
-    if not 0 < at < times[-1]:
-        raise ValueError(f"split at {at} s is outside the corners, 0 to {times[-1]} s")
+    if not at > 0:
+        raise ValueError(f"split at {at} s is not after the first corner")
     level = float(np.interp(at, times, [value for _, value in points]))
     before = [point for point in points if point[0] < at] + [(at, level)]
     after = [(0.0, level)] + [(moment - at, value) for moment, value in points if moment > at]
@@ -252,16 +257,11 @@ def join_waves(shared, own, at):
 
 # One run
 
-def deck(header, cells, code, sources, bench, stop, save_all=False):
+def deck(header, cells, code, sources, bench, stop, control):
     lines = [f"Reduced lane at code {code}", header, cells, reduced_lane((ROOT / "cells" / "lane.spice").read_text())]
     lines += bench + BIAS_INSTANCES + sources
     lines += [instance_line(), "* logic inputs"]
     lines += [f"Cload_{name} {name} 0 1f" for name in PORTS[6:]]
-    # Keep every node of the shared run for the steps to start from
-    if save_all:
-        control = ["run", "set filetype=binary", "write state.raw"]
-    else:
-        control = ["save " + " ".join(VECTORS.values()), "run"]
     analysis = [
         ".options klu",
         f".tran 1p {stop:.12g} 0 {MAX_STEP}",
@@ -275,37 +275,99 @@ def deck(header, cells, code, sources, bench, stop, save_all=False):
     return "\n".join(lines) + "\n", "\n".join(analysis) + "\n"
 
 
+def next_word_rise(t, wave, after, period, vdd):
+    """The first wck rise after after, from the ck0 edges before it and the ring's free-running period.
+
+    The word clock rises once every eight ck0 edges, each time the same delay after the last of them.
+    """
+    clock = measure.edges(t, wave["ck0"], vdd / 2, +1)
+    clock = clock[clock <= after]
+    words = measure.edges(t, wave["wck"], vdd / 2, +1)
+    words = words[words <= after]
+    if words.size < 2:
+        raise ValueError(f"fewer than two wck rises before {after} s")
+    between = np.count_nonzero((clock > words[-2]) & (clock < words[-1]))
+    if between != 8:
+        raise ValueError(f"{between} ck0 edges between the last two wck rises, not 8")
+    leading = clock[clock < words[-1]][-1]
+    since = np.count_nonzero(clock > leading)
+    if since > 8:
+        raise ValueError(f"wck has not risen in the {since} ck0 edges before {after} s")
+    return clock[-1] + (8 - since) * period + (words[-1] - leading)
+
+
+def word_read_in_time(t, wave, last_bit_end, vdd):
+    """Whether a word clock edge after a ck0 edge that follows last_bit_end is read before the run ends."""
+    clock = measure.edges(t, wave["ck0"], vdd / 2, +1)
+    later = clock[clock > last_bit_end]
+    if later.size == 0:
+        return False
+    words = measure.edges(t, wave["wck"], vdd / 2, +1)
+    return bool(np.any((words > later[0]) & (words + lane.WORD_READ_DELAY <= t[-1])))
+
+
 def run_shared(header, cells, code, levels, guess, folder):
     """The lead-in, burst 1 and the gap up to the second burst, once for every step."""
     at = shared_until()
     before, _ = split_points(stimulus.corner_points(plan(0.0)), at)
-    body, analysis = deck(header, cells, code, source_lines(before, levels[0], levels[1]),
-                          bias_lines(code), at, save_all=True)
+    body, analysis = deck(header, cells, code, source_lines(before, levels[0], levels[1]), bias_lines(code), at,
+                          SAVE_STATE)
     spice.run(body + initial_lines(guess) + analysis, folder, "reduced", timeout=3600)
+    return last_state(folder)
+
+
+def last_state(folder):
     state = read_state(pathlib.Path(folder) / "state.raw")
     (pathlib.Path(folder) / "state.raw").unlink()
     return state
 
 
 def run_step(header, cells, code, step, levels, state, shared_folder, folder, vdd):
-    """One two-burst run at one step from the shared run's end, measured."""
+    """One two-burst run at one step from the shared run's end, in two parts, measured."""
     schedule = plan(step)
     at = shared_until()
-    before, after = split_points(stimulus.corner_points(schedule), at)
+    search = schedule["end"] + WORD_SEARCH
+    stop = schedule["end"] + TAIL
+    corners = stimulus.corner_points(schedule)
+    before, after = split_points(corners, at)
     if before != split_points(stimulus.corner_points(plan(0.0)), at)[0]:
         raise ValueError(f"a step of {step} UI moves the second burst into the shared run")
-    stop = schedule["end"] + TAIL
-    body, analysis = deck(header, cells, code, source_lines(after, levels[0], levels[1]),
-                          settled_lines(bias_lines(code), at), stop - at)
+    bench = settled_lines(bias_lines(code), at)
+    folder = pathlib.Path(folder)
+
+    # Run through burst 2, keeping every node at the end
+    body, analysis = deck(header, cells, code, source_lines(after, levels[0], levels[1]), bench, search - at,
+                          SAVE_STATE)
     spice.run(body + state_lines(state) + analysis, folder, "reduced", timeout=3600)
-    return measure_run(*step_waves(shared_folder, folder), schedule, vdd)
+    middle = last_state(folder)
+    t, wave = step_waves(shared_folder, folder, schedule)
+
+    # Run on to the read of the word holding the last bit
+    gap = (t > schedule["bursts"][0]["start"] + (len(schedule["bursts"][0]["bits"]) + 4) * UI) & (t <= at)
+    period = measure.mean_period(measure.edges(t[gap], wave["ck0"][gap], vdd / 2, +1))
+    end = min(next_word_rise(t, wave, search, period, vdd) + lane.WORD_READ_DELAY + READ_MARGIN, stop)
+    _, tail = split_points(corners, search)
+    body, analysis = deck(header, cells, code, source_lines(tail, levels[0], levels[1]), bench, end - search,
+                          ["save " + " ".join(VECTORS.values()), "run"])
+    spice.run(body + state_lines(middle) + analysis, folder / "tail", "reduced", timeout=3600)
+    t, wave = step_waves(shared_folder, folder, schedule)
+
+    # Check that a run cut short has read the word holding the last bit
+    if end < stop:
+        starts, _, _ = bursts_at_input(t, wave, schedule)
+        if not word_read_in_time(t, wave, starts[-1] + UI, vdd):
+            raise ValueError(f"the run stopped at {t[-1]} s, before the word holding the last bit was read")
+    return measure_run(t, wave, schedule, vdd)
 
 
-def step_waves(shared_folder, folder):
-    """Time and waveforms of one step, the shared run's joined in front."""
+def step_waves(shared_folder, folder, schedule):
+    """Time and waveforms of one step, the shared run's joined in front and its tail behind."""
     shared = spice.read_wrdata(pathlib.Path(shared_folder) / "reduced.dat", list(VECTORS))
     own = spice.read_wrdata(pathlib.Path(folder) / "reduced.dat", list(VECTORS))
     data = join_waves(shared, own, shared_until())
+    tail = pathlib.Path(folder) / "tail" / "reduced.dat"
+    if tail.exists():
+        data = join_waves(data, spice.read_wrdata(tail, list(VECTORS)), schedule["end"] + WORD_SEARCH)
     return data["x"], {name: data[name] for name in VECTORS}
 
 
@@ -499,6 +561,12 @@ def corner_section(name, result, digest):
             f"{len(runs)} of the {result.get('planned', len(runs))} steps ran and {passed} runs pass. "
             f"The runs took {result['cpu_seconds'] / 60:.1f} CPU minutes, and {over} of them took more than "
             f"{CPU_BUDGET:.0f} CPU seconds."]
+    if "shared_cpu_seconds" in result:
+        own = result["cpu_seconds"] - result["shared_cpu_seconds"]
+        text[-1] += (f" Of that time the shared run took {result['shared_cpu_seconds']:.0f} CPU seconds and the "
+                     f"steps {own / 60:.1f} CPU minutes, {own / max(len(runs), 1):.0f} seconds a step.")
+    else:
+        text[-1] += " Each of these runs was made whole, from the reset to its end, before the steps shared a run."
     if result["digest"] != digest:
         text += ["", "These runs were made on other cells than the present ones, so this corner must be run again."]
     return "\n".join(text + ["", corner_table(result), ""])
@@ -545,14 +613,32 @@ interference, so this testbench judges the clock path's response to a phase step
 | Burst 1 | 8 preamble bits and {FIRST_PAYLOAD} PRBS7 bits |
 | Idle gap | {stimulus.GAP_UI} UI plus the step |
 | Burst 2 | 8 preamble bits and {SECOND_PAYLOAD} PRBS7 bits ({words} whole word) |
-| Tail, for the last bit to reach the word outputs | {TAIL / 1e-9:.2f} ns |
+| Tail, for the last bit to reach the word outputs | to {(lane.WORD_READ_DELAY + READ_MARGIN) / 1e-9:.2f} ns after the first wck rise from {WORD_SEARCH / UI:.1f} UI after burst 2, {TAIL / 1e-9:.2f} ns at most |
 
 Burst 2 continues burst 1's PRBS7 sequence. The coarse sweep steps burst 2 from 0 to 1 UI in
 0.05 UI. The fine sweep (`--fine`) steps it from 0.35 to 0.65 UI in 2 ps, late and early.
 
+Every step has the same lead-in, burst 1 and gap up to {shared_until() / 1e-9:.3f} ns, a whole edge
+before the earliest second burst that a step of -1 UI would give. That part is simulated once for
+each corner and sweep, and every node voltage at its end is kept. Each step then starts from those
+voltages, held as initial conditions for its operating point, with the stand-in's sources shifted to
+the same moment and the reset held released. The device models' internal nodes take no initial
+condition and are solved again in that operating point. The step's waveforms are joined behind the
+shared run's before they are measured, so every figure covers both bursts as a single run would.
+
+A step is run in two parts. The first ends {WORD_SEARCH / UI:.1f} UI after burst 2's last bit at the
+source, by which time the ck0 edge that follows the last bit's sampling edge has passed, since that
+edge lies within the last bit at dp - dn and ck0 rises every 2 UI. The word clock rises once every
+eight ck0 edges, so its next rise is worked out from the ck0 edges so far and the ring's period in
+the idle gap of the shared run. The second part starts from the first part's last node voltages, in
+the same way, and ends {(lane.WORD_READ_DELAY + READ_MARGIN) / 1e-9:.2f} ns after that rise, so the
+word holding the last bit is read inside the run. If a step ends before the whole tail and no wck
+rise after a ck0 edge that follows the last bit at dp - dn is read inside the run, the step stops
+with an error.
+
 The runs use the lane's 2 ps maximum time step and cost 16 to 20 CPU seconds a simulated
-nanosecond, so a run costs more than the {CPU_BUDGET:.0f} CPU seconds planned for it. The run was
-shortened to the figures above, about 9.3 ns (from 11.2 ns with 24 PRBS7 bits in burst 2).
+nanosecond. The shared run is about 4.6 ns and a step's own parts about 3 ns. The run was
+shortened to the figures above (from 11.2 ns with 24 PRBS7 bits in burst 2).
 A 4 ps maximum step stops with a time step too small at the reset release, and a 3 ps step saves a
 fifth of the time but moved the sampling edges by 0.7 ps in a trial at tt, so the 2 ps step was kept.
 
@@ -565,7 +651,7 @@ fifth of the time but moved the sampling edges by 0.7 ps in a trial at tt, so th
 | Narrowest ck0 / ck180 | narrowest pulse above or below vdd/2 that starts between the end of the previous burst (the first bit for burst 1) and the end of the burst | logged |
 | Errors after the fourth bit | bits after the fourth of each burst that are wrong at the samplers or at the demux outputs, or never reach the demux outputs | 0 |
 | Worst edge from eye centre | worst distance of a sampling edge from its burst's inner-eye centre at dp - dn, bits after the fourth | logged |
-| CPU | ngspice CPU seconds of the run | logged |
+| CPU | ngspice CPU seconds of the step's own two parts, without the shared run | logged |
 
 Each run compares {judged} bits at most, so the sweep proves no error rate.
 
@@ -675,7 +761,7 @@ def remeasure(folder):
             if "shared_until" in result:
                 if result["shared_until"] != shared_until():
                     raise ValueError(f"the shared run ended at {result['shared_until']} s, not at {shared_until()} s")
-                t, wave = step_waves(folder / "shared", step_folder)
+                t, wave = step_waves(folder / "shared", step_folder, plan(step_in_ui(row["step"], result["fine"])))
             else:
                 data = spice.read_wrdata(step_folder / "reduced.dat", list(VECTORS))
                 t, wave = data["x"], {name: data[name] for name in VECTORS}

@@ -44,9 +44,15 @@ def test_corners_split_and_shift():
     assert after[1] == (0.5, 1)
 
 
-def test_split_needs_ordered_corners_around_it():
+def test_split_after_the_last_corner_holds_its_level():
+    before, after = phase_step.split_points([(0.0, 0), (1.0, 1)], 2.0)
+    assert before == [(0.0, 0), (1.0, 1), (2.0, 1.0)]
+    assert after == [(0.0, 1.0)]
+
+
+def test_split_needs_ordered_corners_after_zero():
     points = [(0.0, 0), (1.0, 1)]
-    for at in (0.0, 1.0, 2.0, -1.0):
+    for at in (0.0, -1.0):
         with pytest.raises(ValueError):
             phase_step.split_points(points, at)
     for bad in ([(0.0, 0), (2.0, 1), (1.0, 0)], [(0.5, 0), (2.0, 1)], []):
@@ -132,3 +138,62 @@ def test_step_must_start_where_the_shared_run_ends():
         phase_step.join_waves(shared, own, 1.9e-9)
     with pytest.raises(ValueError):
         phase_step.join_waves(shared, {"x": np.array([0.1e-9, 1e-9]), "ck0": np.zeros(2)}, 2e-9)
+
+
+# End of a step at the last word's read
+
+def clock_run(word_offset, stop):
+    """ck0 rising every 2 UI from 0, and wck rising word_offset after every eighth ck0 edge."""
+    t = np.arange(0, stop, 0.5e-12)
+    ck0 = ((t % (2 * UI)) < UI) * 0.7
+    ticks = np.arange(0, stop, 16 * UI) + word_offset
+    wck = np.zeros(t.size)
+    for tick in ticks:
+        wck[(t >= tick) & (t < tick + 8 * UI)] = 0.7
+    return t, {"ck0": ck0, "wck": wck}
+
+
+def test_word_read_needs_a_ck0_edge_after_the_last_bit():
+    # word clock edges at 0.02, 2.02 and 4.02 ns, read 0.3 ns later
+    t, wave = clock_run(20e-12, 4.5e-9)
+    assert phase_step.word_read_in_time(t, wave, 1.7e-9, 0.7)
+    assert phase_step.word_read_in_time(t, wave, 3.9e-9, 0.7)
+    # the last ck0 edge before 4.02 ns is at 4.0 ns, so a bit ending after it waits for 6.02 ns
+    assert not phase_step.word_read_in_time(t, wave, 4.001e-9, 0.7)
+    t, wave = clock_run(20e-12, 4.2e-9)
+    assert not phase_step.word_read_in_time(t, wave, 3.9e-9, 0.7)
+    assert phase_step.word_read_in_time(t, wave, 1.7e-9, 0.7)
+
+
+def test_word_read_without_clocks_fails():
+    t, wave = clock_run(20e-12, 4.5e-9)
+    with pytest.raises(ValueError):
+        phase_step.word_read_in_time(t, {"ck0": np.zeros(t.size), "wck": wave["wck"]}, 1e-9, 0.7)
+    assert not phase_step.word_read_in_time(t, wave, 4.45e-9, 0.7)
+
+
+def test_next_word_rise_from_the_ck0_edges():
+    # word clock edges at 0.02, 2.02 and 4.02 ns
+    t, wave = clock_run(20e-12, 4.5e-9)
+    cut = t <= 3.1e-9
+    shown = {name: value[cut] for name, value in wave.items()}
+    assert phase_step.next_word_rise(t[cut], shown, 3.1e-9, 2 * UI, 0.7) == pytest.approx(4.02e-9, abs=0.5e-12)
+    # a slower ring after the search point moves the rise by the missing edges
+    assert phase_step.next_word_rise(t[cut], shown, 3.1e-9, 2.1 * UI, 0.7) == pytest.approx(
+        4.02e-9 + 4 * 0.1 * UI, abs=0.5e-12)
+    # just after a ck0 edge that leads a rise, and just before the rise
+    cut = t <= 4.01e-9
+    shown = {name: value[cut] for name, value in wave.items()}
+    assert phase_step.next_word_rise(t[cut], shown, 4.01e-9, 2 * UI, 0.7) == pytest.approx(4.02e-9, abs=0.5e-12)
+
+
+def test_next_word_rise_needs_a_divided_clock():
+    t, wave = clock_run(20e-12, 4.5e-9)
+    with pytest.raises(ValueError):
+        phase_step.next_word_rise(t, wave, 1.0e-9, 2 * UI, 0.7)
+    stuck = dict(wave, wck=np.where(t < 2.5e-9, wave["wck"], 0.0))
+    with pytest.raises(ValueError):
+        phase_step.next_word_rise(t, stuck, 4.45e-9, 2 * UI, 0.7)
+    fast = dict(wave, ck0=((t % UI) < UI / 2) * 0.7)
+    with pytest.raises(ValueError):
+        phase_step.next_word_rise(t, fast, 3.1e-9, 2 * UI, 0.7)
