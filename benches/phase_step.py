@@ -637,10 +637,19 @@ rise after a ck0 edge that follows the last bit at dp - dn is read inside the ru
 with an error.
 
 The runs use the lane's 2 ps maximum time step and cost 16 to 20 CPU seconds a simulated
-nanosecond. The shared run is about 4.6 ns and a step's own parts about 3 ns. The run was
-shortened to the figures above (from 11.2 ns with 24 PRBS7 bits in burst 2).
-A 4 ps maximum step stops with a time step too small at the reset release, and a 3 ps step saves a
-fifth of the time but moved the sampling edges by 0.7 ps in a trial at tt, so the 2 ps step was kept.
+nanosecond. The shared run is 4.6 ns. A step's own two parts are about 3.1 ns and take 35% of the
+Newton iterations of a whole 9.3 ns run (about 6,200 against 17,800 at tt). The run was shortened to
+the figures above (from 11.2 ns with 24 PRBS7 bits in burst 2). A 4 ps maximum step stops with a
+time step too small at the reset release, and a 3 ps step saves a fifth of the time but moved the
+sampling edges by 0.7 ps in a trial at tt, so the 2 ps step was kept.
+
+In a trial on the schematic (`--steps 0,0.5,0.95` and `--fine --steps 61.75,63.75,-61.75` at tt with
+code 460, two coarse and two fine steps at ss with code 416 and at ff with code 568), the steps run
+from the shared run gave the verdicts and whole-number figures of their whole runs, with the clock
+edges within 0.1 ps and the narrowest pulses within 0.2 ps. The largest moves (0.18 ps at ff and
++61.75 ps, where burst 2 arrives close to the ring's own edge) were the same to 0.001 ps in a whole
+run whose stand-in had one extra corner at the end of the shared run. That corner only cuts the time
+step there, so the moves come from the time grid and not from the restart.
 
 ## Figures
 

@@ -27,16 +27,43 @@ interference, so this testbench judges the clock path's response to a phase step
 | Burst 1 | 8 preamble bits and 8 PRBS7 bits |
 | Idle gap | 16 UI plus the step |
 | Burst 2 | 8 preamble bits and 8 PRBS7 bits (1 whole word) |
-| Tail, for the last bit to reach the word outputs | 2.45 ns |
+| Tail, for the last bit to reach the word outputs | to 0.45 ns after the first wck rise from 2.5 UI after burst 2, 2.45 ns at most |
 
 Burst 2 continues burst 1's PRBS7 sequence. The coarse sweep steps burst 2 from 0 to 1 UI in
 0.05 UI. The fine sweep (`--fine`) steps it from 0.35 to 0.65 UI in 2 ps, late and early.
 
+Every step has the same lead-in, burst 1 and gap up to 4.633 ns, a whole edge
+before the earliest second burst that a step of -1 UI would give. That part is simulated once for
+each corner and sweep, and every node voltage at its end is kept. Each step then starts from those
+voltages, held as initial conditions for its operating point, with the stand-in's sources shifted to
+the same moment and the reset held released. The device models' internal nodes take no initial
+condition and are solved again in that operating point. The step's waveforms are joined behind the
+shared run's before they are measured, so every figure covers both bursts as a single run would.
+
+A step is run in two parts. The first ends 2.5 UI after burst 2's last bit at the
+source, by which time the ck0 edge that follows the last bit's sampling edge has passed, since that
+edge lies within the last bit at dp - dn and ck0 rises every 2 UI. The word clock rises once every
+eight ck0 edges, so its next rise is worked out from the ck0 edges so far and the ring's period in
+the idle gap of the shared run. The second part starts from the first part's last node voltages, in
+the same way, and ends 0.45 ns after that rise, so the
+word holding the last bit is read inside the run. If a step ends before the whole tail and no wck
+rise after a ck0 edge that follows the last bit at dp - dn is read inside the run, the step stops
+with an error.
+
 The runs use the lane's 2 ps maximum time step and cost 16 to 20 CPU seconds a simulated
-nanosecond, so a run costs more than the 90 CPU seconds planned for it. The run was
-shortened to the figures above, about 9.3 ns (from 11.2 ns with 24 PRBS7 bits in burst 2).
-A 4 ps maximum step stops with a time step too small at the reset release, and a 3 ps step saves a
-fifth of the time but moved the sampling edges by 0.7 ps in a trial at tt, so the 2 ps step was kept.
+nanosecond. The shared run is 4.6 ns. A step's own two parts are about 3.1 ns and take 35% of the
+Newton iterations of a whole 9.3 ns run (about 6,200 against 17,800 at tt). The run was shortened to
+the figures above (from 11.2 ns with 24 PRBS7 bits in burst 2). A 4 ps maximum step stops with a
+time step too small at the reset release, and a 3 ps step saves a fifth of the time but moved the
+sampling edges by 0.7 ps in a trial at tt, so the 2 ps step was kept.
+
+In a trial on the schematic (`--steps 0,0.5,0.95` and `--fine --steps 61.75,63.75,-61.75` at tt with
+code 460, two coarse and two fine steps at ss with code 416 and at ff with code 568), the steps run
+from the shared run gave the verdicts and whole-number figures of their whole runs, with the clock
+edges within 0.1 ps and the narrowest pulses within 0.2 ps. The largest moves (0.18 ps at ff and
++61.75 ps, where burst 2 arrives close to the ring's own edge) were the same to 0.001 ps in a whole
+run whose stand-in had one extra corner at the end of the shared run. That corner only cuts the time
+step there, so the moves come from the time grid and not from the restart.
 
 ## Figures
 
@@ -47,7 +74,7 @@ fifth of the time but moved the sampling edges by 0.7 ps in a trial at tt, so th
 | Narrowest ck0 / ck180 | narrowest pulse above or below vdd/2 that starts between the end of the previous burst (the first bit for burst 1) and the end of the burst | logged |
 | Errors after the fourth bit | bits after the fourth of each burst that are wrong at the samplers or at the demux outputs, or never reach the demux outputs | 0 |
 | Worst edge from eye centre | worst distance of a sampling edge from its burst's inner-eye centre at dp - dn, bits after the fourth | logged |
-| CPU | ngspice CPU seconds of the run | logged |
+| CPU | ngspice CPU seconds of the step's own two parts, without the shared run | logged |
 
 Each run compares 24 bits at most, so the sweep proves no error rate.
 
@@ -68,7 +95,7 @@ present ones is marked as such.
 
 ### tt
 
-Code 460 (given on the command line). The CTLE stand-in swings dp from 420 to 610 mV and dn from 610 to 420 mV. 21 of the 21 steps ran and 21 runs pass. The runs took 62.4 CPU minutes, and 21 of them took more than 90 CPU seconds.
+Code 460 (given on the command line). The CTLE stand-in swings dp from 420 to 610 mV and dn from 610 to 420 mV. 21 of the 21 steps ran and 21 runs pass. The runs took 62.4 CPU minutes, and 21 of them took more than 90 CPU seconds. Each of these runs was made whole, from the reset to its end, before the steps shared a run.
 
 | Step | Edge count error, ck0 / ck180, burst 1 | Same, burst 2 | Clocks out of turn, burst 1 / 2 | Narrowest ck0 / ck180, burst 1 (ps) | Same, burst 2 | Errors after the fourth bit, burst 1 / 2 | Bits compared | Worst edge from eye centre (UI) | CPU (s) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -96,7 +123,7 @@ Code 460 (given on the command line). The CTLE stand-in swings dp from 420 to 61
 
 ### ss
 
-Code 416 (given on the command line). The CTLE stand-in swings dp from 363 to 578 mV and dn from 578 to 363 mV. 21 of the 21 steps ran and 21 runs pass. The runs took 64.8 CPU minutes, and 21 of them took more than 90 CPU seconds.
+Code 416 (given on the command line). The CTLE stand-in swings dp from 363 to 578 mV and dn from 578 to 363 mV. 21 of the 21 steps ran and 21 runs pass. The runs took 64.8 CPU minutes, and 21 of them took more than 90 CPU seconds. Each of these runs was made whole, from the reset to its end, before the steps shared a run.
 
 | Step | Edge count error, ck0 / ck180, burst 1 | Same, burst 2 | Clocks out of turn, burst 1 / 2 | Narrowest ck0 / ck180, burst 1 (ps) | Same, burst 2 | Errors after the fourth bit, burst 1 / 2 | Bits compared | Worst edge from eye centre (UI) | CPU (s) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -124,7 +151,7 @@ Code 416 (given on the command line). The CTLE stand-in swings dp from 363 to 57
 
 ### ff
 
-Code 568 (given on the command line). The CTLE stand-in swings dp from 486 to 653 mV and dn from 653 to 486 mV. 21 of the 21 steps ran and 21 runs pass. The runs took 64.3 CPU minutes, and 21 of them took more than 90 CPU seconds.
+Code 568 (given on the command line). The CTLE stand-in swings dp from 486 to 653 mV and dn from 653 to 486 mV. 21 of the 21 steps ran and 21 runs pass. The runs took 64.3 CPU minutes, and 21 of them took more than 90 CPU seconds. Each of these runs was made whole, from the reset to its end, before the steps shared a run.
 
 | Step | Edge count error, ck0 / ck180, burst 1 | Same, burst 2 | Clocks out of turn, burst 1 / 2 | Narrowest ck0 / ck180, burst 1 (ps) | Same, burst 2 | Errors after the fourth bit, burst 1 / 2 | Bits compared | Worst edge from eye centre (UI) | CPU (s) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -152,7 +179,7 @@ Code 568 (given on the command line). The CTLE stand-in swings dp from 486 to 65
 
 ### tt, fine steps
 
-Code 460 (given on the command line). The CTLE stand-in swings dp from 420 to 610 mV and dn from 610 to 420 mV. 38 of the 38 steps ran and 38 runs pass. The runs took 118.0 CPU minutes, and 38 of them took more than 90 CPU seconds.
+Code 460 (given on the command line). The CTLE stand-in swings dp from 420 to 610 mV and dn from 610 to 420 mV. 38 of the 38 steps ran and 38 runs pass. The runs took 118.0 CPU minutes, and 38 of them took more than 90 CPU seconds. Each of these runs was made whole, from the reset to its end, before the steps shared a run.
 
 | Step | Edge count error, ck0 / ck180, burst 1 | Same, burst 2 | Clocks out of turn, burst 1 / 2 | Narrowest ck0 / ck180, burst 1 (ps) | Same, burst 2 | Errors after the fourth bit, burst 1 / 2 | Bits compared | Worst edge from eye centre (UI) | CPU (s) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -197,7 +224,7 @@ Code 460 (given on the command line). The CTLE stand-in swings dp from 420 to 61
 
 ### ss, fine steps
 
-Code 416 (found by the logic's bring-up on the model's ring curve). The CTLE stand-in swings dp from 363 to 578 mV and dn from 578 to 363 mV. 38 of the 38 steps ran and 38 runs pass. The runs took 121.3 CPU minutes, and 38 of them took more than 90 CPU seconds.
+Code 416 (found by the logic's bring-up on the model's ring curve). The CTLE stand-in swings dp from 363 to 578 mV and dn from 578 to 363 mV. 38 of the 38 steps ran and 38 runs pass. The runs took 121.3 CPU minutes, and 38 of them took more than 90 CPU seconds. Each of these runs was made whole, from the reset to its end, before the steps shared a run.
 
 | Step | Edge count error, ck0 / ck180, burst 1 | Same, burst 2 | Clocks out of turn, burst 1 / 2 | Narrowest ck0 / ck180, burst 1 (ps) | Same, burst 2 | Errors after the fourth bit, burst 1 / 2 | Bits compared | Worst edge from eye centre (UI) | CPU (s) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -242,7 +269,7 @@ Code 416 (found by the logic's bring-up on the model's ring curve). The CTLE sta
 
 ### ff, fine steps
 
-Code 568 (found by the logic's bring-up on the model's ring curve). The CTLE stand-in swings dp from 486 to 653 mV and dn from 653 to 486 mV. 27 of the 38 steps ran and 27 runs pass. The runs took 100.0 CPU minutes, and 27 of them took more than 90 CPU seconds.
+Code 568 (found by the logic's bring-up on the model's ring curve). The CTLE stand-in swings dp from 486 to 653 mV and dn from 653 to 486 mV. 38 of the 38 steps ran and 38 runs pass. The runs took 142.5 CPU minutes, and 38 of them took more than 90 CPU seconds. Each of these runs was made whole, from the reset to its end, before the steps shared a run.
 
 | Step | Edge count error, ck0 / ck180, burst 1 | Same, burst 2 | Clocks out of turn, burst 1 / 2 | Narrowest ck0 / ck180, burst 1 (ps) | Same, burst 2 | Errors after the fourth bit, burst 1 / 2 | Bits compared | Worst edge from eye centre (UI) | CPU (s) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -273,3 +300,14 @@ Code 568 (found by the logic's bring-up on the model's ring curve). The CTLE sta
 | -53.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 104.2 / 111.9 | 0 / 0 | 24 | 0.038 | 248 | pass |
 | -55.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 104.4 / 112.1 | 0 / 0 | 24 | 0.038 | 261 | pass |
 | -57.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 104.8 / 112.3 | 0 / 0 | 24 | 0.038 | 266 | pass |
+| -59.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 105.1 / 112.6 | 0 / 0 | 24 | 0.038 | 248 | pass |
+| -61.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 105.7 / 112.9 | 0 / 0 | 24 | 0.038 | 256 | pass |
+| -63.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 106.2 / 113.3 | 0 / 0 | 24 | 0.038 | 270 | pass |
+| -65.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 106.7 / 113.6 | 0 / 0 | 24 | 0.038 | 255 | pass |
+| -67.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 107.3 / 114.0 | 0 / 0 | 24 | 0.038 | 243 | pass |
+| -69.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 108.0 / 114.4 | 0 / 0 | 24 | 0.038 | 236 | pass |
+| -71.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 108.7 / 114.9 | 0 / 0 | 24 | 0.038 | 220 | pass |
+| -73.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 109.5 / 115.3 | 0 / 0 | 24 | 0.038 | 218 | pass |
+| -75.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 110.3 / 115.9 | 0 / 0 | 24 | 0.038 | 204 | pass |
+| -77.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 111.2 / 116.4 | 0 / 0 | 24 | 0.038 | 197 | pass |
+| -79.75 ps | +0 / +0 | +0 / +0 | 0 / 0 | 110.0 / 104.1 | 112.2 / 117.0 | 0 / 0 | 24 | 0.038 | 200 | pass |
