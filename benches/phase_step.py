@@ -29,7 +29,12 @@ SECOND_PAYLOAD = 8
 FIRST_JUDGED = lane.FIRST_JUDGED
 CLOCK_SPACING = 2 * UI
 # The last bit reaches the word outputs at most one word period after it is sampled
-TAIL = lane.WORD_PERIOD + lane.WORD_READ_DELAY + 0.15e-9
+READ_MARGIN = 0.15e-9
+TAIL = lane.WORD_PERIOD + lane.WORD_READ_DELAY + READ_MARGIN
+# A step's first part ends after the ck0 edge that follows the last bit's sampling edge, which lies
+# within 2 UI and the delay to dp after the last bit at the source
+WORD_SEARCH = 2.5 * UI
+SAVE_STATE = ["run", "set filetype=binary", "write state.raw"]
 CPU_BUDGET = 90.0
 MAX_STEP = lane.MAX_STEP
 COARSE_STEPS = tuple(round(0.05 * index, 2) for index in range(21))
@@ -99,12 +104,11 @@ def plan(step):
             "end": start + len(second) * UI, "ui": UI}
 
 
-def source_lines(schedule, low, high):
+def source_lines(corners, low, high):
     """CTLE output stand-in: its levels at this corner behind its load resistance."""
     lines = ["* CTLE output stand-in, its own levels behind its load resistors"]
     for side, levels in (("p", (low["dp"], high["dp"])), ("n", (low["dn"], high["dn"]))):
-        points = [(moment, levels[0] + (levels[1] - levels[0]) * level)
-                  for moment, level in stimulus.corner_points(schedule)]
+        points = [(moment, levels[0] + (levels[1] - levels[0]) * level) for moment, level in corners]
         lines += [f"Vsrc{side} d{side}_src 0 pwl({stimulus.pwl_text(points)})",
                   f"Rsrc{side} d{side}_src d{side} {{{SOURCE_RESISTANCE}*res_scale}}"]
     return lines
@@ -164,20 +168,105 @@ def start_guess(replica, idle):
     return guess
 
 
+# Shared run up to the second burst
+
+def shared_until():
+    """End of the part that every step shares, a whole edge before the earliest second burst plan allows."""
+    first = len(stimulus.PREAMBLE) + FIRST_PAYLOAD
+    return LEAD_IN + (first + stimulus.GAP_UI - 1) * UI - stimulus.ramp()
+
+
+def split_points(points, at):
+    """PWL corners up to at, and those after it with the time shifted to start from at."""
+    times = np.array([moment for moment, _ in points], dtype=float)
+    if times.size == 0 or times[0] != 0 or np.any(np.diff(times) < 0):
+        raise ValueError("PWL corners must start at 0 and never go back in time")
+    if not at > 0:
+        raise ValueError(f"split at {at} s is not after the first corner")
+    level = float(np.interp(at, times, [value for _, value in points]))
+    before = [point for point in points if point[0] < at] + [(at, level)]
+    after = [(0.0, level)] + [(moment - at, value) for moment, value in points if moment > at]
+    return before, after
+
+
+def settled_lines(lines, at):
+    """Bench lines with every PWL source that stops changing before at held at its last level."""
+    settled = []
+    for line in lines:
+        match = re.fullmatch(r"(\S+\s+\S+\s+\S+)\s+pwl\((.*)\)", line.strip(), re.I)
+        if not match:
+            settled.append(line)
+            continue
+        fields = match.group(2).split()
+        if len(fields) < 2 or len(fields) % 2:
+            raise ValueError(f"PWL source without time and level pairs: {line}")
+        last = float(fields[-2])
+        if not last < at:
+            raise ValueError(f"PWL source still changes at {last} s, after {at} s: {line}")
+        settled.append(f"{match.group(1)} {fields[-1]}")
+    return settled
+
+
+def state_lines(state):
+    """Node voltages as .ic cards, to the precision that the raw file holds."""
+    items = [f"v({node})={value:.12g}" for node, value in state.items()]
+    return "\n".join(".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)) + "\n"
+
+
+def read_state(path):
+    """Node voltages at the last point of an ngspice binary raw file."""
+    raw = pathlib.Path(path).read_bytes()
+    marker = raw.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: no binary data")
+    header = raw[:marker].decode(errors="replace")
+    fields = dict(re.findall(r"^([\w. ]+):[ \t]*(.*)$", header, re.M))
+    if "complex" in fields.get("Flags", "").lower():
+        raise ValueError(f"{path}: complex data, not a transient")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count") from None
+    names = re.findall(r"^\t(\d+)\t(\S+)\t\S+$", header.split("Variables:", 1)[-1], re.M)
+    if [int(index) for index, _ in names] != list(range(count)) or points < 1:
+        raise ValueError(f"{path}: {len(names)} variables listed against {count}, {points} points")
+    data = raw[marker + len(b"Binary:\n"):]
+    if len(data) != 8 * count * points:
+        raise ValueError(f"{path}: {len(data)} bytes of data against {8 * count * points}")
+    last = np.frombuffer(data, dtype="<f8")[-count:]
+    # Skip the devices' own nodes (name#di), which take no .ic and are solved in the step's operating point
+    state = {}
+    for (_, name), value in zip(names, last):
+        node = re.fullmatch(r"v\(([^#]+)\)", name, re.I)
+        if node:
+            state[node.group(1)] = float(value)
+    if not state:
+        raise ValueError(f"{path}: no node voltages")
+    return state
+
+
+def join_waves(shared, own, at):
+    """The shared run's waveforms followed by one step's, whose time starts from at."""
+    if abs(shared["x"][-1] - at) > 1e-15 or own["x"][0] != 0:
+        raise ValueError(f"the shared run ends at {shared['x'][-1]} s and the step starts at "
+                         f"{own['x'][0]} s, not at {at} and 0 s")
+    later = own["x"] > 0
+    return {name: np.concatenate([shared[name], own[name][later] + (at if name == "x" else 0)])
+            for name in shared}
+
+
 # One run
 
-def deck(header, cells, code, schedule, levels, stop):
+def deck(header, cells, code, sources, bench, stop, control):
     lines = [f"Reduced lane at code {code}", header, cells, reduced_lane((ROOT / "cells" / "lane.spice").read_text())]
-    lines += bias_lines(code) + BIAS_INSTANCES
-    lines += source_lines(schedule, levels[0], levels[1])
+    lines += bench + BIAS_INSTANCES + sources
     lines += [instance_line(), "* logic inputs"]
     lines += [f"Cload_{name} {name} 0 1f" for name in PORTS[6:]]
     analysis = [
         ".options klu",
-        f".tran 1p {stop:.4g} 0 {MAX_STEP}",
+        f".tran 1p {stop:.12g} 0 {MAX_STEP}",
         ".control",
-        "save " + " ".join(VECTORS.values()),
-        "run",
+        *control,
         "rusage all",
         "wrdata reduced.dat " + " ".join(VECTORS.values()),
         ".endc",
@@ -186,15 +275,100 @@ def deck(header, cells, code, schedule, levels, stop):
     return "\n".join(lines) + "\n", "\n".join(analysis) + "\n"
 
 
-def run_step(header, cells, code, step, levels, guess, folder, vdd):
-    """One two-burst run at one step, measured."""
-    schedule = plan(step)
-    stop = schedule["end"] + TAIL
-    body, analysis = deck(header, cells, code, schedule, levels, stop)
+def next_word_rise(t, wave, after, period, vdd):
+    """The first wck rise after after, from the ck0 edges before it and the ring's free-running period.
+
+    The word clock rises once every eight ck0 edges, each time the same delay after the last of them.
+    """
+    clock = measure.edges(t, wave["ck0"], vdd / 2, +1)
+    clock = clock[clock <= after]
+    words = measure.edges(t, wave["wck"], vdd / 2, +1)
+    words = words[words <= after]
+    if words.size < 2:
+        raise ValueError(f"fewer than two wck rises before {after} s")
+    between = np.count_nonzero((clock > words[-2]) & (clock < words[-1]))
+    if between != 8:
+        raise ValueError(f"{between} ck0 edges between the last two wck rises, not 8")
+    leading = clock[clock < words[-1]][-1]
+    since = np.count_nonzero(clock > leading)
+    if since > 8:
+        raise ValueError(f"wck has not risen in the {since} ck0 edges before {after} s")
+    return clock[-1] + (8 - since) * period + (words[-1] - leading)
+
+
+def word_read_in_time(t, wave, last_bit_end, vdd):
+    """Whether a word clock edge after a ck0 edge that follows last_bit_end is read before the run ends."""
+    clock = measure.edges(t, wave["ck0"], vdd / 2, +1)
+    later = clock[clock > last_bit_end]
+    if later.size == 0:
+        return False
+    words = measure.edges(t, wave["wck"], vdd / 2, +1)
+    return bool(np.any((words > later[0]) & (words + lane.WORD_READ_DELAY <= t[-1])))
+
+
+def run_shared(header, cells, code, levels, guess, folder):
+    """The lead-in, burst 1 and the gap up to the second burst, once for every step."""
+    at = shared_until()
+    before, _ = split_points(stimulus.corner_points(plan(0.0)), at)
+    body, analysis = deck(header, cells, code, source_lines(before, levels[0], levels[1]), bias_lines(code), at,
+                          SAVE_STATE)
     spice.run(body + initial_lines(guess) + analysis, folder, "reduced", timeout=3600)
-    data = spice.read_wrdata(pathlib.Path(folder) / "reduced.dat", list(VECTORS))
-    wave = {name: data[name] for name in VECTORS}
-    return measure_run(data["x"], wave, schedule, vdd)
+    return last_state(folder)
+
+
+def last_state(folder):
+    state = read_state(pathlib.Path(folder) / "state.raw")
+    (pathlib.Path(folder) / "state.raw").unlink()
+    return state
+
+
+def run_step(header, cells, code, step, levels, state, shared_folder, folder, vdd):
+    """One two-burst run at one step from the shared run's end, in two parts, measured."""
+    schedule = plan(step)
+    at = shared_until()
+    search = schedule["end"] + WORD_SEARCH
+    stop = schedule["end"] + TAIL
+    corners = stimulus.corner_points(schedule)
+    before, after = split_points(corners, at)
+    if before != split_points(stimulus.corner_points(plan(0.0)), at)[0]:
+        raise ValueError(f"a step of {step} UI moves the second burst into the shared run")
+    bench = settled_lines(bias_lines(code), at)
+    folder = pathlib.Path(folder)
+
+    # Run through burst 2, keeping every node at the end
+    body, analysis = deck(header, cells, code, source_lines(after, levels[0], levels[1]), bench, search - at,
+                          SAVE_STATE)
+    spice.run(body + state_lines(state) + analysis, folder, "reduced", timeout=3600)
+    middle = last_state(folder)
+    t, wave = step_waves(shared_folder, folder, schedule)
+
+    # Run on to the read of the word holding the last bit
+    gap = (t > schedule["bursts"][0]["start"] + (len(schedule["bursts"][0]["bits"]) + 4) * UI) & (t <= at)
+    period = measure.mean_period(measure.edges(t[gap], wave["ck0"][gap], vdd / 2, +1))
+    end = min(next_word_rise(t, wave, search, period, vdd) + lane.WORD_READ_DELAY + READ_MARGIN, stop)
+    _, tail = split_points(corners, search)
+    body, analysis = deck(header, cells, code, source_lines(tail, levels[0], levels[1]), bench, end - search,
+                          ["save " + " ".join(VECTORS.values()), "run"])
+    spice.run(body + state_lines(middle) + analysis, folder / "tail", "reduced", timeout=3600)
+    t, wave = step_waves(shared_folder, folder, schedule)
+
+    # Check that a run cut short has read the word holding the last bit
+    if end < stop:
+        starts, _, _ = bursts_at_input(t, wave, schedule)
+        if not word_read_in_time(t, wave, starts[-1] + UI, vdd):
+            raise ValueError(f"the run stopped at {t[-1]} s, before the word holding the last bit was read")
+    return measure_run(t, wave, schedule, vdd)
+
+
+def step_waves(shared_folder, folder, schedule):
+    """Time and waveforms of one step, the shared run's joined in front and its tail behind."""
+    shared = spice.read_wrdata(pathlib.Path(shared_folder) / "reduced.dat", list(VECTORS))
+    own = spice.read_wrdata(pathlib.Path(folder) / "reduced.dat", list(VECTORS))
+    data = join_waves(shared, own, shared_until())
+    tail = pathlib.Path(folder) / "tail" / "reduced.dat"
+    if tail.exists():
+        data = join_waves(data, spice.read_wrdata(tail, list(VECTORS)), schedule["end"] + WORD_SEARCH)
+    return data["x"], {name: data[name] for name in VECTORS}
 
 
 # Measurements
@@ -387,6 +561,12 @@ def corner_section(name, result, digest):
             f"{len(runs)} of the {result.get('planned', len(runs))} steps ran and {passed} runs pass. "
             f"The runs took {result['cpu_seconds'] / 60:.1f} CPU minutes, and {over} of them took more than "
             f"{CPU_BUDGET:.0f} CPU seconds."]
+    if "shared_cpu_seconds" in result:
+        own = result["cpu_seconds"] - result["shared_cpu_seconds"]
+        text[-1] += (f" Of that time the shared run took {result['shared_cpu_seconds']:.0f} CPU seconds and the "
+                     f"steps {own / 60:.1f} CPU minutes, {own / max(len(runs), 1):.0f} seconds a step.")
+    else:
+        text[-1] += " Each of these runs was made whole, from the reset to its end, before the steps shared a run."
     if result["digest"] != digest:
         text += ["", "These runs were made on other cells than the present ones, so this corner must be run again."]
     return "\n".join(text + ["", corner_table(result), ""])
@@ -433,16 +613,43 @@ interference, so this testbench judges the clock path's response to a phase step
 | Burst 1 | 8 preamble bits and {FIRST_PAYLOAD} PRBS7 bits |
 | Idle gap | {stimulus.GAP_UI} UI plus the step |
 | Burst 2 | 8 preamble bits and {SECOND_PAYLOAD} PRBS7 bits ({words} whole word) |
-| Tail, for the last bit to reach the word outputs | {TAIL / 1e-9:.2f} ns |
+| Tail, for the last bit to reach the word outputs | to {(lane.WORD_READ_DELAY + READ_MARGIN) / 1e-9:.2f} ns after the first wck rise from {WORD_SEARCH / UI:.1f} UI after burst 2, {TAIL / 1e-9:.2f} ns at most |
 
 Burst 2 continues burst 1's PRBS7 sequence. The coarse sweep steps burst 2 from 0 to 1 UI in
 0.05 UI. The fine sweep (`--fine`) steps it from 0.35 to 0.65 UI in 2 ps, late and early.
 
+Every step has the same lead-in, burst 1 and gap up to {shared_until() / 1e-9:.3f} ns, a whole edge
+before the earliest second burst that a step of -1 UI would give. That part is simulated once for
+each corner and sweep, and every node voltage at its end is kept. Each step then starts from those
+voltages, held as initial conditions for its operating point, with the stand-in's sources shifted to
+the same moment and the reset held released. The device models' internal nodes take no initial
+condition and are solved again in that operating point. The step's waveforms are joined behind the
+shared run's before they are measured, so every figure covers both bursts as a single run would.
+
+A step is run in two parts. The first ends {WORD_SEARCH / UI:.1f} UI after burst 2's last bit at the
+source, by which time the ck0 edge that follows the last bit's sampling edge has passed, since that
+edge lies within the last bit at dp - dn and ck0 rises every 2 UI. The word clock rises once every
+eight ck0 edges, so its next rise is worked out from the ck0 edges so far and the ring's period in
+the idle gap of the shared run. The second part starts from the first part's last node voltages, in
+the same way, and ends {(lane.WORD_READ_DELAY + READ_MARGIN) / 1e-9:.2f} ns after that rise, so the
+word holding the last bit is read inside the run. If a step ends before the whole tail and no wck
+rise after a ck0 edge that follows the last bit at dp - dn is read inside the run, the step stops
+with an error.
+
 The runs use the lane's 2 ps maximum time step and cost 16 to 20 CPU seconds a simulated
-nanosecond, so a run costs more than the {CPU_BUDGET:.0f} CPU seconds planned for it. The run was
-shortened to the figures above, about 9.3 ns (from 11.2 ns with 24 PRBS7 bits in burst 2).
-A 4 ps maximum step stops with a time step too small at the reset release, and a 3 ps step saves a
-fifth of the time but moved the sampling edges by 0.7 ps in a trial at tt, so the 2 ps step was kept.
+nanosecond. The shared run is 4.6 ns. A step's own two parts are about 3.1 ns and take 35% of the
+Newton iterations of a whole 9.3 ns run (about 6,200 against 17,800 at tt). The run was shortened to
+the figures above (from 11.2 ns with 24 PRBS7 bits in burst 2). A 4 ps maximum step stops with a
+time step too small at the reset release, and a 3 ps step saves a fifth of the time but moved the
+sampling edges by 0.7 ps in a trial at tt, so the 2 ps step was kept.
+
+In a trial on the schematic (`--steps 0,0.5,0.95` and `--fine --steps 61.75,63.75,-61.75` at tt with
+code 460, two coarse and two fine steps at ss with code 416 and at ff with code 568), the steps run
+from the shared run gave the verdicts and whole-number figures of their whole runs, with the clock
+edges within 0.1 ps and the narrowest pulses within 0.2 ps. The largest moves (0.18 ps at ff and
++61.75 ps, where burst 2 arrives close to the ring's own edge) were the same to 0.001 ps in a whole
+run whose stand-in had one extra corner at the end of the shared run. That corner only cuts the time
+step there, so the moves come from the time grid and not from the restart.
 
 ## Figures
 
@@ -453,7 +660,7 @@ fifth of the time but moved the sampling edges by 0.7 ps in a trial at tt, so th
 | Narrowest ck0 / ck180 | narrowest pulse above or below vdd/2 that starts between the end of the previous burst (the first bit for burst 1) and the end of the burst | logged |
 | Errors after the fourth bit | bits after the fourth of each burst that are wrong at the samplers or at the demux outputs, or never reach the demux outputs | 0 |
 | Worst edge from eye centre | worst distance of a sampling edge from its burst's inner-eye centre at dp - dn, bits after the fourth | logged |
-| CPU | ngspice CPU seconds of the run | logged |
+| CPU | ngspice CPU seconds of the step's own two parts, without the shared run | logged |
 
 Each run compares {judged} bits at most, so the sweep proves no error rate.
 
@@ -503,18 +710,23 @@ def sweep_corner(corner, code, steps, fine, folder, cores, record):
     replica = reset_state(header, cells, folder)
     guess = start_guess(replica, idle_point(header, cells, code, levels, folder / "idle"))
 
-    # Run every step
+    # Run the shared part, then every step from its end
     runner = Runner(cores)
     rows = []
     result = {"corner": corner, "code": code, "code_source": source, "fine": fine, "planned": len(steps),
               "levels": {str(bit): value for bit, value in levels.items()},
-              "digest": netlist_digest(cells), "runs": rows, "cpu_seconds": 0.0}
+              "digest": netlist_digest(cells), "shared_until": shared_until(), "runs": rows, "cpu_seconds": 0.0}
     try:
+        print(f"phase step: {corner}: shared run to {shared_until() / 1e-9:.3f} ns", flush=True)
+        state = runner.call("shared", run_shared, header, cells, code, levels, guess, folder / "shared")
+        result["shared_cpu_seconds"] = runner.cpu.get("shared", 0.0)
+        print(f"phase step: {corner}: shared run done, {result['shared_cpu_seconds']:.0f} CPU s", flush=True)
+        print(f"{corner}_shared_cpu_seconds = {result['shared_cpu_seconds']:.4g}")
         jobs = []
         for step in steps:
             tag = step_tag(step, fine)
             jobs.append((step, tag, runner.submit(tag, run_step, header, cells, code, step_in_ui(step, fine),
-                                                  levels, guess, folder / tag, vdd)))
+                                                  levels, state, folder / "shared", folder / tag, vdd)))
         for step, tag, job in jobs:
             row = {"step": step}
             try:
@@ -530,7 +742,7 @@ def sweep_corner(corner, code, steps, fine, folder, cores, record):
                   f"{row['cpu_seconds']:.0f} CPU s", flush=True)
             for name, value in row.get("figures", {}).items():
                 print(f"{corner}_{tag}_{name} = {value:.4g}")
-            result["cpu_seconds"] = sum(row["cpu_seconds"] for row in rows)
+            result["cpu_seconds"] = result["shared_cpu_seconds"] + sum(row["cpu_seconds"] for row in rows)
             record(result)
     finally:
         runner.close()
@@ -550,14 +762,19 @@ def remeasure(folder):
     result = json.loads((folder / "results.json").read_text())
     vdd = spice.all_corners()[result["corner"]]["vdd"]
     for row in result["runs"]:
-        data_path = folder / step_tag(row["step"], result["fine"]) / "reduced.dat"
-        if not data_path.exists():
+        step_folder = folder / step_tag(row["step"], result["fine"])
+        if not (step_folder / "reduced.dat").exists():
             continue
         row.pop("error", None)
         try:
-            data = spice.read_wrdata(data_path, list(VECTORS))
-            row["figures"] = measure_run(data["x"], {name: data[name] for name in VECTORS},
-                                         plan(step_in_ui(row["step"], result["fine"])), vdd)
+            if "shared_until" in result:
+                if result["shared_until"] != shared_until():
+                    raise ValueError(f"the shared run ended at {result['shared_until']} s, not at {shared_until()} s")
+                t, wave = step_waves(folder / "shared", step_folder, plan(step_in_ui(row["step"], result["fine"])))
+            else:
+                data = spice.read_wrdata(step_folder / "reduced.dat", list(VECTORS))
+                t, wave = data["x"], {name: data[name] for name in VECTORS}
+            row["figures"] = measure_run(t, wave, plan(step_in_ui(row["step"], result["fine"])), vdd)
             row["reasons"] = failed(row["figures"])
         except Exception as error:
             row.pop("figures", None)
