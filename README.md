@@ -75,7 +75,7 @@ Every transistor figure below is from the schematic in ngspice (transistors, wit
 | cml2cmos offset, sigma and worst of 16 seeds | 5.1, 10.6 mV | 5.1, 10.7 mV | 5.1, 10.8 mV | 2 mV sigma (design target) | `ring_mismatch` bench |
 | Logic bench | 22 cases, 0 failures, 2 calibration failures flagged | | | no failure | `logic` bench (model, RTL in Icarus) |
 | Reset test | 0 unknown of 1088 output bits | | | none | `reset` bench (RTL in Icarus) |
-| Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | 0, 0.026 ns, 0.021 ns, 5% | | | none, 0 ns, 0 ns, at least 5% | `flow` bench run alone on two cores (routed layout, OpenRCX parasitics, `doc/flow.md`) |
+| Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | 0, 0.026 ns, 0.021 ns, 5% | | | none, 0 ns, 0 ns, at least 5% | `flow` bench run alone on two threads, and again on eight with the same figures (routed layout, OpenRCX parasitics, `doc/flow.md`) |
 
 The centring row is met at every corner. Three attempts on the select path cut the clock-path spread but left ff at 0.142 UI with the 220 fF CTLE; with the 280 fF degeneration capacitor the boost matches the channel's 8 dB, and ff is at 0.047 UI. A lane run compares 127 or 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
 
@@ -112,7 +112,7 @@ On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in p
 | Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.034, 0.082 UI | 0.054, 0.108 UI | 0.047, 0.081 UI |
 | Clock-path delay, 0.15 fF and 0.30 fF | 0.495, 0.441 UI | 0.470, 0.414 UI | 0.514, 0.469 UI |
 
-The lane carries its bits at every corner with the doubled loads, and the logic takes 61 to 130 codes more, well inside the DAC's range. The heavier loads shorten the clock path from the cml2cmos crossing to the sampling edge by about 0.05 UI, so the sampling edge moves early, and at ss it lies 0.108 UI from the eye centre, beyond the 0.1 UI that the centring row allows at 0.15 fF. No attempt on it is made yet; `signoff/pending` lists it.
+The lane carries its bits at every corner with the doubled loads, and the logic takes 61 to 130 codes more, well inside the DAC's range. The heavier loads shorten the clock path from the cml2cmos crossing to the sampling edge by about 0.05 UI, so the sampling edge moves early, and at ss it lies 0.108 UI from the eye centre, beyond the 0.1 UI that the centring row allows at 0.15 fF. The cause is the clock buffer, whose nets keep 0.15 fF: the higher code speeds it up by about 0.04 UI. A trial with its second stage at 84 fins in place of 96 held the centring to 0.031 and 0.083 UI at ss with the two loads, but left ff at 0.086 UI with the standard load, so it is not in the cells yet (`doc/failures/centring-doubled-wires.md`); `signoff/pending` lists it.
 
 ### Other corners and sweeps
 
@@ -122,14 +122,14 @@ The crossed corners (slow transistors cold, fast transistors hot at the low supp
 
 ### CPU time
 
-From the CI run above, where every bench shared the 8 cores. Its spec part took 2800 s of wall time, the planted faults 612 s, and the whole of `.ci/run` 3467 s.
+From the CI run of 13a709f (`.ci/run` on a clean clone, every bench sharing the 8 cores). Its spec part took 4761 s of wall time, the planted faults 2523 s, and the whole of `.ci/run` 7348 s, and CI's own run of that commit stopped at its two-hour limit. The flow then routed on two threads. It started 20 minutes into the spec part, when a bench slot came free, and ended 25 minutes after the last transistor bench, and its planted layout fault took 42 minutes of the faults' part. The flow now routes on eight threads with the same result (`doc/flow.md`).
 
 | Bench | tt | ss | ff | What runs |
 |---|---|---|---|---|
-| `lane` | 28.5 min | 27.0 min | 29.4 min | block measurements without the offset seeds (about 10 min), the logic's bring-up (seconds), the 23.6 ns transient with KLU |
-| `model` | 12.7 min | 11.9 min | 11.9 min | block measurements with 16 offset seeds, the model |
-| `ring_mismatch` | 78.7 min | 78.5 min | 79.9 min | rings as drawn at two codes and for 8 ns, then for each of 16 seeds a DC sweep of every code, two or three ring runs and the bring-up, and the offsets over the seeds |
-| `flow` | 74 min, once | | | the logic from SystemVerilog to a routed layout and its timing at the slow and fast corners (run alone on two cores, 2488 s wall); its planted fault reruns it for about 65 CPU minutes |
+| `lane` | 28.7 min | 27.5 min | 30.1 min | block measurements without the offset seeds (about 11 min), the logic's bring-up (seconds), the 23.6 ns transient with KLU, the AMI model (0.2 min) |
+| `model` | 13.9 min | 13.4 min | 12.2 min | block measurements with 16 offset seeds, the model |
+| `ring_mismatch` | 76.5 min | 77.4 min | 79.5 min | rings as drawn at two codes and for 8 ns, then for each of 16 seeds a DC sweep of every code, two or three ring runs and the bring-up, and the offsets over the seeds |
+| `flow` | 79 min, once | | | the logic from SystemVerilog to a routed layout and its timing at the slow and fast corners (3568 s wall on two threads in that run); its planted fault reruns it up to the second detailed-route iteration |
 
 With the DAC's first 2046-switch tree the lane took 64 to 72 CPU minutes a corner and the sign-off run did not finish within CI's two hours (`doc/failures/dac-tree-cpu.md`). CPU times swing by up to 40% with the load of other runs on the machine.
 

@@ -288,7 +288,7 @@ The logic goes through the PDK's stock OpenROAD flow by one script, `benches/flo
 | Worst setup slack | 0.026 ns | 0.582 ns |
 | Worst hold slack | 0.051 ns | 0.021 ns |
 
-The routed layout has 0 detailed-route violations and 10,064 cells without fill and tap cells (1,153 flip-flops, 1,085 of the cells low-threshold), 1255 µm² of cell area at 63% of the core. These figures come from one run of `benches/flow.py` on the committed settings (2488 s wall and 4434 s CPU on two cores). The worst setup path runs through the burst detector's preamble search at the slow corner, so its 26 ps of margin is thin. The timing of the logic is the one figure of this datasheet that comes from a layout, the routed logic with extracted parasitics.
+The routed layout has 0 detailed-route violations and 10,064 cells without fill and tap cells (1,153 flip-flops, 1,085 of the cells low-threshold), 1255 µm² of cell area at 63% of the core. These figures come from one run of `benches/flow.py` on the committed settings (2488 s wall and 4434 s CPU on two threads). A run on eight threads, which sign-off now uses, gave the same routed result and slacks. The worst setup path runs through the burst detector's preamble search at the slow corner, so its 26 ps of margin is thin. The timing of the logic is the one figure of this datasheet that comes from a layout, the routed logic with extracted parasitics.
 
 ![Routed logic](plots/routed_logic.png)
 
@@ -298,8 +298,8 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 
 | Item | Reason |
 |---|---|
-| Burst phase-step sweep | The 0 to 1 UI sweep in 0.05 UI steps passed at tt, ss and ff (63 of 63 runs), and the 2 ps steps from 0.35 to 0.65 UI, late and early, passed at tt, ss and ff (38 of 38 runs each, `doc/phase_step.md`). A run costs about 2.7 to 3.8 CPU minutes against the 1.5 aimed at |
-| Mismatch bench CPU time | 4.2 to 4.3 CPU minutes a seed and corner in the CI run of d1f2186, against the 2 aimed at |
+| Burst phase-step sweep | The 0 to 1 UI sweep in 0.05 UI steps passed at tt, ss and ff (63 of 63 runs), and the 2 ps steps from 0.35 to 0.65 UI, late and early, passed at tt, ss and ff (38 of 38 runs each, `doc/phase_step.md`). Those were whole runs of 2.7 to 3.8 CPU minutes against the 1.5 aimed at. A step now starts from one shared run of the lead-in, burst 1 and the gap, and ends at the read of its last word. In 14 trial steps it cost 76 to 96 CPU s plus the shared run, under load, with every verdict as before. The sweep has not been rerun this way |
+| Mismatch bench CPU time | 4.0 to 4.2 CPU minutes a seed and corner in the CI run of 13a709f, against the 2 aimed at. The 2 ps maximum step can't be raised without reading the rings slow or stopping the run (`doc/failures/ring-mismatch-cpu-1.md`) |
 | Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV. The timing margin takes the worst seed of each and still meets its row |
-| Centring with doubled wire loads | 0.108 UI at ss with 0.30 fF on the ring, generator and sampler nets, beyond the limit of the centring row. No change has been tried yet |
-| CI time | The CI run of d1f2186 took 3467 s in all (2800 s for the benches and 612 s for the planted faults), against the 30 minutes aimed at. The mismatch bench (about 79 CPU minutes a corner) and the three lanes (27 to 29 CPU minutes each) take most of it. The logic's flow adds about 74 CPU minutes and its planted layout fault about 65 more |
+| Centring with doubled wire loads | 0.108 UI early at ss with 0.30 fF on the ring, generator and sampler nets, beyond the limit of the centring row. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial, but left ff with 0.014 UI of room and slowed the ring in the gap, so it is not in the cells yet (`doc/failures/centring-doubled-wires.md`) |
+| CI time | The CI run of 13a709f took 7348 s on this machine, and CI's own run of that commit stopped at its two-hour limit, against the 30 minutes aimed at. The flow now routes on eight threads in place of two, with the same result. The benches alone cost about 440 CPU minutes, about 55 minutes on 8 cores, so the aim needs the mismatch bench or the lanes about halved |

@@ -75,7 +75,7 @@ Every crossing between the three clocks has an exception. A crossing without one
 
 ## Results
 
-The figures below come from one run of `python3 benches/flow.py --folder build/flow/run --cores 2` on two threads, with the settings and constraints as committed. A second run on eight threads (`--cores 8`, while six ngspice runs shared the machine) routed to the same result: the same violation count after each detailed-route iteration (1952, 191, 97, 1, 1, 0), the same cell count and area, and the same four slacks to the last printed digit. It took 2273 s wall and 5514 s CPU, with detailed routing at 22 min wall. They are from the routed layout, with OpenRCX parasitics extracted by the flow.
+The figures below come from one run of `python3 benches/flow.py --folder build/flow/run --cores 2` on two threads, with the settings and constraints as committed. They are from the routed layout, with OpenRCX parasitics extracted by the flow. A second run on eight threads (`--cores 8`, while six ngspice runs shared the machine) routed to the same result: the same violation count after each detailed-route iteration (1952, 191, 97, 1, 1, 0), the same cell count and area, and the same four slacks to the last printed digit. It took 2273 s wall and 5514 s CPU, with detailed routing at 22 min wall.
 
 | Figure | Slow | Fast | Worst | Row |
 |---|---|---|---|---|
