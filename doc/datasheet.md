@@ -299,7 +299,7 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 | Item | Reason |
 |---|---|
 | Burst phase-step sweep | The 0 to 1 UI sweep in 0.05 UI steps passed at tt, ss and ff (63 of 63 runs), and the 2 ps steps from 0.35 to 0.65 UI, late and early, passed at tt, ss and ff (38 of 38 runs each, `doc/phase_step.md`). Those were whole runs of 2.7 to 3.8 CPU minutes against the 1.5 aimed at. A step now starts from one shared run of the lead-in, burst 1 and the gap, and ends at the read of its last word. In 14 trial steps it cost 76 to 96 CPU s plus the shared run, under load, with every verdict as before. The sweep has not been rerun this way |
-| Mismatch bench CPU time | 4.0 to 4.2 CPU minutes a seed and corner in the CI run of 13a709f, against the 2 aimed at. The 2 ps maximum step can't be raised without reading the rings slow or stopping the run (`doc/failures/ring-mismatch-cpu-1.md`) |
+| Mismatch bench CPU time | 4.0 to 4.2 CPU minutes a seed and corner in the CI run of 13a709f, against the 2 aimed at. The 2 ps maximum step can't be raised without reading the rings slow or stopping the run (`doc/failures/ring-mismatch-cpu-1.md`). Starting each seed from the settled rings as drawn cut a ring run's CPU by about 30% in a trial, but it has not been run at every corner and is not in the bench |
 | Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV. The timing margin takes the worst seed of each and still meets its row |
 | Centring with doubled wire loads | 0.108 UI early at ss with 0.30 fF on the ring, generator and sampler nets, beyond the limit of the centring row. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial, but left ff with 0.014 UI of room and slowed the ring in the gap, so it is not in the cells yet (`doc/failures/centring-doubled-wires.md`) |
 | CI time | The CI run of 13a709f took 7348 s on this machine, and CI's own run of that commit stopped at its two-hour limit, against the 30 minutes aimed at. The flow now routes on eight threads in place of two, with the same result. The benches alone cost about 440 CPU minutes, about 55 minutes on 8 cores, so the aim needs the mismatch bench or the lanes about halved |
