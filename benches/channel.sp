@@ -21,5 +21,8 @@ ac lin 1 4e9 4e9
 * Read S21dd as the output voltage, since the incident wave is half the 2 V source
 let loss_4ghz_db = -db(v(outp) - v(outn))
 print loss_4ghz_db
+
+* CPU of this run
+shell python3 $ROOT/sim/cpu_time.py
 .endc
 .end

@@ -61,5 +61,8 @@ if gain_4g < -900
   let boost_db = -999
 end
 print dc_gain_db boost_db
+
+* CPU of this run
+shell python3 $ROOT/sim/cpu_time.py
 .endc
 .end

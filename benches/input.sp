@@ -51,5 +51,8 @@ let worst = -999
 meas ac worst min loss_db from=100e6 to=4e9
 let return_loss_db = worst
 print return_loss_db
+
+* CPU of this run
+shell python3 $ROOT/sim/cpu_time.py
 .endc
 .end

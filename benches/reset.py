@@ -9,6 +9,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sim import cpu_time  # noqa: E402
+
 TESTBENCH = ROOT / "benches" / "logic_tb" / "reset_tb.sv"
 RTL = ROOT / "rtl"
 INSTANTS = ("asserted", "released")
@@ -90,6 +94,7 @@ def main():
         print(f"reset: unknown bit {bit} of {name} with reset {instant}")
     print(f"unknown_outputs = {len(outcome['unknown'])}")
     print(f"outputs_checked = {outcome['checked']}")
+    print(f"cpu_minutes = {cpu_time.process_minutes():.3f}")
 
 
 if __name__ == "__main__":
