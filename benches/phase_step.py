@@ -209,8 +209,7 @@ def settled_lines(lines, at):
 
 def state_lines(state):
     """Node voltages as .ic cards, to the precision that the raw file holds."""
-    items = [f"v({node})={value:.12g}" for node, value in state.items()]
-    return "\n".join(".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)) + "\n"
+    return spice.node_cards(".ic", state, digits=12)
 
 
 def read_state(path):

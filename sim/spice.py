@@ -146,9 +146,11 @@ def operating_point(body, folder, name="op", timeout=None):
     return values
 
 
-def node_cards(card, values):
+def node_cards(card, values, digits=6):
     """Node voltages as cards of one kind (.nodeset or .ic), eight to a line."""
-    items = [f"v({node})={value:.6g}" for node, value in values.items()]
+    if not isinstance(digits, int) or isinstance(digits, bool) or not 1 <= digits <= 17:
+        raise ValueError(f"digits must be a whole number from 1 to 17, not {digits!r}")
+    items = [f"v({node})={value:.{digits}g}" for node, value in values.items()]
     return "\n".join(f"{card} " + " ".join(items[index:index + 8])
                      for index in range(0, len(items), 8)) + "\n"
 

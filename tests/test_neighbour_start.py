@@ -57,3 +57,17 @@ def test_node_cards_eight_to_a_line():
     assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
     assert lines[1] == ".nodeset v(n8)=0.8"
 
+
+
+def test_node_cards_to_a_given_precision():
+    print("neighbour start: node cards at 6 digits by default and at 12 when asked")
+    values = {"a": 0.123456789012, "b": -0.5}
+    assert spice.node_cards(".ic", values) == ".ic v(a)=0.123457 v(b)=-0.5\n"
+    assert spice.node_cards(".ic", values, digits=12) == ".ic v(a)=0.123456789012 v(b)=-0.5\n"
+
+
+@pytest.mark.parametrize("digits", [0, 18, 6.0, "12", True])
+def test_node_cards_refuse_a_bad_precision(digits):
+    print(f"neighbour start: node cards refuse {digits!r} digits")
+    with pytest.raises(ValueError):
+        spice.node_cards(".ic", {"a": 0.1}, digits=digits)
