@@ -36,6 +36,17 @@ ERROR_PATTERNS = [
 ]
 
 
+# ngspice 45's last word on an operating point or first time point that failed. Its "DC
+# solution failed", "gmin stepping failed" and "source stepping failed" are printed before
+# a fallback that can still converge (the transient op comes last), so they are not taken
+# as a failure on their own.
+START_FAILURES = [
+    re.compile(r"Transient op failed.*"),
+    re.compile(r"The operating point could not be simulated successfully"),
+    re.compile(r"Timestep too small; initial timepoint.*"),
+]
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -155,22 +166,34 @@ def node_cards(card, values, digits=6):
                      for index in range(0, len(items), 8)) + "\n"
 
 
+def start_failure(log):
+    """The line of an ngspice log that shows a failed operating point or first time point, or None."""
+    for pattern in START_FAILURES:
+        match = pattern.search(log)
+        if match:
+            return " ".join(match.group(0).split())
+    return None
+
+
 def run_from_neighbour(make_deck, code, folder, codes=1024):
-    """Run make_deck(code, None); if ngspice fails, start Newton from a neighbouring code.
+    """Run make_deck(code, None); if its operating point fails, start Newton from a neighbouring code.
 
     make_deck(code, start) returns a whole deck whose analysis follows its first ".control"
     line, with the cards of start (a text of .nodeset lines, or None) in its body. The benches
     with an ideal reference current into the DAC leave Newton without a start at some codes.
-    Any failure of the first run leads to the retry, so the first failure's own message is
-    printed before it. Returns the log and the neighbouring code used, or None.
+    Only a failed operating point or first time point leads to the retry, and any other
+    failure is raised unchanged. Returns the log and the neighbouring code used, or None.
     """
     folder = pathlib.Path(folder)
     try:
         return run(make_deck(code, None), folder), None
-    except SpiceError as error:
-        reason = " ".join(str(error).split())[:240]
-        print(f"code {code}: the run from scratch failed ({reason}); "
-              "starting Newton from a neighbouring code's operating point", flush=True)
+    except SpiceError:
+        log_path = folder / "run.log"
+        found = start_failure(log_path.read_text(errors="replace")) if log_path.exists() else None
+        if found is None:
+            raise
+    print(f"code {code}: the operating point failed from scratch ({found}); "
+          "starting Newton from a neighbouring code's operating point", flush=True)
     for other in (code - 1, code + 1, code - 2, code + 2):
         if not 0 <= other < codes:
             continue
