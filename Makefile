@@ -7,22 +7,53 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all build ami ami-views test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners block-diagram bathtub ibis flow clean
+.PHONY: all setup build ami ami-views test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup ring-curve signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners block-diagram bathtub ibis flow clean
 
 all: build
+
+# Check the requirements by their installed metadata, which takes a fraction of a second,
+# so that a machine with everything in place runs no pip.
+define MISSING_REQUIREMENTS
+import importlib.metadata, re, sys
+names = [re.split(r"[=<>!~;\[ ]", line.strip())[0] for line in open("requirements.txt")
+         if line.strip() and not line.lstrip().startswith("#")]
+missing = []
+for name in names:
+    try:
+        importlib.metadata.version(name)
+    except importlib.metadata.PackageNotFoundError:
+        missing.append(name)
+print(" ".join(missing))
+endef
+export MISSING_REQUIREMENTS
+
+SYSTEM_TOOLS = iverilog g++
+
+setup:
+	@missing=""; \
+	for tool in $(SYSTEM_TOOLS); do command -v $$tool >/dev/null 2>&1 || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then \
+		echo "setup: installing$$missing with apt-get"; \
+		apt-get update -qq && apt-get install -y -qq $$missing; \
+	fi
+	@missing=$$($(PYTHON) -c "$$MISSING_REQUIREMENTS") || exit 1; \
+	if [ -n "$$missing" ]; then \
+		echo "setup: $$missing missing from $(PYTHON), installing requirements.txt with pip"; \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt; \
+	fi
 
 AMI_SOURCES = $(wildcard ami/*.cpp)
 AMI_HEADERS = $(wildcard ami/*.h) views/majolica_lock_rx_ctle.hpp
 AMI_LIBRARY = views/majolica_lock_rx_x86_64.so
 AMI_FLAGS = -O2 -fPIC -shared -std=c++17 -Wall -Wextra
 
-build: ami
+build: setup ami
 	$(PYTHON) -m compileall -q sim model benches tests views
 	$(PYTHON) -m model.channel --check
 
 ami: $(AMI_LIBRARY)
 
-$(AMI_LIBRARY): $(AMI_SOURCES) $(AMI_HEADERS)
+$(AMI_LIBRARY): $(AMI_SOURCES) $(AMI_HEADERS) | setup
 	g++ $(AMI_FLAGS) -Iami -Iviews -o $@ $(AMI_SOURCES)
 
 ami-views:
@@ -31,12 +62,12 @@ ami-views:
 test: build
 	$(PYTHON) -m pytest -v tests
 
-lane:
+lane: setup
 	mkdir -p build/lane/$(CORNER)
 	$(PYTHON) benches/lane.py --corner $(CORNER) --folder build/lane/$(CORNER) --plot doc/plots/eye_$(CORNER).png \
 		| tee build/lane/$(CORNER)/lane.out
 
-lane-doubled-wires:
+lane-doubled-wires: setup
 	mkdir -p build/lane_doubled/$(CORNER)
 	$(PYTHON) benches/lane.py --corner $(CORNER) --clock-wire-cap 0.3 --folder build/lane_doubled/$(CORNER) \
 		| tee build/lane_doubled/$(CORNER)/lane.out
@@ -45,17 +76,20 @@ wire-table:
 	$(PYTHON) benches/wire_loads.py --standard "$(STANDARD)" --doubled build/lane_doubled/{corner}/lane.out \
 		--standard-run "$(STANDARD_RUN)" --doubled-run "make lane-doubled-wires at tt, ss and ff"
 
-model:
+model: setup
 	$(PYTHON) benches/model.py --corner $(CORNER) --folder build/model_bench/$(CORNER)
 
-logic:
+logic: setup
 	$(PYTHON) benches/logic.py --folder build/logic --plot doc/plots/training_trace.png
 
-reset:
+reset: setup
 	$(PYTHON) benches/reset.py
 
-bringup:
+bringup: setup
 	$(PYTHON) benches/bringup.py --curve tests/cases/ring_curve_tt.toml
+
+ring-curve: setup
+	$(PYTHON) benches/ring_curve.py --corner tt --folder build/ring_curve/tt
 
 lane-behavioural:
 	$(PYTHON) benches/lane.py --corner tt --folder build/lane/behavioural --behavioural all

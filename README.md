@@ -137,14 +137,18 @@ With the DAC's first 2046-switch tree the lane took 64 to 72 CPU minutes a corne
 
 You need ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Icarus Verilog (version 13 was used), g++ for the AMI model, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME` for the logic's flow, Python 3.11 with the packages in `requirements.txt` (pyibis-ami among them), and `signoff`, the project's sign-off tool.
 
+On a fresh machine, `make test` and `make lane` set the project up before they run. `make setup` installs Icarus Verilog and g++ with apt-get when either is missing, and the packages of `requirements.txt` with pip when `PYTHON` (python3 unless given) lacks any of them. On a machine that has everything it installs nothing, and the check takes under half a CPU second. Any other Python can be named, for example `make test PYTHON=venv/bin/python`. Run that way with a new virtual environment that held none of the packages, `make test` installed them with pip and passed all 510 unit tests.
+
 | Command | What it does |
 |---|---|
+| `make setup` | Installs the tools and Python packages that are missing, and is run first by `make test`, `make lane`, `make model`, `make logic`, `make reset`, `make bringup` and `make ring-curve` |
 | `make test` | Builds the AMI model and the generated files, checks them, and runs the unit tests |
 | `make lane` | Measures the blocks, brings the logic up on the model's ring curve, and runs the whole transistor lane at that code at typical (`CORNER=ss` or `ff` for the others), writing `doc/plots/eye_tt.png` |
 | `make model` | Measures the blocks and runs the link model at one corner |
 | `make logic` | Runs the logic bench and writes `doc/plots/training_trace.png` |
 | `make reset` | Runs the reset test of the logic |
 | `make bringup` | Brings the logic up on the typical ring curve of `tests/cases/ring_curve_tt.toml` |
+| `make ring-curve` | Runs the replica in its lane loads at codes over the whole DAC at tt on transistors and writes `tests/cases/ring_curve_tt.toml`, the curve of the logic bench and `make bringup` |
 | `make ami` | Builds the AMI model `views/majolica_lock_rx_x86_64.so` with g++ |
 | `make ami-views` | Reruns the CTLE impulse and clock-path runs at tt, ss and ff and writes `views/majolica_lock_rx_ctle.hpp` and `views/majolica_lock_rx.ami` |
 | `make ibis` | Reruns the pad, termination and CTLE input sweeps at tt, ss and ff and writes `views/majolica_lock_rx.ibs` |
@@ -153,7 +157,7 @@ CI (`.ci/run`) runs `make test` and then `signoff run signoff/lane.toml`. Only a
 
 The lane takes its DAC code from the logic. The `lane` bench measures the replica's frequency at a few codes on transistors, and the RTL of `rtl/`, run in Icarus with both rings modelled from that curve, finds the code by its own bring-up. The transistor lane then runs at that code.
 
-Other make targets record design checks: `make ring-mismatch` (the mismatch bench at one corner), `make dac-sweep` (the DAC's DC sweep over the seeds), `make lane-doubled-wires` and `make wire-table`, `make crossed-corners`, `make common-mode-sweep`, `make phase-step-sweep`, `make ring-sweep` (ring frequency against code at each corner, written to `doc/ring_sweep_*.md` with the full-scale binary DAC that came before the present one), `make realign` (realignment, phase steps and start-up), `make replica-match` (main ring against replica at one code), `make lane-behavioural` (the lane on behavioural stand-ins, for debugging the benches only), `make channel-plot`, `make block-diagram` and `make bathtub RUN=folder` (the bathtub from one model bench run). Their results are kept in `doc/design_checks.md`, and the review findings in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
+Other make targets record design checks: `make ring-mismatch` (the mismatch bench at one corner), `make dac-sweep` (the DAC's DC sweep over the seeds), `make lane-doubled-wires` and `make wire-table`, `make crossed-corners`, `make common-mode-sweep`, `make phase-step-sweep`, `make ring-sweep` (ring frequency against code at each corner with fixed clock loads, written to `doc/ring_sweep_*.md`, whose pages still hold the full-scale binary DAC that came before the present one), `make realign` (realignment, phase steps and start-up), `make replica-match` (main ring against replica at one code), `make lane-behavioural` (the lane on behavioural stand-ins, for debugging the benches only), `make channel-plot`, `make block-diagram` and `make bathtub RUN=folder` (the bathtub from one model bench run). Their results are kept in `doc/design_checks.md`, and the review findings in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
 
 ## Logic
 
