@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from benches import bringup  # noqa: E402
 from benches.bringup import (  # noqa: E402
     AFTER_CAL, IDEAL_COUNT, IDEAL_SUM, REGISTERS, START_NS, TARGET_HZ, WINDOW_NS,
-    LogicSimError, bursts, dump, finish, scale, status, write)
+    LogicSimError, bursts, dump, finish, frequencies_of, scale, status, write)
 from model.ring import RingCurve  # noqa: E402
 
 CURVE = ROOT / "tests" / "cases" / "ring_curve_tt.toml"
@@ -26,12 +26,25 @@ MISMATCH = 0.045
 TRACK_WINDOWS = 16
 TOGGLE_WINDOWS = 8
 FREQUENCY_BUDGET = 0.001
+DRIFT_STEPS = 4
 SUM_TOLERANCE = 2.0 / IDEAL_SUM
 BURST_PERIOD_NS = 10
 
 
 def base_curve():
     return RingCurve.from_file(CURVE)
+
+
+def curve_step(curve):
+    """Relative step from the code nearest 4 GHz to the next code up."""
+    table = frequencies_of(curve)
+    nearest = int(np.argmin(np.abs(table - TARGET_HZ)))
+    if nearest + 1 >= table.size:
+        raise ValueError("4 GHz is at the top code of the ring curve")
+    step = table[nearest + 1] / table[nearest] - 1
+    if not step > 0:
+        raise ValueError(f"the ring curve does not rise at code {nearest}")
+    return float(step)
 
 
 def run_limit(windows):
@@ -175,8 +188,11 @@ def case_mismatch(vvp, folder, factor, name):
 def case_backwards_step(vvp, folder):
     curve = base_curve()
     table = curve.table()
+    step = curve_step(table)
+
+    # set the code above the nearest half a step below it
     edited = int(np.argmin(np.abs(table - TARGET_HZ))) + 1
-    table[edited] = table[edited - 1] * (1 - 0.0005)
+    table[edited] = table[edited - 1] * (1 - step / 2)
     events = [finish(TRACK_WINDOWS * WINDOW_NS, AFTER_CAL)]
     run = bringup.simulate(vvp, folder, "backwards_step", table, table, events,
                            run_limit(TRACK_WINDOWS))
@@ -192,9 +208,12 @@ def case_backwards_step(vvp, folder):
     codes = [window.code for window in tracking_windows(run)]
     if toggles(codes) or len(set(codes)) > 1:
         problems.append(f"tracking moved the code: {codes}")
-    if found["step"] < 4:
-        problems.append(f"step {found['step']} counts taken across the backwards step")
-    detail = f"code {edited} edited below code {edited - 1}; code {found['code']}, step {found['step']}"
+    normal = IDEAL_SUM * step
+    if found["step"] < normal / 2:
+        problems.append(f"step {found['step']} counts taken across the backwards step "
+                        f"(a normal step is {normal:.1f})")
+    detail = (f"code {edited} set {50 * step:.3f}% below code {edited - 1}; code {found['code']}, "
+              f"step {found['step']} counts (a normal step is {normal:.1f})")
     return result("backwards_step", not problems, "; ".join(problems) or detail)
 
 
@@ -269,7 +288,7 @@ def drift_profile(depth, windows):
 
 def case_drift(vvp, folder):
     curve = base_curve()
-    depth, windows = 0.003, 96
+    depth, windows = DRIFT_STEPS * curve_step(curve), 96
     profile = drift_profile(depth, windows)
     events = [scale(number * WINDOW_NS, factor, factor, AFTER_CAL) for number, factor in profile]
     length = profile[-1][0] + 8
@@ -295,9 +314,10 @@ def case_drift(vvp, folder):
     if worst > FREQUENCY_BUDGET:
         problems.append(f"main ring {100 * worst:.3f}% from 4 GHz, budget {100 * FREQUENCY_BUDGET}%")
     moves = sum(1 for index in range(1, len(codes)) if codes[index] != codes[index - 1])
-    if moves < 3:
-        problems.append(f"only {moves} code moves for a {100 * depth}% drift")
-    detail = (f"{100 * depth}% down and back over {2 * windows} windows: {moves} code moves, "
+    if moves < DRIFT_STEPS:
+        problems.append(f"only {moves} code moves for a drift of {DRIFT_STEPS} steps ({100 * depth:.3f}%)")
+    detail = (f"{100 * depth:.3f}% ({DRIFT_STEPS} steps) down and back over {2 * windows} windows: "
+              f"{moves} code moves, "
               f"codes {min(codes)} to {max(codes)}, worst main error {100 * worst:.3f}%")
     return result("drift", not problems, "; ".join(problems) or detail)
 

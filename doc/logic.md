@@ -61,24 +61,24 @@ Bring-up raises `cal_fail` in two cases:
 
 ### Logic bench
 
-`python3 benches/logic.py` builds `rx_logic` with its testbench (`benches/logic_tb/rx_logic_tb.sv`) in Icarus and closes the loop around the ring model. Python writes the divided-clock period of each ring at every code from `model/ring.py`'s `RingCurve` (starting from `tests/cases/ring_curve_tt.toml`), and the testbench toggles `wck` and `rep_div` with the period of the present code, so a new code takes effect at the next edge. Both clocks stop while `ring_rst` is high. While burst data arrives, the main ring runs at the line's word rate, as it does when every transition realigns it. The bench also runs the data-path cases of `benches/logic_data.py`. Use `--plot doc/plots/training_trace.png` to update the trace below, which is always written to the run folder as well.
+`python3 benches/logic.py` builds `rx_logic` with its testbench (`benches/logic_tb/rx_logic_tb.sv`) in Icarus and closes the loop around the ring model. Python writes the divided-clock period of each ring at every code from `model/ring.py`'s `RingCurve` (starting from `tests/cases/ring_curve_tt.toml`, the replica in its lane loads on transistors at tt, written by `make ring-curve`), and the testbench toggles `wck` and `rep_div` with the period of the present code, so a new code takes effect at the next edge. Both clocks stop while `ring_rst` is high. While burst data arrives, the main ring runs at the line's word rate, as it does when every transition realigns it. The bench also runs the data-path cases of `benches/logic_data.py`. Use `--plot doc/plots/training_trace.png` to update the trace below, which is always written to the run folder as well.
 
 ![Training trace](plots/training_trace.png)
 
-The run below used the typical ring curve and took about 160 CPU seconds on two cores, data-path cases included (model, RTL in Icarus).
+The run below (`make logic` on the typical ring curve, model, RTL in Icarus) took 173 CPU seconds, data-path cases included. On that curve 4 GHz is nearest code 460, with 0.066% to the next code, which is 5.4 counts of a four-window sum. The drift and backwards-step cases scale with that step.
 
 | Case | Stimulus | Result |
 |---|---|---|
-| `nominal` | Main ring equal to the replica | Code 695, the curve's nearest code to 4 GHz, target 8192, step 9 counts, code held while tracking |
-| `main_slow` | Main ring 4.5% slower than the replica | Code 739, main ring −0.032% from 4 GHz (nearest code 739), target 8579, held |
-| `main_fast` | Main ring 4.5% faster | Code 656, main ring +0.015% (nearest code 656), target 7840, held |
-| `backwards_step` | Code 696 set 0.05% below code 695 | Code 695, the nearest. Step 22 counts, taken on the other side of the backwards step, and the code held |
-| `burst_in_window` | A train of 60 bursts in a search window and another in a window of the four-window sums | 2 windows discarded and repeated, code 695 as without bursts, target 8193 against 8192 |
+| `nominal` | Main ring equal to the replica | Code 460, the curve's nearest code to 4 GHz, target 8192, step 6 counts, code held while tracking |
+| `main_slow` | Main ring 4.5% slower than the replica | Code 531, main ring −0.015% from 4 GHz (nearest code 531), target 8578, held |
+| `main_fast` | Main ring 4.5% faster | Code 394, main ring +0.000% (nearest code 394), target 7839, held |
+| `backwards_step` | Code 461 set half a step (0.033%) below code 460 | Code 460, the nearest. Step 14 counts, taken on the other side of the backwards step, and the code held |
+| `burst_in_window` | A train of 60 bursts in a search window and another in a window of the four-window sums | 2 windows discarded and repeated, code 460 as without bursts, target 8192 against 8192 |
 | `unreachable` | Both rings scaled so that code 1023 runs at 3.88 GHz | `cal_fail` after 12 windows at code 1023 |
 | `bringup_timeout` | Bursts every 10 ns through bring-up, time-out 12 windows | `cal_fail` after 12 windows |
-| `drift` | Both rings slowed by 0.3% over 96 windows and back | 6 code moves between 695 and 698, no return to a code within 8 windows, worst main-ring error 0.087% |
-| `retrim_traffic` | Retrim with bursts every 10 ns, time-out 10 windows | Every retrim window discarded, code 695 and target 8192 restored, `retrim_failed` set, `cal_fail` low |
-| `retrim_quiet` | Main ring alone 0.4% faster, then a retrim | Walk 695, 694, 693, 692 one code a window, code 692 (nearest), target 8192 to 8159 |
+| `drift` | Both rings slowed by four steps (0.263%) over 96 windows and back | 7 code moves between 460 and 464, no return to a code within 8 windows, worst main-ring error 0.066% |
+| `retrim_traffic` | Retrim with bursts every 10 ns, time-out 10 windows | Every retrim window discarded, code 460 and target 8192 restored, `retrim_failed` set, `cal_fail` low |
+| `retrim_quiet` | Main ring alone 0.4% faster, then a retrim | Walk 460 down to 454 one code a window, code 454 (nearest), target 8192 to 8159 |
 | `registers` | Writes, read-back and the override | Every writable register reads back, `end_run` of 3 reads 8, the override code drives `code` |
 
 The same run passed the 11 data-path cases of `benches/logic_data.py`, 22 cases in all. The bench prints `cases`, `failures` and `calibration_failures_flagged` (here 2, the `unreachable` and `bringup_timeout` cases). A failing case stays listed as a failure. The bench exits non-zero only when a simulation could not run.
