@@ -14,7 +14,7 @@ all: build
 # Check the requirements by their installed metadata, which takes a fraction of a second,
 # so that a machine with everything in place runs no pip.
 define MISSING_REQUIREMENTS
-import importlib.metadata, re, sys
+import importlib.metadata, re
 names = [re.split(r"[=<>!~;\[ ]", line.strip())[0] for line in open("requirements.txt")
          if line.strip() and not line.lstrip().startswith("#")]
 missing = []
