@@ -209,7 +209,7 @@ def case_backwards_step(vvp, folder):
     if toggles(codes) or len(set(codes)) > 1:
         problems.append(f"tracking moved the code: {codes}")
     normal = IDEAL_SUM * step
-    if found["step"] < normal / 2:
+    if found["step"] < max(4, normal / 2):
         problems.append(f"step {found['step']} counts taken across the backwards step "
                         f"(a normal step is {normal:.1f})")
     detail = (f"code {edited} set {50 * step:.3f}% below code {edited - 1}; code {found['code']}, "
