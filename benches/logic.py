@@ -19,6 +19,7 @@ from benches.bringup import (  # noqa: E402
     AFTER_CAL, IDEAL_COUNT, IDEAL_SUM, REGISTERS, START_NS, TARGET_HZ, WINDOW_NS,
     LogicSimError, bursts, dump, finish, frequencies_of, scale, status, write)
 from model.ring import RingCurve  # noqa: E402
+from sim import cpu_time  # noqa: E402
 
 CURVE = ROOT / "tests" / "cases" / "ring_curve_tt.toml"
 WORKERS = 2
@@ -505,6 +506,7 @@ def main():
     print(f"failures = {sum(not outcome['passed'] for outcome in outcomes)}")
     print(f"calibration_failures_flagged = "
           f"{sum(bool(outcome.get('calibration_failure')) for outcome in outcomes)}")
+    print(f"cpu_minutes = {cpu_time.process_minutes():.3f}")
     if any(outcome.get("error") for outcome in outcomes):
         print("logic: a simulation could not run", file=sys.stderr)
         sys.exit(1)
