@@ -3,6 +3,8 @@
 
 import argparse
 import pathlib
+import re
+import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -48,6 +50,25 @@ def idle_deck(header, cells, code):
     return "\n".join(lines) + "\n", "\n".join(analysis) + "\n"
 
 
+def at_temperature(header, temp):
+    """The corner's header with its .temp card set to temp in degrees Celsius."""
+    if not -55 <= temp <= 150:
+        raise ValueError(f"temperature {temp!r} C is outside -55 to 150 C")
+    card = re.compile(r"^\.temp\s+\S+\s*$", re.M | re.I)
+    if len(card.findall(header)) != 1:
+        raise ValueError("the header must hold exactly one .temp card")
+    return card.sub(f".temp {temp:g}", header)
+
+
+def cpu_minutes():
+    """CPU time of this script and its ngspice runs so far."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
 def mean_period(t, v, vdd):
     """Average period over the whole edges after settling."""
     rising = measure.edges(t, v, vdd / 2, +1)
@@ -59,10 +80,17 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--code", type=int, help="skip the block measurements and the bring-up")
     parser.add_argument("--folder")
+    parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's own")
     args = parser.parse_args()
 
     folder = pathlib.Path(args.folder or ROOT / "build" / "replica_match" / args.corner)
     header, cells = spice.signoff_inputs(args.corner)
+    if args.temp is not None:
+        try:
+            header = at_temperature(header, args.temp)
+        except ValueError as error:
+            parser.error(str(error))
+        print(f"temperature = {args.temp:g} C", flush=True)
     vdd = spice.all_corners()[args.corner]["vdd"]
     code = args.code
     if code is None:
@@ -80,6 +108,8 @@ def main():
     print(f"main_frequency_ghz = {1e-9 / main_period:.6g}")
     print(f"replica_frequency_ghz = {1e-9 / replica_period:.6g}")
     print(f"main_minus_replica_pct = {100 * (replica_period / main_period - 1):.4g}")
+    print(f"main_to_replica_ratio = {replica_period / main_period:.7f}")
+    print(f"replica_match_cpu_minutes = {cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":
