@@ -82,9 +82,11 @@ def clock_wires(clock_wire_cap):
 
 
 def reset_state(header, cells, folder, clock_wire_cap=CLOCK_WIRE_CAP):
-    """Operating point of the bias and the replica under reset, at the first code that converges.
+    """Operating point of the bias, the replica and the main clock path under reset, at the first code that converges.
 
-    The replica's latches have no reset, and its operating point converges
+    The replica carries only the clock-pin loads, so the main ring's generator, samplers, demuxes
+    and divider are solved beside it (nodes xmain.* and main_div), idling as the line does, for
+    the runs that start the main side. Their latches have no reset, and the operating point converges
     only from some starting points. The reset state of the ring and its loads
     hardly depends on the code, so one converged state serves every code, with
     the bias lines taken from each code's own bias operating point.
@@ -101,6 +103,7 @@ def reset_state(header, cells, folder, clock_wire_cap=CLOCK_WIRE_CAP):
         bias = bias_point(header, cells, code, folder / f"bias_{code}")
         held = {net: bias[net] for net in ("vbn", "vbp")}
         body, _ = replica_deck(header, cells, code, clock_wire_cap=clock_wire_cap, held_bias=held)
+        body += main_at_reset(clock_wire_cap)
         guess = {node: value for node, value in typical.items() if node not in bias}
         try:
             ring = spice.operating_point(body + nodeset_lines(guess), folder, f"code_{code}")
@@ -124,11 +127,26 @@ def typical_reset_guess(cells, folder, clock_wire_cap=CLOCK_WIRE_CAP):
         bias = bias_point(header, cells, code, pathlib.Path(folder) / f"typical_bias_{code}")
         body, _ = replica_deck(header, cells, code, clock_wire_cap=clock_wire_cap,
                                held_bias={net: bias[net] for net in ("vbn", "vbp")})
+        body += main_at_reset(clock_wire_cap)
         try:
             return spice.operating_point(body, pathlib.Path(folder), f"typical_{code}")
         except spice.SpiceError:
             print(f"reset state: the typical replica's operating point failed at code {code}", flush=True)
     raise RuntimeError("the typical replica's operating point failed at every code tried")
+
+
+def main_at_reset(clock_wire_cap=CLOCK_WIRE_CAP):
+    """The main clock path as the line idles (d low, sampler decisions 0), for the reset state."""
+    return CLOCK_CORE + "\n".join([
+        "xmain 0 vdd 0 vdd vbn vbp rst rstb main_div vdd 0 clock_core " + clock_wires(clock_wire_cap),
+        "Cload_main_div main_div 0 1f",
+    ]) + "\n"
+
+
+def replica_nodes(state):
+    """The reset state without the main clock path."""
+    return {node: value for node, value in state.items()
+            if not node.startswith("xmain.") and node != "main_div"}
 
 
 node_cards = spice.node_cards
@@ -174,7 +192,7 @@ def replica_period(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK
     """Eight ring periods of the replica at one code, with its divider checked."""
     run_folder = pathlib.Path(folder) / f"replica_{code}"
     body, analysis = replica_deck(header, cells, code, clock_wire_cap=clock_wire_cap)
-    start = dict(state)
+    start = replica_nodes(state)
     start.update(bias_point(header, cells, code, run_folder))
     spice.run(body + initial_lines(start) + analysis, run_folder, "replica")
     data = spice.read_wrdata(run_folder / "replica.dat", ["ck0", "div"])
@@ -508,7 +526,7 @@ def replica_frequency(header, cells, code, folder, vdd, state, stop, clock_wire_
     """Ring frequency of the replica from its ck0 period, without the divider check."""
     run_folder = pathlib.Path(folder) / f"coarse_{code}"
     body, analysis = replica_deck(header, cells, code, stop, clock_wire_cap)
-    start = dict(state)
+    start = replica_nodes(state)
     start.update(bias_point(header, cells, code, run_folder))
     spice.run(body + initial_lines(start) + analysis, run_folder, "replica")
     data = spice.read_wrdata(run_folder / "replica.dat", ["ck0", "div"])
@@ -639,10 +657,10 @@ def clock_path_run(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK
     ]
     lines += wire_lines(["dp", "dn", "d", "db"])
 
-    # Start the clock core from the replica's reset state, which it shares node for node
-    start = {("xcp." + node[5:] if node.startswith("xrep.") else node): value
+    # Start the clock core from its copy in the reset state
+    start = {("xcp." + node[len("xmain."):] if node.startswith("xmain.") else "div"): value
              for node, value in state.items()
-             if node.startswith("xrep.") or node == "div"}
+             if node.startswith("xmain.") or node == "main_div"}
     start.update(bias_point(header, cells, code, folder))
     analysis = "\n".join([
         SOLVER,

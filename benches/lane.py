@@ -59,29 +59,30 @@ def front_point(header, cells, code, folder, driver):
 
 
 def lane_guess(replica, front):
-    """Initial state of the lane: the replica's reset state copied onto both rings.
+    """Initial state of the lane from the reset state of the replica and the main clock path.
 
     The lane's own operating point does not converge with the samplers and the
     generator on live data lines, so the run starts from an initial condition
     built from two operating points that do: the front end with the bias and
-    cml2cmos, and the replica under reset. The main clock path idles like the
-    replica (line idle at logic 0 gives d low and sampler decisions 0, as the
-    replica's tied inputs do), so it takes the same state.
+    cml2cmos, and the rings under reset. The main clock path was solved there
+    idling as the line does (d low and sampler decisions 0).
     """
-    main_ports = {"div": "wck", "divb": "xlane.wckb"}
     guess = dict(front)
     for node, value in replica.items():
         if node.startswith("xrep."):
-            inner = node[len("xrep."):]
-            guess["xlane.xrep." + inner] = value
-            if inner in main_ports:
-                guess[main_ports[inner]] = value
+            guess["xlane." + node] = value
+        elif node == "div":
+            guess["rep_div"] = value
+        elif node == "main_div":
+            guess["wck"] = value
+        elif node.startswith("xmain."):
+            inner = node[len("xmain."):]
+            if inner == "divb":
+                guess["xlane.wckb"] = value
             elif inner.startswith(("qa", "qb")) and "." not in inner:
                 guess[inner] = value
             else:
                 guess["xlane." + inner] = value
-        elif node == "div":
-            guess["rep_div"] = value
     return guess
 
 

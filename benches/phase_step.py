@@ -151,13 +151,13 @@ def idle_names(values):
 
 
 def start_guess(replica, idle):
-    """The replica's reset state on the reduced lane's clock path, then the idle bias and cml2cmos."""
+    """The main clock path's reset state on the reduced lane, then the idle bias and cml2cmos."""
     guess = {}
     for node, value in replica.items():
-        if node == "div":
+        if node == "main_div":
             guess["wck"] = value
-        elif node.startswith("xrep."):
-            inner = node[len("xrep."):]
+        elif node.startswith("xmain."):
+            inner = node[len("xmain."):]
             if inner == "divb":
                 guess["xlane.wckb"] = value
             elif re.fullmatch(r"q[ab]\d", inner):

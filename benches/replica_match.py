@@ -75,6 +75,11 @@ def mean_period(t, v, vdd):
     return measure.mean_period(rising[rising > SETTLE], minimum=3)
 
 
+def frequency_ratio(t, main, replica, vdd):
+    """Main ring's frequency over the replica's."""
+    return mean_period(t, replica, vdd) / mean_period(t, main, vdd)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -105,10 +110,11 @@ def main():
     data = spice.read_wrdata(folder / "idle.dat", ["main", "replica"])
     main_period = mean_period(data["x"], data["main"], vdd)
     replica_period = mean_period(data["x"], data["replica"], vdd)
+    ratio = frequency_ratio(data["x"], data["main"], data["replica"], vdd)
     print(f"main_frequency_ghz = {1e-9 / main_period:.6g}")
     print(f"replica_frequency_ghz = {1e-9 / replica_period:.6g}")
-    print(f"main_minus_replica_pct = {100 * (replica_period / main_period - 1):.4g}")
-    print(f"main_to_replica_ratio = {replica_period / main_period:.7f}")
+    print(f"main_minus_replica_pct = {100 * (ratio - 1):.4g}")
+    print(f"main_to_replica_ratio = {ratio:.7f}")
     print(f"replica_match_cpu_minutes = {cpu_minutes():.3g}")
 
 

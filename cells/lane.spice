@@ -23,7 +23,7 @@ xgen d db vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={clock_wire_cap}
 xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wire_cap={clock_wire_cap}
 xck ph0 ph4 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
 
-* replica ring with the main ring's loads
+* replica ring with the main ring's clock-pin loads
 xrep vbn vbp rst rstb rep_div vdd vss replica wire_cap={wire_cap} clock_wire_cap={clock_wire_cap}
 
 * top-level wire load
@@ -48,19 +48,19 @@ Cw_hpl hpl vss {clock_wire_cap*cap_scale}
 Cw_hplb hplb vss {clock_wire_cap*cap_scale}
 .ends lane
 
-* Replica ring with the main ring's loads
+* Replica ring with the main ring's clock-pin loads
 .subckt replica vbn vbp rst rstb div vdd vss params: wire_cap=0.15f clock_wire_cap=0.15f
 
-* generator held idle through the same driver cells
-xgen vss vdd vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={clock_wire_cap}
+* select lines held idle by the generator's drivers
+xgen vbn vbp hps hpsb hpl hplb vdd vss hpsg_drivers wire_cap={clock_wire_cap}
 xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wire_cap={clock_wire_cap}
 xck ph0 ph4 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
 
-* dummy sampler, demux and divider loads
-xsa vss vdd ck0 sa sab vdd vss sampler wire_cap={clock_wire_cap}
-xsb vss vdd ck180 sb sbb vdd vss sampler wire_cap={clock_wire_cap}
-xdma sa ck0 div qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 vdd vss demux wire_cap={wire_cap}
-xdmb sb ck0 div qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd vss demux wire_cap={wire_cap}
+* sampler and demux clock pins, and the divider
+xsa ck0 vdd vss sampler_clock wire_cap={clock_wire_cap}
+xsb ck180 vdd vss sampler_clock wire_cap={clock_wire_cap}
+xdma ck0 div vdd vss demux_clock wire_cap={wire_cap}
+xdmb ck0 div vdd vss demux_clock wire_cap={wire_cap}
 xdiv ck180 ck0 div divb rstb vdd vss div8 wire_cap={wire_cap}
 
 * wire load
@@ -70,9 +70,5 @@ Cw_hpl hpl vss {clock_wire_cap*cap_scale}
 Cw_hplb hplb vss {clock_wire_cap*cap_scale}
 Cw_ck0 ck0 vss {wire_cap*cap_scale}
 Cw_ck180 ck180 vss {wire_cap*cap_scale}
-Cw_sa sa vss {wire_cap*cap_scale}
-Cw_sab sab vss {wire_cap*cap_scale}
-Cw_sb sb vss {wire_cap*cap_scale}
-Cw_sbb sbb vss {wire_cap*cap_scale}
 Cw_divb divb vss {wire_cap*cap_scale}
 .ends replica

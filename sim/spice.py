@@ -15,7 +15,8 @@ MODELS = PDK_ROOT / "asap7" / "models"
 
 # Every cell except the top, which decks include by path
 CELLS = ["rx_pad", "rx_term", "ctle", "cml2cmos", "starved_inv", "hpsg", "mo",
-         "clkbuf", "sampler", "demux", "div8", "idac", "ibias"]
+         "clkbuf", "sampler", "demux", "div8", "idac", "ibias",
+         "hpsg_drivers", "sampler_clock", "demux_clock"]
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -89,13 +90,12 @@ def header(corner_name):
 
 
 def netlist(cells=CELLS, behavioural=()):
-    """Concatenated cell files, with behavioural stand-ins for the blocks named."""
+    """Concatenated cell files, with behavioural stand-ins for the blocks named that have one."""
     parts = []
     for cell in cells:
-        folder = ROOT / "benches" / "behavioural" if cell in behavioural else ROOT / "cells"
-        path = folder / f"{cell}.spice"
-        if cell in behavioural and not path.exists():
-            continue
+        path = ROOT / "benches" / "behavioural" / f"{cell}.spice"
+        if cell not in behavioural or not path.exists():
+            path = ROOT / "cells" / f"{cell}.spice"
         if not path.exists():
             raise SpiceError(f"cell file missing: {path}")
         parts.append(path.read_text())

@@ -112,8 +112,8 @@ def test_second_burst_moves_by_the_step():
 
 
 def test_replica_state_lands_on_the_reduced_lane():
-    replica = {"div": 0.1, "xrep.divb": 0.6, "xrep.qa3": 0.0, "xrep.ck0": 0.7,
-               "xrep.xmo.a_p": 0.5, "vbn": 0.3}
+    replica = {"main_div": 0.1, "xmain.divb": 0.6, "xmain.qa3": 0.0, "xmain.ck0": 0.7,
+               "xmain.xmo.a_p": 0.5, "vbn": 0.3, "div": 0.2, "xrep.ck0": 0.1}
     idle = {"d": 0.0, "xc2c.tail": 0.1, "vbn": 0.31, "dp": 0.45}
     guess = phase_step.start_guess(replica, phase_step.idle_names(idle))
     assert guess == {"wck": 0.1, "xlane.wckb": 0.6, "qa3": 0.0, "xlane.ck0": 0.7,
