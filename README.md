@@ -104,6 +104,19 @@ The DAC is exponential (`cells/idac.spice`, written by `cells/idac_gen.py`). The
 
 The temperature figures are estimates: the main ring differs from the replica by a threshold offset over n·kT/q, so the worst seed's difference at the corner divided by its absolute temperature gives the drift a kelvin. At tt and ff a retrim is needed after a few kelvin (datasheet, Temperature between retrims).
 
+### Replica loads
+
+The replica's clock-pin loads were checked against the full dummy samplers, demuxes and idle generator that they replace. `benches/replica_match.py --temp` runs both rings for 10 ns with the line idle at tt and code 460, without mismatch, at a temperature in place of the corner's own (schematic, each pair of runs sharing the 8 cores with other benches at a load of about 9).
+
+| Figure | 0 °C | 105 °C |
+|---|---|---|
+| Main-to-replica frequency ratio, full dummy loads | 0.9999997 | 0.9999999 |
+| Main-to-replica frequency ratio, clock-pin loads | 0.9999668 | 0.9999776 |
+| CPU of the run, full dummy loads | 11.2 min | 11.0 min |
+| CPU of the run, clock-pin loads | 7.2 min | 7.1 min |
+
+From 0 to 105 °C the ratio moves by 0.0011% with the clock-pin loads and by 0.00002% with the full dummies, so its drift over temperature is unchanged within 0.01%. The replica now runs 0.002 to 0.003% faster than the main ring, about a thirtieth of a DAC step. That systematic part is removed at bring-up by the corrected target, like the random part.
+
 ### Doubled wire loads
 
 On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic; the 0.15 fF lanes from the CI run above, the 0.30 fF lanes from `make lane-doubled-wires` on the same cells).

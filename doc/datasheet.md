@@ -12,7 +12,7 @@ The diagram is drawn by `doc/plots/block_diagram.py`, which writes `doc/plots/bl
 
 The pad and a centre-tapped 100 Ω termination feed one source-degenerated CML CTLE, which drives two StrongARM samplers directly. A cml2cmos buffer turns the CTLE output into CMOS data for the half-period generator (`hpsg`). The generator passes the data through a chain of ring cells and forms two pulses at each transition, `hps` (taps 1 ⊕ 3) and `hps_late` (taps 3 ⊕ 5), each half a UI wide. In the muxed oscillator (`mo`) a realignment stage holds its output while `hps` is high and then takes the value that the next ring edge would bring, so the ring's next edge lands a fixed time after each transition whether the ring was early or late. Between transitions the ring free-runs at 4 GHz. The clock buffer takes ph0 and ph4 to `ck0` and `ck180`, which clock sampler A and sampler B. Both 1:8 demuxes shift on `ck0`, and the word divider (`div8`) divides the ring clock by eight into `wck`.
 
-Every cell between the data crossing and the sampling edge is current-starved on `vbn` and `vbp`, so its delay is a fixed fraction of the UI at every corner. A 10-bit exponential current DAC (`idac`) sets those lines. It carries a base current mirrored from the 320 µA reference, and each code raises the current by about the same factor. The replica is a copy of the loaded main ring with its generator held idle. It free-runs on the same code, and the logic counts its divided clock against the 500 MHz reference.
+Every cell between the data crossing and the sampling edge is current-starved on `vbn` and `vbp`, so its delay is a fixed fraction of the UI at every corner. A 10-bit exponential current DAC (`idac`) sets those lines. It carries a base current mirrored from the 320 µA reference, and each code raises the current by about the same factor. The replica is a second ring and clock buffer with its own divider, loaded as the main ring is at its clock lines and select inputs. Copies of the generator's output drivers hold its select inputs as an idle line does, and its `ck0`, `ck180` and divided clock drive copies of the clocked devices of the samplers and demuxes, with nothing behind them. It free-runs on the same code, and the logic counts its divided clock against the 500 MHz reference.
 
 ## Operating conditions
 
