@@ -117,6 +117,23 @@ The replica's clock-pin loads were checked against the full dummy samplers, demu
 
 From 0 to 105 °C the ratio moves by 0.0011% with the clock-pin loads and by 0.00002% with the full dummies, so its drift over temperature is unchanged within 0.01%. The replica now runs 0.002 to 0.003% faster than the main ring, about a thirtieth of a DAC step. That systematic part is removed at bring-up by the corrected target, like the random part.
 
+The `lane` bench at tt (`signoff sim signoff/lane.toml lane --corner tt`, schematic) was run once on the cells before the change and once after, each held to two cores of the loaded machine. Both found code 460 and had no wrong bit of 128. The main clock path is the same circuit in both runs and meets the replica only on the shared bias lines, so its figures move by little.
+
+| Figure | Full dummy loads | Clock-pin loads |
+|---|---|---|
+| Worst sampling edge from its burst's eye centre | 0.033859 UI | 0.033957 UI |
+| Sampling margin, transistors | 0.43614 UI | 0.43604 UI |
+| Energy | 0.3028 pJ/bit | 0.29952 pJ/bit |
+| Clock-path delay and spread | 0.49474, 0.0874 UI | 0.49473, 0.087585 UI |
+| Crossing spread at the cml2cmos output | 0.076819 UI pp | 0.076804 UI pp |
+| Model against transistors, eye height and sampling margin | 0.62887%, 2.2118% | 0.62748%, 2.2349% |
+| AMI model against transistors, eye height | 0.88574% | 0.88434% |
+| AMI model's clock offset | 0.054476 UI | 0.05447 UI |
+| CPU of the bench | 32.9 min | 25.0 min |
+| CPU of the block measurements | 12.0 min | 9.3 min |
+
+The other figures printed the same in both runs, among them the eye of 321.99 mV and 0.94 UI, the ring at 3.9937 GHz in the gap and the latency of 17.586 UI. Energy falls by 1.1% because the replica's dummy latches and registers no longer switch. The bench's CPU falls by a quarter, 2.7 minutes of it in the block measurements, whose replica ring runs are lighter, and the rest in the transient.
+
 ### Doubled wire loads
 
 On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic; the 0.15 fF lanes from the CI run above, the 0.30 fF lanes from `make lane-doubled-wires` on the same cells).

@@ -226,7 +226,7 @@ The main ring differs from the replica by a threshold offset over n·kT/q, so th
 | Temperature change allowed between retrims | 4.5 K | 8.6 K | 3.3 K |
 | Main ring's error against the curve it was predicted on, worst seed | 0.042% | 0.037% | 0.046% |
 
-All four rows come from the `ring_mismatch` bench of the CI run of d1f2186 (schematic, 16 fixed seeds, 15 mV / sqrt(nfin) of threshold mismatch on every transistor of the lane). More starving fins would narrow the main-to-replica difference in proportion to the square root of their count.
+All four rows come from the `ring_mismatch` bench of the CI run of d1f2186 (schematic, 16 fixed seeds, 15 mV / sqrt(nfin) of threshold mismatch on every transistor of the lane). More starving fins would narrow the main-to-replica difference in proportion to the square root of their count. Without mismatch the main-to-replica ratio moves by only 0.0011% from 0 to 105 °C at tt and code 460 (`replica_match` bench with its temperature option, schematic), so the drift between retrims comes from mismatch.
 
 ## Doubled wire loads
 
