@@ -82,7 +82,7 @@ def clock_wires(clock_wire_cap):
 
 
 def reset_state(header, cells, folder, clock_wire_cap=CLOCK_WIRE_CAP):
-    """Operating point of the bias, the replica and the main clock path under reset, at the first code that converges.
+    """Operating point of the bias and both rings' clock paths under reset, at the first code that converges.
 
     The replica carries only the clock-pin loads, so the main ring's generator, samplers, demuxes
     and divider are solved beside it (nodes xmain.* and main_div), idling as the line does, for
