@@ -134,6 +134,8 @@ The `lane` bench at tt (`signoff sim signoff/lane.toml lane --corner tt`, schema
 
 The other figures printed the same in both runs, among them the eye of 321.99 mV and 0.94 UI, the ring at 3.9937 GHz in the gap and the latency of 17.586 UI. Energy falls by 1.1% because the replica's dummy latches and registers no longer switch. The bench's CPU falls by a quarter, 2.7 minutes of it in the block measurements, whose replica ring runs are lighter, and the rest in the transient.
 
+The `ring_mismatch` bench has not been rerun with the clock-pin loads, so its figures in Frequency over mismatch are those of the full dummies. Its seed netlists build with the new cells, and every transistor of the replica takes its own threshold draw.
+
 ### Doubled wire loads
 
 On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic; the 0.15 fF lanes from the CI run above, the 0.30 fF lanes from `make lane-doubled-wires` on the same cells).
