@@ -17,7 +17,7 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
                                       |             ▲ code[9:0]                                                                 ▼
                                       |             └──────────────────────────────────────────── rx_logic (rtl/, 500 MHz) ── rx_word, burst_valid
  refclk 500 MHz ──────────────────────┼─────────────────────────────────────────────────────────────────────▲       ▲
-                                      |   replica: idle hpsg ── mo ── clkbuf ── dummy samplers, demuxes ── div8 ── rep_div
+                                      |   replica: hpsg_drivers (idle) ── mo ── clkbuf ── sampler_clock, demux_clock ── div8 ── rep_div
 ```
 
 | Block | Cell | Function |
@@ -35,8 +35,13 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
 | Sampler | `sampler` | StrongARM latch with NAND SR latch, 28-fin input pair |
 | Demux | `demux` | 8-bit shift register on `ck0` and an 8-bit word register on `wck` |
 | Divider | `div8` | Johnson counter with reset, word clock and replica divider |
+| Select drivers | `hpsg_drivers` | The generator's four output stages, held idle, driving the replica's select inputs |
+| Sampler clock load | `sampler_clock` | The five clocked devices of a sampler, for the replica |
+| Demux clock load | `demux_clock` | The two clock inverters of a demux, for the replica |
 
 The top (`cells/lane.spice`) holds the lane and its replica. It is included by the benches and is not a cell of its own. The realignment stage holds its output in a regenerative latch while `hps` is high, takes the inverted output of the second stage after it while `hps_late` is high, and passes the previous stage otherwise, so the ring's next edge lands a fixed time after each transition whether the ring was early or late. The ring starts from its `rst` port, which pulls two lines of one pair low, and never needs an initial condition.
+
+The replica is a second `mo` and `clkbuf` with its own `div8` where the word divider sits. Its ring frequency depends only on what loads its clock lines and select inputs, so it carries the main ring's loads there and nothing behind them. Copies of the generator's output drivers hold `hps` and `hps_late` low as an idle line does (`hpsg_drivers`). `ck0`, `ck180` and the divided clock drive exactly the devices that they drive in each sampler and demux (`sampler_clock`, `demux_clock`). The copies are transistors of the same type and fins, not capacitors, so the replica tracks the main ring over supply and temperature. In each `sampler_clock` the tail and three precharge drains share one node that falls and is precharged each cycle, so every gate carries its Miller charge, and the fourth precharge sits on `vdd` as the output that stays high does. The replica has 250 transistors and the lane 1406 (998 and 2154 with the full dummy samplers, demuxes and idle generator).
 
 ## Results
 
@@ -98,6 +103,38 @@ The DAC is exponential (`cells/idac.spice`, written by `cells/idac_gen.py`). The
 | CPU a seed | 4.2 min | 4.2 min | 4.3 min | `ring_mismatch` bench |
 
 The temperature figures are estimates: the main ring differs from the replica by a threshold offset over n·kT/q, so the worst seed's difference at the corner divided by its absolute temperature gives the drift a kelvin. At tt and ff a retrim is needed after a few kelvin (datasheet, Temperature between retrims).
+
+### Replica loads
+
+The replica's clock-pin loads were checked against the full dummy samplers, demuxes and idle generator that they replace. `benches/replica_match.py --temp` runs both rings for 10 ns with the line idle at tt and code 460, without mismatch, at a temperature in place of the corner's own (schematic, each pair of runs sharing the 8 cores with other benches at a load of about 9).
+
+| Figure | 0 °C | 105 °C |
+|---|---|---|
+| Main-to-replica frequency ratio, full dummy loads | 0.9999997 | 0.9999999 |
+| Main-to-replica frequency ratio, clock-pin loads | 0.9999668 | 0.9999776 |
+| CPU of the run, full dummy loads | 11.2 min | 11.0 min |
+| CPU of the run, clock-pin loads | 7.2 min | 7.1 min |
+
+From 0 to 105 °C the ratio moves by 0.0011% with the clock-pin loads and by 0.00002% with the full dummies, so its drift over temperature is unchanged within 0.01%. The replica now runs 0.002 to 0.003% faster than the main ring, about a thirtieth of a DAC step. That systematic part is removed at bring-up by the corrected target, like the random part.
+
+The `lane` bench at tt (`signoff sim signoff/lane.toml lane --corner tt`, schematic) was run once on the cells before the change and once after, each held to two cores of the loaded machine. Both found code 460 and had no wrong bit of 128. The main clock path is the same circuit in both runs and meets the replica only on the shared bias lines, so its figures move by little.
+
+| Figure | Full dummy loads | Clock-pin loads |
+|---|---|---|
+| Worst sampling edge from its burst's eye centre | 0.033859 UI | 0.033957 UI |
+| Sampling margin, transistors | 0.43614 UI | 0.43604 UI |
+| Energy | 0.3028 pJ/bit | 0.29952 pJ/bit |
+| Clock-path delay and spread | 0.49474, 0.0874 UI | 0.49473, 0.087585 UI |
+| Crossing spread at the cml2cmos output | 0.076819 UI pp | 0.076804 UI pp |
+| Model against transistors, eye height and sampling margin | 0.62887%, 2.2118% | 0.62748%, 2.2349% |
+| AMI model against transistors, eye height | 0.88574% | 0.88434% |
+| AMI model's clock offset | 0.054476 UI | 0.05447 UI |
+| CPU of the bench | 32.9 min | 25.0 min |
+| CPU of the block measurements | 12.0 min | 9.3 min |
+
+The other figures printed the same in both runs, among them the eye of 321.99 mV and 0.94 UI, the ring at 3.9937 GHz in the gap and the latency of 17.586 UI. Energy falls by 1.1% because the replica's dummy latches and registers no longer switch. The bench's CPU falls by a quarter, 2.7 minutes of it in the block measurements, whose replica ring runs are lighter, and the rest in the transient.
+
+The `ring_mismatch` bench has not been rerun with the clock-pin loads, so its figures in Frequency over mismatch are those of the full dummies. Its seed netlists build with the new cells, and every transistor of the replica takes its own threshold draw.
 
 ### Doubled wire loads
 

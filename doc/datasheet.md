@@ -12,7 +12,7 @@ The diagram is drawn by `doc/plots/block_diagram.py`, which writes `doc/plots/bl
 
 The pad and a centre-tapped 100 Ω termination feed one source-degenerated CML CTLE, which drives two StrongARM samplers directly. A cml2cmos buffer turns the CTLE output into CMOS data for the half-period generator (`hpsg`). The generator passes the data through a chain of ring cells and forms two pulses at each transition, `hps` (taps 1 ⊕ 3) and `hps_late` (taps 3 ⊕ 5), each half a UI wide. In the muxed oscillator (`mo`) a realignment stage holds its output while `hps` is high and then takes the value that the next ring edge would bring, so the ring's next edge lands a fixed time after each transition whether the ring was early or late. Between transitions the ring free-runs at 4 GHz. The clock buffer takes ph0 and ph4 to `ck0` and `ck180`, which clock sampler A and sampler B. Both 1:8 demuxes shift on `ck0`, and the word divider (`div8`) divides the ring clock by eight into `wck`.
 
-Every cell between the data crossing and the sampling edge is current-starved on `vbn` and `vbp`, so its delay is a fixed fraction of the UI at every corner. A 10-bit exponential current DAC (`idac`) sets those lines. It carries a base current mirrored from the 320 µA reference, and each code raises the current by about the same factor. The replica is a copy of the loaded main ring with its generator held idle. It free-runs on the same code, and the logic counts its divided clock against the 500 MHz reference.
+Every cell between the data crossing and the sampling edge is current-starved on `vbn` and `vbp`, so its delay is a fixed fraction of the UI at every corner. A 10-bit exponential current DAC (`idac`) sets those lines. It carries a base current mirrored from the 320 µA reference, and each code raises the current by about the same factor. The replica is a second ring and clock buffer with its own divider, loaded as the main ring is at its clock lines and select inputs. Copies of the generator's output drivers hold its select inputs as an idle line does, and its `ck0`, `ck180` and divided clock drive copies of the clocked devices of the samplers and demuxes, with nothing behind them. It free-runs on the same code, and the logic counts its divided clock against the 500 MHz reference.
 
 ## Operating conditions
 
@@ -226,7 +226,7 @@ The main ring differs from the replica by a threshold offset over n·kT/q, so th
 | Temperature change allowed between retrims | 4.5 K | 8.6 K | 3.3 K |
 | Main ring's error against the curve it was predicted on, worst seed | 0.042% | 0.037% | 0.046% |
 
-All four rows come from the `ring_mismatch` bench of the CI run of d1f2186 (schematic, 16 fixed seeds, 15 mV / sqrt(nfin) of threshold mismatch on every transistor of the lane). More starving fins would narrow the main-to-replica difference in proportion to the square root of their count.
+All four rows come from the `ring_mismatch` bench of the CI run of d1f2186 (schematic, 16 fixed seeds, 15 mV / sqrt(nfin) of threshold mismatch on every transistor of the lane). More starving fins would narrow the main-to-replica difference in proportion to the square root of their count. Without mismatch the main-to-replica ratio moves by only 0.0011% from 0 to 105 °C at tt and code 460 (`replica_match` bench with its temperature option, schematic), so the drift between retrims comes from mismatch.
 
 ## Doubled wire loads
 
