@@ -14,7 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import blocks, bringup, dac, lane  # noqa: E402
+from benches import blocks, bringup, dac, lane, phase_step  # noqa: E402
 from benches.blocks import bias_lines, initial_lines  # noqa: E402
 from model.ring import RingCurve  # noqa: E402
 from sim import measure, mismatch, spice, stimulus  # noqa: E402
@@ -25,15 +25,23 @@ SIGMA = blocks.SIGMA_ONE_FIN
 ALPHA_CODES = (384, 640)
 IN_USE = 64
 REFINEMENTS = 1
+# A refined code next to a measured one is read off the two-point curve and not run. The worst
+# seed is always run, and so is every seed read off its curve within this margin of it, because
+# such a reading has come within 0.006% of its run.
+NEAR_CODES = 1
+READ_MARGIN = 2e-4
 STOP = blocks.REPLICA_STOP
 SETTLE = blocks.REPLICA_SETTLE
 SETTLED_STOP = 8e-9
 SETTLED_WINDOW = 2e-9
 SETTLED_TOLERANCE = 2e-4
+# The worst seed runs on from its confirming run, one window at a time, until it settles
+WORST_TOLERANCE = 5e-5
+WORST_WINDOWS = 10
+WORST_LEAD = 0.2e-9
 KELVIN = 273.15
 RETRIM_DRIFT_PCT = 0.1
-# ngspice runs at once; three corners at three each keep the 8 cores busy once the lanes end
-CORES = 3
+CORES = 2
 # Guard against a hung run only; every limit of the bench is a count
 RUN_GUARD = 3600
 
@@ -96,24 +104,75 @@ def front_state(header, cells, definitions, cell_of, code, folder):
     return named
 
 
-def rings_deck(header, cells, definitions, top, code, stop=STOP, extra=()):
+DEMUX = re.compile(r"^\.subckt\s+demux(?:_m\d+\w*)?\s.*?^\.ends\b[^\n]*\n?", re.M | re.S | re.I)
+GENERATOR = re.compile(r"^\.subckt\s+(hpsg(?:_m\d+\w*)?)\s.*?^\.ends\b[^\n]*\n?", re.M | re.S | re.I)
+SAMPLER_OUTPUTS = ["xlane.sa", "xlane.sb", "xlane.xrep.sa", "xlane.xrep.sb"]
+SELECT_LINES = [f"{path}{net}" for path in ("xlane.", "xlane.xrep.")
+                for net in ("hps", "hpsb", "hpl", "hplb")]
+
+
+def idle_levels(state):
+    """Net voltages of the replica's generator in the reset state, named inside the generator."""
+    prefix = "xrep.xgen."
+    levels = {node[len(prefix):]: value for node, value in state.items() if node.startswith(prefix)}
+    if not levels:
+        raise ValueError("the reset state holds no node of the replica's generator")
+    return levels
+
+
+def cut_loads(text, levels, vdd):
+    """Every demux cut to its clock pins and every generator to its select drivers, as they idle."""
+    text, demuxes = DEMUX.subn(lambda found: mismatch.clock_load(found.group(0), {"d": 0}, ["clk", "wck"]), text)
+    library = mismatch.subcircuits(text)
+    text, generators = GENERATOR.subn(lambda found: mismatch.idle_drivers(
+        library, found.group(1).lower(), levels, r"_(mid|drv)", {"vbn", "vbp"}, vdd), text)
+    if demuxes == 0 or generators == 0:
+        raise ValueError(f"the ring deck's netlist holds {demuxes} demuxes and {generators} generators")
+    return text
+
+
+def rings_deck(header, cells, definitions, top, code, levels, vdd, stop=STOP, bench=None, keep=True):
     """Both rings in their lane loads with the line idle."""
-    lines = [f"Main ring and replica at code {code}", header, cells, definitions,
-             f".include {ROOT / 'cells' / 'lane.spice'}"]
-    lines += bias_lines(code) + IDLE_PADS + [top]
-    lines += [f"Cload_{name} {name} 0 1f" for name in LOADS]
-    vectors = " ".join(["v(xlane.ck0)", "v(xlane.xrep.ck0)"] + [f"v({node})" for node in extra])
-    analysis = [
-        blocks.SOLVER,
-        f".tran 1p {stop:.4g} 0 {blocks.MAX_STEP}",
-        ".control",
-        f"save {vectors}",
-        "run",
-        f"wrdata rings.dat {vectors}",
-        ".endc",
-        ".end",
+    lines = [
+        f"Main ring and replica at code {code}", header,
+        "* Every demux is cut down to its clock inverters and the gates that they drive, and each",
+        "* generator to its select drivers with their inputs on the rails and its bias-line gates",
+        "* merged. With the line idle every sampler decides 0 and both generators idle, so the flops",
+        "* hold 0 and nothing left out switches or draws current. On the drawn lane and on seed 1",
+        "* both rings moved by less than 0.005% against the whole lane, and the bench fails if a",
+        "* sampler output or a select line leaves its rail.",
+        cut_loads(cells + "\n" + definitions, levels, vdd),
+        f".include {ROOT / 'cells' / 'lane.spice'}",
     ]
+    lines += (bias_lines(code) if bench is None else bench) + IDLE_PADS + [top]
+    lines += [f"Cload_{name} {name} 0 1f" for name in LOADS]
+    vectors = " ".join(f"v({node})" for node in ["xlane.ck0", "xlane.xrep.ck0"] + SAMPLER_OUTPUTS + SELECT_LINES)
+    # Save every node only where the state at the end is kept
+    analysis = [blocks.SOLVER, f".tran 1p {stop:.4g} 0 {blocks.MAX_STEP}", ".control"]
+    analysis += ["run", f"wrdata rings.dat {vectors}"]
+    if keep:
+        analysis += ["set filetype=binary", "write state.raw"]
+    else:
+        analysis.insert(3, f"save {vectors}")
+    analysis += [".endc", ".end"]
     return "\n".join(lines) + "\n", "\n".join(analysis) + "\n"
+
+
+def read_rings(folder, vdd, keep=True):
+    """Both ring waveforms and the state at the end of a ring run; a sampler that left 0 fails."""
+    folder = pathlib.Path(folder)
+    data = spice.read_wrdata(folder / "rings.dat", ["main", "replica"] + SAMPLER_OUTPUTS + SELECT_LINES)
+    for node in SAMPLER_OUTPUTS:
+        if np.max(np.abs(data[node])) > vdd / 4:
+            raise RuntimeError(f"{node} left logic 0 in {folder}, so the demux clock loads do not hold")
+    for node in SELECT_LINES:
+        if np.ptp(data[node]) > vdd / 4:
+            raise RuntimeError(f"{node} left its rail in {folder}, so the generator did not idle")
+    if not keep:
+        return data, None
+    state = phase_step.read_state(folder / "state.raw")
+    (folder / "state.raw").unlink()
+    return data, state
 
 
 def ring_frequency(t, v, vdd, settle=SETTLE):
@@ -137,13 +196,30 @@ def rings_run(header, cells, code, folder, vdd, seed, state):
     folder = pathlib.Path(folder)
     definitions, top, cell_of = seed_netlist(cells, seed)
     front = front_state(header, cells, definitions, cell_of, code, folder)
+    if front["xlane.d"] > vdd / 4 or front["xlane.db"] < 3 * vdd / 4:
+        raise RuntimeError(f"the idle line leaves d at {front['xlane.d']:.3f} V and db at "
+                           f"{front['xlane.db']:.3f} V, not as the replica's generator idles")
     guess = lane.lane_guess(state, front)
-    body, analysis = rings_deck(header, cells, definitions, top, code)
+    body, analysis = rings_deck(header, cells, definitions, top, code, idle_levels(state), vdd)
     spice.run(body + initial_lines(guess) + analysis, folder, "rings", RUN_GUARD)
-    data = spice.read_wrdata(folder / "rings.dat", ["main", "replica"])
+    data, end = read_rings(folder, vdd)
     t = data["x"]
     return (ring_frequency(t, data["main"], vdd), ring_frequency(t, data["replica"], vdd),
-            period_drift(t, data["main"], vdd))
+            period_drift(t, data["main"], vdd), end)
+
+
+def window_run(header, cells, code, folder, vdd, seed, start, state):
+    """Both rings run on for one window from a saved state, with reset released."""
+    folder = pathlib.Path(folder)
+    definitions, top, _ = seed_netlist(cells, seed)
+    bench = phase_step.settled_lines(bias_lines(code), WORST_LEAD)
+    body, analysis = rings_deck(header, cells, definitions, top, code, idle_levels(state), vdd,
+                                WORST_LEAD + SETTLED_WINDOW, bench)
+    spice.run(body + phase_step.state_lines(start) + analysis, folder, "rings", RUN_GUARD)
+    data, end = read_rings(folder, vdd)
+    t = data["x"]
+    return (ring_frequency(t, data["main"], vdd, WORST_LEAD),
+            ring_frequency(t, data["replica"], vdd, WORST_LEAD), end)
 
 
 def settling(header, cells, code, folder, vdd, state):
@@ -158,9 +234,10 @@ def settling(header, cells, code, folder, vdd, state):
     definitions, top, cell_of = seed_netlist(cells, 0)
     front = front_state(header, cells, definitions, cell_of, code, folder)
     guess = lane.lane_guess(state, front)
-    body, analysis = rings_deck(header, cells, definitions, top, code, SETTLED_STOP)
+    body, analysis = rings_deck(header, cells, definitions, top, code, idle_levels(state), vdd, SETTLED_STOP,
+                                keep=False)
     spice.run(body + initial_lines(guess) + analysis, folder, "rings", RUN_GUARD)
-    data = spice.read_wrdata(folder / "rings.dat", ["main", "replica"])
+    data, _ = read_rings(folder, vdd, keep=False)
     t = data["x"]
 
     # Check the last two windows agree
@@ -235,6 +312,25 @@ def refined(points, current, alpha, anchor):
     return predicted(points[anchor], current, anchor, local), local
 
 
+def near_enough(measured, code):
+    """Whether a code lies within NEAR_CODES of a measured code on a curve of two measured points."""
+    return len(measured) >= 2 and min(abs(other - code) for other in measured) <= NEAR_CODES
+
+
+def unconfirmed_rival(results):
+    """The seed to run next so that the worst error comes from a run, or None.
+
+    That is the worst seed when it was read off its curve, else the worst of the seeds read off
+    their curves that come within READ_MARGIN of it.
+    """
+    ranked = sorted(results, key=lambda result: abs(result["main"] / TARGET - 1), reverse=True)
+    if ranked[0]["end"] is None:
+        return ranked[0]
+    limit = abs(ranked[0]["main"] / TARGET - 1) - READ_MARGIN
+    rivals = [result for result in ranked[1:] if result["end"] is None and abs(result["main"] / TARGET - 1) > limit]
+    return rivals[0] if rivals else None
+
+
 def step_pct(current, alpha):
     """Ring frequency step from each code to the next, in percent."""
     current = np.asarray(current, dtype=float)
@@ -304,29 +400,39 @@ def summary(seeds, temperature_k):
 
 # One seed
 
+def first_code(current, drawn):
+    """Code nearest 4 GHz for the drawn rings on a seed's own DAC currents."""
+    anchor, frequency = drawn["anchor"]
+    current = np.asarray(current, dtype=float)
+    return nearest_code(frequency * (current / drawn["current"][anchor]) ** drawn["alpha_main"])
+
+
 def seed_run(runner, header, cells, folder, vdd, seed, drawn, state, vvp):
-    """DC sweep, the run at c0, the predicted curves, the bring-up and the confirming run of one seed."""
+    """DC sweep, the first run, the predicted curves, the bring-up and the confirming run of one seed."""
     folder = pathlib.Path(folder) / f"seed_{seed}"
-    code0 = drawn["code"]
 
     def rings(code):
         return runner.submit("seed", rings_run, header, cells, code, folder / f"code_{code}", vdd, seed, state)
 
-    sweep = runner.submit("seed", dac.sweep, header, cells, folder, vdd, seed, priority=1)
+    # Start where the drawn rings would reach 4 GHz on this seed's DAC
+    current = dac_current(runner.call("seed", dac.sweep, header, cells, folder, vdd, seed, priority=1))
+    code0 = first_code(current, drawn)
     first = rings(code0)
     factor = drawn["settling"].result()
+    ends = {}
 
-    def scaled(job):
-        main, replica, drift = job.result()
+    def scaled(code, job):
+        main, replica, drift, end = job.result()
+        ends[code] = end
         return factor * main, factor * replica, drift
 
-    current = dac_current(sweep.result())
-    measured = {code0: scaled(first)}
+    measured = {code0: scaled(code0, first)}
+    read = dict(measured)
     print(f"seed {seed}: at code {code0} main {measured[code0][0] / 1e9:.5f} GHz, "
           f"replica {measured[code0][1] / 1e9:.5f} GHz, period drift {100 * measured[code0][2]:+.3f}%",
           flush=True)
 
-    # Predict both rings from the run at c0
+    # Predict both rings from the first run
     main = predicted(measured[code0][0], current, code0, drawn["alpha_main"])
     replica = predicted(measured[code0][1], current, code0, drawn["alpha_replica"])
     refinements = 0
@@ -338,9 +444,15 @@ def seed_run(runner, header, cells, folder, vdd, seed, drawn, state, vvp):
         print(f"seed {seed}: bring-up gives code {code}, target {result['target']}, "
               f"cal_done {int(result['cal_done'])}, cal_fail {int(result['cal_fail'])}", flush=True)
 
-        # Confirm at the code found
+        # Confirm at the code found, or read it off the refined curve next to a measured code
+        if refinements and code not in measured and near_enough(measured, code):
+            read[code] = (main[code], replica[code], None)
+            error = 100 * (main[code] / TARGET - 1)
+            print(f"seed {seed}: at code {code} main {main[code] / 1e9:.5f} GHz ({error:+.3f}%) on the "
+                  f"curve through codes {sorted(measured)}, not run", flush=True)
+            break
         if code not in measured:
-            measured[code] = scaled(rings(code))
+            measured[code] = read[code] = scaled(code, rings(code))
         error = 100 * (measured[code][0] / TARGET - 1)
         prediction = 100 * (main[code] / measured[code][0] - 1)
         print(f"seed {seed}: at code {code} main {measured[code][0] / 1e9:.5f} GHz ({error:+.3f}%), "
@@ -360,10 +472,11 @@ def seed_run(runner, header, cells, folder, vdd, seed, drawn, state, vvp):
         replica, _ = refined({key: value[1] for key, value in measured.items()}, current,
                              drawn["alpha_replica"], code)
 
-    return {"seed": seed, "code": code, "main": measured[code][0], "replica": measured[code][1],
+    return {"seed": seed, "code": code, "main": read[code][0], "replica": read[code][1],
             "c0_main": measured[code0][0], "c0_replica": measured[code0][1], "current": current,
             "alpha": drawn["alpha_main"], "cal_fail": result["cal_fail"], "cal_done": result["cal_done"],
-            "prediction_pct": prediction, "refinements": refinements, "runs": len(measured)}
+            "prediction_pct": prediction, "refinements": refinements, "runs": len(measured),
+            "end": ends.get(code), "factor": factor}
 
 
 def as_drawn(runner, header, cells, folder, vdd, state):
@@ -374,7 +487,7 @@ def as_drawn(runner, header, cells, folder, vdd, state):
             for code in ALPHA_CODES]
     current = dac_current(sweep.result())
     runs = [job.result() for job in jobs]
-    for code, (main, replica, _) in zip(ALPHA_CODES, runs):
+    for code, (main, replica, *_) in zip(ALPHA_CODES, runs):
         print(f"as drawn: code {code} main {main / 1e9:.5f} GHz, replica {replica / 1e9:.5f} GHz "
               "in a short run", flush=True)
     currents = [current[code] for code in ALPHA_CODES]
@@ -384,7 +497,8 @@ def as_drawn(runner, header, cells, folder, vdd, state):
     print(f"as drawn: slope d ln f / d ln I {alpha_main:.4f} main, {alpha_replica:.4f} replica; "
           f"code {code} predicted nearest 4 GHz", flush=True)
 
-    return {"code": code, "alpha_main": alpha_main, "alpha_replica": alpha_replica}
+    return {"code": code, "alpha_main": alpha_main, "alpha_replica": alpha_replica,
+            "anchor": (ALPHA_CODES[0], runs[0][0]), "current": current}
 
 
 def settled(runner, header, cells, folder, vdd, code, state):
@@ -394,6 +508,48 @@ def settled(runner, header, cells, folder, vdd, code, state):
           f"{frequency / 1e9:.5f} GHz ({100 * drift:+.4f}% period drift over the last window), "
           f"{100 * (factor - 1):+.3f}% from its short run; every short run is scaled by that", flush=True)
     return factor
+
+
+def period_change(earlier, later):
+    """Period of the later window against the earlier one, less one, from their frequencies."""
+    if min(earlier, later) <= 0:
+        raise ValueError("frequencies must be positive")
+    return earlier / later - 1
+
+
+def confirm_worst(runner, header, cells, folder, vdd, results, state):
+    """Run seeds read off their curves until the worst error comes from a run, and return that seed."""
+    for _ in range(len(results)):
+        result = unconfirmed_rival(results)
+        if result is None:
+            break
+        seed, code = result["seed"], result["code"]
+        main, replica, drift, end = runner.call("seed", rings_run, header, cells, code,
+                                                pathlib.Path(folder) / f"seed_{seed}" / f"code_{code}", vdd, seed, state)
+        print(f"seed {seed}: at code {code} main {result['factor'] * main / 1e9:.5f} GHz "
+              f"({100 * (result['factor'] * main / TARGET - 1):+.3f}%) in its run, against "
+              f"{result['main'] / 1e9:.5f} GHz read off its curve", flush=True)
+        result.update(main=result["factor"] * main, replica=result["factor"] * replica, end=end,
+                      runs=result["runs"] + 1)
+    return max(results, key=lambda result: abs(result["main"] / TARGET - 1))
+
+
+def settle_worst(runner, header, cells, folder, vdd, result, state):
+    """Run the worst seed on from its confirming run until its period drift is under the tolerance."""
+    seed, code = result["seed"], result["code"]
+    folder = pathlib.Path(folder) / f"seed_{seed}" / f"code_{code}" / "settling"
+    before, start = result["main"] / result["factor"], result["end"]
+    for window in range(1, WORST_WINDOWS + 1):
+        main, replica, start = runner.call("worst", window_run, header, cells, code, folder / f"window_{window}",
+                                           vdd, seed, start, state)
+        drift = period_change(before, main)
+        print(f"seed {seed}: settling window {window} at code {code}: main {main / 1e9:.5f} GHz, "
+              f"replica {replica / 1e9:.5f} GHz, period drift {100 * drift:+.4f}%", flush=True)
+        if abs(drift) < WORST_TOLERANCE:
+            return main, replica, window
+        before = main
+    raise RuntimeError(f"seed {seed} at code {code} still drifts {100 * drift:+.4f}% a window after "
+                       f"{WORST_WINDOWS} windows")
 
 
 def offsets(runner, header, cells, folder, vdd, code, seeds):
@@ -454,6 +610,16 @@ def main():
                 offset_figures = offset_job.result()
             except Exception as error:
                 failures.append(f"offsets: {error}")
+
+        # Settle the worst seed on its own
+        if results and not failures:
+            try:
+                worst_seed = confirm_worst(runner, header, cells, folder, vdd, results, state)
+                print(f"ring_mismatch: seed {worst_seed['seed']} has the worst error at code "
+                      f"{worst_seed['code']}; running it on until it settles", flush=True)
+                settled_main, _, windows = settle_worst(runner, header, cells, folder, vdd, worst_seed, state)
+            except Exception as error:
+                failures.append(f"worst seed: {error}")
     finally:
         runner.close()
     if failures:
@@ -464,15 +630,24 @@ def main():
     figures = {"seeds": len(results), "sigma_one_fin_mv": 1e3 * SIGMA}
     figures.update(summary(results, kelvin))
     figures.update(offset_figures)
+    figures["ring_frequency_scaled_pct"] = 100 * (worst_seed["main"] / TARGET - 1)
+    figures["ring_frequency_settled_pct"] = 100 * (settled_main / TARGET - 1)
     seed_cpu = runner.cpu.get("seed", 0.0) / 60
     figures["cpu_minutes_per_seed"] = seed_cpu / len(results)
     figures["cpu_minutes"] = lane.cpu_minutes()
     refined_seeds = [result["seed"] for result in results if result["refinements"]]
+    curve_seeds = [result["seed"] for result in results if result["end"] is None]
+    print(f"ring_mismatch: {len(curve_seeds)} seeds have their code found read off a curve through two "
+          f"runs a code away ({', '.join(map(str, curve_seeds)) or 'none'}), every other seed was run there")
     print(f"ring_mismatch: the bring-up was repeated on refined curves for {len(refined_seeds)} of "
           f"{len(results)} seeds ({', '.join(map(str, refined_seeds)) or 'none'})")
+    print(f"ring_mismatch: seed {worst_seed['seed']} at code {worst_seed['code']} reads "
+          f"{figures['ring_frequency_scaled_pct']:+.4f}% scaled and {figures['ring_frequency_settled_pct']:+.4f}% "
+          f"after {windows} more windows of its own")
     print(f"ring_mismatch: {sum(result['runs'] for result in results)} ring transients over the seeds; "
           f"CPU minutes as drawn {runner.cpu.get('drawn', 0.0) / 60:.2f}, "
-          f"offsets {runner.cpu.get('offsets', 0.0) / 60:.2f}; wall {time.time() - started:.0f} s")
+          f"offsets {runner.cpu.get('offsets', 0.0) / 60:.2f}, "
+          f"worst seed's settling {runner.cpu.get('worst', 0.0) / 60:.2f}; wall {time.time() - started:.0f} s")
     print(f"ring_mismatch bench at {args.corner} (schematic):")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

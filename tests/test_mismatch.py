@@ -152,3 +152,78 @@ def test_lane_rings_draw_apart():
     assert shifts(copies, "xlane.xmo.x2a") != shifts(copies, "xlane.xmo.x2b")
     assert "xlane.xdac" not in copies.names and "xlane.xbias" not in copies.names
     assert copies.devices > 1000
+
+
+FLOP = """.subckt flop d clk q vdd vss
+Nnck ckn clk vss vss nmos_rvt l=20n nfin=4
+Npck ckn clk vdd vdd pmos_rvt l=20n nfin=5
+Nnin d ckn a vss nmos_rvt l=20n nfin=2 delvtrand=1.0e-03
+Npin d clk a vdd pmos_rvt l=20n nfin=2
+Nninv b a vss vss nmos_rvt l=20n nfin=1
+Npinv b a vdd vdd pmos_rvt l=20n nfin=1
+Nnout b ckn q vss nmos_rvt l=20n nfin=1 delvtrand=4.0e-03
+Nnback c q vss vss nmos_rvt l=20n nfin=1
+Npback c q vdd vdd pmos_rvt l=20n nfin=1
+Nnfeed e c vss vss nmos_rvt l=20n nfin=1
+Npfeed e c vdd vdd pmos_rvt l=20n nfin=1
+Nnhold e ckn q vss nmos_rvt l=20n nfin=3
+Cw_ckn ckn vss 0.15f
+Cw_a a vss 0.15f
+.ends flop
+"""
+
+
+def loads(text):
+    return {tuple(line.split()[1:6]): line for line in text.splitlines() if line.startswith("Nload")}
+
+
+def test_clock_load_keeps_the_inverter_and_merges_gates_by_rail():
+    print("clock load of a toy flop with its input held at 0 and at 1")
+    cut = mismatch.clock_load(FLOP, {"d": 0}, ["clk"])
+    assert "Nnck ckn clk vss vss nmos_rvt l=20n nfin=4" in cut and "Npck ckn clk" in cut
+    assert "Nninv" not in cut and "Nnback" not in cut and "Nnhold" not in cut
+    assert "Cw_ckn" in cut and "Cw_a" not in cut
+    groups = loads(cut)
+    low = ("vss", "ckn", "vss", "vss", "nmos_rvt")
+    high = ("vdd", "ckn", "vdd", "vss", "nmos_rvt")
+    port = ("vss", "clk", "vss", "vdd", "pmos_rvt")
+    assert set(groups) == {low, high, port}
+    assert "nfin=2 " in groups[low] and "delvtrand=1.000000e-03" in groups[low]
+    assert "nfin=4 " in groups[high] and "delvtrand=1.000000e-03" in groups[high]
+    assert groups[port].endswith("nfin=2")
+    flipped = loads(mismatch.clock_load(FLOP, {"d": 1}, ["clk"]))
+    assert set(flipped) == {("vdd", "ckn", "vdd", "vss", "nmos_rvt"), ("vss", "ckn", "vss", "vss", "nmos_rvt"),
+                            ("vdd", "clk", "vdd", "vdd", "pmos_rvt")}
+    assert "nfin=2 " in flipped[("vdd", "ckn", "vdd", "vss", "nmos_rvt")]
+    assert "nfin=4 " in flipped[("vss", "ckn", "vss", "vss", "nmos_rvt")]
+
+
+def test_clock_load_fails_without_a_static_level_or_an_inverter():
+    print("clock load refuses what it cannot hold")
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.clock_load(FLOP, {}, ["clk"])
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.clock_load(FLOP, {"d": 0}, ["nothing"])
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.clock_load(FLOP.replace("Nnhold e ckn q", "Nnhold e ckn vss"), {"d": 0}, ["clk"])
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.clock_load(FLOP.replace("nfin=3", "nfin=x"), {"d": 0}, ["clk"])
+
+
+def test_demux_clock_load_keeps_every_clock_gate_fin():
+    print("demux clock load")
+    text = (spice.ROOT / "cells" / "demux.spice").read_text()
+    cut = mismatch.clock_load(text, {"d": 0}, ["clk", "wck"])
+    fins = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] == "N" and words[2] in ("ckn", "ckp", "wkn", "wkp") and words[4] in ("vdd", "vss") \
+                and words[3] not in ("vdd", "vss"):
+            fins[words[2]] = fins.get(words[2], 0) + int(re.search(r"nfin=(\d+)", line).group(1))
+    kept = {}
+    for line in cut.splitlines():
+        if line.startswith("Nload"):
+            gate = line.split()[2]
+            kept[gate] = kept.get(gate, 0) + int(re.search(r"nfin=(\d+)", line).group(1))
+    assert kept == fins and len(fins) == 4
+    assert sum(line.startswith("N") for line in cut.splitlines()) == 8 + 16

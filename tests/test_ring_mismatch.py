@@ -203,19 +203,100 @@ def test_seed_pipeline_on_synthetic_rings(tmp_path, monkeypatch):
 
     def rings(header, cells, code, folder, vdd, seed, state):
         main = 4.1e9 * (current[code] / current[500]) ** 0.9
-        return main, main / 1.01, 0.001
+        return main, main / 1.01, 0.001, {"node": float(code)}
 
     monkeypatch.setattr(bench, "rings_run", rings)
     monkeypatch.setattr(bench.dac, "sweep", lambda *args: {"codes": CODES, "header_current": current,
                                                            "footer_current": current})
     factor = Future()
     factor.set_result(0.99)
-    drawn = {"code": 520, "alpha_main": 0.8, "alpha_replica": 0.8, "settling": factor}
+    drawn = {"code": 520, "alpha_main": 0.8, "alpha_replica": 0.8, "settling": factor,
+             "anchor": (384, 4.1e9 * (current[384] / current[500]) ** 0.9), "current": current}
+    first = bench.first_code(current, drawn)
     result = bench.seed_run(Immediate(), "", "", tmp_path, 0.7, 1, drawn, {},
                             bringup.compile_logic(tmp_path / "logic"))
     assert abs(result["main"] / 4e9 - 1) < 0.0005
     assert result["refinements"] <= 1 and result["cal_done"] and not result["cal_fail"]
-    assert result["c0_main"] == pytest.approx(0.99 * 4.1e9 * (current[520] / current[500]) ** 0.9)
+    assert result["c0_main"] == pytest.approx(0.99 * 4.1e9 * (current[first] / current[500]) ** 0.9)
+    assert result["end"] == {"node": float(result["code"])} and result["factor"] == 0.99
     figures = bench.summary([result, dict(result, seed=2)], 300.0)
     assert figures["main_replica_worst_pct"] == pytest.approx(1.0)
     assert figures["frequency_error_pct"] < 0.05
+
+
+def test_first_code_follows_the_seed_dac():
+    print("first code from a seed's DAC")
+    current = 20e-6 * (1 + 0.001 * CODES)
+    drawn = {"anchor": (300, 3.9e9), "current": current, "alpha_main": 1.0}
+    code = bench.first_code(current, drawn)
+    assert abs(current[code] / current[300] - 4.0 / 3.9) < 0.001
+    stronger = bench.first_code(1.02 * current, drawn)
+    assert stronger < code and abs(1.02 * current[stronger] / current[300] - 4.0 / 3.9) < 0.001
+
+
+def test_period_change_between_windows():
+    print("period change")
+    assert bench.period_change(4.0e9, 3.996e9) == pytest.approx(0.001001, rel=1e-4)
+    assert bench.period_change(3.996e9, 4.0e9) == pytest.approx(-0.001, rel=1e-4)
+    with pytest.raises(ValueError):
+        bench.period_change(0.0, 4e9)
+
+
+def test_cut_loads_cut_every_demux_and_generator_and_refuse_a_netlist_without_them():
+    print("demux clock loads and idle generators in the ring deck")
+    from sim import spice
+    _, cells = spice.signoff_inputs("tt")
+    definitions, _, _ = bench.seed_netlist(cells, 1)
+    levels = {}
+    for net in ("b1", "d2", "b3", "d4", "b5", "t1d", "t3d", "t5d", "spare2b", "spare4b", "spare5d",
+                "tspare1b", "tspare5b", "x1_out", "x3_out", "x2_mid", "x4_mid"):
+        levels[net] = 0.0
+    for net in ("d1", "b2", "d3", "b4", "d5", "t1b", "t3b", "t5b", "spare2d", "spare4d", "spare5b",
+                "tspare1d", "tspare5d", "x2_out", "x4_out", "x1_mid", "x3_mid"):
+        levels[net] = 0.7
+    for instance in ("x1d", "x1b", "x2d", "x2b", "x3d", "x3b", "x4d", "x4b", "x5d", "x5b", "xspare2d", "xspare4d",
+                     "xspare5d", "xspare2b", "xspare4b", "xspare5b", "xtap1d", "xtap1b", "xtap3d", "xtap3b",
+                     "xtap5d", "xtap5b", "xtapspare1d", "xtapspare1b", "xtapspare5d", "xtapspare5b"):
+        levels[f"{instance}.vp"], levels[f"{instance}.vn"] = 0.7, 0.0
+    for index in range(1, 6):
+        levels[f"k{index}_p"], levels[f"k{index}_n"] = 0.7, 0.0
+    for index in range(1, 5):
+        levels[f"x{index}_p"], levels[f"x{index}_n"] = 0.7, 0.0
+    cut = bench.cut_loads(cells + definitions, levels, 0.7)
+    assert cut.count("* pass devices of each clock net") == 5
+    assert cut.count("* output drivers as drawn") == 3
+    assert "Nnsh0_i" not in cut and "Nload0" in cut and "Nbias1" in cut
+    assert "Nmn_x1_drv hps x1_mid x1_drv_n vss nmos_rvt" in cut and "Nmn_x1_mid x1_mid vss x1_mid_n" in cut
+    with pytest.raises(ValueError):
+        bench.cut_loads(".subckt other a b\n.ends other\n", levels, 0.7)
+    levels["x1_out"] = 0.35
+    with pytest.raises(ValueError):
+        bench.cut_loads(cells + definitions, levels, 0.7)
+
+
+def test_idle_levels_come_from_the_replica_generator():
+    print("idle levels")
+    assert bench.idle_levels({"xrep.xgen.d1": 0.7, "xrep.ck0": 0.0}) == {"d1": 0.7}
+    with pytest.raises(ValueError):
+        bench.idle_levels({"xrep.ck0": 0.0})
+
+
+def test_codes_next_to_a_run_are_read_off_a_two_point_curve():
+    print("codes read off the curve")
+    assert bench.near_enough({500: 1, 530: 1}, 531)
+    assert bench.near_enough({500: 1, 530: 1}, 499)
+    assert not bench.near_enough({500: 1, 530: 1}, 532)
+    assert not bench.near_enough({530: 1}, 531)
+
+
+def test_seed_read_off_its_curve_is_run_when_it_may_be_worst():
+    print("worst seed confirmed by a run, in either order")
+    run = {"seed": 1, "main": 4.0012e9, "end": {}}
+    close = {"seed": 2, "main": 3.9994e9, "end": None}
+    far = {"seed": 3, "main": 4.0001e9, "end": None}
+    for order in ([run, close, far], [far, close, run]):
+        assert bench.unconfirmed_rival(order)["seed"] == 2
+    assert bench.unconfirmed_rival([run, far]) is None
+    worse = dict(close, main=3.998e9)
+    assert bench.unconfirmed_rival([run, worse])["seed"] == 2
+    assert bench.unconfirmed_rival([worse, run])["seed"] == 2
