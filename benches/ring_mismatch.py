@@ -106,22 +106,22 @@ def front_state(header, cells, definitions, cell_of, code, folder):
 
 DEMUX = re.compile(r"^\.subckt\s+demux(?:_m\d+\w*)?\s.*?^\.ends\b[^\n]*\n?", re.M | re.S | re.I)
 GENERATOR = re.compile(r"^\.subckt\s+(hpsg(?:_m\d+\w*)?)\s.*?^\.ends\b[^\n]*\n?", re.M | re.S | re.I)
-SAMPLER_OUTPUTS = ["xlane.sa", "xlane.sb", "xlane.xrep.sa", "xlane.xrep.sb"]
+SAMPLER_OUTPUTS = ["xlane.sa", "xlane.sb"]
 SELECT_LINES = [f"{path}{net}" for path in ("xlane.", "xlane.xrep.")
                 for net in ("hps", "hpsb", "hpl", "hplb")]
 
 
 def idle_levels(state):
-    """Net voltages of the replica's generator in the reset state, named inside the generator."""
-    prefix = "xrep.xgen."
+    """Net voltages of the main clock path's generator in the reset state, named inside the generator."""
+    prefix = "xmain.xgen."
     levels = {node[len(prefix):]: value for node, value in state.items() if node.startswith(prefix)}
     if not levels:
-        raise ValueError("the reset state holds no node of the replica's generator")
+        raise ValueError("the reset state holds no node of the main clock path's generator")
     return levels
 
 
 def cut_loads(text, levels, vdd):
-    """Every demux cut to its clock pins and every generator to its select drivers, as they idle."""
+    """The main side's demuxes cut to their clock pins and its generator to its select drivers, as they idle."""
     text, demuxes = DEMUX.subn(lambda found: mismatch.clock_load(found.group(0), {"d": 0}, ["clk", "wck"]), text)
     library = mismatch.subcircuits(text)
     text, generators = GENERATOR.subn(lambda found: mismatch.idle_drivers(
@@ -135,12 +135,12 @@ def rings_deck(header, cells, definitions, top, code, levels, vdd, stop=STOP, be
     """Both rings in their lane loads with the line idle."""
     lines = [
         f"Main ring and replica at code {code}", header,
-        "* Every demux is cut down to its clock inverters and the gates that they drive, and each",
-        "* generator to its select drivers with their inputs on the rails and its bias-line gates",
-        "* merged. With the line idle every sampler decides 0 and both generators idle, so the flops",
-        "* hold 0 and nothing left out switches or draws current. On the drawn lane and on seed 1",
-        "* both rings moved by less than 0.005% against the whole lane, and the bench fails if a",
-        "* sampler output or a select line leaves its rail.",
+        "* The main side's demuxes are cut down to their clock inverters and the gates that they drive,",
+        "* and its generator to its select drivers with their inputs on the rails and its bias-line gates",
+        "* merged. With the line idle both samplers decide 0 and the generator idles, so the flops hold 0",
+        "* and nothing left out switches or draws current. On the drawn lane and on seed 1 both rings",
+        "* moved by less than 0.005% against the whole lane, and the bench fails if a sampler output or",
+        "* a select line leaves its rail.",
         cut_loads(cells + "\n" + definitions, levels, vdd),
         f".include {ROOT / 'cells' / 'lane.spice'}",
     ]

@@ -263,8 +263,8 @@ def test_cut_loads_cut_every_demux_and_generator_and_refuse_a_netlist_without_th
     for index in range(1, 5):
         levels[f"x{index}_p"], levels[f"x{index}_n"] = 0.7, 0.0
     cut = bench.cut_loads(cells + definitions, levels, 0.7)
-    assert cut.count("* pass devices of each clock net") == 5
-    assert cut.count("* output drivers as drawn") == 3
+    assert cut.count("* pass devices of each clock net") == 3
+    assert cut.count("* output drivers as drawn") == 2
     assert "Nnsh0_i" not in cut and "Nload0" in cut and "Nbias1" in cut
     assert "Nmn_x1_drv hps x1_mid x1_drv_n vss nmos_rvt" in cut and "Nmn_x1_mid x1_mid vss x1_mid_n" in cut
     with pytest.raises(ValueError):
@@ -274,11 +274,11 @@ def test_cut_loads_cut_every_demux_and_generator_and_refuse_a_netlist_without_th
         bench.cut_loads(cells + definitions, levels, 0.7)
 
 
-def test_idle_levels_come_from_the_replica_generator():
+def test_idle_levels_come_from_the_main_generator():
     print("idle levels")
-    assert bench.idle_levels({"xrep.xgen.d1": 0.7, "xrep.ck0": 0.0}) == {"d1": 0.7}
+    assert bench.idle_levels({"xmain.xgen.d1": 0.7, "xrep.xgen.hps": 0.0}) == {"d1": 0.7}
     with pytest.raises(ValueError):
-        bench.idle_levels({"xrep.ck0": 0.0})
+        bench.idle_levels({"xrep.xgen.hps": 0.0})
 
 
 def test_codes_next_to_a_run_are_read_off_a_two_point_curve():
