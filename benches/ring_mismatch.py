@@ -198,7 +198,7 @@ def rings_run(header, cells, code, folder, vdd, seed, state):
     front = front_state(header, cells, definitions, cell_of, code, folder)
     if front["xlane.d"] > vdd / 4 or front["xlane.db"] < 3 * vdd / 4:
         raise RuntimeError(f"the idle line leaves d at {front['xlane.d']:.3f} V and db at "
-                           f"{front['xlane.db']:.3f} V, not as the replica's generator idles")
+                           f"{front['xlane.db']:.3f} V, not as the generator idles in the reset state")
     guess = lane.lane_guess(state, front)
     body, analysis = rings_deck(header, cells, definitions, top, code, idle_levels(state), vdd)
     spice.run(body + initial_lines(guess) + analysis, folder, "rings", RUN_GUARD)
