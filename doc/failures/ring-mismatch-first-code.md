@@ -9,4 +9,4 @@ On two seeds at tt (schematic, `benches/ring_mismatch.py --seeds 2`, demuxes alr
 | 1 | 487 | 524 | 523 | −0.052% | +0.006% |
 | 2 | 499 | 521 | 522 | +0.038% | −0.004% |
 
-The first run stays at the seed's own DAC code, because over the 16 seeds at tt it left 3 refined seeds instead of 8. The third run is saved in another way. A refined code within one code of a run is read off the curve through the two runs, and the worst seed, with every seed read off its curve within 0.02% of it, is then run at its code, so the ring_frequency figure always comes from a run. In the 16-seed run at tt, seed 16 was read off its curve at 4.00052 GHz and then run at 4.00053 GHz.
+The first run stays at the seed's own DAC code, because over the 16 seeds at tt it left 3 refined seeds instead of 8. The third run is saved in another way. A refined code within one code of a run is read off the curve through the two runs, and the worst seed, with every seed read off its curve within 0.02% of it, is then run at its code, so the ring_frequency figure always comes from a run. In the 16-seed runs, seed 16 at tt was read off its curve at 4.00052 GHz and then run at 4.00053 GHz, and seed 4 at ss at 4.00130 GHz and then run at 4.00173 GHz (0.011% apart, its curve ran from the first run one code away to a run 51 codes away).
