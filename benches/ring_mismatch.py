@@ -27,7 +27,7 @@ IN_USE = 64
 REFINEMENTS = 1
 # A refined code next to a measured one is read off the two-point curve and not run. The worst
 # seed is always run, and so is every seed read off its curve within this margin of it, because
-# such a reading has come within 0.006% of its run.
+# such a reading has come within 0.011% of its run.
 NEAR_CODES = 1
 READ_MARGIN = 2e-4
 STOP = blocks.REPLICA_STOP
