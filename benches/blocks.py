@@ -221,10 +221,14 @@ STEER_RANGE = 0.7e-3
 STEER_START = 0.3e-9
 STEER_RAMP = 2.1e-9
 STEER_HOLD = 0.7e-9
+# The steering ramps are slow, so the trip points at 5 ps hold to within a few microvolts of a
+# 2 ps run at less than half the time points
+C2C_STEP = "5p"
 # The sampler ramp keeps 1 mV a clock from a whole millivolt, so a narrower span leaves the
-# input at every decision where it was
-RAMP_SPAN = 0.048
-RAMP_PERIODS = 48
+# input at every decision where it was. The worst seed's offset is 11.9 mV at ff, and a
+# threshold outside the span stops the bench.
+RAMP_SPAN = 0.032
+RAMP_PERIODS = 32
 RAMP_START = 0.5e-9
 SOURCE_RESISTANCE = 300
 FRONT_INSTANCES = [
@@ -587,6 +591,31 @@ def ring_curve(runner, header, cells, folder, vdd, estimate, state_job, queued,
 
 # Clock-path delay
 
+def demux_front(cells):
+    """The demux without its word register, as the subcircuit demux_front (d clk wck vdd vss).
+
+    The word register hangs behind the shift register and the word clock's inverters, so it
+    loads no net of the clock path. Its wck inverters stay as the load on the divider.
+    """
+    text = subckt_text(cells, "demux")
+    lines = []
+    for line in text.splitlines():
+        name = line.split()[0].lower() if line.split() else ""
+        if re.match(r"(n[np]wd|cw_wd)\d", name) or line.startswith(("* word register", "* The word register")):
+            continue
+        lines.append(line)
+    header = re.match(r"\.subckt\s+demux\s+d\s+clk\s+wck\s+(q\d\s+){8}vdd\s+vss\b(.*)$", lines[0], re.I)
+    if not header:
+        raise ValueError(f"unexpected demux ports: {lines[0]}")
+    lines[0] = ".subckt demux_front d clk wck vdd vss" + header.group(2)
+    lines[-1] = re.sub(r"(\.ends\s+)demux\b", r"\g<1>demux_front", lines[-1], flags=re.I)
+    body = "\n".join(line.split("$")[0] for line in lines[1:-1] if not line.startswith("*"))
+    left = re.findall(r"\b(q\d|wd\d_\w+)\b", body)
+    if left:
+        raise ValueError(f"the demux's word register is still referenced: {sorted(set(left))}")
+    return "\n".join(lines) + "\n"
+
+
 CLOCK_CORE = """* Clock path behind the cml2cmos, with the lane's loads
 .subckt clock_core d db dp dn vbn vbp rst rstb div vdd vss params: wire_cap=0.15f clock_wire_cap=0.15f
 xgen d db vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={clock_wire_cap}
@@ -594,8 +623,8 @@ xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wir
 xck ph0 ph4 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
 xsa dp dn ck0 sa sab vdd vss sampler wire_cap={clock_wire_cap}
 xsb dp dn ck180 sb sbb vdd vss sampler wire_cap={clock_wire_cap}
-xdma sa ck0 div qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 vdd vss demux wire_cap={wire_cap}
-xdmb sb ck0 div qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd vss demux wire_cap={wire_cap}
+xdma sa ck0 div vdd vss demux_front wire_cap={wire_cap}
+xdmb sb ck0 div vdd vss demux_front wire_cap={wire_cap}
 xdiv ck180 ck0 div divb rstb vdd vss div8 wire_cap={wire_cap}
 Cw_hps hps vss {clock_wire_cap*cap_scale}
 Cw_hpsb hpsb vss {clock_wire_cap*cap_scale}
@@ -627,7 +656,7 @@ def clock_path_run(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK
     plan = {"bursts": [{"start": PATH_LEAD_IN, "bits": bits}], "ui": UI,
             "end": PATH_LEAD_IN + len(bits) * UI}
     stop = plan["end"] + PATH_TAIL
-    lines = [f"Clock path at code {code}", header, cells, CLOCK_CORE,
+    lines = [f"Clock path at code {code}", header, cells, demux_front(cells), CLOCK_CORE,
              f".include {ROOT / 'benches' / 'channel.spice'}"]
     lines += bias_lines(code) + BIAS_INSTANCES
     lines += ["* limiting amplifier, back-terminated to the receiver's supply", "Vterm vterm 0 {vdd}"]
@@ -730,7 +759,7 @@ def c2c_offset_run(header, cells, code, folder, seeds):
 
     # Keep Sparse here, because with KLU the operating point failed at ff with a 32-fin cml2cmos tail
     lines += [
-        f".tran 1p {stop:.4g} 0 {MAX_STEP}",
+        f".tran 1p {stop:.4g} 0 {C2C_STEP}",
         ".control",
         "save " + " ".join(vectors),
         "run",
@@ -925,7 +954,8 @@ def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT,
                     f"{COARSE_STOP * 1e9:.1f} ns runs, codes near 4 GHz over {REPLICA_STOP * 1e9:.1f} ns "
                     "runs with the divider checked",
             "delay": f"driver, channel and front end into cml2cmos, hpsg, mo and clkbuf with samplers, "
-                     f"demuxes and div8 at code {delay_code}, runs of 1 to 7 of both polarities",
+                     f"demuxes without their word registers and div8 at code {delay_code}, runs of 1 to 7 "
+                     "of both polarities",
             "offsets": "cml2cmos: up and down ramp behind the CTLE; sampler: ramp of "
                        f"{1e3 * RAMP_SPAN:.0f} mV over {RAMP_PERIODS} clocks at 4 GHz through "
                        f"{SOURCE_RESISTANCE} ohm; "

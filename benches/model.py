@@ -4,6 +4,7 @@
 import argparse
 import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -86,6 +87,15 @@ def lane_check(blocks, header, cells, folder):
     return figures
 
 
+def cpu_minutes():
+    """CPU time of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -130,6 +140,7 @@ def main():
     if args.lane_check:
         print("model: front end on the lane's burst schedule, against superposition", flush=True)
         figures.update(lane_check(blocks, header, cells, folder / "lane_check"))
+    figures["cpu_minutes"] = cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

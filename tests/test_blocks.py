@@ -244,3 +244,58 @@ def test_runner_passes_on_a_failed_job():
         assert runner.call("good", int, "7") == 7
     finally:
         runner.close()
+
+
+
+DEMUX = """* two-bit demux
+.subckt demux d clk wck q0 q1 q2 q3 q4 q5 q6 q7 vdd vss params: wire_cap=0.15f
+Nnckn ckn clk vss vss nmos_rvt l=20n nfin=4
+Nnwkn wkn wck vss vss nmos_rvt l=20n nfin=3
+* shift register bit 0
+Nnsh0_i d ckn sh0_a vss nmos_rvt l=20n nfin=2
+* word register bit 0
+Nnwd0_i s7 wkn wd0_a vss nmos_rvt l=20n nfin=2
+Npwd0_o q0 wd0_c vdd vdd pmos_rvt l=20n nfin=2   $ drives q0
+Cw_sh0_a sh0_a vss {wire_cap*cap_scale}
+Cw_wd0_a wd0_a vss {wire_cap*cap_scale}
+.ends demux
+"""
+
+
+def test_demux_front_drops_the_word_register_only():
+    print("demux without its word register")
+    text = blocks.demux_front(DEMUX)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt demux_front d clk wck vdd vss params: wire_cap=0.15f"
+    assert lines[-1] == ".ends demux_front"
+    names = [line.split()[0] for line in lines[1:-1] if line and not line.startswith("*")]
+    assert names == ["Nnckn", "Nnwkn", "Nnsh0_i", "Cw_sh0_a"]
+
+
+def test_demux_front_refuses_other_ports_and_a_dangling_word_net():
+    print("garbled demux")
+    with pytest.raises(ValueError):
+        blocks.demux_front(DEMUX.replace("q7 vdd", "vdd"))
+    with pytest.raises(ValueError):
+        blocks.demux_front(DEMUX.replace("Nnsh0_i d ckn", "Nnsh0_i q3 ckn"))
+    with pytest.raises(ValueError):
+        blocks.demux_front(DEMUX.replace("demux", "demuxer"))
+
+
+def test_model_cpu_minutes_count_waited_children():
+    print("CPU minutes of the bench and its children")
+    import subprocess
+    import sys
+    from benches import model
+    before = model.cpu_minutes()
+    work = ("import resource, time\n"
+            "end = time.process_time() + 0.6\n"
+            "while time.process_time() < end:\n"
+            "    pass\n"
+            "usage = resource.getrusage(resource.RUSAGE_SELF)\n"
+            "print(usage.ru_utime + usage.ru_stime)\n")
+    child = float(subprocess.run([sys.executable, "-c", work], capture_output=True, text=True,
+                                 check=True).stdout)
+    added = 60 * (model.cpu_minutes() - before)
+    assert child >= 0.6
+    assert added == pytest.approx(child, rel=0.25)
