@@ -299,3 +299,14 @@ def test_model_cpu_minutes_count_waited_children():
     added = 60 * (model.cpu_minutes() - before)
     assert child >= 0.6
     assert added == pytest.approx(child, rel=0.25)
+
+
+def test_sampler_ramp_keeps_the_millivolt_grid():
+    print("sampler ramp grid")
+    slope = blocks.RAMP_SPAN / (blocks.RAMP_PERIODS * blocks.CLOCK_PERIOD)
+    assert slope * blocks.CLOCK_PERIOD == pytest.approx(1e-3, abs=1e-12)
+    edges = blocks.RAMP_START + blocks.CLOCK_PERIOD / 2 + blocks.CLOCK_PERIOD * np.arange(blocks.RAMP_PERIODS)
+    inputs = -blocks.RAMP_SPAN / 2 + slope * (edges - blocks.RAMP_START)
+    halves = inputs * 1e3 + 0.5
+    assert np.allclose(halves, np.round(halves), atol=1e-9)
+    assert blocks.RAMP_SPAN / 2 > 0.0119 + 0.003
