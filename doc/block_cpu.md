@@ -54,6 +54,8 @@ Every figure that the model bench prints at tt moved by less than one unit in it
 | `c2c_offset_worst_mv` | 10.6175 | 10.6178 |
 | `c2c_offset_sigma_mv` | 5.07121 | 5.07118 |
 
+The planted cml2cmos tail fault (`tests/faults/circuit_cml2cmos_tail.patch` applied to a copy) still fails the timing-margin row. At tt the model bench then gave a clock-path delay of 0.788 UI and a timing margin of −0.049 UI, against the 0.04 UI that the row needs.
+
 At ss and ff the model bench was run after the change only. Its figures match the model and mismatch figures of the Results table in the README at their printed precision.
 
 | Figure | tt | ss | ff |
@@ -77,6 +79,6 @@ CPU minutes of the model bench with 16 seeds and 2 cores, each run on a machine 
 
 The part columns are the bench's own `cpu_*_s` figures after the change, in minutes.
 
-The lane bench at tt (schematic, `python3 benches/lane.py --corner tt` with 2 cores) spent 10.1 CPU minutes in its block measurements, against about 11 in the CI run of 13a709f. Without seeds its offset runs are short, so its block measurements are the ring and clock-path runs.
+The lane bench at tt (schematic, `python3 benches/lane.py --corner tt` with 2 cores for its block measurements) spent 10.1 CPU minutes in its block measurements, against about 11 in the CI run of 13a709f, and 32.3 CPU minutes in all. Without seeds its offset runs are short, so its block measurements are the ring and clock-path runs. The same run found code 460 and gave the lane's figures of the Results table in the README at their printed precision (no wrong bit after the fourth of 128, eye 322.0 mV, centring 0.034 UI, energy 0.303 pJ/bit, model agreement 0.6% and 2.2%, AMI agreement 0.89%).
 
 The block measurements still cost 12 to 14 CPU minutes a corner with the seeds and about 10 without, and the six replica runs are about half of that. They measure the replica cell as drawn, so they follow the cell. A replica with clock-pin dummies in place of its dummy samplers, demuxes and generator (about 300 transistors in place of 998) would take roughly half of the ring's cost away with no change to the bench, by an estimate from the transistor counts.
