@@ -6,7 +6,7 @@ You can read the cost of a run in its output. The model bench prints the CPU sec
 
 ## Runs at one corner
 
-Each part runs the decks below. The figures are from the model bench at tt (schematic, `python3 benches/model.py --corner tt --cores 2`), before on fbbc302 and after on the present code. Every ngspice run was timed on its own with `/usr/bin/time`, and the time points and Newton iterations come from `rusage all` on the decks of the run before. The machine was shared by other runs, with a load of 9 to 12 on 8 cores, which inflates every CPU figure by up to 40%.
+Each part runs the decks below. The figures are from the model bench at tt (schematic, `python3 benches/model.py --corner tt --cores 2`), before on fbbc302 and after on the present code. Every ngspice run was timed on its own with `/usr/bin/time`, and the time points and Newton iterations come from `rusage all` on the decks of the run before. The machine was shared by other runs, with a load of 3 to 12 on 8 cores, which inflates every CPU figure by up to 40%.
 
 | Part | Run | Transistors | Stop | Maximum step | Time points | Newton iterations before | CPU before | CPU after |
 |---|---|---|---|---|---|---|---|---|
@@ -41,22 +41,23 @@ A bias point shared by every deck, larger steps in the sampler and pulse runs, a
 
 The ring, reset-state and pulse decks are the same as before, so their figures are the same to every printed digit. The three changed decks were compared with the decks they replace at tt, each on the same inputs. The sampler ramp over ±16 mV gave every one of the 17 trip points to within 1e-10 V of the ramp over ±24 mV, because the input at every decision lies on the same millivolt grid. The cml2cmos ramp at 5 ps moved the trip points by at most 2 µV. The clock core without the word registers moved every delay of the table by at most 0.001 ps.
 
-Every figure that the model bench prints at tt moved by less than one unit in its third significant digit. The table gives the figures that moved at all (schematic and model, model bench at tt, before on fbbc302, after on the present code).
+At tt, ss and ff every move is below 1 µV of offset and 1e-5 UI of timing margin or delay, so every figure holds at the precision of the Results table in the README. The table gives the figures that moved at all (schematic and model, model bench before on fbbc302 and after on the present code). Every other printed figure, the delay table in picoseconds and the ring's frequencies included, is unchanged.
 
-| Figure | Before | After |
-|---|---|---|
-| `timing_margin_ui` | 0.236898 | 0.236896 |
-| `timing_margin_slow_ui` | 0.248545 | 0.248553 |
-| `crossing_spread_falling_ui` | 0.0611847 | 0.0611848 |
-| `clock_path_delay_ui` | 0.509765 | 0.509763 |
-| `clock_path_spread_ui` | 0.064844 | 0.0648488 |
-| `c2c_offset_mv` | 0.0114495 | 0.0116206 |
-| `c2c_offset_worst_mv` | 10.6175 | 10.6178 |
-| `c2c_offset_sigma_mv` | 5.07121 | 5.07118 |
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `timing_margin_ui` | 0.236898 | 0.236896 | 0.209846 | 0.209847 | 0.223093 | 0.2231 |
+| `timing_margin_slow_ui` | 0.248545 | 0.248553 | 0.271586 | 0.271585 | 0.223093 | 0.2231 |
+| `timing_margin_fast_ui` | 0.236898 | 0.236896 | 0.209846 | 0.209847 | 0.248593 | 0.248592 |
+| `crossing_spread_falling_ui` | 0.0611847 | 0.0611848 | | | | |
+| `clock_path_delay_ui` | 0.509765 | 0.509763 | | | 0.53237 | 0.532369 |
+| `clock_path_spread_ui` | 0.064844 | 0.0648488 | 0.0588519 | 0.0588509 | | |
+| `c2c_offset_mv` | 0.0114495 | 0.0116206 | 0.01606 | 0.0164489 | 0.0106349 | 0.00989017 |
+| `c2c_offset_worst_mv` | 10.6175 | 10.6178 | 10.6525 | 10.6522 | | |
+| `c2c_offset_sigma_mv` | 5.07121 | 5.07118 | 5.05146 | 5.0513 | 5.1346 | 5.13462 |
 
 The planted cml2cmos tail fault (`tests/faults/circuit_cml2cmos_tail.patch` applied to a copy) still fails the timing-margin row. At tt the model bench then gave a clock-path delay of 0.788 UI and a timing margin of −0.049 UI, against the 0.04 UI that the row needs.
 
-At ss and ff the model bench was run after the change only. Its figures match the model and mismatch figures of the Results table in the README at their printed precision.
+The figures after the change at each corner are given below for reference.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -69,15 +70,15 @@ At ss and ff the model bench was run after the change only. Its figures match th
 
 ## CPU of the bench
 
-CPU minutes of the model bench with 16 seeds and 2 cores, each run on a machine shared with other runs (one-minute load average at the start and the end of the run in brackets).
+CPU minutes of the model bench with 16 seeds, each run on a machine shared with other runs (one-minute load average at the start and the end of the run in brackets). The runs before used 2 cores at tt and 1 at ss and ff, and the runs after used 2. The part columns are the bench's own `cpu_*_s` figures, in minutes, before and after.
 
 | Corner | Before | After | Ring | Clock path | Offsets | Pulse |
 |---|---|---|---|---|---|---|
-| tt | 16.1 (2.8, 10.0) | 13.6 (8.3, 9.6) | 5.9 | 4.3 | 2.2 | 1.1 |
-| ss | 13.4 (CI run of 13a709f) | 12.6 (8.4, 10.5) | 5.4 | 3.8 | 2.1 | 1.1 |
-| ff | 12.2 (CI run of 13a709f) | 11.8 (7.5, 8.0) | 5.2 | 3.6 | 1.9 | 0.9 |
+| tt | 16.1 (2.8, 10.0) | 13.6 (8.3, 9.6) | 5.9, 5.9 | 5.4, 4.3 | 3.5, 2.2 | 1.1, 1.1 |
+| ss | 13.2 (7.0, 5.0) | 12.6 (8.4, 10.5) | 5.0, 5.4 | 4.2, 3.8 | 2.9, 2.1 | 0.9, 1.1 |
+| ff | 13.6 (4.1, 4.1) | 11.8 (7.5, 8.0) | 5.2, 5.2 | 4.4, 3.6 | 3.0, 1.9 | 0.9, 0.9 |
 
-The part columns are the bench's own `cpu_*_s` figures after the change, in minutes.
+The ring and pulse decks did not change, so their spread between the runs before and after (up to 8%) shows what the load does. Against them, the clock path costs about a fifth less and the offsets about a third less.
 
 The lane bench at tt (schematic, `python3 benches/lane.py --corner tt` with 2 cores for its block measurements) spent 10.1 CPU minutes in its block measurements, against about 11 in the CI run of 13a709f, and 32.3 CPU minutes in all. Without seeds its offset runs are short, so its block measurements are the ring and clock-path runs. The same run found code 460 and gave the lane's figures of the Results table in the README at their printed precision (no wrong bit after the fourth of 128, eye 322.0 mV, centring 0.034 UI, energy 0.303 pJ/bit, model agreement 0.6% and 2.2%, AMI agreement 0.89%).
 
