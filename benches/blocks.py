@@ -137,7 +137,7 @@ def typical_reset_guess(cells, folder, clock_wire_cap=CLOCK_WIRE_CAP):
 
 def main_at_reset(clock_wire_cap=CLOCK_WIRE_CAP):
     """The main clock path as the line idles (d low, sampler decisions 0), for the reset state."""
-    return CLOCK_CORE + "\n".join([
+    return clock_core() + "\n".join([
         "xmain 0 vdd 0 vdd vbn vbp rst rstb main_div vdd 0 clock_core " + clock_wires(clock_wire_cap),
         "Cload_main_div main_div 0 1f",
     ]) + "\n"
@@ -634,29 +634,40 @@ def demux_front(cells):
     return "\n".join(lines) + "\n"
 
 
-CLOCK_CORE = """* Clock path behind the cml2cmos, with the lane's loads
+CLOCK_CORE_TEMPLATE = """* Clock path behind the cml2cmos, with the lane's loads
 .subckt clock_core d db dp dn vbn vbp rst rstb div vdd vss params: wire_cap=0.15f clock_wire_cap=0.15f
-xgen d db vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={clock_wire_cap}
-xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wire_cap={clock_wire_cap}
-xck ph0 ph4 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
-xsa dp dn ck0 sa sab vdd vss sampler wire_cap={clock_wire_cap}
-xsb dp dn ck180 sb sbb vdd vss sampler wire_cap={clock_wire_cap}
-xdma sa ck0 div vdd vss demux_front wire_cap={wire_cap}
-xdmb sb ck0 div vdd vss demux_front wire_cap={wire_cap}
-xdiv ck180 ck0 div divb rstb vdd vss div8 wire_cap={wire_cap}
-Cw_hps hps vss {clock_wire_cap*cap_scale}
-Cw_hpsb hpsb vss {clock_wire_cap*cap_scale}
-Cw_hpl hpl vss {clock_wire_cap*cap_scale}
-Cw_hplb hplb vss {clock_wire_cap*cap_scale}
-Cw_ck0 ck0 vss {wire_cap*cap_scale}
-Cw_ck180 ck180 vss {wire_cap*cap_scale}
-Cw_sa sa vss {wire_cap*cap_scale}
-Cw_sab sab vss {wire_cap*cap_scale}
-Cw_sb sb vss {wire_cap*cap_scale}
-Cw_sbb sbb vss {wire_cap*cap_scale}
-Cw_divb divb vss {wire_cap*cap_scale}
+xgen d db vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={{clock_wire_cap}}
+xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wire_cap={{clock_wire_cap}}
+xck ph0 ph4 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={{wire_cap}}
+xsa dp dn ck0 sa sab vdd vss sampler wire_cap={{clock_wire_cap}}
+xsb dp dn ck180 sb sbb vdd vss sampler wire_cap={{clock_wire_cap}}
+xdma sa ck0 div {demux_a} vdd vss {demux} wire_cap={{wire_cap}}
+xdmb sb ck0 div {demux_b} vdd vss {demux} wire_cap={{wire_cap}}
+xdiv ck180 ck0 div divb rstb vdd vss div8 wire_cap={{wire_cap}}
+Cw_hps hps vss {{clock_wire_cap*cap_scale}}
+Cw_hpsb hpsb vss {{clock_wire_cap*cap_scale}}
+Cw_hpl hpl vss {{clock_wire_cap*cap_scale}}
+Cw_hplb hplb vss {{clock_wire_cap*cap_scale}}
+Cw_ck0 ck0 vss {{wire_cap*cap_scale}}
+Cw_ck180 ck180 vss {{wire_cap*cap_scale}}
+Cw_sa sa vss {{wire_cap*cap_scale}}
+Cw_sab sab vss {{wire_cap*cap_scale}}
+Cw_sb sb vss {{wire_cap*cap_scale}}
+Cw_sbb sbb vss {{wire_cap*cap_scale}}
+Cw_divb divb vss {{wire_cap*cap_scale}}
 .ends clock_core
 """
+
+
+WORD_REGISTER_NODE = re.compile(r"^xmain\.(xdm[ab]\.(wd\d_\w+|q\d)|q[ab]\d)$", re.I)
+
+
+def clock_core(word_registers=True):
+    """The clock path's subcircuit, with whole demuxes or with demux_front (no word register)."""
+    if word_registers:
+        return CLOCK_CORE_TEMPLATE.format(demux="demux", demux_a=" ".join(f"qa{bit}" for bit in range(8)),
+                                          demux_b=" ".join(f"qb{bit}" for bit in range(8)))
+    return CLOCK_CORE_TEMPLATE.format(demux="demux_front", demux_a="", demux_b="").replace("  ", " ")
 
 
 def path_pattern():
@@ -674,7 +685,7 @@ def clock_path_run(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK
     plan = {"bursts": [{"start": PATH_LEAD_IN, "bits": bits}], "ui": UI,
             "end": PATH_LEAD_IN + len(bits) * UI}
     stop = plan["end"] + PATH_TAIL
-    lines = [f"Clock path at code {code}", header, cells, demux_front(cells), CLOCK_CORE,
+    lines = [f"Clock path at code {code}", header, cells, demux_front(cells), clock_core(word_registers=False),
              f".include {ROOT / 'benches' / 'channel.spice'}"]
     lines += bias_lines(code) + BIAS_INSTANCES
     lines += ["* limiting amplifier, back-terminated to the receiver's supply", "Vterm vterm 0 {vdd}"]
@@ -687,9 +698,10 @@ def clock_path_run(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK
     lines += wire_lines(["dp", "dn", "d", "db"])
 
     # Start the clock core from its copy in the reset state
+    # Leave out the word registers, which demux_front does not hold
     start = {("xcp." + node[len("xmain."):] if node.startswith("xmain.") else "div"): value
              for node, value in state.items()
-             if node.startswith("xmain.") or node == "main_div"}
+             if (node.startswith("xmain.") or node == "main_div") and not WORD_REGISTER_NODE.search(node)}
     start.update(bias_point(header, cells, code, folder))
     analysis = "\n".join([
         SOLVER,

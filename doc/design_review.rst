@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). The second keeps the faults found in the first transistor lane (L1 to L6) and in the changed frequency acquisition (R1 to R4). Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
+The first table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). The second keeps the faults found in the first transistor lane (L1 to L6) and in the changed frequency acquisition (R1 to R4). The third keeps the faults found in the complete design (V1 to V7) and in the plan for the long host channel and the trained sampling phase (P1 to P4). Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
 
 Findings
 --------
@@ -23,7 +23,7 @@ Findings
    * - DR2
      - A replica that drives only its divider runs 1.7 to 4.5% away from the loaded main ring.
      - Blocks ring_frequency and timing_margin
-     - The ``replica`` subcircuit in ``cells/lane.spice`` is a copy of the loaded main ring: an idle ``hpsg`` as its driver, ``mo``, ``clkbuf``, two dummy samplers, two dummy demuxes and its ``div8`` where the word divider sits.
+     - The ``replica`` subcircuit in ``cells/lane.spice`` is a copy of the loaded main ring: its own ``mo``, ``clkbuf`` and ``div8`` where the word divider sits, the generator's select drivers (``hpsg_drivers``) and copies of the main ring's clock-pin loads (``sampler_clock``, ``demux_clock``), see V4.
      - ``make replica-match`` (main minus replica at one code, no mismatch). The ``ring_frequency`` and ``ring_seeds`` rows from the ``ring_mismatch`` bench: over 16 seeds the main ring lies within 0.028%, 0.043% and 0.031% of 4 GHz at the code found at tt, ss and ff (sign-off run on a clone, schematic and RTL).
    * - DR3
      - Stage delay of 62.5 ps gives a 2 GHz ring.
@@ -143,3 +143,71 @@ First lane and frequency acquisition
      - Costs the CI aim, leaves the DAC unchecked
      - The DAC's steps come from one DC sweep of every code a seed. The mismatch bench predicts each ring's frequency against code from one transient run and the swept currents, brings the logic up on those curves, and confirms the code with a second run, once more if the confirming run shows a nearer code.
      - ``cpu_minutes_per_seed`` printed by the ``ring_mismatch`` bench: 3.9, 3.9 and 4.0 CPU minutes a seed at tt, ss and ff against the 2 aimed at (pending row ``ring_mismatch_cpu``); 8 to 11 of 16 seeds take a third ring run for the refined curve. CI's wall time.
+
+Complete design, long host channel and trained phase
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The logic bench closed its loops around a ring curve typed in from the full-scale binary DAC (4 GHz near code 696, about 0.11% a step), which the design no longer has.
+     - Leaves the logic's cases unproven on the product's DAC
+     - ``benches/ring_curve.py`` (``make ring-curve``) runs the replica at 14 codes over the present DAC at tt on transistors and writes ``tests/cases/ring_curve_tt.toml``, which names its run. Every logic-bench case scales from that curve and its step, and the training trace is drawn from it.
+     - The ``logic`` bench: 22 cases, 0 failures, on the curve with 4 GHz nearest code 460 and 0.066% a step. ``doc/plots/training_trace.png``.
+   * - V2
+     - CI took about 100 of its 120 minutes and 667 CPU minutes, so no new bench fits and a 2-core host cannot finish.
+     - Stops all later work
+     - Lighter replica (V4), cheaper lane transient, block measurements and mismatch bench, a faster flow and cheaper faults. Every bench prints its own ``cpu_minutes``.
+     - CI prints the CPU minutes of every bench run at every corner, of the faults and of the whole sign-off, and its wall time. The README's CPU table gives the figures before and after. Pending rows ``ci_time`` and ``ring_mismatch_cpu`` while a target is missed.
+   * - V3
+     - The untracked clock-path spread passes the plan's 0.04 UI trigger for a trained phase, and with doubled wire loads the worst sampling edge at ss lies 0.108 UI from the eye centre.
+     - Misses centring once layout adds wire load
+     - Edge sampler, phase trim and phase loop (not built yet).
+     - Pending rows ``doubled_prbs``, ``doubled_centring`` and ``doubled_wire_centring``.
+   * - V4
+     - The replica's full dummy samplers, demuxes and idle generator made up most of its 998 transistors, a third of every lane and mismatch run, though only the gates on its clock pins and its select drivers set its frequency.
+     - Costs CI time
+     - The replica carries copies of the main ring's clock-pin loads only (``sampler_clock``, five devices each, and ``demux_clock``, four) and copies of the generator's output drivers (``hpsg_drivers``, 16 devices), all the same devices as the loads they copy. The replica has 250 transistors and the lane 1406.
+     - ``make replica-match`` with ``--temp`` at code 460, tt, no mismatch: the main-to-replica ratio moves 0.00002% from 0 to 105 °C with the full dummies and 0.0011% with the clock-pin loads, within 0.01%. The ``ring_mismatch`` bench's rows at every corner.
+   * - V5
+     - The README and datasheet named the CI run of d1f2186 although the final commit's CI ended SIGNOFF PASS, and the cml2cmos fault patch stated its effect at code 669.
+     - Docs that no longer match the design
+     - The README and datasheet take their figures from the CI run named in them. The patch's header states its effect at code 460 from model-bench runs at tt with and without it (clock-path delay 0.510 to 0.788 UI, timing margin 0.237 to -0.049 UI).
+     - Reading of the README, the datasheet and the patch header against that run.
+   * - V6
+     - The mismatch bench scaled every short ring run by the as-drawn ring's settling, while a mismatched seed's own run still drifts.
+     - Small against 0.4%, unproven per seed
+     - The worst seed at each corner runs on in 2 ns windows until its own period changes by less than 0.005% a window (at most ten windows, else the bench fails), and the bench prints ``ring_frequency_settled_pct`` beside ``ring_frequency_scaled_pct``.
+     - The ``ring_mismatch`` bench at every corner.
+   * - V7
+     - With a Python that lacks the packages of ``requirements.txt``, ``make test`` stopped at its first import.
+     - A newcomer cannot run the tests
+     - ``make setup``, a prerequisite of ``make test``, ``make lane`` and the other bench targets, installs missing apt tools and packages as ``.ci/run`` does.
+     - ``make test PYTHON=venv/bin/python`` in a fresh virtual environment installed all seven packages and passed every test.
+   * - P1
+     - Binary-weighted switched loads on a ring-cell node cannot give 0.01 UI steps, because each segment's own net carries 0.15 fF of wire.
+     - Costs centring wherever the trained phase is needed
+     - Equal unit segments grouped 1, 2, 4, 8 and 16 on a dedicated starved cell, or MOS-gate loads in NMOS and PMOS pairs (not built yet).
+     - Pending rows ``doubled_prbs`` and ``doubled_centring``, which hold the trained phase until it is built.
+   * - P2
+     - Nothing on transistors reads the edge path, so swapped inputs on sampler E or a wrong ``ck90`` pass every row.
+     - Costs centring on the part
+     - An ``edge`` bench on transistors and a planted fault in the edge path (not built yet).
+     - Pending rows ``doubled_prbs`` and ``doubled_centring``.
+   * - P3
+     - The timing budget of the long host channel did not add up.
+     - Leaves the long-channel centring row without a budget
+     - One row for half the peak-to-peak spread of the sampling edges, ``ck90`` at 0.01 UI, a margin, and a long-channel CTLE designed for at most 0.12 UI of sampling-edge spread (not built yet).
+     - Pending row ``long_centring`` and the other ``long_*`` rows.
+   * - P4
+     - The lane's CPU target counted the replica's saving but not what the edge path and the second CTLE stage add, nor the transient's own cost.
+     - Costs the CI aim on a small host
+     - The replica keeps only the clock-pin gates (V4), and the transient, the block measurements and the mismatch bench were made cheaper before the new parts are added.
+     - CPU of every bench and of the whole sign-off, printed by CI, and the README's CPU table.
