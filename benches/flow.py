@@ -19,7 +19,7 @@ PLOT_SCRIPT = ROOT / "flow" / "plot.py"
 DESIGN = "rx_logic"
 CORNERS = ("slow", "fast")
 CORNER_LIBRARIES = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
-TOOLS = ("make", "openroad", "yosys", "klayout")
+TOOLS = ("make", "openroad", "yosys")
 PHYSICAL_CELLS = ("Fill cell", "Tap cell", "Endcap cell")
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
 
@@ -105,6 +105,23 @@ def derate_pct(sdc):
     return round(100 * min(min(1 - factor for factor in early), min(factor - 1 for factor in late)), 4)
 
 
+def clock_seconds(text):
+    """Seconds in a [h:]min:sec reading of GNU time."""
+    seconds = 0.0
+    for part in text.split(":"):
+        seconds = 60 * seconds + float(part)
+    return seconds
+
+
+def stage_times(log):
+    """Wall and CPU seconds of one flow stage from the GNU time line that ends its log."""
+    matches = re.findall(r"Elapsed time: ([\d:.]+)\[h:\]min:sec\. CPU time: user ([\d.]+) sys ([\d.]+)", log)
+    if not matches:
+        raise FlowError("the stage log holds no elapsed and CPU time")
+    wall, user, system = matches[-1]
+    return clock_seconds(wall), float(user) + float(system)
+
+
 def worst(values):
     """Worst (smallest) slack over the corners."""
     values = list(values)
@@ -134,10 +151,10 @@ def flow_environment():
     return environment
 
 
-def run_flow(flow_home, config, work, cores, log_path):
-    """Run the stock flow from RTL to the final routed design, printing each stage."""
+def run_flow(flow_home, config, work, cores, log_path, targets):
+    """Run the stock flow up to the given make targets, printing each stage."""
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={config}",
-               f"WORK_HOME={work}", f"NUM_CORES={cores}"]
+               f"WORK_HOME={work}", f"NUM_CORES={cores}", *targets]
     logs = work / "logs" / "asap7" / DESIGN / "base"
     seen = set()
     started = time.monotonic()
@@ -158,6 +175,14 @@ def run_flow(flow_home, config, work, cores, log_path):
     if process.returncode != 0:
         tail = "".join(open(log_path).readlines()[-20:])
         raise FlowError(f"the flow exited {process.returncode}; end of {log_path}:\n{tail}")
+
+
+def report_stages(work):
+    """Print the wall and CPU time of every stage the flow logged."""
+    logs = work / "logs" / "asap7" / DESIGN / "base"
+    for path in sorted(logs.glob("*.log")):
+        wall, cpu = stage_times(path.read_text())
+        print(f"flow: {path.stem} took {wall:.0f} s wall, {cpu:.0f} s CPU", flush=True)
 
 
 def platform_variable(flow_home, config, work, name):
@@ -237,10 +262,14 @@ def main():
             shutil.rmtree(work)
         work.mkdir(parents=True)
         print(f"flow: {CONFIG.relative_to(ROOT)} in {work} on {args.cores} cores", flush=True)
-        run_flow(flow_home, CONFIG, work, args.cores, folder / "flow.log")
+        logs = work / "logs" / "asap7" / DESIGN / "base"
+
+        # Stop at the final report, because no row reads the GDS that KLayout merges after it
+        run_flow(flow_home, CONFIG, work, args.cores, folder / "flow.log", [str(logs / "6_report.log")])
+        report_stages(work)
 
         # Read the route log
-        route_log = work / "logs" / "asap7" / DESIGN / "base" / "5_2_route.log"
+        route_log = logs / "5_2_route.log"
         if not route_log.is_file():
             raise FlowError("the flow left no detailed-route log")
         violations = route_violations(route_log.read_text())
@@ -260,13 +289,18 @@ def main():
             print(f"flow: {corner} setup {setup[corner]:.4f} ns, hold {hold[corner]:.4f} ns", flush=True)
 
         if args.plot:
-            print(f"flow: plot {args.plot}", flush=True)
+            print(f"flow: GDS and plot {args.plot}", flush=True)
+            if shutil.which("klayout") is None:
+                raise FlowError("missing: klayout")
+            run_flow(flow_home, CONFIG, work, args.cores, folder / "gds.log", ["gds"])
             plot(work, args.plot.resolve())
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = sum(usage.ru_utime + usage.ru_stime
+                for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                              resource.getrusage(resource.RUSAGE_CHILDREN)))
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.2f}")
     print(f"utilisation_pct = {utilisation:.1f}")
@@ -278,7 +312,8 @@ def main():
     print(f"hold_slack_ns = {worst(hold.values()):.4f}")
     print(f"derate_pct = {min(derates):g}")
     print(f"flow_wall_s = {time.monotonic() - started:.0f}")
-    print(f"flow_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"flow_cpu_s = {cpu_s:.0f}")
+    print(f"cpu_minutes = {cpu_s / 60:.1f}")
 
 
 if __name__ == "__main__":

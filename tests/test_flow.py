@@ -121,6 +121,22 @@ def test_worst_of_nothing_fails():
         flow.worst([])
 
 
+# Stage times
+
+def test_stage_times_reads_last_time_line():
+    print("stage times: minutes and hours")
+    log = ("Elapsed time: 0:05.14[h:]min:sec. CPU time: user 4.38 sys 0.22 (89%). Peak memory: 101680KB.\n"
+           "Elapsed time: 1:02:03.50[h:]min:sec. CPU time: user 3000.25 sys 12.75 (81%). Peak memory: 4KB.\n")
+    assert flow.stage_times(log) == pytest.approx((3723.5, 3013.0))
+    assert flow.stage_times(log.splitlines()[0]) == pytest.approx((5.14, 4.60))
+
+
+def test_stage_times_without_time_line_fails():
+    print("stage times: missing")
+    with pytest.raises(flow.FlowError):
+        flow.stage_times("[INFO DRT-0198] Complete detail routing.\n")
+
+
 # Area and cells
 
 def test_area_and_cells():
