@@ -11,7 +11,9 @@ python3 benches/flow.py --folder build/flow/run
 make flow
 ```
 
-`make flow` also writes the image below to `doc/plots/routed_logic.png`. The bench works in `orfs/` under its folder (or under `$SIGNOFF_DIR` in sign-off), empties it before each run and never writes into `$FLOW_HOME`. It needs `make`, `openroad`, `yosys`, `klayout` (the flow writes its GDS with it) and `$FLOW_HOME`. It runs the flow's tools on eight threads unless you give `--cores` (or set `NUM_CORES`).
+`make flow` also writes the image below to `doc/plots/routed_logic.png`. The bench works in `orfs/` under its folder (or under `$SIGNOFF_DIR` in sign-off), empties it before each run and never writes into `$FLOW_HOME`. It needs `make`, `openroad`, `yosys` and `$FLOW_HOME`, and `klayout` for the plot. It runs the flow's tools on eight threads unless you give `--cores` (or set `NUM_CORES`).
+
+The flow stops at its final report, which writes `6_final.odb` and the OpenRCX parasitics. No row reads the GDS, so the bench has KLayout merge it only when you ask for the plot (`--plot`). After the flow the bench prints the wall and CPU time of every stage from the stage logs, and at the end `flow_cpu_s` and `cpu_minutes`, the CPU of the flow and both timing sessions with every child process included.
 
 The bench reads each figure from a tool report or log. It exits non-zero when a tool is missing, the flow fails, a report is missing or a figure can't be parsed.
 
@@ -33,9 +35,15 @@ The timing step loads `6_final.odb` with the parasitics that OpenRCX extracted i
 | `CORNERS` | slow fast | Repair sees both extremes (`WC_NLDM_LIB_FILES` and `BC_NLDM_LIB_FILES`) |
 | `ASAP7_USE_VT` | RVT LVT | LVT cells are allowed on the long paths of the `wck` domain |
 | `HOLD_SLACK_MARGIN` | 20 ps | Hold is repaired to 20 ps rather than to zero |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 55%, 0.65 | A first run at 45% used under 30% of M2 and M3 in global routing |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 45%, 0.55 | Room for the repair buffers and the router. Global routing then uses under 30% of M2 and M3 |
+| `DETAILED_ROUTE_ARGS` | `-or_seed 1 -no_pin_access -verbose 1 -drc_report_iter_step 5` | The detailed router uses the pin access that global routing computed, rather than computing it a second time |
+| `SKIP_REPORT_METRICS` | 1 | The stage metric reports feed no row, because the bench times the routed design itself |
 | `ABC_CLOCK_PERIOD_IN_PS` | 1200 | The fastest clock |
 | `OR_SEED` | 1 | The router is the only seeded step |
+
+Note that `DETAILED_ROUTE_ARGS` replaces every argument that the stock script would build, so `DETAILED_ROUTE_END_ITERATION` and the other detailed-route variables have no effect. An iteration limit must be written into `DETAILED_ROUTE_ARGS` (`-droute_end_iter`).
+
+Skipping the metric reports leaves every stage's database unchanged. Up to and including global routing, the stage databases of a run with and without the reports had the same SHA-1 (runs `/work/runs/flow/A` and `/work/runs/flow/C`).
 
 ## Constraints
 
@@ -75,35 +83,62 @@ Every crossing between the three clocks has an exception. A crossing without one
 
 ## Results
 
-The figures below come from one run of `python3 benches/flow.py --folder build/flow/run --cores 2` on two threads, with the settings and constraints as committed. They are from the routed layout, with OpenRCX parasitics extracted by the flow. A second run on eight threads (`--cores 8`, while six ngspice runs shared the machine) routed to the same result: the same violation count after each detailed-route iteration (1952, 191, 97, 1, 1, 0), the same cell count and area, and the same four slacks to the last printed digit. It took 2273 s wall and 5514 s CPU, with detailed routing at 22 min wall.
+The figures below come from run C, `python3 benches/flow.py --folder /work/runs/flow/C/run --cores 1` on one thread, with the settings and constraints as committed, while other simulations kept the machine's load near 9 on 8 cores. They are from the routed layout, with OpenRCX parasitics extracted by the flow.
 
 | Figure | Slow | Fast | Worst | Row |
 |---|---|---|---|---|
 | Detailed-route violations | | | 0 | `flow_violations`, at most 0 |
-| Worst setup slack | 0.0261 ns | 0.5818 ns | 0.0261 ns | `flow_setup`, at least 0 |
-| Worst hold slack | 0.0505 ns | 0.0211 ns | 0.0211 ns | `flow_hold`, at least 0 |
+| Worst setup slack | 0.0370 ns | 0.5823 ns | 0.0370 ns | `flow_setup`, at least 0 |
+| Worst hold slack | 0.0510 ns | 0.0204 ns | 0.0204 ns | `flow_hold`, at least 0 |
 | Derate applied | 5% | 5% | 5% | `flow_derate`, at least 5 |
 
 | Figure | Value |
 |---|---|
-| Cells, without fill and tap cells | 10064, of which 1085 LVT |
-| Flip-flops | 1153 |
-| Cell area | 1255 µm², 63% of the core |
-| Run time | 2488 s wall, 4434 s CPU |
-| Detailed routing | 27 min wall, 51 min CPU, 4.1 GB peak |
+| Cells, without fill and tap cells | 10074 |
+| Cell area | 1257 µm², 51% of the core |
+| Detailed-route violations after each pass | 1872, 161, 39, 0 |
+| Run time | 4499 s wall, 73.1 CPU minutes |
 
-The worst setup path runs in the burst detector from `detector.search_from[2]` to `detector.last_run[4]` at the slow corner, through the preamble search and the run-length count. The worst hold path is a synchroniser's second stage in `frequency_loop` at the fast corner. Every other path of the `wck` domain has more slack.
+Against the earlier settings (55% and 0.65, run on two threads in the CI run of 13a709f), the floorplan moved these printed figures: worst setup slack from 0.0261 to 0.0370 ns, worst hold slack from 0.0211 to 0.0204 ns, cells from 10064 to 10074, cell area from 1255 to 1257 µm² and utilisation from 63% to 51%. The violation count and the derate did not move. The worst setup path is still in the burst detector at the slow corner and the worst hold path at the fast corner.
 
-Detailed routing takes most of the run time. Its first iteration leaves 1952 violations on this design, and five more iterations clear them.
+## Run time
+
+The table gives the CPU of each stage of run C as the bench prints it. Every OpenROAD stage spends about 20 CPU seconds reading the slow and fast Liberty files of both threshold voltages before it starts, which is most of the cost of the short stages.
+
+| Stage | Wall (s) | CPU (s) |
+|---|---|---|
+| Synthesis (`1_1` to `1_synth`) | 76 | 67 |
+| Floorplan, tap cells and power grid (`2_1` to `2_4`) | 123 | 118 |
+| Placement (`3_1` to `3_5`) | 197 | 191 |
+| Clock-tree synthesis | 93 | 91 |
+| Pin access, global routing and repair | 690 | 677 |
+| Detailed routing | 3127 | 3059 |
+| Fill cells, final report and OpenRCX | 105 | 105 |
+| Timing at slow and fast, and the bench itself | 88 | 77 |
+| Whole bench | 4499 | 4385 |
+
+The trial runs behind these settings all ran under `/work/runs/flow/` on one thread each.
+
+| Run | Settings | What ran |
+|---|---|---|
+| A | 45%, 0.55, stock detailed route, metric reports on | Synthesis to global routing, stopped in the second pin access |
+| A2 | Global route of run A, `-no_pin_access` | Detailed routing, stopped in pass 1 |
+| B, B2 | 40%, 0.50, as A and A2 | B to global routing, B2 stopped at 30% of pass 0 |
+| C | As committed | The whole bench |
+| F | As committed, with the layout fault | The whole bench |
+
+The stock flow computes pin access twice, once before global routing and again at the start of detailed routing. In run C, pin access before global routing took 446 s of wall time on one thread, and detailed routing now starts from it (`-no_pin_access`). The stage metric reports were skipped as well. Between runs A and C, which differ only in the metric reports, synthesis to clock-tree synthesis fell from 601 to 488 CPU seconds and global routing from 756 to 677.
+
+The first two detailed-route passes set the cost of the flow. On this design the first pass leaves about 1900 violations whether the core is 45% or 55% used, so a lower density does not shorten detailed routing (see the failure note "Flow: lower density for fewer detailed-route passes"). In run C the first pass cost 20.3 CPU minutes and the second 22.6, and detailed routing as a whole 51 CPU minutes on one thread, about what it cost at 55% with its pin access included. The bench as a whole came to 73.1 CPU minutes against 79 before, which is far from the 20 aimed at (failure note "Flow: 20 CPU minutes not reached").
 
 ## Routed logic
 
 ![Routed logic](plots/routed_logic.png)
 
-The image shows the routing metals M2 to M7 of the final GDS from the run above, without the cells' own layers. `make flow` writes it with `flow/plot.py` in KLayout.
+The image shows the routing metals M2 to M7 of the final GDS from run C, without the cells' own layers. It was written with `make gds` in that run's work folder and `flow/plot.py` in KLayout, as `make flow` does.
 
 ## Layout fault
 
-`tests/faults/layout_route_iterations.patch` is a deliberate test bug. It adds `DETAILED_ROUTE_END_ITERATION = 1` to `flow/config.mk`, a setting that shortens trial runs. The detailed router then stops after its iterations 0 and 1 and leaves their violations in the layout. Sign-off plants it in a copy of the project and expects the `flow_violations` row to fail.
+`tests/faults/layout_route_iterations.patch` is a deliberate test bug. It adds `-droute_end_iter 1` to `DETAILED_ROUTE_ARGS` in `flow/config.mk`, a setting that shortens trial runs. The detailed router then stops after its passes 0 and 1 and leaves their violations in the layout. Sign-off plants it in a copy of the project and expects the `flow_violations` row to fail.
 
-The patch was applied with `patch -p1` to a clone of the project and `signoff sim signoff/lane.toml flow` was run there on two cores. The bench completed and printed `route_violations = 191` against the row's 0, so `flow_violations` was missed. The other three rows were met (setup 0.0268 ns, hold 0.0211 ns, derate 5%). That run took 2190 s wall and 3889 s CPU.
+@FAULT@
