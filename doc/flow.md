@@ -99,7 +99,7 @@ The figures below come from run C, `python3 benches/flow.py --folder /work/runs/
 | Detailed-route violations after each pass | 1872, 161, 39, 0 |
 | Run time | 4499 s wall, 73.1 CPU minutes |
 
-Against the earlier settings (55% and 0.65, run on two threads in the CI run of 13a709f), the floorplan moved these printed figures: worst setup slack from 0.0261 to 0.0370 ns, worst hold slack from 0.0211 to 0.0204 ns, cells from 10064 to 10074, cell area from 1255 to 1257 µm² and utilisation from 63% to 51%. The violation count and the derate did not move. The worst setup path is still in the burst detector at the slow corner and the worst hold path at the fast corner.
+Against the earlier settings (55% and 0.65, run on two threads in the CI run of 13a709f), the floorplan moved these printed figures: worst setup slack from 0.0261 to 0.0370 ns, worst hold slack from 0.0211 to 0.0204 ns, cells from 10064 to 10074, cell area from 1255 to 1257 µm² and utilisation from 63% to 51%. The violation count and the derate did not move. The worst setup path still runs in the burst detector at the slow corner, now from `detector.search_from[2]` to `detector.last_run[0]`, and the worst hold path is still a synchroniser's second stage in `frequency_loop` at the fast corner.
 
 ## Run time
 
@@ -141,4 +141,4 @@ The image shows the routing metals M2 to M7 of the final GDS from run C, without
 
 `tests/faults/layout_route_iterations.patch` is a deliberate test bug. It adds `-droute_end_iter 1` to `DETAILED_ROUTE_ARGS` in `flow/config.mk`, a setting that shortens trial runs. The detailed router then stops after its passes 0 and 1 and leaves their violations in the layout. Sign-off plants it in a copy of the project and expects the `flow_violations` row to fail.
 
-@FAULT@
+The patch was applied with `patch -p1` to a copy of the project, and `python3 benches/flow.py --folder /work/runs/flow/F/run --cores 1` was run there on one thread (run F). The bench completed and printed `route_violations = 161` against the row's 0, so `flow_violations` was missed. The other three rows were met (setup 0.0356 ns, hold 0.0204 ns, derate 5%). Run F took 3992 s wall and 64.7 CPU minutes, against 3889 CPU seconds (64.8 minutes) for the fault under the earlier settings. The fault is no cheaper, because the two passes it keeps are the expensive ones, and a cap at pass 0 alone was not tried.

@@ -17,3 +17,7 @@ Three costs remain that the settings of the stock flow do not reach:
 - Every OpenROAD stage reads the slow and fast Liberty files of both threshold voltages, about 20 CPU seconds each time, over fifteen stages.
 
 The violations of the first pass are local to the cells, since global routing uses under 30% of M2 and M3. Their kind was not read from a DRC report, and that is where the next saving should be looked for.
+
+## Layout fault
+
+The fault caps detailed routing after pass 1 and is caught by `flow_violations` with 161 violations (run F). Because passes 0 and 1 are the expensive ones, it cost 64.7 CPU minutes, no less than the earlier fault, so it is not yet the fraction of the flow that was aimed at.
