@@ -30,7 +30,7 @@ DECISION_DELAY = 100e-12
 WORD_READ_DELAY = 300e-12
 # Maximum steps of 3 ps and 4 ps stop with a time step too small at iref_src within 2.3 ns.
 MAX_STEP = "2p"
-CORES = 3
+CORES = 2
 
 
 FRONT_INSTANCES = [
@@ -514,8 +514,11 @@ def main():
     print(f"lane: transient to {stop * 1e9:.2f} ns", flush=True)
     body, analysis = lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap)
     guess = lane_guess(state, front_point(header, cells, code, folder, driver_lines(schedule)))
+    before = cpu_minutes()
     spice.run(body + initial_lines(guess) + analysis, folder, "lane")
-    print(f"lane: transient done after {cpu_minutes():.1f} CPU minutes", flush=True)
+    transient_cpu = cpu_minutes() - before
+    print(f"lane: transient done after {cpu_minutes():.1f} CPU minutes, {transient_cpu:.1f} of them "
+          "in the transient", flush=True)
 
     # Measure the transistor lane
     vectors = lane_vectors()
@@ -557,14 +560,23 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"lane_cpu_minutes = {cpu_minutes():.3g}")
+    total_cpu = cpu_minutes()
+    print(f"transient_cpu_minutes = {transient_cpu:.3g}")
+    print(f"cpu_minutes = {total_cpu:.3g}")
+    print(f"lane_cpu_minutes = {total_cpu:.3g}")
     if failures:
         sys.exit("lane: " + "; ".join(failures))
 
 
 def schedule_tail():
-    """Time after the last bit for it to cross the channel and reach the words."""
-    return 1.5 * WORD_PERIOD + 1.5e-9
+    """Time after the last bit for it to cross the channel and reach the words.
+
+    In the worst word phase the last bit is the first of its word, so it is read one
+    pad-to-word latency (17.7 UI at most) and the read delay after it reaches the pads,
+    5.8 UI after it leaves the driver, about 3.1 ns after the end of the burst. The tail
+    gives a word and 1.5 ns, which leaves about 0.4 ns in that phase.
+    """
+    return WORD_PERIOD + 1.5e-9
 
 
 if __name__ == "__main__":

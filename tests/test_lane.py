@@ -48,6 +48,17 @@ def test_cpu_minutes_grow_with_work():
     assert lane.cpu_minutes() > before
 
 
+def test_cpu_minutes_count_a_finished_child():
+    import subprocess
+    import sys
+
+    before = lane.cpu_minutes()
+    burn = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.6:\n    pass\n"
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    spent = lane.cpu_minutes() - before
+    assert 0.5 / 60 < spent < 3.0 / 60
+
+
 UI = lane.UI
 
 
@@ -155,3 +166,10 @@ def test_gap_period_refuses_a_single_burst():
     edges, crossings, starts, slices = gap_case((250e-12, 250e-12))
     with pytest.raises(RuntimeError):
         lane.gap_period(edges, crossings, starts, slices[:1])
+
+
+def test_tail_covers_the_last_bit_in_the_worst_word_phase():
+    # channel 5.8 UI, pad-to-word latency 17.7 UI, bit start to burst end 1 UI
+    worst_read = (5.8 + 17.7 - 1) * UI + lane.WORD_READ_DELAY
+    assert lane.schedule_tail() > worst_read + 0.25e-9
+    assert lane.schedule_tail() == pytest.approx(3.5e-9, rel=1e-9)
