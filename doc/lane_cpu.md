@@ -71,17 +71,17 @@ The other levers are small at tt:
 
 ## Changes and their effect
 
-Two changes cut the transient. The tail is one word shorter by half (from 4.5 ns to 3.5 ns), which leaves every waveform up to the new stop time exactly as it was, because ngspice's time steps do not depend on the stop time before the last point. The replica carries only the main ring's clock-pin loads and the generator's select drivers, which takes the lane from 2154 to 1406 transistors.
+Two changes cut the transient. The tail is half a word shorter (3.5 ns in place of 4.5 ns), which leaves every waveform up to the new stop time exactly as it was, because ngspice's time steps do not depend on the stop time before the last point. The replica carries only the main ring's clock-pin loads and the generator's select drivers, which takes the lane from 2154 to 1406 transistors.
 
 | Run | Transistors | Stop | Transient CPU | Bench CPU |
 |---|---|---|---|---|
-| Present lane, `--code 460` at tt | 2154 | 23.56 ns | about 22.0 min | 22.2 min |
+| Present lane, `--code 460` at tt | 2154 | 23.56 ns | not printed | 22.2 min |
 | Tail cut, `--code 460` at tt | 2154 | 22.56 ns | 21.2 min | 21.5 min |
 | Tail cut and clock-pin replica, `signoff sim` at tt | 1406 | 22.56 ns | 14.5 min | 24.5 min |
 | Tail cut and clock-pin replica, `signoff sim` at ss | 1406 | 22.56 ns | 12.4 min | 20.7 min |
 | Tail cut and clock-pin replica, `signoff sim` at ff | 1406 | 22.56 ns | 13.0 min | 22.7 min |
 
-Every run was made while other jobs loaded the machine (load average 8 to 11 on 8 cores). The bench CPU of the `signoff sim` runs includes the block measurements (9.2 min at tt, 7.5 min at ss, 9.0 min at ff) and the bring-up.
+Every run was made while other jobs loaded the machine (load average 6 to 11 on 8 cores). The bench CPU of the `signoff sim` runs includes the block measurements (9.2 min at tt, 7.5 min at ss, 9.0 min at ff) and the bring-up.
 
 The figures of the transistor lane (schematic) before and after:
 
