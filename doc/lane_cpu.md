@@ -77,11 +77,11 @@ Two changes cut the transient. The tail is half a word shorter (3.5 ns in place 
 |---|---|---|---|---|
 | Present lane, `--code 460` at tt | 2154 | 23.56 ns | not printed | 22.2 min |
 | Tail cut, `--code 460` at tt | 2154 | 22.56 ns | 21.2 min | 21.5 min |
-| Tail cut and clock-pin replica, `signoff sim` at tt | 1406 | 22.56 ns | 14.5 min | 24.5 min |
+| Tail cut and clock-pin replica, `signoff sim` at tt | 1406 | 22.56 ns | 13.1 min | 22.0 min |
 | Tail cut and clock-pin replica, `signoff sim` at ss | 1406 | 22.56 ns | 12.4 min | 20.7 min |
 | Tail cut and clock-pin replica, `signoff sim` at ff | 1406 | 22.56 ns | 13.0 min | 22.7 min |
 
-Every run was made while other jobs loaded the machine (load average 6 to 11 on 8 cores). The bench CPU of the `signoff sim` runs includes the block measurements (9.2 min at tt, 7.5 min at ss, 9.0 min at ff) and the bring-up.
+Every run was made while other jobs loaded the machine (load average 6 to 11 on 8 cores, and 1 to 4 for the run at tt). An earlier `signoff sim` run at tt under a load of 9 to 10 took 14.5 minutes for the transient and 24.5 for the bench, with the same figures. The bench CPU of the `signoff sim` runs includes the block measurements (8.2 min at tt, 7.5 min at ss, 9.0 min at ff) and the bring-up.
 
 The figures of the transistor lane (schematic) before and after:
 
@@ -94,7 +94,7 @@ The figures of the transistor lane (schematic) before and after:
 | Worst sampling edge from the eye centre | 0.034 UI | 0.034 UI | 0.054 UI | 0.054 UI | 0.047 UI | 0.047 UI |
 | Sampling margin, transistors and model | 0.436, 0.446 UI | 0.436, 0.446 UI | 0.414, 0.419 UI | 0.414, 0.419 UI | 0.431, 0.423 UI | 0.431, 0.423 UI |
 | Model against transistors, eye height and margin | 0.6%, 2.2% | 0.6%, 2.2% | 0.1%, 1.2% | 0.1%, 1.2% | 0.4%, 1.8% | 0.3%, 1.8% |
-| AMI model against transistors, eye height | 0.89% | not run | 3.66% | 3.66% | 0.30% | 0.27% |
+| AMI model against transistors, eye height | 0.89% | 0.88% | 3.66% | 3.66% | 0.30% | 0.27% |
 | Energy | 0.303 pJ/bit | 0.300 pJ/bit | 0.268 pJ/bit | 0.265 pJ/bit | 0.350 pJ/bit | 0.346 pJ/bit |
 | Crossing spread at the cml2cmos output | 0.077 UI | 0.077 UI | 0.078 UI | 0.078 UI | 0.065 UI | 0.065 UI |
 | Clock-path delay, mean and spread | 0.495, 0.087 UI | 0.495, 0.088 UI | 0.470, 0.082 UI | 0.470, 0.082 UI | 0.514, 0.110 UI | 0.514, 0.111 UI |
@@ -112,10 +112,8 @@ The tail cut moves no figure at any of the six digits that the bench prints (tt,
 | Clock-path spread | ff | 0.110 UI | 0.111 UI |
 | Main ring in the gap | ff | 3.9939 GHz | 3.9940 GHz |
 | Model against transistors, eye height | ff | 0.4% | 0.3% |
-| AMI model against transistors, eye height | ff | 0.30% | 0.27% |
+| AMI model against transistors, eye height | tt, ff | 0.89%, 0.30% | 0.88%, 0.27% |
 
-The energy falls by about 1% at every corner because the replica's dummy samplers and demuxes, whose clocked nodes switched every cycle, are no longer there. The replica shares `vbn` and `vbp` with the main ring, and a lighter replica is the likely cause of the moves of the clock-path spread (0.03 ps at tt) and of the gap frequency, each in its last printed digit. The agreements at ff move in their last printed digit with the transistor eye (275.1 mV after).
+The energy falls by about 1% at every corner because the replica's dummy samplers and demuxes, whose clocked nodes switched every cycle, are no longer there. The replica shares `vbn` and `vbp` with the main ring, and a lighter replica is the likely cause of the moves of the clock-path spread (0.03 ps at tt) and of the gap frequency, each in its last printed digit. The agreements move in their last printed digit with the transistor eye.
 
-The AMI figure at tt was not measured after the change, because the AMI library had not been built in that run's tree, so the bench stopped after printing every other figure.
-
-The transient stays above the 8 CPU minutes a corner aimed at. With every time point at the 2 ps step and 3.9 Newton iterations a point, the lane's 1406 transistors cost about 0.6 CPU seconds each for the run, so the aim needs about 800 transistors or a cheaper device evaluation.
+The transient stays above the 8 CPU minutes a corner aimed at. With every time point at the 2 ps step and 3.9 Newton iterations a point, the lane's 1406 transistors cost about 0.55 CPU seconds each for the run, so the aim needs about 800 transistors or a cheaper device evaluation.
