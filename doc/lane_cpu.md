@@ -116,4 +116,4 @@ The tail cut moves no figure at any of the six digits that the bench prints (tt,
 
 The energy falls by about 1% at every corner because the replica's dummy samplers and demuxes, whose clocked nodes switched every cycle, are no longer there. The replica shares `vbn` and `vbp` with the main ring, and a lighter replica is the likely cause of the moves of the clock-path spread (0.03 ps at tt) and of the gap frequency, each in its last printed digit. The agreements move in their last printed digit with the transistor eye.
 
-The transient stays above the 8 CPU minutes a corner aimed at. With every time point at the 2 ps step and 3.9 Newton iterations a point, the lane's 1406 transistors cost about 0.55 CPU seconds each for the run, so the aim needs about 800 transistors or a cheaper device evaluation.
+The transient stays above the 8 CPU minutes a corner aimed at. With every time point at the 2 ps step and 3.9 Newton iterations a point, the lane's 1406 transistors cost about 0.55 CPU seconds each for the run, so the aim needs about 850 transistors or a cheaper device evaluation.
