@@ -143,6 +143,23 @@ def main_at_reset(clock_wire_cap=CLOCK_WIRE_CAP):
     ]) + "\n"
 
 
+def main_side_nodes(state):
+    """The main clock path's nodes of the reset state, named as in a lane instance xlane."""
+    nodes = {}
+    for node, value in state.items():
+        if node == "main_div":
+            nodes["wck"] = value
+        elif node.startswith("xmain."):
+            inner = node[len("xmain."):]
+            if inner == "divb":
+                nodes["xlane.wckb"] = value
+            elif re.fullmatch(r"q[ab]\d", inner):
+                nodes[inner] = value
+            else:
+                nodes["xlane." + inner] = value
+    return nodes
+
+
 def replica_nodes(state):
     """The reset state without the main clock path."""
     return {node: value for node, value in state.items()

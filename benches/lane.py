@@ -4,7 +4,6 @@
 import argparse
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -18,6 +17,7 @@ from benches.blocks import (BIAS_INSTANCES, CLOCK_WIRE_CAP, TARGET_FREQUENCY, bi
                             clock_wires, initial_lines, reset_state)
 from model import link  # noqa: E402
 from sim import measure, spice, stimulus  # noqa: E402
+from sim.cpu_time import process_minutes as cpu_minutes  # noqa: E402
 
 UI = 125e-12
 WORD_PERIOD = 16 * UI
@@ -74,16 +74,7 @@ def lane_guess(replica, front):
             guess["xlane." + node] = value
         elif node == "div":
             guess["rep_div"] = value
-        elif node == "main_div":
-            guess["wck"] = value
-        elif node.startswith("xmain."):
-            inner = node[len("xmain."):]
-            if inner == "divb":
-                guess["xlane.wckb"] = value
-            elif inner.startswith(("qa", "qb")) and "." not in inner:
-                guess[inner] = value
-            else:
-                guess["xlane." + inner] = value
+    guess.update(benches.blocks.main_side_nodes(replica))
     return guess
 
 
@@ -421,14 +412,6 @@ def ami_comparison(header, cells, code, blocks, corner, t, pad, schedule, detail
                   "ring_frequency_error": frequency_error}
     return ami_figures(t, pad, schedule, details, parameters)
 
-
-def cpu_minutes():
-    """CPU time of this process and of every child it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
 
 
 def code_from_bringup(header, cells, vdd, folder, clock_wire_cap=CLOCK_WIRE_CAP):

@@ -4,7 +4,6 @@
 import argparse
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -13,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sim import measure as waves, spice, stimulus  # noqa: E402
+from sim.cpu_time import process_minutes as cpu_minutes  # noqa: E402
 from benches.blocks import SEED_COUNT, Runner, front_schedule_run, measure  # noqa: E402
 from model import link  # noqa: E402
 
@@ -86,14 +86,6 @@ def lane_check(blocks, header, cells, folder):
     figures["cpu_lane_check_s"] = runner.cpu["lane_check"]
     return figures
 
-
-def cpu_minutes():
-    """CPU time of this process and of every child it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
 
 
 def main():

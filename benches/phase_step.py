@@ -14,7 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import lane  # noqa: E402
+from benches import blocks, lane  # noqa: E402
 from benches.blocks import BIAS_INSTANCES, Runner, bias_lines, initial_lines, reset_state  # noqa: E402
 from sim import measure, spice, stimulus  # noqa: E402
 
@@ -152,18 +152,7 @@ def idle_names(values):
 
 def start_guess(replica, idle):
     """The main clock path's reset state on the reduced lane, then the idle bias and cml2cmos."""
-    guess = {}
-    for node, value in replica.items():
-        if node == "main_div":
-            guess["wck"] = value
-        elif node.startswith("xmain."):
-            inner = node[len("xmain."):]
-            if inner == "divb":
-                guess["xlane.wckb"] = value
-            elif re.fullmatch(r"q[ab]\d", inner):
-                guess[inner] = value
-            else:
-                guess["xlane." + inner] = value
+    guess = blocks.main_side_nodes(replica)
     guess.update(idle)
     return guess
 

@@ -4,7 +4,6 @@
 import argparse
 import pathlib
 import re
-import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -13,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from benches import lane  # noqa: E402
 from benches.blocks import bias_lines, initial_lines, reset_state  # noqa: E402
 from sim import measure, spice  # noqa: E402
+from sim.cpu_time import process_minutes as cpu_minutes  # noqa: E402
 
 STOP = 10e-9
 SETTLE = 2e-9
@@ -59,14 +59,6 @@ def at_temperature(header, temp):
         raise ValueError("the header must hold exactly one .temp card")
     return card.sub(f".temp {temp:g}", header)
 
-
-def cpu_minutes():
-    """CPU time of this script and its ngspice runs so far."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
 
 
 def mean_period(t, v, vdd):
