@@ -190,7 +190,7 @@ On a fresh machine, `make test` and `make lane` set the project up before they r
 | `make ami-views` | Reruns the CTLE impulse and clock-path runs at tt, ss and ff and writes `views/majolica_lock_rx_ctle.hpp` and `views/majolica_lock_rx.ami` |
 | `make ibis` | Reruns the pad, termination and CTLE input sweeps at tt, ss and ff and writes `views/majolica_lock_rx.ibs` |
 
-CI (`.ci/run`) runs `make test` and then `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, which CI prints.
+CI (`.ci/run`) runs `make test` and then `signoff run -j N signoff/lane.toml` with N twice the machine's cores, so that the flow, the longest run and the last in the limits' order, starts with the first benches. `signoff` is the project's sign-off tool, and the project needs it: only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, which CI prints. After the sign-off CI prints the CPU minutes of every bench run at every corner, faults included, from the `cpu_minutes` line that each run prints (`sim/cpu_table.py`), then the whole sign-off's CPU minutes and its wall time.
 
 The lane takes its DAC code from the logic. The `lane` bench measures the replica's frequency at a few codes on transistors, and the RTL of `rtl/`, run in Icarus with both rings modelled from that curve, finds the code by its own bring-up. The transistor lane then runs at that code.
 
