@@ -6,6 +6,8 @@ import pathlib
 import re
 import sys
 
+# Decks log to run.log, command benches to command.log
+LOG_NAMES = ("run.log", "command.log")
 FIGURE = re.compile(r"^\s*cpu_minutes\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 CORNERS = ("tt", "ss", "ff")
 
@@ -45,7 +47,8 @@ def collect(folder):
     if not (folder / "spec").is_dir():
         raise FileNotFoundError(f"{folder} holds no spec folder of a sign-off run")
     rows = []
-    for log in sorted(folder.rglob("run.log")):
+    logs = sorted(path for name in LOG_NAMES for path in folder.rglob(name))
+    for log in logs:
         label = run_label(log.relative_to(folder))
         if label is None:
             continue
@@ -58,7 +61,7 @@ def collect(folder):
 def table(rows):
     lines = ["| Part | Bench | Corner | CPU minutes |", "|---|---|---|---|"]
     for part, bench, corner, minutes, log in rows:
-        shown = f"{minutes:.2f}" if minutes is not None else f"not printed ({log})"
+        shown = f"{minutes:.3g}" if minutes is not None else f"not printed ({log})"
         lines.append(f"| {part} | {bench} | {corner} | {shown} |")
     return lines
 

@@ -12,14 +12,15 @@ sys.path.insert(0, str(ROOT))
 from sim import cpu_table  # noqa: E402
 
 
-def write_log(folder, relative, text):
-    path = folder / relative / "run.log"
+def write_log(folder, relative, text, name="run.log"):
+    path = folder / relative / name
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 
 
 def signoff_folder(tmp_path):
-    write_log(tmp_path, "spec/lane/tt", "lane: start\ncpu_minutes = 3.0\nlane: more\ncpu_minutes = 12.5\n")
+    write_log(tmp_path, "spec/lane/tt", "lane: start\ncpu_minutes = 3.0\nlane: more\ncpu_minutes = 12.5\n",
+              "command.log")
     write_log(tmp_path, "spec/lane/ss", "cpu_minutes = 7.25\n")
     write_log(tmp_path, "spec/logic", "logic: 22 cases\ncpu_minutes = 1.5\n")
     write_log(tmp_path, "spec/channel/ff", "loss_4ghz_db = 8.0\n")
@@ -57,7 +58,7 @@ def test_totals_by_part_and_missing_figures(tmp_path):
 def test_table_names_a_run_without_figure(tmp_path):
     lines = cpu_table.table(cpu_table.collect(signoff_folder(tmp_path)))
     assert any("| spec | channel | ff | not printed" in line for line in lines)
-    assert "| spec | lane | tt | 12.50 |" in lines
+    assert "| spec | lane | tt | 12.5 |" in lines
 
 
 def test_folder_without_runs_fails(tmp_path):
