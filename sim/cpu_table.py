@@ -29,9 +29,11 @@ def run_label(relative):
     if len(parts) < 2 or parts[0] not in ("spec", "faults"):
         return None
     if parts[0] == "faults":
+        # A fault's rerun sits in faults/NAME/run/spec/BENCH/CORNER
         part, rest = f"fault {parts[1]}", parts[2:]
-        if rest[:1] == ("spec",):
-            rest = rest[1:]
+        for folder in ("run", "spec"):
+            if rest[:1] == (folder,):
+                rest = rest[1:]
     else:
         part, rest = "spec", parts[1:]
     if not rest:

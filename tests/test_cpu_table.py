@@ -24,7 +24,7 @@ def signoff_folder(tmp_path):
     write_log(tmp_path, "spec/lane/ss", "cpu_minutes = 7.25\n")
     write_log(tmp_path, "spec/logic", "logic: 22 cases\ncpu_minutes = 1.5\n")
     write_log(tmp_path, "spec/channel/ff", "loss_4ghz_db = 8.0\n")
-    write_log(tmp_path, "faults/circuit_ctle/spec/ctle/ss", "cpu_minutes = 0.01\n")
+    write_log(tmp_path, "faults/circuit_ctle/run/spec/ctle/ss", "cpu_minutes = 0.01\n")
     return tmp_path
 
 
@@ -44,6 +44,7 @@ def test_labels_of_spec_and_fault_runs():
     assert cpu_table.run_label(pathlib.Path("spec/lane/ss/run.log")) == ("spec", "lane", "ss")
     assert cpu_table.run_label(pathlib.Path("spec/flow/run.log")) == ("spec", "flow", "-")
     assert cpu_table.run_label(pathlib.Path("faults/f1/spec/model/ff/run.log")) == ("fault f1", "model", "ff")
+    assert cpu_table.run_label(pathlib.Path("faults/f2/run/spec/flow/tt/command.log")) == ("fault f2", "flow", "tt")
     assert cpu_table.run_label(pathlib.Path("other/lane/tt/run.log")) is None
 
 
