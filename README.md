@@ -45,7 +45,7 @@ The replica is a second `mo` and `clkbuf` with its own `div8` where the word div
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit d1f2186 (`.ci/run` on a clean clone, `make test` and then `signoff run signoff/lane.toml`, with every bench sharing the 8 cores), which ended SIGNOFF OPEN. `.ci/run` reruns every bench, prints its own figures and ends with its wall time. The datasheet (`doc/datasheet.md`) gives the same figures with the plots of that run.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 3ef6f4a (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores), which ended SIGNOFF OPEN with every built row met and only the long host channel's and the doubled-wire lane's rows open, both on `signoff/pending` as not built. The commits after it change documents and the CPU table that CI prints after the sign-off. `.ci/run` reruns every bench, prints its own figures and ends with its wall time. The datasheet (`doc/datasheet.md`) gives the same figures with the plots of that run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -60,18 +60,19 @@ Every transistor figure below is from the schematic in ngspice (transistors, wit
 | Worst sampling edge from its burst's eye centre | 0.034 UI | 0.054 UI | 0.047 UI | at most 0.1 UI | `lane` bench |
 | Sampling margin, transistors | 0.436 UI | 0.414 UI | 0.431 UI | | `lane` bench |
 | Sampling margin, model | 0.446 UI | 0.419 UI | 0.423 UI | | `lane` bench |
-| Model against transistors, eye height | 0.6% | 0.1% | 0.4% | at most 20% | `lane` bench |
+| Model against transistors, eye height | 0.6% | 0.1% | 0.3% | at most 20% | `lane` bench |
 | Model against transistors, sampling margin | 2.2% | 1.2% | 1.8% | at most 20% | `lane` bench |
-| AMI model against transistors, eye height | 0.89% | 3.66% | 0.30% | at most 20% | `lane` bench at tt (`signoff sim`); ss and ff from the recorded lane waves of the CI run above through the same functions (`doc/ami.md`) |
+| AMI model against transistors, eye height | 0.88% | 3.66% | 0.27% | at most 20% | `lane` bench |
 | Timing margin after 24 identical bits, estimated 1e-12 | 0.237 UI | 0.210 UI | 0.223 UI | at least 0.04 UI | `model` bench |
-| Energy, both rings and every clock buffer | 0.303 pJ/bit | 0.268 pJ/bit | 0.350 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench |
+| Energy, both rings and every clock buffer | 0.300 pJ/bit | 0.265 pJ/bit | 0.346 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench |
 | Crossing spread at the cml2cmos output | 0.077 UI pp | 0.078 UI pp | 0.065 UI pp | 0.1 UI pp at ss (budget) | `lane` bench |
-| Clock-path delay, crossing to sampling edge, mean and spread | 0.495, 0.087 UI | 0.470, 0.082 UI | 0.514, 0.110 UI | | `lane` bench |
-| Main ring free-running in the gap between bursts | 3.9937 GHz | 3.9959 GHz | 3.9939 GHz | | `lane` bench |
+| Clock-path delay, crossing to sampling edge, mean and spread | 0.495, 0.088 UI | 0.470, 0.082 UI | 0.514, 0.111 UI | | `lane` bench |
+| Main ring free-running in the gap between bursts | 3.9937 GHz | 3.9959 GHz | 3.9940 GHz | | `lane` bench |
 | Pad-to-word latency, worst | 17.6 UI | 17.7 UI | 17.6 UI | | `lane` bench |
 | IBIS C_comp at 4 GHz, each pad, and differential termination | 208.2 fF, 100 Ω | 238.1 fF, 115 Ω | 177.7 fF, 85 Ω | | `make ibis` (`doc/ibis.md`) |
-| Main ring's worst error from 4 GHz at the code found, 16 seeds | 0.028% | 0.043% | 0.031% | at most 0.4% | `ring_mismatch` bench |
-| Main ring against replica at one code, sigma and worst of 16 seeds | 2.47%, 6.50% | 1.72%, 4.33% | 3.16%, 8.13% | | `ring_mismatch` bench |
+| Main ring's worst error from 4 GHz at the code found, 16 seeds | 0.030% | 0.043% | 0.040% | at most 0.4% | `ring_mismatch` bench |
+| The same seed run on until its own period settles | 0.036% | 0.036% | 0.079% | | `ring_mismatch` bench |
+| Main ring against replica at one code, sigma and worst of 16 seeds | 2.48%, 6.47% | 1.71%, 4.29% | 3.17%, 8.12% | | `ring_mismatch` bench |
 | Largest DAC step over every code and seed, in ring frequency | 0.074% | 0.084% | 0.075% | at most 0.1% (project) | `ring_mismatch` bench, DC sweep |
 | Backward DAC steps over every code and seed | 0 | 0 | 0 | 0 (project) | `ring_mismatch` bench, DC sweep |
 | Codes between the code found and the nearer end, worst seed | 366 | 341 | 249 | at least 64 (project) | `ring_mismatch` bench |
@@ -80,7 +81,7 @@ Every transistor figure below is from the schematic in ngspice (transistors, wit
 | cml2cmos offset, sigma and worst of 16 seeds | 5.1, 10.6 mV | 5.1, 10.7 mV | 5.1, 10.8 mV | 2 mV sigma (design target) | `ring_mismatch` bench |
 | Logic bench | 22 cases, 0 failures, 2 calibration failures flagged | | | no failure | `logic` bench (model, RTL in Icarus) |
 | Reset test | 0 unknown of 1088 output bits | | | none | `reset` bench (RTL in Icarus) |
-| Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | 0, 0.026 ns, 0.021 ns, 5% | | | none, 0 ns, 0 ns, at least 5% | `flow` bench run alone on two threads, and again on eight with the same figures (routed layout, OpenRCX parasitics, `doc/flow.md`) |
+| Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | 0, 0.037 ns, 0.020 ns, 5% | | | none, 0 ns, 0 ns, at least 5% | `flow` bench (routed layout, OpenRCX parasitics, `doc/flow.md`) |
 
 The centring row is met at every corner. Three attempts on the select path cut the clock-path spread but left ff at 0.142 UI with the 220 fF CTLE; with the 280 fF degeneration capacitor the boost matches the channel's 8 dB, and ff is at 0.047 UI. A lane run compares 127 or 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
 
@@ -90,7 +91,7 @@ The sampling margin is defined once (`sim/measure.py`, `sampling_margin`): half 
 
 ### Frequency over mismatch
 
-The starving devices of the rings run in weak inversion, so the main ring and the replica differ by a few percent for a mismatch seed (1.7% to 3.2% sigma over the corners, and up to 8.1% for the worst of 16 seeds at ff, in the run above). The logic therefore counts the main ring's word clock at bring-up and keeps a replica target corrected by the main ring's error. The `ring_mismatch` bench checks this on transistors. It gives every transistor of the lane its own threshold draw of 15 mV / sqrt(nfin) for each of 16 fixed seeds, sweeps the DAC's current over every code, runs both rings in their lane loads with the line idle at one code, predicts each ring's frequency against code from that run and the swept currents, brings the RTL up on those curves in Icarus, and runs both rings again at the code found. Short ring runs are scaled by the settling of the rings as drawn over 8 ns, because the bias lines take a few nanoseconds to recover from the rings' start.
+The starving devices of the rings run in weak inversion, so the main ring and the replica differ by a few percent for a mismatch seed (1.7% to 3.2% sigma over the corners, and up to 8.1% for the worst of 16 seeds at ff, in the run above). The logic therefore counts the main ring's word clock at bring-up and keeps a replica target corrected by the main ring's error. The `ring_mismatch` bench checks this on transistors. It gives every transistor of the lane its own threshold draw of 15 mV / sqrt(nfin) for each of 16 fixed seeds and sweeps the DAC's current over every code. It then runs both rings with the line idle at the code where the drawn rings would reach 4 GHz on that seed's own DAC currents, predicts each ring's frequency against code from that run and the swept currents, brings the RTL up on those curves in Icarus, and runs both rings again at the code found. A refined code within one code of a run is read off the curve through the two runs, and the worst seed and every seed read within 0.02% of it are run, so the figure always comes from a run. The ring decks keep the rings, the bias and every clock-pin load, while the main side's demuxes are cut to their clock inverters and its generator to its select drivers, which moved neither ring by more than 0.001% on the drawn lane and on seed 1 at tt. Short ring runs are scaled by the settling of the rings as drawn over 8 ns, because the bias lines take a few nanoseconds to recover from the rings' start, and the worst seed at each corner also runs on in 2 ns windows until its own period changes by less than 0.005% a window, printed beside the scaled figure.
 
 The DAC is exponential (`cells/idac.spice`, written by `cells/idac_gen.py`). The reference current runs down 31 coarse rungs and 32 fine rungs into a weak-inversion reference device. The upper five code bits pick a coarse tap for the output device's gate, the lower five pick a fine tap, counted down, for the reference device's gate, so the gate-to-gate voltage rises by one fine rung a code and each code multiplies the current by about the same factor. It is monotonic by construction: every rung carries the same current, the two trees of 62 switches carry none, and at a carry of the fine bits the gates move apart by a coarse rung less 31 fine rungs, which is kept above zero (31.15 against 31 fine rungs). The coarse rung is that short because a carry drops the reference's drain by 31 rungs below its gate and the string's top by as much, and the reference current and threshold move with them by 0.6 to 1 step (`doc/failures/dac-carry-steps.md`). The DAC first had one string of 1023 rungs and a 2046-switch tree, with the same transfer; that tree tripled the CPU time of every deck that holds the bias (`doc/failures/dac-tree-cpu.md`).
 
@@ -98,9 +99,8 @@ The DAC is exponential (`cells/idac.spice`, written by `cells/idac_gen.py`). The
 |---|---|---|---|---|
 | Temperature change allowed between retrims for 0.1% of drift, worst seed | 4.5 K | 8.6 K | 3.3 K | `ring_mismatch` bench |
 | Main-to-replica ratio per kelvin, worst seed | 0.022% | 0.012% | 0.031% | `ring_mismatch` bench |
-| Main ring's error against the curve it was predicted on, worst seed | 0.042% | 0.037% | 0.046% | `ring_mismatch` bench |
-| Seeds whose bring-up was repeated on a refined curve | 8 | 11 | 8 | `ring_mismatch` bench |
-| CPU a seed | 4.2 min | 4.2 min | 4.3 min | `ring_mismatch` bench |
+| Main ring's error against the curve it was predicted on, worst seed | 0.071% | 0.065% | 0.079% | `ring_mismatch` bench |
+| CPU a seed | 1.49 min | 1.47 min | 1.71 min | `ring_mismatch` bench |
 
 The temperature figures are estimates: the main ring differs from the replica by a threshold offset over n·kT/q, so the worst seed's difference at the corner divided by its absolute temperature gives the drift a kelvin. At tt and ff a retrim is needed after a few kelvin (datasheet, Temperature between retrims).
 
@@ -134,11 +134,11 @@ The `lane` bench at tt (`signoff sim signoff/lane.toml lane --corner tt`, schema
 
 The other figures printed the same in both runs, among them the eye of 321.99 mV and 0.94 UI, the ring at 3.9937 GHz in the gap and the latency of 17.586 UI. Energy falls by 1.1% because the replica's dummy latches and registers no longer switch. The bench's CPU falls by a quarter, 2.7 minutes of it in the block measurements, whose replica ring runs are lighter, and the rest in the transient.
 
-The `ring_mismatch` bench has not been rerun with the clock-pin loads, so its figures in Frequency over mismatch are those of the full dummies. Its seed netlists build with the new cells, and every transistor of the replica takes its own threshold draw.
+The `ring_mismatch` figures in Frequency over mismatch are from the CI run named above, with the clock-pin loads. Every row holds, and the main-to-replica spread over the seeds is the same as with the full dummies within 0.05% (2.48%, 1.71% and 3.17% sigma at tt, ss and ff against 2.47%, 1.72% and 3.16%).
 
 ### Doubled wire loads
 
-On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic; the 0.15 fF lanes from the CI run above, the 0.30 fF lanes from `make lane-doubled-wires` on the same cells).
+On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic; both columns were made with the full dummy replica, the 0.15 fF lanes by the CI run of d1f2186 and the 0.30 fF lanes by `make lane-doubled-wires` on those cells, and neither has been rerun with the clock-pin loads).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -159,16 +159,29 @@ The crossed corners (slow transistors cold, fast transistors hot at the low supp
 
 ### CPU time
 
-From the CI run of 13a709f (`.ci/run` on a clean clone, every bench sharing the 8 cores). Its spec part took 4761 s of wall time, the planted faults 2523 s, and the whole of `.ci/run` 7348 s, and CI's own run of that commit stopped at its two-hour limit. The flow then routed on two threads. It started 20 minutes into the spec part, when a bench slot came free, and ended 25 minutes after the last transistor bench, and its planted layout fault took 42 minutes of the faults' part. The flow now routes on eight threads with the same result (`doc/flow.md`).
+Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of e2075ce, the design before this work, with the clean-clone CI run of 3ef6f4a. Both ran every bench sharing the 8 cores of this machine. Figures of the e2075ce run without a corner were recorded for the bench as a whole.
 
-| Bench | tt | ss | ff | What runs |
-|---|---|---|---|---|
-| `lane` | 28.7 min | 27.5 min | 30.1 min | block measurements without the offset seeds (about 11 min), the logic's bring-up (seconds), the 23.6 ns transient with KLU, the AMI model (0.2 min) |
-| `model` | 13.9 min | 13.4 min | 12.2 min | block measurements with 16 offset seeds, the model |
-| `ring_mismatch` | 76.5 min | 77.4 min | 79.5 min | rings as drawn at two codes and for 8 ns, then for each of 16 seeds a DC sweep of every code, two or three ring runs and the bring-up, and the offsets over the seeds |
-| `flow` | 79 min, once | | | the logic from SystemVerilog to a routed layout and its timing at the slow and fast corners (3568 s wall on two threads in that run); its planted fault reruns it up to the second detailed-route iteration |
+| Bench | e2075ce | 3ef6f4a, tt | 3ef6f4a, ss | 3ef6f4a, ff | Aim | What runs now |
+|---|---|---|---|---|---|---|
+| `lane` | 35.3, 34.2, 36.6 min | 20.2 min | 19.5 min | 20.7 min | 13 min a corner | block measurements without the offset seeds, the logic's bring-up, the 22.56 ns transient with KLU (13.0, 12.5 and 13.4 min), the AMI model |
+| `model` | about 15 min a corner | 8.2 min | 7.8 min | 8.4 min | 4 min a corner for the block measurements | block measurements with 16 offset seeds (clock path 3.5 min, replica ring runs, pulse, offsets), the model |
+| `ring_mismatch` | about 95 min a corner | 30.3 min | 29.7 min | 35.0 min | 1.75 min a seed, 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, the worst seed run on until it settles, and the offsets over the seeds (1.49, 1.47 and 1.71 min a seed) |
+| `flow` | 99 min, once | 78.0 min, once | | | 20 min | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners (2112 s wall) |
+| `logic`, `reset`, `channel`, `input`, `ctle` | about 5 min | 2.5 min in all | | | | |
+| Planted faults | about 120 min | 84.7 min in all | | | 25 min | the cml2cmos fault reruns the `model` bench at every corner (7.3, 7.1 and 7.5 min), the layout fault the `flow` bench (60.2 min), the logic fault the `logic` bench (2.6 min), the CTLE fault the `ctle` deck |
+| Whole sign-off | 667 min | 346 min | | | 200 min | |
+| Wall time of `.ci/run` | 5733 s (spec 4246 s, faults 1366 s) | 3172 s (spec 2121 s, faults 973 s) | | | 35 min | |
 
-With the DAC's first 2046-switch tree the lane took 64 to 72 CPU minutes a corner and the sign-off run did not finish within CI's two hours (`doc/failures/dac-tree-cpu.md`). CPU times swing by up to 40% with the load of other runs on the machine.
+The sign-off costs about half of what it did and CI takes 53 minutes instead of 96, but neither meets its aim, and `signoff/pending` holds each bench that misses its own with the attempts made. What was done, bench by bench:
+
+- The replica carries the main ring's clock-pin loads only (250 transistors in place of 998, so the lane has 1406). That cut every lane, block and mismatch ring run by about a quarter to a third.
+- The lane's tail after the last bit is 3.5 ns (a word and 1.5 ns) in place of 4.5 ns, which prints every figure the same (`doc/lane_cpu.md`). The transient still takes 2 ps steps, because a larger step read the ring slow (`doc/failures/lane-gear-order-3.md`), and 90% of its time is device evaluation, so what is left scales with the transistor count.
+- The clock-path run of the block measurements holds demuxes without their word registers, the cml2cmos offset runs a 5 ps step and the sampler ramp spans ±16 mV, all with the same figures (`doc/block_cpu.md`). One bias point shared by every deck moved the ring and was dropped (`doc/failures/blocks-shared-bias-point.md`).
+- The mismatch bench starts each seed at its own predicted code, reads a refined code off the curve where it lies within one code of a run, and runs its rings in decks cut to the loads that set their frequencies.
+- The flow places at 45% utilisation, reuses its pin access in detailed routing and skips the stage reports, with the same routed result (`doc/flow.md`). Detailed routing still takes about two thirds of it, and the layout fault reruns it up to its second iteration.
+- `signoff` runs with twice the cores (`-j 16`), so that the flow, the longest run and the last in the limits' order, starts with the first benches rather than about 20 minutes in.
+
+CPU times swing by up to 40% with the load of other runs on the machine.
 
 ## Using it
 
