@@ -2,7 +2,7 @@
 
 majolica-lock is an 8 Gb/s burst-mode receive slice for the upstream port of a PON line terminal. It takes NRZ bursts from the optical module's burst-mode limiting amplifier over a DC-coupled host channel and delivers 16-bit words at 500 MHz with a burst-valid flag. Clock recovery is a half-rate muxed-oscillator CDR. Every data transition realigns a 4 GHz ring, so the sampling phase follows each burst within a few transitions of its preamble and the receiver has no phase-detector loop. A replica of the loaded ring, trained by a frequency loop in the logic, holds the ring's frequency between bursts.
 
-The design is a pre-layout schematic on the ASAP7 predictive PDK. Unless a table or caption names another run, every figure here comes from the CI run of commit d1f2186 (`.ci/run` on a clean clone, that is `make test` and then `signoff run signoff/lane.toml`, with every bench sharing 8 cores). That run ended SIGNOFF OPEN, with every failing row listed in `signoff/pending`. Transistor figures come from the schematic in ngspice 45 with 0.15 fF of wire load on every local net. Model figures come from the peak-distortion model, which takes its parameters from transistor block benches at the same corner. No analog figure comes from an extracted layout, because no analog block is drawn on this PDK. Only the logic's flow rows come from a routed layout.
+The design is a pre-layout schematic on the ASAP7 predictive PDK. Unless a table or caption names another run, every figure here comes from the CI run of commit 3ef6f4a (`.ci/run` on a clean clone, that is `make test` and then `signoff run -j 16 signoff/lane.toml`, with every bench sharing the machine's 8 cores). That run ended with the verdict `SIGNOFF OPEN lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and every row that it left open is listed in `signoff/pending` and under Open items below. Transistor figures come from the schematic in ngspice 45 with 0.15 fF of wire load on every local net. Model figures come from the peak-distortion model, which takes its parameters from transistor block benches at the same corner. No analog figure comes from an extracted layout, because no analog block is drawn on this PDK. Only the logic's flow rows come from a routed layout.
 
 ## Block diagram
 
@@ -12,7 +12,7 @@ The diagram is drawn by `doc/plots/block_diagram.py`, which writes `doc/plots/bl
 
 The pad and a centre-tapped 100 Ω termination feed one source-degenerated CML CTLE, which drives two StrongARM samplers directly. A cml2cmos buffer turns the CTLE output into CMOS data for the half-period generator (`hpsg`). The generator passes the data through a chain of ring cells and forms two pulses at each transition, `hps` (taps 1 ⊕ 3) and `hps_late` (taps 3 ⊕ 5), each half a UI wide. In the muxed oscillator (`mo`) a realignment stage holds its output while `hps` is high and then takes the value that the next ring edge would bring, so the ring's next edge lands a fixed time after each transition whether the ring was early or late. Between transitions the ring free-runs at 4 GHz. The clock buffer takes ph0 and ph4 to `ck0` and `ck180`, which clock sampler A and sampler B. Both 1:8 demuxes shift on `ck0`, and the word divider (`div8`) divides the ring clock by eight into `wck`.
 
-Every cell between the data crossing and the sampling edge is current-starved on `vbn` and `vbp`, so its delay is a fixed fraction of the UI at every corner. A 10-bit exponential current DAC (`idac`) sets those lines. It carries a base current mirrored from the 320 µA reference, and each code raises the current by about the same factor. The replica is a second ring and clock buffer with its own divider, loaded as the main ring is at its clock lines and select inputs. Copies of the generator's output drivers hold its select inputs as an idle line does, and its `ck0`, `ck180` and divided clock drive copies of the clocked devices of the samplers and demuxes, with nothing behind them. It free-runs on the same code, and the logic counts its divided clock against the 500 MHz reference.
+Every cell between the data crossing and the sampling edge is current-starved on `vbn` and `vbp`, so its delay is a fixed fraction of the UI at every corner. A 10-bit exponential current DAC (`idac`) sets those lines. It carries a base current mirrored from the 320 µA reference, and each code raises the current by about the same factor. The replica is a second ring and clock buffer with its own divider, and it carries only the main ring's clock-pin loads. Copies of the generator's four output stages (`hpsg_drivers`) hold its select inputs low as an idle line does. Its `ck0`, `ck180` and divided clock drive copies of the five clocked devices of each sampler (`sampler_clock`) and the two clock inverters of each demux (`demux_clock`), with nothing behind them. The copies are transistors of the same type and fins, so the replica tracks the main ring over supply and temperature. The replica has 250 transistors and the whole lane 1406. It free-runs on the same code, and the logic counts its divided clock against the 500 MHz reference.
 
 ## Operating conditions
 
@@ -130,7 +130,7 @@ The tracking loop follows supply and temperature on the replica, but the main ri
 
 ![Training trace](plots/training_trace.png)
 
-The trace is the `nominal` case of the logic bench in the CI run of d1f2186 (model rings, RTL in Icarus). Its rings follow the stored typical curve of `tests/cases/ring_curve_tt.toml`, which was measured on an earlier DAC, so the code it finds (695) differs from the 460 that the lane finds at tt.
+The trace is the `nominal` case of the logic bench (model rings, RTL in Icarus), drawn by `make logic`. Its rings follow the typical curve of `tests/cases/ring_curve_tt.toml`, which `benches/ring_curve.py` wrote from a transistor run of the replica on the present DAC at tt (schematic, with the replica's earlier full dummy loads). On that curve 4 GHz is nearest code 460, with 0.066% to the next code. In the CI run of 3ef6f4a the nominal case found code 460, the code that the lane finds at tt, with a target of 8192 and a step of 6 counts after 40 windows.
 
 ## Performance
 
@@ -151,11 +151,11 @@ Every row of the specification's locked limits is listed, followed by the projec
 | Eye height at the sampler inputs | 322 mV | 374 mV | 275 mV | at least 60 mV at ss | schematic | `lane` | met |
 | Eye width at the sampler inputs | 0.940 UI | 0.936 UI | 0.956 UI | at least 0.6 UI at ss | schematic | `lane` | met |
 | Worst sampling edge from its burst's eye centre | 0.034 UI | 0.054 UI | 0.047 UI | at most 0.1 UI | schematic | `lane` | met |
-| Energy, both rings and every clock buffer counted | 0.303 pJ/bit | 0.268 pJ/bit | 0.350 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `lane` | met |
-| Model against transistors, eye height | 0.6% | 0.1% | 0.4% | at most 20% | model and schematic | `lane` | met |
+| Energy, both rings and every clock buffer counted | 0.300 pJ/bit | 0.265 pJ/bit | 0.346 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `lane` | met |
+| Model against transistors, eye height | 0.6% | 0.1% | 0.3% | at most 20% | model and schematic | `lane` | met |
 | Model against transistors, sampling margin | 2.2% | 1.2% | 1.8% | at most 20% | model and schematic | `lane` | met |
-| AMI model against transistors, eye height | 0.89% | 3.66% | 0.30% | at most 20% | AMI model on schematic pad waves | `lane` (tt); ss and ff from recorded lane waves, see AMI model | met |
-| Main ring's worst error from 4 GHz at the code found, over the seeds | 0.028% | 0.043% | 0.031% | at most 0.4% | schematic, RTL in Icarus | `ring_mismatch` | met |
+| AMI model against transistors, eye height | 0.88% | 3.66% | 0.27% | at most 20% | AMI model on schematic pad waves | `lane` | met |
+| Main ring's worst error from 4 GHz at the code found, over the seeds | 0.030% | 0.043% | 0.040% | at most 0.4% | schematic, RTL in Icarus | `ring_mismatch` | met |
 | Mismatch seeds simulated | 16 | 16 | 16 | at least 16 | schematic | `ring_mismatch` | met |
 | Timing margin after 24 identical bits, estimated 1e-12 | 0.237 UI | 0.210 UI | 0.223 UI | at least 0.04 UI | model | `model` | met |
 | Logic bench failures | 0 | | | 0 | RTL in Icarus, model rings | `logic` | met |
@@ -164,8 +164,8 @@ Every row of the specification's locked limits is listed, followed by the projec
 | Unknown output bits after reset | 0 | | | 0 | RTL in Icarus | `reset` | met |
 | Output bits checked after reset | 1088 | | | at least 1 | RTL in Icarus | `reset` | met |
 | Detailed-route violations of the logic | 0 | | | 0 | routed layout, OpenROAD | `flow` | met |
-| Worst setup slack of the logic, slow and fast corners, 5% derate | 0.026 ns | | | at least 0 ns | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
-| Worst hold slack of the logic, slow and fast corners, 5% derate | 0.021 ns | | | at least 0 ns | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
+| Worst setup slack of the logic, slow and fast corners, 5% derate | 0.037 ns | | | at least 0 ns | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
+| Worst hold slack of the logic, slow and fast corners, 5% derate | 0.020 ns | | | at least 0 ns | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
 | On-chip variation derate of the flow's timing | 5% | | | at least 5% | OpenSTA's own constraints written back | `flow` | met |
 | Largest DAC step over every code and seed, in ring frequency | 0.074% | 0.084% | 0.075% | at most 0.1% (project) | schematic, DC sweep | `ring_mismatch` | met |
 | Backward DAC steps over every code and seed | 0 | 0 | 0 | 0 (project) | schematic, DC sweep | `ring_mismatch` | met |
@@ -173,6 +173,8 @@ Every row of the specification's locked limits is listed, followed by the projec
 | Seeds whose bring-up raised `cal_fail` or did not finish | 0 | 0 | 0 | 0 (project) | schematic, RTL in Icarus | `ring_mismatch` | met |
 
 The lane runs two bursts with a 0.5 UI phase step between them and compares 127 or 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only. Each lane runs at the code that the RTL found in Icarus on the replica curve measured at the same corner. The stretch row is missed at ff by one wrong bit, the third or fourth of a burst, because capture can take three to four transitions.
+
+The bench takes a seed's ring frequency from short runs scaled by the settling of the rings as drawn, and runs the worst seed on until it settles. At ff that seed read 0.040% scaled and 0.079% settled, both well inside the 0.4% limit.
 
 The timing margin is a model estimate. It adds 1 ps rms of Gaussian random jitter at Q = 7.03 (0.056 UI) to the deterministic worst case, takes the ring 0.4% off in the worse direction, and uses the worst of 16 mismatch seeds for the sampler and cml2cmos offsets. No amplitude noise is assumed. The sampling margin is half the eye width at the sampler inputs less the distance of the sample from the eye centre, worst over the bits after the fourth of each burst. The model and the transistors are measured by the same function (`sampling_margin` in `sim/measure.py`).
 
@@ -186,10 +188,10 @@ These figures come from the same benches of the same run and are not judged, unl
 | Sampling margin, transistors | 0.436 UI | 0.414 UI | 0.431 UI | `lane` bench (schematic) |
 | Sampling margin, model | 0.446 UI | 0.419 UI | 0.423 UI | `lane` bench (model) |
 | Crossing spread at the cml2cmos output, design target 0.1 UI pp at ss | 0.077 UI pp | 0.078 UI pp | 0.065 UI pp | `lane` bench (schematic) |
-| Clock-path delay from crossing to sampling edge, mean and spread | 0.495, 0.087 UI | 0.470, 0.082 UI | 0.514, 0.110 UI | `lane` bench (schematic) |
-| Main ring free-running in the gap between bursts | 3.9937 GHz | 3.9959 GHz | 3.9939 GHz | `lane` bench (schematic) |
+| Clock-path delay from crossing to sampling edge, mean and spread | 0.495, 0.088 UI | 0.470, 0.082 UI | 0.514, 0.111 UI | `lane` bench (schematic) |
+| Main ring free-running in the gap between bursts | 3.9937 GHz | 3.9959 GHz | 3.9940 GHz | `lane` bench (schematic) |
 | Pad-to-word latency, worst | 17.6 UI | 17.7 UI | 17.6 UI | `lane` bench (schematic) |
-| Main ring against replica at one code, sigma and worst of 16 seeds | 2.47%, 6.50% | 1.72%, 4.33% | 3.16%, 8.13% | `ring_mismatch` bench (schematic) |
+| Main ring against replica at one code, sigma and worst of 16 seeds | 2.48%, 6.47% | 1.71%, 4.29% | 3.17%, 8.12% | `ring_mismatch` bench (schematic) |
 | Sampler offset, sigma and worst of 16 seeds, design target 4 mV sigma | 6.2, 9.9 mV | 4.9, 7.9 mV | 7.7, 11.9 mV | `ring_mismatch` bench (schematic) |
 | cml2cmos offset, sigma and worst of 16 seeds, design target 2 mV sigma | 5.1, 10.6 mV | 5.1, 10.7 mV | 5.1, 10.8 mV | `ring_mismatch` bench (schematic) |
 | CTLE boost at 4 GHz over DC | 8.22 dB | | 7.36 dB | the `ctle` deck at tt and ff after the change to a 280 fF degeneration capacitor, outside sign-off (schematic, `doc/failures/frontend-ctle-boost-low-passives.md`) |
@@ -209,11 +211,11 @@ The channel is the project's own coupled RLGC model of a 724 ps host trace with 
 
 ![Eye at ff](plots/eye_ff.png)
 
-The eyes at tt, ss and ff were drawn by the `lane` bench of the CI run of d1f2186 (schematic, 128, 127 and 127 bits compared). Each shows the differential voltage at the sampler inputs for every PRBS bit of both bursts. The ticks at ±20 mV mark the sampling instants of the bits after the fourth of each burst, and the dashed lines mark each burst's eye centre.
+The eyes at tt, ss and ff were drawn by the `lane` bench of the CI run of 3ef6f4a (schematic, 128, 127 and 127 bits compared). Each shows the differential voltage at the sampler inputs for every PRBS bit of both bursts. The ticks at ±20 mV mark the sampling instants of the bits after the fourth of each burst, and the dashed lines mark each burst's eye centre.
 
 ![Bathtub at tt](plots/bathtub_tt.png)
 
-The bathtub is a model estimate at tt with 1 ps rms of random jitter on the worst-case eye. `doc/plots/bathtub.py` drew it from the pulse response and the worst sampler offset of the `model` bench in the CI run of d1f2186, and checked that the rebuilt eye has the 320.044 mV that the run printed.
+The bathtub is a model estimate at tt with 1 ps rms of random jitter on the worst-case eye. `doc/plots/bathtub.py` drew it from the pulse response and the worst sampler offset of the `model` bench in the CI run of 3ef6f4a (`make bathtub`), and checked that the rebuilt eye has the 320.044 mV that the run printed.
 
 ## Temperature between retrims
 
@@ -221,16 +223,16 @@ The main ring differs from the replica by a threshold offset over n·kT/q, so th
 
 | Figure | tt (25 °C) | ss (105 °C) | ff (0 °C) |
 |---|---|---|---|
-| Main ring against replica, worst of 16 seeds | 6.50% | 4.33% | 8.13% |
+| Main ring against replica, worst of 16 seeds | 6.47% | 4.29% | 8.12% |
 | Drift of that difference a kelvin | 0.022% | 0.012% | 0.031% |
 | Temperature change allowed between retrims | 4.5 K | 8.6 K | 3.3 K |
-| Main ring's error against the curve it was predicted on, worst seed | 0.042% | 0.037% | 0.046% |
+| Main ring's error against the curve it was predicted on, worst seed | 0.071% | 0.065% | 0.079% |
 
-All four rows come from the `ring_mismatch` bench of the CI run of d1f2186 (schematic, 16 fixed seeds, 15 mV / sqrt(nfin) of threshold mismatch on every transistor of the lane). More starving fins would narrow the main-to-replica difference in proportion to the square root of their count. Without mismatch the main-to-replica ratio moves by only 0.0011% from 0 to 105 °C at tt and code 460 (`replica_match` bench with its temperature option, schematic), so the drift between retrims comes from mismatch.
+All four rows come from the `ring_mismatch` bench of the CI run of 3ef6f4a (schematic, 16 fixed seeds, 15 mV / sqrt(nfin) of threshold mismatch on every transistor of the lane). More starving fins would narrow the main-to-replica difference in proportion to the square root of their count. Without mismatch the main-to-replica ratio moves by only 0.0011% from 0 to 105 °C at tt and code 460 (`replica_match` bench with its temperature option, schematic), so the drift between retrims comes from mismatch.
 
 ## Doubled wire loads
 
-No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF figures are the `lane` bench of the CI run of d1f2186. The 0.30 fF figures come from `make lane-doubled-wires` on the same cells. All are schematic.
+No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF figures are the `lane` bench of the CI run of d1f2186, and the CI run of 3ef6f4a printed the same codes, sampling edges and clock-path delays. The 0.30 fF figures come from `make lane-doubled-wires` on the cells of that earlier run. All are schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -241,7 +243,7 @@ No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in p
 | Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.034, 0.082 UI | 0.054, 0.108 UI | 0.047, 0.081 UI |
 | Clock-path delay, 0.15 fF and 0.30 fF | 0.495, 0.441 UI | 0.470, 0.414 UI | 0.514, 0.469 UI |
 
-With the doubled loads the lane carries its bits at every corner, and the logic takes 61 to 130 codes more, well inside the DAC's range. The clock path from the cml2cmos crossing to the sampling edge shortens by about 0.05 UI, so the sampling edge moves early. At ss it then lies 0.108 UI from the eye centre, beyond the limit of the centring row. No change has been made for it yet, and it is an open item.
+With the doubled loads the lane carries its bits at every corner, and the logic takes 61 to 130 codes more, well inside the DAC's range. The clock path from the cml2cmos crossing to the sampling edge shortens by about 0.05 UI, so the sampling edge moves early. At ss it then lies 0.108 UI from the eye centre, beyond the limit of the centring row. The cells have not been changed for it, and it is an open item.
 
 ## IBIS receiver model
 
@@ -272,12 +274,12 @@ The lane bench runs the model on its own pad wave with the CTLE impulse measured
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Transistor eye height | 322.0 mV | 374.0 mV | 275.2 mV | |
+| Transistor eye height | 322.0 mV | 374.0 mV | 275.1 mV | |
 | AMI eye height | 324.8 mV | 387.7 mV | 274.3 mV | |
-| AMI against transistors, eye height | 0.89% | 3.66% | 0.30% | at most 20% |
-| Worst AMI sampling instant from the transistors' nearest sampling edge | 0.054 UI | 0.049 UI | 0.072 UI | |
+| AMI against transistors, eye height | 0.88% | 3.66% | 0.27% | at most 20% |
+| Worst AMI sampling instant from the transistors' nearest sampling edge | 0.054 UI | 0.049 UI | 0.073 UI | |
 
-The tt column is from `signoff sim signoff/lane.toml lane --corner tt` on the present design (128 bits). The ss and ff columns are the transistor lane waves of the CI run of d1f2186, run through the same functions of `benches/lane.py` with the impulses of `make ami-views` at the same codes. The AMI eye is about 4% high at ss, where the CML stage compresses a little at the lane's signal level.
+Every column is from the `lane` bench of the CI run of 3ef6f4a (128, 127 and 127 bits). The AMI eye is about 4% high at ss, where the CML stage compresses a little at the lane's signal level.
 
 ## Logic flow
 
@@ -285,10 +287,10 @@ The logic goes through the PDK's stock OpenROAD flow by one script, `benches/flo
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 0.026 ns | 0.582 ns |
-| Worst hold slack | 0.051 ns | 0.021 ns |
+| Worst setup slack | 0.037 ns | 0.582 ns |
+| Worst hold slack | 0.051 ns | 0.020 ns |
 
-The routed layout has 0 detailed-route violations and 10,064 cells without fill and tap cells (1,153 flip-flops, 1,085 of the cells low-threshold), 1255 µm² of cell area at 63% of the core. These figures come from one run of `benches/flow.py` on the committed settings (2488 s wall and 4434 s CPU on two threads). A run on eight threads, which sign-off now uses, gave the same routed result and slacks. The worst setup path runs through the burst detector's preamble search at the slow corner, so its 26 ps of margin is thin. The timing of the logic is the one figure of this datasheet that comes from a layout, the routed logic with extracted parasitics.
+In the CI run of 3ef6f4a the flow took 2112 s of wall time and 4682 CPU seconds on eight threads. The routed layout has 0 detailed-route violations and 10,074 cells without fill and tap cells (1,153 flip-flops and 1,059 low-threshold cells, counted in the run's routed netlist), 1257 µm² of cell area at 51% of the core. The worst setup path runs through the burst detector's preamble search at the slow corner, so its 37 ps of margin is thin. The timing of the logic is the one figure of this datasheet that comes from a layout, the routed logic with extracted parasitics.
 
 ![Routed logic](plots/routed_logic.png)
 
@@ -298,8 +300,25 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 
 | Item | Reason |
 |---|---|
-| Burst phase-step sweep | The 0 to 1 UI sweep in 0.05 UI steps passed at tt, ss and ff (63 of 63 runs), and the 2 ps steps from 0.35 to 0.65 UI, late and early, passed at tt, ss and ff (38 of 38 runs each, `doc/phase_step.md`). Those were whole runs of 2.7 to 3.8 CPU minutes against the 1.5 aimed at. A step now starts from one shared run of the lead-in, burst 1 and the gap, and ends at the read of its last word. In 14 trial steps it cost 76 to 96 CPU s plus the shared run, under load, with every verdict as before. The sweep has not been rerun this way |
-| Mismatch bench CPU time | 4.0 to 4.2 CPU minutes a seed and corner in the CI run of 13a709f, against the 2 aimed at. The 2 ps maximum step can't be raised without reading the rings slow or stopping the run (`doc/failures/ring-mismatch-cpu-1.md`). Starting each seed from the settled rings as drawn cut a ring run's CPU by about 30% in a trial, but it has not been run at every corner and is not in the bench |
-| Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV. The timing margin takes the worst seed of each and still meets its row |
-| Centring with doubled wire loads | 0.108 UI early at ss with 0.30 fF on the ring, generator and sampler nets, beyond the limit of the centring row. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial, but left ff with 0.014 UI of room and slowed the ring in the gap, so it is not in the cells yet (`doc/failures/centring-doubled-wires.md`) |
-| CI time | The CI run of 13a709f took 7348 s on this machine, and CI's own run of that commit stopped at its two-hour limit, against the 30 minutes aimed at. The flow now routes on eight threads in place of two, with the same result. The benches alone cost about 440 CPU minutes, about 55 minutes on 8 cores, so the aim needs the mismatch bench or the lanes about halved |
+| CI time | The CI run of 3ef6f4a took 3172 s of wall time here (2121 s for the benches and 973 s for the planted faults) and 346 CPU minutes for the whole sign-off, against the 35 minutes and 200 CPU minutes aimed at. The specification aims at 30 minutes. Routing the flow on eight threads took CI from 7348 s (13a709f) to 5832 s (e2075ce). Lighter circuits and runs took the sign-off from 667 to 346 CPU minutes. With twice the cores for sign-off the flow (2112 s, 78 CPU minutes) ends with the benches, and the layout fault then sets the faults' time. The flow and its fault are 138 of the 346 CPU minutes |
+| Lane bench CPU time | 20.2, 19.5 and 20.7 CPU minutes at tt, ss and ff against 13, of which the transient is 13.0, 12.5 and 13.4. A 3.5 ns tail saved about a minute with every figure the same, and the replica with clock-pin loads only cut the bench by about a quarter. Third-order Gear at a 3 or 4 ps step read the ring 0.29% slow or stopped. Nine tenths of the transient is device evaluation at the 2 ps step that the ring's accuracy needs, so about 850 transistors would be needed for 8 minutes of transient |
+| Block measurement CPU time | 8.2, 7.8 and 8.4 CPU minutes a corner in the model bench (with the 16 offset seeds) and about 6.5 to 7 in the lane, against 4. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. Lighter clock-path decks and the clock-pin replica gave the same figures. The clock-path run (200 to 212 CPU s) is now the largest part |
+| Mismatch bench CPU time | 1.49, 1.47 and 1.71 CPU minutes a seed at tt, ss and ff, within the 1.75 aimed at, but 30.3, 29.7 and 35.0 CPU minutes a corner against 28, because the rings as drawn and the offsets add about 7 minutes. Every row is met. A maximum step above 2 ps read the rings slow or stopped the run, and starting from the settled rings saved too little. The bench now runs the main side on its clock-pin loads and reads a refined code off a two-point curve, down from about 95 CPU minutes a corner |
+| Flow CPU time | 78.0 CPU minutes on eight threads (73.1 on one thread alone) against 20, with 0 violations and 0.037 and 0.020 ns of setup and hold slack. A lower placement density left the detailed router's work unchanged, and reusing pin access with the stage reports skipped saved about 6 CPU minutes. Detailed routing is about 51 CPU minutes of it, and no DRC report of its first pass has been read yet |
+| Planted fault CPU time | 84.7 CPU minutes against 25. The layout fault reruns the flow up to its second detailed-route iteration (60.2 CPU minutes), the cml2cmos fault runs the model bench at three corners (21.9), the logic fault the logic bench (2.6) and the CTLE fault the ctle deck. Moving the layout fault's iteration cap to the new flow settings did not change its cost. A cap after the first pass has not been tried |
+| Burst phase-step sweep | The 0 to 1 UI sweep in 0.05 UI steps passed at tt, ss and ff (63 of 63 runs), and the 2 ps steps from 0.35 to 0.65 UI, late and early, passed at tt, ss and ff (114 of 114 runs). Those were whole runs of 2.7 to 3.8 CPU minutes against the 1.5 aimed at. A step now starts from one shared run of the lead-in, burst 1 and the gap, and stops at the read of the word that holds its last bit. In 14 trial steps every verdict matched the whole runs, and a step cost 76 to 96 CPU s plus 103 to 147 CPU s a corner for the shared run, under load. The sweep has not been rerun this way. Stopping and resuming in ngspice failed |
+| Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 11.9 and 10.8 mV) and still meets its row. No change has been tried yet |
+| Centring with doubled wire loads | 0.108 UI early at ss with 0.30 fF on the ring, generator and sampler nets (0.082 at tt, 0.081 at ff), beyond the limit of the centring row. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial, but it slowed the ring in the gap at ff to 3.981 GHz and left ff with 0.014 UI of room. It will not go into the cells until the lanes, the mismatch bench and the sweeps run with it |
+| Long host channel loss | Not built yet. The long host channel (the same trace at twice its length, 16 dB at 4 GHz) is not in the channel model, so the channel bench prints no long-channel loss |
+| Long-channel CTLE boost | Not built yet. The CTLE is one stage without a boost code |
+| Long-channel wrong bits at every corner | Not built yet. There is no long-channel lane bench, which needs the long host channel and the two-stage CTLE first |
+| Long-channel bits compared | Not built yet. There is no long-channel lane bench |
+| Long-channel eye height | Not built yet. There is no long-channel lane bench |
+| Long-channel eye width | Not built yet. There is no long-channel lane bench |
+| Long-channel centring | Not built yet. There is no long-channel lane bench |
+| Long-channel energy | Not built yet. There is no long-channel lane bench |
+| Long-channel model against transistors, eye height | Not built yet. There is no long-channel lane bench, and the model has no long host channel |
+| Long-channel model against transistors, sampling margin | Not built yet. There is no long-channel lane bench, and the model has no long host channel |
+| Long-channel timing margin | Not built yet. There is no long-channel lane bench, and the model has no long host channel |
+| Wrong bits with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase (edge sampler, phase trim and phase loop) |
+| Centring with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase. The untrained phase gives 0.108 UI at ss with doubled wire loads |
