@@ -6,7 +6,7 @@ Most of these runs were made on the cells of the first lane, before the exponent
 
 ## Ring against code (DR3)
 
-`make ring-sweep` writes one file a corner: `doc/ring_sweep_tt.md`, `doc/ring_sweep_ss.md` and `doc/ring_sweep_ff.md`. The sweep runs the replica configuration with fixed 10 fF and 4 fF clock loads.
+`make ring-sweep` writes one file a corner: `doc/ring_sweep_tt.md`, `doc/ring_sweep_ss.md` and `doc/ring_sweep_ff.md`. The sweep runs the replica configuration with fixed 10 fF and 4 fF clock loads. The table below is from the sweep on the cells of the first lane (commit f5d8088), whose DAC was the full-scale binary DAC that came before the exponential one. The sweep has not been rerun on the present DAC.
 
 | Corner | 4 GHz code | Step there | Monotonic over the codes swept |
 |---|---|---|---|
@@ -14,11 +14,24 @@ Most of these runs were made on the cells of the first lane, before the exponent
 | ss | 631 | 0.108% | yes |
 | ff | 756 | 0.104% | yes |
 
-Every corner puts 4 GHz between codes 500 and 1000 with a step below 0.2%. With its real lane loads (two samplers, two demuxes and the divider) the replica needs code 669 at tt (lane bench, `make lane`).
+On that DAC every corner puts 4 GHz between codes 500 and 1000 with a step below 0.2%, and with its lane loads of that time (two samplers, two demuxes and the divider) the replica needed code 669 at tt (lane bench, `make lane`).
+
+The present DAC was measured in the replica's lane loads instead. `benches/ring_curve.py` wrote `tests/cases/ring_curve_tt.toml` from a transistor run at tt, on which 4 GHz is nearest code 460 with 0.066% to the next code. The model bench of the CI run of 3ef6f4a measures the replica ring at each corner in its clock-pin loads.
+
+| Corner | 4 GHz code | Step there | Run |
+|---|---|---|---|
+| tt | 460 | 0.066% | `benches/ring_curve.py` (schematic) |
+| tt | 460 | 0.062% | `model` bench, CI run of 3ef6f4a (schematic) |
+| ss | 416 | 0.076% | `model` bench, CI run of 3ef6f4a (schematic) |
+| ff | 568 | 0.064% | `model` bench, CI run of 3ef6f4a (schematic) |
+
+The largest step over every code and mismatch seed is 0.074%, 0.084% and 0.075% at tt, ss and ff, with no backward step (`ring_mismatch` bench of the same run, DC sweep).
 
 ## Main ring against replica (DR2)
 
-`make replica-match` at tt runs the whole lane with the line idle at logic 0, so the main ring free-runs in its lane loads beside the replica, and compares the average periods of the two `ck0` clocks over 8 ns after the first 2 ns, with no mismatch. At code 672 both ran at 4.01606 GHz, a difference of 1.5e-6 percent, well inside the 0.05% line of the plan. The ss and ff runs are not made yet.
+`make replica-match` at tt runs the whole lane with the line idle at logic 0, so the main ring free-runs in its lane loads beside the replica, and compares the average periods of the two `ck0` clocks over 8 ns after the first 2 ns, with no mismatch. The first run was made on the binary DAC with the replica's full dummy samplers and demuxes (commit 410d512). At code 672 both rings ran at 4.01606 GHz, a difference of 1.5e-6 percent, well inside the 0.05% line of the plan. The ss and ff runs were not made.
+
+On the present DAC and the replica's clock-pin loads, `benches/replica_match.py --temp` ran both rings for 10 ns with the line idle at tt and code 460, once at 0 °C and once at 105 °C in place of the corner's 25 °C. The main-to-replica frequency ratio was 0.9999668 at 0 °C and 0.9999776 at 105 °C, so the replica runs 0.002 to 0.003% fast. The same runs with the full dummy loads gave 0.9999997 and 0.9999999. Both are well inside the 0.05% line, and the logic's corrected target removes the difference at bring-up.
 
 ## Clock path (DR1)
 
@@ -27,6 +40,8 @@ The lane bench at tt prints the delay from a crossing at the cml2cmos input (whi
 The only untracked parts are the cml2cmos and the sampler aperture. The cml2cmos delay is 13.4 ps at tt, 15.9 ps at ss and 11.8 ps at ff (its own bench, driven through 300 Ω a side with 30 ps edges, loaded by an hpsg), a spread of 0.032 UI, which is above the plan's 0.03 UI line before the sampler aperture is added. 
 
 ## Realignment (`make realign`, tt at code 695 unless noted)
+
+These runs were made on the cells of the first lane (commit f5d8088) with the binary DAC, whose 4 GHz code at tt was 695. The present DAC puts 4 GHz at code 460 at tt, and `make realign` has not been rerun on it. The lane bench and the burst phase-step sweep cover realignment on the present cells.
 
 | Case | Result |
 |---|---|
