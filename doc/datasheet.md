@@ -136,7 +136,7 @@ The trace is the `nominal` case of the logic bench (model rings, RTL in Icarus),
 
 ### Specification and project rows
 
-Every row of the specification's locked limits is listed, followed by the project's own DAC rows. A row judged at one corner shows the other corners' figures from the same run for comparison. A stretch row gates nothing.
+Every row of the specification's locked limits that a bench measures is listed, followed by the project's own DAC rows. The rows of the long host channel and of doubled wire loads at the trained phase have no bench yet and are listed under Open items. A row judged at one corner shows the other corners' figures from the same run for comparison. A stretch row gates nothing.
 
 | Row | tt | ss | ff | Limit | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|
