@@ -322,3 +322,15 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 | Long-channel timing margin | Not built yet. There is no long-channel lane bench, and the model has no long host channel |
 | Wrong bits with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase (edge sampler, phase trim and phase loop) |
 | Centring with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase. The untrained phase gives 0.108 UI at ss with doubled wire loads |
+| Long host channel model | Not built yet. The channel model holds only the 8 dB host channel, not the same trace at twice its length (16 dB at 4 GHz) |
+| Second CTLE stage | Not built yet. The front end is one CTLE stage without a boost code. The second stage and a two-bit boost code on both stages come with the long host channel |
+| Boost register field | Not built yet. The registers have no boost field, and this datasheet has no table of boost codes for host channels from 8 to 16 dB |
+| Long-channel lane bench | Not built yet. No bench runs the block measurements, bring-up and transistor lane over the long host channel with the model comparison and timing margin |
+| Planted fault in the boost path | Not built yet. It comes with the two-stage CTLE |
+| Edge path cells | Not built yet. The clock buffer has no `ck90` line, and there is no edge sampler on it nor an edge demux retimed by `ck0` |
+| Phase trim cell | Not built yet. There is no five-bit trim on the common path from the crossing to the ring's edges |
+| Phase training logic | Not built yet. The logic has no phase training block, and the registers hold no trim override, hold, value or vote counts |
+| Edge bench | Not built yet. No bench compares each edge bit with its crossing against `ck90` on transistors |
+| Doubled-wire lane bench | Not built yet. No bench runs the lane with doubled wire loads at ss with the trained trim |
+| Planted fault in the edge path | Not built yet. It comes with the edge path (for example the edge sampler's inputs crossed) |
+| Planted fault in the phase training | Not built yet. It comes with the phase loop (for example the sign of the vote) |
