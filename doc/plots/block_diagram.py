@@ -36,7 +36,7 @@ BLOCKS = {
     "div8": (11.0, 3.6, 0.9, 0.8, "div8", CLOCK),
     "ibias": (3.9, 2.2, 1.1, 0.8, "ibias", BIAS),
     "idac": (5.4, 2.2, 1.0, 0.8, "idac", BIAS),
-    "replica": (6.8, 0.6, 5.1, 0.8, "replica: idle hpsg, mo, clkbuf, dummy loads, div8", CLOCK),
+    "replica": (6.8, 0.6, 5.1, 0.8, "replica: select drivers, mo, clkbuf, clock-pin loads, div8", CLOCK),
     "logic": (12.6, 2.2, 1.6, 3.0, "rx_logic\n500 MHz\n\nfll\nsequencer\nburst_detect\nelastic\nprbs\nregs", LOGIC),
 }
 
