@@ -178,61 +178,6 @@ def split_points(points, at):
     return before, after
 
 
-def settled_lines(lines, at):
-    """Bench lines with every PWL source that stops changing before at held at its last level."""
-    settled = []
-    for line in lines:
-        match = re.fullmatch(r"(\S+\s+\S+\s+\S+)\s+pwl\((.*)\)", line.strip(), re.I)
-        if not match:
-            settled.append(line)
-            continue
-        fields = match.group(2).split()
-        if len(fields) < 2 or len(fields) % 2:
-            raise ValueError(f"PWL source without time and level pairs: {line}")
-        last = float(fields[-2])
-        if not last < at:
-            raise ValueError(f"PWL source still changes at {last} s, after {at} s: {line}")
-        settled.append(f"{match.group(1)} {fields[-1]}")
-    return settled
-
-
-def state_lines(state):
-    """Node voltages as .ic cards, to the precision that the raw file holds."""
-    return spice.node_cards(".ic", state, digits=12)
-
-
-def read_state(path):
-    """Node voltages at the last point of an ngspice binary raw file."""
-    raw = pathlib.Path(path).read_bytes()
-    marker = raw.find(b"Binary:\n")
-    if marker < 0:
-        raise ValueError(f"{path}: no binary data")
-    header = raw[:marker].decode(errors="replace")
-    fields = dict(re.findall(r"^([\w. ]+):[ \t]*(.*)$", header, re.M))
-    if "complex" in fields.get("Flags", "").lower():
-        raise ValueError(f"{path}: complex data, not a transient")
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise ValueError(f"{path}: no variable or point count") from None
-    names = re.findall(r"^\t(\d+)\t(\S+)\t\S+$", header.split("Variables:", 1)[-1], re.M)
-    if [int(index) for index, _ in names] != list(range(count)) or points < 1:
-        raise ValueError(f"{path}: {len(names)} variables listed against {count}, {points} points")
-    data = raw[marker + len(b"Binary:\n"):]
-    if len(data) != 8 * count * points:
-        raise ValueError(f"{path}: {len(data)} bytes of data against {8 * count * points}")
-    last = np.frombuffer(data, dtype="<f8")[-count:]
-    # Skip the devices' own nodes (name#di), which take no .ic and are solved in the step's operating point
-    state = {}
-    for (_, name), value in zip(names, last):
-        node = re.fullmatch(r"v\(([^#]+)\)", name, re.I)
-        if node:
-            state[node.group(1)] = float(value)
-    if not state:
-        raise ValueError(f"{path}: no node voltages")
-    return state
-
-
 def join_waves(shared, own, at):
     """The shared run's waveforms followed by one step's, whose time starts from at."""
     if abs(shared["x"][-1] - at) > 1e-15 or own["x"][0] != 0:
@@ -305,7 +250,7 @@ def run_shared(header, cells, code, levels, guess, folder):
 
 
 def last_state(folder):
-    state = read_state(pathlib.Path(folder) / "state.raw")
+    state = spice.read_state(pathlib.Path(folder) / "state.raw")
     (pathlib.Path(folder) / "state.raw").unlink()
     return state
 
@@ -320,13 +265,13 @@ def run_step(header, cells, code, step, levels, state, shared_folder, folder, vd
     before, after = split_points(corners, at)
     if before != split_points(stimulus.corner_points(plan(0.0)), at)[0]:
         raise ValueError(f"a step of {step} UI moves the second burst into the shared run")
-    bench = settled_lines(bias_lines(code), at)
+    bench = spice.settled_lines(bias_lines(code), at)
     folder = pathlib.Path(folder)
 
     # Run through burst 2, keeping every node at the end
     body, analysis = deck(header, cells, code, source_lines(after, levels[0], levels[1]), bench, search - at,
                           SAVE_STATE)
-    spice.run(body + state_lines(state) + analysis, folder, "reduced", timeout=3600)
+    spice.run(body + spice.state_lines(state) + analysis, folder, "reduced", timeout=3600)
     middle = last_state(folder)
     t, wave = step_waves(shared_folder, folder, schedule)
 
@@ -337,7 +282,7 @@ def run_step(header, cells, code, step, levels, state, shared_folder, folder, vd
     _, tail = split_points(corners, search)
     body, analysis = deck(header, cells, code, source_lines(tail, levels[0], levels[1]), bench, end - search,
                           ["save " + " ".join(VECTORS.values()), "run"])
-    spice.run(body + state_lines(middle) + analysis, folder / "tail", "reduced", timeout=3600)
+    spice.run(body + spice.state_lines(middle) + analysis, folder / "tail", "reduced", timeout=3600)
     t, wave = step_waves(shared_folder, folder, schedule)
 
     # Check that a run cut short has read the word holding the last bit

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import blocks, bringup, dac, lane, phase_step  # noqa: E402
+from benches import blocks, bringup, dac, lane  # noqa: E402
 from benches.blocks import bias_lines, initial_lines  # noqa: E402
 from model.ring import RingCurve  # noqa: E402
 from sim import measure, mismatch, spice, stimulus  # noqa: E402
@@ -170,7 +170,7 @@ def read_rings(folder, vdd, keep=True):
             raise RuntimeError(f"{node} left its rail in {folder}, so the generator did not idle")
     if not keep:
         return data, None
-    state = phase_step.read_state(folder / "state.raw")
+    state = spice.read_state(folder / "state.raw")
     (folder / "state.raw").unlink()
     return data, state
 
@@ -212,10 +212,10 @@ def window_run(header, cells, code, folder, vdd, seed, start, state):
     """Both rings run on for one window from a saved state, with reset released."""
     folder = pathlib.Path(folder)
     definitions, top, _ = seed_netlist(cells, seed)
-    bench = phase_step.settled_lines(bias_lines(code), WORST_LEAD)
+    bench = spice.settled_lines(bias_lines(code), WORST_LEAD)
     body, analysis = rings_deck(header, cells, definitions, top, code, idle_levels(state), vdd,
                                 WORST_LEAD + SETTLED_WINDOW, bench)
-    spice.run(body + phase_step.state_lines(start) + analysis, folder, "rings", RUN_GUARD)
+    spice.run(body + spice.state_lines(start) + analysis, folder, "rings", RUN_GUARD)
     data, end = read_rings(folder, vdd)
     t = data["x"]
     return (ring_frequency(t, data["main"], vdd, WORST_LEAD),

@@ -238,3 +238,58 @@ def print_figures(bench, corner, figures, ok):
         print(f"{name} = {value:.4g}")
     print(f"{bench} bench: " + ("pass" if ok else "FAIL"))
     return 0 if ok else 1
+
+
+def settled_lines(lines, at):
+    """Bench lines with every PWL source that stops changing before at held at its last level."""
+    settled = []
+    for line in lines:
+        match = re.fullmatch(r"(\S+\s+\S+\s+\S+)\s+pwl\((.*)\)", line.strip(), re.I)
+        if not match:
+            settled.append(line)
+            continue
+        fields = match.group(2).split()
+        if len(fields) < 2 or len(fields) % 2:
+            raise ValueError(f"PWL source without time and level pairs: {line}")
+        last = float(fields[-2])
+        if not last < at:
+            raise ValueError(f"PWL source still changes at {last} s, after {at} s: {line}")
+        settled.append(f"{match.group(1)} {fields[-1]}")
+    return settled
+
+
+def state_lines(state):
+    """Node voltages as .ic cards, to the precision that the raw file holds."""
+    return node_cards(".ic", state, digits=12)
+
+
+def read_state(path):
+    """Node voltages at the last point of an ngspice binary raw file."""
+    raw = pathlib.Path(path).read_bytes()
+    marker = raw.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: no binary data")
+    header = raw[:marker].decode(errors="replace")
+    fields = dict(re.findall(r"^([\w. ]+):[ \t]*(.*)$", header, re.M))
+    if "complex" in fields.get("Flags", "").lower():
+        raise ValueError(f"{path}: complex data, not a transient")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count") from None
+    names = re.findall(r"^\t(\d+)\t(\S+)\t\S+$", header.split("Variables:", 1)[-1], re.M)
+    if [int(index) for index, _ in names] != list(range(count)) or points < 1:
+        raise ValueError(f"{path}: {len(names)} variables listed against {count}, {points} points")
+    data = raw[marker + len(b"Binary:\n"):]
+    if len(data) != 8 * count * points:
+        raise ValueError(f"{path}: {len(data)} bytes of data against {8 * count * points}")
+    last = np.frombuffer(data, dtype="<f8")[-count:]
+    # Skip the devices' own nodes (name#di), which take no .ic and are solved in the step's operating point
+    state = {}
+    for (_, name), value in zip(names, last):
+        node = re.fullmatch(r"v\(([^#]+)\)", name, re.I)
+        if node:
+            state[node.group(1)] = float(value)
+    if not state:
+        raise ValueError(f"{path}: no node voltages")
+    return state

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import phase_step
+from sim import spice
 from benches.blocks import bias_lines
 
 UI = phase_step.UI
@@ -74,7 +75,7 @@ def test_steps_share_the_stimulus_up_to_the_split():
 # Bench sources after the split
 
 def test_reset_is_held_at_its_released_level():
-    lines = phase_step.settled_lines(bias_lines(460), 1e-9)
+    lines = spice.settled_lines(bias_lines(460), 1e-9)
     assert "Vrst rst_src 0 0" in lines
     assert "Vrstb rstb_src 0 {vdd}" in lines
     assert not any("pwl" in line.lower() for line in lines)
@@ -84,9 +85,9 @@ def test_reset_is_held_at_its_released_level():
 
 def test_source_still_moving_is_refused():
     with pytest.raises(ValueError):
-        phase_step.settled_lines(bias_lines(460), 0.11e-9)
+        spice.settled_lines(bias_lines(460), 0.11e-9)
     with pytest.raises(ValueError):
-        phase_step.settled_lines(["Vx a 0 pwl(0 0 1n)"], 2e-9)
+        spice.settled_lines(["Vx a 0 pwl(0 0 1n)"], 2e-9)
 
 
 # Shared run's last point
@@ -94,11 +95,11 @@ def test_source_still_moving_is_refused():
 def test_state_is_the_last_row_of_node_voltages(tmp_path):
     names = ["time", "v(a)", "v(xlane.ck0)", "i(vdd)", "v(n.xlane.nm1#di)"]
     path = raw_file(tmp_path / "state.raw", names, [(0.0, 0.1, 0.2, 1e-3, 0.0), (1e-9, 0.35, 0.7, -2e-3, 0.1)])
-    assert phase_step.read_state(path) == {"a": 0.35, "xlane.ck0": 0.7}
+    assert spice.read_state(path) == {"a": 0.35, "xlane.ck0": 0.7}
 
 
 def test_state_cards_keep_the_precision():
-    text = phase_step.state_lines({f"n{index}": 0.123456789012 * index for index in range(10)})
+    text = spice.state_lines({f"n{index}": 0.123456789012 * index for index in range(10)})
     lines = text.splitlines()
     assert len(lines) == 2 and lines[0].count("v(") == 8
     assert "v(n1)=0.123456789012" in lines[0]
@@ -111,14 +112,14 @@ def test_garbled_raw_file_fails(tmp_path, change):
     arguments.update(change)
     path = raw_file(tmp_path / "state.raw", **arguments)
     with pytest.raises(ValueError):
-        phase_step.read_state(path)
+        spice.read_state(path)
 
 
 def test_missing_binary_data_fails(tmp_path):
     path = tmp_path / "state.raw"
     path.write_text("Title: test\nNo. Variables: 2\nNo. Points: 1\nValues:\n 0 0.0\n 0.1\n")
     with pytest.raises(ValueError):
-        phase_step.read_state(path)
+        spice.read_state(path)
 
 
 # Joined waveforms
