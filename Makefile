@@ -62,12 +62,12 @@ ami-views:
 test: build
 	$(PYTHON) -m pytest -v tests
 
-lane: setup
+lane: setup ami
 	mkdir -p build/lane/$(CORNER)
 	$(PYTHON) benches/lane.py --corner $(CORNER) --folder build/lane/$(CORNER) --plot doc/plots/eye_$(CORNER).png \
 		| tee build/lane/$(CORNER)/lane.out
 
-lane-doubled-wires: setup
+lane-doubled-wires: setup ami
 	mkdir -p build/lane_doubled/$(CORNER)
 	$(PYTHON) benches/lane.py --corner $(CORNER) --clock-wire-cap 0.3 --folder build/lane_doubled/$(CORNER) \
 		| tee build/lane_doubled/$(CORNER)/lane.out

@@ -476,6 +476,10 @@ def main():
               flush=True)
     schedule = stimulus.schedule(lead_in=LEAD_IN, step=args.step)
 
+    # Stop before the transistor runs when the AMI comparison could not be made after them
+    if args.code is None and not ami_model.LIBRARY.is_file():
+        raise SystemExit(f"lane: no AMI model at {ami_model.LIBRARY}; build it with `make ami` first")
+
     # Find the code and predict the lane on the model
     model = {}
     if args.code is None:

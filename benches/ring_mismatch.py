@@ -139,7 +139,7 @@ def rings_deck(header, cells, definitions, top, code, levels, vdd, stop=STOP, be
         "* and its generator to its select drivers with their inputs on the rails and its bias-line gates",
         "* merged. With the line idle both samplers decide 0 and the generator idles, so the flops hold 0",
         "* and nothing left out switches or draws current. On the drawn lane and on seed 1 both rings",
-        "* moved by less than 0.005% against the whole lane, and the bench fails if a sampler output or",
+        "* moved by at most 0.001% against the whole lane, and the bench fails if a sampler output or",
         "* a select line leaves its rail.",
         cut_loads(cells + "\n" + definitions, levels, vdd),
         f".include {ROOT / 'cells' / 'lane.spice'}",
