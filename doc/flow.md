@@ -125,7 +125,7 @@ The trial runs behind these settings all ran under `/work/runs/flow/` on one thr
 | A2 | Global route of run A, `-no_pin_access` | Detailed routing, stopped in pass 1 |
 | B, B2 | 40%, 0.50, as A and A2 | B to global routing, B2 stopped at 30% of pass 0 |
 | C | As committed | The whole bench |
-| F | As committed, with the layout fault | The whole bench |
+| F | As committed, with the layout fault capped after pass 1 | The whole bench |
 
 The stock flow computes pin access twice, once before global routing and again at the start of detailed routing. In run C, pin access before global routing took 446 s of wall time on one thread, and detailed routing now starts from it (`-no_pin_access`). The stage metric reports were skipped as well. Between runs A and C, which differ only in the metric reports, synthesis to clock-tree synthesis fell from 601 to 488 CPU seconds and global routing from 756 to 677.
 
@@ -139,6 +139,8 @@ The image shows the routing metals M2 to M7 of the final GDS from run C, without
 
 ## Layout fault
 
-`tests/faults/layout_route_iterations.patch` is a deliberate test bug. It adds `-droute_end_iter 1` to `DETAILED_ROUTE_ARGS` in `flow/config.mk`, a setting that shortens trial runs. The detailed router then stops after its passes 0 and 1 and leaves their violations in the layout. Sign-off plants it in a copy of the project and expects the `flow_violations` row to fail.
+`tests/faults/layout_route_iterations.patch` is a deliberate test bug. It adds `-droute_end_iter 0` to `DETAILED_ROUTE_ARGS` in `flow/config.mk`, a setting that shortens trial runs. The detailed router then stops after its first pass and leaves that pass's violations in the layout. Sign-off plants it in a copy of the project and expects the `flow_violations` row to fail.
 
-The patch was applied with `patch -p1` to a copy of the project, and `python3 benches/flow.py --folder /work/runs/flow/F/run --cores 1` was run there on one thread (run F). The bench completed and printed `route_violations = 161` against the row's 0, so `flow_violations` was missed. The other three rows were met (setup 0.0356 ns, hold 0.0204 ns, derate 5%). Run F took 3992 s wall and 64.7 CPU minutes, against 3889 CPU seconds (64.8 minutes) for the fault under the earlier settings. The fault is no cheaper, because the two passes it keeps are the expensive ones, and a cap at pass 0 alone was not tried.
+The patch was applied with `patch -p1` to a copy of the project at 2a7dbbf, and `python3 benches/flow.py --folder /work/runs/flowinv/fault/run --cores 2` was run there (run `flowinv/fault`), beside the unchanged flow on three threads (run `flowinv/base`) and other simulations, at a load of 6 to 9 on 8 cores. The bench completed and printed `route_violations = 1872` against the row's 0, so `flow_violations` was missed. The other three rows were met (setup 0.0328 ns, hold 0.0195 ns, derate 5%). The faulted run took 30.6 CPU minutes and 1231 s of wall time, against 49.6 CPU minutes for the whole flow beside it.
+
+The fault first capped the router after its second pass (`-droute_end_iter 1`, 161 violations). That kept the two expensive passes and cost 64.7 CPU minutes on one thread (run F), no less than the whole flow, so the cap was moved to the first pass.

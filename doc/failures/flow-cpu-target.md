@@ -16,8 +16,20 @@ Three costs remain that the settings of the stock flow do not reach:
 - Pin access before global routing costs 7 to 8 CPU minutes for the 359 unique instances (cell, orientation and track offset) of this design.
 - Every OpenROAD stage reads the slow and fast Liberty files of both threshold voltages, about 20 CPU seconds each time, over fifteen stages.
 
-The violations of the first pass are local to the cells, since global routing uses under 30% of M2 and M3. Their kind was not read from a DRC report, and that is where the next saving should be looked for.
+The violations of the first pass are local to the cells, since global routing uses under 30% of M2 and M3. A DRC report of the first pass alone (`detailed_route -droute_end_iter 0` on the global route of the CI run of 2a7dbbf) lists the 1872 as 757 end-of-line rules, 695 rechecks, 224 spacings, 194 shorts and 2 cut shorts, and 1454 of them lie on M1 and M2. Located by the cell under each, they follow the complex gates and the flops rather than any crowded region:
+
+| Cell | Violations on M1 and M2 | Instances | Per instance |
+|---|---|---|---|
+| DFFASRHQNx1 | 316 | 1153 | 0.27 |
+| OA211x2 | 211 | 414 | 0.51 |
+| AO21x1 | 107 | 465 | 0.23 |
+| AO221x1 | 90 | 49 | 1.8 |
+| OR3x1 | 65 | 306 | 0.21 |
+| FAx1 | 49 | 94 | 0.52 |
+| Outside every cell | 176 | | |
+
+No setting of the stock flow reaches these, so the router's first two passes stay the cost of the flow. The same pass took 13.2 CPU minutes on four threads on a lightly loaded machine, and a run on one thread reached 40% of it in 5.7 CPU minutes, against 20.3 in sign-off, so the load of the other benches, not the thread count, inflates it.
 
 ## Layout fault
 
-The fault caps detailed routing after pass 1 and is caught by `flow_violations` with 161 violations (run F). Because passes 0 and 1 are the expensive ones, it cost 64.7 CPU minutes, no less than the earlier fault, so it is not yet the fraction of the flow that was aimed at.
+The fault first capped detailed routing after pass 1 and was caught by `flow_violations` with 161 violations (run F). Because passes 0 and 1 are the expensive ones, it cost 64.7 CPU minutes, no less than the earlier fault. The cap now stops the router after pass 0, which leaves 1872 violations and cost 30.6 CPU minutes beside a whole flow of 49.6 (`doc/flow.md`, Layout fault). Everything up to global routing still runs in the fault, so it cannot cost much less than half of the flow.
