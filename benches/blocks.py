@@ -10,6 +10,7 @@ import multiprocessing
 import pathlib
 import re
 import resource
+import string
 import sys
 import threading
 import time
@@ -249,6 +250,11 @@ PATH_LEAD_IN = 0.15e-9
 # The last crossing reaches dp - dn about 0.7 ns after the pattern ends, and its sampling edge
 # follows up to 0.1 ns later with a slow cml2cmos
 PATH_TAIL = 1.0e-9
+
+# The clock path carries the demuxes' clock-pin loads only, as the replica does, because
+# nothing behind a demux's clock inverters loads ck0, ck180 or the divider output.
+PATH_DEMUX = "demux_clock"
+
 LOCK_TRANSITIONS = 4
 SEED_COUNT = 16
 SIGMA_ONE_FIN = 0.015
@@ -626,65 +632,57 @@ def ring_curve(runner, header, cells, folder, vdd, estimate, state_job, queued,
 
 # Clock-path delay
 
-def demux_front(cells):
-    """The demux without its word register, as the subcircuit demux_front (d clk wck vdd vss).
-
-    The word register hangs behind the shift register and the word clock's inverters, so it
-    loads no net of the clock path. Its wck inverters stay as the load on the divider.
-    """
-    text = subckt_text(cells, "demux")
-    lines = []
-    for line in text.splitlines():
-        name = line.split()[0].lower() if line.split() else ""
-        if re.match(r"(n[np]wd|cw_wd)\d", name) or line.startswith(("* word register", "* The word register")):
-            continue
-        lines.append(line)
-    header = re.match(r"\.subckt\s+demux\s+d\s+clk\s+wck\s+(q\d\s+){8}vdd\s+vss\b(.*)$", lines[0], re.I)
-    if not header:
-        raise ValueError(f"unexpected demux ports: {lines[0]}")
-    lines[0] = ".subckt demux_front d clk wck vdd vss" + header.group(2)
-    lines[-1] = re.sub(r"(\.ends\s+)demux\b", r"\g<1>demux_front", lines[-1], flags=re.I)
-    body = "\n".join(line.split("$")[0] for line in lines[1:-1] if not line.startswith("*"))
-    left = re.findall(r"\b(q\d|wd\d_\w+)\b", body)
-    if left:
-        raise ValueError(f"the demux's word register is still referenced: {sorted(set(left))}")
-    return "\n".join(lines) + "\n"
-
-
-CLOCK_CORE_TEMPLATE = """* Clock path behind the cml2cmos, with the lane's loads
+CLOCK_CORE_TEMPLATE = string.Template("""* Clock path behind the cml2cmos, with the lane's loads
 .subckt clock_core d db dp dn vbn vbp rst rstb div vdd vss params: wire_cap=0.15f clock_wire_cap=0.15f
-xgen d db vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={{clock_wire_cap}}
-xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wire_cap={{clock_wire_cap}}
-xck ph0 ph4 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={{wire_cap}}
-xsa dp dn ck0 sa sab vdd vss sampler wire_cap={{clock_wire_cap}}
-xsb dp dn ck180 sb sbb vdd vss sampler wire_cap={{clock_wire_cap}}
-xdma sa ck0 div {demux_a} vdd vss {demux} wire_cap={{wire_cap}}
-xdmb sb ck0 div {demux_b} vdd vss {demux} wire_cap={{wire_cap}}
-xdiv ck180 ck0 div divb rstb vdd vss div8 wire_cap={{wire_cap}}
-Cw_hps hps vss {{clock_wire_cap*cap_scale}}
-Cw_hpsb hpsb vss {{clock_wire_cap*cap_scale}}
-Cw_hpl hpl vss {{clock_wire_cap*cap_scale}}
-Cw_hplb hplb vss {{clock_wire_cap*cap_scale}}
-Cw_ck0 ck0 vss {{wire_cap*cap_scale}}
-Cw_ck180 ck180 vss {{wire_cap*cap_scale}}
-Cw_sa sa vss {{wire_cap*cap_scale}}
-Cw_sab sab vss {{wire_cap*cap_scale}}
-Cw_sb sb vss {{wire_cap*cap_scale}}
-Cw_sbb sbb vss {{wire_cap*cap_scale}}
-Cw_divb divb vss {{wire_cap*cap_scale}}
+xgen d db vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={clock_wire_cap}
+xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wire_cap={clock_wire_cap}
+xck ph0 ph4 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
+xsa dp dn ck0 sa sab vdd vss sampler wire_cap={clock_wire_cap}
+xsb dp dn ck180 sb sbb vdd vss sampler wire_cap={clock_wire_cap}
+$demux_a
+$demux_b
+xdiv ck180 ck0 div divb rstb vdd vss div8 wire_cap={wire_cap}
+Cw_hps hps vss {clock_wire_cap*cap_scale}
+Cw_hpsb hpsb vss {clock_wire_cap*cap_scale}
+Cw_hpl hpl vss {clock_wire_cap*cap_scale}
+Cw_hplb hplb vss {clock_wire_cap*cap_scale}
+Cw_ck0 ck0 vss {wire_cap*cap_scale}
+Cw_ck180 ck180 vss {wire_cap*cap_scale}
+Cw_sa sa vss {wire_cap*cap_scale}
+Cw_sab sab vss {wire_cap*cap_scale}
+Cw_sb sb vss {wire_cap*cap_scale}
+Cw_sbb sbb vss {wire_cap*cap_scale}
+Cw_divb divb vss {wire_cap*cap_scale}
 .ends clock_core
-"""
+""")
+
+# Demux instances of the clock core, whole or as their clock-pin loads
+DEMUX_LINES = {
+    "demux": ("xdma sa ck0 div " + " ".join(f"qa{bit}" for bit in range(8)) + " vdd vss demux wire_cap={wire_cap}",
+              "xdmb sb ck0 div " + " ".join(f"qb{bit}" for bit in range(8)) + " vdd vss demux wire_cap={wire_cap}"),
+    "demux_clock": ("xdma ck0 div vdd vss demux_clock wire_cap={wire_cap}",
+                    "xdmb ck0 div vdd vss demux_clock wire_cap={wire_cap}"),
+}
+
+# Main-side demux nodes of the reset state, and those that demux_clock still holds
+DEMUX_NODE = re.compile(r"^xmain\.(xdm[ab]\.(\w+)|q[ab]\d)$", re.I)
+CLOCK_PIN_NODES = {"ckn", "wkn"}
 
 
-WORD_REGISTER_NODE = re.compile(r"^xmain\.(xdm[ab]\.(wd\d_\w+|q\d)|q[ab]\d)$", re.I)
+def clock_core(demux="demux"):
+    """The clock path's subcircuit, with whole demuxes or with demux_clock."""
+    if demux not in DEMUX_LINES:
+        raise ValueError(f"no clock core with {demux!r}; choose from {sorted(DEMUX_LINES)}")
+    demux_a, demux_b = DEMUX_LINES[demux]
+    return CLOCK_CORE_TEMPLATE.substitute(demux_a=demux_a, demux_b=demux_b)
 
 
-def clock_core(word_registers=True):
-    """The clock path's subcircuit, with whole demuxes or with demux_front (no word register)."""
-    if word_registers:
-        return CLOCK_CORE_TEMPLATE.format(demux="demux", demux_a=" ".join(f"qa{bit}" for bit in range(8)),
-                                          demux_b=" ".join(f"qb{bit}" for bit in range(8)))
-    return CLOCK_CORE_TEMPLATE.format(demux="demux_front", demux_a="", demux_b="").replace("  ", " ")
+def kept_in_core(node, demux):
+    """Whether a main-side node of the reset state exists in a clock core with these demuxes."""
+    match = DEMUX_NODE.match(node)
+    if demux == "demux" or not match:
+        return True
+    return (match.group(2) or "").lower() in CLOCK_PIN_NODES
 
 
 def path_pattern():
@@ -702,7 +700,7 @@ def clock_path_run(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK
     plan = {"bursts": [{"start": PATH_LEAD_IN, "bits": bits}], "ui": UI,
             "end": PATH_LEAD_IN + len(bits) * UI}
     stop = plan["end"] + PATH_TAIL
-    lines = [f"Clock path at code {code}", header, cells, demux_front(cells), clock_core(word_registers=False),
+    lines = [f"Clock path at code {code}", header, cells, clock_core(PATH_DEMUX),
              f".include {ROOT / 'benches' / 'channel.spice'}"]
     lines += bias_lines(code) + BIAS_INSTANCES
     lines += ["* limiting amplifier, back-terminated to the receiver's supply", "Vterm vterm 0 {vdd}"]
@@ -714,11 +712,10 @@ def clock_path_run(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK
     ]
     lines += wire_lines(["dp", "dn", "d", "db"])
 
-    # Start the clock core from its copy in the reset state
-    # Leave out the word registers, which demux_front does not hold
+    # Start the clock core from its copy in the reset state, less the demux nodes it does not hold
     start = {("xcp." + node[len("xmain."):] if node.startswith("xmain.") else "div"): value
              for node, value in state.items()
-             if (node.startswith("xmain.") or node == "main_div") and not WORD_REGISTER_NODE.search(node)}
+             if (node.startswith("xmain.") or node == "main_div") and kept_in_core(node, PATH_DEMUX)}
     start.update(bias_point(header, cells, code, folder))
     analysis = "\n".join([
         SOLVER,

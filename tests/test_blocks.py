@@ -247,39 +247,28 @@ def test_runner_passes_on_a_failed_job():
 
 
 
-DEMUX = """* two-bit demux
-.subckt demux d clk wck q0 q1 q2 q3 q4 q5 q6 q7 vdd vss params: wire_cap=0.15f
-Nnckn ckn clk vss vss nmos_rvt l=20n nfin=4
-Nnwkn wkn wck vss vss nmos_rvt l=20n nfin=3
-* shift register bit 0
-Nnsh0_i d ckn sh0_a vss nmos_rvt l=20n nfin=2
-* word register bit 0
-Nnwd0_i s7 wkn wd0_a vss nmos_rvt l=20n nfin=2
-Npwd0_o q0 wd0_c vdd vdd pmos_rvt l=20n nfin=2   $ drives q0
-Cw_sh0_a sh0_a vss {wire_cap*cap_scale}
-Cw_wd0_a wd0_a vss {wire_cap*cap_scale}
-.ends demux
-"""
-
-
-def test_demux_front_drops_the_word_register_only():
-    print("demux without its word register")
-    text = blocks.demux_front(DEMUX)
-    lines = text.splitlines()
-    assert lines[0] == ".subckt demux_front d clk wck vdd vss params: wire_cap=0.15f"
-    assert lines[-1] == ".ends demux_front"
-    names = [line.split()[0] for line in lines[1:-1] if line and not line.startswith("*")]
-    assert names == ["Nnckn", "Nnwkn", "Nnsh0_i", "Cw_sh0_a"]
-
-
-def test_demux_front_refuses_other_ports_and_a_dangling_word_net():
-    print("garbled demux")
+def test_clock_core_with_clock_pin_demuxes():
+    print("clock core with the demuxes' clock-pin loads")
+    whole = blocks.clock_core().splitlines()
+    pins = blocks.clock_core("demux_clock").splitlines()
+    assert [line.split()[-2] for line in whole if line.startswith("xdm")] == ["demux", "demux"]
+    assert [line for line in pins if line.startswith("xdm")] == [
+        "xdma ck0 div vdd vss demux_clock wire_cap={wire_cap}",
+        "xdmb ck0 div vdd vss demux_clock wire_cap={wire_cap}"]
+    assert [line for line in whole if not line.startswith("xdm")] == [
+        line for line in pins if not line.startswith("xdm")]
+    assert "$" not in "".join(pins)
     with pytest.raises(ValueError):
-        blocks.demux_front(DEMUX.replace("q7 vdd", "vdd"))
-    with pytest.raises(ValueError):
-        blocks.demux_front(DEMUX.replace("Nnsh0_i d ckn", "Nnsh0_i q3 ckn"))
-    with pytest.raises(ValueError):
-        blocks.demux_front(DEMUX.replace("demux", "demuxer"))
+        blocks.clock_core("demux_front")
+
+
+def test_clock_pin_core_keeps_only_the_nodes_it_holds():
+    print("reset-state nodes in a clock core with clock-pin demuxes")
+    nodes = ["xmain.ck0", "xmain.xdma.ckn", "xmain.xdmb.WKN", "xmain.xdma.sh0_a", "xmain.xdmb.wd3_c",
+             "xmain.qa0", "xmain.qb7", "xmain.xgen.n1", "main_div"]
+    kept = [node for node in nodes if blocks.kept_in_core(node, "demux_clock")]
+    assert kept == ["xmain.ck0", "xmain.xdma.ckn", "xmain.xdmb.WKN", "xmain.xgen.n1", "main_div"]
+    assert all(blocks.kept_in_core(node, "demux") for node in nodes)
 
 
 def test_model_cpu_minutes_count_waited_children():

@@ -13,7 +13,7 @@ Each part runs the decks below. The figures are from the model bench at tt (sche
 | ring | Reset state: bias at two codes, the replica under reset at tt and at the corner | 137, 1135 | operating points | | | 380, 908 | 10.2 s | 10.3 s |
 | ring | Replica at codes 256, 512, 768 and 1023, each after its own bias point | 1135 | 2.2 ns | 2 ps | 1,115 | 3,813 | 52 to 58 s each | the same |
 | ring | Replica at the two codes either side of 4 GHz, divider checked | 1135 | 2.4 ns | 2 ps | 1,215 | | 57 and 61 s | the same |
-| clock_path | Driver, channel, front end, cml2cmos and the clock core at the code found | 1156, then 900 | 9.275 ns | 2 ps | 4,806 | 17,936 | 309 s | 259 s |
+| clock_path | Driver, channel, front end, cml2cmos and the clock core at the code found | 1156, then 900, now 636 | 9.275 ns | 2 ps | 4,806 | 17,936 | 309 s | 259 s, then 88 to 99 s |
 | pulse | Idle run, single 1 and two 1s into the loaded front end at code 512 | 220 | 4.3 ns | 2 ps | 2,165 to 2,178 | 4,747 | 19 to 21 s each | the same |
 | offsets | cml2cmos ramp behind the CTLE, drawn cell and 16 seeds | 566 | 5.9 ns | 2 ps, then 5 ps | 2,977, then 1,208 | 9,489 | 99 s | 57 s |
 | offsets | Sampler ramp at 4 GHz, drawn cell and 16 seeds | 459 | 12.75 ns, then 8.75 ns | 2 ps | 6,940, then 4,764 | 19,526 | 111 s | 72 s |
@@ -27,7 +27,7 @@ The table lists what each run simulates beyond its own figure, and what was done
 | Run | Content that the figure does not need | Kept or changed |
 |---|---|---|
 | Replica runs | The replica's dummy demuxes, 528 of its 998 transistors, whose devices behind the clock pins do not load the ring | Kept, because the runs measure the replica cell as drawn |
-| Clock path | The word registers of the two demuxes, 256 transistors behind the shift register and the word clock's inverters | Removed (`demux_front`) |
+| Clock path | The two demuxes behind their clock inverters, 264 transistors in all (the word registers went first) | Removed, the demuxes are their clock-pin loads (`demux_clock`) as in the replica |
 | Clock path | The DAC's two selector trees, 124 transistors | Kept, because no ideal source may stand in for the DAC |
 | Pulse runs | The DAC (131 of 220 transistors), which only biases the cml2cmos and the generator input cells | Kept, for the same reason |
 | Reset state | At tt, the typical replica under reset (9 CPU s) is solved at the same corner only to start the corner's own solution | Kept, because the ring's starting state would move |
@@ -67,6 +67,20 @@ The figures after the change at each corner are given below for reference.
 | `c2c_offset_sigma_mv`, `c2c_offset_worst_mv` | 5.07, 10.62 | 5.05, 10.65 | 5.13, 10.76 |
 | `clock_path_delay_ui`, `clock_path_spread_ui` | 0.510, 0.065 | 0.484, 0.059 | 0.532, 0.074 |
 | `pulse_peak_mv`, `pulse_two_bit_error_pct` | 402.6, 2.19 | 435.3, 4.70 | 329.2, 1.66 |
+
+## Clock path on clock-pin loads
+
+The clock-path run now holds the demuxes as `demux_clock`, the clock inverters that load `ck0` and the divider output in the replica, in place of the demuxes without their word registers. The samplers stay whole, because their inputs load `dp` and `dn` and their kickback moves the crossings. Nothing behind a demux's clock inverter loads a clock net, but that inverter's output now drives only its wire, so its gate's Miller charge arrives a little sooner. The deck falls from 900 to 636 transistors.
+
+Each row of the table is the clock-path run alone from the same reset state at the corner's code, before on 2a7dbbf and after on the present code, two runs at a time on a machine at a load of 3 to 6 (`/work/runs/clockpath`, schematic).
+
+| Corner (code) | Largest delay move | Mean delay before, after | Spread before, after | CPU before, after |
+|---|---|---|---|---|
+| tt (460) | 0.018 ps | 0.509763, 0.509741 UI | 0.064849, 0.064716 UI | 133 s, 96 s |
+| ss (416) | 0.013 ps | 0.483881, 0.483842 UI | 0.058851, 0.058839 UI | 127 s, 88 s |
+| ff (568) | 0.037 ps | 0.532369, 0.532361 UI | 0.073755, 0.073763 UI | 134 s, 99 s |
+
+Each of the 14 delays moved by less than 0.04 ps (0.0003 UI), so the timing margin moves in its fourth decimal at most. The README gives the model bench's figures from the CI run of this code.
 
 ## CPU of the bench
 
