@@ -1,6 +1,6 @@
 # Sampler offset with a wider latch pair
 
-The sampler offset is set by two device groups, the input pair and the NMOS latch pair. Each group was mismatched on its own with the same threshold draws as in the whole run, in the sampler offset deck of the block measurements (ramp of ±16 mV over 32 clocks at 4 GHz, 1 mV a clock, input common mode 0.509 V), at tt over the 16 seeds (threshold offsets of 15 mV over the root of the fin count, schematic). The sum of the group offsets gives each seed's offset to within the ramp's 1 mV step. The gain is the fitted ratio of the group's offset to its threshold difference, and the expected share is that gain times the threshold difference that the fin count gives.
+The sampler offset is set by two device groups, the input pair and the NMOS latch pair. Each group was mismatched on its own with the same threshold draws as in the whole run, in the sampler offset deck of the block measurements (ramp of ±16 mV over 32 clocks at 4 GHz, 1 mV a clock, input common mode 0.509 V), at tt over the 16 seeds (threshold offsets of 15 mV over the root of the fin count, schematic). The group offsets add up to each seed's whole offset within 0.75 mV rms (2 mV at most), which is the ramp's 1 mV step over six runs. The gain is the fitted ratio of the group's offset to its threshold difference, and the expected share is that gain times the threshold difference that the fin count gives.
 
 | Group | Devices | Fins | Gain | Share over the 16 seeds | Expected share |
 |---|---|---|---|---|---|
@@ -30,4 +30,4 @@ The NMOS latch pair was widened from 8 to 24 fins, once alone and once with a 56
 | Latch 24 | 43.8 ps | 23.9 ps | 1.44, 2.06 fF | 1.60 fF | 16.7 µW |
 | Pair 56, latch 24, tail 40 | 42.9 ps | 23.3 ps | 2.87, 4.17 fF | 2.43 fF | 22.0 µW |
 
-Three times the latch fins cut the latch share only from 5.20 to 3.98 mV, because the wider latch loads the integration and output nodes and its gain to the input rose from 0.59 to 0.78. A wider tail keeps the input pair at the same current density, so it gains little integration gain either. Neither reached the 4 mV sigma of the plan, and both were dropped. A wider input pair on the same tail is the next step (see Sampler offset with a 56-fin input pair).
+Three times the latch fins cut the latch share only from 5.20 to 3.98 mV, because the wider latch loads the integration and output nodes and its gain to the input rose from 0.59 to 0.78. With the tail widened along with the pair, the pair kept its current density and the integration phase gained little. Neither reached the 4 mV sigma of the plan, and both were dropped. A wider input pair on the same tail is the next step (see Sampler offset with a 56-fin input pair).
