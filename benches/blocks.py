@@ -267,7 +267,7 @@ STEER_HOLD = 0.7e-9
 C2C_STEP = "5p"
 # The sampler ramp keeps 1 mV a clock from a whole millivolt, so a narrower span leaves the
 # input at every decision where it was. The worst seed's offset is 11.9 mV at ff, and a
-# threshold outside the span stops the bench.
+# threshold outside the span sends the samplers through a ramp twice as wide.
 RAMP_SPAN = 0.032
 RAMP_PERIODS = 32
 RAMP_START = 0.5e-9
@@ -833,15 +833,30 @@ def c2c_offset_run(header, cells, code, folder, seeds):
 
 
 def sampler_offset_run(header, cells, common_mode, folder, vdd, seeds):
+    """Trip points of the drawn sampler and of each seed's copy, on the narrow ramp if it holds them.
+
+    A copy whose offset lies outside the narrow ramp stops that deck, and the run is made again
+    on a ramp twice as wide at the same millivolt a clock.
+    """
+    try:
+        return sampler_ramp_run(header, cells, common_mode, folder, vdd, seeds, RAMP_SPAN, RAMP_PERIODS)
+    except RampMissError as error:
+        print(f"offsets: {error}; running the samplers again on a ramp of "
+              f"{1e3 * RAMP_SPAN:.0f} mV each way", flush=True)
+    return sampler_ramp_run(header, cells, common_mode, pathlib.Path(folder) / "wide", vdd, seeds,
+                            2 * RAMP_SPAN, 2 * RAMP_PERIODS)
+
+
+def sampler_ramp_run(header, cells, common_mode, folder, vdd, seeds, span, periods):
     """Slow ramp of dp - dn under a 4 GHz clock into the samplers, each through its own source.
 
     Copy 0 is the cell as drawn and one mismatched copy follows per seed. Each copy has its own
     clock driver, because one driver into all 17 clock inputs stalled the time step at ff.
     A 2-fin inverter on each output stands in for the demux input.
     """
-    ramp_stop = RAMP_START + RAMP_PERIODS * CLOCK_PERIOD
+    ramp_stop = RAMP_START + periods * CLOCK_PERIOD
     stop = ramp_stop + CLOCK_PERIOD
-    low, high = common_mode - RAMP_SPAN / 4, common_mode + RAMP_SPAN / 4
+    low, high = common_mode - span / 4, common_mode + span / 4
     lines = ["Sampler offset", header, cells]
     lines += [mismatched(cells, "sampler", seed) for seed in seeds]
     lines += [
@@ -888,6 +903,10 @@ def sampler_offset_run(header, cells, common_mode, folder, vdd, seeds):
     return trips[0], trips[1:]
 
 
+class RampMissError(ValueError):
+    """A sampler's offset lies outside the ramp of its deck."""
+
+
 def decision_threshold(inputs, decisions):
     """Input midway between the last 0 and the first of the final run of 1s on a rising ramp."""
     inputs = np.asarray(inputs, dtype=float)
@@ -897,7 +916,7 @@ def decision_threshold(inputs, decisions):
     if np.any(np.diff(inputs) <= 0):
         raise ValueError("inputs must rise")
     if decisions[0] or not decisions[-1]:
-        raise ValueError("the ramp does not take the sampler from 0 to 1; its offset lies outside it")
+        raise RampMissError("the ramp does not take the sampler from 0 to 1; its offset lies outside it")
     last_zero = int(np.flatnonzero(~decisions)[-1])
     return float((inputs[last_zero] + inputs[last_zero + 1]) / 2)
 

@@ -148,6 +148,10 @@ def flow_environment():
     environment = dict(os.environ)
     # Yosys's abc hangs where TERM is dumb and TMPDIR is long, so keep TMPDIR short
     environment["TMPDIR"] = "/tmp"
+    # Let idle OpenMP threads sleep rather than spin. In sign-off the flow shares the cores with
+    # the transistor benches, and spinning threads took global placement from about 70 to over
+    # 300 CPU seconds.
+    environment["OMP_WAIT_POLICY"] = "PASSIVE"
     return environment
 
 

@@ -299,3 +299,30 @@ def test_sampler_ramp_keeps_the_millivolt_grid():
     halves = inputs * 1e3 + 0.5
     assert np.allclose(halves, np.round(halves), atol=1e-9)
     assert blocks.RAMP_SPAN / 2 > 0.0119 + 0.003
+
+
+def test_sampler_offsets_retry_on_a_wider_ramp(monkeypatch, tmp_path):
+    print("sampler offset outside the narrow ramp")
+    calls = []
+
+    def ramp(header, cells, common_mode, folder, vdd, seeds, span, periods):
+        calls.append((folder, span, periods))
+        if len(calls) == 1:
+            raise blocks.RampMissError("outside")
+        return 0.001, [0.02]
+
+    monkeypatch.setattr(blocks, "sampler_ramp_run", ramp)
+    assert blocks.sampler_offset_run("", "", 0.5, tmp_path, 0.7, (1,)) == (0.001, [0.02])
+    assert calls == [(tmp_path, blocks.RAMP_SPAN, blocks.RAMP_PERIODS),
+                     (tmp_path / "wide", 2 * blocks.RAMP_SPAN, 2 * blocks.RAMP_PERIODS)]
+
+
+def test_sampler_offsets_fail_outside_the_wide_ramp(monkeypatch, tmp_path):
+    print("sampler offset outside both ramps")
+
+    def ramp(*args):
+        raise blocks.RampMissError("outside")
+
+    monkeypatch.setattr(blocks, "sampler_ramp_run", ramp)
+    with pytest.raises(blocks.RampMissError):
+        blocks.sampler_offset_run("", "", 0.5, tmp_path, 0.7, (1,))

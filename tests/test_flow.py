@@ -185,3 +185,11 @@ def test_missing_or_garbled_derate_fails(text):
     print(f"derate: {text.splitlines()[-1]}")
     with pytest.raises(flow.FlowError):
         flow.derate_pct(text)
+
+
+def test_flow_tools_sleep_when_idle(monkeypatch):
+    print("environment of the flow's tools")
+    monkeypatch.setenv("OMP_WAIT_POLICY", "ACTIVE")
+    environment = flow.flow_environment()
+    assert environment["OMP_WAIT_POLICY"] == "PASSIVE"
+    assert environment["TMPDIR"] == "/tmp"
