@@ -28,7 +28,7 @@ The violations of the first pass are local to the cells, since global routing us
 | FAx1 | 49 | 94 | 0.52 |
 | Outside every cell | 176 | | |
 
-Two settings were then tried beside the committed flow, on three threads each (runs `flowinv/gplr` and `flowinv/dontuse`). Global placement without its routability mode (`GPL_ROUTABILITY_DRIVEN = 0`) placed the same cells alike and left the same 1872 and 161 violations after the first two passes. Keeping AO221x1, OR5x1, AO32x1, OA211x2 and FAx1 out of synthesis gave 8125 cells in place of 8245 and 1626 violations after the first pass, but 150 after the second, and the two passes cost 13.9 and 17.8 CPU minutes against 12.2 and 14.3 beside it. Neither shortened detailed routing, so the router's first two passes stay the cost of the flow. The same pass took 13.2 CPU minutes on four threads on a lightly loaded machine, and a run on one thread reached 40% of it in 5.7 CPU minutes, against 20.3 in sign-off, so the load of the other benches, not the thread count, inflates it. Run twice at once on eight threads each at a load near 20, the pass cost 14.6 and 14.3 CPU minutes with OpenMP's threads spinning and sleeping when idle. Global placement is different. With its idle threads spinning it cost 315 CPU s on eight threads at a load of 7 to 10, against 67 s with them asleep, and in sign-off the two placement stages took 546 CPU s. The flow's tools now run with `OMP_WAIT_POLICY=PASSIVE`.
+Two settings were then tried beside the committed flow, on three threads each (runs `flowinv/gplr` and `flowinv/dontuse`). Global placement without its routability mode (`GPL_ROUTABILITY_DRIVEN = 0`) placed the same cells alike and left the same 1872 and 161 violations after the first two passes. Keeping AO221x1, OR5x1, AO32x1, OA211x2 and FAx1 out of synthesis gave 8125 cells in place of 8245 and 1626 violations after the first pass, but 150 after the second, and the two passes cost 13.9 and 17.8 CPU minutes against 12.2 and 14.3 beside it. Neither shortened detailed routing, so the router's first two passes stay the cost of the flow. The same pass took 13.2 CPU minutes on four threads on a lightly loaded machine, and a run on one thread reached 40% of it in 5.7 CPU minutes, against 20.3 in sign-off, so the load of the other benches, not the thread count, inflates it. Run twice at once on eight threads each at a load near 20, the pass cost 14.6 and 14.3 CPU minutes with OpenMP's threads spinning and sleeping when idle. Global placement is different. With its idle threads spinning it cost 315 CPU s on eight threads at a load of 7 to 10, against 67 s with them asleep, and in sign-off the two placement stages took 546 CPU s. Both wrote the same placement database (the same SHA-1 as the whole flow beside them, run `flowinv/omp`). The flow's tools now run with `OMP_WAIT_POLICY=PASSIVE`.
 
 ## Layout fault
 
