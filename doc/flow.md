@@ -11,7 +11,7 @@ python3 benches/flow.py --folder build/flow/run
 make flow
 ```
 
-`make flow` also writes the image below to `doc/plots/routed_logic.png`. The bench works in `orfs/` under its folder (or under `$SIGNOFF_DIR` in sign-off), empties it before each run and never writes into `$FLOW_HOME`. It needs `make`, `openroad`, `yosys` and `$FLOW_HOME`, and `klayout` for the plot. It runs the flow's tools on eight threads unless you give `--cores` (or set `NUM_CORES`).
+`make flow` also writes the image below to `doc/plots/routed_logic.png`. The bench works in `orfs/` under its folder (or under `$SIGNOFF_DIR` in sign-off), empties it before each run and never writes into `$FLOW_HOME`. It needs `make`, `openroad`, `yosys` and `$FLOW_HOME`, and `klayout` for the plot. It runs the flow's tools on eight threads unless you give `--cores` (or set `NUM_CORES`), with `OMP_WAIT_POLICY=PASSIVE` so that idle threads sleep rather than spin while the transistor benches share the cores.
 
 The flow stops at its final report, which writes `6_final.odb` and the OpenRCX parasitics. No row reads the GDS, so the bench has KLayout merge it only when you ask for the plot (`--plot`). After the flow the bench prints the wall and CPU time of every stage from the stage logs, and at the end `flow_cpu_s` and `cpu_minutes`, the CPU of the flow and both timing sessions with every child process included.
 
