@@ -45,7 +45,7 @@ The replica is a second `mo` and `clkbuf` with its own `div8` where the word div
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 3ef6f4a (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores), which ended SIGNOFF OPEN with every built row met and only the long host channel's and the doubled-wire lane's rows open, both on `signoff/pending` as not built. The commits after it change documents and the CPU table that CI prints after the sign-off. `.ci/run` reruns every bench, prints its own figures and ends with its wall time. The datasheet (`doc/datasheet.md`) gives the same figures with the plots of that run.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 8ab3221 (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores), which ended SIGNOFF OPEN with every built row met and only the long host channel's and the doubled-wire lane's rows open, both on `signoff/pending` as not built. The commits after it change documents only. `.ci/run` reruns every bench, prints its own figures and ends with its wall time. The datasheet (`doc/datasheet.md`) gives the same figures with the plots of that run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Every transistor figure below is from the schematic in ngspice (transistors, wit
 | Sampling margin, transistors | 0.436 UI | 0.414 UI | 0.431 UI | | `lane` bench |
 | Sampling margin, model | 0.446 UI | 0.419 UI | 0.423 UI | | `lane` bench |
 | Model against transistors, eye height | 0.6% | 0.1% | 0.3% | at most 20% | `lane` bench |
-| Model against transistors, sampling margin | 2.2% | 1.2% | 1.8% | at most 20% | `lane` bench |
+| Model against transistors, sampling margin | 2.3% | 1.2% | 1.7% | at most 20% | `lane` bench |
 | AMI model against transistors, eye height | 0.88% | 3.66% | 0.27% | at most 20% | `lane` bench |
 | Timing margin after 24 identical bits, estimated 1e-12 | 0.237 UI | 0.210 UI | 0.223 UI | at least 0.04 UI | `model` bench |
 | Energy, both rings and every clock buffer | 0.300 pJ/bit | 0.265 pJ/bit | 0.346 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench |
@@ -100,7 +100,7 @@ The DAC is exponential (`cells/idac.spice`, written by `cells/idac_gen.py`). The
 | Temperature change allowed between retrims for 0.1% of drift, worst seed | 4.5 K | 8.6 K | 3.3 K | `ring_mismatch` bench |
 | Main-to-replica ratio per kelvin, worst seed | 0.022% | 0.012% | 0.031% | `ring_mismatch` bench |
 | Main ring's error against the curve it was predicted on, worst seed | 0.071% | 0.065% | 0.079% | `ring_mismatch` bench |
-| CPU a seed | 1.49 min | 1.47 min | 1.71 min | `ring_mismatch` bench |
+| CPU a seed | 1.26 min | 1.22 min | 1.48 min | `ring_mismatch` bench |
 
 The temperature figures are estimates: the main ring differs from the replica by a threshold offset over n·kT/q, so the worst seed's difference at the corner divided by its absolute temperature gives the drift a kelvin. At tt and ff a retrim is needed after a few kelvin (datasheet, Temperature between retrims).
 
@@ -159,29 +159,30 @@ The crossed corners (slow transistors cold, fast transistors hot at the low supp
 
 ### CPU time
 
-Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of e2075ce, the design before this work, with the clean-clone CI run of 3ef6f4a. Both ran every bench sharing the 8 cores of this machine. Figures of the e2075ce run without a corner were recorded for the bench as a whole.
+Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of e2075ce, the design before this work, with the clean-clone CI run of 8ab3221. Both ran every bench sharing the 8 cores of this machine, and nothing else ran beside the run of 8ab3221. Figures of the e2075ce run without a corner were recorded for the bench as a whole.
 
-| Bench | e2075ce | 3ef6f4a, tt | 3ef6f4a, ss | 3ef6f4a, ff | Aim | What runs now |
+| Bench | e2075ce | 8ab3221, tt | 8ab3221, ss | 8ab3221, ff | Aim | What runs now |
 |---|---|---|---|---|---|---|
-| `lane` | 35.3, 34.2, 36.6 min | 20.2 min | 19.5 min | 20.7 min | 13 min a corner | block measurements without the offset seeds, the logic's bring-up, the 22.56 ns transient with KLU (13.0, 12.5 and 13.4 min), the AMI model |
-| `model` | about 15 min a corner | 8.2 min | 7.8 min | 8.4 min | 4 min a corner for the block measurements | block measurements with 16 offset seeds (clock path 3.5 min, replica ring runs, pulse, offsets), the model |
-| `ring_mismatch` | about 95 min a corner | 30.3 min | 29.7 min | 35.0 min | 1.75 min a seed, 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, the worst seed run on until it settles, and the offsets over the seeds (1.49, 1.47 and 1.71 min a seed) |
-| `flow` | 99 min, once | 78.0 min, once | | | 20 min | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners (2112 s wall) |
-| `logic`, `reset`, `channel`, `input`, `ctle` | about 5 min | 2.5 min in all | | | | |
-| Planted faults | about 120 min | 84.7 min in all | | | 25 min | the cml2cmos fault reruns the `model` bench at every corner (7.3, 7.1 and 7.5 min), the layout fault the `flow` bench (60.2 min), the logic fault the `logic` bench (2.6 min), the CTLE fault the `ctle` deck |
-| Whole sign-off | 667 min | 346 min | | | 200 min | |
-| Wall time of `.ci/run` | 5733 s (spec 4246 s, faults 1366 s) | 3172 s (spec 2121 s, faults 973 s) | | | 35 min | |
+| `lane` | 35.3, 34.2, 36.6 min | 16.8 min | 15.9 min | 17.2 min | 13 min a corner | block measurements without the offset seeds, the logic's bring-up, the 22.56 ns transient with KLU (11.6, 11.0 and 11.9 min), the AMI model |
+| `model` | about 15 min a corner | 6.1 min | 5.9 min | 6.1 min | 4 min a corner for the block measurements | block measurements with 16 offset seeds (clock path 1.9 to 2.1 min, replica ring runs, pulse, offsets), the model |
+| `ring_mismatch` | about 95 min a corner | 25.7 min | 24.9 min | 30.4 min | 1.75 min a seed, 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, the worst seed run on until it settles, and the offsets over the seeds (1.26, 1.22 and 1.48 min a seed) |
+| `flow` | 99 min, once | 63.5 min, once | | | 20 min | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners (1741 s wall), detailed routing 45 min of it |
+| `logic`, `reset`, `channel`, `input`, `ctle` | about 5 min | 2.0 min in all | | | | |
+| Planted faults | about 120 min | 61.4 min in all | | | 25 min | the cml2cmos fault reruns the `model` bench at every corner (7.3, 7.2 and 7.4 min), the layout fault the `flow` bench up to its first detailed-route pass (36.8 min), the logic fault the `logic` bench (2.7 min), the CTLE fault the `ctle` deck |
+| Whole sign-off | 667 min | 276.6 min | | | 200 min | |
+| Wall time of `.ci/run` | 5733 s (spec 4246 s, faults 1366 s) | 2568 s (spec 1746 s, faults 780 s) | | | 35 min | |
 
-The sign-off costs about half of what it did and CI takes 53 minutes instead of 96, but neither meets its aim, and `signoff/pending` holds each bench that misses its own with the attempts made. What was done, bench by bench:
+The sign-off costs about two fifths of what it did and CI takes 43 minutes instead of 96, but neither meets its aim, and `signoff/pending` holds each bench that misses its own with the attempts made. What was done, bench by bench:
 
 - The replica carries the main ring's clock-pin loads only (250 transistors in place of 998, so the lane has 1406). That cut every lane, block and mismatch ring run by about a quarter to a third.
 - The lane's tail after the last bit is 3.5 ns (a word and 1.5 ns) in place of 4.5 ns, which prints every figure the same (`doc/lane_cpu.md`). The transient still takes 2 ps steps, because a larger step read the ring slow (`doc/failures/lane-gear-order-3.md`), and 90% of its time is device evaluation, so what is left scales with the transistor count.
-- The clock-path run of the block measurements holds demuxes without their word registers, the cml2cmos offset runs a 5 ps step and the sampler ramp spans ±16 mV, all with the same figures (`doc/block_cpu.md`). One bias point shared by every deck moved the ring and was dropped (`doc/failures/blocks-shared-bias-point.md`).
+- The clock-path run of the block measurements holds the demuxes' clock-pin loads (636 transistors in place of 1156), the cml2cmos offset runs a 5 ps step and the sampler ramp spans ±16 mV, widened only when a seed lies outside it (`doc/block_cpu.md`). The clock path's delays moved by at most 0.04 ps. One bias point shared by every deck moved the ring and was dropped (`doc/failures/blocks-shared-bias-point.md`).
 - The mismatch bench starts each seed at its own predicted code, reads a refined code off the curve where it lies within one code of a run, and runs its rings in decks cut to the loads that set their frequencies.
-- The flow places at 45% utilisation, reuses its pin access in detailed routing and skips the stage reports, with the same routed result (`doc/flow.md`). Detailed routing still takes about two thirds of it, and the layout fault reruns it up to its second iteration.
+- The flow places at 45% utilisation, reuses its pin access in detailed routing, skips the stage reports and lets idle OpenMP threads sleep, with the same routed result (`doc/flow.md`). Sleeping threads took global placement in sign-off from 546 to 74 CPU seconds. Detailed routing still takes about two thirds of the flow, and its first pass's violations sit at the cells' pins (`doc/failures/flow-cpu-target.md`).
+- The layout fault stops the router after its first pass, which is still caught and costs about half of the flow (`doc/flow.md`, Layout fault).
 - `signoff` runs with twice the cores (`-j 16`), so that the flow, the longest run and the last in the limits' order, starts with the first benches rather than about 20 minutes in.
 
-CPU times swing by up to 40% with the load of other runs on the machine.
+CPU times swing by up to 40% with the load of other runs on the machine, so part of each fall since the CI run of 3ef6f4a (346 CPU minutes, 3172 s) is the lighter load: the lane's transient, which did not change, fell from 13.0 to 11.6 CPU minutes at tt.
 
 ## Using it
 
@@ -193,7 +194,7 @@ On a fresh machine, `make test` and `make lane` set the project up before they r
 |---|---|
 | `make setup` | Installs the tools and Python packages that are missing, and is run first by `make test`, `make lane`, `make model`, `make logic`, `make reset`, `make bringup` and `make ring-curve` |
 | `make test` | Builds the AMI model and the generated files, checks them, and runs the unit tests |
-| `make lane` | Measures the blocks, brings the logic up on the model's ring curve, and runs the whole transistor lane at that code at typical (`CORNER=ss` or `ff` for the others), writing `doc/plots/eye_tt.png` |
+| `make lane` | Builds the AMI model when it is missing, measures the blocks, brings the logic up on the model's ring curve, and runs the whole transistor lane at that code at typical (`CORNER=ss` or `ff` for the others), writing `doc/plots/eye_tt.png` |
 | `make model` | Measures the blocks and runs the link model at one corner |
 | `make logic` | Runs the logic bench and writes `doc/plots/training_trace.png` |
 | `make reset` | Runs the reset test of the logic |
