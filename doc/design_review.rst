@@ -24,7 +24,7 @@ Findings
      - A replica that drives only its divider runs 1.7 to 4.5% away from the loaded main ring.
      - Blocks ring_frequency and timing_margin
      - The ``replica`` subcircuit in ``cells/lane.spice`` is a copy of the loaded main ring: its own ``mo``, ``clkbuf`` and ``div8`` where the word divider sits, the generator's select drivers (``hpsg_drivers``) and copies of the main ring's clock-pin loads (``sampler_clock``, ``demux_clock``), see V4.
-     - ``make replica-match`` (main minus replica at one code, no mismatch). The ``ring_frequency`` and ``ring_seeds`` rows from the ``ring_mismatch`` bench: over 16 seeds the main ring lies within 0.030%, 0.043% and 0.040% of 4 GHz at the code found at tt, ss and ff (CI run of 3ef6f4a, schematic and RTL).
+     - ``make replica-match`` (main minus replica at one code, no mismatch). The ``ring_frequency`` and ``ring_seeds`` rows from the ``ring_mismatch`` bench: over 16 seeds the main ring lies within 0.030%, 0.043% and 0.040% of 4 GHz at the code found at tt, ss and ff (CI run of 8ab3221, schematic and RTL).
    * - DR3
      - Stage delay of 62.5 ps gives a 2 GHz ring.
      - Blocks every lane row
@@ -142,7 +142,7 @@ First lane and frequency acquisition
      - Five 2 ns runs a seed make the mismatch run cost about 43 minutes of CI, and DAC steps checked near the code found miss most of the DAC.
      - Costs the CI aim, leaves the DAC unchecked
      - The DAC's steps come from one DC sweep of every code a seed. The mismatch bench predicts each ring's frequency against code from one transient run and the swept currents, brings the logic up on those curves, and confirms the code with a second run, once more if the confirming run shows a nearer code.
-     - ``cpu_minutes_per_seed`` printed by the ``ring_mismatch`` bench: 1.49, 1.47 and 1.71 CPU minutes a seed at tt, ss and ff in the CI run of 3ef6f4a, and 30.3, 29.7 and 35.0 for the whole bench (pending row ``ring_mismatch_cpu``). CI's wall time.
+     - ``cpu_minutes_per_seed`` printed by the ``ring_mismatch`` bench: 1.26, 1.22 and 1.48 CPU minutes a seed at tt, ss and ff in the CI run of 8ab3221, and 25.7, 24.9 and 30.4 for the whole bench (pending row ``ring_mismatch_cpu``). CI's wall time.
 
 Complete design, long host channel and trained phase
 ----------------------------------------------------
@@ -165,7 +165,7 @@ Complete design, long host channel and trained phase
      - CI took about 100 of its 120 minutes and 667 CPU minutes, so no new bench fits and a 2-core host cannot finish.
      - Stops all later work
      - Lighter replica (V4), cheaper lane transient, block measurements and mismatch bench, a faster flow and cheaper faults. Every bench prints its own ``cpu_minutes``.
-     - CI prints the CPU minutes of every bench run at every corner, of the faults and of the whole sign-off, and its wall time: 346 CPU minutes and 3172 s in the CI run of 3ef6f4a, against 667 and 5733 s before. The README's CPU table gives both. Pending rows ``ci_time``, ``lane_cpu``, ``block_cpu``, ``ring_mismatch_cpu``, ``flow_cpu`` and ``fault_cpu`` while a target is missed.
+     - CI prints the CPU minutes of every bench run at every corner, of the faults and of the whole sign-off, and its wall time: 276.6 CPU minutes and 2568 s in the CI run of 8ab3221, against 667 and 5733 s before. The README's CPU table gives both. Pending rows ``ci_time``, ``lane_cpu``, ``block_cpu``, ``ring_mismatch_cpu``, ``flow_cpu`` and ``fault_cpu`` while a target is missed.
    * - V3
      - The untracked clock-path spread passes the plan's 0.04 UI trigger for a trained phase, and with doubled wire loads the worst sampling edge at ss lies 0.108 UI from the eye centre.
      - Misses centring once layout adds wire load

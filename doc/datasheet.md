@@ -2,7 +2,7 @@
 
 majolica-lock is an 8 Gb/s burst-mode receive slice for the upstream port of a PON line terminal. It takes NRZ bursts from the optical module's burst-mode limiting amplifier over a DC-coupled host channel and delivers 16-bit words at 500 MHz with a burst-valid flag. Clock recovery is a half-rate muxed-oscillator CDR. Every data transition realigns a 4 GHz ring, so the sampling phase follows each burst within a few transitions of its preamble and the receiver has no phase-detector loop. A replica of the loaded ring, trained by a frequency loop in the logic, holds the ring's frequency between bursts.
 
-The design is a pre-layout schematic on the ASAP7 predictive PDK. Unless a table or caption names another run, every figure here comes from the CI run of commit 3ef6f4a (`.ci/run` on a clean clone, that is `make test` and then `signoff run -j 16 signoff/lane.toml`, with every bench sharing the machine's 8 cores). That run ended with the verdict `SIGNOFF OPEN lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and every row that it left open is listed in `signoff/pending` and under Open items below. Transistor figures come from the schematic in ngspice 45 with 0.15 fF of wire load on every local net. Model figures come from the peak-distortion model, which takes its parameters from transistor block benches at the same corner. No analog figure comes from an extracted layout, because no analog block is drawn on this PDK. Only the logic's flow rows come from a routed layout.
+The design is a pre-layout schematic on the ASAP7 predictive PDK. Unless a table or caption names another run, every figure here comes from the CI run of commit 8ab3221 (`.ci/run` on a clean clone, that is `make test` and then `signoff run -j 16 signoff/lane.toml`, with every bench sharing the machine's 8 cores). That run ended with the verdict `SIGNOFF OPEN lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and every row that it left open is listed in `signoff/pending` and under Open items below. Transistor figures come from the schematic in ngspice 45 with 0.15 fF of wire load on every local net. Model figures come from the peak-distortion model, which takes its parameters from transistor block benches at the same corner. No analog figure comes from an extracted layout, because no analog block is drawn on this PDK. Only the logic's flow rows come from a routed layout.
 
 ## Block diagram
 
@@ -130,7 +130,7 @@ The tracking loop follows supply and temperature on the replica, but the main ri
 
 ![Training trace](plots/training_trace.png)
 
-The trace is the `nominal` case of the logic bench (model rings, RTL in Icarus), drawn by `make logic`. Its rings follow the typical curve of `tests/cases/ring_curve_tt.toml`, which `benches/ring_curve.py` wrote from a transistor run of the replica on the present DAC at tt (schematic, with the replica's earlier full dummy loads). On that curve 4 GHz is nearest code 460, with 0.066% to the next code. In the CI run of 3ef6f4a the nominal case found code 460, the code that the lane finds at tt, with a target of 8192 and a step of 6 counts after 40 windows.
+The trace is the `nominal` case of the logic bench (model rings, RTL in Icarus), drawn by `make logic`. Its rings follow the typical curve of `tests/cases/ring_curve_tt.toml`, which `benches/ring_curve.py` wrote from a transistor run of the replica on the present DAC at tt (schematic, with the replica's earlier full dummy loads). On that curve 4 GHz is nearest code 460, with 0.066% to the next code. In the CI run of 8ab3221 the nominal case found code 460, the code that the lane finds at tt, with a target of 8192 and a step of 6 counts after 40 windows.
 
 ## Performance
 
@@ -153,7 +153,7 @@ Every row of the specification's locked limits that a bench measures is listed, 
 | Worst sampling edge from its burst's eye centre | 0.034 UI | 0.054 UI | 0.047 UI | at most 0.1 UI | schematic | `lane` | met |
 | Energy, both rings and every clock buffer counted | 0.300 pJ/bit | 0.265 pJ/bit | 0.346 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `lane` | met |
 | Model against transistors, eye height | 0.6% | 0.1% | 0.3% | at most 20% | model and schematic | `lane` | met |
-| Model against transistors, sampling margin | 2.2% | 1.2% | 1.8% | at most 20% | model and schematic | `lane` | met |
+| Model against transistors, sampling margin | 2.3% | 1.2% | 1.7% | at most 20% | model and schematic | `lane` | met |
 | AMI model against transistors, eye height | 0.88% | 3.66% | 0.27% | at most 20% | AMI model on schematic pad waves | `lane` | met |
 | Main ring's worst error from 4 GHz at the code found, over the seeds | 0.030% | 0.043% | 0.040% | at most 0.4% | schematic, RTL in Icarus | `ring_mismatch` | met |
 | Mismatch seeds simulated | 16 | 16 | 16 | at least 16 | schematic | `ring_mismatch` | met |
@@ -211,11 +211,11 @@ The channel is the project's own coupled RLGC model of a 724 ps host trace with 
 
 ![Eye at ff](plots/eye_ff.png)
 
-The eyes at tt, ss and ff were drawn by the `lane` bench of the CI run of 3ef6f4a (schematic, 128, 127 and 127 bits compared). Each shows the differential voltage at the sampler inputs for every PRBS bit of both bursts. The ticks at ±20 mV mark the sampling instants of the bits after the fourth of each burst, and the dashed lines mark each burst's eye centre.
+The eyes at tt, ss and ff were drawn by the `lane` bench of the CI run of 8ab3221 (schematic, 128, 127 and 127 bits compared). Each shows the differential voltage at the sampler inputs for every PRBS bit of both bursts. The ticks at ±20 mV mark the sampling instants of the bits after the fourth of each burst, and the dashed lines mark each burst's eye centre.
 
 ![Bathtub at tt](plots/bathtub_tt.png)
 
-The bathtub is a model estimate at tt with 1 ps rms of random jitter on the worst-case eye. `doc/plots/bathtub.py` drew it from the pulse response and the worst sampler offset of the `model` bench in the CI run of 3ef6f4a (`make bathtub`), and checked that the rebuilt eye has the 320.044 mV that the run printed.
+The bathtub is a model estimate at tt with 1 ps rms of random jitter on the worst-case eye. `doc/plots/bathtub.py` drew it from the pulse response and the worst sampler offset of the `model` bench in the CI run of 8ab3221 (`make bathtub`), and checked that the rebuilt eye has the 320.044 mV that the run printed.
 
 ## Temperature between retrims
 
@@ -228,11 +228,11 @@ The main ring differs from the replica by a threshold offset over n·kT/q, so th
 | Temperature change allowed between retrims | 4.5 K | 8.6 K | 3.3 K |
 | Main ring's error against the curve it was predicted on, worst seed | 0.071% | 0.065% | 0.079% |
 
-All four rows come from the `ring_mismatch` bench of the CI run of 3ef6f4a (schematic, 16 fixed seeds, 15 mV / sqrt(nfin) of threshold mismatch on every transistor of the lane). More starving fins would narrow the main-to-replica difference in proportion to the square root of their count. Without mismatch the main-to-replica ratio moves by only 0.0011% from 0 to 105 °C at tt and code 460 (`replica_match` bench with its temperature option, schematic), so the drift between retrims comes from mismatch.
+All four rows come from the `ring_mismatch` bench of the CI run of 8ab3221 (schematic, 16 fixed seeds, 15 mV / sqrt(nfin) of threshold mismatch on every transistor of the lane). More starving fins would narrow the main-to-replica difference in proportion to the square root of their count. Without mismatch the main-to-replica ratio moves by only 0.0011% from 0 to 105 °C at tt and code 460 (`replica_match` bench with its temperature option, schematic), so the drift between retrims comes from mismatch.
 
 ## Doubled wire loads
 
-No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF figures are the `lane` bench of the CI run of d1f2186, and the CI run of 3ef6f4a printed the same codes, sampling edges and clock-path delays. The 0.30 fF figures come from `make lane-doubled-wires` on the cells of that earlier run. All are schematic.
+No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF figures are the `lane` bench of the CI run of d1f2186, and the CI runs of 3ef6f4a and 8ab3221 printed the same codes, sampling edges and clock-path delays. The 0.30 fF figures come from `make lane-doubled-wires` on the cells of that earlier run. All are schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -279,7 +279,7 @@ The lane bench runs the model on its own pad wave with the CTLE impulse measured
 | AMI against transistors, eye height | 0.88% | 3.66% | 0.27% | at most 20% |
 | Worst AMI sampling instant from the transistors' nearest sampling edge | 0.054 UI | 0.049 UI | 0.073 UI | |
 
-Every column is from the `lane` bench of the CI run of 3ef6f4a (128, 127 and 127 bits). The AMI eye is about 4% high at ss, where the CML stage compresses a little at the lane's signal level.
+Every column is from the `lane` bench of the CI run of 8ab3221 (128, 127 and 127 bits). The AMI eye is about 4% high at ss, where the CML stage compresses a little at the lane's signal level.
 
 ## Logic flow
 
@@ -290,7 +290,7 @@ The logic goes through the PDK's stock OpenROAD flow by one script, `benches/flo
 | Worst setup slack | 0.037 ns | 0.582 ns |
 | Worst hold slack | 0.051 ns | 0.020 ns |
 
-In the CI run of 3ef6f4a the flow took 2112 s of wall time and 4682 CPU seconds on eight threads. The routed layout has 0 detailed-route violations and 10,074 cells without fill and tap cells (1,153 flip-flops and 1,059 low-threshold cells, counted in the run's routed netlist), 1257 µm² of cell area at 51% of the core. The worst setup path runs through the burst detector's preamble search at the slow corner, so its 37 ps of margin is thin. The timing of the logic is the one figure of this datasheet that comes from a layout, the routed logic with extracted parasitics.
+In the CI run of 8ab3221 the flow took 1741 s of wall time and 3811 CPU seconds on eight threads. The routed layout has 0 detailed-route violations and 10,074 cells without fill and tap cells (1,153 flip-flops and 1,059 low-threshold cells, counted in the run's routed netlist), 1257 µm² of cell area at 51% of the core. The worst setup path runs through the burst detector's preamble search at the slow corner, so its 37 ps of margin is thin. The timing of the logic is the one figure of this datasheet that comes from a layout, the routed logic with extracted parasitics.
 
 ![Routed logic](plots/routed_logic.png)
 
@@ -300,14 +300,14 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 
 | Item | Reason |
 |---|---|
-| CI time | The CI run of 3ef6f4a took 3172 s of wall time here (2121 s for the benches and 973 s for the planted faults) and 346 CPU minutes for the whole sign-off, against the 35 minutes and 200 CPU minutes aimed at. The specification aims at 30 minutes. Routing the flow on eight threads took CI from 7348 s (13a709f) to 5832 s (e2075ce). Lighter circuits and runs took the sign-off from 667 to 346 CPU minutes. With twice the cores for sign-off the flow (2112 s, 78 CPU minutes) ends with the benches, and the layout fault then sets the faults' time. The flow and its fault are 138 of the 346 CPU minutes |
-| Lane bench CPU time | 20.2, 19.5 and 20.7 CPU minutes at tt, ss and ff against 13, of which the transient is 13.0, 12.5 and 13.4. A 3.5 ns tail saved about a minute with every figure the same, and the replica with clock-pin loads only cut the bench by about a quarter. Third-order Gear at a 3 or 4 ps step read the ring 0.29% slow or stopped. Nine tenths of the transient is device evaluation at the 2 ps step that the ring's accuracy needs, so about 850 transistors would be needed for 8 minutes of transient |
-| Block measurement CPU time | 8.2, 7.8 and 8.4 CPU minutes a corner in the model bench (with the 16 offset seeds) and about 6.5 to 7 in the lane, against 4. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. Lighter clock-path decks and the clock-pin replica gave the same figures. The clock-path run (200 to 212 CPU s) is now the largest part |
-| Mismatch bench CPU time | 1.49, 1.47 and 1.71 CPU minutes a seed at tt, ss and ff, within the 1.75 aimed at, but 30.3, 29.7 and 35.0 CPU minutes a corner against 28, because the rings as drawn and the offsets add about 7 minutes. Every row is met. A maximum step above 2 ps read the rings slow or stopped the run, and starting from the settled rings saved too little. The bench now runs the main side on its clock-pin loads and reads a refined code off a two-point curve, down from about 95 CPU minutes a corner |
-| Flow CPU time | 78.0 CPU minutes on eight threads (73.1 on one thread alone) against 20, with 0 violations and 0.037 and 0.020 ns of setup and hold slack. A lower placement density left the detailed router's work unchanged, and reusing pin access with the stage reports skipped saved about 6 CPU minutes. Detailed routing is about 51 CPU minutes of it, and no DRC report of its first pass has been read yet |
-| Planted fault CPU time | 84.7 CPU minutes against 25. The layout fault reruns the flow up to its second detailed-route iteration (60.2 CPU minutes), the cml2cmos fault runs the model bench at three corners (21.9), the logic fault the logic bench (2.6) and the CTLE fault the ctle deck. Moving the layout fault's iteration cap to the new flow settings did not change its cost. A cap after the first pass has not been tried |
+| CI time | The CI run of 8ab3221 took 2568 s of wall time here (1746 s for the benches and 780 s for the planted faults) and 276.6 CPU minutes for the whole sign-off, against the 35 minutes and 200 CPU minutes aimed at. The specification aims at 30 minutes. Routing the flow on eight threads took CI from 7348 s (13a709f) to 5832 s (e2075ce). Lighter circuits and runs took the sign-off from 667 to 346 CPU minutes (3ef6f4a), and a layout fault stopped after one routing pass, lighter clock-path runs and sleeping OpenMP threads took it to 276.6. The mismatch bench at ff and the flow now set the benches' part, and the layout fault the faults' part |
+| Lane bench CPU time | 16.8, 15.9 and 17.2 CPU minutes at tt, ss and ff against 13, of which the transient is 11.6, 11.0 and 11.9. A 3.5 ns tail saved about a minute with every figure the same, the replica with clock-pin loads only cut the bench by about a quarter, and the clock-path run on the demuxes' clock-pin loads cut that run by about 28%. Third-order Gear at a 3 or 4 ps step read the ring 0.29% slow or stopped. Nine tenths of the transient is device evaluation at the 2 ps step that the ring's accuracy needs, so about 850 transistors would be needed for 8 minutes of transient |
+| Block measurement CPU time | 6.1, 5.9 and 6.1 CPU minutes a corner in the model bench (with the 16 offset seeds) and about 5 in the lane, against 4. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. The clock path now runs on the demuxes' clock-pin loads (636 transistors in place of 900), which moved no delay by more than 0.04 ps. The clock-path, ring, offset and pulse runs now cost 115 to 128, 93 to 98, 89 to 92 and 46 to 47 CPU s |
+| Mismatch bench CPU time | 1.26, 1.22 and 1.48 CPU minutes a seed at tt, ss and ff, within the 1.75 aimed at, and 25.7 and 24.9 CPU minutes at tt and ss, within the 28 a corner, but 30.4 at ff, where the rings as drawn, the offsets and the seeds near the worst add about 7 minutes. Every row is met. A maximum step above 2 ps read the rings slow or stopped the run, and starting from the settled rings saved too little. The bench now runs the main side on its clock-pin loads and reads a refined code off a two-point curve, down from about 95 CPU minutes a corner |
+| Flow CPU time | 63.5 CPU minutes on eight threads against 20, with 0 violations and 0.037 and 0.020 ns of setup and hold slack. A lower placement density, the elastic buffer's words without reset, global placement without its routability mode and five cell types kept out of synthesis all left the detailed router's work unchanged or larger. Reusing pin access with the stage reports skipped saved about 6 CPU minutes, and sleeping OpenMP threads took global placement from 546 to 74 CPU s. Detailed routing is 45 CPU minutes of it, and the first pass's violations sit at the cells' pins |
+| Planted fault CPU time | 61.4 CPU minutes against 25. The layout fault reruns the flow up to its first detailed-route pass (36.8 CPU minutes), the cml2cmos fault runs the model bench at three corners (21.9), the logic fault the logic bench (2.7) and the CTLE fault the ctle deck. A cap after the second pass cost as much as the flow itself, so the cap now stops the router after its first pass. What is left is the flow up to global routing and one pass, and three model benches |
 | Burst phase-step sweep | The 0 to 1 UI sweep in 0.05 UI steps passed at tt, ss and ff (63 of 63 runs), and the 2 ps steps from 0.35 to 0.65 UI, late and early, passed at tt, ss and ff (114 of 114 runs). Those were whole runs of 2.7 to 3.8 CPU minutes against the 1.5 aimed at. A step now starts from one shared run of the lead-in, burst 1 and the gap, and stops at the read of the word that holds its last bit. In 14 trial steps every verdict matched the whole runs, and a step cost 76 to 96 CPU s plus 103 to 147 CPU s a corner for the shared run, under load. The sweep has not been rerun this way. Stopping and resuming in ngspice failed |
-| Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 11.9 and 10.8 mV) and still meets its row. No change has been tried yet |
+| Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 11.9 and 10.8 mV) and still meets its row. The sampler's offset is mostly its NMOS latch pair's, the cml2cmos's its input pair's, diode loads' and mirrors'. The best of three trials on each cell, an 84-fin input pair with a 24-fin latch pair and resistor loads with a 256-fin pair, gave 3.73, 3.51 and 6.17 mV and 2.02, 2.26 and 2.03 mV at tt, ss and ff, at three or more times the input capacitance. Neither is in the cells, because the sampler misses 4 mV at ff and the front-end decks lose their operating point at ff with resistor loads |
 | Centring with doubled wire loads | 0.108 UI early at ss with 0.30 fF on the ring, generator and sampler nets (0.082 at tt, 0.081 at ff), beyond the limit of the centring row. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial, but it slowed the ring in the gap at ff to 3.981 GHz and left ff with 0.014 UI of room. It will not go into the cells until the lanes, the mismatch bench and the sweeps run with it |
 | Long host channel loss | Not built yet. The long host channel (the same trace at twice its length, 16 dB at 4 GHz) is not in the channel model, so the channel bench prints no long-channel loss |
 | Long-channel CTLE boost | Not built yet. The CTLE is one stage without a boost code |

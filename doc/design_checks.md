@@ -16,14 +16,14 @@ Most of these runs were made on the cells of the first lane, before the exponent
 
 On that DAC every corner puts 4 GHz between codes 500 and 1000 with a step below 0.2%, and with its lane loads of that time (two samplers, two demuxes and the divider) the replica needed code 669 at tt (lane bench, `make lane`).
 
-The present DAC was measured in the replica's lane loads instead. `benches/ring_curve.py` wrote `tests/cases/ring_curve_tt.toml` from a transistor run at tt, on which 4 GHz is nearest code 460 with 0.066% to the next code. The model bench of the CI run of 3ef6f4a measures the replica ring at each corner in its clock-pin loads.
+The present DAC was measured in the replica's lane loads instead. `benches/ring_curve.py` wrote `tests/cases/ring_curve_tt.toml` from a transistor run at tt, on which 4 GHz is nearest code 460 with 0.066% to the next code. The model bench of the CI run of 8ab3221 measures the replica ring at each corner in its clock-pin loads.
 
 | Corner | 4 GHz code | Step there | Run |
 |---|---|---|---|
 | tt | 460 | 0.066% | `benches/ring_curve.py` (schematic) |
-| tt | 460 | 0.062% | `model` bench, CI run of 3ef6f4a (schematic) |
-| ss | 416 | 0.076% | `model` bench, CI run of 3ef6f4a (schematic) |
-| ff | 568 | 0.064% | `model` bench, CI run of 3ef6f4a (schematic) |
+| tt | 460 | 0.062% | `model` bench, CI run of 8ab3221 (schematic) |
+| ss | 416 | 0.076% | `model` bench, CI run of 8ab3221 (schematic) |
+| ff | 568 | 0.064% | `model` bench, CI run of 8ab3221 (schematic) |
 
 The largest step over every code and mismatch seed is 0.074%, 0.084% and 0.075% at tt, ss and ff, with no backward step (`ring_mismatch` bench of the same run, DC sweep).
 
