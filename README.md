@@ -138,13 +138,13 @@ The `ring_mismatch` figures in Frequency over mismatch are from the CI run named
 
 ### Doubled wire loads
 
-On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic; both columns were made with the full dummy replica, the 0.15 fF lanes by the CI run of d1f2186 and the 0.30 fF lanes by `make lane-doubled-wires` on those cells, and neither has been rerun with the clock-pin loads).
+On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic; the 0.15 fF lanes are the CI run of 8ab3221 and the 0.30 fF lanes `make lane-doubled-wires` on the same cells, both with the clock-pin replica). The earlier runs with the full dummy replica (the CI run of d1f2186 and the doubled lanes on its cells) found the same codes and the same sampling edges at the printed precision.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Code found, 0.15 fF and 0.30 fF | 460, 541 | 416, 546 | 568, 629 |
-| Main ring in the gap at the code found, 0.30 fF | 3.9955 GHz | 3.9972 GHz | 3.9949 GHz |
-| Move of the main ring's frequency at the code found | +0.046% | +0.034% | +0.025% |
+| Main ring in the gap at the code found, 0.30 fF | 3.9955 GHz | 3.9973 GHz | 3.9950 GHz |
+| Move of the main ring's frequency at the code found | +0.045% | +0.034% | +0.024% |
 | Wrong bits after the fourth, 0.30 fF | 0 of 127 | 0 of 127 | 0 of 128 |
 | Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.034, 0.082 UI | 0.054, 0.108 UI | 0.047, 0.081 UI |
 | Clock-path delay, 0.15 fF and 0.30 fF | 0.495, 0.441 UI | 0.470, 0.414 UI | 0.514, 0.469 UI |

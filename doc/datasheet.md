@@ -232,13 +232,13 @@ All four rows come from the `ring_mismatch` bench of the CI run of 8ab3221 (sche
 
 ## Doubled wire loads
 
-No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF figures are the `lane` bench of the CI run of d1f2186, and the CI runs of 3ef6f4a and 8ab3221 printed the same codes, sampling edges and clock-path delays. The 0.30 fF figures come from `make lane-doubled-wires` on the cells of that earlier run. All are schematic.
+No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF figures are the `lane` bench of the CI run of 8ab3221, and the 0.30 fF figures come from `make lane-doubled-wires` on the same cells. All are schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Code found, 0.15 fF and 0.30 fF | 460, 541 | 416, 546 | 568, 629 |
-| Main ring in the gap at the code found, 0.30 fF | 3.9955 GHz | 3.9972 GHz | 3.9949 GHz |
-| Move of the main ring's frequency at the code found | +0.046% | +0.034% | +0.025% |
+| Main ring in the gap at the code found, 0.30 fF | 3.9955 GHz | 3.9973 GHz | 3.9950 GHz |
+| Move of the main ring's frequency at the code found | +0.045% | +0.034% | +0.024% |
 | Wrong bits after the fourth, 0.30 fF | 0 of 127 | 0 of 127 | 0 of 128 |
 | Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.034, 0.082 UI | 0.054, 0.108 UI | 0.047, 0.081 UI |
 | Clock-path delay, 0.15 fF and 0.30 fF | 0.495, 0.441 UI | 0.470, 0.414 UI | 0.514, 0.469 UI |
