@@ -155,7 +155,7 @@ The lane carries its bits at every corner with the doubled loads, and the logic 
 
 The crossed corners (slow transistors cold, fast transistors hot at the low supply, and the passives at +15% with fast and −15% with slow transistors) are run by `make crossed-corners` (`doc/crossed_corners.md`, schematic, outside CI). With the cells as they stand every block holds its rows at all four: CTLE boost at least 5.28 dB, return loss at least 15.46 dB, 4 GHz at least 303 codes from either end of the DAC with its largest step near there 0.047% to 0.096%, every realignment and start-up row met. What failed on the way: the CTLE's boost at slow transistors with low passives (4.42 dB, mended by the 280 fF degeneration capacitor, `doc/failures/frontend-ctle-boost-low-passives.md`), the earlier binary DAC's step near 4 GHz at every crossing (0.100% to 0.115%, replaced), and two bench faults (operating points that failed from scratch at single codes, and a burst window that ended between the two clocks' crossings), mended in `benches/ring_sweep.py`, `benches/realign.py` and `sim/spice.py`. The page's tt, ss and ff columns were rerun on the present cells too, and every row holds there (4 GHz at codes 398, 337 and 554 from the ring sweep, largest DAC step near it 0.074%, 0.061% and 0.072%).
 
-`make common-mode-sweep` moves the driver's common mode by ±50 mV at tt, ss and ff (`doc/common_mode.md`), and every point holds its rows. `make phase-step-sweep` steps burst 2 from 0 to 1 UI in 0.05 UI on a reduced lane (`doc/phase_step.md`): on the present cells, at the codes the lanes found, all 63 runs at tt, ss and ff pass, with no edge count error, no clock out of turn and no wrong bit after the fourth (24 bits a run, which proves no error rate). The 2 ps steps from 0.35 to 0.65 UI, late and early, ran at tt, ss and ff (38 runs each, all pass).
+`make common-mode-sweep` moves the driver's common mode by ±50 mV at tt, ss and ff (`doc/common_mode.md`), and every point holds its rows. `make phase-step-sweep` steps burst 2 from 0 to 1 UI in 0.05 UI on a reduced lane (`doc/phase_step.md`): on the cells of 8ab3221, at the codes the lanes found, all 63 runs at tt, ss and ff pass, with no edge count error, no clock out of turn and no wrong bit after the fourth (24 bits a run, which proves no error rate). The 2 ps steps from 0.35 to 0.65 UI, late and early, ran at tt, ss and ff (38 runs each, all pass). Every step starts from one shared run of the lead-in, burst 1 and the gap at its corner and cost 50 to 88 CPU seconds, with 61 to 127 CPU seconds a corner for the shared run.
 
 ### CPU time
 
