@@ -45,7 +45,7 @@ The replica is a second `mo` and `clkbuf` with its own `div8` where the word div
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 8ab3221 (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores), which ended SIGNOFF OPEN with every built row met and only the long host channel's and the doubled-wire lane's rows open, both on `signoff/pending` as not built. The commits after it change documents only. `.ci/run` reruns every bench, prints its own figures and ends with its wall time. The datasheet (`doc/datasheet.md`) gives the same figures with the plots of that run.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 8ab3221, and the CI run of 8d1397e printed every one of them the same (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores), which ended SIGNOFF OPEN with every built row met and only the long host channel's and the doubled-wire lane's rows open, both on `signoff/pending` as not built. The commits after it change documents only. `.ci/run` reruns every bench, prints its own figures and ends with its wall time. The datasheet (`doc/datasheet.md`) gives the same figures with the plots of that run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -155,34 +155,34 @@ The lane carries its bits at every corner with the doubled loads, and the logic 
 
 The crossed corners (slow transistors cold, fast transistors hot at the low supply, and the passives at +15% with fast and −15% with slow transistors) are run by `make crossed-corners` (`doc/crossed_corners.md`, schematic, outside CI). With the cells as they stand every block holds its rows at all four: CTLE boost at least 5.28 dB, return loss at least 15.46 dB, 4 GHz at least 303 codes from either end of the DAC with its largest step near there 0.047% to 0.096%, every realignment and start-up row met. What failed on the way: the CTLE's boost at slow transistors with low passives (4.42 dB, mended by the 280 fF degeneration capacitor, `doc/failures/frontend-ctle-boost-low-passives.md`), the earlier binary DAC's step near 4 GHz at every crossing (0.100% to 0.115%, replaced), and two bench faults (operating points that failed from scratch at single codes, and a burst window that ended between the two clocks' crossings), mended in `benches/ring_sweep.py`, `benches/realign.py` and `sim/spice.py`. The page's tt, ss and ff columns were rerun on the present cells too, and every row holds there (4 GHz at codes 398, 337 and 554 from the ring sweep, largest DAC step near it 0.074%, 0.061% and 0.072%).
 
-`make common-mode-sweep` moves the driver's common mode by ±50 mV at tt, ss and ff (`doc/common_mode.md`), and every point holds its rows. `make phase-step-sweep` steps burst 2 from 0 to 1 UI in 0.05 UI on a reduced lane (`doc/phase_step.md`): on the cells of 8ab3221, at the codes the lanes found, all 63 runs at tt, ss and ff pass, with no edge count error, no clock out of turn and no wrong bit after the fourth (24 bits a run, which proves no error rate). The 2 ps steps from 0.35 to 0.65 UI, late and early, ran at tt, ss and ff (38 runs each, all pass). Every step starts from one shared run of the lead-in, burst 1 and the gap at its corner and cost 50 to 88 CPU seconds, with 61 to 127 CPU seconds a corner for the shared run.
+`make common-mode-sweep` moves the driver's common mode by ±50 mV at tt, ss and ff (`doc/common_mode.md`), and every point holds its rows. `make phase-step-sweep` steps burst 2 from 0 to 1 UI in 0.05 UI on a reduced lane (`doc/phase_step.md`, schematic): on the cells of 8ab3221, at the codes the lanes found, all 63 runs at tt, ss and ff pass, with no edge count error, no clock out of turn and no wrong bit after the fourth (24 bits a run, which proves no error rate). The 2 ps steps from 0.35 to 0.65 UI, late and early, ran at tt, ss and ff (38 runs each, all pass). Every step starts from one shared run of the lead-in, burst 1 and the gap at its corner and cost 50 to 88 CPU seconds, with 61 to 127 CPU seconds a corner for the shared run.
 
 ### CPU time
 
-Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of e2075ce, the design before this work, with the clean-clone CI run of 8ab3221. Both ran every bench sharing the 8 cores of this machine, and nothing else ran beside the run of 8ab3221. Figures of the e2075ce run without a corner were recorded for the bench as a whole.
+Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of e2075ce, the design before this work, with the clean-clone CI run of 8d1397e. Both ran every bench sharing the 8 cores of this machine, and nothing else ran beside the run of 8d1397e. Figures of the e2075ce run without a corner were recorded for the bench as a whole.
 
-| Bench | e2075ce | 8ab3221, tt | 8ab3221, ss | 8ab3221, ff | Aim | What runs now |
+| Bench | e2075ce | 8d1397e, tt | 8d1397e, ss | 8d1397e, ff | Aim | What runs now |
 |---|---|---|---|---|---|---|
-| `lane` | 35.3, 34.2, 36.6 min | 16.8 min | 15.9 min | 17.2 min | 13 min a corner | block measurements without the offset seeds, the logic's bring-up, the 22.56 ns transient with KLU (11.6, 11.0 and 11.9 min), the AMI model |
-| `model` | about 15 min a corner | 6.1 min | 5.9 min | 6.1 min | 4 min a corner for the block measurements | block measurements with 16 offset seeds (clock path 1.9 to 2.1 min, replica ring runs, pulse, offsets), the model |
-| `ring_mismatch` | about 95 min a corner | 25.7 min | 24.9 min | 30.4 min | 1.75 min a seed, 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, the worst seed run on until it settles, and the offsets over the seeds (1.26, 1.22 and 1.48 min a seed) |
-| `flow` | 99 min, once | 63.5 min, once | | | 20 min | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners (1741 s wall), detailed routing 45 min of it |
-| `logic`, `reset`, `channel`, `input`, `ctle` | about 5 min | 2.0 min in all | | | | |
-| Planted faults | about 120 min | 61.4 min in all | | | 25 min | the cml2cmos fault reruns the `model` bench at every corner (7.3, 7.2 and 7.4 min), the layout fault the `flow` bench up to its first detailed-route pass (36.8 min), the logic fault the `logic` bench (2.7 min), the CTLE fault the `ctle` deck |
-| Whole sign-off | 667 min | 276.6 min | | | 200 min | |
-| Wall time of `.ci/run` | 5733 s (spec 4246 s, faults 1366 s) | 2568 s (spec 1746 s, faults 780 s) | | | 35 min | |
+| `lane` | 35.3, 34.2, 36.6 min | 16.2 min | 15.9 min | 16.8 min | 13 min a corner | block measurements without the offset seeds, the logic's bring-up, the 22.56 ns transient with KLU (9.7, 9.7 and 10.2 min), the AMI model |
+| `model` | about 15 min a corner | 7.7 min | 7.4 min | 7.8 min | 4 min a corner for the block measurements | block measurements with 16 offset seeds (clock path 2.4 to 2.5 min, replica ring runs, pulse, offsets), the model |
+| `ring_mismatch` | about 95 min a corner | 24.7 min | 24.1 min | 27.8 min | 1.75 min a seed, 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, the worst seed run on until it settles, and the offsets over the seeds (1.13, 1.11 and 1.27 min a seed) |
+| `flow` | 99 min, once | 51.2 min, once | | | 20 min | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners (1610 s wall), detailed routing 34.6 min of it |
+| `logic`, `reset`, `channel`, `input`, `ctle` | about 5 min | 2.8 min in all | | | | |
+| Planted faults | about 120 min | 51.8 min in all | | | 25 min | the cml2cmos fault reruns the `model` bench at every corner (6.0, 5.9 and 6.1 min), the layout fault the `flow` bench up to its first detailed-route pass (31.8 min), the logic fault the `logic` bench (2.0 min), the CTLE fault the `ctle` deck |
+| Whole sign-off | 667 min | 255.0 min | | | 200 min | |
+| Wall time of `.ci/run` | 5733 s (spec 4246 s, faults 1366 s) | 2334 s (spec 1618 s, faults 664 s) | | | 35 min | |
 
-The sign-off costs about two fifths of what it did and CI takes 43 minutes instead of 96, but neither meets its aim, and `signoff/pending` holds each bench that misses its own with the attempts made. What was done, bench by bench:
+The sign-off costs under two fifths of what it did and CI takes 39 minutes instead of 96, but neither meets its aim, and `signoff/pending` holds each bench that misses its own with the attempts made. What was done, bench by bench:
 
 - The replica carries the main ring's clock-pin loads only (250 transistors in place of 998, so the lane has 1406). That cut every lane, block and mismatch ring run by about a quarter to a third.
 - The lane's tail after the last bit is 3.5 ns (a word and 1.5 ns) in place of 4.5 ns, which prints every figure the same (`doc/lane_cpu.md`). The transient still takes 2 ps steps, because a larger step read the ring slow (`doc/failures/lane-gear-order-3.md`), and 90% of its time is device evaluation, so what is left scales with the transistor count.
 - The clock-path run of the block measurements holds the demuxes' clock-pin loads (636 transistors in place of 1156), the cml2cmos offset runs a 5 ps step and the sampler ramp spans ±16 mV, widened only when a seed lies outside it (`doc/block_cpu.md`). The clock path's delays moved by at most 0.04 ps. One bias point shared by every deck moved the ring and was dropped (`doc/failures/blocks-shared-bias-point.md`).
 - The mismatch bench starts each seed at its own predicted code, reads a refined code off the curve where it lies within one code of a run, and runs its rings in decks cut to the loads that set their frequencies.
-- The flow places at 45% utilisation, reuses its pin access in detailed routing, skips the stage reports and lets idle OpenMP threads sleep, with the same routed result (`doc/flow.md`). Sleeping threads took global placement in sign-off from 546 to 74 CPU seconds. Detailed routing still takes about two thirds of the flow, and its first pass's violations sit at the cells' pins (`doc/failures/flow-cpu-target.md`).
-- The layout fault stops the router after its first pass, which is still caught and costs about half of the flow (`doc/flow.md`, Layout fault).
+- The flow places at 45% utilisation, reuses its pin access in detailed routing, skips the stage reports and lets idle OpenMP threads sleep, with the same routed result (`doc/flow.md`). Sleeping threads took global placement in sign-off from 546 to 74 CPU seconds (CI runs of 2a7dbbf and 8ab3221). Detailed routing still takes about two thirds of the flow, and its first pass's violations sit at the cells' pins (`doc/failures/flow-cpu-target.md`).
+- The layout fault stops the router after its first pass, which is still caught and costs about three fifths of the flow (`doc/flow.md`, Layout fault).
 - `signoff` runs with twice the cores (`-j 16`), so that the flow, the longest run and the last in the limits' order, starts with the first benches rather than about 20 minutes in.
 
-CPU times swing by up to 40% with the load of other runs on the machine, so part of each fall since the CI run of 3ef6f4a (346 CPU minutes, 3172 s) is the lighter load: the lane's transient, which did not change, fell from 13.0 to 11.6 CPU minutes at tt.
+CPU times swing by up to 40% with the load of other runs on the machine. The CI run of 8ab3221, the same code (8d1397e changes documents and pending texts only), printed every figure the same and took 276.6 CPU minutes and 2568 s (spec 1746 s, faults 780 s), with the lanes at 16.8, 15.9 and 17.2, the models at 6.1, 5.9 and 6.1, the mismatch benches at 25.7, 24.9 and 30.4, the flow at 63.5 and the faults at 61.4 CPU minutes. Part of the fall since the CI run of 3ef6f4a (346 CPU minutes, 3172 s) is therefore the lighter load: the lane's transient, which did not change, fell from 13.0 to between 9.7 and 11.6 CPU minutes at tt.
 
 ## Using it
 

@@ -300,13 +300,13 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 
 | Item | Reason |
 |---|---|
-| CI time | The CI run of 8ab3221 took 2568 s of wall time here (1746 s for the benches and 780 s for the planted faults) and 276.6 CPU minutes for the whole sign-off, against the 35 minutes and 200 CPU minutes aimed at. The specification aims at 30 minutes. Routing the flow on eight threads took CI from 7348 s (13a709f) to 5832 s (e2075ce). Lighter circuits and runs took the sign-off from 667 to 346 CPU minutes (3ef6f4a), and a layout fault stopped after one routing pass, lighter clock-path runs and sleeping OpenMP threads took it to 276.6. The mismatch bench at ff and the flow now set the benches' part, and the layout fault the faults' part |
+| CI time | The CI run of 8ab3221 took 2568 s of wall time here (1746 s for the benches and 780 s for the planted faults) and 276.6 CPU minutes for the whole sign-off, and a second run of the same code (8d1397e) 2334 s and 255.0 CPU minutes, against the 35 minutes and 200 CPU minutes aimed at. The specification aims at 30 minutes. Routing the flow on eight threads took CI from 7348 s (13a709f) to 5832 s (e2075ce). Lighter circuits and runs took the sign-off from 667 to 346 CPU minutes (3ef6f4a), and a layout fault stopped after one routing pass, lighter clock-path runs and sleeping OpenMP threads took it to 276.6. The mismatch bench at ff and the flow now set the benches' part, and the layout fault the faults' part |
 | Lane bench CPU time | 16.8, 15.9 and 17.2 CPU minutes at tt, ss and ff against 13, of which the transient is 11.6, 11.0 and 11.9. A 3.5 ns tail saved about a minute with every figure the same, the replica with clock-pin loads only cut the bench by about a quarter, and the clock-path run on the demuxes' clock-pin loads cut that run by about 28%. Third-order Gear at a 3 or 4 ps step read the ring 0.29% slow or stopped. Nine tenths of the transient is device evaluation at the 2 ps step that the ring's accuracy needs, so about 850 transistors would be needed for 8 minutes of transient |
 | Block measurement CPU time | 6.1, 5.9 and 6.1 CPU minutes a corner in the model bench (with the 16 offset seeds) and about 5 in the lane, against 4. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. The clock path now runs on the demuxes' clock-pin loads (636 transistors in place of 900), which moved no delay by more than 0.04 ps. The clock-path, ring, offset and pulse runs now cost 115 to 128, 93 to 98, 89 to 92 and 46 to 47 CPU s |
 | Mismatch bench CPU time | 1.26, 1.22 and 1.48 CPU minutes a seed at tt, ss and ff, within the 1.75 aimed at, and 25.7 and 24.9 CPU minutes at tt and ss, within the 28 a corner, but 30.4 at ff, where the rings as drawn, the offsets and the seeds near the worst add about 7 minutes. Every row is met. A maximum step above 2 ps read the rings slow or stopped the run, and starting from the settled rings saved too little. The bench now runs the main side on its clock-pin loads and reads a refined code off a two-point curve, down from about 95 CPU minutes a corner |
 | Flow CPU time | 63.5 CPU minutes on eight threads against 20, with 0 violations and 0.037 and 0.020 ns of setup and hold slack. A lower placement density, the elastic buffer's words without reset, global placement without its routability mode and five cell types kept out of synthesis all left the detailed router's work unchanged or larger. Reusing pin access with the stage reports skipped saved about 6 CPU minutes, and sleeping OpenMP threads took global placement from 546 to 74 CPU s. Detailed routing is 45 CPU minutes of it, and the first pass's violations sit at the cells' pins |
 | Planted fault CPU time | 61.4 CPU minutes against 25. The layout fault reruns the flow up to its first detailed-route pass (36.8 CPU minutes), the cml2cmos fault runs the model bench at three corners (21.9), the logic fault the logic bench (2.7) and the CTLE fault the ctle deck. A cap after the second pass cost as much as the flow itself, so the cap now stops the router after its first pass. What is left is the flow up to global routing and one pass, and three model benches |
-| Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 11.9 and 10.8 mV) and still meets its row. The sampler's offset is mostly its NMOS latch pair's, the cml2cmos's its input pair's, diode loads' and mirrors'. The best of three trials on each cell, an 84-fin input pair with a 24-fin latch pair and resistor loads with a 256-fin pair, gave 3.73, 3.51 and 6.17 mV and 2.02, 2.26 and 2.03 mV at tt, ss and ff, at three or more times the input capacitance. Neither is in the cells, because the sampler misses 4 mV at ff and the front-end decks lose their operating point at ff with resistor loads |
+| Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 11.9 and 10.8 mV) and still meets its row. The sampler's offset is mostly its NMOS latch pair's, the cml2cmos's its input pair's, diode loads' and mirrors'. The best of three trials on each cell (copies of the cells in the block measurements' offset decks, 16 seeds, schematic), an 84-fin input pair with a 24-fin latch pair and resistor loads with a 256-fin pair, gave 3.73, 3.51 and 6.17 mV and 2.02, 2.26 and 2.03 mV at tt, ss and ff, at three or more times the input capacitance. Neither is in the cells, because the sampler misses 4 mV at ff and the front-end decks lose their operating point at ff with resistor loads |
 | Centring with doubled wire loads | 0.108 UI early at ss with 0.30 fF on the ring, generator and sampler nets (0.082 at tt, 0.081 at ff), beyond the limit of the centring row. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial, but it slowed the ring in the gap at ff to 3.981 GHz and left ff with 0.014 UI of room. It will not go into the cells until the lanes, the mismatch bench and the sweeps run with it |
 | Long host channel loss | Not built yet. The long host channel (the same trace at twice its length, 16 dB at 4 GHz) is not in the channel model, so the channel bench prints no long-channel loss |
 | Long-channel CTLE boost | Not built yet. The CTLE is one stage without a boost code |
