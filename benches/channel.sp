@@ -15,12 +15,25 @@ Rlp outp ct 50
 Rln outn ct 50
 Cct ct 0 1u
 
+* Long host channel between the same ports
+Vlsp lsp 0 dc {vdd} ac 1
+Vlsn lsn 0 dc {vdd} ac 1 180
+Rlsp lsp linp 50
+Rlsn lsn linn 50
+Iltailp linp 0 5m
+Iltailn linn 0 5m
+Xlong linp linn loutp loutn channel_long
+Rllp loutp lct 50
+Rlln loutn lct 50
+Clct lct 0 1u
+
 .control
 ac lin 1 4e9 4e9
 
 * Read S21dd as the output voltage, since the incident wave is half the 2 V source
 let loss_4ghz_db = -db(v(outp) - v(outn))
-print loss_4ghz_db
+let long_loss_4ghz_db = -db(v(loutp) - v(loutn))
+print loss_4ghz_db long_loss_4ghz_db
 
 * CPU of this run
 shell python3 $ROOT/sim/cpu_time.py

@@ -19,9 +19,14 @@ TOP_HZ = 100e9
 PULSE_START = 500e-12
 TRANSIENT_STOP = 6e-9
 
-PORTS = ["Xchannel inp inn outp outn channel",
-         "Rlp outp 0 50",
-         "Rln outn 0 50"]
+LOSS_WINDOWS = {"host": (7.9, 8.1), "long": (15.9, 16.1)}
+FLIGHT_WINDOWS = {"host": (0.6e-9, 1e-9), "long": (1.3e-9, 1.6e-9)}
+
+
+def ports(name):
+    return [f"Xchannel inp inn outp outn {channel.CHANNELS[name]['subckt']}",
+            "Rlp outp 0 50",
+            "Rln outn 0 50"]
 
 
 def read_complex(path):
@@ -31,9 +36,10 @@ def read_complex(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-@pytest.fixture(scope="module")
-def ac_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("channel_ac")
+@pytest.fixture(scope="module", params=list(channel.CHANNELS))
+def ac_run(request, tmp_path_factory):
+    name = request.param
+    folder = tmp_path_factory.mktemp(f"channel_ac_{name}")
     count = int(round(TOP_HZ / STEP_HZ))
     deck = "\n".join([
         "Channel S21dd",
@@ -42,7 +48,7 @@ def ac_run(tmp_path_factory):
         "Vsn sn 0 dc 0 ac 1 180",
         "Rsp sp inp 50",
         "Rsn sn inn 50",
-        *PORTS,
+        *ports(name),
         ".control",
         f"ac lin {count} {STEP_HZ} {TOP_HZ}",
         "wrdata s21dd.txt v(outp)-v(outn)",
@@ -51,13 +57,13 @@ def ac_run(tmp_path_factory):
         "wrdata s21dd_low.txt v(outp)-v(outn)",
         ".endc",
         ".end"]) + "\n"
-    print(f"channel: ac run, {count} points to {TOP_HZ / 1e9:g} GHz in {folder}")
+    print(f"channel: {name} ac run, {count} points to {TOP_HZ / 1e9:g} GHz in {folder}")
     spice.run(deck, folder, "ac")
     freqs, gain = read_complex(folder / "s21dd.txt")
     _, low = read_complex(folder / "s21dd_low.txt")
     assert len(freqs) == count
     assert np.allclose(freqs, STEP_HZ * np.arange(1, count + 1), rtol=1e-9)
-    return freqs, gain, low[0]
+    return name, freqs, gain, low[0]
 
 
 def test_committed_subcircuit_is_generated():
@@ -68,30 +74,30 @@ def test_committed_subcircuit_is_generated():
 
 
 def test_ngspice_matches_model(ac_run):
-    freqs, gain, _ = ac_run
+    name, freqs, gain, _ = ac_run
     inside = freqs <= 12e9
     spice_db = 20 * np.log10(np.abs(gain[inside]))
-    model_db = 20 * np.log10(np.abs(channel.s21dd(freqs[inside])))
+    model_db = 20 * np.log10(np.abs(channel.s21dd(freqs[inside], name)))
     worst = np.max(np.abs(spice_db - model_db))
     print(f"channel: worst |S21dd| difference to 12 GHz {worst:.2e} dB")
     assert worst < 0.05
 
 
 def test_pulse_response_matches_ac(ac_run, tmp_path):
-    freqs, gain, low = ac_run
+    name, freqs, gain, low = ac_run
 
     # Run the pulse through the bench driver into the 100 ohm load
     deck = "\n".join([
         "Channel pulse response",
         f".include {channel.SPICE_FILE}",
         *stimulus.pulse_lines("pulse", "inp", "inn", "vterm", PULSE_START, supply=0.7),
-        *PORTS,
+        *ports(name),
         ".control",
         f"tran 1p {TRANSIENT_STOP} 0 1p",
         "wrdata pulse.txt v(outp)-v(outn)",
         ".endc",
         ".end"]) + "\n"
-    print(f"channel: transient pulse run in {tmp_path}")
+    print(f"channel: {name} transient pulse run in {tmp_path}")
     spice.run(deck, tmp_path, "pulse")
     data = np.loadtxt(tmp_path / "pulse.txt")
     step = 1e-12
@@ -116,29 +122,49 @@ def test_pulse_response_matches_ac(ac_run, tmp_path):
     peak, peak_time = expected.max(), times[np.argmax(expected)]
     got, got_time = transient.max(), times[np.argmax(transient)]
     rms = np.sqrt(np.mean((transient - expected) ** 2))
-    print(f"channel: pulse peak {got * 1e3:.2f} mV at {got_time * 1e12:.0f} ps in transient, "
+    print(f"channel: {name} pulse peak {got * 1e3:.2f} mV at {got_time * 1e12:.0f} ps in transient, "
           f"{peak * 1e3:.2f} mV at {peak_time * 1e12:.0f} ps from ac; rms error {rms / peak:.2%}")
     assert abs(got - peak) < 0.02 * peak
     assert abs(got_time - peak_time) <= 2e-12
     assert rms < 0.02 * peak
 
 
-def test_loss_at_4ghz():
-    loss = channel.loss_db([4e9])[0]
-    print(f"channel: model loss at 4 GHz {loss:.3f} dB")
-    assert 7.9 <= loss <= 8.1
+@pytest.mark.parametrize("name", list(channel.CHANNELS))
+def test_loss_at_4ghz(name):
+    loss = channel.loss_db([4e9], name)[0]
+    low, high = LOSS_WINDOWS[name]
+    print(f"channel: {name} model loss at 4 GHz {loss:.3f} dB")
+    assert low <= loss <= high
 
 
-def test_line_shape():
+@pytest.mark.parametrize("name", list(channel.CHANNELS))
+def test_line_shape(name):
     freqs = np.array([1e9, 4e9, 12e9])
     impedance = np.abs(channel.differential_impedance(freqs))
-    flight = channel.flight_time()
+    flight = channel.flight_time(name=name)
     cutoff = channel.section_cutoff()
-    print(f"channel: {impedance.round(1)} ohm, flight {flight * 1e12:.0f} ps, "
+    print(f"channel: {name} {impedance.round(1)} ohm, flight {flight * 1e12:.0f} ps, "
           f"section cutoff {cutoff / 1e9:.1f} GHz")
     assert np.all(np.abs(impedance - 100) < 5)
-    assert 0.6e-9 <= flight <= 1e-9
+    low, high = FLIGHT_WINDOWS[name]
+    assert low <= flight <= high
     assert cutoff > 3 * 12e9
+
+
+def test_long_channel_is_the_same_trace_twice():
+    host, long = channel.stages("host"), channel.stages("long")
+    trace = [stage for stage in host if stage.kind == "trace"]
+    print(f"channel: {len(trace)} trace sections in the host channel, "
+          f"{len(long) - len(host) + len(trace)} in the long one")
+    assert long[:len(host)] == host
+    assert len(long) - len(host) == len(trace)
+    assert all(stage == trace[0] for stage in long[len(host) - len(trace):])
+
+    # Series resistance and conductance of the whole trace double
+    freqs = np.array([0.5e9, 4e9])
+    assert np.allclose(channel.skin_resistance(freqs, "long"), 2 * channel.skin_resistance(freqs))
+    assert np.allclose(channel.dielectric_conductance(freqs, "long"),
+                       2 * channel.dielectric_conductance(freqs))
 
 
 def test_loss_branches_follow_skin_and_dielectric():
@@ -156,3 +182,8 @@ def test_bad_frequency_fails():
         channel.s21dd([0.0, 1e9])
     with pytest.raises(ValueError):
         channel.s21dd([-1e9])
+
+
+def test_unknown_channel_fails():
+    with pytest.raises(ValueError, match="unknown host channel"):
+        channel.s21dd([1e9], "nochannel")
