@@ -65,10 +65,39 @@ def _plain(value):
 
 
 def length_of(name):
-    """Trace length of a named host channel, in units of the specification's trace."""
+    """Trace length of a host channel, in units of the specification's trace.
+
+    A channel is named, or given as a number for the same trace scaled to that length,
+    which must be a whole number of sections.
+    """
+    if isinstance(name, (int, float)) and not isinstance(name, bool):
+        sections = name * TRACE["sections"]
+        if name <= 0 or abs(sections - round(sections)) > 1e-9:
+            raise ValueError(f"a scaled trace of {name} lengths is not a whole number of "
+                             f"{TRACE['sections']}-section traces' sections")
+        return name
     if name not in CHANNELS:
         raise ValueError(f"unknown host channel {name!r}; the channels are {', '.join(CHANNELS)}")
     return CHANNELS[name]["length"]
+
+
+def subckt_name(name):
+    """SPICE name of a host channel's subcircuit."""
+    length = length_of(name)
+    if name in CHANNELS:
+        return CHANNELS[name]["subckt"]
+    return f"channel_{round(length * TRACE['sections'])}"
+
+
+def length_for_loss(loss):
+    """Trace length, in whole sections, whose loss at 4 GHz is nearest the given dB."""
+    best = None
+    for sections in range(TRACE["sections"] // 4, 4 * TRACE["sections"] + 1):
+        length = sections / TRACE["sections"]
+        error = abs(loss_db([LOSS_FREQUENCY], length)[0] - loss)
+        if best is None or error < best[0]:
+            best = (error, length)
+    return best[1]
 
 
 def stages(name="host"):
@@ -101,7 +130,7 @@ def stages(name="host"):
                     capacitance=_plain(TRACE["capacitance"] / count),
                     coupling_capacitance=_plain(TRACE["coupling_capacitance"] / count),
                     dielectric=dielectric)
-    result.extend([section] * (count * length))
+    result.extend([section] * round(count * length))
     return result
 
 
@@ -222,7 +251,7 @@ def _value(number):
 def subckt_lines(name="host"):
     """One host channel as a SPICE subcircuit."""
     ladder = stages(name)
-    lines = [f".subckt {CHANNELS[name]['subckt']} inp inn outp outn"]
+    lines = [f".subckt {subckt_name(name)} inp inn outp outn"]
     previous = {"p": "inp", "n": "inn"}
     for index, stage in enumerate(ladder):
         last = index == len(ladder) - 1
@@ -260,7 +289,7 @@ def subckt_lines(name="host"):
             lines.append(f"K{index} Lp{index} Ln{index} {_value(stage.coupling)}")
         if stage.coupling_capacitance:
             lines.append(f"Cm{index} {previous['p']} {previous['n']} {_value(stage.coupling_capacitance)}")
-    lines.append(f".ends {CHANNELS[name]['subckt']}")
+    lines.append(f".ends {subckt_name(name)}")
     return lines
 
 

@@ -187,3 +187,17 @@ def test_bad_frequency_fails():
 def test_unknown_channel_fails():
     with pytest.raises(ValueError, match="unknown host channel"):
         channel.s21dd([1e9], "nochannel")
+
+
+def test_scaled_trace_for_a_loss():
+    for loss in (10.0, 13.0):
+        length = channel.length_for_loss(loss)
+        got = channel.loss_db([4e9], length)[0]
+        print(f"channel: {loss:g} dB needs {length:g} traces, {got:.3f} dB, {channel.subckt_name(length)}")
+        assert abs(got - loss) < 0.05
+    assert channel.length_for_loss(10.0) < channel.length_for_loss(13.0)
+    assert channel.subckt_name(2) == "channel_200"
+    with pytest.raises(ValueError, match="whole number"):
+        channel.stages(1.234)
+    with pytest.raises(ValueError, match="whole number"):
+        channel.stages(-1)
