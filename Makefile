@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all setup build ami ami-views test lane lane-doubled-wires wire-table lane-behavioural model logic reset bringup ring-curve signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners block-diagram bathtub ibis flow clean
+.PHONY: all setup build ami ami-views test lane long-lane lane-losses ctle-codes lane-doubled-wires wire-table lane-behavioural model logic reset bringup ring-curve signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners block-diagram bathtub ibis flow clean
 
 all: build
 
@@ -66,6 +66,22 @@ lane: setup ami
 	mkdir -p build/lane/$(CORNER)
 	$(PYTHON) benches/lane.py --corner $(CORNER) --folder build/lane/$(CORNER) --plot doc/plots/eye_$(CORNER).png \
 		| tee build/lane/$(CORNER)/lane.out
+
+long-lane: setup ami
+	mkdir -p build/long_lane/$(CORNER)
+	$(PYTHON) benches/lane.py --corner $(CORNER) --channel long --folder build/long_lane/$(CORNER) \
+		--plot doc/plots/eye_long_$(CORNER).png | tee build/long_lane/$(CORNER)/lane.out
+
+# The trace scaled to losses between the two channels, each at the datasheet's boost code
+LOSSES ?= 10 13
+lane-losses: setup ami
+	status=0; \
+	for loss in $(LOSSES); do \
+		mkdir -p build/lane_loss/$$loss; \
+		$(PYTHON) benches/lane.py --corner tt --loss $$loss --folder build/lane_loss/$$loss \
+			| tee build/lane_loss/$$loss/lane.out || { echo "lane-losses: the lane at $$loss dB failed"; status=1; }; \
+	done; \
+	exit $$status
 
 lane-doubled-wires: setup ami
 	mkdir -p build/lane_doubled/$(CORNER)

@@ -21,6 +21,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sim import measure as waves, spice, stimulus  # noqa: E402
+from model import channel as channels  # noqa: E402
 from model.link import DelayTable, PulseResponse, transitions, match_crossings  # noqa: E402
 from model.ring import RingCurve  # noqa: E402
 
@@ -275,8 +276,65 @@ SOURCE_RESISTANCE = 300
 FRONT_INSTANCES = [
     "xpad padp padn 0 rx_pad",
     "xterm padp padn 0 rx_term",
-    "xctle padp padn dp dn nctle vdd 0 ctle",
+    "xctle padp padn c1p c1n nctle boost0 boost1 vdd 0 ctle",
+    "xctle2 c1p c1n dp dn nctle boost0 boost1 vdd 0 ctle2",
+    "Cw_c1p c1p 0 {0.15f*cap_scale}",
+    "Cw_c1n c1n 0 {0.15f*cap_scale}",
 ]
+BOOST_BITS = 2
+# Boost code of each named host channel, as the datasheet gives it
+BOOST_CODES = {"host": 1, "long": 3}
+# Highest loss at 4 GHz that each boost code serves, as the datasheet's code table gives it
+BOOST_TABLE = ((9.0, 1), (12.0, 2), (16.1, 3))
+
+
+def boost_for_loss(loss):
+    """The datasheet's boost code for a host channel of the given loss at 4 GHz."""
+    for highest, code in BOOST_TABLE:
+        if loss <= highest:
+            return code
+    raise ValueError(f"no boost code serves a host channel of {loss:.2f} dB at 4 GHz")
+
+
+@dataclasses.dataclass(frozen=True)
+class Front:
+    """Host channel and boost code of the decks that run through the channel."""
+    channel: object = "host"
+    boost: int = None
+
+    def __post_init__(self):
+        channels.length_of(self.channel)
+        if self.boost is None:
+            if self.channel in BOOST_CODES:
+                code = BOOST_CODES[self.channel]
+            else:
+                code = boost_for_loss(channels.loss_db([channels.LOSS_FREQUENCY], self.channel)[0])
+            object.__setattr__(self, "boost", code)
+        if isinstance(self.boost, bool) or not isinstance(self.boost, int) or not 0 <= self.boost < 1 << BOOST_BITS:
+            raise ValueError(f"boost code {self.boost!r} is not a whole number from 0 to {(1 << BOOST_BITS) - 1}")
+
+    @property
+    def name(self):
+        return channels.subckt_name(self.channel)
+
+    def channel_lines(self, inp="txp", inn="txn"):
+        """The channel's subcircuit, included or written out, and its instance to the pads."""
+        if self.channel in channels.CHANNELS:
+            lines = [f".include {ROOT / 'benches' / 'channel.spice'}"]
+        else:
+            lines = channels.subckt_lines(self.channel)
+        return lines + [f"xchannel {inp} {inn} padp padn {self.name}"]
+
+    def boost_lines(self):
+        """Boost code from the logic, as CMOS levels."""
+        lines = [f"* boost code {self.boost}"]
+        for bit in range(BOOST_BITS):
+            level = "{vdd}" if (self.boost >> bit) & 1 else "0"
+            lines.append(f"Vboost{bit} boost{bit} 0 {level}")
+        return lines
+
+
+HOST = Front()
 
 
 @dataclasses.dataclass
@@ -298,6 +356,7 @@ class Blocks:
     sources: dict
     cpu_seconds: dict
     clock_wire_cap: float = CLOCK_WIRE_CAP
+    front: Front = HOST
 
     def worst_sampler_offset(self):
         return _worst(self.sampler_offsets, "sampler")
@@ -462,7 +521,7 @@ def front_load_lines(clock_wire_cap=CLOCK_WIRE_CAP):
     return lines
 
 
-def front_deck(header, cells, code, driver, stop, title, clock_wire_cap=CLOCK_WIRE_CAP):
+def front_deck(header, cells, code, driver, stop, title, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST):
     """Driver, channel, pad, termination and CTLE, loaded by both samplers and the cml2cmos.
 
     The samplers' clocks are held low. Clocked samplers kick back about 28 mV pp onto dp and
@@ -471,11 +530,11 @@ def front_deck(header, cells, code, driver, stop, title, clock_wire_cap=CLOCK_WI
     cml2cmos drives two generator input cells, each into a second cell, in place of the
     whole generator.
     """
-    lines = [title, header, cells, f".include {ROOT / 'benches' / 'channel.spice'}"]
-    lines += bias_lines(code) + BIAS_INSTANCES
+    lines = [title, header, cells]
+    lines += bias_lines(code) + BIAS_INSTANCES + front.boost_lines()
     lines += ["* limiting amplifier, back-terminated to the receiver's supply", "Vterm vterm 0 {vdd}"]
     lines += driver
-    lines += ["xchannel txp txn padp padn channel"] + front_load_lines(clock_wire_cap)
+    lines += front.channel_lines() + front_load_lines(clock_wire_cap)
     lines += [
         SOLVER,
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",
@@ -489,7 +548,7 @@ def front_deck(header, cells, code, driver, stop, title, clock_wire_cap=CLOCK_WI
     return "\n".join(lines) + "\n"
 
 
-def front_run(header, cells, bits, folder, clock_wire_cap=CLOCK_WIRE_CAP):
+def front_run(header, cells, bits, folder, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST):
     """dp - dn for a pattern of bits from PULSE_START, or for idle 0 when bits is empty."""
     stop = PULSE_START + PULSE_WINDOW
     if bits:
@@ -503,26 +562,26 @@ def front_run(header, cells, bits, folder, clock_wire_cap=CLOCK_WIRE_CAP):
         driver = stimulus.driver_lines("drv", "txp", "txn", "vterm", plan)
     name = "".join(str(bit) for bit in bits) or "idle"
     spice.run(front_deck(header, cells, MID_CODE, driver, stop, f"Front end, pattern {name}",
-                         clock_wire_cap), folder, "front")
+                         clock_wire_cap, front), folder, "front")
     data = spice.read_wrdata(pathlib.Path(folder) / "front.dat", ["dp", "dn"])
     return data["x"], data["dp"] - data["dn"]
 
 
-def front_schedule_run(header, cells, schedule, folder, clock_wire_cap=CLOCK_WIRE_CAP):
+def front_schedule_run(header, cells, schedule, folder, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST):
     """dp - dn of the same front end for a whole burst schedule."""
     stop = schedule["end"] + PULSE_WINDOW
     driver = stimulus.driver_lines("drv", "txp", "txn", "vterm", schedule)
     spice.run(front_deck(header, cells, MID_CODE, driver, stop, "Front end, burst schedule",
-                         clock_wire_cap), folder, "front")
+                         clock_wire_cap, front), folder, "front")
     data = spice.read_wrdata(pathlib.Path(folder) / "front.dat", ["dp", "dn"])
     return data["x"], data["dp"] - data["dn"]
 
 
-def pulse_response(runner, header, cells, folder, clock_wire_cap=CLOCK_WIRE_CAP):
+def pulse_response(runner, header, cells, folder, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST):
     """Pulse response minus the idle run, and a two-bit run to check superposition."""
     folder = pathlib.Path(folder)
     jobs = {name: runner.submit("pulse", front_run, header, cells, bits, folder / name, clock_wire_cap,
-                                priority=PRIORITY["pulse"])
+                                front, priority=PRIORITY["pulse"])
             for name, bits in (("idle", ()), ("pulse", (1,)), ("double", (1, 1)))}
     runs = {name: job.result() for name, job in jobs.items()}
 
@@ -693,19 +752,18 @@ def path_pattern():
     return bits + [1, 0, 1]
 
 
-def clock_path_run(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK_WIRE_CAP):
+def clock_path_run(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST):
     """Clock edges after the pattern's crossings, with the lane's front end and loads."""
     folder = pathlib.Path(folder)
     bits = path_pattern()
     plan = {"bursts": [{"start": PATH_LEAD_IN, "bits": bits}], "ui": UI,
             "end": PATH_LEAD_IN + len(bits) * UI}
     stop = plan["end"] + PATH_TAIL
-    lines = [f"Clock path at code {code}", header, cells, clock_core(PATH_DEMUX),
-             f".include {ROOT / 'benches' / 'channel.spice'}"]
-    lines += bias_lines(code) + BIAS_INSTANCES
+    lines = [f"Clock path at code {code}", header, cells, clock_core(PATH_DEMUX)]
+    lines += bias_lines(code) + BIAS_INSTANCES + front.boost_lines()
     lines += ["* limiting amplifier, back-terminated to the receiver's supply", "Vterm vterm 0 {vdd}"]
     lines += stimulus.driver_lines("drv", "txp", "txn", "vterm", plan)
-    lines += ["xchannel txp txn padp padn channel"] + FRONT_INSTANCES + [
+    lines += front.channel_lines() + FRONT_INSTANCES + [
         "xc2c dp dn d db vbn vdd 0 cml2cmos",
         "xcp d db dp dn vbn vbp rst rstb div vdd 0 clock_core " + clock_wires(clock_wire_cap),
         "Cload_div div 0 1f",
@@ -766,7 +824,7 @@ def delay_table(plan, data, vdd):
 
 # Offsets
 
-def c2c_offset_run(header, cells, code, folder, seeds):
+def c2c_offset_run(header, cells, code, folder, seeds, front=HOST):
     """Slow up and down ramp of the driver's steering into the CTLE and the cml2cmos copies.
 
     Copy 0 is the cell as drawn and one mismatched copy follows per seed. The trip point of each is
@@ -776,8 +834,7 @@ def c2c_offset_run(header, cells, code, folder, seeds):
     """
     lines = ["cml2cmos offset", header, cells]
     lines += [mismatched(cells, "cml2cmos", seed) for seed in seeds]
-    lines.append(f".include {ROOT / 'benches' / 'channel.spice'}")
-    lines += bias_lines(code) + BIAS_INSTANCES
+    lines += bias_lines(code) + BIAS_INSTANCES + front.boost_lines()
     top = STEER_START + STEER_RAMP
     fall = top + STEER_HOLD
     stop = fall + STEER_RAMP + STEER_HOLD
@@ -790,8 +847,7 @@ def c2c_offset_run(header, cells, code, folder, seeds):
         f"Idrvn txn 0 {stimulus.TAIL / 2:g}",
         f"Isteer txn txp pwl(0 {-STEER_RANGE:g} {STEER_START:.4g} {-STEER_RANGE:g} "
         f"{top:.4g} {STEER_RANGE:g} {fall:.4g} {STEER_RANGE:g} {fall + STEER_RAMP:.4g} {-STEER_RANGE:g})",
-        "xchannel txp txn padp padn channel",
-    ] + FRONT_INSTANCES
+    ] + front.channel_lines() + FRONT_INSTANCES
     vectors = ["v(dp)", "v(dn)"]
     for copy in (0,) + seeds:
         cell = "cml2cmos" if copy == 0 else f"cml2cmos_m{copy}"
@@ -921,10 +977,10 @@ def decision_threshold(inputs, decisions):
     return float((inputs[last_zero] + inputs[last_zero + 1]) / 2)
 
 
-def offsets(runner, header, cells, folder, vdd, estimate, seeds):
+def offsets(runner, header, cells, folder, vdd, estimate, seeds, front=HOST):
     code, _ = estimate.result()
     c2c, c2c_seeds, common_mode = runner.call("offsets", c2c_offset_run, header, cells, code,
-                                              pathlib.Path(folder) / "c2c", seeds,
+                                              pathlib.Path(folder) / "c2c", seeds, front,
                                               priority=PRIORITY["offsets"])
     print(f"offsets: cml2cmos trips at {1e3 * c2c:.2f} mV as drawn, "
           f"input common mode {1e3 * common_mode:.0f} mV", flush=True)
@@ -935,10 +991,10 @@ def offsets(runner, header, cells, folder, vdd, estimate, seeds):
     return c2c, c2c_seeds, sampler, sampler_seeds
 
 
-def clock_path(runner, header, cells, folder, vdd, estimate, clock_wire_cap=CLOCK_WIRE_CAP):
+def clock_path(runner, header, cells, folder, vdd, estimate, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST):
     code, state = estimate.result()
     plan, data = runner.call("clock_path", clock_path_run, header, cells, code,
-                             pathlib.Path(folder), vdd, state, clock_wire_cap,
+                             pathlib.Path(folder), vdd, state, clock_wire_cap, front,
                              priority=PRIORITY["clock_path"])
     table = delay_table(plan, data, vdd)
     print(f"clock path: delay {table.mean() / UI:.3f} UI mean, {table.spread() / UI:.3f} UI spread "
@@ -956,8 +1012,8 @@ def seed_list(seeds):
 
 
 def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT,
-            clock_wire_cap=CLOCK_WIRE_CAP):
-    """Every block measurement at the corner of header and cells."""
+            clock_wire_cap=CLOCK_WIRE_CAP, front=HOST):
+    """Every block measurement at the corner of header and cells, through front's channel and code."""
     seeds = seed_list(seeds)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -980,15 +1036,15 @@ def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT,
 
         def pulse_part():
             queued.wait()
-            return pulse_response(runner, header, cells, folder / "pulse", clock_wire_cap)
+            return pulse_response(runner, header, cells, folder / "pulse", clock_wire_cap, front)
 
         with concurrent.futures.ThreadPoolExecutor(4) as parts:
             ring_job = parts.submit(ring_part)
             pulse_job = parts.submit(pulse_part)
             path_job = parts.submit(clock_path, runner, header, cells, folder / "clock_path", vdd, estimate,
-                                    clock_wire_cap)
+                                    clock_wire_cap, front)
             offset_job = parts.submit(offsets, runner, header, cells, folder / "offsets", vdd, estimate,
-                                      seeds)
+                                      seeds, front)
 
             # Let a failed ring sweep stop the parts that wait for its estimate
             try:
@@ -1010,13 +1066,14 @@ def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT,
         code_4ghz=code, delay_code=delay_code, linearity=linearity,
         sigma_one_fin=SIGMA_ONE_FIN,
         sources={
-            "pulse": "driver, channel, pad, termination and CTLE (idac code 512) into two samplers "
+            "pulse": f"driver, {front.name}, pad, termination and both CTLE stages at boost code {front.boost} "
+                     "(idac code 512) into two samplers "
                      "with clocks held low and the cml2cmos with two generator input cells; "
                      "pulse run minus idle run",
             "ring": f"replica in its lane loads: codes {', '.join(map(str, COARSE_CODES))} over "
                     f"{COARSE_STOP * 1e9:.1f} ns runs, codes near 4 GHz over {REPLICA_STOP * 1e9:.1f} ns "
                     "runs with the divider checked",
-            "delay": f"driver, channel and front end into cml2cmos, hpsg, mo and clkbuf with samplers, "
+            "delay": f"driver, {front.name} and front end at boost code {front.boost} into cml2cmos, hpsg, mo and clkbuf with samplers, "
                      f"demuxes without their word registers and div8 at code {delay_code}, runs of 1 to 7 "
                      "of both polarities",
             "offsets": "cml2cmos: up and down ramp behind the CTLE; sampler: ramp of "
@@ -1027,4 +1084,5 @@ def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT,
         },
         cpu_seconds=dict(runner.cpu),
         clock_wire_cap=clock_wire_cap,
+        front=front,
     )

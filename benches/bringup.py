@@ -34,7 +34,7 @@ SIMULATION_TIMEOUT = 900
 REGISTERS = {
     "control": 0x00, "status": 0x01, "override_code": 0x02, "code": 0x03, "target": 0x04,
     "step": 0x05, "end_run": 0x06, "bringup_timeout": 0x07, "retrim_timeout": 0x08,
-    "main_count": 0x09, "replica_count": 0x0a, "windows": 0x0b,
+    "main_count": 0x09, "replica_count": 0x0a, "windows": 0x0b, "boost": 0x0c,
     "burst_errors": 0x10, "error_count": 0x11, "burst_count": 0x12,
     "drops": 0x13, "repeats": 0x14, "prbs_word": 0x15,
 }

@@ -11,8 +11,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.blocks import (BIAS_INSTANCES, CLOCK_WIRE_CAP, MID_CODE, SOLVER,  # noqa: E402
-                            bias_lines, front_load_lines)
+from benches.blocks import (BIAS_INSTANCES, BOOST_CODES, CLOCK_WIRE_CAP, MID_CODE, SOLVER,  # noqa: E402
+                            Front, bias_lines, front_load_lines)
 from sim import spice, stimulus  # noqa: E402
 
 GRID_STEP = 1e-12
@@ -41,11 +41,12 @@ def steer_current(amplitude):
     return amplitude / 50.0
 
 
-def impulse_deck(header, cells, code, clock_wire_cap=CLOCK_WIRE_CAP, amplitude=AMPLITUDE):
-    """Driver straight on the pads, front end and CTLE in the lane's loads, one step up and back."""
+def impulse_deck(header, cells, code, clock_wire_cap=CLOCK_WIRE_CAP, amplitude=AMPLITUDE,
+                 boost=BOOST_CODES["host"]):
+    """Driver straight on the pads, front end and both CTLE stages in the lane's loads, one step up and back."""
     steer = steer_current(amplitude)
-    lines = [f"CTLE impulse at code {code}", header, cells]
-    lines += bias_lines(code) + BIAS_INSTANCES
+    lines = [f"CTLE impulse at code {code}, boost code {boost}", header, cells]
+    lines += bias_lines(code) + BIAS_INSTANCES + Front(boost=boost).boost_lines()
     lines += [
         "* driver at its mid-point, 50 ohm a side to the receiver's supply, steered by Isteer",
         "Vterm vterm 0 {vdd}",
@@ -173,11 +174,13 @@ def read_impulse(path):
 
 # Run at one corner
 
-def measure(header, cells, code, folder, clock_wire_cap=CLOCK_WIRE_CAP, amplitude=AMPLITUDE):
+def measure(header, cells, code, folder, clock_wire_cap=CLOCK_WIRE_CAP, boost=BOOST_CODES["host"],
+            amplitude=AMPLITUDE):
     """Transistor run of the pad step and the impulse derived from it."""
     folder = pathlib.Path(folder)
-    print(f"ctle impulse: pad step of {2e3 * amplitude:.0f} mV pp at code {code} in {folder}", flush=True)
-    spice.run(impulse_deck(header, cells, code, clock_wire_cap, amplitude), folder, "impulse")
+    print(f"ctle impulse: pad step of {2e3 * amplitude:.0f} mV pp at code {code}, boost code {boost} "
+          f"in {folder}", flush=True)
+    spice.run(impulse_deck(header, cells, code, clock_wire_cap, amplitude, boost), folder, "impulse")
     data = spice.read_wrdata(folder / "impulse.dat", ["padp", "padn", "dp", "dn"])
     tau, impulse, figures = derive_impulse(data["x"], data["padp"] - data["padn"], data["dp"] - data["dn"])
     check_impulse(figures)
@@ -192,16 +195,18 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--code", type=int, default=MID_CODE, help="DAC code, which sets the cml2cmos tail")
+    parser.add_argument("--boost", type=int, default=BOOST_CODES["host"], help="CTLE boost code")
     parser.add_argument("--output", help="write the impulse file here as well")
     args = parser.parse_args()
 
     folder = pathlib.Path(args.folder or ROOT / "build" / "ctle_impulse" / args.corner)
     header, cells = spice.signoff_inputs(args.corner)
     try:
-        tau, impulse, figures = measure(header, cells, args.code, folder)
+        tau, impulse, figures = measure(header, cells, args.code, folder, boost=args.boost)
     except (spice.SpiceError, RuntimeError, ValueError) as error:
         sys.exit(f"ctle impulse: {error}")
-    comments = [f"CTLE impulse from pad to output at {args.corner}, code {args.code} (schematic, ngspice)",
+    comments = [f"CTLE impulse from pad to output at {args.corner}, code {args.code}, boost code {args.boost} "
+                "(schematic, ngspice)",
                 "time (s), impulse (1/s)"]
     write_impulse(folder / "ctle_impulse.txt", tau, impulse, comments)
     if args.output:

@@ -12,7 +12,14 @@ Itailn padn 0 5m
 * receiver front end
 xpad padp padn 0 rx_pad
 xterm padp padn 0 rx_term
-xctle padp padn dp dn nctle vdd 0 ctle
+xctle padp padn c1p c1n nctle boost0 boost1 vdd 0 ctle
+xctle2 c1p c1n dp dn nctle boost0 boost1 vdd 0 ctle2
+Cw_c1p c1p 0 {0.15f*cap_scale}
+Cw_c1n c1n 0 {0.15f*cap_scale}
+
+* boost code of the specification's host channel
+Vboost0 boost0 0 {vdd}
+Vboost1 boost1 0 0
 
 * reference current through a real source impedance
 Iref vdd iref 320u

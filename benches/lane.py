@@ -12,9 +12,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import benches.blocks  # noqa: E402
-from benches import ami_model, bringup, ctle_impulse  # noqa: E402
-from benches.blocks import (BIAS_INSTANCES, CLOCK_WIRE_CAP, TARGET_FREQUENCY, bias_lines,  # noqa: E402
-                            clock_wires, initial_lines, reset_state)
+from benches import ami_model, bringup, ctle_impulse, model as model_bench  # noqa: E402
+from benches.blocks import (BIAS_INSTANCES, BOOST_BITS, CLOCK_WIRE_CAP, HOST, TARGET_FREQUENCY,  # noqa: E402
+                            Front, bias_lines, clock_wires, initial_lines, reset_state)
+from model import channel as channels  # noqa: E402
 from model import link  # noqa: E402
 from sim import measure, spice, stimulus  # noqa: E402
 from sim.cpu_time import process_minutes as cpu_minutes  # noqa: E402
@@ -34,22 +35,16 @@ MAX_STEP = "2p"
 CORES = 2
 
 
-FRONT_INSTANCES = [
-    "xpad padp padn 0 rx_pad",
-    "xterm padp padn 0 rx_term",
-    "xctle padp padn dp dn nctle vdd 0 ctle",
-    "xc2c dp dn d db vbn vdd 0 cml2cmos",
-]
-LANE_NETS = {"dp", "dn", "d", "db", "nctle", "idac_in", "vbn", "vbp"}
-LANE_INSTANCES = ("xpad.", "xterm.", "xctle.", "xc2c.", "xbias.", "xdac.")
+FRONT_INSTANCES = benches.blocks.FRONT_INSTANCES + ["xc2c dp dn d db vbn vdd 0 cml2cmos"]
+LANE_NETS = {"c1p", "c1n", "dp", "dn", "d", "db", "nctle", "idac_in", "vbn", "vbp"}
+LANE_INSTANCES = ("xpad.", "xterm.", "xctle.", "xctle2.", "xc2c.", "xbias.", "xdac.")
 
 
-def front_point(header, cells, code, folder, driver):
+def front_point(header, cells, code, folder, driver, front=HOST):
     """Operating point of the driver, channel, front end and bias alone, named as in the lane."""
-    lines = ["Front end operating point", header, cells,
-             f".include {ROOT / 'benches' / 'channel.spice'}"]
-    lines += bias_lines(code) + BIAS_INSTANCES
-    lines += ["Vterm vterm 0 {vdd}"] + driver + ["xchannel txp txn padp padn channel"] + FRONT_INSTANCES
+    lines = ["Front end operating point", header, cells]
+    lines += bias_lines(code) + BIAS_INSTANCES + front.boost_lines()
+    lines += ["Vterm vterm 0 {vdd}"] + driver + front.channel_lines() + FRONT_INSTANCES
     values = spice.operating_point("\n".join(lines) + "\n", folder, "front")
     named = {}
     for node, value in values.items():
@@ -83,19 +78,17 @@ def driver_lines(schedule):
     return stimulus.driver_lines("drv", "txp", "txn", "vterm", schedule)
 
 
-def lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap=CLOCK_WIRE_CAP):
+def lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST):
     """The whole lane behind the driver and channel."""
-    lines = [f"Lane at code {code}", header, cells,
-             f".include {ROOT / 'cells' / 'lane.spice'}",
-             f".include {ROOT / 'benches' / 'channel.spice'}"]
-    lines += bias_lines(code)
+    lines = [f"Lane at code {code}, {front.name} at boost code {front.boost}", header, cells,
+             f".include {ROOT / 'cells' / 'lane.spice'}"]
+    lines += bias_lines(code) + front.boost_lines()
     lines += ["* limiting amplifier, back-terminated to the receiver's supply",
               "Vterm vterm 0 {vdd}"]
     lines += driver_lines(schedule)
-    lines += [
-        "xchannel txp txn padp padn channel",
+    lines += front.channel_lines() + [
         "xlane padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(CODE_BITS))
-        + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
+        + " " + " ".join(f"boost{bit}" for bit in range(BOOST_BITS)) + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
         + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div vdd 0 lane " + clock_wires(clock_wire_cap),
         "* logic inputs",
     ]
@@ -167,7 +160,7 @@ def demux_bits(t, wave, vdd, edges_a, edges_b):
 
 def burst_eyes(t, diff, starts, bits, slices, sample_times):
     """Eye of each burst's PRBS bits, and the centring and margin of its samples after the fourth bit."""
-    eyes, heights, widths, centring, margins = [], [], [], [], []
+    eyes, heights, widths, centring, margins, spreads, means = [], [], [], [], [], [], []
     for burst_begin, burst_end in slices:
         prbs = slice(burst_begin + PREAMBLE, burst_end)
         eye = measure.inner_eye(t, diff, starts[prbs], bits[prbs], UI)
@@ -178,12 +171,15 @@ def burst_eyes(t, diff, starts, bits, slices, sample_times):
         # Judge only the samples of the bits after the fourth
         judged = starts[burst_begin + FIRST_JUDGED:burst_end]
         inside = (sample_times >= judged[0]) & (sample_times < judged[-1] + UI)
-        distance, _ = measure.centring(sample_times[inside], judged, UI, eye["centre"])
+        distance, distances = measure.centring(sample_times[inside], judged, UI, eye["centre"])
         centring.append(distance)
+        spreads.append(float(np.ptp(distances)) / 2)
+        means.append(float(np.mean(distances)))
         margin, _ = measure.sampling_margin(sample_times[inside], judged, UI, eye)
         margins.append(margin)
     return eyes, {"eye_height_mv": 1e3 * min(heights), "eye_width_ui": min(widths),
-                  "centring_ui": max(centring), "sampling_margin_ui": min(margins)}
+                  "centring_ui": max(centring), "sampling_margin_ui": min(margins),
+                  "sampling_edge_spread_ui": max(spreads), "sampling_edge_mean_ui": max(means, key=abs)}
 
 
 def measure_lane(t, wave, current, schedule, vdd):
@@ -398,30 +394,33 @@ def ami_figures(t, pad, schedule, details, parameters, library=ami_model.LIBRARY
 
 def ami_comparison(header, cells, code, blocks, corner, t, pad, schedule, details, folder,
                    clock_wire_cap=CLOCK_WIRE_CAP):
-    """CTLE impulse at the lane's own corner and code, then the AMI model on the lane's pad wave."""
+    """CTLE impulse at the lane's own corner, code and boost code, then the AMI model on the lane's pad wave."""
     folder = pathlib.Path(folder)
-    tau, impulse, _ = ctle_impulse.measure(header, cells, code, folder, clock_wire_cap)
+    boost = blocks.front.boost
+    tau, impulse, _ = ctle_impulse.measure(header, cells, code, folder, clock_wire_cap, boost)
     path = folder / "ctle_impulse.txt"
-    ctle_impulse.write_impulse(path, tau, impulse, [f"CTLE impulse from pad to output at {corner}, code {code} "
-                                                    "(schematic, ngspice)", "time (s), impulse (1/s)"])
+    ctle_impulse.write_impulse(path, tau, impulse, [f"CTLE impulse from pad to output at {corner}, code {code}, "
+                                                    f"boost code {boost} (schematic, ngspice)",
+                                                    "time (s), impulse (1/s)"])
     frequency_error = float(blocks.ring.frequency(code)) / TARGET_FREQUENCY - 1
     delay = blocks.delay.mean()
     print(f"lane: AMI model with a clock-path delay of {delay / UI:.3f} UI and a ring "
           f"{100 * frequency_error:+.3f}% off 4 GHz", flush=True)
-    parameters = {"corner": corner, "ctle_impulse_file": str(path.resolve()), "clock_delay": delay,
-                  "ring_frequency_error": frequency_error}
+    parameters = {"corner": corner, "boost": boost, "ctle_impulse_file": str(path.resolve()),
+                  "clock_delay": delay, "ring_frequency_error": frequency_error}
     return ami_figures(t, pad, schedule, details, parameters)
 
 
 
-def code_from_bringup(header, cells, vdd, folder, clock_wire_cap=CLOCK_WIRE_CAP):
+def code_from_bringup(header, cells, vdd, folder, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST, seeds=0):
     """Block measurements and the logic's bring-up on the model's ring curve."""
     # Measure the blocks as the model bench does
-    # The 16-seed offset runs are left out, because the lane has no mismatch and the
-    # model's lane prediction uses the offsets as drawn.
-    print("lane: measuring the blocks for the model", flush=True)
-    blocks = benches.blocks.measure(header, cells, vdd, folder / "blocks", cores=CORES, seeds=0,
-                                    clock_wire_cap=clock_wire_cap)
+    # The lane has no mismatch and the model's lane prediction uses the offsets as drawn, so
+    # the offset seeds are run only where the model's timing margin is wanted.
+    print(f"lane: measuring the blocks for the model through {front.name} at boost code {front.boost}",
+          flush=True)
+    blocks = benches.blocks.measure(header, cells, vdd, folder / "blocks", cores=CORES, seeds=seeds,
+                                    clock_wire_cap=clock_wire_cap, front=front)
     print(f"lane: block measurements done after {cpu_minutes():.1f} CPU minutes", flush=True)
 
     # Bring up the logic on the model's ring curve
@@ -455,6 +454,11 @@ def main():
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--code", type=int,
                         help="run the lane at this code, skipping the blocks, the bring-up and the model")
+    parser.add_argument("--channel", choices=list(channels.CHANNELS), default="host",
+                        help="host channel: the specification's (host) or the long one")
+    parser.add_argument("--loss", type=float,
+                        help="run over the same trace scaled to this loss at 4 GHz in place of --channel")
+    parser.add_argument("--boost", type=int, help="boost code in place of the datasheet's code for the channel")
     parser.add_argument("--step", type=float, default=0.5, help="burst 2 phase step in UI")
     parser.add_argument("--plot", help="write the eye plot here as well")
     parser.add_argument("--clock-wire-cap", type=float, default=CLOCK_WIRE_CAP * 1e15,
@@ -463,7 +467,12 @@ def main():
                         help="comma-separated blocks replaced by behavioural stand-ins (debug only)")
     args = parser.parse_args()
 
-    folder = pathlib.Path(args.folder or ROOT / "build" / "lane" / args.corner)
+    try:
+        front = Front(channels.length_for_loss(args.loss) if args.loss is not None else args.channel, args.boost)
+    except ValueError as error:
+        parser.error(str(error))
+    bench = "long_lane" if front.channel == "long" else "lane"
+    folder = pathlib.Path(args.folder or ROOT / "build" / bench / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     behavioural = spice.CELLS if args.behavioural == "all" else [
         name for name in args.behavioural.split(",") if name]
@@ -471,6 +480,9 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", spice.all_corners()[args.corner]["vdd"]))
     clock_wire_cap = args.clock_wire_cap * 1e-15
     print(f"lane: corner {args.corner}, vdd {vdd} V, runs in {folder}", flush=True)
+    loss = channels.loss_db([channels.LOSS_FREQUENCY], front.channel)[0]
+    print(f"lane: {front.name}, {loss:.3f} dB at 4 GHz, at boost code {front.boost}"
+          + (" (given on the command line)" if args.boost is not None else " (the datasheet's code)"), flush=True)
     if clock_wire_cap != CLOCK_WIRE_CAP:
         print(f"lane: wire load of {args.clock_wire_cap:g} fF on the ring, generator and samplers",
               flush=True)
@@ -483,12 +495,18 @@ def main():
     # Find the code and predict the lane on the model
     model = {}
     if args.code is None:
-        blocks, code = code_from_bringup(header, cells, vdd, folder, clock_wire_cap)
+        blocks, code = code_from_bringup(header, cells, vdd, folder, clock_wire_cap, front,
+                                         seeds=benches.blocks.SEED_COUNT if bench == "long_lane" else 0)
         print(f"code = {code}", flush=True)
         print("lane: the code came from the logic's bring-up on the model's ring curve", flush=True)
         model = model_figures(link.predict_lane(blocks, schedule, code))
         print(f"lane: model predicts an eye of {model['model_eye_height_mv']:.1f} mV "
               f"and a sampling margin of {model['model_margin_ui']:.3f} UI", flush=True)
+        if bench == "long_lane":
+            margin = timing_margin(blocks)
+            model.update(margin)
+            print(f"lane: model's timing margin after {link.RUN_BITS} identical bits "
+                  f"{margin['timing_margin_ui']:.3f} UI (estimate at {link.ERROR_RATE:g})", flush=True)
     else:
         code = args.code
         if not 0 <= code < 1 << CODE_BITS:
@@ -499,10 +517,10 @@ def main():
 
     # Run the whole lane at that code
     state = reset_state(header, cells, folder, clock_wire_cap)
-    stop = schedule["end"] + schedule_tail()
+    stop = schedule["end"] + schedule_tail(front)
     print(f"lane: transient to {stop * 1e9:.2f} ns", flush=True)
-    body, analysis = lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap)
-    guess = lane_guess(state, front_point(header, cells, code, folder, driver_lines(schedule)))
+    body, analysis = lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap, front)
+    guess = lane_guess(state, front_point(header, cells, code, folder, driver_lines(schedule), front))
     before = cpu_minutes()
     spice.run(body + initial_lines(guess) + analysis, folder, "lane")
     transient_cpu = cpu_minutes() - before
@@ -557,15 +575,25 @@ def main():
         sys.exit("lane: " + "; ".join(failures))
 
 
-def schedule_tail():
+def schedule_tail(front=HOST):
     """Time after the last bit for it to cross the channel and reach the words.
 
     In the worst word phase the last bit is the first of its word, so it is read one
     pad-to-word latency (17.7 UI at most) and the read delay after it reaches the pads,
     5.8 UI after it leaves the driver, about 3.1 ns after the end of the burst. The tail
-    gives a word and 1.5 ns, which leaves about 0.4 ns in that phase.
+    gives a word and 1.5 ns, which leaves about 0.4 ns in that phase, and a longer channel
+    adds its extra flight time.
     """
-    return WORD_PERIOD + 1.5e-9
+    extra = channels.flight_time(name=front.channel) - channels.flight_time(name="host")
+    return WORD_PERIOD + 1.5e-9 + max(extra, 0.0)
+
+
+def timing_margin(blocks):
+    """The model's timing margin as the model bench gives it, from the worst offset seeds."""
+    figures, _, _ = model_bench.figures_of(blocks)
+    return {name: figures[name] for name in ("timing_margin_ui", "timing_margin_slow_ui",
+                                             "timing_margin_fast_ui", "crossing_spread_rising_ui",
+                                             "crossing_spread_falling_ui", "clock_path_spread_ui")}
 
 
 if __name__ == "__main__":

@@ -18,8 +18,12 @@ from benches import bringup  # noqa: E402
 from benches.bringup import (  # noqa: E402
     AFTER_CAL, IDEAL_COUNT, IDEAL_SUM, REGISTERS, START_NS, TARGET_HZ, WINDOW_NS,
     LogicSimError, bursts, dump, finish, frequencies_of, scale, status, write)
+from benches.blocks import BOOST_CODES  # noqa: E402
 from model.ring import RingCurve  # noqa: E402
 from sim import cpu_time  # noqa: E402
+
+# The boost register holds the host channel's code from reset
+HOST_BOOST = BOOST_CODES["host"]
 
 CURVE = ROOT / "tests" / "cases" / "ring_curve_tt.toml"
 WORKERS = 2
@@ -390,15 +394,22 @@ def case_retrim_quiet(vvp, folder):
 
 def case_registers(vvp, folder):
     curve = base_curve()
-    writes = {"override_code": 700, "end_run": 3, "bringup_timeout": 50, "retrim_timeout": 20}
+    writes = {"override_code": 700, "end_run": 3, "bringup_timeout": 50, "retrim_timeout": 20,
+              "boost": 0x6}
     expected = {"override_code": 700, "end_run": 8, "bringup_timeout": 50, "retrim_timeout": 20,
-                "code": 700, "control": 1}
-    events = [write(100 + 10 * index, name, value) for index, (name, value) in enumerate(writes.items())]
+                "code": 700, "control": 1, "boost": 2}
+    events = [dump(50)]
+    events += [write(100 + 10 * index, name, value) for index, (name, value) in enumerate(writes.items())]
     events += [write(200, "control", bringup.CONTROL_OVERRIDE), finish(3000)]
     run = bringup.simulate(vvp, folder, "registers", curve, curve, events, 4000)
     registers = run["registers"]
     problems = [f"{name} reads {registers[REGISTERS[name]]}, expected {value}"
                 for name, value in expected.items() if registers[REGISTERS[name]] != value]
+    if not run["dumps"]:
+        problems.append("no register dump before the writes")
+    elif run["dumps"][0]["registers"].get(REGISTERS["boost"]) != HOST_BOOST:
+        problems.append(f"boost reads {run['dumps'][0]['registers'].get(REGISTERS['boost'])} after reset, "
+                        f"expected the host channel's code {HOST_BOOST}")
     flags = status(registers)
     if flags["cal_done"] or flags["cal_fail"]:
         problems.append(f"override shows cal_done {flags['cal_done']}, cal_fail {flags['cal_fail']}")
@@ -406,7 +417,8 @@ def case_registers(vvp, folder):
               if address not in REGISTERS.values() and registers[address] != 0]
     if unused:
         problems.append(f"unmapped addresses read non-zero: {unused}")
-    detail = "read-back, end_run clamped to 8, override code on the DAC"
+    detail = ("read-back, boost from reset at the host channel's code and kept to two bits, "
+              "end_run clamped to 8, override code on the DAC")
     return result("registers", not problems, "; ".join(problems) or detail)
 
 

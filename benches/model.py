@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from sim import measure as waves, spice, stimulus  # noqa: E402
 from sim.cpu_time import process_minutes as cpu_minutes  # noqa: E402
-from benches.blocks import SEED_COUNT, Runner, front_schedule_run, measure  # noqa: E402
-from model import link  # noqa: E402
+from benches.blocks import SEED_COUNT, Front, Runner, front_schedule_run, measure  # noqa: E402
+from model import channel as channels, link  # noqa: E402
 
 UI = link.UI
 
@@ -68,7 +68,8 @@ def lane_check(blocks, header, cells, folder):
     schedule = stimulus.schedule()
     runner = Runner(1)
     try:
-        t, diff = runner.call("lane_check", front_schedule_run, header, cells, schedule, folder)
+        t, diff = runner.call("lane_check", front_schedule_run, header, cells, schedule, folder,
+                              blocks.clock_wire_cap, blocks.front)
     finally:
         runner.close()
     bit_times, bits = link.bit_sequence(schedule)
@@ -96,15 +97,23 @@ def main():
     parser.add_argument("--plot", help="write the bathtub plot here")
     parser.add_argument("--lane-check", action="store_true",
                         help="also run the front end on the lane's schedule against superposition")
+    parser.add_argument("--channel", choices=list(channels.CHANNELS), default="host",
+                        help="host channel: the specification's (host) or the long one")
+    parser.add_argument("--boost", type=int, help="boost code in place of the datasheet's code for the channel")
     args = parser.parse_args()
+    try:
+        front = Front(args.channel, args.boost)
+    except ValueError as error:
+        parser.error(str(error))
 
     folder = pathlib.Path(args.folder or ROOT / "build" / "model" / args.corner)
     header, cells = spice.signoff_inputs(args.corner)
     vdd = float(os.environ.get("SIGNOFF_VDD", spice.all_corners()[args.corner]["vdd"]))
     print(f"model: corner {args.corner}, vdd {vdd} V, runs in {folder}", flush=True)
+    print(f"model: {front.name} at boost code {front.boost}", flush=True)
 
     # Measure the blocks on transistors
-    blocks = measure(header, cells, vdd, folder, args.cores, args.corner, seeds=SEED_COUNT)
+    blocks = measure(header, cells, vdd, folder, args.cores, args.corner, seeds=SEED_COUNT, front=front)
     for part, source in blocks.sources.items():
         print(f"source of {part}: {source}")
     print(f"pulse response: two-bit pattern within {blocks.linearity['two_bit_error_v'] * 1e3:.1f} mV "

@@ -27,13 +27,11 @@ IDLE_DRIVER = ["* limiting amplifier holding logic 0",
 def idle_deck(header, cells, code):
     """Lane with the line idle, so the main ring free-runs beside the replica."""
     lines = [f"Main ring against replica at code {code}", header, cells,
-             f".include {ROOT / 'cells' / 'lane.spice'}",
-             f".include {ROOT / 'benches' / 'channel.spice'}"]
-    lines += bias_lines(code)
-    lines += ["Vterm vterm 0 {vdd}"] + IDLE_DRIVER + [
-        "xchannel txp txn padp padn channel",
+             f".include {ROOT / 'cells' / 'lane.spice'}"]
+    lines += bias_lines(code) + lane.HOST.boost_lines()
+    lines += ["Vterm vterm 0 {vdd}"] + IDLE_DRIVER + lane.HOST.channel_lines() + [
         "xlane padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(lane.CODE_BITS))
-        + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
+        + " " + " ".join(f"boost{bit}" for bit in range(lane.BOOST_BITS)) + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
         + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div vdd 0 lane",
     ]
     for name in ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)]:

@@ -46,7 +46,7 @@ CORES = 2
 RUN_GUARD = 3600
 
 LANE_PORTS = ("padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(blocks.CODE_BITS))
-              + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
+              + " " + " ".join(f"boost{bit}" for bit in range(blocks.BOOST_BITS)) + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
               + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div vdd 0")
 LOADS = ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)]
 
@@ -57,7 +57,7 @@ IDLE_PADS = [
     f"Rdrvp vterm padp {stimulus.BACK_TERMINATION:g}",
     f"Rdrvn vterm padn {stimulus.BACK_TERMINATION:g}",
     f"Idrv padp 0 {stimulus.TAIL:g}",
-]
+] + blocks.HOST.boost_lines()
 
 
 # Netlist of one seed
@@ -68,7 +68,7 @@ def seed_netlist(cells, seed):
     Seed 0 is the lane as drawn. Every other seed gives each instance of the lane its own
     draws, except the DAC and the bias block, which take exactly the copies of the DC sweep.
     """
-    cell_of = {"xlane.xpad": "rx_pad", "xlane.xterm": "rx_term", "xlane.xctle": "ctle",
+    cell_of = {"xlane.xpad": "rx_pad", "xlane.xterm": "rx_term", "xlane.xctle": "ctle", "xlane.xctle2": "ctle2",
                "xlane.xc2c": "cml2cmos", "xlane.xdac": "idac", "xlane.xbias": "ibias"}
     top = f"xlane {LANE_PORTS} lane"
     if seed == 0:
@@ -92,7 +92,8 @@ def front_state(header, cells, definitions, cell_of, code, folder):
         + f" idac_in vbn vbp vdd 0 {cell_of['xlane.xdac']}",
         f"xpad padp padn 0 {cell_of['xlane.xpad']}",
         f"xterm padp padn 0 {cell_of['xlane.xterm']}",
-        f"xctle padp padn dp dn nctle vdd 0 {cell_of['xlane.xctle']}",
+        f"xctle padp padn c1p c1n nctle boost0 boost1 vdd 0 {cell_of['xlane.xctle']}",
+        f"xctle2 c1p c1n dp dn nctle boost0 boost1 vdd 0 {cell_of['xlane.xctle2']}",
         f"xc2c dp dn d db vbn vdd 0 {cell_of['xlane.xc2c']}",
     ]
     values = spice.operating_point("\n".join(lines) + "\n", folder, "front", RUN_GUARD)

@@ -1,5 +1,5 @@
 * Source-degenerated CML equalizer
-.subckt ctle inp inn outp outn nbias vdd vss params: wire_cap=0.15f
+.subckt ctle inp inn outp outn nbias boost0 boost1 vdd vss params: wire_cap=0.15f
 
 * loads
 Rloadp vdd outn {300*res_scale}

@@ -1,6 +1,6 @@
 * Receive lane top
 .subckt lane padp padn iref rst rstb code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ wck qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 rep_div vdd vss
++ boost0 boost1 wck qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 rep_div vdd vss
 + params: wire_cap=0.15f clock_wire_cap=0.15f
 
 * input and bias
@@ -8,7 +8,8 @@ xpad padp padn vss rx_pad
 xterm padp padn vss rx_term
 xbias iref nctle idac_in vdd vss ibias
 xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 idac_in vbn vbp vdd vss idac
-xctle padp padn dp dn nctle vdd vss ctle wire_cap={wire_cap}
+xctle padp padn c1p c1n nctle boost0 boost1 vdd vss ctle wire_cap={wire_cap}
+xctle2 c1p c1n dp dn nctle boost0 boost1 vdd vss ctle2 wire_cap={wire_cap}
 
 * samplers and word path
 xsa dp dn ck0 sa sab vdd vss sampler wire_cap={clock_wire_cap}
@@ -27,6 +28,8 @@ xck ph0 ph4 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
 xrep vbn vbp rst rstb rep_div vdd vss replica wire_cap={wire_cap} clock_wire_cap={clock_wire_cap}
 
 * top-level wire load
+Cw_c1p c1p vss {wire_cap*cap_scale}
+Cw_c1n c1n vss {wire_cap*cap_scale}
 Cw_dp dp vss {wire_cap*cap_scale}
 Cw_dn dn vss {wire_cap*cap_scale}
 Cw_nctle nctle vss {wire_cap*cap_scale}

@@ -1,7 +1,10 @@
 `timescale 1ns/1ps
 // Register block
 
-module regs (
+module regs #(
+  // Boost code of the specification's 8 dB host channel
+  parameter logic [1:0] BOOST_RESET = 2'd1
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [4:0]  addr,
@@ -16,6 +19,7 @@ module regs (
   output logic [3:0]  end_run,
   output logic [15:0] bringup_timeout,
   output logic [15:0] retrim_timeout,
+  output logic [1:0]  boost,
 
   input  logic        cal_done,
   input  logic        cal_fail,
@@ -51,6 +55,7 @@ module regs (
   localparam logic [4:0] MAIN_COUNT      = 5'h09;
   localparam logic [4:0] REPLICA_COUNT   = 5'h0a;
   localparam logic [4:0] WINDOWS         = 5'h0b;
+  localparam logic [4:0] BOOST           = 5'h0c;
   localparam logic [4:0] BURST_ERRORS    = 5'h10;
   localparam logic [4:0] ERROR_COUNT     = 5'h11;
   localparam logic [4:0] BURST_COUNT     = 5'h12;
@@ -70,6 +75,7 @@ module regs (
       end_run <= 4'd10;
       bringup_timeout <= 16'd64;
       retrim_timeout <= 16'd32;
+      boost <= BOOST_RESET;
     end else begin
       retrim_request <= 1'b0;
       if (write) begin
@@ -83,6 +89,7 @@ module regs (
           END_RUN: end_run <= (wdata[3:0] < 4'd8) ? 4'd8 : wdata[3:0];
           BRINGUP_TIMEOUT: bringup_timeout <= wdata;
           RETRIM_TIMEOUT: retrim_timeout <= wdata;
+          BOOST: boost <= wdata[1:0];
           default: ;
         endcase
       end
@@ -114,6 +121,7 @@ module regs (
       MAIN_COUNT:      rdata = main_count;
       REPLICA_COUNT:   rdata = replica_count;
       WINDOWS:         rdata = windows;
+      BOOST:           rdata = {14'd0, boost};
       BURST_ERRORS:    rdata = burst_errors;
       ERROR_COUNT:     rdata = error_count;
       BURST_COUNT:     rdata = burst_count;

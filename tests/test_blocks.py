@@ -326,3 +326,39 @@ def test_sampler_offsets_fail_outside_the_wide_ramp(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "sampler_ramp_run", ramp)
     with pytest.raises(blocks.RampMissError):
         blocks.sampler_offset_run("", "", 0.5, tmp_path, 0.7, (1,))
+
+
+def test_front_takes_the_datasheet_code_for_each_channel():
+    host, long = blocks.Front(), blocks.Front("long")
+    assert (host.boost, long.boost) == (blocks.BOOST_CODES["host"], blocks.BOOST_CODES["long"])
+    assert host.channel_lines()[-1] == "xchannel txp txn padp padn channel"
+    assert long.channel_lines()[-1] == "xchannel txp txn padp padn channel_long"
+    assert host.channel_lines()[0].startswith(".include ")
+
+
+def test_front_writes_a_scaled_trace_into_the_deck():
+    front = blocks.Front(1.25)
+    lines = front.channel_lines()
+    assert lines[0] == ".subckt channel_125 inp inn outp outn"
+    assert lines[-1] == "xchannel txp txn padp padn channel_125"
+    assert front.boost == blocks.boost_for_loss(10.0)
+
+
+def test_front_boost_lines_follow_the_code_bits():
+    for code, levels in ((0, ("0", "0")), (1, ("{vdd}", "0")), (2, ("0", "{vdd}")), (3, ("{vdd}", "{vdd}"))):
+        lines = blocks.Front(boost=code).boost_lines()
+        assert lines[1:] == [f"Vboost0 boost0 0 {levels[0]}", f"Vboost1 boost1 0 {levels[1]}"]
+
+
+@pytest.mark.parametrize("bad", [-1, 4, 1.0, True, "1"])
+def test_front_refuses_a_bad_boost_code(bad):
+    with pytest.raises(ValueError, match="boost code"):
+        blocks.Front(boost=bad)
+
+
+def test_boost_table_rises_with_loss_and_ends():
+    codes = [blocks.boost_for_loss(loss) for loss in (8.0, 10.0, 13.0, 16.0)]
+    assert codes == sorted(codes)
+    assert codes[0] == blocks.BOOST_CODES["host"] and codes[-1] == blocks.BOOST_CODES["long"]
+    with pytest.raises(ValueError, match="no boost code"):
+        blocks.boost_for_loss(20.0)

@@ -117,11 +117,27 @@ def test_burst_eyes_margin_goes_negative_outside_the_eye():
     assert worst["sampling_margin_ui"] == pytest.approx(-0.025, abs=0.005)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_sampling_edge_spread_takes_the_worst_burst(order):
+    t, v, starts, bits, slices, samples = two_bursts([0.2, 0.2], [0.0, 0.0])
+    spread = [0.04, 0.12]
+    shift = [0.02, -0.06]
+    for index, (begin, end) in enumerate(slices):
+        burst = [spread[order[index]], shift[order[index]]]
+        judged = np.arange(begin + lane.FIRST_JUDGED, end)
+        samples[judged] += UI * (burst[1] + burst[0] / 2 * np.where(judged % 2, 1, -1))
+    _, worst = lane.burst_eyes(t, v, starts, bits, slices, samples)
+    assert worst["sampling_edge_spread_ui"] == pytest.approx(0.06, abs=0.002)
+    assert worst["sampling_edge_mean_ui"] == pytest.approx(-0.06, abs=0.005)
+    assert worst["centring_ui"] == pytest.approx(0.12, abs=0.01)
+
+
 def test_burst_eyes_ignore_samples_before_the_fifth_bit():
     t, v, starts, bits, slices, samples = two_bursts([0.2, 0.2], [0.0, 0.0])
     samples[slices[0][0] + lane.FIRST_JUDGED - 1] += 0.4 * UI
     _, worst = lane.burst_eyes(t, v, starts, bits, slices, samples)
     assert worst["centring_ui"] == pytest.approx(0.0, abs=0.01)
+    assert worst["sampling_edge_spread_ui"] == pytest.approx(0.0, abs=0.005)
 
 
 def test_burst_eyes_refuse_a_burst_without_samples():
@@ -173,3 +189,10 @@ def test_tail_covers_the_last_bit_in_the_worst_word_phase():
     worst_read = (5.8 + 17.7 - 1) * UI + lane.WORD_READ_DELAY
     assert lane.schedule_tail() > worst_read + 0.25e-9
     assert lane.schedule_tail() == pytest.approx(3.5e-9, rel=1e-9)
+
+
+def test_schedule_tail_adds_the_long_channel_flight_time():
+    host = lane.schedule_tail(lane.HOST)
+    long = lane.schedule_tail(lane.Front("long"))
+    assert host == pytest.approx(lane.WORD_PERIOD + 1.5e-9)
+    assert long - host == pytest.approx(0.70e-9, abs=0.03e-9)

@@ -28,6 +28,7 @@ module datapath_tb;
   logic [15:0] reg_wdata = '0;
   logic        reg_write = 1'b0;
   logic [9:0]  code;
+  logic [1:0]  boost;
   logic        ring_rst, bias_en;
   logic [15:0] reg_rdata, rx_word;
   logic        rx_valid, burst_valid, cal_fail, cal_done;

@@ -14,6 +14,7 @@ module reset_tb;
   logic reg_write = 1'b0;
 
   logic [9:0] code;
+  logic [1:0] boost;
   logic ring_rst, bias_en;
   logic [15:0] reg_rdata;
   logic [15:0] rx_word;
@@ -43,6 +44,7 @@ module reset_tb;
   task automatic check_outputs(input string instant);
     $display("check %s %0.3f", instant, $realtime);
     check_bits(instant, "code", 16'(code), 10);
+    check_bits(instant, "boost", 16'(boost), 2);
     check_bits(instant, "ring_rst", 16'(ring_rst), 1);
     check_bits(instant, "bias_en", 16'(bias_en), 1);
     check_bits(instant, "rx_word", rx_word, 16);

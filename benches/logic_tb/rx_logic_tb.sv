@@ -19,6 +19,7 @@ module rx_logic_tb;
   logic reg_write = 1'b0;
 
   logic [9:0] code;
+  logic [1:0] boost;
   logic ring_rst, bias_en;
   logic [15:0] reg_rdata;
   logic [15:0] rx_word;
