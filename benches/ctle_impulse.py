@@ -12,14 +12,17 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.blocks import (BIAS_INSTANCES, BOOST_CODES, CLOCK_WIRE_CAP, MID_CODE, SOLVER,  # noqa: E402
-                            Front, bias_lines, front_load_lines)
+                            Front, bias_lines, front_load_lines, nodeset_lines)
 from sim import spice, stimulus  # noqa: E402
 
 GRID_STEP = 1e-12
-IMPULSE_LENGTH = 1.0e-9
+# A stage with its zero near 0.3 GHz is still 0.4% off its final value 1 ns after the step at ss,
+# and a 1 ns impulse then fails its tail check, so the impulse runs for 2 ns and each step has
+# 2.3 ns to settle.
+IMPULSE_LENGTH = 2.0e-9
 STEP_UP = 0.3e-9
-STEP_DOWN = 1.6e-9
-STOP = 2.9e-9
+STEP_DOWN = 2.6e-9
+STOP = 4.9e-9
 EDGE = 10e-12
 SETTLE_WINDOW = 0.1e-9
 # A pad step of 40 mV pp stays in the CML stage's linear range at every corner
@@ -28,6 +31,8 @@ RIDGE = 1e-7
 SMALLEST_STEP = 1e-3
 FIT_LIMIT = 0.02
 TAIL_LIMIT = 0.01
+SAMPLERS = ("xsa", "xsb")
+LATCH_NETS = ("sa", "sab", "sb", "sbb")
 
 
 # Bench deck
@@ -41,8 +46,8 @@ def steer_current(amplitude):
     return amplitude / 50.0
 
 
-def impulse_deck(header, cells, code, clock_wire_cap=CLOCK_WIRE_CAP, amplitude=AMPLITUDE,
-                 boost=BOOST_CODES["host"]):
+def front_body(header, cells, code, clock_wire_cap=CLOCK_WIRE_CAP, amplitude=AMPLITUDE,
+               boost=BOOST_CODES["host"]):
     """Driver straight on the pads, front end and both CTLE stages in the lane's loads, one step up and back."""
     steer = steer_current(amplitude)
     lines = [f"CTLE impulse at code {code}, boost code {boost}", header, cells]
@@ -57,7 +62,33 @@ def impulse_deck(header, cells, code, clock_wire_cap=CLOCK_WIRE_CAP, amplitude=A
         f"Isteer padn padp pwl(0 {-steer:g} {STEP_UP:.4g} {-steer:g} {STEP_UP + EDGE:.4g} {steer:g} "
         f"{STEP_DOWN:.4g} {steer:g} {STEP_DOWN + EDGE:.4g} {-steer:g})",
     ]
-    lines += front_load_lines(clock_wire_cap)
+    return lines + front_load_lines(clock_wire_cap)
+
+
+def front_guess(lines, folder):
+    """Operating point of the deck without the samplers, and the samplers at rest, as a starting guess.
+
+    With two CTLE stages, Newton on the whole deck fails in gmin and source stepping, because
+    the samplers' SR latches hold either state with the clock low. The front end is solved
+    without them, and each sampler starts precharged and holding a 0.
+    """
+    body = [line for line in lines if line.split(" ", 1)[0].lower() not in SAMPLERS]
+    values = spice.operating_point("\n".join(body + [SOLVER]) + "\n", folder, "front_op")
+    guess = {node: value for node, value in values.items()
+             if node not in LATCH_NETS and not node.startswith(tuple(f"{name}." for name in SAMPLERS))}
+    vdd = values["vdd"]
+    for name, (high, low) in zip(SAMPLERS, (("sa", "sab"), ("sb", "sbb"))):
+        guess.update({f"{name}.{node}": vdd for node in ("outn", "outp", "xn", "xp")})
+        guess.update({f"{name}.sq": 0.0, f"{name}.sqb": 0.0, high: vdd, low: 0.0})
+    return guess
+
+
+def impulse_deck(header, cells, code, clock_wire_cap=CLOCK_WIRE_CAP, amplitude=AMPLITUDE,
+                 boost=BOOST_CODES["host"], guess=None):
+    """The pad step deck, with a starting guess for its operating point if one is given."""
+    lines = front_body(header, cells, code, clock_wire_cap, amplitude, boost)
+    if guess:
+        lines.append(nodeset_lines(guess).rstrip("\n"))
     lines += [
         SOLVER,
         f".tran 1p {STOP:.4g} 0 1p",
@@ -180,7 +211,8 @@ def measure(header, cells, code, folder, clock_wire_cap=CLOCK_WIRE_CAP, boost=BO
     folder = pathlib.Path(folder)
     print(f"ctle impulse: pad step of {2e3 * amplitude:.0f} mV pp at code {code}, boost code {boost} "
           f"in {folder}", flush=True)
-    spice.run(impulse_deck(header, cells, code, clock_wire_cap, amplitude, boost), folder, "impulse")
+    guess = front_guess(front_body(header, cells, code, clock_wire_cap, amplitude, boost), folder)
+    spice.run(impulse_deck(header, cells, code, clock_wire_cap, amplitude, boost, guess), folder, "impulse")
     data = spice.read_wrdata(folder / "impulse.dat", ["padp", "padn", "dp", "dn"])
     tau, impulse, figures = derive_impulse(data["x"], data["padp"] - data["padn"], data["dp"] - data["dn"])
     check_impulse(figures)
