@@ -18,19 +18,27 @@ namespace {
 
 const char* const ROOT_NAME = "majolica_lock_rx";
 
-Impulse corner_impulse(const std::string& corner) {
-    for (const views::CornerImpulse& entry : views::corner_impulses) {
-        if (corner == entry.corner) {
+Impulse table_impulse(const std::string& corner, long boost) {
+    std::string corners;
+    std::string codes;
+    for (const views::CtleImpulse& entry : views::ctle_impulses) {
+        if (corner == entry.corner && boost == entry.boost) {
             Impulse impulse;
             impulse.step = entry.step;
             impulse.values.assign(entry.values, entry.values + entry.size);
             return impulse;
         }
+
+        // Collect the names for the message
+        if (corner == entry.corner)
+            codes += std::string(codes.empty() ? "" : ", ") + std::to_string(entry.boost);
+        else if ((", " + corners + ", ").find(std::string(", ") + entry.corner + ", ") == std::string::npos)
+            corners += std::string(corners.empty() ? "" : ", ") + entry.corner;
     }
-    std::string known;
-    for (const views::CornerImpulse& entry : views::corner_impulses)
-        known += std::string(known.empty() ? "" : ", ") + entry.corner;
-    throw std::runtime_error("corner \"" + corner + "\" has no CTLE impulse; known: " + known);
+    if (codes.empty())
+        throw std::runtime_error("corner \"" + corner + "\" has no CTLE impulse; known: " + corners);
+    throw std::runtime_error("boost code " + std::to_string(boost) + " has no CTLE impulse at " + corner +
+                             "; known: " + codes);
 }
 
 class Receiver : public AmiModel {
@@ -46,17 +54,19 @@ public:
         ParameterNode root = parse_parameters(text);
         if (root.name != ROOT_NAME)
             throw std::runtime_error("parameter root is " + root.name + ", not " + ROOT_NAME);
-        ParameterSet parameters(root, {"corner", "ctle_impulse_file", "clock_delay", "ring_frequency_error"});
+        ParameterSet parameters(root,
+                                {"corner", "boost", "ctle_impulse_file", "clock_delay", "ring_frequency_error"});
         std::string corner = parameters.text("corner");
+        long boost = parameters.integer("boost");
         std::string file = parameters.has("ctle_impulse_file") ? parameters.text("ctle_impulse_file") : "";
         double delay = parameters.number("clock_delay");
         double error = parameters.number("ring_frequency_error");
 
         // Build the filters
-        Impulse impulse = file.empty() ? corner_impulse(corner) : read_impulse(file);
+        Impulse impulse = file.empty() ? table_impulse(corner, boost) : read_impulse(file);
         ctle_ = std::make_unique<Ctle>(impulse, sample_interval);
         clock_ = std::make_unique<GatedOscillator>(sample_interval, bit_time, delay, error);
-        source_ = file.empty() ? "the " + corner + " impulse" : file;
+        source_ = file.empty() ? "the " + corner + " impulse at boost code " + std::to_string(boost) : file;
     }
 
     void init(double* matrix, long row_size, long aggressors) override {

@@ -143,6 +143,16 @@ double ParameterSet::number(const std::string& key) const {
     return value;
 }
 
+long ParameterSet::integer(const std::string& key) const {
+    const std::string& text = leaf(key).values[0];
+    char* end = nullptr;
+    errno = 0;
+    long value = std::strtol(text.c_str(), &end, 10);
+    if (text.empty() || end != text.c_str() + text.size() || errno == ERANGE)
+        throw std::runtime_error("parameter " + key + " is not a whole number: \"" + text + "\"");
+    return value;
+}
+
 std::string ParameterSet::text(const std::string& key) const { return leaf(key).values[0]; }
 
 }  // namespace majolica

@@ -23,6 +23,7 @@ public:
 
     bool has(const std::string& key) const;
     double number(const std::string& key) const;
+    long integer(const std::string& key) const;
     std::string text(const std::string& key) const;
 
 private:

@@ -22,7 +22,7 @@ def library():
 
 
 def parameters(**changes):
-    values = {"corner": "tt", "ctle_impulse_file": str(THREE_TAPS), "clock_delay": UI / 2,
+    values = {"corner": "tt", "boost": 1, "ctle_impulse_file": str(THREE_TAPS), "clock_delay": UI / 2,
               "ring_frequency_error": 0.0}
     values.update(changes)
     return values
@@ -100,17 +100,24 @@ def test_finer_sampling_keeps_the_dc_gain(library):
 
 
 def test_corner_impulses_are_built_in(library):
-    print("shipped corner impulses")
-    gains = {}
+    print("shipped impulses at every corner and boost code")
     for corner in ("tt", "ss", "ff"):
-        model = ami_model.load(library)
-        channel = np.zeros(1024)
-        channel[0] = 1.0
-        returned = ami_model.initialise(model, parameters(corner=corner, ctle_impulse_file=""), UI,
-                                        samples_per_bit=16, channel=channel)
-        gains[corner] = returned.sum()
-    for corner, gain in gains.items():
-        assert 0.5 < gain < 1.2, f"{corner} CTLE DC gain {gain}"
+        for boost in range(4):
+            model = ami_model.load(library)
+            channel = np.zeros(4096)
+            channel[0] = 1.0
+            chosen = parameters(corner=corner, boost=boost, ctle_impulse_file="")
+            returned = ami_model.initialise(model, chosen, UI, samples_per_bit=16, channel=channel)
+            assert 0.3 < returned.sum() < 1.5, f"{corner} boost code {boost} CTLE DC gain {returned.sum()}"
+
+
+def test_impulse_file_overrides_the_boost_code(library):
+    print("impulse file with a boost code that has no impulse")
+    model = ami_model.load(library)
+    channel = np.zeros(16)
+    channel[1] = 1.0
+    returned = ami_model.initialise(model, parameters(boost=9), UI, samples_per_bit=8, channel=channel)
+    assert returned[:4] == pytest.approx([0, 0.6, 0.3, -0.2], abs=1e-12)
 
 
 # Refused parameters and input
@@ -120,6 +127,9 @@ def test_corner_impulses_are_built_in(library):
     ({"ring_frequency_error": 0.9}, "ring_frequency_error"),
     ({"ctle_impulse_file": "/nonexistent/impulse.txt"}, "cannot open"),
     ({"corner": "nokit", "ctle_impulse_file": ""}, "nokit"),
+    ({"boost": 4, "ctle_impulse_file": ""}, "boost code 4 has no CTLE impulse at tt"),
+    ({"boost": "high"}, "boost is not a whole number"),
+    ({"boost": 1.5}, "boost is not a whole number"),
     ({"clock_dealy": 60e-12}, "unknown parameter clock_dealy"),
 ])
 def test_bad_parameter_is_refused_with_a_message(library, changes, words):
@@ -163,8 +173,8 @@ def test_return_codes_through_the_c_interface(library):
     handle.AMI_Close(memory)
 
     # A good model reports every pending instant beyond one call's room in the next call
-    text = (f'(majolica_lock_rx (corner "tt") (ctle_impulse_file "{THREE_TAPS}") (clock_delay {UI / 2!r}) '
-            f"(ring_frequency_error 0.25))")
+    text = (f'(majolica_lock_rx (corner "tt") (boost 1) (ctle_impulse_file "{THREE_TAPS}") '
+            f"(clock_delay {UI / 2!r}) (ring_frequency_error 0.25))")
     assert init(text) == 1
     wave = (ctypes.c_double * 64)(*step_wave())
     assert handle.AMI_GetWave(wave, ctypes.c_long(64), clocks, ctypes.byref(out), memory) == 1
@@ -229,7 +239,8 @@ def test_ami_file_parses_with_the_model_parameters():
         configurator.sim_corner = corner
         values[corner] = configurator.input_ami_params
     assert [values[corner]["corner"] for corner in ("typ", "min", "max")] == ["tt", "ss", "ff"]
-    assert set(values["typ"]) == {"root_name", "corner", "ctle_impulse_file", "clock_delay", "ring_frequency_error"}
+    assert set(values["typ"]) == {"root_name", "corner", "boost", "ctle_impulse_file", "clock_delay",
+                                  "ring_frequency_error"}
     for corner in ("typ", "min", "max"):
         assert 0.3 * UI < values[corner]["clock_delay"] < 0.7 * UI
 
@@ -238,7 +249,7 @@ def test_ami_file_parses_with_the_model_parameters():
 
 def known_filter(step):
     """Two real poles at 3 and 12 GHz with a zero at 1 GHz, DC gain near 0.8, on a grid of step."""
-    tau = step * np.arange(1000)
+    tau = step * np.arange(int(round(ctle_impulse.IMPULSE_LENGTH / step)))
     a, b = 2 * np.pi * 3e9, 2 * np.pi * 12e9
     zero = 2 * np.pi * 1e9
     gain = 0.8 * a * b / zero
@@ -250,9 +261,11 @@ def known_filter(step):
 
 
 def recorded_step(step, impulse):
-    """A pad wave of one 10 ps step up and back, and the output through the impulse."""
-    t = step * np.arange(2900)
-    pad = np.interp(t, [0, 0.3e-9, 0.31e-9, 1.6e-9, 1.61e-9, 3e-9], [-0.02, -0.02, 0.02, 0.02, -0.02, -0.02])
+    """A pad wave of one 10 ps step up and back in the bench's windows, and the output through the impulse."""
+    up, down = ctle_impulse.STEP_UP, ctle_impulse.STEP_DOWN
+    t = step * np.arange(int(round(ctle_impulse.STOP / step)))
+    pad = np.interp(t, [0, up, up + 10e-12, down, down + 10e-12, t[-1] + step],
+                    [-0.02, -0.02, 0.02, 0.02, -0.02, -0.02])
     steady = -0.02 * impulse.sum() * step
     out = np.convolve(pad + 0.02, impulse * step)[:t.size] + steady
     return t, pad, out
@@ -351,8 +364,8 @@ def test_lane_ami_figures_on_a_lossless_wave(library, tmp_path, delay_ui):
     step = UI / ami_model.SAMPLES_PER_BIT
     schedule = stimulus.schedule(lead_in=0.5e-9)
     t, pad = ideal_pad(schedule, step)
-    parameters = {"corner": "tt", "ctle_impulse_file": str(identity_impulse(tmp_path / "one.txt", step)),
-                  "clock_delay": delay_ui * UI, "ring_frequency_error": 0.0}
+    parameters = {"corner": "tt", "boost": 1, "clock_delay": delay_ui * UI, "ring_frequency_error": 0.0,
+                  "ctle_impulse_file": str(identity_impulse(tmp_path / "one.txt", step))}
     figures = lane.ami_figures(t, pad, schedule, lane_details(schedule), parameters, library=library)
     assert figures["ami_eye_height_mv"] == pytest.approx(200, abs=1)
     assert figures["ami_centring_ui"] == pytest.approx(abs(delay_ui - 0.5), abs=0.01)
@@ -368,8 +381,8 @@ def test_lane_ami_figures_fail_on_a_garbled_wave(library, tmp_path):
     schedule = stimulus.schedule(lead_in=0.5e-9)
     t, pad = ideal_pad(schedule, step)
     pad[500] = np.nan
-    parameters = {"corner": "tt", "ctle_impulse_file": str(identity_impulse(tmp_path / "one.txt", step)),
-                  "clock_delay": UI / 2, "ring_frequency_error": 0.0}
+    parameters = {"corner": "tt", "boost": 1, "clock_delay": UI / 2, "ring_frequency_error": 0.0,
+                  "ctle_impulse_file": str(identity_impulse(tmp_path / "one.txt", step))}
     with pytest.raises(ami_model.AmiError):
         lane.ami_figures(t, pad, schedule, lane_details(schedule), parameters, library=library)
 
