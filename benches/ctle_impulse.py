@@ -70,7 +70,7 @@ def front_guess(lines, folder):
 
     With two CTLE stages, Newton on the whole deck fails in gmin and source stepping, because
     the samplers' SR latches hold either state with the clock low. The front end is solved
-    without them, and each sampler starts precharged and holding a 0.
+    without them, and each sampler starts precharged with its q output high.
     """
     body = [line for line in lines if line.split(" ", 1)[0].lower() not in SAMPLERS]
     values = spice.operating_point("\n".join(body + [SOLVER]) + "\n", folder, "front_op")

@@ -4,4 +4,4 @@ The CTLE impulse deck (`benches/ctle_impulse.py`) drives the pads straight from 
 
 The cause is the samplers' SR latches. With the clock held low both latch inputs are high, so each latch holds either state and Newton has no unique point to find.
 
-The deck is now solved in two steps. The same deck without the two samplers is solved first, and its node voltages go into the full deck as `.nodeset` cards, with each sampler's output and integration nodes at the supply and its latch holding a 0. The full deck then converges at tt, ss and ff without stepping (runs `/work/runs/ami/new_tt`, `new_ss` and `new_ff`, boost code 1).
+The deck is now solved in two steps. The same deck without the two samplers is solved first, and its node voltages go into the full deck as `.nodeset` cards, with each sampler's output and integration nodes at the supply and its SR latch's q output high. The full deck then converges at tt, ss and ff without stepping (runs `/work/runs/ami/new_tt`, `new_ss` and `new_ff`, boost code 1).
