@@ -1,0 +1,43 @@
+* CTLE stage 2, low zero
+.subckt ctle2 inp inn outp outn nbias boost0 boost1 vdd vss params: wire_cap=0.15f
+
+* loads
+Rloadp vdd outn {300*res_scale}   $ with the tail current, holds the output common mode of the single stage
+Rloadn vdd outp {300*res_scale}
+
+* input pair
+Nin1 outn inp srcp vss nmos_slvt l=20n nfin=160   $ same as stage 1, tail near 0.2 V at ss from stage 1's common mode
+Nin2 outp inn srcn vss nmos_slvt l=20n nfin=160   $ matches Nin1
+
+* split tails
+Ntail1 srcp nbias vss vss nmos_rvt l=20n nfin=120   $ same current as stage 1, 0.84 mW for the stage at tt
+Ntail2 srcn nbias vss vss nmos_rvt l=20n nfin=120   $ matches Ntail1
+
+* degeneration
+* The outer resistors stay in at every code and the middle one is shunted by the segments, so the
+* low-frequency shelf is at most about 4 dB and the stage stays flat with the code at 0.
+Rdegp srcp midp {150*res_scale}
+Rdegn srcn midn {150*res_scale}
+Rmid midp midn {250*res_scale}
+Cdeg srcp srcn {20f*cap_scale}
+
+* boost segments, zero at 455, 230 and 150 MHz for codes 1, 2 and 3
+* Each segment goes from a middle node to ground, so it adds half its value across Rmid.
+Cseg0p midp seg0p {2.8p*cap_scale}
+Cseg0n midn seg0n {2.8p*cap_scale}
+Nsw0p seg0p boost0 vss vss nmos_rvt l=20n nfin=450   $ about 13 ohm on at tt, pole near 4 GHz, far above the shelf
+Nsw0n seg0n boost0 vss vss nmos_rvt l=20n nfin=450   $ matches Nsw0p
+Cseg1p midp seg1p {5.6p*cap_scale}
+Cseg1n midn seg1n {5.6p*cap_scale}
+Nsw1p seg1p boost1 vss vss nmos_rvt l=20n nfin=900   $ twice Nsw0p for twice the segment
+Nsw1n seg1n boost1 vss vss nmos_rvt l=20n nfin=900   $ matches Nsw1p
+
+Cw_srcp srcp vss {wire_cap*cap_scale}
+Cw_srcn srcn vss {wire_cap*cap_scale}
+Cw_midp midp vss {wire_cap*cap_scale}
+Cw_midn midn vss {wire_cap*cap_scale}
+Cw_seg0p seg0p vss {wire_cap*cap_scale}
+Cw_seg0n seg0n vss {wire_cap*cap_scale}
+Cw_seg1p seg1p vss {wire_cap*cap_scale}
+Cw_seg1n seg1n vss {wire_cap*cap_scale}
+.ends ctle2
