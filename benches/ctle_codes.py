@@ -53,7 +53,7 @@ def boost_lines(code):
             f"Vboost1 boost1 0 {'{vdd}' if code & 2 else '0'}"]
 
 
-def front_deck(header, cells, loss, code, schedule, single=False):
+def front_deck(header, cells, loss, code, schedule, single=False, solver=SOLVER):
     """Driver, channel, pad, termination and CTLE in the lane's loads, for one burst schedule."""
     name, text, _ = channel_text(loss)
     stop = schedule["end"] + TAIL
@@ -65,7 +65,7 @@ def front_deck(header, cells, loss, code, schedule, single=False):
     lines += stimulus.driver_lines("drv", "txp", "txn", "vterm", schedule)
     lines += [f"xchannel txp txn padp padn {name}"] + front + loads
     lines += [
-        SOLVER,
+        solver,
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",
         ".control",
         "save v(padp) v(padn) v(dp) v(dn) v(d) v(db)",
@@ -114,7 +114,20 @@ def evaluate(corner, loss, code, folder, single=False, cells=None):
     schedule = stimulus.schedule(lead_in=LEAD_IN)
     folder = pathlib.Path(folder)
     before = child_minutes()
-    spice.run(front_deck(header, cells, loss, code, schedule, single), folder, "front")
+
+    # Fall back to Sparse when KLU finds no operating point
+    # KLU's operating point fails at some codes and corners where Sparse converges, and the
+    # transient is the same with either solver.
+    try:
+        spice.run(front_deck(header, cells, loss, code, schedule, single), folder, "front")
+    except spice.SpiceError:
+        failure = spice.start_failure((folder / "front.log").read_text(errors="replace"))
+        if failure is None:
+            raise
+        print(f"{corner} {loss} dB code {code}: KLU found no operating point ({failure}), "
+              "rerunning with Sparse", flush=True)
+        spice.run(front_deck(header, cells, loss, code, schedule, single, "* Sparse solver"),
+                  folder, "front")
     minutes = child_minutes() - before
     data = spice.read_wrdata(folder / "front.dat", ["padp", "padn", "dp", "dn", "d", "db"])
     figures = burst_figures(data["x"], data, schedule)
@@ -221,7 +234,9 @@ def main():
 
     # Sweep every code over every loss at tt
     print(f"ctle_codes: {len(SWEEP_LOSSES) * len(CODES)} runs at tt in {folder}", flush=True)
-    jobs = [("tt", loss, code, folder) for loss in SWEEP_LOSSES for code in CODES]
+    # The two named channels go first, so that a broken design shows early
+    order = sorted(SWEEP_LOSSES, key=lambda loss: loss not in NAMED.values())
+    jobs = [("tt", loss, code, folder) for loss in order for code in CODES]
     results = run_all(jobs, args.workers)
     chosen = {loss: best_code(results, "tt", loss, args.eye_mv, args.eye_ui) for loss in SWEEP_LOSSES}
     for loss, code in chosen.items():

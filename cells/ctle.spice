@@ -13,9 +13,12 @@ Nin2 outp inn srcn vss nmos_slvt l=20n nfin=160   $ matches Nin1
 Ntail1 srcp nbias vss vss nmos_rvt l=20n nfin=120   $ 1.875 times the 64-fin master in ibias
 Ntail2 srcn nbias vss vss nmos_rvt l=20n nfin=120   $ matches Ntail1
 
-* degeneration, zero at 0.95 GHz with the code at 0
+* degeneration, zero near 0.95 GHz
 Rdeg srcp srcn {600*res_scale}
 Cdeg srcp srcn {280f*cap_scale}
+
+Cw_srcp srcp vss {wire_cap*cap_scale}
+Cw_srcn srcn vss {wire_cap*cap_scale}
 
 * boost segments
 * Each segment goes from a source to ground, so it adds half its value across the pair.
@@ -29,8 +32,6 @@ Cseg1n srcn seg1n {40f*cap_scale}
 Nsw1p seg1p boost1 vss vss nmos_rvt l=20n nfin=6   $ about 1 kohm on at tt, so the segment acts up to about 4 GHz
 Nsw1n seg1n boost1 vss vss nmos_rvt l=20n nfin=6   $ matches Nsw1p
 
-Cw_srcp srcp vss {wire_cap*cap_scale}
-Cw_srcn srcn vss {wire_cap*cap_scale}
 Cw_seg0p seg0p vss {wire_cap*cap_scale}
 Cw_seg0n seg0n vss {wire_cap*cap_scale}
 Cw_seg1p seg1p vss {wire_cap*cap_scale}

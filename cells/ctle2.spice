@@ -10,27 +10,27 @@ Nin1 outn inp srcp vss nmos_slvt l=20n nfin=160   $ same as stage 1, tail near 0
 Nin2 outp inn srcn vss nmos_slvt l=20n nfin=160   $ matches Nin1
 
 * split tails
-Ntail1 srcp nbias vss vss nmos_rvt l=20n nfin=120   $ same current as stage 1, 0.84 mW for the stage at tt
-Ntail2 srcn nbias vss vss nmos_rvt l=20n nfin=120   $ matches Ntail1
+Ntail1 srcp nbias vss vss nmos_rvt l=20n nfin=114   $ 5 % fewer fins than stage 1 for the same current, because the drain sits higher
+Ntail2 srcn nbias vss vss nmos_rvt l=20n nfin=114   $ matches Ntail1
 
 * degeneration
 * The outer resistors stay in at every code and the middle one is shunted by the segments, so the
-* low-frequency shelf is at most about 4 dB and the stage stays flat with the code at 0.
+* low-frequency shelf is at most about 4.5 dB and the code leaves the DC gain alone.
 Rdegp srcp midp {150*res_scale}
 Rdegn srcn midn {150*res_scale}
-Rmid midp midn {250*res_scale}
-Cdeg srcp srcn {20f*cap_scale}
+Rmid midp midn {300*res_scale}
+Cdeg srcp srcn {120f*cap_scale}   $ zero near 2.2 GHz, the rise at 4 GHz that stage 1 cannot add at its gain ceiling
 
-* boost segments, zero at 455, 230 and 150 MHz for codes 1, 2 and 3
+* boost segments, zero at 570, 290 and 190 MHz for codes 1, 2 and 3
 * Each segment goes from a middle node to ground, so it adds half its value across Rmid.
-Cseg0p midp seg0p {2.8p*cap_scale}
-Cseg0n midn seg0n {2.8p*cap_scale}
-Nsw0p seg0p boost0 vss vss nmos_rvt l=20n nfin=450   $ about 13 ohm on at tt, pole near 4 GHz, far above the shelf
-Nsw0n seg0n boost0 vss vss nmos_rvt l=20n nfin=450   $ matches Nsw0p
-Cseg1p midp seg1p {5.6p*cap_scale}
-Cseg1n midn seg1n {5.6p*cap_scale}
-Nsw1p seg1p boost1 vss vss nmos_rvt l=20n nfin=900   $ twice Nsw0p for twice the segment
-Nsw1n seg1n boost1 vss vss nmos_rvt l=20n nfin=900   $ matches Nsw1p
+Cseg0p midp seg0p {1.85p*cap_scale}
+Cseg0n midn seg0n {1.85p*cap_scale}
+Nsw0p seg0p boost0 vss vss nmos_rvt l=20n nfin=300   $ about 20 ohm on at tt, pole near 4 GHz, far above the shelf
+Nsw0n seg0n boost0 vss vss nmos_rvt l=20n nfin=300   $ matches Nsw0p
+Cseg1p midp seg1p {3.7p*cap_scale}
+Cseg1n midn seg1n {3.7p*cap_scale}
+Nsw1p seg1p boost1 vss vss nmos_rvt l=20n nfin=600   $ twice Nsw0p for twice the segment
+Nsw1n seg1n boost1 vss vss nmos_rvt l=20n nfin=600   $ matches Nsw1p
 
 Cw_srcp srcp vss {wire_cap*cap_scale}
 Cw_srcn srcn vss {wire_cap*cap_scale}
