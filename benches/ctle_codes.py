@@ -116,8 +116,8 @@ def evaluate(corner, loss, code, folder, single=False, cells=None):
     before = child_minutes()
 
     # Fall back to Sparse when KLU finds no operating point
-    # KLU's operating point fails at some codes and corners where Sparse converges, and the
-    # transient is the same with either solver.
+    # KLU's operating point fails at some codes and corners where Sparse converges (tt, 8 dB,
+    # code 0), while the two solvers give the same time points and waveforms.
     try:
         spice.run(front_deck(header, cells, loss, code, schedule, single), folder, "front")
     except spice.SpiceError:
