@@ -1,22 +1,43 @@
-* Source-degenerated CML equalizer
+* CTLE stage 2, low zero
 .subckt ctle2 inp inn outp outn nbias boost0 boost1 vdd vss params: wire_cap=0.15f
 
 * loads
-Rloadp vdd outn {300*res_scale}
+Rloadp vdd outn {300*res_scale}   $ with the tail current, holds the output common mode of the single stage
 Rloadn vdd outp {300*res_scale}
 
 * input pair
-Nin1 outn inp srcp vss nmos_slvt l=20n nfin=160   $ SLVT at 4 uA a fin keeps Vgs near 0.26 V at ss
+Nin1 outn inp srcp vss nmos_slvt l=20n nfin=160   $ same as stage 1, tail near 0.2 V at ss from stage 1's common mode
 Nin2 outp inn srcn vss nmos_slvt l=20n nfin=160   $ matches Nin1
 
 * split tails
-Ntail1 srcp nbias vss vss nmos_rvt l=20n nfin=120   $ 1.875 times the 64-fin master in ibias
-Ntail2 srcn nbias vss vss nmos_rvt l=20n nfin=120   $ matches Ntail1
+Ntail1 srcp nbias vss vss nmos_rvt l=20n nfin=114   $ 5 % fewer fins than stage 1 for the same current, because the drain sits higher
+Ntail2 srcn nbias vss vss nmos_rvt l=20n nfin=114   $ matches Ntail1
 
-* degeneration, zero near 0.95 GHz
-Rdeg srcp srcn {600*res_scale}
-Cdeg srcp srcn {20f*cap_scale}
+* degeneration
+* The outer resistors stay in at every code and the middle one is shunted by the segments, so the
+* low-frequency shelf is at most about 4.5 dB and the code leaves the DC gain alone.
+Rdegp srcp midp {150*res_scale}
+Rdegn srcn midn {150*res_scale}
+Rmid midp midn {300*res_scale}
+Cdeg srcp srcn {120f*cap_scale}   $ zero near 2.2 GHz, the rise at 4 GHz that stage 1 cannot add at its gain ceiling
+
+* boost segments, zero at 570, 290 and 190 MHz for codes 1, 2 and 3
+* Each segment goes from a middle node to ground, so it adds half its value across Rmid.
+Cseg0p midp seg0p {1.85p*cap_scale}
+Cseg0n midn seg0n {1.85p*cap_scale}
+Nsw0p seg0p boost0 vss vss nmos_rvt l=20n nfin=300   $ about 20 ohm on at tt, pole near 4 GHz, far above the shelf
+Nsw0n seg0n boost0 vss vss nmos_rvt l=20n nfin=300   $ matches Nsw0p
+Cseg1p midp seg1p {3.7p*cap_scale}
+Cseg1n midn seg1n {3.7p*cap_scale}
+Nsw1p seg1p boost1 vss vss nmos_rvt l=20n nfin=600   $ twice Nsw0p for twice the segment
+Nsw1n seg1n boost1 vss vss nmos_rvt l=20n nfin=600   $ matches Nsw1p
 
 Cw_srcp srcp vss {wire_cap*cap_scale}
 Cw_srcn srcn vss {wire_cap*cap_scale}
+Cw_midp midp vss {wire_cap*cap_scale}
+Cw_midn midn vss {wire_cap*cap_scale}
+Cw_seg0p seg0p vss {wire_cap*cap_scale}
+Cw_seg0n seg0n vss {wire_cap*cap_scale}
+Cw_seg1p seg1p vss {wire_cap*cap_scale}
+Cw_seg1n seg1n vss {wire_cap*cap_scale}
 .ends ctle2
