@@ -57,7 +57,10 @@ $(AMI_LIBRARY): $(AMI_SOURCES) $(AMI_HEADERS) | setup
 	g++ $(AMI_FLAGS) -Iami -Iviews -o $@ $(AMI_SOURCES)
 
 ami-views:
-	$(PYTHON) benches/ami_views.py --folder build/ami_views
+	$(PYTHON) benches/ami_views.py --folder build/ami_views $(if $(CORES),--cores $(CORES))
+
+ctle-codes: setup
+	$(PYTHON) benches/ctle_codes.py --folder build/ctle_codes $(if $(CORES),--workers $(CORES))
 
 test: build
 	$(PYTHON) -m pytest -v tests

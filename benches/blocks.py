@@ -283,9 +283,9 @@ FRONT_INSTANCES = [
 ]
 BOOST_BITS = 2
 # Boost code of each named host channel, as the datasheet gives it
-BOOST_CODES = {"host": 1, "long": 3}
+BOOST_CODES = {"host": 0, "long": 3}
 # Highest loss at 4 GHz that each boost code serves, as the datasheet's code table gives it
-BOOST_TABLE = ((9.0, 1), (12.0, 2), (16.1, 3))
+BOOST_TABLE = ((9.5, 0), (11.5, 2), (16.1, 3))
 
 
 def boost_for_loss(loss):
@@ -316,6 +316,12 @@ class Front:
     @property
     def name(self):
         return channels.subckt_name(self.channel)
+
+    @functools.cached_property
+    def extra_flight(self):
+        """Flight time beyond the specification's channel, which every run through the channel waits for."""
+        extra = channels.flight_time(name=self.channel) - channels.flight_time(name="host")
+        return max(float(extra), 0.0)
 
     def channel_lines(self, inp="txp", inn="txn"):
         """The channel's subcircuit, included or written out, and its instance to the pads."""
@@ -550,7 +556,7 @@ def front_deck(header, cells, code, driver, stop, title, clock_wire_cap=CLOCK_WI
 
 def front_run(header, cells, bits, folder, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST):
     """dp - dn for a pattern of bits from PULSE_START, or for idle 0 when bits is empty."""
-    stop = PULSE_START + PULSE_WINDOW
+    stop = PULSE_START + PULSE_WINDOW + front.extra_flight
     if bits:
         plan = {"bursts": [{"start": PULSE_START, "bits": list(bits)}], "ui": UI,
                 "end": PULSE_START + len(bits) * UI}
@@ -569,7 +575,7 @@ def front_run(header, cells, bits, folder, clock_wire_cap=CLOCK_WIRE_CAP, front=
 
 def front_schedule_run(header, cells, schedule, folder, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST):
     """dp - dn of the same front end for a whole burst schedule."""
-    stop = schedule["end"] + PULSE_WINDOW
+    stop = schedule["end"] + PULSE_WINDOW + front.extra_flight
     driver = stimulus.driver_lines("drv", "txp", "txn", "vterm", schedule)
     spice.run(front_deck(header, cells, MID_CODE, driver, stop, "Front end, burst schedule",
                          clock_wire_cap, front), folder, "front")
@@ -586,7 +592,7 @@ def pulse_response(runner, header, cells, folder, clock_wire_cap=CLOCK_WIRE_CAP,
     runs = {name: job.result() for name, job in jobs.items()}
 
     # Subtract the idle run on a common grid
-    tau = np.arange(-PULSE_START, PULSE_WINDOW, 0.5e-12)
+    tau = np.arange(-PULSE_START, PULSE_WINDOW + front.extra_flight, 0.5e-12)
     base = np.interp(tau + PULSE_START, *runs["idle"])
     values = np.interp(tau + PULSE_START, *runs["pulse"]) - base
     idle = float(np.mean(base))
@@ -597,7 +603,7 @@ def pulse_response(runner, header, cells, folder, clock_wire_cap=CLOCK_WIRE_CAP,
     tail = float(np.max(np.abs(values[tau > tau[-1] - 0.5e-9])))
     if tail > TAIL_LIMIT * peak:
         raise RuntimeError(f"pulse response still at {100 * tail / peak:.2f}% of its peak "
-                           f"{PULSE_WINDOW * 1e9:.1f} ns after the bit")
+                           f"{(PULSE_WINDOW + front.extra_flight) * 1e9:.1f} ns after the bit")
     double = np.interp(tau + PULSE_START, *runs["double"]) - base
     predicted = pulse.at(tau) + pulse.at(tau - UI)
     error = float(np.max(np.abs(double - predicted)))
@@ -758,7 +764,7 @@ def clock_path_run(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK
     bits = path_pattern()
     plan = {"bursts": [{"start": PATH_LEAD_IN, "bits": bits}], "ui": UI,
             "end": PATH_LEAD_IN + len(bits) * UI}
-    stop = plan["end"] + PATH_TAIL
+    stop = plan["end"] + PATH_TAIL + front.extra_flight
     lines = [f"Clock path at code {code}", header, cells, clock_core(PATH_DEMUX)]
     lines += bias_lines(code) + BIAS_INSTANCES + front.boost_lines()
     lines += ["* limiting amplifier, back-terminated to the receiver's supply", "Vterm vterm 0 {vdd}"]

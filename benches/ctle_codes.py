@@ -12,8 +12,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.blocks import (BIAS_INSTANCES, FRONT_INSTANCES, MAX_STEP, MID_CODE, SOLVER,  # noqa: E402
-                            bias_lines, front_load_lines, wire_lines)
+from benches.blocks import (BIAS_INSTANCES, MAX_STEP, MID_CODE, SOLVER, Front,  # noqa: E402
+                            bias_lines, front_load_lines)
 from model import channel  # noqa: E402
 from sim import measure, spice, stimulus  # noqa: E402
 
@@ -31,39 +31,15 @@ TABLE = ROOT / "doc" / "ctle_codes.md"
 # Loss at 4 GHz of each channel the datasheet names, by subcircuit
 NAMED = {"channel": 8, "channel_long": 16}
 
-TWO_STAGE = [
-    "xpad padp padn 0 rx_pad",
-    "xterm padp padn 0 rx_term",
-    "xctle padp padn c1p c1n nctle boost0 boost1 vdd 0 ctle",
-    "xctle2 c1p c1n dp dn nctle boost0 boost1 vdd 0 ctle2",
-]
-
-
-def channel_text(loss):
-    """Subcircuit name and text of the trace scaled to a whole-dB loss at 4 GHz."""
-    length = channel.length_for_loss(loss)
-    lines = channel.subckt_lines(length)
-    return channel.subckt_name(length), "\n".join(lines) + "\n", length
-
-
-def boost_lines(code):
-    if code not in CODES:
-        raise ValueError(f"boost code {code!r} is not one of {CODES}")
-    return [f"Vboost0 boost0 0 {'{vdd}' if code & 1 else '0'}",
-            f"Vboost1 boost1 0 {'{vdd}' if code & 2 else '0'}"]
-
-
-def front_deck(header, cells, loss, code, schedule, single=False, solver=SOLVER):
-    """Driver, channel, pad, termination and CTLE in the lane's loads, for one burst schedule."""
-    name, text, _ = channel_text(loss)
+def front_deck(header, cells, loss, code, schedule, solver=SOLVER):
+    """Driver, channel, pad, termination and both CTLE stages in the lane's loads, for one burst schedule."""
+    front = Front(channel.length_for_loss(loss), code)
     stop = schedule["end"] + TAIL
-    loads = front_load_lines()[len(FRONT_INSTANCES):]
-    front = FRONT_INSTANCES if single else TWO_STAGE + wire_lines(["c1p", "c1n"])
-    lines = [f"CTLE at boost code {code} over {loss} dB", header, cells, text]
-    lines += bias_lines(MID_CODE) + BIAS_INSTANCES + boost_lines(code)
+    lines = [f"CTLE at boost code {code} over {loss} dB", header, cells]
+    lines += bias_lines(MID_CODE) + BIAS_INSTANCES + front.boost_lines()
     lines += ["* limiting amplifier, back-terminated to the receiver's supply", "Vterm vterm 0 {vdd}"]
     lines += stimulus.driver_lines("drv", "txp", "txn", "vterm", schedule)
-    lines += [f"xchannel txp txn padp padn {name}"] + front + loads
+    lines += front.channel_lines() + front_load_lines()
     lines += [
         solver,
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",
@@ -106,7 +82,7 @@ def burst_figures(t, wave, schedule):
     return figures
 
 
-def evaluate(corner, loss, code, folder, single=False, cells=None):
+def evaluate(corner, loss, code, folder, cells=None):
     """Figures of one transient at one corner, channel loss and boost code."""
     header = spice.header(corner)
     if cells is None:
@@ -119,15 +95,14 @@ def evaluate(corner, loss, code, folder, single=False, cells=None):
     # KLU's operating point fails at some codes and corners where Sparse converges (tt, 8 dB,
     # code 0), while the two solvers give the same time points and waveforms.
     try:
-        spice.run(front_deck(header, cells, loss, code, schedule, single), folder, "front")
+        spice.run(front_deck(header, cells, loss, code, schedule), folder, "front")
     except spice.SpiceError:
         failure = spice.start_failure((folder / "front.log").read_text(errors="replace"))
         if failure is None:
             raise
         print(f"{corner} {loss} dB code {code}: KLU found no operating point ({failure}), "
               "rerunning with Sparse", flush=True)
-        spice.run(front_deck(header, cells, loss, code, schedule, single, "* Sparse solver"),
-                  folder, "front")
+        spice.run(front_deck(header, cells, loss, code, schedule, "* Sparse solver"), folder, "front")
     minutes = child_minutes() - before
     data = spice.read_wrdata(folder / "front.dat", ["padp", "padn", "dp", "dn", "d", "db"])
     figures = burst_figures(data["x"], data, schedule)

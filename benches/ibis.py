@@ -41,7 +41,7 @@ FRONT_LINES = [
     "xctle padp padn c1p c1n nctle boost0 boost1 vdd 0 ctle",
     "xctle2 c1p c1n dp dn nctle boost0 boost1 vdd 0 ctle2",
     "* boost code of the specification's host channel",
-    "Vboost0 boost0 0 {vdd}",
+    "Vboost0 boost0 0 0",
     "Vboost1 boost1 0 0",
     "Cw_c1p c1p 0 {0.15f*cap_scale}",
     "Cw_c1n c1n 0 {0.15f*cap_scale}",

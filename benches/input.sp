@@ -18,7 +18,7 @@ Cw_c1p c1p 0 {0.15f*cap_scale}
 Cw_c1n c1n 0 {0.15f*cap_scale}
 
 * boost code of the specification's host channel
-Vboost0 boost0 0 {vdd}
+Vboost0 boost0 0 0
 Vboost1 boost1 0 0
 
 * reference current through a real source impedance

@@ -584,8 +584,7 @@ def schedule_tail(front=HOST):
     gives a word and 1.5 ns, which leaves about 0.4 ns in that phase, and a longer channel
     adds its extra flight time.
     """
-    extra = channels.flight_time(name=front.channel) - channels.flight_time(name="host")
-    return WORD_PERIOD + 1.5e-9 + max(extra, 0.0)
+    return WORD_PERIOD + 1.5e-9 + front.extra_flight
 
 
 def timing_margin(blocks):

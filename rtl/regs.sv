@@ -3,7 +3,7 @@
 
 module regs #(
   // Boost code of the specification's 8 dB host channel
-  parameter logic [1:0] BOOST_RESET = 2'd1
+  parameter logic [1:0] BOOST_RESET = 2'd0
 ) (
   input  logic        clk,
   input  logic        rst_n,
