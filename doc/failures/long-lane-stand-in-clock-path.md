@@ -1,5 +1,7 @@
-# Long lane stopped in the clock-path run on the stand-in CTLE
+# Long lane stopped in the clock-path run
 
-The long lane (`benches/lane.py --channel long`) was run at tt with the stand-in `ctle` and `ctle2` cells, whose boost pins do nothing, to see its AMI comparison at boost code 3 (run `/work/runs/ami/long_lane_tt`, schematic, ngspice). It stopped during the block measurements, before the lane's transient and the AMI comparison. The clock-path run through `channel_long` gave no rising crossing after a run of 7 bits, and the bench exited non-zero after 8.5 CPU minutes.
+The long lane (`benches/lane.py --channel long`) was first run at tt with stand-in `ctle` and `ctle2` cells whose boost pins did nothing (schematic, ngspice). It stopped during the block measurements, before the lane's transient. The clock-path run through `channel_long` gave no rising crossing after a run of 7 bits, and the bench exited non-zero after 8.5 CPU minutes. The same failure came back with the two-stage CTLE at boost code 3, so the stand-in stages were not the cause.
 
-The stand-in stages give the same equalisation at every boost code, which is sized for the 8 dB channel. Over the 15.9 dB channel a single transition after a long run most likely stays on one side of zero at the CTLE output, so the clock path has no edge to time. The run was not repeated. The long lane's AMI figures need the two-stage CTLE cells with a working boost code.
+The clock-path run stopped 1.0 ns after the last bit left the driver. That is enough for the 8 dB channel, whose flight time is 0.72 ns, but the long channel's is 1.43 ns, so the last crossings had not reached the CTLE output when the run ended. The pulse runs and the lane's tail had the same window.
+
+Fix: every run through a channel now waits for the channel's flight time beyond the 8 dB channel's (`Front.extra_flight` in `benches/blocks.py`, 0.70 ns for the long channel), added to the clock-path run, the pulse window and the lane's tail. The 8 dB channel's decks are unchanged. The long lane at tt then ran through (0 wrong bits of 128, worst sampling edge 0.037 UI from the eye centre, schematic).
