@@ -259,7 +259,9 @@ PATH_DEMUX = "demux_clock"
 LOCK_TRANSITIONS = 4
 SEED_COUNT = 16
 SIGMA_ONE_FIN = 0.015
-STEER_RANGE = 0.7e-3
+# The steering spans about 33 mV each way at dp - dn over the long channel at ff, where both CTLE
+# stages lose 4.6 dB at DC. Half of it left seeds of -10.7 mV untripped when the run ended.
+STEER_RANGE = 1.4e-3
 STEER_START = 0.3e-9
 STEER_RAMP = 2.1e-9
 STEER_HOLD = 0.7e-9
