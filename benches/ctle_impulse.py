@@ -16,18 +16,19 @@ from benches.blocks import (BIAS_INSTANCES, BOOST_CODES, CLOCK_WIRE_CAP, MID_COD
 from sim import spice, stimulus  # noqa: E402
 
 GRID_STEP = 1e-12
-# A stage with its zero near 0.3 GHz is still 0.4% off its final value 1 ns after the step at ss,
-# and a 1 ns impulse then fails its tail check, so the impulse runs for 2 ns and each step has
-# 2.3 ns to settle.
-IMPULSE_LENGTH = 2.0e-9
+# Stage 2's shelf at boost code 3 settles with a time constant of about 0.74 ns at ss, so the
+# impulse runs for 4.5 ns and each step has 4.8 ns to settle.
+IMPULSE_LENGTH = 4.5e-9
 STEP_UP = 0.3e-9
-STEP_DOWN = 2.6e-9
-STOP = 4.9e-9
+STEP_DOWN = 5.1e-9
+STOP = 9.9e-9
 EDGE = 10e-12
 SETTLE_WINDOW = 0.1e-9
 # A pad step of 40 mV pp stays in the CML stage's linear range at every corner
 AMPLITUDE = 0.02
-RIDGE = 1e-7
+# With a few thousand taps the last ones of an unregularised fit wander by a few percent of
+# the step, so the ridge is 1e-5 of the mean diagonal, which moves the fit by 0.01% rms.
+RIDGE = 1e-5
 SMALLEST_STEP = 1e-3
 FIT_LIMIT = 0.02
 TAIL_LIMIT = 0.01
