@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import ami_model, ami_views
+from benches.blocks import BOOST_CODES
 
 UI = 125e-12
 SAMPLES_PER_BIT = 32
@@ -124,7 +125,6 @@ def test_impulse_file_overrides_the_table(table_library, tmp_path):
 
 def test_ami_file_offers_every_boost_code():
     print("views: the .ami file's boost parameter read back through pyibis-ami")
-    from benches.blocks import BOOST_CODES
 
     _, configurator = views()
     parameter = configurator.ami_param_defs["Model_Specific"]["boost"]
@@ -142,4 +142,4 @@ def test_generated_ami_text_matches_the_views():
     text = ami_views.ami_text(ami_views.ami_parameters({"tt": 60e-12, "ss": 58e-12, "ff": 62e-12}))
     assert "(List 0 1 2 3 )" in text
     block = text[text.index("(boost"):text.index("(ctle_impulse_file")]
-    assert block.count("(Default 1 )") == 1
+    assert block.count(f"(Default {BOOST_CODES['host']} )") == 1

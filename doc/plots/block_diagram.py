@@ -26,7 +26,8 @@ BLOCKS = {
     "driver": (0.2, 5.0, 1.5, 0.8, "limiting amp\n50 Ω a side", BENCH),
     "channel": (2.0, 5.0, 1.5, 0.8, "connector\nand trace", BENCH),
     "pad": (3.9, 5.0, 1.1, 0.8, "rx_pad\nrx_term", FRONT),
-    "ctle": (5.4, 5.0, 1.0, 0.8, "ctle", FRONT),
+    "ctle": (5.15, 5.0, 0.65, 0.8, "ctle", FRONT),
+    "ctle2": (5.95, 5.0, 0.65, 0.8, "ctle2", FRONT),
     "sampler": (7.0, 5.6, 1.3, 0.8, "sampler A, B\nck0, ck180", DATA),
     "demux": (8.8, 5.6, 1.3, 0.8, "demux A, B\n1:8", DATA),
     "c2c": (5.4, 3.6, 1.0, 0.8, "cml2cmos", CLOCK),
@@ -90,8 +91,10 @@ def draw(path):
     arrow(axis, [side("driver", "right"), side("channel", "left")])
     arrow(axis, [side("channel", "right"), side("pad", "left")], "padp, padn", 0, (-0.05, 0.5))
     arrow(axis, [side("pad", "right"), side("ctle", "left")])
-    arrow(axis, [side("ctle", "right"), (6.7, 5.4), (6.7, 6.0), side("sampler", "left")], "dp, dn", 0, (0.05, 0.1))
-    arrow(axis, [(6.7, 5.4), (6.7, 4.7), (5.9, 4.7), side("c2c", "top")])
+    arrow(axis, [side("ctle", "right"), side("ctle2", "left")])
+    arrow(axis, [side("ctle2", "right"), (6.75, 5.4), (6.75, 6.0), side("sampler", "left")], "dp, dn", 1,
+          (-0.45, 0.5))
+    arrow(axis, [(6.75, 5.4), (6.75, 4.6), (5.9, 4.6), side("c2c", "top")])
     arrow(axis, [side("sampler", "right"), side("demux", "left")])
     arrow(axis, [side("demux", "right"), (12.9, 6.0), (12.9, 5.2)], "qa, qb", 0, (0.15, 0.08))
 
@@ -108,8 +111,12 @@ def draw(path):
     # Draw the bias and the code
     arrow(axis, [(0.2, 2.6), side("ibias", "left")], "iref 320 µA", 0, (0.0, 0.1))
     arrow(axis, [side("ibias", "right"), side("idac", "left")])
-    arrow(axis, [side("ibias", "top"), (4.45, 4.8), (5.6, 4.8), (5.6, 5.0)])
-    axis.text(4.52, 3.9, "CTLE tail", fontsize=7)
+    arrow(axis, [side("ibias", "top"), (4.45, 4.8), (5.3, 4.8), (5.3, 5.0)])
+    axis.text(4.52, 3.9, "CTLE tails", fontsize=7)
+
+    # Draw the boost code to both CTLE stages
+    arrow(axis, [(12.6, 4.9), (6.45, 4.9), (6.45, 5.0)], "boost[1:0]", 0, (-1.0, 0.05))
+    arrow(axis, [(6.45, 4.9), (5.65, 4.9), (5.65, 5.0)])
     line(axis, [side("idac", "right"), (10.1, 2.6)])
     axis.text(6.5, 2.68, "vbn, vbp", fontsize=7)
     arrow(axis, [(5.9, 3.0), side("c2c", "bottom")])
