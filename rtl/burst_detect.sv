@@ -65,26 +65,22 @@ module burst_detect (
   assign aligned = span[{1'b0, position} +: 16];
   assign candidate = span[{1'b0, start} +: 16];
 
+  // Count each run as the position of its first differing bit, a priority encoder, because
+  // a chain of 15 increments made the run length the slowest path of the word clock.
   function automatic logic [4:0] leading_run(input logic [15:0] bits);
     logic [4:0] count;
-    logic       same;
-    count = 5'd1;
-    same = 1'b1;
-    for (int i = 1; i < 16; i++) begin
-      same = same && (bits[i] == bits[0]);
-      count = count + 5'(same);
+    count = 5'd16;
+    for (int i = 15; i >= 1; i--) begin
+      if (bits[i] != bits[0]) count = 5'(i);
     end
     return count;
   endfunction
 
   function automatic logic [4:0] trailing_run(input logic [15:0] bits);
     logic [4:0] count;
-    logic       same;
-    count = 5'd1;
-    same = 1'b1;
-    for (int i = 14; i >= 0; i--) begin
-      same = same && (bits[i] == bits[15]);
-      count = count + 5'(same);
+    count = 5'd16;
+    for (int i = 0; i <= 14; i++) begin
+      if (bits[i] != bits[15]) count = 5'(15 - i);
     end
     return count;
   endfunction
