@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). The second keeps the faults found in the first transistor lane (L1 to L6) and in the changed frequency acquisition (R1 to R4). The third keeps the faults found in the complete design (V1 to V7) and in the plan for the long host channel and the trained sampling phase (P1 to P4). Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
+The first table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). The second keeps the faults found in the first transistor lane (L1 to L6) and in the changed frequency acquisition (R1 to R4). The third keeps the faults found in the complete design (V1 to V7) and in the plan for the long host channel and the trained sampling phase (P1 to P4), and the faults found while the long host channel and the two-stage CTLE were built (H1 to H6). Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
 
 Findings
 --------
@@ -204,10 +204,40 @@ Complete design, long host channel and trained phase
    * - P3
      - The timing budget of the long host channel did not add up.
      - Leaves the long-channel centring row without a budget
-     - One row for half the peak-to-peak spread of the sampling edges, ``ck90`` at 0.01 UI, a margin, and a long-channel CTLE designed for at most 0.12 UI of sampling-edge spread (not built yet).
-     - Pending row ``long_centring`` and the other ``long_*`` rows.
+     - One row for half the peak-to-peak spread of the sampling edges, ``ck90`` at 0.01 UI, a margin, and a long-channel CTLE designed for at most 0.12 UI of sampling-edge spread. The two-stage CTLE (``doc/ctle.md``) at boost code 3 gives a crossing spread at the CTLE output of 0.052 to 0.060 UI over the long channel, below the single stage's 0.072 to 0.083 UI over the 8 dB channel (``make ctle-codes``, schematic).
+     - The ``lane`` and ``long_lane`` benches print ``sampling_edge_spread_ui`` (half the peak-to-peak distance of the judged sampling edges from their mean) at every corner: 0.027, 0.021 and 0.034 UI at tt, ss and ff over the long channel in the CI run of b500243, that is 0.042 to 0.067 UI peak to peak against 0.12. The long-channel rows are met at every corner (README, Results).
    * - P4
      - The lane's CPU target counted the replica's saving but not what the edge path and the second CTLE stage add, nor the transient's own cost.
      - Costs the CI aim on a small host
      - The replica keeps only the clock-pin gates (V4), and the transient, the block measurements and the mismatch bench were made cheaper before the new parts are added.
      - CPU of every bench and of the whole sign-off, printed by CI, and the README's CPU table.
+   * - H1
+     - The clock-path run, the pulse runs and the lane's tail stopped a fixed time after the last bit left the driver, which the 8 dB channel's 0.72 ns flight time fits. Over the long channel (1.43 ns) the last crossings had not reached the CTLE output, and the long lane stopped in its block measurements.
+     - Stops the long lane
+     - Every run through a channel waits for that channel's flight time beyond the 8 dB channel's (0.70 ns for the long channel). The 8 dB channel's decks are unchanged (``doc/failures/long-lane-stand-in-clock-path.md``).
+     - The ``long_lane`` bench at every corner.
+   * - H2
+     - Behind two CTLE stages (DC gain -3.0 to -4.6 dB) and the long channel's DC loss, the cml2cmos offset ramp spanned only -17 to +16 mV at ff, and seeds near -10.7 mV never tripped.
+     - Stops the model's timing margin over the long channel
+     - The steering is twice as wide over the same ramp time (``doc/failures/c2c-offset-ramp-two-stages.md``).
+     - The ``model`` and ``long_lane`` benches at ff, 16 seeds.
+   * - H3
+     - Stage 2's shelf at boost code 3 settles with a time constant of about 0.74 ns at ss, so the 2 ns CTLE impulse of the AMI views and the lanes' AMI comparison failed its tail check at 5.2%.
+     - Stops the AMI views and the long lane's AMI row
+     - A 4.5 ns impulse with a ridge of 1e-5 (``doc/failures/ami-impulse-window-boost-code-3.md``).
+     - ``make ami-views`` at every corner and code, and ``ami_eye_agreement_pct`` of the ``lane`` and ``long_lane`` benches.
+   * - H4
+     - With two stages the planted fault that drops stage 1's zero (280 fF typed as 28 fF) leaves the boost at the 8 dB code at 5.84 dB at ss, above the 5 dB of ``ctle_boost``, so that row no longer catches it.
+     - A planted fault that no longer fails
+     - The fault is now held to ``long_ctle_boost``, where it gives 7.00 dB against 12. The boost-path fault (stage 2's 2.2 GHz capacitor placed across the middle nodes) gives 10.14 dB there.
+     - Both CTLE faults in CI.
+   * - H5
+     - The boost code moves the gain at 4 GHz by little (12.65 dB at code 0 and 12.75 dB at code 3 at ss), because it works below 1 GHz, and codes 0 and 3 set both bits alike. A slip in the code's wiring, such as the two bits crossed between the stages, therefore moves no ``ctle`` row and no lane in CI, which run at codes 0 and 3 only.
+     - A code slip would reach a line card on a trace between the two channels
+     - None in the circuit. The register's read-back and reset value are checked by the logic bench, and the lanes over the trace scaled to 10 and 13 dB (codes 2 and 3) are recorded by ``make lane-losses``.
+     - The ``logic`` bench's ``registers`` case and ``make lane-losses``.
+   * - H6
+     - Over the 8 dB channel at ff the two stages leave the sampling edges spread 0.078 UI about their mean (half the peak-to-peak distance) and the worst edge 0.093 UI from the eye centre, against the 0.055 UI of the budget's spread row and the 0.1 UI of the centring row.
+     - Thin centring margin at ff until the phase is trained
+     - None yet. The row is met. The trained phase removes the mean error but not the spread, so the budget's spread row at ff needs a CTLE or clock-path change.
+     - Pending row ``edge_spread_8db_ff``, and the ``lane`` bench at ff.

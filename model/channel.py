@@ -97,6 +97,9 @@ def length_for_loss(loss):
         error = abs(loss_db([LOSS_FREQUENCY], length)[0] - loss)
         if best is None or error < best[0]:
             best = (error, length)
+    if best[0] > 0.1:
+        raise ValueError(f"no whole number of sections of the trace loses {loss:g} dB at 4 GHz "
+                         f"(the nearest is {best[0]:.2f} dB off)")
     return best[1]
 
 

@@ -201,3 +201,6 @@ def test_scaled_trace_for_a_loss():
         channel.stages(1.234)
     with pytest.raises(ValueError, match="whole number"):
         channel.stages(-1)
+    for loss in (0.5, 100.0):
+        with pytest.raises(ValueError, match="loses"):
+            channel.length_for_loss(loss)

@@ -1,6 +1,6 @@
 # majolica-lock
 
-majolica-lock is the 8 Gb/s burst-mode receive slice of a PON line terminal. It takes NRZ bursts from the optical module's burst-mode limiting amplifier over a DC-coupled host channel and returns 16-bit words at 500 MHz. Clock recovery is a half-rate muxed-oscillator CDR: every data transition realigns a 4 GHz ring, so the sampling phase follows each burst within a few transitions of its preamble, with no phase-detector loop. A replica of the loaded ring, free-running on the same current-DAC code, is what the frequency loop counts against the 500 MHz reference. The design is a pre-layout schematic on the ASAP7 predictive PDK at 0.7 V ±5% and 0 to 105 °C.
+majolica-lock is the 8 Gb/s burst-mode receive slice of a PON line terminal. It takes NRZ bursts from the optical module's burst-mode limiting amplifier over a DC-coupled host channel and returns 16-bit words at 500 MHz. Clock recovery is a half-rate muxed-oscillator CDR: every data transition realigns a 4 GHz ring, so the sampling phase follows each burst within a few transitions of its preamble, with no phase-detector loop. A replica of the loaded ring, free-running on the same current-DAC code, is what the frequency loop counts against the 500 MHz reference. A two-stage CTLE with a two-bit boost code serves the specification's 8 dB host channel and a long host channel of 16 dB at 4 GHz. The design is a pre-layout schematic on the ASAP7 predictive PDK at 0.7 V ±5% and 0 to 105 °C.
 
 The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Data Recovery Circuit Using a Muxed Oscillator" (doctoral thesis, Yonsei University, 2003; chapter 3), here made half-rate with a three-mode realignment stage.
 
@@ -9,10 +9,10 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
 ```
             bench                 |  receiver
                                   |
- limiting amp ── connector ── trace ──┼── rx_pad ── rx_term ── ctle ──┬─────────────── sampler A (ck0) ── demux A ──┐
- 50 ohm/side     (C step)    RLGC     |                               │                sampler B (ck180) ─ demux B ─┼── qa, qb ──┐
+ limiting amp ── connector ── trace ──┼─ rx_pad/term ─ ctle ── ctle2 ─┬─────────────── sampler A (ck0) ── demux A ──┐
+ 50 ohm/side     (C step)    RLGC     |                ▲ boost[1:0] ▲ │                sampler B (ck180) ─ demux B ─┼── qa, qb ──┐
                                       |                               └─ cml2cmos ── hpsg ── mo ── clkbuf ── ck0/ck180 │            │
- iref 320 uA ─────────────────────────┼── ibias ── ctle tail                ▲ hps, hps_late      └── div8 ── wck ───┴────────────┤
+ iref 320 uA ─────────────────────────┼── ibias ── ctle tails               ▲ hps, hps_late      └── div8 ── wck ───┴────────────┤
                                       |      └── idac ── vbn, vbp ── every starved cell, cml2cmos tail                          │
                                       |             ▲ code[9:0]                                                                 ▼
                                       |             └──────────────────────────────────────────── rx_logic (rtl/, 500 MHz) ── rx_word, burst_valid
@@ -24,7 +24,8 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
 |---|---|---|
 | Pad | `rx_pad` | 200 fF of pad and ESD capacitance a side |
 | Termination | `rx_term` | 2 × 50 Ω to a centre tap decoupled by 2 pF, no DC path |
-| CTLE | `ctle` | Source-degenerated CML stage, SLVT input pair, 300 Ω loads |
+| CTLE stage 1 | `ctle` | Source-degenerated CML stage, SLVT input pair, 300 Ω loads, zero at 0.95 GHz moved to 0.85 GHz by two switched segments |
+| CTLE stage 2 | `ctle2` | The same pair and loads, a 2.2 GHz zero and a switched shelf of up to 4.5 dB with its zero at 570, 290 or 190 MHz (`doc/ctle.md`) |
 | Bias | `ibias` | Mirrors the 320 µA reference into the CTLE tails and the DAC's reference |
 | Current DAC | `idac` | 10-bit exponential DAC: two tap strings in series and two selector trees set the gates of a weak-inversion reference device and output device, about 0.08% of current a code above a base current mirrored from the reference; drives the `vbn` and `vbp` masters |
 | CML to CMOS | `cml2cmos` | Symmetric OTA and inverters, tail slaved to `vbn` so it follows the DAC |
@@ -45,45 +46,74 @@ The replica is a second `mo` and `clkbuf` with its own `div8` where the word div
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 8ab3221, and the CI run of 8d1397e printed every one of them the same (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores), which ended SIGNOFF OPEN with every built row met and only the long host channel's and the doubled-wire lane's rows open, both on `signoff/pending` as not built. The commits after it change documents only. `.ci/run` reruns every bench, prints its own figures and ends with its wall time. The datasheet (`doc/datasheet.md`) gives the same figures with the plots of that run.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit b500243 (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). The CI run of 5f7b7db, whose circuits and benches are the same, printed the same transistor and model figures. The run of b500243 ended SIGNOFF FAIL, because the logic missed setup at the slow corner by 60 ps (`flow_setup`, a regression from +37 ps that the two-bit boost register brought), and that row now stands on `signoff/pending`. Every other row that it left open was already there. The datasheet (`doc/datasheet.md`) gives the same figures with the plots of that run.
+
+The 8 dB host channel runs at boost code 0 and the long host channel at boost code 3, and the lane takes its DAC code from the logic's bring-up on the model in both.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Channel loss at 4 GHz, connector included | 8.00 dB | 8.00 dB | 8.00 dB | 7.9 to 8.1 dB | `channel` bench |
 | Differential return loss, 100 MHz to 4 GHz | 18.1 dB | 15.6 dB | 18.0 dB | at least 10 dB (12 dB stretch) | `input` bench |
-| CTLE boost at 4 GHz over DC | 8.22 dB | 7.30 dB | 7.36 dB | at least 5 dB at ss | `ctle` bench at ss; the same deck at tt and ff outside sign-off after the change to 280 fF (`doc/failures/frontend-ctle-boost-low-passives.md`) |
+| CTLE boost at 4 GHz over DC, both stages, code 0 | 13.19 dB | 12.65 dB | 10.99 dB | at least 5 dB at ss | `ctle` bench at ss; tt and ff from the same deck outside sign-off (`doc/ctle.md`) |
 | DAC code found by the logic on the model | 460 | 416 | 568 | | `lane` bench, bring-up in Icarus |
 | Wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | `lane` bench |
-| Bits compared, at the sampler and again at the demux outputs | 128 | 127 | 127 | at least 120 | `lane` bench |
+| Bits compared, at the sampler and again at the demux outputs | 127 | 127 | 126 | at least 120 | `lane` bench |
 | Wrong bits after the second of each burst | 0 | 0 | 1 | 0 (stretch) | `lane` bench |
-| Eye at the sampler inputs, inner, PRBS bits | 322 mV, 0.940 UI | 374 mV, 0.936 UI | 275 mV, 0.956 UI | 60 mV, 0.6 UI at ss | `lane` bench |
-| Worst sampling edge from its burst's eye centre | 0.034 UI | 0.054 UI | 0.047 UI | at most 0.1 UI | `lane` bench |
-| Sampling margin, transistors | 0.436 UI | 0.414 UI | 0.431 UI | | `lane` bench |
-| Sampling margin, model | 0.446 UI | 0.419 UI | 0.423 UI | | `lane` bench |
-| Model against transistors, eye height | 0.6% | 0.1% | 0.3% | at most 20% | `lane` bench |
-| Model against transistors, sampling margin | 2.3% | 1.2% | 1.7% | at most 20% | `lane` bench |
-| AMI model against transistors, eye height | 0.88% | 3.66% | 0.27% | at most 20% | `lane` bench |
-| Timing margin after 24 identical bits, estimated 1e-12 | 0.237 UI | 0.210 UI | 0.223 UI | at least 0.04 UI | `model` bench |
-| Energy, both rings and every clock buffer | 0.300 pJ/bit | 0.265 pJ/bit | 0.346 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench |
-| Crossing spread at the cml2cmos output | 0.077 UI pp | 0.078 UI pp | 0.065 UI pp | 0.1 UI pp at ss (budget) | `lane` bench |
-| Clock-path delay, crossing to sampling edge, mean and spread | 0.495, 0.088 UI | 0.470, 0.082 UI | 0.514, 0.111 UI | | `lane` bench |
-| Main ring free-running in the gap between bursts | 3.9937 GHz | 3.9959 GHz | 3.9940 GHz | | `lane` bench |
-| Pad-to-word latency, worst | 17.6 UI | 17.7 UI | 17.6 UI | | `lane` bench |
-| IBIS C_comp at 4 GHz, each pad, and differential termination | 208.2 fF, 100 Ω | 238.1 fF, 115 Ω | 177.7 fF, 85 Ω | | `make ibis` (`doc/ibis.md`) |
-| Main ring's worst error from 4 GHz at the code found, 16 seeds | 0.030% | 0.043% | 0.040% | at most 0.4% | `ring_mismatch` bench |
-| The same seed run on until its own period settles | 0.036% | 0.036% | 0.079% | | `ring_mismatch` bench |
-| Main ring against replica at one code, sigma and worst of 16 seeds | 2.48%, 6.47% | 1.71%, 4.29% | 3.17%, 8.12% | | `ring_mismatch` bench |
+| Eye at the sampler inputs, inner, PRBS bits | 244 mV, 0.940 UI | 282 mV, 0.928 UI | 203 mV, 0.964 UI | 60 mV, 0.6 UI at ss | `lane` bench |
+| Worst sampling edge from its burst's eye centre | 0.032 UI | 0.066 UI | 0.093 UI | at most 0.1 UI | `lane` bench |
+| Sampling-edge spread, half the peak-to-peak distance of the judged edges, worst burst | 0.027 UI | 0.028 UI | 0.078 UI | 0.055 UI (budget) | `lane` bench |
+| Sampling margin, transistors and model | 0.438, 0.445 UI | 0.398, 0.420 UI | 0.389, 0.429 UI | | `lane` bench |
+| Model against transistors, eye height and sampling margin | 3.6%, 1.7% | 1.1%, 5.5% | 4.8%, 10.5% | at most 20% each | `lane` bench |
+| AMI model against transistors, eye height | 0.16% | 5.65% | 0.94% | at most 20% | `lane` bench |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.249 UI | 0.217 UI | 0.248 UI | at least 0.04 UI | `model` bench |
+| Energy, both rings, both CTLE stages and every clock buffer | 0.409 pJ/bit | 0.365 pJ/bit | 0.466 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench |
+| Crossing spread at the cml2cmos output | 0.075 UI pp | 0.089 UI pp | 0.047 UI pp | | `lane` bench |
+| Clock-path delay, crossing to sampling edge, mean and spread | 0.490, 0.084 UI | 0.464, 0.098 UI | 0.512, 0.136 UI | | `lane` bench |
+| Main ring free-running in the gap between bursts | 3.9915 GHz | 3.9952 GHz | 3.9923 GHz | | `lane` bench |
+| Pad-to-word latency, worst | 17.5 UI | 17.6 UI | 17.4 UI | | `lane` bench |
+| IBIS C_comp at 4 GHz, each pad, and differential termination | 208.2 fF, 100 Ω | 238.1 fF, 115 Ω | 177.7 fF, 85 Ω | | `make ibis` with the single CTLE stage (`doc/ibis.md`), not rerun |
+| Main ring's worst error from 4 GHz at the code found, 16 seeds | 0.044% | 0.029% | 0.038% | at most 0.4% | `ring_mismatch` bench |
+| The same seed run on until its own period settles | 0.026% | 0.065% | 0.042% | | `ring_mismatch` bench |
+| Main ring against replica at one code, sigma and worst of 16 seeds | 2.48%, 6.46% | 1.71%, 4.29% | 3.17%, 8.12% | | `ring_mismatch` bench |
 | Largest DAC step over every code and seed, in ring frequency | 0.074% | 0.084% | 0.075% | at most 0.1% (project) | `ring_mismatch` bench, DC sweep |
 | Backward DAC steps over every code and seed | 0 | 0 | 0 | 0 (project) | `ring_mismatch` bench, DC sweep |
 | Codes between the code found and the nearer end, worst seed | 366 | 341 | 249 | at least 64 (project) | `ring_mismatch` bench |
 | Seeds on which the bring-up failed | 0 | 0 | 0 | 0 (project) | `ring_mismatch` bench, RTL in Icarus |
-| Sampler offset, sigma and worst of 16 seeds | 6.2, 9.9 mV | 4.9, 7.9 mV | 7.7, 11.9 mV | 4 mV sigma (design target) | `ring_mismatch` bench |
-| cml2cmos offset, sigma and worst of 16 seeds | 5.1, 10.6 mV | 5.1, 10.7 mV | 5.1, 10.8 mV | 2 mV sigma (design target) | `ring_mismatch` bench |
+| Sampler offset, sigma and worst of 16 seeds | 6.2, 9.9 mV | 4.9, 7.9 mV | 8.0, 12.9 mV | 4 mV sigma (design target) | `ring_mismatch` bench |
+| cml2cmos offset, sigma and worst of 16 seeds | 5.1, 10.6 mV | 5.0, 10.6 mV | 5.1, 10.8 mV | 2 mV sigma (design target) | `ring_mismatch` bench |
 | Logic bench | 22 cases, 0 failures, 2 calibration failures flagged | | | no failure | `logic` bench (model, RTL in Icarus) |
-| Reset test | 0 unknown of 1088 output bits | | | none | `reset` bench (RTL in Icarus) |
-| Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | 0, 0.037 ns, 0.020 ns, 5% | | | none, 0 ns, 0 ns, at least 5% | `flow` bench (routed layout, OpenRCX parasitics, `doc/flow.md`) |
+| Reset test | 0 unknown of 1092 output bits | | | none | `reset` bench (RTL in Icarus) |
+| Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | 0, −0.060 ns (missed), 0.022 ns, 5% | | | none, 0 ns, 0 ns, at least 5% | `flow` bench (routed layout, OpenRCX parasitics, `doc/flow.md`) |
 
-The centring row is met at every corner. Three attempts on the select path cut the clock-path spread but left ff at 0.142 UI with the 220 fF CTLE; with the 280 fF degeneration capacitor the boost matches the channel's 8 dB, and ff is at 0.047 UI. A lane run compares 127 or 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
+### Long host channel
+
+The long host channel is the same trace at twice its length with the same connector. Its rows are the specification's rows for the 8 dB channel with the figures of the `long_lane` bench, which runs the block measurements through the long channel at boost code 3, the logic's bring-up on the model, the whole transistor lane over the long channel, the model and AMI comparisons, and the model's timing margin with the 16 offset seeds.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Channel loss at 4 GHz, connector included | 15.90 dB | 15.90 dB | 15.90 dB | 15.9 to 16.1 dB | `channel` bench (15.905 dB) |
+| CTLE boost at 4 GHz over DC, both stages, code 3 | 13.91 dB | 12.75 dB | 12.65 dB | at least 12 dB at ss | `ctle` bench at ss; tt and ff from the same deck outside sign-off |
+| DAC code found by the logic on the model | 460 | 416 | 568 | | `long_lane` bench |
+| Wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | `long_lane` bench |
+| Bits compared | 128 | 125 | 128 | at least 120 | `long_lane` bench |
+| Eye at the sampler inputs, inner, PRBS bits | 262 mV, 0.944 UI | 280 mV, 0.964 UI | 205 mV, 0.968 UI | 60 mV, 0.6 UI at ss | `long_lane` bench |
+| Worst sampling edge from its burst's eye centre | 0.037 UI | 0.038 UI | 0.063 UI | at most 0.1 UI | `long_lane` bench |
+| Sampling-edge spread, half peak to peak, worst burst | 0.027 UI | 0.021 UI | 0.034 UI | 0.06 UI (budget; 0.12 UI peak to peak) | `long_lane` bench |
+| Sampling margin, transistors and model | 0.437, 0.451 UI | 0.444, 0.416 UI | 0.421, 0.424 UI | | `long_lane` bench |
+| Model against transistors, eye height and sampling margin | 0.2%, 3.3% | 1.8%, 6.1% | 0.3%, 0.8% | at most 20% each | `long_lane` bench |
+| AMI model against transistors, eye height | 2.47% | 4.57% | 1.42% | at most 20% (project) | `long_lane` bench |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.223 UI | 0.204 UI | 0.190 UI | at least 0.04 UI | `long_lane` bench (model, 16 seeds) |
+| Energy | 0.411 pJ/bit | 0.368 pJ/bit | 0.468 pJ/bit | at most 1.6 pJ/bit at tt | `long_lane` bench |
+| Crossing spread at the cml2cmos output | 0.066 UI pp | 0.041 UI pp | 0.041 UI pp | | `long_lane` bench |
+| Clock-path delay, mean and spread | 0.508, 0.070 UI | 0.483, 0.041 UI | 0.531, 0.085 UI | | `long_lane` bench |
+
+Over the long channel every row is met at every corner, and the sampling edges spread 0.042 to 0.067 UI peak to peak, within the 0.12 UI that the timing budget allows the long channel's CTLE (design review, P3). The crossing spread is smaller than over the 8 dB channel, because the boost code's low shelf cancels the skin-effect tail that the longer trace adds. The eye at ss over the long channel is below.
+
+![Eye at the sampler inputs over the long host channel at ss](doc/plots/eye_long_ss.png)
+
+The code between the two channels comes from the datasheet's table (Host channels and boost code), and `make lane-losses` ran the lane at tt over the trace scaled to 10 dB (code 2) and to 13 dB (code 3): no wrong bit, and the worst sampling edge 0.040 and 0.037 UI from the eye centre.
+
+Over the 8 dB channel every row holds at every corner, but at ff the sampling edges spread 0.078 UI about their mean (0.156 UI peak to peak) and the worst lies 0.093 UI from the eye centre. The single stage left 0.047 UI there. The crossing spread at the cml2cmos output fell from 0.065 to 0.047 UI at ff, but the clock path's spread from crossing to sampling edge rose from 0.111 to 0.136 UI with the lower swing at dp - dn (203 against 275 mV), because stage 2 loses 2.3 dB at DC. `signoff/pending` records it (`edge_spread_8db_ff`), since the timing budget of the trained phase books 0.055 UI for that spread. A lane run compares 125 to 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
 
 The timing margin is a model estimate. It takes the worst of 16 mismatch seeds for the sampler and cml2cmos offsets, 0.4% of ring frequency error in the worse direction and 1 ps rms of random jitter at Q = 7.03 (an estimated error rate of 1e-12), added to the deterministic worst case. No noise source other than that jitter is assumed.
 
@@ -138,20 +168,22 @@ The `ring_mismatch` figures in Frequency over mismatch are from the CI run named
 
 ### Doubled wire loads
 
-On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic; the 0.15 fF lanes are the CI run of 8ab3221 and the 0.30 fF lanes `make lane-doubled-wires` on the same cells, both with the clock-pin replica). The earlier runs with the full dummy replica (the CI run of d1f2186 and the doubled lanes on its cells) found the same codes and the same sampling edges at the printed precision.
+On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic, with the two-stage CTLE at boost code 0; the 0.15 fF lanes are the CI run of b500243 and the 0.30 fF lanes `make lane-doubled-wires` on the same cells).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Code found, 0.15 fF and 0.30 fF | 460, 541 | 416, 546 | 568, 629 |
-| Main ring in the gap at the code found, 0.30 fF | 3.9955 GHz | 3.9973 GHz | 3.9950 GHz |
-| Move of the main ring's frequency at the code found | +0.045% | +0.034% | +0.024% |
-| Wrong bits after the fourth, 0.30 fF | 0 of 127 | 0 of 127 | 0 of 128 |
-| Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.034, 0.082 UI | 0.054, 0.108 UI | 0.047, 0.081 UI |
-| Clock-path delay, 0.15 fF and 0.30 fF | 0.495, 0.441 UI | 0.470, 0.414 UI | 0.514, 0.469 UI |
+| Main ring in the gap at the code found, 0.30 fF | 3.9933 GHz | 3.9966 GHz | 3.9915 GHz |
+| Move of the main ring's frequency at the code found | +0.045% | +0.034% | -0.020% |
+| Wrong bits after the fourth, 0.30 fF | 0 of 126 | 0 of 127 | 0 of 127 |
+| Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.032, 0.082 UI | 0.066, 0.120 UI | 0.093, 0.083 UI |
+| Clock-path delay, 0.15 fF and 0.30 fF | 0.490, 0.437 UI | 0.464, 0.409 UI | 0.512, 0.466 UI |
 
-The lane carries its bits at every corner with the doubled loads, and the logic takes 61 to 130 codes more, well inside the DAC's range. The heavier loads shorten the clock path from the cml2cmos crossing to the sampling edge by about 0.05 UI, so the sampling edge moves early, and at ss it lies 0.108 UI from the eye centre, beyond the 0.1 UI that the centring row allows at 0.15 fF. The cause is the clock buffer, whose nets keep 0.15 fF: the higher code speeds it up by about 0.04 UI. A trial with its second stage at 84 fins in place of 96 held the centring to 0.031 and 0.083 UI at ss with the two loads, but left ff at 0.086 UI with the standard load, so it is not in the cells yet (`doc/failures/centring-doubled-wires.md`); `signoff/pending` lists it.
+The lane carries its bits at every corner with the doubled loads, and the logic takes 61 to 130 codes more, well inside the DAC's range. The heavier loads shorten the clock path from the cml2cmos crossing to the sampling edge by about 0.05 UI, so the sampling edge moves early, and at ss it lies 0.120 UI from the eye centre (0.108 UI with the single CTLE stage), beyond the 0.1 UI that the centring row allows at 0.15 fF. The cause is the clock buffer, whose nets keep 0.15 fF: the higher code speeds it up by about 0.04 UI. A trial with its second stage at 84 fins in place of 96, made with the single CTLE stage, held the centring to 0.031 and 0.083 UI at ss with the two loads, but left ff at 0.086 UI with the standard load, so it is not in the cells (`doc/failures/centring-doubled-wires.md`); `signoff/pending` lists it.
 
 ### Other corners and sweeps
+
+The crossed corners, the common-mode sweep, the phase-step sweep and the IBIS runs below were made with the single CTLE stage that came before the two-stage CTLE, and have not been rerun with it. The CTLE's input stage is that single stage with two small switched segments added, so the input's return loss and capacitance are those of the single stage within 0.02 dB (`doc/ctle.md`), but the boost, the eye and the clock path are not.
 
 The crossed corners (slow transistors cold, fast transistors hot at the low supply, and the passives at +15% with fast and −15% with slow transistors) are run by `make crossed-corners` (`doc/crossed_corners.md`, schematic, outside CI). With the cells as they stand every block holds its rows at all four: CTLE boost at least 5.28 dB, return loss at least 15.46 dB, 4 GHz at least 303 codes from either end of the DAC with its largest step near there 0.047% to 0.096%, every realignment and start-up row met. What failed on the way: the CTLE's boost at slow transistors with low passives (4.42 dB, mended by the 280 fF degeneration capacitor, `doc/failures/frontend-ctle-boost-low-passives.md`), the earlier binary DAC's step near 4 GHz at every crossing (0.100% to 0.115%, replaced), and two bench faults (operating points that failed from scratch at single codes, and a burst window that ended between the two clocks' crossings), mended in `benches/ring_sweep.py`, `benches/realign.py` and `sim/spice.py`. The page's tt, ss and ff columns were rerun on the present cells too, and every row holds there (4 GHz at codes 398, 337 and 554 from the ring sweep, largest DAC step near it 0.074%, 0.061% and 0.072%).
 
@@ -159,20 +191,21 @@ The crossed corners (slow transistors cold, fast transistors hot at the low supp
 
 ### CPU time
 
-Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of e2075ce, the design before this work, with the clean-clone CI run of 8d1397e. Both ran every bench sharing the 8 cores of this machine, and nothing else ran beside the run of 8d1397e. Figures of the e2075ce run without a corner were recorded for the bench as a whole.
+Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of e2075ce, the design before the cost work, the clean-clone CI run of 8d1397e, the last with one CTLE stage, and the clean-clone CI run of b500243 with the two-stage CTLE and the long host channel. Every run shared the 8 cores of this machine among its benches. The run of b500243 has three more lanes, so its load was higher (15 to 25 against about 9), and every figure in it is inflated by that load.
 
-| Bench | e2075ce | 8d1397e, tt | 8d1397e, ss | 8d1397e, ff | Aim | What runs now |
-|---|---|---|---|---|---|---|
-| `lane` | 35.3, 34.2, 36.6 min | 16.2 min | 15.9 min | 16.8 min | 13 min a corner | block measurements without the offset seeds, the logic's bring-up, the 22.56 ns transient with KLU (9.7, 9.7 and 10.2 min), the AMI model |
-| `model` | about 15 min a corner | 7.7 min | 7.4 min | 7.8 min | 4 min a corner for the block measurements | block measurements with 16 offset seeds (clock path 2.4 to 2.5 min, replica ring runs, pulse, offsets), the model |
-| `ring_mismatch` | about 95 min a corner | 24.7 min | 24.1 min | 27.8 min | 1.75 min a seed, 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, the worst seed run on until it settles, and the offsets over the seeds (1.13, 1.11 and 1.27 min a seed) |
-| `flow` | 99 min, once | 51.2 min, once | | | 20 min | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners (1610 s wall), detailed routing 34.6 min of it |
-| `logic`, `reset`, `channel`, `input`, `ctle` | about 5 min | 2.8 min in all | | | | |
-| Planted faults | about 120 min | 51.8 min in all | | | 25 min | the cml2cmos fault reruns the `model` bench at every corner (6.0, 5.9 and 6.1 min), the layout fault the `flow` bench up to its first detailed-route pass (31.8 min), the logic fault the `logic` bench (2.0 min), the CTLE fault the `ctle` deck |
-| Whole sign-off | 667 min | 255.0 min | | | 200 min | |
-| Wall time of `.ci/run` | 5733 s (spec 4246 s, faults 1366 s) | 2334 s (spec 1618 s, faults 664 s) | | | 35 min | |
+| Bench | e2075ce | 8d1397e, tt, ss, ff | b500243, tt, ss, ff | Aim | What runs now |
+|---|---|---|---|---|---|
+| `lane` | 35.3, 34.2, 36.6 min | 16.2, 15.9, 16.8 min | 20.3, 20.2, 21.4 min | 13 min a corner | block measurements without the offset seeds, the logic's bring-up, the 22.56 ns transient with KLU (12.4, 12.2 and 13.3 min), the AMI model |
+| `long_lane` | | | 25.1, 24.7, 25.6 min | 15 min a corner | the same through the long channel with the 16 offset seeds for the timing margin, a 23.27 ns transient (13.4, 13.5 and 14.0 min) |
+| `model` | about 15 min a corner | 7.7, 7.4, 7.8 min | 8.2, 7.9, 8.4 min | 4 min a corner for the block measurements | block measurements with 16 offset seeds, the model |
+| `ring_mismatch` | about 95 min a corner | 24.7, 24.1, 27.8 min | 31.2, 34.5, 35.0 min | 1.75 min a seed, 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, and the offsets over the seeds (1.49, 1.66 and 1.72 min a seed) |
+| `flow` | 99 min, once | 51.2 min, once | 72.7 min, once | 20 min | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners (2651 s wall) |
+| `logic`, `reset`, `channel`, `input`, `ctle` | about 5 min | 2.8 min in all | 2.5 min in all | | |
+| Planted faults | about 120 min | 51.8 min in all | not summed here: the run was still in its faults when this table was written | 25 min | the cml2cmos fault reruns the `model` bench at every corner, the layout fault the `flow` bench up to its first detailed-route pass, the logic fault the `logic` bench, the two CTLE faults the `ctle` deck |
+| Whole sign-off | 667 min | 255.0 min | 338 min for the benches alone, faults not summed | 200 min | |
+| Wall time of `.ci/run` | 5733 s (spec 4246 s, faults 1366 s) | 2334 s (spec 1618 s, faults 664 s) | spec part 2693 s | 35 min | |
 
-The sign-off costs under two fifths of what it did and CI takes 39 minutes instead of 96, but neither meets its aim, and `signoff/pending` holds each bench that misses its own with the attempts made. What was done, bench by bench:
+With one CTLE stage the sign-off cost under two fifths of what it did and CI took 39 minutes instead of 96, but neither met its aim, and `signoff/pending` holds each bench that misses its own with the attempts made. The long host channel adds three lanes of about 25 CPU minutes each under CI's load, against the 15 aimed at, and no saving elsewhere has paid for them yet. What was done, bench by bench, before the long host channel:
 
 - The replica carries the main ring's clock-pin loads only (250 transistors in place of 998, so the lane has 1406). That cut every lane, block and mismatch ring run by about a quarter to a third.
 - The lane's tail after the last bit is 3.5 ns (a word and 1.5 ns) in place of 4.5 ns, which prints every figure the same (`doc/lane_cpu.md`). The transient still takes 2 ps steps, because a larger step read the ring slow (`doc/failures/lane-gear-order-3.md`), and 90% of its time is device evaluation, so what is left scales with the transistor count.
@@ -195,7 +228,10 @@ On a fresh machine, `make test` and `make lane` set the project up before they r
 | `make setup` | Installs the tools and Python packages that are missing, and is run first by `make test`, `make lane`, `make model`, `make logic`, `make reset`, `make bringup` and `make ring-curve` |
 | `make test` | Builds the AMI model and the generated files, checks them, and runs the unit tests |
 | `make lane` | Builds the AMI model when it is missing, measures the blocks, brings the logic up on the model's ring curve, and runs the whole transistor lane at that code at typical (`CORNER=ss` or `ff` for the others), writing `doc/plots/eye_tt.png` |
-| `make model` | Measures the blocks and runs the link model at one corner |
+| `make long-lane` | The same over the long host channel at its boost code (`CORNER=` as for `make lane`), writing `doc/plots/eye_long_tt.png` |
+| `make lane-losses` | Runs the lane at tt over the trace scaled to 10 dB and to 13 dB at 4 GHz (`LOSSES=` for others), each at the datasheet's boost code |
+| `make ctle-codes` | Sweeps every boost code over the trace scaled to 8 to 16 dB at tt, checks the chosen codes at ss and ff, and writes `doc/ctle_codes.md` |
+| `make model` | Measures the blocks and runs the link model at one corner over the 8 dB channel (`benches/model.py --channel long` runs it over the long one) |
 | `make logic` | Runs the logic bench and writes `doc/plots/training_trace.png` |
 | `make reset` | Runs the reset test of the logic |
 | `make bringup` | Brings the logic up on the typical ring curve of `tests/cases/ring_curve_tt.toml` |
@@ -203,6 +239,8 @@ On a fresh machine, `make test` and `make lane` set the project up before they r
 | `make ami` | Builds the AMI model `views/majolica_lock_rx_x86_64.so` with g++ |
 | `make ami-views` | Reruns the CTLE impulse and clock-path runs at tt, ss and ff and writes `views/majolica_lock_rx_ctle.hpp` and `views/majolica_lock_rx.ami` |
 | `make ibis` | Reruns the pad, termination and CTLE input sweeps at tt, ss and ff and writes `views/majolica_lock_rx.ibs` |
+
+The boost code of the CTLE comes from the datasheet's table for the channel, code 0 for the 8 dB channel and code 3 for the long one.
 
 CI (`.ci/run`) runs `make test` and then `signoff run -j N signoff/lane.toml` with N twice the machine's cores, so that the flow, the longest run and the last in the limits' order, starts with the first benches. `signoff` is the project's sign-off tool, and the project needs it: only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, which CI prints. After the sign-off CI prints the CPU minutes of every bench run at every corner, faults included, from the `cpu_minutes` line that each run prints (`sim/cpu_table.py`), then the whole sign-off's CPU minutes and its wall time.
 
@@ -224,7 +262,7 @@ The link model in `model/link.py` is a peak-distortion analysis. It reads the pu
 
 ## Channel and stimulus
 
-The channel is the project's own model, a coupled differential RLGC ladder of a 724 ps host trace with skin-effect and dielectric-loss branches and the module connector as a capacitive step. `model/channel.py` holds its values once, computes its S-parameters and writes `benches/channel.spice`. No compliance with a standard is claimed.
+The channel is the project's own model, a coupled differential RLGC ladder of a 724 ps host trace with skin-effect and dielectric-loss branches and the module connector as a capacitive step, 8.00 dB at 4 GHz. The long host channel is the same connector and the same trace section repeated twice as often, 15.905 dB at 4 GHz with a flight time of 1428 ps. `model/channel.py` holds the values once, computes the S-parameters and writes both subcircuits to `benches/channel.spice`, and it can write the trace scaled to any whole number of sections for the losses between. The unit tests check both channels' pulse responses in ngspice against an inverse FFT of their S21 from an ac run. No compliance with a standard is claimed.
 
 ![Channel loss](doc/plots/channel_loss.png)
 

@@ -51,9 +51,9 @@ At code 0 the boost is larger than the single stage's (7.30 dB at ss) because st
 
 ### Burst transients
 
-`benches/ctle_codes.py` runs the driver, the channel, the pad, the termination and the CTLE in the lane's loads (two samplers with their clocks held low, the cml2cmos and two generator input cells) with the lane's two bursts of preamble and PRBS7. It measures the worst inner eye of the PRBS bits at dp - dn and the crossing spread (peak to peak of the zero crossings against the bit grid) at dp - dn and at the cml2cmos outputs d - db. The reference is the same run with the single stage of the previous design in place of both stages, over the 8 dB channel (run folder `base`, schematic, 4.9 CPU minutes for the three corners).
+`benches/ctle_codes.py` runs the driver, the channel, the pad, the termination and the CTLE in the lane's loads (two samplers with their clocks held low, the cml2cmos and two generator input cells) with the lane's two bursts of preamble and PRBS7. It measures the worst inner eye of the PRBS bits at dp - dn and the crossing spread (peak to peak of the zero crossings against the bit grid) at dp - dn and at the cml2cmos outputs d - db. The reference is the same run with the single stage of the previous design in place of both stages, over the 8 dB channel (schematic, 4.9 CPU minutes for the three corners, run before the single stage was replaced).
 
-The two-stage figures come from the code sweep's run (folder `codes`, schematic, 108.3 CPU minutes for the whole sweep), at code 0 over the 8 dB trace and code 3 over the 16 dB trace.
+The two-stage figures come from the code sweep's run (`make ctle-codes`, schematic, 108.3 CPU minutes for the whole sweep), at code 0 over the 8 dB trace and code 3 over the 16 dB trace.
 
 | Channel and front end | Corner | Spread at dp - dn (UI) | Spread at d - db (UI) | Eye height (mV) | Eye width (UI) |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The two-stage figures come from the code sweep's run (folder `codes`, schematic,
 | 16 dB, two stages, code 3 | ss | 0.052 | 0.053 | 279 | 0.964 |
 | 16 dB, two stages, code 3 | ff | 0.046 | 0.046 | 204 | 0.964 |
 
-Over the 16 dB trace the crossing spread at code 3 is below the single stage's over the 8 dB trace at every corner, and the eye is far above 60 mV and 0.6 UI at ss. Over the 8 dB trace at code 0 the spread matches the reference at tt and is smaller at ff, but at ss it is 0.014 UI larger. The 2.2 GHz zero of stage 2 raises the code-0 boost at ss from 7.3 dB to 12.7 dB, which over-equalizes the 8 dB trace at the slow corner. The eye is lower than the reference by 83 to 95 mV, because stage 2's DC gain is -2.3 dB. The lane runs (centring and sampling-edge spread at every corner) have not been made with the two stages yet.
+Over the 16 dB trace the crossing spread at code 3 is below the single stage's over the 8 dB trace at every corner, and the eye is far above 60 mV and 0.6 UI at ss. Over the 8 dB trace at code 0 the spread matches the reference at tt and is smaller at ff, but at ss it is 0.014 UI larger. The 2.2 GHz zero of stage 2 raises the code-0 boost at ss from 7.3 dB to 12.7 dB, which over-equalizes the 8 dB trace at the slow corner. The eye is lower than the reference by 83 to 95 mV, because stage 2's DC gain is -2.3 dB. The lanes at every corner over both channels, with the centring and the sampling-edge spread, are in the README's Results.
 
 The input testbench's return loss with both stages in place was run outside sign-off from a copy of its deck with the new ports, at code 0 and code 3: 15.55 dB at ss, 18.12 dB at tt and 18.01 dB at ff, within 0.02 dB between the codes.
 

@@ -1,8 +1,8 @@
 # majolica-lock datasheet
 
-majolica-lock is an 8 Gb/s burst-mode receive slice for the upstream port of a PON line terminal. It takes NRZ bursts from the optical module's burst-mode limiting amplifier over a DC-coupled host channel and delivers 16-bit words at 500 MHz with a burst-valid flag. Clock recovery is a half-rate muxed-oscillator CDR. Every data transition realigns a 4 GHz ring, so the sampling phase follows each burst within a few transitions of its preamble and the receiver has no phase-detector loop. A replica of the loaded ring, trained by a frequency loop in the logic, holds the ring's frequency between bursts.
+majolica-lock is an 8 Gb/s burst-mode receive slice for the upstream port of a PON line terminal. It takes NRZ bursts from the optical module's burst-mode limiting amplifier over a DC-coupled host channel and delivers 16-bit words at 500 MHz with a burst-valid flag. Clock recovery is a half-rate muxed-oscillator CDR. Every data transition realigns a 4 GHz ring, so the sampling phase follows each burst within a few transitions of its preamble and the receiver has no phase-detector loop. A replica of the loaded ring, trained by a frequency loop in the logic, holds the ring's frequency between bursts. A two-stage CTLE with a two-bit boost code serves host channels from the specification's 8 dB to a long host channel of 16 dB at 4 GHz.
 
-The design is a pre-layout schematic on the ASAP7 predictive PDK. Unless a table or caption names another run, every figure here comes from the CI run of commit 8ab3221 (`.ci/run` on a clean clone, that is `make test` and then `signoff run -j 16 signoff/lane.toml`, with every bench sharing the machine's 8 cores). That run ended with the verdict `SIGNOFF OPEN lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and every row that it left open is listed in `signoff/pending` and under Open items below. Transistor figures come from the schematic in ngspice 45 with 0.15 fF of wire load on every local net. Model figures come from the peak-distortion model, which takes its parameters from transistor block benches at the same corner. No analog figure comes from an extracted layout, because no analog block is drawn on this PDK. Only the logic's flow rows come from a routed layout.
+The design is a pre-layout schematic on the ASAP7 predictive PDK. Unless a table or caption names another run, every figure here comes from the CI run of commit b500243 (`.ci/run` on a clean clone, that is `make test` and then `signoff run -j 16 signoff/lane.toml`, with every bench sharing the machine's 8 cores). That run ended SIGNOFF FAIL, because the logic's setup slack at the slow corner (`flow_setup`) was missed and was not yet on `signoff/pending`. It is listed there and under Open items below now, with every other row that the run left open. Transistor figures come from the schematic in ngspice 45 with 0.15 fF of wire load on every local net. Model figures come from the peak-distortion model, which takes its parameters from transistor block benches at the same corner. No analog figure comes from an extracted layout, because no analog block is drawn on this PDK. Only the logic's flow rows come from a routed layout.
 
 ## Block diagram
 
@@ -10,7 +10,7 @@ The design is a pre-layout schematic on the ASAP7 predictive PDK. Unless a table
 
 The diagram is drawn by `doc/plots/block_diagram.py`, which writes `doc/plots/block_diagram.png`.
 
-The pad and a centre-tapped 100 Ω termination feed one source-degenerated CML CTLE, which drives two StrongARM samplers directly. A cml2cmos buffer turns the CTLE output into CMOS data for the half-period generator (`hpsg`). The generator passes the data through a chain of ring cells and forms two pulses at each transition, `hps` (taps 1 ⊕ 3) and `hps_late` (taps 3 ⊕ 5), each half a UI wide. In the muxed oscillator (`mo`) a realignment stage holds its output while `hps` is high and then takes the value that the next ring edge would bring, so the ring's next edge lands a fixed time after each transition whether the ring was early or late. Between transitions the ring free-runs at 4 GHz. The clock buffer takes ph0 and ph4 to `ck0` and `ck180`, which clock sampler A and sampler B. Both 1:8 demuxes shift on `ck0`, and the word divider (`div8`) divides the ring clock by eight into `wck`.
+The pad and a centre-tapped 100 Ω termination feed two source-degenerated CML CTLE stages in series, and the second stage drives two StrongARM samplers directly. Stage 1 (`ctle`) has its zero at 0.95 GHz for the loss at 4 GHz. Stage 2 (`ctle2`) adds a zero near 2.2 GHz and a shelf of up to 4.5 dB whose zero the boost code places at 570, 290 or 190 MHz, against the skin-effect tail that moves the crossings after long runs. The code switches capacitor segments to ground, so it leaves the DC gain and the bias alone (`doc/ctle.md`). A cml2cmos buffer turns the CTLE output into CMOS data for the half-period generator (`hpsg`). The generator passes the data through a chain of ring cells and forms two pulses at each transition, `hps` (taps 1 ⊕ 3) and `hps_late` (taps 3 ⊕ 5), each half a UI wide. In the muxed oscillator (`mo`) a realignment stage holds its output while `hps` is high and then takes the value that the next ring edge would bring, so the ring's next edge lands a fixed time after each transition whether the ring was early or late. Between transitions the ring free-runs at 4 GHz. The clock buffer takes ph0 and ph4 to `ck0` and `ck180`, which clock sampler A and sampler B. Both 1:8 demuxes shift on `ck0`, and the word divider (`div8`) divides the ring clock by eight into `wck`.
 
 Every cell between the data crossing and the sampling edge is current-starved on `vbn` and `vbp`, so its delay is a fixed fraction of the UI at every corner. A 10-bit exponential current DAC (`idac`) sets those lines. It carries a base current mirrored from the 320 µA reference, and each code raises the current by about the same factor. The replica is a second ring and clock buffer with its own divider, and it carries only the main ring's clock-pin loads. Copies of the generator's four output stages (`hpsg_drivers`) hold its select inputs low as an idle line does. Its `ck0`, `ck180` and divided clock drive copies of the five clocked devices of each sampler (`sampler_clock`) and the two clock inverters of each demux (`demux_clock`), with nothing behind them. The copies are transistors of the same type and fins, so the replica tracks the main ring over supply and temperature. The replica has 250 transistors and the whole lane 1406. It free-runs on the same code, and the logic counts its divided clock against the 500 MHz reference.
 
@@ -47,6 +47,7 @@ The figures are judged at three corners. On this PDK at the low supply, hot is t
 | `rst` | in | Ring reset, active high. Holds both rings stopped |
 | `rstb` | in | Divider reset, active low |
 | `code0` to `code9` | in | DAC code from the logic, `code0` is the LSB |
+| `boost0`, `boost1` | in | CTLE boost code from the logic, the same code on both stages, `boost0` is the LSB |
 | `qa0` to `qa7` | out | Word of demux A (sampler on `ck0`) |
 | `qb0` to `qb7` | out | Word of demux B (sampler on `ck180`) |
 | `wck` | out | Word clock, main ring / 8. The word changes just after its rising edge |
@@ -68,6 +69,7 @@ The logic (`rx_logic` in `rtl/`) is synthesisable SystemVerilog at 500 MHz. It r
 | `qb` | in | 8 | Demux B word, `qb[0]` oldest |
 | `rep_div` | in | 1 | Replica ring / 8 from the lane |
 | `code` | out | 10 | DAC code |
+| `boost` | out | 2 | CTLE boost code, from the `boost` register |
 | `ring_rst` | out | 1 | High holds both rings and their dividers in reset |
 | `bias_en` | out | 1 | Bias enable, asserted first in the bring-up sequence |
 | `reg_addr` | in | 5 | Register address |
@@ -80,7 +82,7 @@ The logic (`rx_logic` in `rtl/`) is synthesisable SystemVerilog at 500 MHz. It r
 | `cal_fail` | out | 1 | Bring-up failed |
 | `cal_done` | out | 1 | Bring-up finished and the loop is tracking |
 
-You connect the lane to the logic by name for `wck`, `qa`, `qb` and `rep_div`. `code[0]` to `code[9]` drive `code0` to `code9`, `ring_rst` drives `rst`, and its inverse drives `rstb`. The lane has no bias-enable pin, so `bias_en` is available to switch the reference current into `iref`. The benches hold that current on throughout. The register port is in the `refclk` domain.
+You connect the lane to the logic by name for `wck`, `qa`, `qb` and `rep_div`. `code[0]` to `code[9]` drive `code0` to `code9`, `boost[0]` and `boost[1]` drive `boost0` and `boost1`, `ring_rst` drives `rst`, and its inverse drives `rstb`. The lane has no bias-enable pin, so `bias_en` is available to switch the reference current into `iref`. The benches hold that current on throughout. The register port is in the `refclk` domain.
 
 ## Register map
 
@@ -100,6 +102,7 @@ Every register is 16 bits wide. Unmapped addresses read 0, and writes to read-on
 | 0x09 | `main_count` | RO | 0 | Main ring count of the last window |
 | 0x0a | `replica_count` | RO | 0 | Replica count of the last window |
 | 0x0b | `windows` | RO | 0 | Windows since reset, saturating |
+| 0x0c | `boost` | RW | 0 | Bits 1:0, the CTLE boost code for the host channel (see Host channels and boost code) |
 | 0x10 | `burst_errors` | RO | 0 | PRBS errors in the last completed burst, saturating |
 | 0x11 | `error_count` | RO | 0 | PRBS errors since reset, saturating |
 | 0x12 | `burst_count` | RO | 0 | Bursts checked since reset, saturating |
@@ -120,6 +123,32 @@ Every register is 16 bits wide. Unmapped addresses read 0, and writes to read-on
 
 `end_run` crosses into the `wck` domain bit by bit, so you should write it only while no burst arrives.
 
+## Host channels and boost code
+
+You set the boost code for the loss of your host channel at 4 GHz, connector included, by writing the `boost` register. It resets to code 0, the code of the specification's 8 dB channel. The code takes effect at once and needs no retrim, because it leaves the CTLE's bias and DC gain alone.
+
+| Loss at 4 GHz | Code |
+|---|---|
+| up to 9.5 dB (the 8 dB host channel) | 0 |
+| 9.5 to 11.5 dB | 2 |
+| 11.5 to 16.1 dB (the 16 dB long host channel) | 3 |
+
+The table comes from `make ctle-codes` (`benches/ctle_codes.py`, schematic), which runs the front end in the lane's loads over the trace scaled to each whole dB from 8 to 16 dB at every code and keeps the code with the least crossing spread whose eye is open (`doc/ctle_codes.md`). Code 1 was never the best at tt over 8 to 16 dB. Over 9 to 12 dB the best spread at tt is 0.088 to 0.091 UI against 0.083 UI at 8 dB.
+
+`make lane-losses` runs the whole transistor lane at tt over the trace scaled to 10 dB and to 13 dB, each at the code of the table, with its own block measurements, bring-up and model and AMI comparisons. The figures below are from those two runs (`benches/lane.py --corner tt --loss 10` and `--loss 13`, as the target calls it, schematic, on a machine shared with other lane runs). Both carried every bit.
+
+| Figure | 10 dB (9.98 dB, code 2) | 13 dB (12.98 dB, code 3) |
+|---|---|---|
+| Wrong bits after the fourth of each burst | 0 of 126 | 0 of 128 |
+| Eye at the sampler inputs | 287 mV, 0.912 UI | 286 mV, 0.924 UI |
+| Worst sampling edge from its burst's eye centre | 0.040 UI | 0.037 UI |
+| Sampling-edge spread, half peak to peak | 0.036 UI | 0.032 UI |
+| Sampling margin, transistors and model | 0.416, 0.431 UI | 0.427, 0.443 UI |
+| Model against transistors, eye height and sampling margin | 2.0%, 3.6% | 0.9%, 3.8% |
+| AMI model against transistors, eye height | 4.0% | 3.9% |
+| Energy | 0.409 pJ/bit | 0.410 pJ/bit |
+| CPU of the run | 21.6 min | 22.5 min |
+
 ## Bring-up and frequency acquisition
 
 After `rst_n` is released the logic asserts `bias_en`, holds the rings in reset for 256 `refclk` cycles, releases `ring_rst` and waits 64 cycles for the word clock to start. The line must then stay idle while the frequency loop trains. In a PON the line terminal is brought up before it grants upstream time, so this holds at bring-up.
@@ -136,45 +165,56 @@ The trace is the `nominal` case of the logic bench (model rings, RTL in Icarus),
 
 ### Specification and project rows
 
-Every row of the specification's locked limits that a bench measures is listed, followed by the project's own DAC rows. The rows of the long host channel and of doubled wire loads at the trained phase have no bench yet and are listed under Open items. A row judged at one corner shows the other corners' figures from the same run for comparison. A stretch row gates nothing.
+Every row of the specification's locked limits that a bench measures is listed, followed by the project's own DAC rows. The 8 dB host channel runs at boost code 0 and the long host channel at boost code 3. The rows of doubled wire loads at the trained phase have no bench yet and are listed under Open items. A row judged at one corner shows the other corners' figures from the same run for comparison where the run made them. A stretch row gates nothing.
 
 | Row | tt | ss | ff | Limit | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | Channel loss at 4 GHz, connector included | 8.00 dB | 8.00 dB | 8.00 dB | 7.9 to 8.1 dB | channel model, ngspice ac | `channel` | met |
 | Differential return loss, 100 MHz to 4 GHz | 18.1 dB | 15.6 dB | 18.0 dB | at least 10 dB | schematic | `input` | met |
 | Return loss, stretch | 18.1 dB | 15.6 dB | 18.0 dB | at least 12 dB | schematic | `input` | met |
-| CTLE boost at 4 GHz over DC | not run | 7.30 dB | not run | at least 5 dB at ss | schematic | `ctle` | met |
+| CTLE boost at 4 GHz over DC, both stages, code 0 | not run | 12.65 dB | not run | at least 5 dB at ss | schematic | `ctle` | met |
 | Wrong bits after the fourth of each burst, tt | 0 | | | 0 at tt | schematic | `lane` | met |
 | Wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | schematic | `lane` | met |
-| Bits compared | 128 | 127 | 127 | at least 120 | schematic | `lane` | met |
+| Bits compared | 127 | 127 | 126 | at least 120 | schematic | `lane` | met |
 | Wrong bits after the second of each burst, stretch | 0 | 0 | 1 | 0 | schematic | `lane` | missed at ff (stretch) |
-| Eye height at the sampler inputs | 322 mV | 374 mV | 275 mV | at least 60 mV at ss | schematic | `lane` | met |
-| Eye width at the sampler inputs | 0.940 UI | 0.936 UI | 0.956 UI | at least 0.6 UI at ss | schematic | `lane` | met |
-| Worst sampling edge from its burst's eye centre | 0.034 UI | 0.054 UI | 0.047 UI | at most 0.1 UI | schematic | `lane` | met |
-| Energy, both rings and every clock buffer counted | 0.300 pJ/bit | 0.265 pJ/bit | 0.346 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `lane` | met |
-| Model against transistors, eye height | 0.6% | 0.1% | 0.3% | at most 20% | model and schematic | `lane` | met |
-| Model against transistors, sampling margin | 2.3% | 1.2% | 1.7% | at most 20% | model and schematic | `lane` | met |
-| AMI model against transistors, eye height | 0.88% | 3.66% | 0.27% | at most 20% | AMI model on schematic pad waves | `lane` | met |
-| Main ring's worst error from 4 GHz at the code found, over the seeds | 0.030% | 0.043% | 0.040% | at most 0.4% | schematic, RTL in Icarus | `ring_mismatch` | met |
+| Eye height at the sampler inputs | 244 mV | 282 mV | 203 mV | at least 60 mV at ss | schematic | `lane` | met |
+| Eye width at the sampler inputs | 0.940 UI | 0.928 UI | 0.964 UI | at least 0.6 UI at ss | schematic | `lane` | met |
+| Worst sampling edge from its burst's eye centre | 0.032 UI | 0.066 UI | 0.093 UI | at most 0.1 UI | schematic | `lane` | met |
+| Energy, both rings, both CTLE stages and every clock buffer counted | 0.409 pJ/bit | 0.365 pJ/bit | 0.466 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `lane` | met |
+| Model against transistors, eye height | 3.6% | 1.1% | 4.8% | at most 20% | model and schematic | `lane` | met |
+| Model against transistors, sampling margin | 1.7% | 5.5% | 10.5% | at most 20% | model and schematic | `lane` | met |
+| AMI model against transistors, eye height | 0.16% | 5.65% | 0.94% | at most 20% | AMI model on schematic pad waves | `lane` | met |
+| Main ring's worst error from 4 GHz at the code found, over the seeds | 0.044% | 0.029% | 0.038% | at most 0.4% | schematic, RTL in Icarus | `ring_mismatch` | met |
 | Mismatch seeds simulated | 16 | 16 | 16 | at least 16 | schematic | `ring_mismatch` | met |
-| Timing margin after 24 identical bits, estimated 1e-12 | 0.237 UI | 0.210 UI | 0.223 UI | at least 0.04 UI | model | `model` | met |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.249 UI | 0.217 UI | 0.248 UI | at least 0.04 UI | model | `model` | met |
+| Long channel's loss at 4 GHz, connector included | 15.90 dB | 15.90 dB | 15.90 dB | 15.9 to 16.1 dB | channel model, ngspice ac | `channel` | met (15.905 dB) |
+| CTLE boost at 4 GHz over DC, both stages, code 3 | not run | 12.75 dB | not run | at least 12 dB at ss | schematic | `ctle` | met |
+| Long channel: wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | schematic | `long_lane` | met |
+| Long channel: bits compared | 128 | 125 | 128 | at least 120 | schematic | `long_lane` | met |
+| Long channel: eye height | 262 mV | 280 mV | 205 mV | at least 60 mV at ss | schematic | `long_lane` | met |
+| Long channel: eye width | 0.944 UI | 0.964 UI | 0.968 UI | at least 0.6 UI at ss | schematic | `long_lane` | met |
+| Long channel: worst sampling edge from its burst's eye centre | 0.037 UI | 0.038 UI | 0.063 UI | at most 0.1 UI | schematic | `long_lane` | met |
+| Long channel: energy | 0.411 pJ/bit | 0.368 pJ/bit | 0.468 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `long_lane` | met |
+| Long channel: model against transistors, eye height | 0.2% | 1.8% | 0.3% | at most 20% | model and schematic | `long_lane` | met |
+| Long channel: model against transistors, sampling margin | 3.3% | 6.1% | 0.8% | at most 20% | model and schematic | `long_lane` | met |
+| Long channel: timing margin after 24 identical bits, estimated 1e-12 | 0.223 UI | 0.204 UI | 0.190 UI | at least 0.04 UI | model | `long_lane` | met |
 | Logic bench failures | 0 | | | 0 | RTL in Icarus, model rings | `logic` | met |
 | Logic bench cases | 22 | | | at least 6 | RTL in Icarus, model rings | `logic` | met |
 | Cases where calibration cannot succeed, flagged | 2 | | | at least 1 | RTL in Icarus, model rings | `logic` | met |
 | Unknown output bits after reset | 0 | | | 0 | RTL in Icarus | `reset` | met |
-| Output bits checked after reset | 1088 | | | at least 1 | RTL in Icarus | `reset` | met |
+| Output bits checked after reset | 1092 | | | at least 1 | RTL in Icarus | `reset` | met |
 | Detailed-route violations of the logic | 0 | | | 0 | routed layout, OpenROAD | `flow` | met |
-| Worst setup slack of the logic, slow and fast corners, 5% derate | 0.037 ns | | | at least 0 ns | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
-| Worst hold slack of the logic, slow and fast corners, 5% derate | 0.020 ns | | | at least 0 ns | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
+| Worst setup slack of the logic, slow and fast corners, 5% derate | −0.060 ns | | | at least 0 ns | routed layout with OpenRCX parasitics, OpenSTA | `flow` | missed (open item) |
+| Worst hold slack of the logic, slow and fast corners, 5% derate | 0.022 ns | | | at least 0 ns | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
 | On-chip variation derate of the flow's timing | 5% | | | at least 5% | OpenSTA's own constraints written back | `flow` | met |
 | Largest DAC step over every code and seed, in ring frequency | 0.074% | 0.084% | 0.075% | at most 0.1% (project) | schematic, DC sweep | `ring_mismatch` | met |
 | Backward DAC steps over every code and seed | 0 | 0 | 0 | 0 (project) | schematic, DC sweep | `ring_mismatch` | met |
 | Codes between the code found and the nearer end of the DAC, worst seed | 366 | 341 | 249 | at least 64 (project) | schematic, RTL in Icarus | `ring_mismatch` | met |
 | Seeds whose bring-up raised `cal_fail` or did not finish | 0 | 0 | 0 | 0 (project) | schematic, RTL in Icarus | `ring_mismatch` | met |
 
-The lane runs two bursts with a 0.5 UI phase step between them and compares 127 or 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only. Each lane runs at the code that the RTL found in Icarus on the replica curve measured at the same corner. The stretch row is missed at ff by one wrong bit, the third or fourth of a burst, because capture can take three to four transitions.
+The lanes run two bursts with a 0.5 UI phase step between them and compare 125 to 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only. Each lane runs at the code that the RTL found in Icarus on the replica curve measured at the same corner. The stretch row is missed at ff by one wrong bit, the third or fourth of a burst, because capture can take three to four transitions. Over the 8 dB channel at ff the worst sampling edge lies 0.093 UI from the eye centre, inside the 0.1 UI of its row but with less room than the single CTLE stage left (0.047 UI), because the clock path's spread from crossing to sampling edge rose to 0.136 UI with the lower swing at dp - dn. It is an open item.
 
-The bench takes a seed's ring frequency from short runs scaled by the settling of the rings as drawn, and runs the worst seed on until it settles. At ff that seed read 0.040% scaled and 0.079% settled, both well inside the 0.4% limit.
+The bench takes a seed's ring frequency from short runs scaled by the settling of the rings as drawn, and runs the worst seed on until it settles. At ss that seed read 0.029% scaled and 0.065% settled, both well inside the 0.4% limit.
 
 The timing margin is a model estimate. It adds 1 ps rms of Gaussian random jitter at Q = 7.03 (0.056 UI) to the deterministic worst case, takes the ring 0.4% off in the worse direction, and uses the worst of 16 mismatch seeds for the sampler and cml2cmos offsets. No amplitude noise is assumed. The sampling margin is half the eye width at the sampler inputs less the distance of the sample from the eye centre, worst over the bits after the fourth of each burst. The model and the transistors are measured by the same function (`sampling_margin` in `sim/measure.py`).
 
@@ -184,26 +224,30 @@ These figures come from the same benches of the same run and are not judged, unl
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| DAC code found by the logic | 460 | 416 | 568 | `lane` bench, RTL in Icarus |
-| Sampling margin, transistors | 0.436 UI | 0.414 UI | 0.431 UI | `lane` bench (schematic) |
-| Sampling margin, model | 0.446 UI | 0.419 UI | 0.423 UI | `lane` bench (model) |
-| Crossing spread at the cml2cmos output, design target 0.1 UI pp at ss | 0.077 UI pp | 0.078 UI pp | 0.065 UI pp | `lane` bench (schematic) |
-| Clock-path delay from crossing to sampling edge, mean and spread | 0.495, 0.088 UI | 0.470, 0.082 UI | 0.514, 0.111 UI | `lane` bench (schematic) |
-| Main ring free-running in the gap between bursts | 3.9937 GHz | 3.9959 GHz | 3.9940 GHz | `lane` bench (schematic) |
-| Pad-to-word latency, worst | 17.6 UI | 17.7 UI | 17.6 UI | `lane` bench (schematic) |
-| Main ring against replica at one code, sigma and worst of 16 seeds | 2.48%, 6.47% | 1.71%, 4.29% | 3.17%, 8.12% | `ring_mismatch` bench (schematic) |
-| Sampler offset, sigma and worst of 16 seeds, design target 4 mV sigma | 6.2, 9.9 mV | 4.9, 7.9 mV | 7.7, 11.9 mV | `ring_mismatch` bench (schematic) |
-| cml2cmos offset, sigma and worst of 16 seeds, design target 2 mV sigma | 5.1, 10.6 mV | 5.1, 10.7 mV | 5.1, 10.8 mV | `ring_mismatch` bench (schematic) |
-| CTLE boost at 4 GHz over DC | 8.22 dB | | 7.36 dB | the `ctle` deck at tt and ff after the change to a 280 fF degeneration capacitor, outside sign-off (schematic, `doc/failures/frontend-ctle-boost-low-passives.md`) |
-| CTLE input capacitance, C_comp less the 200 fF pad at tt | 8.2 fF a side | | | `make ibis` (schematic, at 4 GHz, with the samplers and cml2cmos as loads) |
+| DAC code found by the logic, both channels | 460 | 416 | 568 | `lane` and `long_lane` benches, RTL in Icarus |
+| Sampling margin, transistors and model | 0.438, 0.445 UI | 0.398, 0.420 UI | 0.389, 0.429 UI | `lane` bench (schematic and model) |
+| Sampling margin over the long channel, transistors and model | 0.437, 0.451 UI | 0.444, 0.416 UI | 0.421, 0.424 UI | `long_lane` bench (schematic and model) |
+| Sampling-edge spread, half peak to peak, worst burst | 0.027 UI | 0.028 UI | 0.078 UI | `lane` bench (schematic) |
+| Sampling-edge spread over the long channel | 0.027 UI | 0.021 UI | 0.034 UI | `long_lane` bench (schematic) |
+| AMI model against transistors over the long channel, eye height | 2.47% | 4.57% | 1.42% | `long_lane` bench |
+| Crossing spread at the cml2cmos output | 0.075 UI pp | 0.089 UI pp | 0.047 UI pp | `lane` bench (schematic) |
+| Crossing spread at the cml2cmos output over the long channel | 0.066 UI pp | 0.041 UI pp | 0.041 UI pp | `long_lane` bench (schematic) |
+| Clock-path delay from crossing to sampling edge, mean and spread | 0.490, 0.084 UI | 0.464, 0.098 UI | 0.512, 0.136 UI | `lane` bench (schematic) |
+| Main ring free-running in the gap between bursts | 3.9915 GHz | 3.9952 GHz | 3.9923 GHz | `lane` bench (schematic) |
+| Pad-to-word latency, worst | 17.5 UI | 17.6 UI | 17.4 UI | `lane` bench (schematic) |
+| Main ring against replica at one code, sigma and worst of 16 seeds | 2.48%, 6.46% | 1.71%, 4.29% | 3.17%, 8.12% | `ring_mismatch` bench (schematic) |
+| Sampler offset, sigma and worst of 16 seeds, design target 4 mV sigma | 6.2, 9.9 mV | 4.9, 7.9 mV | 8.0, 12.9 mV | `ring_mismatch` bench (schematic) |
+| cml2cmos offset, sigma and worst of 16 seeds, design target 2 mV sigma | 5.1, 10.6 mV | 5.0, 10.6 mV | 5.1, 10.8 mV | `ring_mismatch` bench (schematic) |
+| CTLE boost at 4 GHz over DC, codes 0 and 3 | 13.19, 13.91 dB | | 10.99, 12.65 dB | the `ctle` deck at tt and ff outside sign-off (schematic, `doc/ctle.md`) |
+| CTLE input capacitance, C_comp less the 200 fF pad at tt | 8.2 fF a side | | | `make ibis` with the single CTLE stage that came before (schematic, at 4 GHz), not rerun |
 
-Energy is taken from the lane's whole supply current over both bursts and the gap and divided by the bits in that time. It excludes the driver and the reference current.
+Energy is taken from the lane's whole supply current over both bursts and the gap and divided by the bits in that time. It excludes the driver and the reference current. The second CTLE stage adds about 0.11 pJ/bit at tt.
 
 ### Plots
 
 ![Channel loss](plots/channel_loss.png)
 
-The channel is the project's own coupled RLGC model of a 724 ps host trace with skin-effect and dielectric-loss branches and the module connector as a capacitive step. `make channel-plot` draws it from `model/channel.py`. No compliance with a standard is claimed.
+Both host channels are the project's own coupled RLGC model of a host trace with skin-effect and dielectric-loss branches and the module connector as a capacitive step, the 8 dB channel with a 724 ps trace and the long channel with the same trace twice as long (1428 ps). `make channel-plot` draws them from `model/channel.py`. No compliance with a standard is claimed.
 
 ![Eye at tt](plots/eye_tt.png)
 
@@ -211,11 +255,13 @@ The channel is the project's own coupled RLGC model of a 724 ps host trace with 
 
 ![Eye at ff](plots/eye_ff.png)
 
-The eyes at tt, ss and ff were drawn by the `lane` bench of the CI run of 8ab3221 (schematic, 128, 127 and 127 bits compared). Each shows the differential voltage at the sampler inputs for every PRBS bit of both bursts. The ticks at ±20 mV mark the sampling instants of the bits after the fourth of each burst, and the dashed lines mark each burst's eye centre.
+![Eye over the long host channel at ss](plots/eye_long_ss.png)
+
+The eyes were drawn by the `lane` bench at tt, ss and ff and by the `long_lane` bench at ss in the CI run of 5f7b7db, whose circuits and benches are those of b500243 (schematic, 127, 127, 126 and 125 bits compared). Each shows the differential voltage at the sampler inputs for every PRBS bit of both bursts. The ticks at ±20 mV mark the sampling instants of the bits after the fourth of each burst, and the dashed lines mark each burst's eye centre.
 
 ![Bathtub at tt](plots/bathtub_tt.png)
 
-The bathtub is a model estimate at tt with 1 ps rms of random jitter on the worst-case eye. `doc/plots/bathtub.py` drew it from the pulse response and the worst sampler offset of the `model` bench in the CI run of 8ab3221 (`make bathtub`), and checked that the rebuilt eye has the 320.044 mV that the run printed.
+The bathtub is a model estimate at tt with 1 ps rms of random jitter on the worst-case eye. `doc/plots/bathtub.py` drew it from the pulse response and the worst sampler offset of the `model` bench in the CI run of 5f7b7db (`make bathtub`), and checked that the rebuilt eye has the 250.536 mV that the run printed.
 
 ## Temperature between retrims
 
@@ -223,27 +269,27 @@ The main ring differs from the replica by a threshold offset over n·kT/q, so th
 
 | Figure | tt (25 °C) | ss (105 °C) | ff (0 °C) |
 |---|---|---|---|
-| Main ring against replica, worst of 16 seeds | 6.47% | 4.29% | 8.12% |
+| Main ring against replica, worst of 16 seeds | 6.46% | 4.29% | 8.12% |
 | Drift of that difference a kelvin | 0.022% | 0.012% | 0.031% |
 | Temperature change allowed between retrims | 4.5 K | 8.6 K | 3.3 K |
-| Main ring's error against the curve it was predicted on, worst seed | 0.071% | 0.065% | 0.079% |
+| Main ring's error against the curve it was predicted on, worst seed | 0.071% | 0.064% | 0.084% |
 
-All four rows come from the `ring_mismatch` bench of the CI run of 8ab3221 (schematic, 16 fixed seeds, 15 mV / sqrt(nfin) of threshold mismatch on every transistor of the lane). More starving fins would narrow the main-to-replica difference in proportion to the square root of their count. Without mismatch the main-to-replica ratio moves by only 0.0011% from 0 to 105 °C at tt and code 460 (`replica_match` bench with its temperature option, schematic), so the drift between retrims comes from mismatch.
+All four rows come from the `ring_mismatch` bench of the CI run of b500243 (schematic, 16 fixed seeds, 15 mV / sqrt(nfin) of threshold mismatch on every transistor of the lane). More starving fins would narrow the main-to-replica difference in proportion to the square root of their count. Without mismatch the main-to-replica ratio moves by only 0.0011% from 0 to 105 °C at tt and code 460 (`replica_match` bench with its temperature option, schematic), so the drift between retrims comes from mismatch.
 
 ## Doubled wire loads
 
-No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF figures are the `lane` bench of the CI run of 8ab3221, and the 0.30 fF figures come from `make lane-doubled-wires` on the same cells. All are schematic.
+No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF figures are the `lane` bench of the CI run of b500243, and the 0.30 fF figures come from `make lane-doubled-wires` on the same cells, both with the two-stage CTLE at boost code 0. All are schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Code found, 0.15 fF and 0.30 fF | 460, 541 | 416, 546 | 568, 629 |
-| Main ring in the gap at the code found, 0.30 fF | 3.9955 GHz | 3.9973 GHz | 3.9950 GHz |
-| Move of the main ring's frequency at the code found | +0.045% | +0.034% | +0.024% |
-| Wrong bits after the fourth, 0.30 fF | 0 of 127 | 0 of 127 | 0 of 128 |
-| Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.034, 0.082 UI | 0.054, 0.108 UI | 0.047, 0.081 UI |
-| Clock-path delay, 0.15 fF and 0.30 fF | 0.495, 0.441 UI | 0.470, 0.414 UI | 0.514, 0.469 UI |
+| Main ring in the gap at the code found, 0.30 fF | 3.9933 GHz | 3.9966 GHz | 3.9915 GHz |
+| Move of the main ring's frequency at the code found | +0.045% | +0.034% | -0.020% |
+| Wrong bits after the fourth, 0.30 fF | 0 of 126 | 0 of 127 | 0 of 127 |
+| Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.032, 0.082 UI | 0.066, 0.120 UI | 0.093, 0.083 UI |
+| Clock-path delay, 0.15 fF and 0.30 fF | 0.490, 0.437 UI | 0.464, 0.409 UI | 0.512, 0.466 UI |
 
-With the doubled loads the lane carries its bits at every corner, and the logic takes 61 to 130 codes more, well inside the DAC's range. The clock path from the cml2cmos crossing to the sampling edge shortens by about 0.05 UI, so the sampling edge moves early. At ss it then lies 0.108 UI from the eye centre, beyond the limit of the centring row. The cells have not been changed for it, and it is an open item.
+With the doubled loads the lane carries its bits at every corner, and the logic takes 61 to 130 codes more, well inside the DAC's range. The clock path from the cml2cmos crossing to the sampling edge shortens by about 0.05 UI, so the sampling edge moves early. At ss it then lies 0.120 UI from the eye centre, beyond the limit of the centring row. The cells have not been changed for it, and it is an open item.
 
 ## IBIS receiver model
 
@@ -264,22 +310,26 @@ The AMI view is a C++ model of the CTLE and the gated oscillator for channel sim
 | Parameter | typ (tt) | min (ss) | max (ff) |
 |---|---|---|---|
 | `corner`, the CTLE impulse used | tt | ss | ff |
-| CTLE DC gain, pad to output | 0.811 | 0.883 | 0.777 |
-| `clock_delay`, CTLE crossing to sampling edge | 63.7 ps | 60.5 ps | 66.5 ps |
+| `boost`, the boost code whose impulse is used | 0 to 3, default 0 | 0 to 3 | 0 to 3 |
+| CTLE DC gain, pad to output, every boost code | 0.624 | 0.703 | 0.587 |
+| `clock_delay`, CTLE crossing to sampling edge | 63.1 ps | 59.6 ps | 66.2 ps |
 | `ring_frequency_error` | 0 | 0 | 0 |
 
-`make ami-views` measured these at each corner's code nearest 4 GHz (schematic). You load the model with pyibis-ami's `AMIParamConfigurator`, `AMIModelInitializer` and `AMIModel`, or through the IBIS file's `[Algorithmic Model]`, with the `.so` and `.ami` beside the `.ibs`. `doc/ami.md` shows the code.
+`make ami-views` measured these at each corner's code nearest 4 GHz and at every boost code (schematic). You load the model with pyibis-ami's `AMIParamConfigurator`, `AMIModelInitializer` and `AMIModel`, or through the IBIS file's `[Algorithmic Model]`, with the `.so` and `.ami` beside the `.ibs`. `doc/ami.md` shows the code.
 
-The lane bench runs the model on its own pad wave with the CTLE impulse measured at its own corner and code and the clock-path delay and ring frequency from its own blocks. It measures the AMI eye as it measures the transistor eye at the sampler inputs.
+The lane and long-lane benches run the model on their own pad wave with the CTLE impulse measured at their own corner, code and boost code and the clock-path delay and ring frequency from its own blocks. It measures the AMI eye as it measures the transistor eye at the sampler inputs.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Transistor eye height | 322.0 mV | 374.0 mV | 275.1 mV | |
-| AMI eye height | 324.8 mV | 387.7 mV | 274.3 mV | |
-| AMI against transistors, eye height | 0.88% | 3.66% | 0.27% | at most 20% |
-| Worst AMI sampling instant from the transistors' nearest sampling edge | 0.054 UI | 0.049 UI | 0.073 UI | |
+| Transistor eye height | 244.5 mV | 281.9 mV | 202.9 mV | |
+| AMI eye height | 244.9 mV | 297.8 mV | 204.8 mV | |
+| AMI against transistors, eye height | 0.16% | 5.65% | 0.94% | at most 20% |
+| Worst AMI sampling instant from the transistors' nearest sampling edge | 0.050 UI | 0.071 UI | 0.076 UI | |
+| Long channel: transistor and AMI eye height | 262.0, 268.5 mV | 280.1, 292.9 mV | 205.2, 208.1 mV | |
+| Long channel: AMI against transistors, eye height | 2.47% | 4.57% | 1.42% | at most 20% (project) |
+| Long channel: worst AMI sampling instant from the transistors' nearest sampling edge | 0.057 UI | 0.037 UI | 0.060 UI | |
 
-Every column is from the `lane` bench of the CI run of 8ab3221 (128, 127 and 127 bits). The AMI eye is about 4% high at ss, where the CML stage compresses a little at the lane's signal level.
+Every column is from the `lane` and `long_lane` benches of the CI run of b500243. The AMI eye is about 5% high at ss, where the CML stages compress a little at the lane's signal level.
 
 ## Logic flow
 
@@ -287,10 +337,10 @@ The logic goes through the PDK's stock OpenROAD flow by one script, `benches/flo
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 0.037 ns | 0.582 ns |
-| Worst hold slack | 0.051 ns | 0.020 ns |
+| Worst setup slack | −0.060 ns | 0.530 ns |
+| Worst hold slack | 0.053 ns | 0.022 ns |
 
-In the CI run of 8ab3221 the flow took 1741 s of wall time and 3811 CPU seconds on eight threads. The routed layout has 0 detailed-route violations and 10,074 cells without fill and tap cells (1,153 flip-flops and 1,059 low-threshold cells, counted in the run's routed netlist), 1257 µm² of cell area at 51% of the core. The worst setup path runs through the burst detector's preamble search at the slow corner, so its 37 ps of margin is thin. The timing of the logic is the one figure of this datasheet that comes from a layout, the routed logic with extracted parasitics.
+In the CI run of b500243 the flow took 2651 s of wall time and 4364 CPU seconds on eight threads, on a machine shared with every other bench. The routed layout has 0 detailed-route violations and 10,441 cells without fill and tap cells, 1297 µm² of cell area at 52% of the core. Setup is missed at the slow corner by 60 ps. The worst paths run in the word-clock domain through the burst detector, from its search start through the preamble search and the shift of the candidate word into the run length it stores (`last_run`). Before the `boost` register was added the same logic had 37 ps of setup margin (CI run of 8ab3221), and the register moved synthesis and placement enough to lose it (`doc/failures/flow-setup-run-length-chain.md`). It is an open item. The timing of the logic is the one figure of this datasheet that comes from a layout, the routed logic with extracted parasitics.
 
 ![Routed logic](plots/routed_logic.png)
 
@@ -300,6 +350,7 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 
 | Item | Reason |
 |---|---|
+| Setup slack of the logic | −59.6 ps at the slow corner in the CI run of b500243, a regression from +37 ps. The two-bit boost register moved synthesis and placement, and the burst detector's start-of-burst chain in the word-clock domain no longer fits. Writing its run lengths as priority encoders did not recover it |
 | CI time | The CI run of 8ab3221 took 2568 s of wall time here (1746 s for the benches and 780 s for the planted faults) and 276.6 CPU minutes for the whole sign-off, and a second run of the same code (8d1397e) 2334 s and 255.0 CPU minutes, against the 35 minutes and 200 CPU minutes aimed at. The specification aims at 30 minutes. Routing the flow on eight threads took CI from 7348 s (13a709f) to 5832 s (e2075ce). Lighter circuits and runs took the sign-off from 667 to 346 CPU minutes (3ef6f4a), and a layout fault stopped after one routing pass, lighter clock-path runs and sleeping OpenMP threads took it to 276.6. The mismatch bench at ff and the flow now set the benches' part, and the layout fault the faults' part |
 | Lane bench CPU time | 16.8, 15.9 and 17.2 CPU minutes at tt, ss and ff against 13, of which the transient is 11.6, 11.0 and 11.9. A 3.5 ns tail saved about a minute with every figure the same, the replica with clock-pin loads only cut the bench by about a quarter, and the clock-path run on the demuxes' clock-pin loads cut that run by about 28%. Third-order Gear at a 3 or 4 ps step read the ring 0.29% slow or stopped. Nine tenths of the transient is device evaluation at the 2 ps step that the ring's accuracy needs, so about 850 transistors would be needed for 8 minutes of transient |
 | Block measurement CPU time | 6.1, 5.9 and 6.1 CPU minutes a corner in the model bench (with the 16 offset seeds) and about 5 in the lane, against 4. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. The clock path now runs on the demuxes' clock-pin loads (636 transistors in place of 900), which moved no delay by more than 0.04 ps. The clock-path, ring, offset and pulse runs now cost 115 to 128, 93 to 98, 89 to 92 and 46 to 47 CPU s |
@@ -307,25 +358,10 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 | Flow CPU time | 63.5 CPU minutes on eight threads against 20, with 0 violations and 0.037 and 0.020 ns of setup and hold slack. A lower placement density, the elastic buffer's words without reset, global placement without its routability mode and five cell types kept out of synthesis all left the detailed router's work unchanged or larger. Reusing pin access with the stage reports skipped saved about 6 CPU minutes, and sleeping OpenMP threads took global placement from 546 to 74 CPU s. Detailed routing is 45 CPU minutes of it, and the first pass's violations sit at the cells' pins |
 | Planted fault CPU time | 61.4 CPU minutes against 25. The layout fault reruns the flow up to its first detailed-route pass (36.8 CPU minutes), the cml2cmos fault runs the model bench at three corners (21.9), the logic fault the logic bench (2.7) and the CTLE fault the ctle deck. A cap after the second pass cost as much as the flow itself, so the cap now stops the router after its first pass. What is left is the flow up to global routing and one pass, and three model benches |
 | Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 11.9 and 10.8 mV) and still meets its row. The sampler's offset is mostly its NMOS latch pair's, the cml2cmos's its input pair's, diode loads' and mirrors'. The best of three trials on each cell (copies of the cells in the block measurements' offset decks, 16 seeds, schematic), an 84-fin input pair with a 24-fin latch pair and resistor loads with a 256-fin pair, gave 3.73, 3.51 and 6.17 mV and 2.02, 2.26 and 2.03 mV at tt, ss and ff, at three or more times the input capacitance. Neither is in the cells, because the sampler misses 4 mV at ff and the front-end decks lose their operating point at ff with resistor loads |
-| Centring with doubled wire loads | 0.108 UI early at ss with 0.30 fF on the ring, generator and sampler nets (0.082 at tt, 0.081 at ff), beyond the limit of the centring row. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial, but it slowed the ring in the gap at ff to 3.981 GHz and left ff with 0.014 UI of room. It will not go into the cells until the lanes, the mismatch bench and the sweeps run with it |
-| Long host channel loss | Not built yet. The long host channel (the same trace at twice its length, 16 dB at 4 GHz) is not in the channel model, so the channel bench prints no long-channel loss |
-| Long-channel CTLE boost | Not built yet. The CTLE is one stage without a boost code |
-| Long-channel wrong bits at every corner | Not built yet. There is no long-channel lane bench, which needs the long host channel and the two-stage CTLE first |
-| Long-channel bits compared | Not built yet. There is no long-channel lane bench |
-| Long-channel eye height | Not built yet. There is no long-channel lane bench |
-| Long-channel eye width | Not built yet. There is no long-channel lane bench |
-| Long-channel centring | Not built yet. There is no long-channel lane bench |
-| Long-channel energy | Not built yet. There is no long-channel lane bench |
-| Long-channel model against transistors, eye height | Not built yet. There is no long-channel lane bench, and the model has no long host channel |
-| Long-channel model against transistors, sampling margin | Not built yet. There is no long-channel lane bench, and the model has no long host channel |
-| Long-channel timing margin | Not built yet. There is no long-channel lane bench, and the model has no long host channel |
+| Centring with doubled wire loads | 0.120 UI at ss with 0.30 fF on the ring, generator and sampler nets and the two-stage CTLE (0.082 at tt, 0.083 at ff), beyond the limit of the centring row, against 0.108 UI with the single CTLE stage. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial with the single stage, but it slowed the ring in the gap at ff to 3.981 GHz. The trained phase is the planned fix |
+| Sampling-edge spread over the 8 dB channel at ff | With the two-stage CTLE the judged sampling edges spread 0.078 UI about their mean at ff (half their peak-to-peak distance) against the 0.055 UI that the trained phase's timing budget books, and the worst lies 0.093 UI from the eye centre, inside the centring row. The clock path's spread rose with the lower swing at dp - dn. No attempt has been made yet |
 | Wrong bits with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase (edge sampler, phase trim and phase loop) |
-| Centring with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase. The untrained phase gives 0.108 UI at ss with doubled wire loads |
-| Long host channel model | Not built yet. The channel model holds only the 8 dB host channel, not the same trace at twice its length (16 dB at 4 GHz) |
-| Second CTLE stage | Not built yet. The front end is one CTLE stage without a boost code. The second stage and a two-bit boost code on both stages come with the long host channel |
-| Boost register field | Not built yet. The registers have no boost field, and this datasheet has no table of boost codes for host channels from 8 to 16 dB |
-| Long-channel lane bench | Not built yet. No bench runs the block measurements, bring-up and transistor lane over the long host channel with the model comparison and timing margin |
-| Planted fault in the boost path | Not built yet. It comes with the two-stage CTLE |
+| Centring with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase. The untrained phase gives 0.120 UI at ss with doubled wire loads |
 | Edge path cells | Not built yet. The clock buffer has no `ck90` line, and there is no edge sampler on it nor an edge demux retimed by `ck0` |
 | Phase trim cell | Not built yet. There is no five-bit trim on the common path from the crossing to the ring's edges |
 | Phase training logic | Not built yet. The logic has no phase training block, and the registers hold no trim override, hold, value or vote counts |

@@ -64,6 +64,20 @@ The pattern-dependent spread comes from the starved select path (`hps` rises abo
 | CTLE output common mode (mV) | 506 | 454 | 565 |
 | CTLE tail drain-source voltage (mV) | 190 | 153 | 236 |
 
+These figures are of the single CTLE stage that came first. The two-stage CTLE that replaced it has the same input stage, and its own figures are below (`ctle` bench at ss in the CI run of b500243, tt and ff from the same deck outside sign-off, schematic, `doc/ctle.md`).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Return loss, 100 MHz to 4 GHz (dB) | 18.12 | 15.55 | 18.02 |
+| Boost at 4 GHz over DC, both stages, codes 0 and 3 (dB) | 13.19, 13.91 | 12.65, 12.75 | 10.99, 12.65 |
+| DC gain, both stages (dB) | −4.08 | −3.02 | −4.62 |
+| Output common mode, stage 1 and stage 2 (mV) | 509, 511 | 456, 454 | 568, 570 |
+| Tail drain-source voltage, stage 1 and stage 2 (mV) | 191, 248 | 154, 192 | 237, 318 |
+
+## Host channels and boost codes
+
+`make ctle-codes` runs the front end over the trace scaled to 8 to 16 dB at every boost code at tt and checks the chosen codes at ss and ff (`doc/ctle_codes.md`, schematic). `make lane-losses` runs the whole lane at tt at 10 and 13 dB, each at its code: no wrong bit of 126 and 128, worst sampling edge 0.040 and 0.037 UI from the eye centre (datasheet, Host channels and boost code).
+
 ## Samplers, demuxes and divider
 
 From `benches/sampler_bench.py` and `benches/demux_bench.py` at each corner:
