@@ -529,7 +529,8 @@ def front_load_lines(clock_wire_cap=CLOCK_WIRE_CAP):
     return lines
 
 
-def front_deck(header, cells, code, driver, stop, title, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST):
+def front_deck(header, cells, code, driver, stop, title, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST,
+               solver=SOLVER):
     """Driver, channel, pad, termination and CTLE, loaded by both samplers and the cml2cmos.
 
     The samplers' clocks are held low. Clocked samplers kick back about 28 mV pp onto dp and
@@ -544,7 +545,7 @@ def front_deck(header, cells, code, driver, stop, title, clock_wire_cap=CLOCK_WI
     lines += driver
     lines += front.channel_lines() + front_load_lines(clock_wire_cap)
     lines += [
-        SOLVER,
+        solver,
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",
         ".control",
         "save v(dp) v(dn)",
@@ -569,8 +570,21 @@ def front_run(header, cells, bits, folder, clock_wire_cap=CLOCK_WIRE_CAP, front=
     else:
         driver = stimulus.driver_lines("drv", "txp", "txn", "vterm", plan)
     name = "".join(str(bit) for bit in bits) or "idle"
-    spice.run(front_deck(header, cells, MID_CODE, driver, stop, f"Front end, pattern {name}",
-                         clock_wire_cap, front), folder, "front")
+    title = f"Front end, pattern {name}"
+
+    # Rerun with Sparse when KLU finds no operating point
+    # The boost segments that are switched off leave nodes held only by their capacitors, and
+    # KLU's operating point failed there at ss with a faulted cml2cmos where Sparse converges.
+    try:
+        spice.run(front_deck(header, cells, MID_CODE, driver, stop, title, clock_wire_cap, front), folder, "front")
+    except spice.SpiceError:
+        failure = spice.start_failure((pathlib.Path(folder) / "front.log").read_text(errors="replace"))
+        if failure is None:
+            raise
+        print(f"front end, pattern {name}: KLU found no operating point ({failure}), rerunning with Sparse",
+              flush=True)
+        spice.run(front_deck(header, cells, MID_CODE, driver, stop, title, clock_wire_cap, front,
+                             "* Sparse solver"), folder, "front")
     data = spice.read_wrdata(pathlib.Path(folder) / "front.dat", ["dp", "dn"])
     return data["x"], data["dp"] - data["dn"]
 

@@ -46,7 +46,7 @@ The replica is a second `mo` and `clkbuf` with its own `div8` where the word div
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit b500243 (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). The CI run of 5f7b7db, whose circuits and benches are the same, printed the same transistor and model figures. The run of b500243 ended SIGNOFF FAIL, because the logic missed setup at the slow corner by 60 ps (`flow_setup`, a regression from +37 ps that the two-bit boost register brought), and that row now stands on `signoff/pending`. Every other row that it left open was already there. The datasheet (`doc/datasheet.md`) gives the same figures with the plots of that run.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit b500243 (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). The CI run of 5f7b7db, whose circuits and benches are the same, printed the same transistor and model figures. The run of b500243 ended SIGNOFF FAIL for two reasons. The logic missed setup at the slow corner by 60 ps (`flow_setup`, a regression from +37 ps that the two-bit boost register brought), and that row now stands on `signoff/pending`. The planted cml2cmos fault was not counted as caught, because its `model` run at ss stopped when the pulse run's front end found no operating point with KLU (the switched-off boost segments leave nodes held only by their capacitors), although tt and ff printed timing margins of 0.021 and 0.005 UI against 0.04. The front-end pulse runs now fall back to the Sparse solver when KLU finds no operating point, and CI has not been rerun since. Every other row that the run left open was already on the list. The datasheet (`doc/datasheet.md`) gives the same figures with the plots of that run.
 
 The 8 dB host channel runs at boost code 0 and the long host channel at boost code 3, and the lane takes its DAC code from the logic's bring-up on the model in both.
 
@@ -201,9 +201,9 @@ Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every pro
 | `ring_mismatch` | about 95 min a corner | 24.7, 24.1, 27.8 min | 31.2, 34.5, 35.0 min | 1.75 min a seed, 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, and the offsets over the seeds (1.49, 1.66 and 1.72 min a seed) |
 | `flow` | 99 min, once | 51.2 min, once | 72.7 min, once | 20 min | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners (2651 s wall) |
 | `logic`, `reset`, `channel`, `input`, `ctle` | about 5 min | 2.8 min in all | 2.5 min in all | | |
-| Planted faults | about 120 min | 51.8 min in all | not summed here: the run was still in its faults when this table was written | 25 min | the cml2cmos fault reruns the `model` bench at every corner, the layout fault the `flow` bench up to its first detailed-route pass, the logic fault the `logic` bench, the two CTLE faults the `ctle` deck |
-| Whole sign-off | 667 min | 255.0 min | 338 min for the benches alone, faults not summed | 200 min | |
-| Wall time of `.ci/run` | 5733 s (spec 4246 s, faults 1366 s) | 2334 s (spec 1618 s, faults 664 s) | spec part 2693 s | 35 min | |
+| Planted faults | about 120 min | 51.8 min in all | 53.9 min in all, the cml2cmos fault's ss run printing none (layout 38.4, cml2cmos 6.5 and 6.8 at tt and ff, logic 2.1) | 25 min | the cml2cmos fault reruns the `model` bench at every corner, the layout fault the `flow` bench up to its first detailed-route pass, the logic fault the `logic` bench, the two CTLE faults the `ctle` deck |
+| Whole sign-off | 667 min | 255.0 min | 399.5 min (benches 337.8) | 200 min | |
+| Wall time of `.ci/run` | 5733 s (spec 4246 s, faults 1366 s) | 2334 s (spec 1618 s, faults 664 s) | 3594 s (spec 2693 s, faults 776 s) | 35 min | |
 
 With one CTLE stage the sign-off cost under two fifths of what it did and CI took 39 minutes instead of 96, but neither met its aim, and `signoff/pending` holds each bench that misses its own with the attempts made. The long host channel adds three lanes of about 25 CPU minutes each under CI's load, against the 15 aimed at, and no saving elsewhere has paid for them yet. What was done, bench by bench, before the long host channel:
 
