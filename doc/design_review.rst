@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). The second keeps the faults found in the first transistor lane (L1 to L6) and in the changed frequency acquisition (R1 to R4). The third keeps the faults found in the complete design (V1 to V7) and in the plan for the long host channel and the trained sampling phase (P1 to P4), and the faults found while the long host channel and the two-stage CTLE were built (H1 to H6). Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
+The first table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). The second keeps the faults found in the first transistor lane (L1 to L6) and in the changed frequency acquisition (R1 to R4). The third keeps the faults found in the complete design (V1 to V7) and in the plan for the long host channel and the trained sampling phase (P1 to P4), and the faults found while the long host channel and the two-stage CTLE were built (H1 to H8). Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
 
 Findings
 --------
@@ -241,3 +241,13 @@ Complete design, long host channel and trained phase
      - Thin centring margin at ff until the phase is trained
      - None yet. The row is met. The trained phase removes the mean error but not the spread, so the budget's spread row at ff needs a CTLE or clock-path change.
      - Pending row ``edge_spread_8db_ff``, and the ``lane`` bench at ff.
+   * - H7
+     - The two-bit boost register moved the logic's synthesis and placement, and the burst detector's start-of-burst chain in the word-clock domain, which had 37 ps of setup margin, missed by 39.7 ps (CI run of 5f7b7db) and, with its run lengths rewritten as priority encoders, by 59.6 ps (CI run of b500243).
+     - Fails ``flow_setup``
+     - Not fixed yet. The start of a burst is to be split over two word-clock cycles (``doc/failures/flow-setup-run-length-chain.md``).
+     - Pending row ``lane:spec:flow_setup`` and the ``flow`` bench.
+   * - H8
+     - With boost code 0 the switched-off segments of stage 2 leave nodes held only by their capacitors, and with the cml2cmos fault planted the front-end pulse runs found no operating point with KLU at ss, so the fault was not counted as caught.
+     - A planted fault that cannot be judged
+     - Front-end pulse runs fall back to the Sparse solver when KLU finds no operating point (``doc/failures/front-end-klu-operating-point.md``).
+     - ``signoff sim`` of the ``model`` bench at ss on a copy with the fault planted: timing margin 0.0030 UI against 0.04. CI has not been rerun with the fix.
