@@ -572,19 +572,10 @@ def front_run(header, cells, bits, folder, clock_wire_cap=CLOCK_WIRE_CAP, front=
     name = "".join(str(bit) for bit in bits) or "idle"
     title = f"Front end, pattern {name}"
 
-    # Rerun with Sparse when KLU finds no operating point
-    # The boost segments that are switched off leave nodes held only by their capacitors, and
-    # KLU's operating point failed there at ss with a faulted cml2cmos where Sparse converges.
-    try:
-        spice.run(front_deck(header, cells, MID_CODE, driver, stop, title, clock_wire_cap, front), folder, "front")
-    except spice.SpiceError:
-        failure = spice.start_failure((pathlib.Path(folder) / "front.log").read_text(errors="replace"))
-        if failure is None:
-            raise
-        print(f"front end, pattern {name}: KLU found no operating point ({failure}), rerunning with Sparse",
-              flush=True)
-        spice.run(front_deck(header, cells, MID_CODE, driver, stop, title, clock_wire_cap, front,
-                             "* Sparse solver"), folder, "front")
+    # Run the front end, with Sparse where KLU finds no operating point
+    spice.run_or_sparse(lambda solver: front_deck(header, cells, MID_CODE, driver, stop, title, clock_wire_cap,
+                                                  front, solver),
+                        SOLVER, folder, "front", f"front end, pattern {name}")
     data = spice.read_wrdata(pathlib.Path(folder) / "front.dat", ["dp", "dn"])
     return data["x"], data["dp"] - data["dn"]
 

@@ -91,18 +91,9 @@ def evaluate(corner, loss, code, folder, cells=None):
     folder = pathlib.Path(folder)
     before = child_minutes()
 
-    # Fall back to Sparse when KLU finds no operating point
-    # KLU's operating point fails at some codes and corners where Sparse converges (tt, 8 dB,
-    # code 0), while the two solvers give the same time points and waveforms.
-    try:
-        spice.run(front_deck(header, cells, loss, code, schedule), folder, "front")
-    except spice.SpiceError:
-        failure = spice.start_failure((folder / "front.log").read_text(errors="replace"))
-        if failure is None:
-            raise
-        print(f"{corner} {loss} dB code {code}: KLU found no operating point ({failure}), "
-              "rerunning with Sparse", flush=True)
-        spice.run(front_deck(header, cells, loss, code, schedule, "* Sparse solver"), folder, "front")
+    # Run the front end, with Sparse where KLU finds no operating point
+    spice.run_or_sparse(lambda solver: front_deck(header, cells, loss, code, schedule, solver),
+                        SOLVER, folder, "front", f"{corner} {loss} dB code {code}")
     minutes = child_minutes() - before
     data = spice.read_wrdata(folder / "front.dat", ["padp", "padn", "dp", "dn", "d", "db"])
     figures = burst_figures(data["x"], data, schedule)

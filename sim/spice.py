@@ -175,6 +175,25 @@ def start_failure(log):
     return None
 
 
+SPARSE = "* Sparse solver"
+
+
+def run_or_sparse(make_deck, solver, folder, name, label):
+    """Run make_deck(solver); if its operating point fails, run make_deck with Sparse in its place.
+
+    KLU gives the same time points and waveforms as Sparse, but its operating point fails on some
+    front-end decks whose switched-off boost segments leave nodes held only by their capacitors.
+    """
+    try:
+        return run(make_deck(solver), folder, name)
+    except SpiceError:
+        failure = start_failure((pathlib.Path(folder) / f"{name}.log").read_text(errors="replace"))
+        if failure is None:
+            raise
+    print(f"{label}: KLU found no operating point ({failure}), rerunning with Sparse", flush=True)
+    return run(make_deck(SPARSE), folder, name)
+
+
 def run_from_neighbour(make_deck, code, folder, codes=1024):
     """Run make_deck(code, None); if its operating point fails, start Newton from a neighbouring code.
 

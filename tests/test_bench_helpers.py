@@ -76,3 +76,32 @@ def test_realign_deck_data():
     first_rise = rising_at(data[0], [float(level) for level in data[1]], vdd)[0]
     assert first_rise == pytest.approx(realign.BURST_START, abs=1e-16)
     assert float(data[1][0]) == 0 and float(inverse[1][0]) == pytest.approx(vdd)
+
+
+def test_run_or_sparse_reruns_only_a_failed_operating_point(tmp_path, monkeypatch):
+    from sim import spice
+    calls = []
+
+    def fake_run(deck, folder, name="run", timeout=None):
+        calls.append(deck)
+        if deck == "klu":
+            (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise spice.SpiceError("ngspice exited 1")
+        return "done"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    decks = {".options klu": "klu", spice.SPARSE: "sparse"}
+    assert spice.run_or_sparse(decks.get, ".options klu", tmp_path, "front", "test") == "done"
+    assert calls == ["klu", "sparse"]
+
+
+def test_run_or_sparse_passes_on_any_other_failure(tmp_path, monkeypatch):
+    from sim import spice
+
+    def fake_run(deck, folder, name="run", timeout=None):
+        (tmp_path / f"{name}.log").write_text("Error: no such model nokit\n")
+        raise spice.SpiceError("ngspice exited 1")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SpiceError):
+        spice.run_or_sparse(lambda solver: "deck", ".options klu", tmp_path, "front", "test")
