@@ -84,6 +84,8 @@ The logic (`rx_logic` in `rtl/`) is synthesisable SystemVerilog at 500 MHz. It r
 
 You connect the lane to the logic by name for `wck`, `qa`, `qb` and `rep_div`. `code[0]` to `code[9]` drive `code0` to `code9`, `boost[0]` and `boost[1]` drive `boost0` and `boost1`, `ring_rst` drives `rst`, and its inverse drives `rstb`. The lane has no bias-enable pin, so `bias_en` is available to switch the reference current into `iref`. The benches hold that current on throughout. The register port is in the `refclk` domain.
 
+A burst's first aligned word and the burst detector's `burst_valid` come four `wck` cycles after the `wck` edge on which the demux loads the word that holds the burst's first bit (three before the detector's preamble search was registered in 18165ce). `burst_valid` then reaches its port through a two-flop synchroniser on `refclk`.
+
 ## Register map
 
 Every register is 16 bits wide. Unmapped addresses read 0, and writes to read-only registers are ignored.

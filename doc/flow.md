@@ -83,7 +83,27 @@ Every crossing between the three clocks has an exception. A crossing without one
 
 ## Results
 
-The figures below come from run C, `python3 benches/flow.py --folder /work/runs/flow/C/run --cores 1` on one thread, with the settings and constraints as committed, while other simulations kept the machine's load near 9 on 8 cores. They are from the routed layout, with OpenRCX parasitics extracted by the flow.
+The figures below come from the flow bench run on the logic of 18165ce, in which the burst detector's preamble search is registered, `python3 benches/flow.py --cores 3 --folder build/flow_18165ce` on three threads with the settings and constraints as committed. Two other benches running ngspice shared the machine's 8 cores. The figures are from the routed layout with the OpenRCX parasitics extracted by the flow, and no schematic is involved.
+
+| Figure | Slow | Fast | Worst | Row |
+|---|---|---|---|---|
+| Detailed-route violations | | | 0 | `flow_violations`, at most 0 |
+| Worst setup slack | 0.1184 ns | 0.6603 ns | 0.1184 ns | `flow_setup`, at least 0 |
+| Worst hold slack | 0.0522 ns | 0.0224 ns | 0.0224 ns | `flow_hold`, at least 0 |
+| Derate applied | 5% | 5% | 5% | `flow_derate`, at least 5 |
+
+| Figure | Value |
+|---|---|
+| Cells, without fill and tap cells | 9742 |
+| Cell area | 1237 µm², 50% of the core |
+| Detailed-route violations after each pass | 1917, 163, 87, 0 |
+| Run time | 845 s wall, 30.2 CPU minutes (1811 CPU s) |
+
+The worst setup path at the slow corner now runs in the `refclk` domain, from `frequency_loop.main_centre[0]` to `frequency_loop.target[15]`. The worst `wck` path runs from `detector.position[3]` through the preamble search into `detector.start_held[2]` with 154 ps of slack. The worst hold path is still a synchroniser's second stage in `frequency_loop` at the fast corner. Of the run time, detailed routing took 514 s wall and 1328 CPU s, and global routing 79 s and 202 CPU s.
+
+### Run C
+
+The figures below come from run C, before the `boost` register and the registered preamble search, `python3 benches/flow.py --folder /work/runs/flow/C/run --cores 1` on one thread, with the settings and constraints as committed, while other simulations kept the machine's load near 9 on 8 cores. They are from the routed layout, with OpenRCX parasitics extracted by the flow.
 
 | Figure | Slow | Fast | Worst | Row |
 |---|---|---|---|---|

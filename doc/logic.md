@@ -17,6 +17,18 @@ The ports of `rx_logic` and its register map are tables in the datasheet (`doc/d
 
 The raw word in the `wck` domain interleaves the two demuxes in time order (`raw[2k] = qa[k]`, `raw[2k+1] = qb[k]`) and is registered on `wck` before it reaches `burst_detect`.
 
+## Burst detection
+
+`burst_detect` looks for the first 1010 of a preamble in the three newest raw words. With no burst in progress it searches the middle word, moves the start back two or four bits to an earlier 1, so that a burst whose second, third or fourth bit was sampled wrong still aligns to its first bit, and registers where the burst starts. The alignment runs one word behind the search, on the same three words, which are kept one `wck` cycle longer for it. On the next edge it loads the first aligned word, asserts `word_valid` and `burst_valid`, and keeps the bit offset (`offset`) for the rest of the burst. A burst ends on the first word whose first bit is covered by a run of `end_run` identical bits, and that word is idle. In the cycle of the end the search starts at that word's first bit, so a burst that follows a short gap is found in the same word.
+
+The search and the alignment take one `wck` cycle each, because together they missed setup at the slow corner (failure note "Setup slack lost in the burst detector's run length"). Every output of the detector therefore comes one word later than in a single-cycle detector, and is otherwise the same.
+
+| From | To | Latency |
+|---|---|---|
+| Demux word holding a burst's first bit (`qa`, `qb`) | `raw` in `rx_logic` | 1 `wck` cycle |
+| `raw` | Detector's `burst_valid`, `word_valid` and first aligned word | 3 `wck` cycles (2 before the search was registered) |
+| Detector's `burst_valid` | `burst_valid` port | Two-flop synchroniser on `refclk` |
+
 ## Counting
 
 A count window is 2048 `refclk` cycles (4.096 us). A ring at 4 GHz gives 2048 divided clocks a window, so one count is 0.049% and one count of a four-window sum is 0.012%. The main ring, the replica and the words that carry data are each counted by a free-running Gray counter (14 bits) in their own clock domain. The `fll` passes each Gray value through a two-flop synchroniser, decodes it only at the window boundary, and takes the difference from the value at the previous boundary. No counter is ever reset or sampled as a clock from the other domain. Windows follow each other without a gap, so a sum of consecutive windows carries a single count of quantisation error.
@@ -83,11 +95,13 @@ The run below (`make logic` on the typical ring curve, model, RTL in Icarus) too
 
 The same run passed the 11 data-path cases of `benches/logic_data.py`, 22 cases in all. The bench prints `cases`, `failures` and `calibration_failures_flagged` (here 2, the `unreachable` and `bringup_timeout` cases). A failing case stays listed as a failure. The bench exits non-zero only when a simulation could not run.
 
+The bench was run again on the logic of 18165ce, in which the burst detector aligns one word later (`python3 benches/logic.py --folder build/logic_run/bench`, RTL in Icarus). It passed all 22 cases with the figures of the table above, flagged 2 calibration failures and took 1.3 CPU minutes.
+
 The drift case checks the main ring against 0.1%, the dead band and count errors of the plan's frequency budget. The drift in that case is thousands of times faster than any supply or temperature change, and the worst error it gives includes the lag of the four-window sum.
 
 ### Reset test
 
-`python3 benches/reset.py` asserts `rst_n` with all three clocks running and every input at a defined level. It checks every output bit of `rx_logic`, including `reg_rdata` at all 32 addresses, for X or Z once while reset is asserted and once 200 ns after its release, and prints `unknown_outputs` and `outputs_checked`. The last run gave 0 unknown bits of 1088 checked (Icarus).
+`python3 benches/reset.py` asserts `rst_n` with all three clocks running and every input at a defined level. It checks every output bit of `rx_logic`, including `reg_rdata` at all 32 addresses, for X or Z once while reset is asserted and once 200 ns after its release, and prints `unknown_outputs` and `outputs_checked`. The run on the logic of 18165ce gave 0 unknown bits of 1092 checked (Icarus).
 
 ### Bring-up runner
 
@@ -99,7 +113,11 @@ python3 benches/bringup.py --curve tests/cases/ring_curve_tt.toml
 
 ### Planted fault
 
-`tests/faults/logic_short_window.patch` is a deliberate test bug that makes every count window one reference cycle short, so each count reads about one low and the rings settle about 0.05% fast. Applied to a copy of the tree with `patch -p1`, it made the logic bench report 3 failures of 22 cases: `nominal` and `main_slow` settle one code fast (0.072% and 0.070% from 4 GHz where the nearest code reaches 0.035% and 0.032%), and `drift` also reaches 0.127% against 0.1%.
+`tests/faults/logic_short_window.patch` is a deliberate test bug that makes every count window one reference cycle short, so each count reads about one low and the rings settle about 0.05% fast. Applied to a copy of the tree at 18165ce with `patch -p1` (after `git apply --check`), it made the logic bench report 5 failures of 22 cases: `main_slow`, `main_fast`, `backwards_step` and `retrim_quiet` settle one code or more off the nearest (for example code 532 at 0.049% from 4 GHz where code 531 reaches 0.015%), and `drift` reaches 0.115% against 0.1%. An earlier run on older logic reported 3 failures (`nominal`, `main_slow` and `drift`).
+
+### Detector against its single-cycle form
+
+A scratch testbench in Icarus, not kept in the tree, ran the burst detector of 18165ce beside the one of b500243 on random trains of bursts with damaged preamble bits, long runs and random gaps, with the enable dropped now and then (16 runs of 12,500 words, `end_run` of 3 to 15). Every output of the new detector equalled the old one a word earlier, and a mutant with one comparison changed was caught. The same testbench gave the latencies in the table under Burst detection at all 16 bit offsets.
 
 ### Synthesis
 
