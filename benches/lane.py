@@ -35,6 +35,24 @@ MAX_STEP = "2p"
 CORES = 2
 
 
+# Supply ammeter of each block group in cells/lane.spice, by the name of its energy figure
+SUPPLY_AMMETERS = {
+    "ctle1": "vsupply_ctle1",
+    "ctle2": "vsupply_ctle2",
+    "cml2cmos": "vsupply_c2c",
+    "generator": "vsupply_generator",
+    "ring": "vsupply_ring",
+    "clock_buffer": "vsupply_clock",
+    "samplers": "vsupply_sampler",
+    "demuxes": "vsupply_demux",
+    "divider": "vsupply_divider",
+    "replica": "vsupply_replica",
+    "bias": "vsupply_bias",
+}
+# The lane's vdd feeds nothing but the ammeters and the operating point's 1 Gohm shunt (0.7 nA)
+BLOCK_SUM_TOLERANCE = 0.01
+
+
 FRONT_INSTANCES = benches.blocks.FRONT_INSTANCES + ["xc2c dp dn d db vbn vdd 0 cml2cmos"]
 LANE_NETS = {"c1p", "c1n", "dp", "dn", "d", "db", "nctle", "idac_in", "vbn", "vbp"}
 LANE_INSTANCES = ("xpad.", "xterm.", "xctle.", "xctle2.", "xc2c.", "xbias.", "xdac.")
@@ -94,16 +112,16 @@ def lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap=CLOCK_WIR
     ]
     for name in ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)]:
         lines.append(f"Cload_{name} {name} 0 1f")
-    vectors = lane_vectors()
+    saved = " ".join(list(lane_vectors().values()) + ["i(vip)"] + list(supply_vectors().values()))
     analysis = "\n".join([
-        "* KLU takes a fifth off the run against Sparse, with the same time points and waveforms.",
-        ".options klu",
+        "* Sparse solver. With the supply ammeters in the lane top, KLU cut its time step to",
+        "* femtoseconds at 1.25 ns at tt, when the first bits reach the samplers.",
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",
         ".control",
-        "save " + " ".join(vectors.values()) + " i(vip)",
+        "save " + saved,
         "run",
         "rusage all",
-        "wrdata lane.dat " + " ".join(vectors.values()) + " i(vip)",
+        "wrdata lane.dat " + saved,
         ".endc",
         ".end",
     ])
@@ -124,6 +142,49 @@ def lane_vectors():
         vectors[f"qa{bit}"] = f"v(qa{bit})"
         vectors[f"qb{bit}"] = f"v(qb{bit})"
     return vectors
+
+
+def supply_vectors():
+    """Branch current of each block group's supply ammeter, by block name."""
+    return {block: f"i(v.xlane.{ammeter})" for block, ammeter in SUPPLY_AMMETERS.items()}
+
+
+def block_energies(t, supplies, total, vdd, start, stop):
+    """Energy of each block group in pJ/bit over a window, and their sum, checked against the whole supply.
+
+    supplies holds each group's current drawn from vdd (positive when drawn), total the
+    current that vdd's source delivers, and the window runs from start to stop.
+    """
+    missing = [block for block in SUPPLY_AMMETERS if block not in supplies]
+    unknown = [block for block in supplies if block not in SUPPLY_AMMETERS]
+    if missing or unknown:
+        raise ValueError(f"block currents missing: {', '.join(missing) or 'none'}; "
+                         f"unknown: {', '.join(unknown) or 'none'}")
+    bits = (stop - start) / UI
+    whole = 1e12 * measure.energy(t, total, vdd, start, stop) / bits
+    figures = {}
+    for block in SUPPLY_AMMETERS:
+        figures[f"energy_{block}_pj_per_bit"] = 1e12 * measure.energy(t, supplies[block], vdd, start, stop) / bits
+    blocks_sum = sum(figures.values())
+    if not whole > 0:
+        raise ValueError(f"the whole supply delivered {whole:.4g} pJ/bit, so no block share can be taken")
+    if abs(blocks_sum - whole) > BLOCK_SUM_TOLERANCE * whole:
+        raise ValueError(f"the blocks sum to {blocks_sum:.4g} pJ/bit against {whole:.4g} pJ/bit from the "
+                         f"whole supply, more than {100 * BLOCK_SUM_TOLERANCE:g}% apart")
+    figures["energy_blocks_pj_per_bit"] = blocks_sum
+    return figures
+
+
+def after_figure(figures, name, added):
+    """The figures with the added ones placed right after the named one."""
+    if name not in figures:
+        raise KeyError(f"no figure {name} to place the others after")
+    placed = {}
+    for key, value in figures.items():
+        placed[key] = value
+        if key == name:
+            placed.update(added)
+    return placed
 
 
 def level_at(t, v, times, vdd):
@@ -280,7 +341,7 @@ def measure_lane(t, wave, current, schedule, vdd):
     figures["main_ring_gap_ghz"] = 1e-9 / gap_period(edges_a, crossing_times, starts, slices)
     figures["channel_delay_ui"] = pad_delay / UI
     return figures, {"starts": starts, "bits": sent_bits, "slices": slices, "eyes": eyes,
-                     "samples": sample_times, "diff": diff}
+                     "samples": sample_times, "diff": diff, "energy_window": (window_start, window_stop)}
 
 
 def gap_period(edges, crossing_times, starts, slices):
@@ -529,7 +590,7 @@ def main():
 
     # Measure the transistor lane
     vectors = lane_vectors()
-    names = list(vectors) + ["ivdd"]
+    names = list(vectors) + ["ivdd"] + [f"supply_{block}" for block in SUPPLY_AMMETERS]
     data = spice.read_wrdata(folder / "lane.dat", names)
     t = data["x"]
     wave = {name: data[name] for name in vectors}
@@ -538,8 +599,17 @@ def main():
     if args.plot:
         plot_eye(t, details, args.plot)
 
-    # Compare the AMI model with the transistors
+    # Split the energy by block
     failures = []
+    supplies = {block: data[f"supply_{block}"] for block in SUPPLY_AMMETERS}
+    try:
+        by_block = block_energies(t, supplies, -data["ivdd"], vdd, *details["energy_window"])
+    except ValueError as error:
+        failures.append(f"no energy table by block: {error}")
+        by_block = {}
+    figures = after_figure(figures, "energy_pj_per_bit", by_block)
+
+    # Compare the AMI model with the transistors
     if model:
         print("lane: running the AMI model on the lane's pad wave", flush=True)
         before = cpu_minutes()

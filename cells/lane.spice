@@ -3,29 +3,44 @@
 + boost0 boost1 wck qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 rep_div vdd vss
 + params: wire_cap=0.15f clock_wire_cap=0.15f
 
+* supply ammeters
+* Each block group draws vdd through its own zero-volt source, so that the lane bench can read
+* the group's current. The sources are on the supply side only, never between two blocks.
+Vsupply_bias vdd vdd_bias 0
+Vsupply_ctle1 vdd vdd_ctle1 0
+Vsupply_ctle2 vdd vdd_ctle2 0
+Vsupply_c2c vdd vdd_c2c 0
+Vsupply_generator vdd vdd_generator 0
+Vsupply_ring vdd vdd_ring 0
+Vsupply_clock vdd vdd_clock 0
+Vsupply_sampler vdd vdd_sampler 0
+Vsupply_demux vdd vdd_demux 0
+Vsupply_divider vdd vdd_divider 0
+Vsupply_replica vdd vdd_replica 0
+
 * input and bias
 xpad padp padn vss rx_pad
 xterm padp padn vss rx_term
-xbias iref nctle idac_in vdd vss ibias
-xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 idac_in vbn vbp vdd vss idac
-xctle padp padn c1p c1n nctle boost0 boost1 vdd vss ctle wire_cap={wire_cap}
-xctle2 c1p c1n dp dn nctle boost0 boost1 vdd vss ctle2 wire_cap={wire_cap}
+xbias iref nctle idac_in vdd_bias vss ibias
+xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 idac_in vbn vbp vdd_bias vss idac
+xctle padp padn c1p c1n nctle boost0 boost1 vdd_ctle1 vss ctle wire_cap={wire_cap}
+xctle2 c1p c1n dp dn nctle boost0 boost1 vdd_ctle2 vss ctle2 wire_cap={wire_cap}
 
 * samplers and word path
-xsa dp dn ck0 sa sab vdd vss sampler wire_cap={clock_wire_cap}
-xsb dp dn ck180 sb sbb vdd vss sampler wire_cap={clock_wire_cap}
-xdma sa ck0 wck qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 vdd vss demux wire_cap={wire_cap}
-xdmb sb ck0 wck qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd vss demux wire_cap={wire_cap}
-xdiv ck180 ck0 wck wckb rstb vdd vss div8 wire_cap={wire_cap}
+xsa dp dn ck0 sa sab vdd_sampler vss sampler wire_cap={clock_wire_cap}
+xsb dp dn ck180 sb sbb vdd_sampler vss sampler wire_cap={clock_wire_cap}
+xdma sa ck0 wck qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 vdd_demux vss demux wire_cap={wire_cap}
+xdmb sb ck0 wck qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd_demux vss demux wire_cap={wire_cap}
+xdiv ck180 ck0 wck wckb rstb vdd_divider vss div8 wire_cap={wire_cap}
 
 * clock recovery
-xc2c dp dn d db vbn vdd vss cml2cmos wire_cap={wire_cap}
-xgen d db vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={clock_wire_cap}
-xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wire_cap={clock_wire_cap}
-xck ph0 ph4 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
+xc2c dp dn d db vbn vdd_c2c vss cml2cmos wire_cap={wire_cap}
+xgen d db vbn vbp hps hpsb hpl hplb vdd_generator vss hpsg wire_cap={clock_wire_cap}
+xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring vss mo wire_cap={clock_wire_cap}
+xck ph0 ph4 ck0 ck180 vbn vbp vdd_clock vss clkbuf wire_cap={wire_cap}
 
 * replica ring with the main ring's clock-pin loads
-xrep vbn vbp rst rstb rep_div vdd vss replica wire_cap={wire_cap} clock_wire_cap={clock_wire_cap}
+xrep vbn vbp rst rstb rep_div vdd_replica vss replica wire_cap={wire_cap} clock_wire_cap={clock_wire_cap}
 
 * top-level wire load
 Cw_c1p c1p vss {wire_cap*cap_scale}
