@@ -58,6 +58,49 @@ LANE_NETS = {"c1p", "c1n", "dp", "dn", "d", "db", "nctle", "idac_in", "vbn", "vb
 LANE_INSTANCES = ("xpad.", "xterm.", "xctle.", "xctle2.", "xc2c.", "xbias.", "xdac.")
 
 
+def merged_supplies(text):
+    """Lane top text with the supply ammeters taken out and every block back on the lane's vdd.
+
+    Decks that read no block current use it, so that they stay exactly as they were before the
+    ammeters and keep KLU, which stalls with the ammeters in place.
+    """
+    lines = text.splitlines()
+    ammeters = [line.split() for line in lines if line.split()[:1] and line.split()[0].lower().startswith("vsupply_")]
+    found = {fields[0].lower() for fields in ammeters}
+    missing = [name for name in SUPPLY_AMMETERS.values() if name not in found]
+    if missing:
+        raise ValueError(f"the lane top has no supply ammeter {', '.join(missing)}")
+    for fields in ammeters:
+        if len(fields) != 4 or fields[1] != "vdd" or fields[3] != "0":
+            raise ValueError(f"supply ammeter is not a zero-volt source from vdd: {' '.join(fields)}")
+    supplies = {fields[2] for fields in ammeters}
+
+    # Drop the ammeters' paragraph, comments and blank line included
+    merged, paragraph = [], []
+    for line in lines + [""]:
+        paragraph.append(line)
+        if line.strip():
+            continue
+        cards = [fields for fields in (entry.split() for entry in paragraph) if fields and fields[0][:1] != "*"]
+        if not (cards and all(fields[0].lower().startswith("vsupply_") for fields in cards)):
+            merged += [entry for entry in paragraph if not entry.lower().startswith("vsupply_")]
+        paragraph = []
+    merged = merged[:-1]
+
+    # Put every block back on vdd
+    for index, line in enumerate(merged):
+        fields = line.split()
+        if fields[:1] and fields[0][:1].lower() == "x":
+            merged[index] = " ".join("vdd" if field in supplies else field for field in fields)
+    return "\n".join(merged) + "\n"
+
+
+def lane_top(ammeters=True):
+    """Text of cells/lane.spice, with or without the supply ammeters."""
+    text = (ROOT / "cells" / "lane.spice").read_text()
+    return text if ammeters else merged_supplies(text)
+
+
 def front_point(header, cells, code, folder, driver, front=HOST):
     """Operating point of the driver, channel, front end and bias alone, named as in the lane."""
     lines = ["Front end operating point", header, cells]

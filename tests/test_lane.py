@@ -1,6 +1,7 @@
 """Lane bench checks."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -196,3 +197,171 @@ def test_schedule_tail_adds_the_long_channel_flight_time():
     long = lane.schedule_tail(lane.Front("long"))
     assert host == pytest.approx(lane.WORD_PERIOD + 1.5e-9)
     assert long - host == pytest.approx(0.70e-9, abs=0.03e-9)
+
+
+# Energy by block
+
+def block_currents(scale=1.0):
+    """Constant supply current of each block, 0.1 mA apart, in amperes."""
+    return {block: scale * 1e-4 * (index + 1) for index, block in enumerate(lane.SUPPLY_AMMETERS)}
+
+
+def energy_case(total_scale=1.0, changed=None):
+    t = np.linspace(0.0, 10e-9, 4001)
+    amps = block_currents()
+    if changed:
+        amps.update(changed)
+    supplies = {block: np.full(t.size, value) for block, value in amps.items()}
+    total = np.full(t.size, total_scale * sum(block_currents().values()))
+    return t, supplies, total
+
+
+def test_block_energies_of_known_currents():
+    print("energy by block: constant currents over 32 UI at 0.7 V")
+    t, supplies, total = energy_case()
+    figures = lane.block_energies(t, supplies, total, 0.7, 2e-9, 6e-9)
+    for index, block in enumerate(lane.SUPPLY_AMMETERS):
+        expected = 1e12 * 1e-4 * (index + 1) * 0.7 * UI
+        assert figures[f"energy_{block}_pj_per_bit"] == pytest.approx(expected, rel=1e-9), block
+    assert figures["energy_ctle1_pj_per_bit"] == pytest.approx(0.00875, rel=1e-9)
+    assert figures["energy_blocks_pj_per_bit"] == pytest.approx(0.00875 * 66, rel=1e-9)
+    assert list(figures)[-1] == "energy_blocks_pj_per_bit"
+
+
+@pytest.mark.parametrize("total_scale", [1.012, 1 / 1.012])
+def test_block_energies_fail_when_the_sum_misses_the_total(total_scale):
+    print(f"energy by block: whole supply {total_scale:.4f} times the blocks")
+    t, supplies, total = energy_case(total_scale)
+    with pytest.raises(ValueError, match="more than 1% apart"):
+        lane.block_energies(t, supplies, total, 0.7, 2e-9, 6e-9)
+
+
+@pytest.mark.parametrize("total_scale", [1.008, 1 / 1.008])
+def test_block_energies_pass_within_one_percent(total_scale):
+    t, supplies, total = energy_case(total_scale)
+    figures = lane.block_energies(t, supplies, total, 0.7, 2e-9, 6e-9)
+    assert figures["energy_blocks_pj_per_bit"] == pytest.approx(0.00875 * 66, rel=1e-9)
+
+
+def test_block_energies_catch_a_swapped_sign():
+    print("energy by block: the bias current read with its sign swapped")
+    t, supplies, total = energy_case(changed={"bias": -1.1e-3})
+    with pytest.raises(ValueError):
+        lane.block_energies(t, supplies, total, 0.7, 2e-9, 6e-9)
+
+
+def test_block_energies_refuse_a_missing_or_garbled_current():
+    print("energy by block: a block missing, an unknown one and a NaN")
+    t, supplies, total = energy_case()
+    missing = {block: wave for block, wave in supplies.items() if block != "divider"}
+    with pytest.raises(ValueError, match="divider"):
+        lane.block_energies(t, missing, total, 0.7, 2e-9, 6e-9)
+    with pytest.raises(ValueError, match="termination"):
+        lane.block_energies(t, dict(supplies, termination=supplies["ring"]), total, 0.7, 2e-9, 6e-9)
+    holed = dict(supplies, ring=supplies["ring"].copy())
+    holed["ring"][2000] = np.nan
+    with pytest.raises(ValueError):
+        lane.block_energies(t, holed, total, 0.7, 2e-9, 6e-9)
+    with pytest.raises(ValueError):
+        lane.block_energies(t, supplies, np.zeros(t.size), 0.7, 2e-9, 6e-9)
+
+
+def test_block_figures_follow_the_whole_energy():
+    figures = {"errors_after_fourth": 0, "energy_pj_per_bit": 0.4, "centring_ui": 0.02}
+    placed = lane.after_figure(figures, "energy_pj_per_bit", {"energy_ring_pj_per_bit": 0.01})
+    assert list(placed) == ["errors_after_fourth", "energy_pj_per_bit", "energy_ring_pj_per_bit", "centring_ui"]
+    with pytest.raises(KeyError):
+        lane.after_figure(figures, "energy_total", {})
+
+
+# Supply ammeters in the lane top
+
+def lane_cards(text):
+    """Cards of the lane subcircuit, continuation lines joined."""
+    body = re.search(r"^\.subckt\s+lane\b.*?^\.ends\s+lane\b", text, re.M | re.S).group(0)
+    cards = []
+    for line in body.splitlines()[1:-1]:
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            cards.append(line)
+    return [card.split() for card in cards if not card.startswith("+")]
+
+
+def test_every_block_draws_through_its_own_ammeter():
+    print("lane top: every block on an ammeter, every ammeter a zero-volt source from vdd")
+    cards = lane_cards(lane.lane_top())
+    ammeters = {fields[0].lower(): fields for fields in cards if fields[0].lower().startswith("vsupply_")}
+    assert set(ammeters) == set(lane.SUPPLY_AMMETERS.values())
+    assert all(fields[1] == "vdd" and fields[3] == "0" and len(fields) == 4 for fields in ammeters.values())
+    supplies = {fields[2] for fields in ammeters.values()}
+    assert len(supplies) == len(ammeters)
+    instances = [fields for fields in cards if fields[0][0].lower() == "x"]
+    fed = set()
+    for fields in instances:
+        assert "vdd" not in fields, fields[0]
+        nets = supplies.intersection(fields)
+        if fields[0] in ("xpad", "xterm"):
+            assert not nets
+        else:
+            assert len(nets) == 1, fields[0]
+            fed |= nets
+    assert fed == supplies
+    assert not any(fields[0][0].lower() in "rcl" and "vdd" in fields[1:3] for fields in cards)
+
+
+def test_merged_supplies_put_every_block_back_on_vdd():
+    merged = lane.lane_top(ammeters=False)
+    cards = lane_cards(merged)
+    assert not any(fields[0].lower().startswith("vsupply_") for fields in cards)
+    assert "vdd_" not in merged and "supply ammeters" not in merged
+    for fields in cards:
+        if fields[0][0].lower() == "x" and fields[0] not in ("xpad", "xterm"):
+            assert "vdd" in fields, fields[0]
+    assert merged.count(".subckt") == lane.lane_top().count(".subckt") == 2
+
+
+def test_merged_supplies_refuse_a_missing_or_live_ammeter():
+    text = lane.lane_top()
+    with pytest.raises(ValueError, match="vsupply_ring"):
+        lane.merged_supplies(text.replace("Vsupply_ring vdd vdd_ring 0\n", ""))
+    with pytest.raises(ValueError, match="zero-volt"):
+        lane.merged_supplies(text.replace("Vsupply_ring vdd vdd_ring 0", "Vsupply_ring vdd vdd_ring 0.01"))
+
+
+def test_lane_deck_saves_every_ammeter():
+    from sim import spice, stimulus
+
+    schedule = stimulus.schedule(lead_in=lane.LEAD_IN, step=0.5)
+    _, analysis = lane.lane_deck(spice.header("tt"), "", 460, schedule, 20e-9, 0.7)
+    saved = re.search(r"^save (.*)$", analysis, re.M).group(1).split()
+    written = re.search(r"^wrdata lane.dat (.*)$", analysis, re.M).group(1).split()
+    assert saved == written
+    expected = list(lane.lane_vectors().values()) + ["i(vip)"] + list(lane.supply_vectors().values())
+    assert written == expected
+    assert "i(v.xlane.vsupply_clock)" in written and len(written) == len(lane.lane_vectors()) + 12
+
+
+def test_ngspice_names_and_signs_an_ammeter_in_the_lane_instance(tmp_path):
+    from sim import spice
+
+    print("ngspice: branch current of a zero-volt source inside instance xlane")
+    deck = "\n".join([
+        "Ammeter naming",
+        ".subckt lane vdd vss",
+        "Vsupply_ring vdd vdd_ring 0",
+        "Rload vdd_ring vss 1k",
+        ".ends lane",
+        "Vip vdd 0 0.7",
+        "xlane vdd 0 lane",
+        ".tran 1p 10p",
+        ".control",
+        "run",
+        f"wrdata ammeter.dat i(vip) {lane.supply_vectors()['ring']}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    spice.run(deck, tmp_path, "ammeter")
+    data = spice.read_wrdata(tmp_path / "ammeter.dat", ["ivdd", "ring"])
+    assert np.allclose(data["ring"], 0.7e-3, rtol=1e-9)
+    assert np.allclose(data["ivdd"], -0.7e-3, rtol=1e-9)
