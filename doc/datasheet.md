@@ -243,6 +243,32 @@ These figures come from the same benches of the same run and are not judged, unl
 
 Energy is taken from the lane's whole supply current over both bursts and the gap and divided by the bits in that time. It excludes the driver and the reference current. The second CTLE stage adds about 0.11 pJ/bit at tt.
 
+### Energy by block
+
+Each block group of the lane top draws vdd through its own zero-volt source, and the `lane` bench prints the energy of each group over the same window as the whole energy (`energy_ctle1_pj_per_bit` and so on), followed by their sum (`energy_blocks_pj_per_bit`). The bench fails when the sum is more than 1% away from the energy of the whole supply or when a group's current is missing. Apart from the groups, the lane's vdd feeds only the 1 GΩ shunt that the bench places on every node (0.7 nA). The termination's centre tap is only decoupled and draws nothing from vdd, and the driver, its termination supply and the 320 µA reference current have sources of their own, so they are left out here as they are from the whole energy.
+
+The table comes from one run of the `lane` bench at tt (`python3 benches/lane.py --corner tt`) on the cells of 044cc90, schematic, at code 460. It took 10.6 CPU minutes, 7.3 of them in the transient, with two other jobs' runs on the machine (load average about 4 on 8 cores). Power is the energy per bit at 8 Gb/s.
+
+| Block | Instances | pJ/bit | mW | Share |
+|---|---|---|---|---|
+| CTLE stage 1 | `xctle` | 0.1103 | 0.883 | 27.0% |
+| CTLE stage 2 | `xctle2` | 0.1095 | 0.876 | 26.7% |
+| Bias and DAC | `xbias`, `xdac` | 0.0947 | 0.758 | 23.1% |
+| cml2cmos | `xc2c` | 0.0399 | 0.319 | 9.7% |
+| Replica ring with its loads | `xrep` | 0.0167 | 0.134 | 4.1% |
+| Half-period generator | `xgen` | 0.0153 | 0.122 | 3.7% |
+| Clock buffer | `xck` | 0.0087 | 0.070 | 2.1% |
+| Muxed oscillator | `xmo` | 0.0071 | 0.056 | 1.7% |
+| Demuxes | `xdma`, `xdmb` | 0.0048 | 0.038 | 1.2% |
+| Samplers | `xsa`, `xsb` | 0.0020 | 0.016 | 0.5% |
+| Divider | `xdiv` | 0.0004 | 0.003 | 0.1% |
+| Sum of the blocks | | 0.4093 | 3.275 | 100% |
+| Whole supply | | 0.4093 | 3.275 | |
+
+The sum falls short of the whole supply by 0.15 parts per million, which is the shunt on vdd. The run's other figures equal those of the CI run of b500243 at tt to every digit that this datasheet gives, for example 0 wrong bits of 127, an eye of 244 mV and 0.940 UI, a worst sampling edge 0.032 UI from the eye centre and a main ring of 3.9915 GHz in the gap.
+
+Three groups take 77% of the energy. Each CTLE stage runs its two tails at 1.875 times the 64-fin master of the bias block, about 0.6 mA each, into 300 Ω loads that set the stage's gain and output common mode. No cut was tried on the front end (both CTLE stages and the cml2cmos). In the bias and DAC group, the reference copy of the bias block and the DAC's tap string each carry the 320 µA reference by design, 0.64 mA of the group's 1.08 mA, and the `vbp` and `vbn` masters at the code's current carry the rest. The copy, the string and the masters were made large at the same current density so that mismatch keeps 4 GHz well inside the DAC's range (failure note "Reference copy and masters spread the DAC's range"). A smaller copy or smaller masters would give that range back to mismatch, which only the ring-mismatch bench judges, so no cut was tried on them. The cml2cmos takes 10%, and the whole clock path, from the generator to the demuxes with the replica, takes 13%, less than either CTLE stage alone.
+
 ### Plots
 
 ![Channel loss](plots/channel_loss.png)

@@ -1,6 +1,6 @@
 # Lane transient CPU
 
-The `lane` bench ends with one ngspice transient of the whole transistor lane, driver and channel included, at the code that the logic found on the model. The run starts from held initial conditions built from two operating points (the rings and clock paths under reset, and the front end with the bias), releases the reset at 0.1 ns, and sends a lead-in of idle, burst 1, the 16 UI gap, burst 2 shifted by 0.5 UI and a tail. Every time point is taken with the trapezoidal method at a maximum step of 2 ps, and KLU factors the matrix.
+The `lane` bench ends with one ngspice transient of the whole transistor lane, driver and channel included, at the code that the logic found on the model. The run starts from held initial conditions built from two operating points (the rings and clock paths under reset, and the front end with the bias), releases the reset at 0.1 ns, and sends a lead-in of idle, burst 1, the 16 UI gap, burst 2 shifted by 0.5 UI and a tail. Every time point is taken with the trapezoidal method at a maximum step of 2 ps, and the Sparse solver factors the matrix. KLU is not used here, because it stalls with the lane top's supply ammeters (failure note "Supply ammeters stalled KLU in the lane deck").
 
 The tail is one word period and 1.5 ns (3.5 ns). In the worst word phase the last bit of burst 2 is the first bit of its word, so it is read 5.8 UI of channel, at most 17.7 UI of pad-to-word latency and the 300 ps read delay after it leaves the driver, about 3.1 ns after the burst ends.
 
@@ -24,7 +24,7 @@ CPU times rise by up to 40% when other runs load the machine, so you should comp
 
 ## Where the time goes
 
-The profile below is from `python3 benches/lane.py --corner tt --code 460` on the lane of 2154 transistors (schematic, cells of commit fbbc302, load average 9 to 11 on 8 cores). ngspice reports its analysis times as elapsed time, which the load stretches beyond the 1,331 s of CPU that the process used.
+The profile below is from `python3 benches/lane.py --corner tt --code 460` on the lane of 2154 transistors (schematic, cells of commit fbbc302, load average 9 to 11 on 8 cores), made with KLU before the supply ammeters. ngspice reports its analysis times as elapsed time, which the load stretches beyond the 1,331 s of CPU that the process used.
 
 | Quantity | Value |
 |---|---|
@@ -65,8 +65,8 @@ The other levers are small at tt:
 |---|---|---|
 | Breakpoints at the driver's PWL corners and the reset | 740 steps below 2 ps, about 470 time points (3.9%) beyond a uniform 2 ps grid | Yes, so the driver's edges stay exact |
 | Initial state | 6.3 s for the held operating point and about 12 s for the two operating points it is built from | Yes |
-| Vectors saved and written | 28 vectors, every one read by a measurement | Yes |
-| KLU against Sparse | a fifth off the run, with the same time points | Yes |
+| Vectors saved and written | 28 vectors, every one read by a measurement, and the 11 supply ammeters' currents since the energy table by block | Yes |
+| KLU against Sparse | a fifth off the run, with the same time points | No longer, because KLU stalls with the supply ammeters |
 | Tail | 4.5 ns, of which the last 1.0 ns held no bit that a measurement reads | Cut to 3.5 ns |
 
 ## Changes and their effect
@@ -80,8 +80,9 @@ Two changes cut the transient. The tail is half a word shorter (3.5 ns in place 
 | Tail cut and clock-pin replica, `signoff sim` at tt | 1406 | 22.56 ns | 13.1 min | 22.0 min |
 | Tail cut and clock-pin replica, `signoff sim` at ss | 1406 | 22.56 ns | 12.4 min | 20.7 min |
 | Tail cut and clock-pin replica, `signoff sim` at ff | 1406 | 22.56 ns | 13.0 min | 22.7 min |
+| Sparse with the supply ammeters, `lane` bench at tt on the cells of 044cc90 | 1406 | 22.56 ns | 7.3 min | 10.6 min |
 
-Every run was made while other jobs loaded the machine (load average 6 to 11 on 8 cores, and 1 to 4 for the run at tt). An earlier `signoff sim` run at tt under a load of 9 to 10 took 14.5 minutes for the transient and 24.5 for the bench, with the same figures. The bench CPU of the `signoff sim` runs includes the block measurements (8.2 min at tt, 7.5 min at ss, 9.0 min at ff) and the bring-up.
+Every run was made while other jobs loaded the machine (load average 6 to 11 on 8 cores, 1 to 4 for the `signoff sim` run at tt and about 4 for the Sparse run). An earlier `signoff sim` run at tt under a load of 9 to 10 took 14.5 minutes for the transient and 24.5 for the bench, with the same figures. The bench CPU of the `signoff sim` runs includes the block measurements (8.2 min at tt, 7.5 min at ss, 9.0 min at ff) and the bring-up.
 
 The figures of the transistor lane (schematic) before and after:
 
