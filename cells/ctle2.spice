@@ -15,7 +15,7 @@ Ntail2 srcn nbias vss vss nmos_rvt l=20n nfin=114   $ matches Ntail1
 
 * degeneration
 * The outer resistors stay in at every code and the middle one is shunted by the segments, so the
-* low-frequency shelf is at most about 4.5 dB and the code leaves the DC gain alone.
+* low-frequency shelf is at most about 4.5 dB. Code 0 shorts the middle one, see below.
 Rdegp srcp midp {150*res_scale}
 Rdegn srcn midn {150*res_scale}
 Rmid midp midn {300*res_scale}
@@ -32,6 +32,17 @@ Cseg1n midn seg1n {3.7p*cap_scale}
 Nsw1p seg1p boost1 vss vss nmos_rvt l=20n nfin=600   $ twice Nsw0p for twice the segment
 Nsw1n seg1n boost1 vss vss nmos_rvt l=20n nfin=600   $ matches Nsw1p
 
+* code 0 decode
+Nnorp1 norm boost1 vdd vdd pmos_lvt l=20n nfin=2   $ smallest gate, it only holds the switch's gate static
+Nnorp0 code0 boost0 norm vdd pmos_lvt l=20n nfin=2   $ matches Nnorp1
+Nnorn0 code0 boost0 vss vss nmos_lvt l=20n nfin=2   $ smallest gate, as Nnorp1
+Nnorn1 code0 boost1 vss vss nmos_lvt l=20n nfin=2   $ matches Nnorn0
+
+* middle resistor shorted at code 0
+* Code 0 needs no shelf, and the 300 ohm cost it 2.4 to 3.0 dB of DC gain and the swing at
+* the cml2cmos. Stage 1 and the 2.2 GHz zero still give 9.0 to 10.6 dB of boost for the 8 dB trace.
+Nshort midp code0 midn vss nmos_rvt l=20n nfin=192   $ 96 fins left 0.5 dB of the DC gain at ff out
+
 Cw_srcp srcp vss {wire_cap*cap_scale}
 Cw_srcn srcn vss {wire_cap*cap_scale}
 Cw_midp midp vss {wire_cap*cap_scale}
@@ -40,4 +51,6 @@ Cw_seg0p seg0p vss {wire_cap*cap_scale}
 Cw_seg0n seg0n vss {wire_cap*cap_scale}
 Cw_seg1p seg1p vss {wire_cap*cap_scale}
 Cw_seg1n seg1n vss {wire_cap*cap_scale}
+Cw_norm norm vss {wire_cap*cap_scale}
+Cw_code0 code0 vss {wire_cap*cap_scale}
 .ends ctle2
