@@ -40,13 +40,13 @@ The impulse from the pad voltage (padp − padn) to the CTLE output (dp − dn) 
 
 The small step measures the stage about its balanced point, where it is linear. The model has no output limiter, because the lane's CML stage does not compress enough to cost the eye agreement (below).
 
-| Corner | Code | DC gain, every boost code | Fit, rms of span | Tail, boost codes 0 and 3 | Clock-path delay |
-|---|---|---|---|---|---|
-| tt | 460 | 0.6235 | 0.010 to 0.011% | 0.012%, 0.063% | 63.11 ps (0.505 UI) |
-| ss | 416 | 0.7030 | 0.009 to 0.010% | 0.009%, 0.422% | 59.62 ps (0.477 UI) |
-| ff | 568 | 0.5867 | 0.012 to 0.013% | 0.012%, 0.010% | 66.19 ps (0.530 UI) |
+| Corner | Code | DC gain, boost code 0 | DC gain, boost codes 1 to 3 | Fit, rms of span | Tail, boost codes 0 and 3 | Clock-path delay |
+|---|---|---|---|---|---|---|
+| tt | 460 | 0.8729 | 0.6235 | 0.010 to 0.011% | 0.008%, 0.063% | 62.94 ps (0.504 UI) |
+| ss | 416 | 0.9297 | 0.7030 | 0.009 to 0.010% | 0.007%, 0.423% | 59.52 ps (0.476 UI) |
+| ff | 568 | 0.8236 | 0.5867 | 0.012 to 0.013% | 0.008%, 0.010% | 65.89 ps (0.527 UI) |
 
-These are schematic figures in ngspice from `benches/ami_views.py --cores 2` (`make ami-views CORES=2`, 22.4 CPU minutes for the three corners and four codes, on a machine shared with lane runs). At each corner it finds the code nearest 4 GHz from the replica's coarse ring runs, measures the clock-path delay with the lane's clock-path run at that code through the 8 dB channel (the mean over runs of 1 to 7 bits of both polarities, as the link model's delay table), and runs the pad step at that code at every boost code. The code moves the DC gain by at most 0.0001, because it switches capacitors only.
+These are schematic figures in ngspice from `benches/ami_views.py --cores 2` (`make ami-views CORES=2`, 10.4 CPU minutes for the three corners and four codes, on a machine shared with lane runs, rerun after stage 2's middle resistor was shorted at boost code 0). At each corner it finds the code nearest 4 GHz from the replica's coarse ring runs, measures the clock-path delay with the lane's clock-path run at that code through the 8 dB channel (the mean over runs of 1 to 7 bits of both polarities, as the link model's delay table), and runs the pad step at that code at every boost code. Codes 1 to 3 move the DC gain by at most 0.0001, because they switch capacitors only. Code 0 shorts stage 2's middle resistor, which raises the DC gain by 32 to 40%.
 
 ## Clock times
 
