@@ -948,8 +948,7 @@ def sampler_ramp_run(header, cells, common_mode, folder, vdd, seeds, span, perio
         ]
         lines += wire_lines([f"{net}{copy}" for net in ("inp", "inn", "q", "qb", "lq", "lb")])
         vectors += [f"v(clk{copy})", f"v(inp{copy})", f"v(inn{copy})", f"v(q{copy})"]
-    lines += [
-        SOLVER,
+    analysis = [
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",
         ".control",
         "save " + " ".join(vectors),
@@ -958,7 +957,11 @@ def sampler_ramp_run(header, cells, common_mode, folder, vdd, seeds, span, perio
         ".endc",
         ".end",
     ]
-    spice.run("\n".join(lines) + "\n", folder, "sampler")
+
+    # Fall back to Sparse where KLU finds no operating point. A ramp 4 uV lower in common mode
+    # was enough to stop KLU's operating point at tt.
+    spice.run_or_sparse(lambda solver: "\n".join(lines + [solver] + analysis) + "\n",
+                        SOLVER, folder, "sampler", "offsets, samplers")
     names = [f"{kind}{copy}" for copy in (0,) + seeds for kind in ("clk", "inp", "inn", "q")]
     data = spice.read_wrdata(pathlib.Path(folder) / "sampler.dat", names)
     t = data["x"]

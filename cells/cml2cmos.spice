@@ -2,8 +2,8 @@
 .subckt cml2cmos inp inn out outb nbias vdd vss params: wire_cap=0.15f
 
 * tail on the ring bias line
-* The DAC carries only 11 to 14 uA at the 4 GHz codes, so the tail is a 16:1 slave of the 16-fin vbn master.
-Ntail tail nbias vss vss nmos_rvt l=20n nfin=256   $ 16 times the vbn master, about 200 uA
+* The tail mirrors the 256-fin vbn master 1:1, so its current follows the DAC code as the ring's does.
+Ntail tail nbias vss vss nmos_rvt l=20n nfin=256   $ as many fins as the vbn master
 Cw_tail tail vss {wire_cap*cap_scale}
 
 * input pair

@@ -251,8 +251,8 @@ def test_generator_columns_in_both_orders(c_comp):
 
 def test_generator_refers_the_sampler_offset_by_the_lowest_gain():
     values = ibis_gen.model_values(synthetic_runs((2e-13, 2e-13, 2e-13), gain=(0.5, 1.0, 2.0)))
-    assert values["vdiff"] == pytest.approx(0.024)
-    assert values["vinh"] - values["vinl"] == pytest.approx(0.024)
+    assert values["vdiff"] == pytest.approx(0.026)
+    assert values["vinh"] - values["vinl"] == pytest.approx(0.026)
     assert (values["vinh"] + values["vinl"]) / 2 == pytest.approx(0.45)
 
 

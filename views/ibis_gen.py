@@ -28,8 +28,9 @@ PINS = ("padp", "padn")
 COLUMNS = {"typ": "tt", "min": "ss", "max": "ff"}
 
 # Worst seed's sampler offset at the sampler inputs over tt, ss and ff (ring_mismatch bench,
-# 16 seeds, schematic). Divided by the lowest CTLE low-frequency gain, it gives vdiff at the pads.
-SAMPLER_OFFSET = 11.9e-3
+# 16 seeds, schematic, CI run of b500243 with both CTLE stages). Divided by the lowest CTLE
+# low-frequency gain, it gives vdiff at the pads.
+SAMPLER_OFFSET = 12.9e-3
 
 # The two pads' clamp currents may differ by this share of the larger before the model, which
 # serves both pads, is refused.

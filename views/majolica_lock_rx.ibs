@@ -29,9 +29,9 @@
 | and largest values over the three corners.
 |
 | Corner  vdd     temp   C_comp     R diff
-| tt      0.7     25     208.19 fF  100.00 ohm
-| ss      0.665   105    238.13 fF  115.00 ohm
-| ff      0.735   0      177.66 fF  85.00 ohm
+| tt      0.7     25     208.21 fF  100.00 ohm
+| ss      0.665   105    238.17 fF  115.00 ohm
+| ff      0.735   0      177.65 fF  85.00 ohm
 |
 [Component]    majolica_lock_rx
 [Manufacturer] majolica-lock
@@ -59,7 +59,7 @@ Polarity       Non-Inverting
 Vinl = 0.442V
 Vinh = 0.458V
 | variable     typ          min          max
-C_comp         208.188fF    177.656fF    238.128fF
+C_comp         208.214fF    177.653fF    238.171fF
 |
 [Temperature Range]  25           105          0
 [Voltage Range]      0.7V         0.665V       0.735V
@@ -110,19 +110,19 @@ C_comp         208.188fF    177.656fF    238.128fF
 0.275    -4.8001e-12  -5.6751e-12  -5.4095e-12
 0.3      -3.2497e-12  -3.3607e-12  -4.0251e-12
 0.325    -2.0359e-12  -1.4644e-12  -2.9697e-12
-0.35     -1.0842e-12  8.3569e-14   -2.1313e-12
-0.375    -3.4155e-13  1.3274e-12   -1.4911e-12
-0.4      2.3065e-13   2.2941e-12   -9.6215e-13
-0.425    6.8410e-13   3.0416e-12   -5.1897e-13
-0.45     1.0572e-12   3.6309e-12   -1.3633e-13
+0.35     -1.0842e-12  8.3552e-14   -2.1313e-12
+0.375    -3.4155e-13  1.3160e-12   -1.4911e-12
+0.4      2.3064e-13   2.2941e-12   -9.6215e-13
+0.425    6.8409e-13   3.0416e-12   -5.1898e-13
+0.45     1.0571e-12   3.6309e-12   -1.3633e-13
 0.475    1.3623e-12   4.0895e-12   1.9232e-13
-0.5      1.6157e-12   4.4597e-12   4.7775e-13
-0.525    1.8201e-12   4.7689e-12   7.2093e-13
+0.5      1.6157e-12   4.4597e-12   4.7774e-13
+0.525    1.8200e-12   4.7689e-12   7.2093e-13
 0.55     1.9841e-12   5.0641e-12   9.2798e-13
-0.575    2.1094e-12   5.4180e-12   1.0980e-12
+0.575    2.1094e-12   5.4179e-12   1.0980e-12
 0.6      2.2061e-12   5.9327e-12   1.2354e-12
 0.625    2.2871e-12   6.8759e-12   1.3391e-12
-0.65     2.3845e-12   8.7877e-12   1.4141e-12
+0.65     2.3845e-12   8.7876e-12   1.4141e-12
 0.675    2.5741e-12   1.1406e-11   1.4640e-12
 0.7      3.1190e-12   1.4717e-11   1.5046e-12
 0.725    4.1859e-12   1.8849e-11   1.5732e-12
@@ -130,37 +130,37 @@ C_comp         208.188fF    177.656fF    238.128fF
 |
 [POWER Clamp]
 | voltage  I(typ)       I(min)       I(max)
--0.75    8.4459e-10   1.7753e-09   5.8235e-10
--0.725   7.2065e-10   1.5097e-09   4.9901e-10
+-0.75    8.4459e-10   1.7753e-09   5.8234e-10
+-0.725   7.2064e-10   1.5097e-09   4.9901e-10
 -0.7     6.1396e-10   1.2839e-09   4.2800e-10
 -0.675   5.2221e-10   1.0896e-09   3.6668e-10
 -0.65    4.4415e-10   9.2427e-10   3.1434e-10
 -0.625   3.7767e-10   7.8187e-10   2.6907e-10
--0.6     3.2033e-10   6.6071e-10   2.3036e-10
+-0.6     3.2033e-10   6.6070e-10   2.3036e-10
 -0.575   2.7147e-10   5.5517e-10   1.9684e-10
 -0.55    2.2931e-10   4.6653e-10   1.6815e-10
 -0.525   1.9338e-10   3.9022e-10   1.4327e-10
 -0.5     1.6239e-10   3.2538e-10   1.2196e-10
 -0.475   1.3600e-10   2.6966e-10   1.0348e-10
 -0.45    1.1326e-10   2.2244e-10   8.7636e-11
--0.425   9.3943e-11   1.8199e-10   7.3895e-11
+-0.425   9.3943e-11   1.8199e-10   7.3894e-11
 -0.4     7.7338e-11   1.4786e-10   6.2121e-11
 -0.375   6.3277e-11   1.1879e-10   5.1918e-11
 -0.35    5.1245e-11   9.4440e-11   4.3188e-11
 -0.325   4.1117e-11   7.3876e-11   3.5637e-11
--0.3     3.2514e-11   5.6866e-11   2.9197e-11
+-0.3     3.2514e-11   5.6865e-11   2.9197e-11
 -0.275   2.5345e-11   4.2703e-11   2.3648e-11
 -0.25    1.9327e-11   3.1223e-11   1.8943e-11
 -0.225   1.4396e-11   2.1900e-11   1.4916e-11
 -0.2     1.0342e-11   1.4615e-11   1.1536e-11
 -0.175   7.1191e-12   8.9747e-12   8.6796e-12
 -0.15    4.5708e-12   4.8966e-12   6.3248e-12
--0.125   2.6674e-12   2.0860e-12   4.3807e-12
--0.1     1.2926e-12   4.8785e-13   2.8346e-12
--0.075   4.3104e-13   -1.1699e-13  1.6211e-12
--0.05    0.0000e+00   -9.3114e-14  7.4014e-13
--0.025   0.0000e+00   -9.6457e-14  1.3461e-13
-0        0.0000e+00   -7.7724e-14  -2.3425e-14
+-0.125   2.6674e-12   2.0859e-12   4.3807e-12
+-0.1     1.2926e-12   4.8784e-13   2.8346e-12
+-0.075   4.3104e-13   -1.1700e-13  1.6211e-12
+-0.05    0.0000e+00   -9.3113e-14  7.4014e-13
+-0.025   0.0000e+00   -9.6456e-14  1.3461e-13
+0        0.0000e+00   -7.7724e-14  -2.3423e-14
 |
 [Algorithmic Model]
 Executable Linux_gcc_64  majolica_lock_rx_x86_64.so  majolica_lock_rx.ami

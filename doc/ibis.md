@@ -23,7 +23,7 @@ The typ column holds tt, the min column ss (105 °C, 0.665 V) and the max column
 
 ## How the figures are taken
 
-The bench places the pad and ESD load, the centre-tapped termination and the CTLE as in the lane. The CTLE is biased from the bias block with 320 µA of reference current, and it drives both samplers (one evaluating, one in reset) and the cml2cmos. The pads sit at the lane's common mode of vdd − 0.25 V.
+The bench places the pad and ESD load, the centre-tapped termination and both CTLE stages as in the lane, at boost code 0 (the 8 dB host channel's). The stages are biased from the bias block with 320 µA of reference current, stage 1 drives stage 2, and stage 2 drives both samplers (one evaluating, one in reset) and the cml2cmos. The pads sit at the lane's common mode of vdd − 0.25 V.
 
 C_comp is the susceptance of each pad over 2πf at 4 GHz, the Nyquist frequency of 8 Gb/s NRZ, with the two pads driven in antiphase. In that mode the centre tap is a virtual ground, so the termination adds only a real part. C_comp therefore holds the 200 fF of pad and ESD capacitance (scaled by the corner) and the CTLE's input, Miller part included. From 100 MHz to 4 GHz it stays within 1.8% of the 4 GHz value.
 
@@ -33,18 +33,18 @@ The termination comes from a DC sweep of `padp` over ±0.25 V about `padn`, whic
 
 ## Results
 
-All figures are from `make ibis` (schematic in ngspice, ASAP7 predictive PDK).
+All figures are from `make ibis` on the two-stage front end of d8b6662, with stage 2's middle resistor shorted at code 0 (schematic in ngspice, ASAP7 predictive PDK). The run took 4.1 CPU seconds. With the single stage that came before, C_comp was 208.2, 238.1 and 177.7 fF, so stage 2 behind stage 1 moved it by less than 0.1 fF.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| C_comp at 4 GHz, each pad | 208.2 fF | 238.1 fF | 177.7 fF |
-| C_comp from 100 MHz to 4 GHz | 204.6 to 208.2 fF | 234.7 to 238.1 fF | 174.8 to 177.7 fF |
+| C_comp at 4 GHz, each pad | 208.2 fF | 238.2 fF | 177.7 fF |
+| C_comp from 100 MHz to 4 GHz | 204.6 to 208.2 fF | 234.7 to 238.2 fF | 174.8 to 177.7 fF |
 | Differential resistance, DC | 100.0 ohm | 115.0 ohm | 85.0 ohm |
 | Largest departure from the straight line, share of the current span | 9e-10 | 1.4e-9 | 6e-10 |
 | Real part of each pad's impedance at 4 GHz, differential drive | 50.2 ohm | 57.7 ohm | 42.6 ohm |
 | Common-mode impedance of both pads, 100 MHz | 662 ohm | 576 ohm | 778 ohm |
 | Common-mode impedance of both pads, 4 GHz | 26.0 ohm | 26.9 ohm | 26.0 ohm |
-| CTLE differential gain at 100 MHz | 0.815 | 0.888 | 0.780 |
+| Differential gain of both CTLE stages at 100 MHz, code 0 | 0.879 | 0.938 | 0.827 |
 | Largest pad current, pad from 0 V to vdd | 36 pA | 52 pA | 36 pA |
 | Largest pad current, pad from −vdd to 2·vdd | 1.27 nA | 1.42 nA | 1.58 nA |
 
@@ -52,7 +52,7 @@ No ESD diodes are drawn, so the clamp tables hold nothing but the gate leakage o
 
 ## Thresholds
 
-The samplers decide on the sign of the CTLE output, so the receiver's threshold is 0 V differential plus the sampler's offset. The worst sampler offset over 16 mismatch seeds at tt, ss and ff is 11.9 mV at the sampler inputs (`ring_mismatch` bench, schematic). Referred to the pads by the lowest CTLE gain at 100 MHz (0.780 at ff), it becomes 15.3 mV, which is rounded up to a vdiff of 16 mV. Vinl and Vinh are 0.442 V and 0.458 V, the typical pad common mode of 0.45 V less and plus half of vdiff. A simulator that honours `[Diff Pin]` uses vdiff in their place.
+The samplers decide on the sign of the CTLE output, so the receiver's threshold is 0 V differential plus the sampler's offset. The worst sampler offset over 16 mismatch seeds at tt, ss and ff is 12.9 mV at the sampler inputs (`ring_mismatch` bench at ff in the CI run of b500243, schematic). Referred to the pads by the lowest gain of the two CTLE stages at 100 MHz (0.827 at ff), it becomes 15.6 mV, which is rounded up to a vdiff of 16 mV. Vinl and Vinh are 0.442 V and 0.458 V, the typical pad common mode of 0.45 V less and plus half of vdiff. A simulator that honours `[Diff Pin]` uses vdiff in their place.
 
 ## Loading the model
 
