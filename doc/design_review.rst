@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). The second keeps the faults found in the first transistor lane (L1 to L6) and in the changed frequency acquisition (R1 to R4). The third keeps the faults found in the complete design (V1 to V7) and in the plan for the long host channel and the trained sampling phase (P1 to P4), and the faults found while the long host channel and the two-stage CTLE were built (H1 to H8). Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
+The first table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). The second keeps the faults found in the first transistor lane (L1 to L6) and in the changed frequency acquisition (R1 to R4). The third keeps the faults found in the complete design (V1 to V7) and in the plan for the long host channel and the trained sampling phase (P1 to P4), and the faults found while the long host channel and the two-stage CTLE were built (H1 to H8). The fourth keeps the faults found in the review of the long host channel (W1 to W5). Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
 
 Findings
 --------
@@ -239,15 +239,55 @@ Complete design, long host channel and trained phase
    * - H6
      - Over the 8 dB channel at ff the two stages leave the sampling edges spread 0.078 UI about their mean (half the peak-to-peak distance) and the worst edge 0.093 UI from the eye centre, against the 0.055 UI of the budget's spread row and the 0.1 UI of the centring row.
      - Thin centring margin at ff until the phase is trained
-     - None yet. The row is met. The trained phase removes the mean error but not the spread, so the budget's spread row at ff needs a CTLE or clock-path change.
-     - Pending row ``edge_spread_8db_ff``, and the ``lane`` bench at ff.
+     - Stage 2's middle resistor is shorted at code 0 (W2 below).
+     - The ``lane`` bench at ff.
    * - H7
      - The two-bit boost register moved the logic's synthesis and placement, and the burst detector's start-of-burst chain in the word-clock domain, which had 37 ps of setup margin, missed by 39.7 ps (CI run of 5f7b7db) and, with its run lengths rewritten as priority encoders, by 59.6 ps (CI run of b500243).
      - Fails ``flow_setup``
-     - Not fixed yet. The start of a burst is to be split over two word-clock cycles (``doc/failures/flow-setup-run-length-chain.md``).
-     - Pending row ``lane:spec:flow_setup`` and the ``flow`` bench.
+     - The preamble search is registered, so the start of a burst takes two word-clock cycles (W1 below).
+     - The ``flow`` bench.
    * - H8
      - With boost code 0 the switched-off segments of stage 2 leave nodes held only by their capacitors, and with the cml2cmos fault planted the front-end pulse runs found no operating point with KLU at ss, so the fault was not counted as caught.
      - A planted fault that cannot be judged
      - Front-end pulse runs fall back to the Sparse solver when KLU finds no operating point (``doc/failures/front-end-klu-operating-point.md``).
      - ``signoff sim`` of the ``model`` bench at ss on a copy with the fault planted: timing margin 0.0030 UI against 0.04. CI has not been rerun with the fix.
+
+Review of the long host channel
+-------------------------------
+
+The two-stage CTLE and the long host channel were read with the CI run of 6d23d46 beside them. The plan did not change. The covering runs below are the CI run of 11279ae on a clean clone unless the row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The logic met setup at the slow corner with 37 ps before the ``boost`` register was added and missed it by 59.6 ps after, while ``flow_setup`` stood on the pending list.
+     - A met row left failing
+     - The burst detector registers its preamble search and the candidate's start, and aligns the word one cycle later from a copy of the three raw words that the search saw. ``burst_valid`` comes one word-clock cycle later. The clock, the derate, the constraints and the corners are unchanged.
+     - ``flow_setup`` and ``flow_hold`` in CI. The ``logic`` bench and the ``reset`` test. The flow bench on the logic of 18165ce on three threads gave 118.4 ps of setup slack at the slow corner and 22.4 ps of hold at the fast one.
+   * - W2
+     - Over the 8 dB channel at ff the sampling edges spread 0.078 UI about their mean against the 0.055 UI of the budget, with the worst edge 0.093 UI from the eye centre, because stage 2 lost 2.3 dB at DC at code 0.
+     - Leaves the centring row without margin at ff
+     - A 192-fin switch shorts stage 2's middle resistor at code 0, driven by a NOR of the two code bits inside the cell, which raises code 0's DC gain by 2.4 to 3.0 dB. Codes 1 to 3 are unchanged (``doc/ctle.md``).
+     - ``sampling_edge_spread_ui`` of the ``lane`` and ``long_lane`` benches at tt, ss and ff.
+   * - W3
+     - The IBIS C_comp and termination still came from the single-stage front end.
+     - A board view that no longer matched the part
+     - ``make ibis`` on the two-stage front end. C_comp moved by less than 0.1 fF, and vdiff is referred to the pads by the two stages' gain at code 0 and the worst sampler offset of the two-stage mismatch run.
+     - ``make ibis`` at tt, ss and ff on the cells of d8b6662 (``doc/ibis.md``).
+   * - W4
+     - Energy at tt rose from 0.303 to 0.409 pJ/bit with the second stage, and the lane printed only the total.
+     - Leaves the energy budget unmanaged
+     - Every block group of the lane top draws vdd through its own zero-volt source, and the ``lane`` bench prints each group's energy and fails when the groups miss the whole supply by more than 1%. No cut was tried. The 0.38 pJ/bit aim stands on the pending list as ``energy_aim``.
+     - The ``lane`` bench at tt, and the datasheet's Energy by block table.
+   * - W5
+     - The whole sign-off cost 352 CPU minutes against the plan's 200, and each addition costs more.
+     - Leaves little room on CI's host
+     - The fixes add no bench. The lane runs its deck on Sparse, which gave the same time points as KLU, and the README's CPU table holds every bench's cost.
+     - CPU of every bench printed by CI.

@@ -25,7 +25,7 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
 | Pad | `rx_pad` | 200 fF of pad and ESD capacitance a side |
 | Termination | `rx_term` | 2 × 50 Ω to a centre tap decoupled by 2 pF, no DC path |
 | CTLE stage 1 | `ctle` | Source-degenerated CML stage, SLVT input pair, 300 Ω loads, zero at 0.95 GHz moved to 0.85 GHz by two switched segments |
-| CTLE stage 2 | `ctle2` | The same pair and loads, a 2.2 GHz zero and a switched shelf of up to 4.5 dB with its zero at 570, 290 or 190 MHz (`doc/ctle.md`) |
+| CTLE stage 2 | `ctle2` | The same pair and loads, a 2.2 GHz zero and a switched shelf of up to 4.5 dB with its zero at 570, 290 or 190 MHz for codes 1 to 3, and its middle resistor shorted at code 0 (`doc/ctle.md`) |
 | Bias | `ibias` | Mirrors the 320 µA reference into the CTLE tails and the DAC's reference |
 | Current DAC | `idac` | 10-bit exponential DAC: two tap strings in series and two selector trees set the gates of a weak-inversion reference device and output device, about 0.08% of current a code above a base current mirrored from the reference; drives the `vbn` and `vbp` masters |
 | CML to CMOS | `cml2cmos` | Symmetric OTA and inverters, tail slaved to `vbn` so it follows the DAC |
@@ -40,7 +40,7 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
 | Sampler clock load | `sampler_clock` | The five clocked devices of a sampler, for the replica |
 | Demux clock load | `demux_clock` | The two clock inverters of a demux, for the replica |
 
-The top (`cells/lane.spice`) holds the lane and its replica. It is included by the benches and is not a cell of its own. The realignment stage holds its output in a regenerative latch while `hps` is high, takes the inverted output of the second stage after it while `hps_late` is high, and passes the previous stage otherwise, so the ring's next edge lands a fixed time after each transition whether the ring was early or late. The ring starts from its `rst` port, which pulls two lines of one pair low, and never needs an initial condition.
+The top (`cells/lane.spice`) holds the lane and its replica. It is included by the benches and is not a cell of its own. Each block group draws vdd through its own zero-volt source, so the `lane` bench can give the energy of every block. The realignment stage holds its output in a regenerative latch while `hps` is high, takes the inverted output of the second stage after it while `hps_late` is high, and passes the previous stage otherwise, so the ring's next edge lands a fixed time after each transition whether the ring was early or late. The ring starts from its `rst` port, which pulls two lines of one pair low, and never needs an initial condition.
 
 The replica is a second `mo` and `clkbuf` with its own `div8` where the word divider sits. Its ring frequency depends only on what loads its clock lines and select inputs, so it carries the main ring's loads there and nothing behind them. Copies of the generator's output drivers hold `hps` and `hps_late` low as an idle line does (`hpsg_drivers`). `ck0`, `ck180` and the divided clock drive exactly the devices that they drive in each sampler and demux (`sampler_clock`, `demux_clock`). The copies are transistors of the same type and fins, not capacitors, so the replica tracks the main ring over supply and temperature. In each `sampler_clock` the tail and three precharge drains share one node that falls and is precharged each cycle, so every gate carries its Miller charge, and the fourth precharge sits on `vdd` as the output that stays high does. The replica has 250 transistors and the lane 1406 (998 and 2154 with the full dummy samplers, demuxes and idle generator).
 
