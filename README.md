@@ -46,7 +46,7 @@ The replica is a second `mo` and `clkbuf` with its own `div8` where the word div
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit b500243 (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). The CI run of 5f7b7db, whose circuits and benches are the same, printed the same transistor and model figures. The run of b500243 ended SIGNOFF FAIL for two reasons. The logic missed setup at the slow corner by 60 ps (`flow_setup`, a regression from +37 ps that the two-bit boost register brought), and that row now stands on `signoff/pending`. The planted cml2cmos fault was not counted as caught, because its `model` run at ss stopped when the pulse run's front end found no operating point with KLU (the switched-off boost segments leave nodes held only by their capacitors), although tt and ff printed timing margins of 0.021 and 0.005 UI against 0.04. The front-end pulse runs now fall back to the Sparse solver when KLU finds no operating point, and CI has not been rerun since. Every other row that the run left open was already on the list. The datasheet (`doc/datasheet.md`) gives the same figures with the plots of that run.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 11279ae (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). That run ended SIGNOFF OPEN with 40 of 42 rows met and 5 of 5 planted faults caught. The two rows left open, `doubled_prbs` and `doubled_centring`, need the trained sampling phase, which is not built, and stand on `signoff/pending`. Later commits change documents and the pending list only. The datasheet (`doc/datasheet.md`) gives the same figures with the plots.
 
 The 8 dB host channel runs at boost code 0 and the long host channel at boost code 3, and the lane takes its DAC code from the logic's bring-up on the model in both.
 
@@ -54,26 +54,26 @@ The 8 dB host channel runs at boost code 0 and the long host channel at boost co
 |---|---|---|---|---|---|
 | Channel loss at 4 GHz, connector included | 8.00 dB | 8.00 dB | 8.00 dB | 7.9 to 8.1 dB | `channel` bench |
 | Differential return loss, 100 MHz to 4 GHz | 18.1 dB | 15.6 dB | 18.0 dB | at least 10 dB (12 dB stretch) | `input` bench |
-| CTLE boost at 4 GHz over DC, both stages, code 0 | 13.19 dB | 12.65 dB | 10.99 dB | at least 5 dB at ss | `ctle` bench at ss; tt and ff from the same deck outside sign-off (`doc/ctle.md`) |
+| CTLE boost at 4 GHz over DC, both stages, code 0 | 10.62 dB | 10.22 dB | 8.96 dB | at least 5 dB at ss | `ctle` bench at ss; tt and ff from the same deck outside sign-off (`doc/ctle.md`) |
 | DAC code found by the logic on the model | 460 | 416 | 568 | | `lane` bench, bring-up in Icarus |
 | Wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | `lane` bench |
-| Bits compared, at the sampler and again at the demux outputs | 127 | 127 | 126 | at least 120 | `lane` bench |
-| Wrong bits after the second of each burst | 0 | 0 | 1 | 0 (stretch) | `lane` bench |
-| Eye at the sampler inputs, inner, PRBS bits | 244 mV, 0.940 UI | 282 mV, 0.928 UI | 203 mV, 0.964 UI | 60 mV, 0.6 UI at ss | `lane` bench |
-| Worst sampling edge from its burst's eye centre | 0.032 UI | 0.066 UI | 0.093 UI | at most 0.1 UI | `lane` bench |
-| Sampling-edge spread, half the peak-to-peak distance of the judged edges, worst burst | 0.027 UI | 0.028 UI | 0.078 UI | 0.055 UI (budget) | `lane` bench |
-| Sampling margin, transistors and model | 0.438, 0.445 UI | 0.398, 0.420 UI | 0.389, 0.429 UI | | `lane` bench |
-| Model against transistors, eye height and sampling margin | 3.6%, 1.7% | 1.1%, 5.5% | 4.8%, 10.5% | at most 20% each | `lane` bench |
-| AMI model against transistors, eye height | 0.16% | 5.65% | 0.94% | at most 20% | `lane` bench |
-| Timing margin after 24 identical bits, estimated 1e-12 | 0.249 UI | 0.217 UI | 0.248 UI | at least 0.04 UI | `model` bench |
-| Energy, both rings, both CTLE stages and every clock buffer | 0.409 pJ/bit | 0.365 pJ/bit | 0.466 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench |
-| Crossing spread at the cml2cmos output | 0.075 UI pp | 0.089 UI pp | 0.047 UI pp | | `lane` bench |
-| Clock-path delay, crossing to sampling edge, mean and spread | 0.490, 0.084 UI | 0.464, 0.098 UI | 0.512, 0.136 UI | | `lane` bench |
-| Main ring free-running in the gap between bursts | 3.9915 GHz | 3.9952 GHz | 3.9923 GHz | | `lane` bench |
-| Pad-to-word latency, worst | 17.5 UI | 17.6 UI | 17.4 UI | | `lane` bench |
-| IBIS C_comp at 4 GHz, each pad, and differential termination | 208.2 fF, 100 Ω | 238.1 fF, 115 Ω | 177.7 fF, 85 Ω | | `make ibis` with the single CTLE stage (`doc/ibis.md`), not rerun |
-| Main ring's worst error from 4 GHz at the code found, 16 seeds | 0.044% | 0.029% | 0.038% | at most 0.4% | `ring_mismatch` bench |
-| The same seed run on until its own period settles | 0.026% | 0.065% | 0.042% | | `ring_mismatch` bench |
+| Bits compared, at the sampler and again at the demux outputs | 128 | 127 | 127 | at least 120 | `lane` bench |
+| Wrong bits after the second of each burst | 0 | 0 | 0 | 0 (stretch) | `lane` bench |
+| Eye at the sampler inputs, inner, PRBS bits | 335 mV, 0.948 UI | 362 mV, 0.936 UI | 285 mV, 0.964 UI | 60 mV, 0.6 UI at ss | `lane` bench |
+| Worst sampling edge from its burst's eye centre | 0.038 UI | 0.060 UI | 0.047 UI | at most 0.1 UI | `lane` bench |
+| Sampling-edge spread, half the peak-to-peak distance of the judged edges, worst burst | 0.024 UI | 0.023 UI | 0.046 UI | 0.055 UI (budget) | `lane` bench |
+| Sampling margin, transistors and model | 0.436, 0.448 UI | 0.412, 0.420 UI | 0.435, 0.431 UI | | `lane` bench |
+| Model against transistors, eye height and sampling margin | 2.5%, 2.7% | 0.3%, 2.1% | 3.1%, 0.8% | at most 20% each | `lane` bench |
+| AMI model against transistors, eye height | 3.5% | 11.2% | 2.1% | at most 20% | `lane` bench |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.258 UI | 0.226 UI | 0.255 UI | at least 0.04 UI | `model` bench |
+| Energy, both rings, both CTLE stages and every clock buffer | 0.409 pJ/bit | 0.365 pJ/bit | 0.464 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench, by block in the datasheet |
+| Crossing spread at the cml2cmos output | 0.071 UI pp | 0.078 UI pp | 0.055 UI pp | | `lane` bench |
+| Clock-path delay, crossing to sampling edge, mean and spread | 0.489, 0.080 UI | 0.463, 0.083 UI | 0.509, 0.101 UI | | `lane` bench |
+| Main ring free-running in the gap between bursts | 3.9929 GHz | 3.9955 GHz | 3.9908 GHz | | `lane` bench |
+| Pad-to-word latency, worst | 17.5 UI | 17.6 UI | 17.5 UI | | `lane` bench |
+| IBIS C_comp at 4 GHz, each pad, and differential termination | 208.2 fF, 100 Ω | 238.2 fF, 115 Ω | 177.7 fF, 85 Ω | | `make ibis` on the two-stage front end of d8b6662 (`doc/ibis.md`) |
+| Main ring's worst error from 4 GHz at the code found, 16 seeds | 0.101% | 0.029% | 0.049% | at most 0.4% | `ring_mismatch` bench |
+| The same seed run on until its own period settles | 0.008% | 0.065% | 0.073% | | `ring_mismatch` bench |
 | Main ring against replica at one code, sigma and worst of 16 seeds | 2.48%, 6.46% | 1.71%, 4.29% | 3.17%, 8.12% | | `ring_mismatch` bench |
 | Largest DAC step over every code and seed, in ring frequency | 0.074% | 0.084% | 0.075% | at most 0.1% (project) | `ring_mismatch` bench, DC sweep |
 | Backward DAC steps over every code and seed | 0 | 0 | 0 | 0 (project) | `ring_mismatch` bench, DC sweep |
@@ -83,7 +83,7 @@ The 8 dB host channel runs at boost code 0 and the long host channel at boost co
 | cml2cmos offset, sigma and worst of 16 seeds | 5.1, 10.6 mV | 5.0, 10.6 mV | 5.1, 10.8 mV | 2 mV sigma (design target) | `ring_mismatch` bench |
 | Logic bench | 22 cases, 0 failures, 2 calibration failures flagged | | | no failure | `logic` bench (model, RTL in Icarus) |
 | Reset test | 0 unknown of 1092 output bits | | | none | `reset` bench (RTL in Icarus) |
-| Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | 0, −0.060 ns (missed), 0.022 ns, 5% | | | none, 0 ns, 0 ns, at least 5% | `flow` bench (routed layout, OpenRCX parasitics, `doc/flow.md`) |
+| Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | 0, 0.118 and 0.660 ns, 0.052 and 0.022 ns, 5% | | | none, 0 ns, 0 ns, at least 5% | `flow` bench (routed layout, OpenRCX parasitics, `doc/flow.md`) |
 
 ### Long host channel
 
@@ -107,13 +107,13 @@ The long host channel is the same trace at twice its length with the same connec
 | Crossing spread at the cml2cmos output | 0.066 UI pp | 0.041 UI pp | 0.041 UI pp | | `long_lane` bench |
 | Clock-path delay, mean and spread | 0.508, 0.070 UI | 0.483, 0.041 UI | 0.531, 0.085 UI | | `long_lane` bench |
 
-Over the long channel every row is met at every corner, and the sampling edges spread 0.042 to 0.067 UI peak to peak, within the 0.12 UI that the timing budget allows the long channel's CTLE (design review, P3). The crossing spread is smaller than over the 8 dB channel, because the boost code's low shelf cancels the skin-effect tail that the longer trace adds. The eye at ss over the long channel is below.
+Over the long channel every row is met at every corner, with the same figures as before code 0's short, which is off at code 3, and the sampling edges spread 0.042 to 0.067 UI peak to peak, within the 0.12 UI that the timing budget allows the long channel's CTLE (design review, P3). The crossing spread is smaller than over the 8 dB channel, because the boost code's low shelf cancels the skin-effect tail that the longer trace adds. The eye at ss over the long channel is below.
 
 ![Eye at the sampler inputs over the long host channel at ss](doc/plots/eye_long_ss.png)
 
 The code between the two channels comes from the datasheet's table (Host channels and boost code), and `make lane-losses` ran the lane at tt over the trace scaled to 10 dB (code 2) and to 13 dB (code 3): no wrong bit, and the worst sampling edge 0.040 and 0.037 UI from the eye centre.
 
-Over the 8 dB channel every row holds at every corner, but at ff the sampling edges spread 0.078 UI about their mean (0.156 UI peak to peak) and the worst lies 0.093 UI from the eye centre. The single stage left 0.047 UI there. The crossing spread at the cml2cmos output fell from 0.065 to 0.047 UI at ff, but the clock path's spread from crossing to sampling edge rose from 0.111 to 0.136 UI with the lower swing at dp - dn (203 against 275 mV), because stage 2 loses 2.3 dB at DC. `signoff/pending` records it (`edge_spread_8db_ff`), since the timing budget of the trained phase books 0.055 UI for that spread. A lane run compares 125 to 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
+Over the 8 dB channel the sampling edges spread at most 0.046 UI about their mean (at ff), within the 0.055 UI that the timing budget books, and the worst lies 0.060 UI from the eye centre (at ss). With the middle resistor of stage 2 in place at code 0, the stage lost 2.3 dB at DC, dp - dn swung 203 mV at ff, and the edges spread 0.078 UI there with the worst 0.093 UI from the centre (CI run of b500243). Code 0 now shorts that resistor, which restores the eye at ff to 285 mV and takes the clock path's spread from crossing to sampling edge from 0.136 to 0.101 UI (`doc/ctle.md`). A lane run compares 125 to 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
 
 The timing margin is a model estimate. It takes the worst of 16 mismatch seeds for the sampler and cml2cmos offsets, 0.4% of ring frequency error in the worse direction and 1 ps rms of random jitter at Q = 7.03 (an estimated error rate of 1e-12), added to the deterministic worst case. No noise source other than that jitter is assumed.
 
@@ -129,8 +129,8 @@ The DAC is exponential (`cells/idac.spice`, written by `cells/idac_gen.py`). The
 |---|---|---|---|---|
 | Temperature change allowed between retrims for 0.1% of drift, worst seed | 4.5 K | 8.6 K | 3.3 K | `ring_mismatch` bench |
 | Main-to-replica ratio per kelvin, worst seed | 0.022% | 0.012% | 0.031% | `ring_mismatch` bench |
-| Main ring's error against the curve it was predicted on, worst seed | 0.071% | 0.065% | 0.079% | `ring_mismatch` bench |
-| CPU a seed | 1.26 min | 1.22 min | 1.48 min | `ring_mismatch` bench |
+| Main ring's error against the curve it was predicted on, worst seed | 0.071% | 0.064% | 0.084% | `ring_mismatch` bench |
+| CPU a seed | 0.75 min | 0.86 min | 0.79 min | `ring_mismatch` bench |
 
 The temperature figures are estimates: the main ring differs from the replica by a threshold offset over n·kT/q, so the worst seed's difference at the corner divided by its absolute temperature gives the drift a kelvin. At tt and ff a retrim is needed after a few kelvin (datasheet, Temperature between retrims).
 
@@ -183,7 +183,7 @@ The lane carries its bits at every corner with the doubled loads, and the logic 
 
 ### Other corners and sweeps
 
-The crossed corners, the common-mode sweep, the phase-step sweep and the IBIS runs below were made with the single CTLE stage that came before the two-stage CTLE, and have not been rerun with it. The CTLE's input stage is that single stage with two small switched segments added, so the input's return loss and capacitance are those of the single stage within 0.02 dB (`doc/ctle.md`), but the boost, the eye and the clock path are not.
+The crossed corners, the common-mode sweep and the phase-step sweep below were made with the single CTLE stage that came before the two-stage CTLE, and have not been rerun with it. `make ibis` was rerun on the two-stage front end with code 0's short (`doc/ibis.md`), and C_comp moved by less than 0.1 fF. The CTLE's input stage is that single stage with two small switched segments added, so the input's return loss and capacitance are those of the single stage within 0.02 dB (`doc/ctle.md`), but the boost, the eye and the clock path are not.
 
 The crossed corners (slow transistors cold, fast transistors hot at the low supply, and the passives at +15% with fast and −15% with slow transistors) are run by `make crossed-corners` (`doc/crossed_corners.md`, schematic, outside CI). With the cells as they stand every block holds its rows at all four: CTLE boost at least 5.28 dB, return loss at least 15.46 dB, 4 GHz at least 303 codes from either end of the DAC with its largest step near there 0.047% to 0.096%, every realignment and start-up row met. What failed on the way: the CTLE's boost at slow transistors with low passives (4.42 dB, mended by the 280 fF degeneration capacitor, `doc/failures/frontend-ctle-boost-low-passives.md`), the earlier binary DAC's step near 4 GHz at every crossing (0.100% to 0.115%, replaced), and two bench faults (operating points that failed from scratch at single codes, and a burst window that ended between the two clocks' crossings), mended in `benches/ring_sweep.py`, `benches/realign.py` and `sim/spice.py`. The page's tt, ss and ff columns were rerun on the present cells too, and every row holds there (4 GHz at codes 398, 337 and 554 from the ring sweep, largest DAC step near it 0.074%, 0.061% and 0.072%).
 
