@@ -35,21 +35,20 @@ MAX_STEP = "2p"
 CORES = 2
 
 
-# Supply ammeter of each block group in cells/lane.spice, by the name of its energy figure
-SUPPLY_AMMETERS = {
-    "ctle1": "vsupply_ctle1",
-    "ctle2": "vsupply_ctle2",
-    "cml2cmos": "vsupply_c2c",
-    "generator": "vsupply_generator",
-    "ring": "vsupply_ring",
-    "clock_buffer": "vsupply_clock",
-    "samplers": "vsupply_sampler",
-    "demuxes": "vsupply_demux",
-    "divider": "vsupply_divider",
-    "replica": "vsupply_replica",
-    "bias": "vsupply_bias",
+# Supply port of each block group in cells/lane.spice, by the name of its energy figure
+SUPPLY_PORTS = {
+    "ctle1": "vdd_ctle1",
+    "ctle2": "vdd_ctle2",
+    "cml2cmos": "vdd_c2c",
+    "generator": "vdd_generator",
+    "ring": "vdd_ring",
+    "clock_buffer": "vdd_clock",
+    "samplers": "vdd_sampler",
+    "demuxes": "vdd_demux",
+    "divider": "vdd_divider",
+    "replica": "vdd_replica",
+    "bias": "vdd_bias",
 }
-# The lane's vdd feeds nothing but the ammeters and the operating point's 1 Gohm shunt (0.7 nA)
 BLOCK_SUM_TOLERANCE = 0.01
 
 
@@ -58,47 +57,68 @@ LANE_NETS = {"c1p", "c1n", "dp", "dn", "d", "db", "nctle", "idac_in", "vbn", "vb
 LANE_INSTANCES = ("xpad.", "xterm.", "xctle.", "xctle2.", "xc2c.", "xbias.", "xdac.")
 
 
-def merged_supplies(text):
-    """Lane top text with the supply ammeters taken out and every block back on the lane's vdd.
-
-    Decks that read no block current use it, so that they stay exactly as they were before the
-    ammeters and keep KLU, which stalls with the ammeters in place.
-    """
+def supply_ports(text):
+    """Block group supply ports of the lane subcircuit, in port order."""
     lines = text.splitlines()
-    ammeters = [line.split() for line in lines if line.split()[:1] and line.split()[0].lower().startswith("vsupply_")]
-    found = {fields[0].lower() for fields in ammeters}
-    missing = [name for name in SUPPLY_AMMETERS.values() if name not in found]
-    if missing:
-        raise ValueError(f"the lane top has no supply ammeter {', '.join(missing)}")
-    for fields in ammeters:
-        if len(fields) != 4 or fields[1] != "vdd" or fields[3] != "0":
-            raise ValueError(f"supply ammeter is not a zero-volt source from vdd: {' '.join(fields)}")
-    supplies = {fields[2] for fields in ammeters}
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt lane "))
+    header = lines[start].split()
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        header += line[1:].split()
+    return [port for port in header if port.lower().startswith("vdd_")]
 
-    # Drop the ammeters' paragraph, comments and blank line included
+
+def merged_supplies(text):
+    """Lane top text with every block group back on the lane's vdd.
+
+    Decks that read no block current use it, so that they stay exactly the netlist they
+    were before the lane top had a supply port for each group.
+    """
+    ports = supply_ports(text)
+    missing = [port for port in SUPPLY_PORTS.values() if port not in ports]
+    unknown = [port for port in ports if port not in SUPPLY_PORTS.values()]
+    if missing or unknown:
+        raise ValueError(f"lane top supply ports missing: {', '.join(missing) or 'none'}; "
+                         f"unknown: {', '.join(unknown) or 'none'}")
+
+    # Drop the supply ports' comment paragraph
     merged, paragraph = [], []
-    for line in lines + [""]:
+    for line in text.splitlines() + [""]:
         paragraph.append(line)
         if line.strip():
             continue
-        cards = [fields for fields in (entry.split() for entry in paragraph) if fields and fields[0][:1] != "*"]
-        if not (cards and all(fields[0].lower().startswith("vsupply_") for fields in cards)):
-            merged += [entry for entry in paragraph if not entry.lower().startswith("vsupply_")]
+        if not (paragraph[0].startswith("* block group supplies") and all(
+                entry.startswith("*") or not entry.strip() for entry in paragraph)):
+            merged += paragraph
         paragraph = []
     merged = merged[:-1]
+
+    # Give the subcircuit one vdd port again
+    start = next(index for index, line in enumerate(merged) if line.lower().startswith(".subckt lane "))
+    end = start + 1
+    while merged[end].startswith("+"):
+        end += 1
+    header = " ".join([merged[start]] + [line[1:].strip() for line in merged[start + 1:end]]).split()
+    first = header.index(ports[0])
+    header = header[:first] + ["vdd"] + [field for field in header[first:] if field not in ports]
+    params = header.index("params:")
+    rebuilt = [" ".join(header[:header.index("boost0")]), "+ " + " ".join(header[header.index("boost0"):params]),
+               "+ " + " ".join(header[params:])]
+    merged[start:end] = rebuilt
 
     # Put every block back on vdd
     for index, line in enumerate(merged):
         fields = line.split()
         if fields[:1] and fields[0][:1].lower() == "x":
-            merged[index] = " ".join("vdd" if field in supplies else field for field in fields)
+            merged[index] = " ".join("vdd" if field in ports else field for field in fields)
     return "\n".join(merged) + "\n"
 
 
-def lane_top(ammeters=True):
-    """Text of cells/lane.spice, with or without the supply ammeters."""
+def lane_top(supplies=True):
+    """Text of cells/lane.spice, with a supply port for each block group or one vdd for all."""
     text = (ROOT / "cells" / "lane.spice").read_text()
-    return text if ammeters else merged_supplies(text)
+    return text if supplies else merged_supplies(text)
 
 
 def front_point(header, cells, code, folder, driver, front=HOST):
@@ -141,30 +161,39 @@ def driver_lines(schedule):
 
 def lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST):
     """The whole lane behind the driver and channel."""
+    ports = supply_ports(lane_top())
+    if sorted(ports) != sorted(SUPPLY_PORTS.values()):
+        raise ValueError(f"the lane top's supply ports {', '.join(ports)} are not the block groups' "
+                         f"{', '.join(SUPPLY_PORTS.values())}")
     lines = [f"Lane at code {code}, {front.name} at boost code {front.boost}", header, cells,
              f".include {ROOT / 'cells' / 'lane.spice'}"]
     lines += bias_lines(code) + front.boost_lines()
+    # Feed each group from ground. With zero-volt sources in series from vdd, KLU cut its
+    # time step to femtoseconds at 1.25 ns at tt.
+    lines += ["* block group supplies"] + [f"V{port[1:]} {port} 0 {{vdd}}" for port in ports]
     lines += ["* limiting amplifier, back-terminated to the receiver's supply",
               "Vterm vterm 0 {vdd}"]
     lines += driver_lines(schedule)
     lines += front.channel_lines() + [
         "xlane padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(CODE_BITS))
         + " " + " ".join(f"boost{bit}" for bit in range(BOOST_BITS)) + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
-        + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div vdd 0 lane " + clock_wires(clock_wire_cap),
+        + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div " + " ".join(ports) + " 0 lane "
+        + clock_wires(clock_wire_cap),
         "* logic inputs",
     ]
     for name in ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)]:
         lines.append(f"Cload_{name} {name} 0 1f")
-    saved = " ".join(list(lane_vectors().values()) + ["i(vip)"] + list(supply_vectors().values()))
+    currents = list(supply_vectors().values())
+    saved = " ".join(list(lane_vectors().values()) + currents)
     analysis = "\n".join([
-        "* Sparse solver. With the supply ammeters in the lane top, KLU cut its time step to",
-        "* femtoseconds at 1.25 ns at tt, when the first bits reach the samplers.",
+        ".options klu",
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",
         ".control",
         "save " + saved,
         "run",
         "rusage all",
-        "wrdata lane.dat " + saved,
+        "let ivdd = " + " + ".join(currents),
+        "wrdata lane.dat " + saved + " ivdd",
         ".endc",
         ".end",
     ])
@@ -188,25 +217,25 @@ def lane_vectors():
 
 
 def supply_vectors():
-    """Branch current of each block group's supply ammeter, by block name."""
-    return {block: f"i(v.xlane.{ammeter})" for block, ammeter in SUPPLY_AMMETERS.items()}
+    """Branch current of each block group's supply source, by block name."""
+    return {block: f"i(v{port[1:]})" for block, port in SUPPLY_PORTS.items()}
 
 
 def block_energies(t, supplies, total, vdd, start, stop):
     """Energy of each block group in pJ/bit over a window, and their sum, checked against the whole supply.
 
-    supplies holds each group's current drawn from vdd (positive when drawn), total the
-    current that vdd's source delivers, and the window runs from start to stop.
+    supplies holds each group's current drawn from its source (positive when drawn), total the
+    current that every source delivers, summed by ngspice, and the window runs from start to stop.
     """
-    missing = [block for block in SUPPLY_AMMETERS if block not in supplies]
-    unknown = [block for block in supplies if block not in SUPPLY_AMMETERS]
+    missing = [block for block in SUPPLY_PORTS if block not in supplies]
+    unknown = [block for block in supplies if block not in SUPPLY_PORTS]
     if missing or unknown:
         raise ValueError(f"block currents missing: {', '.join(missing) or 'none'}; "
                          f"unknown: {', '.join(unknown) or 'none'}")
     bits = (stop - start) / UI
     whole = 1e12 * measure.energy(t, total, vdd, start, stop) / bits
     figures = {}
-    for block in SUPPLY_AMMETERS:
+    for block in SUPPLY_PORTS:
         figures[f"energy_{block}_pj_per_bit"] = 1e12 * measure.energy(t, supplies[block], vdd, start, stop) / bits
     blocks_sum = sum(figures.values())
     if not whole > 0:
@@ -633,7 +662,7 @@ def main():
 
     # Measure the transistor lane
     vectors = lane_vectors()
-    names = list(vectors) + ["ivdd"] + [f"supply_{block}" for block in SUPPLY_AMMETERS]
+    names = list(vectors) + [f"supply_{block}" for block in SUPPLY_PORTS] + ["ivdd"]
     data = spice.read_wrdata(folder / "lane.dat", names)
     t = data["x"]
     wave = {name: data[name] for name in vectors}
@@ -644,9 +673,10 @@ def main():
 
     # Split the energy by block
     failures = []
-    supplies = {block: data[f"supply_{block}"] for block in SUPPLY_AMMETERS}
+    supplies = {block: data[f"supply_{block}"] for block in SUPPLY_PORTS}
     try:
-        by_block = block_energies(t, supplies, -data["ivdd"], vdd, *details["energy_window"])
+        by_block = block_energies(t, {block: -current for block, current in supplies.items()}, -data["ivdd"], vdd,
+                                  *details["energy_window"])
     except ValueError as error:
         failures.append(f"no energy table by block: {error}")
         by_block = {}

@@ -191,7 +191,7 @@ def join_waves(shared, own, at):
 # One run
 
 def deck(header, cells, code, sources, bench, stop, control):
-    lines = [f"Reduced lane at code {code}", header, cells, reduced_lane(lane.lane_top(ammeters=False))]
+    lines = [f"Reduced lane at code {code}", header, cells, reduced_lane(lane.lane_top(supplies=False))]
     lines += bench + BIAS_INSTANCES + sources
     lines += [instance_line(), "* logic inputs"]
     lines += [f"Cload_{name} {name} 0 1f" for name in PORTS[6:]]
@@ -445,7 +445,7 @@ def failed(figures):
 # Results page
 
 def netlist_digest(cells):
-    text = cells + lane.lane_top(ammeters=False)
+    text = cells + lane.lane_top(supplies=False)
     return hashlib.sha256(text.encode()).hexdigest()[:12]
 
 

@@ -27,7 +27,7 @@ IDLE_DRIVER = ["* limiting amplifier holding logic 0",
 def idle_deck(header, cells, code):
     """Lane with the line idle, so the main ring free-runs beside the replica."""
     lines = [f"Main ring against replica at code {code}", header, cells,
-             lane.lane_top(ammeters=False)]
+             lane.lane_top(supplies=False)]
     lines += bias_lines(code) + lane.HOST.boost_lines()
     lines += ["Vterm vterm 0 {vdd}"] + IDLE_DRIVER + lane.HOST.channel_lines() + [
         "xlane padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(lane.CODE_BITS))

@@ -74,7 +74,7 @@ def seed_netlist(cells, seed):
     if seed == 0:
         return "", top, cell_of
     shared = {"idac": f"idac_m{seed}", "ibias": f"ibias_m{seed}"}
-    text = cells + "\n" + lane.lane_top(ammeters=False)
+    text = cells + "\n" + lane.lane_top(supplies=False)
     copies = mismatch.instance_copies(text, [top], seed, SIGMA, shared)
     definitions = (blocks.mismatched(cells, "idac", seed) + blocks.mismatched(cells, "ibias", seed)
                    + copies.definitions)
@@ -143,7 +143,7 @@ def rings_deck(header, cells, definitions, top, code, levels, vdd, stop=STOP, be
         "* moved by at most 0.001% against the whole lane, and the bench fails if a sampler output or",
         "* a select line leaves its rail.",
         cut_loads(cells + "\n" + definitions, levels, vdd),
-        lane.lane_top(ammeters=False),
+        lane.lane_top(supplies=False),
     ]
     lines += (bias_lines(code) if bench is None else bench) + IDLE_PADS + [top]
     lines += [f"Cload_{name} {name} 0 1f" for name in LOADS]

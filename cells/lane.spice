@@ -1,22 +1,13 @@
 * Receive lane top
 .subckt lane padp padn iref rst rstb code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ boost0 boost1 wck qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 rep_div vdd vss
++ boost0 boost1 wck qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 rep_div
++ vdd_bias vdd_ctle1 vdd_ctle2 vdd_c2c vdd_generator vdd_ring vdd_clock vdd_sampler vdd_demux vdd_divider
++ vdd_replica vss
 + params: wire_cap=0.15f clock_wire_cap=0.15f
 
-* supply ammeters
-* Each block group draws vdd through its own zero-volt source, so that the lane bench can read
-* the group's current. The sources are on the supply side only, never between two blocks.
-Vsupply_bias vdd vdd_bias 0
-Vsupply_ctle1 vdd vdd_ctle1 0
-Vsupply_ctle2 vdd vdd_ctle2 0
-Vsupply_c2c vdd vdd_c2c 0
-Vsupply_generator vdd vdd_generator 0
-Vsupply_ring vdd vdd_ring 0
-Vsupply_clock vdd vdd_clock 0
-Vsupply_sampler vdd vdd_sampler 0
-Vsupply_demux vdd vdd_demux 0
-Vsupply_divider vdd vdd_divider 0
-Vsupply_replica vdd vdd_replica 0
+* block group supplies
+* Each block group has its own supply port, so that the lane bench can feed it from its own
+* source and read its current. Decks that do not read them tie every port to vdd.
 
 * input and bias
 xpad padp padn vss rx_pad

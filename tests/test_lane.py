@@ -203,7 +203,7 @@ def test_schedule_tail_adds_the_long_channel_flight_time():
 
 def block_currents(scale=1.0):
     """Constant supply current of each block, 0.1 mA apart, in amperes."""
-    return {block: scale * 1e-4 * (index + 1) for index, block in enumerate(lane.SUPPLY_AMMETERS)}
+    return {block: scale * 1e-4 * (index + 1) for index, block in enumerate(lane.SUPPLY_PORTS)}
 
 
 def energy_case(total_scale=1.0, changed=None):
@@ -220,7 +220,7 @@ def test_block_energies_of_known_currents():
     print("energy by block: constant currents over 32 UI at 0.7 V")
     t, supplies, total = energy_case()
     figures = lane.block_energies(t, supplies, total, 0.7, 2e-9, 6e-9)
-    for index, block in enumerate(lane.SUPPLY_AMMETERS):
+    for index, block in enumerate(lane.SUPPLY_PORTS):
         expected = 1e12 * 1e-4 * (index + 1) * 0.7 * UI
         assert figures[f"energy_{block}_pj_per_bit"] == pytest.approx(expected, rel=1e-9), block
     assert figures["energy_ctle1_pj_per_bit"] == pytest.approx(0.00875, rel=1e-9)
@@ -274,7 +274,7 @@ def test_block_figures_follow_the_whole_energy():
         lane.after_figure(figures, "energy_total", {})
 
 
-# Supply ammeters in the lane top
+# Block group supplies of the lane top
 
 def lane_cards(text):
     """Cards of the lane subcircuit, continuation lines joined."""
@@ -288,80 +288,91 @@ def lane_cards(text):
     return [card.split() for card in cards if not card.startswith("+")]
 
 
-def test_every_block_draws_through_its_own_ammeter():
-    print("lane top: every block on an ammeter, every ammeter a zero-volt source from vdd")
-    cards = lane_cards(lane.lane_top())
-    ammeters = {fields[0].lower(): fields for fields in cards if fields[0].lower().startswith("vsupply_")}
-    assert set(ammeters) == set(lane.SUPPLY_AMMETERS.values())
-    assert all(fields[1] == "vdd" and fields[3] == "0" and len(fields) == 4 for fields in ammeters.values())
-    supplies = {fields[2] for fields in ammeters.values()}
-    assert len(supplies) == len(ammeters)
-    instances = [fields for fields in cards if fields[0][0].lower() == "x"]
+def test_every_block_group_has_its_own_supply_port():
+    print("lane top: a supply port for each block group, no source and no vdd inside")
+    text = lane.lane_top()
+    ports = lane.supply_ports(text)
+    assert sorted(ports) == sorted(lane.SUPPLY_PORTS.values())
+    assert "vdd" not in re.search(r"^\.subckt lane .*?params:", text, re.M | re.S).group(0).split()
+    cards = lane_cards(text)
+    assert not any(fields[0][0].lower() in "vie" for fields in cards)
     fed = set()
-    for fields in instances:
+    for fields in (fields for fields in cards if fields[0][0].lower() == "x"):
         assert "vdd" not in fields, fields[0]
-        nets = supplies.intersection(fields)
+        nets = set(ports).intersection(fields)
         if fields[0] in ("xpad", "xterm"):
             assert not nets
         else:
             assert len(nets) == 1, fields[0]
             fed |= nets
-    assert fed == supplies
-    assert not any(fields[0][0].lower() in "rcl" and "vdd" in fields[1:3] for fields in cards)
+    assert fed == set(ports)
+    assert not any(fields[0][0].lower() in "rcl" and set(ports).intersection(fields[1:3]) for fields in cards)
 
 
 def test_merged_supplies_put_every_block_back_on_vdd():
-    merged = lane.lane_top(ammeters=False)
-    cards = lane_cards(merged)
-    assert not any(fields[0].lower().startswith("vsupply_") for fields in cards)
-    assert "vdd_" not in merged and "supply ammeters" not in merged
-    for fields in cards:
+    merged = lane.lane_top(supplies=False)
+    header = re.search(r"^\.subckt lane .*?params:", merged, re.M | re.S).group(0).replace("+", "").split()
+    assert header[-3:] == ["vdd", "vss", "params:"]
+    assert "vdd_" not in merged and "block group supplies" not in merged
+    for fields in lane_cards(merged):
         if fields[0][0].lower() == "x" and fields[0] not in ("xpad", "xterm"):
             assert "vdd" in fields, fields[0]
     assert merged.count(".subckt") == lane.lane_top().count(".subckt") == 2
 
 
-def test_merged_supplies_refuse_a_missing_or_live_ammeter():
+def test_merged_supplies_refuse_a_missing_or_unknown_port():
     text = lane.lane_top()
-    with pytest.raises(ValueError, match="vsupply_ring"):
-        lane.merged_supplies(text.replace("Vsupply_ring vdd vdd_ring 0\n", ""))
-    with pytest.raises(ValueError, match="zero-volt"):
-        lane.merged_supplies(text.replace("Vsupply_ring vdd vdd_ring 0", "Vsupply_ring vdd vdd_ring 0.01"))
+    with pytest.raises(ValueError, match="vdd_ring"):
+        lane.merged_supplies(text.replace("vdd_generator vdd_ring vdd_clock", "vdd_generator vdd_clock", 1))
+    with pytest.raises(ValueError, match="vdd_spare"):
+        lane.merged_supplies(text.replace("vdd_replica vss", "vdd_replica vdd_spare vss", 1))
 
 
-def test_lane_deck_saves_every_ammeter():
+def test_lane_deck_feeds_and_saves_every_group():
     from sim import spice, stimulus
 
+    print("lane deck: a source from ground for each group, every current saved, their sum written")
     schedule = stimulus.schedule(lead_in=lane.LEAD_IN, step=0.5)
-    _, analysis = lane.lane_deck(spice.header("tt"), "", 460, schedule, 20e-9, 0.7)
+    body, analysis = lane.lane_deck(spice.header("tt"), "", 460, schedule, 20e-9, 0.7)
+    sources = [line.split() for line in body.splitlines() if line.lower().startswith("vdd_")]
+    assert sorted(fields[1] for fields in sources) == sorted(lane.SUPPLY_PORTS.values())
+    assert all(fields[2] == "0" and fields[3] == "{vdd}" and len(fields) == 4 for fields in sources)
+    instance = next(line.split() for line in body.splitlines() if line.startswith("xlane "))
+    assert "vdd" not in instance
+    end = instance.index("lane")
+    assert instance[end - 1 - len(sources):end] == lane.supply_ports(lane.lane_top()) + ["0"]
+    assert ".options klu" in analysis.splitlines()
     saved = re.search(r"^save (.*)$", analysis, re.M).group(1).split()
     written = re.search(r"^wrdata lane.dat (.*)$", analysis, re.M).group(1).split()
-    assert saved == written
-    expected = list(lane.lane_vectors().values()) + ["i(vip)"] + list(lane.supply_vectors().values())
-    assert written == expected
-    assert "i(v.xlane.vsupply_clock)" in written and len(written) == len(lane.lane_vectors()) + 12
+    currents = list(lane.supply_vectors().values())
+    assert saved == list(lane.lane_vectors().values()) + currents
+    assert written == saved + ["ivdd"]
+    total = re.search(r"^let ivdd = (.*)$", analysis, re.M).group(1).split(" + ")
+    assert total == currents and "i(vdd_clock)" in total
 
 
-def test_ngspice_names_and_signs_an_ammeter_in_the_lane_instance(tmp_path):
+def test_ngspice_names_and_signs_a_group_source(tmp_path):
     from sim import spice
 
-    print("ngspice: branch current of a zero-volt source inside instance xlane")
+    print("ngspice: branch current of a group's source and of their sum")
     deck = "\n".join([
-        "Ammeter naming",
-        ".subckt lane vdd vss",
-        "Vsupply_ring vdd vdd_ring 0",
-        "Rload vdd_ring vss 1k",
+        "Group supply naming",
+        ".subckt lane vdd_ring vdd_bias vss",
+        "Rring vdd_ring vss 1k",
+        "Rbias vdd_bias vss 2k",
         ".ends lane",
-        "Vip vdd 0 0.7",
-        "xlane vdd 0 lane",
+        "Vdd_ring vdd_ring 0 0.7",
+        "Vdd_bias vdd_bias 0 0.7",
+        "xlane vdd_ring vdd_bias 0 lane",
         ".tran 1p 10p",
         ".control",
         "run",
-        f"wrdata ammeter.dat i(vip) {lane.supply_vectors()['ring']}",
+        f"let ivdd = {lane.supply_vectors()['ring']} + {lane.supply_vectors()['bias']}",
+        f"wrdata supply.dat ivdd {lane.supply_vectors()['ring']}",
         ".endc",
         ".end",
     ]) + "\n"
-    spice.run(deck, tmp_path, "ammeter")
-    data = spice.read_wrdata(tmp_path / "ammeter.dat", ["ivdd", "ring"])
-    assert np.allclose(data["ring"], 0.7e-3, rtol=1e-9)
-    assert np.allclose(data["ivdd"], -0.7e-3, rtol=1e-9)
+    spice.run(deck, tmp_path, "supply")
+    data = spice.read_wrdata(tmp_path / "supply.dat", ["ivdd", "ring"])
+    assert np.allclose(data["ring"], -0.7e-3, rtol=1e-9)
+    assert np.allclose(data["ivdd"], -1.05e-3, rtol=1e-9)

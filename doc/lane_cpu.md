@@ -1,6 +1,6 @@
 # Lane transient CPU
 
-The `lane` bench ends with one ngspice transient of the whole transistor lane, driver and channel included, at the code that the logic found on the model. The run starts from held initial conditions built from two operating points (the rings and clock paths under reset, and the front end with the bias), releases the reset at 0.1 ns, and sends a lead-in of idle, burst 1, the 16 UI gap, burst 2 shifted by 0.5 UI and a tail. Every time point is taken with the trapezoidal method at a maximum step of 2 ps, and the Sparse solver factors the matrix. KLU is not used here, because it stalls with the lane top's supply ammeters (failure note "Supply ammeters stalled KLU in the lane deck").
+The `lane` bench ends with one ngspice transient of the whole transistor lane, driver and channel included, at the code that the logic found on the model. The run starts from held initial conditions built from two operating points (the rings and clock paths under reset, and the front end with the bias), releases the reset at 0.1 ns, and sends a lead-in of idle, burst 1, the 16 UI gap, burst 2 shifted by 0.5 UI and a tail. Every time point is taken with the trapezoidal method at a maximum step of 2 ps, and KLU factors the matrix. Each block group of the lane top has its own supply port, which the testbench feeds from its own source to ground. Zero-volt ammeters in series inside the lane top stalled KLU and are not used (failure note "Supply ammeters stalled KLU in the lane deck").
 
 The tail is one word period and 1.5 ns (3.5 ns). In the worst word phase the last bit of burst 2 is the first bit of its word, so it is read 5.8 UI of channel, at most 17.7 UI of pad-to-word latency and the 300 ps read delay after it leaves the driver, about 3.1 ns after the burst ends.
 
@@ -65,8 +65,8 @@ The other levers are small at tt:
 |---|---|---|
 | Breakpoints at the driver's PWL corners and the reset | 740 steps below 2 ps, about 470 time points (3.9%) beyond a uniform 2 ps grid | Yes, so the driver's edges stay exact |
 | Initial state | 6.3 s for the held operating point and about 12 s for the two operating points it is built from | Yes |
-| Vectors saved and written | 28 vectors, every one read by a measurement, and the 11 supply ammeters' currents since the energy table by block | Yes |
-| KLU against Sparse | a fifth off the run, with the same time points | No longer, because KLU stalls with the supply ammeters |
+| Vectors saved and written | 28 vectors, every one read by a measurement, and the currents of the 11 group sources and their sum for the energy table by block | Yes |
+| KLU against Sparse | 15% off the first 3.5 ns with the group sources (58.6 s against 69.0 s), with the same 1833 time points | Yes, with each group on its own source to ground |
 | Tail | 4.5 ns, of which the last 1.0 ns held no bit that a measurement reads | Cut to 3.5 ns |
 
 ## Changes and their effect
