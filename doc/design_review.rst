@@ -284,10 +284,10 @@ The two-stage CTLE and the long host channel were read with the CI run of 6d23d4
    * - W4
      - Energy at tt rose from 0.303 to 0.409 pJ/bit with the second stage, and the lane printed only the total.
      - Leaves the energy budget unmanaged
-     - Every block group of the lane top draws vdd through its own zero-volt source, and the ``lane`` bench prints each group's energy and fails when the groups miss the whole supply by more than 1%. No cut was tried. The 0.38 pJ/bit aim stands on the pending list as ``energy_aim``.
+     - Every block group of the lane top has its own supply port, fed from its own source in the ``lane`` testbench, and the bench prints each group's energy and fails when the groups miss the whole supply by more than 1%. No cut was tried. The 0.38 pJ/bit aim stands on the pending list as ``energy_aim``.
      - The ``lane`` bench at tt, and the datasheet's Energy by block table.
    * - W5
      - The whole sign-off cost 352 CPU minutes against the plan's 200, and each addition costs more.
      - Leaves little room on CI's host
-     - The fixes add no bench. The lane runs its deck on Sparse, which gave the same time points as KLU, and the README's CPU table holds every bench's cost.
+     - The fixes add no bench. The group supplies keep the lane deck on KLU, because zero-volt ammeters in series stalled it and Sparse cost about 1.2 CPU minutes more a lane, and the README's CPU table holds every bench's cost.
      - CPU of every bench printed by CI.

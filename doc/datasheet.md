@@ -2,7 +2,7 @@
 
 majolica-lock is an 8 Gb/s burst-mode receive slice for the upstream port of a PON line terminal. It takes NRZ bursts from the optical module's burst-mode limiting amplifier over a DC-coupled host channel and delivers 16-bit words at 500 MHz with a burst-valid flag. Clock recovery is a half-rate muxed-oscillator CDR. Every data transition realigns a 4 GHz ring, so the sampling phase follows each burst within a few transitions of its preamble and the receiver has no phase-detector loop. A replica of the loaded ring, trained by a frequency loop in the logic, holds the ring's frequency between bursts. A two-stage CTLE with a two-bit boost code serves host channels from the specification's 8 dB to a long host channel of 16 dB at 4 GHz.
 
-The design is a pre-layout schematic on the ASAP7 predictive PDK. Unless a table or caption names another run, every figure here comes from the CI run of commit b500243 (`.ci/run` on a clean clone, that is `make test` and then `signoff run -j 16 signoff/lane.toml`, with every bench sharing the machine's 8 cores). That run ended SIGNOFF FAIL, because the logic's setup slack at the slow corner (`flow_setup`) was missed and was not yet on `signoff/pending`, and because the planted cml2cmos fault's model run at ss stopped on an operating point that KLU did not find (the README's Results gives the fix, which CI has not run yet). It is listed there and under Open items below now, with every other row that the run left open. Transistor figures come from the schematic in ngspice 45 with 0.15 fF of wire load on every local net. Model figures come from the peak-distortion model, which takes its parameters from transistor block benches at the same corner. No analog figure comes from an extracted layout, because no analog block is drawn on this PDK. Only the logic's flow rows come from a routed layout.
+The design is a pre-layout schematic on the ASAP7 predictive PDK. Unless a table or caption names another run, every figure here comes from the CI run of commit 11279ae (`.ci/run` on a clean clone, that is `make test` and then `signoff run -j 16 signoff/lane.toml`, with every bench sharing the machine's 8 cores). That run ended SIGNOFF OPEN with 40 of 42 rows met and every planted fault caught. The two rows it left open need the trained sampling phase and are listed under Open items. Transistor figures come from the schematic in ngspice 45 with 0.15 fF of wire load on every local net. Model figures come from the peak-distortion model, which takes its parameters from transistor block benches at the same corner. No analog figure comes from an extracted layout, because no analog block is drawn on this PDK. Only the logic's flow rows come from a routed layout.
 
 ## Block diagram
 
@@ -174,21 +174,21 @@ Every row of the specification's locked limits that a bench measures is listed, 
 | Channel loss at 4 GHz, connector included | 8.00 dB | 8.00 dB | 8.00 dB | 7.9 to 8.1 dB | channel model, ngspice ac | `channel` | met |
 | Differential return loss, 100 MHz to 4 GHz | 18.1 dB | 15.6 dB | 18.0 dB | at least 10 dB | schematic | `input` | met |
 | Return loss, stretch | 18.1 dB | 15.6 dB | 18.0 dB | at least 12 dB | schematic | `input` | met |
-| CTLE boost at 4 GHz over DC, both stages, code 0 | not run | 12.65 dB | not run | at least 5 dB at ss | schematic | `ctle` | met |
+| CTLE boost at 4 GHz over DC, both stages, code 0 | not run | 10.22 dB | not run | at least 5 dB at ss | schematic | `ctle` | met |
 | Wrong bits after the fourth of each burst, tt | 0 | | | 0 at tt | schematic | `lane` | met |
 | Wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | schematic | `lane` | met |
-| Bits compared | 127 | 127 | 126 | at least 120 | schematic | `lane` | met |
-| Wrong bits after the second of each burst, stretch | 0 | 0 | 1 | 0 | schematic | `lane` | missed at ff (stretch) |
-| Eye height at the sampler inputs | 244 mV | 282 mV | 203 mV | at least 60 mV at ss | schematic | `lane` | met |
-| Eye width at the sampler inputs | 0.940 UI | 0.928 UI | 0.964 UI | at least 0.6 UI at ss | schematic | `lane` | met |
-| Worst sampling edge from its burst's eye centre | 0.032 UI | 0.066 UI | 0.093 UI | at most 0.1 UI | schematic | `lane` | met |
-| Energy, both rings, both CTLE stages and every clock buffer counted | 0.409 pJ/bit | 0.365 pJ/bit | 0.466 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `lane` | met |
-| Model against transistors, eye height | 3.6% | 1.1% | 4.8% | at most 20% | model and schematic | `lane` | met |
-| Model against transistors, sampling margin | 1.7% | 5.5% | 10.5% | at most 20% | model and schematic | `lane` | met |
-| AMI model against transistors, eye height | 0.16% | 5.65% | 0.94% | at most 20% | AMI model on schematic pad waves | `lane` | met |
-| Main ring's worst error from 4 GHz at the code found, over the seeds | 0.044% | 0.029% | 0.038% | at most 0.4% | schematic, RTL in Icarus | `ring_mismatch` | met |
+| Bits compared | 128 | 127 | 127 | at least 120 | schematic | `lane` | met |
+| Wrong bits after the second of each burst, stretch | 0 | 0 | 0 | 0 | schematic | `lane` | met (stretch) |
+| Eye height at the sampler inputs | 335 mV | 362 mV | 285 mV | at least 60 mV at ss | schematic | `lane` | met |
+| Eye width at the sampler inputs | 0.948 UI | 0.936 UI | 0.964 UI | at least 0.6 UI at ss | schematic | `lane` | met |
+| Worst sampling edge from its burst's eye centre | 0.038 UI | 0.060 UI | 0.047 UI | at most 0.1 UI | schematic | `lane` | met |
+| Energy, both rings, both CTLE stages and every clock buffer counted | 0.409 pJ/bit | 0.365 pJ/bit | 0.464 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `lane` | met |
+| Model against transistors, eye height | 2.5% | 0.3% | 3.1% | at most 20% | model and schematic | `lane` | met |
+| Model against transistors, sampling margin | 2.7% | 2.1% | 0.8% | at most 20% | model and schematic | `lane` | met |
+| AMI model against transistors, eye height | 3.5% | 11.2% | 2.1% | at most 20% | AMI model on schematic pad waves | `lane` | met |
+| Main ring's worst error from 4 GHz at the code found, over the seeds | 0.101% | 0.029% | 0.049% | at most 0.4% | schematic, RTL in Icarus | `ring_mismatch` | met |
 | Mismatch seeds simulated | 16 | 16 | 16 | at least 16 | schematic | `ring_mismatch` | met |
-| Timing margin after 24 identical bits, estimated 1e-12 | 0.249 UI | 0.217 UI | 0.248 UI | at least 0.04 UI | model | `model` | met |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.258 UI | 0.226 UI | 0.255 UI | at least 0.04 UI | model | `model` | met |
 | Long channel's loss at 4 GHz, connector included | 15.90 dB | 15.90 dB | 15.90 dB | 15.9 to 16.1 dB | channel model, ngspice ac | `channel` | met (15.905 dB) |
 | CTLE boost at 4 GHz over DC, both stages, code 3 | not run | 12.75 dB | not run | at least 12 dB at ss | schematic | `ctle` | met |
 | Long channel: wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | schematic | `long_lane` | met |
@@ -206,7 +206,7 @@ Every row of the specification's locked limits that a bench measures is listed, 
 | Unknown output bits after reset | 0 | | | 0 | RTL in Icarus | `reset` | met |
 | Output bits checked after reset | 1092 | | | at least 1 | RTL in Icarus | `reset` | met |
 | Detailed-route violations of the logic | 0 | | | 0 | routed layout, OpenROAD | `flow` | met |
-| Worst setup slack of the logic, slow and fast corners, 5% derate | −0.060 ns | | | at least 0 ns | routed layout with OpenRCX parasitics, OpenSTA | `flow` | missed (open item) |
+| Worst setup slack of the logic, slow and fast corners, 5% derate | 0.118 ns | | | at least 0 ns | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
 | Worst hold slack of the logic, slow and fast corners, 5% derate | 0.022 ns | | | at least 0 ns | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
 | On-chip variation derate of the flow's timing | 5% | | | at least 5% | OpenSTA's own constraints written back | `flow` | met |
 | Largest DAC step over every code and seed, in ring frequency | 0.074% | 0.084% | 0.075% | at most 0.1% (project) | schematic, DC sweep | `ring_mismatch` | met |
@@ -214,9 +214,9 @@ Every row of the specification's locked limits that a bench measures is listed, 
 | Codes between the code found and the nearer end of the DAC, worst seed | 366 | 341 | 249 | at least 64 (project) | schematic, RTL in Icarus | `ring_mismatch` | met |
 | Seeds whose bring-up raised `cal_fail` or did not finish | 0 | 0 | 0 | 0 (project) | schematic, RTL in Icarus | `ring_mismatch` | met |
 
-The lanes run two bursts with a 0.5 UI phase step between them and compare 125 to 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only. Each lane runs at the code that the RTL found in Icarus on the replica curve measured at the same corner. The stretch row is missed at ff by one wrong bit, the third or fourth of a burst, because capture can take three to four transitions. Over the 8 dB channel at ff the worst sampling edge lies 0.093 UI from the eye centre, inside the 0.1 UI of its row but with less room than the single CTLE stage left (0.047 UI), because the clock path's spread from crossing to sampling edge rose to 0.136 UI with the lower swing at dp - dn. It is an open item.
+The lanes run two bursts with a 0.5 UI phase step between them and compare 125 to 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only. Each lane runs at the code that the RTL found in Icarus on the replica curve measured at the same corner. No bit after the second of a burst is wrong at any corner, so the stretch row is met in this run, though capture can take three to four transitions (the CI run of b500243 had one wrong bit at ff). Over the 8 dB channel the worst sampling edge lies 0.060 UI from the eye centre (at ss) and the sampling edges spread at most 0.046 UI about their mean (at ff), because code 0 shorts stage 2's middle resistor and so keeps the swing at dp - dn.
 
-The bench takes a seed's ring frequency from short runs scaled by the settling of the rings as drawn, and runs the worst seed on until it settles. At ss that seed read 0.029% scaled and 0.065% settled, both well inside the 0.4% limit.
+The bench takes a seed's ring frequency from short runs scaled by the settling of the rings as drawn, and runs the worst seed on until it settles. At ss that seed read 0.029% scaled and 0.065% settled, and at tt 0.101% scaled and 0.008% settled, all well inside the 0.4% limit.
 
 The timing margin is a model estimate. It adds 1 ps rms of Gaussian random jitter at Q = 7.03 (0.056 UI) to the deterministic worst case, takes the ring 0.4% off in the worse direction, and uses the worst of 16 mismatch seeds for the sampler and cml2cmos offsets. No amplitude noise is assumed. The sampling margin is half the eye width at the sampler inputs less the distance of the sample from the eye centre, worst over the bits after the fourth of each burst. The model and the transistors are measured by the same function (`sampling_margin` in `sim/measure.py`).
 
@@ -227,49 +227,49 @@ These figures come from the same benches of the same run and are not judged, unl
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | DAC code found by the logic, both channels | 460 | 416 | 568 | `lane` and `long_lane` benches, RTL in Icarus |
-| Sampling margin, transistors and model | 0.438, 0.445 UI | 0.398, 0.420 UI | 0.389, 0.429 UI | `lane` bench (schematic and model) |
+| Sampling margin, transistors and model | 0.436, 0.448 UI | 0.412, 0.420 UI | 0.435, 0.431 UI | `lane` bench (schematic and model) |
 | Sampling margin over the long channel, transistors and model | 0.437, 0.451 UI | 0.444, 0.416 UI | 0.421, 0.424 UI | `long_lane` bench (schematic and model) |
-| Sampling-edge spread, half peak to peak, worst burst | 0.027 UI | 0.028 UI | 0.078 UI | `lane` bench (schematic) |
+| Sampling-edge spread, half peak to peak, worst burst | 0.024 UI | 0.023 UI | 0.046 UI | `lane` bench (schematic) |
 | Sampling-edge spread over the long channel | 0.027 UI | 0.021 UI | 0.034 UI | `long_lane` bench (schematic) |
 | AMI model against transistors over the long channel, eye height | 2.47% | 4.57% | 1.42% | `long_lane` bench |
-| Crossing spread at the cml2cmos output | 0.075 UI pp | 0.089 UI pp | 0.047 UI pp | `lane` bench (schematic) |
+| Crossing spread at the cml2cmos output | 0.071 UI pp | 0.078 UI pp | 0.055 UI pp | `lane` bench (schematic) |
 | Crossing spread at the cml2cmos output over the long channel | 0.066 UI pp | 0.041 UI pp | 0.041 UI pp | `long_lane` bench (schematic) |
-| Clock-path delay from crossing to sampling edge, mean and spread | 0.490, 0.084 UI | 0.464, 0.098 UI | 0.512, 0.136 UI | `lane` bench (schematic) |
-| Main ring free-running in the gap between bursts | 3.9915 GHz | 3.9952 GHz | 3.9923 GHz | `lane` bench (schematic) |
-| Pad-to-word latency, worst | 17.5 UI | 17.6 UI | 17.4 UI | `lane` bench (schematic) |
+| Clock-path delay from crossing to sampling edge, mean and spread | 0.489, 0.080 UI | 0.463, 0.083 UI | 0.509, 0.101 UI | `lane` bench (schematic) |
+| Main ring free-running in the gap between bursts | 3.9929 GHz | 3.9955 GHz | 3.9908 GHz | `lane` bench (schematic) |
+| Pad-to-word latency, worst | 17.5 UI | 17.6 UI | 17.5 UI | `lane` bench (schematic) |
 | Main ring against replica at one code, sigma and worst of 16 seeds | 2.48%, 6.46% | 1.71%, 4.29% | 3.17%, 8.12% | `ring_mismatch` bench (schematic) |
 | Sampler offset, sigma and worst of 16 seeds, design target 4 mV sigma | 6.2, 9.9 mV | 4.9, 7.9 mV | 8.0, 12.9 mV | `ring_mismatch` bench (schematic) |
 | cml2cmos offset, sigma and worst of 16 seeds, design target 2 mV sigma | 5.1, 10.6 mV | 5.0, 10.6 mV | 5.1, 10.8 mV | `ring_mismatch` bench (schematic) |
-| CTLE boost at 4 GHz over DC, codes 0 and 3 | 13.19, 13.91 dB | | 10.99, 12.65 dB | the `ctle` deck at tt and ff outside sign-off (schematic, `doc/ctle.md`) |
-| CTLE input capacitance, C_comp less the 200 fF pad at tt | 8.2 fF a side | | | `make ibis` with the single CTLE stage that came before (schematic, at 4 GHz), not rerun |
+| CTLE boost at 4 GHz over DC, codes 0 and 3 | 10.62, 13.91 dB | | 8.96, 12.65 dB | the `ctle` deck at tt and ff outside sign-off (schematic, `doc/ctle.md`) |
+| CTLE input capacitance, C_comp less the 200 fF pad at tt | 8.2 fF a side | | | `make ibis` on the two-stage front end of d8b6662 (schematic, at 4 GHz) |
 
 Energy is taken from the lane's whole supply current over both bursts and the gap and divided by the bits in that time. It excludes the driver and the reference current. The second CTLE stage adds about 0.11 pJ/bit at tt.
 
 ### Energy by block
 
-Each block group of the lane top draws vdd through its own zero-volt source, and the `lane` bench prints the energy of each group over the same window as the whole energy (`energy_ctle1_pj_per_bit` and so on), followed by their sum (`energy_blocks_pj_per_bit`). The bench fails when the sum is more than 1% away from the energy of the whole supply or when a group's current is missing. Apart from the groups, the lane's vdd feeds only the 1 GΩ shunt that the bench places on every node (0.7 nA). The termination's centre tap is only decoupled and draws nothing from vdd, and the driver, its termination supply and the 320 µA reference current have sources of their own, so they are left out here as they are from the whole energy.
+Each block group of the lane top has its own supply port, which the `lane` testbench feeds from its own source at vdd, and the bench prints the energy of each group over the same window as the whole energy (`energy_ctle1_pj_per_bit` and so on), followed by their sum (`energy_blocks_pj_per_bit`). The whole supply is the sum of the eleven sources, formed by ngspice after the run, and the bench fails when its own sum of the groups is more than 1% away from it or when a group's current is missing. The termination's centre tap is only decoupled and draws nothing from vdd, and the driver, its termination supply and the 320 µA reference current have sources of their own, so they are left out here as they are from the whole energy.
 
-The table comes from one run of the `lane` bench at tt (`python3 benches/lane.py --corner tt`) on the cells of 044cc90, schematic, at code 460. It took 10.6 CPU minutes, 7.3 of them in the transient, with two other jobs' runs on the machine (load average about 4 on 8 cores). Power is the energy per bit at 8 Gb/s.
+The table comes from the `lane` bench at tt in the CI run of 11279ae (schematic, code 460). Power is the energy per bit at 8 Gb/s.
 
 | Block | Instances | pJ/bit | mW | Share |
 |---|---|---|---|---|
 | CTLE stage 1 | `xctle` | 0.1103 | 0.883 | 27.0% |
-| CTLE stage 2 | `xctle2` | 0.1095 | 0.876 | 26.7% |
-| Bias and DAC | `xbias`, `xdac` | 0.0947 | 0.758 | 23.1% |
-| cml2cmos | `xc2c` | 0.0399 | 0.319 | 9.7% |
+| CTLE stage 2 | `xctle2` | 0.1096 | 0.877 | 26.8% |
+| Bias and DAC | `xbias`, `xdac` | 0.0947 | 0.758 | 23.2% |
+| cml2cmos | `xc2c` | 0.0393 | 0.314 | 9.6% |
 | Replica ring with its loads | `xrep` | 0.0167 | 0.134 | 4.1% |
 | Half-period generator | `xgen` | 0.0153 | 0.122 | 3.7% |
-| Clock buffer | `xck` | 0.0087 | 0.070 | 2.1% |
-| Muxed oscillator | `xmo` | 0.0071 | 0.056 | 1.7% |
-| Demuxes | `xdma`, `xdmb` | 0.0048 | 0.038 | 1.2% |
+| Clock buffer | `xck` | 0.0088 | 0.070 | 2.1% |
+| Muxed oscillator | `xmo` | 0.0071 | 0.057 | 1.7% |
+| Demuxes | `xdma`, `xdmb` | 0.0047 | 0.038 | 1.2% |
 | Samplers | `xsa`, `xsb` | 0.0020 | 0.016 | 0.5% |
 | Divider | `xdiv` | 0.0004 | 0.003 | 0.1% |
-| Sum of the blocks | | 0.4093 | 3.275 | 100% |
-| Whole supply | | 0.4093 | 3.275 | |
+| Sum of the blocks | | 0.4089 | 3.271 | 100% |
+| Whole supply | | 0.4089 | 3.271 | |
 
-The sum falls short of the whole supply by 0.15 parts per million, which is the shunt on vdd. The run's other figures equal those of the CI run of b500243 at tt to every digit that this datasheet gives, for example 0 wrong bits of 127, an eye of 244 mV and 0.940 UI, a worst sampling edge 0.032 UI from the eye centre and a main ring of 3.9915 GHz in the gap.
+The sum and the whole supply agree to the six digits that the bench prints. At ss and ff the blocks sum to 0.3649 and 0.4642 pJ/bit, as the whole supply does.
 
-Three groups take 77% of the energy. Each CTLE stage runs its two tails at 1.875 times the 64-fin master of the bias block, about 0.6 mA each, into 300 Ω loads that set the stage's gain and output common mode. No cut was tried on the front end (both CTLE stages and the cml2cmos). In the bias and DAC group, the reference copy of the bias block and the DAC's tap string each carry the 320 µA reference by design, 0.64 mA of the group's 1.08 mA, and the `vbp` and `vbn` masters at the code's current carry the rest. The copy, the string and the masters were made large at the same current density so that mismatch keeps 4 GHz well inside the DAC's range (failure note "Reference copy and masters spread the DAC's range"). A smaller copy or smaller masters would give that range back to mismatch, which only the ring-mismatch bench judges, so no cut was tried on them. The cml2cmos takes 10%, and the whole clock path, from the generator to the demuxes with the replica, takes 13%, less than either CTLE stage alone.
+Three groups take 77% of the energy. Each CTLE stage runs its two tails at 1.875 times the 64-fin master of the bias block, about 0.6 mA each, into 300 Ω loads that set the stage's gain and output common mode. No cut was tried on the front end (both CTLE stages and the cml2cmos). In the bias and DAC group, the reference copy of the bias block and the DAC's tap string each carry the 320 µA reference by design, 0.64 mA of the group's 1.08 mA, and the `vbp` and `vbn` masters at the code's current carry the rest. The copy, the string and the masters were made large at the same current density so that mismatch keeps 4 GHz well inside the DAC's range (failure note "Reference copy and masters spread the DAC's range"). A smaller copy or smaller masters would give that range back to mismatch, which only the ring-mismatch bench judges, so no cut was tried on them. The cml2cmos takes 10%, and the whole clock path, from the generator to the demuxes with the replica, takes 13%, less than either CTLE stage alone. The lane therefore misses the 0.38 pJ/bit that was aimed at before the edge path is added, which stands under Open items.
 
 ### Plots
 
@@ -285,11 +285,11 @@ Both host channels are the project's own coupled RLGC model of a host trace with
 
 ![Eye over the long host channel at ss](plots/eye_long_ss.png)
 
-The eyes were drawn by the `lane` bench at tt, ss and ff and by the `long_lane` bench at ss in the CI run of 5f7b7db, whose circuits and benches are those of b500243 (schematic, 127, 127, 126 and 125 bits compared). Each shows the differential voltage at the sampler inputs for every PRBS bit of both bursts. The ticks at ±20 mV mark the sampling instants of the bits after the fourth of each burst, and the dashed lines mark each burst's eye centre.
+The eyes were drawn by the `lane` bench at tt, ss and ff and by the `long_lane` bench at ss in the CI run of 11279ae (schematic, 128, 127, 127 and 125 bits compared). Each shows the differential voltage at the sampler inputs for every PRBS bit of both bursts. The ticks at ±20 mV mark the sampling instants of the bits after the fourth of each burst, and the dashed lines mark each burst's eye centre.
 
 ![Bathtub at tt](plots/bathtub_tt.png)
 
-The bathtub is a model estimate at tt with 1 ps rms of random jitter on the worst-case eye. `doc/plots/bathtub.py` drew it from the pulse response and the worst sampler offset of the `model` bench in the CI run of 5f7b7db (`make bathtub`), and checked that the rebuilt eye has the 250.536 mV that the run printed.
+The bathtub is a model estimate at tt with 1 ps rms of random jitter on the worst-case eye. `doc/plots/bathtub.py` drew it from the pulse response and the worst sampler offset of the `model` bench in the CI run of 11279ae (`make bathtub`), and checked that the rebuilt eye has the 339.592 mV that the run printed.
 
 ## Temperature between retrims
 
@@ -350,15 +350,15 @@ The lane and long-lane benches run the model on their own pad wave with the CTLE
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Transistor eye height | 244.5 mV | 281.9 mV | 202.9 mV | |
-| AMI eye height | 244.9 mV | 297.8 mV | 204.8 mV | |
-| AMI against transistors, eye height | 0.16% | 5.65% | 0.94% | at most 20% |
-| Worst AMI sampling instant from the transistors' nearest sampling edge | 0.050 UI | 0.071 UI | 0.076 UI | |
+| Transistor eye height | 334.6 mV | 362.1 mV | 284.9 mV | |
+| AMI eye height | 346.2 mV | 402.8 mV | 291.0 mV | |
+| AMI against transistors, eye height | 3.5% | 11.2% | 2.1% | at most 20% |
+| Worst AMI sampling instant from the transistors' nearest sampling edge | 0.046 UI | 0.058 UI | 0.063 UI | |
 | Long channel: transistor and AMI eye height | 262.0, 268.5 mV | 280.1, 292.9 mV | 205.2, 208.1 mV | |
 | Long channel: AMI against transistors, eye height | 2.47% | 4.57% | 1.42% | at most 20% (project) |
 | Long channel: worst AMI sampling instant from the transistors' nearest sampling edge | 0.057 UI | 0.037 UI | 0.060 UI | |
 
-Every column is from the `lane` and `long_lane` benches of the CI run of b500243. The AMI eye is about 5% high at ss, where the CML stages compress a little at the lane's signal level.
+Every column is from the `lane` and `long_lane` benches of the CI run of 11279ae. The AMI eye is 11% high at ss over the 8 dB channel, where it was 6% before code 0 shorted stage 2's middle resistor. The likely cause is that the CML stages compress a little at the larger swing, which the model has no limiter for. This has not been shown by a separate run.
 
 ## Logic flow
 
@@ -366,10 +366,10 @@ The logic goes through the PDK's stock OpenROAD flow by one script, `benches/flo
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | −0.060 ns | 0.530 ns |
-| Worst hold slack | 0.053 ns | 0.022 ns |
+| Worst setup slack | 0.118 ns | 0.660 ns |
+| Worst hold slack | 0.052 ns | 0.022 ns |
 
-In the CI run of b500243 the flow took 2651 s of wall time and 4364 CPU seconds on eight threads, on a machine shared with every other bench. The routed layout has 0 detailed-route violations and 10,441 cells without fill and tap cells, 1297 µm² of cell area at 52% of the core. Setup is missed at the slow corner by 60 ps. The worst paths run in the word-clock domain through the burst detector, from its search start through the preamble search and the shift of the candidate word into the run length it stores (`last_run`). Before the `boost` register was added the same logic had 37 ps of setup margin (CI run of 8ab3221), and the register moved synthesis and placement enough to lose it (`doc/failures/flow-setup-run-length-chain.md`). It is an open item. The timing of the logic is the one figure of this datasheet that comes from a layout, the routed logic with extracted parasitics.
+In the CI run of 11279ae the flow took 1149 s of wall time and 1794 CPU seconds on eight threads, on a machine shared with every other bench. The routed layout has 0 detailed-route violations and 9742 cells without fill and tap cells, 1237 µm² of cell area at 50% of the core. The burst detector registers its preamble search, so a burst's first word and `burst_valid` come one word-clock cycle later than before, and the setup slack at the slow corner rose from −60 ps (CI run of b500243) to +118 ps (`doc/failures/flow-setup-run-length-chain.md`). The timing of the logic is the one figure of this datasheet that comes from a layout, the routed logic with extracted parasitics.
 
 ![Routed logic](plots/routed_logic.png)
 
@@ -379,16 +379,12 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 
 | Item | Reason |
 |---|---|
-| Setup slack of the logic | −59.6 ps at the slow corner in the CI run of b500243, a regression from +37 ps. The two-bit boost register moved synthesis and placement, and the burst detector's start-of-burst chain in the word-clock domain no longer fits. Writing its run lengths as priority encoders did not recover it |
-| CI time | The CI run of 8ab3221 took 2568 s of wall time here (1746 s for the benches and 780 s for the planted faults) and 276.6 CPU minutes for the whole sign-off, and a second run of the same code (8d1397e) 2334 s and 255.0 CPU minutes, against the 35 minutes and 200 CPU minutes aimed at. The specification aims at 30 minutes. Routing the flow on eight threads took CI from 7348 s (13a709f) to 5832 s (e2075ce). Lighter circuits and runs took the sign-off from 667 to 346 CPU minutes (3ef6f4a), and a layout fault stopped after one routing pass, lighter clock-path runs and sleeping OpenMP threads took it to 276.6. The mismatch bench at ff and the flow now set the benches' part, and the layout fault the faults' part |
+| CI time | The CI run of 11279ae took 1831 s of wall time here (1456 s for the benches and 320 s for the planted faults) and 198.7 CPU minutes for the whole sign-off, within the 35 minutes and 200 CPU minutes aimed at, but over the 30 minutes that the specification aims at. Most of the fall from the CI run of b500243 (3594 s, 399.5 CPU minutes) comes from the machine and its load, because the lane of 6d23d46 at tt, unchanged since b500243, cost 9.51 CPU minutes here against 20.3 in that run |
 | Lane bench CPU time | 16.8, 15.9 and 17.2 CPU minutes at tt, ss and ff against 13, of which the transient is 11.6, 11.0 and 11.9. A 3.5 ns tail saved about a minute with every figure the same, the replica with clock-pin loads only cut the bench by about a quarter, and the clock-path run on the demuxes' clock-pin loads cut that run by about 28%. Third-order Gear at a 3 or 4 ps step read the ring 0.29% slow or stopped. Nine tenths of the transient is device evaluation at the 2 ps step that the ring's accuracy needs, so about 850 transistors would be needed for 8 minutes of transient |
-| Block measurement CPU time | 6.1, 5.9 and 6.1 CPU minutes a corner in the model bench (with the 16 offset seeds) and about 5 in the lane, against 4. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. The clock path now runs on the demuxes' clock-pin loads (636 transistors in place of 900), which moved no delay by more than 0.04 ps. The clock-path, ring, offset and pulse runs now cost 115 to 128, 93 to 98, 89 to 92 and 46 to 47 CPU s |
-| Mismatch bench CPU time | 1.26, 1.22 and 1.48 CPU minutes a seed at tt, ss and ff, within the 1.75 aimed at, and 25.7 and 24.9 CPU minutes at tt and ss, within the 28 a corner, but 30.4 at ff, where the rings as drawn, the offsets and the seeds near the worst add about 7 minutes. Every row is met. A maximum step above 2 ps read the rings slow or stopped the run, and starting from the settled rings saved too little. The bench now runs the main side on its clock-pin loads and reads a refined code off a two-point curve, down from about 95 CPU minutes a corner |
-| Flow CPU time | 63.5 CPU minutes on eight threads against 20, with 0 violations and 0.037 and 0.020 ns of setup and hold slack. A lower placement density, the elastic buffer's words without reset, global placement without its routability mode and five cell types kept out of synthesis all left the detailed router's work unchanged or larger. Reusing pin access with the stage reports skipped saved about 6 CPU minutes, and sleeping OpenMP threads took global placement from 546 to 74 CPU s. Detailed routing is 45 CPU minutes of it, and the first pass's violations sit at the cells' pins |
-| Planted fault CPU time | 61.4 CPU minutes against 25. The layout fault reruns the flow up to its first detailed-route pass (36.8 CPU minutes), the cml2cmos fault runs the model bench at three corners (21.9), the logic fault the logic bench (2.7) and the CTLE fault the ctle deck. A cap after the second pass cost as much as the flow itself, so the cap now stops the router after its first pass. What is left is the flow up to global routing and one pass, and three model benches |
-| Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 11.9 and 10.8 mV) and still meets its row. The sampler's offset is mostly its NMOS latch pair's, the cml2cmos's its input pair's, diode loads' and mirrors'. The best of three trials on each cell (copies of the cells in the block measurements' offset decks, 16 seeds, schematic), an 84-fin input pair with a 24-fin latch pair and resistor loads with a 256-fin pair, gave 3.73, 3.51 and 6.17 mV and 2.02, 2.26 and 2.03 mV at tt, ss and ff, at three or more times the input capacitance. Neither is in the cells, because the sampler misses 4 mV at ff and the front-end decks lose their operating point at ff with resistor loads |
+| Block measurement CPU time | 3.93, 3.68 and 4.09 CPU minutes a corner in the model bench (with the 16 offset seeds) against 4, so ff still misses by 0.09. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. The clock path runs on the demuxes' clock-pin loads |
+| Flow CPU time | 29.9 CPU minutes on eight threads against 20, with 0 violations and 0.118 and 0.022 ns of setup and hold slack. A lower placement density, the elastic buffer's words without reset, global placement without its routability mode and five cell types kept out of synthesis all left the detailed router's work unchanged or larger. Reusing pin access with the stage reports skipped saved about 6 CPU minutes, and sleeping OpenMP threads took global placement from 546 to 74 CPU s. Detailed routing is most of it |
+| Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 12.9 and 10.8 mV) and still meets its row. The sampler's offset is mostly its NMOS latch pair's, the cml2cmos's its input pair's, diode loads' and mirrors'. The best of three trials on each cell (copies of the cells in the block measurements' offset decks, 16 seeds, schematic), an 84-fin input pair with a 24-fin latch pair and resistor loads with a 256-fin pair, gave 3.73, 3.51 and 6.17 mV and 2.02, 2.26 and 2.03 mV at tt, ss and ff, at three or more times the input capacitance. Neither is in the cells, because the sampler misses 4 mV at ff and the front-end decks lose their operating point at ff with resistor loads |
 | Centring with doubled wire loads | 0.120 UI at ss with 0.30 fF on the ring, generator and sampler nets and the two-stage CTLE (0.082 at tt, 0.083 at ff), beyond the limit of the centring row, against 0.108 UI with the single CTLE stage. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial with the single stage, but it slowed the ring in the gap at ff to 3.981 GHz. The trained phase is the planned fix |
-| Sampling-edge spread over the 8 dB channel at ff | With the two-stage CTLE the judged sampling edges spread 0.078 UI about their mean at ff (half their peak-to-peak distance) against the 0.055 UI that the trained phase's timing budget books, and the worst lies 0.093 UI from the eye centre, inside the centring row. The clock path's spread rose with the lower swing at dp - dn. No attempt has been made yet |
 | Wrong bits with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase (edge sampler, phase trim and phase loop) |
 | Centring with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase. The untrained phase gives 0.120 UI at ss with doubled wire loads |
 | Edge path cells | Not built yet. The clock buffer has no `ck90` line, and there is no edge sampler on it nor an edge demux retimed by `ck0` |
