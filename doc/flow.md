@@ -155,7 +155,7 @@ The first two detailed-route passes set the cost of the flow. On this design the
 
 ![Routed logic](plots/routed_logic.png)
 
-The image shows the routing metals M2 to M7 of the final GDS from run C, without the cells' own layers. It was written with `make gds` in that run's work folder and `flow/plot.py` in KLayout, as `make flow` does.
+The image shows the routing metals M2 to M7 of the final GDS of the flow bench run on the logic of 18165ce (three threads, with the registered preamble search), without the cells' own layers. It was written with `make gds` in that run's work folder and `flow/plot.py` in KLayout, as `make flow` does.
 
 ## Layout fault
 
