@@ -255,7 +255,7 @@ Complete design, long host channel and trained phase
 Review of the long host channel
 -------------------------------
 
-The two-stage CTLE and the long host channel were read with the CI run of 6d23d46 beside them. The plan did not change. The covering runs below are the CI run of 11279ae on a clean clone unless the row names another.
+The two-stage CTLE and the long host channel were read with the CI run of 6d23d46 beside them. The plan did not change. The covering runs below are the CI run of 59aff30 on a clean clone unless the row names another.
 
 .. list-table::
    :header-rows: 1

@@ -46,7 +46,7 @@ The replica is a second `mo` and `clkbuf` with its own `div8` where the word div
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 11279ae (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). That run ended SIGNOFF OPEN with 40 of 42 rows met and 5 of 5 planted faults caught. The two rows left open, `doubled_prbs` and `doubled_centring`, need the trained sampling phase, which is not built, and stand on `signoff/pending`. Later commits change documents and the pending list only. The datasheet (`doc/datasheet.md`) gives the same figures with the plots.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 59aff30 (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). That run ended SIGNOFF OPEN with 40 of 42 rows met and 5 of 5 planted faults caught. The CI run of 11279ae, whose lane deck read the block currents through zero-volt sources on the Sparse solver, printed every figure the same to the digits given here. The two rows left open, `doubled_prbs` and `doubled_centring`, need the trained sampling phase, which is not built, and stand on `signoff/pending`. Later commits change documents and the pending list only. The datasheet (`doc/datasheet.md`) gives the same figures with the plots.
 
 The 8 dB host channel runs at boost code 0 and the long host channel at boost code 3, and the lane takes its DAC code from the logic's bring-up on the model in both.
 
@@ -134,6 +134,8 @@ The DAC is exponential (`cells/idac.spice`, written by `cells/idac_gen.py`). The
 
 The temperature figures are estimates: the main ring differs from the replica by a threshold offset over n·kT/q, so the worst seed's difference at the corner divided by its absolute temperature gives the drift a kelvin. At tt and ff a retrim is needed after a few kelvin (datasheet, Temperature between retrims).
 
+The worst seed at tt reads 0.101% in this run against 0.044% in the CI run of b500243. It is seed 4 at code 415 in both, where its own run reads +0.101%. In the earlier run the two-point curve moved its bring-up on to code 413 (−0.034%), and here the curve through its runs at 414 and 471 kept it at 415, because its first ring runs came out about 0.07% faster on the present cells. The bench of 6d23d46, rerun at tt on this machine, still refines seed 4 to code 413 and reads 0.044%. Settled over its own windows the same seed reads −0.008%.
+
 ### Replica loads
 
 The replica's clock-pin loads were checked against the full dummy samplers, demuxes and idle generator that they replace. `benches/replica_match.py --temp` runs both rings for 10 ns with the line idle at tt and code 460, without mismatch, at a temperature in place of the corner's own (schematic, each pair of runs sharing the 8 cores with other benches at a load of about 9).
@@ -191,31 +193,28 @@ The crossed corners (slow transistors cold, fast transistors hot at the low supp
 
 ### CPU time
 
-Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of e2075ce, the design before the cost work, the clean-clone CI run of 8d1397e, the last with one CTLE stage, and the clean-clone CI run of b500243 with the two-stage CTLE and the long host channel. Every run shared the 8 cores of this machine among its benches. The run of b500243 has three more lanes, so its load was higher (15 to 25 against about 9), and every figure in it is inflated by that load.
+Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of b500243, the first with the two-stage CTLE and the long host channel, with the clean-clone CI runs of 11279ae and 59aff30 on this machine. Every run shared the 8 cores of its machine among its benches. Between 11279ae and 59aff30 only the lane deck changed, from zero-volt ammeters on the Sparse solver to a supply source for each block group on KLU.
 
-| Bench | e2075ce | 8d1397e, tt, ss, ff | b500243, tt, ss, ff | Aim | What runs now |
+| Bench | b500243, tt, ss, ff | 11279ae, tt, ss, ff | 59aff30, tt, ss, ff | Aim | What runs now |
 |---|---|---|---|---|---|
-| `lane` | 35.3, 34.2, 36.6 min | 16.2, 15.9, 16.8 min | 20.3, 20.2, 21.4 min | 13 min a corner | block measurements without the offset seeds, the logic's bring-up, the 22.56 ns transient with KLU (12.4, 12.2 and 13.3 min), the AMI model |
-| `long_lane` | | | 25.1, 24.7, 25.6 min | 15 min a corner | the same through the long channel with the 16 offset seeds for the timing margin, a 23.27 ns transient (13.4, 13.5 and 14.0 min) |
-| `model` | about 15 min a corner | 7.7, 7.4, 7.8 min | 8.2, 7.9, 8.4 min | 4 min a corner for the block measurements | block measurements with 16 offset seeds, the model |
-| `ring_mismatch` | about 95 min a corner | 24.7, 24.1, 27.8 min | 31.2, 34.5, 35.0 min | 1.75 min a seed, 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, and the offsets over the seeds (1.49, 1.66 and 1.72 min a seed) |
-| `flow` | 99 min, once | 51.2 min, once | 72.7 min, once | 20 min | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners (2651 s wall) |
-| `logic`, `reset`, `channel`, `input`, `ctle` | about 5 min | 2.8 min in all | 2.5 min in all | | |
-| Planted faults | about 120 min | 51.8 min in all | 53.9 min in all, the cml2cmos fault's ss run printing none (layout 38.4, cml2cmos 6.5 and 6.8 at tt and ff, logic 2.1) | 25 min | the cml2cmos fault reruns the `model` bench at every corner, the layout fault the `flow` bench up to its first detailed-route pass, the logic fault the `logic` bench, the two CTLE faults the `ctle` deck |
-| Whole sign-off | 667 min | 255.0 min | 399.5 min (benches 337.8) | 200 min | |
-| Wall time of `.ci/run` | 5733 s (spec 4246 s, faults 1366 s) | 2334 s (spec 1618 s, faults 664 s) | 3594 s (spec 2693 s, faults 776 s) | 35 min | |
+| `lane` | 20.3, 20.2, 21.4 min | 11.7, 11.3, 12.3 min | 10.2, 9.7, 10.5 min | 13 min a corner | block measurements without the offset seeds, the logic's bring-up, the 22.56 ns transient with KLU (6.36, 5.95 and 6.52 min), the AMI model |
+| `long_lane` | 25.1, 24.7, 25.6 min | 15.1, 14.5, 15.5 min | 12.5, 12.2, 13.1 min | 15 min a corner | the same through the long channel with the 16 offset seeds for the timing margin, a 23.27 ns transient (7.18, 6.83 and 7.53 min) |
+| `model` | 8.2, 7.9, 8.4 min | 4.02, 3.77, 4.18 min | 4.05, 3.91, 4.28 min | 4 min a corner for the block measurements | block measurements with 16 offset seeds (3.96, 3.83 and 4.19 min), the model |
+| `ring_mismatch` | 31.2, 34.5, 35.0 min | 16.4, 17.8, 16.5 min | 15.4, 16.7, 15.2 min | 1.75 min a seed, 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, and the offsets over the seeds |
+| `flow` | 72.7 min, once | 29.9 min, once | 28.5 min, once | 20 min | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners (1092 s wall) |
+| `logic`, `reset`, `channel`, `input`, `ctle` | 2.5 min in all | 1.1 min in all | 1.1 min in all | | |
+| Planted faults | 53.9 min in all | 23.7 min in all | 25.5 min in all (layout 15.0, cml2cmos 3.31, 3.04 and 3.23, logic 0.94) | 25 min | the cml2cmos fault reruns the `model` bench at every corner, the layout fault the `flow` bench up to its first detailed-route pass, the logic fault the `logic` bench, the two CTLE faults the `ctle` deck |
+| Whole sign-off | 399.5 min (benches 337.8) | 198.7 min | 183.4 min (benches 157.3) | 200 min | |
+| Wall time of `.ci/run` | 3594 s (spec 2693 s, faults 776 s) | 1831 s (spec 1456 s, faults 320 s) | 1665 s (spec 1277 s, faults 334 s) | 30 minutes | |
 
-With one CTLE stage the sign-off cost under two fifths of what it did and CI took 39 minutes instead of 96, but neither met its aim, and `signoff/pending` holds each bench that misses its own with the attempts made. The long host channel adds three lanes of about 25 CPU minutes each under CI's load, against the 15 aimed at, and no saving elsewhere has paid for them yet. What was done, bench by bench, before the long host channel:
+Most of the fall from b500243 comes from the machine and its load, not from the design. Run side by side on this machine, the lane at tt of 6d23d46, unchanged since b500243, cost 9.51 CPU minutes (transient 6.07) against 20.3 in that CI run, and the flow of its logic 36.1 CPU minutes. The changes of this design step, bench by bench:
 
-- The replica carries the main ring's clock-pin loads only (250 transistors in place of 998, so the lane has 1406). That cut every lane, block and mismatch ring run by about a quarter to a third.
-- The lane's tail after the last bit is 3.5 ns (a word and 1.5 ns) in place of 4.5 ns, which prints every figure the same (`doc/lane_cpu.md`). The transient still takes 2 ps steps, because a larger step read the ring slow (`doc/failures/lane-gear-order-3.md`), and 90% of its time is device evaluation, so what is left scales with the transistor count.
-- The clock-path run of the block measurements holds the demuxes' clock-pin loads (636 transistors in place of 1156), the cml2cmos offset runs a 5 ps step and the sampler ramp spans ±16 mV, widened only when a seed lies outside it (`doc/block_cpu.md`). The clock path's delays moved by at most 0.04 ps. One bias point shared by every deck moved the ring and was dropped (`doc/failures/blocks-shared-bias-point.md`).
-- The mismatch bench starts each seed at its own predicted code, reads a refined code off the curve where it lies within one code of a run, and runs its rings in decks cut to the loads that set their frequencies.
-- The flow places at 45% utilisation, reuses its pin access in detailed routing, skips the stage reports and lets idle OpenMP threads sleep, with the same routed result (`doc/flow.md`). Sleeping threads took global placement in sign-off from 546 to 74 CPU seconds (CI runs of 2a7dbbf and 8ab3221). Detailed routing still takes about two thirds of the flow, and its first pass's violations sit at the cells' pins (`doc/failures/flow-cpu-target.md`).
-- The layout fault stops the router after its first pass, which is still caught and costs about three fifths of the flow (`doc/flow.md`, Layout fault).
-- `signoff` runs with twice the cores (`-j 16`), so that the flow, the longest run and the last in the limits' order, starts with the first benches rather than about 20 minutes in.
+- The lane with its energy table by block read the currents through eleven zero-volt sources in series, which stalled KLU, and on Sparse it cost 10.8 CPU minutes at tt (transient 7.25) against 9.51 for the same lane without the table. With a supply source for each group it runs on KLU again and cost 9.6 CPU minutes (transient 6.38), with the same time points (doc/failures/lane-ammeters-klu.md).
+- The registered preamble search left the flow's cost as it was (30.2 CPU minutes on three threads, 29.9 and 28.5 on eight in CI).
+- Code 0's short in CTLE stage 2 adds six transistors and moved no bench's cost measurably.
+- The sampler offset deck falls back to Sparse only when KLU finds no operating point, which happens in none of the sign-off's own runs and let the cml2cmos fault's run at tt finish.
 
-CPU times swing by up to 40% with the load of other runs on the machine. The CI run of 8ab3221, the same code (8d1397e changes documents and pending texts only), printed every figure the same and took 276.6 CPU minutes and 2568 s (spec 1746 s, faults 780 s), with the lanes at 16.8, 15.9 and 17.2, the models at 6.1, 5.9 and 6.1, the mismatch benches at 25.7, 24.9 and 30.4, the flow at 63.5 and the faults at 61.4 CPU minutes. Part of the fall since the CI run of 3ef6f4a (346 CPU minutes, 3172 s) is therefore the lighter load: the lane's transient, which did not change, fell from 13.0 to between 9.7 and 11.6 CPU minutes at tt.
+The lane's transient still takes 2 ps steps, because a larger step read the ring slow (`doc/failures/lane-gear-order-3.md`), and 90% of its time is device evaluation (`doc/lane_cpu.md`). CPU times swing by up to 40% with the load of other runs on the machine. On a machine with two cores the 183.4 CPU minutes of the sign-off alone would take at least 92 minutes. `signoff/pending` holds each bench that still misses its aim: the flow, the block measurements at ff and the planted faults.
 
 ## Using it
 

@@ -2,7 +2,7 @@
 
 majolica-lock is an 8 Gb/s burst-mode receive slice for the upstream port of a PON line terminal. It takes NRZ bursts from the optical module's burst-mode limiting amplifier over a DC-coupled host channel and delivers 16-bit words at 500 MHz with a burst-valid flag. Clock recovery is a half-rate muxed-oscillator CDR. Every data transition realigns a 4 GHz ring, so the sampling phase follows each burst within a few transitions of its preamble and the receiver has no phase-detector loop. A replica of the loaded ring, trained by a frequency loop in the logic, holds the ring's frequency between bursts. A two-stage CTLE with a two-bit boost code serves host channels from the specification's 8 dB to a long host channel of 16 dB at 4 GHz.
 
-The design is a pre-layout schematic on the ASAP7 predictive PDK. Unless a table or caption names another run, every figure here comes from the CI run of commit 11279ae (`.ci/run` on a clean clone, that is `make test` and then `signoff run -j 16 signoff/lane.toml`, with every bench sharing the machine's 8 cores). That run ended SIGNOFF OPEN with 40 of 42 rows met and every planted fault caught. The two rows it left open need the trained sampling phase and are listed under Open items. Transistor figures come from the schematic in ngspice 45 with 0.15 fF of wire load on every local net. Model figures come from the peak-distortion model, which takes its parameters from transistor block benches at the same corner. No analog figure comes from an extracted layout, because no analog block is drawn on this PDK. Only the logic's flow rows come from a routed layout.
+The design is a pre-layout schematic on the ASAP7 predictive PDK. Unless a table or caption names another run, every figure here comes from the CI run of commit 59aff30 (`.ci/run` on a clean clone, that is `make test` and then `signoff run -j 16 signoff/lane.toml`, with every bench sharing the machine's 8 cores). That run ended SIGNOFF OPEN with 40 of 42 rows met and every planted fault caught. The two rows it left open need the trained sampling phase and are listed under Open items. Transistor figures come from the schematic in ngspice 45 with 0.15 fF of wire load on every local net. Model figures come from the peak-distortion model, which takes its parameters from transistor block benches at the same corner. No analog figure comes from an extracted layout, because no analog block is drawn on this PDK. Only the logic's flow rows come from a routed layout.
 
 ## Block diagram
 
@@ -249,7 +249,7 @@ Energy is taken from the lane's whole supply current over both bursts and the ga
 
 Each block group of the lane top has its own supply port, which the `lane` testbench feeds from its own source at vdd, and the bench prints the energy of each group over the same window as the whole energy (`energy_ctle1_pj_per_bit` and so on), followed by their sum (`energy_blocks_pj_per_bit`). The whole supply is the sum of the eleven sources, formed by ngspice after the run, and the bench fails when its own sum of the groups is more than 1% away from it or when a group's current is missing. The termination's centre tap is only decoupled and draws nothing from vdd, and the driver, its termination supply and the 320 µA reference current have sources of their own, so they are left out here as they are from the whole energy.
 
-The table comes from the `lane` bench at tt in the CI run of 11279ae (schematic, code 460). Power is the energy per bit at 8 Gb/s.
+The table comes from the `lane` bench at tt in the CI run of 59aff30 (schematic, code 460). Power is the energy per bit at 8 Gb/s.
 
 | Block | Instances | pJ/bit | mW | Share |
 |---|---|---|---|---|
@@ -285,7 +285,7 @@ Both host channels are the project's own coupled RLGC model of a host trace with
 
 ![Eye over the long host channel at ss](plots/eye_long_ss.png)
 
-The eyes were drawn by the `lane` bench at tt, ss and ff and by the `long_lane` bench at ss in the CI run of 11279ae (schematic, 128, 127, 127 and 125 bits compared). Each shows the differential voltage at the sampler inputs for every PRBS bit of both bursts. The ticks at ±20 mV mark the sampling instants of the bits after the fourth of each burst, and the dashed lines mark each burst's eye centre.
+The eyes were drawn by the `lane` bench at tt, ss and ff and by the `long_lane` bench at ss in the CI run of 11279ae, which printed the same figures as that of 59aff30 (schematic, 128, 127, 127 and 125 bits compared). Each shows the differential voltage at the sampler inputs for every PRBS bit of both bursts. The ticks at ±20 mV mark the sampling instants of the bits after the fourth of each burst, and the dashed lines mark each burst's eye centre.
 
 ![Bathtub at tt](plots/bathtub_tt.png)
 
@@ -358,7 +358,7 @@ The lane and long-lane benches run the model on their own pad wave with the CTLE
 | Long channel: AMI against transistors, eye height | 2.47% | 4.57% | 1.42% | at most 20% (project) |
 | Long channel: worst AMI sampling instant from the transistors' nearest sampling edge | 0.057 UI | 0.037 UI | 0.060 UI | |
 
-Every column is from the `lane` and `long_lane` benches of the CI run of 11279ae. The AMI eye is 11% high at ss over the 8 dB channel, where it was 6% before code 0 shorted stage 2's middle resistor. The likely cause is that the CML stages compress a little at the larger swing, which the model has no limiter for. This has not been shown by a separate run.
+Every column is from the `lane` and `long_lane` benches of the CI run of 59aff30. The AMI eye is 11% high at ss over the 8 dB channel, where it was 6% before code 0 shorted stage 2's middle resistor. The likely cause is that the CML stages compress a little at the larger swing, which the model has no limiter for. This has not been shown by a separate run.
 
 ## Logic flow
 
@@ -369,7 +369,7 @@ The logic goes through the PDK's stock OpenROAD flow by one script, `benches/flo
 | Worst setup slack | 0.118 ns | 0.660 ns |
 | Worst hold slack | 0.052 ns | 0.022 ns |
 
-In the CI run of 11279ae the flow took 1149 s of wall time and 1794 CPU seconds on eight threads, on a machine shared with every other bench. The routed layout has 0 detailed-route violations and 9742 cells without fill and tap cells, 1237 µm² of cell area at 50% of the core. The burst detector registers its preamble search, so a burst's first word and `burst_valid` come one word-clock cycle later than before, and the setup slack at the slow corner rose from −60 ps (CI run of b500243) to +118 ps (`doc/failures/flow-setup-run-length-chain.md`). The timing of the logic is the one figure of this datasheet that comes from a layout, the routed logic with extracted parasitics.
+In the CI run of 59aff30 the flow took 1092 s of wall time and 28.5 CPU minutes on eight threads, on a machine shared with every other bench. The routed layout has 0 detailed-route violations and 9742 cells without fill and tap cells, 1237 µm² of cell area at 50% of the core. The burst detector registers its preamble search, so a burst's first word and `burst_valid` come one word-clock cycle later than before, and the setup slack at the slow corner rose from −60 ps (CI run of b500243) to +118 ps (`doc/failures/flow-setup-run-length-chain.md`). The timing of the logic is the one figure of this datasheet that comes from a layout, the routed logic with extracted parasitics.
 
 ![Routed logic](plots/routed_logic.png)
 
@@ -379,10 +379,9 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 
 | Item | Reason |
 |---|---|
-| CI time | The CI run of 11279ae took 1831 s of wall time here (1456 s for the benches and 320 s for the planted faults) and 198.7 CPU minutes for the whole sign-off, within the 35 minutes and 200 CPU minutes aimed at, but over the 30 minutes that the specification aims at. Most of the fall from the CI run of b500243 (3594 s, 399.5 CPU minutes) comes from the machine and its load, because the lane of 6d23d46 at tt, unchanged since b500243, cost 9.51 CPU minutes here against 20.3 in that run |
-| Lane bench CPU time | 16.8, 15.9 and 17.2 CPU minutes at tt, ss and ff against 13, of which the transient is 11.6, 11.0 and 11.9. A 3.5 ns tail saved about a minute with every figure the same, the replica with clock-pin loads only cut the bench by about a quarter, and the clock-path run on the demuxes' clock-pin loads cut that run by about 28%. Third-order Gear at a 3 or 4 ps step read the ring 0.29% slow or stopped. Nine tenths of the transient is device evaluation at the 2 ps step that the ring's accuracy needs, so about 850 transistors would be needed for 8 minutes of transient |
-| Block measurement CPU time | 3.93, 3.68 and 4.09 CPU minutes a corner in the model bench (with the 16 offset seeds) against 4, so ff still misses by 0.09. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. The clock path runs on the demuxes' clock-pin loads |
-| Flow CPU time | 29.9 CPU minutes on eight threads against 20, with 0 violations and 0.118 and 0.022 ns of setup and hold slack. A lower placement density, the elastic buffer's words without reset, global placement without its routability mode and five cell types kept out of synthesis all left the detailed router's work unchanged or larger. Reusing pin access with the stage reports skipped saved about 6 CPU minutes, and sleeping OpenMP threads took global placement from 546 to 74 CPU s. Detailed routing is most of it |
+| Planted fault CPU time | 25.5 CPU minutes in the CI run of 59aff30 against 25, and 23.7 in the CI run of 11279ae. The layout fault reruns the flow up to its first detailed-route pass (15.0), the cml2cmos fault the model bench at three corners (9.6), the logic fault the logic bench (0.9) and the CTLE faults the ctle deck. The figure swings with the load of the machine by more than it misses |
+| Block measurement CPU time | 3.96, 3.83 and 4.19 CPU minutes a corner in the model bench of the CI run of 59aff30 (with the 16 offset seeds) against 4, so ff still misses by 0.19. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. The clock path runs on the demuxes' clock-pin loads |
+| Flow CPU time | 28.5 CPU minutes on eight threads in the CI run of 59aff30 against 20, with 0 violations and 0.118 and 0.022 ns of setup and hold slack. A lower placement density, the elastic buffer's words without reset, global placement without its routability mode and five cell types kept out of synthesis all left the detailed router's work unchanged or larger. Reusing pin access with the stage reports skipped saved about 6 CPU minutes, and sleeping OpenMP threads took global placement from 546 to 74 CPU s. Detailed routing is most of it |
 | Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 12.9 and 10.8 mV) and still meets its row. The sampler's offset is mostly its NMOS latch pair's, the cml2cmos's its input pair's, diode loads' and mirrors'. The best of three trials on each cell (copies of the cells in the block measurements' offset decks, 16 seeds, schematic), an 84-fin input pair with a 24-fin latch pair and resistor loads with a 256-fin pair, gave 3.73, 3.51 and 6.17 mV and 2.02, 2.26 and 2.03 mV at tt, ss and ff, at three or more times the input capacitance. Neither is in the cells, because the sampler misses 4 mV at ff and the front-end decks lose their operating point at ff with resistor loads |
 | Centring with doubled wire loads | 0.120 UI at ss with 0.30 fF on the ring, generator and sampler nets and the two-stage CTLE (0.082 at tt, 0.083 at ff), beyond the limit of the centring row, against 0.108 UI with the single CTLE stage. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial with the single stage, but it slowed the ring in the gap at ff to 3.981 GHz. The trained phase is the planned fix |
 | Wrong bits with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase (edge sampler, phase trim and phase loop) |
