@@ -383,7 +383,7 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 | Block measurement CPU time | 3.96, 3.83 and 4.19 CPU minutes a corner in the model bench of the CI run of 59aff30 (with the 16 offset seeds) against 4, so ff still misses by 0.19. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. The clock path runs on the demuxes' clock-pin loads |
 | Flow CPU time | 28.5 CPU minutes on eight threads in the CI run of 59aff30 against 20, with 0 violations and 0.118 and 0.022 ns of setup and hold slack. A lower placement density, the elastic buffer's words without reset, global placement without its routability mode and five cell types kept out of synthesis all left the detailed router's work unchanged or larger. Reusing pin access with the stage reports skipped saved about 6 CPU minutes, and sleeping OpenMP threads took global placement from 546 to 74 CPU s. Detailed routing is most of it |
 | Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 12.9 and 10.8 mV) and still meets its row. The sampler's offset is mostly its NMOS latch pair's, the cml2cmos's its input pair's, diode loads' and mirrors'. The best of three trials on each cell (copies of the cells in the block measurements' offset decks, 16 seeds, schematic), an 84-fin input pair with a 24-fin latch pair and resistor loads with a 256-fin pair, gave 3.73, 3.51 and 6.17 mV and 2.02, 2.26 and 2.03 mV at tt, ss and ff, at three or more times the input capacitance. Neither is in the cells, because the sampler misses 4 mV at ff and the front-end decks lose their operating point at ff with resistor loads |
-| Centring with doubled wire loads | 0.120 UI at ss with 0.30 fF on the ring, generator and sampler nets and the two-stage CTLE (0.082 at tt, 0.083 at ff), beyond the limit of the centring row, against 0.108 UI with the single CTLE stage. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial with the single stage, but it slowed the ring in the gap at ff to 3.981 GHz. The trained phase is the planned fix |
+| Centring with doubled wire loads | 0.120 UI at ss with 0.30 fF on the ring, generator and sampler nets and the two-stage CTLE before code 0's short, not rerun since (0.082 at tt, 0.083 at ff), beyond the limit of the centring row, against 0.108 UI with the single CTLE stage. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial with the single stage, but it slowed the ring in the gap at ff to 3.981 GHz. The trained phase is the planned fix |
 | Wrong bits with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase (edge sampler, phase trim and phase loop) |
 | Centring with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase. The untrained phase gives 0.120 UI at ss with doubled wire loads |
 | Edge path cells | Not built yet. The clock buffer has no `ck90` line, and there is no edge sampler on it nor an edge demux retimed by `ck0` |
