@@ -170,18 +170,18 @@ The `ring_mismatch` figures in Frequency over mismatch are from the CI run named
 
 ### Doubled wire loads
 
-On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic, with the two-stage CTLE at boost code 0; the 0.15 fF lanes are the CI run of b500243 and the 0.30 fF lanes `make lane-doubled-wires` on the same cells).
+On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic, with the two-stage CTLE at boost code 0; the 0.15 fF lanes are the CI run of 59aff30 and the 0.30 fF lanes `make lane-doubled-wires` on the cells of 9c7d446, which are the same).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Code found, 0.15 fF and 0.30 fF | 460, 541 | 416, 546 | 568, 629 |
-| Main ring in the gap at the code found, 0.30 fF | 3.9933 GHz | 3.9966 GHz | 3.9915 GHz |
-| Move of the main ring's frequency at the code found | +0.045% | +0.034% | -0.020% |
-| Wrong bits after the fourth, 0.30 fF | 0 of 126 | 0 of 127 | 0 of 127 |
-| Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.032, 0.082 UI | 0.066, 0.120 UI | 0.093, 0.083 UI |
-| Clock-path delay, 0.15 fF and 0.30 fF | 0.490, 0.437 UI | 0.464, 0.409 UI | 0.512, 0.466 UI |
+| Main ring in the gap at the code found, 0.30 fF | 3.9947 GHz | 3.9968 GHz | 3.9919 GHz |
+| Move of the main ring's frequency at the code found | +0.047% | +0.034% | +0.026% |
+| Wrong bits after the fourth, 0.30 fF | 0 of 127 | 0 of 127 | 0 of 127 |
+| Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.038, 0.086 UI | 0.060, 0.115 UI | 0.047, 0.084 UI |
+| Clock-path delay, 0.15 fF and 0.30 fF | 0.489, 0.435 UI | 0.463, 0.407 UI | 0.509, 0.464 UI |
 
-The lane carries its bits at every corner with the doubled loads, and the logic takes 61 to 130 codes more, well inside the DAC's range. The heavier loads shorten the clock path from the cml2cmos crossing to the sampling edge by about 0.05 UI, so the sampling edge moves early, and at ss it lies 0.120 UI from the eye centre (0.108 UI with the single CTLE stage), beyond the 0.1 UI that the centring row allows at 0.15 fF. The cause is the clock buffer, whose nets keep 0.15 fF: the higher code speeds it up by about 0.04 UI. A trial with its second stage at 84 fins in place of 96, made with the single CTLE stage, held the centring to 0.031 and 0.083 UI at ss with the two loads, but left ff at 0.086 UI with the standard load, so it is not in the cells (`doc/failures/centring-doubled-wires.md`); `signoff/pending` lists it.
+The lane carries its bits at every corner with the doubled loads, and the logic takes 61 to 130 codes more, well inside the DAC's range. The heavier loads shorten the clock path from the cml2cmos crossing to the sampling edge by about 0.05 UI, so the sampling edge moves early, and at ss it lies 0.115 UI from the eye centre (0.120 UI before code 0's short and 0.108 UI with the single CTLE stage), beyond the 0.1 UI that the centring row allows at 0.15 fF. The cause is the clock buffer, whose nets keep 0.15 fF: the higher code speeds it up by about 0.04 UI. A trial with its second stage at 84 fins in place of 96, made with the single CTLE stage, held the centring to 0.031 and 0.083 UI at ss with the two loads, but left ff at 0.086 UI with the standard load, so it is not in the cells (`doc/failures/centring-doubled-wires.md`); `signoff/pending` lists it.
 
 ### Other corners and sweeps
 

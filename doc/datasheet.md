@@ -306,18 +306,18 @@ All four rows come from the `ring_mismatch` bench of the CI run of b500243 (sche
 
 ## Doubled wire loads
 
-No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF figures are the `lane` bench of the CI run of b500243, and the 0.30 fF figures come from `make lane-doubled-wires` on the same cells, both with the two-stage CTLE at boost code 0. All are schematic.
+No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF figures are the `lane` bench of the CI run of 59aff30, and the 0.30 fF figures come from `make lane-doubled-wires` on the same cells (9c7d446), both with the two-stage CTLE at boost code 0. All are schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Code found, 0.15 fF and 0.30 fF | 460, 541 | 416, 546 | 568, 629 |
-| Main ring in the gap at the code found, 0.30 fF | 3.9933 GHz | 3.9966 GHz | 3.9915 GHz |
-| Move of the main ring's frequency at the code found | +0.045% | +0.034% | -0.020% |
-| Wrong bits after the fourth, 0.30 fF | 0 of 126 | 0 of 127 | 0 of 127 |
-| Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.032, 0.082 UI | 0.066, 0.120 UI | 0.093, 0.083 UI |
-| Clock-path delay, 0.15 fF and 0.30 fF | 0.490, 0.437 UI | 0.464, 0.409 UI | 0.512, 0.466 UI |
+| Main ring in the gap at the code found, 0.30 fF | 3.9947 GHz | 3.9968 GHz | 3.9919 GHz |
+| Move of the main ring's frequency at the code found | +0.047% | +0.034% | +0.026% |
+| Wrong bits after the fourth, 0.30 fF | 0 of 127 | 0 of 127 | 0 of 127 |
+| Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.038, 0.086 UI | 0.060, 0.115 UI | 0.047, 0.084 UI |
+| Clock-path delay, 0.15 fF and 0.30 fF | 0.489, 0.435 UI | 0.463, 0.407 UI | 0.509, 0.464 UI |
 
-With the doubled loads the lane carries its bits at every corner, and the logic takes 61 to 130 codes more, well inside the DAC's range. The clock path from the cml2cmos crossing to the sampling edge shortens by about 0.05 UI, so the sampling edge moves early. At ss it then lies 0.120 UI from the eye centre, beyond the limit of the centring row. The cells have not been changed for it, and it is an open item.
+With the doubled loads the lane carries its bits at every corner, and the logic takes 61 to 130 codes more, well inside the DAC's range. The clock path from the cml2cmos crossing to the sampling edge shortens by about 0.05 UI, so the sampling edge moves early. At ss it then lies 0.115 UI from the eye centre, beyond the limit of the centring row. The cells have not been changed for it, and it is an open item.
 
 ## IBIS receiver model
 
@@ -383,9 +383,9 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 | Block measurement CPU time | 3.96, 3.83 and 4.19 CPU minutes a corner in the model bench of the CI run of 59aff30 (with the 16 offset seeds) against 4, so ff still misses by 0.19. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. The clock path runs on the demuxes' clock-pin loads |
 | Flow CPU time | 28.5 CPU minutes on eight threads in the CI run of 59aff30 against 20, with 0 violations and 0.118 and 0.022 ns of setup and hold slack. A lower placement density, the elastic buffer's words without reset, global placement without its routability mode and five cell types kept out of synthesis all left the detailed router's work unchanged or larger. Reusing pin access with the stage reports skipped saved about 6 CPU minutes, and sleeping OpenMP threads took global placement from 546 to 74 CPU s. Detailed routing is most of it |
 | Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 12.9 and 10.8 mV) and still meets its row. The sampler's offset is mostly its NMOS latch pair's, the cml2cmos's its input pair's, diode loads' and mirrors'. The best of three trials on each cell (copies of the cells in the block measurements' offset decks, 16 seeds, schematic), an 84-fin input pair with a 24-fin latch pair and resistor loads with a 256-fin pair, gave 3.73, 3.51 and 6.17 mV and 2.02, 2.26 and 2.03 mV at tt, ss and ff, at three or more times the input capacitance. Neither is in the cells, because the sampler misses 4 mV at ff and the front-end decks lose their operating point at ff with resistor loads |
-| Centring with doubled wire loads | 0.120 UI at ss with 0.30 fF on the ring, generator and sampler nets and the two-stage CTLE before code 0's short, not rerun since (0.082 at tt, 0.083 at ff), beyond the limit of the centring row, against 0.108 UI with the single CTLE stage. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial with the single stage, but it slowed the ring in the gap at ff to 3.981 GHz. The trained phase is the planned fix |
+| Centring with doubled wire loads | 0.115 UI at ss with 0.30 fF on the ring, generator and sampler nets and the two-stage CTLE (0.086 at tt, 0.084 at ff), beyond the limit of the centring row, against 0.108 UI with the single CTLE stage. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial with the single stage, but it slowed the ring in the gap at ff to 3.981 GHz. The trained phase is the planned fix |
 | Wrong bits with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase (edge sampler, phase trim and phase loop) |
-| Centring with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase. The untrained phase gives 0.120 UI at ss with doubled wire loads |
+| Centring with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase. The untrained phase gives 0.115 UI at ss with doubled wire loads |
 | Edge path cells | Not built yet. The clock buffer has no `ck90` line, and there is no edge sampler on it nor an edge demux retimed by `ck0` |
 | Phase trim cell | Not built yet. There is no five-bit trim on the common path from the crossing to the ring's edges |
 | Phase training logic | Not built yet. The logic has no phase training block, and the registers hold no trim override, hold, value or vote counts |
