@@ -35,8 +35,10 @@ REGISTERS = {
     "control": 0x00, "status": 0x01, "override_code": 0x02, "code": 0x03, "target": 0x04,
     "step": 0x05, "end_run": 0x06, "bringup_timeout": 0x07, "retrim_timeout": 0x08,
     "main_count": 0x09, "replica_count": 0x0a, "windows": 0x0b, "boost": 0x0c,
+    "trim_control": 0x0d, "trim": 0x0e, "trim_windows": 0x0f,
     "burst_errors": 0x10, "error_count": 0x11, "burst_count": 0x12,
     "drops": 0x13, "repeats": 0x14, "prbs_word": 0x15,
+    "late_votes": 0x16, "early_votes": 0x17,
 }
 STATUS_BITS = {
     "cal_done": 0, "cal_fail": 1, "retrim_failed": 2, "retrim_busy": 3,
@@ -44,13 +46,15 @@ STATUS_BITS = {
 }
 CONTROL_OVERRIDE = 0x1
 CONTROL_RETRIM = 0x2
+TRIM_OVERRIDE = 0x20
+TRIM_HOLD = 0x40
 
 # FLL states in the order of their enumeration in rtl/fll.sv
 STATES = ["idle", "search", "walk", "below", "centre", "above", "choose", "track"]
 MAIN_STATES = {"search", "walk", "below", "centre", "above"}
 
 ABSOLUTE, AFTER_CAL = 0, 1
-SCALE, BURSTS, WRITE, FINISH, DUMP = 0, 1, 2, 3, 4
+SCALE, BURSTS, WRITE, FINISH, DUMP, PATTERN = 0, 1, 2, 3, 4, 5
 
 
 class LogicSimError(RuntimeError):
@@ -79,6 +83,13 @@ def bursts(time_ns, count, period_ns, base=ABSOLUTE):
     if count < 1 or period_ns < 8:
         raise ValueError("a burst train needs at least one burst and a period of 8 ns or more")
     return Event(base, int(round(time_ns)), BURSTS, int(count), int(round(period_ns * 1000)))
+
+
+def pattern_bursts(time_ns, count, period_ns, base=ABSOLUTE):
+    """A train of the pattern file's bursts, taken in turn, each with its edge offsets."""
+    if count < 1 or period_ns < 8:
+        raise ValueError("a burst train needs at least one burst and a period of 8 ns or more")
+    return Event(base, int(round(time_ns)), PATTERN, int(count), int(round(period_ns * 1000)))
 
 
 def write(time_ns, name, value, base=ABSOLUTE):
@@ -163,6 +174,15 @@ def compile_logic(folder, rtl=RTL):
 
 
 @dataclasses.dataclass(frozen=True)
+class TrimWindow:
+    number: int
+    time_ns: float
+    trim: int
+    late: int
+    early: int
+
+
+@dataclasses.dataclass(frozen=True)
 class Window:
     number: int
     time_ns: float
@@ -187,13 +207,14 @@ WINDOW_LINE = re.compile(r"window (\d+) ([\d.]+) (\d+) ([01]) (\d+) (\d+) (\d+) 
 FLAG_LINE = re.compile(r"flag (\w+) ([\d.]+)")
 CODE_LINE = re.compile(r"code ([\d.]+) (\d+)")
 REGISTER_LINE = re.compile(r"register (\d+) (\d+)")
+PHASE_LINE = re.compile(r"phase (\d+) ([\d.]+) (\d+) (\d+) (\d+)")
 DUMP_LINE = re.compile(r"dump ([\d.]+)")
 END_LINE = re.compile(r"end ([\d.]+)")
 
 
 def parse_log(text):
     """Windows, flags, code changes and register dumps from a testbench log."""
-    windows, codes, dumps, flags = [], [], [], {}
+    windows, codes, dumps, flags, trims = [], [], [], {}, []
     end = None
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -208,6 +229,9 @@ def parse_log(text):
             windows.append(Window(int(match.group(1)), float(match.group(2)), STATES[state],
                                   match.group(4) == "1", int(match.group(5)), int(match.group(6)),
                                   int(match.group(7)), match.group(8) == "1", match.group(9) == "1"))
+        elif match := PHASE_LINE.fullmatch(line):
+            trims.append(TrimWindow(int(match.group(1)), float(match.group(2)), int(match.group(3)),
+                                    int(match.group(4)), int(match.group(5))))
         elif match := FLAG_LINE.fullmatch(line):
             flags.setdefault(match.group(1), []).append(float(match.group(2)))
         elif match := CODE_LINE.fullmatch(line):
@@ -231,7 +255,7 @@ def parse_log(text):
             raise LogicSimError(f"the dump at {entry['time_ns']} ns has {len(entry['registers'])} "
                                 "of 32 registers")
     return {"windows": windows, "flags": flags, "codes": codes, "dumps": dumps,
-            "registers": dumps[-1]["registers"], "end": end}
+            "registers": dumps[-1]["registers"], "end": end, "trims": trims}
 
 
 def status(registers):
@@ -241,7 +265,7 @@ def status(registers):
 
 
 def simulate(vvp, folder, name, main, replica, events, stop_ns, stop_on_flag=False,
-             timeout=SIMULATION_TIMEOUT):
+             timeout=SIMULATION_TIMEOUT, plusargs=()):
     """One testbench run on two ring curves; returns the parsed log."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -252,6 +276,7 @@ def simulate(vvp, folder, name, main, replica, events, stop_ns, stop_on_flag=Fal
                f"+events={name}_events.txt", f"+stop_ns={int(stop_ns)}"]
     if stop_on_flag:
         command.append("+stop_on_flag")
+    command += list(plusargs)
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:

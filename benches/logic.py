@@ -14,11 +14,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import bringup  # noqa: E402
+from benches import bringup, phase_loop  # noqa: E402
 from benches.bringup import (  # noqa: E402
     AFTER_CAL, IDEAL_COUNT, IDEAL_SUM, REGISTERS, START_NS, TARGET_HZ, WINDOW_NS,
     LogicSimError, bursts, dump, finish, frequencies_of, scale, status, write)
 from benches.blocks import BOOST_CODES  # noqa: E402
+from model import votes  # noqa: E402
 from model.ring import RingCurve  # noqa: E402
 from sim import cpu_time  # noqa: E402
 
@@ -34,6 +35,10 @@ FREQUENCY_BUDGET = 0.001
 DRIFT_STEPS = 4
 SUM_TOLERANCE = 2.0 / IDEAL_SUM
 BURST_PERIOD_NS = 10
+TRAIN_WINDOWS = 24
+TRIM_TOLERANCE = 2
+SCAN_WINDOWS = 3
+SCAN_STEP_NS = 800
 
 
 def base_curve():
@@ -124,14 +129,18 @@ def check_bringup(found, main, replica, label):
     return problems
 
 
-def plot_trace(windows, path):
-    """Code and window count against window number."""
+def plot_trace(windows, path, trims=None):
+    """Code and window count against window number, and the trim against trim window beside them."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     numbers = [window.number for window in windows]
-    figure, code_axis = plt.subplots(figsize=(6, 4), dpi=100)
+    if trims:
+        figure, (code_axis, trim_axis) = plt.subplots(1, 2, figsize=(10, 4), dpi=100,
+                                                      gridspec_kw={"width_ratios": [3, 2]})
+    else:
+        figure, code_axis = plt.subplots(figsize=(6, 4), dpi=100)
     code_axis.step(numbers, [window.code for window in windows], where="post", color="tab:blue")
     code_axis.set_xlabel("window")
     code_axis.set_ylabel("DAC code", color="tab:blue")
@@ -144,6 +153,18 @@ def plot_trace(windows, path):
     count_axis.set_ylabel("count per window")
     count_axis.legend(loc="lower right", fontsize=8)
     code_axis.set_title("Bring-up and tracking, nominal rings")
+    if trims:
+        balance = trims.get("balance")
+        for label, trace in trims["traces"].items():
+            trim_axis.step(range(len(trace)), trace, where="post", label=label)
+        if balance is not None:
+            trim_axis.axhline(balance, color="grey", linestyle="--", linewidth=0.8,
+                              label=f"balance {balance:.1f}")
+        trim_axis.set_ylim(-1, 32)
+        trim_axis.set_xlabel("trim window (256 votes)")
+        trim_axis.set_ylabel("phase trim code")
+        trim_axis.set_title("Phase trim, model votes at tt")
+        trim_axis.legend(loc="center right", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -155,7 +176,7 @@ def plot_trace(windows, path):
 
 # Cases
 
-def case_nominal(vvp, folder, plot=None):
+def case_nominal(vvp, folder):
     curve = base_curve()
     events = [finish(TRACK_WINDOWS * WINDOW_NS, AFTER_CAL)]
     run = bringup.simulate(vvp, folder, "nominal", curve, curve, events, run_limit(TRACK_WINDOWS))
@@ -167,12 +188,9 @@ def case_nominal(vvp, folder, plot=None):
     codes = {window.code for window in tracking_windows(run)}
     if codes != {found["code"]}:
         problems.append(f"tracking moved the code: {sorted(codes)}")
-    plot_trace(run["windows"], pathlib.Path(folder) / "training_trace.png")
-    if plot:
-        plot_trace(run["windows"], plot)
     detail = (f"code {found['code']} (nearest {nearest}), target {found['target']}, "
               f"step {found['step']}, {len(run['windows'])} windows")
-    return result("nominal", not problems, "; ".join(problems) or detail)
+    return dict(result("nominal", not problems, "; ".join(problems) or detail), windows=run["windows"])
 
 
 def case_mismatch(vvp, folder, factor, name):
@@ -422,6 +440,207 @@ def case_registers(vvp, folder):
     return result("registers", not problems, "; ".join(problems) or detail)
 
 
+# Phase trim cases, closed around the model's votes at tt
+
+def phase_case():
+    found = phase_loop.load_case()
+    delays = votes.linear_trim(phase_loop.LINEAR_STEP)
+    return found, delays, votes.balance_point(found.counted(), delays)
+
+
+def case_trim_converges(vvp, folder, start, name):
+    found, delays, balance = phase_case()
+    events, stop_ns = phase_loop.training_events(found, start, TRAIN_WINDOWS)
+    run = phase_loop.simulate(vvp, folder, name, found, delays, events, stop_ns, windows=TRAIN_WINDOWS)
+    trace = [start] + [window.trim for window in run["trims"]]
+    final = run["registers"][REGISTERS["trim"]]
+    problems = []
+    if len(run["trims"]) < TRAIN_WINDOWS:
+        problems.append(f"{len(run['trims'])} of {TRAIN_WINDOWS} windows closed")
+    if abs(final - balance) > TRIM_TOLERANCE:
+        problems.append(f"trim {final}, the balance is at {balance:.2f}")
+    if final != trace[-1]:
+        problems.append(f"the trim register reads {final}, the last window left {trace[-1]}")
+    steps = [abs(second - first) for first, second in zip(trace, trace[1:])]
+    if any(step > 1 for step in steps):
+        problems.append(f"a window moved the trim by more than one: {trace}")
+    detail = f"trim {start} to {final} (balance {balance:.2f}): {' '.join(map(str, trace))}"
+    return dict(result(name, not problems, "; ".join(problems) or detail), trace=trace, balance=balance)
+
+
+def long_runs_pattern(bursts=2, bits=64, offset=-20e-12, single=4e-12):
+    """Bursts of runs of two to five bits and a few one-bit runs.
+
+    Every boundary after a long run sits far before its edge sample, so those votes would all
+    be late. The boundaries after one-bit runs are a little early and a little late in turn,
+    counted separately on even and odd bits because the edge sampler sees only one of the two.
+    """
+    pattern = [2, 3, 1, 4, 2, 5, 3, 2, 1, 3, 4, 2, 3, 5, 2, 1, 4, 3, 2, 1]
+    found_bits, found_offsets = [], []
+    for burst in range(bursts):
+        level, values, offsets, signs = 1, [], [], [1, 1]
+        runs = pattern[burst % len(pattern):] + pattern[:burst % len(pattern)]
+        while len(values) < bits:
+            for run in runs:
+                values += [level] * run
+                if run == 1:
+                    parity = (len(values) - 1) % 2
+                    offsets += [single * signs[parity]]
+                    signs[parity] = -signs[parity]
+                else:
+                    offsets += [np.nan] * (run - 1) + [offset]
+                level ^= 1
+        values, offsets = values[:bits], offsets[:bits]
+        offsets[-1] = np.nan
+
+        # leave the last one-bit run of an odd class to the jitter
+        for parity in (0, 1):
+            singles = [index for index in range(parity, bits - 1, 2)
+                       if values[index] != values[index + 1] and (index == 0 or values[index - 1] != values[index])]
+            if len(singles) % 2:
+                offsets[singles[-1]] = 0.0
+        found_bits.append(values)
+        found_offsets.append(offsets)
+    return votes.Boundaries(bits=found_bits, offsets=found_offsets,
+                            runs=[votes.runs_of(values) for values in found_bits],
+                            spacing=votes.UI / 2, threshold=0.0)
+
+
+def case_trim_long_runs(vvp, folder):
+    found = long_runs_pattern()
+    delays = votes.linear_trim(phase_loop.LINEAR_STEP)
+    windows = 3
+    events, stop_ns = phase_loop.training_events(found, 16, windows)
+    run = phase_loop.simulate(vvp, folder, "trim_long_runs", found, delays, events, stop_ns, windows=windows)
+    trims = run["trims"]
+    problems = []
+    if len(trims) < windows:
+        problems.append(f"{len(trims)} of {windows} windows closed")
+    moved = sorted({window.trim for window in trims} - {16})
+    if moved:
+        problems.append(f"the trim moved to {moved}")
+    unbalanced = [window.late - window.early for window in trims if abs(window.late - window.early) > 32]
+    if unbalanced:
+        problems.append(f"late minus early {unbalanced} beyond 32")
+    detail = (f"{found.counted().size} one-bit runs against "
+              f"{sum(len(bits) for bits in found.bits) - found.counted().size} other bits; "
+              f"late minus early by window {[window.late - window.early for window in trims]}, trim held at 16")
+    return result("trim_long_runs", not problems, "; ".join(problems) or detail)
+
+
+def case_trim_hold_override(vvp, folder):
+    found, delays, balance = phase_case()
+    first = phase_loop.FIRST_BURST_NS
+    hold_ns, release_ns = first + 1000, first + 2000
+    tail = 20
+    count = phase_loop.bursts_for(found, tail) + 200
+    control = phase_loop.trim_control
+    events = [bringup.write(phase_loop.OVERRIDE_NS, "trim_control", control(4, override=True)),
+              bringup.pattern_bursts(first, count, phase_loop.BURST_PERIOD_NS),
+              dump(hold_ns - 100),
+              bringup.write(hold_ns, "trim_control", control(4, hold=True)),
+              dump(release_ns - 100),
+              bringup.write(release_ns, "trim_control", control(4))]
+    stop_ns = first + (count + 4) * phase_loop.BURST_PERIOD_NS
+    run = phase_loop.simulate(vvp, folder, "trim_hold_override", found, delays, events, stop_ns)
+    problems = []
+    if len(run["dumps"]) < 3:
+        return result("trim_hold_override", False, "the run ended before its register reads")
+    overridden, held = (reading["registers"] for reading in run["dumps"][:2])
+    if overridden[REGISTERS["trim"]] != 4 or overridden[REGISTERS["trim_control"]] != control(4, override=True):
+        problems.append(f"under override trim reads {overridden[REGISTERS['trim']]}, "
+                        f"trim_control {overridden[REGISTERS['trim_control']]:#x}")
+    if held[REGISTERS["trim"]] != 4 or held[REGISTERS["trim_control"]] != control(4, hold=True):
+        problems.append(f"under hold trim reads {held[REGISTERS['trim']]}, "
+                        f"trim_control {held[REGISTERS['trim_control']]:#x}")
+    before = [window for window in run["trims"] if window.time_ns < release_ns]
+    after = [window for window in run["trims"] if window.time_ns > release_ns]
+    if len(before) < 6 or any(window.trim != 4 for window in before):
+        problems.append(f"trim before release {[window.trim for window in before]}")
+    if any(abs(window.late - window.early) <= 32 for window in before):
+        problems.append("a window before release did not call for a step, so the hold was not tested")
+    final = run["registers"][REGISTERS["trim"]]
+    if not after or abs(final - balance) > TRIM_TOLERANCE:
+        problems.append(f"trim {final} after release, the balance is at {balance:.2f}")
+    detail = (f"override 4: {sum(w.time_ns < hold_ns for w in before)} windows at 4, hold: "
+              f"{sum(w.time_ns > hold_ns for w in before)} windows at 4 with late minus early "
+              f"{before[-1].late - before[-1].early if before else 'none'}, released: trim {final} "
+              f"(balance {balance:.2f}), late {run['registers'][REGISTERS['late_votes']]} and early "
+              f"{run['registers'][REGISTERS['early_votes']]} in the last window")
+    return result("trim_hold_override", not problems, "; ".join(problems) or detail)
+
+
+def case_crossing_scan(vvp, folder):
+    found, delays, balance = phase_case()
+    control = phase_loop.trim_control
+    codes = range(votes.TRIM_CODES)
+    first = phase_loop.FIRST_BURST_NS
+    count = (len(codes) * SCAN_STEP_NS) // phase_loop.BURST_PERIOD_NS + 10
+    events = [bringup.pattern_bursts(first, count, phase_loop.BURST_PERIOD_NS)]
+    events += [bringup.write(first + index * SCAN_STEP_NS, "trim_control", control(code, override=True))
+               for index, code in enumerate(codes)]
+    stop_ns = first + (count + 4) * phase_loop.BURST_PERIOD_NS
+    run = phase_loop.simulate(vvp, folder, "crossing_scan", found, delays, events, stop_ns)
+
+    # take the windows that closed at each code after its first, which may hold the change
+    measured, counts, problems = [], [], []
+    for index, code in enumerate(codes):
+        begin = first + index * SCAN_STEP_NS
+        windows = [window for window in run["trims"]
+                   if begin < window.time_ns <= begin + SCAN_STEP_NS and window.trim == code][1:]
+        if not windows:
+            problems.append(f"no whole window at code {code}")
+            measured.append(np.nan)
+            counts.append(0)
+            continue
+        late = sum(window.late for window in windows)
+        early = sum(window.early for window in windows)
+        measured.append((late - early) / (late + early))
+        counts.append(late + early)
+    measured, counts = np.array(measured), np.array(counts)
+    expected = votes.balance(found.counted(), delays)
+    if not problems:
+        # allow a fall of two standard errors of the vote counts
+        error = np.sqrt(np.maximum(1 - measured ** 2, 1 / counts) / counts)
+        backwards = [(code, round(float(measured[code] - measured[code - 1]), 3)) for code in codes[1:]
+                     if measured[code] < measured[code - 1] - 2 * np.hypot(error[code], error[code - 1])]
+        if backwards:
+            problems.append(f"the balance falls from one code to the next at {backwards}")
+        above = int(np.argmax(measured > 0)) if np.any(measured > 0) else len(measured)
+        if abs(above - 0.5 - balance) > TRIM_TOLERANCE:
+            problems.append(f"the balance changes sign between codes {above - 1} and {above}, "
+                            f"the model's votes put it at {balance:.2f}")
+    scan = " ".join(f"{value:+.2f}" for value in measured)
+    falls = int(np.sum(np.diff(measured) < 0))
+    detail = (f"late minus early over votes, codes 0 to 31: {scan}; {falls} small falls within the "
+              f"count noise; largest difference from the model's expectation "
+              f"{np.nanmax(np.abs(measured - expected)):.2f}")
+    return dict(result("crossing_scan", not problems, "; ".join(problems) or detail),
+                scan=[float(value) for value in measured])
+
+
+def case_burst_while_training(vvp, folder):
+    found, delays, balance = phase_case()
+    windows = 12
+    events, stop_ns = phase_loop.training_events(found, 0, windows)
+    run = phase_loop.simulate(vvp, folder, "burst_while_training", found, delays, events, stop_ns,
+                              windows=windows)
+    registers = run["registers"]
+    trace = [window.trim for window in run["trims"]]
+    sent = int((run["end"] - 100 - phase_loop.FIRST_BURST_NS) // phase_loop.BURST_PERIOD_NS)
+    problems = []
+    if len(set(trace)) < windows // 2:
+        problems.append(f"the trim hardly moved: {trace}")
+    if registers[REGISTERS["error_count"]] != 0:
+        problems.append(f"{registers[REGISTERS['error_count']]} PRBS errors")
+    if registers[REGISTERS["burst_count"]] < sent - 2:
+        problems.append(f"{registers[REGISTERS['burst_count']]} bursts checked of about {sent} sent")
+    detail = (f"trim {' '.join(map(str, trace))} over {len(trace)} windows, "
+              f"{registers[REGISTERS['burst_count']]} bursts checked of about {sent} sent, "
+              f"{registers[REGISTERS['error_count']]} PRBS errors")
+    return result("burst_while_training", not problems, "; ".join(problems) or detail)
+
+
 CASES = {
     "nominal": case_nominal,
     "main_slow": lambda vvp, folder: case_mismatch(vvp, folder, 1 - MISMATCH, "main_slow"),
@@ -434,16 +653,20 @@ CASES = {
     "retrim_traffic": case_retrim_traffic,
     "retrim_quiet": case_retrim_quiet,
     "registers": case_registers,
+    "trim_from_bottom": lambda vvp, folder: case_trim_converges(vvp, folder, 0, "trim_from_bottom"),
+    "trim_from_top": lambda vvp, folder: case_trim_converges(vvp, folder, 31, "trim_from_top"),
+    "trim_long_runs": case_trim_long_runs,
+    "trim_hold_override": case_trim_hold_override,
+    "crossing_scan": case_crossing_scan,
+    "burst_while_training": case_burst_while_training,
 }
 
 
-def run_case(name, vvp, folder, plot=None):
+def run_case(name, vvp, folder):
     """One case in its own folder; a simulation that cannot run is reported, not raised."""
     case_folder = pathlib.Path(folder) / name
     case_folder.mkdir(parents=True, exist_ok=True)
     try:
-        if name == "nominal":
-            return case_nominal(vvp, case_folder, plot)
         return CASES[name](vvp, case_folder)
     except (LogicSimError, ValueError, OSError, StopIteration) as error:
         outcome = result(name, False, f"could not run: {error}")
@@ -496,13 +719,23 @@ def main():
     # run the control cases on two workers
     outcomes = []
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {pool.submit(run_case, name, vvp, folder / "control", args.plot): name
+        futures = {pool.submit(run_case, name, vvp, folder / "control"): name
                    for name in names}
         for future in concurrent.futures.as_completed(futures):
             outcome = future.result()
             outcomes.append(outcome)
             print(f"logic: {'pass' if outcome['passed'] else 'FAIL'} {outcome['name']}: "
                   f"{outcome['detail']}", flush=True)
+
+    # draw the bring-up beside the trim from either end
+    by_name = {outcome["name"]: outcome for outcome in outcomes}
+    if "windows" in by_name.get("nominal", {}):
+        trims = {"traces": {f"from {by_name[name]['trace'][0]}": by_name[name]["trace"]
+                            for name in ("trim_from_bottom", "trim_from_top") if "trace" in by_name.get(name, {})}}
+        trims["balance"] = next((by_name[name]["balance"] for name in ("trim_from_bottom", "trim_from_top")
+                                 if "balance" in by_name.get(name, {})), None)
+        for path in [folder / "training_trace.png"] + ([pathlib.Path(args.plot)] if args.plot else []):
+            plot_trace(by_name["nominal"]["windows"], path, trims if trims["traces"] else None)
 
     # add the data-path cases
     if not args.only:

@@ -25,8 +25,8 @@ set_load 2 [all_outputs]
 # Demux word
 # qa and qb are loaded by the demux on the same wck edge that the logic sees, so they change
 # one demux clock-to-q after it. The 300 ps and 20 ps bounds are budgets, not measured delays.
-set_input_delay -clock wck -max 300 [get_ports {qa[*] qb[*]}]
-set_input_delay -clock wck -min 20 [get_ports {qa[*] qb[*]}]
+set_input_delay -clock wck -max 300 [get_ports {qa[*] qb[*] qe[*]}]
+set_input_delay -clock wck -min 20 [get_ports {qa[*] qb[*] qe[*]}]
 
 # Register port
 set_input_delay -clock refclk -max 400 [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
@@ -39,6 +39,10 @@ set_output_delay -clock refclk -min 0 [get_ports {reg_rdata[*] rx_word[*] rx_val
 # reference cycles. They get the same budget as the register port to keep their glitches short.
 set_output_delay -clock refclk -max 400 [get_ports {code[*] ring_rst bias_en}]
 set_output_delay -clock refclk -min 0 [get_ports {code[*] ring_rst bias_en}]
+
+# The phase trim moves the clock path's load and changes at most once a window of votes
+set_output_delay -clock wck -max 400 [get_ports {trim[*]}]
+set_output_delay -clock wck -min 0 [get_ports {trim[*]}]
 
 # Reset
 # rst_n is asserted asynchronously and released through a two-flop synchroniser in each domain.
@@ -72,6 +76,17 @@ set_false_path -hold -from [get_clocks wck] -to $burst_capture
 set enable_capture [get_cells enable_synchroniser.stage*]
 set_max_delay -ignore_clock_latency $ring_period -from [get_clocks refclk] -to $enable_capture
 set_false_path -hold -from [get_clocks refclk] -to $enable_capture
+
+# Phase trim buses
+# Each bus is taken only when two samples in a row agree, so its bits may cross in different
+# cycles. The bound keeps the wires from the other domain short.
+set trim_control_capture [get_cells trim_control_synchroniser.stage*]
+set_max_delay -ignore_clock_latency $ring_period -from [get_clocks refclk] -to $trim_control_capture
+set_false_path -hold -from [get_clocks refclk] -to $trim_control_capture
+
+set trim_status_capture [get_cells trim_status_synchroniser.stage*]
+set_max_delay -ignore_clock_latency $ring_period -from [get_clocks wck] -to $trim_status_capture
+set_false_path -hold -from [get_clocks wck] -to $trim_status_capture
 
 # Burst end threshold
 # end_run is written only while no burst arrives and its bits cross one by one.

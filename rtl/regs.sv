@@ -20,6 +20,9 @@ module regs #(
   output logic [15:0] bringup_timeout,
   output logic [15:0] retrim_timeout,
   output logic [1:0]  boost,
+  output logic        trim_override,
+  output logic        trim_hold,
+  output logic [4:0]  override_trim,
 
   input  logic        cal_done,
   input  logic        cal_fail,
@@ -40,7 +43,11 @@ module regs #(
   input  logic [15:0] burst_count,
   input  logic [15:0] drops,
   input  logic [15:0] repeats,
-  input  logic [15:0] prbs_word
+  input  logic [15:0] prbs_word,
+  input  logic [4:0]  trim,
+  input  logic [8:0]  late_votes,
+  input  logic [8:0]  early_votes,
+  input  logic [15:0] trim_windows
 );
 
   localparam logic [4:0] CONTROL         = 5'h00;
@@ -56,12 +63,17 @@ module regs #(
   localparam logic [4:0] REPLICA_COUNT   = 5'h0a;
   localparam logic [4:0] WINDOWS         = 5'h0b;
   localparam logic [4:0] BOOST           = 5'h0c;
+  localparam logic [4:0] TRIM_CONTROL    = 5'h0d;
+  localparam logic [4:0] TRIM            = 5'h0e;
+  localparam logic [4:0] TRIM_WINDOWS    = 5'h0f;
   localparam logic [4:0] BURST_ERRORS    = 5'h10;
   localparam logic [4:0] ERROR_COUNT     = 5'h11;
   localparam logic [4:0] BURST_COUNT     = 5'h12;
   localparam logic [4:0] DROPS           = 5'h13;
   localparam logic [4:0] REPEATS         = 5'h14;
   localparam logic [4:0] PRBS_WORD       = 5'h15;
+  localparam logic [4:0] LATE_VOTES      = 5'h16;
+  localparam logic [4:0] EARLY_VOTES     = 5'h17;
 
   logic [15:0] windows;
 
@@ -76,6 +88,9 @@ module regs #(
       bringup_timeout <= 16'd64;
       retrim_timeout <= 16'd32;
       boost <= BOOST_RESET;
+      trim_override <= 1'b0;
+      trim_hold <= 1'b0;
+      override_trim <= 5'd16;
     end else begin
       retrim_request <= 1'b0;
       if (write) begin
@@ -90,6 +105,11 @@ module regs #(
           BRINGUP_TIMEOUT: bringup_timeout <= wdata;
           RETRIM_TIMEOUT: retrim_timeout <= wdata;
           BOOST: boost <= wdata[1:0];
+          TRIM_CONTROL: begin
+            override_trim <= wdata[4:0];
+            trim_override <= wdata[5];
+            trim_hold <= wdata[6];
+          end
           default: ;
         endcase
       end
@@ -122,12 +142,17 @@ module regs #(
       REPLICA_COUNT:   rdata = replica_count;
       WINDOWS:         rdata = windows;
       BOOST:           rdata = {14'd0, boost};
+      TRIM_CONTROL:    rdata = {9'd0, trim_hold, trim_override, override_trim};
+      TRIM:            rdata = {11'd0, trim};
+      TRIM_WINDOWS:    rdata = trim_windows;
       BURST_ERRORS:    rdata = burst_errors;
       ERROR_COUNT:     rdata = error_count;
       BURST_COUNT:     rdata = burst_count;
       DROPS:           rdata = drops;
       REPEATS:         rdata = repeats;
       PRBS_WORD:       rdata = prbs_word;
+      LATE_VOTES:      rdata = {7'd0, late_votes};
+      EARLY_VOTES:     rdata = {7'd0, early_votes};
       default:         rdata = 16'd0;
     endcase
   end

@@ -7,9 +7,11 @@ module rx_logic (
   input  logic        wck,
   input  logic [7:0]  qa,
   input  logic [7:0]  qb,
+  input  logic [7:0]  qe,
   input  logic        rep_div,
   output logic [9:0]  code,
   output logic [1:0]  boost,
+  output logic [4:0]  trim,
   output logic        ring_rst,
   output logic        bias_en,
   input  logic [4:0]  reg_addr,
@@ -34,11 +36,14 @@ module rx_logic (
 
   // Interleave the demux words in time order
   logic [15:0] raw;
+  logic [7:0] edges;
 
   always_ff @(posedge wck or negedge word_rst_n) begin
     if (!word_rst_n) begin
       raw <= '0;
+      edges <= '0;
     end else begin
+      edges <= qe;
       for (int k = 0; k < 8; k++) begin
         raw[2*k] <= qa[k];
         raw[2*k+1] <= qb[k];
@@ -70,6 +75,11 @@ module rx_logic (
   logic bringup_done, bringup_fail, retrim_done, retrim_fail, tracking, code_limit;
   logic [15:0] drops, repeats;
   logic [15:0] prbs_word, burst_errors, error_count, burst_count;
+  logic trim_override, trim_hold;
+  logic [4:0] override_trim;
+  logic [4:0] trim_reported;
+  logic [8:0] late_votes, early_votes;
+  logic [15:0] trim_windows;
 
   regs registers (
     .clk(refclk), .rst_n(ref_rst_n),
@@ -82,7 +92,10 @@ module rx_logic (
     .code_limit(code_limit), .window_dirty(window_dirty), .code(code), .target(target), .step(step),
     .window_done(window_done), .main_count(main_count), .replica_count(replica_count),
     .burst_errors(burst_errors), .error_count(error_count), .burst_count(burst_count),
-    .drops(drops), .repeats(repeats), .prbs_word(prbs_word));
+    .drops(drops), .repeats(repeats), .prbs_word(prbs_word),
+    .trim_override(trim_override), .trim_hold(trim_hold), .override_trim(override_trim),
+    .trim(trim_reported), .late_votes(late_votes), .early_votes(early_votes),
+    .trim_windows(trim_windows));
 
   sequencer bring_up (
     .clk(refclk), .rst_n(ref_rst_n),
@@ -129,6 +142,27 @@ module rx_logic (
 
   synchroniser #(.WIDTH(1)) burst_valid_synchroniser (
     .clk(refclk), .rst_n(ref_rst_n), .async_in(word_burst_valid), .sync_out(burst_valid));
+
+  // Phase trim loop on the raw words, in sampler order
+  logic trim_override_word, trim_hold_word;
+  logic [4:0] override_trim_word;
+  logic [8:0] late_votes_word, early_votes_word;
+  logic [15:0] trim_windows_word;
+
+  bus_synchroniser #(.WIDTH(7), .RESET(7'd16)) trim_control_synchroniser (
+    .clk(wck), .rst_n(word_rst_n), .async_in({trim_hold, trim_override, override_trim}),
+    .sync_out({trim_hold_word, trim_override_word, override_trim_word}));
+
+  phase_train phase_loop (
+    .clk(wck), .rst_n(word_rst_n), .enable(detect_enable_word), .raw(raw), .edges(edges),
+    .override(trim_override_word), .override_trim(override_trim_word), .hold(trim_hold_word),
+    .trim(trim), .late_votes(late_votes_word), .early_votes(early_votes_word),
+    .windows(trim_windows_word));
+
+  bus_synchroniser #(.WIDTH(39), .RESET({5'd16, 34'd0})) trim_status_synchroniser (
+    .clk(refclk), .rst_n(ref_rst_n),
+    .async_in({trim, late_votes_word, early_votes_word, trim_windows_word}),
+    .sync_out({trim_reported, late_votes, early_votes, trim_windows}));
 
   // Elastic buffer into the reference domain
   elastic elastic_buffer (
