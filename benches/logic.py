@@ -164,7 +164,7 @@ def plot_trace(windows, path, trims=None):
         trim_axis.set_xlabel("trim window (256 votes)")
         trim_axis.set_ylabel("phase trim code")
         trim_axis.set_title("Phase trim, model votes at tt")
-        trim_axis.legend(loc="center right", fontsize=8)
+        trim_axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -608,8 +608,8 @@ def case_crossing_scan(vvp, folder):
             problems.append(f"the balance falls from one code to the next at {backwards}")
         above = int(np.argmax(measured > 0)) if np.any(measured > 0) else len(measured)
         if abs(above - 0.5 - balance) > TRIM_TOLERANCE:
-            problems.append(f"the balance changes sign between codes {above - 1} and {above}, "
-                            f"the model's votes put it at {balance:.2f}")
+            problems.append(f"the balance turns late at code {above} of 0 to 31 (32 for never), "
+                            f"the model's votes put the change at {balance:.2f}")
     scan = " ".join(f"{value:+.2f}" for value in measured)
     falls = int(np.sum(np.diff(measured) < 0))
     detail = (f"late minus early over votes, codes 0 to 31: {scan}; {falls} small falls within the "

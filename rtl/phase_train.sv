@@ -2,6 +2,7 @@
 // Sampling-phase trim loop
 
 module phase_train #(
+  // The vote counts are nine bits wide, so WINDOW must stay below 505
   parameter int WINDOW = 256,
   parameter int THRESHOLD = 32
 ) (
@@ -33,9 +34,7 @@ module phase_train #(
 
   // Pick the boundaries after a one-bit run whose two bits differ
   logic       last_bit;
-  logic [7:0] counted, late;
-
-  logic [7:0] prior;
+  logic [7:0] prior, counted, late;
 
   always_comb begin
     for (int i = 0; i < 8; i++) begin

@@ -249,9 +249,11 @@ Other make targets record design checks: `make ring-mismatch` (the mismatch benc
 
 ## Logic
 
-The logic in `rtl/` is synthesisable SystemVerilog at 500 MHz (`doc/logic.md`). The frequency loop counts the main ring's word clock at bring-up with the line idle, finds the code by a binary search and one-code steps, stores the replica's target corrected by the main ring's error, and then tracks the replica with a dead band that always holds a code. Around it are the bring-up sequencer, the burst detector, the PRBS7 generator and checker, the register block and the elastic buffer. The ports and the register map are tables in `doc/datasheet.md`.
+The logic in `rtl/` is synthesisable SystemVerilog at 500 MHz (`doc/logic.md`). The frequency loop counts the main ring's word clock at bring-up with the line idle, finds the code by a binary search and one-code steps, stores the replica's target corrected by the main ring's error, and then tracks the replica with a dead band that always holds a code. Beside it the phase loop counts the edge sampler's votes after one-bit runs and steps the sampling-phase trim by one code every 256 votes when late and early differ by more than 32. Around them are the bring-up sequencer, the burst detector, the PRBS7 generator and checker, the register block and the elastic buffer. The ports and the register map are tables in `doc/datasheet.md`.
 
 ![Training trace](doc/plots/training_trace.png)
+
+The trace shows the bring-up on the typical ring curve and the phase trim trained from either end of its range on the model's votes at tt (`logic` bench, model, RTL in Icarus, `doc/logic.md`).
 
 ## Model
 

@@ -67,9 +67,11 @@ The logic (`rx_logic` in `rtl/`) is synthesisable SystemVerilog at 500 MHz. It r
 | `wck` | in | 1 | Word clock from the lane |
 | `qa` | in | 8 | Demux A word, `qa[0]` oldest |
 | `qb` | in | 8 | Demux B word, `qb[0]` oldest |
+| `qe` | in | 8 | Demux E word, `qe[k]` the edge between `qa[k]` and `qb[k]` |
 | `rep_div` | in | 1 | Replica ring / 8 from the lane |
 | `code` | out | 10 | DAC code |
 | `boost` | out | 2 | CTLE boost code, from the `boost` register |
+| `trim` | out | 5 | Sampling-phase trim, from a `wck` flop. Mid code 16 keeps the untrained delay, and a higher code delays every ring edge |
 | `ring_rst` | out | 1 | High holds both rings and their dividers in reset |
 | `bias_en` | out | 1 | Bias enable, asserted first in the bring-up sequence |
 | `reg_addr` | in | 5 | Register address |
@@ -82,7 +84,7 @@ The logic (`rx_logic` in `rtl/`) is synthesisable SystemVerilog at 500 MHz. It r
 | `cal_fail` | out | 1 | Bring-up failed |
 | `cal_done` | out | 1 | Bring-up finished and the loop is tracking |
 
-You connect the lane to the logic by name for `wck`, `qa`, `qb` and `rep_div`. `code[0]` to `code[9]` drive `code0` to `code9`, `boost[0]` and `boost[1]` drive `boost0` and `boost1`, `ring_rst` drives `rst`, and its inverse drives `rstb`. The lane has no bias-enable pin, so `bias_en` is available to switch the reference current into `iref`. The benches hold that current on throughout. The register port is in the `refclk` domain.
+You connect the lane to the logic by name for `wck`, `qa`, `qb`, `qe` and `rep_div`. `code[0]` to `code[9]` drive `code0` to `code9`, `boost[0]` and `boost[1]` drive `boost0` and `boost1`, `trim[0]` to `trim[4]` drive `trim0` to `trim4`, `ring_rst` drives `rst`, and its inverse drives `rstb`. The lane has no bias-enable pin, so `bias_en` is available to switch the reference current into `iref`. The benches hold that current on throughout. The register port is in the `refclk` domain.
 
 A burst's first aligned word and the burst detector's `burst_valid` come four `wck` cycles after the `wck` edge on which the demux loads the word that holds the burst's first bit (three before the detector's preamble search was registered in 18165ce). `burst_valid` then reaches its port through a two-flop synchroniser on `refclk`.
 
@@ -105,12 +107,17 @@ Every register is 16 bits wide. Unmapped addresses read 0, and writes to read-on
 | 0x0a | `replica_count` | RO | 0 | Replica count of the last window |
 | 0x0b | `windows` | RO | 0 | Windows since reset, saturating |
 | 0x0c | `boost` | RW | 0 | Bits 1:0, the CTLE boost code for the host channel (see Host channels and boost code) |
+| 0x0d | `trim_control` | RW | 0x10 | Bits 4:0, the trim held while bit 5 `trim_override` is set. Bit 6 `trim_hold` freezes the trim and lets the votes be counted |
+| 0x0e | `trim` | RO | 16 | Bits 4:0, the present sampling-phase trim |
+| 0x0f | `trim_windows` | RO | 0 | Vote windows closed since reset, saturating |
 | 0x10 | `burst_errors` | RO | 0 | PRBS errors in the last completed burst, saturating |
 | 0x11 | `error_count` | RO | 0 | PRBS errors since reset, saturating |
 | 0x12 | `burst_count` | RO | 0 | Bursts checked since reset, saturating |
 | 0x13 | `drops` | RO | 0 | Idle words dropped by the elastic buffer, saturating |
 | 0x14 | `repeats` | RO | 0 | Idle words repeated by the elastic buffer, saturating |
 | 0x15 | `prbs_word` | RO | 0 | Present word of the PRBS generator |
+| 0x16 | `late_votes` | RO | 0 | Bits 8:0, late votes in the last vote window |
+| 0x17 | `early_votes` | RO | 0 | Bits 8:0, early votes in the last vote window |
 
 | Status bit | Name | Meaning |
 |---|---|---|
@@ -162,6 +169,12 @@ The tracking loop follows supply and temperature on the replica, but the main ri
 ![Training trace](plots/training_trace.png)
 
 The trace is the `nominal` case of the logic bench (model rings, RTL in Icarus), drawn by `make logic`. Its rings follow the typical curve of `tests/cases/ring_curve_tt.toml`, which `benches/ring_curve.py` wrote from a transistor run of the replica on the present DAC at tt (schematic, with the replica's earlier full dummy loads). On that curve 4 GHz is nearest code 460, with 0.066% to the next code. In the CI run of 8ab3221 the nominal case found code 460, the code that the lane finds at tt, with a target of 8192 and a step of 6 counts after 40 windows.
+
+## Sampling-phase training
+
+After bring-up the logic trains the sampling phase from the edge bits. It counts a vote at every boundary between `qa[k]` and `qb[k]` whose two bits differ and whose earlier bit is a run of one bit, late when `qe[k]` equals the later bit and early when it equals the earlier one. After 256 votes it steps `trim` down by one when late exceeds early by more than 32, up when early exceeds late by more than 32, and holds it otherwise. The trim starts at 16 at reset and stays within 0 to 31. On the model's votes at tt it reaches its balance from either end of the range in 13 to 19 windows, about 26 bursts a window (`logic` bench, RTL in Icarus, see `doc/logic.md`).
+
+You can hold the trim with `trim_control.trim_hold`, or set it with `trim_control.trim_override` and the value in bits 4:0, which restarts the vote window. The votes are counted in both cases, so a crossing scan on the part is a loop over the 32 codes: write the code with the override, wait until `trim_windows` has advanced by two, and read `late_votes` and `early_votes`. Their balance against code traces the distribution of the crossings around `ck90` over the trim's range.
 
 ## Performance
 
@@ -388,8 +401,6 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 | Centring with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase. The untrained phase gives 0.115 UI at ss with doubled wire loads |
 | Edge path cells | Not built yet. The clock buffer has no `ck90` line, and there is no edge sampler on it nor an edge demux retimed by `ck0` |
 | Phase trim cell | Not built yet. There is no five-bit trim on the common path from the crossing to the ring's edges |
-| Phase training logic | Not built yet. The logic has no phase training block, and the registers hold no trim override, hold, value or vote counts |
 | Edge bench | Not built yet. No bench compares each edge bit with its crossing against `ck90` on transistors |
 | Doubled-wire lane bench | Not built yet. No bench runs the lane with doubled wire loads at ss with the trained trim |
 | Planted fault in the edge path | Not built yet. It comes with the edge path (for example the edge sampler's inputs crossed) |
-| Planted fault in the phase training | Not built yet. It comes with the phase loop (for example the sign of the vote) |

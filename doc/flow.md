@@ -83,6 +83,24 @@ Every crossing between the three clocks has an exception. A crossing without one
 
 ## Results
 
+With the phase loop (`phase_train`, its two bus synchronisers, the trim registers and the `qe` and `trim` ports), `python3 benches/flow.py --cores 4 --folder build/flow_run` on the logic of f2d33f6, on four threads with no other run on the machine, gave the figures below. They are from the routed layout with the OpenRCX parasitics extracted by the flow.
+
+| Figure | Slow | Fast | Worst | Row |
+|---|---|---|---|---|
+| Detailed-route violations | | | 0 | `flow_violations`, at most 0 |
+| Worst setup slack | 0.0748 ns | 0.6101 ns | 0.0748 ns | `flow_setup`, at least 0 |
+| Worst hold slack | 0.0469 ns | 0.0204 ns | 0.0204 ns | `flow_hold`, at least 0 |
+| Derate applied | 5% | 5% | 5% | `flow_derate`, at least 5 |
+
+| Figure | Value |
+|---|---|
+| Cells, without fill and tap cells | 11453 |
+| Cell area | 1469 µm², 51% of the core |
+| Detailed-route violations after each pass | 2387, 148, 92, 0 |
+| Run time | 681 s wall, 30.3 CPU minutes (1820 CPU s) |
+
+The worst setup path at the slow corner now runs in the `wck` domain from `phase_loop.closed_late[0]` through the early count, the balance and the step into `phase_loop.trim[4]`. The worst hold path is the second stage of `trim_status_synchroniser` at the fast corner, 0.4 ps below the `frequency_loop` synchroniser that held it before.
+
 The figures below come from the flow bench run on the logic of 18165ce, in which the burst detector's preamble search is registered, `python3 benches/flow.py --cores 3 --folder build/flow_18165ce` on three threads with the settings and constraints as committed. Two other benches running ngspice shared the machine's 8 cores. The figures are from the routed layout with the OpenRCX parasitics extracted by the flow, and no schematic is involved.
 
 | Figure | Slow | Fast | Worst | Row |
