@@ -99,7 +99,7 @@ With the phase loop (`phase_train`, its two bus synchronisers, the trim register
 | Detailed-route violations after each pass | 2387, 148, 92, 0 |
 | Run time | 681 s wall, 30.3 CPU minutes (1820 CPU s) |
 
-The worst setup path at the slow corner now runs in the `wck` domain from `phase_loop.closed_late[0]` through the early count, the balance and the step into `phase_loop.trim[4]`. The worst hold path is the second stage of `trim_status_synchroniser` at the fast corner, 0.4 ps below the `frequency_loop` synchroniser that held it before.
+The worst setup path at the slow corner now runs in the `wck` domain from `phase_loop.closed_late[0]` through the early count, the balance and the step into `phase_loop.trim[4]`. The worst hold path is the second stage of `trim_status_synchroniser` at the fast corner, 0.5 ps below the worst `frequency_loop` synchroniser stage of the same run.
 
 The figures below come from the flow bench run on the logic of 18165ce, in which the burst detector's preamble search is registered, `python3 benches/flow.py --cores 3 --folder build/flow_18165ce` on three threads with the settings and constraints as committed. Two other benches running ngspice shared the machine's 8 cores. The figures are from the routed layout with the OpenRCX parasitics extracted by the flow, and no schematic is involved.
 
