@@ -164,7 +164,7 @@ python3 benches/bringup.py --curve tests/cases/ring_curve_tt.toml
 
 `tests/faults/logic_short_window.patch` is a deliberate test bug that makes every count window one reference cycle short, so each count reads about one low and the rings settle about 0.05% fast. Applied to a copy of the tree at 18165ce with `patch -p1` (after `git apply --check`), it made the logic bench report 5 failures of 22 cases: `main_slow`, `main_fast`, `backwards_step` and `retrim_quiet` settle one code or more off the nearest (for example code 532 at 0.049% from 4 GHz where code 531 reaches 0.015%), and `drift` reaches 0.115% against 0.1%. An earlier run on older logic reported 3 failures (`nominal`, `main_slow` and `drift`).
 
-`tests/faults/logic_vote_sign.patch` is a deliberate test bug that swaps the sign of the phase vote. Applied to a copy of the tree at f2d33f6, it made the logic bench report 5 failures of 28 cases: the trim stays at 0 from the bottom, at 31 from the top and at 0 after the hold, it does not move while bursts arrive, and the crossing scan falls with code and is late from code 0.
+`tests/faults/logic_vote_sign.patch` is a deliberate test bug that swaps the sign of the phase vote. Applied to a copy of the tree at 9d4323f, it made the logic bench report 5 failures of 28 cases in 1.47 CPU minutes: the trim stays at 0 from the bottom, at 31 from the top and at 0 after the hold, it does not move while bursts arrive, and the crossing scan falls with code and is late from code 0.
 
 ### Detector against its single-cycle form
 
