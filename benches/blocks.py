@@ -155,7 +155,7 @@ def main_side_nodes(state):
             inner = node[len("xmain."):]
             if inner == "divb":
                 nodes["xlane.wckb"] = value
-            elif re.fullmatch(r"q[ab]\d", inner):
+            elif re.fullmatch(r"q[abe]\d", inner):
                 nodes[inner] = value
             else:
                 nodes["xlane." + inner] = value
@@ -359,6 +359,7 @@ class Blocks:
     c2c_offsets: list
     code_4ghz: int
     delay_code: int
+    spacing: float
     linearity: dict
     sigma_one_fin: float
     sources: dict
@@ -708,11 +709,13 @@ CLOCK_CORE_TEMPLATE = string.Template("""* Clock path behind the cml2cmos, with 
 .subckt clock_core d db dp dn vbn vbp rst rstb div vdd vss params: wire_cap=0.15f clock_wire_cap=0.15f
 xgen d db vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={clock_wire_cap}
 xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wire_cap={clock_wire_cap}
-xck ph0 ph4 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
+xck ph0 ph4 ph2 ph6 ck0 ck180 ck90 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
 xsa dp dn ck0 sa sab vdd vss sampler wire_cap={clock_wire_cap}
 xsb dp dn ck180 sb sbb vdd vss sampler wire_cap={clock_wire_cap}
+xse dp dn ck90 se seb vdd vss sampler wire_cap={clock_wire_cap}
 $demux_a
 $demux_b
+$demux_e
 xdiv ck180 ck0 div divb rstb vdd vss div8 wire_cap={wire_cap}
 Cw_hps hps vss {clock_wire_cap*cap_scale}
 Cw_hpsb hpsb vss {clock_wire_cap*cap_scale}
@@ -720,10 +723,13 @@ Cw_hpl hpl vss {clock_wire_cap*cap_scale}
 Cw_hplb hplb vss {clock_wire_cap*cap_scale}
 Cw_ck0 ck0 vss {wire_cap*cap_scale}
 Cw_ck180 ck180 vss {wire_cap*cap_scale}
+Cw_ck90 ck90 vss {wire_cap*cap_scale}
 Cw_sa sa vss {wire_cap*cap_scale}
 Cw_sab sab vss {wire_cap*cap_scale}
 Cw_sb sb vss {wire_cap*cap_scale}
 Cw_sbb sbb vss {wire_cap*cap_scale}
+Cw_se se vss {wire_cap*cap_scale}
+Cw_seb seb vss {wire_cap*cap_scale}
 Cw_divb divb vss {wire_cap*cap_scale}
 .ends clock_core
 """)
@@ -731,13 +737,15 @@ Cw_divb divb vss {wire_cap*cap_scale}
 # Demux instances of the clock core, whole or as their clock-pin loads
 DEMUX_LINES = {
     "demux": ("xdma sa ck0 div " + " ".join(f"qa{bit}" for bit in range(8)) + " vdd vss demux wire_cap={wire_cap}",
-              "xdmb sb ck0 div " + " ".join(f"qb{bit}" for bit in range(8)) + " vdd vss demux wire_cap={wire_cap}"),
+              "xdmb sb ck0 div " + " ".join(f"qb{bit}" for bit in range(8)) + " vdd vss demux wire_cap={wire_cap}",
+              "xdme se ck0 div " + " ".join(f"qe{bit}" for bit in range(8)) + " vdd vss demux wire_cap={wire_cap}"),
     "demux_clock": ("xdma ck0 div vdd vss demux_clock wire_cap={wire_cap}",
-                    "xdmb ck0 div vdd vss demux_clock wire_cap={wire_cap}"),
+                    "xdmb ck0 div vdd vss demux_clock wire_cap={wire_cap}",
+                    "xdme ck0 div vdd vss demux_clock wire_cap={wire_cap}"),
 }
 
 # Main-side demux nodes of the reset state, and those that demux_clock still holds
-DEMUX_NODE = re.compile(r"^xmain\.(xdm[ab]\.(\w+)|q[ab]\d)$", re.I)
+DEMUX_NODE = re.compile(r"^xmain\.(xdm[abe]\.(\w+)|q[abe]\d)$", re.I)
 CLOCK_PIN_NODES = {"ckn", "wkn"}
 
 
@@ -745,8 +753,8 @@ def clock_core(demux="demux"):
     """The clock path's subcircuit, with whole demuxes or with demux_clock."""
     if demux not in DEMUX_LINES:
         raise ValueError(f"no clock core with {demux!r}; choose from {sorted(DEMUX_LINES)}")
-    demux_a, demux_b = DEMUX_LINES[demux]
-    return CLOCK_CORE_TEMPLATE.substitute(demux_a=demux_a, demux_b=demux_b)
+    demux_a, demux_b, demux_e = DEMUX_LINES[demux]
+    return CLOCK_CORE_TEMPLATE.substitute(demux_a=demux_a, demux_b=demux_b, demux_e=demux_e)
 
 
 def kept_in_core(node, demux):
@@ -792,15 +800,28 @@ def clock_path_run(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK
         SOLVER,
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",
         ".control",
-        "save v(dp) v(dn) v(xcp.ck0) v(xcp.ck180)",
+        "save v(dp) v(dn) v(xcp.ck0) v(xcp.ck180) v(xcp.ck90)",
         "run",
-        "wrdata path.dat v(dp) v(dn) v(xcp.ck0) v(xcp.ck180)",
+        "wrdata path.dat v(dp) v(dn) v(xcp.ck0) v(xcp.ck180) v(xcp.ck90)",
         ".endc",
         ".end",
     ])
     spice.run("\n".join(lines) + "\n" + initial_lines(start) + analysis + "\n", folder, "path")
-    data = spice.read_wrdata(folder / "path.dat", ["dp", "dn", "ck0", "ck180"])
+    data = spice.read_wrdata(folder / "path.dat", ["dp", "dn", "ck0", "ck180", "ck90"])
     return plan, data
+
+
+def quadrature_spacing(plan, data, vdd):
+    """Mean time from each ck0 rising edge to the next ck90 rising edge, from the first bit to the run's end."""
+    t = data["x"]
+    first = plan["bursts"][0]["start"]
+    ck0 = waves.edges(t, data["ck0"], vdd / 2, +1)
+    ck90 = waves.edges(t, data["ck90"], vdd / 2, +1)
+    ck90 = ck90[ck90 > first]
+    previous = np.searchsorted(ck0, ck90) - 1
+    if np.count_nonzero(previous >= 0) < 2:
+        raise RuntimeError("fewer than two ck90 edges after a ck0 edge in the clock-path run")
+    return float(np.mean(ck90[previous >= 0] - ck0[previous[previous >= 0]]))
 
 
 def delay_table(plan, data, vdd):
@@ -1013,9 +1034,10 @@ def clock_path(runner, header, cells, folder, vdd, estimate, clock_wire_cap=CLOC
                              pathlib.Path(folder), vdd, state, clock_wire_cap, front,
                              priority=PRIORITY["clock_path"])
     table = delay_table(plan, data, vdd)
-    print(f"clock path: delay {table.mean() / UI:.3f} UI mean, {table.spread() / UI:.3f} UI spread "
-          f"at code {code}", flush=True)
-    return table, code
+    spacing = quadrature_spacing(plan, data, vdd)
+    print(f"clock path: delay {table.mean() / UI:.3f} UI mean, {table.spread() / UI:.3f} UI spread, "
+          f"ck90 {spacing / UI:.4f} UI after ck0 at code {code}", flush=True)
+    return table, spacing, code
 
 
 # Every block at one corner
@@ -1070,7 +1092,7 @@ def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT,
                     estimate.set_exception(error)
                 raise
             pulse, linearity = pulse_job.result()
-            table, delay_code = path_job.result()
+            table, spacing, delay_code = path_job.result()
             c2c, c2c_seeds, sampler, sampler_seeds = offset_job.result()
     finally:
         runner.close()
@@ -1079,7 +1101,7 @@ def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT,
         corner=corner, vdd=vdd, pulse=pulse, ring=ring, delay=table,
         sampler_offset=sampler, sampler_offsets=sampler_seeds,
         c2c_offset=c2c, c2c_offsets=c2c_seeds,
-        code_4ghz=code, delay_code=delay_code, linearity=linearity,
+        code_4ghz=code, delay_code=delay_code, spacing=spacing, linearity=linearity,
         sigma_one_fin=SIGMA_ONE_FIN,
         sources={
             "pulse": f"driver, {front.name}, pad, termination and both CTLE stages at boost code {front.boost} "
@@ -1092,6 +1114,7 @@ def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT,
             "delay": f"driver, {front.name} and front end at boost code {front.boost} into cml2cmos, hpsg, mo and clkbuf with samplers, "
                      f"demuxes without their word registers and div8 at code {delay_code}, runs of 1 to 7 "
                      "of both polarities",
+            "spacing": "ck90 after the ck0 edge before it in the clock-path run, mean over its edges from the first bit",
             "offsets": "cml2cmos: up and down ramp behind the CTLE; sampler: ramp of "
                        f"{1e3 * RAMP_SPAN:.0f} mV over {RAMP_PERIODS} clocks at 4 GHz through "
                        f"{SOURCE_RESISTANCE} ohm; "

@@ -50,6 +50,8 @@ SUPPLY_PORTS = {
     "bias": "vdd_bias",
 }
 BLOCK_SUM_TOLERANCE = 0.01
+# An edge bit is judged only where its crossing lies more than this from the ck90 edge
+EDGE_GUARD = 2e-12
 
 
 FRONT_INSTANCES = benches.blocks.FRONT_INSTANCES + ["xc2c dp dn d db vbn vdd 0 cml2cmos"]
@@ -177,11 +179,11 @@ def lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap=CLOCK_WIR
     lines += front.channel_lines() + [
         "xlane padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(CODE_BITS))
         + " " + " ".join(f"boost{bit}" for bit in range(BOOST_BITS)) + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
-        + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div " + " ".join(ports) + " 0 lane "
+        + " ".join(f"qb{bit}" for bit in range(8)) + " " + " ".join(f"qe{bit}" for bit in range(8)) + " rep_div " + " ".join(ports) + " 0 lane "
         + clock_wires(clock_wire_cap),
         "* logic inputs",
     ]
-    for name in ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)]:
+    for name in ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)] + [f"qe{bit}" for bit in range(8)]:
         lines.append(f"Cload_{name} {name} 0 1f")
     currents = list(supply_vectors().values())
     saved = " ".join(list(lane_vectors().values()) + currents)
@@ -206,13 +208,14 @@ def lane_vectors():
         "padp": "v(padp)", "padn": "v(padn)",
         "dp": "v(xlane.dp)", "dn": "v(xlane.dn)",
         "d": "v(xlane.d)", "db": "v(xlane.db)",
-        "ck0": "v(xlane.ck0)", "ck180": "v(xlane.ck180)",
-        "sa": "v(xlane.sa)", "sb": "v(xlane.sb)",
+        "ck0": "v(xlane.ck0)", "ck180": "v(xlane.ck180)", "ck90": "v(xlane.ck90)",
+        "sa": "v(xlane.sa)", "sb": "v(xlane.sb)", "se": "v(xlane.se)",
         "wck": "v(wck)",
     }
     for bit in range(8):
         vectors[f"qa{bit}"] = f"v(qa{bit})"
         vectors[f"qb{bit}"] = f"v(qb{bit})"
+        vectors[f"qe{bit}"] = f"v(qe{bit})"
     return vectors
 
 
@@ -264,7 +267,7 @@ def level_at(t, v, times, vdd):
     return (np.interp(times, t, v) > vdd / 2).astype(int)
 
 
-def demux_bits(t, wave, vdd, edges_a, edges_b):
+def demux_bits(t, wave, vdd, edges_a, edges_b, streams="ab"):
     """Map every demux output bit to the sampling edge whose decision it should carry.
 
     The word register loads on the wck edge that follows ck0 edge n. Demux A
@@ -285,10 +288,56 @@ def demux_bits(t, wave, vdd, edges_a, edges_b):
         if len(last_b) < 8:
             continue
         for stream, newest in (("a", last_a[-1] - 1), ("b", last_b[-1])):
+            if stream not in streams:
+                continue
             for bit in range(8):
                 value = int(np.interp(read, t, wave[f"q{stream}{bit}"]) > vdd / 2)
                 presented.append((stream, newest - 7 + bit, value, word_time))
     return presented
+
+
+def edge_bits(t, wave, vdd, edges_a, edges_e):
+    """Map every demux E output bit to the ck90 edge whose decision it should carry.
+
+    Demux E is retimed by ck0 as demux B is, so on the word that follows ck0 edge n it holds
+    the decisions of the eight ck90 edges before that edge.
+    """
+    renamed = dict(wave, **{f"qb{bit}": wave[f"qe{bit}"] for bit in range(8)})
+    return [(index, value, word_time) for _, index, value, word_time
+            in demux_bits(t, renamed, vdd, edges_a, edges_e, streams="b")]
+
+
+def spacing_after(edges_a, edges_e):
+    """Time from the last ck0 rising edge before each ck90 rising edge, for those with one before them."""
+    edges_a, edges_e = np.sort(edges_a), np.sort(edges_e)
+    previous = np.searchsorted(edges_a, edges_e) - 1
+    kept = previous >= 0
+    return edges_e[kept], edges_e[kept] - edges_a[previous[kept]]
+
+
+def edge_check(mapped, edges_e, starts, bits, slices, crossing_times):
+    """Edge bits compared with the side of ck90 on which their boundary's crossing fell, and those that disagree.
+
+    mapped holds (ck90 edge index, value) pairs. A boundary is judged where its two bits differ, both
+    lie in one burst after its fourth bit, and its crossing is more than EDGE_GUARD from the edge.
+    """
+    compared = disagreements = 0
+    for index, value in mapped:
+        if not 0 <= index < len(edges_e):
+            continue
+        moment = edges_e[index]
+        boundary = int(np.argmin(np.abs(starts - moment)))
+        if not any(begin + FIRST_JUDGED < boundary < end for begin, end in slices):
+            continue
+        if bits[boundary] == bits[boundary - 1]:
+            continue
+        crossing = crossing_times[np.argmin(np.abs(crossing_times - starts[boundary]))]
+        if abs(crossing - starts[boundary]) > UI / 2 or abs(crossing - moment) <= EDGE_GUARD:
+            continue
+        expected = bits[boundary] if crossing < moment else bits[boundary - 1]
+        compared += 1
+        disagreements += int(value != expected)
+    return compared, disagreements
 
 
 def burst_eyes(t, diff, starts, bits, slices, sample_times):
@@ -408,6 +457,20 @@ def measure_lane(t, wave, current, schedule, vdd):
     delays = (sample_times[following[valid]] - crossing_times[in_bursts][valid]) / UI
     figures["clock_path_delay_ui"] = float(np.mean(delays))
     figures["clock_path_spread_ui"] = float(np.ptp(delays))
+
+    # ck90 after ck0 and the edge bits, over the judged bits
+    edges_e = measure.edges(t, wave["ck90"], vdd / 2, +1)
+    judged_window = np.zeros(len(edges_e), dtype=bool)
+    for burst_begin, burst_end in slices:
+        judged_window |= (edges_e > starts[burst_begin + FIRST_JUDGED]) & (edges_e < starts[burst_end - 1] + UI)
+    _, spacings = spacing_after(edges_a, edges_e[judged_window])
+    figures["ck90_spacing_ui"] = float(np.mean(spacings)) / UI
+    figures["ck90_spacing_min_ui"] = float(np.min(spacings)) / UI
+    figures["ck90_spacing_max_ui"] = float(np.max(spacings)) / UI
+    mapped = [(index, value) for index, value, _ in edge_bits(t, wave, vdd, edges_a, edges_e)]
+    compared, disagreements = edge_check(mapped, edges_e, starts, sent_bits, slices, crossing_times)
+    figures["edge_bits_compared"] = compared
+    figures["edge_bit_errors"] = disagreements
 
     # main ring free-running through each gap, from the first whole period after the last crossing
     figures["main_ring_gap_ghz"] = 1e-9 / gap_period(edges_a, crossing_times, starts, slices)

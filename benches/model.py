@@ -45,6 +45,7 @@ def figures_of(blocks):
         "crossing_spread_falling_ui": (crossings["falling"][1] - crossings["falling"][0]) / UI,
         "clock_path_delay_ui": blocks.delay.mean() / UI,
         "clock_path_spread_ui": blocks.delay.spread() / UI,
+        "ck90_spacing_ui": blocks.spacing / UI,
         "sampler_offset_mv": 1e3 * blocks.sampler_offset,
         "sampler_offset_worst_mv": 1e3 * sampler_threshold,
         "sampler_offset_sigma_mv": 1e3 * float(np.std(blocks.sampler_offsets, ddof=1)),

@@ -50,7 +50,7 @@ VECTORS.update({f"q{side}{bit}": f"v(q{side}{bit})" for side in "ab" for bit in 
 
 # Reduced lane from the lane top
 
-def reduced_lane(text):
+def reduced_lane(text, keep=KEEP, ports=PORTS):
     """The lane's clock path, samplers and word path as a subcircuit, without front end or replica."""
     match = re.search(r"^\.subckt\s+lane\b.*?^\.ends\s+lane\b", text, re.M | re.S | re.I)
     if not match:
@@ -69,20 +69,20 @@ def reduced_lane(text):
     kept, nets = {}, set()
     for line in lines[index:-1]:
         fields = line.split()
-        if fields and fields[0].lower() in KEEP:
+        if fields and fields[0].lower() in keep:
             kept[fields[0].lower()] = line
             nets.update(field for field in fields[1:] if "=" not in field)
-    missing = [name for name in KEEP if name not in kept]
+    missing = [name for name in keep if name not in kept]
     if missing:
         raise ValueError(f"the lane top has no instance {', '.join(missing)}")
-    absent = [port for port in PORTS if port not in nets]
+    absent = [port for port in ports if port not in nets]
     if absent:
         raise ValueError(f"no kept instance reaches {', '.join(absent)}")
 
     # Keep their wire loads
     wires = [line for line in lines[index:-1]
              if line.split()[:1] and line.split()[0].lower().startswith("cw_") and line.split()[1] in nets]
-    return "\n".join([f".subckt reduced_lane {' '.join(PORTS)} vdd vss params:{params.group(1)}",
+    return "\n".join([f".subckt reduced_lane {' '.join(ports)} vdd vss params:{params.group(1)}",
                       *kept.values(), *wires, ".ends reduced_lane"]) + "\n"
 
 

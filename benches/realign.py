@@ -81,7 +81,7 @@ Rrst rst_src rst {{1k*res_scale}}
 Xdac {codes} iref vbn vbp vdd 0 idac
 Xgen d db vbn vbp hps hpsb hps_late hps_lateb vdd 0 hpsg
 Xring hps hpsb hps_late hps_lateb vbn vbp rst {phases} vdd 0 mo
-Xbuf ph0 ph4 ck0 ck180 vbn vbp vdd 0 clkbuf
+Xbuf ph0 ph4 ph2 ph6 ck0 ck180 ck90 vbn vbp vdd 0 clkbuf
 Cck0 ck0 0 {{10f*cap_scale}}
 Cck180 ck180 0 {{4f*cap_scale}}
 {start or ''}

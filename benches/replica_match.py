@@ -32,9 +32,9 @@ def idle_deck(header, cells, code):
     lines += ["Vterm vterm 0 {vdd}"] + IDLE_DRIVER + lane.HOST.channel_lines() + [
         "xlane padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(lane.CODE_BITS))
         + " " + " ".join(f"boost{bit}" for bit in range(lane.BOOST_BITS)) + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
-        + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div vdd 0 lane",
+        + " ".join(f"qb{bit}" for bit in range(8)) + " " + " ".join(f"qe{bit}" for bit in range(8)) + " rep_div vdd 0 lane",
     ]
-    for name in ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)]:
+    for name in ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)] + [f"qe{bit}" for bit in range(8)]:
         lines.append(f"Cload_{name} {name} 0 1f")
     analysis = [
         f".tran 1p {STOP:.4g} 0 {lane.MAX_STEP}",

@@ -21,6 +21,7 @@ from sim import measure, mismatch, spice, stimulus  # noqa: E402
 
 CODES = 1 << blocks.CODE_BITS
 TARGET = blocks.TARGET_FREQUENCY
+UI = blocks.UI
 SIGMA = blocks.SIGMA_ONE_FIN
 ALPHA_CODES = (384, 640)
 IN_USE = 64
@@ -47,8 +48,8 @@ RUN_GUARD = 3600
 
 LANE_PORTS = ("padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(blocks.CODE_BITS))
               + " " + " ".join(f"boost{bit}" for bit in range(blocks.BOOST_BITS)) + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
-              + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div vdd 0")
-LOADS = ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)]
+              + " ".join(f"qb{bit}" for bit in range(8)) + " " + " ".join(f"qe{bit}" for bit in range(8)) + " rep_div vdd 0")
+LOADS = ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)] + [f"qe{bit}" for bit in range(8)]
 
 # The channel is left out, because the line is idle and the driver's back-termination holds the pads
 IDLE_PADS = [
@@ -147,7 +148,8 @@ def rings_deck(header, cells, definitions, top, code, levels, vdd, stop=STOP, be
     ]
     lines += (bias_lines(code) if bench is None else bench) + IDLE_PADS + [top]
     lines += [f"Cload_{name} {name} 0 1f" for name in LOADS]
-    vectors = " ".join(f"v({node})" for node in ["xlane.ck0", "xlane.xrep.ck0"] + SAMPLER_OUTPUTS + SELECT_LINES)
+    vectors = " ".join(f"v({node})" for node in ["xlane.ck0", "xlane.xrep.ck0"] + SAMPLER_OUTPUTS + SELECT_LINES
+                       + ["xlane.ck90"])
     # Save every node only where the state at the end is kept
     analysis = [blocks.SOLVER, f".tran 1p {stop:.4g} 0 {blocks.MAX_STEP}", ".control"]
     analysis += ["run", f"wrdata rings.dat {vectors}"]
@@ -162,7 +164,7 @@ def rings_deck(header, cells, definitions, top, code, levels, vdd, stop=STOP, be
 def read_rings(folder, vdd, keep=True):
     """Both ring waveforms and the state at the end of a ring run; a sampler that left 0 fails."""
     folder = pathlib.Path(folder)
-    data = spice.read_wrdata(folder / "rings.dat", ["main", "replica"] + SAMPLER_OUTPUTS + SELECT_LINES)
+    data = spice.read_wrdata(folder / "rings.dat", ["main", "replica"] + SAMPLER_OUTPUTS + SELECT_LINES + ["ck90"])
     for node in SAMPLER_OUTPUTS:
         if np.max(np.abs(data[node])) > vdd / 4:
             raise RuntimeError(f"{node} left logic 0 in {folder}, so the demux clock loads do not hold")
@@ -192,8 +194,19 @@ def period_drift(t, v, vdd, settle=SETTLE):
     return measure.mean_period(rising[half:]) / measure.mean_period(rising[:half + 1]) - 1
 
 
+def quadrature_spacing(t, ck0, ck90, vdd, settle=SETTLE):
+    """Mean time from each ck0 rising edge to the next ck90 rising edge after settling."""
+    first = measure.edges(t, ck0, vdd / 2, +1)
+    later = measure.edges(t, ck90, vdd / 2, +1)
+    later = later[later > settle]
+    previous = np.searchsorted(first, later) - 1
+    if np.count_nonzero(previous >= 0) < 3:
+        raise ValueError("fewer than three ck90 edges after a ck0 edge once settled")
+    return float(np.mean(later[previous >= 0] - first[previous[previous >= 0]]))
+
+
 def rings_run(header, cells, code, folder, vdd, seed, state):
-    """Main ring and replica frequencies of one seed at one code, and the main ring's period drift."""
+    """Main ring and replica frequencies of one seed at one code, the main ring's period drift and ck90 after ck0."""
     folder = pathlib.Path(folder)
     definitions, top, cell_of = seed_netlist(cells, seed)
     front = front_state(header, cells, definitions, cell_of, code, folder)
@@ -206,7 +219,7 @@ def rings_run(header, cells, code, folder, vdd, seed, state):
     data, end = read_rings(folder, vdd)
     t = data["x"]
     return (ring_frequency(t, data["main"], vdd), ring_frequency(t, data["replica"], vdd),
-            period_drift(t, data["main"], vdd), end)
+            period_drift(t, data["main"], vdd), end, quadrature_spacing(t, data["main"], data["ck90"], vdd))
 
 
 def window_run(header, cells, code, folder, vdd, seed, start, state):
@@ -396,6 +409,9 @@ def summary(seeds, temperature_k):
         "prediction_error_pct": abs(worst([seed["prediction_pct"] for seed in seeds])),
         "ratio_per_kelvin_pct": drift,
         "retrim_temperature_k": RETRIM_DRIFT_PCT / drift,
+        "ck90_spacing_min_ui": min(seed["spacing"] for seed in seeds) / UI,
+        "ck90_spacing_max_ui": max(seed["spacing"] for seed in seeds) / UI,
+        "ck90_spacing_sigma_ui": sigma([seed["spacing"] for seed in seeds]) / UI,
     }
 
 
@@ -420,11 +436,12 @@ def seed_run(runner, header, cells, folder, vdd, seed, drawn, state, vvp):
     code0 = first_code(current, drawn)
     first = rings(code0)
     factor = drawn["settling"].result()
-    ends = {}
+    ends, spacings = {}, {}
 
     def scaled(code, job):
-        main, replica, drift, end = job.result()
+        main, replica, drift, end, spacing = job.result()
         ends[code] = end
+        spacings[code] = spacing
         return factor * main, factor * replica, drift
 
     measured = {code0: scaled(code0, first)}
@@ -477,7 +494,7 @@ def seed_run(runner, header, cells, folder, vdd, seed, drawn, state, vvp):
             "c0_main": measured[code0][0], "c0_replica": measured[code0][1], "current": current,
             "alpha": drawn["alpha_main"], "cal_fail": result["cal_fail"], "cal_done": result["cal_done"],
             "prediction_pct": prediction, "refinements": refinements, "runs": len(measured),
-            "end": ends.get(code), "factor": factor}
+            "end": ends.get(code), "factor": factor, "spacing": spacings[code0]}
 
 
 def as_drawn(runner, header, cells, folder, vdd, state):
@@ -525,7 +542,7 @@ def confirm_worst(runner, header, cells, folder, vdd, results, state):
         if result is None:
             break
         seed, code = result["seed"], result["code"]
-        main, replica, drift, end = runner.call("seed", rings_run, header, cells, code,
+        main, replica, drift, end, _ = runner.call("seed", rings_run, header, cells, code,
                                                 pathlib.Path(folder) / f"seed_{seed}" / f"code_{code}", vdd, seed, state)
         print(f"seed {seed}: at code {code} main {result['factor'] * main / 1e9:.5f} GHz "
               f"({100 * (result['factor'] * main / TARGET - 1):+.3f}%) in its run, against "

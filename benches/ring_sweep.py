@@ -57,7 +57,7 @@ Xdac {codes} iref vbn vbp vdd 0 idac
 Vrst rst_src 0 pwl(0 {{vdd}} 100p {{vdd}} 115p 0)
 Rrst rst_src rst {{1k*res_scale}}
 Xring hps hpsb hps_late hps_lateb vbn vbp rst {phases} vdd 0 mo
-Xbuf ph{phase} ph{phase + 4} ck0 ck180 vbn vbp vdd 0 clkbuf
+Xbuf ph{phase} ph{(phase + 4) % 8} ph{(phase + 2) % 8} ph{(phase + 6) % 8} ck0 ck180 ck90 vbn vbp vdd 0 clkbuf
 Cck0 ck0 0 {{10f*cap_scale}}
 Cck180 ck180 0 {{4f*cap_scale}}
 {start or ''}

@@ -145,7 +145,7 @@ def test_worst_offsets_pick_the_largest_magnitude():
     for seeds, worst in (([0.003, -0.005], -0.005), ([-0.003, 0.005], 0.005)):
         sample = blocks.Blocks(corner="tt", vdd=0.7, pulse=None, ring=None, delay=None,
                                sampler_offset=0.0, sampler_offsets=seeds, c2c_offset=0.0,
-                               c2c_offsets=seeds[::-1], code_4ghz=0, delay_code=0, linearity={},
+                               c2c_offsets=seeds[::-1], code_4ghz=0, delay_code=0, spacing=62.5e-12, linearity={},
                                sigma_one_fin=0.015, sources={}, cpu_seconds={})
         assert sample.worst_sampler_offset() == worst
         assert sample.worst_c2c_offset() == worst
@@ -155,7 +155,7 @@ def test_offsets_without_seeds_have_no_worst():
     print("worst offset of no seeds")
     sample = blocks.Blocks(corner="tt", vdd=0.7, pulse=None, ring=None, delay=None,
                            sampler_offset=0.001, sampler_offsets=[], c2c_offset=0.001,
-                           c2c_offsets=[], code_4ghz=0, delay_code=0, linearity={},
+                           c2c_offsets=[], code_4ghz=0, delay_code=0, spacing=62.5e-12, linearity={},
                            sigma_one_fin=0.015, sources={}, cpu_seconds={})
     with pytest.raises(ValueError):
         sample.worst_sampler_offset()
@@ -169,7 +169,7 @@ def test_model_bench_refuses_blocks_without_seeds():
     for sampler_seeds, c2c_seeds in (([], [0.004, -0.002]), ([0.004, -0.002], [])):
         sample = blocks.Blocks(corner="tt", vdd=0.7, pulse=None, ring=None, delay=None,
                                sampler_offset=0.0, sampler_offsets=sampler_seeds, c2c_offset=0.0,
-                               c2c_offsets=c2c_seeds, code_4ghz=0, delay_code=0, linearity={},
+                               c2c_offsets=c2c_seeds, code_4ghz=0, delay_code=0, spacing=62.5e-12, linearity={},
                                sigma_one_fin=0.015, sources={}, cpu_seconds={})
         with pytest.raises(ValueError, match="seeds"):
             model.figures_of(sample)
@@ -251,10 +251,11 @@ def test_clock_core_with_clock_pin_demuxes():
     print("clock core with the demuxes' clock-pin loads")
     whole = blocks.clock_core().splitlines()
     pins = blocks.clock_core("demux_clock").splitlines()
-    assert [line.split()[-2] for line in whole if line.startswith("xdm")] == ["demux", "demux"]
+    assert [line.split()[-2] for line in whole if line.startswith("xdm")] == ["demux", "demux", "demux"]
     assert [line for line in pins if line.startswith("xdm")] == [
         "xdma ck0 div vdd vss demux_clock wire_cap={wire_cap}",
-        "xdmb ck0 div vdd vss demux_clock wire_cap={wire_cap}"]
+        "xdmb ck0 div vdd vss demux_clock wire_cap={wire_cap}",
+        "xdme ck0 div vdd vss demux_clock wire_cap={wire_cap}"]
     assert [line for line in whole if not line.startswith("xdm")] == [
         line for line in pins if not line.startswith("xdm")]
     assert "$" not in "".join(pins)
@@ -265,9 +266,10 @@ def test_clock_core_with_clock_pin_demuxes():
 def test_clock_pin_core_keeps_only_the_nodes_it_holds():
     print("reset-state nodes in a clock core with clock-pin demuxes")
     nodes = ["xmain.ck0", "xmain.xdma.ckn", "xmain.xdmb.WKN", "xmain.xdma.sh0_a", "xmain.xdmb.wd3_c",
-             "xmain.qa0", "xmain.qb7", "xmain.xgen.n1", "main_div"]
+             "xmain.qa0", "xmain.qb7", "xmain.xdme.sh0_a", "xmain.qe3", "xmain.xdme.ckn", "xmain.xgen.n1",
+             "main_div"]
     kept = [node for node in nodes if blocks.kept_in_core(node, "demux_clock")]
-    assert kept == ["xmain.ck0", "xmain.xdma.ckn", "xmain.xdmb.WKN", "xmain.xgen.n1", "main_div"]
+    assert kept == ["xmain.ck0", "xmain.xdma.ckn", "xmain.xdmb.WKN", "xmain.xdme.ckn", "xmain.xgen.n1", "main_div"]
     assert all(blocks.kept_in_core(node, "demux") for node in nodes)
 
 

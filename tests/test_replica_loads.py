@@ -62,7 +62,7 @@ def test_every_replica_device_gets_a_draw():
     copies = mismatch.instance_copies(text, ["xrep vbn vbp rst rstb div vdd 0 replica"], 7, 0.015)
     cards = [line for line in copies.definitions.splitlines() if line[:1] == "N"]
     print(f"replica: {copies.devices} transistors")
-    assert copies.devices == len(cards) == 250
+    assert copies.devices == len(cards) == 289
     assert all("delvtrand=" in line for line in cards)
 
 

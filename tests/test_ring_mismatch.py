@@ -117,17 +117,18 @@ def test_temperature_from_the_header():
         bench.temperature("* no temperature\n.param vdd=0.7\n")
 
 
-def seed_result(seed, main, replica, code=512, prediction=0.0, cal_fail=False, cal_done=True):
+def seed_result(seed, main, replica, code=512, prediction=0.0, cal_fail=False, cal_done=True, spacing=62.5e-12):
     current = 20e-6 * (1 + 0.0002 * CODES)
     return {"seed": seed, "code": code, "main": main, "replica": replica, "c0_main": main,
             "c0_replica": replica, "current": current, "alpha": 1.0, "cal_fail": cal_fail,
-            "cal_done": cal_done, "prediction_pct": prediction, "refinements": 0, "runs": 2}
+            "cal_done": cal_done, "prediction_pct": prediction, "refinements": 0, "runs": 2,
+            "spacing": spacing}
 
 
 def test_summary_takes_the_worst_seed_in_either_order():
     print("summary")
-    seeds = [seed_result(1, 4.004e9, 4.0e9 * 1.01, code=100, prediction=-0.05),
-             seed_result(2, 3.99e9, 3.99e9 / 1.02, code=900, prediction=0.02, cal_fail=True)]
+    seeds = [seed_result(1, 4.004e9, 4.0e9 * 1.01, code=100, prediction=-0.05, spacing=61.25e-12),
+             seed_result(2, 3.99e9, 3.99e9 / 1.02, code=900, prediction=0.02, cal_fail=True, spacing=63.75e-12)]
     for order in (seeds, seeds[::-1]):
         figures = bench.summary(order, 300.0)
         assert figures["frequency_error_pct"] == pytest.approx(0.25)
@@ -139,6 +140,8 @@ def test_summary_takes_the_worst_seed_in_either_order():
         assert figures["prediction_error_pct"] == pytest.approx(0.05)
         assert figures["dac_backward_steps"] == 0
         assert figures["dac_step_max_pct"] == pytest.approx(100 * 0.0002 / (1 + 0.0002 * 0), rel=1e-3)
+        assert figures["ck90_spacing_min_ui"] == pytest.approx(0.49)
+        assert figures["ck90_spacing_max_ui"] == pytest.approx(0.51)
 
 
 def test_seed_netlist_keeps_the_sweep_copies(tmp_path):
@@ -203,7 +206,7 @@ def test_seed_pipeline_on_synthetic_rings(tmp_path, monkeypatch):
 
     def rings(header, cells, code, folder, vdd, seed, state):
         main = 4.1e9 * (current[code] / current[500]) ** 0.9
-        return main, main / 1.01, 0.001, {"node": float(code)}
+        return main, main / 1.01, 0.001, {"node": float(code)}, 62.5e-12
 
     monkeypatch.setattr(bench, "rings_run", rings)
     monkeypatch.setattr(bench.dac, "sweep", lambda *args: {"codes": CODES, "header_current": current,
@@ -263,7 +266,7 @@ def test_cut_loads_cut_every_demux_and_generator_and_refuse_a_netlist_without_th
     for index in range(1, 5):
         levels[f"x{index}_p"], levels[f"x{index}_n"] = 0.7, 0.0
     cut = bench.cut_loads(cells + definitions, levels, 0.7)
-    assert cut.count("* pass devices of each clock net") == 3
+    assert cut.count("* pass devices of each clock net") == 4
     assert cut.count("* output drivers as drawn") == 2
     assert "Nnsh0_i" not in cut and "Nload0" in cut and "Nbias1" in cut
     assert "Nmn_x1_drv hps x1_mid x1_drv_n vss nmos_rvt" in cut and "Nmn_x1_mid x1_mid vss x1_mid_n" in cut
