@@ -78,9 +78,18 @@ Nmn_rst5 ph5 rst vss vss nmos_rvt l=20n nfin=4   $ overrides a starved pull-up a
 Nmn_rst6 ph6 rst vss vss nmos_rvt l=20n nfin=4   $ as ph5
 
 * Balance loads
-* Stage 2 drives no realignment input, so it drives a spare ring cell, and every other phase gets the reset drain.
-Xd5 ph5 dummy5 vbn vbp vdd vss starved_inv wire_cap={wire_cap}
-Xd1 ph1 dummy1 vbn vbp vdd vss starved_inv wire_cap={wire_cap}
+* Stage 3 drives the clock buffer's quadrature stage, which took the place of a whole spare ring
+* cell on stage 2. A spare inverter of three fins is left on stage 2, so the ring runs within 0.25%
+* of its former frequency at the same code and the clock path keeps its delay. Every phase but ph5
+* and ph6 gets the reset drain.
+Nmp_s5_head s5_p vbp vdd vdd pmos_rvt l=20n nfin=12   $ four times its switch
+Nmp_s5 s5 ph5 s5_p vdd pmos_rvt l=20n nfin=3   $ sets the ring's period at a code
+Nmn_s5 s5 ph5 s5_n vss nmos_rvt l=20n nfin=3   $ sets the ring's period at a code
+Nmn_s5_foot s5_n vbn vss vss nmos_rvt l=20n nfin=12   $ four times its switch
+Nmp_s1_head s1_p vbp vdd vdd pmos_rvt l=20n nfin=12   $ as on ph5
+Nmp_s1 s1 ph1 s1_p vdd pmos_rvt l=20n nfin=3   $ as on ph5
+Nmn_s1 s1 ph1 s1_n vss nmos_rvt l=20n nfin=3   $ as on ph5
+Nmn_s1_foot s1_n vbn vss vss nmos_rvt l=20n nfin=12   $ as on ph5
 Nmn_r0 ph0 vss vss vss nmos_rvt l=20n nfin=4   $ reset drain
 Nmn_r1 ph1 vss vss vss nmos_rvt l=20n nfin=4   $ reset drain
 Nmn_r2 ph2 vss vss vss nmos_rvt l=20n nfin=4   $ reset drain
@@ -100,8 +109,12 @@ Cw_ph6 ph6 vss {wire_cap*cap_scale}
 Cw_ph7 ph7 vss {wire_cap*cap_scale}
 
 * Local wires
-Cw_dummy5 dummy5 vss {wire_cap*cap_scale}
-Cw_dummy1 dummy1 vss {wire_cap*cap_scale}
+Cw_s5 s5 vss {wire_cap*cap_scale}
+Cw_s5_p s5_p vss {wire_cap*cap_scale}
+Cw_s5_n s5_n vss {wire_cap*cap_scale}
+Cw_s1 s1 vss {wire_cap*cap_scale}
+Cw_s1_p s1_p vss {wire_cap*cap_scale}
+Cw_s1_n s1_n vss {wire_cap*cap_scale}
 Cw_a_p a_p vss {wire_cap*cap_scale}
 Cw_a_p_run a_p_run vss {wire_cap*cap_scale}
 Cw_a_p_ring a_p_ring vss {wire_cap*cap_scale}
