@@ -24,8 +24,7 @@ TAIL = lane.WORD_PERIOD + lane.WORD_READ_DELAY + phase_step.READ_MARGIN
 SEED = 90
 JITTER_UI = 0.15
 # Runs after the preamble, mostly single bits, because ck90 meets only every other boundary
-RUNS = (1, 1, 1, 2, 1, 1, 1, 1, 3, 1, 1, 1, 1, 1, 2, 1, 1, 1, 1, 1, 1, 2, 1, 1, 1, 1, 1, 4, 1, 1, 1, 1, 1, 2,
-        1, 1, 1, 1, 1, 1, 3, 1, 1, 1, 1, 1, 2, 1, 1, 1, 1)
+RUNS = (1,) * 10 + (2,) + (1,) * 12 + (3,) + (1,) * 12 + (2,) + (1,) * 14 + (2,) + (1,) * 5
 CODES = (384, 768)
 KEEP = ("xc2c", "xgen", "xmo", "xck", "xsa", "xsb", "xse", "xdma", "xdmb", "xdme", "xdiv")
 CLOCK_PIN_DEMUXES = ("xdma", "xdmb")

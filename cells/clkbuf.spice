@@ -5,9 +5,9 @@
 * outb is sized so that ck0 and ck180 follow their ring phases by the same delay with the lane's
 * loads (26 fins left ck180 5 ps late at every corner). Each header and footer is four times its switch.
 .param out_fins=56 outb_fins=44
-* outq drives one sampler clock pin, and 46 fins put ck90 half a UI after ck0 at tt. The ck90 line
+* outq drives one sampler clock pin, and 42 fins centre ck90 half a UI after ck0 over the corners. The ck90 line
 * and its dummy complement copy the ck0 and ck180 lines, so ph2 and ph6 see the same load as ph0 and ph4.
-.param outq_fins=46
+.param outq_fins=42
 
 * First stage, a ring cell for a light load on the phase
 X1o inb o1 vbn vbp vdd vss starved_inv wire_cap={wire_cap}

@@ -32,9 +32,9 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
 | Starved cell | `starved_inv` | The inverter of every clock-path cell, starved on `vbn` and `vbp` |
 | Generator | `hpsg` | Chain of ring cells, `hps` = taps 1 ⊕ 3, `hps_late` = taps 3 ⊕ 5 |
 | Muxed oscillator | `mo` | Four-stage pseudo-differential ring with the realignment stage and a reset |
-| Clock buffer | `clkbuf` | Starved buffer from ph0/ph4 to `ck0` and `ck180` |
-| Sampler | `sampler` | StrongARM latch with NAND SR latch, 28-fin input pair |
-| Demux | `demux` | 8-bit shift register on `ck0` and an 8-bit word register on `wck` |
+| Clock buffer | `clkbuf` | Starved buffer from ph0/ph4 to `ck0` and `ck180`, and from ph6 to `ck90` with a dummy complement line from ph2 (`doc/edge.md`) |
+| Sampler | `sampler` | StrongARM latch with NAND SR latch, 28-fin input pair. Three instances: A on `ck0`, B on `ck180`, E (edge) on `ck90` |
+| Demux | `demux` | 8-bit shift register on `ck0` and an 8-bit word register on `wck`, one for each sampler |
 | Divider | `div8` | Johnson counter with reset, word clock and replica divider |
 | Select drivers | `hpsg_drivers` | The generator's four output stages, held idle, driving the replica's select inputs |
 | Sampler clock load | `sampler_clock` | The five clocked devices of a sampler, for the replica |
@@ -42,7 +42,7 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
 
 The top (`cells/lane.spice`) holds the lane and its replica. It is included by the benches and is not a cell of its own. Each block group has its own supply port, which the `lane` testbench feeds from its own source, so the bench can give the energy of every block. The realignment stage holds its output in a regenerative latch while `hps` is high, takes the inverted output of the second stage after it while `hps_late` is high, and passes the previous stage otherwise, so the ring's next edge lands a fixed time after each transition whether the ring was early or late. The ring starts from its `rst` port, which pulls two lines of one pair low, and never needs an initial condition.
 
-The replica is a second `mo` and `clkbuf` with its own `div8` where the word divider sits. Its ring frequency depends only on what loads its clock lines and select inputs, so it carries the main ring's loads there and nothing behind them. Copies of the generator's output drivers hold `hps` and `hps_late` low as an idle line does (`hpsg_drivers`). `ck0`, `ck180` and the divided clock drive exactly the devices that they drive in each sampler and demux (`sampler_clock`, `demux_clock`). The copies are transistors of the same type and fins, not capacitors, so the replica tracks the main ring over supply and temperature. In each `sampler_clock` the tail and three precharge drains share one node that falls and is precharged each cycle, so every gate carries its Miller charge, and the fourth precharge sits on `vdd` as the output that stays high does. The replica has 250 transistors and the lane 1406 (998 and 2154 with the full dummy samplers, demuxes and idle generator).
+The replica is a second `mo` and `clkbuf` with its own `div8` where the word divider sits. Its ring frequency depends only on what loads its clock lines and select inputs, so it carries the main ring's loads there and nothing behind them. Copies of the generator's output drivers hold `hps` and `hps_late` low as an idle line does (`hpsg_drivers`). `ck0`, `ck180`, `ck90` and the divided clock drive exactly the devices that they drive in each sampler and demux (`sampler_clock`, `demux_clock`). The copies are transistors of the same type and fins, not capacitors, so the replica tracks the main ring over supply and temperature. In each `sampler_clock` the tail and three precharge drains share one node that falls and is precharged each cycle, so every gate carries its Miller charge, and the fourth precharge sits on `vdd` as the output that stays high does. The replica has 289 transistors and the lane 1758 with the edge path.
 
 ## Results
 

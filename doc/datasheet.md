@@ -50,6 +50,7 @@ The figures are judged at three corners. On this PDK at the low supply, hot is t
 | `boost0`, `boost1` | in | CTLE boost code from the logic, the same code on both stages, `boost0` is the LSB |
 | `qa0` to `qa7` | out | Word of demux A (sampler on `ck0`) |
 | `qb0` to `qb7` | out | Word of demux B (sampler on `ck180`) |
+| `qe0` to `qe7` | out | Edge bits of demux E (sampler on `ck90`). Each lies between the bits of `qa` and `qb` with the same index |
 | `wck` | out | Word clock, main ring / 8. The word changes just after its rising edge |
 | `rep_div` | out | Replica ring / 8 |
 | `vdd`, `vss` | supply | 0.7 V supply and ground |
