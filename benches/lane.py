@@ -318,8 +318,9 @@ def spacing_after(edges_a, edges_e):
 def edge_check(mapped, edges_e, starts, bits, slices, crossing_times):
     """Edge bits compared with the side of ck90 on which their boundary's crossing fell, and those that disagree.
 
-    mapped holds (ck90 edge index, value) pairs. A boundary is judged where its two bits differ, both
-    lie in one burst after its fourth bit, and its crossing is more than EDGE_GUARD from the edge.
+    mapped holds (ck90 edge index, value) pairs. A boundary is judged where the edge lies within half a
+    UI of it, its two bits differ and both lie in one burst after its fourth bit, and its crossing is
+    more than EDGE_GUARD from the edge.
     """
     compared = disagreements = 0
     for index, value in mapped:
@@ -327,6 +328,8 @@ def edge_check(mapped, edges_e, starts, bits, slices, crossing_times):
             continue
         moment = edges_e[index]
         boundary = int(np.argmin(np.abs(starts - moment)))
+        if abs(starts[boundary] - moment) > UI / 2:
+            continue
         if not any(begin + FIRST_JUDGED < boundary < end for begin, end in slices):
             continue
         if bits[boundary] == bits[boundary - 1]:
