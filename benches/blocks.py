@@ -712,7 +712,7 @@ xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wir
 xck ph0 ph4 ph2 ph6 ck0 ck180 ck90 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
 xsa dp dn ck0 sa sab vdd vss sampler wire_cap={clock_wire_cap}
 xsb dp dn ck180 sb sbb vdd vss sampler wire_cap={clock_wire_cap}
-xse dp dn ck90 se seb vdd vss sampler wire_cap={clock_wire_cap}
+$sampler_e
 $demux_a
 $demux_b
 $demux_e
@@ -728,8 +728,6 @@ Cw_sa sa vss {wire_cap*cap_scale}
 Cw_sab sab vss {wire_cap*cap_scale}
 Cw_sb sb vss {wire_cap*cap_scale}
 Cw_sbb sbb vss {wire_cap*cap_scale}
-Cw_se se vss {wire_cap*cap_scale}
-Cw_seb seb vss {wire_cap*cap_scale}
 Cw_divb divb vss {wire_cap*cap_scale}
 .ends clock_core
 """)
@@ -744,9 +742,17 @@ DEMUX_LINES = {
                     "xdme ck0 div vdd vss demux_clock wire_cap={wire_cap}"),
 }
 
-# Main-side demux nodes of the reset state, and those that demux_clock still holds
-DEMUX_NODE = re.compile(r"^xmain\.(xdm[abe]\.(\w+)|q[abe]\d)$", re.I)
+# Sampler E of the clock core, whole or as its clock-pin load, since only ck90's edges are read
+SAMPLER_E_LINES = {
+    "demux": "xse dp dn ck90 se seb vdd vss sampler wire_cap={clock_wire_cap}\n"
+             "Cw_se se vss {wire_cap*cap_scale}\nCw_seb seb vss {wire_cap*cap_scale}",
+    "demux_clock": "xse ck90 vdd vss sampler_clock wire_cap={clock_wire_cap}",
+}
+
+# Main-side demux and sampler E nodes of the reset state, and those that the clock-pin loads still hold
+DEMUX_NODE = re.compile(r"^xmain\.(xdm[abe]\.(\w+)|q[abe]\d|xse\.(\w+)|se|seb)$", re.I)
 CLOCK_PIN_NODES = {"ckn", "wkn"}
+SAMPLER_PIN_NODES = {"pin"}
 
 
 def clock_core(demux="demux"):
@@ -754,7 +760,8 @@ def clock_core(demux="demux"):
     if demux not in DEMUX_LINES:
         raise ValueError(f"no clock core with {demux!r}; choose from {sorted(DEMUX_LINES)}")
     demux_a, demux_b, demux_e = DEMUX_LINES[demux]
-    return CLOCK_CORE_TEMPLATE.substitute(demux_a=demux_a, demux_b=demux_b, demux_e=demux_e)
+    return CLOCK_CORE_TEMPLATE.substitute(demux_a=demux_a, demux_b=demux_b, demux_e=demux_e,
+                                          sampler_e=SAMPLER_E_LINES[demux])
 
 
 def kept_in_core(node, demux):
@@ -762,7 +769,9 @@ def kept_in_core(node, demux):
     match = DEMUX_NODE.match(node)
     if demux == "demux" or not match:
         return True
-    return (match.group(2) or "").lower() in CLOCK_PIN_NODES
+    if match.group(2):
+        return match.group(2).lower() in CLOCK_PIN_NODES
+    return (match.group(3) or "").lower() in SAMPLER_PIN_NODES
 
 
 def path_pattern():

@@ -256,8 +256,10 @@ def test_clock_core_with_clock_pin_demuxes():
         "xdma ck0 div vdd vss demux_clock wire_cap={wire_cap}",
         "xdmb ck0 div vdd vss demux_clock wire_cap={wire_cap}",
         "xdme ck0 div vdd vss demux_clock wire_cap={wire_cap}"]
-    assert [line for line in whole if not line.startswith("xdm")] == [
-        line for line in pins if not line.startswith("xdm")]
+    assert [line for line in pins if line.startswith("xse")] == [
+        "xse ck90 vdd vss sampler_clock wire_cap={clock_wire_cap}"]
+    assert [line for line in whole if not line.startswith(("xdm", "xse", "Cw_se"))] == [
+        line for line in pins if not line.startswith(("xdm", "xse", "Cw_se"))]
     assert "$" not in "".join(pins)
     with pytest.raises(ValueError):
         blocks.clock_core("demux_front")
@@ -266,10 +268,11 @@ def test_clock_core_with_clock_pin_demuxes():
 def test_clock_pin_core_keeps_only_the_nodes_it_holds():
     print("reset-state nodes in a clock core with clock-pin demuxes")
     nodes = ["xmain.ck0", "xmain.xdma.ckn", "xmain.xdmb.WKN", "xmain.xdma.sh0_a", "xmain.xdmb.wd3_c",
-             "xmain.qa0", "xmain.qb7", "xmain.xdme.sh0_a", "xmain.qe3", "xmain.xdme.ckn", "xmain.xgen.n1",
-             "main_div"]
+             "xmain.qa0", "xmain.qb7", "xmain.xdme.sh0_a", "xmain.qe3", "xmain.xdme.ckn", "xmain.xse.pin",
+             "xmain.xse.lq", "xmain.se", "xmain.xgen.n1", "main_div"]
     kept = [node for node in nodes if blocks.kept_in_core(node, "demux_clock")]
-    assert kept == ["xmain.ck0", "xmain.xdma.ckn", "xmain.xdmb.WKN", "xmain.xdme.ckn", "xmain.xgen.n1", "main_div"]
+    assert kept == ["xmain.ck0", "xmain.xdma.ckn", "xmain.xdmb.WKN", "xmain.xdme.ckn", "xmain.xse.pin",
+                    "xmain.xgen.n1", "main_div"]
     assert all(blocks.kept_in_core(node, "demux") for node in nodes)
 
 

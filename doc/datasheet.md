@@ -387,10 +387,9 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 | Centring with doubled wire loads | 0.115 UI at ss with 0.30 fF on the ring, generator and sampler nets and the two-stage CTLE (0.086 at tt, 0.084 at ff), beyond the limit of the centring row, against 0.108 UI with the single CTLE stage. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial with the single stage, but it slowed the ring in the gap at ff to 3.981 GHz. The trained phase is the planned fix |
 | Wrong bits with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase (edge sampler, phase trim and phase loop) |
 | Centring with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase. The untrained phase gives 0.115 UI at ss with doubled wire loads |
-| Edge path cells | Not built yet. The clock buffer has no `ck90` line, and there is no edge sampler on it nor an edge demux retimed by `ck0` |
+| `ck90` spacing | The mean of `ck90` after `ck0` in the edge bench is 0.017 UI short of half a UI at ss and 0.021 UI long at ff, against 0.01. The realignment stage's share of the ring's half period changes with the corner, and every edge that the ring cells make after it moves with it. The fix belongs in the ring |
 | Phase trim cell | Not built yet. There is no five-bit trim on the common path from the crossing to the ring's edges |
 | Phase training logic | Not built yet. The logic has no phase training block, and the registers hold no trim override, hold, value or vote counts |
-| Edge bench | Not built yet. No bench compares each edge bit with its crossing against `ck90` on transistors |
+| Edge bits against their crossings | Sampler E decides about 3 to 7 ps after `ck90` crosses half the supply, so edge bits whose crossing lies in that window disagree with the plan's 2 ps rule at every corner. None disagrees with its crossing before `ck90` |
 | Doubled-wire lane bench | Not built yet. No bench runs the lane with doubled wire loads at ss with the trained trim |
-| Planted fault in the edge path | Not built yet. It comes with the edge path (for example the edge sampler's inputs crossed) |
 | Planted fault in the phase training | Not built yet. It comes with the phase loop (for example the sign of the vote) |

@@ -50,10 +50,16 @@ with the driver held at 0 and at 1, as in the phase-step sweep.
 The code comes from the replica, as in the block measurements but with fewer runs: two replica
 runs at codes 384 and 768, a third at the code where the line through them reaches 4 GHz, and the
 code read off the line through the two measured codes nearest 4 GHz. The run then sends a lead-in
-of 0.8 ns, the 8-bit preamble on the bit grid and 63 bits of mostly single-bit runs (runs of up to
-four). Every crossing after the preamble is moved off the grid by a uniform draw of up to ±0.15 UI
-(seed 90), so that crossings fall on both sides of `ck90`. Because `ck90` rises once every 2 UI, it
-meets every other boundary. The tail of 2.45 ns lets the last edge bit reach the word outputs.
+of 0.8 ns, the 8-bit preamble on the bit grid and 74 bits of single-bit runs with four runs of two
+or three. Every crossing after the preamble is moved off the grid by a uniform draw of up to
+±0.06 UI (seed 90). The ring realigns to each crossing, so the distance of a crossing from its
+`ck90` edge follows the difference of two draws, and crossings fall on both sides of `ck90`.
+Because `ck90` rises once every 2 UI, it meets every other boundary. The tail of 2.45 ns lets the
+last edge bit reach the word outputs. The run lasts 13.5 ns.
+
+Note that larger shifts are outside what the ring follows on runs of single bits. With draws of
+up to ±0.1 UI the `ck90` edges of a trial at tt were 4 and 5 UI apart in places, so ring edges had
+been lost, and at ±0.15 UI the edges were about 3 UI apart through most of the pattern.
 
 Each crossing is found at dp − dn = 0. Each edge bit is mapped to its `ck90` edge as the lane maps
 demux B's bits to `ck180` (on the word after `ck0` edge n, demux E holds the decisions of the eight
@@ -82,7 +88,39 @@ the lane top. It is caught by the `edge_disagreements` row.
 
 ## Results
 
-RESULTS_TABLE
+The figures come from `signoff sim signoff/lane.toml edge --corner tt|ss|ff` on the cells and bench
+of a427cb3 (schematic, outside CI, three runs sharing the machine with other work).
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| Code | 460 | 418 | 562 | |
+| Edge bits judged | 31 | 30 | 28 | at least 24 |
+| Disagreements | 7 | 8 | 3 | 0 |
+| Within 2 ps of `ck90`, not judged | 5 | 4 | 5 | |
+| Crossings before and after `ck90` | 15, 16 | 6, 24 | 24, 4 | |
+| Decision instant after `ck90`, between | 4.8 and 5.0 ps | 6.6 and 6.8 ps | 3.1 and 5.4 ps | |
+| `ck90` after `ck0`, mean | 0.4984 UI | 0.4834 UI | 0.5207 UI | |
+| Distance from half a UI | 0.0016 UI | 0.0166 UI | 0.0207 UI | at most 0.01 UI |
+| `ck90` after `ck0`, least and greatest | 0.489, 0.521 UI | 0.464, 0.504 UI | 0.496, 0.558 UI | |
+| CPU minutes, transient and whole bench | 2.23, 2.92 | 2.09, 2.76 | 2.23, 2.89 | |
+
+Every disagreement has its crossing 2 to 7 ps after `ck90` with the edge bit reading the later bit,
+so sampler E decides some picoseconds after `ck90` crosses half the supply (failure note "Edge bits
+disagree within a few picoseconds of ck90"). The spacing is met at tt only. From ss to ff it spreads
+by 0.037 UI, because the realignment stage takes a different share of the ring's half period at
+each corner (failure note "ck90 spacing moves with the corner"). Both rows stand on the pending
+list.
+
+With the planted fault applied to a copy of a427cb3, the same run at tt counted 24 disagreements
+of 31 judged edge bits. The seven that agreed are those whose crossing lay within the sampler's
+decision lag.
+
+In the lane bench at tt on the cells of 1e575a2 (the same edge path with a 46-fin last stage on
+`ck90`, schematic), `ck90` followed `ck0` by 0.5048 UI on average (0.498 to 0.515 UI), and 4 of 21
+judged edge bits disagreed, each with its crossing 2.1 to 4.6 ps after `ck90` (the run's waveforms
+measured again after its edge bits were judged only within half a UI of their boundary; the run
+itself printed 8 of 25, four of them from `ck90` edges in the gap between the bursts). The model bench's
+clock-path run printed 0.4902 UI at code 462 on the cells of a427cb3.
 
 ## Lane and mismatch figures
 

@@ -1,6 +1,6 @@
 # Edge bits disagree within a few picoseconds of ck90
 
-The edge bench counts a disagreement wherever an edge bit does not match the side of `ck90` on which its crossing fell, once the two are more than 2 ps apart. At tt and ss it counted 2 to 5 disagreements in every run, and the lane at tt counted 4 of 21 judged edge bits. Every disagreement had its crossing 2 to 6 ps after the `ck90` edge, and sampler E read the later bit, as if the crossing had come before `ck90`. No disagreement was seen with the crossing before `ck90`.
+The edge bench counts a disagreement wherever an edge bit does not match the side of `ck90` on which its crossing fell, once the two are more than 2 ps apart. On the cells of a427cb3 it counted 7, 8 and 3 disagreements at tt, ss and ff, and the lane at tt counted 4 of 21 judged edge bits. Every disagreement had its crossing 2 to 7 ps after the `ck90` edge, and sampler E read the later bit, as if the crossing had come before `ck90`. No disagreement was seen with the crossing before `ck90`.
 
 ## Cause
 
@@ -8,12 +8,11 @@ Sampler E decides on dp − dn some picoseconds after `ck90` crosses half the su
 
 | Run | Latest read as later | Earliest read as earlier |
 |---|---|---|
-| Edge bench, tt, code 460, ±0.06 UI | 3.2 ps | 5.3 ps |
-| Edge bench, tt, code 462, ±0.15 UI | 2.8 ps | 5.9 ps |
-| Edge bench, ss, code 418, ±0.15 UI | 5.9 ps | 6.8 ps |
-| Edge bench, ff, code 565, ±0.15 UI | before `ck90` | 4.3 ps |
+| Edge bench, tt, code 460 | 4.8 ps | 5.0 ps |
+| Edge bench, ss, code 418 | 6.6 ps | 6.8 ps |
+| Edge bench, ff, code 562 | 3.1 ps | 5.4 ps |
 
-So the sampler's decision lags the mid-supply crossing of its clock by about 3 to 6 ps, most at ss. In the lane the phase places `ck90` on the crossings, so most crossings fall within a few picoseconds of it. The lane at tt judged 21 edge bits and four disagreed, with their crossings 2.1 to 4.6 ps after `ck90` (lane bench at tt on the cells of 1e575a2, schematic).
+So the sampler's decision lags the mid-supply crossing of its clock by about 3 to 7 ps, most at ss. The runs are `signoff sim signoff/lane.toml edge` on the cells of a427cb3 (schematic). In the lane the phase places `ck90` on the crossings, so most crossings fall within a few picoseconds of it. The lane at tt judged 21 edge bits and four disagreed, with their crossings 2.1 to 4.6 ps after `ck90` (lane bench at tt on the cells of 1e575a2, schematic, its waveforms measured again with the edge bits judged only within half a UI of their boundary).
 
 ## Consequence and fix
 
