@@ -79,28 +79,23 @@ def kept_start(guess):
 
 def find_code(runner, header, cells, vdd, state, folder):
     """Two replica runs across the range, then one at the code read off their line, and the code between."""
-    def frequency(code):
-        value = runner.call(f"ring_{code}", blocks.replica_frequency, header, cells, code, folder, vdd,
-                            state, blocks.COARSE_STOP)
+    def checked(code, value):
         if value is None:
             raise RuntimeError(f"the replica does not oscillate at code {code}")
         print(f"edge: replica at code {code} runs at {value / 1e9:.4f} GHz", flush=True)
         return value
 
-    jobs = {code: runner.submit(f"ring_{code}", blocks.replica_frequency, header, cells, code, folder, vdd,
-                                state, blocks.COARSE_STOP) for code in CODES}
-    found = {}
-    for code, job in jobs.items():
-        found[code] = job.result()
-        if found[code] is None:
-            raise RuntimeError(f"the replica does not oscillate at code {code}")
-        print(f"edge: replica at code {code} runs at {found[code] / 1e9:.4f} GHz", flush=True)
+    def run(code):
+        return runner.submit(f"ring_{code}", blocks.replica_frequency, header, cells, code, folder, vdd,
+                             state, blocks.COARSE_STOP)
+
+    jobs = {code: run(code) for code in CODES}
+    found = {code: checked(code, job.result()) for code, job in jobs.items()}
     guess = read_code(found)
     if guess not in found:
-        found[guess] = frequency(guess)
+        found[guess] = checked(guess, run(guess).result())
     nearest = sorted(found, key=lambda code: abs(code - guess))[:2]
-    code = read_code({key: found[key] for key in nearest})
-    return code, found
+    return read_code({key: found[key] for key in nearest}), found
 
 
 def read_code(found):

@@ -127,6 +127,10 @@ clock-path run printed 0.4902 UI at code 462 on the cells of a427cb3.
 The lane prints `ck90_spacing_ui` with its least and greatest values over the judged bits of
 both bursts (`ck90_spacing_min_ui`, `ck90_spacing_max_ui`), and `edge_bit_errors` out of
 `edge_bits_compared` with the same judgement as the edge bench. The block measurements print the
-spacing of their clock-path run as `ck90_spacing_ui` in the model bench. The mismatch bench prints
+spacing of their clock-path run as `ck90_spacing_ui` in the model bench. That run carries the
+`ck90` line with sampler E and demux E as their clock-pin loads, and at tt it took 71.4 CPU s
+against 70.3 s before the edge path, over the same 4806 time points (the deck of the run at code
+462 and the former deck at code 460, run side by side, schematic). The mismatch bench prints
 the least, greatest and sigma of the spacing over its seeds (`ck90_spacing_min_ui`,
-`ck90_spacing_max_ui`, `ck90_spacing_sigma_ui`), from each seed's first ring run with the line idle.
+`ck90_spacing_max_ui`, `ck90_spacing_sigma_ui`), from each seed's first ring run with the line idle. That run already saves `ck0`, so it only
+saves `ck90` as well. On seed 1 at code 462 at tt the spacing was 0.5105 UI with the line idle.
