@@ -16,7 +16,7 @@ driven from ph6 and copies the `ck0` line: a ring cell as its first stage, the s
 with its own keeper, and a last stage into the clock pin of sampler E. A dummy complement line
 from ph2 carries the other half of the keeper and a spare last stage, so ph2 and ph6 see the same
 load as ph0 and ph4. The last stage of the `ck90` line (42 fins) sets the spacing of `ck90` after
-`ck0`, and was chosen to lie midway between the spacings at ss and ff.
+`ck0`. Its size puts the spacing at tt about midway between those at ss and ff.
 
 The quadrature stages load stage 3 of the ring with one ring cell more, which on its own slowed
 the ring by 7% at a code and shortened the clock path by 0.13 UI. The ring therefore gave up the
