@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all setup build ami ami-views test lane long-lane lane-losses ctle-codes lane-doubled-wires wire-table lane-behavioural model logic reset bringup ring-curve signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep ring-mismatch crossed-corners block-diagram bathtub ibis flow clean
+.PHONY: all setup build ami ami-views test lane long-lane lane-losses ctle-codes lane-doubled-wires wire-table lane-behavioural model logic reset bringup ring-curve signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep trim-sweep ring-mismatch crossed-corners block-diagram bathtub ibis flow clean
 
 all: build
 
@@ -115,6 +115,13 @@ lane-behavioural:
 
 signoff:
 	signoff run signoff/lane.toml
+
+# Phase trim over its 32 codes (CORNER=tt, ss, ff or all; WIRE=0.15 or 0.30). The page and plot are
+# written once the folder holds all six results.
+WIRE ?= 0.15
+trim-sweep: setup
+	$(PYTHON) benches/trim_sweep.py --corner $(CORNER) --wire $(WIRE) --folder build/trim_sweep \
+		--doc doc/trim.md --plot doc/plots/trim_sweep.png
 
 ring-sweep:
 	$(PYTHON) benches/ring_sweep.py --corner tt

@@ -26,6 +26,8 @@ from model.link import DelayTable, PulseResponse, transitions, match_crossings  
 from model.ring import RingCurve  # noqa: E402
 
 CODE_BITS = 10
+TRIM_BITS = 5
+MID_TRIM = 16
 IREF = 320e-6
 RESET_RELEASE = 0.1e-9
 REPLICA_STOP = 2.4e-9
@@ -62,6 +64,19 @@ def bias_lines(code):
         level = "{vdd}" if (code >> bit) & 1 else "0"
         lines.append(f"Vcode{bit} code{bit} 0 {level}")
     return lines
+
+
+def trim_levels(trim=MID_TRIM):
+    """Rail of each phase trim bit at a trim code, trim0 first."""
+    if not isinstance(trim, int) or isinstance(trim, bool) or not 0 <= trim < 1 << TRIM_BITS:
+        raise ValueError(f"trim code must be a whole number from 0 to {(1 << TRIM_BITS) - 1}, not {trim!r}")
+    return ["vdd" if (trim >> bit) & 1 else "vss" for bit in range(TRIM_BITS)]
+
+
+def trim_lines(trim=MID_TRIM):
+    """Phase trim sources of a deck that instantiates the lane top."""
+    return ["* phase trim"] + [f"Vtrim{bit} trim{bit} 0 {'{vdd}' if level == 'vdd' else '0'}"
+                               for bit, level in enumerate(trim_levels(trim))]
 
 
 BIAS_INSTANCES = [
@@ -239,7 +254,7 @@ COARSE_STOP = 2.2e-9
 FINE_ROUNDS = 3
 
 # The clock path is the longest run and waits for the coarse ring runs, so they go first
-PRIORITY = {"coarse": 0, "clock_path": 1, "fine": 2, "offsets": 3, "pulse": 4}
+PRIORITY = {"coarse": 0, "clock_path": 1, "fine": 2, "offsets": 3, "pulse": 4, "trim": 5}
 
 CLOCK_PERIOD = 250e-12
 CLOCK_EDGE = 20e-12
@@ -365,6 +380,7 @@ class Blocks:
     cpu_seconds: dict
     clock_wire_cap: float = CLOCK_WIRE_CAP
     front: Front = HOST
+    trim: object = None
 
     def worst_sampler_offset(self):
         return _worst(self.sampler_offsets, "sampler")
@@ -706,7 +722,7 @@ def ring_curve(runner, header, cells, folder, vdd, estimate, state_job, queued,
 
 CLOCK_CORE_TEMPLATE = string.Template("""* Clock path behind the cml2cmos, with the lane's loads
 .subckt clock_core d db dp dn vbn vbp rst rstb div vdd vss params: wire_cap=0.15f clock_wire_cap=0.15f
-xgen d db vbn vbp hps hpsb hpl hplb vdd vss hpsg wire_cap={clock_wire_cap}
+xgen d db vbn vbp $trim hps hpsb hpl hplb vdd vss hpsg wire_cap={clock_wire_cap}
 xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mo wire_cap={clock_wire_cap}
 xck ph0 ph4 ck0 ck180 vbn vbp vdd vss clkbuf wire_cap={wire_cap}
 xsa dp dn ck0 sa sab vdd vss sampler wire_cap={clock_wire_cap}
@@ -741,12 +757,12 @@ DEMUX_NODE = re.compile(r"^xmain\.(xdm[ab]\.(\w+)|q[ab]\d)$", re.I)
 CLOCK_PIN_NODES = {"ckn", "wkn"}
 
 
-def clock_core(demux="demux"):
-    """The clock path's subcircuit, with whole demuxes or with demux_clock."""
+def clock_core(demux="demux", trim=MID_TRIM):
+    """The clock path's subcircuit, with whole demuxes or with demux_clock, its phase trim tied at a code."""
     if demux not in DEMUX_LINES:
         raise ValueError(f"no clock core with {demux!r}; choose from {sorted(DEMUX_LINES)}")
     demux_a, demux_b = DEMUX_LINES[demux]
-    return CLOCK_CORE_TEMPLATE.substitute(demux_a=demux_a, demux_b=demux_b)
+    return CLOCK_CORE_TEMPLATE.substitute(demux_a=demux_a, demux_b=demux_b, trim=" ".join(trim_levels(trim)))
 
 
 def kept_in_core(node, demux):
@@ -765,14 +781,15 @@ def path_pattern():
     return bits + [1, 0, 1]
 
 
-def clock_path_run(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST):
-    """Clock edges after the pattern's crossings, with the lane's front end and loads."""
+def clock_path_run(header, cells, code, folder, vdd, state, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST,
+                   trim=MID_TRIM):
+    """Clock edges after the pattern's crossings, with the lane's front end and loads, at one trim code."""
     folder = pathlib.Path(folder)
     bits = path_pattern()
     plan = {"bursts": [{"start": PATH_LEAD_IN, "bits": bits}], "ui": UI,
             "end": PATH_LEAD_IN + len(bits) * UI}
     stop = plan["end"] + PATH_TAIL + front.extra_flight
-    lines = [f"Clock path at code {code}", header, cells, clock_core(PATH_DEMUX)]
+    lines = [f"Clock path at code {code}, trim {trim}", header, cells, clock_core(PATH_DEMUX, trim)]
     lines += bias_lines(code) + BIAS_INSTANCES + front.boost_lines()
     lines += ["* limiting amplifier, back-terminated to the receiver's supply", "Vterm vterm 0 {vdd}"]
     lines += stimulus.driver_lines("drv", "txp", "txn", "vterm", plan)
@@ -1018,6 +1035,17 @@ def clock_path(runner, header, cells, folder, vdd, estimate, clock_wire_cap=CLOC
     return table, code
 
 
+def phase_trim(runner, header, cells, folder, vdd, estimate, clock_wire_cap=CLOCK_WIRE_CAP):
+    from benches import trim_sweep
+
+    code, _ = estimate.result()
+    table = runner.call("trim", trim_sweep.trim_table, header, cells, code, pathlib.Path(folder), vdd,
+                        clock_wire_cap, priority=PRIORITY["trim"])
+    print(f"phase trim: {table.step_ui():.4f} UI a step, {table.range_ui():.3f} UI each way "
+          f"at code {code}", flush=True)
+    return table
+
+
 # Every block at one corner
 
 def seed_list(seeds):
@@ -1054,13 +1082,15 @@ def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT,
             queued.wait()
             return pulse_response(runner, header, cells, folder / "pulse", clock_wire_cap, front)
 
-        with concurrent.futures.ThreadPoolExecutor(4) as parts:
+        with concurrent.futures.ThreadPoolExecutor(5) as parts:
             ring_job = parts.submit(ring_part)
             pulse_job = parts.submit(pulse_part)
             path_job = parts.submit(clock_path, runner, header, cells, folder / "clock_path", vdd, estimate,
                                     clock_wire_cap, front)
             offset_job = parts.submit(offsets, runner, header, cells, folder / "offsets", vdd, estimate,
                                       seeds, front)
+            trim_job = parts.submit(phase_trim, runner, header, cells, folder / "trim", vdd, estimate,
+                                    clock_wire_cap)
 
             # Let a failed ring sweep stop the parts that wait for its estimate
             try:
@@ -1072,6 +1102,7 @@ def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT,
             pulse, linearity = pulse_job.result()
             table, delay_code = path_job.result()
             c2c, c2c_seeds, sampler, sampler_seeds = offset_job.result()
+            trim = trim_job.result()
     finally:
         runner.close()
     print(f"blocks: done in {time.time() - started:.0f} s", flush=True)
@@ -1097,8 +1128,10 @@ def measure(header, cells, vdd, folder, cores=3, corner=None, seeds=SEED_COUNT,
                        f"{SOURCE_RESISTANCE} ohm; "
                        + (f"{len(seeds)} seeds with delvtrand of {1e3 * SIGMA_ONE_FIN:g} mV / sqrt(nfin)"
                           if seeds else "cells as drawn, no seeds"),
+            "trim": trim.source,
         },
         cpu_seconds=dict(runner.cpu),
         clock_wire_cap=clock_wire_cap,
         front=front,
+        trim=trim,
     )

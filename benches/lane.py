@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 import benches.blocks  # noqa: E402
 from benches import ami_model, bringup, ctle_impulse, model as model_bench  # noqa: E402
-from benches.blocks import (BIAS_INSTANCES, BOOST_BITS, CLOCK_WIRE_CAP, HOST, TARGET_FREQUENCY,  # noqa: E402
-                            Front, bias_lines, clock_wires, initial_lines, reset_state)
+from benches.blocks import (BIAS_INSTANCES, BOOST_BITS, CLOCK_WIRE_CAP, HOST, MID_TRIM, TARGET_FREQUENCY,  # noqa: E402
+                            TRIM_BITS, Front, bias_lines, clock_wires, initial_lines, reset_state, trim_lines)
 from model import channel as channels  # noqa: E402
 from model import link  # noqa: E402
 from sim import measure, spice, stimulus  # noqa: E402
@@ -159,15 +159,16 @@ def driver_lines(schedule):
     return stimulus.driver_lines("drv", "txp", "txn", "vterm", schedule)
 
 
-def lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST):
-    """The whole lane behind the driver and channel."""
+def lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST,
+              trim=MID_TRIM):
+    """The whole lane behind the driver and channel, its phase trim held at a code."""
     ports = supply_ports(lane_top())
     if sorted(ports) != sorted(SUPPLY_PORTS.values()):
         raise ValueError(f"the lane top's supply ports {', '.join(ports)} are not the block groups' "
                          f"{', '.join(SUPPLY_PORTS.values())}")
     lines = [f"Lane at code {code}, {front.name} at boost code {front.boost}", header, cells,
              f".include {ROOT / 'cells' / 'lane.spice'}"]
-    lines += bias_lines(code) + front.boost_lines()
+    lines += bias_lines(code) + front.boost_lines() + trim_lines(trim)
     # Feed each group from ground. With zero-volt sources in series from vdd, KLU cut its
     # time step to femtoseconds at 1.25 ns at tt.
     lines += ["* block group supplies"] + [f"V{port[1:]} {port} 0 {{vdd}}" for port in ports]
@@ -176,7 +177,8 @@ def lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap=CLOCK_WIR
     lines += driver_lines(schedule)
     lines += front.channel_lines() + [
         "xlane padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(CODE_BITS))
-        + " " + " ".join(f"boost{bit}" for bit in range(BOOST_BITS)) + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
+        + " " + " ".join(f"boost{bit}" for bit in range(BOOST_BITS))
+        + " " + " ".join(f"trim{bit}" for bit in range(TRIM_BITS)) + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
         + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div " + " ".join(ports) + " 0 lane "
         + clock_wires(clock_wire_cap),
         "* logic inputs",
@@ -596,9 +598,13 @@ def main():
     parser.add_argument("--plot", help="write the eye plot here as well")
     parser.add_argument("--clock-wire-cap", type=float, default=CLOCK_WIRE_CAP * 1e15,
                         help="wire load on every local net of the ring, generator and samplers, in fF")
+    parser.add_argument("--trim", type=int, default=MID_TRIM,
+                        help=f"phase trim code, 0 to {(1 << TRIM_BITS) - 1} (default {MID_TRIM}, the untrained phase)")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks replaced by behavioural stand-ins (debug only)")
     args = parser.parse_args()
+    if not 0 <= args.trim < 1 << TRIM_BITS:
+        parser.error(f"trim code {args.trim} is outside 0 to {(1 << TRIM_BITS) - 1}")
 
     try:
         front = Front(channels.length_for_loss(args.loss) if args.loss is not None else args.channel, args.boost)
@@ -652,7 +658,9 @@ def main():
     state = reset_state(header, cells, folder, clock_wire_cap)
     stop = schedule["end"] + schedule_tail(front)
     print(f"lane: transient to {stop * 1e9:.2f} ns", flush=True)
-    body, analysis = lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap, front)
+    if args.trim != MID_TRIM:
+        print(f"lane: phase trim at code {args.trim}", flush=True)
+    body, analysis = lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap, front, args.trim)
     guess = lane_guess(state, front_point(header, cells, code, folder, driver_lines(schedule), front))
     before = cpu_minutes()
     spice.run(body + initial_lines(guess) + analysis, folder, "lane")

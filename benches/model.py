@@ -57,6 +57,9 @@ def figures_of(blocks):
         "pulse_peak_mv": 1e3 * blocks.linearity["peak_v"],
         "pulse_two_bit_error_pct": blocks.linearity["two_bit_error_pct"],
     }
+    if blocks.trim is not None:
+        figures["trim_step_ui"] = blocks.trim.step_ui()
+        figures["trim_range_ui"] = blocks.trim.range_ui()
     for part, seconds in sorted(blocks.cpu_seconds.items()):
         figures[f"cpu_{part}_s"] = seconds
     figures["cpu_total_s"] = sum(blocks.cpu_seconds.values())

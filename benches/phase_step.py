@@ -41,8 +41,9 @@ COARSE_STEPS = tuple(round(0.05 * index, 2) for index in range(21))
 FINE_STEPS_PS = tuple(0.35 * UI / PS + 2.0 * index for index in range(19))
 SOURCE_RESISTANCE = 300
 KEEP = ("xc2c", "xgen", "xmo", "xck", "xsa", "xsb", "xdma", "xdmb", "xdiv")
-PORTS = (["dp", "dn", "vbn", "vbp", "rst", "rstb", "wck"]
-         + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)])
+LOGIC_PORTS = ["wck"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)]
+PORTS = (["dp", "dn", "vbn", "vbp", "rst", "rstb"] + [f"trim{bit}" for bit in range(blocks.TRIM_BITS)]
+         + LOGIC_PORTS)
 VECTORS = {"dp": "v(dp)", "dn": "v(dn)", "ck0": "v(xlane.ck0)", "ck180": "v(xlane.ck180)",
            "sa": "v(xlane.sa)", "sb": "v(xlane.sb)", "wck": "v(wck)"}
 VECTORS.update({f"q{side}{bit}": f"v(q{side}{bit})" for side in "ab" for bit in range(8)})
@@ -192,9 +193,9 @@ def join_waves(shared, own, at):
 
 def deck(header, cells, code, sources, bench, stop, control):
     lines = [f"Reduced lane at code {code}", header, cells, reduced_lane(lane.lane_top(supplies=False))]
-    lines += bench + BIAS_INSTANCES + sources
+    lines += bench + BIAS_INSTANCES + sources + blocks.trim_lines()
     lines += [instance_line(), "* logic inputs"]
-    lines += [f"Cload_{name} {name} 0 1f" for name in PORTS[6:]]
+    lines += [f"Cload_{name} {name} 0 1f" for name in LOGIC_PORTS]
     analysis = [
         ".options klu",
         f".tran 1p {stop:.12g} 0 {MAX_STEP}",

@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from sim import measure, spice, stimulus  # noqa: E402
 
-CELLS = ["starved_inv", "hpsg", "mo", "clkbuf", "idac"]
+CELLS = ["starved_inv", "trim_cell", "hpsg", "mo", "clkbuf", "idac"]
 UI = 125e-12
 EDGE = 15e-12
 RST_RELEASE = 100e-12
@@ -79,7 +79,8 @@ Cw_db db 0 {{0.3f*cap_scale}}
 Vrst rst_src 0 pwl(0 {{vdd}} {RST_RELEASE * 1e12:.1f}p {{vdd}} {RST_RELEASE * 1e12 + 15:.1f}p 0)
 Rrst rst_src rst {{1k*res_scale}}
 Xdac {codes} iref vbn vbp vdd 0 idac
-Xgen d db vbn vbp hps hpsb hps_late hps_lateb vdd 0 hpsg
+* phase trim at its mid code
+Xgen d db vbn vbp 0 0 0 0 vdd hps hpsb hps_late hps_lateb vdd 0 hpsg
 Xring hps hpsb hps_late hps_lateb vbn vbp rst {phases} vdd 0 mo
 Xbuf ph0 ph4 ck0 ck180 vbn vbp vdd 0 clkbuf
 Cck0 ck0 0 {{10f*cap_scale}}

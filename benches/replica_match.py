@@ -28,10 +28,11 @@ def idle_deck(header, cells, code):
     """Lane with the line idle, so the main ring free-runs beside the replica."""
     lines = [f"Main ring against replica at code {code}", header, cells,
              lane.lane_top(supplies=False)]
-    lines += bias_lines(code) + lane.HOST.boost_lines()
+    lines += bias_lines(code) + lane.HOST.boost_lines() + lane.trim_lines()
     lines += ["Vterm vterm 0 {vdd}"] + IDLE_DRIVER + lane.HOST.channel_lines() + [
         "xlane padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(lane.CODE_BITS))
-        + " " + " ".join(f"boost{bit}" for bit in range(lane.BOOST_BITS)) + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
+        + " " + " ".join(f"boost{bit}" for bit in range(lane.BOOST_BITS))
+        + " " + " ".join(f"trim{bit}" for bit in range(lane.TRIM_BITS)) + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
         + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div vdd 0 lane",
     ]
     for name in ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)]:

@@ -46,7 +46,8 @@ CORES = 2
 RUN_GUARD = 3600
 
 LANE_PORTS = ("padp padn iref rst rstb " + " ".join(f"code{bit}" for bit in range(blocks.CODE_BITS))
-              + " " + " ".join(f"boost{bit}" for bit in range(blocks.BOOST_BITS)) + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
+              + " " + " ".join(f"boost{bit}" for bit in range(blocks.BOOST_BITS))
+              + " " + " ".join(f"trim{bit}" for bit in range(blocks.TRIM_BITS)) + " wck " + " ".join(f"qa{bit}" for bit in range(8)) + " "
               + " ".join(f"qb{bit}" for bit in range(8)) + " rep_div vdd 0")
 LOADS = ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)]
 
@@ -57,7 +58,7 @@ IDLE_PADS = [
     f"Rdrvp vterm padp {stimulus.BACK_TERMINATION:g}",
     f"Rdrvn vterm padn {stimulus.BACK_TERMINATION:g}",
     f"Idrv padp 0 {stimulus.TAIL:g}",
-] + blocks.HOST.boost_lines()
+] + blocks.HOST.boost_lines() + blocks.trim_lines()
 
 
 # Netlist of one seed

@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from sim import measure, spice  # noqa: E402
 
-CELLS = ["starved_inv", "hpsg", "mo", "clkbuf", "idac"]
+CELLS = ["starved_inv", "trim_cell", "hpsg", "mo", "clkbuf", "idac"]
 TARGET_HZ = 4e9
 # From code 128, because 4 GHz falls below code 384 at some crossed corners with the two-string DAC
 COARSE_CODES = [128, 256, 384, 512, 640, 768, 896, 1023]
@@ -52,7 +52,8 @@ Cref iref_src 0 {{20f*cap_scale}}
 * Replica: generator with d low, ring, clock buffer and its loads
 Vdata_low dlow 0 0
 Vdata_high dhigh 0 {{vdd}}
-Xgen dlow dhigh vbn vbp hps hpsb hps_late hps_lateb vdd 0 hpsg
+* phase trim at its mid code
+Xgen dlow dhigh vbn vbp 0 0 0 0 vdd hps hpsb hps_late hps_lateb vdd 0 hpsg
 Xdac {codes} iref vbn vbp vdd 0 idac
 Vrst rst_src 0 pwl(0 {{vdd}} 100p {{vdd}} 115p 0)
 Rrst rst_src rst {{1k*res_scale}}

@@ -1,9 +1,12 @@
 * Half-period signal generator
-.subckt hpsg d db vbn vbp hps hpsb hps_late hps_lateb vdd vss params: wire_cap=0.15f
+.subckt hpsg d db vbn vbp trim0 trim1 trim2 trim3 trim4 hps hpsb hps_late hps_lateb vdd vss params: wire_cap=0.15f
+
+* Phase trim, the chain's first cell on both lines
+* It is common to every tap, so hps and hps_late, and every ring edge after them, move together.
+X1d d d1 vbn vbp trim0 trim1 trim2 trim3 trim4 vdd vss trim_cell wire_cap={wire_cap}
+X1b db b1 vbn vbp trim0 trim1 trim2 trim3 trim4 vdd vss trim_cell wire_cap={wire_cap}
 
 * Delay chain of ring cells
-X1d d d1 vbn vbp vdd vss starved_inv wire_cap={wire_cap}
-X1b db b1 vbn vbp vdd vss starved_inv wire_cap={wire_cap}
 X2d d1 d2 vbn vbp vdd vss starved_inv wire_cap={wire_cap}
 X2b b1 b2 vbn vbp vdd vss starved_inv wire_cap={wire_cap}
 X3d d2 d3 vbn vbp vdd vss starved_inv wire_cap={wire_cap}

@@ -1,6 +1,6 @@
 * Receive lane top
 .subckt lane padp padn iref rst rstb code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ boost0 boost1 wck qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 rep_div
++ boost0 boost1 trim0 trim1 trim2 trim3 trim4 wck qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 rep_div
 + vdd_bias vdd_ctle1 vdd_ctle2 vdd_c2c vdd_generator vdd_ring vdd_clock vdd_sampler vdd_demux vdd_divider
 + vdd_replica vss
 + params: wire_cap=0.15f clock_wire_cap=0.15f
@@ -26,7 +26,7 @@ xdiv ck180 ck0 wck wckb rstb vdd_divider vss div8 wire_cap={wire_cap}
 
 * clock recovery
 xc2c dp dn d db vbn vdd_c2c vss cml2cmos wire_cap={wire_cap}
-xgen d db vbn vbp hps hpsb hpl hplb vdd_generator vss hpsg wire_cap={clock_wire_cap}
+xgen d db vbn vbp trim0 trim1 trim2 trim3 trim4 hps hpsb hpl hplb vdd_generator vss hpsg wire_cap={clock_wire_cap}
 xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring vss mo wire_cap={clock_wire_cap}
 xck ph0 ph4 ck0 ck180 vbn vbp vdd_clock vss clkbuf wire_cap={wire_cap}
 

@@ -14,7 +14,7 @@ PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "asap7" / "models"
 
 # Every cell except the top, which decks include by path
-CELLS = ["rx_pad", "rx_term", "ctle", "ctle2", "cml2cmos", "starved_inv", "hpsg", "mo",
+CELLS = ["rx_pad", "rx_term", "ctle", "ctle2", "cml2cmos", "starved_inv", "trim_cell", "hpsg", "mo",
          "clkbuf", "sampler", "demux", "div8", "idac", "ibias",
          "hpsg_drivers", "sampler_clock", "demux_clock"]
 

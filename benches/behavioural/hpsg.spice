@@ -1,5 +1,5 @@
 * Behavioural half-period signal generator
-.subckt hpsg d db vbn vbp hps hpsb hps_late hps_lateb vdd vss params: wire_cap=0.15f
+.subckt hpsg d db vbn vbp trim0 trim1 trim2 trim3 trim4 hps hpsb hps_late hps_lateb vdd vss params: wire_cap=0.15f
 Bt0 vss t0 i=(v(d)-v(t0))*1e-3
 Ct0 t0 vss 2f
 Rt0_leak t0 vss 100Meg

@@ -30,7 +30,8 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
 | Current DAC | `idac` | 10-bit exponential DAC: two tap strings in series and two selector trees set the gates of a weak-inversion reference device and output device, about 0.08% of current a code above a base current mirrored from the reference; drives the `vbn` and `vbp` masters |
 | CML to CMOS | `cml2cmos` | Symmetric OTA and inverters, tail slaved to `vbn` so it follows the DAC |
 | Starved cell | `starved_inv` | The inverter of every clock-path cell, starved on `vbn` and `vbp` |
-| Generator | `hpsg` | Chain of ring cells, `hps` = taps 1 ⊕ 3, `hps_late` = taps 3 ⊕ 5 |
+| Generator | `hpsg` | Chain of ring cells behind a phase trim cell on each line, `hps` = taps 1 ⊕ 3, `hps_late` = taps 3 ⊕ 5 |
+| Phase trim | `trim_cell` | The generator's first cell: a starved cell of eleven ring cells' current with 31 equal switched load units, grouped 1, 2, 4, 8 and 16 to `trim[4:0]`, so the code moves every ring edge (`doc/trim.md`) |
 | Muxed oscillator | `mo` | Four-stage pseudo-differential ring with the realignment stage and a reset |
 | Clock buffer | `clkbuf` | Starved buffer from ph0/ph4 to `ck0` and `ck180` |
 | Sampler | `sampler` | StrongARM latch with NAND SR latch, 28-fin input pair |
@@ -245,7 +246,7 @@ CI (`.ci/run`) runs `make test` and then `signoff run -j N signoff/lane.toml` wi
 
 The lane takes its DAC code from the logic. The `lane` bench measures the replica's frequency at a few codes on transistors, and the RTL of `rtl/`, run in Icarus with both rings modelled from that curve, finds the code by its own bring-up. The transistor lane then runs at that code.
 
-Other make targets record design checks: `make ring-mismatch` (the mismatch bench at one corner), `make dac-sweep` (the DAC's DC sweep over the seeds), `make lane-doubled-wires` and `make wire-table`, `make crossed-corners`, `make common-mode-sweep`, `make phase-step-sweep`, `make ring-sweep` (ring frequency against code at each corner with fixed clock loads, written to `doc/ring_sweep_*.md`, whose pages still hold the full-scale binary DAC that came before the present one), `make realign` (realignment, phase steps and start-up), `make replica-match` (main ring against replica at one code), `make lane-behavioural` (the lane on behavioural stand-ins, for debugging the benches only), `make channel-plot`, `make block-diagram` and `make bathtub RUN=folder` (the bathtub from one model bench run). Their results are kept in `doc/design_checks.md`, and the review findings in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
+Other make targets record design checks: `make ring-mismatch` (the mismatch bench at one corner), `make dac-sweep` (the DAC's DC sweep over the seeds), `make lane-doubled-wires` and `make wire-table`, `make crossed-corners`, `make common-mode-sweep`, `make phase-step-sweep`, `make trim-sweep` (the phase trim's 32 codes at one corner and wire load, written to `doc/trim.md` once all six have run), `make ring-sweep` (ring frequency against code at each corner with fixed clock loads, written to `doc/ring_sweep_*.md`, whose pages still hold the full-scale binary DAC that came before the present one), `make realign` (realignment, phase steps and start-up), `make replica-match` (main ring against replica at one code), `make lane-behavioural` (the lane on behavioural stand-ins, for debugging the benches only), `make channel-plot`, `make block-diagram` and `make bathtub RUN=folder` (the bathtub from one model bench run). Their results are kept in `doc/design_checks.md`, and the review findings in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
 
 ## Logic
 

@@ -48,6 +48,7 @@ The figures are judged at three corners. On this PDK at the low supply, hot is t
 | `rstb` | in | Divider reset, active low |
 | `code0` to `code9` | in | DAC code from the logic, `code0` is the LSB |
 | `boost0`, `boost1` | in | CTLE boost code from the logic, the same code on both stages, `boost0` is the LSB |
+| `trim0` to `trim4` | in | Phase trim code, `trim0` is the LSB. Code 16 is the untrained phase, and a higher code delays every ring edge (`doc/trim.md`) |
 | `qa0` to `qa7` | out | Word of demux A (sampler on `ck0`) |
 | `qb0` to `qb7` | out | Word of demux B (sampler on `ck180`) |
 | `wck` | out | Word clock, main ring / 8. The word changes just after its rising edge |
