@@ -12,27 +12,29 @@ Nmn_fix vss out vss vss nmos_rvt l=20n nfin=98   $ sets code 16 to the delay of 
 Nmp_fix vdd out vdd vdd pmos_rvt l=20n nfin=98   $ as Nmn_fix, loading the low half of the swing as Nmn_fix loads the high half
 
 * Bit drivers
-* They only hold the switch gates, so they are the smallest devices and are not starved.
-Nmp_off0 off0 trim0 vdd vdd pmos_rvt l=20n nfin=1   $ smallest device, a static level
-Nmn_off0 off0 trim0 vss vss nmos_rvt l=20n nfin=1   $ smallest device, a static level
-Nmp_on0 on0 off0 vdd vdd pmos_rvt l=20n nfin=1   $ smallest device, a static level
-Nmn_on0 on0 off0 vss vss nmos_rvt l=20n nfin=1   $ smallest device, a static level
-Nmp_off1 off1 trim1 vdd vdd pmos_rvt l=20n nfin=1   $ as bit 0
-Nmn_off1 off1 trim1 vss vss nmos_rvt l=20n nfin=1   $ as bit 0
-Nmp_on1 on1 off1 vdd vdd pmos_rvt l=20n nfin=1   $ as bit 0
-Nmn_on1 on1 off1 vss vss nmos_rvt l=20n nfin=1   $ as bit 0
-Nmp_off2 off2 trim2 vdd vdd pmos_rvt l=20n nfin=1   $ as bit 0
-Nmn_off2 off2 trim2 vss vss nmos_rvt l=20n nfin=1   $ as bit 0
-Nmp_on2 on2 off2 vdd vdd pmos_rvt l=20n nfin=1   $ as bit 0
-Nmn_on2 on2 off2 vss vss nmos_rvt l=20n nfin=1   $ as bit 0
-Nmp_off3 off3 trim3 vdd vdd pmos_rvt l=20n nfin=1   $ as bit 0
-Nmn_off3 off3 trim3 vss vss nmos_rvt l=20n nfin=1   $ as bit 0
-Nmp_on3 on3 off3 vdd vdd pmos_rvt l=20n nfin=1   $ as bit 0
-Nmn_on3 on3 off3 vss vss nmos_rvt l=20n nfin=1   $ as bit 0
-Nmp_off4 off4 trim4 vdd vdd pmos_rvt l=20n nfin=1   $ as bit 0
-Nmn_off4 off4 trim4 vss vss nmos_rvt l=20n nfin=1   $ as bit 0
-Nmp_on4 on4 off4 vdd vdd pmos_rvt l=20n nfin=1   $ as bit 0
-Nmn_on4 on4 off4 vss vss nmos_rvt l=20n nfin=1   $ as bit 0
+* They only hold static levels, so they are not starved. Each gets one fin for every unit it switches,
+* because a line shared by more units on a weaker driver moved more with the output and gave its idle units
+* less load, which made the steps at codes 8 and 16 a quarter of a step too large.
+Nmp_off0 off0 trim0 vdd vdd pmos_rvt l=20n nfin=1   $ one fin, for the one unit of bit 0
+Nmn_off0 off0 trim0 vss vss nmos_rvt l=20n nfin=1   $ one fin, for the one unit of bit 0
+Nmp_on0 on0 off0 vdd vdd pmos_rvt l=20n nfin=1   $ one fin, for the one unit of bit 0
+Nmn_on0 on0 off0 vss vss nmos_rvt l=20n nfin=1   $ one fin, for the one unit of bit 0
+Nmp_off1 off1 trim1 vdd vdd pmos_rvt l=20n nfin=2   $ one fin a unit, as bit 0
+Nmn_off1 off1 trim1 vss vss nmos_rvt l=20n nfin=2   $ one fin a unit, as bit 0
+Nmp_on1 on1 off1 vdd vdd pmos_rvt l=20n nfin=2   $ one fin a unit, as bit 0
+Nmn_on1 on1 off1 vss vss nmos_rvt l=20n nfin=2   $ one fin a unit, as bit 0
+Nmp_off2 off2 trim2 vdd vdd pmos_rvt l=20n nfin=4   $ one fin a unit, as bit 0
+Nmn_off2 off2 trim2 vss vss nmos_rvt l=20n nfin=4   $ one fin a unit, as bit 0
+Nmp_on2 on2 off2 vdd vdd pmos_rvt l=20n nfin=4   $ one fin a unit, as bit 0
+Nmn_on2 on2 off2 vss vss nmos_rvt l=20n nfin=4   $ one fin a unit, as bit 0
+Nmp_off3 off3 trim3 vdd vdd pmos_rvt l=20n nfin=8   $ one fin a unit, as bit 0
+Nmn_off3 off3 trim3 vss vss nmos_rvt l=20n nfin=8   $ one fin a unit, as bit 0
+Nmp_on3 on3 off3 vdd vdd pmos_rvt l=20n nfin=8   $ one fin a unit, as bit 0
+Nmn_on3 on3 off3 vss vss nmos_rvt l=20n nfin=8   $ one fin a unit, as bit 0
+Nmp_off4 off4 trim4 vdd vdd pmos_rvt l=20n nfin=16   $ one fin a unit, as bit 0
+Nmn_off4 off4 trim4 vss vss nmos_rvt l=20n nfin=16   $ one fin a unit, as bit 0
+Nmp_on4 on4 off4 vdd vdd pmos_rvt l=20n nfin=16   $ one fin a unit, as bit 0
+Nmn_on4 on4 off4 vss vss nmos_rvt l=20n nfin=16   $ one fin a unit, as bit 0
 
 * Unit segments, 1, 2, 4, 8 and 16 to the bits
 * Every unit is the same switch, load and net, so the bits weigh exactly 1, 2, 4, 8 and 16 units with
