@@ -39,7 +39,8 @@ EDGE = 30e-12
 LEAD_IN = 0.3e-9
 PREAMBLE = [1, 0] * 2
 SWEEP_RUN = 3
-# The model's table takes shorter runs, which moved no code by more than 0.05 ps at tt
+# The model's table takes shorter runs, which alone moved no code by more than 0.05 ps at tt. Its code 16
+# follows a change of 16 codes, and at tt its code 0 came out 0.77 ps nearer code 16 than in the sweep.
 TABLE_RUN = 2
 TRIM_EDGE = 20e-12
 
@@ -290,6 +291,7 @@ def write_doc(results, doc, plot):
                   label=f"{result['corner']}, {result['wire_ff']:.2f} fF")
     axis.axhline(RANGE_LIMIT, color="grey", linewidth=0.6)
     axis.axhline(-RANGE_LIMIT, color="grey", linewidth=0.6)
+    axis.set_title("Phase trim sweep, schematic (make trim-sweep)", fontsize=9)
     axis.set_xlabel("trim code")
     axis.set_ylabel("delay change against code 16 (UI)")
     axis.grid(alpha=0.3)
@@ -337,20 +339,46 @@ def write_doc(results, doc, plot):
         "## Summary",
         "",
         "| Corner | Wire load | DAC code | Largest step | Backward steps | Range below, above code 16 "
-        "| Code 16 against the ring cell | Disturbance at a code change | CPU |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Code 16 against the ring cell | Disturbance at a code change | Parabola's worst error | CPU |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
+        change = np.asarray(result["change_ps"])
+        parabola = np.polyval(np.polyfit(FAST_CODES, change[list(FAST_CODES)], 2), np.arange(CODES))
         lines.append(
             f"| {result['corner']} | {result['wire_ff']:.2f} fF | {result['dac_code']} "
             f"| {result['largest_step_ps']:.2f} ps ({result['largest_step_ps'] / (UI * 1e12):.4f} UI) "
             f"| {result['backward_steps']} "
             f"| {result['range_low_ps'] / (UI * 1e12):.3f}, {result['range_high_ps'] / (UI * 1e12):.3f} UI "
             f"| {result['mid_delay_ps'] - result['before_delay_ps']:+.2f} ps "
-            f"| {result['disturbance_mv']:.0f} mV | {result['cpu_seconds'] / 60:.1f} min |")
+            f"| {result['disturbance_mv']:.0f} mV | {np.max(np.abs(parabola - change)):.2f} ps "
+            f"| {result['cpu_seconds'] / 60:.1f} min |")
+    steps = [r for r in results if r["largest_step_ps"] > STEP_LIMIT * UI * 1e12]
+    short = [r for r in results if min(r["range_low_ps"], r["range_high_ps"]) < RANGE_LIMIT * UI * 1e12]
+    backward = sum(r["backward_steps"] for r in results)
+    off = [r for r in results if abs(r["mid_delay_ps"] - r["before_delay_ps"]) > STEP_LIMIT * UI * 1e12 / 2]
+
+    def listed(runs):
+        names = [f"{r['corner']} with {r['wire_ff']:.2f} fF" for r in runs]
+        return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+    verdict = ("The trim is monotonic at every corner and load." if backward == 0
+               else f"The trim steps backwards {backward} times over the six runs.")
+    if steps:
+        verdict += (f" Its largest step exceeds {STEP_LIMIT:g} UI at {listed(steps)}, because "
+                    "each unit adds a little more delay than the one before, so the steps near code 31 "
+                    "are the largest.")
+    if short:
+        verdict += f" Its range below code 16 falls short of {RANGE_LIMIT:g} UI at {listed(short)}."
+    if off:
+        verdict += (f" Code 16 lies more than half a step from the delay of the ring cell it replaced at "
+                    f"{listed(off)}.")
     lines += ["", f"The limits are a step of at most {STEP_LIMIT:g} UI, no backward step and a range of at "
-              f"least {RANGE_LIMIT:g} UI each way.", "",
-              f"![Delay change against trim code](plots/{pathlib.Path(plot).name})", "",
+              f"least {RANGE_LIMIT:g} UI each way. {verdict} The model's trim table "
+              "(`trim_table`) measures codes 0, 16 and 31 only and takes the parabola through them, whose "
+              "worst error against the sweep is given above.", "",
+              f"![Delay change against trim code, schematic, from make trim-sweep](plots/{pathlib.Path(plot).name})",
+              "",
               "## Delay change against code 16", ""]
     lines.append("| Code | " + " | ".join(f"{r['corner']}, {r['wire_ff']:.2f} fF" for r in results) + " |")
     lines.append("|---" * (len(results) + 1) + "|")
@@ -369,6 +397,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=3, help="runs at once")
     parser.add_argument("--doc", help="write the page from every result in the folder to this file")
     parser.add_argument("--plot", help="and the plot to this file")
+    parser.add_argument("--doc-only", action="store_true",
+                        help="write the page from the results already in the folder")
     args = parser.parse_args()
     folder = pathlib.Path(args.folder)
     corners = ["tt", "ss", "ff"] if args.corner == "all" else [args.corner]
@@ -377,7 +407,9 @@ def main():
 
     import concurrent.futures
     failed = 0
-    with concurrent.futures.ProcessPoolExecutor(min(args.jobs, len(corners))) as pool:
+    if args.doc_only:
+        corners = []
+    with concurrent.futures.ProcessPoolExecutor(max(1, min(args.jobs, len(corners)))) as pool:
         jobs = {corner: pool.submit(sweep, corner, wire, folder / f"{corner}_{args.wire:.2f}", args.code)
                 for corner in corners}
         for corner, job in jobs.items():

@@ -96,9 +96,10 @@ def test_schedule_changes_each_code_between_transitions():
 
 def test_trim_table_interpolates_and_reports():
     table = trim_sweep.Trim(codes=[0, 16, 31], change=[-16e-12, 0.0, 18e-12], source="test", cpu_seconds=1.0)
-    assert table.delay(16) == 0.0
+    assert table.delay(16) == pytest.approx(0.0, abs=1e-18)
     assert table.delay(0) == pytest.approx(-16e-12) and table.delay(31) == pytest.approx(18e-12)
-    assert -8e-12 < table.delay(8) < 0
+    # Steps that grow with the code bend the parabola below the chord
+    assert -16e-12 < table.delay(8) < -8e-12
     assert table.step_ui() == pytest.approx(34e-12 / 31 / trim_sweep.UI)
     assert table.range_ui() == pytest.approx(16e-12 / trim_sweep.UI)
     with pytest.raises(ValueError):
