@@ -43,7 +43,7 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
 
 The top (`cells/lane.spice`) holds the lane and its replica. It is included by the benches and is not a cell of its own. Each block group has its own supply port, which the `lane` testbench feeds from its own source, so the bench can give the energy of every block. The realignment stage holds its output in a regenerative latch while `hps` is high, takes the inverted output of the second stage after it while `hps_late` is high, and passes the previous stage otherwise, so the ring's next edge lands a fixed time after each transition whether the ring was early or late. The ring starts from its `rst` port, which pulls two lines of one pair low, and never needs an initial condition.
 
-The replica is a second `mo` and `clkbuf` with its own `div8` where the word divider sits. Its ring frequency depends only on what loads its clock lines and select inputs, so it carries the main ring's loads there and nothing behind them. Copies of the generator's output drivers hold `hps` and `hps_late` low as an idle line does (`hpsg_drivers`). `ck0`, `ck180` and the divided clock drive exactly the devices that they drive in each sampler and demux (`sampler_clock`, `demux_clock`). The copies are transistors of the same type and fins, not capacitors, so the replica tracks the main ring over supply and temperature. In each `sampler_clock` the tail and three precharge drains share one node that falls and is precharged each cycle, so every gate carries its Miller charge, and the fourth precharge sits on `vdd` as the output that stays high does. The replica has 250 transistors and the lane 1406 (998 and 2154 with the full dummy samplers, demuxes and idle generator).
+The replica is a second `mo` and `clkbuf` with its own `div8` where the word divider sits. Its ring frequency depends only on what loads its clock lines and select inputs, so it carries the main ring's loads there and nothing behind them. Copies of the generator's output drivers hold `hps` and `hps_late` low as an idle line does (`hpsg_drivers`). `ck0`, `ck180` and the divided clock drive exactly the devices that they drive in each sampler and demux (`sampler_clock`, `demux_clock`). The copies are transistors of the same type and fins, not capacitors, so the replica tracks the main ring over supply and temperature. In each `sampler_clock` the tail and three precharge drains share one node that falls and is precharged each cycle, so every gate carries its Miller charge, and the fourth precharge sits on `vdd` as the output that stays high does. The replica has 250 transistors and the lane 1768, of which 362 are the two phase trim cells (1406 before the trim, and 998 and 2154 with the full dummy samplers, demuxes and idle generator).
 
 ## Results
 

@@ -12,7 +12,7 @@ The diagram is drawn by `doc/plots/block_diagram.py`, which writes `doc/plots/bl
 
 The pad and a centre-tapped 100 Ω termination feed two source-degenerated CML CTLE stages in series, and the second stage drives two StrongARM samplers directly. Stage 1 (`ctle`) has its zero at 0.95 GHz for the loss at 4 GHz. Stage 2 (`ctle2`) adds a zero near 2.2 GHz and a shelf of up to 4.5 dB whose zero the boost code places at 570, 290 or 190 MHz, against the skin-effect tail that moves the crossings after long runs. Codes 1 to 3 switch capacitor segments to ground, so they leave the DC gain and the bias alone. Code 0, for the 8 dB channel, needs no shelf and shorts stage 2's middle resistor instead, which raises its DC gain by 2.4 to 3.0 dB (`doc/ctle.md`). A cml2cmos buffer turns the CTLE output into CMOS data for the half-period generator (`hpsg`). The generator passes the data through a chain of ring cells and forms two pulses at each transition, `hps` (taps 1 ⊕ 3) and `hps_late` (taps 3 ⊕ 5), each half a UI wide. In the muxed oscillator (`mo`) a realignment stage holds its output while `hps` is high and then takes the value that the next ring edge would bring, so the ring's next edge lands a fixed time after each transition whether the ring was early or late. Between transitions the ring free-runs at 4 GHz. The clock buffer takes ph0 and ph4 to `ck0` and `ck180`, which clock sampler A and sampler B. Both 1:8 demuxes shift on `ck0`, and the word divider (`div8`) divides the ring clock by eight into `wck`.
 
-Every cell between the data crossing and the sampling edge is current-starved on `vbn` and `vbp`, so its delay is a fixed fraction of the UI at every corner. A 10-bit exponential current DAC (`idac`) sets those lines. It carries a base current mirrored from the 320 µA reference, and each code raises the current by about the same factor. The replica is a second ring and clock buffer with its own divider, and it carries only the main ring's clock-pin loads. Copies of the generator's four output stages (`hpsg_drivers`) hold its select inputs low as an idle line does. Its `ck0`, `ck180` and divided clock drive copies of the five clocked devices of each sampler (`sampler_clock`) and the two clock inverters of each demux (`demux_clock`), with nothing behind them. The copies are transistors of the same type and fins, so the replica tracks the main ring over supply and temperature. The replica has 250 transistors and the whole lane 1406. It free-runs on the same code, and the logic counts its divided clock against the 500 MHz reference.
+Every cell between the data crossing and the sampling edge is current-starved on `vbn` and `vbp`, so its delay is a fixed fraction of the UI at every corner. A 10-bit exponential current DAC (`idac`) sets those lines. It carries a base current mirrored from the 320 µA reference, and each code raises the current by about the same factor. The replica is a second ring and clock buffer with its own divider, and it carries only the main ring's clock-pin loads. Copies of the generator's four output stages (`hpsg_drivers`) hold its select inputs low as an idle line does. Its `ck0`, `ck180` and divided clock drive copies of the five clocked devices of each sampler (`sampler_clock`) and the two clock inverters of each demux (`demux_clock`), with nothing behind them. The copies are transistors of the same type and fins, so the replica tracks the main ring over supply and temperature. The replica has 250 transistors and the whole lane 1768, 362 of them in the generator's two phase trim cells. It free-runs on the same code, and the logic counts its divided clock against the 500 MHz reference.
 
 ## Operating conditions
 
