@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import benches.blocks  # noqa: E402
-from benches import ami_model, bringup, ctle_impulse, model as model_bench  # noqa: E402
+from benches import ami_model, bringup, ctle_impulse, model as model_bench, phase_loop  # noqa: E402
 from benches.blocks import (BIAS_INSTANCES, BOOST_BITS, CLOCK_WIRE_CAP, HOST, TARGET_FREQUENCY,  # noqa: E402
                             Front, bias_lines, clock_wires, initial_lines, reset_state)
 from model import channel as channels  # noqa: E402
@@ -592,7 +592,7 @@ def ami_figures(t, pad, schedule, details, parameters, library=ami_model.LIBRARY
 
 
 def ami_comparison(header, cells, code, blocks, corner, t, pad, schedule, details, folder,
-                   clock_wire_cap=CLOCK_WIRE_CAP):
+                   clock_wire_cap=CLOCK_WIRE_CAP, trim_shift=0.0):
     """CTLE impulse at the lane's own corner, code and boost code, then the AMI model on the lane's pad wave."""
     folder = pathlib.Path(folder)
     boost = blocks.front.boost
@@ -602,7 +602,7 @@ def ami_comparison(header, cells, code, blocks, corner, t, pad, schedule, detail
                                                     f"boost code {boost} (schematic, ngspice)",
                                                     "time (s), impulse (1/s)"])
     frequency_error = float(blocks.ring.frequency(code)) / TARGET_FREQUENCY - 1
-    delay = blocks.delay.mean()
+    delay = blocks.delay.mean() + trim_shift
     print(f"lane: AMI model with a clock-path delay of {delay / UI:.3f} UI and a ring "
           f"{100 * frequency_error:+.3f}% off 4 GHz", flush=True)
     parameters = {"corner": corner, "boost": boost, "ctle_impulse_file": str(path.resolve()),
@@ -636,6 +636,16 @@ def code_from_bringup(header, cells, vdd, folder, clock_wire_cap=CLOCK_WIRE_CAP,
     print(f"lane: bring-up took {len(result['windows'])} count windows, replica target {result['target']}",
           flush=True)
     return blocks, code
+
+
+def trim_from_training(blocks, schedule, code, folder):
+    """Phase trim from the logic's phase loop on the model's votes, as the part trains it."""
+    print(f"lane: training the phase trim on the model's votes (ck90 {blocks.spacing / UI:.4f} UI after ck0, "
+          f"{blocks.trim.step_ui():.4f} UI a trim step)", flush=True)
+    trim, trace, point = phase_loop.trim_on_model(blocks, schedule, code, folder / "phase_loop")
+    print("lane: trim by vote window " + " ".join(map(str, trace)), flush=True)
+    print(f"lane: the phase loop left the trim at {trim}; the model's votes balance at {point:.2f}", flush=True)
+    return trim, {"trim_balance": point, "trim_shift_ui": blocks.trim.delay(trim) / UI}
 
 
 def model_figures(prediction):
@@ -698,11 +708,14 @@ def main():
                                          seeds=benches.blocks.SEED_COUNT if bench == "long_lane" else 0)
         print(f"code = {code}", flush=True)
         print("lane: the code came from the logic's bring-up on the model's ring curve", flush=True)
-        model = model_figures(link.predict_lane(blocks, schedule, code))
+        trim, trim_figures = trim_from_training(blocks, schedule, code, folder)
+        trim_shift = blocks.trim.delay(trim)
+        model = model_figures(link.predict_lane(blocks, schedule, code, trim_shift=trim_shift))
+        model.update(trim_figures)
         print(f"lane: model predicts an eye of {model['model_eye_height_mv']:.1f} mV "
               f"and a sampling margin of {model['model_margin_ui']:.3f} UI", flush=True)
         if bench == "long_lane":
-            margin = timing_margin(blocks)
+            margin = timing_margin(blocks, trim_shift)
             model.update(margin)
             print(f"lane: model's timing margin after {link.RUN_BITS} identical bits "
                   f"{margin['timing_margin_ui']:.3f} UI (estimate at {link.ERROR_RATE:g})", flush=True)
@@ -754,7 +767,7 @@ def main():
         before = cpu_minutes()
         try:
             ami = ami_comparison(header, cells, code, blocks, args.corner, t, wave["padp"] - wave["padn"],
-                                 schedule, details, folder / "ami", clock_wire_cap)
+                                 schedule, details, folder / "ami", clock_wire_cap, trim_shift)
             ami["ami_eye_agreement_pct"] = agreement_pct(ami["ami_eye_height_mv"], figures["eye_height_mv"])
             ami["ami_cpu_minutes"] = cpu_minutes() - before
             figures.update(ami)
@@ -796,9 +809,9 @@ def schedule_tail(front=HOST):
     return WORD_PERIOD + 1.5e-9 + front.extra_flight
 
 
-def timing_margin(blocks):
-    """The model's timing margin as the model bench gives it, from the worst offset seeds."""
-    figures, _, _ = model_bench.figures_of(blocks)
+def timing_margin(blocks, trim_shift=0.0):
+    """The model's timing margin as the model bench gives it, from the worst offset seeds, at a trim."""
+    figures, _, _ = model_bench.figures_of(blocks, trim_shift)
     return {name: figures[name] for name in ("timing_margin_ui", "timing_margin_slow_ui",
                                              "timing_margin_fast_ui", "crossing_spread_rising_ui",
                                              "crossing_spread_falling_ui", "clock_path_spread_ui")}

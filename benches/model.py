@@ -13,14 +13,15 @@ sys.path.insert(0, str(ROOT))
 
 from sim import measure as waves, spice, stimulus  # noqa: E402
 from sim.cpu_time import process_minutes as cpu_minutes  # noqa: E402
+from benches import phase_loop  # noqa: E402
 from benches.blocks import SEED_COUNT, Front, Runner, front_schedule_run, measure  # noqa: E402
 from model import channel as channels, link  # noqa: E402
 
 UI = link.UI
 
 
-def figures_of(blocks):
-    """Peak-distortion figures and the block figures they rest on."""
+def figures_of(blocks, trim_shift=0.0):
+    """Peak-distortion figures and the block figures they rest on, with the clock path moved by a trim."""
     for cell, seeds in (("sampler", blocks.sampler_offsets), ("cml2cmos", blocks.c2c_offsets)):
         if len(seeds) < 2:
             raise ValueError(f"the model takes its thresholds and offset sigmas from the seeds, and the "
@@ -29,7 +30,8 @@ def figures_of(blocks):
     c2c_threshold = blocks.worst_c2c_offset()
     eye = link.worst_eye(blocks.pulse, sampler_threshold)
     crossings = link.worst_crossings(blocks.pulse, c2c_threshold)
-    margin = link.timing_margin(eye, crossings, blocks.delay)
+    table = blocks.delay.shifted(trim_shift)
+    margin = link.timing_margin(eye, crossings, table)
     code = blocks.code_4ghz
     frequency = float(blocks.ring.frequency(code))
     step = float(blocks.ring.frequency(code + 1) / frequency - 1)
@@ -43,8 +45,8 @@ def figures_of(blocks):
         "eye_width_ui": eye["width_ui"],
         "crossing_spread_rising_ui": (crossings["rising"][1] - crossings["rising"][0]) / UI,
         "crossing_spread_falling_ui": (crossings["falling"][1] - crossings["falling"][0]) / UI,
-        "clock_path_delay_ui": blocks.delay.mean() / UI,
-        "clock_path_spread_ui": blocks.delay.spread() / UI,
+        "clock_path_delay_ui": table.mean() / UI,
+        "clock_path_spread_ui": table.spread() / UI,
         "ck90_spacing_ui": blocks.spacing / UI,
         "sampler_offset_mv": 1e3 * blocks.sampler_offset,
         "sampler_offset_worst_mv": 1e3 * sampler_threshold,
@@ -123,8 +125,15 @@ def main():
           + " ".join(f"{value * 1e12:.1f}" for value in blocks.delay.rising)
           + ", falling " + " ".join(f"{value * 1e12:.1f}" for value in blocks.delay.falling))
 
+    # Train the phase trim on the model's votes at the 4 GHz code
+    schedule = stimulus.schedule()
+    trim, trace, point = phase_loop.trim_on_model(blocks, schedule, blocks.code_4ghz, folder / "phase_loop")
+    print("model: trim by vote window " + " ".join(map(str, trace)), flush=True)
+    print(f"model: the phase loop left the trim at {trim}; the votes balance at {point:.2f}", flush=True)
+
     # Run the peak-distortion model
-    figures, eye, margin = figures_of(blocks)
+    figures, eye, margin = figures_of(blocks, blocks.trim.delay(trim))
+    figures.update({"trim": trim, "trim_balance": point, "trim_shift_ui": blocks.trim.delay(trim) / UI})
     print(f"mismatch: delvtrand of {1e3 * blocks.sigma_one_fin:.0f} mV / sqrt(nfin) on every "
           f"transistor of the block, {len(blocks.sampler_offsets)} fixed seeds")
     print(f"model: the sampler threshold is the worst seed's offset "

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import bringup  # noqa: E402
 from benches.bringup import CODES, REGISTERS, TRIM_OVERRIDE, LogicSimError  # noqa: E402
-from model import votes  # noqa: E402
+from model import link, votes  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "phase_offsets_tt.toml"
 LINEAR_STEP = 0.6e-12
@@ -124,6 +124,24 @@ def train_trim(offsets, trim_delays, folder, seed=SEED, start=16, windows=24, vv
     if final != trace[-1]:
         raise LogicSimError(f"the trim register reads {final}, the last window left {trace[-1]}")
     return final, trace
+
+
+def trim_on_model(blocks, schedule, code, folder, seed=SEED, windows=24):
+    """Trim that the logic's phase loop finds on the model's votes at a code.
+
+    The votes come from the model's lane prediction at the mid trim, with the ck90 spacing
+    and sampler offset that the block measurements found, and the trim table measured on
+    transistors at the same corner. Returns the trim, the trace and the fractional code at
+    which the votes balance on average.
+    """
+    if blocks.trim is None or blocks.spacing is None:
+        raise ValueError("the block measurements hold no trim table or ck90 spacing")
+    prediction = link.predict_lane(blocks, schedule, code)
+    found = votes.from_prediction(prediction, schedule, blocks.spacing, blocks.sampler_offset)
+    delays = [blocks.trim.delay(trim) for trim in range(votes.TRIM_CODES)]
+    point = votes.balance_point(found.counted(), delays)
+    final, trace = train_trim(found, delays, folder, seed=seed, windows=windows)
+    return final, trace, point
 
 
 def main():

@@ -105,6 +105,10 @@ class DelayTable:
     def mean(self):
         return float(np.mean(self.all()))
 
+    def shifted(self, shift):
+        """The same table with every delay moved by shift seconds, as a phase trim moves it."""
+        return DelayTable(self.rising + shift, self.falling + shift, dict(self.counts))
+
 
 # Superposition
 
@@ -219,8 +223,11 @@ def match_crossings(t, v, threshold, sent, delay, ui):
             [item[2] for item in found])
 
 
-def predict_lane(blocks, schedule, code, frequency_error=None):
-    """Model of the lane run: eye and sampling margin of each burst, worst of both."""
+def predict_lane(blocks, schedule, code, frequency_error=None, trim_shift=0.0):
+    """Model of the lane run: eye and sampling margin of each burst, worst of both.
+
+    trim_shift moves every clock-path delay, as the phase trim does against its mid code.
+    """
     ui = schedule["ui"]
     pulse = blocks.pulse
     bit_times, bits = bit_sequence(schedule)
@@ -241,7 +248,7 @@ def predict_lane(blocks, schedule, code, frequency_error=None):
         raise ValueError(f"ring frequency at code {code} is {frequency}")
     crossings, directions, runs = match_crossings(t, v, blocks.c2c_offset, transitions(schedule),
                                                   delay, ui)
-    samples = sample_times(crossings, directions, runs, blocks.delay, 1 / (2 * frequency),
+    samples = sample_times(crossings, directions, runs, blocks.delay.shifted(trim_shift), 1 / (2 * frequency),
                            schedule["end"] + delay + ui)
 
     # Judge each burst
