@@ -681,6 +681,8 @@ def main():
     except ValueError as error:
         parser.error(str(error))
     bench = "long_lane" if front.channel == "long" else "lane"
+    if args.clock_wire_cap * 1e-15 != CLOCK_WIRE_CAP:
+        bench += "_doubled" if abs(args.clock_wire_cap * 1e-15 - 2 * CLOCK_WIRE_CAP) < 1e-18 else "_wires"
     folder = pathlib.Path(args.folder or ROOT / "build" / bench / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     behavioural = spice.CELLS if args.behavioural == "all" else [
