@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import benches.blocks  # noqa: E402
-from benches import ami_model, bringup, ctle_impulse, model as model_bench  # noqa: E402
+from benches import ami_model, bringup, ctle_impulse, model as model_bench, phase_loop  # noqa: E402
 from benches.blocks import (BIAS_INSTANCES, BOOST_BITS, CLOCK_WIRE_CAP, HOST, MID_TRIM, TARGET_FREQUENCY,  # noqa: E402
                             TRIM_BITS, Front, bias_lines, clock_wires, initial_lines, reset_state, trim_lines)
 from model import channel as channels  # noqa: E402
@@ -594,7 +594,7 @@ def ami_figures(t, pad, schedule, details, parameters, library=ami_model.LIBRARY
 
 
 def ami_comparison(header, cells, code, blocks, corner, t, pad, schedule, details, folder,
-                   clock_wire_cap=CLOCK_WIRE_CAP):
+                   clock_wire_cap=CLOCK_WIRE_CAP, trim_shift=0.0):
     """CTLE impulse at the lane's own corner, code and boost code, then the AMI model on the lane's pad wave."""
     folder = pathlib.Path(folder)
     boost = blocks.front.boost
@@ -604,7 +604,7 @@ def ami_comparison(header, cells, code, blocks, corner, t, pad, schedule, detail
                                                     f"boost code {boost} (schematic, ngspice)",
                                                     "time (s), impulse (1/s)"])
     frequency_error = float(blocks.ring.frequency(code)) / TARGET_FREQUENCY - 1
-    delay = blocks.delay.mean()
+    delay = blocks.delay.mean() + trim_shift
     print(f"lane: AMI model with a clock-path delay of {delay / UI:.3f} UI and a ring "
           f"{100 * frequency_error:+.3f}% off 4 GHz", flush=True)
     parameters = {"corner": corner, "boost": boost, "ctle_impulse_file": str(path.resolve()),
@@ -640,6 +640,16 @@ def code_from_bringup(header, cells, vdd, folder, clock_wire_cap=CLOCK_WIRE_CAP,
     return blocks, code
 
 
+def trim_from_training(blocks, schedule, code, folder):
+    """Phase trim from the logic's phase loop on the model's votes, as the part trains it."""
+    print(f"lane: training the phase trim on the model's votes (ck90 {blocks.spacing / UI:.4f} UI after ck0, "
+          f"{blocks.trim.step_ui():.4f} UI a trim step)", flush=True)
+    trim, trace, point = phase_loop.trim_on_model(blocks, schedule, code, folder / "phase_loop")
+    print("lane: trim by vote window " + " ".join(map(str, trace)), flush=True)
+    print(f"lane: the phase loop left the trim at {trim}; the model's votes balance at {point:.2f}", flush=True)
+    return trim, {"trim_balance": point, "trim_shift_ui": blocks.trim.delay(trim) / UI}
+
+
 def model_figures(prediction):
     """The model's eye height and sampling margin, checked before they are compared."""
     for key in ("eye_height_v", "margin_ui"):
@@ -664,12 +674,13 @@ def main():
     parser.add_argument("--plot", help="write the eye plot here as well")
     parser.add_argument("--clock-wire-cap", type=float, default=CLOCK_WIRE_CAP * 1e15,
                         help="wire load on every local net of the ring, generator and samplers, in fF")
-    parser.add_argument("--trim", type=int, default=MID_TRIM,
-                        help=f"phase trim code, 0 to {(1 << TRIM_BITS) - 1} (default {MID_TRIM}, the untrained phase)")
+    parser.add_argument("--trim", type=int,
+                        help=f"phase trim code, 0 to {(1 << TRIM_BITS) - 1}, in place of the phase loop's "
+                             f"(with --code the default is {MID_TRIM}, the untrained phase)")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks replaced by behavioural stand-ins (debug only)")
     args = parser.parse_args()
-    if not 0 <= args.trim < 1 << TRIM_BITS:
+    if args.trim is not None and not 0 <= args.trim < 1 << TRIM_BITS:
         parser.error(f"trim code {args.trim} is outside 0 to {(1 << TRIM_BITS) - 1}")
 
     try:
@@ -677,6 +688,8 @@ def main():
     except ValueError as error:
         parser.error(str(error))
     bench = "long_lane" if front.channel == "long" else "lane"
+    if args.clock_wire_cap * 1e-15 != CLOCK_WIRE_CAP:
+        bench += "_doubled" if abs(args.clock_wire_cap * 1e-15 - 2 * CLOCK_WIRE_CAP) < 1e-18 else "_wires"
     folder = pathlib.Path(args.folder or ROOT / "build" / bench / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     behavioural = spice.CELLS if args.behavioural == "all" else [
@@ -704,11 +717,19 @@ def main():
                                          seeds=benches.blocks.SEED_COUNT if bench == "long_lane" else 0)
         print(f"code = {code}", flush=True)
         print("lane: the code came from the logic's bring-up on the model's ring curve", flush=True)
-        model = model_figures(link.predict_lane(blocks, schedule, code))
+        if args.trim is None:
+            trim, trim_figures = trim_from_training(blocks, schedule, code, folder)
+        else:
+            trim, trim_figures = args.trim, {}
+            print("lane: phase trim given on the command line", flush=True)
+        print(f"trim = {trim}", flush=True)
+        trim_shift = blocks.trim.delay(trim)
+        model = model_figures(link.predict_lane(blocks, schedule, code, trim_shift=trim_shift))
+        model.update(trim_figures)
         print(f"lane: model predicts an eye of {model['model_eye_height_mv']:.1f} mV "
               f"and a sampling margin of {model['model_margin_ui']:.3f} UI", flush=True)
         if bench == "long_lane":
-            margin = timing_margin(blocks)
+            margin = timing_margin(blocks, trim_shift)
             model.update(margin)
             print(f"lane: model's timing margin after {link.RUN_BITS} identical bits "
                   f"{margin['timing_margin_ui']:.3f} UI (estimate at {link.ERROR_RATE:g})", flush=True)
@@ -716,17 +737,17 @@ def main():
         code = args.code
         if not 0 <= code < 1 << CODE_BITS:
             parser.error(f"code {code} is outside 0 to {(1 << CODE_BITS) - 1}")
+        trim = MID_TRIM if args.trim is None else args.trim
         print(f"code = {code}", flush=True)
-        print("lane: code given on the command line, so the block measurements, the bring-up "
-              "and the model comparison are skipped", flush=True)
+        print(f"trim = {trim}", flush=True)
+        print("lane: code given on the command line, so the block measurements, the bring-up, "
+              "the phase loop and the model comparison are skipped", flush=True)
 
     # Run the whole lane at that code
     state = reset_state(header, cells, folder, clock_wire_cap)
     stop = schedule["end"] + schedule_tail(front)
     print(f"lane: transient to {stop * 1e9:.2f} ns", flush=True)
-    if args.trim != MID_TRIM:
-        print(f"lane: phase trim at code {args.trim}", flush=True)
-    body, analysis = lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap, front, args.trim)
+    body, analysis = lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap, front, trim)
     guess = lane_guess(state, front_point(header, cells, code, folder, driver_lines(schedule), front))
     before = cpu_minutes()
     spice.run(body + initial_lines(guess) + analysis, folder, "lane")
@@ -762,7 +783,7 @@ def main():
         before = cpu_minutes()
         try:
             ami = ami_comparison(header, cells, code, blocks, args.corner, t, wave["padp"] - wave["padn"],
-                                 schedule, details, folder / "ami", clock_wire_cap)
+                                 schedule, details, folder / "ami", clock_wire_cap, trim_shift)
             ami["ami_eye_agreement_pct"] = agreement_pct(ami["ami_eye_height_mv"], figures["eye_height_mv"])
             ami["ami_cpu_minutes"] = cpu_minutes() - before
             figures.update(ami)
@@ -804,9 +825,9 @@ def schedule_tail(front=HOST):
     return WORD_PERIOD + 1.5e-9 + front.extra_flight
 
 
-def timing_margin(blocks):
-    """The model's timing margin as the model bench gives it, from the worst offset seeds."""
-    figures, _, _ = model_bench.figures_of(blocks)
+def timing_margin(blocks, trim_shift=0.0):
+    """The model's timing margin as the model bench gives it, from the worst offset seeds, at a trim."""
+    figures, _, _ = model_bench.figures_of(blocks, trim_shift)
     return {name: figures[name] for name in ("timing_margin_ui", "timing_margin_slow_ui",
                                              "timing_margin_fast_ui", "crossing_spread_rising_ui",
                                              "crossing_spread_falling_ui", "clock_path_spread_ui")}
