@@ -11,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import blocks, lane, phase_step  # noqa: E402
+from benches import aperture, blocks, lane, phase_step  # noqa: E402
 from benches.blocks import BIAS_INSTANCES, Runner, bias_lines, initial_lines, reset_state  # noqa: E402
 from sim import measure, spice, stimulus  # noqa: E402
 from sim.cpu_time import process_minutes as cpu_minutes  # noqa: E402
@@ -37,42 +37,16 @@ VECTORS.update({f"qe{bit}": f"v(qe{bit})" for bit in range(8)})
 
 # Reduced lane from the lane top
 
-def clock_pin_line(line):
-    """A demux instance line of the lane top as its clock-pin load on the same clock and word clock."""
-    fields = line.split()
-    if len(fields) < 15 or fields[14].lower() != "demux":
-        raise ValueError(f"not a demux instance: {line}")
-    return " ".join([fields[0], fields[2], fields[3], fields[12], fields[13], "demux_clock", *fields[15:]])
-
-
 def edge_lane(text):
     """The lane's clock path, its three samplers, demux E and the divider as one subcircuit.
 
     Demuxes A and B become their clock-pin loads, because only demux E's words are read here.
     """
-    lines = phase_step.reduced_lane(text, KEEP, PORTS).splitlines()
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if fields and fields[0].lower() in CLOCK_PIN_DEMUXES:
-            lines[index] = clock_pin_line(line)
-    return "\n".join(lines) + "\n"
+    return phase_step.reduced_lane(text, KEEP, PORTS, CLOCK_PIN_DEMUXES)
 
 
 def instance_line():
     return "xlane " + " ".join(PORTS) + " vdd 0 reduced_lane"
-
-
-def kept_start(guess):
-    """Starting values that exist in the reduced lane, without demux A and B's inner nodes."""
-    kept = {}
-    for node, value in guess.items():
-        inner = node.lower()
-        if inner.startswith(("xlane.xdma.", "xlane.xdmb.")) and inner.split(".")[-1] not in blocks.CLOCK_PIN_NODES:
-            continue
-        if inner[:2] in ("qa", "qb") or inner.startswith("xlane.xrep."):
-            continue
-        kept[node] = value
-    return kept
 
 
 # Code near 4 GHz on the replica
@@ -173,8 +147,12 @@ def source_crossings(t, diff, times):
     return np.array(matched), delay
 
 
-def edge_votes(t, wave, vdd, bits, times, crossings, delay):
-    """Each edge bit read at demux E against the side of ck90 on which its boundary's crossing fell."""
+def edge_votes(t, wave, vdd, bits, times, crossings, delay, instant=0.0):
+    """Each edge bit read at demux E against the side of its sampling instant on which its crossing fell.
+
+    The sampling instant lies instant after the ck90 edge. Each row gives the crossing's distance from
+    the ck90 edge.
+    """
     edges_a = measure.edges(t, wave["ck0"], vdd / 2, +1)
     edges_e = measure.edges(t, wave["ck90"], vdd / 2, +1)
     boundaries = {int(round((moment - LEAD_IN) / UI)): crossing for moment, crossing in zip(times, crossings)}
@@ -189,20 +167,25 @@ def edge_votes(t, wave, vdd, bits, times, crossings, delay):
         if not first <= boundary <= last or boundary not in boundaries:
             continue
         apart = boundaries[boundary] - moment
-        if abs(apart) <= lane.EDGE_GUARD:
+        if abs(apart - instant) <= lane.EDGE_GUARD:
             skipped += 1
             continue
-        expected = bits[boundary] if apart < 0 else bits[boundary - 1]
+        expected = bits[boundary] if apart < instant else bits[boundary - 1]
         compared += 1
         disagreements += int(value != expected)
         rows.append((boundary, apart, value, expected))
     return compared, disagreements, skipped, rows
 
 
-def measure_run(t, wave, vdd, bits, times):
+def judged_window(delay, count):
+    """Start and end of the bits after the preamble at dp - dn."""
+    return LEAD_IN + delay + len(stimulus.PREAMBLE) * UI, LEAD_IN + delay + count * UI
+
+
+def measure_run(t, wave, vdd, bits, times, instant=0.0):
     diff = wave["dp"] - wave["dn"]
     crossings, delay = source_crossings(t, diff, times)
-    compared, disagreements, skipped, rows = edge_votes(t, wave, vdd, bits, times, crossings, delay)
+    compared, disagreements, skipped, rows = edge_votes(t, wave, vdd, bits, times, crossings, delay, instant)
     edges_a = measure.edges(t, wave["ck0"], vdd / 2, +1)
     edges_e = measure.edges(t, wave["ck90"], vdd / 2, +1)
     start = LEAD_IN + delay + FIRST_JUDGED * UI
@@ -217,8 +200,8 @@ def measure_run(t, wave, vdd, bits, times):
         "edge_compared": compared,
         "edge_disagreements": disagreements,
         "edge_within_guard": skipped,
-        "edge_early_crossings": int(np.count_nonzero(aparts < 0)),
-        "edge_late_crossings": int(np.count_nonzero(aparts > 0)),
+        "edge_early_crossings": int(np.count_nonzero(aparts < instant)),
+        "edge_late_crossings": int(np.count_nonzero(aparts > instant)),
         "edge_latest_read_later_ps": float(aparts[later].max()) / PS if later.any() else float("nan"),
         "edge_earliest_read_earlier_ps": float(aparts[~later].min()) / PS if (~later).any() else float("nan"),
         "ck90_spacing_ui": float(values.mean()),
@@ -227,6 +210,14 @@ def measure_run(t, wave, vdd, bits, times):
         "ck90_spacing_max_ui": float(values.max()),
     }
     return figures, rows
+
+
+def sampler_aperture(header, cells, t, wave, vdd, bits, times, folder):
+    """Sampler E's aperture with this run's ck90 edge and dp - dn slopes, after the preamble."""
+    crossings, delay = source_crossings(t, wave["dp"] - wave["dn"], times)
+    start, stop = judged_window(delay, len(bits))
+    kept = crossings[(crossings > start) & (crossings < stop)]
+    return aperture.from_run(header, cells, t, wave, kept, (start, stop), vdd, UI, folder)
 
 
 def main():
@@ -257,7 +248,7 @@ def main():
         idle = runner.call("idle", phase_step.idle_point, header, cells, code, levels, folder / "idle")
     finally:
         runner.close()
-    guess = kept_start(phase_step.start_guess(state, idle))
+    guess = phase_step.start_guess(state, idle, PORTS, CLOCK_PIN_DEMUXES)
 
     # Run the pattern through the reduced lane
     bits, times, levels_sent = pattern()
@@ -270,14 +261,24 @@ def main():
     transient = cpu_minutes() - before
     print(f"edge: transient done, {transient:.2f} CPU minutes", flush=True)
 
-    # Compare every edge bit with its crossing
+    # Measure the sampling instant on the sampler alone
     data = spice.read_wrdata(folder / "edge.dat", list(VECTORS))
     wave = {name: data[name] for name in VECTORS}
-    figures, rows = measure_run(data["x"], wave, vdd, bits, times)
+    before = cpu_minutes()
+    found = sampler_aperture(header, cells, data["x"], wave, vdd, bits, times, folder / "aperture")
+    instant = found["sampler_aperture_ps"] * PS
+    found["aperture_cpu_seconds"] = 60 * (cpu_minutes() - before)
+    print(f"edge: sampling instant {found['sampler_aperture_ps']:.2f} ps after ck90 "
+          f"({found['aperture_cpu_seconds']:.1f} CPU s)", flush=True)
+
+    # Compare every edge bit with its crossing
+    figures, rows = measure_run(data["x"], wave, vdd, bits, times, instant)
     for boundary, apart, value, expected in rows:
         shown = "" if value == expected else "  disagrees"
-        print(f"edge: boundary {boundary:2d} crossing {apart / PS:+7.2f} ps from ck90, edge bit {value}, "
+        print(f"edge: boundary {boundary:2d} crossing {apart / PS:+7.2f} ps from ck90, "
+              f"{(apart - instant) / PS:+7.2f} ps from the sampling instant, edge bit {value}, "
               f"expected {expected}{shown}")
+    figures.update(found)
     figures["code"] = code
     figures["transient_cpu_minutes"] = transient
     figures["cpu_minutes"] = cpu_minutes()

@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import benches.blocks  # noqa: E402
-from benches import ami_model, bringup, ctle_impulse, model as model_bench  # noqa: E402
+from benches import ami_model, aperture, bringup, ctle_impulse, model as model_bench  # noqa: E402
 from benches.blocks import (BIAS_INSTANCES, BOOST_BITS, CLOCK_WIRE_CAP, HOST, TARGET_FREQUENCY,  # noqa: E402
                             Front, bias_lines, clock_wires, initial_lines, reset_state)
 from model import channel as channels  # noqa: E402
@@ -50,7 +50,7 @@ SUPPLY_PORTS = {
     "bias": "vdd_bias",
 }
 BLOCK_SUM_TOLERANCE = 0.01
-# An edge bit is judged only where its crossing lies more than this from the ck90 edge
+# An edge bit is judged only where its crossing lies more than this from sampler E's sampling instant
 EDGE_GUARD = 2e-12
 
 
@@ -315,12 +315,12 @@ def spacing_after(edges_a, edges_e):
     return edges_e[kept], edges_e[kept] - edges_a[previous[kept]]
 
 
-def edge_check(mapped, edges_e, starts, bits, slices, crossing_times):
-    """Edge bits compared with the side of ck90 on which their boundary's crossing fell, and those that disagree.
+def edge_check(mapped, edges_e, starts, bits, slices, crossing_times, instant=0.0):
+    """Edge bits compared with the side of their sampling instant on which their boundary's crossing fell.
 
-    mapped holds (ck90 edge index, value) pairs. A boundary is judged where the edge lies within half a
-    UI of it, its two bits differ and both lie in one burst after its fourth bit, and its crossing is
-    more than EDGE_GUARD from the edge.
+    mapped holds (ck90 edge index, value) pairs, and the sampling instant lies instant after the ck90
+    edge. A boundary is judged where the edge lies within half a UI of it, its two bits differ and both
+    lie in one burst after its fourth bit, and its crossing is more than EDGE_GUARD from the instant.
     """
     compared = disagreements = 0
     for index, value in mapped:
@@ -335,9 +335,9 @@ def edge_check(mapped, edges_e, starts, bits, slices, crossing_times):
         if bits[boundary] == bits[boundary - 1]:
             continue
         crossing = crossing_times[np.argmin(np.abs(crossing_times - starts[boundary]))]
-        if abs(crossing - starts[boundary]) > UI / 2 or abs(crossing - moment) <= EDGE_GUARD:
+        if abs(crossing - starts[boundary]) > UI / 2 or abs(crossing - moment - instant) <= EDGE_GUARD:
             continue
-        expected = bits[boundary] if crossing < moment else bits[boundary - 1]
+        expected = bits[boundary] if crossing < moment + instant else bits[boundary - 1]
         compared += 1
         disagreements += int(value != expected)
     return compared, disagreements
@@ -367,8 +367,8 @@ def burst_eyes(t, diff, starts, bits, slices, sample_times):
                   "sampling_edge_spread_ui": max(spreads), "sampling_edge_mean_ui": max(means, key=abs)}
 
 
-def measure_lane(t, wave, current, schedule, vdd):
-    """Every lane figure from one transient run."""
+def measure_lane(t, wave, current, schedule, vdd, instant=None):
+    """Every lane figure from one transient run, the edge bits judged against ck90 plus instant if given."""
     figures = {}
     diff = wave["dp"] - wave["dn"]
     pad = wave["padp"] - wave["padn"]
@@ -470,10 +470,11 @@ def measure_lane(t, wave, current, schedule, vdd):
     figures["ck90_spacing_ui"] = float(np.mean(spacings)) / UI
     figures["ck90_spacing_min_ui"] = float(np.min(spacings)) / UI
     figures["ck90_spacing_max_ui"] = float(np.max(spacings)) / UI
-    mapped = [(index, value) for index, value, _ in edge_bits(t, wave, vdd, edges_a, edges_e)]
-    compared, disagreements = edge_check(mapped, edges_e, starts, sent_bits, slices, crossing_times)
-    figures["edge_bits_compared"] = compared
-    figures["edge_bit_errors"] = disagreements
+    if instant is not None:
+        mapped = [(index, value) for index, value, _ in edge_bits(t, wave, vdd, edges_a, edges_e)]
+        compared, disagreements = edge_check(mapped, edges_e, starts, sent_bits, slices, crossing_times, instant)
+        figures["edge_bits_compared"] = compared
+        figures["edge_bit_errors"] = disagreements
 
     # main ring free-running through each gap, from the first whole period after the last crossing
     figures["main_ring_gap_ghz"] = 1e-9 / gap_period(edges_a, crossing_times, starts, slices)
@@ -732,13 +733,20 @@ def main():
     data = spice.read_wrdata(folder / "lane.dat", names)
     t = data["x"]
     wave = {name: data[name] for name in vectors}
-    figures, details = measure_lane(t, wave, data["ivdd"], schedule, vdd)
+    failures = []
+    try:
+        found = lane_aperture(header, cells, t, wave, schedule, vdd, folder / "aperture")
+    except Exception as error:  # noqa: BLE001
+        failures.append(f"no sampling instant for the edge bits: {error}")
+        found = {}
+    figures, details = measure_lane(t, wave, data["ivdd"], schedule, vdd,
+                                    found["sampler_aperture_ps"] * 1e-12 if found else None)
+    figures.update(found)
     plot_eye(t, details, folder / "eye.png")
     if args.plot:
         plot_eye(t, details, args.plot)
 
     # Split the energy by block
-    failures = []
     supplies = {block: data[f"supply_{block}"] for block in SUPPLY_PORTS}
     try:
         by_block = block_energies(t, {block: -current for block, current in supplies.items()}, -data["ivdd"], vdd,
@@ -782,6 +790,15 @@ def main():
     print(f"lane_cpu_minutes = {total_cpu:.3g}")
     if failures:
         sys.exit("lane: " + "; ".join(failures))
+
+
+def lane_aperture(header, cells, t, wave, schedule, vdd, folder):
+    """Sampler E's aperture from its deck, with this run's ck90 edge and dp - dn slopes in the bursts."""
+    bursts = schedule["bursts"]
+    start = bursts[0]["start"] + FIRST_JUDGED * UI
+    crossings = measure.crossings(t, wave["dp"] - wave["dn"], 0.0)
+    crossings = crossings[(crossings > start) & (crossings < schedule["end"] + UI)]
+    return aperture.from_run(header, cells, t, wave, crossings, (start, schedule["end"]), vdd, UI, folder)
 
 
 def schedule_tail(front=HOST):

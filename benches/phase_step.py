@@ -40,7 +40,9 @@ MAX_STEP = lane.MAX_STEP
 COARSE_STEPS = tuple(round(0.05 * index, 2) for index in range(21))
 FINE_STEPS_PS = tuple(0.35 * UI / PS + 2.0 * index for index in range(19))
 SOURCE_RESISTANCE = 300
-KEEP = ("xc2c", "xgen", "xmo", "xck", "xsa", "xsb", "xdma", "xdmb", "xdiv")
+KEEP = ("xc2c", "xgen", "xmo", "xck", "xsa", "xsb", "xse", "xdma", "xdmb", "xdme", "xdiv")
+# Demux E's words are not read here, so it stays only as its clock-pin load on ck0 and wck
+CLOCK_PIN_DEMUXES = ("xdme",)
 PORTS = (["dp", "dn", "vbn", "vbp", "rst", "rstb", "wck"]
          + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)])
 VECTORS = {"dp": "v(dp)", "dn": "v(dn)", "ck0": "v(xlane.ck0)", "ck180": "v(xlane.ck180)",
@@ -50,8 +52,11 @@ VECTORS.update({f"q{side}{bit}": f"v(q{side}{bit})" for side in "ab" for bit in 
 
 # Reduced lane from the lane top
 
-def reduced_lane(text, keep=KEEP, ports=PORTS):
-    """The lane's clock path, samplers and word path as a subcircuit, without front end or replica."""
+def reduced_lane(text, keep=KEEP, ports=PORTS, clock_pins=CLOCK_PIN_DEMUXES):
+    """The lane's clock path, samplers and word path as a subcircuit, without front end or replica.
+
+    The demuxes named in clock_pins become their clock-pin loads on the same clock and word clock.
+    """
     match = re.search(r"^\.subckt\s+lane\b.*?^\.ends\s+lane\b", text, re.M | re.S | re.I)
     if not match:
         raise ValueError("no lane subcircuit in the lane top")
@@ -70,6 +75,9 @@ def reduced_lane(text, keep=KEEP, ports=PORTS):
     for line in lines[index:-1]:
         fields = line.split()
         if fields and fields[0].lower() in keep:
+            if fields[0].lower() in clock_pins:
+                line = clock_pin_line(line)
+                fields = line.split()
             kept[fields[0].lower()] = line
             nets.update(field for field in fields[1:] if "=" not in field)
     missing = [name for name in keep if name not in kept]
@@ -84,6 +92,14 @@ def reduced_lane(text, keep=KEEP, ports=PORTS):
              if line.split()[:1] and line.split()[0].lower().startswith("cw_") and line.split()[1] in nets]
     return "\n".join([f".subckt reduced_lane {' '.join(ports)} vdd vss params:{params.group(1)}",
                       *kept.values(), *wires, ".ends reduced_lane"]) + "\n"
+
+
+def clock_pin_line(line):
+    """A demux instance line of the lane top as its clock-pin load on the same clock and word clock."""
+    fields = line.split()
+    if len(fields) < 15 or fields[14].lower() != "demux":
+        raise ValueError(f"not a demux instance: {line}")
+    return " ".join([fields[0], fields[2], fields[3], fields[12], fields[13], "demux_clock", *fields[15:]])
 
 
 def instance_line():
@@ -150,9 +166,20 @@ def idle_names(values):
             for node, value in values.items()}
 
 
-def start_guess(replica, idle):
-    """The main clock path's reset state on the reduced lane, then the idle bias and cml2cmos."""
-    guess = blocks.main_side_nodes(replica)
+def start_guess(replica, idle, ports=PORTS, clock_pins=CLOCK_PIN_DEMUXES):
+    """The main clock path's reset state on the reduced lane, then the idle bias and cml2cmos.
+
+    A demux kept as its clock-pin load keeps only its clock nodes, and word outputs that are not
+    ports of the reduced lane are left out.
+    """
+    guess = {}
+    for node, value in blocks.main_side_nodes(replica).items():
+        parts = node.lower().split(".")
+        if re.fullmatch(r"q[abe]\d", node) and node not in ports:
+            continue
+        if len(parts) > 2 and parts[1] in clock_pins and parts[-1] not in blocks.CLOCK_PIN_NODES:
+            continue
+        guess[node] = value
     guess.update(idle)
     return guess
 
@@ -531,8 +558,10 @@ over a whole UI to find any step at which that happens.
 
 ## Testbench
 
-The testbench is a reduced lane: the lane top's cml2cmos, hpsg, mo, clkbuf, both samplers, both
-demuxes and the word div8, with their wire loads, taken from the lane top on every run. The bias
+The testbench is a reduced lane: the lane top's cml2cmos, hpsg, mo, clkbuf, samplers A, B and E,
+demuxes A and B and the word div8, with their wire loads, taken from the lane top on every run.
+Demux E is kept as its clock-pin load (`demux_clock`) on `ck0` and `wck`, so every clock line carries
+the lane's load although no edge bit is read. The bias
 block and the DAC are the lane's, at the corner's code, and the ring starts from reset as in the
 lane. The driver, channel, pads, termination, CTLE and replica are left out. In place of the CTLE,
 dp and dn are each driven through {SOURCE_RESISTANCE} ohm (the CTLE's load resistors, scaled with the

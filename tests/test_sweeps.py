@@ -91,6 +91,25 @@ def test_reduced_lane_keeps_the_clock_and_word_path():
     assert text.splitlines()[0].endswith("params: wire_cap=0.15f clock_wire_cap=0.15f")
 
 
+def test_reduced_lane_loads_ck90_and_ck0_as_the_lane_does():
+    text = phase_step.reduced_lane((phase_step.ROOT / "cells" / "lane.spice").read_text())
+    lines = {line.split()[0]: line for line in text.splitlines()[1:-1]}
+    assert lines["xse"].split()[1:4] == ["dp", "dn", "ck90"]
+    assert lines["xdme"].split()[1:3] == ["ck0", "wck"] and lines["xdme"].split()[5] == "demux_clock"
+    assert "Cw_se" in lines and "Cw_seb" in lines
+    assert lines["xdma"].split()[-2] == "demux"
+    with pytest.raises(ValueError):
+        phase_step.clock_pin_line(lines["xse"])
+
+
+def test_start_guess_keeps_only_the_nodes_of_the_reduced_lane():
+    replica = {"xmain.qe2": 0.0, "xmain.xdme.sh0_a": 0.7, "xmain.xdme.ckn": 0.7, "xmain.xdme.WKN": 0.0,
+               "xmain.xse.outn": 0.7, "xmain.se": 0.0, "xmain.xdma.sh0_a": 0.7, "xmain.qa1": 0.7}
+    guess = phase_step.start_guess(replica, {})
+    assert guess == {"xlane.xdme.ckn": 0.7, "xlane.xdme.WKN": 0.0, "xlane.xse.outn": 0.7, "xlane.se": 0.0,
+                     "xlane.xdma.sh0_a": 0.7, "qa1": 0.7}
+
+
 def test_reduced_lane_fails_without_an_instance():
     text = (phase_step.ROOT / "cells" / "lane.spice").read_text()
     with pytest.raises(ValueError):

@@ -12,8 +12,10 @@ over a whole UI to find any step at which that happens.
 
 ## Testbench
 
-The testbench is a reduced lane: the lane top's cml2cmos, hpsg, mo, clkbuf, both samplers, both
-demuxes and the word div8, with their wire loads, taken from the lane top on every run. The bias
+The testbench is a reduced lane: the lane top's cml2cmos, hpsg, mo, clkbuf, samplers A, B and E,
+demuxes A and B and the word div8, with their wire loads, taken from the lane top on every run.
+Demux E is kept as its clock-pin load (`demux_clock`) on `ck0` and `wck`, so every clock line carries
+the lane's load although no edge bit is read. The bias
 block and the DAC are the lane's, at the corner's code, and the ring starts from reset as in the
 lane. The driver, channel, pads, termination, CTLE and replica are left out. In place of the CTLE,
 dp and dn are each driven through 300 ohm (the CTLE's load resistors, scaled with the
