@@ -403,4 +403,3 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 | `ck90` spacing | The mean of `ck90` after `ck0` in the edge bench is 0.017 UI short of half a UI at ss and 0.021 UI long at ff, against 0.01. The realignment stage's share of the ring's half period changes with the corner, and every edge that the ring cells make after it moves with it. The fix belongs in the ring |
 | Phase trim cell | Not built yet. There is no five-bit trim on the common path from the crossing to the ring's edges |
 | Doubled-wire lane bench | Not built yet. No bench runs the lane with doubled wire loads at ss with the trained trim |
-| Edge bits against their crossings | Sampler E decides about 3 to 7 ps after `ck90` crosses half the supply, so edge bits whose crossing lies in that window disagree with the plan's 2 ps rule at every corner. None disagrees with its crossing before `ck90` |

@@ -5,8 +5,9 @@ instance of `sampler`, fires on `ck90`, half a UI after `ck0`, so it samples dp 
 boundary between the bit of sampler A and the following bit of sampler B. Demux E, a third
 `demux`, retimes its decisions on `ck0` as demux B does, and the logic receives the eight edge
 bits `qe0` to `qe7` with every word. Where the two data bits differ, an edge bit equal to the later
-bit means that the crossing came before `ck90` (clocks late), and one equal to the earlier bit
-means that it came after (clocks early).
+bit means that the crossing came before sampler E's sampling instant (clocks late), and one equal to
+the earlier bit means that it came after (clocks early). The sampling instant lies a few picoseconds
+after `ck90` crosses half the supply (see Sampling instant).
 
 ## Clock buffer
 
@@ -38,7 +39,7 @@ transistors, and the lane 1758.
 ## Edge bench
 
 The `edge` bench (`benches/edge.py`) runs the edge path on transistors at each corner and compares
-every edge bit with the side of `ck90` on which its crossing fell.
+every edge bit with the side of sampler E's sampling instant on which its crossing fell.
 
 The testbench is a reduced lane built on every run from the lane top's own instance lines: the
 cml2cmos, `hpsg`, `mo`, `clkbuf`, samplers A, B and E, demux E, `div8` and their wire loads.
@@ -65,68 +66,160 @@ Each crossing is found at dp − dn = 0. Each edge bit is mapped to its `ck90` e
 demux B's bits to `ck180` (on the word after `ck0` edge n, demux E holds the decisions of the eight
 `ck90` edges before it), and the edge to the nearest bit boundary. A boundary is judged where its
 two bits differ, both lie after the fourth bit, and its crossing lies more than 2 ps from the
-`ck90` edge.
+sampling instant, that is from the `ck90` edge plus the aperture measured in the same run.
+
+## Sampling instant
+
+A StrongARM latch does not read its input at the mid-rail crossing of its clock. Its tail device
+turns on as the clock rises and the pair integrates the input for a short time after that, so the
+decision follows the input as it stood some picoseconds after the clock crossed half the supply.
+That delay is the sampler's aperture. Samplers A, B and E are one cell, and each clock line ends
+in the same clock pin, so the three samplers lag their clocks alike. The lag therefore cancels when
+the phase loop centres sampler E on the crossings, and the edge bench judges every edge bit
+against `ck90` plus sampler E's aperture.
+
+The bench measures the aperture after its transient, on a deck of the `sampler` cell alone at the
+same corner:
+
+- The clock pin is driven by the run's own `ck90` edge. Of the rising edges after the preamble, the
+  one with the median 20-80% time is replayed from 60 ps before its mid-rail crossing to 100 ps
+  after it, with only the PWL corners needed to stay within 2 mV of the waveform, because every
+  corner is a breakpoint that cuts the time step.
+- Each input is driven through 300 ohm (scaled with the corner) with 0.15 fF of wire, and each
+  output carries a 2-fin inverter for the demux input and 0.15 fF of wire.
+- dp − dn ramps from the earlier level to the later one at the mean slope of the run's crossings
+  in that direction, about their mean common mode. The level is the median of |dp − dn| half a UI
+  after the crossings. The SR latch starts holding the earlier level.
+- The ramp's zero crossing is placed a time after the clock's mid-rail crossing. The first run
+  checks that a crossing 24 ps before it reads as the later level and one 40 ps after it as the
+  earlier level, and 10 runs of bisection then halve that 64 ps bracket to 0.06 ps.
+- Each bracket end is the zero crossing of dp − dn at the sampler's own inputs, so the 300 ohm's
+  delay is included. The aperture is the middle of the last bracket.
+
+A rising and a falling ramp are bisected side by side in each run. An input offset would move
+their apertures apart by equal amounts in opposite directions, so their mean is the sampling
+instant. The drawn sampler is symmetric and the two agree to 0.001 ps. The 11 runs take about
+2 CPU seconds.
 
 | Figure | Definition | Row |
 |---|---|---|
 | `edge_compared` | edge bits judged | at least 24 |
-| `edge_disagreements` | judged edge bits that disagree with their crossing's side of `ck90` | 0 |
+| `edge_disagreements` | judged edge bits that disagree with their crossing's side of the sampling instant | 0 |
+| `edge_within_guard` | boundaries not judged because the crossing lies within 2 ps of the sampling instant | |
+| `edge_early_crossings`, `edge_late_crossings` | judged crossings before and after the sampling instant | |
+| `edge_latest_read_later_ps` | latest judged crossing after `ck90` whose edge bit read the later bit | |
+| `edge_earliest_read_earlier_ps` | earliest judged crossing after `ck90` whose edge bit read the earlier bit | |
+| `sampler_aperture_ps` | sampling instant after the mid-rail crossing of `ck90`, mean of the two ramps | |
+| `sampler_aperture_rising_ps`, `sampler_aperture_falling_ps` | the same for a rising and a falling dp − dn | |
+| `ck90_rise_ps` | 20-80% time of the replayed `ck90` edge | |
+| `input_slope_rising_mv_per_ps`, `input_slope_falling_mv_per_ps` | mean slope of dp − dn at the crossings after the preamble | |
 | `ck90_spacing_ui` | mean of each `ck90` rising edge after the `ck0` rising edge before it, over the pattern | |
 | `ck90_spacing_error_ui` | distance of that mean from half a UI (125 ps UI) | at most 0.01 UI |
 | `ck90_spacing_min_ui`, `ck90_spacing_max_ui` | least and greatest spacing over the pattern | |
-| `edge_latest_read_later_ps` | latest crossing after `ck90` whose edge bit still read the later bit | |
-| `edge_earliest_read_earlier_ps` | earliest crossing after `ck90` whose edge bit read the earlier bit | |
 | `code` | DAC code of the run | |
-| `cpu_minutes` | CPU of the bench and its ngspice runs | |
+| `aperture_cpu_seconds` | CPU of the aperture deck's runs | |
+| `transient_cpu_minutes`, `cpu_minutes` | CPU of the reduced lane's transient, and of the bench and its ngspice runs | |
 
 Run it at one corner with `signoff sim signoff/lane.toml edge --corner tt`, or directly with
 `python3 benches/edge.py --corner tt --folder build/edge/tt`. The bench prints every judged
-boundary with its crossing's distance from `ck90` as it goes.
+boundary with its crossing's distance from `ck90` and from the sampling instant as it goes.
 
 The planted fault `tests/faults/circuit_edge_sampler_inputs.patch` crosses sampler E's inputs in
-the lane top. It is caught by the `edge_disagreements` row.
+the lane top. It is caught by the `edge_disagreements` row. The aperture deck takes the `sampler`
+cell itself, so the fault does not move the sampling instant.
 
 ## Results
 
-The figures come from `signoff sim signoff/lane.toml edge --corner tt|ss|ff` on the cells and bench
-of a427cb3 (schematic, outside CI, three runs sharing the machine with other work).
+The figures come from `signoff sim signoff/lane.toml edge --corner tt|ss|ff` on the cells of
+bedf8df and the bench of 34b3a03 (schematic, outside CI, three runs side by side on a
+machine shared with other work).
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
 | Code | 460 | 418 | 562 | |
-| Edge bits judged | 31 | 30 | 28 | at least 24 |
-| Disagreements | 7 | 8 | 3 | 0 |
-| Within 2 ps of `ck90`, not judged | 5 | 4 | 5 | |
-| Crossings before and after `ck90` | 15, 16 | 6, 24 | 24, 4 | |
-| Decision instant after `ck90`, between | 4.8 and 5.0 ps | 6.6 and 6.8 ps | 3.1 and 5.4 ps | |
+| Sampling instant after `ck90`, rising and falling ramp | 5.404, 5.404 ps | 7.317, 7.317 ps | 3.804, 3.804 ps | |
+| Replayed `ck90` edge, 20-80% | 11.9 ps | 12.1 ps | 13.2 ps | |
+| Slope of dp − dn, rising and falling | 8.80, 8.84 mV/ps | 9.04, 9.17 mV/ps | 7.90, 7.95 mV/ps | |
+| Edge bits judged | 29 | 26 | 29 | at least 24 |
+| Disagreements | 0 | 0 | 0 | 0 |
+| Within 2 ps of the sampling instant, not judged | 7 | 8 | 4 | |
+| Crossings before and after the sampling instant | 24, 5 | 15, 11 | 29, 0 | |
 | `ck90` after `ck0`, mean | 0.4984 UI | 0.4834 UI | 0.5207 UI | |
 | Distance from half a UI | 0.0016 UI | 0.0166 UI | 0.0207 UI | at most 0.01 UI |
 | `ck90` after `ck0`, least and greatest | 0.489, 0.521 UI | 0.464, 0.504 UI | 0.496, 0.558 UI | |
-| CPU minutes, transient and whole bench | 2.23, 2.92 | 2.09, 2.76 | 2.23, 2.89 | |
+| CPU, aperture deck | 2.10 s | 1.96 s | 2.05 s | |
+| CPU minutes, transient and whole bench | 1.95, 2.62 | 1.89, 2.58 | 2.07, 2.75 | |
 
-Every disagreement has its crossing 2 to 7 ps after `ck90` with the edge bit reading the later bit,
-so sampler E decides some picoseconds after `ck90` crosses half the supply (failure note "Edge bits
-disagree within a few picoseconds of ck90"). The spacing is met at tt only. From ss to ff it spreads
-by 0.037 UI, because the realignment stage takes a different share of the ring's half period at
-each corner (failure note "ck90 spacing moves with the corner"). Both rows stand on the pending
-list.
+Every edge bit agrees with its crossing at every corner. The same runs judged against `ck90`
+itself, as before, gave 7, 8 and 3 disagreements of 31, 30 and 28, each with its crossing 2 to 7 ps
+after `ck90`, and the edge bit reading the later bit (failure note "Edge bits disagree within a few
+picoseconds of ck90"). The spacing row is met at tt only. From ss to ff it spreads by 0.037 UI,
+because the realignment stage takes a different share of the ring's half period at each corner
+(failure note "ck90 spacing moves with the corner"), and it stands on the pending list.
 
-With the planted fault applied to a copy of a427cb3, the same run at tt counted 24 disagreements
-of 31 judged edge bits. The seven that agreed are those whose crossing lay within the sampler's
-decision lag.
+The deck's instant lies 0.4 to 0.6 ps after the decision instant that the transient itself shows at
+tt and ss. Judged against `ck90` alone, the latest crossing that read as the later bit and the
+earliest that read as the earlier bit were 4.78 and 5.02 ps at tt, and 6.6 and 6.8 ps at ss. At ff
+they were 3.1 and 5.4 ps, around the deck's 3.80 ps. The difference is well inside the 2 ps guard.
+It comes from what the deck leaves out, such as the kickback of samplers A and B onto dp and dn and
+the curvature of the stand-in's edges.
+
+Note that at ff every judged crossing lies before the sampling instant, because `ck90` follows
+`ck0` by 0.521 UI there, so the ff run judges only edge bits that should read the later bit.
+
+With the planted fault applied to a scratch copy of 34b3a03, the same bench counted 29
+disagreements of 29 judged edge bits at tt and at ff (`python3 benches/edge.py --corner tt|ff` on
+the copy, schematic), with the same sampling instants and spacings as the runs without the fault.
 
 In the lane bench at tt on the cells of 1e575a2 (the same edge path with a 46-fin last stage on
 `ck90`, schematic), `ck90` followed `ck0` by 0.5048 UI on average (0.498 to 0.515 UI), and 4 of 21
-judged edge bits disagreed, each with its crossing 2.1 to 4.6 ps after `ck90` (the run's waveforms
-measured again after its edge bits were judged only within half a UI of their boundary; the run
-itself printed 8 of 25, four of them from `ck90` edges in the gap between the bursts). The model bench's
-clock-path run printed 0.4902 UI at code 462 on the cells of a427cb3.
+judged edge bits disagreed with `ck90` itself as the reference, each with its crossing 2.1 to 4.6 ps
+after `ck90` (the run's waveforms measured again after its edge bits were judged only within half a
+UI of their boundary). Every one of them lies within the tt aperture of 5.4 ps. The lane has not
+been run since its edge bits were judged against the sampling instant. The model bench's clock-path
+run printed 0.4902 UI at code 462 on the cells of a427cb3.
+
+## Bench CPU
+
+The bench's CPU splits as follows at tt (`python3 benches/edge.py --corner tt` on bedf8df, alone
+on one core, before the aperture deck was added).
+
+| Part | CPU |
+|---|---|
+| Reset state: the replica under reset at tt from scratch as Newton's start, then at the corner | 11.4 s |
+| Code search, three replica runs of 2.2 ns | 24.1 s |
+| Front-end levels and the idle point | 1.4 s |
+| Transient of the reduced lane, 13.5 ns, 7251 time points | 135.1 s |
+| Whole bench | 2.96 minutes |
+
+The aperture deck adds about 2 CPU seconds. With the deck, the three corners took 2.62, 2.58 and
+2.75 CPU minutes (Results), and the same tt transient took 117.0 s against 135.1 s on the same 7251
+time points and 28334 iterations, so the machine's load moves the figure by more than the deck adds.
+
+No part was cut, because each cut that was examined changes a figure or the state that the run
+starts from:
+
+- The transient must run to the word that holds the last judged edge bit, which can be read up to
+  2.45 ns after the last bit, depending on the word clock's phase against the pattern. That phase
+  is not known before the run, and a run stopped on the word clock's own rise saves nothing in the
+  worst phase. A run split at the end of the pattern and restarted from its node voltages, as the
+  phase-step sweep does, also moves clock edges by up to 0.1 ps, which can change a spacing figure
+  in its last digit.
+- The lead-in sets the ring's phase when the preamble arrives, so a shorter one changes every
+  crossing's distance from `ck90`.
+- Shorter or fewer replica runs change the frequencies that the code is read from, and so can
+  change the code.
+- The reset state's start at tt decides which state the unreset latches of the clock path settle
+  to, and the run starts from that state.
 
 ## Lane and mismatch figures
 
 The lane prints `ck90_spacing_ui` with its least and greatest values over the judged bits of
 both bursts (`ck90_spacing_min_ui`, `ck90_spacing_max_ui`), and `edge_bit_errors` out of
-`edge_bits_compared` with the same judgement as the edge bench. The block measurements print the
+`edge_bits_compared` with the same judgement as the edge bench. It measures the sampling instant
+on the same aperture deck after its transient, with its own `ck90` edge and the slopes of dp − dn
+over its bursts after the fourth bit, and prints the same aperture figures. If that deck fails, the
+lane prints no edge-bit figures and exits with an error. The block measurements print the
 spacing of their clock-path run as `ck90_spacing_ui` in the model bench. That run carries the
 `ck90` line with sampler E and demux E as their clock-pin loads, and at tt it took 71.4 CPU s
 against 70.3 s before the edge path, over the same 4806 time points (the deck of the run at code
