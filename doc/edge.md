@@ -101,6 +101,21 @@ their apertures apart by equal amounts in opposite directions, so their mean is 
 instant. The drawn sampler is symmetric and the two agree to 0.001 ps. The 11 runs take about
 2 CPU seconds.
 
+The clock edges are not quite alike, because `ck0` also drives three demuxes and the divider. The
+same deck, driven by the `ck0` and `ck180` edges of the same runs, puts the data samplers' instants
+0.25 to 0.69 ps after sampler E's. Their mean lies 0.40 to 0.55 ps (at most 0.0044 UI) later than
+sampler E's, less than half of a 0.01 UI trim step, so a phase loop that centres sampler E on the
+crossings leaves samplers A and B that far past the centre.
+
+| Clock | 20-80% edge, tt, ss, ff | Aperture, tt | ss | ff |
+|---|---|---|---|---|
+| `ck0` (sampler A) | 16.6, 16.6, 18.0 ps | 6.04 ps | 8.01 ps | 4.36 ps |
+| `ck180` (sampler B) | 14.6, 15.0, 15.7 ps | 5.79 ps | 7.74 ps | 4.05 ps |
+| `ck90` (sampler E) | 11.9, 12.1, 13.2 ps | 5.40 ps | 7.32 ps | 3.80 ps |
+
+These come from the aperture deck on the waveforms of the runs under Results (schematic), with
+each corner's input slopes.
+
 | Figure | Definition | Row |
 |---|---|---|
 | `edge_compared` | edge bits judged | at least 24 |
@@ -150,19 +165,21 @@ machine shared with other work).
 | CPU, aperture deck | 2.10 s | 1.96 s | 2.05 s | |
 | CPU minutes, transient and whole bench | 1.95, 2.62 | 1.89, 2.58 | 2.07, 2.75 | |
 
-Every edge bit agrees with its crossing at every corner. The same runs judged against `ck90`
-itself, as before, gave 7, 8 and 3 disagreements of 31, 30 and 28, each with its crossing 2 to 7 ps
-after `ck90`, and the edge bit reading the later bit (failure note "Edge bits disagree within a few
-picoseconds of ck90"). The spacing row is met at tt only. From ss to ff it spreads by 0.037 UI,
+Every edge bit agrees with its crossing at every corner. Judged against `ck90` itself, as the bench
+did before, the same waveforms give 7, 8 and 3 disagreements of 31, 30 and 28, each with its
+crossing 2.1 to 6.6 ps after `ck90` and the edge bit reading the later bit (failure note "Edge bits
+disagree within a few picoseconds of ck90"). The transients are those of the earlier runs, with the
+same 7251 time points. The spacing row is met at tt only. From ss to ff it spreads by 0.037 UI,
 because the realignment stage takes a different share of the ring's half period at each corner
 (failure note "ck90 spacing moves with the corner"), and it stands on the pending list.
 
-The deck's instant lies 0.4 to 0.6 ps after the decision instant that the transient itself shows at
+The deck's instant lies 0.4 to 0.7 ps after the decision instant that the transient itself shows at
 tt and ss. Judged against `ck90` alone, the latest crossing that read as the later bit and the
-earliest that read as the earlier bit were 4.78 and 5.02 ps at tt, and 6.6 and 6.8 ps at ss. At ff
-they were 3.1 and 5.4 ps, around the deck's 3.80 ps. The difference is well inside the 2 ps guard.
-It comes from what the deck leaves out, such as the kickback of samplers A and B onto dp and dn and
-the curvature of the stand-in's edges.
+earliest that read as the earlier bit lie 4.78 and 5.02 ps after `ck90` at tt, and 6.61 and 6.80 ps
+at ss. At ff they lie 3.07 and 5.40 ps after it, around the deck's 3.80 ps. The difference is well
+inside the 2 ps guard. The deck differs from the reduced lane in the other loads on dp and dn and in
+the shape of the input edge (a straight ramp at the mean slope), and the difference has not been
+traced further.
 
 Note that at ff every judged crossing lies before the sampling instant, because `ck90` follows
 `ck0` by 0.521 UI there, so the ff run judges only edge bits that should read the later bit.
@@ -181,8 +198,8 @@ run printed 0.4902 UI at code 462 on the cells of a427cb3.
 
 ## Bench CPU
 
-The bench's CPU splits as follows at tt (`python3 benches/edge.py --corner tt` on bedf8df, alone
-on one core, before the aperture deck was added).
+The bench's CPU splits as follows at tt (`python3 benches/edge.py --corner tt` on bedf8df before
+the aperture deck was added, one core busy throughout, each part from the times of its logs).
 
 | Part | CPU |
 |---|---|

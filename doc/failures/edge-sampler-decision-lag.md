@@ -16,12 +16,7 @@ So the sampler's decision lags the mid-supply crossing of its clock by about 3 t
 
 ## Fix
 
-The lag is the sampler's aperture. Samplers A, B and E are the same cell behind the same clock
-pin, so the three lag their clocks alike, and the lag cancels in the centring. The edge bench
-therefore measures sampler E's aperture on each run, on a deck of the `sampler` cell alone with the
-run's own `ck90` edge and the slope of its dp − dn crossings, and judges each edge bit against
-`ck90` plus that aperture, with the 2 ps guard about that instant (user guide "Edge path", Sampling
-instant). The lane judges its edge bits in the same way.
+The lag is the sampler's aperture. Samplers A, B and E are the same cell behind the same clock pin, so the three lag their clocks nearly alike, and the lag cancels in the centring. The edge bench therefore measures sampler E's aperture on each run, on a deck of the `sampler` cell alone with the run's own `ck90` edge and the slope of its dp − dn crossings, and judges each edge bit against `ck90` plus that aperture, with the 2 ps guard about that instant (user guide "Edge path", Sampling instant). The lane judges its edge bits in the same way.
 
 | Corner | Aperture, mean of rising and falling input | Edge bits judged | Disagreements |
 |---|---|---|---|
@@ -29,6 +24,4 @@ instant). The lane judges its edge bits in the same way.
 | ss, code 418 | 7.32 ps | 26 | 0 |
 | ff, code 562 | 3.80 ps | 29 | 0 |
 
-The runs are `signoff sim signoff/lane.toml edge` on the cells of bedf8df (schematic). The aperture
-lies 0.4 to 0.6 ps after the decision instant that the transient shows at tt and ss, well inside
-the guard.
+The runs are `signoff sim signoff/lane.toml edge` on the cells of bedf8df (schematic). The aperture lies 0.4 to 0.7 ps after the decision instant that the transient shows at tt and ss, well inside the guard. The slower edges of `ck0` and `ck180` put the data samplers' mean instant 0.40 to 0.55 ps after sampler E's on the same deck, less than half a trim step.
