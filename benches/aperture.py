@@ -96,6 +96,10 @@ def probe_lines(name, direction, offset, shape, edge):
     middle = edge + offset
     half = level / slope
     points = [(0.0, -direction * level), (middle - half, -direction * level), (middle + half, direction * level)]
+
+    # Start a slow ramp partway along it, since the deck begins only BEFORE ahead of the clock edge
+    if middle - half <= 0:
+        points = [(0.0, -direction * slope * middle), points[2]]
     lines = [f"* probe {name}"]
     for side, sign in (("p", 1), ("n", -1)):
         pairs = " ".join(f"{moment / PS:.4f}p {shape['common_mode'] + sign * value / 2:.6f}" for moment, value in points)

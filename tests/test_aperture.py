@@ -57,6 +57,21 @@ def test_input_shape_by_direction():
         aperture.input_shape(t, 0.45 + diff / 2, 0.45 - diff / 2, crossings[:1], UI)
 
 
+def test_slow_ramp_starts_partway():
+    shape = {"common_mode": 0.5, "level": 0.3, 1: 4e9, -1: 4e9}
+    print("probe_lines: a 300 mV level at 4 mV/ps would start 75 ps ahead, before the deck begins")
+    for offset in (aperture.BRACKET[0], 0.0):
+        line = aperture.probe_lines("p0", 1, offset, shape, aperture.BEFORE)[1]
+        pairs = line.split("pwl(")[1].rstrip(")").split()
+        times = [float(value.rstrip("p")) for value in pairs[0::2]]
+        levels = [float(value) for value in pairs[1::2]]
+        assert times[0] == 0 and all(later > earlier for earlier, later in zip(times, times[1:]))
+        # dp alone carries half of dp - dn, so it crosses the common mode at the probe's crossing
+        middle = (aperture.BEFORE + offset) / PS
+        assert np.interp(middle, times, levels) == pytest.approx(0.5, abs=1e-6)
+        assert levels[-1] == pytest.approx(0.65)
+
+
 def fake_sampler(instants, lag=1.5e-12):
     """A sampler that reads the later level where its input crosses before instants[direction]."""
     calls = []
