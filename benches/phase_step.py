@@ -472,7 +472,9 @@ def failed(figures):
 # Results page
 
 def netlist_digest(cells):
-    text = cells + lane.lane_top(supplies=False)
+    """Digest of the cells and the reduced lane, so that a run on other loads is marked as such."""
+    top = lane.lane_top(supplies=False)
+    text = cells + top + reduced_lane(top)
     return hashlib.sha256(text.encode()).hexdigest()[:12]
 
 
