@@ -15,7 +15,10 @@ over a whole UI to find any step at which that happens.
 The testbench is a reduced lane: the lane top's cml2cmos, hpsg, mo, clkbuf, samplers A, B and E,
 demuxes A and B and the word div8, with their wire loads, taken from the lane top on every run.
 Demux E is kept as its clock-pin load (`demux_clock`) on `ck0` and `wck`, so every clock line carries
-the lane's load although no edge bit is read. The bias
+the lane's load although no edge bit is read. In a trial at tt with code 460 and a step of 0.5 UI,
+these loads moved the narrowest clock pulses by 0.2 to 0.6 ps and the worst edge from 0.0248 to
+0.0257 UI from the eye centre, on the same time points, and the run took 1.39 CPU minutes against
+1.41 without them (schematic). The bias
 block and the DAC are the lane's, at the corner's code, and the ring starts from reset as in the
 lane. The driver, channel, pads, termination, CTLE and replica are left out. In place of the CTLE,
 dp and dn are each driven through 300 ohm (the CTLE's load resistors, scaled with the
