@@ -199,8 +199,8 @@ Complete design, long host channel and trained phase
    * - P2
      - Nothing on transistors reads the edge path, so swapped inputs on sampler E or a wrong ``ck90`` pass every row.
      - Costs centring on the part
-     - An ``edge`` bench on transistors that compares every edge bit with its crossing against ``ck90`` and prints the spacing of ``ck90`` after ``ck0``, and a planted fault that crosses sampler E's inputs.
-     - Rows ``edge_disagreements``, ``edge_compared`` and ``ck90_spacing`` of the ``edge`` bench at every corner, and the fault ``circuit_edge_sampler_inputs``. The spacing and disagreement rows stand on the pending list.
+     - An ``edge`` bench on transistors that compares every edge bit with its crossing against ``ck90`` plus sampler E's aperture, measured on the sampler alone in each run, and prints the spacing of ``ck90`` after ``ck0``, and a planted fault that crosses sampler E's inputs.
+     - Rows ``edge_disagreements``, ``edge_compared`` and ``ck90_spacing`` of the ``edge`` bench at every corner, and the fault ``circuit_edge_sampler_inputs``. No edge bit disagrees at tt, ss or ff, and the fault gives 29 disagreements of 29 at tt and ff. The spacing row stands on the pending list.
    * - P3
      - The timing budget of the long host channel did not add up.
      - Leaves the long-channel centring row without a budget
