@@ -99,7 +99,9 @@ same corner:
 A rising and a falling ramp are bisected side by side in each run. An input offset would move
 their apertures apart by equal amounts in opposite directions, so their mean is the sampling
 instant. The drawn sampler is symmetric and the two agree to 0.001 ps. The 11 runs take about
-2 CPU seconds.
+2 CPU seconds. On the waveforms of the runs under Results, an SR latch that starts holding the later
+level, or half the input slope, moved the instant by at most 0.07 ps at any corner, about one
+bisection step.
 
 The clock edges are not quite alike, because `ck0` also drives three demuxes and the divider. The
 same deck, driven by the `ck0` and `ck180` edges of the same runs, puts the data samplers' instants
