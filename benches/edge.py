@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import aperture, blocks, lane, phase_step  # noqa: E402
-from benches.blocks import BIAS_INSTANCES, Runner, bias_lines, initial_lines, reset_state  # noqa: E402
+from benches.blocks import BIAS_INSTANCES, Runner, bias_lines, initial_lines, reset_state, trim_lines  # noqa: E402
 from sim import measure, spice, stimulus  # noqa: E402
 from sim.cpu_time import process_minutes as cpu_minutes  # noqa: E402
 
@@ -29,7 +29,9 @@ RUNS = (1,) * 12 + (2,) + (1,) * 14 + (3,) + (1,) * 14 + (2,) + (1,) * 16 + (2,)
 CODES = (384, 768)
 KEEP = ("xc2c", "xgen", "xmo", "xck", "xsa", "xsb", "xse", "xdma", "xdmb", "xdme", "xdiv")
 CLOCK_PIN_DEMUXES = ("xdma", "xdmb")
-PORTS = ["dp", "dn", "vbn", "vbp", "rst", "rstb", "wck"] + [f"qe{bit}" for bit in range(8)]
+LOGIC_PORTS = ["wck"] + [f"qe{bit}" for bit in range(8)]
+PORTS = (["dp", "dn", "vbn", "vbp", "rst", "rstb"] + [f"trim{bit}" for bit in range(blocks.TRIM_BITS)]
+         + LOGIC_PORTS)
 VECTORS = {"dp": "v(dp)", "dn": "v(dn)", "ck0": "v(xlane.ck0)", "ck90": "v(xlane.ck90)",
            "ck180": "v(xlane.ck180)", "se": "v(xlane.se)", "wck": "v(wck)"}
 VECTORS.update({f"qe{bit}": f"v(qe{bit})" for bit in range(8)})
@@ -112,9 +114,9 @@ def source_points(times, levels):
 
 def deck(header, cells, code, sources, stop):
     lines = [f"Edge path at code {code}", header, cells, edge_lane(lane.lane_top(supplies=False))]
-    lines += bias_lines(code) + BIAS_INSTANCES + sources
+    lines += bias_lines(code) + BIAS_INSTANCES + trim_lines() + sources
     lines += [instance_line(), "* logic inputs"]
-    lines += [f"Cload_{name} {name} 0 1f" for name in PORTS[6:]]
+    lines += [f"Cload_{name} {name} 0 1f" for name in LOGIC_PORTS]
     analysis = [
         ".options klu",
         f".tran 1p {stop:.12g} 0 {lane.MAX_STEP}",

@@ -132,12 +132,14 @@ def deck(header, cells, bias, codes, vdd, clock_wire_cap, pairs=PAIRS, run=SWEEP
              "xc2c dp dn d db vbn vdd 0 cml2cmos",
              f"xgen d db vbn vbp trim0 trim1 trim2 trim3 trim4 hps hpsb hpl hplb vdd 0 hpsg wire_cap={wire}",
              f"xmo hps hpsb hpl hplb vbn vbp rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 mo wire_cap={wire}",
-             "xck ph0 ph4 ck0 ck180 vbn vbp vdd 0 clkbuf",
+             "xck ph0 ph4 ph2 ph6 ck0 ck180 ck90 vbn vbp vdd 0 clkbuf",
              f"xsa ck0 vdd 0 sampler_clock wire_cap={wire}",
              f"xsb ck180 vdd 0 sampler_clock wire_cap={wire}",
+             f"xse ck90 vdd 0 sampler_clock wire_cap={wire}",
              "xdma ck0 0 vdd 0 demux_clock",
-             "xdmb ck0 0 vdd 0 demux_clock"]
-    lines += blocks.wire_lines(["d", "db", "ck0", "ck180"])
+             "xdmb ck0 0 vdd 0 demux_clock",
+             "xdme ck0 0 vdd 0 demux_clock"]
+    lines += blocks.wire_lines(["d", "db", "ck0", "ck180", "ck90"])
     lines += [f"Cw_{net} {net} 0 {{{wire}*cap_scale}}" for net in ("hps", "hpsb", "hpl", "hplb")]
     stop = times[-1] + UI
     vectors = "v(dp) v(dn) v(ph0) v(ph4) v(xgen.d1) v(xgen.b1)"
