@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all setup build ami ami-views test lane long-lane lane-losses ctle-codes lane-doubled-wires wire-table lane-behavioural model logic reset bringup ring-curve signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep trim-sweep ring-mismatch crossed-corners block-diagram bathtub ibis flow clean
+.PHONY: all setup build ami ami-views test lane long-lane lane-losses ctle-codes lane-doubled-wires lane-doubled-untrained wire-table lane-behavioural model logic reset bringup ring-curve signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep trim-sweep ring-mismatch crossed-corners block-diagram bathtub ibis flow clean
 
 all: build
 
@@ -91,9 +91,16 @@ lane-doubled-wires: setup ami
 	$(PYTHON) benches/lane.py --corner $(CORNER) --clock-wire-cap 0.3 --folder build/lane_doubled/$(CORNER) \
 		| tee build/lane_doubled/$(CORNER)/lane.out
 
+lane-doubled-untrained: setup ami
+	mkdir -p build/lane_doubled_untrained/$(CORNER)
+	$(PYTHON) benches/lane.py --corner $(CORNER) --clock-wire-cap 0.3 --trim 16 \
+		--folder build/lane_doubled_untrained/$(CORNER) | tee build/lane_doubled_untrained/$(CORNER)/lane.out
+
 wire-table:
-	$(PYTHON) benches/wire_loads.py --standard "$(STANDARD)" --doubled build/lane_doubled/{corner}/lane.out \
-		--standard-run "$(STANDARD_RUN)" --doubled-run "make lane-doubled-wires at tt, ss and ff"
+	$(PYTHON) benches/wire_loads.py --standard "$(STANDARD)" \
+		--untrained build/lane_doubled_untrained/{corner}/lane.out --doubled build/lane_doubled/{corner}/lane.out \
+		--standard-run "$(STANDARD_RUN)" --untrained-run "make lane-doubled-untrained at tt, ss and ff" \
+		--doubled-run "make lane-doubled-wires at tt, ss and ff"
 
 model: setup
 	$(PYTHON) benches/model.py --corner $(CORNER) --folder build/model_bench/$(CORNER)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lane with doubled wire loads against the 0.15 fF lane"""
+"""Lane with doubled wire loads, untrained and trained, against the 0.15 fF lane"""
 
 import argparse
 import pathlib
@@ -9,8 +9,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
-REQUIRED = ("code", "main_ring_gap_ghz", "centring_ui", "errors_after_fourth", "bits_compared",
-            "eye_height_mv", "clock_path_delay_ui", "clock_path_spread_ui")
+REQUIRED = ("code", "trim", "main_ring_gap_ghz", "centring_ui", "errors_after_fourth", "bits_compared",
+            "eye_height_mv", "clock_path_delay_ui", "clock_path_spread_ui", "sampling_edge_mean_ui",
+            "sampling_edge_spread_ui")
 
 
 def read_figures(path):
@@ -44,8 +45,9 @@ def moves(standard, doubled):
     }
 
 
-def table(results, standard_run, doubled_run):
-    """The comparison as a Markdown table, one column pair per corner."""
+def table(results, standard_run, untrained_run, trained_run):
+    """The comparison as a Markdown table, three columns a corner."""
+    lanes = ("0.15 fF", "0.30 fF at trim 16", "0.30 fF trained")
     lines = [
         "# Doubled wire loads",
         "",
@@ -53,34 +55,41 @@ def table(results, standard_run, doubled_run):
         "",
         "Every local net of the ring, the half-period generator and the samplers carries 0.30 fF "
         "in place of 0.15 fF, the stand-in for layout on this kit. Each lane finds its own code by "
-        "the logic's bring-up on the replica's measured curve with the same loads. Figures are "
-        "schematic (ngspice). A lane run compares about 128 bits, which proves no error rate.",
+        "the logic's bring-up on the replica's measured curve with the same loads. The untrained lane "
+        "holds the phase trim at its mid code, and the trained lanes take the trim that the logic's "
+        "phase loop finds on the model's votes. Figures are schematic (ngspice). A lane run compares "
+        "about 128 bits, which proves no error rate.",
         "",
         f"- 0.15 fF: {standard_run}",
-        f"- 0.30 fF: {doubled_run}",
+        f"- 0.30 fF at trim 16: {untrained_run}",
+        f"- 0.30 fF trained: {trained_run}",
         "",
-        "| Figure | " + " | ".join(f"{corner} 0.15 fF | {corner} 0.30 fF" for corner in results) + " |",
-        "|---|" + "---|---|" * len(results),
+        "| Figure | " + " | ".join(f"{corner} {lane}" for corner in results for lane in lanes) + " |",
+        "|---|" + "---|" * (len(lanes) * len(results)),
     ]
     rows = [("Code found", "code", "{:.0f}"),
+            ("Phase trim", "trim", "{:.0f}"),
             ("Main ring in the gap (GHz)", "main_ring_gap_ghz", "{:.4f}"),
             ("Centring (UI)", "centring_ui", "{:.3f}"),
+            ("Mean sampling edge from the eye centre (UI)", "sampling_edge_mean_ui", "{:+.3f}"),
+            ("Half spread of the sampling edges (UI)", "sampling_edge_spread_ui", "{:.3f}"),
             ("Errors after the fourth bit", "errors_after_fourth", "{:.0f}"),
             ("Bits compared", "bits_compared", "{:.0f}"),
             ("Eye height (mV)", "eye_height_mv", "{:.0f}"),
             ("Clock-path delay (UI)", "clock_path_delay_ui", "{:.3f}"),
             ("Clock-path spread (UI)", "clock_path_spread_ui", "{:.3f}")]
     for label, name, form in rows:
-        cells = []
-        for standard, doubled in results.values():
-            cells += [form.format(standard[name]), form.format(doubled[name])]
+        cells = [form.format(figures[name]) for lanes_of_corner in results.values() for figures in lanes_of_corner]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     lines += ["", "| Move with the doubled loads | " + " | ".join(results) + " |",
               "|---|" + "---|" * len(results)]
-    changes = {corner: moves(*pair) for corner, pair in results.items()}
-    for label, name, form in [("Code", "code_move", "{:+.0f}"),
-                              ("Main ring frequency at the code found (%)", "frequency_move_pct", "{:+.3f}"),
-                              ("Centring (UI)", "centring_move_ui", "{:+.3f}")]:
+    untrained = {corner: moves(standard, doubled) for corner, (standard, doubled, _) in results.items()}
+    trained = {corner: moves(standard, doubled) for corner, (standard, _, doubled) in results.items()}
+    for label, name, form, changes in [
+            ("Code", "code_move", "{:+.0f}", trained),
+            ("Main ring frequency at the code found (%)", "frequency_move_pct", "{:+.3f}", trained),
+            ("Centring at trim 16 (UI)", "centring_move_ui", "{:+.3f}", untrained),
+            ("Centring trained (UI)", "centring_move_ui", "{:+.3f}", trained)]:
         lines.append(f"| {label} | " + " | ".join(form.format(changes[corner][name])
                                                    for corner in results) + " |")
     return "\n".join(lines) + "\n"
@@ -90,10 +99,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--standard", required=True,
                         help="lane output at 0.15 fF, with {corner} in the path")
+    parser.add_argument("--untrained", required=True,
+                        help="lane output at 0.30 fF with the trim at 16, with {corner} in the path")
     parser.add_argument("--doubled", required=True,
-                        help="lane output at 0.30 fF, with {corner} in the path")
+                        help="lane output at 0.30 fF at the trained trim, with {corner} in the path")
     parser.add_argument("--standard-run", required=True, help="what made the 0.15 fF outputs")
-    parser.add_argument("--doubled-run", required=True, help="what made the 0.30 fF outputs")
+    parser.add_argument("--untrained-run", required=True, help="what made the untrained 0.30 fF outputs")
+    parser.add_argument("--doubled-run", required=True, help="what made the trained 0.30 fF outputs")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--out", default=str(ROOT / "doc" / "wire_loads.md"))
     args = parser.parse_args()
@@ -101,13 +113,14 @@ def main():
     results = {}
     for corner in args.corners.split(","):
         print(f"wire loads: reading the {corner} lanes", flush=True)
-        results[corner] = (read_figures(args.standard.format(corner=corner)),
-                           read_figures(args.doubled.format(corner=corner)))
-        change = moves(*results[corner])
-        print(f"wire loads: {corner} code {change['code_move']:+.0f}, "
-              f"frequency {change['frequency_move_pct']:+.3f} %, "
-              f"centring {change['centring_move_ui']:+.3f} UI", flush=True)
-    pathlib.Path(args.out).write_text(table(results, args.standard_run, args.doubled_run))
+        results[corner] = tuple(read_figures(path.format(corner=corner))
+                                for path in (args.standard, args.untrained, args.doubled))
+        for label, doubled in (("trim 16", results[corner][1]), ("trained", results[corner][2])):
+            change = moves(results[corner][0], doubled)
+            print(f"wire loads: {corner} {label}: code {change['code_move']:+.0f}, "
+                  f"frequency {change['frequency_move_pct']:+.3f} %, "
+                  f"centring {change['centring_move_ui']:+.3f} UI", flush=True)
+    pathlib.Path(args.out).write_text(table(results, args.standard_run, args.untrained_run, args.doubled_run))
     print(f"wire loads: wrote {args.out}")
 
 

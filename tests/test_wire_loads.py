@@ -6,6 +6,9 @@ from benches import wire_loads
 
 LANE = """lane: corner tt
 code = {code}
+trim = 16
+sampling_edge_mean_ui = 0.01
+sampling_edge_spread_ui = 0.04
 centring_ui = {centring}
 errors_after_fourth = 0
 bits_compared = 127
@@ -37,9 +40,10 @@ def test_moves_are_doubled_minus_standard(tmp_path):
 
 def test_table_names_both_runs(tmp_path):
     figures = wire_loads.read_figures(write(tmp_path, "a", code=669, centring=0.07, frequency=4.0))
-    text = wire_loads.table({"tt": (figures, figures)}, "run one", "run two")
-    assert "run one" in text and "run two" in text
-    assert "| Code found | 669 | 669 |" in text
+    text = wire_loads.table({"tt": (figures, figures, figures)}, "run one", "run two", "run three")
+    assert "run one" in text and "run two" in text and "run three" in text
+    assert "| Code found | 669 | 669 | 669 |" in text
+    assert "| Phase trim | 16 | 16 | 16 |" in text
 
 
 def test_missing_figure_fails(tmp_path):
