@@ -140,7 +140,10 @@ def typical_reset_guess(cells, folder, clock_wire_cap=CLOCK_WIRE_CAP):
     """
     header = spice.header("tt")
     top = (1 << CODE_BITS) - 1
-    for code in (top, 2 * top // 3, top // 2):
+
+    # Try two thirds of full scale first. With the trim cells and the ck90 line, Newton at code 1023
+    # spent about 6.8 CPU minutes in gmin and source stepping before it failed, and 682 converged in 8 s.
+    for code in (2 * top // 3, top, top // 2):
         bias = bias_point(header, cells, code, pathlib.Path(folder) / f"typical_bias_{code}")
         body, _ = replica_deck(header, cells, code, clock_wire_cap=clock_wire_cap,
                                held_bias={net: bias[net] for net in ("vbn", "vbp")})
