@@ -8,4 +8,4 @@ The typical guess is only a starting point for Newton at the corner's own codes,
 
 ## Fix
 
-The typical guess now tries code 682 first, then 1023 and 511. The model bench at tt on the same cells then spent its ring part in the time that it took before the edge path.
+The typical guess now tries code 682 first, then 1023 and 511. On the same cells the model bench at tt (`signoff sim`, schematic) then cost 5.1 CPU minutes in place of 11.1, its ring part 72 CPU s in place of 461, and it printed every figure as before to the digits given.
