@@ -7,16 +7,17 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
 ## Block diagram
 
 ```
-            bench                 |  receiver
-                                  |
- limiting amp ── connector ── trace ──┼─ rx_pad/term ─ ctle ── ctle2 ─┬─────────────── sampler A (ck0) ── demux A ──┐
- 50 ohm/side     (C step)    RLGC     |                ▲ boost[1:0] ▲ │                sampler B (ck180) ─ demux B ─┼── qa, qb ──┐
-                                      |                               └─ cml2cmos ── hpsg ── mo ── clkbuf ── ck0/ck180 │            │
- iref 320 uA ─────────────────────────┼── ibias ── ctle tails               ▲ hps, hps_late      └── div8 ── wck ───┴────────────┤
-                                      |      └── idac ── vbn, vbp ── every starved cell, cml2cmos tail                          │
-                                      |             ▲ code[9:0]                                                                 ▼
-                                      |             └──────────────────────────────────────────── rx_logic (rtl/, 500 MHz) ── rx_word, burst_valid
- refclk 500 MHz ──────────────────────┼─────────────────────────────────────────────────────────────────────▲       ▲
+            bench                     |  receiver
+                                      |
+ limiting amp ── connector ── trace ──┼─ rx_pad/term ─ ctle ── ctle2 ─┬─────────────── sampler A (ck0) ──── demux A ──┐
+ 50 ohm/side     (C step)    RLGC     |                ▲ boost[1:0] ▲ │                sampler B (ck180) ── demux B ──┼── qa, qb, qe ──┐
+                                      |                               │                sampler E (ck90) ─── demux E ──┤                │
+                                      |                               └─ cml2cmos ── hpsg ── mo ── clkbuf ── ck0, ck180, ck90 │        │
+ iref 320 uA ─────────────────────────┼── ibias ── ctle tails                ▲ trim[4:0]        └── div8 ── wck ──────┴────────────────┤
+                                      |      └── idac ── vbn, vbp ── every starved cell, cml2cmos tail                                   │
+                                      |             ▲ code[9:0]                                                                          ▼
+                                      |             └───────────────────────────────────────────── rx_logic (rtl/, 500 MHz) ── rx_word, burst_valid
+ refclk 500 MHz ──────────────────────┼──────────────────────────────────────────────────────────────────────────▲      ▲ trim[4:0] to hpsg
                                       |   replica: hpsg_drivers (idle) ── mo ── clkbuf ── sampler_clock, demux_clock ── div8 ── rep_div
 ```
 
