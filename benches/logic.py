@@ -444,7 +444,7 @@ def case_registers(vvp, folder):
 
 def phase_case():
     found = phase_loop.load_case()
-    delays = votes.linear_trim(phase_loop.LINEAR_STEP)
+    delays = phase_loop.load_trim()
     return found, delays, votes.balance_point(found.counted(), delays)
 
 
@@ -508,7 +508,7 @@ def long_runs_pattern(bursts=2, bits=64, offset=-20e-12, single=4e-12):
 
 def case_trim_long_runs(vvp, folder):
     found = long_runs_pattern()
-    delays = votes.linear_trim(phase_loop.LINEAR_STEP)
+    delays = phase_loop.load_trim()
     windows = 3
     events, stop_ns = phase_loop.training_events(found, 16, windows)
     run = phase_loop.simulate(vvp, folder, "trim_long_runs", found, delays, events, stop_ns, windows=windows)

@@ -48,6 +48,18 @@ def load_case(path=CASE):
         raise ValueError(f"{path}: no {missing}") from None
 
 
+def load_trim(path=CASE):
+    """Trim table of a case file, the delay of each code in seconds against code 16."""
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    if "trim_delays_ps" not in data:
+        raise ValueError(f"{path}: no trim_delays_ps")
+    delays = 1e-12 * np.asarray(data["trim_delays_ps"], dtype=float)
+    if delays.shape != (votes.TRIM_CODES,) or not np.all(np.isfinite(delays)) or np.any(np.diff(delays) <= 0):
+        raise ValueError(f"{path}: trim_delays_ps needs {votes.TRIM_CODES} finite delays rising with code")
+    return delays
+
+
 def write_pattern(path, found):
     """Pattern file of the testbench: bursts, bits and each bit's boundary offset in fs."""
     lines = [str(len(found.bits))]
@@ -155,10 +167,10 @@ def main():
 
     folder = pathlib.Path(args.folder or ROOT / "build" / "phase_loop")
     found = load_case(args.case)
-    delays = votes.linear_trim(LINEAR_STEP)
+    delays = load_trim(args.case)
     point = votes.balance_point(found.counted(), delays)
     print(f"phase_loop: {found.counted().size} counted boundaries, balance at trim {point:.2f} "
-          f"on {LINEAR_STEP * 1e12:g} ps a code", flush=True)
+          "on the case's trim table", flush=True)
     final, trace = train_trim(found, delays, folder, args.seed, args.start, args.windows)
     print("phase_loop: trim by window " + " ".join(map(str, trace)))
     print(f"trim = {final}")

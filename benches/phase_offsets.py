@@ -20,7 +20,6 @@ from sim.cpu_time import process_minutes as cpu_minutes  # noqa: E402
 
 LEAD_IN = 1.0e-9
 CORES = 2
-DEFAULT_SPACING_UI = 0.5
 
 
 def commit():
@@ -58,8 +57,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--spacing-ui", type=float, default=DEFAULT_SPACING_UI,
-                        help="ck90 after ck0 in UI")
+    parser.add_argument("--spacing-ui", type=float,
+                        help="ck90 after ck0 in UI, in place of the block measurements' clock-path run")
     parser.add_argument("--output", help="case file, tests/cases/phase_offsets_CORNER.toml unless given")
     args = parser.parse_args()
 
@@ -80,14 +79,15 @@ def main():
 
     # Predict the lane and take every boundary's crossing against its edge sample
     schedule = stimulus.schedule(lead_in=LEAD_IN)
-    spacing = args.spacing_ui * link.UI
+    spacing = blocks.spacing if args.spacing_ui is None else args.spacing_ui * link.UI
+    delays = [blocks.trim.delay(trim) for trim in range(votes.TRIM_CODES)]
     prediction = link.predict_lane(blocks, schedule, code)
     found = votes.from_prediction(prediction, schedule, spacing, blocks.sampler_offset)
     counted = found.counted()
-    point = votes.balance_point(counted, votes.linear_trim(0.6e-12))
+    point = votes.balance_point(counted, delays)
     print(f"phase_offsets: {counted.size} counted boundaries, offsets {1e12 * counted.min():.2f} to "
           f"{1e12 * counted.max():.2f} ps, mean {1e12 * counted.mean():.2f} ps", flush=True)
-    print(f"phase_offsets: balance at trim {point:.2f} on a linear trim of 0.6 ps a code", flush=True)
+    print(f"phase_offsets: balance at trim {point:.2f} on the measured trim table", flush=True)
 
     header_lines = [
         f"Vote offsets of the model's lane at {args.corner}. Generated, do not edit: rerun",
@@ -97,14 +97,17 @@ def main():
         "lane's two bursts through model/link.py predict_lane. Each offset is the crossing of the",
         "sampler offset after a bit minus that bit's sampling edge plus the ck90 spacing, in ps, at",
         "the mid trim, and nan where the bits are equal.",
-        f"The spacing is {args.spacing_ui:g} UI, the planned value, because the edge bench does not yet",
-        "measure it on transistors.",
-        f"Counted boundaries: {counted.size}, balance at trim {point:.2f} on 0.6 ps a code.",
+        (f"The spacing is {spacing / link.UI:.4f} UI, from the block measurements' clock-path run."
+         if args.spacing_ui is None else f"The spacing is {args.spacing_ui:g} UI, given on the command line."),
+        "The trim table is the block measurements' (codes 0, 16 and 31 on transistors and the parabola",
+        "through them), in ps against code 16.",
+        f"Counted boundaries: {counted.size}, balance at trim {point:.2f} on that table.",
         "",
     ]
     figures = {"corner": f'"{args.corner}"', "code": code, "ui_ps": f"{1e12 * link.UI:g}",
                "spacing_ps": f"{1e12 * spacing:.3f}",
-               "sampler_offset_mv": f"{1e3 * blocks.sampler_offset:.3f}"}
+               "sampler_offset_mv": f"{1e3 * blocks.sampler_offset:.3f}",
+               "trim_delays_ps": "[" + ", ".join(f"{1e12 * delay:.4f}" for delay in delays) + "]"}
     write_case(output, found, header_lines, figures)
     print(f"phase_offsets: written to {output}")
     print(f"counted_boundaries = {counted.size}")
