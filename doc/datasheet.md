@@ -174,7 +174,7 @@ The trace is the `nominal` case of the logic bench (model rings, RTL in Icarus),
 
 ## Sampling-phase training
 
-After bring-up the logic trains the sampling phase from the edge bits. It counts a vote at every boundary between `qa[k]` and `qb[k]` whose two bits differ and whose earlier bit is a run of one bit, late when `qe[k]` equals the later bit and early when it equals the earlier one. After 256 votes it steps `trim` down by one when late exceeds early by more than 32, up when early exceeds late by more than 32, and holds it otherwise. The trim starts at 16 at reset and stays within 0 to 31. On the model's votes at tt it reaches its balance from either end of the range in 13 to 19 windows, about 26 bursts a window (`logic` bench, RTL in Icarus, see `doc/logic.md`).
+After bring-up the logic trains the sampling phase from the edge bits. It counts a vote at every boundary between `qa[k]` and `qb[k]` whose two bits differ and whose earlier bit is a run of one bit, late when `qe[k]` equals the later bit and early when it equals the earlier one. After 256 votes it steps `trim` down by one when late exceeds early by more than 32, up when early exceeds late by more than 32, and holds it otherwise. The trim starts at 16 at reset and stays within 0 to 31. On the model's votes at tt it reaches its balance from either end of the range in 15 to 16 windows, about 26 bursts a window (`logic` bench, RTL in Icarus, see `doc/logic.md`).
 
 You can hold the trim with `trim_control.trim_hold`, or set it with `trim_control.trim_override` and the value in bits 4:0, which restarts the vote window. The votes are counted in both cases, so a crossing scan on the part is a loop over the 32 codes: write the code with the override, wait until `trim_windows` has advanced by two, and read `late_votes` and `early_votes`. Their balance against code traces the distribution of the crossings around `ck90` over the trim's range.
 

@@ -123,22 +123,22 @@ The drift case checks the main ring against 0.1%, the dead band and count errors
 
 ### Phase trim cases
 
-Six cases of the logic bench close the phase loop around the model's votes. Each overrides the DAC code, so no bring-up runs, and sends bursts of the lane's pattern every 12 ns with between 0 and 15 idle bits ahead of each, so that at least 16 idle bits separate two bursts. The idle count changes once a pass over the pattern, and every second pass puts each pattern bit on the other sampler. For every boundary between an A bit and the B bit after it, the testbench takes the crossing's offset from the edge sample at the mid trim, subtracts the trim's delay change against code 16, adds Gaussian jitter of 1 ps rms from a fixed seed, and sets the edge bit to the later bit when the result is negative and to the earlier bit otherwise. The trim is linear at 0.6 ps a code until the trim cell's table is measured on transistors.
+Six cases of the logic bench close the phase loop around the model's votes. Each overrides the DAC code, so no bring-up runs, and sends bursts of the lane's pattern every 12 ns with between 0 and 15 idle bits ahead of each, so that at least 16 idle bits separate two bursts. The idle count changes once a pass over the pattern, and every second pass puts each pattern bit on the other sampler. For every boundary between an A bit and the B bit after it, the testbench takes the crossing's offset from the edge sample at the mid trim, subtracts the trim's delay change against code 16, adds Gaussian jitter of 1 ps rms from a fixed seed, and sets the edge bit to the later bit when the result is negative and to the earlier bit otherwise.
 
-The offsets come from `tests/cases/phase_offsets_tt.toml`, which `benches/phase_offsets.py` writes from the block measurements at tt (schematic, no offset seeds), the code from the bring-up (460) and `model/link.py`'s prediction of the lane's two bursts. `model/votes.py` takes each sampling edge plus the `ck90` spacing as the edge sample and the crossing of the sampler offset between the two bit centres as the crossing. The spacing is 0.5 UI, the planned value, until the edge bench measures it. Of the 126 boundaries of the two bursts, 39 are counted, with offsets from −3.1 to +8.6 ps (mean 2.7 ps), and the expected balance of the votes lies at trim 19.46. The generator took 2.2 CPU minutes, nearly all of it in the block measurements.
+The offsets, the `ck90` spacing and the trim table come from `tests/cases/phase_offsets_tt.toml`, which `benches/phase_offsets.py` writes from the block measurements at tt (schematic, no offset seeds), the code from the bring-up (462) and `model/link.py`'s prediction of the lane's two bursts. `model/votes.py` takes each sampling edge plus the `ck90` spacing as the edge sample and the crossing of the sampler offset between the two bit centres as the crossing. The spacing (0.5013 UI) comes from the block measurements' clock-path run, and the trim table from its trim runs at codes 0, 16 and 31 and the parabola through them. Of the 126 boundaries of the two bursts, 39 are counted, with offsets from −4.6 to +6.4 ps (mean 0.95 ps), and the expected balance of the votes lies at trim 16.43. The generator took 4.1 CPU minutes, nearly all of it in the block measurements, on the cells of c610831.
 
-The run below (`python3 benches/logic.py`, model votes, RTL in Icarus) passed every case. A vote window took about 26 bursts.
+The run below (`make logic` on the case file above, model votes, RTL in Icarus) passed every case. A vote window took about 26 bursts.
 
 | Case | Stimulus | Result |
 |---|---|---|
-| `trim_from_bottom` | Trim forced to 0, released before the first burst, 24 windows | One code a window to 19 after 19 windows, then 19 and 20 |
-| `trim_from_top` | The same from 31 | Down to 19 after 13 windows, then 19 and 20 |
+| `trim_from_bottom` | Trim forced to 0, released before the first burst, 24 windows | One code a window to 16 after 16 windows, then 16 and 17 |
+| `trim_from_top` | The same from 31 | Down to 16 after 15 windows, then 16 and 17 |
 | `trim_long_runs` | Runs of 2 to 5 bits whose crossings lie 20 ps before the edge sample, and 10 one-bit runs in the two bursts at ±4 ps | Late minus early of −10, 8 and −4 in three windows, trim held at 16 |
-| `trim_hold_override` | Override to 4, then hold at 4, then release, bursts throughout | 3 windows at 4 under the override and 3 under the hold with late minus early of −258, then 19 after release |
-| `crossing_scan` | Override at each code in turn, two whole windows read at each | Balance from −1.00 at code 0 to +0.95 at code 31, turning late between codes 19 and 20, within 0.10 of the model's expected balance, no fall beyond the count noise |
+| `trim_hold_override` | Override to 4, then hold at 4, then release, bursts throughout | 3 windows at 4 under the override and 3 under the hold with late minus early of −258, then 16 after release |
+| `crossing_scan` | Override at each code in turn, two whole windows read at each | Balance from −1.00 at code 0 to +0.95 at code 31, turning late between codes 16 and 17 (balance expected at 16.43), no fall beyond the count noise |
 | `burst_while_training` | Trim released at 0, 12 windows of bursts | Trim 1 to 12 one code a window, 317 bursts checked by the PRBS checker, 0 errors |
 
-The same run passed the 22 earlier cases with the figures of the first table, 28 cases in all, flagged 2 calibration failures and took 1.29 CPU minutes (1.44 in an earlier run of the same logic under more load), against 0.91 for the 22 cases on the logic of fa3003a, run on this machine the same hour. The six phase cases cost about 0.25 CPU minutes, and the rest comes from the phase loop's synchronisers and edge model, which every case now simulates (the drift case went from 18 to 21 CPU seconds, and the synchronisers account for about 3 of them).
+The same run passed the 22 earlier cases with the figures of the first table, 28 cases in all, flagged 2 calibration failures and took 1.39 CPU minutes (1.29 and 1.44 in runs on the case of the planned spacing and a linear trim), against 0.91 for the 22 cases on the logic of fa3003a, run on this machine the same hour. The six phase cases cost about 0.25 CPU minutes, and the rest comes from the phase loop's synchronisers and edge model, which every case now simulates (the drift case went from 18 to 21 CPU seconds, and the synchronisers account for about 3 of them).
 
 ### Phase training runner
 
