@@ -28,17 +28,17 @@ BLOCKS = {
     "pad": (3.9, 5.0, 1.1, 0.8, "rx_pad\nrx_term", FRONT),
     "ctle": (5.15, 5.0, 0.65, 0.8, "ctle", FRONT),
     "ctle2": (5.95, 5.0, 0.65, 0.8, "ctle2", FRONT),
-    "sampler": (7.0, 5.6, 1.3, 0.8, "sampler A, B\nck0, ck180", DATA),
-    "demux": (8.8, 5.6, 1.3, 0.8, "demux A, B\n1:8", DATA),
+    "sampler": (6.9, 5.6, 1.6, 0.8, "sampler A, B, E\nck0, ck180, ck90", DATA),
+    "demux": (8.8, 5.6, 1.3, 0.8, "demux A, B, E\n1:8", DATA),
     "c2c": (5.4, 3.6, 1.0, 0.8, "cml2cmos", CLOCK),
-    "hpsg": (6.8, 3.6, 1.0, 0.8, "hpsg", CLOCK),
+    "hpsg": (6.8, 3.6, 1.0, 0.8, "hpsg\nphase trim", CLOCK),
     "mo": (8.2, 3.6, 1.0, 0.8, "mo", CLOCK),
     "clkbuf": (9.6, 3.6, 1.0, 0.8, "clkbuf", CLOCK),
     "div8": (11.0, 3.6, 0.9, 0.8, "div8", CLOCK),
     "ibias": (3.9, 2.2, 1.1, 0.8, "ibias", BIAS),
     "idac": (5.4, 2.2, 1.0, 0.8, "idac", BIAS),
     "replica": (6.8, 0.6, 5.1, 0.8, "replica: select drivers, mo, clkbuf, clock-pin loads, div8", CLOCK),
-    "logic": (12.6, 2.2, 1.6, 3.0, "rx_logic\n500 MHz\n\nfll\nsequencer\nburst_detect\nelastic\nprbs\nregs", LOGIC),
+    "logic": (12.6, 2.2, 1.6, 3.0, "rx_logic\n500 MHz\n\nfll\nsequencer\nphase_train\nburst_detect\nelastic\nprbs\nregs", LOGIC),
 }
 
 
@@ -96,15 +96,15 @@ def draw(path):
           (-0.45, 0.5))
     arrow(axis, [(6.75, 5.4), (6.75, 4.6), (5.9, 4.6), side("c2c", "top")])
     arrow(axis, [side("sampler", "right"), side("demux", "left")])
-    arrow(axis, [side("demux", "right"), (12.9, 6.0), (12.9, 5.2)], "qa, qb", 0, (0.15, 0.08))
+    arrow(axis, [side("demux", "right"), (12.9, 6.0), (12.9, 5.2)], "qa, qb, qe", 0, (0.15, 0.08))
 
     # Draw the clock path
     arrow(axis, [side("c2c", "right"), side("hpsg", "left")], "d", 0, (0.12, 0.08))
     arrow(axis, [side("hpsg", "right"), side("mo", "left")], "hps", 0, (0.02, 0.08))
-    arrow(axis, [side("mo", "right"), side("clkbuf", "left")], "ph0, ph4", 0, (-0.25, 0.5))
+    arrow(axis, [side("mo", "right"), side("clkbuf", "left")], "ph0, ph2,\nph4, ph6", 0, (-0.3, 0.5))
     arrow(axis, [side("clkbuf", "right"), side("div8", "left")], "ck0", 0, (0.02, 0.08))
     arrow(axis, [side("clkbuf", "top"), (10.1, 5.2), (7.65, 5.2), side("sampler", "bottom")],
-          "ck0, ck180", 1, (0.15, 0.08))
+          "ck0, ck180, ck90", 1, (0.15, 0.08))
     arrow(axis, [(9.45, 5.2), side("demux", "bottom")])
     arrow(axis, [side("div8", "right"), (12.6, 4.0)], "wck", 0, (0.1, 0.08))
 
@@ -116,6 +116,7 @@ def draw(path):
 
     # Draw the boost code to both CTLE stages
     arrow(axis, [(12.6, 4.9), (6.45, 4.9), (6.45, 5.0)], "boost[1:0]", 0, (-1.0, 0.05))
+    arrow(axis, [(12.6, 3.2), (7.55, 3.2), (7.55, 3.6)], "trim[4:0]", 0, (-1.3, 0.05))
     arrow(axis, [(6.45, 4.9), (5.65, 4.9), (5.65, 5.0)])
     line(axis, [side("idac", "right"), (10.1, 2.6)])
     axis.text(6.5, 2.68, "vbn, vbp", fontsize=7)
