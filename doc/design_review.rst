@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). The second keeps the faults found in the first transistor lane (L1 to L6) and in the changed frequency acquisition (R1 to R4). The third keeps the faults found in the complete design (V1 to V7) and in the plan for the long host channel and the trained sampling phase (P1 to P4), and the faults found while the long host channel and the two-stage CTLE were built (H1 to H8). The fourth keeps the faults found in the review of the long host channel (W1 to W5). Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
+The first table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). The second keeps the faults found in the first transistor lane (L1 to L6) and in the changed frequency acquisition (R1 to R4). The third keeps the faults found in the complete design (V1 to V7) and in the plan for the long host channel and the trained sampling phase (P1 to P4), and the faults found while the long host channel and the two-stage CTLE were built (H1 to H8). The fourth keeps the faults found in the review of the long host channel (W1 to W5). The last rows (T1 to T3) are faults found while the trained sampling phase was built. Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
 
 Findings
 --------
@@ -194,18 +194,18 @@ Complete design, long host channel and trained phase
    * - P1
      - Binary-weighted switched loads on a ring-cell node cannot give 0.01 UI steps, because each segment's own net carries 0.15 fF of wire.
      - Costs centring wherever the trained phase is needed
-     - Equal unit segments grouped 1, 2, 4, 8 and 16 on a dedicated starved cell, or MOS-gate loads in NMOS and PMOS pairs (not built yet).
-     - Pending rows ``doubled_prbs`` and ``doubled_centring``, which hold the trained phase until it is built.
+     - ``trim_cell``, the generator's first cell on both lines: a starved cell of eleven ring cells' current with 31 equal units of about 1 fF, each a one-fin pass gate to an NMOS and PMOS gate pair on its own net with its own wire load, grouped 1, 2, 4, 8 and 16 to ``trim[4:0]`` (``doc/trim.md``). MOS-gate loads with switched source and drain were tried and put code 16 12.6 to 18.4 ps late (``doc/failures/trim-channel-switched-loads.md``).
+     - ``make trim-sweep`` at tt, ss and ff with 0.15 and 0.30 fF over all 32 codes (``doc/trim.md``): no backward step anywhere, largest step and range given there. The steps exceed 0.01 UI near code 31 and the range below code 16 is short at ss, so pending row ``phase_trim_cell`` holds them. The model's trim table is measured at codes 0, 16 and 31 in every block measurement.
    * - P2
      - Nothing on transistors reads the edge path, so swapped inputs on sampler E or a wrong ``ck90`` pass every row.
      - Costs centring on the part
-     - An ``edge`` bench on transistors that compares every edge bit with its crossing against ``ck90`` plus sampler E's aperture, measured on the sampler alone in each run, and prints the spacing of ``ck90`` after ``ck0``, and a planted fault that crosses sampler E's inputs.
-     - Rows ``edge_disagreements``, ``edge_compared`` and ``ck90_spacing`` of the ``edge`` bench at every corner, and the fault ``circuit_edge_sampler_inputs``. No edge bit disagrees at tt, ss or ff, and the fault gives 29 disagreements of 29 at tt and ff. The spacing row stands on the pending list.
+     - An ``edge`` bench on transistors that compares every edge bit with its crossing against sampler E's sampling instant (``ck90`` plus the sampler's aperture delay, measured in the same run) and prints the spacing of ``ck90`` after ``ck0``, and a planted fault that crosses sampler E's inputs (``doc/edge.md``).
+     - Rows ``edge_disagreements``, ``edge_compared`` and ``ck90_spacing`` of the ``edge`` bench at every corner, and the fault ``circuit_edge_sampler_inputs``, caught at every corner. The spacing misses 0.01 UI at ss and ff and stands on the pending list (T1).
    * - P3
      - The timing budget of the long host channel did not add up.
      - Leaves the long-channel centring row without a budget
      - One row for half the peak-to-peak spread of the sampling edges, ``ck90`` at 0.01 UI, a margin, and a long-channel CTLE designed for at most 0.12 UI of sampling-edge spread. The two-stage CTLE (``doc/ctle.md``) at boost code 3 gives a crossing spread at the CTLE output of 0.052 to 0.060 UI over the long channel, below the single stage's 0.072 to 0.083 UI over the 8 dB channel (``make ctle-codes``, schematic).
-     - The ``lane`` and ``long_lane`` benches print ``sampling_edge_spread_ui`` (half the peak-to-peak distance of the judged sampling edges from their mean) at every corner: 0.027, 0.021 and 0.034 UI at tt, ss and ff over the long channel in the CI run of b500243, that is 0.042 to 0.067 UI peak to peak against 0.12. The long-channel rows are met at every corner (README, Results).
+     - The ``lane``, ``long_lane`` and ``lane_doubled`` benches print ``sampling_edge_spread_ui`` and the trim that the phase loop found on the model's votes, and run at that trim. The lanes print ``sampling_edge_spread_ui`` (half the peak-to-peak distance of the judged sampling edges from their mean) at every corner: 0.027, 0.021 and 0.034 UI at tt, ss and ff over the long channel in the CI run of b500243, that is 0.042 to 0.067 UI peak to peak against 0.12. The long-channel rows are met at every corner (README, Results).
    * - P4
      - The lane's CPU target counted the replica's saving but not what the edge path and the second CTLE stage add, nor the transient's own cost.
      - Costs the CI aim on a small host
@@ -291,3 +291,18 @@ The two-stage CTLE and the long host channel were read with the CI run of 6d23d4
      - Leaves little room on CI's host
      - The fixes add no bench. The group supplies keep the lane deck on KLU, because zero-volt ammeters in series stalled it and Sparse cost about 1.2 CPU minutes more a lane, and the README's CPU table holds every bench's cost.
      - CPU of every bench printed by CI.
+   * - T1
+     - The realignment stage's share of the ring's half period is 0.236, 0.209 and 0.192 at ss, tt and ff, so every edge that the ring cells make after it moves against ``ck0``, and ``ck90`` lies 0.043 UI further after ``ck0`` at ff than at ss whatever the size of its line.
+     - Costs centring at the trained trim, because the loop centres ``ck90`` on the crossings
+     - The ``ck90`` line's last stage is sized to favour ss, where the doubled wire loads leave the least margin (``doc/failures/edge-ck90-corner-spread.md``). A ``ck90`` line with an unstarved last stage held the spacing within 0.010 UI from ss to ff in a trial, but 0.1 UI early.
+     - Row ``ck90_spacing`` of the ``edge`` bench, pending with its figures.
+   * - T2
+     - Sampler E decides 3.8 to 7.3 ps after ``ck90`` crosses half the supply, so the plan's rule read 3 to 8 edge bits a corner as wrong.
+     - Would fail a correct edge path
+     - The ``edge`` bench and the lane measure the sampler's aperture delay on the sampler cell with the run's own ``ck90`` edge and input slope, and judge each edge bit against ``ck90`` plus that delay, with the 2 ps guard.
+     - Row ``edge_disagreements`` at every corner (0 disagreements); the planted fault gives 29 of 29.
+   * - T3
+     - With the trim cells and the ``ck90`` line, the typical replica's reset point spent 6.8 CPU minutes failing at code 1023 in every bench that starts from it.
+     - Costs about 7 CPU minutes a lane, model and edge run
+     - The typical guess tries code 682 first (``doc/failures/reset-state-code-1023.md``).
+     - The model bench at tt printed the same figures at 5.1 CPU minutes against 11.1.
