@@ -206,6 +206,21 @@ def quadrature_spacing(t, ck0, ck90, vdd, settle=SETTLE):
     return float(np.mean(later[previous >= 0] - first[previous[previous >= 0]]))
 
 
+def idle_decisions(guess, vdd):
+    """The starting guess with the main samplers' latches holding the idle line's decision.
+
+    The reset state solves each SR latch with its clock low, when it holds either state, and with
+    the trim cells and the ck90 line it came out with sampler A at 1, which the first ck0 edge then
+    cleared. The samplers' own nodes are left to the operating point.
+    """
+    kept = {node: value for node, value in guess.items()
+            if not node.lower().startswith(tuple(f"xlane.x{name}." for name in ("sa", "sb", "se")))}
+    for node in ("xlane.sa", "xlane.sb", "xlane.se"):
+        kept[node] = 0.0
+        kept[node + "b"] = vdd
+    return kept
+
+
 def rings_run(header, cells, code, folder, vdd, seed, state):
     """Main ring and replica frequencies of one seed at one code, the main ring's period drift and ck90 after ck0."""
     folder = pathlib.Path(folder)
@@ -214,7 +229,7 @@ def rings_run(header, cells, code, folder, vdd, seed, state):
     if front["xlane.d"] > vdd / 4 or front["xlane.db"] < 3 * vdd / 4:
         raise RuntimeError(f"the idle line leaves d at {front['xlane.d']:.3f} V and db at "
                            f"{front['xlane.db']:.3f} V, not as the generator idles in the reset state")
-    guess = lane.lane_guess(state, front)
+    guess = idle_decisions(lane.lane_guess(state, front), vdd)
     body, analysis = rings_deck(header, cells, definitions, top, code, idle_levels(state), vdd)
     spice.run(body + initial_lines(guess) + analysis, folder, "rings", RUN_GUARD)
     data, end = read_rings(folder, vdd)
@@ -248,7 +263,7 @@ def settling(header, cells, code, folder, vdd, state):
     folder = pathlib.Path(folder)
     definitions, top, cell_of = seed_netlist(cells, 0)
     front = front_state(header, cells, definitions, cell_of, code, folder)
-    guess = lane.lane_guess(state, front)
+    guess = idle_decisions(lane.lane_guess(state, front), vdd)
     body, analysis = rings_deck(header, cells, definitions, top, code, idle_levels(state), vdd, SETTLED_STOP,
                                 keep=False)
     spice.run(body + initial_lines(guess) + analysis, folder, "rings", RUN_GUARD)

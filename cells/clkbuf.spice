@@ -5,7 +5,7 @@
 * outb is sized so that ck0 and ck180 follow their ring phases by the same delay with the lane's
 * loads (26 fins left ck180 5 ps late at every corner). Each header and footer is four times its switch.
 .param out_fins=56 outb_fins=44
-* outq drives one sampler clock pin. At 46 fins ck90 lies 0.484, 0.50 and 0.527 UI after ck0 at ss, tt and ff, which
+* outq drives one sampler clock pin. At 46 fins ck90 lies 0.484, 0.507 and 0.527 UI after ck0 at ss, tt and ff, which
 * favours ss, where the doubled wire loads leave the least centring margin (42 fins gave 0.475 and 0.518). The ck90 line
 * and its dummy complement copy the ck0 and ck180 lines, so ph2 and ph6 see the same load as ph0 and ph4.
 .param outq_fins=46

@@ -18,7 +18,7 @@ with its own keeper, and a last stage into the clock pin of sampler E. A dummy c
 from ph2 carries the other half of the keeper and a spare last stage, so ph2 and ph6 see the same
 load as ph0 and ph4. The last stage of the `ck90` line (46 fins) sets the spacing of `ck90` after
 `ck0`. The spacing moves by about 0.043 UI from ss to ff whatever the size, and 46 fins put it
-0.016 UI short of half a UI at ss and 0.027 UI long at ff (edge bench, schematic). That favours ss,
+0.016 UI short of half a UI at ss, 0.007 UI long at tt and 0.027 UI long at ff (edge bench, schematic). That favours ss,
 where the doubled wire loads leave the least centring margin at the trained trim.
 
 The quadrature stages load stage 3 of the ring with one ring cell more, which on its own slowed
