@@ -48,7 +48,7 @@ The replica is a second `mo` and `clkbuf` with its own `div8` where the word div
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 59aff30 (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). That run ended SIGNOFF OPEN with 40 of 42 rows met and 5 of 5 planted faults caught. The CI run of 11279ae, whose lane deck read the block currents through zero-volt sources on the Sparse solver, printed every figure the same to the digits given here. The two rows left open, `doubled_prbs` and `doubled_centring`, need the trained sampling phase, which is not built, and stand on `signoff/pending`. Later commits change documents and the pending list only. The datasheet (`doc/datasheet.md`) gives the same figures with the plots.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 8b2cfa4 (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). That run ended {VERDICT}. Every lane runs at the DAC code that the logic's bring-up finds on the model and at the phase trim that the logic's phase loop finds on the model's votes (Trained sampling phase, below). The datasheet (`doc/datasheet.md`) gives the same figures with the plots.
 
 The 8 dB host channel runs at boost code 0 and the long host channel at boost code 3, and the lane takes its DAC code from the logic's bring-up on the model in both.
 
@@ -57,22 +57,22 @@ The 8 dB host channel runs at boost code 0 and the long host channel at boost co
 | Channel loss at 4 GHz, connector included | 8.00 dB | 8.00 dB | 8.00 dB | 7.9 to 8.1 dB | `channel` bench |
 | Differential return loss, 100 MHz to 4 GHz | 18.1 dB | 15.6 dB | 18.0 dB | at least 10 dB (12 dB stretch) | `input` bench |
 | CTLE boost at 4 GHz over DC, both stages, code 0 | 10.62 dB | 10.22 dB | 8.96 dB | at least 5 dB at ss | `ctle` bench at ss; tt and ff from the same deck outside sign-off (`doc/ctle.md`) |
-| DAC code found by the logic on the model | 460 | 416 | 568 | | `lane` bench, bring-up in Icarus |
+| DAC code found by the logic on the model | 462 | 419 | 565 | | `lane` bench, bring-up in Icarus |
 | Wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | `lane` bench |
-| Bits compared, at the sampler and again at the demux outputs | 128 | 127 | 127 | at least 120 | `lane` bench |
+| Bits compared, at the sampler and again at the demux outputs | 127 | 128 | 127 | at least 120 | `lane` bench |
 | Wrong bits after the second of each burst | 0 | 0 | 0 | 0 (stretch) | `lane` bench |
-| Eye at the sampler inputs, inner, PRBS bits | 335 mV, 0.948 UI | 362 mV, 0.936 UI | 285 mV, 0.964 UI | 60 mV, 0.6 UI at ss | `lane` bench |
-| Worst sampling edge from its burst's eye centre | 0.038 UI | 0.060 UI | 0.047 UI | at most 0.1 UI | `lane` bench |
-| Sampling-edge spread, half the peak-to-peak distance of the judged edges, worst burst | 0.024 UI | 0.023 UI | 0.046 UI | 0.055 UI (budget) | `lane` bench |
-| Sampling margin, transistors and model | 0.436, 0.448 UI | 0.412, 0.420 UI | 0.435, 0.431 UI | | `lane` bench |
-| Model against transistors, eye height and sampling margin | 2.5%, 2.7% | 0.3%, 2.1% | 3.1%, 0.8% | at most 20% each | `lane` bench |
-| AMI model against transistors, eye height | 3.5% | 11.2% | 2.1% | at most 20% | `lane` bench |
-| Timing margin after 24 identical bits, estimated 1e-12 | 0.258 UI | 0.226 UI | 0.255 UI | at least 0.04 UI | `model` bench |
-| Energy, both rings, both CTLE stages and every clock buffer | 0.409 pJ/bit | 0.365 pJ/bit | 0.464 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench, by block in the datasheet |
-| Crossing spread at the cml2cmos output | 0.071 UI pp | 0.078 UI pp | 0.055 UI pp | | `lane` bench |
-| Clock-path delay, crossing to sampling edge, mean and spread | 0.489, 0.080 UI | 0.463, 0.083 UI | 0.509, 0.101 UI | | `lane` bench |
-| Main ring free-running in the gap between bursts | 3.9929 GHz | 3.9955 GHz | 3.9908 GHz | | `lane` bench |
-| Pad-to-word latency, worst | 17.5 UI | 17.6 UI | 17.5 UI | | `lane` bench |
+| Eye at the sampler inputs, inner, PRBS bits | 332 mV, 0.944 UI | 369 mV, 0.936 UI | 284 mV, 0.960 UI | 60 mV, 0.6 UI at ss | `lane` bench |
+| Worst sampling edge from its burst's eye centre | 0.033 UI | 0.052 UI | 0.061 UI | at most 0.1 UI | `lane` bench |
+| Sampling-edge spread, half the peak-to-peak distance of the judged edges, worst burst | 0.026 UI | 0.026 UI | 0.043 UI | 0.055 UI (budget) | `lane` bench |
+| Sampling margin, transistors and model | 0.441, 0.456 UI | 0.416, 0.438 UI | 0.419, 0.429 UI | | `lane` bench |
+| Model against transistors, eye height and sampling margin | 3.3%, 3.3% | 1.6%, 5.4% | 3.3%, 2.3% | at most 20% each | `lane` bench |
+| AMI model against transistors, eye height | 4.4% | 9.2% | 2.3% | at most 20% | `lane` bench |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.272 UI | 0.244 UI | 0.246 UI | at least 0.04 UI | `model` bench |
+| Energy, both rings, both CTLE stages and every clock buffer | 0.433 pJ/bit | 0.386 pJ/bit | 0.494 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench, by block in the datasheet |
+| Crossing spread at the cml2cmos output | 0.073 UI pp | 0.076 UI pp | 0.056 UI pp | | `lane` bench |
+| Clock-path delay, crossing to sampling edge, mean and spread | 0.504, 0.084 UI | 0.522, 0.084 UI | 0.484, 0.093 UI | | `lane` bench |
+| Main ring free-running in the gap between bursts | 3.9910 GHz | 3.9916 GHz | 3.9891 GHz | | `lane` bench |
+| Pad-to-word latency, worst | 17.5 UI | 17.7 UI | 17.5 UI | | `lane` bench |
 | IBIS C_comp at 4 GHz, each pad, and differential termination | 208.2 fF, 100 Ω | 238.2 fF, 115 Ω | 177.7 fF, 85 Ω | | `make ibis` on the two-stage front end of d8b6662 (`doc/ibis.md`) |
 | Main ring's worst error from 4 GHz at the code found, 16 seeds | 0.101% | 0.029% | 0.049% | at most 0.4% | `ring_mismatch` bench |
 | The same seed run on until its own period settles | 0.008% | 0.065% | 0.073% | | `ring_mismatch` bench |
@@ -83,9 +83,9 @@ The 8 dB host channel runs at boost code 0 and the long host channel at boost co
 | Seeds on which the bring-up failed | 0 | 0 | 0 | 0 (project) | `ring_mismatch` bench, RTL in Icarus |
 | Sampler offset, sigma and worst of 16 seeds | 6.2, 9.9 mV | 4.9, 7.9 mV | 8.0, 12.9 mV | 4 mV sigma (design target) | `ring_mismatch` bench |
 | cml2cmos offset, sigma and worst of 16 seeds | 5.1, 10.6 mV | 5.0, 10.6 mV | 5.1, 10.8 mV | 2 mV sigma (design target) | `ring_mismatch` bench |
-| Logic bench | 22 cases, 0 failures, 2 calibration failures flagged | | | no failure | `logic` bench (model, RTL in Icarus) |
-| Reset test | 0 unknown of 1092 output bits | | | none | `reset` bench (RTL in Icarus) |
-| Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | 0, 0.118 and 0.660 ns, 0.052 and 0.022 ns, 5% | | | none, 0 ns, 0 ns, at least 5% | `flow` bench (routed layout, OpenRCX parasitics, `doc/flow.md`) |
+| Logic bench | 28 cases, 0 failures, 2 calibration failures flagged | | | no failure | `logic` bench (model, RTL in Icarus) |
+| Reset test | 0 unknown of 1102 output bits | | | none | `reset` bench (RTL in Icarus) |
+| Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | 0, 0.075 and 0.610 ns, 0.047 and 0.020 ns, 5% | | | none, 0 ns, 0 ns, at least 5% | `flow` bench (routed layout, OpenRCX parasitics, `doc/flow.md`) |
 
 ### Long host channel
 
@@ -95,31 +95,48 @@ The long host channel is the same trace at twice its length with the same connec
 |---|---|---|---|---|---|
 | Channel loss at 4 GHz, connector included | 15.90 dB | 15.90 dB | 15.90 dB | 15.9 to 16.1 dB | `channel` bench (15.905 dB) |
 | CTLE boost at 4 GHz over DC, both stages, code 3 | 13.91 dB | 12.75 dB | 12.65 dB | at least 12 dB at ss | `ctle` bench at ss; tt and ff from the same deck outside sign-off |
-| DAC code found by the logic on the model | 460 | 416 | 568 | | `long_lane` bench |
+| DAC code found by the logic on the model | 462 | 419 | 565 | | `long_lane` bench |
 | Wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | `long_lane` bench |
-| Bits compared | 128 | 125 | 128 | at least 120 | `long_lane` bench |
-| Eye at the sampler inputs, inner, PRBS bits | 262 mV, 0.944 UI | 280 mV, 0.964 UI | 205 mV, 0.968 UI | 60 mV, 0.6 UI at ss | `long_lane` bench |
-| Worst sampling edge from its burst's eye centre | 0.037 UI | 0.038 UI | 0.063 UI | at most 0.1 UI | `long_lane` bench |
-| Sampling-edge spread, half peak to peak, worst burst | 0.027 UI | 0.021 UI | 0.034 UI | 0.06 UI (budget; 0.12 UI peak to peak) | `long_lane` bench |
-| Sampling margin, transistors and model | 0.437, 0.451 UI | 0.444, 0.416 UI | 0.421, 0.424 UI | | `long_lane` bench |
-| Model against transistors, eye height and sampling margin | 0.2%, 3.3% | 1.8%, 6.1% | 0.3%, 0.8% | at most 20% each | `long_lane` bench |
-| AMI model against transistors, eye height | 2.47% | 4.57% | 1.42% | at most 20% (project) | `long_lane` bench |
-| Timing margin after 24 identical bits, estimated 1e-12 | 0.223 UI | 0.204 UI | 0.190 UI | at least 0.04 UI | `long_lane` bench (model, 16 seeds) |
-| Energy | 0.411 pJ/bit | 0.368 pJ/bit | 0.468 pJ/bit | at most 1.6 pJ/bit at tt | `long_lane` bench |
-| Crossing spread at the cml2cmos output | 0.066 UI pp | 0.041 UI pp | 0.041 UI pp | | `long_lane` bench |
-| Clock-path delay, mean and spread | 0.508, 0.070 UI | 0.483, 0.041 UI | 0.531, 0.085 UI | | `long_lane` bench |
+| Bits compared | 128 | 128 | 128 | at least 120 | `long_lane` bench |
+| Eye at the sampler inputs, inner, PRBS bits | 262 mV, 0.944 UI | 280 mV, 0.964 UI | 208 mV, 0.968 UI | 60 mV, 0.6 UI at ss | `long_lane` bench |
+| Worst sampling edge from its burst's eye centre | 0.049 UI | 0.055 UI | 0.045 UI | at most 0.1 UI | `long_lane` bench |
+| Sampling-edge spread, half peak to peak, worst burst | 0.032 UI | 0.020 UI | 0.034 UI | 0.06 UI (budget; 0.12 UI peak to peak) | `long_lane` bench |
+| Sampling margin, transistors and model | 0.422, 0.441 UI | 0.427, 0.400 UI | 0.439, 0.423 UI | | `long_lane` bench |
+| Model against transistors, eye height and sampling margin | 0.3%, 4.4% | 1.9%, 6.3% | 1.5%, 3.6% | at most 20% each | `long_lane` bench |
+| AMI model against transistors, eye height | 2.53% | 4.51% | 0.12% | at most 20% (project) | `long_lane` bench |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.212 UI | 0.176 UI | 0.201 UI | at least 0.04 UI | `long_lane` bench (model, 16 seeds) |
+| Energy | 0.435 pJ/bit | 0.388 pJ/bit | 0.496 pJ/bit | at most 1.6 pJ/bit at tt | `long_lane` bench |
+| Crossing spread at the cml2cmos output | 0.066 UI pp | 0.043 UI pp | 0.041 UI pp | | `long_lane` bench |
+| Clock-path delay, mean and spread | 0.519, 0.072 UI | 0.533, 0.042 UI | 0.485, 0.087 UI | | `long_lane` bench |
 
-Over the long channel every row is met at every corner, with the same figures as before code 0's short, which is off at code 3, and the sampling edges spread 0.042 to 0.067 UI peak to peak, within the 0.12 UI that the timing budget allows the long channel's CTLE (design review, P3). The crossing spread is smaller than over the 8 dB channel, because the boost code's low shelf cancels the skin-effect tail that the longer trace adds. The eye at ss over the long channel is below.
+Over the long channel every row is met at every corner at the trained trim, and the sampling edges spread 0.040 to 0.067 UI peak to peak, within the 0.12 UI that the timing budget allows the long channel's CTLE (design review, P3). The crossing spread is smaller than over the 8 dB channel, because the boost code's low shelf cancels the skin-effect tail that the longer trace adds. The eye at ss over the long channel is below.
 
 ![Eye at the sampler inputs over the long host channel at ss](doc/plots/eye_long_ss.png)
 
 The code between the two channels comes from the datasheet's table (Host channels and boost code), and `make lane-losses` ran the lane at tt over the trace scaled to 10 dB (code 2) and to 13 dB (code 3): no wrong bit, and the worst sampling edge 0.040 and 0.037 UI from the eye centre.
 
-Over the 8 dB channel the sampling edges spread at most 0.046 UI about their mean (at ff), within the 0.055 UI that the timing budget books, and the worst lies 0.060 UI from the eye centre (at ss). With the middle resistor of stage 2 in place at code 0, the stage lost 2.3 dB at DC, dp - dn swung 203 mV at ff, and the edges spread 0.078 UI there with the worst 0.093 UI from the centre (CI run of b500243). Code 0 now shorts that resistor, which restores the eye at ff to 285 mV and takes the clock path's spread from crossing to sampling edge from 0.136 to 0.101 UI (`doc/ctle.md`). A lane run compares 125 to 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
+Over the 8 dB channel the sampling edges spread at most 0.043 UI about their mean (at ff), within the 0.055 UI that the timing budget books, and the worst lies 0.061 UI from the eye centre (at ff). With the middle resistor of stage 2 in place at code 0, the stage lost 2.3 dB at DC, dp - dn swung 203 mV at ff, and the edges spread 0.078 UI there with the worst 0.093 UI from the centre (CI run of b500243). Code 0 now shorts that resistor, which restores the eye at ff to 285 mV and takes the clock path's spread from crossing to sampling edge from 0.136 to 0.101 UI (`doc/ctle.md`). A lane run compares 125 to 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
 
 The timing margin is a model estimate. It takes the worst of 16 mismatch seeds for the sampler and cml2cmos offsets, 0.4% of ring frequency error in the worse direction and 1 ps rms of random jitter at Q = 7.03 (an estimated error rate of 1e-12), added to the deterministic worst case. No noise source other than that jitter is assumed.
 
 The sampling margin is defined once (`sim/measure.py`, `sampling_margin`): half the eye width at the sampler inputs minus the distance of the sample from the eye centre, worst over the bits after the fourth of each burst. The model and the transistors are measured with the same call, the model on its superposed waveform and oscillator-phase sample times, the transistors on the lane's waveform and clock edges.
+
+### Trained sampling phase
+
+The ring realigns to every crossing, so the sampling edge follows each crossing by the clock path's delay. The phase loop sets that delay with the phase trim `trim[4:0]`, the first cell of both generator lines (`trim_cell`), which moves `ck0`, `ck180` and `ck90` together. Sampler E on `ck90` gives the logic one edge bit between each pair of data bits, and `phase_train` in the logic counts the votes after one-bit runs and steps the trim by one when late and early differ by more than 32 in 256 votes. Every lane bench runs its transistor lane at the trim that the logic's phase loop finds on the model's votes, as it runs at the DAC code that the logic's bring-up finds on the model's ring curve. The model's votes take each sampling edge plus the `ck90` spacing of the block measurements' clock-path run as the edge sample, the trim table measured at codes 0, 16 and 31 in the same block measurements, and 1 ps rms of seeded jitter.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Phase trim found by the logic on the model, 8 dB channel | 16 | 18 | 11 | 0 to 31 | `lane` bench, phase loop in Icarus |
+| Phase trim, long channel | 15 | 16 | 8 | 0 to 31 | `long_lane` bench |
+| Phase trim with doubled wire loads | 21 | 23 | 16 | 0 to 31 | `lane_doubled` bench at ss, `make lane-doubled-wires` at tt and ff |
+| Trim step and range below or above code 16, the model's trim table at the 4 GHz code | 0.0082, 0.116 UI | 0.0079, 0.108 UI | 0.0090, 0.131 UI | 0.01 UI, 0.12 UI | `model` bench (codes 0, 16 and 31 on transistors); every code in `doc/trim.md` |
+| `ck90` after `ck0`, mean | 0.507 UI | 0.484 UI | 0.527 UI | 0.49 to 0.51 UI (project) | `edge` bench |
+| Edge bits that disagree with their crossing, of those judged | 0 of 27 | 0 of 31 | 0 of 28 | 0, at least 24 judged (project) | `edge` bench |
+| Sampler E's sampling instant after `ck90` | 5.28 ps | 7.24 ps | 3.78 ps |  | `edge` bench, aperture deck |
+| Edge bits that disagree with their crossing in the lane | 0 of 29 | 0 of 28 | 0 of 31 |  | `lane` bench |
+
+Over the long channel at ss the loop held its start code, 16, through all 24 windows although the model's votes balance on average at 8.2, because late and early stayed within 32 of each other in every window there. The lane met every row at that trim. The trim sweep over all 32 codes is in `doc/trim.md` and the edge path and its bench in `doc/edge.md`. The loop centres `ck90` on the crossings, so the sampling edges sit off the eye centre by the spacing's distance from half a UI, which is why the `ck90` line is sized to favour ss, where the doubled wire loads leave the least margin.
 
 ### Frequency over mismatch
 
