@@ -189,18 +189,20 @@ The `ring_mismatch` figures in Frequency over mismatch are from the CI run named
 
 ### Doubled wire loads
 
-On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic, with the two-stage CTLE at boost code 0; the 0.15 fF lanes are the CI run of 59aff30 and the 0.30 fF lanes `make lane-doubled-wires` on the cells of 9c7d446, which are the same).
+On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. The `lane_doubled` bench runs the whole lane with those loads at ss, with its own block measurements, bring-up and phase loop, and `make lane-doubled-wires` does the same at any corner. `make lane-doubled-untrained` holds the trim at 16, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic, two-stage CTLE at boost code 0; the 0.15 fF lanes and the trained lane at ss are the CI run of 8b2cfa4, the others the make targets on the same cells).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Code found, 0.15 fF and 0.30 fF | 460, 541 | 416, 546 | 568, 629 |
-| Main ring in the gap at the code found, 0.30 fF | 3.9947 GHz | 3.9968 GHz | 3.9919 GHz |
-| Move of the main ring's frequency at the code found | +0.047% | +0.034% | +0.026% |
-| Wrong bits after the fourth, 0.30 fF | 0 of 127 | 0 of 127 | 0 of 127 |
-| Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.038, 0.086 UI | 0.060, 0.115 UI | 0.047, 0.084 UI |
-| Clock-path delay, 0.15 fF and 0.30 fF | 0.489, 0.435 UI | 0.463, 0.407 UI | 0.509, 0.464 UI |
+| Code found, 0.15 fF and 0.30 fF | 462, 546 | 419, 555 | 565, 629 |
+| Phase trim, 0.15 fF, 0.30 fF untrained and trained | 16, 16, 21 | 18, 16, 23 | 11, 16, 16 |
+| Wrong bits after the fourth, 0.30 fF untrained and trained | 0 of 126, 0 of 128 | 0 of 127, 0 of 128 | 0 of 127, 0 of 127 |
+| Worst sampling edge from the eye centre, 0.15 fF | 0.033 UI | 0.052 UI | 0.061 UI |
+| The same, 0.30 fF at trim 16 | 0.069 UI | 0.068 UI | 0.054 UI |
+| The same, 0.30 fF at the trained trim | 0.032 UI | 0.078 UI | 0.054 UI |
+| Mean sampling edge from the eye centre, 0.30 fF untrained and trained | −0.046, +0.003 UI | −0.047, +0.017 UI | −0.008, −0.008 UI |
+| Half spread of the sampling edges, 0.30 fF untrained and trained | 0.022, 0.026 UI | 0.026, 0.048 UI | 0.040, 0.040 UI |
 
-The lane carries its bits at every corner with the doubled loads, and the logic takes 61 to 130 codes more, well inside the DAC's range. The heavier loads shorten the clock path from the cml2cmos crossing to the sampling edge by about 0.05 UI, so the sampling edge moves early, and at ss it lies 0.115 UI from the eye centre (0.120 UI before code 0's short and 0.108 UI with the single CTLE stage), beyond the 0.1 UI that the centring row allows at 0.15 fF. The cause is the clock buffer, whose nets keep 0.15 fF: the higher code speeds it up by about 0.04 UI. A trial with its second stage at 84 fins in place of 96, made with the single CTLE stage, held the centring to 0.031 and 0.083 UI at ss with the two loads, but left ff at 0.086 UI with the standard load, so it is not in the cells (`doc/failures/centring-doubled-wires.md`); `signoff/pending` lists it.
+The rows `doubled_prbs` and `doubled_centring` are met at ss at the trained trim (0 wrong bits of 128, 0.078 UI against 0.1). The heavier loads make the clock path about 0.05 UI shorter at trim 16, so the sampling edges move early, and the phase loop takes them back to within 0.017 UI of the eye centre on average. What is left at ss is the spacing of `ck90` after `ck0` (0.484 UI there), which the loop cannot see, and a half spread of 0.048 UI at trim 23 against 0.026 UI at trim 16 in the same lane, which has not been traced. At trim 16 the lane with doubled loads also met the centring row on these cells (0.068 UI at ss), because the trim cell's code 16 lies 3.5 to 5 ps later at ss than the ring cell that it replaced (`doc/trim.md`). With the ring cell, the lane of 9c7d446 read 0.115 UI at ss.
 
 ### Other corners and sweeps
 

@@ -178,11 +178,24 @@ After bring-up the logic trains the sampling phase from the edge bits. It counts
 
 You can hold the trim with `trim_control.trim_hold`, or set it with `trim_control.trim_override` and the value in bits 4:0, which restarts the vote window. The votes are counted in both cases, so a crossing scan on the part is a loop over the 32 codes: write the code with the override, wait until `trim_windows` has advanced by two, and read `late_votes` and `early_votes`. Their balance against code traces the distribution of the crossings around `ck90` over the trim's range.
 
+Every lane bench runs its transistor lane at the trim that the phase loop reaches on the model's votes at the lane's own code. The votes take the model's sampling edges plus the `ck90` spacing of the block measurements' clock-path run, the trim table measured in the same block measurements (codes 0, 16 and 31 and the parabola through them), and 1 ps rms of seeded jitter. Figures from the CI run of 8b2cfa4 and the make targets named, schematic and RTL in Icarus:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Trim, 8 dB channel (`lane`) | 16 | 18 | 11 |
+| Trim, long channel (`long_lane`) | 15 | 16 | 8 |
+| Trim with doubled wire loads (`lane_doubled` at ss, `make lane-doubled-wires` at tt and ff) | 21 | 23 | 16 |
+| Trim step and range each way at the 4 GHz code (`model`) | 0.0082, 0.116 UI | 0.0079, 0.108 UI | 0.0090, 0.131 UI |
+| `ck90` after `ck0` (`edge`) | 0.507 UI | 0.484 UI | 0.527 UI |
+| Sampler E's sampling instant after `ck90` (`edge`) | 5.28 ps | 7.24 ps | 3.78 ps |
+
+The loop centres sampler E's sampling instant on the crossings after one-bit runs, so the data samplers sit off the eye centre by the distance of the `ck90` spacing from half a UI. Over the long channel at ss the loop held its start code through every window, because late and early stayed within 32 of each other although the votes balance on average at 8.2. The full sweep of the trim is in `doc/trim.md` and the edge path in `doc/edge.md`.
+
 ## Performance
 
 ### Specification and project rows
 
-Every row of the specification's locked limits that a bench measures is listed, followed by the project's own DAC rows. The 8 dB host channel runs at boost code 0 and the long host channel at boost code 3. The rows of doubled wire loads at the trained phase have no bench yet and are listed under Open items. A row judged at one corner shows the other corners' figures from the same run for comparison where the run made them. A stretch row gates nothing.
+Every row of the specification's locked limits that a bench measures is listed, followed by the project's own DAC rows. The 8 dB host channel runs at boost code 0 and the long host channel at boost code 3. The rows of doubled wire loads are judged at ss by the `lane_doubled` bench, and the edge bench's rows are the project's own. A row judged at one corner shows the other corners' figures from the same run for comparison where the run made them. A stretch row gates nothing.
 
 | Row | tt | ss | ff | Limit | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -192,44 +205,49 @@ Every row of the specification's locked limits that a bench measures is listed, 
 | CTLE boost at 4 GHz over DC, both stages, code 0 | not run | 10.22 dB | not run | at least 5 dB at ss | schematic | `ctle` | met |
 | Wrong bits after the fourth of each burst, tt | 0 | | | 0 at tt | schematic | `lane` | met |
 | Wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | schematic | `lane` | met |
-| Bits compared | 128 | 127 | 127 | at least 120 | schematic | `lane` | met |
+| Bits compared | 127 | 128 | 127 | at least 120 | schematic | `lane` | met |
 | Wrong bits after the second of each burst, stretch | 0 | 0 | 0 | 0 | schematic | `lane` | met (stretch) |
-| Eye height at the sampler inputs | 335 mV | 362 mV | 285 mV | at least 60 mV at ss | schematic | `lane` | met |
-| Eye width at the sampler inputs | 0.948 UI | 0.936 UI | 0.964 UI | at least 0.6 UI at ss | schematic | `lane` | met |
-| Worst sampling edge from its burst's eye centre | 0.038 UI | 0.060 UI | 0.047 UI | at most 0.1 UI | schematic | `lane` | met |
-| Energy, both rings, both CTLE stages and every clock buffer counted | 0.409 pJ/bit | 0.365 pJ/bit | 0.464 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `lane` | met |
-| Model against transistors, eye height | 2.5% | 0.3% | 3.1% | at most 20% | model and schematic | `lane` | met |
-| Model against transistors, sampling margin | 2.7% | 2.1% | 0.8% | at most 20% | model and schematic | `lane` | met |
-| AMI model against transistors, eye height | 3.5% | 11.2% | 2.1% | at most 20% | AMI model on schematic pad waves | `lane` | met |
+| Eye height at the sampler inputs | 332 mV | 369 mV | 284 mV | at least 60 mV at ss | schematic | `lane` | met |
+| Eye width at the sampler inputs | 0.944 UI | 0.936 UI | 0.960 UI | at least 0.6 UI at ss | schematic | `lane` | met |
+| Worst sampling edge from its burst's eye centre | 0.033 UI | 0.052 UI | 0.061 UI | at most 0.1 UI | schematic | `lane` | met |
+| Energy, both rings, both CTLE stages and every clock buffer counted | 0.433 pJ/bit | 0.386 pJ/bit | 0.494 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `lane` | met |
+| Model against transistors, eye height | 3.3% | 1.6% | 3.3% | at most 20% | model and schematic | `lane` | met |
+| Model against transistors, sampling margin | 3.3% | 5.4% | 2.3% | at most 20% | model and schematic | `lane` | met |
+| AMI model against transistors, eye height | 4.4% | 9.2% | 2.3% | at most 20% | AMI model on schematic pad waves | `lane` | met |
 | Main ring's worst error from 4 GHz at the code found, over the seeds | 0.101% | 0.029% | 0.049% | at most 0.4% | schematic, RTL in Icarus | `ring_mismatch` | met |
 | Mismatch seeds simulated | 16 | 16 | 16 | at least 16 | schematic | `ring_mismatch` | met |
-| Timing margin after 24 identical bits, estimated 1e-12 | 0.258 UI | 0.226 UI | 0.255 UI | at least 0.04 UI | model | `model` | met |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.272 UI | 0.244 UI | 0.246 UI | at least 0.04 UI | model | `model` | met |
 | Long channel's loss at 4 GHz, connector included | 15.90 dB | 15.90 dB | 15.90 dB | 15.9 to 16.1 dB | channel model, ngspice ac | `channel` | met (15.905 dB) |
 | CTLE boost at 4 GHz over DC, both stages, code 3 | not run | 12.75 dB | not run | at least 12 dB at ss | schematic | `ctle` | met |
 | Long channel: wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | schematic | `long_lane` | met |
-| Long channel: bits compared | 128 | 125 | 128 | at least 120 | schematic | `long_lane` | met |
-| Long channel: eye height | 262 mV | 280 mV | 205 mV | at least 60 mV at ss | schematic | `long_lane` | met |
+| Long channel: bits compared | 128 | 128 | 128 | at least 120 | schematic | `long_lane` | met |
+| Long channel: eye height | 262 mV | 280 mV | 208 mV | at least 60 mV at ss | schematic | `long_lane` | met |
 | Long channel: eye width | 0.944 UI | 0.964 UI | 0.968 UI | at least 0.6 UI at ss | schematic | `long_lane` | met |
-| Long channel: worst sampling edge from its burst's eye centre | 0.037 UI | 0.038 UI | 0.063 UI | at most 0.1 UI | schematic | `long_lane` | met |
-| Long channel: energy | 0.411 pJ/bit | 0.368 pJ/bit | 0.468 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `long_lane` | met |
-| Long channel: model against transistors, eye height | 0.2% | 1.8% | 0.3% | at most 20% | model and schematic | `long_lane` | met |
-| Long channel: model against transistors, sampling margin | 3.3% | 6.1% | 0.8% | at most 20% | model and schematic | `long_lane` | met |
-| Long channel: timing margin after 24 identical bits, estimated 1e-12 | 0.223 UI | 0.204 UI | 0.190 UI | at least 0.04 UI | model | `long_lane` | met |
+| Long channel: worst sampling edge from its burst's eye centre | 0.049 UI | 0.055 UI | 0.045 UI | at most 0.1 UI | schematic | `long_lane` | met |
+| Long channel: energy | 0.435 pJ/bit | 0.388 pJ/bit | 0.496 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `long_lane` | met |
+| Long channel: model against transistors, eye height | 0.3% | 1.9% | 1.5% | at most 20% | model and schematic | `long_lane` | met |
+| Long channel: model against transistors, sampling margin | 4.4% | 6.3% | 3.6% | at most 20% | model and schematic | `long_lane` | met |
+| Long channel: timing margin after 24 identical bits, estimated 1e-12 | 0.212 UI | 0.176 UI | 0.201 UI | at least 0.04 UI | model | `long_lane` | met |
+| Doubled wire loads: wrong bits after the fourth of each burst, trained trim | | 0 | | 0 at ss | schematic, 0.30 fF | `lane_doubled` | met |
+| Doubled wire loads: worst sampling edge from its burst's eye centre, trained trim | | 0.078 UI | | at most 0.1 UI at ss | schematic, 0.30 fF | `lane_doubled` | met |
+| Edge bits that disagree with their crossing | 0 | 0 | 0 | 0 (project) | schematic | `edge` | met |
+| Edge bits judged | 27 | 31 | 28 | at least 24 (project) | schematic | `edge` | met |
+| `ck90` after `ck0`, distance of the mean from half a UI | 0.0065 UI | 0.0163 UI | 0.0269 UI | at most 0.01 UI (project) | schematic | `edge` | missed at ss and ff, pending |
 | Logic bench failures | 0 | | | 0 | RTL in Icarus, model rings | `logic` | met |
-| Logic bench cases | 22 | | | at least 6 | RTL in Icarus, model rings | `logic` | met |
+| Logic bench cases | 28 |  |  | RTL in Icarus, model rings | `logic` | met |
 | Cases where calibration cannot succeed, flagged | 2 | | | at least 1 | RTL in Icarus, model rings | `logic` | met |
 | Unknown output bits after reset | 0 | | | 0 | RTL in Icarus | `reset` | met |
-| Output bits checked after reset | 1092 | | | at least 1 | RTL in Icarus | `reset` | met |
+| Output bits checked after reset | 1102 |  |  | RTL in Icarus | `reset` | met |
 | Detailed-route violations of the logic | 0 | | | 0 | routed layout, OpenROAD | `flow` | met |
-| Worst setup slack of the logic, slow and fast corners, 5% derate | 0.118 ns | | | at least 0 ns | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
-| Worst hold slack of the logic, slow and fast corners, 5% derate | 0.022 ns | | | at least 0 ns | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
+| Worst setup slack of the logic, slow and fast corners, 5% derate | 0.075 ns |  |  | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
+| Worst hold slack of the logic, slow and fast corners, 5% derate | 0.020 ns |  |  | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
 | On-chip variation derate of the flow's timing | 5% | | | at least 5% | OpenSTA's own constraints written back | `flow` | met |
 | Largest DAC step over every code and seed, in ring frequency | 0.074% | 0.084% | 0.075% | at most 0.1% (project) | schematic, DC sweep | `ring_mismatch` | met |
 | Backward DAC steps over every code and seed | 0 | 0 | 0 | 0 (project) | schematic, DC sweep | `ring_mismatch` | met |
 | Codes between the code found and the nearer end of the DAC, worst seed | 366 | 341 | 249 | at least 64 (project) | schematic, RTL in Icarus | `ring_mismatch` | met |
 | Seeds whose bring-up raised `cal_fail` or did not finish | 0 | 0 | 0 | 0 (project) | schematic, RTL in Icarus | `ring_mismatch` | met |
 
-The lanes run two bursts with a 0.5 UI phase step between them and compare 125 to 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only. Each lane runs at the code that the RTL found in Icarus on the replica curve measured at the same corner. No bit after the second of a burst is wrong at any corner, so the stretch row is met in this run, though capture can take three to four transitions (the CI run of b500243 had one wrong bit at ff). Over the 8 dB channel the worst sampling edge lies 0.060 UI from the eye centre (at ss) and the sampling edges spread at most 0.046 UI about their mean (at ff), because code 0 shorts stage 2's middle resistor and so keeps the swing at dp - dn.
+The lanes run two bursts with a 0.5 UI phase step between them and compare 125 to 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only. Each lane runs at the code that the RTL found in Icarus on the replica curve measured at the same corner, and at the trim that the RTL's phase loop found on the model's votes at that code (Sampling-phase training). No bit after the second of a burst is wrong at any corner, so the stretch row is met in this run, though capture can take three to four transitions (the CI run of b500243 had one wrong bit at ff). Over the 8 dB channel the worst sampling edge lies 0.061 UI from the eye centre (at ff) and the sampling edges spread at most 0.043 UI about their mean (at ff), because code 0 shorts stage 2's middle resistor and so keeps the swing at dp - dn.
 
 The bench takes a seed's ring frequency from short runs scaled by the settling of the rings as drawn, and runs the worst seed on until it settles. At ss that seed read 0.029% scaled and 0.065% settled, and at tt 0.101% scaled and 0.008% settled, all well inside the 0.4% limit.
 
@@ -241,17 +259,17 @@ These figures come from the same benches of the same run and are not judged, unl
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| DAC code found by the logic, both channels | 460 | 416 | 568 | `lane` and `long_lane` benches, RTL in Icarus |
-| Sampling margin, transistors and model | 0.436, 0.448 UI | 0.412, 0.420 UI | 0.435, 0.431 UI | `lane` bench (schematic and model) |
-| Sampling margin over the long channel, transistors and model | 0.437, 0.451 UI | 0.444, 0.416 UI | 0.421, 0.424 UI | `long_lane` bench (schematic and model) |
-| Sampling-edge spread, half peak to peak, worst burst | 0.024 UI | 0.023 UI | 0.046 UI | `lane` bench (schematic) |
-| Sampling-edge spread over the long channel | 0.027 UI | 0.021 UI | 0.034 UI | `long_lane` bench (schematic) |
-| AMI model against transistors over the long channel, eye height | 2.47% | 4.57% | 1.42% | `long_lane` bench |
-| Crossing spread at the cml2cmos output | 0.071 UI pp | 0.078 UI pp | 0.055 UI pp | `lane` bench (schematic) |
-| Crossing spread at the cml2cmos output over the long channel | 0.066 UI pp | 0.041 UI pp | 0.041 UI pp | `long_lane` bench (schematic) |
-| Clock-path delay from crossing to sampling edge, mean and spread | 0.489, 0.080 UI | 0.463, 0.083 UI | 0.509, 0.101 UI | `lane` bench (schematic) |
-| Main ring free-running in the gap between bursts | 3.9929 GHz | 3.9955 GHz | 3.9908 GHz | `lane` bench (schematic) |
-| Pad-to-word latency, worst | 17.5 UI | 17.6 UI | 17.5 UI | `lane` bench (schematic) |
+| DAC code found by the logic, both channels | 462 | 419 | 565 | `lane` and `long_lane` benches, RTL in Icarus |
+| Sampling margin, transistors and model | 0.441, 0.456 UI | 0.416, 0.438 UI | 0.419, 0.429 UI | `lane` bench (schematic and model) |
+| Sampling margin over the long channel, transistors and model | 0.422, 0.441 UI | 0.427, 0.400 UI | 0.439, 0.423 UI | `long_lane` bench (schematic and model) |
+| Sampling-edge spread, half peak to peak, worst burst | 0.026 UI | 0.026 UI | 0.043 UI | `lane` bench (schematic) |
+| Sampling-edge spread over the long channel | 0.032 UI | 0.020 UI | 0.034 UI | `long_lane` bench (schematic) |
+| AMI model against transistors over the long channel, eye height | 2.53% | 4.51% | 0.12% | `long_lane` bench |
+| Crossing spread at the cml2cmos output | 0.073 UI pp | 0.076 UI pp | 0.056 UI pp | `lane` bench (schematic) |
+| Crossing spread at the cml2cmos output over the long channel | 0.066 UI pp | 0.043 UI pp | 0.041 UI pp | `long_lane` bench (schematic) |
+| Clock-path delay from crossing to sampling edge, mean and spread | 0.504, 0.084 UI | 0.522, 0.084 UI | 0.484, 0.093 UI | `lane` bench (schematic) |
+| Main ring free-running in the gap between bursts | 3.9910 GHz | 3.9916 GHz | 3.9891 GHz | `lane` bench (schematic) |
+| Pad-to-word latency, worst | 17.5 UI | 17.7 UI | 17.5 UI | `lane` bench (schematic) |
 | Main ring against replica at one code, sigma and worst of 16 seeds | 2.48%, 6.46% | 1.71%, 4.29% | 3.17%, 8.12% | `ring_mismatch` bench (schematic) |
 | Sampler offset, sigma and worst of 16 seeds, design target 4 mV sigma | 6.2, 9.9 mV | 4.9, 7.9 mV | 8.0, 12.9 mV | `ring_mismatch` bench (schematic) |
 | cml2cmos offset, sigma and worst of 16 seeds, design target 2 mV sigma | 5.1, 10.6 mV | 5.0, 10.6 mV | 5.1, 10.8 mV | `ring_mismatch` bench (schematic) |
@@ -264,27 +282,27 @@ Energy is taken from the lane's whole supply current over both bursts and the ga
 
 Each block group of the lane top has its own supply port, which the `lane` testbench feeds from its own source at vdd, and the bench prints the energy of each group over the same window as the whole energy (`energy_ctle1_pj_per_bit` and so on), followed by their sum (`energy_blocks_pj_per_bit`). The whole supply is the sum of the eleven sources, formed by ngspice after the run, and the bench fails when its own sum of the groups is more than 1% away from it or when a group's current is missing. The termination's centre tap is only decoupled and draws nothing from vdd, and the driver, its termination supply and the 320 µA reference current have sources of their own, so they are left out here as they are from the whole energy.
 
-The table comes from the `lane` bench at tt in the CI run of 59aff30 (schematic, code 460). Power is the energy per bit at 8 Gb/s.
+The table comes from the `lane` bench at tt in the CI run of 8b2cfa4 (schematic, code 462, trim 16). Power is the energy per bit at 8 Gb/s.
 
 | Block | Instances | pJ/bit | mW | Share |
 |---|---|---|---|---|
-| CTLE stage 1 | `xctle` | 0.1103 | 0.883 | 27.0% |
-| CTLE stage 2 | `xctle2` | 0.1096 | 0.877 | 26.8% |
-| Bias and DAC | `xbias`, `xdac` | 0.0947 | 0.758 | 23.2% |
-| cml2cmos | `xc2c` | 0.0393 | 0.314 | 9.6% |
-| Replica ring with its loads | `xrep` | 0.0167 | 0.134 | 4.1% |
-| Half-period generator | `xgen` | 0.0153 | 0.122 | 3.7% |
-| Clock buffer | `xck` | 0.0088 | 0.070 | 2.1% |
-| Muxed oscillator | `xmo` | 0.0071 | 0.057 | 1.7% |
-| Demuxes | `xdma`, `xdmb` | 0.0047 | 0.038 | 1.2% |
-| Samplers | `xsa`, `xsb` | 0.0020 | 0.016 | 0.5% |
+| CTLE stage 1 | `xctle` | 0.1103 | 0.883 | 25.5% |
+| CTLE stage 2 | `xctle2` | 0.1096 | 0.877 | 25.3% |
+| Bias and DAC | `xbias`, `xdac` | 0.0948 | 0.758 | 21.9% |
+| cml2cmos | `xc2c` | 0.0397 | 0.318 | 9.2% |
+| Replica ring with its loads | `xrep` | 0.0242 | 0.193 | 5.6% |
+| Half-period generator with the phase trim | `xgen` | 0.0212 | 0.170 | 4.9% |
+| Clock buffer | `xck` | 0.0158 | 0.126 | 3.6% |
+| Demuxes | `xdma`, `xdmb`, `xdme` | 0.0073 | 0.058 | 1.7% |
+| Muxed oscillator | `xmo` | 0.0070 | 0.056 | 1.6% |
+| Samplers | `xsa`, `xsb`, `xse` | 0.0030 | 0.024 | 0.7% |
 | Divider | `xdiv` | 0.0004 | 0.003 | 0.1% |
-| Sum of the blocks | | 0.4089 | 3.271 | 100% |
-| Whole supply | | 0.4089 | 3.271 | |
+| Sum of the blocks | | 0.4333 | 3.467 | 100% |
+| Whole supply | | 0.4333 | 3.467 | |
 
-The sum and the whole supply agree to the six digits that the bench prints. At ss and ff the blocks sum to 0.3649 and 0.4642 pJ/bit, as the whole supply does.
+The sum and the whole supply agree to the six digits that the bench prints. At ss and ff the blocks sum to 0.3856 and 0.4936 pJ/bit, as the whole supply does.
 
-Three groups take 77% of the energy. Each CTLE stage runs its two tails at 1.875 times the 64-fin master of the bias block, about 0.6 mA each, into 300 Ω loads that set the stage's gain and output common mode. No cut was tried on the front end (both CTLE stages and the cml2cmos). In the bias and DAC group, the reference copy of the bias block and the DAC's tap string each carry the 320 µA reference by design, 0.64 mA of the group's 1.08 mA, and the `vbp` and `vbn` masters at the code's current carry the rest. The copy, the string and the masters were made large at the same current density so that mismatch keeps 4 GHz well inside the DAC's range (failure note "Reference copy and masters spread the DAC's range"). A smaller copy or smaller masters would give that range back to mismatch, which only the ring-mismatch bench judges, so no cut was tried on them. The cml2cmos takes 10%, and the whole clock path, from the generator to the demuxes with the replica, takes 13%, less than either CTLE stage alone. The lane therefore misses the 0.38 pJ/bit that was aimed at before the edge path is added, which stands under Open items.
+Three groups take 73% of the energy. Each CTLE stage runs its two tails at 1.875 times the 64-fin master of the bias block, about 0.6 mA each, into 300 Ω loads that set the stage's gain and output common mode. No cut was tried on the front end (both CTLE stages and the cml2cmos). In the bias and DAC group, the reference copy of the bias block and the DAC's tap string each carry the 320 µA reference by design, 0.64 mA of the group's 1.08 mA, and the `vbp` and `vbn` masters at the code's current carry the rest. The copy, the string and the masters were made large at the same current density so that mismatch keeps 4 GHz well inside the DAC's range (failure note "Reference copy and masters spread the DAC's range"). A smaller copy or smaller masters would give that range back to mismatch, which only the ring-mismatch bench judges, so no cut was tried on them. The cml2cmos takes 9%, and the whole clock path, from the generator to the demuxes with the replica, takes 18%, less than either CTLE stage alone. Against the CI run of 59aff30 the edge path (the `ck90` lines of both clock buffers, sampler E, demux E and their replica loads) adds 0.018 pJ/bit (0.15 mW, against 0.35 mW in the plan's budget) and the two trim cells 0.006 pJ/bit. The lane therefore misses the 0.38 pJ/bit that was aimed at before the edge path was added, which stands under Open items, and is well within the specification's 1.6 pJ/bit.
 
 ### Plots
 
@@ -321,18 +339,19 @@ All four rows come from the `ring_mismatch` bench of the CI run of b500243 (sche
 
 ## Doubled wire loads
 
-No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. `make lane-doubled-wires` runs the whole lane with those loads at each corner, with its own block measurements and bring-up, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF figures are the `lane` bench of the CI run of 59aff30, and the 0.30 fF figures come from `make lane-doubled-wires` on the same cells (9c7d446), both with the two-stage CTLE at boost code 0. All are schematic.
+No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. The `lane_doubled` bench runs the whole lane with those loads at ss with its own block measurements, bring-up and phase loop, `make lane-doubled-wires` does the same at any corner, `make lane-doubled-untrained` holds the trim at 16, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF lanes and the trained lane at ss are the CI run of 8b2cfa4, and the other doubled-wire lanes come from the make targets on the same cells (30315e8). All are schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Code found, 0.15 fF and 0.30 fF | 460, 541 | 416, 546 | 568, 629 |
-| Main ring in the gap at the code found, 0.30 fF | 3.9947 GHz | 3.9968 GHz | 3.9919 GHz |
-| Move of the main ring's frequency at the code found | +0.047% | +0.034% | +0.026% |
-| Wrong bits after the fourth, 0.30 fF | 0 of 127 | 0 of 127 | 0 of 127 |
-| Worst sampling edge from the eye centre, 0.15 fF and 0.30 fF | 0.038, 0.086 UI | 0.060, 0.115 UI | 0.047, 0.084 UI |
-| Clock-path delay, 0.15 fF and 0.30 fF | 0.489, 0.435 UI | 0.463, 0.407 UI | 0.509, 0.464 UI |
+| Code found, 0.15 fF and 0.30 fF | 462, 546 | 419, 555 | 565, 629 |
+| Trim, 0.30 fF untrained and trained | 16, 21 | 16, 23 | 16, 16 |
+| Wrong bits after the fourth, 0.30 fF untrained and trained | 0 of 126, 0 of 128 | 0 of 127, 0 of 128 | 0 of 127, 0 of 127 |
+| Worst sampling edge from the eye centre, 0.15 fF | 0.033 UI | 0.052 UI | 0.061 UI |
+| The same, 0.30 fF untrained and trained | 0.069, 0.032 UI | 0.068, 0.078 UI | 0.054, 0.054 UI |
+| Mean sampling edge from the eye centre, 0.30 fF untrained and trained | −0.046, +0.003 UI | −0.047, +0.017 UI | −0.008, −0.008 UI |
+| Half spread of the sampling edges, 0.30 fF untrained and trained | 0.022, 0.026 UI | 0.026, 0.048 UI | 0.040, 0.040 UI |
 
-With the doubled loads the lane carries its bits at every corner, and the logic takes 61 to 130 codes more, well inside the DAC's range. The clock path from the cml2cmos crossing to the sampling edge shortens by about 0.05 UI, so the sampling edge moves early. At ss it then lies 0.115 UI from the eye centre, beyond the limit of the centring row. The cells have not been changed for it, and it is an open item.
+With the doubled loads the lane carries its bits at every corner, and the logic takes 64 to 136 codes more, well inside the DAC's range. The clock path shortens by about 0.05 UI at trim 16, and the phase loop brings the mean sampling edge back to within 0.017 UI of the eye centre. At ss the trained lane meets the centring row with 0.078 UI. What is left there is the `ck90` spacing, which the loop cannot see, and a half spread of 0.048 UI at trim 23 against 0.026 UI at trim 16, whose cause has not been traced.
 
 ## IBIS receiver model
 
