@@ -36,7 +36,7 @@ replica at the former codes (460, 416 and 568) runs within 0.25% of 4 GHz at tt,
 
 The replica carries the same loads on its own `ck90` (a `sampler_clock`) and a third
 `demux_clock` on its `ck0`, so it still presents the main ring's clock pins. It has 289
-transistors, and the lane 1758.
+transistors, and the lane 2120 with the phase trim cells.
 
 ## Edge bench
 
@@ -149,35 +149,27 @@ cell itself, so the fault does not move the sampling instant.
 
 ## Results
 
-The figures come from `signoff sim signoff/lane.toml edge --corner tt|ss|ff` on the cells of
-bedf8df and the bench of 34b3a03 (schematic, outside CI, three runs side by side on a
-machine shared with other work).
+The figures come from the `edge` bench in the CI run of 8b2cfa4 (schematic, the `ck90` line's last stage at 46 fins, every bench of the sign-off sharing the 8 cores).
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| Code | 460 | 418 | 562 | |
-| Sampling instant after `ck90`, rising and falling ramp | 5.404, 5.404 ps | 7.317, 7.317 ps | 3.804, 3.804 ps | |
-| Replayed `ck90` edge, 20-80% | 11.9 ps | 12.1 ps | 13.2 ps | |
-| Slope of dp − dn, rising and falling | 8.80, 8.84 mV/ps | 9.04, 9.17 mV/ps | 7.90, 7.95 mV/ps | |
-| Edge bits judged | 29 | 26 | 29 | at least 24 |
+| Code | 462 | 419 | 565 |  |
+| Sampling instant after `ck90`, rising and falling ramp | 5.283, 5.283 ps | 7.238, 7.238 ps | 3.784, 3.784 ps |  |
+| Replayed `ck90` edge, 20-80% | 11.3 ps | 11.7 ps | 12.2 ps |  |
+| Slope of dp − dn, rising and falling | 8.82, 8.78 mV/ps | 9.27, 9.18 mV/ps | 7.93, 7.90 mV/ps |  |
+| Edge bits judged | 27 | 31 | 28 | at least 24 |
 | Disagreements | 0 | 0 | 0 | 0 |
-| Within 2 ps of the sampling instant, not judged | 7 | 8 | 4 | |
-| Crossings before and after the sampling instant | 24, 5 | 15, 11 | 29, 0 | |
-| `ck90` after `ck0`, mean | 0.4984 UI | 0.4834 UI | 0.5207 UI | |
-| Distance from half a UI | 0.0016 UI | 0.0166 UI | 0.0207 UI | at most 0.01 UI |
-| `ck90` after `ck0`, least and greatest | 0.489, 0.521 UI | 0.464, 0.504 UI | 0.496, 0.558 UI | |
-| CPU, aperture deck | 2.10 s | 1.96 s | 2.05 s | |
-| CPU minutes, transient and whole bench | 1.95, 2.62 | 1.89, 2.58 | 2.07, 2.75 | |
+| Within 2 ps of the sampling instant, not judged | 7 | 6 | 5 |  |
+| Crossings before and after the sampling instant | 25, 2 | 26, 5 | 28, 0 |  |
+| `ck90` after `ck0`, mean | 0.5065 UI | 0.4837 UI | 0.5269 UI |  |
+| Distance from half a UI | 0.0065 UI | 0.0163 UI | 0.0269 UI | at most 0.01 UI |
+| `ck90` after `ck0`, least and greatest | 0.488, 0.525 UI | 0.450, 0.495 UI | 0.509, 0.552 UI |  |
+| CPU, aperture deck | 1.88 s | 2.15 s | 1.93 s |  |
+| CPU minutes, transient and whole bench | 3.49, 4.21 | 3.26, 4.01 | 3.54, 4.30 |  |
 
-Every edge bit agrees with its crossing at every corner. Judged against `ck90` itself, as the bench
-did before, the same waveforms give 7, 8 and 3 disagreements of 31, 30 and 28, each with its
-crossing 2.1 to 6.6 ps after `ck90` and the edge bit reading the later bit (failure note "Edge bits
-disagree within a few picoseconds of ck90"). The transients are those of the earlier runs, with the
-same 7251 time points. The spacing row is met at tt only. From ss to ff it spreads by 0.037 UI,
-because the realignment stage takes a different share of the ring's half period at each corner
-(failure note "ck90 spacing moves with the corner"), and it stands on the pending list.
+Every edge bit agrees with its crossing at every corner. The runs on the cells of bedf8df (42 fins, outside CI), judged against `ck90` itself as the bench did before the sampling instant was measured, gave 7, 8 and 3 disagreements of 31, 30 and 28, each with its crossing 2.1 to 6.6 ps after `ck90` and the edge bit reading the later bit (failure note "Edge bits disagree within a few picoseconds of ck90"). The spacing row is met at tt only. From ss to ff it rises by 0.043 UI, because the realignment stage takes a different share of the ring's half period at each corner (failure notes "ck90 spacing moves with the corner" and "ck90 line with an unstarved last stage"), and it stands on the pending list.
 
-The deck's instant lies 0.4 to 0.7 ps after the decision instant that the transient itself shows at
+In the runs on the cells of bedf8df the deck's instant lay 0.4 to 0.7 ps after the decision instant that the transient itself showed at
 tt and ss. Judged against `ck90` alone, the latest crossing that read as the later bit and the
 earliest that read as the earlier bit lie 4.78 and 5.02 ps after `ck90` at tt, and 6.61 and 6.80 ps
 at ss. At ff they lie 3.07 and 5.40 ps after it, around the deck's 3.80 ps. The difference is well
@@ -186,19 +178,13 @@ the shape of the input edge (a straight ramp at the mean slope), and the differe
 traced further.
 
 Note that at ff every judged crossing lies before the sampling instant, because `ck90` follows
-`ck0` by 0.521 UI there, so the ff run judges only edge bits that should read the later bit.
+`ck0` by 0.527 UI there, so the ff run judges only edge bits that should read the later bit.
 
 With the planted fault applied to a scratch copy of 34b3a03, the same bench counted 29
 disagreements of 29 judged edge bits at tt and at ff (`python3 benches/edge.py --corner tt|ff` on
 the copy, schematic), with the same sampling instants and spacings as the runs without the fault.
 
-In the lane bench at tt on the cells of 1e575a2 (the same edge path with a 46-fin last stage on
-`ck90`, schematic), `ck90` followed `ck0` by 0.5048 UI on average (0.498 to 0.515 UI), and 4 of 21
-judged edge bits disagreed with `ck90` itself as the reference, each with its crossing 2.1 to 4.6 ps
-after `ck90` (the run's waveforms measured again after its edge bits were judged only within half a
-UI of their boundary). Every one of them lies within the tt aperture of 5.4 ps. The lane has not
-been run since its edge bits were judged against the sampling instant. The model bench's clock-path
-run printed 0.4902 UI at code 462 on the cells of a427cb3.
+In the same CI run the lanes judged their own edge bits against the same sampling instant: 0 of 29, 0 of 28 and 0 of 31 disagreed at tt, ss and ff over the 8 dB channel, and `ck90` followed `ck0` by 0.504, 0.485 and 0.518 UI on average there (`lane` bench, schematic). The faults stage of that run applies the planted fault to a copy and reruns this bench at every corner.
 
 ## Bench CPU
 
