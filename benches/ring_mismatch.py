@@ -166,8 +166,13 @@ def read_rings(folder, vdd, keep=True):
     """Both ring waveforms and the state at the end of a ring run; a sampler that left 0 fails."""
     folder = pathlib.Path(folder)
     data = spice.read_wrdata(folder / "rings.dat", ["main", "replica"] + SAMPLER_OUTPUTS + SELECT_LINES + ["ck90"])
+
+    # Judge the samplers from the second ck0 edge, when each has decided once on the idle line.
+    # Before its first decision a latch holds whatever its start state gives it.
+    rising = measure.edges(data["x"], data["main"], vdd / 2, +1)
+    decided = data["x"] >= (rising[1] if rising.size > 1 else 0.0)
     for node in SAMPLER_OUTPUTS:
-        if np.max(np.abs(data[node])) > vdd / 4:
+        if np.max(np.abs(data[node][decided])) > vdd / 4:
             raise RuntimeError(f"{node} left logic 0 in {folder}, so the demux clock loads do not hold")
     for node in SELECT_LINES:
         if np.ptp(data[node]) > vdd / 4:
