@@ -226,6 +226,20 @@ def idle_decisions(guess, vdd):
     return kept
 
 
+def run_from(body, analysis, guess, folder, vdd):
+    """A ring run from the guess with the idle decisions, or from the guess as it is if that fails.
+
+    At ff two seeds stopped at the first time point with the samplers' outputs held and their own
+    nodes left to the operating point, and those runs start from the reset state as the lane does.
+    """
+    try:
+        spice.run(body + initial_lines(idle_decisions(guess, vdd)) + analysis, folder, "rings", RUN_GUARD)
+    except spice.SpiceError:
+        print(f"ring run in {folder}: no start with the idle decisions held, so it starts from the reset state",
+              flush=True)
+        spice.run(body + initial_lines(guess) + analysis, folder, "rings", RUN_GUARD)
+
+
 def rings_run(header, cells, code, folder, vdd, seed, state):
     """Main ring and replica frequencies of one seed at one code, the main ring's period drift and ck90 after ck0."""
     folder = pathlib.Path(folder)
@@ -234,9 +248,9 @@ def rings_run(header, cells, code, folder, vdd, seed, state):
     if front["xlane.d"] > vdd / 4 or front["xlane.db"] < 3 * vdd / 4:
         raise RuntimeError(f"the idle line leaves d at {front['xlane.d']:.3f} V and db at "
                            f"{front['xlane.db']:.3f} V, not as the generator idles in the reset state")
-    guess = idle_decisions(lane.lane_guess(state, front), vdd)
+    guess = lane.lane_guess(state, front)
     body, analysis = rings_deck(header, cells, definitions, top, code, idle_levels(state), vdd)
-    spice.run(body + initial_lines(guess) + analysis, folder, "rings", RUN_GUARD)
+    run_from(body, analysis, guess, folder, vdd)
     data, end = read_rings(folder, vdd)
     t = data["x"]
     return (ring_frequency(t, data["main"], vdd), ring_frequency(t, data["replica"], vdd),
@@ -268,10 +282,10 @@ def settling(header, cells, code, folder, vdd, state):
     folder = pathlib.Path(folder)
     definitions, top, cell_of = seed_netlist(cells, 0)
     front = front_state(header, cells, definitions, cell_of, code, folder)
-    guess = idle_decisions(lane.lane_guess(state, front), vdd)
+    guess = lane.lane_guess(state, front)
     body, analysis = rings_deck(header, cells, definitions, top, code, idle_levels(state), vdd, SETTLED_STOP,
                                 keep=False)
-    spice.run(body + initial_lines(guess) + analysis, folder, "rings", RUN_GUARD)
+    run_from(body, analysis, guess, folder, vdd)
     data, _ = read_rings(folder, vdd, keep=False)
     t = data["x"]
 

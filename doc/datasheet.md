@@ -413,13 +413,10 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 
 | Item | Reason |
 |---|---|
-| Planted fault CPU time | 25.5 CPU minutes in the CI run of 59aff30 against 25, and 23.7 in the CI run of 11279ae. The layout fault reruns the flow up to its first detailed-route pass (15.0), the cml2cmos fault the model bench at three corners (9.6), the logic fault the logic bench (0.9) and the CTLE faults the ctle deck. The figure swings with the load of the machine by more than it misses |
-| Block measurement CPU time | 3.96, 3.83 and 4.19 CPU minutes a corner in the model bench of the CI run of 59aff30 (with the 16 offset seeds) against 4, so ff still misses by 0.19. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. The clock path runs on the demuxes' clock-pin loads |
-| Flow CPU time | 28.5 CPU minutes on eight threads in the CI run of 59aff30 against 20, with 0 violations and 0.118 and 0.022 ns of setup and hold slack. A lower placement density, the elastic buffer's words without reset, global placement without its routability mode and five cell types kept out of synthesis all left the detailed router's work unchanged or larger. Reusing pin access with the stage reports skipped saved about 6 CPU minutes, and sleeping OpenMP threads took global placement from 546 to 74 CPU s. Detailed routing is most of it |
-| Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 12.9 and 10.8 mV) and still meets its row. The sampler's offset is mostly its NMOS latch pair's, the cml2cmos's its input pair's, diode loads' and mirrors'. The best of three trials on each cell (copies of the cells in the block measurements' offset decks, 16 seeds, schematic), an 84-fin input pair with a 24-fin latch pair and resistor loads with a 256-fin pair, gave 3.73, 3.51 and 6.17 mV and 2.02, 2.26 and 2.03 mV at tt, ss and ff, at three or more times the input capacitance. Neither is in the cells, because the sampler misses 4 mV at ff and the front-end decks lose their operating point at ff with resistor loads |
-| Centring with doubled wire loads | 0.115 UI at ss with 0.30 fF on the ring, generator and sampler nets and the two-stage CTLE (0.086 at tt, 0.084 at ff), beyond the limit of the centring row, against 0.108 UI with the single CTLE stage. A clock buffer with an 84-fin second stage gave 0.031 and 0.083 UI at ss in a trial with the single stage, but it slowed the ring in the gap at ff to 3.981 GHz. The trained phase is the planned fix |
-| Wrong bits with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase (edge sampler, phase trim and phase loop) |
-| Centring with doubled wire loads at the trained phase | Not built yet. That lane bench needs the trained sampling phase. The untrained phase gives 0.115 UI at ss with doubled wire loads |
-| `ck90` spacing | The mean of `ck90` after `ck0` in the edge bench is 0.017 UI short of half a UI at ss and 0.021 UI long at ff, against 0.01. The realignment stage's share of the ring's half period changes with the corner, and every edge that the ring cells make after it moves with it. The fix belongs in the ring |
-| Phase trim cell | Not built yet. There is no five-bit trim on the common path from the crossing to the ring's edges |
-| Doubled-wire lane bench | Not built yet. No bench runs the lane with doubled wire loads at ss with the trained trim |
+| Planted fault CPU time | The planted faults cost {FAULT_CPU} CPU minutes in the CI run of b7bba31 against 25. The layout fault reruns the flow up to its first detailed-route pass, the cml2cmos fault the model bench at three corners, the edge-path fault the edge bench at three corners, the two logic faults the logic bench and the CTLE faults the ctle deck |
+| Block measurement CPU time | 5.65, 5.62 and 5.79 CPU minutes a corner in the model bench of the CI run of b7bba31 (with the 16 offset seeds) against 4. The trim cells doubled the clock-path run's cost and the trim table adds 42 to 45 CPU s. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. The clock path runs on the demuxes' clock-pin loads |
+| Flow CPU time | {FLOW_CPU} CPU minutes on eight threads in the CI run of b7bba31 against 20, with 0 violations and {SETUP} and {HOLD} ns of setup and hold slack, with the phase loop in the logic. A lower placement density, the elastic buffer's words without reset, global placement without its routability mode and five cell types kept out of synthesis all left the detailed router's work unchanged or larger. Reusing pin access with the stage reports skipped saved about 6 CPU minutes, and sleeping OpenMP threads took global placement from 546 to 74 CPU s. Detailed routing is most of it |
+| Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 12.9 and 10.8 mV) and still meets its row. The best of three trials on each cell, an 84-fin input pair with a 24-fin latch pair and resistor loads with a 256-fin pair, gave 3.73, 3.51 and 6.17 mV and 2.02, 2.26 and 2.03 mV at tt, ss and ff, at three or more times the input capacitance. Neither is in the cells, because the sampler misses 4 mV at ff and the front-end decks lose their operating point at ff with resistor loads |
+| Energy aim | 0.433 pJ/bit at tt in the CI run of b7bba31 against the 0.38 aimed at before the edge path was added, within the specification's 1.6. No cut has been tried |
+| Phase trim cell | The trim is monotonic at every corner and load, but its largest step exceeds 0.01 UI near code 31 and its range below code 16 falls short of 0.12 UI at ss (`doc/trim.md`). MOS-gate loads with switched source and drain gave even steps but put code 16 12.6 to 18.4 ps late |
+| `ck90` spacing | The mean of `ck90` after `ck0` in the edge bench is 0.0163 UI short of half a UI at ss and 0.0269 UI long at ff, against 0.01 (0.0065 at tt). The realignment stage's share of the ring's half period changes with the corner, and every edge that the ring cells make after it moves with it. An unstarved last stage on the `ck90` line removed the spread from ss to ff but put `ck90` 0.1 UI early |
