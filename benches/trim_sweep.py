@@ -27,10 +27,10 @@ STEP_LIMIT = 0.01
 RANGE_LIMIT = 0.12
 WIRES = (0.15e-15, 0.30e-15)
 
-# DAC codes at 4 GHz that the lanes found: the lane bench in the CI run of 0994821 at 0.15 fF,
-# and make lane-doubled-wires and lane-doubled-untrained on the cells of 30315e8 at 0.30 fF
-FOUR_GHZ_CODES = {("tt", 0.15): 462, ("ss", 0.15): 419, ("ff", 0.15): 565,
-                  ("tt", 0.30): 546, ("ss", 0.30): 555, ("ff", 0.30): 629}
+# DAC codes at 4 GHz that the lanes found: the CI run of 59aff30 at 0.15 fF and
+# make lane-doubled-wires on the cells of 9c7d446 at 0.30 fF
+FOUR_GHZ_CODES = {("tt", 0.15): 460, ("ss", 0.15): 416, ("ff", 0.15): 568,
+                  ("tt", 0.30): 541, ("ss", 0.30): 546, ("ff", 0.30): 629}
 
 # Stimulus: an ideal CTLE output into the cml2cmos
 SWING = 0.2
