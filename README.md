@@ -48,7 +48,7 @@ The replica is a second `mo` and `clkbuf` with its own `div8` where the word div
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 8b2cfa4 (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). That run ended {VERDICT}. Every lane runs at the DAC code that the logic's bring-up finds on the model and at the phase trim that the logic's phase loop finds on the model's votes (Trained sampling phase, below). The datasheet (`doc/datasheet.md`) gives the same figures with the plots.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit b7bba31 (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). Its mismatch bench stopped at ff on two seeds, whose ring runs found no first time point from the start that the bench then gave them (`doc/failures/mismatch-sampler-start-state.md`), so its ff column is not given here, and every other bench and row of that run passed. The bench now falls back to the reset state's own start, and the CI run of 6dcbaae {CI4}. Every lane runs at the DAC code that the logic's bring-up finds on the model and at the phase trim that the logic's phase loop finds on the model's votes (Trained sampling phase, below). The datasheet (`doc/datasheet.md`) gives the same figures with the plots.
 
 The 8 dB host channel runs at boost code 0 and the long host channel at boost code 3, and the lane takes its DAC code from the logic's bring-up on the model in both.
 
@@ -74,15 +74,15 @@ The 8 dB host channel runs at boost code 0 and the long host channel at boost co
 | Main ring free-running in the gap between bursts | 3.9910 GHz | 3.9916 GHz | 3.9891 GHz | | `lane` bench |
 | Pad-to-word latency, worst | 17.5 UI | 17.7 UI | 17.5 UI | | `lane` bench |
 | IBIS C_comp at 4 GHz, each pad, and differential termination | 208.2 fF, 100 Ω | 238.2 fF, 115 Ω | 177.7 fF, 85 Ω | | `make ibis` on the two-stage front end of d8b6662 (`doc/ibis.md`) |
-| Main ring's worst error from 4 GHz at the code found, 16 seeds | 0.101% | 0.029% | 0.049% | at most 0.4% | `ring_mismatch` bench |
-| The same seed run on until its own period settles | 0.008% | 0.065% | 0.073% | | `ring_mismatch` bench |
-| Main ring against replica at one code, sigma and worst of 16 seeds | 2.48%, 6.46% | 1.71%, 4.29% | 3.17%, 8.12% | | `ring_mismatch` bench |
-| Largest DAC step over every code and seed, in ring frequency | 0.074% | 0.084% | 0.075% | at most 0.1% (project) | `ring_mismatch` bench, DC sweep |
-| Backward DAC steps over every code and seed | 0 | 0 | 0 | 0 (project) | `ring_mismatch` bench, DC sweep |
-| Codes between the code found and the nearer end, worst seed | 366 | 341 | 249 | at least 64 (project) | `ring_mismatch` bench |
-| Seeds on which the bring-up failed | 0 | 0 | 0 | 0 (project) | `ring_mismatch` bench, RTL in Icarus |
-| Sampler offset, sigma and worst of 16 seeds | 6.2, 9.9 mV | 4.9, 7.9 mV | 8.0, 12.9 mV | 4 mV sigma (design target) | `ring_mismatch` bench |
-| cml2cmos offset, sigma and worst of 16 seeds | 5.1, 10.6 mV | 5.0, 10.6 mV | 5.1, 10.8 mV | 2 mV sigma (design target) | `ring_mismatch` bench |
+| Main ring's worst error from 4 GHz at the code found, 16 seeds | 0.083% | 0.041% | see below | at most 0.4% | `ring_mismatch` bench |
+| The same seed run on until its own period settles | -0.023% | 0.036% | see below | | `ring_mismatch` bench |
+| Main ring against replica at one code, sigma and worst of 16 seeds | 2.61%, 6.82% | 1.75%, 4.51% | see below | | `ring_mismatch` bench |
+| Largest DAC step over every code and seed, in ring frequency | 0.073% | 0.083% | see below | at most 0.1% (project) | `ring_mismatch` bench, DC sweep |
+| Backward DAC steps over every code and seed | 0 | 0 | see below | 0 (project) | `ring_mismatch` bench, DC sweep |
+| Codes between the code found and the nearer end, worst seed | 357 | 340 | see below | at least 64 (project) | `ring_mismatch` bench |
+| Seeds on which the bring-up failed | 0 | 0 | see below | 0 (project) | `ring_mismatch` bench, RTL in Icarus |
+| Sampler offset, sigma and worst of 16 seeds | 6.2, 9.9 mV | 4.9, 7.9 mV | see below | 4 mV sigma (design target) | `ring_mismatch` bench |
+| cml2cmos offset, sigma and worst of 16 seeds | 5.1, 10.6 mV | 5.0, 10.6 mV | see below | 2 mV sigma (design target) | `ring_mismatch` bench |
 | Logic bench | 28 cases, 0 failures, 2 calibration failures flagged | | | no failure | `logic` bench (model, RTL in Icarus) |
 | Reset test | 0 unknown of 1102 output bits | | | none | `reset` bench (RTL in Icarus) |
 | Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | 0, 0.075 and 0.610 ns, 0.047 and 0.020 ns, 5% | | | none, 0 ns, 0 ns, at least 5% | `flow` bench (routed layout, OpenRCX parasitics, `doc/flow.md`) |
@@ -136,7 +136,7 @@ The ring realigns to every crossing, so the sampling edge follows each crossing 
 | Sampler E's sampling instant after `ck90` | 5.28 ps | 7.24 ps | 3.78 ps |  | `edge` bench, aperture deck |
 | Edge bits that disagree with their crossing in the lane | 0 of 29 | 0 of 28 | 0 of 31 |  | `lane` bench |
 
-Over the long channel at ss the loop held its start code, 16, through all 24 windows although the model's votes balance on average at 8.2, because late and early stayed within 32 of each other in every window there. The lane met every row at that trim. The trim sweep over all 32 codes is in `doc/trim.md` and the edge path and its bench in `doc/edge.md`. The loop centres `ck90` on the crossings, so the sampling edges sit off the eye centre by the spacing's distance from half a UI, which is why the `ck90` line is sized to favour ss, where the doubled wire loads leave the least margin.
+Over the long channel at ss the loop held its start code, 16, through all 24 windows although the model's votes balance on average at 8.2, because late and early stayed within 32 of each other in every window there. The lane met every row at that trim. The trim sweep over all 32 codes is in `doc/trim.md` (`make trim-sweep` on the cells of 69bc848, with the present trim cell but before the `ck90` line) and the edge path and its bench in `doc/edge.md`. The loop centres `ck90` on the crossings, so the sampling edges sit off the eye centre by the spacing's distance from half a UI, which is why the `ck90` line is sized to favour ss, where the doubled wire loads leave the least margin.
 
 ### Frequency over mismatch
 
@@ -189,7 +189,7 @@ The `ring_mismatch` figures in Frequency over mismatch are from the CI run named
 
 ### Doubled wire loads
 
-On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. The `lane_doubled` bench runs the whole lane with those loads at ss, with its own block measurements, bring-up and phase loop, and `make lane-doubled-wires` does the same at any corner. `make lane-doubled-untrained` holds the trim at 16, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic, two-stage CTLE at boost code 0; the 0.15 fF lanes and the trained lane at ss are the CI run of 8b2cfa4, the others the make targets on the same cells).
+On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. The `lane_doubled` bench runs the whole lane with those loads at ss, with its own block measurements, bring-up and phase loop, and `make lane-doubled-wires` does the same at any corner. `make lane-doubled-untrained` holds the trim at 16, and `make wire-table` writes the comparison to `doc/wire_loads.md` (schematic, two-stage CTLE at boost code 0; the 0.15 fF lanes and the trained lane at ss are the CI run of b7bba31, the others the make targets on the same cells).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -214,28 +214,23 @@ The crossed corners (slow transistors cold, fast transistors hot at the low supp
 
 ### CPU time
 
-Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of b500243, the first with the two-stage CTLE and the long host channel, with the clean-clone CI runs of 11279ae and 59aff30 on this machine. Every run shared the 8 cores of its machine among its benches. Between 11279ae and 59aff30 only the lane deck changed, from zero-volt ammeters on the Sparse solver to a supply source for each block group on KLU.
+Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of 59aff30, before the trained phase, with the clean-clone CI run of b7bba31 on this machine, every run sharing the 8 cores among its benches. {CPU_NOTE}
 
-| Bench | b500243, tt, ss, ff | 11279ae, tt, ss, ff | 59aff30, tt, ss, ff | Aim | What runs now |
-|---|---|---|---|---|---|
-| `lane` | 20.3, 20.2, 21.4 min | 11.7, 11.3, 12.3 min | 10.2, 9.7, 10.5 min | 13 min a corner | block measurements without the offset seeds, the logic's bring-up, the 22.56 ns transient with KLU (6.36, 5.95 and 6.52 min), the AMI model |
-| `long_lane` | 25.1, 24.7, 25.6 min | 15.1, 14.5, 15.5 min | 12.5, 12.2, 13.1 min | 15 min a corner | the same through the long channel with the 16 offset seeds for the timing margin, a 23.27 ns transient (7.18, 6.83 and 7.53 min) |
-| `model` | 8.2, 7.9, 8.4 min | 4.02, 3.77, 4.18 min | 4.05, 3.91, 4.28 min | 4 min a corner for the block measurements | block measurements with 16 offset seeds (3.96, 3.83 and 4.19 min), the model |
-| `ring_mismatch` | 31.2, 34.5, 35.0 min | 16.4, 17.8, 16.5 min | 15.4, 16.7, 15.2 min | 1.75 min a seed, 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, and the offsets over the seeds |
-| `flow` | 72.7 min, once | 29.9 min, once | 28.5 min, once | 20 min | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners (1092 s wall) |
-| `logic`, `reset`, `channel`, `input`, `ctle` | 2.5 min in all | 1.1 min in all | 1.1 min in all | | |
-| Planted faults | 53.9 min in all | 23.7 min in all | 25.5 min in all (layout 15.0, cml2cmos 3.31, 3.04 and 3.23, logic 0.94) | 25 min | the cml2cmos fault reruns the `model` bench at every corner, the layout fault the `flow` bench up to its first detailed-route pass, the logic fault the `logic` bench, the two CTLE faults the `ctle` deck |
-| Whole sign-off | 399.5 min (benches 337.8) | 198.7 min | 183.4 min (benches 157.3) | 200 min | |
-| Wall time of `.ci/run` | 3594 s (spec 2693 s, faults 776 s) | 1831 s (spec 1456 s, faults 320 s) | 1665 s (spec 1277 s, faults 334 s) | 30 minutes | |
+| Bench | 59aff30, tt, ss, ff | b7bba31, tt, ss, ff | Aim | What runs now |
+|---|---|---|---|---|
+| `lane` | 10.2, 9.7, 10.5 min | 14.1, 13.7, 14.5 min | 13 min a corner | block measurements without the offset seeds, the logic's bring-up and phase loop, the 22.56 ns transient with KLU (8.93, 8.59 and 9.23 min), the AMI model |
+| `long_lane` | 12.5, 12.2, 13.1 min | 16.5, 16.5 min, ff {LL_FF} | 15 min a corner | the same through the long channel with the 16 offset seeds for the timing margin |
+| `lane_doubled` | | 13.7 min at ss | | the lane with 0.30 fF on the ring, generator and samplers |
+| `model` | 4.05, 3.91, 4.28 min | 5.39, 5.31, 5.51 min | 4 min a corner for the block measurements | block measurements with 16 offset seeds and the trim table (5.29, 5.21 and 5.41 min), the phase loop, the model |
+| `edge` | | 3.90, 3.73, 3.78 min | | code from three replica runs, a 13.5 ns reduced lane, the aperture deck |
+| `ring_mismatch` | 15.4, 16.7, 15.2 min | 20.1, 17.2 min, ff {RM_FF} | 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, and the offsets over the seeds |
+| `flow` | 28.5 min, once | 31.4 min, once | 20 min | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners |
+| `logic`, `reset`, `channel`, `input`, `ctle` | 1.1 min in all | {SMALL} min in all | | |
+| Planted faults | 25.5 min in all | {FAULTS} | 25 min | the cml2cmos fault reruns the `model` bench at every corner, the edge-path fault the `edge` bench at every corner, the layout fault the `flow` bench up to its first detailed-route pass, the two logic faults the `logic` bench, the two CTLE faults the `ctle` deck |
+| Whole sign-off | 183.4 min (benches 157.3) | {TOTAL} | 200 min | |
+| Wall time of `.ci/run` | 1665 s | {WALL} | 30 minutes | |
 
-Most of the fall from b500243 comes from the machine and its load, not from the design. Run side by side on this machine, the lane at tt of 6d23d46, unchanged since b500243, cost 9.51 CPU minutes (transient 6.07) against 20.3 in that CI run, and the flow of its logic 36.1 CPU minutes. The changes of this design step, bench by bench:
-
-- The lane with its energy table by block read the currents through eleven zero-volt sources in series, which stalled KLU, and on Sparse it cost 10.8 CPU minutes at tt (transient 7.25) against 9.51 for the same lane without the table. With a supply source for each group it runs on KLU again and cost 9.6 CPU minutes (transient 6.38), with the same time points (doc/failures/lane-ammeters-klu.md).
-- The registered preamble search left the flow's cost as it was (30.2 CPU minutes on three threads, 29.9 and 28.5 on eight in CI).
-- Code 0's short in CTLE stage 2 adds six transistors and moved no bench's cost measurably.
-- The sampler offset deck falls back to Sparse only when KLU finds no operating point, which happens in none of the sign-off's own runs and let the cml2cmos fault's run at tt finish.
-
-The lane's transient still takes 2 ps steps, because a larger step read the ring slow (`doc/failures/lane-gear-order-3.md`), and 90% of its time is device evaluation (`doc/lane_cpu.md`). CPU times swing by up to 40% with the load of other runs on the machine. On a machine with two cores the 183.4 CPU minutes of the sign-off alone would take at least 92 minutes. `signoff/pending` holds each bench that still misses its aim: the flow, the block measurements at ff and the planted faults.
+The trained phase added 714 transistors to the lane (352 in the edge path, 362 in the two trim cells, 2120 in all), which took the lane's transient from about 6.4 to 8.6 to 9.2 CPU minutes, and the trim cells doubled the block measurements' clock-path run (59 to 121 CPU s at tt in a side-by-side pair). The new benches are `edge` (about 4 CPU minutes a corner) and `lane_doubled` (13.7 at ss). With the new cells the typical reset guess spent 6.8 CPU minutes failing at code 1023 in every bench that starts from the reset state, and it now tries code 682 first, which took the model bench at tt from 11.1 to 5.1 CPU minutes with the same figures (`doc/failures/reset-state-code-1023.md`). No other saving was found for what the trained phase adds. CPU times swing by up to 40% with the load of other runs on the machine. `signoff/pending` holds each bench that still misses its aim: the flow, the block measurements and the planted faults.
 
 ## Using it
 

@@ -178,7 +178,7 @@ After bring-up the logic trains the sampling phase from the edge bits. It counts
 
 You can hold the trim with `trim_control.trim_hold`, or set it with `trim_control.trim_override` and the value in bits 4:0, which restarts the vote window. The votes are counted in both cases, so a crossing scan on the part is a loop over the 32 codes: write the code with the override, wait until `trim_windows` has advanced by two, and read `late_votes` and `early_votes`. Their balance against code traces the distribution of the crossings around `ck90` over the trim's range.
 
-Every lane bench runs its transistor lane at the trim that the phase loop reaches on the model's votes at the lane's own code. The votes take the model's sampling edges plus the `ck90` spacing of the block measurements' clock-path run, the trim table measured in the same block measurements (codes 0, 16 and 31 and the parabola through them), and 1 ps rms of seeded jitter. Figures from the CI run of 8b2cfa4 and the make targets named, schematic and RTL in Icarus:
+Every lane bench runs its transistor lane at the trim that the phase loop reaches on the model's votes at the lane's own code. The votes take the model's sampling edges plus the `ck90` spacing of the block measurements' clock-path run, the trim table measured in the same block measurements (codes 0, 16 and 31 and the parabola through them), and 1 ps rms of seeded jitter. Figures from the CI run of b7bba31 and the make targets named, schematic and RTL in Icarus:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -189,7 +189,7 @@ Every lane bench runs its transistor lane at the trim that the phase loop reache
 | `ck90` after `ck0` (`edge`) | 0.507 UI | 0.484 UI | 0.527 UI |
 | Sampler E's sampling instant after `ck90` (`edge`) | 5.28 ps | 7.24 ps | 3.78 ps |
 
-The loop centres sampler E's sampling instant on the crossings after one-bit runs, so the data samplers sit off the eye centre by the distance of the `ck90` spacing from half a UI. Over the long channel at ss the loop held its start code through every window, because late and early stayed within 32 of each other although the votes balance on average at 8.2. The full sweep of the trim is in `doc/trim.md` and the edge path in `doc/edge.md`.
+The loop centres sampler E's sampling instant on the crossings after one-bit runs, so the data samplers sit off the eye centre by the distance of the `ck90` spacing from half a UI. Over the long channel at ss the loop held its start code through every window, because late and early stayed within 32 of each other although the votes balance on average at 8.2. The full sweep of the trim is in `doc/trim.md` (`make trim-sweep` on the cells of 69bc848, with the present trim cell but before the `ck90` line) and the edge path in `doc/edge.md`.
 
 ## Performance
 
@@ -282,7 +282,7 @@ Energy is taken from the lane's whole supply current over both bursts and the ga
 
 Each block group of the lane top has its own supply port, which the `lane` testbench feeds from its own source at vdd, and the bench prints the energy of each group over the same window as the whole energy (`energy_ctle1_pj_per_bit` and so on), followed by their sum (`energy_blocks_pj_per_bit`). The whole supply is the sum of the eleven sources, formed by ngspice after the run, and the bench fails when its own sum of the groups is more than 1% away from it or when a group's current is missing. The termination's centre tap is only decoupled and draws nothing from vdd, and the driver, its termination supply and the 320 µA reference current have sources of their own, so they are left out here as they are from the whole energy.
 
-The table comes from the `lane` bench at tt in the CI run of 8b2cfa4 (schematic, code 462, trim 16). Power is the energy per bit at 8 Gb/s.
+The table comes from the `lane` bench at tt in the CI run of b7bba31 (schematic, code 462, trim 16). Power is the energy per bit at 8 Gb/s.
 
 | Block | Instances | pJ/bit | mW | Share |
 |---|---|---|---|---|
@@ -339,7 +339,7 @@ All four rows come from the `ring_mismatch` bench of the CI run of b500243 (sche
 
 ## Doubled wire loads
 
-No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. The `lane_doubled` bench runs the whole lane with those loads at ss with its own block measurements, bring-up and phase loop, `make lane-doubled-wires` does the same at any corner, `make lane-doubled-untrained` holds the trim at 16, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF lanes and the trained lane at ss are the CI run of 8b2cfa4, and the other doubled-wire lanes come from the make targets on the same cells (30315e8). All are schematic.
+No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. The `lane_doubled` bench runs the whole lane with those loads at ss with its own block measurements, bring-up and phase loop, `make lane-doubled-wires` does the same at any corner, `make lane-doubled-untrained` holds the trim at 16, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF lanes and the trained lane at ss are the CI run of b7bba31, and the other doubled-wire lanes come from the make targets on the same cells (30315e8). All are schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -414,8 +414,8 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 | Item | Reason |
 |---|---|
 | Planted fault CPU time | The planted faults cost {FAULT_CPU} CPU minutes in the CI run of b7bba31 against 25. The layout fault reruns the flow up to its first detailed-route pass, the cml2cmos fault the model bench at three corners, the edge-path fault the edge bench at three corners, the two logic faults the logic bench and the CTLE faults the ctle deck |
-| Block measurement CPU time | 5.65, 5.62 and 5.79 CPU minutes a corner in the model bench of the CI run of b7bba31 (with the 16 offset seeds) against 4. The trim cells doubled the clock-path run's cost and the trim table adds 42 to 45 CPU s. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. The clock path runs on the demuxes' clock-pin loads |
-| Flow CPU time | {FLOW_CPU} CPU minutes on eight threads in the CI run of b7bba31 against 20, with 0 violations and {SETUP} and {HOLD} ns of setup and hold slack, with the phase loop in the logic. A lower placement density, the elastic buffer's words without reset, global placement without its routability mode and five cell types kept out of synthesis all left the detailed router's work unchanged or larger. Reusing pin access with the stage reports skipped saved about 6 CPU minutes, and sleeping OpenMP threads took global placement from 546 to 74 CPU s. Detailed routing is most of it |
+| Block measurement CPU time | 5.29, 5.21 and 5.41 CPU minutes a corner for the block measurements of the model bench in the CI run of b7bba31 (with the 16 offset seeds) against 4. The trim cells doubled the clock-path run's cost and the trim table adds 36 to 43 CPU s. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. The clock path runs on the demuxes' clock-pin loads |
+| Flow CPU time | 31.4 CPU minutes on eight threads in the CI run of b7bba31 against 20, with 0 violations and 0.075 and 0.020 ns of setup and hold slack, with the phase loop in the logic. A lower placement density, the elastic buffer's words without reset, global placement without its routability mode and five cell types kept out of synthesis all left the detailed router's work unchanged or larger. Reusing pin access with the stage reports skipped saved about 6 CPU minutes, and sleeping OpenMP threads took global placement from 546 to 74 CPU s. Detailed routing is most of it |
 | Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 12.9 and 10.8 mV) and still meets its row. The best of three trials on each cell, an 84-fin input pair with a 24-fin latch pair and resistor loads with a 256-fin pair, gave 3.73, 3.51 and 6.17 mV and 2.02, 2.26 and 2.03 mV at tt, ss and ff, at three or more times the input capacitance. Neither is in the cells, because the sampler misses 4 mV at ff and the front-end decks lose their operating point at ff with resistor loads |
 | Energy aim | 0.433 pJ/bit at tt in the CI run of b7bba31 against the 0.38 aimed at before the edge path was added, within the specification's 1.6. No cut has been tried |
 | Phase trim cell | The trim is monotonic at every corner and load, but its largest step exceeds 0.01 UI near code 31 and its range below code 16 falls short of 0.12 UI at ss (`doc/trim.md`). MOS-gate loads with switched source and drain gave even steps but put code 16 12.6 to 18.4 ps late |

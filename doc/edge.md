@@ -149,7 +149,7 @@ cell itself, so the fault does not move the sampling instant.
 
 ## Results
 
-The figures come from the `edge` bench in the CI run of 8b2cfa4 (schematic, the `ck90` line's last stage at 46 fins, every bench of the sign-off sharing the 8 cores).
+The figures come from the `edge` bench in the CI run of b7bba31 (schematic, the `ck90` line's last stage at 46 fins, every bench of the sign-off sharing the 8 cores).
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
