@@ -48,7 +48,7 @@ The replica is a second `mo` and `clkbuf` with its own `div8` where the word div
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit b7bba31 (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). Its mismatch bench stopped at ff on two seeds, whose ring runs found no first time point from the start that the bench then gave them (`doc/failures/mismatch-sampler-start-state.md`), so its ff column is not given here, and every other bench and row of that run passed. The bench now falls back to the reset state's own start, and the CI run of 6dcbaae {CI4}. Every lane runs at the DAC code that the logic's bring-up finds on the model and at the phase trim that the logic's phase loop finds on the model's votes (Trained sampling phase, below). The datasheet (`doc/datasheet.md`) gives the same figures with the plots.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit b7bba31 (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). Its mismatch bench stopped at ff on two seeds, whose ring runs found no first time point from the start that the bench then gave them (`doc/failures/mismatch-sampler-start-state.md`), so its ff column is not given here, and every other bench and row of that run passed. The bench now falls back to the reset state's own start, and in the next CI run (6dcbaae) the ff seed that had stopped first, seed 1, finished. That run had not ended when these documents were written, so the mismatch bench's ff figures and the planted faults of the trained phase have no CI figure here. Every lane runs at the DAC code that the logic's bring-up finds on the model and at the phase trim that the logic's phase loop finds on the model's votes (Trained sampling phase, below). The datasheet (`doc/datasheet.md`) gives the same figures with the plots.
 
 The 8 dB host channel runs at boost code 0 and the long host channel at boost code 3, and the lane takes its DAC code from the logic's bring-up on the model in both.
 
@@ -214,21 +214,21 @@ The crossed corners (slow transistors cold, fast transistors hot at the low supp
 
 ### CPU time
 
-Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of 59aff30, before the trained phase, with the clean-clone CI run of b7bba31 on this machine, every run sharing the 8 cores among its benches. {CPU_NOTE}
+Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of 59aff30, before the trained phase, with the clean-clone CI run of b7bba31 on this machine, every run sharing the 8 cores among its benches. The CI run of b7bba31 stopped in its mismatch bench at ff, before the planted faults, so the faults, the whole sign-off and the wall time have no figure from it.
 
 | Bench | 59aff30, tt, ss, ff | b7bba31, tt, ss, ff | Aim | What runs now |
 |---|---|---|---|---|
 | `lane` | 10.2, 9.7, 10.5 min | 14.1, 13.7, 14.5 min | 13 min a corner | block measurements without the offset seeds, the logic's bring-up and phase loop, the 22.56 ns transient with KLU (8.93, 8.59 and 9.23 min), the AMI model |
-| `long_lane` | 12.5, 12.2, 13.1 min | 16.5, 16.5 min, ff {LL_FF} | 15 min a corner | the same through the long channel with the 16 offset seeds for the timing margin |
+| `long_lane` | 12.5, 12.2, 13.1 min | 16.5, 16.5 min, ff 18.5 min (CI run of 0994821) | 15 min a corner | the same through the long channel with the 16 offset seeds for the timing margin |
 | `lane_doubled` | | 13.7 min at ss | | the lane with 0.30 fF on the ring, generator and samplers |
 | `model` | 4.05, 3.91, 4.28 min | 5.39, 5.31, 5.51 min | 4 min a corner for the block measurements | block measurements with 16 offset seeds and the trim table (5.29, 5.21 and 5.41 min), the phase loop, the model |
 | `edge` | | 3.90, 3.73, 3.78 min | | code from three replica runs, a 13.5 ns reduced lane, the aperture deck |
-| `ring_mismatch` | 15.4, 16.7, 15.2 min | 20.1, 17.2 min, ff {RM_FF} | 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, and the offsets over the seeds |
+| `ring_mismatch` | 15.4, 16.7, 15.2 min | 20.1, 17.2 min, ff stopped | 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, and the offsets over the seeds |
 | `flow` | 28.5 min, once | 31.4 min, once | 20 min | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners |
-| `logic`, `reset`, `channel`, `input`, `ctle` | 1.1 min in all | {SMALL} min in all | | |
-| Planted faults | 25.5 min in all | {FAULTS} | 25 min | the cml2cmos fault reruns the `model` bench at every corner, the edge-path fault the `edge` bench at every corner, the layout fault the `flow` bench up to its first detailed-route pass, the two logic faults the `logic` bench, the two CTLE faults the `ctle` deck |
-| Whole sign-off | 183.4 min (benches 157.3) | {TOTAL} | 200 min | |
-| Wall time of `.ci/run` | 1665 s | {WALL} | 30 minutes | |
+| `logic`, `reset`, `channel`, `input`, `ctle` | 1.1 min in all | 1.4 min for `logic`, the others under 0.1 each | | |
+| Planted faults | 25.5 min in all | not run to the end in CI; the edge-path fault adds three `edge` runs (about 11.4 min) and the vote-sign fault a `logic` run (about 1.4 min) | 25 min | the cml2cmos fault reruns the `model` bench at every corner, the edge-path fault the `edge` bench at every corner, the layout fault the `flow` bench up to its first detailed-route pass, the two logic faults the `logic` bench, the two CTLE faults the `ctle` deck |
+| Whole sign-off | 183.4 min (benches 157.3) | not measured; the bench runs of that run that finished cost 186.7 min, without the long lane and the mismatch bench at ff | 200 min | |
+| Wall time of `.ci/run` | 1665 s | not measured | 30 minutes | |
 
 The trained phase added 714 transistors to the lane (352 in the edge path, 362 in the two trim cells, 2120 in all), which took the lane's transient from about 6.4 to 8.6 to 9.2 CPU minutes, and the trim cells doubled the block measurements' clock-path run (59 to 121 CPU s at tt in a side-by-side pair). The new benches are `edge` (about 4 CPU minutes a corner) and `lane_doubled` (13.7 at ss). With the new cells the typical reset guess spent 6.8 CPU minutes failing at code 1023 in every bench that starts from the reset state, and it now tries code 682 first, which took the model bench at tt from 11.1 to 5.1 CPU minutes with the same figures (`doc/failures/reset-state-code-1023.md`). No other saving was found for what the trained phase adds. CPU times swing by up to 40% with the load of other runs on the machine. `signoff/pending` holds each bench that still misses its aim: the flow, the block measurements and the planted faults.
 

@@ -413,7 +413,7 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 
 | Item | Reason |
 |---|---|
-| Planted fault CPU time | The planted faults cost {FAULT_CPU} CPU minutes in the CI run of b7bba31 against 25. The layout fault reruns the flow up to its first detailed-route pass, the cml2cmos fault the model bench at three corners, the edge-path fault the edge bench at three corners, the two logic faults the logic bench and the CTLE faults the ctle deck |
+| Planted fault CPU time | The planted faults cost 25.5 CPU minutes in the CI run of 59aff30 against 25, and the trained phase adds the edge-path fault (three `edge` runs, about 11.4 CPU minutes) and the vote-sign fault (a `logic` run, about 1.4), which no complete CI run has measured yet. The layout fault reruns the flow up to its first detailed-route pass, the cml2cmos fault the model bench at three corners, the edge-path fault the edge bench at three corners, the two logic faults the logic bench and the CTLE faults the ctle deck |
 | Block measurement CPU time | 5.29, 5.21 and 5.41 CPU minutes a corner for the block measurements of the model bench in the CI run of b7bba31 (with the 16 offset seeds) against 4. The trim cells doubled the clock-path run's cost and the trim table adds 36 to 43 CPU s. One bias point shared by every deck moved the replica by 0.02% and was dropped. Larger time steps stopped the sampler deck or moved the pulse response, and are kept only for the cml2cmos offsets at 5 ps. The clock path runs on the demuxes' clock-pin loads |
 | Flow CPU time | 31.4 CPU minutes on eight threads in the CI run of b7bba31 against 20, with 0 violations and 0.075 and 0.020 ns of setup and hold slack, with the phase loop in the logic. A lower placement density, the elastic buffer's words without reset, global placement without its routability mode and five cell types kept out of synthesis all left the detailed router's work unchanged or larger. Reusing pin access with the stage reports skipped saved about 6 CPU minutes, and sleeping OpenMP threads took global placement from 546 to 74 CPU s. Detailed routing is most of it |
 | Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 12.9 and 10.8 mV) and still meets its row. The best of three trials on each cell, an 84-fin input pair with a 24-fin latch pair and resistor loads with a 256-fin pair, gave 3.73, 3.51 and 6.17 mV and 2.02, 2.26 and 2.03 mV at tt, ss and ff, at three or more times the input capacitance. Neither is in the cells, because the sampler misses 4 mV at ff and the front-end decks lose their operating point at ff with resistor loads |
