@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all setup build ami ami-views test lane long-lane lane-losses ctle-codes lane-doubled-wires lane-doubled-untrained wire-table lane-behavioural model logic reset bringup ring-curve signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep trim-sweep ring-mismatch crossed-corners block-diagram bathtub ibis flow clean
+.PHONY: all setup build ami ami-views test lane long-lane lane-losses ctle-codes lane-doubled-wires lane-doubled-untrained wire-table lane-behavioural model logic reset bringup ring-curve signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep trim-sweep ring-mismatch lane-mismatch crossed-corners block-diagram bathtub ibis flow clean
 
 all: build
 
@@ -151,7 +151,23 @@ phase-step-sweep:
 	$(PYTHON) benches/phase_step.py --corner $(CORNER) $(if $(CODE),--code $(CODE)) $(if $(FINE),--fine)
 
 ring-mismatch:
-	$(PYTHON) benches/ring_mismatch.py --corner $(CORNER) --folder build/ring_mismatch/$(CORNER)
+	mkdir -p build/ring_mismatch/$(CORNER)
+	$(PYTHON) benches/ring_mismatch.py --corner $(CORNER) --folder build/ring_mismatch/$(CORNER) \
+		| tee build/ring_mismatch/$(CORNER)/ring_mismatch.out
+
+# The whole lane on mismatch seeds, each at the code from a ring-mismatch log of the same corner.
+# TRIM skips the block measurements and the phase loop that train the corner's trim, and TRIM_NOTE
+# says on the page where that trim comes from.
+SEEDS ?= 1-8
+MISMATCH_LOG ?= build/ring_mismatch/$(CORNER)/ring_mismatch.out
+LANE_MISMATCH_DIR ?= build/lane_mismatch/$(CORNER)
+lane-mismatch: setup
+	mkdir -p $(LANE_MISMATCH_DIR)
+	$(PYTHON) benches/lane_mismatch.py --corner $(CORNER) --log $(MISMATCH_LOG) --seeds "$(SEEDS)" \
+		$(if $(TRIM),--trim $(TRIM)) $(if $(TRIM_NOTE),--trim-note "$(TRIM_NOTE)") $(if $(CORES),--cores $(CORES)) \
+		--folder $(LANE_MISMATCH_DIR) \
+		--doc doc/lane_mismatch.md --command "make lane-mismatch CORNER=$(CORNER)$(if $(TRIM), TRIM=$(TRIM))" \
+		| tee $(LANE_MISMATCH_DIR)/lane_mismatch.out
 
 crossed-corners:
 	$(PYTHON) benches/crossed_corners.py --corner all --cores 2

@@ -123,11 +123,20 @@ def lane_top(supplies=True):
     return text if supplies else merged_supplies(text)
 
 
-def front_point(header, cells, code, folder, driver, front=HOST):
-    """Operating point of the driver, channel, front end and bias alone, named as in the lane."""
+def front_point(header, cells, code, folder, driver, front=HOST, cell_of=None):
+    """Operating point of the driver, channel, front end and bias alone, named as in the lane.
+
+    cell_of maps an instance name (xctle) to the subcircuit that it takes in place of the drawn one.
+    """
+    def placed(instances):
+        if not cell_of:
+            return instances
+        return [" ".join(line.split()[:-1] + [cell_of[line.split()[0]]])
+                if line.split()[0] in cell_of else line for line in instances]
+
     lines = ["Front end operating point", header, cells]
-    lines += bias_lines(code) + BIAS_INSTANCES + front.boost_lines()
-    lines += ["Vterm vterm 0 {vdd}"] + driver + front.channel_lines() + FRONT_INSTANCES
+    lines += bias_lines(code) + placed(BIAS_INSTANCES) + front.boost_lines()
+    lines += ["Vterm vterm 0 {vdd}"] + driver + front.channel_lines() + placed(FRONT_INSTANCES)
     values = spice.operating_point("\n".join(lines) + "\n", folder, "front")
     named = {}
     for node, value in values.items():
@@ -162,8 +171,11 @@ def driver_lines(schedule):
 
 
 def lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap=CLOCK_WIRE_CAP, front=HOST,
-              trim=MID_TRIM):
-    """The whole lane behind the driver and channel, its phase trim held at a code."""
+              trim=MID_TRIM, extra_vectors=()):
+    """The whole lane behind the driver and channel, its phase trim held at a code.
+
+    extra_vectors are saved and written after the supply currents, before ivdd.
+    """
     ports = supply_ports(lane_top())
     if sorted(ports) != sorted(SUPPLY_PORTS.values()):
         raise ValueError(f"the lane top's supply ports {', '.join(ports)} are not the block groups' "
@@ -188,7 +200,7 @@ def lane_deck(header, cells, code, schedule, stop, vdd, clock_wire_cap=CLOCK_WIR
     for name in ["wck", "rep_div"] + [f"qa{bit}" for bit in range(8)] + [f"qb{bit}" for bit in range(8)] + [f"qe{bit}" for bit in range(8)]:
         lines.append(f"Cload_{name} {name} 0 1f")
     currents = list(supply_vectors().values())
-    saved = " ".join(list(lane_vectors().values()) + currents)
+    saved = " ".join(list(lane_vectors().values()) + currents + list(extra_vectors))
     analysis = "\n".join([
         ".options klu",
         f".tran 1p {stop:.4g} 0 {MAX_STEP}",
@@ -416,10 +428,13 @@ def measure_lane(t, wave, current, schedule, vdd, instant=None):
             wrong_at_demux[bit] = True
         if np.isnan(first_word[bit]):
             first_word[bit] = word_time
-    errors = judged["error"] | wrong_at_demux
+    unshown = np.zeros(len(sent_bits), dtype=bool)
     for burst_begin, burst_end in slices:
-        errors[burst_begin + FIRST_JUDGED:burst_end] |= ~shown_at_demux[burst_begin + FIRST_JUDGED:burst_end]
+        unshown[burst_begin + FIRST_JUDGED:burst_end] = ~shown_at_demux[burst_begin + FIRST_JUDGED:burst_end]
+    errors = judged["error"] | wrong_at_demux | unshown
     after_fourth, _ = measure.prbs_errors_after(errors, slices, FIRST_JUDGED)
+    at_samplers, _ = measure.prbs_errors_after(judged["error"], slices, FIRST_JUDGED)
+    at_demuxes, _ = measure.prbs_errors_after(wrong_at_demux | unshown, slices, FIRST_JUDGED)
     after_second, _ = measure.prbs_errors_after(errors, slices, 2)
     figures["errors_after_fourth"] = after_fourth
     figures["errors_after_second"] = after_second
@@ -482,7 +497,9 @@ def measure_lane(t, wave, current, schedule, vdd, instant=None):
     figures["main_ring_gap_ghz"] = 1e-9 / gap_period(edges_a, crossing_times, starts, slices)
     figures["channel_delay_ui"] = pad_delay / UI
     return figures, {"starts": starts, "bits": sent_bits, "slices": slices, "eyes": eyes,
-                     "samples": sample_times, "diff": diff, "energy_window": (window_start, window_stop)}
+                     "samples": sample_times, "diff": diff, "energy_window": (window_start, window_stop),
+                     "errors_at_samplers": at_samplers, "errors_at_demuxes": at_demuxes,
+                     "edges_a": edges_a, "edges_b": edges_b}
 
 
 def gap_period(edges, crossing_times, starts, slices):
