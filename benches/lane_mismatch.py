@@ -252,8 +252,10 @@ def seed_figures(t, wave, current, schedule, vdd):
     # Select pulses and the ring's open time in the preamble
     try:
         windows = preamble_windows(t, wave, schedule)
-        result["hps_ps"] = 1e12 * float(np.mean(select_pulses(t, wave["hps"], vdd, windows)))
-        result["hps_late_ps"] = 1e12 * float(np.mean(select_pulses(t, wave["hps_late"], vdd, windows)))
+        for name in SELECT_VECTORS:
+            widths = select_pulses(t, wave[name], vdd, windows)
+            result[f"{name}_ps"] = 1e12 * float(np.mean(widths))
+            result[f"{name}_widest_ps"] = 1e12 * float(np.max(widths))
         result["open_ui"] = float(np.min(open_times(t, wave["hps"], wave["hps_late"], vdd, windows))) / UI
     except Exception as error:  # noqa: BLE001
         failures.append(f"no select pulse figures: {error}")
@@ -305,7 +307,9 @@ COLUMNS = {
     "after_falling_ui": ("After falling (UI)", "{:+.3f}"),
     "rise_fall_split_ui": ("Split (UI)", "{:+.3f}"),
     "hps_ps": ("hps (ps)", "{:.1f}"),
+    "hps_widest_ps": ("hps widest (ps)", "{:.1f}"),
     "hps_late_ps": ("hps_late (ps)", "{:.1f}"),
+    "hps_late_widest_ps": ("hps_late widest (ps)", "{:.1f}"),
     "open_ui": ("Open (UI)", "{:.3f}"),
     "cpu_minutes": ("CPU (min)", "{:.1f}"),
 }
@@ -324,25 +328,30 @@ WORST = {
     "after_falling_ui": ("from", 0.0),
     "rise_fall_split_ui": ("from", 0.0),
     "hps_ps": ("max", None),
+    "hps_widest_ps": ("max", None),
     "hps_late_ps": ("max", None),
+    "hps_late_widest_ps": ("max", None),
     "open_ui": ("min", None),
     "cpu_minutes": ("max", None),
 }
 
 
 def worst_seeds(results):
-    """Worst seed and its value for each figure that some seed has."""
+    """Worst value of each figure that some seed has, and every seed that has it, in seed order."""
     worst = {}
     for name, (rule, reference) in WORST.items():
-        values = [(seed, figures[name]) for seed, figures in results.items() if name in figures]
+        values = sorted((seed, figures[name]) for seed, figures in results.items() if name in figures)
         if not values:
             continue
         if rule == "max":
-            worst[name] = max(values, key=lambda item: item[1])
+            badness = [value for _, value in values]
         elif rule == "min":
-            worst[name] = min(values, key=lambda item: item[1])
+            badness = [-value for _, value in values]
         else:
-            worst[name] = max(values, key=lambda item: abs(item[1] - reference))
+            badness = [abs(value - reference) for _, value in values]
+        top = max(badness)
+        seeds = [seed for (seed, _), bad in zip(values, badness) if bad == top]
+        worst[name] = (seeds, dict(values)[seeds[0]])
     return worst
 
 
@@ -361,9 +370,9 @@ def seed_table(results, failures):
 
 
 def worst_table(worst):
-    lines = ["| Figure | Worst | Seed |", "|---|---|---|"]
-    for name, (seed, value) in worst.items():
-        lines.append(f"| {COLUMNS[name][0]} | {cell(name, value)} | {seed} |")
+    lines = ["| Figure | Worst | Seeds |", "|---|---|---|"]
+    for name, (seeds, value) in worst.items():
+        lines.append(f"| {COLUMNS[name][0]} | {cell(name, value)} | {', '.join(map(str, seeds))} |")
     return lines
 
 
@@ -415,6 +424,7 @@ def page_intro():
         "| Split | After rising less after falling |",
         "| hps, hps_late | Mean width above vdd/2 on `xlane.hps` and `xlane.hpl` of the pulses that start in "
         "preamble bits 2 to 8 |",
+        "| hps widest, hps_late widest | Widest of those pulses, where two pulses that merge count as one |",
         "| Open | Least time in one UI of preamble bits 2 to 8 with `hps` and `hps_late` both below vdd/2, "
         "when the ring's own path is open |",
         "| CPU | CPU minutes of the seed's front-end operating point, lane transient and measurements |",

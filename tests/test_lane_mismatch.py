@@ -199,14 +199,23 @@ def test_worst_seed_in_either_order(order):
             "ck180_after_ck0_ui": 0.99, "rise_fall_split_ui": 0.02, "hps_late_ps": 110.0, "open_ui": 0.05},
     }
     worst = lm.worst_seeds({seed: figures[seed] for seed in order})
-    assert worst["errors_at_samplers"] == (2, 40)
-    assert worst["bits_compared"] == (1, 110)
-    assert worst["centring_ui"] == (1, 0.08)
-    assert worst["ck90_after_ck0_ui"] == (1, 0.46)
-    assert worst["ck180_after_ck0_ui"] == (1, 1.03)
-    assert worst["rise_fall_split_ui"] == (1, -0.04)
-    assert worst["hps_late_ps"] == (2, 110.0)
-    assert worst["open_ui"] == (2, 0.05)
+    assert worst["errors_at_samplers"] == ([2], 40)
+    assert worst["bits_compared"] == ([1], 110)
+    assert worst["centring_ui"] == ([1], 0.08)
+    assert worst["ck90_after_ck0_ui"] == ([1], 0.46)
+    assert worst["ck180_after_ck0_ui"] == ([1], 1.03)
+    assert worst["rise_fall_split_ui"] == ([1], -0.04)
+    assert worst["hps_late_ps"] == ([2], 110.0)
+    assert worst["open_ui"] == ([2], 0.05)
+
+
+def test_worst_names_every_seed_of_a_tie():
+    results = {3: {"open_ui": 0.0, "rise_fall_split_ui": 0.02}, 1: {"open_ui": 0.0, "rise_fall_split_ui": -0.02},
+               2: {"open_ui": 0.1, "rise_fall_split_ui": 0.01}}
+    worst = lm.worst_seeds(results)
+    assert worst["open_ui"] == ([1, 3], 0.0)
+    assert worst["rise_fall_split_ui"] == ([1, 3], -0.02)
+    assert "| Open (UI) | 0.000 | 1, 3 |" in lm.worst_table(worst)
 
 
 def test_page_keeps_other_corners(tmp_path):
