@@ -18,6 +18,7 @@ The whole transistor lane of the `lane` bench (the same deck, bursts, 8 dB host 
 | After rising, after falling | Mean distance of the sampling edges from the eye centre, by the last transition before their bit |
 | Split | After rising less after falling |
 | hps, hps_late | Mean width above vdd/2 on `xlane.hps` and `xlane.hpl` of the pulses that start in preamble bits 2 to 8 |
+| hps widest, hps_late widest | Widest of those pulses, where two pulses that merge count as one |
 | Open | Least time in one UI of preamble bits 2 to 8 with `hps` and `hps_late` both below vdd/2, when the ring's own path is open |
 | CPU | CPU minutes of the seed's front-end operating point, lane transient and measurements |
 
@@ -27,22 +28,22 @@ The realignment needs the open time to be at least a quarter of a UI in every pr
 
 Run `make lane-mismatch CORNER=ff TRIM=11` at ff on the cells of commit 8b2cfa4 (schematic, ngspice), seeds 1, 2, 3, 4, 5, 6, 7, 8. The codes are the mismatch bench's bring-up codes at ff for the same cells. The trim is 11, given on the command line and not trained in this run (the trim that the phase loop trained at ff in the CI run of b7bba31).
 
-Each seed cost 9.8 to 10.4 CPU minutes with 4 seeds at once, and the run 81.3 CPU minutes in all.
+Each seed cost 9.8 to 10.5 CPU minutes with 4 seeds at once, and the run 81.0 CPU minutes in all.
 
-| Seed | Code | Trim | Wrong at samplers | Wrong at demuxes | Wrong in all | Bits compared | Centring (UI) | Spread (UI) | ck90 after ck0 (UI) | ck180 after ck0 (UI) | After rising (UI) | After falling (UI) | Split (UI) | hps (ps) | hps_late (ps) | Open (UI) | CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 635 | 11 | 0 | 0 | 0 | 125 | 0.152 | 0.075 | 0.503 | 1.078 | -0.066 | -0.083 | +0.017 | 74.7 | 81.9 | 0.000 | 10.0 |
-| 2 | 634 | 11 | 0 | 0 | 0 | 125 | 0.165 | 0.089 | 0.510 | 0.932 | -0.052 | -0.069 | +0.017 | 81.4 | 91.7 | 0.000 | 10.2 |
-| 3 | 463 | 11 | 1 | 1 | 1 | 124 | 0.068 | 0.057 | 0.552 | 1.017 | -0.001 | -0.006 | +0.004 | 83.5 | 99.0 | 0.000 | 10.1 |
-| 4 | 500 | 11 | 43 | 43 | 43 | 80 | 0.284 | 0.128 | 0.602 | 2.060 | +0.129 | +0.150 | -0.020 | 93.5 | 101.2 | 0.000 | 9.8 |
-| 5 | 603 | 11 | 0 | 0 | 0 | 126 | 0.210 | 0.067 | 0.487 | 0.993 | -0.132 | -0.134 | +0.002 | 74.6 | 91.4 | 0.000 | 10.3 |
-| 6 | 425 | 11 | 0 | 0 | 0 | 127 | 0.131 | 0.059 | 0.479 | 0.980 | +0.064 | +0.063 | +0.001 | 80.3 | 130.6 | 0.000 | 10.1 |
-| 7 | 692 | 11 | 0 | 0 | 0 | 126 | 0.133 | 0.101 | 0.452 | 0.880 | -0.043 | -0.028 | -0.016 | 78.8 | 91.8 | 0.000 | 10.4 |
-| 8 | 545 | 11 | 2 | 2 | 2 | 125 | 0.092 | 0.089 | 0.567 | 0.980 | +0.006 | +0.009 | -0.004 | 79.7 | 83.6 | 0.000 | 10.0 |
+| Seed | Code | Trim | Wrong at samplers | Wrong at demuxes | Wrong in all | Bits compared | Centring (UI) | Spread (UI) | ck90 after ck0 (UI) | ck180 after ck0 (UI) | After rising (UI) | After falling (UI) | Split (UI) | hps (ps) | hps widest (ps) | hps_late (ps) | hps_late widest (ps) | Open (UI) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 635 | 11 | 0 | 0 | 0 | 125 | 0.152 | 0.075 | 0.503 | 1.078 | -0.066 | -0.083 | +0.017 | 74.7 | 76.1 | 81.9 | 84.7 | 0.000 | 9.8 |
+| 2 | 634 | 11 | 0 | 0 | 0 | 125 | 0.165 | 0.089 | 0.510 | 0.932 | -0.052 | -0.069 | +0.017 | 81.4 | 83.7 | 91.7 | 98.0 | 0.000 | 9.8 |
+| 3 | 463 | 11 | 1 | 1 | 1 | 124 | 0.068 | 0.057 | 0.552 | 1.017 | -0.001 | -0.006 | +0.004 | 83.5 | 87.2 | 99.0 | 109.4 | 0.000 | 9.9 |
+| 4 | 500 | 11 | 43 | 43 | 43 | 80 | 0.284 | 0.128 | 0.602 | 2.060 | +0.129 | +0.150 | -0.020 | 93.5 | 96.5 | 101.2 | 107.0 | 0.000 | 9.8 |
+| 5 | 603 | 11 | 0 | 0 | 0 | 126 | 0.210 | 0.067 | 0.487 | 0.993 | -0.132 | -0.134 | +0.002 | 74.6 | 75.9 | 91.4 | 103.4 | 0.000 | 10.5 |
+| 6 | 425 | 11 | 0 | 0 | 0 | 127 | 0.131 | 0.059 | 0.479 | 0.980 | +0.064 | +0.063 | +0.001 | 80.3 | 83.0 | 130.6 | 209.9 | 0.000 | 10.3 |
+| 7 | 692 | 11 | 0 | 0 | 0 | 126 | 0.133 | 0.101 | 0.452 | 0.880 | -0.043 | -0.028 | -0.016 | 78.8 | 80.8 | 91.8 | 98.2 | 0.000 | 10.3 |
+| 8 | 545 | 11 | 2 | 2 | 2 | 125 | 0.092 | 0.089 | 0.567 | 0.980 | +0.006 | +0.009 | -0.004 | 79.7 | 83.9 | 83.6 | 85.8 | 0.000 | 10.4 |
 
 The worst seed of each figure:
 
-| Figure | Worst | Seed |
+| Figure | Worst | Seeds |
 |---|---|---|
 | Wrong at samplers | 43 | 4 |
 | Wrong at demuxes | 43 | 4 |
@@ -56,6 +57,8 @@ The worst seed of each figure:
 | After falling (UI) | +0.150 | 4 |
 | Split (UI) | -0.020 | 4 |
 | hps (ps) | 93.5 | 4 |
+| hps widest (ps) | 96.5 | 4 |
 | hps_late (ps) | 130.6 | 6 |
-| Open (UI) | 0.000 | 1 |
-| CPU (min) | 10.4 | 7 |
+| hps_late widest (ps) | 209.9 | 6 |
+| Open (UI) | 0.000 | 1, 2, 3, 4, 5, 6, 7, 8 |
+| CPU (min) | 10.5 | 5 |
