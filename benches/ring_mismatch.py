@@ -14,7 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import blocks, bringup, dac, lane  # noqa: E402
+from benches import blocks, bringup, dac, lane, phase_step  # noqa: E402
 from benches.blocks import bias_lines, initial_lines  # noqa: E402
 from model.ring import RingCurve  # noqa: E402
 from sim import measure, mismatch, spice, stimulus  # noqa: E402
@@ -85,10 +85,10 @@ def seed_netlist(cells, seed):
     return definitions, copies.instances[0], cell_of
 
 
-def front_state(header, cells, definitions, cell_of, code, folder):
+def front_state(header, cells, definitions, cell_of, code, folder, pads=None, name="front"):
     """Operating point of the pads, front end and bias, named as in the lane."""
     lines = ["Front end and bias operating point", header, cells, definitions]
-    lines += bias_lines(code) + IDLE_PADS + [
+    lines += bias_lines(code) + (IDLE_PADS if pads is None else pads) + [
         f"xbias iref nctle idac_in vdd 0 {cell_of['xlane.xbias']}",
         "xdac " + " ".join(f"code{bit}" for bit in range(blocks.CODE_BITS))
         + f" idac_in vbn vbp vdd 0 {cell_of['xlane.xdac']}",
@@ -98,7 +98,7 @@ def front_state(header, cells, definitions, cell_of, code, folder):
         f"xctle2 c1p c1n dp dn nctle boost0 boost1 vdd 0 {cell_of['xlane.xctle2']}",
         f"xc2c dp dn d db vbn vdd 0 {cell_of['xlane.xc2c']}",
     ]
-    values = spice.operating_point("\n".join(lines) + "\n", folder, "front", RUN_GUARD)
+    values = spice.operating_point("\n".join(lines) + "\n", folder, name, RUN_GUARD)
     named = {}
     for node, value in values.items():
         if node in lane.LANE_NETS or node.startswith(lane.LANE_INSTANCES):
@@ -308,6 +308,264 @@ def bringup_run(main, replica, folder, vvp):
     """The logic's bring-up on two ring tables, one frequency a code."""
     codes = np.arange(CODES)
     return bringup.bring_up(RingCurve(codes, main), RingCurve(codes, replica), folder, vvp=vvp)
+
+
+# Bursts through each seed's clock path
+
+BURST_VECTORS = dict(phase_step.VECTORS, hps="v(xlane.hps)", hpl="v(xlane.hpl)")
+# Both bursts' judged bits lie in the two words after the word divider's first, which the lane's
+# reading skips, so the run stops at the third word clock rise. Burst 1's fifth bit is sampled after
+# the first rise, and burst 2's last bit more than a UI before the edge that ends the third word.
+BURST_LEAD_IN = phase_step.LEAD_IN
+FIRST_PAYLOAD = 4
+SECOND_PAYLOAD = 6
+BURST_GAP = 4
+BURST_STEP = 0.5
+BURST_TAIL = phase_step.TAIL
+WORD_SEARCH = phase_step.WORD_SEARCH
+WORD_MARGIN = phase_step.READ_MARGIN
+PREAMBLE_BITS = len(stimulus.PREAMBLE)
+# The sequence from the all-ones state starts with six zeros, so the short payloads start further on
+PRBS_STATE = 0x1F
+# The ring runs at the seed's own code, within a fraction of a percent of 4 GHz, so eight nominal
+# periods place the next word clock rise well inside the read margin
+NOMINAL_PERIOD = phase_step.CLOCK_SPACING
+
+
+def burst_plan(lead_in=BURST_LEAD_IN, payloads=(FIRST_PAYLOAD, SECOND_PAYLOAD), gap=BURST_GAP, step=BURST_STEP):
+    """Two bursts of preamble and PRBS7 bits, the second after the gap and a phase step in UI."""
+    bits = stimulus.prbs7(sum(payloads), PRBS_STATE)
+    first = list(stimulus.PREAMBLE) + bits[:payloads[0]]
+    second = list(stimulus.PREAMBLE) + bits[payloads[0]:]
+    start = lead_in + (len(first) + gap + step) * UI
+    if start < lead_in + len(first) * UI + stimulus.ramp():
+        raise ValueError(f"a gap of {gap} UI and a step of {step} UI leave no idle time between the bursts")
+    return {"bursts": [{"start": lead_in, "bits": first}, {"start": start, "bits": second}],
+            "end": start + len(second) * UI, "ui": UI}
+
+
+def burst_lane(definitions, top):
+    """The seed's reduced lane, cut from its own copy of the lane top, and demux E's clock-pin copy.
+
+    Demux E is cut to its clock pins as the ring deck cuts the demuxes, so its clock inverters
+    keep the seed's draws. Only its clock nodes switch, since its words are not read.
+    """
+    name = mismatch.instance_cell(top)
+    text = blocks.subckt_text(definitions, name)
+    text = re.sub(rf"^(\.(?:subckt|ends)\s+){re.escape(name)}\b", r"\g<1>lane", text, flags=re.M | re.I)
+    demux = next((line for line in text.splitlines() if line.split()[:1] == ["xdme"]), None)
+    if demux is None:
+        raise ValueError(f"{name} has no demux E")
+    copy = mismatch.instance_cell(demux)
+    clock = mismatch.clock_load(blocks.subckt_text(definitions, copy), {"d": 0}, ["clk", "wck"])
+    clock = re.sub(rf"^\.subckt\s+{re.escape(copy)}\s.*?(params:.*)?$",
+                   lambda found: f".subckt {copy}_clock clk wck vdd vss {found.group(1) or ''}".rstrip(),
+                   clock, count=1, flags=re.M | re.I)
+    clock = re.sub(rf"^\.ends\s+{re.escape(copy)}\b", f".ends {copy}_clock", clock, flags=re.M | re.I)
+    text = text.replace(demux, demux.replace(f" {copy}", " demux"))
+    reduced = phase_step.reduced_lane(text + "\n")
+    return clock + reduced.replace(" demux_clock ", f" {copy}_clock ")
+
+
+def burst_bias(cell_of):
+    return [f"xbias iref nctle idac_in vdd 0 {cell_of['xlane.xbias']}",
+            "xdac " + " ".join(f"code{bit}" for bit in range(blocks.CODE_BITS))
+            + f" idac_in vbn vbp vdd 0 {cell_of['xlane.xdac']}"]
+
+
+def burst_levels(header, cells, definitions, cell_of, code, folder):
+    """dp and dn of the seed's own front end with the driver held at 0 and at 1."""
+    levels = {}
+    for bit, side in ((0, "padp"), (1, "padn")):
+        pads = [line if not line.startswith("Idrv ") else f"Idrv {side} 0 {stimulus.TAIL:g}" for line in IDLE_PADS]
+        point = front_state(header, cells, definitions, cell_of, code, folder, pads, f"level_{bit}")
+        levels[bit] = {"dp": point["xlane.dp"], "dn": point["xlane.dn"]}
+    if not levels[1]["dp"] - levels[1]["dn"] > 0 > levels[0]["dp"] - levels[0]["dn"]:
+        raise RuntimeError(f"the seed's CTLE output does not follow the driver: {levels}")
+    return levels
+
+
+def burst_idle(header, cells, definitions, cell_of, code, levels, folder):
+    """The seed's bias and cml2cmos with the line idle, named as in the reduced lane."""
+    lines = ["Reduced lane idle point", header, cells, definitions] + bias_lines(code) + burst_bias(cell_of)
+    for side in "pn":
+        lines += [f"Vsrc{side} d{side}_src 0 {levels[0]['d' + side]:.6f}",
+                  f"Rsrc{side} d{side}_src d{side} {{{phase_step.SOURCE_RESISTANCE}*res_scale}}"]
+    lines.append(f"xc2c dp dn d db vbn vdd 0 {cell_of['xlane.xc2c']}")
+    values = spice.operating_point("\n".join(lines) + "\n", folder, "idle", RUN_GUARD)
+    return phase_step.idle_names(values)
+
+
+def burst_deck(header, cells, definitions, reduced, cell_of, code, sources, bench, stop, control):
+    lines = [f"Reduced lane of one mismatch seed at code {code}", header, cells, definitions, reduced]
+    lines += bench + burst_bias(cell_of) + sources + blocks.trim_lines()
+    lines += [phase_step.instance_line(), "* logic inputs"]
+    lines += [f"Cload_{name} {name} 0 1f" for name in phase_step.LOGIC_PORTS]
+    analysis = [blocks.SOLVER, f".tran 1p {stop:.12g} 0 {blocks.MAX_STEP}", ".control", *control, "rusage all",
+                "wrdata reduced.dat " + " ".join(BURST_VECTORS.values()), ".endc", ".end"]
+    return "\n".join(lines) + "\n", "\n".join(analysis) + "\n"
+
+
+def burst_start(body, analysis, guess, folder, vdd):
+    """The first part of a burst run from the reset-state guess, or with the idle decisions held."""
+    for attempt, start in enumerate((guess, idle_decisions(guess, vdd))):
+        try:
+            spice.run(body + initial_lines(start) + analysis, folder, "reduced", RUN_GUARD)
+            return
+        except spice.SpiceError:
+            log = pathlib.Path(folder) / "reduced.log"
+            if attempt or not log.exists() or spice.start_failure(log.read_text(errors="replace")) is None:
+                raise
+        print(f"burst run in {folder}: no start from the reset state, so the idle decisions are held", flush=True)
+
+
+def burst_waves(folder, search):
+    data = spice.read_wrdata(pathlib.Path(folder) / "reduced.dat", list(BURST_VECTORS))
+    tail = pathlib.Path(folder) / "tail" / "reduced.dat"
+    if tail.exists():
+        data = phase_step.join_waves(data, spice.read_wrdata(tail, list(BURST_VECTORS)), search)
+    return data["x"], {name: data[name] for name in BURST_VECTORS}
+
+
+def burst_run(header, cells, code, folder, vdd, seed, state):
+    """Two bursts through one seed's clock path at its code, measured at the demux outputs."""
+    folder = pathlib.Path(folder)
+    definitions, top, cell_of = seed_netlist(cells, seed)
+    reduced = burst_lane(definitions, top)
+    levels = burst_levels(header, cells, definitions, cell_of, code, folder)
+    idle = burst_idle(header, cells, definitions, cell_of, code, levels, folder)
+    guess = phase_step.start_guess(state, idle)
+    schedule = burst_plan()
+    corners = stimulus.corner_points(schedule)
+    search = schedule["end"] + WORD_SEARCH
+    stop = schedule["end"] + BURST_TAIL
+
+    # Run past burst 2, keeping every node at the end
+    before, after = phase_step.split_points(corners, search)
+    sources = phase_step.source_lines(before, levels[0], levels[1])
+    body, analysis = burst_deck(header, cells, definitions, reduced, cell_of, code, sources, bias_lines(code),
+                                search, phase_step.SAVE_STATE)
+    burst_start(body, analysis, guess, folder, vdd)
+    middle = phase_step.last_state(folder)
+    t, wave = burst_waves(folder, search)
+
+    # Run on to the read of the word holding the last bit
+    try:
+        end = min(phase_step.next_word_rise(t, wave, search, NOMINAL_PERIOD, vdd)
+                  + lane.WORD_READ_DELAY + WORD_MARGIN, stop)
+    except ValueError as error:
+        print(f"burst run in {folder}: {error}, so the whole tail is run", flush=True)
+        end = stop
+    bench = spice.settled_lines(bias_lines(code), search)
+    sources = phase_step.source_lines(after, levels[0], levels[1])
+    body, analysis = burst_deck(header, cells, definitions, reduced, cell_of, code, sources, bench, end - search,
+                                ["save " + " ".join(BURST_VECTORS.values()), "run"])
+    spice.run(body + spice.state_lines(middle) + analysis, folder / "tail", "reduced", RUN_GUARD)
+    t, wave = burst_waves(folder, search)
+    if end < stop:
+        starts, _, _ = phase_step.bursts_at_input(t, wave, schedule)
+        if not phase_step.word_read_in_time(t, wave, starts[-1] + UI, vdd):
+            raise RuntimeError(f"the burst run stopped at {t[-1]} s, before the word holding the last bit was read")
+    return burst_figures(t, wave, schedule, vdd)
+
+
+def burst_figures(t, wave, schedule, vdd):
+    """Wrong bits, clock edge errors, select pulse widths and the ring's open path in the preamble."""
+    missing = [name for name in BURST_VECTORS if name not in wave]
+    if missing:
+        raise ValueError(f"burst waveforms missing: {', '.join(missing)}")
+    figures = phase_step.measure_run(t, wave, schedule, vdd)
+    starts, _, slices = phase_step.bursts_at_input(t, wave, schedule)
+    clock = [measure.edges(t, wave[name], vdd / 2, +1) for name in ("ck0", "ck180")]
+    spans = [(starts[begin], starts[end - 1] + 3 * UI) for begin, end in slices]
+    opening = preamble_open(t, wave["hps"], wave["hpl"], vdd / 2, starts, slices, UI)
+    return {"wrong_bits": figures["errors_after_fourth"], "bits_compared": figures["bits_compared"],
+            "clock_edge_errors": clock_edge_errors(*clock, starts, slices),
+            "hps_width": widest(t, wave["hps"], vdd / 2, spans), "hps_late_width": widest(t, wave["hpl"], vdd / 2, spans),
+            "path_open": float(np.min(opening))}
+
+
+def clock_edge_errors(ck0, ck180, starts, slices):
+    """Missing or extra ring edges over the bursts.
+
+    Each burst counts the larger of its edge count errors, summed over ck0 and ck180 from its
+    fifth bit, and the places where one clock rises twice without the other between them, from
+    the end of the burst before. One lost edge thus counts once.
+    """
+    total = 0
+    previous = starts[slices[0][0]] - UI
+    for (begin, end), *counts in zip(slices, phase_step.count_errors(ck0, starts, slices),
+                                     phase_step.count_errors(ck180, starts, slices)):
+        breaks = phase_step.alternation_breaks(ck0, ck180, previous, starts[end - 1] + UI)
+        total += max(sum(abs(count) for count in counts), breaks)
+        previous = starts[end - 1] + UI
+    return total
+
+
+def widest(t, v, level, spans):
+    """Widest pulse above level that starts inside any of the spans."""
+    starts, widths = measure.pulse_widths(t, v, level, +1)
+    inside = np.zeros(starts.size, dtype=bool)
+    for begin, end in spans:
+        inside |= (starts >= begin) & (starts <= end)
+    if not inside.any():
+        raise ValueError("no whole pulse inside the bursts")
+    return float(widths[inside].max())
+
+
+def open_time(t, waves, level, start, stop):
+    """Time between start and stop during which every wave lies below level."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start} to {stop} s lies outside the run or is empty")
+    cuts = [start, stop]
+    for wave in waves:
+        times, _ = measure.level_crossings(t, wave, level)
+        cuts += list(times[(times > start) & (times < stop)])
+    cuts = np.unique(cuts)
+    middles = (cuts[:-1] + cuts[1:]) / 2
+    closed = np.zeros(middles.size, dtype=bool)
+    for wave in waves:
+        closed |= np.interp(middles, t, wave) > level
+    return float(np.sum(np.diff(cuts)[~closed]))
+
+
+def preamble_open(t, hps, hps_late, level, starts, slices, ui, preamble=PREAMBLE_BITS):
+    """Time in each preamble UI during which hps and hps_late both lie below level.
+
+    Each burst's UIs are counted from the first hps rise after its first bit at dp - dn, so
+    every window holds one UI of the pulses that its bit launched.
+    """
+    rises = measure.edges(t, hps, level, +1)
+    times = []
+    for begin, end in slices:
+        if end - begin < preamble:
+            raise ValueError(f"a burst of {end - begin} bits holds no whole preamble")
+        later = rises[(rises > starts[begin]) & (rises < starts[begin] + 2 * ui)]
+        if later.size == 0:
+            raise ValueError(f"hps does not rise within 2 UI of the burst's first bit at {starts[begin]} s")
+        delay = later[0] - starts[begin]
+        for bit in range(begin, begin + preamble):
+            times.append(open_time(t, [hps, hps_late], level, starts[bit] + delay, starts[bit] + delay + ui))
+    return np.array(times)
+
+
+def burst_summary(results):
+    """Burst figures over the seeds, each the worst seed's."""
+    if not results:
+        raise ValueError("no seed results")
+    try:
+        bursts = [result["burst"] for result in results]
+    except KeyError:
+        raise ValueError("a seed result holds no burst figures") from None
+    return {
+        "burst_wrong_bits": max(burst["wrong_bits"] for burst in bursts),
+        "burst_clock_edge_errors": max(burst["clock_edge_errors"] for burst in bursts),
+        "burst_failing_seeds": sum(1 for burst in bursts if burst["wrong_bits"] or burst["clock_edge_errors"]),
+        "burst_bits_compared": min(burst["bits_compared"] for burst in bursts),
+        "burst_hps_width_ps": max(burst["hps_width"] for burst in bursts) / 1e-12,
+        "burst_hps_late_width_ps": max(burst["hps_late_width"] for burst in bursts) / 1e-12,
+        "burst_path_open_ui": min(burst["path_open"] for burst in bursts) / UI,
+    }
 
 
 # Curves and DAC figures
@@ -532,6 +790,20 @@ def seed_run(runner, header, cells, folder, vdd, seed, drawn, state, vvp):
             "end": ends.get(code), "factor": factor, "spacing": spacings[code0]}
 
 
+def seed_with_bursts(runner, header, cells, folder, vdd, seed, drawn, state, vvp):
+    """One seed's code, then its bursts at that code."""
+    result = seed_run(runner, header, cells, folder, vdd, seed, drawn, state, vvp)
+    code = result["code"]
+    burst = runner.call("burst", burst_run, header, cells, code, pathlib.Path(folder) / f"seed_{seed}" / "burst",
+                        vdd, seed, state)
+    result["burst"] = burst
+    print(f"seed {seed}: bursts at code {code}: {burst['wrong_bits']} of {burst['bits_compared']} bits wrong, "
+          f"{burst['clock_edge_errors']} clock edges missing or extra, hps {burst['hps_width'] / 1e-12:.1f} ps "
+          f"and hps_late {burst['hps_late_width'] / 1e-12:.1f} ps at the widest, ring path open at least "
+          f"{burst['path_open'] / UI:.3f} UI in every preamble UI", flush=True)
+    return result
+
+
 def as_drawn(runner, header, cells, folder, vdd, state):
     """Slope of each ring against the DAC current, the code nearest 4 GHz and the settled bias, as drawn."""
     folder = pathlib.Path(folder) / "drawn"
@@ -651,7 +923,7 @@ def main():
         with concurrent.futures.ThreadPoolExecutor(len(seeds) + 2) as pool:
             drawn["settling"] = pool.submit(settled, runner, header, cells, folder, vdd, drawn["code"], state)
             offset_job = pool.submit(offsets, runner, header, cells, folder, vdd, drawn["code"], seeds)
-            jobs = {seed: pool.submit(seed_run, runner, header, cells, folder, vdd, seed, drawn, state, vvp)
+            jobs = {seed: pool.submit(seed_with_bursts, runner, header, cells, folder, vdd, seed, drawn, state, vvp)
                     for seed in seeds}
             for seed, job in jobs.items():
                 try:
@@ -683,10 +955,12 @@ def main():
     figures = {"seeds": len(results), "sigma_one_fin_mv": 1e3 * SIGMA}
     figures.update(summary(results, kelvin))
     figures.update(offset_figures)
+    figures.update(burst_summary(results))
     figures["ring_frequency_scaled_pct"] = 100 * (worst_seed["main"] / TARGET - 1)
     figures["ring_frequency_settled_pct"] = 100 * (settled_main / TARGET - 1)
     seed_cpu = runner.cpu.get("seed", 0.0) / 60
     figures["cpu_minutes_per_seed"] = seed_cpu / len(results)
+    figures["burst_cpu_minutes_per_seed"] = runner.cpu.get("burst", 0.0) / 60 / len(results)
     figures["cpu_minutes"] = lane.cpu_minutes()
     refined_seeds = [result["seed"] for result in results if result["refinements"]]
     curve_seeds = [result["seed"] for result in results if result["end"] is None]
@@ -700,7 +974,8 @@ def main():
     print(f"ring_mismatch: {sum(result['runs'] for result in results)} ring transients over the seeds; "
           f"CPU minutes as drawn {runner.cpu.get('drawn', 0.0) / 60:.2f}, "
           f"offsets {runner.cpu.get('offsets', 0.0) / 60:.2f}, "
-          f"worst seed's settling {runner.cpu.get('worst', 0.0) / 60:.2f}; wall {time.time() - started:.0f} s")
+          f"worst seed's settling {runner.cpu.get('worst', 0.0) / 60:.2f}, "
+          f"bursts {runner.cpu.get('burst', 0.0) / 60:.2f}; wall {time.time() - started:.0f} s")
     print(f"ring_mismatch bench at {args.corner} (schematic):")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

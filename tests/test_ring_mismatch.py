@@ -303,3 +303,165 @@ def test_seed_read_off_its_curve_is_run_when_it_may_be_worst():
     worse = dict(close, main=3.998e9)
     assert bench.unconfirmed_rival([run, worse])["seed"] == 2
     assert bench.unconfirmed_rival([worse, run])["seed"] == 2
+
+
+# Burst measurements
+
+UI = 125e-12
+STEP = 0.1e-12
+
+
+def select_train(t, rises, width):
+    """Pulses of vdd 0.7 V from each rise for width, with 2 ps linear edges."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v = np.maximum(v, np.clip(np.minimum(t - rise + 1e-12, rise + width + 1e-12 - t) / 2e-12, 0, 1))
+    return 0.7 * v
+
+
+def test_open_time_of_a_known_pulse_train():
+    print("open time of hps and hps_late")
+    t = np.arange(0, 1e-9, STEP)
+    rises = 0.1e-9 + UI * np.arange(6)
+    hps = select_train(t, rises, 40e-12)
+    late = select_train(t, rises + 30e-12, 40e-12)
+    assert bench.open_time(t, [hps, late], 0.35, rises[2], rises[2] + UI) == pytest.approx(55e-12, abs=0.05e-12)
+    assert bench.open_time(t, [hps], 0.35, rises[2], rises[2] + UI) == pytest.approx(85e-12, abs=0.05e-12)
+    assert bench.open_time(t, [late, hps], 0.35, rises[2] - 10e-12, rises[2] + 20e-12) \
+        == pytest.approx(10e-12, abs=0.05e-12)
+    with pytest.raises(ValueError):
+        bench.open_time(t, [hps, late], 0.35, 0.9e-9, 1.1e-9)
+    with pytest.raises(ValueError):
+        bench.open_time(t, [hps, late], 0.35, 0.5e-9, 0.5e-9)
+
+
+def preamble_waves(widths, delay=70e-12):
+    """hps and hps_late for one burst of eight preamble bits, hps_late 20 ps behind hps."""
+    t = np.arange(0, 2.5e-9, STEP)
+    starts = 0.3e-9 + UI * np.arange(12)
+    hps = select_train(t, starts[:8] + delay, 40e-12)
+    late = np.zeros_like(t)
+    for start, width in zip(starts[:8], widths):
+        late = np.maximum(late, select_train(t, [start + delay + 20e-12], width))
+    return t, hps, late, starts
+
+
+def test_preamble_open_finds_the_narrowest_ui_in_either_order():
+    print("preamble open time, worst UI first and last")
+    widths = [45e-12] * 8
+    t, hps, late, starts = preamble_waves(widths)
+    opening = bench.preamble_open(t, hps, late, 0.35, starts, [(0, 12)], UI)
+    assert opening == pytest.approx(np.full(8, 60e-12), abs=0.05e-12)
+    for place in (0, 7):
+        narrow = list(widths)
+        narrow[place] = 100e-12
+        t, hps, late, starts = preamble_waves(narrow)
+        opening = bench.preamble_open(t, hps, late, 0.35, starts, [(0, 12)], UI)
+        assert np.argmin(opening) == place
+        assert opening.min() == pytest.approx(5e-12, abs=0.05e-12)
+
+
+def test_preamble_open_refuses_a_missing_pulse_or_short_burst():
+    print("preamble open time without hps")
+    t, hps, late, starts = preamble_waves([45e-12] * 8)
+    with pytest.raises(ValueError):
+        bench.preamble_open(t, np.zeros_like(t), late, 0.35, starts, [(0, 12)], UI)
+    with pytest.raises(ValueError):
+        bench.preamble_open(t, hps, late, 0.35, starts, [(0, 6)], UI)
+    t, hps, late, starts = preamble_waves([45e-12] * 8, delay=300e-12)
+    with pytest.raises(ValueError):
+        bench.preamble_open(t, hps, late, 0.35, starts, [(0, 12)], UI)
+
+
+def test_widest_pulse_in_either_order():
+    print("widest select pulse")
+    t = np.arange(0, 1.5e-9, STEP)
+    for widths in ((40e-12, 90e-12), (90e-12, 40e-12)):
+        v = np.maximum(select_train(t, [0.2e-9], widths[0]), select_train(t, [0.6e-9], widths[1]))
+        assert bench.widest(t, v, 0.35, [(0.1e-9, 1.0e-9)]) == pytest.approx(90e-12, abs=0.05e-12)
+        assert bench.widest(t, v, 0.35, [(0.1e-9, 0.3e-9)]) == pytest.approx(widths[0], abs=0.05e-12)
+    with pytest.raises(ValueError):
+        bench.widest(t, v, 0.35, [(1.1e-9, 1.4e-9)])
+    with pytest.raises(ValueError):
+        bench.widest(t, np.zeros_like(t), 0.35, [(0.1e-9, 1.0e-9)])
+
+
+def clock_trains(drop0=(), extra0=()):
+    """ck0 and ck180 rising edges every 2 UI over two bursts of 16 bits, ck180 a UI after ck0."""
+    starts = np.concatenate([1e-9 + UI * np.arange(16), 4e-9 + UI * np.arange(16)])
+    ck0 = 0.9e-9 + 0.5 * UI + 2 * UI * np.arange(30)
+    ck0 = np.sort(np.concatenate([np.delete(ck0, list(drop0)), list(extra0)]))
+    ck180 = 0.9e-9 + 1.5 * UI + 2 * UI * np.arange(30)
+    return ck0, ck180, starts, [(0, 16), (16, 32)]
+
+
+def test_clock_edge_errors_count_a_lost_or_extra_edge_once():
+    print("clock edge errors")
+    ck0, ck180, starts, slices = clock_trains()
+    assert bench.clock_edge_errors(ck0, ck180, starts, slices) == 0
+    ck0, ck180, starts, slices = clock_trains(drop0=[5])
+    assert bench.clock_edge_errors(ck0, ck180, starts, slices) == 1
+    ck0, ck180, starts, slices = clock_trains(drop0=[5, 20])
+    assert bench.clock_edge_errors(ck0, ck180, starts, slices) == 2
+    ck0, ck180, starts, slices = clock_trains(extra0=[1.9e-9])
+    assert bench.clock_edge_errors(ck0, ck180, starts, slices) == 1
+    ck0, ck180, starts, slices = clock_trains(drop0=[1])
+    assert bench.clock_edge_errors(ck0, ck180, starts, slices) == 1
+    with pytest.raises(ValueError):
+        bench.clock_edge_errors(ck0[:1], ck180[:0], starts, slices)
+
+
+def burst_result(seed, wrong=0, edges=0, hps=60e-12, late=70e-12, opening=40e-12, compared=24):
+    return {"seed": seed, "code": 500, "burst": {"wrong_bits": wrong, "clock_edge_errors": edges,
+                                                 "hps_width": hps, "hps_late_width": late,
+                                                 "path_open": opening, "bits_compared": compared}}
+
+
+def test_burst_summary_takes_the_worst_seed_in_either_order():
+    print("burst figures over the seeds")
+    seeds = [burst_result(1, wrong=3, hps=92e-12, opening=10e-12, compared=20),
+             burst_result(2, edges=5, late=215e-12)]
+    for order in (seeds, seeds[::-1]):
+        figures = bench.burst_summary(order)
+        assert figures["burst_wrong_bits"] == 3
+        assert figures["burst_clock_edge_errors"] == 5
+        assert figures["burst_failing_seeds"] == 2
+        assert figures["burst_hps_width_ps"] == pytest.approx(92)
+        assert figures["burst_hps_late_width_ps"] == pytest.approx(215)
+        assert figures["burst_path_open_ui"] == pytest.approx(0.08)
+        assert figures["burst_bits_compared"] == 20
+    assert bench.burst_summary([burst_result(1), burst_result(2)])["burst_failing_seeds"] == 0
+    with pytest.raises(ValueError):
+        bench.burst_summary([])
+    with pytest.raises(ValueError):
+        bench.burst_summary([{"seed": 1, "code": 500}])
+
+
+def test_burst_figures_refuse_missing_waveforms():
+    print("burst waveforms missing")
+    t = np.arange(0, 1e-9, STEP)
+    wave = {name: np.zeros_like(t) for name in bench.BURST_VECTORS if name != "hpl"}
+    with pytest.raises(ValueError):
+        bench.burst_figures(t, wave, bench.burst_plan(), 0.7)
+
+
+def test_burst_lane_keeps_the_seed_draws(tmp_path):
+    print("reduced lane of a seed")
+    from sim import mismatch, spice
+    _, cells = spice.signoff_inputs("tt")
+    definitions, top, _ = bench.seed_netlist(cells, 3)
+    reduced = bench.burst_lane(definitions, top)
+    assert ".subckt reduced_lane dp dn vbn vbp rst rstb" in reduced
+    assert "xdme ck0 wck vdd vss demux_m3_xlane_xdme_clock " in reduced
+    assert ".subckt demux_m3_xlane_xdme_clock clk wck vdd vss params:" in reduced
+    assert reduced.count("delvtrand=") > 5
+    for instance in ("xgen", "xmo", "xck", "xsa", "xsb", "xse", "xdma", "xdmb", "xdiv", "xc2c"):
+        assert f"_m3_xlane_{instance} " in reduced
+    assert "xctle" not in reduced and "xrep" not in reduced and " demux_clock " not in reduced
+    again = mismatch.instance_copies(cells + "\n" + bench.lane.lane_top(supplies=False), [top.replace(
+        mismatch.instance_cell(top), "lane")], 3, bench.SIGMA, {"idac": "idac_m3", "ibias": "ibias_m3"})
+    generator = bench.blocks.subckt_text(definitions, "hpsg_m3_xlane_xgen")
+    assert generator == bench.blocks.subckt_text(again.definitions, "hpsg_m3_xlane_xgen")
+    assert "delvtrand=" in generator
+    with pytest.raises(ValueError):
+        bench.burst_lane(definitions, "xlane a b lane_m9_xlane")
