@@ -333,6 +333,10 @@ def test_open_time_of_a_known_pulse_train():
         bench.open_time(t, [hps, late], 0.35, 0.9e-9, 1.1e-9)
     with pytest.raises(ValueError):
         bench.open_time(t, [hps, late], 0.35, 0.5e-9, 0.5e-9)
+    garbled = hps.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        bench.open_time(t, [garbled, late], 0.35, rises[2], rises[2] + UI)
 
 
 def preamble_waves(widths, delay=70e-12):
