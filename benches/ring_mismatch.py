@@ -358,9 +358,10 @@ def burst_lane(definitions, top):
         raise ValueError(f"{name} has no demux E")
     copy = mismatch.instance_cell(demux)
     clock = mismatch.clock_load(blocks.subckt_text(definitions, copy), {"d": 0}, ["clk", "wck"])
-    clock = re.sub(rf"^\.subckt\s+{re.escape(copy)}\s.*?(params:.*)?$",
-                   lambda found: f".subckt {copy}_clock clk wck vdd vss {found.group(1) or ''}".rstrip(),
-                   clock, count=1, flags=re.M | re.I)
+    # Sign-off's netlist gives a subcircuit's parameters without "params:"
+    header = clock.splitlines()[0].split()
+    parameters = [word for word in header[2:] if "=" in word or word.lower() == "params:"]
+    clock = clock.replace(clock.splitlines()[0], " ".join([f".subckt {copy}_clock clk wck vdd vss"] + parameters), 1)
     clock = re.sub(rf"^\.ends\s+{re.escape(copy)}\b", f".ends {copy}_clock", clock, flags=re.M | re.I)
     text = text.replace(demux, demux.replace(f" {copy}", " demux"))
     reduced = phase_step.reduced_lane(text + "\n")

@@ -1,5 +1,7 @@
 """Ring mismatch bench checks."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -467,5 +469,9 @@ def test_burst_lane_keeps_the_seed_draws(tmp_path):
     generator = bench.blocks.subckt_text(definitions, "hpsg_m3_xlane_xgen")
     assert generator == bench.blocks.subckt_text(again.definitions, "hpsg_m3_xlane_xgen")
     assert "delvtrand=" in generator
+    plain = re.sub(r"^(\.subckt demux_m3\S*) (.*) params: ", r"\1 \2 ", definitions, flags=re.M)
+    assert plain.count(" params:") < definitions.count(" params:")
+    signoff = bench.burst_lane(plain, top)
+    assert ".subckt demux_m3_xlane_xdme_clock clk wck vdd vss wire_cap=0.15f\n" in signoff
     with pytest.raises(ValueError):
         bench.burst_lane(definitions, "xlane a b lane_m9_xlane")
