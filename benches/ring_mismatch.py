@@ -798,8 +798,9 @@ def seed_with_bursts(runner, header, cells, folder, vdd, seed, drawn, state, vvp
     burst = runner.call("burst", burst_run, header, cells, code, pathlib.Path(folder) / f"seed_{seed}" / "burst",
                         vdd, seed, state)
     result["burst"] = burst
-    print(f"seed {seed}: bursts at code {code}: {burst['wrong_bits']} of {burst['bits_compared']} bits wrong, "
-          f"{burst['clock_edge_errors']} clock edges missing or extra, hps {burst['hps_width'] / 1e-12:.1f} ps "
+    print(f"seed {seed}: bursts at code {code}: {burst['wrong_bits']} bits wrong or never read, "
+          f"{burst['bits_compared']} read and compared, {burst['clock_edge_errors']} clock edges missing or extra, "
+          f"hps {burst['hps_width'] / 1e-12:.1f} ps "
           f"and hps_late {burst['hps_late_width'] / 1e-12:.1f} ps at the widest, ring path open at least "
           f"{burst['path_open'] / UI:.3f} UI in every preamble UI", flush=True)
     return result
