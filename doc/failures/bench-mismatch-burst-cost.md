@@ -6,4 +6,4 @@ Demux E is now cut to its clock pins, with its clock inverters and the merged ga
 
 The runs were made with `benches/ring_mismatch.py`'s burst run alone at ff on the schematic, from the cells of commit 47aaab2.
 
-With the shortened plan, the whole bench at ff (`signoff sim signoff/lane.toml ring_mismatch --corner ff`, same cells) spent 27.5 CPU minutes on the bursts of its 16 seeds, 1.72 a seed, and 50.7 CPU minutes in all against 24.6 before the bursts. That is still above the one CPU minute a seed aimed for. The run cannot stop before the third word clock rise plus the lane's 0.3 ns read delay (about 5.8 ns), and the seeds whose ring stopped ran the whole tail. Starting every seed from one lead-in run as drawn would save about an eighth more, and a 3 ps maximum step about a fifth, which the phase-step sweep turned down for moving its sampling edges.
+With the shortened plan, the whole bench at ff (`signoff sim signoff/lane.toml ring_mismatch --corner ff`, same cells) spent 27.5 CPU minutes on the bursts of its 16 seeds, 1.72 a seed, and 50.7 CPU minutes in all against 24.6 before the bursts. That is still above the one CPU minute a seed aimed for. The run cannot stop before the third word clock rise plus the lane's 0.3 ns read delay (about 5.8 ns), and the seeds whose ring stopped ran the whole tail. Starting every seed from one lead-in run as drawn would save about an eighth more, and a 3 ps maximum step about a fifth, though in the phase-step sweep's trial at tt that step moved the sampling edges by 0.7 ps.
