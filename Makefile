@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all setup build ami ami-views test lane long-lane lane-losses ctle-codes lane-doubled-wires lane-doubled-untrained wire-table lane-behavioural model logic reset bringup ring-curve signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep trim-sweep ring-mismatch crossed-corners block-diagram bathtub ibis flow clean
+.PHONY: all setup build ami ami-views test lane long-lane lane-losses ctle-codes lane-doubled-wires lane-doubled-untrained wire-table lane-behavioural model logic reset bringup ring-curve signoff channel-plot ring-sweep realign realign-margin replica-match dac-sweep common-mode-sweep phase-step-sweep trim-sweep ring-mismatch crossed-corners block-diagram bathtub ibis flow clean
 
 all: build
 
@@ -151,7 +151,16 @@ phase-step-sweep:
 	$(PYTHON) benches/phase_step.py --corner $(CORNER) $(if $(CODE),--code $(CODE)) $(if $(FINE),--fine)
 
 ring-mismatch:
-	$(PYTHON) benches/ring_mismatch.py --corner $(CORNER) --folder build/ring_mismatch/$(CORNER)
+	mkdir -p build/ring_mismatch/$(CORNER)
+	$(PYTHON) benches/ring_mismatch.py --corner $(CORNER) --folder build/ring_mismatch/$(CORNER) \
+		| tee build/ring_mismatch/$(CORNER).out
+
+# Each seed's code comes from the mismatch bench's output at the same corner
+MISMATCH_OUT ?= build/ring_mismatch/$(CORNER).out
+realign-margin: setup
+	mkdir -p build/realign_margin/$(CORNER)
+	$(PYTHON) benches/realign_margin.py --corner $(CORNER) --codes $(MISMATCH_OUT) \
+		--folder build/realign_margin/$(CORNER) $(if $(CORES),--cores $(CORES)) | tee build/realign_margin/$(CORNER).out
 
 crossed-corners:
 	$(PYTHON) benches/crossed_corners.py --corner all --cores 2

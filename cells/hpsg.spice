@@ -16,13 +16,21 @@ X4b b3 b4 vbn vbp vdd vss starved_inv wire_cap={wire_cap}
 X5d d4 d5 vbn vbp vdd vss starved_inv wire_cap={wire_cap}
 X5b b4 b5 vbn vbp vdd vss starved_inv wire_cap={wire_cap}
 
-* Spare cells
-* Every tap drives two ring-cell inputs, as every ring phase does, so the cells delay as the ring's stages.
-Xspare2d d2 spare2d vbn vbp vdd vss starved_inv wire_cap={wire_cap}
-Xspare4d d4 spare4d vbn vbp vdd vss starved_inv wire_cap={wire_cap}
+* Chain loads
+* Cells 2, 3 and 4 carry the loads of ring stages 2, 3 and 4, so that each delays as its ring stage at every
+* corner and hps lasts as long as an edge takes from ph0 to ph2. The extra gates are MOS loads with their
+* channels on the rails, because spare inverters in their place kept the reset operating point from converging.
+* Tap 2 gets the gates of the ring's balance inverter on ph5, and tap 3, beside its tap buffer, a load for the
+* late branch's gates on ph2. Tap 4 carries the next cell alone, as ph7, and tap 5 keeps two ring-cell inputs.
+Nmn_l2d vss d2 vss vss nmos_rvt l=20n nfin=3   $ as the balance inverter's nmos on ph5
+Nmp_l2d vdd d2 vdd vdd pmos_rvt l=20n nfin=3   $ as its pmos
+Nmn_l2b vss b2 vss vss nmos_rvt l=20n nfin=3   $ as on d2
+Nmp_l2b vdd b2 vdd vdd pmos_rvt l=20n nfin=3   $ as on d2
+Nmn_l3d vss d3 vss vss nmos_rvt l=20n nfin=4   $ half the late branch's fins, because its gates sit in stacks and load ph2 less
+Nmp_l3d vdd d3 vdd vdd pmos_rvt l=20n nfin=4   $ as Nmn_l3d
+Nmn_l3b vss b3 vss vss nmos_rvt l=20n nfin=4   $ as on d3
+Nmp_l3b vdd b3 vdd vdd pmos_rvt l=20n nfin=4   $ as on d3
 Xspare5d d5 spare5d vbn vbp vdd vss starved_inv wire_cap={wire_cap}
-Xspare2b b2 spare2b vbn vbp vdd vss starved_inv wire_cap={wire_cap}
-Xspare4b b4 spare4b vbn vbp vdd vss starved_inv wire_cap={wire_cap}
 Xspare5b b5 spare5b vbn vbp vdd vss starved_inv wire_cap={wire_cap}
 
 * Tap buffers
@@ -189,11 +197,7 @@ Cw_d4 d4 vss {wire_cap*cap_scale}
 Cw_b4 b4 vss {wire_cap*cap_scale}
 Cw_d5 d5 vss {wire_cap*cap_scale}
 Cw_b5 b5 vss {wire_cap*cap_scale}
-Cw_spare2d spare2d vss {wire_cap*cap_scale}
-Cw_spare4d spare4d vss {wire_cap*cap_scale}
 Cw_spare5d spare5d vss {wire_cap*cap_scale}
-Cw_spare2b spare2b vss {wire_cap*cap_scale}
-Cw_spare4b spare4b vss {wire_cap*cap_scale}
 Cw_spare5b spare5b vss {wire_cap*cap_scale}
 Cw_t1d t1d vss {wire_cap*cap_scale}
 Cw_t1b t1b vss {wire_cap*cap_scale}
