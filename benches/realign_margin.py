@@ -286,17 +286,23 @@ def figures_of(data, schedule, vdd):
 
 
 def failed(figures):
+    """Why a seed fails, the open time last."""
     reasons = []
     if figures["step_capture_ui"] > CAPTURE_LIMIT_UI:
         reasons.append(f"realigned edge {figures['step_capture_ui']:.3f} UI off after the step")
-    if figures["open_min_ui"] < OPEN_LIMIT_UI:
-        reasons.append(f"ring path open {figures['open_min_ui']:.3f} UI")
     for index in (1, 2):
         if figures[f"ck0_count_error_{index}"]:
             reasons.append(f"ck0 count off by {figures[f'ck0_count_error_{index}']:+d} in burst {index}")
         if figures[f"narrowest_ck0_ps_{index}"] < 0.3 * UI / PS:
             reasons.append(f"ck0 pulse of {figures[f'narrowest_ck0_ps_{index}']:.1f} ps in burst {index}")
+    if figures["open_min_ui"] < OPEN_LIMIT_UI:
+        reasons.append(f"ring path open {figures['open_min_ui']:.3f} UI")
     return reasons
+
+
+def lost_clock(figures):
+    """Whether a seed lost or gained ck0 edges, made a narrow ck0 pulse or missed the step."""
+    return any("open" not in reason for reason in failed(figures))
 
 
 def worst_of(results):
@@ -314,6 +320,7 @@ def worst_of(results):
         "step_capture_ui": max(results[seed]["step_capture_ui"] for seed in seeds),
         "realign_spread_ps": max(results[seed][f"realign_spread_ps_{index}"] for index in bursts for seed in seeds),
         "failing_seeds": sum(bool(failed(results[seed])) for seed in seeds),
+        "seeds_losing_clock": sum(lost_clock(results[seed]) for seed in seeds),
     }
 
 

@@ -100,6 +100,7 @@ def test_worst_of_takes_the_worst_seed_in_either_order_and_leaves_out_the_drawn_
         assert worst["open_min_ui"] == 0.20 and worst["hps_max_ps"] == 55.0 and worst["hpl_max_ps"] == 60.0
         assert worst["ck0_count_errors"] == 2 and worst["narrowest_ck0_ps"] == 90.0 and worst["failing_seeds"] == 1
         assert worst["step_capture_ui"] == 0.2 and worst["realign_spread_ps"] == 20.0
+        assert worst["seeds_losing_clock"] == 1
     assert bench.worst_of({0: figures(0.0, 90.0, 90.0), 1: one})["open_min_ui"] == 0.30
     with pytest.raises(ValueError):
         bench.worst_of({0: one})
@@ -111,6 +112,9 @@ def test_failed_names_each_reason():
     assert len(bench.failed(figures(0.24, 40.0, 50.0))) == 1
     assert len(bench.failed(figures(0.30, 40.0, 50.0, count=1, narrow=20.0))) == 4
     assert len(bench.failed(figures(0.30, 40.0, 50.0, capture=0.15))) == 1
+    assert bench.failed(figures(0.1, 40.0, 90.0, count=-1))[-1].startswith("ring path open")
+    assert bench.lost_clock(figures(0.1, 40.0, 90.0, count=-1))
+    assert not bench.lost_clock(figures(0.1, 40.0, 90.0))
 
 
 def test_codes_are_each_seeds_last_bring_up():
