@@ -31,7 +31,7 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
 | Current DAC | `idac` | 10-bit exponential DAC: two tap strings in series and two selector trees set the gates of a weak-inversion reference device and output device, about 0.08% of current a code above a base current mirrored from the reference; drives the `vbn` and `vbp` masters |
 | CML to CMOS | `cml2cmos` | Symmetric OTA and inverters, tail slaved to `vbn` so it follows the DAC |
 | Starved cell | `starved_inv` | The inverter of every clock-path cell, starved on `vbn` and `vbp` |
-| Generator | `hpsg` | Chain of ring cells behind a phase trim cell on each line, `hps` = taps 1 ⊕ 3, `hps_late` = taps 3 ⊕ 5 |
+| Generator | `hpsg` | Chain of ring cells behind a phase trim cell on each line, cells 2 to 4 loaded as ring stages 2 to 4, `hps` = taps 1 ⊕ 3, `hps_late` = taps 3 ⊕ 5 (`doc/realign_margin.md`) |
 | Phase trim | `trim_cell` | The generator's first cell: a starved cell of eleven ring cells' current with 31 equal switched load units, grouped 1, 2, 4, 8 and 16 to `trim[4:0]`, so the code moves every ring edge (`doc/trim.md`) |
 | Muxed oscillator | `mo` | Four-stage pseudo-differential ring with the realignment stage and a reset |
 | Clock buffer | `clkbuf` | Starved buffer from ph0/ph4 to `ck0` and `ck180`, and from ph6 to `ck90` with a dummy complement line from ph2 (`doc/edge.md`) |
@@ -44,7 +44,7 @@ The technique follows the muxed oscillator of "A Study on a Burst-Mode Clock/Dat
 
 The top (`cells/lane.spice`) holds the lane and its replica. It is included by the benches and is not a cell of its own. Each block group has its own supply port, which the `lane` testbench feeds from its own source, so the bench can give the energy of every block. The realignment stage holds its output in a regenerative latch while `hps` is high, takes the inverted output of the second stage after it while `hps_late` is high, and passes the previous stage otherwise, so the ring's next edge lands a fixed time after each transition whether the ring was early or late. The ring starts from its `rst` port, which pulls two lines of one pair low, and never needs an initial condition.
 
-The replica is a second `mo` and `clkbuf` with its own `div8` where the word divider sits. Its ring frequency depends only on what loads its clock lines and select inputs, so it carries the main ring's loads there and nothing behind them. Copies of the generator's output drivers hold `hps` and `hps_late` low as an idle line does (`hpsg_drivers`). `ck0`, `ck180`, `ck90` and the divided clock drive exactly the devices that they drive in each sampler and demux (`sampler_clock`, `demux_clock`). The copies are transistors of the same type and fins, not capacitors, so the replica tracks the main ring over supply and temperature. In each `sampler_clock` the tail and three precharge drains share one node that falls and is precharged each cycle, so every gate carries its Miller charge, and the fourth precharge sits on `vdd` as the output that stays high does. The replica has 289 transistors and the lane 2120, of which 362 are the two phase trim cells and 352 the edge path (1406 before both, and 998 and 2154 with the full dummy samplers, demuxes and idle generator).
+The replica is a second `mo` and `clkbuf` with its own `div8` where the word divider sits. Its ring frequency depends only on what loads its clock lines and select inputs, so it carries the main ring's loads there and nothing behind them. Copies of the generator's output drivers hold `hps` and `hps_late` low as an idle line does (`hpsg_drivers`). `ck0`, `ck180`, `ck90` and the divided clock drive exactly the devices that they drive in each sampler and demux (`sampler_clock`, `demux_clock`). The copies are transistors of the same type and fins, not capacitors, so the replica tracks the main ring over supply and temperature. In each `sampler_clock` the tail and three precharge drains share one node that falls and is precharged each cycle, so every gate carries its Miller charge, and the fourth precharge sits on `vdd` as the output that stays high does. The replica has 289 transistors and the lane 2112, of which 362 are the two phase trim cells and 352 the edge path (1406 before both, and 998 and 2154 with the full dummy samplers, demuxes and idle generator).
 
 ## Results
 
@@ -261,7 +261,7 @@ CI (`.ci/run`) runs `make test` and then `signoff run -j N signoff/lane.toml` wi
 
 The lane takes its DAC code from the logic. The `lane` bench measures the replica's frequency at a few codes on transistors, and the RTL of `rtl/`, run in Icarus with both rings modelled from that curve, finds the code by its own bring-up. The transistor lane then runs at that code.
 
-Other make targets record design checks: `make ring-mismatch` (the mismatch bench at one corner), `make dac-sweep` (the DAC's DC sweep over the seeds), `make lane-doubled-wires` and `make wire-table`, `make crossed-corners`, `make common-mode-sweep`, `make phase-step-sweep`, `make trim-sweep` (the phase trim's 32 codes at one corner and wire load, written to `doc/trim.md` once all six have run), `make ring-sweep` (ring frequency against code at each corner with fixed clock loads, written to `doc/ring_sweep_*.md`, whose pages still hold the full-scale binary DAC that came before the present one), `make realign` (realignment, phase steps and start-up), `make replica-match` (main ring against replica at one code), `make lane-behavioural` (the lane on behavioural stand-ins, for debugging the benches only), `make channel-plot`, `make block-diagram` and `make bathtub RUN=folder` (the bathtub from one model bench run). Their results are kept in `doc/design_checks.md`, and the review findings in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
+Other make targets record design checks: `make ring-mismatch` (the mismatch bench at one corner), `make dac-sweep` (the DAC's DC sweep over the seeds), `make lane-doubled-wires` and `make wire-table`, `make crossed-corners`, `make common-mode-sweep`, `make phase-step-sweep`, `make trim-sweep` (the phase trim's 32 codes at one corner and wire load, written to `doc/trim.md` once all six have run), `make ring-sweep` (ring frequency against code at each corner with fixed clock loads, written to `doc/ring_sweep_*.md`, whose pages still hold the full-scale binary DAC that came before the present one), `make realign` (realignment, phase steps and start-up), `make realign-margin` (the select pulses, the ring's open time and the realignment over the 16 mismatch seeds at each seed's code, `doc/realign_margin.md`), `make replica-match` (main ring against replica at one code), `make lane-behavioural` (the lane on behavioural stand-ins, for debugging the benches only), `make channel-plot`, `make block-diagram` and `make bathtub RUN=folder` (the bathtub from one model bench run). Their results are kept in `doc/design_checks.md`, and the review findings in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
 
 ## Logic
 
