@@ -28,7 +28,14 @@ The extra gates are MOS loads with their channels on the rails. Spare inverters 
 
 Delays of the lane as drawn, each the mean over both lines of every input crossing to the next opposite output crossing, from the realignment margin runs (schematic). Ring stages are timed in the gap between the bursts, generator cells over both bursts.
 
-CELL_TABLE
+| Corner, cells | Ring stages 2, 3, 4 (ps) | Generator cells 2, 3, 4 (ps) | Stages 2 + 3 | Cells 2 + 3 | Realignment stage | Trim cell, cell 5 | `hps`, `hps_late` widest |
+|---|---|---|---|---|---|---|---|
+| tt, before | 31.2, 39.7, 26.2 | 37.4, 36.1, 35.5 | 70.9 | 73.5 | 28.1 | 28.1, 36.9 | 75.1, 86.6 |
+| tt, now | 31.2, 39.7, 26.2 | 31.0, 39.4, 26.7 | 70.9 | 70.4 | 28.1 | 28.2, 34.2 | 70.2, 67.6 |
+| ss, before | 30.9, 37.0, 25.8 | 36.4, 34.3, 33.8 | 67.9 | 70.7 | 31.4 | 27.6, 35.2 | 68.5, 82.9 |
+| ss, now | 30.9, 37.0, 25.8 | 30.7, 36.9, 26.3 | 67.9 | 67.6 | 31.4 | 27.7, 32.2 | 64.1, 64.7 |
+| ff, before | 31.5, 41.7, 26.2 | 39.0, 37.6, 36.9 | 73.2 | 76.6 | 25.9 | 29.7, 38.4 | 80.1, 91.8 |
+| ff, now | 31.5, 41.7, 26.2 | 31.7, 41.5, 27.0 | 73.2 | 73.2 | 25.9 | 29.8, 35.8 | 73.4, 70.0 |
 
 ## Testbench
 
@@ -75,11 +82,13 @@ Every figure here is from the schematic in ngspice. The runs took each seed's co
 | Corner, cells | Seeds | `hps` widest | `hps_late` widest | Ring path open, worst UI | Release to toggle | Worst realigned edge after the step | Seeds that lose `ck0` edges |
 |---|---|---|---|---|---|---|---|
 | ff, before | 1 to 7 | 94.0 ps | 203.6 ps | 0 | 37 to 46 ps (seed 4 stalled) | 1.61 UI (seed 4) | 1 of 7 (seed 4) |
-| ff, now | 1 to 16 | 92.4 ps | 92.2 ps | 0.007 UI | 37 to 48 ps | 0.40 UI (seed 10) | 2 of 16 (seeds 10 and 11) |
+| ff, now | 1 to 16 | 92.4 ps | 92.2 ps | 0 (0.007 UI on the best seed) | 37 to 48 ps | 0.40 UI (seed 10) | 2 of 16 (seeds 10 and 11) |
+| tt, before | 11 | 81.0 ps | 202.7 ps | 0 | 39 to 43 ps | 0.03 UI | 0 of 1 |
 | tt, now | 1 to 16 | 82.9 ps | 80.2 ps | 0 | 37 to 45 ps | 0.07 UI (seed 10) | 0 of 16 |
-SS_SUMMARY
+| ss, before | 11 | 71.5 ps | 96.7 ps | 0 | 39 to 40 ps | 0.00 UI | 0 of 1 |
+| ss, now | 1 to 16 | 71.1 ps | 74.8 ps | 0 (0.030 UI on the best seed) | 39 to 45 ps | 0.01 UI | 0 of 16 |
 
-The open-time target of 0.25 UI is not met at any corner (see Open time against capture). On the cells before, `hps_late` merged across two UIs on seed 6 (203.6 ps) and stalled the ring on seed 4 at ff. With the chain loads `hps_late` is 19 to 22 ps shorter on the drawn lane at every corner (91.8 to 70.0 ps at ff), no late pulse merges, and seed 4 keeps every edge. Seeds 10 and 11 at ff still lose edges.
+The open-time target of 0.25 UI is not met at any corner (see Open time against capture). On the cells before, `hps_late` merged across two UIs on seed 6 (203.6 ps) and stalled the ring on seed 4 at ff. On seed 11 at tt it merged as well (202.7 ps). With the chain loads `hps_late` is 18 to 22 ps shorter on the drawn lane at every corner (91.8 to 70.0 ps at ff), no late pulse merges on any seed, and seed 4 keeps every edge. `hps` is 4 to 7 ps shorter. Seeds 10 and 11 at ff still lose edges.
 
 ### ff, now
 
@@ -138,7 +147,27 @@ The open-time target of 0.25 UI is not met at any corner (see Open time against 
 | 15 | 611 | 69.8 | 76.3 | 0.000 | 37.1 | 14.8 | 0.001 | +0, +0 | 79 |
 | 16 | 431 | 69.2 | 67.0 | 0.000 | 42.1 | 7.4 | 0.011 | +0, +0 | 89 |
 
-SS_TABLE
+### ss, now
+
+| Seed | Code | `hps` max (ps) | `hps_late` max (ps) | Open, worst UI (UI) | Release to toggle (ps) | Realigned edge spread (ps) | After the step (UI) | `ck0` count error | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| drawn | 419 | 64.1 | 64.7 | 0.000 | 41.8 | 2.4 | 0.003 | +0, +0 | 88 |
+| 1 | 480 | 59.1 | 63.5 | 0.030 | 41.2 | 5.0 | 0.006 | +0, +0 | 89 |
+| 2 | 470 | 68.0 | 70.0 | 0.000 | 42.4 | 6.7 | 0.009 | +0, +0 | 94 |
+| 3 | 351 | 67.9 | 74.8 | 0.000 | 43.4 | 4.3 | 0.005 | +0, +0 | 87 |
+| 4 | 385 | 71.0 | 73.5 | 0.000 | 41.7 | 5.0 | 0.001 | +0, +0 | 90 |
+| 5 | 439 | 61.5 | 70.8 | 0.000 | 41.3 | 5.7 | 0.004 | +0, +0 | 92 |
+| 6 | 340 | 63.0 | 69.4 | 0.008 | 41.0 | 4.2 | 0.003 | +0, +0 | 88 |
+| 7 | 478 | 62.0 | 63.6 | 0.006 | 40.3 | 6.4 | 0.005 | +0, +0 | 84 |
+| 8 | 432 | 65.6 | 63.9 | 0.002 | 42.0 | 5.0 | 0.004 | +0, +0 | 87 |
+| 9 | 422 | 65.4 | 71.0 | 0.000 | 42.5 | 4.1 | 0.008 | +0, +0 | 83 |
+| 10 | 414 | 70.6 | 71.0 | 0.000 | 43.2 | 6.7 | 0.007 | +0, +0 | 84 |
+| 11 | 393 | 65.8 | 69.7 | 0.000 | 42.1 | 11.6 | 0.000 | +0, +0 | 82 |
+| 12 | 392 | 65.8 | 56.3 | 0.014 | 45.2 | 7.5 | 0.005 | +0, +0 | 78 |
+| 13 | 401 | 71.0 | 69.3 | 0.000 | 42.7 | 3.3 | 0.004 | +0, +0 | 78 |
+| 14 | 390 | 65.1 | 68.8 | 0.000 | 40.6 | 4.1 | 0.003 | +0, +0 | 77 |
+| 15 | 524 | 62.5 | 71.7 | 0.000 | 39.3 | 6.7 | 0.001 | +0, +0 | 75 |
+| 16 | 394 | 63.5 | 64.1 | 0.002 | 41.4 | 5.2 | 0.010 | +0, +0 | 73 |
 
 ## Open time against capture
 
@@ -156,8 +185,14 @@ The seeds that still lose clock edges at ff, 10 and 11, fail on the other bound.
 
 ## Lanes on the nominal die
 
-LANES
+The whole transistor lane as drawn, run with `signoff sim signoff/lane.toml lane --corner C` on the cells of 4c295d0 (schematic, run folders /work/runs/realign/lane_C), at the code that the logic's bring-up finds on the model and the trim that its phase loop finds on the model's votes. "Before" is the CI run of b7bba31 (README, Results).
+
+LANE_TABLE
+
+Every locked row of the lane bench is met at the three corners. The phase loop settled two or three codes higher than before at every corner. Cells 2 and 3 now take 2.8 to 3.4 ps less than before, so the release on tap 3 and every ring edge after it come that much earlier, and the loop puts back 0.02 to 0.03 UI of trim (0.008 to 0.009 UI a code), which leaves the clock-path delay at the trained trim within 0.003 UI of before. The `realign`, `model`, `edge`, `long_lane` and `lane_doubled` benches and the phase-step sweep of every corner were not rerun on the new cells, apart from the phase-step sweep at ff below.
 
 ## CPU
 
-CPU_TEXT
+The bench is new. A run of one seed costs 73 to 99 CPU seconds, the levels and the reset state 0.1 to 0.2 CPU minutes, and the drawn lane with 16 seeds 24.0 CPU minutes at tt and ss and 24.9 at ff (the runs of /work/runs/realign/final, on 1 core at tt and ff and 2 at ss, under a load average of 5 to 9 on 8 cores). The wall time is the CPU time over the cores given to it.
+
+The chain loads change the generator inside every lane deck. The `lane` bench took 14.7 CPU minutes at tt and 14.6 at ff on the new cells (10.3 and 9.6 of them the transient, `signoff sim signoff/lane.toml lane --corner C`), against 14.1, 13.7 and 14.5 CPU minutes at tt, ss and ff (8.9, 8.6 and 9.2 the transient) in the CI run of b7bba31 on the cells before (README, Results, the CPU table). CPU times swing by up to 40% with the load, so the two sets agree within that. The lane has 8 transistors fewer (2112): two spare cells a line left the chain and four MOS loads a line came in.
