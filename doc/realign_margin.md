@@ -171,7 +171,7 @@ The open-time target of 0.25 UI is not met at any corner (see Open time against 
 
 ## Open time against capture
 
-The open time is not met at any corner: with the present cells the two selects overlap or abut in every UI of the preamble on every seed (0.007 UI at most, seed 8 at ff). Three pairs of widths were tried at ff on the drawn lane and seed 11, each recorded in a failure note:
+The open time is not met at any corner: with the present cells the two selects overlap or abut in every UI of the preamble on every seed (0.030 UI at most, seed 1 at ss). Three pairs of widths were tried at ff on the drawn lane and seed 11, each recorded in a failure note:
 
 | Selects | `hps`, `hps_late` at ff (ps) | Ring path open | What failed | Failure note |
 |---|---|---|---|---|
@@ -187,12 +187,28 @@ The seeds that still lose clock edges at ff, 10 and 11, fail on the other bound.
 
 The whole transistor lane as drawn, run with `signoff sim signoff/lane.toml lane --corner C` on the cells of 4c295d0 (schematic, run folders /work/runs/realign/lane_C), at the code that the logic's bring-up finds on the model and the trim that its phase loop finds on the model's votes. "Before" is the CI run of b7bba31 (README, Results).
 
-LANE_TABLE
+| Figure | tt, before | tt, now | ss, before | ss, now | ff, before | ff, now | Limit |
+|---|---|---|---|---|---|---|---|
+| DAC code found | 462 | 462 | 419 | 419 | 565 | 565 | |
+| Phase trim found | 16 | 18 | 18 | 20 | 11 | 14 | 0 to 31 |
+| Wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Bits compared | 127 | 127 | 128 | 128 | 127 | 127 | at least 120 |
+| Worst sampling edge from its burst's eye centre | 0.033 UI | 0.032 UI | 0.052 UI | 0.048 UI | 0.061 UI | 0.054 UI | at most 0.1 UI |
+| Sampling-edge spread, half peak to peak, worst burst | 0.026 UI | 0.027 UI | 0.026 UI | 0.025 UI | 0.043 UI | 0.038 UI | |
+| Clock-path delay, mean and spread | 0.504, 0.084 UI | 0.501, 0.082 UI | 0.522, 0.084 UI | 0.517, 0.092 UI | 0.484, 0.093 UI | 0.485, 0.081 UI | |
+| Energy | 0.433 pJ/bit | 0.433 pJ/bit | 0.386 pJ/bit | 0.385 pJ/bit | 0.494 pJ/bit | 0.494 pJ/bit | at most 1.6 pJ/bit at tt |
+| Lane bench CPU | 14.1 min | 14.7 min | 13.7 min | 14.2 min | 14.5 min | 14.6 min | |
 
-Every locked row of the lane bench is met at the three corners. The phase loop settled two or three codes higher than before at every corner. Cells 2 and 3 now take 2.8 to 3.4 ps less than before, so the release on tap 3 and every ring edge after it come that much earlier, and the loop puts back 0.02 to 0.03 UI of trim (0.008 to 0.009 UI a code), which leaves the clock-path delay at the trained trim within 0.003 UI of before. The `realign`, `model`, `edge`, `long_lane` and `lane_doubled` benches and the phase-step sweep of every corner were not rerun on the new cells, apart from the phase-step sweep at ff below.
+Every locked row of the lane bench is met at the three corners. The phase loop settled two or three codes higher than before at every corner. Cells 2 and 3 now take 2.8 to 3.4 ps less than before, so the release on tap 3 and every ring edge after it come that much earlier, and the loop puts back 0.02 to 0.03 UI of trim (0.008 to 0.009 UI a code), which leaves the clock-path delay at the trained trim within 0.005 UI of before. The `realign`, `model`, `edge`, `long_lane`, `lane_doubled` and `ring_mismatch` benches were not rerun on the new cells, nor the phase-step sweep at tt and ss.
+
+## Phase steps at ff
+
+The phase-step sweep moves burst 2 over a whole UI in 0.05 UI steps on a reduced lane at trim 16 (`python3 benches/phase_step.py --corner ff --code 565 --cores 2`, on the cells of 4c295d0, run folder /work/runs/realign/phase_step, schematic). The page "Burst phase-step sweep" keeps the run on the cells before (code 568, cells of 8ab3221). All 21 steps pass, as they did there: no `ck0` or `ck180` edge gained or lost, no clock out of turn, no wrong bit after the fourth of 24, and the narrowest clock pulse 108.4 ps (101.6 ps before). The runs took 21.2 CPU minutes against 28.7 before.
+
+One column moved. The worst sampling edge from its burst's eye centre reads 0.128 to 0.142 UI at 8 of the 21 steps (0 to 0.15, 0.60 and 0.90 to 1.00 UI) and 0.038 UI at the others, where every step read 0.038 UI before. At steps 0, 0.5 and 0.95 UI the sampling edges of burst 2 lie at the same places in their bits, 0.47 to 0.54 UI after each bit's start from the third bit on, so the difference lies in the eye centre that the sweep finds for burst 2 on the CTLE stand-in and not in the clock. The cause was not traced, and the lanes above, which judge the centring row, meet it at every corner.
 
 ## CPU
 
 The bench is new. A run of one seed costs 73 to 99 CPU seconds, the levels and the reset state 0.1 to 0.2 CPU minutes, and the drawn lane with 16 seeds 24.0 CPU minutes at tt and ss and 24.9 at ff (the runs of /work/runs/realign/final, on 1 core at tt and ff and 2 at ss, under a load average of 5 to 9 on 8 cores). The wall time is the CPU time over the cores given to it.
 
-The chain loads change the generator inside every lane deck. The `lane` bench took 14.7 CPU minutes at tt and 14.6 at ff on the new cells (10.3 and 9.6 of them the transient, `signoff sim signoff/lane.toml lane --corner C`), against 14.1, 13.7 and 14.5 CPU minutes at tt, ss and ff (8.9, 8.6 and 9.2 the transient) in the CI run of b7bba31 on the cells before (README, Results, the CPU table). CPU times swing by up to 40% with the load, so the two sets agree within that. The lane has 8 transistors fewer (2112): two spare cells a line left the chain and four MOS loads a line came in.
+The chain loads change the generator inside every lane deck. The `lane` bench took 14.7, 14.2 and 14.6 CPU minutes at tt, ss and ff on the new cells (10.3, 9.6 and 9.6 of them the transient, `signoff sim signoff/lane.toml lane --corner C`), against 14.1, 13.7 and 14.5 CPU minutes at tt, ss and ff (8.9, 8.6 and 9.2 the transient) in the CI run of b7bba31 on the cells before (README, Results, the CPU table). CPU times swing by up to 40% with the load, so the two sets agree within that. The lane has 8 transistors fewer (2112): two spare cells a line left the chain and four MOS loads a line came in.
