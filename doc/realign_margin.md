@@ -10,7 +10,7 @@ Three timings bound the two pulses, and this testbench measures each of them on 
 
 ## Generator cells against ring stages
 
-Each generator cell is a ring cell (`starved_inv`), so a cell delays as the ring stage whose load it carries. Every chain node used to drive two whole ring-cell inputs, while the ring's nodes carry different loads stage by stage. Chain cells 2, 3 and 4 now carry the loads of ring stages 2, 3 and 4, so that `hps` (cells 2 and 3) lasts as long as an edge takes from ph0 to ph2, the path that the late branch reads. Loads on each node, in fins of gate and of drain (line a; line b and the generator's b chain are the same):
+Each generator cell is a ring cell (`starved_inv`), so a cell delays as the ring stage whose load it carries. Every chain node used to drive two whole ring-cell inputs, while the ring's nodes carry different loads stage by stage. Chain cells 2, 3 and 4 now carry the loads of ring stages 2, 3 and 4, so that `hps` (cells 2 and 3) lasts as long as an edge takes from ph0 to ph2, the path that the late branch reads. Loads on each node, in fins of gate and of drain, for line a, which line b and the generator's b chain repeat:
 
 | Node | Gates | Drains | Wire loads |
 |---|---|---|---|
