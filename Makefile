@@ -7,7 +7,7 @@ export MPLBACKEND = Agg
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-.PHONY: all setup build ami ami-views test lane long-lane lane-losses ctle-codes lane-doubled-wires lane-doubled-untrained wire-table lane-behavioural model logic reset bringup ring-curve signoff channel-plot ring-sweep realign replica-match dac-sweep common-mode-sweep phase-step-sweep trim-sweep ring-mismatch lane-mismatch crossed-corners block-diagram bathtub ibis flow clean
+.PHONY: all setup build ami ami-views test lane long-lane lane-losses ctle-codes lane-doubled-wires lane-doubled-untrained wire-table lane-behavioural model logic reset bringup ring-curve signoff channel-plot ring-sweep realign realign-margin replica-match dac-sweep common-mode-sweep phase-step-sweep trim-sweep ring-mismatch lane-mismatch crossed-corners block-diagram bathtub ibis flow clean
 
 all: build
 
@@ -168,6 +168,12 @@ lane-mismatch: setup
 		--folder $(LANE_MISMATCH_DIR) \
 		--doc doc/lane_mismatch.md --command "make lane-mismatch CORNER=$(CORNER)$(if $(TRIM), TRIM=$(TRIM))" \
 		| tee $(LANE_MISMATCH_DIR)/lane_mismatch.out
+
+# Each seed's code comes from the mismatch bench's output at the same corner
+realign-margin: setup
+	mkdir -p build/realign_margin/$(CORNER)
+	$(PYTHON) benches/realign_margin.py --corner $(CORNER) --codes $(MISMATCH_LOG) \
+		--folder build/realign_margin/$(CORNER) $(if $(CORES),--cores $(CORES)) | tee build/realign_margin/$(CORNER).out
 
 crossed-corners:
 	$(PYTHON) benches/crossed_corners.py --corner all --cores 2
