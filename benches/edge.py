@@ -25,7 +25,7 @@ SEED = 90
 # Larger shifts on runs of single bits make the ring lose edges (gaps of 4 and 5 UI at ±0.1 UI)
 JITTER_UI = 0.06
 # Runs after the preamble, mostly single bits, because ck90 meets only every other boundary
-RUNS = (1,) * 12 + (2,) + (1,) * 14 + (3,) + (1,) * 14 + (2,) + (1,) * 16 + (2,) + (1,) * 9
+RUNS = (1,) * 12 + (2,) + (1,) * 14 + (3,) + (1,) * 14 + (2,) + (1,) * 16 + (2,) + (1,) * 14 + (2,) + (1,) * 9
 CODES = (384, 768)
 KEEP = ("xc2c", "xgen", "xmo", "xck", "xsa", "xsb", "xse", "xdma", "xdmb", "xdme", "xdiv")
 CLOCK_PIN_DEMUXES = ("xdma", "xdmb")
