@@ -4,4 +4,4 @@ With chain cells 2, 3 and 4 of the generator loaded as ring stages 2, 3 and 4 (`
 
 ## Fix
 
-The pattern after the preamble gained one more group of a 2-bit run and 14 single bits (98 bits and 92 transitions in all, in place of 82 and 76, and a transient of 15.5 ns), so that the bench judges at least 24 edge bits at every corner with the clock path at any trim near its mid code. At ff it then judged 30 of 40, with no disagreement, and the bench cost 6.27 CPU minutes against 5.78 in the run above, both on a machine loaded by other runs. The guard, the dither and the rule for a disagreement are unchanged.
+The pattern after the preamble gained one more group of a 2-bit run and 14 single bits (98 bits and 92 transitions in all, in place of 82 and 78, and a transient of 15.5 ns in place of 13.5 ns), so that the bench judges at least 24 edge bits at every corner with the clock path at any trim near its mid code. At ff it then judged 30 of 40, with no disagreement, and the bench cost 6.27 CPU minutes against 5.78 in the run above, both on a machine loaded by other runs. The guard, the dither and the rule for a disagreement are unchanged.
