@@ -53,12 +53,14 @@ with the driver held at 0 and at 1, as in the phase-step sweep.
 The code comes from the replica, as in the block measurements but with fewer runs: two replica
 runs at codes 384 and 768, a third at the code where the line through them reaches 4 GHz, and the
 code read off the line through the two measured codes nearest 4 GHz. The run then sends a lead-in
-of 0.8 ns, the 8-bit preamble on the bit grid and 74 bits of single-bit runs with four runs of two
+of 0.8 ns, the 8-bit preamble on the bit grid and 90 bits of single-bit runs with five runs of two
 or three. Every crossing after the preamble is moved off the grid by a uniform draw of up to
 ±0.06 UI (seed 90). The ring realigns to each crossing, so the distance of a crossing from its
 `ck90` edge follows the difference of two draws, and crossings fall on both sides of `ck90`.
 Because `ck90` rises once every 2 UI, it meets every other boundary. The tail of 2.45 ns lets the
-last edge bit reach the word outputs. The run lasts 13.5 ns.
+last edge bit reach the word outputs. The run lasts 15.5 ns. The pattern had 74 bits after the
+preamble until the generator's chain loads moved every ring edge 3.4 ps earlier at ff, when it
+judged only 23 edge bits there (`doc/failures/edge-pattern-judged-bits-ff.md`).
 
 Note that larger shifts are outside what the ring follows on runs of single bits. With draws of
 up to ±0.1 UI the `ck90` edges of a trial at tt were 4 and 5 UI apart in places, so ring edges had
@@ -189,7 +191,7 @@ In the same CI run the lanes judged their own edge bits against the same samplin
 ## Bench CPU
 
 The bench's CPU splits as follows at tt (`python3 benches/edge.py --corner tt` on bedf8df before
-the aperture deck was added, one core busy throughout, each part from the times of its logs).
+the aperture deck was added and with the 74-bit pattern, one core busy throughout, each part from the times of its logs).
 
 | Part | CPU |
 |---|---|
