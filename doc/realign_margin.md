@@ -179,7 +179,7 @@ The open time is not met at any corner: with the present cells the two selects o
 | The same, `hps` XOR reordered | 35 to 37, 37 to 39 | 0.40 UI | 5 `ck0` edges lost after the 0.5 UI step, with a 0.3 ps `ck0` pulse | "Select pulses one chain cell wide" |
 | Taps 1 to 3 and 3 to 4 | 76 to 83, 41 to 42 | 0.04 to 0.06 UI | a lost toggle in PRBS bits on both seeds | "Late select one chain cell wide" |
 
-Together they bound the pulses. The hold must catch the ring's edge 62.5 ps before the release after a 0.5 UI step, so it must be about 0.55 UI wide. The late select must stay high until the late branch has carried ph0 past mid-rail, which takes 37 to 48 ps at ff and 37 to 45 ps at tt over the 16 seeds (`toggle_ps`), so it must be about 0.4 UI wide. The two then fill the UI, and a quarter of a UI of open time can only come from a faster toggle after the release. That toggle is set by the realignment stage, which leaves its regenerative hold through three series devices on each side while its line b partner leaves the same hold. A change there (`cells/mo.spice`) moves every seed's code and the replica, and it was not tried.
+Together they bound the pulses. The hold must catch the ring's edge 62.5 ps before the release after a 0.5 UI step, so it must be about 0.55 UI wide. The late select must stay high until the late branch has carried ph0 past mid-rail, which takes 37 to 48 ps at ff and 37 to 45 ps at tt over the 16 seeds (`toggle_ps`), so it must be about 0.4 UI wide. The two then fill the UI, and a quarter of a UI of open time can only come from a faster toggle after the release. That toggle is set by the realignment stage, which leaves its regenerative hold through three series devices on each side while its line b partner leaves the same hold. A change there (`cells/mo.spice`) moves every seed's code and the replica. A lighter hold pair kept every seed's edges at ff in a trial on a copy of the cells, which is not in the cells yet (failure note "Lighter hold pair in the realignment stage, kept out of the cells").
 
 The seeds that still lose clock edges at ff, 10 and 11, fail on the other bound. Seed 10's hold is 92 ps wide against 73 ps on the drawn lane, because its generator cells are slow against its ring, and the 33 ps left before the next hold is shorter than the toggle. On seed 11 the releases alternate 118 and 132 ps apart, and one toggle in the short UIs was lost. The spread of the hold over the seeds (69 to 92 ps at ff) is the mismatch of the two chain cells and the select path, about 7% sigma, which only larger starving devices in the generator would cut ("majolica-lock architecture", Clock path, Matching).
 
