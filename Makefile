@@ -157,14 +157,15 @@ ring-mismatch:
 
 # The whole lane on mismatch seeds, each at the code from a ring-mismatch log of the same corner.
 # TRIM skips the block measurements and the phase loop that train the corner's trim, and TRIM_NOTE
-# says on the page where that trim comes from.
+# says on the page where that trim comes from. LOG_NOTE says which cells the log ran on.
 SEEDS ?= 1-8
 MISMATCH_LOG ?= build/ring_mismatch/$(CORNER)/ring_mismatch.out
 LANE_MISMATCH_DIR ?= build/lane_mismatch/$(CORNER)
 lane-mismatch: setup
 	mkdir -p $(LANE_MISMATCH_DIR)
 	$(PYTHON) benches/lane_mismatch.py --corner $(CORNER) --log $(MISMATCH_LOG) --seeds "$(SEEDS)" \
-		$(if $(TRIM),--trim $(TRIM)) $(if $(TRIM_NOTE),--trim-note "$(TRIM_NOTE)") $(if $(CORES),--cores $(CORES)) \
+		$(if $(TRIM),--trim $(TRIM)) $(if $(TRIM_NOTE),--trim-note "$(TRIM_NOTE)") $(if $(LOG_NOTE),--log-note "$(LOG_NOTE)") \
+		$(if $(CORES),--cores $(CORES)) \
 		--folder $(LANE_MISMATCH_DIR) \
 		--doc doc/lane_mismatch.md --command "make lane-mismatch CORNER=$(CORNER)$(if $(TRIM), TRIM=$(TRIM))" \
 		| tee $(LANE_MISMATCH_DIR)/lane_mismatch.out

@@ -488,6 +488,7 @@ def main():
     parser.add_argument("--cores", type=int, default=CORES, help="seeds run at once")
     parser.add_argument("--doc", help="write this corner's section of the page here")
     parser.add_argument("--trim-note", help="where a given trim comes from, for the page")
+    parser.add_argument("--log-note", help="which cells the mismatch bench's log ran on, for the page")
     parser.add_argument("--command", default="make lane-mismatch", help="command named on the page")
     args = parser.parse_args()
     try:
@@ -575,8 +576,9 @@ def main():
     if args.doc:
         run = f"`{args.command}`"
         notes = [f"Run {run} at {args.corner} on the cells of commit {commit} (schematic, ngspice), seeds "
-                 f"{', '.join(map(str, seeds))}. The codes are the mismatch bench's bring-up codes at {args.corner} "
-                 f"for the same cells. The trim is {trim}, {trim_note}."]
+                 f"{', '.join(map(str, seeds))}. The codes are the mismatch bench's bring-up codes at {args.corner}, "
+                 f"read from `{args.log}`{f' ({args.log_note})' if args.log_note else ''}. "
+                 f"The trim is {trim}, {trim_note}."]
         if seed_cpu:
             notes += ["", f"Each seed cost {min(seed_cpu):.1f} to {max(seed_cpu):.1f} CPU minutes with "
                       f"{args.cores} seeds at once, and the run {total:.1f} CPU minutes in all."]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). The second keeps the faults found in the first transistor lane (L1 to L6) and in the changed frequency acquisition (R1 to R4). The third keeps the faults found in the complete design (V1 to V7) and in the plan for the long host channel and the trained sampling phase (P1 to P4), and the faults found while the long host channel and the two-stage CTLE were built (H1 to H8). The fourth keeps the faults found in the review of the long host channel (W1 to W5). The last rows (T1 to T3) are faults found while the trained sampling phase was built. Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
+The first table keeps the faults found in the plan before design work (DR1 to DR10) and three cases from a second reading of the plan (C1 to C3). The second keeps the faults found in the first transistor lane (L1 to L6) and in the changed frequency acquisition (R1 to R4). The third keeps the faults found in the complete design (V1 to V7) and in the plan for the long host channel and the trained sampling phase (P1 to P4), and the faults found while the long host channel and the two-stage CTLE were built (H1 to H8). The fourth keeps the faults found in the review of the long host channel (W1 to W5). The rows T1 to T3 are faults found while the trained sampling phase was built, and the last table keeps the rows of the review of the trained phase and the plan for matching that the realignment over mismatch answers (Y1, Y5, X1). Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the pending row named in the last column holds the finding until it is.
 
 Findings
 --------
@@ -306,3 +306,33 @@ The two-stage CTLE and the long host channel were read with the CI run of 6d23d4
      - Costs about 7 CPU minutes a lane, model and edge run
      - The typical guess tries code 682 first (``doc/failures/reset-state-code-1023.md``).
      - The model bench at tt printed the same figures at 5.1 CPU minutes against 11.1.
+
+Review of the trained phase and the plan for matching
+-----------------------------------------------------
+
+The trained phase was read with a CI run of 47aaab2 beside it, and runs of the whole lane with the mismatch bench's draws put mismatch on the lane for the first time. The plan then gained Matching under Clock path. The rows below are those that the realignment over mismatch answers. The rows on the spacing of the sampling clocks (Y2, X3), the sign-off's cost (Y3, X5), the sweeps on the final cells (Y4), the dual-rate mode (X2) and the energy cuts (X4) wait for the parts that answer them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The whole lane with a mismatch seed's draws, at the seed's own code, lost 35 to 45 bits after the fourth on three of five seeds at ff, because ``hps`` and ``hps_late`` were wider than half a UI each and the realignment stage held through most of each preamble UI. The mismatch bench ran the rings on an idle line only, so no bench saw it.
+     - Loses bursts on silicon
+     - The mismatch bench sends two bursts with a 0.5 UI step through each seed's reduced lane at its own code, with rows on wrong bits, clock edges and the ring's open path. The generator's chain cells 2 to 4 carry the loads of ring stages 2 to 4, so that each generator cell delays as the ring stage it stands for within 0.8 ps at tt, ss and ff and no ``hps_late`` pulse merges. Seeds 4 and 10 still lose bits at ff, because a slow seed's hold leaves less time before the next hold than the late branch needs to toggle ph0. A lighter hold pair in the realignment stage kept every seed's edges at ff in a trial and is not yet in the cells.
+     - Rows ``mismatch_burst_bits``, ``mismatch_burst_clock_edges`` and ``mismatch_burst_path_open`` of the ``ring_mismatch`` bench, pending with their attempts. ``make realign-margin`` (``doc/realign_margin.md``) and ``make lane-mismatch`` (``doc/lane_mismatch.md``) at tt, ss and ff.
+   * - Y5
+     - ``lane_doubled`` and ``edge`` listed every cell but ``trim_cell`` in their ``cell`` keys, and the README and datasheet gave no CI figure for the mismatch bench at ff or for the seven faults.
+     - Docs and configuration out of step with the design
+     - Both benches list ``trim_cell``. The README and the datasheet take their figures from a complete clean-clone CI run.
+     - ``signoff/lane.toml``, and the docs read against the CI run that they name.
+   * - X1
+     - Starving devices eight times larger at the same current would share about 3 fF of drain with the 2.2 to 2.6 fF output, and every unscaled mirror on ``vbn`` and ``vbp`` would keep an eighth of its current.
+     - Would stop the lane as first written
+     - No starving device has been resized yet. The generator's delay match was made by loads alone, so no mirror changed. The benches that prove a resizing are in place: ``make realign-margin`` gives every generator cell's and ring stage's delay, the select pulses and the release-to-toggle time over the 16 seeds at each seed's code, and the mismatch bench's bursts judge every seed's realignment on its bits.
+     - ``make realign-margin`` at tt, ss and ff, and the mismatch bench's burst rows.

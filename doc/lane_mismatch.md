@@ -24,41 +24,119 @@ The whole transistor lane of the `lane` bench (the same deck, bursts, 8 dB host 
 
 The realignment needs the open time to be at least a quarter of a UI in every preamble UI.
 
-## Corner ff
+## Corner tt
 
-Run `make lane-mismatch CORNER=ff TRIM=11` at ff on the cells of commit 8b2cfa4 (schematic, ngspice), seeds 1, 2, 3, 4, 5, 6, 7, 8. The codes are the mismatch bench's bring-up codes at ff for the same cells. The trim is 11, given on the command line and not trained in this run (the trim that the phase loop trained at ff in the CI run of b7bba31).
+Run `make lane-mismatch CORNER=tt TRIM=18` at tt on the cells of commit 4c295d0 (schematic, ngspice), seeds 1, 2, 3, 4, 5, 6, 7, 8. The codes are the mismatch bench's bring-up codes at tt, read from `/work/runs/mm_before/tt.out` (the mismatch bench on the cells of 47aaab2, whose ring, clock buffer and select loads are those of these cells). The trim is 18, given on the command line and not trained in this run (the trim that the lane bench's phase loop trained at tt on the cells of 4c295d0 (signoff sim lane)).
 
-Each seed cost 9.8 to 10.5 CPU minutes with 4 seeds at once, and the run 81.0 CPU minutes in all.
+Each seed cost 12.5 to 13.4 CPU minutes with 2 seeds at once, and the run 103.7 CPU minutes in all.
 
 | Seed | Code | Trim | Wrong at samplers | Wrong at demuxes | Wrong in all | Bits compared | Centring (UI) | Spread (UI) | ck90 after ck0 (UI) | ck180 after ck0 (UI) | After rising (UI) | After falling (UI) | Split (UI) | hps (ps) | hps widest (ps) | hps_late (ps) | hps_late widest (ps) | Open (UI) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 635 | 11 | 0 | 0 | 0 | 125 | 0.152 | 0.075 | 0.503 | 1.078 | -0.066 | -0.083 | +0.017 | 74.7 | 76.1 | 81.9 | 84.7 | 0.000 | 9.8 |
-| 2 | 634 | 11 | 0 | 0 | 0 | 125 | 0.165 | 0.089 | 0.510 | 0.932 | -0.052 | -0.069 | +0.017 | 81.4 | 83.7 | 91.7 | 98.0 | 0.000 | 9.8 |
-| 3 | 463 | 11 | 1 | 1 | 1 | 124 | 0.068 | 0.057 | 0.552 | 1.017 | -0.001 | -0.006 | +0.004 | 83.5 | 87.2 | 99.0 | 109.4 | 0.000 | 9.9 |
-| 4 | 500 | 11 | 43 | 43 | 43 | 80 | 0.284 | 0.128 | 0.602 | 2.060 | +0.129 | +0.150 | -0.020 | 93.5 | 96.5 | 101.2 | 107.0 | 0.000 | 9.8 |
-| 5 | 603 | 11 | 0 | 0 | 0 | 126 | 0.210 | 0.067 | 0.487 | 0.993 | -0.132 | -0.134 | +0.002 | 74.6 | 75.9 | 91.4 | 103.4 | 0.000 | 10.5 |
-| 6 | 425 | 11 | 0 | 0 | 0 | 127 | 0.131 | 0.059 | 0.479 | 0.980 | +0.064 | +0.063 | +0.001 | 80.3 | 83.0 | 130.6 | 209.9 | 0.000 | 10.3 |
-| 7 | 692 | 11 | 0 | 0 | 0 | 126 | 0.133 | 0.101 | 0.452 | 0.880 | -0.043 | -0.028 | -0.016 | 78.8 | 80.8 | 91.8 | 98.2 | 0.000 | 10.3 |
-| 8 | 545 | 11 | 2 | 2 | 2 | 125 | 0.092 | 0.089 | 0.567 | 0.980 | +0.006 | +0.009 | -0.004 | 79.7 | 83.9 | 83.6 | 85.8 | 0.000 | 10.4 |
+| 1 | 526 | 18 | 0 | 0 | 0 | 125 | 0.128 | 0.069 | 0.500 | 1.065 | -0.054 | -0.066 | +0.012 | 64.9 | 66.8 | 65.5 | 66.2 | 0.000 | 13.4 |
+| 2 | 520 | 18 | 0 | 0 | 0 | 126 | 0.063 | 0.052 | 0.490 | 0.963 | -0.014 | -0.011 | -0.003 | 75.1 | 75.8 | 69.2 | 73.2 | 0.000 | 13.2 |
+| 3 | 378 | 18 | 0 | 0 | 0 | 127 | 0.063 | 0.037 | 0.528 | 1.014 | +0.034 | +0.029 | +0.005 | 73.7 | 74.7 | 74.0 | 80.0 | 0.000 | 12.7 |
+| 4 | 415 | 18 | 0 | 0 | 0 | 127 | 0.132 | 0.053 | 0.560 | 1.029 | +0.082 | +0.072 | +0.009 | 77.2 | 78.5 | 77.7 | 79.9 | 0.000 | 12.7 |
+| 5 | 487 | 18 | 0 | 0 | 0 | 126 | 0.132 | 0.060 | 0.478 | 0.989 | -0.065 | -0.063 | -0.002 | 66.9 | 68.3 | 70.9 | 75.0 | 0.000 | 12.9 |
+| 6 | 357 | 18 | 0 | 0 | 0 | 128 | 0.059 | 0.034 | 0.467 | 0.979 | +0.026 | +0.021 | +0.005 | 65.7 | 68.7 | 71.6 | 74.3 | 0.000 | 12.5 |
+| 7 | 551 | 18 | 0 | 0 | 0 | 126 | 0.091 | 0.082 | 0.444 | 0.896 | +0.021 | -0.000 | +0.021 | 67.6 | 68.4 | 64.9 | 66.3 | 0.000 | 12.8 |
+| 8 | 461 | 18 | 0 | 0 | 0 | 127 | 0.060 | 0.045 | 0.539 | 0.989 | +0.011 | +0.010 | +0.001 | 71.9 | 72.6 | 64.0 | 66.6 | 0.001 | 13.2 |
 
 The worst seed of each figure:
 
 | Figure | Worst | Seeds |
 |---|---|---|
-| Wrong at samplers | 43 | 4 |
-| Wrong at demuxes | 43 | 4 |
-| Wrong in all | 43 | 4 |
-| Bits compared | 80 | 4 |
-| Centring (UI) | 0.284 | 4 |
-| Spread (UI) | 0.128 | 4 |
-| ck90 after ck0 (UI) | 0.602 | 4 |
-| ck180 after ck0 (UI) | 2.060 | 4 |
-| After rising (UI) | -0.132 | 5 |
-| After falling (UI) | +0.150 | 4 |
-| Split (UI) | -0.020 | 4 |
-| hps (ps) | 93.5 | 4 |
-| hps widest (ps) | 96.5 | 4 |
-| hps_late (ps) | 130.6 | 6 |
-| hps_late widest (ps) | 209.9 | 6 |
-| Open (UI) | 0.000 | 1, 2, 3, 4, 5, 6, 7, 8 |
-| CPU (min) | 10.5 | 5 |
+| Wrong at samplers | 0 | 1, 2, 3, 4, 5, 6, 7, 8 |
+| Wrong at demuxes | 0 | 1, 2, 3, 4, 5, 6, 7, 8 |
+| Wrong in all | 0 | 1, 2, 3, 4, 5, 6, 7, 8 |
+| Bits compared | 125 | 1 |
+| Centring (UI) | 0.132 | 5 |
+| Spread (UI) | 0.082 | 7 |
+| ck90 after ck0 (UI) | 0.560 | 4 |
+| ck180 after ck0 (UI) | 0.896 | 7 |
+| After rising (UI) | +0.082 | 4 |
+| After falling (UI) | +0.072 | 4 |
+| Split (UI) | +0.021 | 7 |
+| hps (ps) | 77.2 | 4 |
+| hps widest (ps) | 78.5 | 4 |
+| hps_late (ps) | 77.7 | 4 |
+| hps_late widest (ps) | 80.0 | 3 |
+| Open (UI) | 0.000 | 1, 2, 3, 4, 5, 6, 7 |
+| CPU (min) | 13.4 | 1 |
+
+## Corner ss
+
+Run `make lane-mismatch CORNER=ss TRIM=20` at ss on the cells of commit 4c295d0 (schematic, ngspice), seeds 1, 2, 3, 4, 5, 6, 7, 8. The codes are the mismatch bench's bring-up codes at ss, read from `/work/runs/mm_before/ss.out` (the mismatch bench on the cells of 47aaab2, whose ring, clock buffer and select loads are those of these cells). The trim is 20, given on the command line and not trained in this run (the trim that the lane bench's phase loop trained at ss on the cells of 4c295d0 (signoff sim lane)).
+
+Each seed cost 11.9 to 13.1 CPU minutes with 2 seeds at once, and the run 100.2 CPU minutes in all.
+
+| Seed | Code | Trim | Wrong at samplers | Wrong at demuxes | Wrong in all | Bits compared | Centring (UI) | Spread (UI) | ck90 after ck0 (UI) | ck180 after ck0 (UI) | After rising (UI) | After falling (UI) | Split (UI) | hps (ps) | hps widest (ps) | hps_late (ps) | hps_late widest (ps) | Open (UI) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 480 | 20 | 0 | 0 | 0 | 127 | 0.082 | 0.051 | 0.484 | 1.057 | -0.033 | -0.025 | -0.007 | 56.2 | 58.6 | 61.9 | 62.7 | 0.019 | 12.9 |
+| 2 | 470 | 20 | 0 | 0 | 0 | 128 | 0.054 | 0.043 | 0.480 | 0.965 | +0.018 | +0.009 | +0.009 | 66.1 | 67.3 | 65.3 | 69.6 | 0.000 | 13.1 |
+| 3 | 351 | 20 | 0 | 0 | 0 | 128 | 0.068 | 0.023 | 0.503 | 1.000 | +0.045 | +0.042 | +0.003 | 65.1 | 66.5 | 69.1 | 74.5 | 0.000 | 12.5 |
+| 4 | 385 | 20 | 0 | 0 | 0 | 128 | 0.113 | 0.031 | 0.520 | 1.017 | +0.081 | +0.081 | +0.000 | 68.2 | 69.4 | 71.3 | 73.1 | 0.000 | 12.0 |
+| 5 | 439 | 20 | 0 | 0 | 0 | 126 | 0.063 | 0.049 | 0.464 | 0.969 | -0.015 | -0.022 | +0.007 | 59.1 | 59.9 | 67.2 | 71.2 | 0.026 | 12.5 |
+| 6 | 340 | 20 | 0 | 0 | 0 | 128 | 0.043 | 0.027 | 0.455 | 0.985 | +0.019 | +0.014 | +0.005 | 58.1 | 61.7 | 66.7 | 68.4 | 0.038 | 12.4 |
+| 7 | 478 | 20 | 0 | 0 | 0 | 126 | 0.099 | 0.068 | 0.438 | 0.925 | +0.036 | +0.020 | +0.015 | 59.7 | 60.6 | 61.8 | 62.9 | 0.017 | 12.6 |
+| 8 | 432 | 20 | 0 | 0 | 0 | 128 | 0.056 | 0.037 | 0.512 | 1.008 | +0.021 | +0.020 | +0.002 | 63.0 | 64.0 | 61.0 | 63.3 | 0.008 | 11.9 |
+
+The worst seed of each figure:
+
+| Figure | Worst | Seeds |
+|---|---|---|
+| Wrong at samplers | 0 | 1, 2, 3, 4, 5, 6, 7, 8 |
+| Wrong at demuxes | 0 | 1, 2, 3, 4, 5, 6, 7, 8 |
+| Wrong in all | 0 | 1, 2, 3, 4, 5, 6, 7, 8 |
+| Bits compared | 126 | 5, 7 |
+| Centring (UI) | 0.113 | 4 |
+| Spread (UI) | 0.068 | 7 |
+| ck90 after ck0 (UI) | 0.438 | 7 |
+| ck180 after ck0 (UI) | 0.925 | 7 |
+| After rising (UI) | +0.081 | 4 |
+| After falling (UI) | +0.081 | 4 |
+| Split (UI) | +0.015 | 7 |
+| hps (ps) | 68.2 | 4 |
+| hps widest (ps) | 69.4 | 4 |
+| hps_late (ps) | 71.3 | 4 |
+| hps_late widest (ps) | 74.5 | 3 |
+| Open (UI) | 0.000 | 2, 3, 4 |
+| CPU (min) | 13.1 | 2 |
+
+## Corner ff
+
+Run `make lane-mismatch CORNER=ff TRIM=14` at ff on the cells of commit 4c295d0 (schematic, ngspice), seeds 1, 2, 3, 4, 5, 6, 7, 8. The codes are the mismatch bench's bring-up codes at ff, read from `/work/runs/mm_before/ff.out` (the mismatch bench on the cells of 47aaab2, whose ring, clock buffer and select loads are those of these cells). The trim is 14, given on the command line and not trained in this run (the trim that the lane bench's phase loop trained at ff on the cells of 4c295d0 (signoff sim lane)).
+
+Each seed cost 12.8 to 13.9 CPU minutes with 2 seeds at once, and the run 107.4 CPU minutes in all.
+
+| Seed | Code | Trim | Wrong at samplers | Wrong at demuxes | Wrong in all | Bits compared | Centring (UI) | Spread (UI) | ck90 after ck0 (UI) | ck180 after ck0 (UI) | After rising (UI) | After falling (UI) | Split (UI) | hps (ps) | hps widest (ps) | hps_late (ps) | hps_late widest (ps) | Open (UI) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 635 | 14 | 0 | 0 | 0 | 126 | 0.154 | 0.075 | 0.503 | 1.079 | -0.077 | -0.092 | +0.016 | 67.7 | 69.3 | 67.4 | 68.3 | 0.000 | 13.7 |
+| 2 | 634 | 14 | 0 | 0 | 0 | 123 | 0.137 | 0.086 | 0.506 | 0.943 | -0.031 | -0.045 | +0.014 | 79.3 | 80.5 | 72.2 | 78.8 | 0.000 | 13.9 |
+| 3 | 463 | 14 | 0 | 0 | 0 | 125 | 0.070 | 0.066 | 0.546 | 1.004 | +0.018 | +0.012 | +0.006 | 78.1 | 79.6 | 77.4 | 85.6 | 0.000 | 13.5 |
+| 4 | 500 | 14 | 15 | 15 | 15 | 110 | 0.332 | 0.175 | 0.597 | 1.386 | +0.081 | +0.090 | -0.009 | 83.1 | 84.5 | 82.8 | 85.9 | 0.000 | 13.1 |
+| 5 | 603 | 14 | 0 | 0 | 0 | 126 | 0.177 | 0.066 | 0.483 | 0.994 | -0.108 | -0.108 | -0.000 | 69.3 | 71.8 | 73.2 | 77.5 | 0.000 | 13.0 |
+| 6 | 425 | 14 | 0 | 0 | 0 | 127 | 0.104 | 0.058 | 0.479 | 0.979 | +0.038 | +0.039 | -0.001 | 70.3 | 73.4 | 76.5 | 79.0 | 0.000 | 12.8 |
+| 7 | 692 | 14 | 0 | 0 | 0 | 126 | 0.113 | 0.093 | 0.447 | 0.884 | -0.029 | -0.014 | -0.015 | 71.6 | 73.0 | 67.1 | 69.2 | 0.000 | 13.5 |
+| 8 | 545 | 14 | 1 | 1 | 1 | 126 | 0.231 | 0.154 | 0.570 | 0.969 | +0.023 | +0.026 | -0.003 | 77.2 | 79.1 | 66.6 | 68.7 | 0.005 | 13.6 |
+
+The worst seed of each figure:
+
+| Figure | Worst | Seeds |
+|---|---|---|
+| Wrong at samplers | 15 | 4 |
+| Wrong at demuxes | 15 | 4 |
+| Wrong in all | 15 | 4 |
+| Bits compared | 110 | 4 |
+| Centring (UI) | 0.332 | 4 |
+| Spread (UI) | 0.175 | 4 |
+| ck90 after ck0 (UI) | 0.597 | 4 |
+| ck180 after ck0 (UI) | 1.386 | 4 |
+| After rising (UI) | -0.108 | 5 |
+| After falling (UI) | -0.108 | 5 |
+| Split (UI) | +0.016 | 1 |
+| hps (ps) | 83.1 | 4 |
+| hps widest (ps) | 84.5 | 4 |
+| hps_late (ps) | 82.8 | 4 |
+| hps_late widest (ps) | 85.9 | 4 |
+| Open (UI) | 0.000 | 1, 2, 3, 4, 5, 6, 7 |
+| CPU (min) | 13.9 | 2 |
