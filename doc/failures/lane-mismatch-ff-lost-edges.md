@@ -17,4 +17,4 @@ The generator's cells are slower than the ring's at ff, so the two select pulses
 
 ## Fix
 
-The generator's chain cells 2, 3 and 4 now carry the loads of ring stages 2, 3 and 4, so each delays as its ring stage within 0.8 ps at every corner, and the two pulses are 69 to 80 ps and 66 to 86 ps wide at ff over the same seeds. The same run on those cells (`make lane-mismatch CORNER=ff TRIM=14`, cells of 4c295d0, schematic, `doc/lane_mismatch.md`) kept every bit on seeds 3 and 6 and every `ck0` edge on every seed but 4, which lost 15 bits against 43. Seed 8 lost one bit there, with its worst sampling edge 0.231 UI from the eye centre, which is the spacing of its sampling clocks rather than its realignment. The margin bench shows that a slow seed's hold still leaves less time than the late branch's toggle at ff (`doc/realign_margin.md`), and the open time of a quarter of a UI is not met, so the rows of the mismatch bench's bursts stay on the pending list.
+The generator's chain cells 2, 3 and 4 now carry the loads of ring stages 2, 3 and 4, so each delays as its ring stage within 0.8 ps at every corner, and the widest pulses are 69 to 85 ps and 68 to 86 ps over the same seeds at ff. The same run on those cells (`make lane-mismatch CORNER=ff TRIM=14`, cells of 4c295d0, schematic, `doc/lane_mismatch.md`) kept every bit on seed 3 and every `ck0` edge on every seed but 4, which lost 15 bits against 43. Seed 8 lost one bit against two, with its worst sampling edge 0.231 UI from the eye centre, which is the spacing of its sampling clocks rather than its realignment. The margin bench shows that a slow seed's hold still leaves less time than the late branch's toggle at ff (`doc/realign_margin.md`), and the open time of a quarter of a UI is not met, so the rows of the mismatch bench's bursts stay on the pending list.
