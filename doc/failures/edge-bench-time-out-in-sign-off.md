@@ -4,4 +4,4 @@ The clean-clone CI run of 615f86b stopped the `edge` bench at tt and ss after it
 
 ## Fix
 
-The bench's time-out is 60 minutes, about three times the wall time that a load of 38 on 8 cores gives its CPU minutes. Its rows, guard and pattern are unchanged.
+The bench's time-out is now 60 minutes. At a load of 38 on 8 cores its 6 CPU minutes take about 30 minutes of wall time, so that leaves twice as much. Its rows, guard and pattern are unchanged.
