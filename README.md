@@ -48,7 +48,7 @@ The replica is a second `mo` and `clkbuf` with its own `div8` where the word div
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit b7bba31 (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). Its mismatch bench stopped at ff on two seeds, whose ring runs found no first time point from the start that the bench then gave them (`doc/failures/mismatch-sampler-start-state.md`), so its ff column is not given here, and every other bench and row of that run passed. The bench now falls back to the reset state's own start, and in the next CI run (6dcbaae) the ff seed that had stopped first, seed 1, finished. That run had not ended when these documents were written, so the mismatch bench's ff figures and the planted faults of the trained phase have no CI figure here. Every lane runs at the DAC code that the logic's bring-up finds on the model and at the phase trim that the logic's phase loop finds on the model's votes (Trained sampling phase, below). The datasheet (`doc/datasheet.md`) gives the same figures with the plots.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 615f86b (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). In that run the `edge` bench timed out at tt and ss after its 20 minutes, because its longer pattern shared the cores with every lane, so its rows at those corners and the edge-path fault had no value and the run ended SIGNOFF FAIL. Its time-out is now 60 minutes (`doc/failures/edge-bench-time-out-in-sign-off.md`), and its tt and ss figures here come from `signoff sim` of the bench on the same cells. The cml2cmos fault's model bench at tt stopped in the trim table's operating point in the same run, which now falls back to Sparse. Every other row and fault of that run behaved as listed in the pending list. Every lane runs at the DAC code that the logic's bring-up finds on the model and at the phase trim that the logic's phase loop finds on the model's votes (Trained sampling phase, below). The datasheet (`doc/datasheet.md`) gives the same figures with the plots.
 
 The 8 dB host channel runs at boost code 0 and the long host channel at boost code 3, and the lane takes its DAC code from the logic's bring-up on the model in both.
 
@@ -62,27 +62,27 @@ The 8 dB host channel runs at boost code 0 and the long host channel at boost co
 | Bits compared, at the sampler and again at the demux outputs | 127 | 128 | 127 | at least 120 | `lane` bench |
 | Wrong bits after the second of each burst | 0 | 0 | 0 | 0 (stretch) | `lane` bench |
 | Eye at the sampler inputs, inner, PRBS bits | 332 mV, 0.944 UI | 369 mV, 0.936 UI | 284 mV, 0.960 UI | 60 mV, 0.6 UI at ss | `lane` bench |
-| Worst sampling edge from its burst's eye centre | 0.033 UI | 0.052 UI | 0.061 UI | at most 0.1 UI | `lane` bench |
-| Sampling-edge spread, half the peak-to-peak distance of the judged edges, worst burst | 0.026 UI | 0.026 UI | 0.043 UI | 0.055 UI (budget) | `lane` bench |
-| Sampling margin, transistors and model | 0.441, 0.456 UI | 0.416, 0.438 UI | 0.419, 0.429 UI | | `lane` bench |
-| Model against transistors, eye height and sampling margin | 3.3%, 3.3% | 1.6%, 5.4% | 3.3%, 2.3% | at most 20% each | `lane` bench |
-| AMI model against transistors, eye height | 4.4% | 9.2% | 2.3% | at most 20% | `lane` bench |
-| Timing margin after 24 identical bits, estimated 1e-12 | 0.272 UI | 0.244 UI | 0.246 UI | at least 0.04 UI | `model` bench |
-| Energy, both rings, both CTLE stages and every clock buffer | 0.433 pJ/bit | 0.386 pJ/bit | 0.494 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench, by block in the datasheet |
-| Crossing spread at the cml2cmos output | 0.073 UI pp | 0.076 UI pp | 0.056 UI pp | | `lane` bench |
-| Clock-path delay, crossing to sampling edge, mean and spread | 0.504, 0.084 UI | 0.522, 0.084 UI | 0.484, 0.093 UI | | `lane` bench |
-| Main ring free-running in the gap between bursts | 3.9910 GHz | 3.9916 GHz | 3.9891 GHz | | `lane` bench |
+| Worst sampling edge from its burst's eye centre | 0.032 UI | 0.048 UI | 0.054 UI | at most 0.1 UI | `lane` bench |
+| Sampling-edge spread, half the peak-to-peak distance of the judged edges, worst burst | 0.027 UI | 0.025 UI | 0.038 UI | 0.055 UI (budget) | `lane` bench |
+| Sampling margin, transistors and model | 0.440, 0.448 UI | 0.420, 0.436 UI | 0.426, 0.433 UI | | `lane` bench |
+| Model against transistors, eye height and sampling margin | 3.3%, 1.7% | 1.6%, 3.7% | 3.4%, 1.6% | at most 20% each | `lane` bench |
+| AMI model against transistors, eye height | 4.4% | 9.1% | 2.4% | at most 20% | `lane` bench |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.272 UI | 0.258 UI | 0.251 UI | at least 0.04 UI | `model` bench |
+| Energy, both rings, both CTLE stages and every clock buffer | 0.433 pJ/bit | 0.385 pJ/bit | 0.494 pJ/bit | at most 1.6 pJ/bit at tt | `lane` bench, by block in the datasheet |
+| Crossing spread at the cml2cmos output | 0.073 UI pp | 0.075 UI pp | 0.056 UI pp | | `lane` bench |
+| Clock-path delay, crossing to sampling edge, mean and spread | 0.501, 0.082 UI | 0.517, 0.092 UI | 0.485, 0.081 UI | | `lane` bench |
+| Main ring free-running in the gap between bursts | 3.9910 GHz | 3.9939 GHz | 3.9895 GHz | | `lane` bench |
 | Pad-to-word latency, worst | 17.5 UI | 17.7 UI | 17.5 UI | | `lane` bench |
 | IBIS C_comp at 4 GHz, each pad, and differential termination | 208.2 fF, 100 Ω | 238.2 fF, 115 Ω | 177.7 fF, 85 Ω | | `make ibis` on the two-stage front end of d8b6662 (`doc/ibis.md`) |
-| Main ring's worst error from 4 GHz at the code found, 16 seeds | 0.083% | 0.041% | see below | at most 0.4% | `ring_mismatch` bench |
-| The same seed run on until its own period settles | -0.023% | 0.036% | see below | | `ring_mismatch` bench |
-| Main ring against replica at one code, sigma and worst of 16 seeds | 2.61%, 6.82% | 1.75%, 4.51% | see below | | `ring_mismatch` bench |
-| Largest DAC step over every code and seed, in ring frequency | 0.073% | 0.083% | see below | at most 0.1% (project) | `ring_mismatch` bench, DC sweep |
-| Backward DAC steps over every code and seed | 0 | 0 | see below | 0 (project) | `ring_mismatch` bench, DC sweep |
-| Codes between the code found and the nearer end, worst seed | 357 | 340 | see below | at least 64 (project) | `ring_mismatch` bench |
-| Seeds on which the bring-up failed | 0 | 0 | see below | 0 (project) | `ring_mismatch` bench, RTL in Icarus |
-| Sampler offset, sigma and worst of 16 seeds | 6.2, 9.9 mV | 4.9, 7.9 mV | see below | 4 mV sigma (design target) | `ring_mismatch` bench |
-| cml2cmos offset, sigma and worst of 16 seeds | 5.1, 10.6 mV | 5.0, 10.6 mV | see below | 2 mV sigma (design target) | `ring_mismatch` bench |
+| Main ring's worst error from 4 GHz at the code found, 16 seeds | 0.083% | 0.041% | 0.035% | at most 0.4% | `ring_mismatch` bench |
+| The same seed run on until its own period settles | -0.023% | 0.036% | -0.090% | | `ring_mismatch` bench |
+| Main ring against replica at one code, sigma and worst of 16 seeds | 2.61%, 6.82% | 1.75%, 4.51% | 3.49%, 8.65% | | `ring_mismatch` bench |
+| Largest DAC step over every code and seed, in ring frequency | 0.073% | 0.083% | 0.074% | at most 0.1% (project) | `ring_mismatch` bench, DC sweep |
+| Backward DAC steps over every code and seed | 0 | 0 | 0 | 0 (project) | `ring_mismatch` bench, DC sweep |
+| Codes between the code found and the nearer end, worst seed | 357 | 340 | 257 | at least 64 (project) | `ring_mismatch` bench |
+| Seeds on which the bring-up failed | 0 | 0 | 0 | 0 (project) | `ring_mismatch` bench, RTL in Icarus |
+| Sampler offset, sigma and worst of 16 seeds | 6.2, 9.9 mV | 4.9, 7.9 mV | 8.0, 12.9 mV | 4 mV sigma (design target) | `ring_mismatch` bench |
+| cml2cmos offset, sigma and worst of 16 seeds | 5.1, 10.6 mV | 5.0, 10.6 mV | 5.1, 10.8 mV | 2 mV sigma (design target) | `ring_mismatch` bench |
 | Logic bench | 28 cases, 0 failures, 2 calibration failures flagged | | | no failure | `logic` bench (model, RTL in Icarus) |
 | Reset test | 0 unknown of 1102 output bits | | | none | `reset` bench (RTL in Icarus) |
 | Logic flow: route violations, setup and hold slack at the slow and fast corners, derate | 0, 0.075 and 0.610 ns, 0.047 and 0.020 ns, 5% | | | none, 0 ns, 0 ns, at least 5% | `flow` bench (routed layout, OpenRCX parasitics, `doc/flow.md`) |
@@ -127,14 +127,14 @@ The ring realigns to every crossing, so the sampling edge follows each crossing 
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Phase trim found by the logic on the model, 8 dB channel | 16 | 18 | 11 | 0 to 31 | `lane` bench, phase loop in Icarus |
-| Phase trim, long channel | 15 | 16 | 8 | 0 to 31 | `long_lane` bench |
-| Phase trim with doubled wire loads | 21 | 23 | 16 | 0 to 31 | `lane_doubled` bench at ss, `make lane-doubled-wires` at tt and ff |
-| Trim step and range below or above code 16, the model's trim table at the 4 GHz code | 0.0082, 0.116 UI | 0.0079, 0.108 UI | 0.0090, 0.131 UI | 0.01 UI, 0.12 UI | `model` bench (codes 0, 16 and 31 on transistors); every code in `doc/trim.md` |
-| `ck90` after `ck0`, mean | 0.507 UI | 0.484 UI | 0.527 UI | 0.49 to 0.51 UI (project) | `edge` bench |
-| Edge bits that disagree with their crossing, of those judged | 0 of 27 | 0 of 31 | 0 of 28 | 0, at least 24 judged (project) | `edge` bench |
-| Sampler E's sampling instant after `ck90` | 5.28 ps | 7.24 ps | 3.78 ps |  | `edge` bench, aperture deck |
-| Edge bits that disagree with their crossing in the lane | 0 of 29 | 0 of 28 | 0 of 31 |  | `lane` bench |
+| Phase trim found by the logic on the model, 8 dB channel | 18 | 20 | 14 | 0 to 31 | `lane` bench, phase loop in Icarus |
+| Phase trim, long channel | 17 | 16 | 11 | 0 to 31 | `long_lane` bench |
+| Phase trim with doubled wire loads | 21 | 25 | 16 | 0 to 31 | `lane_doubled` bench at ss; tt and ff from `make lane-doubled-wires` on the cells before the generator's chain loads |
+| Trim step and range below or above code 16, the model's trim table at the 4 GHz code | 0.0082, 0.115 UI | 0.0077, 0.105 UI | 0.0090, 0.130 UI | 0.01 UI, 0.12 UI | `model` bench (codes 0, 16 and 31 on transistors); every code in `doc/trim.md` |
+| `ck90` after `ck0`, mean | 0.504 UI | 0.482 UI | 0.524 UI | 0.49 to 0.51 UI (project) | `edge` bench; tt and ss from `signoff sim` |
+| Edge bits that disagree with their crossing, of those judged | 0 of 32 | 0 of 33 | 0 of 30 | 0, at least 24 judged (project) | `edge` bench; tt and ss from `signoff sim` |
+| Sampler E's sampling instant after `ck90` | 5.32 ps | 7.26 ps | 3.73 ps |  | `edge` bench, aperture deck |
+| Edge bits that disagree with their crossing in the lane | 0 of 27 | 0 of 28 | 0 of 29 |  | `lane` bench |
 
 Over the long channel at ss the loop held its start code, 16, through all 24 windows although the model's votes balance on average at 8.2, because late and early stayed within 32 of each other in every window there. The lane met every row at that trim. The trim sweep over all 32 codes is in `doc/trim.md` (`make trim-sweep` on the cells of 69bc848, with the present trim cell but before the `ck90` line) and the edge path and its bench in `doc/edge.md`. The loop centres `ck90` on the crossings, so the sampling edges sit off the eye centre by the spacing's distance from half a UI, which is why the `ck90` line is sized to favour ss, where the doubled wire loads leave the least margin.
 
@@ -146,14 +146,50 @@ The DAC is exponential (`cells/idac.spice`, written by `cells/idac_gen.py`). The
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Temperature change allowed between retrims for 0.1% of drift, worst seed | 4.5 K | 8.6 K | 3.3 K | `ring_mismatch` bench |
-| Main-to-replica ratio per kelvin, worst seed | 0.022% | 0.012% | 0.031% | `ring_mismatch` bench |
-| Main ring's error against the curve it was predicted on, worst seed | 0.071% | 0.064% | 0.084% | `ring_mismatch` bench |
-| CPU a seed | 0.75 min | 0.86 min | 0.79 min | `ring_mismatch` bench |
+| Temperature change allowed between retrims for 0.1% of drift, worst seed | 4.2 K | 8.2 K | 3.1 K | `ring_mismatch` bench |
+| Main-to-replica ratio per kelvin, worst seed | 0.024% | 0.012% | 0.033% | `ring_mismatch` bench |
+| Main ring's error against the curve it was predicted on, worst seed | 0.066% | 0.067% | 0.096% | `ring_mismatch` bench |
+| CPU a seed, ring runs and bring-up, and bursts | 1.05, 1.69 min | 0.96, 1.62 min | 1.26, 1.79 min | `ring_mismatch` bench |
 
 The temperature figures are estimates: the main ring differs from the replica by a threshold offset over n·kT/q, so the worst seed's difference at the corner divided by its absolute temperature gives the drift a kelvin. At tt and ff a retrim is needed after a few kelvin (datasheet, Temperature between retrims).
 
 The worst seed at tt reads 0.101% in this run against 0.044% in the CI run of b500243. It is seed 4 at code 415 in both, where its own run reads +0.101%. In the earlier run the two-point curve moved its bring-up on to code 413 (−0.034%), and here the curve through its runs at 414 and 471 kept it at 415, because its first ring runs came out about 0.07% faster on the present cells. The bench of 6d23d46, rerun at tt on this machine, still refines seed 4 to code 413 and reads 0.044%. Settled over its own windows the same seed reads −0.008%.
+
+### Realignment over mismatch
+
+The realignment needs the generator's pulses to fit the ring they steer. `hps` holds the realignment stage for two generator cells after each transition, so an early ring edge waits for its release, and `hps_late` then lets the stage's late branch toggle ph0 and take in a ring edge that comes late. After each release the late branch must carry ph0 past mid-rail before the next hold engages, which takes 37 to 48 ps at ff over the mismatch seeds. A generator cell that is slower than a ring cell widens the hold and shortens that time, and on the cells before this change the generator's cells (each driving two whole ring-cell inputs) took 37 to 39 ps at ff against the ring stages' 26 to 42 ps, so `hps` and `hps_late` were 80 and 92 ps wide as drawn and a slow seed stalled the ring. Generator cells 2, 3 and 4 now carry exactly the gate and drain loads of ring stages 2, 3 and 4 (MOS loads with their channels on the rails where the generator has fewer gates), so each delays as its ring stage within 0.8 ps at tt, ss and ff and `hps` lasts as long as an edge takes from ph0 to ph2 (`doc/realign_margin.md`).
+
+The mismatch bench judges each seed's realignment on its bits. After a seed's bring-up it sends two bursts (the 1010 preamble with 4 and 6 PRBS7 bits, a 4 UI gap and a 0.5 UI phase step) through that seed's clock path from the cml2cmos to the demuxes, cut from the lane top as the phase-step sweep cuts it, with the seed's draws on every device and the CTLE replaced by the seed's own output levels behind 300 Ω. It counts the bits after the fourth of each burst that the demux outputs show wrongly or never show, the missing or extra `ck0` and `ck180` edges, the widths of `hps` and `hps_late`, and the least time in a preamble UI with both low.
+
+The mismatch bench's bursts in the CI run of 615f86b (schematic, the generator's chain loads in the cells), and at ff before the chain loads (`signoff sim signoff/lane.toml ring_mismatch --corner ff` on the cells of 47aaab2):
+
+| Figure, 16 seeds at each seed's code | tt | ss | ff | ff, cells before |
+|---|---|---|---|---|
+| Seeds with a wrong bit or a missing or extra clock edge | none | none | 4 and 10 | 3, 4, 10 and 11 |
+| Bits after the fourth wrong or never read, worst seed | 0 of 18 | 0 of 18 | 7 of 18 (seed 10) | 12 of 18 (seed 4) |
+| Missing or extra `ck0` and `ck180` edges, worst seed | 0 | 0 | 7 (seed 10) | 12 (seed 4) |
+| Widest `hps`, widest `hps_late` | 83.2, 80.6 ps | 71.4, 74.7 ps | 92.6, 95.7 ps | 206.6, 216.5 ps |
+| Ring path open, least preamble UI of any seed | 0.000 UI | 0.000 UI | 0.000 UI | 0.000 UI |
+| Best seed's least open preamble UI | 0.000 UI | 0.027 UI | 0.008 UI | 0.000 UI |
+
+Two seeds at ff still lose bits, because a slow seed's hold (92.6 ps at ff on seed 10, against 73 ps as drawn) leaves less time before the next hold than the late branch needs to toggle ph0. The margin bench (`make realign-margin`, with a longer preamble and payload) loses edges on seeds 10 and 11 at ff and on none at tt or ss. The plan's open time of a quarter of a UI in every preamble UI is not met at any corner (0 to 0.030 UI), because the hold must be about 0.55 UI wide to catch the ring edge that comes 62.5 ps early after the 0.5 UI step and the late select must last until the toggle is through, so the two fill the UI. A lighter hold pair in the realignment stage cut the toggle to 28.8 to 39.7 ps at ff and kept every seed's edges there in a trial, but it moves the ring's frequency against code by up to 1.7% at ss and the trained trim at ff by 10 codes, so it is not in the cells yet (failure note "Lighter hold pair in the realignment stage, kept out of the cells"). The three rows stand on the pending list with their attempts.
+
+`make lane-mismatch` runs the whole transistor lane of the `lane` bench on mismatch seeds 1 to 8 at a corner, each with the mismatch bench's draws on every transistor, at the code that the bring-up found for that seed and at the corner's trained trim (`doc/lane_mismatch.md`, schematic). On the present cells it ran at every corner at the trims that the `lane` bench trained there on the same cells (18, 20 and 14), with the codes of the mismatch bench's runs on the cells before the chain loads, whose ring, clock buffer and select loads are the same.
+
+| Figure, seeds 1 to 8 | tt | ss | ff | ff, cells before |
+|---|---|---|---|---|
+| Trim | 18 | 20 | 14 | 11 |
+| Seeds with a wrong bit after the fourth | none | none | 4 (15 bits), 8 (1 bit) | 3 (1), 4 (43), 8 (2) |
+| Worst sampling edge from its burst's eye centre, seeds that keep every bit | 0.132 UI | 0.113 UI | 0.177 UI | 0.210 UI |
+| Half spread of the sampling edges, the same seeds | 0.034 to 0.082 UI | 0.023 to 0.068 UI | 0.058 to 0.093 UI | 0.059 to 0.101 UI |
+| `ck90` after `ck0`, the same seeds | 0.444 to 0.560 UI | 0.438 to 0.520 UI | 0.447 to 0.546 UI | 0.452 to 0.510 UI |
+| `ck180` after `ck0`, the same seeds | 0.896 to 1.065 UI | 0.925 to 1.057 UI | 0.884 to 1.079 UI | 0.880 to 1.078 UI |
+| Edges after rising less after falling transitions, every seed | −0.003 to +0.021 UI | −0.007 to +0.015 UI | −0.015 to +0.016 UI | −0.020 to +0.017 UI |
+| `hps`, `hps_late` widest | 78.5, 80.0 ps | 69.4, 74.5 ps | 84.5, 85.9 ps | 96.5, 209.9 ps |
+| Ring path open, least preamble UI | 0.000 UI | 0.000 UI | 0.000 UI | 0.000 UI |
+| CPU a seed | 12.5 to 13.4 min | 11.9 to 13.1 min | 12.8 to 13.9 min | 9.8 to 10.5 min |
+
+At tt and ss every seed keeps every bit, where the design review's runs of the whole lane with the same draws lost 8 and 17 bits on two of four seeds at tt and one bit on one of two seeds at ss on the cells before (`doc/design_review.rst`, Y1). At ff seed 4 still loses 15 bits, because its ring loses `ck0` edges, where it lost 43 and seeds 3 and 8 lost 1 and 2 on the cells before (`make lane-mismatch CORNER=ff TRIM=11` on the cells of 8b2cfa4). Seed 8's one wrong bit there comes with its worst sampling edge 0.231 UI from the eye centre, so it is a sampling-phase error rather than a lost edge. The worst sampling edge of the seeds that keep their bits lies up to 0.132, 0.113 and 0.177 UI from the eye centre at tt, ss and ff, against 0.1 UI, because `ck90` lies 0.44 to 0.56 UI and `ck180` 0.90 to 1.08 UI after `ck0` over the seeds, and the loop centres `ck90` alone. Edges after rising and after falling transitions lie at most 0.021 UI apart, so the cml2cmos offset is a small part of that. The spacing of the sampling clocks over mismatch is the next part of the design (architecture, Matching).
 
 ### Replica loads
 
@@ -214,23 +250,22 @@ The crossed corners (slow transistors cold, fast transistors hot at the low supp
 
 ### CPU time
 
-Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of 59aff30, before the trained phase, with the clean-clone CI run of b7bba31 on this machine, every run sharing the 8 cores among its benches. The CI run of b7bba31 stopped in its mismatch bench at ff, before the planted faults, so the faults, the whole sign-off and the wall time have no figure from it.
+Every bench run prints its own CPU minutes (`cpu_minutes`, the run and every process it waited for), and CI prints them all after the sign-off with the whole sign-off's CPU and wall time. The table compares the clean-clone CI run of 47aaab2 (before the bursts and the generator's chain loads, as the design review recorded it) with the clean-clone CI run of 615f86b on this machine, every run sharing the 8 cores among its benches. CPU times swing by up to 40% with the load of other runs on the machine, and the run of 615f86b ran at a load average of 34 to 38 for most of its first hour.
 
-| Bench | 59aff30, tt, ss, ff | b7bba31, tt, ss, ff | Aim | What runs now |
-|---|---|---|---|---|
-| `lane` | 10.2, 9.7, 10.5 min | 14.1, 13.7, 14.5 min | 13 min a corner | block measurements without the offset seeds, the logic's bring-up and phase loop, the 22.56 ns transient with KLU (8.93, 8.59 and 9.23 min), the AMI model |
-| `long_lane` | 12.5, 12.2, 13.1 min | 16.5, 16.5 min, ff 18.5 min (CI run of 0994821) | 15 min a corner | the same through the long channel with the 16 offset seeds for the timing margin |
-| `lane_doubled` | | 13.7 min at ss | | the lane with 0.30 fF on the ring, generator and samplers |
-| `model` | 4.05, 3.91, 4.28 min | 5.39, 5.31, 5.51 min | 4 min a corner for the block measurements | block measurements with 16 offset seeds and the trim table (5.29, 5.21 and 5.41 min), the phase loop, the model |
-| `edge` | | 3.90, 3.73, 3.78 min | | code from three replica runs, a 13.5 ns reduced lane, the aperture deck |
-| `ring_mismatch` | 15.4, 16.7, 15.2 min | 20.1, 17.2 min, ff stopped | 28 a corner | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs and the bring-up, and the offsets over the seeds |
-| `flow` | 28.5 min, once | 31.4 min, once | 20 min | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners |
-| `logic`, `reset`, `channel`, `input`, `ctle` | 1.1 min in all | 1.4 min for `logic`, the others under 0.1 each | | |
-| Planted faults | 25.5 min in all | not run to the end in CI; the edge-path fault adds three `edge` runs (about 11.4 min) and the vote-sign fault a `logic` run (about 1.4 min) | 25 min | the cml2cmos fault reruns the `model` bench at every corner, the edge-path fault the `edge` bench at every corner, the layout fault the `flow` bench up to its first detailed-route pass, the two logic faults the `logic` bench, the two CTLE faults the `ctle` deck |
-| Whole sign-off | 183.4 min (benches 157.3) | not measured; the bench runs of that run that finished cost 186.7 min, without the long lane and the mismatch bench at ff | 200 min | |
-| Wall time of `.ci/run` | 1665 s | not measured | 30 minutes | |
+| Bench | 47aaab2, all corners | 615f86b, tt, ss, ff | What runs now |
+|---|---|---|---|
+| `lane` | 43 min | 17.6, 17.1, 17.9 min | block measurements without the offset seeds, the logic's bring-up and phase loop, the 22.56 ns transient with KLU, the AMI model |
+| `long_lane` | 51 min | 20.4, 19.7, 20.7 min | the same through the long channel with the 16 offset seeds for the timing margin |
+| `lane_doubled` | 14 min at ss | 16.5 min at ss | the lane with 0.30 fF on the ring, generator and samplers |
+| `model` | 15 min | 7.33, 7.68, 7.54 min | block measurements with 16 offset seeds and the trim table, the phase loop, the model |
+| `edge` | 11 min | timed out at tt and ss, 5.3 min at ff | code from three replica runs, a 15.5 ns reduced lane of 98 bits, the aperture deck |
+| `ring_mismatch` | 62 min | 51.0, 46.8, 55.6 min | rings as drawn, then for each of 16 seeds a DC sweep of every code, one or two ring runs, the bring-up and two bursts through its reduced lane, and the offsets over the seeds |
+| `flow` | 33 min, once | 38 min, once | the logic from SystemVerilog to a routed layout on eight threads and its timing at the slow and fast corners |
+| `logic`, `reset`, `channel`, `input`, `ctle` | 1.4 min in all | 1.9 min in all | |
+| Planted faults | 49 min (layout 18.5, cml2cmos 15.8, edge 11.6, logic 2.6) | 38.3 min printed (layout 16.4, cml2cmos 8.6 with tt stopped, edge 10.9, logic 2.5) | each fault reruns its row's bench at every corner |
+| Whole sign-off | 280 min, 2591 s of wall time | 396.0 min, 4172 s of wall time (4243 s for all of `.ci/run`) | |
 
-The trained phase added 714 transistors to the lane (352 in the edge path, 362 in the two trim cells, 2120 in all), which took the lane's transient from about 6.4 to 8.6 to 9.2 CPU minutes, and the trim cells doubled the block measurements' clock-path run (59 to 121 CPU s at tt in a side-by-side pair). The new benches are `edge` (about 4 CPU minutes a corner) and `lane_doubled` (13.7 at ss). With the new cells the typical reset guess spent 6.8 CPU minutes failing at code 1023 in every bench that starts from the reset state, and it now tries code 682 first, which took the model bench at tt from 11.1 to 5.1 CPU minutes with the same figures (`doc/failures/reset-state-code-1023.md`). No other saving was found for what the trained phase adds. CPU times swing by up to 40% with the load of other runs on the machine. `signoff/pending` holds each bench that still misses its aim: the flow, the block measurements and the planted faults.
+What grew is the mismatch bench, by 91 CPU minutes over the three corners, of which the bursts are 1.62 to 1.79 CPU minutes a seed (82 minutes in all) against the aim of about one (`doc/failures/bench-mismatch-burst-cost.md`). The edge bench's pattern grew from 82 to 98 bits, which costs it about a tenth more. The lanes, long lanes and flow cost 15 to 25% more than in the run of 47aaab2 with the same transistor count, within the swing that the machine's load gives, since the generator's chain loads changed the lane by 8 transistors fewer. The whole sign-off now needs about 200 minutes on a two-core host, so cutting it is the next part of the work. `signoff/pending` holds each cost that misses its aim: the flow, the block measurements, the planted faults and the bursts.
 
 ## Using it
 

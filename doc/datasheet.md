@@ -337,6 +337,38 @@ The main ring differs from the replica by a threshold offset over n·kT/q, so th
 
 All four rows come from the `ring_mismatch` bench of the CI run of b500243 (schematic, 16 fixed seeds, 15 mV / sqrt(nfin) of threshold mismatch on every transistor of the lane). More starving fins would narrow the main-to-replica difference in proportion to the square root of their count. Without mismatch the main-to-replica ratio moves by only 0.0011% from 0 to 105 °C at tt and code 460 (`replica_match` bench with its temperature option, schematic), so the drift between retrims comes from mismatch.
 
+## Realignment over mismatch
+
+Every transition realigns the ring, so a seed's realignment must hold on its own draws. The `ring_mismatch` bench sends two bursts with a 0.5 UI phase step through each of its 16 seeds' clock paths at the seed's own code (README, Realignment over mismatch), and three project rows judge them: no wrong bit, no missing or extra clock edge, and at least a quarter of a UI in every preamble UI with both select pulses low.
+
+The bursts of the CI run of 615f86b (schematic), with the bench at ff on the cells before the generator's chain loads beside them (`signoff sim signoff/lane.toml ring_mismatch --corner ff` on the cells of 47aaab2):
+
+| Figure, 16 seeds at each seed's code | tt | ss | ff | ff, cells before |
+|---|---|---|---|---|
+| Seeds with a wrong bit or a missing or extra clock edge | none | none | 4 and 10 | 3, 4, 10 and 11 |
+| Bits after the fourth wrong or never read, worst seed | 0 of 18 | 0 of 18 | 7 of 18 (seed 10) | 12 of 18 (seed 4) |
+| Missing or extra `ck0` and `ck180` edges, worst seed | 0 | 0 | 7 (seed 10) | 12 (seed 4) |
+| Widest `hps`, widest `hps_late` | 83.2, 80.6 ps | 71.4, 74.7 ps | 92.6, 95.7 ps | 206.6, 216.5 ps |
+| Ring path open, least preamble UI of any seed | 0.000 UI | 0.000 UI | 0.000 UI | 0.000 UI |
+| Best seed's least open preamble UI | 0.000 UI | 0.027 UI | 0.008 UI | 0.000 UI |
+
+`make lane-mismatch` runs the whole transistor lane over the 8 dB channel on seeds 1 to 8 of the same draws, each at the code that its bring-up found and at the corner's trained trim (`doc/lane_mismatch.md`). The first three columns are the present cells, and the last is the lane before the generator's chain loads (`make lane-mismatch CORNER=ff TRIM=11` on the cells of 8b2cfa4). Every figure is from the schematic, and a run of 123 to 128 bits a seed (110 on seed 4 at ff, whose lost edges lost bits) proves no error rate.
+
+| Figure, seeds 1 to 8 | tt | ss | ff | ff, cells before |
+|---|---|---|---|---|
+| Trim | 18 | 20 | 14 | 11 |
+| Seeds with a wrong bit after the fourth | none | none | 4 (15 bits), 8 (1 bit) | 3 (1), 4 (43), 8 (2) |
+| Worst sampling edge from its burst's eye centre, seeds that keep every bit | 0.132 UI | 0.113 UI | 0.177 UI | 0.210 UI |
+| Half spread of the sampling edges, the same seeds | 0.034 to 0.082 UI | 0.023 to 0.068 UI | 0.058 to 0.093 UI | 0.059 to 0.101 UI |
+| `ck90` after `ck0`, the same seeds | 0.444 to 0.560 UI | 0.438 to 0.520 UI | 0.447 to 0.546 UI | 0.452 to 0.510 UI |
+| `ck180` after `ck0`, the same seeds | 0.896 to 1.065 UI | 0.925 to 1.057 UI | 0.884 to 1.079 UI | 0.880 to 1.078 UI |
+| Edges after rising less after falling transitions, every seed | −0.003 to +0.021 UI | −0.007 to +0.015 UI | −0.015 to +0.016 UI | −0.020 to +0.017 UI |
+| `hps`, `hps_late` widest | 78.5, 80.0 ps | 69.4, 74.5 ps | 84.5, 85.9 ps | 96.5, 209.9 ps |
+| Ring path open, least preamble UI | 0.000 UI | 0.000 UI | 0.000 UI | 0.000 UI |
+| CPU a seed | 12.5 to 13.4 min | 11.9 to 13.1 min | 12.8 to 13.9 min | 9.8 to 10.5 min |
+
+On the present cells the lane keeps every bit on every seed at tt and ss, and at ff seed 4 loses 15 bits after its ring stalls in burst 1's preamble and seed 8 one bit with its worst sampling edge 0.231 UI from the eye centre. Over mismatch the sampling edges do not yet meet the 0.1 UI of the centring row, because `ck90` and `ck180` move against `ck0` from seed to seed while the phase loop centres `ck90` alone. Edges after rising and after falling transitions lie at most 0.021 UI apart, a small part of that error. Both are open items.
+
 ## Doubled wire loads
 
 No analog block is drawn on this PDK, so the stand-in for layout is 0.30 fF in place of 0.15 fF on every local net of the ring, the half-period generator and the samplers. The `lane_doubled` bench runs the whole lane with those loads at ss with its own block measurements, bring-up and phase loop, `make lane-doubled-wires` does the same at any corner, `make lane-doubled-untrained` holds the trim at 16, and `make wire-table` writes the comparison to `doc/wire_loads.md`. The 0.15 fF lanes and the trained lane at ss are the CI run of b7bba31, and the other doubled-wire lanes come from the make targets on the same cells (30315e8). All are schematic.
@@ -419,4 +451,7 @@ Every item below stands in `signoff/pending`, which CI prints. Until none stands
 | Offsets above the design targets | Sampler offset 4.9 to 7.7 mV sigma against 4 mV, cml2cmos offset 5.1 mV sigma against 2 mV, over the 16 mismatch seeds. The timing margin takes the worst seed of each (up to 12.9 and 10.8 mV) and still meets its row. The best of three trials on each cell, an 84-fin input pair with a 24-fin latch pair and resistor loads with a 256-fin pair, gave 3.73, 3.51 and 6.17 mV and 2.02, 2.26 and 2.03 mV at tt, ss and ff, at three or more times the input capacitance. Neither is in the cells, because the sampler misses 4 mV at ff and the front-end decks lose their operating point at ff with resistor loads |
 | Energy aim | 0.433 pJ/bit at tt in the CI run of b7bba31 against the 0.38 aimed at before the edge path was added, within the specification's 1.6. No cut has been tried |
 | Phase trim cell | The trim is monotonic at every corner and load, but its largest step exceeds 0.01 UI near code 31 and its range below code 16 falls short of 0.12 UI at ss (`doc/trim.md`). MOS-gate loads with switched source and drain gave even steps but put code 16 12.6 to 18.4 ps late |
-| `ck90` spacing | The mean of `ck90` after `ck0` in the edge bench is 0.0163 UI short of half a UI at ss and 0.0269 UI long at ff, against 0.01 (0.0065 at tt). The realignment stage's share of the ring's half period changes with the corner, and every edge that the ring cells make after it moves with it. An unstarved last stage on the `ck90` line removed the spread from ss to ff but put `ck90` 0.1 UI early |
+| `ck90` spacing | The mean of `ck90` after `ck0` in the edge bench is 0.0176 UI short of half a UI at ss and 0.0237 UI long at ff, against 0.01 (0.0039 at tt), on the cells with the generator's chain loads (`signoff sim` of the edge bench at each corner; the CI run of 615f86b timed the bench out at tt and ss). The realignment stage's share of the ring's half period changes with the corner, and every edge that the ring cells make after it moves with it. An unstarved last stage on the `ck90` line removed the spread from ss to ff but put `ck90` 0.1 UI early |
+| Bursts over mismatch | The mismatch bench's bursts lose bits and clock edges on seeds 4 and 10 at ff (7 bits and 7 edges on seed 10) and none at tt or ss, in the CI run of 615f86b. A slow seed's hold leaves less time before the next hold than the late branch needs to toggle ph0. The generator's chain loads cleared seeds 3 and 11. One-cell select pulses, a one-cell late select and a wider late branch all lost edges. A lighter hold pair kept every seed's edges at ff in a trial but moves the ring's frequency against code by up to 1.7% at ss and the trim at ff by 10 codes, so it is not in the cells yet |
+| Ring path open in the preamble | 0.000 UI in the least open preamble UI at every corner against 0.25 UI. The hold must be about 0.55 UI wide to catch the edge after a 0.5 UI step, and the late select must last until the toggle is through, so the two fill the UI |
+| CPU of the bursts | 1.72 CPU minutes a seed at ff against about one. The run must reach the third word clock rise, and the time step stays at its 2 ps maximum |
