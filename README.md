@@ -48,7 +48,7 @@ The replica is a second `mo` and `clkbuf` with its own `div8` where the word div
 
 ## Results
 
-Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 615f86b (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). In that run the `edge` bench timed out at tt and ss after its 20 minutes, because its longer pattern shared the cores with every lane, so its rows at those corners and the edge-path fault had no value and the run ended SIGNOFF FAIL. Its time-out is now 60 minutes (`doc/failures/edge-bench-time-out-in-sign-off.md`), and its tt and ss figures here come from `signoff sim` of the bench on the same cells. The cml2cmos fault's model bench at tt stopped in the trim table's operating point in the same run, which now falls back to Sparse. Every other row and fault of that run behaved as listed in the pending list. Every lane runs at the DAC code that the logic's bring-up finds on the model and at the phase trim that the logic's phase loop finds on the model's votes (Trained sampling phase, below). The datasheet (`doc/datasheet.md`) gives the same figures with the plots.
+Every transistor figure below is from the schematic in ngspice (transistors, with 0.15 fF of wire load on every local net). Model figures come from the peak-distortion model in `model/link.py` on block measurements made on transistors at the same corner. Unless a row names another run, the figures are from the CI run of commit 615f86b (`.ci/run` on a clean clone beside a read-only copy of the shared folder, with an empty HOME: `make test` and then `signoff run -j 16 signoff/lane.toml`, every bench sharing the 8 cores). In that run the `edge` bench timed out at tt and ss after its 20 minutes, because its longer pattern shared the cores with every lane, so its rows at those corners and the edge-path fault had no value and the run ended SIGNOFF FAIL. Its time-out is now 60 minutes (`doc/failures/edge-bench-time-out-in-sign-off.md`), and its tt and ss figures here come from `signoff sim` of the bench on the same cells. The planted cml2cmos tail fault was not caught in that run, because the trained trim takes back part of the delay that it adds, and it stands on the pending list as a listed miss (`doc/failures/fault-cml2cmos-tail-masked-by-trim.md`). Every other row and fault of that run behaved as the pending list says. Every lane runs at the DAC code that the logic's bring-up finds on the model and at the phase trim that the logic's phase loop finds on the model's votes (Trained sampling phase, below). The datasheet (`doc/datasheet.md`) gives the same figures with the plots.
 
 The 8 dB host channel runs at boost code 0 and the long host channel at boost code 3, and the lane takes its DAC code from the logic's bring-up on the model in both.
 
