@@ -115,7 +115,7 @@ Over the long channel every row is met at every corner at the trained trim, and 
 
 The code between the two channels comes from the datasheet's table (Host channels and boost code), and `make lane-losses` ran the lane at tt over the trace scaled to 10 dB (code 2) and to 13 dB (code 3): no wrong bit, and the worst sampling edge 0.040 and 0.037 UI from the eye centre.
 
-Over the 8 dB channel the sampling edges spread at most 0.043 UI about their mean (at ff), within the 0.055 UI that the timing budget books, and the worst lies 0.061 UI from the eye centre (at ff). With the middle resistor of stage 2 in place at code 0, the stage lost 2.3 dB at DC, dp - dn swung 203 mV at ff, and the edges spread 0.078 UI there with the worst 0.093 UI from the centre (CI run of b500243). Code 0 now shorts that resistor, which restores the eye at ff to 285 mV and takes the clock path's spread from crossing to sampling edge from 0.136 to 0.101 UI (`doc/ctle.md`). A lane run compares 125 to 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
+Over the 8 dB channel the sampling edges spread at most 0.038 UI about their mean (at ff), within the 0.055 UI that the timing budget books, and the worst lies 0.054 UI from the eye centre (at ff). With the middle resistor of stage 2 in place at code 0, the stage lost 2.3 dB at DC, dp - dn swung 203 mV at ff, and the edges spread 0.078 UI there with the worst 0.093 UI from the centre (CI run of b500243). Code 0 now shorts that resistor, which restores the eye at ff to 285 mV and takes the clock path's spread from crossing to sampling edge from 0.136 to 0.101 UI (`doc/ctle.md`). A lane run compares 125 to 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only.
 
 The timing margin is a model estimate. It takes the worst of 16 mismatch seeds for the sampler and cml2cmos offsets, 0.4% of ring frequency error in the worse direction and 1 ps rms of random jitter at Q = 7.03 (an estimated error rate of 1e-12), added to the deterministic worst case. No noise source other than that jitter is assumed.
 
@@ -238,7 +238,7 @@ On this kit no analog block is drawn, so the stand-in for layout is 0.30 fF in p
 | Mean sampling edge from the eye centre, 0.30 fF untrained and trained | −0.046, +0.003 UI | −0.047, +0.017 UI | −0.008, −0.008 UI |
 | Half spread of the sampling edges, 0.30 fF untrained and trained | 0.022, 0.026 UI | 0.026, 0.048 UI | 0.040, 0.040 UI |
 
-The rows `doubled_prbs` and `doubled_centring` are met at ss at the trained trim (0 wrong bits of 128, 0.078 UI against 0.1). The heavier loads make the clock path about 0.05 UI shorter at trim 16, so the sampling edges move early, and the phase loop takes them back to within 0.017 UI of the eye centre on average. What is left at ss is the spacing of `ck90` after `ck0` (0.484 UI there), which the loop cannot see, and a half spread of 0.048 UI at trim 23 against 0.026 UI at trim 16 in the same lane, which has not been traced. At trim 16 the lane with doubled loads also met the centring row on these cells (0.068 UI at ss), because the trim cell's code 16 lies 3.5 to 5 ps later at ss than the ring cell that it replaced (`doc/trim.md`). With the ring cell, the lane of 9c7d446 read 0.115 UI at ss.
+The rows `doubled_prbs` and `doubled_centring` are met at ss at the trained trim (0 wrong bits of 128, 0.078 UI against 0.1 in the CI run of b7bba31, and 0.057 UI at trim 25 with the generator's chain loads in the CI run of 615f86b). The heavier loads make the clock path about 0.05 UI shorter at trim 16, so the sampling edges move early, and the phase loop takes them back to within 0.017 UI of the eye centre on average. What is left at ss is the spacing of `ck90` after `ck0` (0.484 UI there), which the loop cannot see, and a half spread of 0.048 UI at trim 23 against 0.026 UI at trim 16 in the same lane, which has not been traced. At trim 16 the lane with doubled loads also met the centring row on these cells (0.068 UI at ss), because the trim cell's code 16 lies 3.5 to 5 ps later at ss than the ring cell that it replaced (`doc/trim.md`). With the ring cell, the lane of 9c7d446 read 0.115 UI at ss.
 
 ### Other corners and sweeps
 

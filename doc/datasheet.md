@@ -182,12 +182,12 @@ Every lane bench runs its transistor lane at the trim that the phase loop reache
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Trim, 8 dB channel (`lane`) | 16 | 18 | 11 |
-| Trim, long channel (`long_lane`) | 15 | 16 | 8 |
-| Trim with doubled wire loads (`lane_doubled` at ss, `make lane-doubled-wires` at tt and ff) | 21 | 23 | 16 |
-| Trim step and range each way at the 4 GHz code (`model`) | 0.0082, 0.116 UI | 0.0079, 0.108 UI | 0.0090, 0.131 UI |
-| `ck90` after `ck0` (`edge`) | 0.507 UI | 0.484 UI | 0.527 UI |
-| Sampler E's sampling instant after `ck90` (`edge`) | 5.28 ps | 7.24 ps | 3.78 ps |
+| Trim, 8 dB channel (`lane`) | 18 | 20 | 14 |
+| Trim, long channel (`long_lane`) | 17 | 16 | 11 |
+| Trim with doubled wire loads (`lane_doubled` at ss, `make lane-doubled-wires` at tt and ff on the cells before the generator's chain loads) | 21 | 25 | 16 |
+| Trim step and range each way at the 4 GHz code (`model`) | 0.0082, 0.115 UI | 0.0077, 0.105 UI | 0.0090, 0.130 UI |
+| `ck90` after `ck0` (`edge`, tt and ss from `signoff sim`) | 0.504 UI | 0.482 UI | 0.524 UI |
+| Sampler E's sampling instant after `ck90` (`edge`, tt and ss from `signoff sim`) | 5.32 ps | 7.26 ps | 3.73 ps |
 
 The loop centres sampler E's sampling instant on the crossings after one-bit runs, so the data samplers sit off the eye centre by the distance of the `ck90` spacing from half a UI. Over the long channel at ss the loop held its start code through every window, because late and early stayed within 32 of each other although the votes balance on average at 8.2. The full sweep of the trim is in `doc/trim.md` (`make trim-sweep` on the cells of 69bc848, with the present trim cell but before the `ck90` line) and the edge path in `doc/edge.md`.
 
@@ -195,7 +195,7 @@ The loop centres sampler E's sampling instant on the crossings after one-bit run
 
 ### Specification and project rows
 
-Every row of the specification's locked limits that a bench measures is listed, followed by the project's own DAC rows. The 8 dB host channel runs at boost code 0 and the long host channel at boost code 3. The rows of doubled wire loads are judged at ss by the `lane_doubled` bench, and the edge bench's rows are the project's own. A row judged at one corner shows the other corners' figures from the same run for comparison where the run made them. A stretch row gates nothing.
+Every row of the specification's locked limits that a bench measures is listed, followed by the project's own DAC and burst rows. The lane, long-lane, doubled-wire, model, edge and mismatch rows come from the CI run of 615f86b, whose edge bench timed out at tt and ss, so those two come from `signoff sim` of the bench on the same cells. The 8 dB host channel runs at boost code 0 and the long host channel at boost code 3. The rows of doubled wire loads are judged at ss by the `lane_doubled` bench, and the edge bench's rows are the project's own. A row judged at one corner shows the other corners' figures from the same run for comparison where the run made them. A stretch row gates nothing.
 
 | Row | tt | ss | ff | Limit | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -209,30 +209,30 @@ Every row of the specification's locked limits that a bench measures is listed, 
 | Wrong bits after the second of each burst, stretch | 0 | 0 | 0 | 0 | schematic | `lane` | met (stretch) |
 | Eye height at the sampler inputs | 332 mV | 369 mV | 284 mV | at least 60 mV at ss | schematic | `lane` | met |
 | Eye width at the sampler inputs | 0.944 UI | 0.936 UI | 0.960 UI | at least 0.6 UI at ss | schematic | `lane` | met |
-| Worst sampling edge from its burst's eye centre | 0.033 UI | 0.052 UI | 0.061 UI | at most 0.1 UI | schematic | `lane` | met |
-| Energy, both rings, both CTLE stages and every clock buffer counted | 0.433 pJ/bit | 0.386 pJ/bit | 0.494 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `lane` | met |
-| Model against transistors, eye height | 3.3% | 1.6% | 3.3% | at most 20% | model and schematic | `lane` | met |
-| Model against transistors, sampling margin | 3.3% | 5.4% | 2.3% | at most 20% | model and schematic | `lane` | met |
-| AMI model against transistors, eye height | 4.4% | 9.2% | 2.3% | at most 20% | AMI model on schematic pad waves | `lane` | met |
-| Main ring's worst error from 4 GHz at the code found, over the seeds | 0.101% | 0.029% | 0.049% | at most 0.4% | schematic, RTL in Icarus | `ring_mismatch` | met |
+| Worst sampling edge from its burst's eye centre | 0.032 UI | 0.048 UI | 0.054 UI | at most 0.1 UI | schematic | `lane` | met |
+| Energy, both rings, both CTLE stages and every clock buffer counted | 0.433 pJ/bit | 0.385 pJ/bit | 0.494 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `lane` | met |
+| Model against transistors, eye height | 3.3% | 1.6% | 3.4% | at most 20% | model and schematic | `lane` | met |
+| Model against transistors, sampling margin | 1.7% | 3.7% | 1.6% | at most 20% | model and schematic | `lane` | met |
+| AMI model against transistors, eye height | 4.4% | 9.1% | 2.4% | at most 20% | AMI model on schematic pad waves | `lane` | met |
+| Main ring's worst error from 4 GHz at the code found, over the seeds | 0.084% | 0.041% | 0.035% | at most 0.4% | schematic, RTL in Icarus | `ring_mismatch` | met |
 | Mismatch seeds simulated | 16 | 16 | 16 | at least 16 | schematic | `ring_mismatch` | met |
-| Timing margin after 24 identical bits, estimated 1e-12 | 0.272 UI | 0.244 UI | 0.246 UI | at least 0.04 UI | model | `model` | met |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.272 UI | 0.258 UI | 0.251 UI | at least 0.04 UI | model | `model` | met |
 | Long channel's loss at 4 GHz, connector included | 15.90 dB | 15.90 dB | 15.90 dB | 15.9 to 16.1 dB | channel model, ngspice ac | `channel` | met (15.905 dB) |
 | CTLE boost at 4 GHz over DC, both stages, code 3 | not run | 12.75 dB | not run | at least 12 dB at ss | schematic | `ctle` | met |
 | Long channel: wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | schematic | `long_lane` | met |
 | Long channel: bits compared | 128 | 128 | 128 | at least 120 | schematic | `long_lane` | met |
 | Long channel: eye height | 262 mV | 280 mV | 208 mV | at least 60 mV at ss | schematic | `long_lane` | met |
 | Long channel: eye width | 0.944 UI | 0.964 UI | 0.968 UI | at least 0.6 UI at ss | schematic | `long_lane` | met |
-| Long channel: worst sampling edge from its burst's eye centre | 0.049 UI | 0.055 UI | 0.045 UI | at most 0.1 UI | schematic | `long_lane` | met |
+| Long channel: worst sampling edge from its burst's eye centre | 0.051 UI | 0.029 UI | 0.040 UI | at most 0.1 UI | schematic | `long_lane` | met |
 | Long channel: energy | 0.435 pJ/bit | 0.388 pJ/bit | 0.496 pJ/bit | at most 1.6 pJ/bit at tt | schematic | `long_lane` | met |
 | Long channel: model against transistors, eye height | 0.3% | 1.9% | 1.5% | at most 20% | model and schematic | `long_lane` | met |
 | Long channel: model against transistors, sampling margin | 4.4% | 6.3% | 3.6% | at most 20% | model and schematic | `long_lane` | met |
-| Long channel: timing margin after 24 identical bits, estimated 1e-12 | 0.212 UI | 0.176 UI | 0.201 UI | at least 0.04 UI | model | `long_lane` | met |
+| Long channel: timing margin after 24 identical bits, estimated 1e-12 | 0.225 UI | 0.206 UI | 0.204 UI | at least 0.04 UI | model | `long_lane` | met |
 | Doubled wire loads: wrong bits after the fourth of each burst, trained trim | | 0 | | 0 at ss | schematic, 0.30 fF | `lane_doubled` | met |
-| Doubled wire loads: worst sampling edge from its burst's eye centre, trained trim | | 0.078 UI | | at most 0.1 UI at ss | schematic, 0.30 fF | `lane_doubled` | met |
+| Doubled wire loads: worst sampling edge from its burst's eye centre, trained trim | | 0.057 UI | | at most 0.1 UI at ss | schematic, 0.30 fF | `lane_doubled` | met |
 | Edge bits that disagree with their crossing | 0 | 0 | 0 | 0 (project) | schematic | `edge` | met |
-| Edge bits judged | 27 | 31 | 28 | at least 24 (project) | schematic | `edge` | met |
-| `ck90` after `ck0`, distance of the mean from half a UI | 0.0065 UI | 0.0163 UI | 0.0269 UI | at most 0.01 UI (project) | schematic | `edge` | missed at ss and ff, pending |
+| Edge bits judged | 32 | 33 | 30 | at least 24 (project) | schematic, tt and ss from `signoff sim` | `edge` | met |
+| `ck90` after `ck0`, distance of the mean from half a UI | 0.0039 UI | 0.0176 UI | 0.0237 UI | at most 0.01 UI (project) | schematic, tt and ss from `signoff sim` | `edge` | missed at ss and ff, pending |
 | Logic bench failures | 0 | | | 0 | RTL in Icarus, model rings | `logic` | met |
 | Logic bench cases | 28 |  |  | RTL in Icarus, model rings | `logic` | met |
 | Cases where calibration cannot succeed, flagged | 2 | | | at least 1 | RTL in Icarus, model rings | `logic` | met |
@@ -242,12 +242,15 @@ Every row of the specification's locked limits that a bench measures is listed, 
 | Worst setup slack of the logic, slow and fast corners, 5% derate | 0.075 ns |  |  | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
 | Worst hold slack of the logic, slow and fast corners, 5% derate | 0.020 ns |  |  | routed layout with OpenRCX parasitics, OpenSTA | `flow` | met |
 | On-chip variation derate of the flow's timing | 5% | | | at least 5% | OpenSTA's own constraints written back | `flow` | met |
-| Largest DAC step over every code and seed, in ring frequency | 0.074% | 0.084% | 0.075% | at most 0.1% (project) | schematic, DC sweep | `ring_mismatch` | met |
+| Largest DAC step over every code and seed, in ring frequency | 0.073% | 0.083% | 0.074% | at most 0.1% (project) | schematic, DC sweep | `ring_mismatch` | met |
 | Backward DAC steps over every code and seed | 0 | 0 | 0 | 0 (project) | schematic, DC sweep | `ring_mismatch` | met |
-| Codes between the code found and the nearer end of the DAC, worst seed | 366 | 341 | 249 | at least 64 (project) | schematic, RTL in Icarus | `ring_mismatch` | met |
+| Codes between the code found and the nearer end of the DAC, worst seed | 357 | 340 | 257 | at least 64 (project) | schematic, RTL in Icarus | `ring_mismatch` | met |
 | Seeds whose bring-up raised `cal_fail` or did not finish | 0 | 0 | 0 | 0 (project) | schematic, RTL in Icarus | `ring_mismatch` | met |
+| Bits after the fourth wrong or never read in the mismatch bursts, worst seed | 0 | 0 | 7 | 0 (project) | schematic | `ring_mismatch` | missed at ff, pending |
+| Missing or extra clock edges in the mismatch bursts, worst seed | 0 | 0 | 7 | 0 (project) | schematic | `ring_mismatch` | missed at ff, pending |
+| Ring path open in the least open preamble UI, worst seed | 0.000 UI | 0.000 UI | 0.000 UI | at least 0.25 UI (project) | schematic | `ring_mismatch` | missed, pending |
 
-The lanes run two bursts with a 0.5 UI phase step between them and compare 125 to 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only. Each lane runs at the code that the RTL found in Icarus on the replica curve measured at the same corner, and at the trim that the RTL's phase loop found on the model's votes at that code (Sampling-phase training). No bit after the second of a burst is wrong at any corner, so the stretch row is met in this run, though capture can take three to four transitions (the CI run of b500243 had one wrong bit at ff). Over the 8 dB channel the worst sampling edge lies 0.061 UI from the eye centre (at ff) and the sampling edges spread at most 0.043 UI about their mean (at ff), because code 0 shorts stage 2's middle resistor and so keeps the swing at dp - dn.
+The lanes run two bursts with a 0.5 UI phase step between them and compare 125 to 128 bits. That proves no low error rate, and ngspice's devices are silent in transient, so the lane shows function and timing only. Each lane runs at the code that the RTL found in Icarus on the replica curve measured at the same corner, and at the trim that the RTL's phase loop found on the model's votes at that code (Sampling-phase training). No bit after the second of a burst is wrong at any corner, so the stretch row is met in this run, though capture can take three to four transitions (the CI run of b500243 had one wrong bit at ff). Over the 8 dB channel the worst sampling edge lies 0.054 UI from the eye centre (at ff) and the sampling edges spread at most 0.038 UI about their mean (at ff), because code 0 shorts stage 2's middle resistor and so keeps the swing at dp - dn.
 
 The bench takes a seed's ring frequency from short runs scaled by the settling of the rings as drawn, and runs the worst seed on until it settles. At ss that seed read 0.029% scaled and 0.065% settled, and at tt 0.101% scaled and 0.008% settled, all well inside the 0.4% limit.
 
@@ -262,7 +265,7 @@ These figures come from the same benches of the same run and are not judged, unl
 | DAC code found by the logic, both channels | 462 | 419 | 565 | `lane` and `long_lane` benches, RTL in Icarus |
 | Sampling margin, transistors and model | 0.441, 0.456 UI | 0.416, 0.438 UI | 0.419, 0.429 UI | `lane` bench (schematic and model) |
 | Sampling margin over the long channel, transistors and model | 0.422, 0.441 UI | 0.427, 0.400 UI | 0.439, 0.423 UI | `long_lane` bench (schematic and model) |
-| Sampling-edge spread, half peak to peak, worst burst | 0.026 UI | 0.026 UI | 0.043 UI | `lane` bench (schematic) |
+| Sampling-edge spread, half peak to peak, worst burst | 0.027 UI | 0.025 UI | 0.038 UI | `lane` bench (schematic) |
 | Sampling-edge spread over the long channel | 0.032 UI | 0.020 UI | 0.034 UI | `long_lane` bench (schematic) |
 | AMI model against transistors over the long channel, eye height | 2.53% | 4.51% | 0.12% | `long_lane` bench |
 | Crossing spread at the cml2cmos output | 0.073 UI pp | 0.076 UI pp | 0.056 UI pp | `lane` bench (schematic) |
