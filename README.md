@@ -99,17 +99,17 @@ The long host channel is the same trace at twice its length with the same connec
 | Wrong bits after the fourth of each burst | 0 | 0 | 0 | 0 | `long_lane` bench |
 | Bits compared | 128 | 128 | 128 | at least 120 | `long_lane` bench |
 | Eye at the sampler inputs, inner, PRBS bits | 262 mV, 0.944 UI | 280 mV, 0.964 UI | 208 mV, 0.968 UI | 60 mV, 0.6 UI at ss | `long_lane` bench |
-| Worst sampling edge from its burst's eye centre | 0.049 UI | 0.055 UI | 0.045 UI | at most 0.1 UI | `long_lane` bench |
-| Sampling-edge spread, half peak to peak, worst burst | 0.032 UI | 0.020 UI | 0.034 UI | 0.06 UI (budget; 0.12 UI peak to peak) | `long_lane` bench |
-| Sampling margin, transistors and model | 0.422, 0.441 UI | 0.427, 0.400 UI | 0.439, 0.423 UI | | `long_lane` bench |
-| Model against transistors, eye height and sampling margin | 0.3%, 4.4% | 1.9%, 6.3% | 1.5%, 3.6% | at most 20% each | `long_lane` bench |
-| AMI model against transistors, eye height | 2.53% | 4.51% | 0.12% | at most 20% (project) | `long_lane` bench |
-| Timing margin after 24 identical bits, estimated 1e-12 | 0.212 UI | 0.176 UI | 0.201 UI | at least 0.04 UI | `long_lane` bench (model, 16 seeds) |
+| Worst sampling edge from its burst's eye centre | 0.051 UI | 0.029 UI | 0.040 UI | at most 0.1 UI | `long_lane` bench |
+| Sampling-edge spread, half peak to peak, worst burst | 0.031 UI | 0.013 UI | 0.030 UI | 0.06 UI (budget; 0.12 UI peak to peak) | `long_lane` bench |
+| Sampling margin, transistors and model | 0.423, 0.440 UI | 0.453, 0.416 UI | 0.444, 0.426 UI | | `long_lane` bench |
+| Model against transistors, eye height and sampling margin | 0.3%, 4.0% | 1.8%, 8.0% | 1.7%, 4.2% | at most 20% each | `long_lane` bench |
+| AMI model against transistors, eye height | 2.53% | 4.54% | 0.02% | at most 20% (project) | `long_lane` bench |
+| Timing margin after 24 identical bits, estimated 1e-12 | 0.225 UI | 0.206 UI | 0.204 UI | at least 0.04 UI | `long_lane` bench (model, 16 seeds) |
 | Energy | 0.435 pJ/bit | 0.388 pJ/bit | 0.496 pJ/bit | at most 1.6 pJ/bit at tt | `long_lane` bench |
-| Crossing spread at the cml2cmos output | 0.066 UI pp | 0.043 UI pp | 0.041 UI pp | | `long_lane` bench |
-| Clock-path delay, mean and spread | 0.519, 0.072 UI | 0.533, 0.042 UI | 0.485, 0.087 UI | | `long_lane` bench |
+| Crossing spread at the cml2cmos output | 0.064 UI pp | 0.043 UI pp | 0.041 UI pp | | `long_lane` bench |
+| Clock-path delay, mean and spread | 0.516, 0.060 UI | 0.514, 0.029 UI | 0.485, 0.078 UI | | `long_lane` bench |
 
-Over the long channel every row is met at every corner at the trained trim, and the sampling edges spread 0.040 to 0.067 UI peak to peak, within the 0.12 UI that the timing budget allows the long channel's CTLE (design review, P3). The crossing spread is smaller than over the 8 dB channel, because the boost code's low shelf cancels the skin-effect tail that the longer trace adds. The eye at ss over the long channel is below.
+Over the long channel every row is met at every corner at the trained trim, and the sampling edges spread 0.026 to 0.063 UI peak to peak, within the 0.12 UI that the timing budget allows the long channel's CTLE (design review, P3). The crossing spread is smaller than over the 8 dB channel, because the boost code's low shelf cancels the skin-effect tail that the longer trace adds. The eye at ss over the long channel is below.
 
 ![Eye at the sampler inputs over the long host channel at ss](doc/plots/eye_long_ss.png)
 
