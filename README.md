@@ -296,7 +296,7 @@ CI (`.ci/run`) runs `make test` and then `signoff run -j N signoff/lane.toml` wi
 
 The lane takes its DAC code from the logic. The `lane` bench measures the replica's frequency at a few codes on transistors, and the RTL of `rtl/`, run in Icarus with both rings modelled from that curve, finds the code by its own bring-up. The transistor lane then runs at that code.
 
-Other make targets record design checks: `make ring-mismatch` (the mismatch bench at one corner), `make dac-sweep` (the DAC's DC sweep over the seeds), `make lane-doubled-wires` and `make wire-table`, `make crossed-corners`, `make common-mode-sweep`, `make phase-step-sweep`, `make trim-sweep` (the phase trim's 32 codes at one corner and wire load, written to `doc/trim.md` once all six have run), `make ring-sweep` (ring frequency against code at each corner with fixed clock loads, written to `doc/ring_sweep_*.md`, whose pages still hold the full-scale binary DAC that came before the present one), `make realign` (realignment, phase steps and start-up), `make realign-margin` (the select pulses, the ring's open time and the realignment over the 16 mismatch seeds at each seed's code, `doc/realign_margin.md`), `make replica-match` (main ring against replica at one code), `make lane-behavioural` (the lane on behavioural stand-ins, for debugging the benches only), `make channel-plot`, `make block-diagram` and `make bathtub RUN=folder` (the bathtub from one model bench run). Their results are kept in `doc/design_checks.md`, and the review findings in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
+Other make targets record design checks: `make ring-mismatch` (the mismatch bench at one corner), `make dac-sweep` (the DAC's DC sweep over the seeds), `make lane-doubled-wires` and `make wire-table`, `make crossed-corners`, `make common-mode-sweep`, `make phase-step-sweep`, `make trim-sweep` (the phase trim's 32 codes at one corner and wire load, written to `doc/trim.md` once all six have run), `make ring-sweep` (ring frequency against code at each corner with fixed clock loads, written to `doc/ring_sweep_*.md`, whose pages still hold the full-scale binary DAC that came before the present one), `make realign` (realignment, phase steps and start-up), `make realign-margin` (the select pulses, the ring's open time and the realignment over the 16 mismatch seeds at each seed's code, `doc/realign_margin.md`), `make lane-mismatch` (the whole lane on mismatch seeds 1 to 8 at a corner, each at its bring-up code from a `make ring-mismatch` log, `doc/lane_mismatch.md`), `make replica-match` (main ring against replica at one code), `make lane-behavioural` (the lane on behavioural stand-ins, for debugging the benches only), `make channel-plot`, `make block-diagram` and `make bathtub RUN=folder` (the bathtub from one model bench run). Their results are kept in `doc/design_checks.md`, and the review findings in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
 
 ## Logic
 
