@@ -27,7 +27,6 @@ PREAMBLE = len(stimulus.PREAMBLE)
 CORES = 2
 DEFAULT_SEEDS = "1-8"
 SELECT_VECTORS = {"hps": "v(xlane.hps)", "hps_late": "v(xlane.hpl)"}
-OPEN_STEP = 0.1e-12
 CORNER_ORDER = ("tt", "ss", "ff")
 
 BRINGUP = re.compile(r"seed (\d+): bring-up gives code (\d+), target (\d+), cal_done ([01]), cal_fail ([01])")
@@ -173,22 +172,6 @@ def transition_split(samples, starts, bits, slices, centres, first=FIRST_JUDGED)
     return float(np.mean(rising)), float(np.mean(falling))
 
 
-def open_times(t, hps, late, vdd, windows, step=OPEN_STEP):
-    """Time in each window with hps and hps_late both below vdd/2, when the ring's own path is open."""
-    t, hps, late = np.asarray(t, float), np.asarray(hps, float), np.asarray(late, float)
-    if not len(windows):
-        raise ValueError("no window to measure the open time in")
-    opened = []
-    for start, stop in windows:
-        if not t[0] <= start < stop <= t[-1]:
-            raise ValueError(f"window {start!r} to {stop!r} s lies outside the run")
-        grid = np.arange(start, stop, step) + step / 2
-        grid = grid[grid < stop]
-        low = (np.interp(grid, t, hps) < vdd / 2) & (np.interp(grid, t, late) < vdd / 2)
-        opened.append(np.count_nonzero(low) * (stop - start) / len(grid))
-    return np.array(opened)
-
-
 def preamble_windows(t, wave, schedule):
     """One UI from each preamble bit start after the first at the generator's input, every burst.
 
@@ -207,13 +190,10 @@ def preamble_windows(t, wave, schedule):
 
 def select_pulses(t, v, vdd, windows):
     """Widths of the pulses above vdd/2 that start in the windows."""
-    starts, widths = measure.pulse_widths(t, v, vdd / 2, +1)
-    inside = np.zeros(len(starts), dtype=bool)
-    for start, stop in windows:
-        inside |= (starts >= start) & (starts < stop)
-    if not inside.any():
+    widths = measure.pulses_starting_in(t, v, vdd / 2, windows)
+    if not widths.size:
         raise ValueError("no select pulse starts in the preamble")
-    return widths[inside]
+    return widths
 
 
 def seed_figures(t, wave, current, schedule, vdd):
@@ -256,7 +236,7 @@ def seed_figures(t, wave, current, schedule, vdd):
             widths = select_pulses(t, wave[name], vdd, windows)
             result[f"{name}_ps"] = 1e12 * float(np.mean(widths))
             result[f"{name}_widest_ps"] = 1e12 * float(np.max(widths))
-        result["open_ui"] = float(np.min(open_times(t, wave["hps"], wave["hps_late"], vdd, windows))) / UI
+        result["open_ui"] = float(np.min(measure.open_times(t, [wave["hps"], wave["hps_late"]], vdd / 2, windows))) / UI
     except Exception as error:  # noqa: BLE001
         failures.append(f"no select pulse figures: {error}")
     return result, failures

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import blocks, lane, phase_step, realign  # noqa: E402
+from benches import blocks, lane, lane_mismatch, phase_step, realign  # noqa: E402
 from benches.blocks import Runner, bias_lines, initial_lines  # noqa: E402
 from sim import measure, mismatch, spice, stimulus  # noqa: E402
 
@@ -37,7 +37,6 @@ GAP_SETTLE_UI = 4
 SOURCE_RESISTANCE = phase_step.SOURCE_RESISTANCE
 DEMUXES = ("xdma", "xdmb", "xdme")
 DEMUX = re.compile(r"^\.subckt\s+demux(?:_m\d+\w*)?\s.*?^\.ends\b[^\n]*\n?", re.M | re.S | re.I)
-CODE_LINE = re.compile(r"^seed (\d+): bring-up gives code (\d+)\b", re.M)
 DRAWN_LINE = re.compile(r"^as drawn: .*\bcode (\d+) predicted nearest 4 GHz", re.M)
 
 # Generator chain from the cml2cmos output, the trim cell first
@@ -160,28 +159,6 @@ def stage_delay(t, source, output, level, start, stop):
     return float(np.mean(delays))
 
 
-def high_pulses(t, v, level, start, stop):
-    """Widths of the pulses above level that start between start and stop."""
-    starts, widths = measure.pulse_widths(t, v, level, +1)
-    return widths[(starts >= start) & (starts <= stop)]
-
-
-def open_times(t, hps, hpl, level, windows, resolution=0.1e-12):
-    """Time in each window with both selects below level, so that the ring's own path is open."""
-    t = measure.checked_times("t", t, minimum=2)
-    windows = np.asarray(windows, dtype=float)
-    if windows.ndim != 2 or windows.shape[1] != 2 or windows.shape[0] == 0:
-        raise ValueError("windows must be a list of (start, end) pairs")
-    result = []
-    for begin, end in windows:
-        if not t[0] <= begin < end <= t[-1]:
-            raise ValueError(f"window {begin} to {end} s is not inside the run")
-        grid = np.arange(begin, end, resolution)
-        open_ = (np.interp(grid, t, hps) < level) & (np.interp(grid, t, hpl) < level)
-        result.append(float(np.count_nonzero(open_) * resolution))
-    return np.array(result)
-
-
 def preamble_windows(t, d, hps, level, start, count):
     """One UI window for each of the first count transitions of d after start, from the hold it starts.
 
@@ -249,13 +226,13 @@ def figures_of(data, schedule, vdd):
     for index, (begin, end) in enumerate(slices):
         last = starts[end - 1] + UI
         for name in ("hps", "hpl"):
-            widths = high_pulses(t, data[name], level, starts[begin], last + UI)
+            widths = measure.pulses_starting_in(t, data[name], level, [(starts[begin], last + UI)])
             if widths.size == 0:
                 raise ValueError(f"no whole {name} pulse in burst {index + 1}")
             figures[f"{name}_max_ps_{index + 1}"] = float(widths.max() / PS)
             figures[f"{name}_median_ps_{index + 1}"] = float(np.median(widths) / PS)
         windows = preamble_windows(t, data["d"], data["hps"], level, starts[begin] - UI / 2, preamble)
-        opened = open_times(t, data["hps"], data["hpl"], level, windows) / UI
+        opened = measure.open_times(t, [data["hps"], data["hpl"]], level, windows) / UI
         figures[f"open_min_ui_{index + 1}"] = float(opened.min())
         worst_open.append(opened.min())
 
@@ -326,15 +303,10 @@ def worst_of(results):
 
 # Codes
 
-def parse_codes(text):
-    """Each seed's last code from a mismatch bench's output, and the drawn rings' code as seed 0."""
-    codes = {int(seed): int(code) for seed, code in CODE_LINE.findall(text)}
-    if not codes:
-        raise ValueError("no 'seed N: bring-up gives code C' line in the mismatch output")
+def drawn_code(text):
+    """The drawn rings' code from a mismatch bench's output, or None where it names none."""
     drawn = DRAWN_LINE.findall(text)
-    if drawn:
-        codes[0] = int(drawn[-1])
-    return codes
+    return int(drawn[-1]) if drawn else None
 
 
 def main():
@@ -352,10 +324,15 @@ def main():
     folder = pathlib.Path(args.folder or ROOT / "build" / "realign_margin" / args.corner)
     header, cells = spice.header(args.corner), spice.netlist()
     vdd = spice.all_corners()[args.corner]["vdd"]
-    codes = parse_codes(pathlib.Path(args.codes).read_text())
-    if args.drawn_code is not None:
-        codes[0] = args.drawn_code
+    text = pathlib.Path(args.codes).read_text()
     seeds = [int(seed) for seed in args.only.split(",")] if args.only else list(blocks.seed_list(args.seeds))
+    try:
+        codes = lane_mismatch.codes_from_log(text, [seed for seed in seeds if seed], args.corner)
+    except ValueError as error:
+        sys.exit(f"realign_margin: {error}")
+    drawn = args.drawn_code if args.drawn_code is not None else drawn_code(text)
+    if drawn is not None:
+        codes[0] = drawn
     seeds = [0] * (0 in codes and 0 not in seeds) + seeds
     absent = [seed for seed in seeds if seed not in codes]
     if absent:

@@ -505,29 +505,10 @@ def clock_edge_errors(ck0, ck180, starts, slices):
 
 def widest(t, v, level, spans):
     """Widest pulse above level that starts inside any of the spans."""
-    starts, widths = measure.pulse_widths(t, v, level, +1)
-    inside = np.zeros(starts.size, dtype=bool)
-    for begin, end in spans:
-        inside |= (starts >= begin) & (starts <= end)
-    if not inside.any():
+    widths = measure.pulses_starting_in(t, v, level, spans)
+    if not widths.size:
         raise ValueError("no whole pulse inside the bursts")
-    return float(widths[inside].max())
-
-
-def open_time(t, waves, level, start, stop):
-    """Time between start and stop during which every wave lies below level."""
-    if not t[0] <= start < stop <= t[-1]:
-        raise ValueError(f"window {start} to {stop} s lies outside the run or is empty")
-    cuts = [start, stop]
-    for wave in waves:
-        times, _ = measure.level_crossings(t, wave, level)
-        cuts += list(times[(times > start) & (times < stop)])
-    cuts = np.unique(cuts)
-    middles = (cuts[:-1] + cuts[1:]) / 2
-    closed = np.zeros(middles.size, dtype=bool)
-    for wave in waves:
-        closed |= np.interp(middles, t, wave) > level
-    return float(np.sum(np.diff(cuts)[~closed]))
+    return float(widths.max())
 
 
 def preamble_open(t, hps, hps_late, level, starts, slices, ui, preamble=PREAMBLE_BITS):
@@ -546,7 +527,7 @@ def preamble_open(t, hps, hps_late, level, starts, slices, ui, preamble=PREAMBLE
             raise ValueError(f"hps does not rise within 2 UI of the burst's first bit at {starts[begin]} s")
         delay = later[0] - starts[begin]
         for bit in range(begin, begin + preamble):
-            times.append(open_time(t, [hps, hps_late], level, starts[bit] + delay, starts[bit] + delay + ui))
+            times.append(measure.open_time(t, [hps, hps_late], level, starts[bit] + delay, starts[bit] + delay + ui))
     return np.array(times)
 
 

@@ -361,6 +361,38 @@ def pulse_widths(t, v, level, polarity=+1):
     return times[leading], times[leading + 1] - times[leading]
 
 
+def pulses_starting_in(t, v, level, spans):
+    """Widths of the whole pulses of v above level that start inside any of the (start, stop) spans."""
+    starts, widths = pulse_widths(t, v, level, +1)
+    inside = np.zeros(starts.size, dtype=bool)
+    for start, stop in spans:
+        inside |= (starts >= start) & (starts <= stop)
+    return widths[inside]
+
+
+def open_time(t, waves, level, start, stop):
+    """Time between start and stop during which every wave lies below level."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start} to {stop} s lies outside the run or is empty")
+    cuts = [start, stop]
+    for wave in waves:
+        times, _ = level_crossings(t, wave, level)
+        cuts += list(times[(times > start) & (times < stop)])
+    cuts = np.unique(cuts)
+    middles = (cuts[:-1] + cuts[1:]) / 2
+    closed = np.zeros(middles.size, dtype=bool)
+    for wave in waves:
+        closed |= np.interp(middles, t, wave) > level
+    return float(np.sum(np.diff(cuts)[~closed]))
+
+
+def open_times(t, waves, level, windows):
+    """open_time in each (start, stop) window."""
+    if not len(windows):
+        raise ValueError("no window to measure the open time in")
+    return np.array([open_time(t, waves, level, start, stop) for start, stop in windows])
+
+
 def narrowest_pulse(t, v, level, after=None):
     """Narrowest pulse of v above or below level among those starting after the given time."""
     after = -np.inf if after is None else _number("after", after)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import lane_mismatch as lm
+from sim import measure
 
 CASES = pathlib.Path(__file__).parent / "cases"
 UI = lm.UI
@@ -147,33 +148,33 @@ def test_open_time_known_answer():
     hps = pulse_train(t, 120e-12, 70e-12, UI, 12, vdd)
     late = pulse_train(t, 120e-12 + UI / 2, 40e-12, UI, 12, vdd)
     windows = [(100e-12 + index * UI, 100e-12 + (index + 1) * UI) for index in range(2, 8)]
-    opened = lm.open_times(t, hps, late, vdd, windows)
+    opened = measure.open_times(t, [hps, late], vdd / 2, windows)
     assert opened == pytest.approx(np.full(6, 22.5e-12), abs=0.3e-12)
 
     # The two lines are read alike, so swapping them changes nothing
-    assert lm.open_times(t, late, hps, vdd, windows) == pytest.approx(opened)
+    assert measure.open_times(t, [late, hps], vdd / 2, windows) == pytest.approx(opened)
 
     # A late pulse wider than the rest of the UI closes the path
     wide = pulse_train(t, 120e-12 + UI / 2, 120e-12, UI, 12, vdd)
-    assert lm.open_times(t, hps, wide, vdd, windows) == pytest.approx(np.zeros(6), abs=0.3e-12)
+    assert measure.open_times(t, [hps, wide], vdd / 2, windows) == pytest.approx(np.zeros(6), abs=0.3e-12)
 
 
 def test_open_time_with_the_lines_idle_is_the_whole_window():
     vdd = 0.7
     t = np.arange(0, 1e-9, 1e-12)
     low = np.zeros_like(t)
-    assert lm.open_times(t, low, low, vdd, [(0.2e-9, 0.2e-9 + UI)]) == pytest.approx([UI])
+    assert measure.open_times(t, [low, low], vdd / 2, [(0.2e-9, 0.2e-9 + UI)]) == pytest.approx([UI])
     high = np.full_like(t, vdd)
-    assert lm.open_times(t, low, high, vdd, [(0.2e-9, 0.2e-9 + UI)]) == pytest.approx([0.0])
+    assert measure.open_times(t, [low, high], vdd / 2, [(0.2e-9, 0.2e-9 + UI)]) == pytest.approx([0.0])
 
 
 def test_open_time_refuses_windows_outside_the_run():
     t = np.arange(0, 1e-9, 1e-12)
     low = np.zeros_like(t)
     with pytest.raises(ValueError):
-        lm.open_times(t, low, low, 0.7, [(0.95e-9, 0.95e-9 + UI)])
+        measure.open_times(t, [low, low], 0.7 / 2, [(0.95e-9, 0.95e-9 + UI)])
     with pytest.raises(ValueError):
-        lm.open_times(t, low, low, 0.7, [])
+        measure.open_times(t, [low, low], 0.7 / 2, [])
 
 
 def test_select_pulses_in_the_preamble_only():

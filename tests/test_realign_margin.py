@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import realign_margin as bench
+from sim import measure
 
 PS = 1e-12
 UI = bench.UI
@@ -49,18 +50,18 @@ def test_open_time_is_the_gap_left_by_both_selects():
     hps = pulses(T, starts, 40 * PS)
     hpl = pulses(T, [start + 40 * PS for start in starts], 50 * PS)
     windows = [(start, start + UI) for start in starts[:6]]
-    opened = bench.open_times(T, hps, hpl, 0.35, windows)
+    opened = measure.open_times(T, [hps, hpl], 0.35, windows)
     assert opened == pytest.approx(np.full(6, 35 * PS), abs=0.5 * PS)
 
     # A late pulse twice as wide leaves no gap, and swapping the two selects changes nothing
     wide = pulses(T, [start + 40 * PS for start in starts], 100 * PS)
-    assert bench.open_times(T, hps, wide, 0.35, windows) == pytest.approx(np.zeros(6), abs=0.5 * PS)
-    assert bench.open_times(T, hpl, hps, 0.35, windows) == pytest.approx(opened, abs=0.1 * PS)
+    assert measure.open_times(T, [hps, wide], 0.35, windows) == pytest.approx(np.zeros(6), abs=0.5 * PS)
+    assert measure.open_times(T, [hpl, hps], 0.35, windows) == pytest.approx(opened, abs=0.1 * PS)
 
     with pytest.raises(ValueError):
-        bench.open_times(T, hps, hpl, 0.35, [])
+        measure.open_times(T, [hps, hpl], 0.35, [])
     with pytest.raises(ValueError):
-        bench.open_times(T, hps, hpl, 0.35, [(1.9e-9, 2.1e-9)])
+        measure.open_times(T, [hps, hpl], 0.35, [(1.9e-9, 2.1e-9)])
 
 
 def test_preamble_windows_start_at_each_hold():
@@ -80,7 +81,7 @@ def test_preamble_windows_start_at_each_hold():
 def test_high_pulses_are_taken_inside_the_window():
     print("select pulse widths")
     hps = pulses(T, [100 * PS, 400 * PS], 40 * PS) + pulses(T, [700 * PS], 90 * PS)
-    assert bench.high_pulses(T, hps, 0.35, 300 * PS, 1e-9) == pytest.approx([40 * PS, 90 * PS], abs=0.3 * PS)
+    assert measure.pulses_starting_in(T, hps, 0.35, [(300 * PS, 1e-9)]) == pytest.approx([40 * PS, 90 * PS], abs=0.3 * PS)
 
 
 def figures(open_ui, hps, hpl, count=0, narrow=120.0, capture=0.0, spread=10.0):
@@ -117,14 +118,13 @@ def test_failed_names_each_reason():
     assert not bench.lost_clock(figures(0.1, 40.0, 90.0))
 
 
-def test_codes_are_each_seeds_last_bring_up():
-    print("codes from the mismatch output")
-    text = ("seed 3: bring-up gives code 520, target 1, cal_done 1, cal_fail 0\n"
-            "seed 3: code 518 lies nearer 4 GHz\nseed 3: bring-up gives code 518, target 1\n"
-            "seed 12: bring-up gives code 610, target 2\n")
-    assert bench.parse_codes(text) == {3: 518, 12: 610}
-    with pytest.raises(ValueError):
-        bench.parse_codes("as drawn: code 462 predicted nearest 4 GHz\n")
+def test_drawn_code_is_the_last_as_drawn_line():
+    print("drawn code from the mismatch output")
+    text = ("as drawn: code 460 predicted nearest 4 GHz\n"
+            "seed 3: bring-up gives code 520, target 1, cal_done 1, cal_fail 0\n"
+            "as drawn: code 462 predicted nearest 4 GHz\n")
+    assert bench.drawn_code(text) == 462
+    assert bench.drawn_code("seed 3: bring-up gives code 520, target 1, cal_done 1, cal_fail 0\n") is None
 
 
 def test_figures_refuse_missing_waveforms():

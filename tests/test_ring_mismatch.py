@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import ring_mismatch as bench
+from sim import measure
 
 CODES = np.arange(1024)
 
@@ -327,18 +328,18 @@ def test_open_time_of_a_known_pulse_train():
     rises = 0.1e-9 + UI * np.arange(6)
     hps = select_train(t, rises, 40e-12)
     late = select_train(t, rises + 30e-12, 40e-12)
-    assert bench.open_time(t, [hps, late], 0.35, rises[2], rises[2] + UI) == pytest.approx(55e-12, abs=0.05e-12)
-    assert bench.open_time(t, [hps], 0.35, rises[2], rises[2] + UI) == pytest.approx(85e-12, abs=0.05e-12)
-    assert bench.open_time(t, [late, hps], 0.35, rises[2] - 10e-12, rises[2] + 20e-12) \
+    assert measure.open_time(t, [hps, late], 0.35, rises[2], rises[2] + UI) == pytest.approx(55e-12, abs=0.05e-12)
+    assert measure.open_time(t, [hps], 0.35, rises[2], rises[2] + UI) == pytest.approx(85e-12, abs=0.05e-12)
+    assert measure.open_time(t, [late, hps], 0.35, rises[2] - 10e-12, rises[2] + 20e-12) \
         == pytest.approx(10e-12, abs=0.05e-12)
     with pytest.raises(ValueError):
-        bench.open_time(t, [hps, late], 0.35, 0.9e-9, 1.1e-9)
+        measure.open_time(t, [hps, late], 0.35, 0.9e-9, 1.1e-9)
     with pytest.raises(ValueError):
-        bench.open_time(t, [hps, late], 0.35, 0.5e-9, 0.5e-9)
+        measure.open_time(t, [hps, late], 0.35, 0.5e-9, 0.5e-9)
     garbled = hps.copy()
     garbled[100] = np.nan
     with pytest.raises(ValueError):
-        bench.open_time(t, [garbled, late], 0.35, rises[2], rises[2] + UI)
+        measure.open_time(t, [garbled, late], 0.35, rises[2], rises[2] + UI)
 
 
 def preamble_waves(widths, delay=70e-12):
